@@ -1,0 +1,38 @@
+# rxpll build, tests and sign-off
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/rxpll.toml
+BENCHES := dco tdc dtc mmd loop
+
+.PHONY: all build test test-python test-rtl signoff lock pending plots $(BENCHES)
+
+all: test
+
+build:
+	$(MAKE) -C tests/rtl build
+
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl:
+	$(MAKE) -C tests/rtl test
+
+# one bench at one corner while designing
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+lock:
+	signoff lock
+
+pending:
+	@cat signoff/pending
+
+plots:
+	$(PYTHON) tools/plot_tuning.py build/signoff/rxpll.sim.dco/spec/dco/tt/tuning.csv doc/tuning_curves.png
+	$(PYTHON) tools/plot_lock.py build/signoff/rxpll.sim.loop/spec/loop/tt/phase_error.csv doc/lock_transient.png
