@@ -1,0 +1,98 @@
+// Proportional-integral filter from the TDC error to the DCO FINE code.
+// The integrator adds beta * error every cycle and the output adds alpha * error to it. Both
+// hold FINE codes with 16 fractional bits and are clamped to 0..255. FINE is the integer part
+// of the output plus the dither of a MASH 1-1 driven by its fraction, and while the loop is
+// disabled we load the integrator from the preset and drive FINE with it.
+module loop_filter #(
+    parameter logic [7:0] FINE_RESET = 8'd128
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              enable,
+    input  logic signed [5:0] error,
+    input  logic [15:0]       alpha,
+    input  logic [15:0]       beta,
+    input  logic [7:0]        preset,
+    output logic [23:0]       integral,
+    output logic [23:0]       control,
+    output logic [7:0]        fine
+);
+
+    localparam logic signed [27:0] TOP = 28'sd255 <<< 16;
+
+    function automatic logic [23:0] clamp(input logic signed [27:0] value);
+        if (value < 0)
+            return '0;
+        else if (value > TOP)
+            return TOP[23:0];
+        else
+            return value[23:0];
+    endfunction
+
+    // Integral path, beta is u0.16
+    logic signed [27:0] integral_sum;
+    logic [23:0]        integral_next;
+
+    assign integral_sum  = $signed({4'd0, integral}) + error * $signed({12'd0, beta});
+    assign integral_next = enable ? clamp(integral_sum) : {preset, 16'd0};
+
+    // Proportional path, alpha is u4.12
+    // The product is kept in its own signed net because an unsigned operand of the enable
+    // mux would make the multiply unsigned and turn negative errors into large positive ones.
+    logic signed [27:0] product;
+    logic signed [27:0] proportional;
+    logic [23:0]        control_next;
+
+    assign product      = error * $signed({12'd0, alpha});
+    assign proportional = enable ? product <<< 4 : 28'sd0;
+    assign control_next = clamp($signed({4'd0, integral_next}) + proportional);
+
+    // MASH 1-1 on the fraction
+    logic [15:0] first_residue;
+    logic [15:0] second_residue;
+    logic        second_carry;
+    logic [16:0] first_sum;
+    logic [16:0] second_sum;
+    logic signed [2:0] dither;
+    logic signed [9:0] fine_sum;
+
+    assign first_sum  = {1'b0, first_residue} + {1'b0, control_next[15:0]};
+    assign second_sum = {1'b0, second_residue} + {1'b0, first_sum[15:0]};
+    assign dither     = $signed({2'b00, first_sum[16]}) + $signed({2'b00, second_sum[16]})
+                      - $signed({2'b00, second_carry});
+    assign fine_sum   = $signed({2'b00, control_next[23:16]}) + {{7{dither[2]}}, dither};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integral       <= {FINE_RESET, 16'd0};
+            control        <= {FINE_RESET, 16'd0};
+            first_residue  <= '0;
+            second_residue <= '0;
+            second_carry   <= 1'b0;
+            fine           <= FINE_RESET;
+        end else begin
+            integral <= integral_next;
+            control  <= control_next;
+            if (enable) begin
+                first_residue  <= first_sum[15:0];
+                second_residue <= second_sum[15:0];
+                second_carry   <= second_sum[16];
+            end else begin
+                first_residue  <= '0;
+                second_residue <= '0;
+                second_carry   <= 1'b0;
+            end
+
+            // The dither spans -1 to +2, so the sum can step past either rail.
+            if (!enable)
+                fine <= preset;
+            else if (fine_sum < 0)
+                fine <= 8'd0;
+            else if (fine_sum > 10'sd255)
+                fine <= 8'd255;
+            else
+                fine <= fine_sum[7:0];
+        end
+    end
+
+endmodule

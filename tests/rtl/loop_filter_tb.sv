@@ -1,0 +1,204 @@
+// Testbench for loop_filter
+`timescale 1ps/1fs
+
+module loop_filter_tb;
+
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b1;
+    logic              enable = 1'b0;
+    logic signed [5:0] error = '0;
+    logic [15:0]       alpha = 16'd819;
+    logic [15:0]       beta = 16'd197;
+    logic [7:0]        preset = 8'd128;
+    logic [23:0]       integral;
+    logic [23:0]       control;
+    logic [7:0]        fine;
+
+    loop_filter #(.FINE_RESET(8'd90)) dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .enable(enable),
+        .error(error),
+        .alpha(alpha),
+        .beta(beta),
+        .preset(preset),
+        .integral(integral),
+        .control(control),
+        .fine(fine)
+    );
+
+    always #2000 clk = ~clk;
+
+    string case_name;
+    int    case_errors;
+    int    passed = 0;
+    int    failed = 0;
+
+    task automatic start_case(input string name);
+        case_name   = name;
+        case_errors = 0;
+    endtask
+
+    task automatic expect_true(input bit ok, input string detail);
+        if (!ok) begin
+            case_errors++;
+            if (case_errors <= 5)
+                $display("  %s: %s", case_name, detail);
+        end
+    endtask
+
+    task automatic end_case();
+        if (case_errors == 0) begin
+            passed++;
+            $display("PASS %s", case_name);
+        end else begin
+            failed++;
+            $display("FAIL %s (%0d mismatches)", case_name, case_errors);
+        end
+    endtask
+
+    // Inputs change at the REF edge and the filter moves at the next CKL edge.
+    task automatic step(input logic signed [5:0] value);
+        @(negedge clk);
+        error = value;
+        @(posedge clk);
+        #1;
+    endtask
+
+    // Load the integrator from the preset and start from there.
+    task automatic start_from(input logic [7:0] code);
+        @(negedge clk);
+        enable = 1'b0;
+        preset = code;
+        error  = '0;
+        @(posedge clk);
+        @(negedge clk);
+        enable = 1'b1;
+    endtask
+
+    // Mean FINE over a run with zero error, for a given integrator fraction
+    task automatic check_dither(input logic [7:0] code, input logic [15:0] fraction,
+                                input int cycles);
+        longint sum;
+        int     low;
+        int     high;
+        real    mean;
+        real    target;
+        start_from(code);
+        alpha = 16'd0;
+        beta  = fraction;
+        step(6'sd1);
+        expect_true(integral == {code, fraction}, $sformatf("integral %h", integral));
+        sum  = 0;
+        low  = 0;
+        high = 0;
+        for (int k = 0; k < cycles; k++) begin
+            step(6'sd0);
+            sum += longint'(fine);
+            expect_true(int'(fine) >= int'(code) - 1 && int'(fine) <= int'(code) + 2,
+                        $sformatf("fine %0d far from %0d", fine, code));
+            if (fine == code)
+                low++;
+            if (fine == code + 8'd1)
+                high++;
+        end
+        mean   = real'(sum) / real'(cycles);
+        target = real'(code) + real'(fraction) / 65536.0;
+        expect_true(mean - target < 0.001 && target - mean < 0.001,
+                    $sformatf("mean %f target %f", mean, target));
+        expect_true(low > 0 && high > 0,
+                    $sformatf("fine stuck: %0d cycles at %0d, %0d at %0d", low, code, high, code + 1));
+        $display("  mean FINE %.5f for %.5f over %0d cycles", mean, target, cycles);
+        alpha = 16'd819;
+        beta  = 16'd197;
+    endtask
+
+    localparam logic [23:0] TOP = 24'd255 << 16;
+
+    logic [23:0] start;
+
+    initial begin
+        #100;
+        rst_n = 1'b0;
+        #100;
+
+        start_case("loop_filter reset starts the integrator and FINE at the preset parameter");
+        expect_true(integral == {8'd90, 16'd0} && control == {8'd90, 16'd0} && fine == 8'd90,
+                    $sformatf("integral %h control %h fine %0d", integral, control, fine));
+        end_case();
+
+        @(negedge clk);
+        rst_n = 1'b1;
+
+        start_case("loop_filter disabled loads the preset register and ignores the error");
+        @(negedge clk);
+        preset = 8'd77;
+        error  = 6'sd16;
+        repeat (3) @(posedge clk);
+        #1;
+        expect_true(integral == {8'd77, 16'd0} && control == {8'd77, 16'd0} && fine == 8'd77,
+                    $sformatf("integral %h control %h fine %0d", integral, control, fine));
+        end_case();
+
+        // alpha 819 / 4096 and beta 197 / 65536, an error of 4 steps
+        start_case("loop_filter proportional step is alpha * error and the integral slope beta * error");
+        start_from(8'd128);
+        start = {8'd128, 16'd0};
+        for (int n = 1; n <= 50; n++) begin
+            step(6'sd4);
+            expect_true(integral == start + 24'(n * 4 * 197),
+                        $sformatf("cycle %0d integral %h", n, integral));
+            expect_true(control == integral + 24'(4 * 819 * 16),
+                        $sformatf("cycle %0d control %h integral %h", n, control, integral));
+        end
+        start = integral;
+        for (int n = 1; n <= 50; n++) begin
+            step(-6'sd8);
+            expect_true(integral == start - 24'(n * 8 * 197),
+                        $sformatf("cycle %0d integral %h", n, integral));
+            expect_true(control == integral - 24'(8 * 819 * 16),
+                        $sformatf("cycle %0d control %h integral %h", n, control, integral));
+        end
+        step(6'sd0);
+        expect_true(control == integral, "no proportional term at zero error");
+        end_case();
+
+        start_case("loop_filter clamps integrator, output and FINE at 255");
+        start_from(8'd200);
+        alpha = 16'd16384;
+        beta  = 16'd32768;
+        for (int n = 0; n < 20; n++) begin
+            step(6'sd16);
+            expect_true(integral <= TOP && control <= TOP, $sformatf("integral %h control %h", integral, control));
+        end
+        expect_true(integral == TOP && control == TOP && fine == 8'd255,
+                    $sformatf("integral %h control %h fine %0d", integral, control, fine));
+        for (int n = 0; n < 10; n++) begin
+            step(6'sd16);
+            expect_true(fine == 8'd255, $sformatf("fine %0d", fine));
+        end
+        end_case();
+
+        start_case("loop_filter clamps integrator, output and FINE at 0");
+        for (int n = 0; n < 40; n++) begin
+            step(-6'sd16);
+            expect_true(integral <= TOP && control <= TOP, $sformatf("integral %h control %h", integral, control));
+        end
+        expect_true(integral == 24'd0 && control == 24'd0 && fine == 8'd0,
+                    $sformatf("integral %h control %h fine %0d", integral, control, fine));
+        end_case();
+        alpha = 16'd819;
+        beta  = 16'd197;
+
+        start_case("loop_filter dither averages FINE to the integrator value");
+        check_dither(8'd100, 16'd19661, 4096);
+        check_dither(8'd100, 16'd59392, 4096);
+        check_dither(8'd37, 16'd32768, 4096);
+        check_dither(8'd200, 16'd7, 65536);
+        end_case();
+
+        $display("loop_filter_tb: %0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

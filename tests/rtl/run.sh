@@ -1,0 +1,158 @@
+#!/usr/bin/env bash
+# Lint, build and run the RTL testbenches and the d_cosim smoke deck ([build|test]).
+# RTL_SIMULATORS picks icarus, verilator or both (the default).
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+build=${RTL_BUILD:-$root/build/rtl}
+simulators=${RTL_SIMULATORS:-icarus verilator}
+mode=${1:-test}
+rtl=$root/rtl
+
+case "$mode" in
+    build|test) ;;
+    *) echo "usage: $0 [build|test]"; exit 2 ;;
+esac
+
+mkdir -p "$build"
+passed=0
+failed=0
+
+pass() {
+    echo "PASS $1"
+    passed=$((passed + 1))
+}
+
+# A failure shows the failing lines of its log, or the end of it.
+fail() {
+    echo "FAIL $1"
+    if [ -n "${2:-}" ] && [ -f "$2" ]; then
+        if grep -Eq '^(FAIL|  )' "$2"; then
+            grep -E '^(FAIL|  )' "$2" | head -n 30 | sed 's/^/    /'
+        else
+            tail -n 20 "$2" | sed 's/^/    /'
+        fi
+    fi
+    failed=$((failed + 1))
+}
+
+# Sources of each testbench, in compile order
+core="$rtl/frac_accum.sv $rtl/dtc_code.sv $rtl/stop_counter.sv $rtl/tdc_decode.sv $rtl/loop_filter.sv $rtl/rxpll_logic.sv"
+declare -A sources=(
+    [frac_accum_tb]="$rtl/frac_accum.sv"
+    [stop_counter_tb]="$rtl/stop_counter.sv"
+    [tdc_decode_tb]="$rtl/tdc_decode.sv $rtl/stop_counter.sv"
+    [dtc_code_tb]="$rtl/dtc_code.sv"
+    [loop_filter_tb]="$rtl/loop_filter.sv"
+    [rxpll_logic_tb]="$core"
+)
+benches="frac_accum_tb stop_counter_tb tdc_decode_tb dtc_code_tb loop_filter_tb rxpll_logic_tb"
+
+# True when the target is missing or older than any input
+stale() {
+    local target=$1
+    shift
+    [ -e "$target" ] || return 0
+    for input in "$@"; do
+        [ "$input" -nt "$target" ] && return 0
+    done
+    return 1
+}
+
+# A log passes when it has no FAIL line and ends its cases with "N passed, 0 failed".
+clean_log() {
+    ! grep -q '^FAIL' "$1" && grep -Eq '^[a-z_]+: [0-9]+ passed, 0 failed$' "$1"
+}
+
+# Lint, where any warning fails the step
+mkdir -p "$build/lint"
+if iverilog -g2012 -Wall -t null $core > "$build/lint/icarus.log" 2>&1 && [ ! -s "$build/lint/icarus.log" ]; then
+    pass "lint icarus -Wall"
+else
+    fail "lint icarus -Wall" "$build/lint/icarus.log"
+fi
+if command -v verilator > /dev/null; then
+    if verilator --lint-only -Wall --top-module rxpll_logic $core > "$build/lint/verilator.log" 2>&1; then
+        pass "lint verilator -Wall"
+    else
+        fail "lint verilator -Wall" "$build/lint/verilator.log"
+    fi
+else
+    fail "lint verilator: verilator not found"
+fi
+
+# Testbenches
+for simulator in $simulators; do
+    mkdir -p "$build/$simulator"
+    for bench in $benches; do
+        inputs="$here/$bench.sv ${sources[$bench]}"
+        log="$build/$simulator/$bench.log"
+        case "$simulator" in
+            icarus)
+                # The RTL carries no timescale and inherits the testbench's without a warning.
+                binary="$build/icarus/$bench.vvp"
+                if stale "$binary" $inputs; then
+                    rm -f "$binary"
+                    iverilog -g2012 -Wall -Wno-timescale -o "$binary" $inputs > "$log.build" 2>&1
+                    if [ $? -ne 0 ] || [ -s "$log.build" ]; then
+                        rm -f "$binary"
+                        fail "icarus $bench (compile)" "$log.build"
+                        continue
+                    fi
+                fi
+                run=(vvp -n "$binary")
+                ;;
+            verilator)
+                binary="$build/verilator/$bench/$bench"
+                if stale "$binary" $inputs; then
+                    rm -f "$binary"
+                    # The behavioural models use computed delays, which may be zero.
+                    if ! verilator --binary -j 1 -Wno-ZERODLY --timescale 1ps/1fs \
+                            --top-module "$bench" --Mdir "$build/verilator/$bench" -o "$bench" \
+                            $inputs > "$log.build" 2>&1; then
+                        rm -f "$binary"
+                        fail "verilator $bench (compile)" "$log.build"
+                        continue
+                    fi
+                fi
+                run=("$binary")
+                ;;
+            *)
+                fail "unknown simulator $simulator"
+                continue
+                ;;
+        esac
+        [ "$mode" = build ] && continue
+        if "${run[@]}" > "$log" 2>&1 && clean_log "$log"; then
+            pass "$simulator $bench ($(grep -c '^PASS' "$log") cases)"
+        else
+            fail "$simulator $bench" "$log"
+        fi
+    done
+done
+
+# d_cosim smoke deck
+# ngspice loads the compiled wrapper by name from its working folder.
+cosim="$build/cosim"
+mkdir -p "$cosim"
+if stale "$cosim/rxpll_cosim.vvp" "$rtl/rxpll_cosim.sv" $core; then
+    rm -f "$cosim/rxpll_cosim.vvp"
+    if ! iverilog -g2012 -Wall -Wno-timescale -o "$cosim/rxpll_cosim.vvp" \
+            "$rtl/rxpll_cosim.sv" $core > "$cosim/compile.log" 2>&1 || [ -s "$cosim/compile.log" ]; then
+        rm -f "$cosim/rxpll_cosim.vvp"
+        fail "cosim wrapper (compile)" "$cosim/compile.log"
+    fi
+fi
+if [ "$mode" = test ] && [ -e "$cosim/rxpll_cosim.vvp" ]; then
+    printf 'set num_threads=1\n' > "$cosim/.spiceinit"
+    if (cd "$cosim" && ngspice -b "$here/cosim_smoke.cir") > "$cosim/smoke.log" 2>&1 \
+            && grep -q '^COSIM PASS' "$cosim/smoke.log" && ! grep -q '^FAIL' "$cosim/smoke.log"; then
+        pass "ngspice d_cosim smoke deck"
+    else
+        fail "ngspice d_cosim smoke deck" "$cosim/smoke.log"
+    fi
+fi
+
+echo "rtl: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
