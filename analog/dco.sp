@@ -1,0 +1,150 @@
+* current-starved four-stage differential ring with capacitor bands and a fine current DAC
+.include devices.inc
+
+.subckt dco_inv VDD VSS A Y
+xp Y A VDD VDD pfet nf=1 ; 1 fin: static code decode
+xn Y A VSS VSS nfet nf=1 ; 1 fin: static code decode
+.ends dco_inv
+
+* one pseudo-differential stage on the starved rail VR
+* SLVT devices keep VR low enough that the starving device and the DAC stay in saturation at
+* the slow corner. The keepers are half the stage because at a third the ring has a stable
+* latched state (R0 and R4 both high) that it never leaves.
+.subckt dco_stage VR VSS A B YA YB
+xpa YA A VR VR pfet_slvt nf=72 len=40n ; 72 fins at 2x length: about 1 mA of ring current, and low flicker
+xna YA A VSS VSS nfet_slvt nf=72 len=40n ; as xpa
+xpb YB B VR VR pfet_slvt nf=72 len=40n ; as xpa
+xnb YB B VSS VSS nfet_slvt nf=72 len=40n ; as xpa
+xpka YA YB VR VR pfet_slvt nf=36 len=40n ; 36 fins: keeper at half the stage, see above
+xnka YA YB VSS VSS nfet_slvt nf=36 len=40n ; as xpka
+xpkb YB YA VR VR pfet_slvt nf=36 len=40n ; as xpka
+xnkb YB YA VSS VSS nfet_slvt nf=36 len=40n ; as xpka
+.ends dco_stage
+
+* binary band capacitors on one ring node, each connected while its BAND bit is low
+* cfix sets the top band, and with it the largest relative band step that the DAC must bridge.
+.subckt dco_bands N VSS BB4 BB3 BB2 BB1 BB0
+xs0 C0 BB0 N VSS nfet nf=3 ; 3 fins: on-resistance times the unit capacitor is near 3 ps
+xs1 C1 BB1 N VSS nfet nf=3 ; as xs0
+xs2 C2 BB2 N VSS nfet nf=6 ; half of binary, so the off switches load the ring less
+xs3 C3 BB3 N VSS nfet nf=12 ; as xs2
+xs4 C4 BB4 N VSS nfet nf=24 ; as xs2
+cfix N VSS {6.5e-15*c_scale}
+cb0 C0 VSS {1*1.22e-15*c_scale}
+cb1 C1 VSS {2*1.22e-15*c_scale}
+cb2 C2 VSS {4*1.22e-15*c_scale}
+cb3 C3 VSS {8*1.22e-15*c_scale}
+cb4 C4 VSS {16*1.22e-15*c_scale}
+* Bleeders give each capacitor a DC level while its switch is off, which the operating point needs.
+rl0 C0 VSS {100e6*r_scale}
+rl1 C1 VSS {100e6*r_scale}
+rl2 C2 VSS {100e6*r_scale}
+rl3 C3 VSS {100e6*r_scale}
+rl4 C4 VSS {100e6*r_scale}
+cw0 C0 VSS {c_local*wire_scale*c_scale}
+cw1 C1 VSS {c_local*wire_scale*c_scale}
+cw2 C2 VSS {c_local*wire_scale*c_scale}
+cw3 C3 VSS {c_local*wire_scale*c_scale}
+cw4 C4 VSS {c_local*wire_scale*c_scale}
+.ends dco_bands
+
+.subckt dco VDD VSS IB BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
++ R0 R1 R2 R3 R4 R5 R6 R7
+
+* bias input and starving gate
+xdiode IB IB VDD VDD pfet nf=16 len=40n ; 16 fins: same current density as xstarve, and headroom for the bias output
+* 2 MOhm and 1.5 pF put the filter corner near 53 kHz at tt and 69 kHz at ff.
+rstarve IB VB {2e6*r_scale}
+cstarve VB VDD {1.5e-12*c_scale}
+xstarve VR VB VDD VDD pfet nf=450 len=40n ; 450 fins: 28 times the bias current at low density, 2x length for flicker
+
+* DAC gate, mirrored down to a low current density
+xcopy NCOPY VB VDD VDD pfet nf=5 len=40n ; 5 fins: 5/16 of the bias current
+xncopy NCOPY NCOPY VSS VSS nfet nf=7 len=40n ; 7 fins: 2/7 of its current into xnfeed
+xnfeed VDAC NCOPY VSS VSS nfet nf=2 len=40n ; 2 fins: feeds the DAC diode
+xdacdiode VDAC VDAC VDD VDD pfet nf=5 len=40n ; 5 fins: sets the DAC unit current near 0.66 uA
+rdac VDAC VD {2e6*r_scale}
+cdac VD VDD {1.5e-12*c_scale}
+
+* fine DAC, one binary current cell per FINE bit
+* Each cell's switch is a PMOS on its source, driven by the inverted bit, so a set bit adds
+* current. On the source the switch has the full supply as overdrive and costs little headroom.
+xfi0 VDD VSS FINE0 FB0 dco_inv
+xfi1 VDD VSS FINE1 FB1 dco_inv
+xfi2 VDD VSS FINE2 FB2 dco_inv
+xfi3 VDD VSS FINE3 FB3 dco_inv
+xfi4 VDD VSS FINE4 FB4 dco_inv
+xfi5 VDD VSS FINE5 FB5 dco_inv
+xfi6 VDD VSS FINE6 FB6 dco_inv
+xfi7 VDD VSS FINE7 FB7 dco_inv
+xfc0 VR VD S0 VDD pfet nf=1 len=40n ; 1 fin: one code
+xfs0 S0 FB0 VDD VDD pfet nf=1 ; 1 fin: the smallest switch, under 10 mV of drop
+xfc1 VR VD S1 VDD pfet nf=2 len=40n ; binary
+xfs1 S1 FB1 VDD VDD pfet nf=1 ; as xfs0
+xfc2 VR VD S2 VDD pfet nf=4 len=40n ; binary
+xfs2 S2 FB2 VDD VDD pfet nf=1 ; a quarter of the cell, at most 25 mV of drop at ss
+xfc3 VR VD S3 VDD pfet nf=8 len=40n ; binary
+xfs3 S3 FB3 VDD VDD pfet nf=2 ; a quarter of the cell, at most 25 mV of drop at ss
+xfc4 VR VD S4 VDD pfet nf=16 len=40n ; binary
+xfs4 S4 FB4 VDD VDD pfet nf=4 ; a quarter of the cell, at most 25 mV of drop at ss
+xfc5 VR VD S5 VDD pfet nf=32 len=40n ; binary
+xfs5 S5 FB5 VDD VDD pfet nf=8 ; a quarter of the cell, at most 25 mV of drop at ss
+xfc6 VR VD S6 VDD pfet nf=64 len=40n ; binary
+xfs6 S6 FB6 VDD VDD pfet nf=16 ; a quarter of the cell, at most 25 mV of drop at ss
+xfc7 VR VD S7 VDD pfet nf=128 len=40n ; binary
+xfs7 S7 FB7 VDD VDD pfet nf=32 ; a quarter of the cell, at most 25 mV of drop at ss
+
+* band decode
+xbi0 VDD VSS BAND0 BB0 dco_inv
+xbi1 VDD VSS BAND1 BB1 dco_inv
+xbi2 VDD VSS BAND2 BB2 dco_inv
+xbi3 VDD VSS BAND3 BB3 dco_inv
+xbi4 VDD VSS BAND4 BB4 dco_inv
+
+* ring
+* Stage k drives Rk and Rk+4 from R(k+3) and R(k+7), so each node lags the one before by 45 degrees.
+xst0 VR VSS R3 R7 R0 R4 dco_stage
+xst1 VR VSS R4 R0 R1 R5 dco_stage
+xst2 VR VSS R5 R1 R2 R6 dco_stage
+xst3 VR VSS R6 R2 R3 R7 dco_stage
+cvr VR VSS {100e-15*c_scale}
+
+* band capacitors
+xbc0 R0 VSS BB4 BB3 BB2 BB1 BB0 dco_bands
+xbc1 R1 VSS BB4 BB3 BB2 BB1 BB0 dco_bands
+xbc2 R2 VSS BB4 BB3 BB2 BB1 BB0 dco_bands
+xbc3 R3 VSS BB4 BB3 BB2 BB1 BB0 dco_bands
+xbc4 R4 VSS BB4 BB3 BB2 BB1 BB0 dco_bands
+xbc5 R5 VSS BB4 BB3 BB2 BB1 BB0 dco_bands
+xbc6 R6 VSS BB4 BB3 BB2 BB1 BB0 dco_bands
+xbc7 R7 VSS BB4 BB3 BB2 BB1 BB0 dco_bands
+
+* wire loads
+cwvb VB VSS {c_local*wire_scale*c_scale}
+cwvr VR VSS {c_local*wire_scale*c_scale}
+cwncopy NCOPY VSS {c_local*wire_scale*c_scale}
+cwvdac VDAC VSS {c_local*wire_scale*c_scale}
+cwvd VD VSS {c_local*wire_scale*c_scale}
+cws0 S0 VSS {c_local*wire_scale*c_scale}
+cws1 S1 VSS {c_local*wire_scale*c_scale}
+cws2 S2 VSS {c_local*wire_scale*c_scale}
+cws3 S3 VSS {c_local*wire_scale*c_scale}
+cws4 S4 VSS {c_local*wire_scale*c_scale}
+cws5 S5 VSS {c_local*wire_scale*c_scale}
+cws6 S6 VSS {c_local*wire_scale*c_scale}
+cws7 S7 VSS {c_local*wire_scale*c_scale}
+cwfb0 FB0 VSS {c_local*wire_scale*c_scale}
+cwfb1 FB1 VSS {c_local*wire_scale*c_scale}
+cwfb2 FB2 VSS {c_local*wire_scale*c_scale}
+cwfb3 FB3 VSS {c_local*wire_scale*c_scale}
+cwfb4 FB4 VSS {c_local*wire_scale*c_scale}
+cwfb5 FB5 VSS {c_local*wire_scale*c_scale}
+cwfb6 FB6 VSS {c_local*wire_scale*c_scale}
+cwfb7 FB7 VSS {c_local*wire_scale*c_scale}
+cwbb0 BB0 VSS {c_local*wire_scale*c_scale}
+cwbb1 BB1 VSS {c_local*wire_scale*c_scale}
+cwbb2 BB2 VSS {c_local*wire_scale*c_scale}
+cwbb3 BB3 VSS {c_local*wire_scale*c_scale}
+cwbb4 BB4 VSS {c_local*wire_scale*c_scale}
+
+.ends dco

@@ -1,0 +1,62 @@
+"""Oscillator bench: tuning range, band overlap, fine gain and power with the lane loads."""
+
+import sys
+
+import numpy as np
+
+from rxpll import measure, spice, tuning
+
+TARGET = 4.8e9
+
+# FINE offset either side of the 4.8 GHz code for the fine gain
+FINE_STEP = 32
+
+
+def main():
+    setup = spice.Setup.from_environment()
+
+    # tuning table
+    points = [(band, fine) for band in range(tuning.BANDS) for fine in (0, tuning.FINES - 1)]
+    table = tuning.measure_tuning(setup, setup.folder, points)
+    figures = tuning.summary(table)
+
+    # fine gain and power near 4.8 GHz
+    band, fine = tuning.find_code(table, TARGET)
+    low = max(fine - FINE_STEP, 0)
+    high = min(low + 2 * FINE_STEP, tuning.FINES - 1)
+    probes = ("i(vdco)", "i(vbuf)")
+    waves = tuning.run_points(setup, setup.folder, [(band, low), (band, high)], probes)
+    f_low, f_high = (tuning.wave_frequency(waves[(band, code)]) for code in (low, high))
+    kdco = (f_high - f_low) / (high - low)
+    dco_power = np.mean([tuning.supply_current(wave, "i(vdco)") for wave in waves.values()]) * setup.vdd
+    buffer_power = np.mean([tuning.supply_current(wave, "i(vbuf)") for wave in waves.values()]) * setup.vdd
+    table[(band, low)], table[(band, high)] = f_low, f_high
+
+    csv = setup.folder / "tuning.csv"
+    tuning.write_csv(table, csv, [
+        f"bench dco, corner {setup.corner} ({setup.vdd:g} V, {setup.temp:g} C), schematic on transistors",
+        f"netlist {setup.netlist}",
+        f"power and fine gain at band {band}, FINE {low} and {high}",
+    ])
+
+    print(f"tuning table of {len(table)} codes in {csv}")
+    print(f"least overlap between bands {figures['overlap_band']} and {figures['overlap_band'] + 1}, "
+          f"narrowest band {figures['span_band']} at {figures['span_min_pct']:.2f} % of its centre")
+    print(f"power and fine gain at band {band}, FINE {low} to {high}, {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz")
+    print(f"f_low_ghz = {figures['f_low_ghz']:.4f}")
+    print(f"f_high_ghz = {figures['f_high_ghz']:.4f}")
+    print(f"overlap_pct = {figures['overlap_pct']:.2f}")
+    print(f"span_min_pct = {figures['span_min_pct']:.2f}")
+    print(f"kdco_mhz_per_code = {kdco / 1e6:.4f}")
+    print(f"power_mw = {dco_power * 1e3:.4f}")
+    print(f"phasebuf_power_mw = {buffer_power * 1e3:.4f}")
+    spice.cpu_report("dco")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"bench dco failed: {error}", file=sys.stderr)
+        spice.cpu_report("dco")
+        sys.exit(1)

@@ -1,0 +1,193 @@
+import numpy as np
+import pytest
+
+from rxpll import measure, tuning
+
+
+def ring_phases(frequency, duration=1.2e-9, step=1e-12, skew=None, amplitude=0.45):
+    """Eight ring phases as clipped sines from 0 to amplitude, R0 first, 45 degrees apart."""
+    time = np.arange(0.0, duration, step)
+    skew = np.zeros(8) if skew is None else np.asarray(skew)
+    phases = []
+    for k in range(8):
+        angle = 2 * np.pi * frequency * (time - k / (8 * frequency) - skew[k])
+        phases.append(amplitude * np.clip(0.5 + 0.8 * np.sin(angle), 0.0, 1.0))
+    return time, phases
+
+
+# band edges and overlap
+
+def test_overlap_is_a_share_of_the_wider_band():
+    edges = {0: (3.0e9, 3.2e9), 1: (3.1e9, 3.4e9)}
+    assert tuning.overlaps(edges)[0] == pytest.approx(100 * 0.1 / 0.3)
+    edges = {0: (3.0e9, 3.3e9), 1: (3.2e9, 3.4e9)}
+    assert tuning.overlaps(edges)[0] == pytest.approx(100 * 0.1 / 0.3)
+
+
+def test_a_gap_between_bands_is_negative():
+    edges = {0: (3.0e9, 3.2e9), 1: (3.25e9, 3.45e9)}
+    assert tuning.overlaps(edges)[0] == pytest.approx(-25.0)
+
+
+def test_summary_picks_the_least_overlap_in_either_order():
+    table = {(0, 0): 3.0e9, (0, 255): 3.2e9, (1, 0): 3.1e9, (1, 255): 3.3e9, (2, 0): 3.28e9, (2, 255): 3.48e9}
+    figures = tuning.summary(table)
+    assert figures["overlap_band"] == 1
+    assert figures["overlap_pct"] == pytest.approx(10.0)
+    assert figures["f_low_ghz"] == pytest.approx(3.0)
+    assert figures["f_high_ghz"] == pytest.approx(3.48)
+
+    table = {(0, 0): 3.0e9, (0, 255): 3.2e9, (1, 0): 3.18e9, (1, 255): 3.38e9, (2, 0): 3.2e9, (2, 255): 3.4e9}
+    figures = tuning.summary(table)
+    assert figures["overlap_band"] == 0
+    assert figures["overlap_pct"] == pytest.approx(10.0)
+
+
+def test_narrowest_band_span_is_a_share_of_its_centre():
+    table = {(0, 0): 3.0e9, (0, 255): 3.3e9, (1, 0): 3.2e9, (1, 255): 3.36e9}
+    figures = tuning.summary(table)
+    assert figures["span_band"] == 1
+    assert figures["span_min_pct"] == pytest.approx(100 * 0.16 / 3.28)
+
+
+def test_a_band_falling_with_fine_is_refused():
+    with pytest.raises(ValueError):
+        tuning.band_edges({(0, 0): 3.2e9, (0, 255): 3.0e9})
+
+
+def test_missing_band_or_bad_frequency_is_refused():
+    with pytest.raises(ValueError):
+        tuning.overlaps({0: (3.0e9, 3.2e9), 2: (3.1e9, 3.3e9)})
+    with pytest.raises(ValueError):
+        tuning.overlaps({0: (3.0e9, 3.2e9)})
+    with pytest.raises(ValueError):
+        tuning.band_edges({(0, 0): float("nan"), (0, 255): 3.2e9})
+
+
+# frequency from the ring phases
+
+def test_frequency_of_eight_phases():
+    time, phases = ring_phases(4.8e9)
+    assert tuning.phase_frequency(time, phases, start=0.2e-9) == pytest.approx(4.8e9, rel=1e-4)
+    time, phases = ring_phases(3.3e9)
+    assert tuning.phase_frequency(time, phases, start=0.2e-9) == pytest.approx(3.3e9, rel=1e-4)
+
+
+def test_one_period_of_window_and_any_duty_cycle_are_enough():
+    time = np.arange(0.0, 0.75e-9, 1e-12)
+    phases = []
+    for k in range(8):
+        angle = 2 * np.pi * (2.9e9 * time - k / 8)
+        phases.append(0.45 * (np.sin(angle) > 0.4) + 0.05 * np.sin(angle))
+    assert tuning.phase_frequency(time, phases, start=0.25e-9) == pytest.approx(2.9e9, rel=2e-3)
+
+
+def test_spacing_errors_do_not_move_the_frequency():
+    skew = [0, 3e-12, -2e-12, 4e-12, 0, -4e-12, 1e-12, 2e-12]
+    time, phases = ring_phases(4.8e9, skew=skew)
+    assert tuning.phase_frequency(time, phases, start=0.2e-9) == pytest.approx(4.8e9, rel=1e-4)
+
+
+def test_a_drifting_ring_is_refused():
+    time = np.arange(0.0, 1.2e-9, 1e-12)
+    frequency = 4.8e9 * (1 + 0.02 * time / time[-1])
+    angle = 2 * np.pi * np.cumsum(frequency) * 1e-12
+    phases = [0.45 * np.clip(0.5 + 0.8 * np.sin(angle - k * np.pi / 4), 0, 1) for k in range(8)]
+    with pytest.raises(measure.MeasureError):
+        tuning.phase_frequency(time, phases, start=0.2e-9)
+
+
+def test_a_stopped_or_short_ring_is_refused():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        tuning.phase_frequency(time, [np.full(time.size, 0.2)] * 8, start=0.2e-9)
+    time, phases = ring_phases(4.8e9, duration=0.35e-9)
+    with pytest.raises(measure.MeasureError):
+        tuning.phase_frequency(time, phases, start=0.3e-9)
+    time, phases = ring_phases(4.8e9)
+    with pytest.raises(measure.MeasureError):
+        tuning.phase_frequency(time, [phase[:-5] for phase in phases], start=0.2e-9)
+    phases[3] = phases[3].copy()
+    phases[3][700] = np.nan
+    with pytest.raises(measure.MeasureError):
+        tuning.phase_frequency(time, phases, start=0.2e-9)
+
+
+def test_supply_current_over_whole_periods():
+    time, phases = ring_phases(4.8e9)
+    ripple = 2e-4 * np.sin(2 * np.pi * 4.8e9 * time)
+    wave = {"time": time, "v(r0)": phases[0], "i(vdco)": -1.1e-3 + ripple}
+    assert tuning.supply_current(wave, "i(vdco)") == pytest.approx(1.1e-3, rel=1e-3)
+    wave["i(vdco)"] = wave["i(vdco)"][:-1]
+    with pytest.raises(measure.MeasureError):
+        tuning.supply_current(wave, "i(vdco)")
+
+
+# code selection
+
+def test_find_code_prefers_fine_near_mid_range():
+    table = {(3, 0): 4.70e9, (3, 255): 4.90e9, (4, 0): 4.75e9, (4, 255): 4.95e9}
+    band, fine = tuning.find_code(table, 4.8e9)
+    assert band == 3
+    assert fine == pytest.approx(127.5, abs=1)
+    band, fine = tuning.find_code(table, 4.88e9)
+    assert band == 4
+    assert fine == pytest.approx(165.75, abs=1)
+
+
+def test_find_code_outside_the_range_takes_the_nearest_end():
+    table = {(3, 0): 4.70e9, (3, 255): 4.90e9, (4, 0): 4.75e9, (4, 255): 4.95e9}
+    assert tuning.find_code(table, 5.2e9) == (4, 255)
+    assert tuning.find_code(table, 4.5e9) == (3, 0)
+
+
+def test_code_levels_follow_the_bit_order():
+    levels = tuning.code_levels(16, 1, 0.7)
+    assert levels["band4"] == 0.7 and levels["band0"] == 0.0
+    assert levels["fine0"] == 0.7 and levels["fine7"] == 0.0
+    with pytest.raises(ValueError):
+        tuning.code_levels(32, 0, 0.7)
+    with pytest.raises(ValueError):
+        tuning.code_levels(0, -1, 0.7)
+
+
+def test_nodeset_takes_each_bit_node_from_the_matching_seed():
+    low = {"r0": 0.28, "xdco.bb3": 0.7, "xdco.xbc2.c3": 0.28, "xdco.fb0": 0.7, "xdco.s0": 0.45}
+    high = {"r0": 0.29, "xdco.bb3": 0.0, "xdco.xbc2.c3": 0.0, "xdco.fb0": 0.0, "xdco.s0": 0.7}
+    line = tuning.nodeset(8, 0, low, high)
+    assert "v(xdco.bb3)=0" in line and "v(xdco.xbc2.c3)=0" in line
+    assert "v(xdco.fb0)=0.7" in line and "v(xdco.s0)=0.45" in line and "v(r0)=0.28" in line
+
+
+# table file
+
+def test_csv_round_trip(tmp_path):
+    table = {(0, 0): 3.3e9, (0, 255): 3.55e9, (1, 0): 3.4e9}
+    path = tmp_path / "tuning.csv"
+    tuning.write_csv(table, path, ["bench dco, corner tt"])
+    read, comments = tuning.read_csv(path)
+    assert comments == ["bench dco, corner tt"]
+    assert read.keys() == table.keys()
+    for code, frequency in table.items():
+        assert read[code] == pytest.approx(frequency, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "band,fine\n0,0\n",
+    "band,fine,f_ghz\n",
+    "band,fine,f_ghz\n0,0,3.3\n0,0,3.4\n",
+    "band,fine,f_ghz\n0,zero,3.3\n",
+    "band,fine,f_ghz\n0,0,-1\n",
+    "band,fine,f_ghz\n0,0\n",
+])
+def test_garbled_csv_is_refused(tmp_path, text):
+    path = tmp_path / "tuning.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        tuning.read_csv(path)
+
+
+def test_missing_csv_is_refused(tmp_path):
+    with pytest.raises(OSError):
+        tuning.read_csv(tmp_path / "none.csv")
