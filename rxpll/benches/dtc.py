@@ -1,0 +1,259 @@
+"""DTC bench: transfer curve through refbuf, step, range, INL and DNL after a straight-line fit."""
+
+import csv
+import math
+import sys
+
+import numpy as np
+
+from rxpll import measure, spice
+
+WIRE = "{c_local*wire_scale*c_scale}"
+BLOCK = "{c_block*wire_scale*c_scale}"
+
+REF_PERIOD = 4e-9
+REF_DELAY = 0.5e-9
+REF_EDGE = 20e-12
+CODE_EDGE = 20e-12
+CODE_SOURCE_OHMS = 1e3
+
+# The logic may write the code anywhere from 2.0 to 3.0 ns after a reference edge. Writes
+# alternate between the two ends, which checks that neither disturbs the next edge.
+CODE_WRITES = (2.0e-9, 3.0e-9)
+
+BITS = 10
+CODES = 1 << BITS
+FINE_BITS = 5
+FINE = 1 << FINE_BITS
+COARSE_BITS = range(FINE_BITS, BITS)
+
+# Full codes measured as they are, to check how the parts add up
+CHECK_CODES = (1023, 480, 543)
+
+# ngspice on ASAP7 aborts at large steps, and 5 ps steps move the delays by tenths of a ps.
+MAX_STEP = "2p"
+
+CODE_PINS = [f"CODE{bit}" for bit in range(BITS - 1, -1, -1)]
+
+FIXTURES = f"""
+.subckt dtcbench_driver VDD VSS A Y
+xp1 mid A VDD VDD pfet nf=2
+xn1 mid A VSS VSS nfet nf=2
+xp2 Y mid VDD VDD pfet nf=4
+xn2 Y mid VSS VSS nfet nf=4
+cmid mid VSS {WIRE}
+.ends dtcbench_driver
+
+.subckt dtcbench_load VDD VSS A
+xp out A VDD VDD pfet nf=2
+xn out A VSS VSS nfet nf=2
+cout out VSS {WIRE}
+.ends dtcbench_load
+"""
+
+
+def code_waves(codes, vdd):
+    """PWL text for each code pin: code k holds from a write in cycle k - 1 until the next."""
+    waves = []
+    for bit in range(BITS - 1, -1, -1):
+        last = (codes[0] >> bit) & 1
+        points = [(0.0, last)]
+        for cycle, code in enumerate(codes[1:], start=1):
+            level = (code >> bit) & 1
+            if level != last:
+                write = REF_DELAY + (cycle - 1) * REF_PERIOD + CODE_WRITES[cycle % len(CODE_WRITES)]
+                points += [(write, last), (write + CODE_EDGE, level)]
+                last = level
+        waves.append("PWL(" + " ".join(f"{time:.6g} {level * vdd:.4g}" for time, level in points) + ")")
+    return waves
+
+
+def transfer_deck(setup, codes, name):
+    stop = REF_DELAY + len(codes) * REF_PERIOD
+    sources = "\n".join(
+        f"v{pin.lower()} {pin}S 0 {wave}\nr{pin.lower()} {pin}S {pin} {{{CODE_SOURCE_OHMS:g}*r_scale}}\n"
+        f"c{pin.lower()} {pin} 0 {BLOCK}"
+        for pin, wave in zip(CODE_PINS, code_waves(codes, setup.vdd)))
+    body = f"""
+{FIXTURES}
+vdd VDD 0 {{vdd}}
+
+vref REFS 0 PULSE(0 {{vdd}} {REF_DELAY:.6g} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE:.6g} {REF_PERIOD:.6g})
+xdriver VDD 0 REFS REF dtcbench_driver
+
+xrefbuf VDD 0 REF IN CKL RSTB refbuf
+xdtc VDD 0 IN START {' '.join(CODE_PINS)} dtc
+
+* next stages: the TDC's START input, the logic clock and the TDC clear
+xstart VDD 0 START dtcbench_load
+xckl VDD 0 CKL dtcbench_load
+xrstb VDD 0 RSTB dtcbench_load
+
+cref REF 0 {BLOCK}
+cin IN 0 {BLOCK}
+cstart START 0 {BLOCK}
+cckl CKL 0 {BLOCK}
+crstb RSTB 0 {BLOCK}
+
+{sources}
+
+.options method=trap
+.tran 1p {stop:.6g} 0 {MAX_STEP}
+.control
+{spice.WRDATA}
+run
+wrdata {name}.txt v(REF) v(IN) v(START)
+.endc
+"""
+    return spice.deck(setup, "DTC transfer curve through refbuf", body)
+
+
+def cycle_delays(t, ref, inner, start, level, cycles):
+    """Per reference cycle: (REF to START, IN to START) delays and the extra START rises.
+
+    The first START rise after each REF rise belongs to that cycle. Any other START rise
+    within the cycle is extra, such as a glitch from a code write.
+    """
+    ref_edges = measure.crossings(t, ref, level)
+    in_edges = measure.crossings(t, inner, level)
+    start_edges = measure.crossings(t, start, level)
+    if ref_edges.size != cycles or in_edges.size != cycles:
+        raise measure.MeasureError(f"{cycles} reference cycles were run, {ref_edges.size} REF and "
+                                   f"{in_edges.size} IN edges were seen")
+    ends = np.append(ref_edges[1:], np.inf)
+    from_ref, from_in, extra = [], [], 0
+    for begin, end, inner_edge in zip(ref_edges, ends, in_edges):
+        inside = start_edges[(start_edges > begin) & (start_edges < end)]
+        if inside.size == 0:
+            raise measure.MeasureError(f"START did not rise in the cycle at {begin * 1e9:.3f} ns")
+        if not begin < inner_edge < inside[0]:
+            raise measure.MeasureError(f"IN is out of order in the cycle at {begin * 1e9:.3f} ns")
+        from_ref.append(inside[0] - begin)
+        from_in.append(inside[0] - inner_edge)
+        extra += inside.size - 1
+    return np.array(from_ref), np.array(from_in), extra
+
+
+def run_codes(setup, folder, codes, name):
+    if not codes or any(not 0 <= code < CODES for code in codes):
+        raise measure.MeasureError(f"codes must be a non-empty list within 0 to {CODES - 1}")
+    spice.run(transfer_deck(setup, codes, name), folder, name)
+    table = spice.read_table(folder / f"{name}.txt")
+    return cycle_delays(table["time"], table["v(REF)"], table["v(IN)"], table["v(START)"], setup.vdd / 2,
+                        len(codes))
+
+
+def measure_transfer(setup, folder, codes, name="transfer"):
+    """DTC delay for each code, as {code: seconds} from REF rising at the refbuf input to START rising.
+
+    One code a reference cycle, with refbuf in front and a TDC-like input behind, both at
+    setup's corner. Repeated codes are measured each time and must agree within 0.05 ps.
+    """
+    codes = [int(code) for code in codes]
+    delays, _, _ = run_codes(setup, folder, codes, name)
+    found = {}
+    for code, delay in zip(codes, delays):
+        found.setdefault(code, []).append(delay)
+    for code, values in found.items():
+        if np.ptp(values) > 0.05e-12:
+            raise measure.MeasureError(f"code {code} gave delays {np.ptp(values) * 1e12:.3f} ps apart")
+    return {code: float(np.mean(values)) for code, values in found.items()}
+
+
+def combine(zero, coarse, fine):
+    """Delay of every code from code 0, each coarse bit alone and every fine code.
+
+    Each coarse bit switches stages of its own, with a buffer pair wherever two bits meet, so
+    its step adds to the others. The five fine bits share one node and are taken as measured.
+    """
+    coarse, fine = np.asarray(coarse, float), np.asarray(fine, float)
+    if coarse.shape != (len(COARSE_BITS),) or fine.shape != (FINE,):
+        raise measure.MeasureError(f"need {len(COARSE_BITS)} coarse and {FINE} fine delays")
+    if not (math.isfinite(zero) and np.all(np.isfinite(coarse)) and np.all(np.isfinite(fine))):
+        raise measure.MeasureError("a delay is not finite")
+    if fine[0] != zero:
+        raise measure.MeasureError("the fine curve must start at code 0")
+    codes = np.arange(CODES)
+    delays = fine[codes % FINE].copy()
+    for index, bit in enumerate(COARSE_BITS):
+        delays += ((codes >> bit) & 1) * (coarse[index] - zero)
+    return delays
+
+
+def linearity(delays):
+    """Step, range, INL, DNL and reversals of a transfer curve, one delay per code in order.
+
+    INL is the largest distance from the least-squares line, DNL the largest distance of a
+    step from the mean step, both in seconds. A reversal is a step that is zero or negative.
+    """
+    delays = np.asarray(delays, float)
+    if delays.ndim != 1 or delays.size < 3 or not np.all(np.isfinite(delays)):
+        raise measure.MeasureError("a transfer curve needs three finite delays or more")
+    codes = np.arange(delays.size)
+    span = delays[-1] - delays[0]
+    step = span / (delays.size - 1)
+    slope, offset = np.polyfit(codes, delays, 1)
+    residual = delays - (slope * codes + offset)
+    steps = np.diff(delays)
+    return {
+        "step": step,
+        "range": span,
+        "gain": slope,
+        "inl": float(np.max(np.abs(residual))),
+        "dnl": float(np.max(np.abs(steps - step))),
+        "reversals": int(np.count_nonzero(steps <= 0)),
+        "residual": residual,
+    }
+
+
+def write_csv(path, delays, inner, residual, measured):
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["code", "delay_ps", "dtc_delay_ps", "inl_ps", "measured"])
+        for code in range(CODES):
+            writer.writerow([code, f"{delays[code] * 1e12:.4f}", f"{inner[code] * 1e12:.4f}",
+                             f"{residual[code] * 1e12:.4f}", int(code in measured)])
+
+
+def main():
+    setup = spice.Setup.from_environment()
+
+    # Code 0, each coarse bit, every fine code, then full codes that check the sum
+    coarse_codes = [1 << bit for bit in COARSE_BITS]
+    fine_codes = list(range(1, FINE))
+    codes = [0] + coarse_codes + fine_codes + list(CHECK_CODES)
+    from_ref, from_in, extra = run_codes(setup, setup.folder, codes, "transfer")
+
+    parts = slice(1, 1 + len(coarse_codes)), slice(1 + len(coarse_codes), 1 + len(coarse_codes) + len(fine_codes))
+    delays = combine(from_ref[0], from_ref[parts[0]], np.append(from_ref[0], from_ref[parts[1]]))
+    inner = combine(from_in[0], from_in[parts[0]], np.append(from_in[0], from_in[parts[1]]))
+    checked = from_ref[-len(CHECK_CODES):]
+    combine_error = float(np.max(np.abs(checked - delays[list(CHECK_CODES)])))
+
+    found = linearity(delays)
+    write_csv(setup.folder / "dtc_transfer.csv", delays, inner, found["residual"], set(codes))
+    print(f"transfer: {len(codes)} codes measured (0, each coarse bit, every fine code and "
+          f"{len(CHECK_CODES)} full codes), the other codes are sums of their parts")
+    for name, value, digits in (
+        ("dtc_step_ps", found["step"] * 1e12, 4),
+        ("dtc_range_ps", found["range"] * 1e12, 2),
+        ("dtc_inl_ps", found["inl"] * 1e12, 3),
+        ("dtc_dnl_ps", found["dnl"] * 1e12, 3),
+        ("dtc_min_delay_ps", inner[0] * 1e12, 2),
+        ("dtc_reversals", found["reversals"], 0),
+        ("dtc_combine_err_ps", combine_error * 1e12, 3),
+        ("dtc_extra_edges", extra, 0),
+    ):
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} has no value")
+        print(f"{name} = {value:.{digits}f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"bench dtc failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        spice.cpu_report("dtc")
