@@ -1,0 +1,722 @@
+"""Loop bench: settling run on the oscillator model, then ten reference cycles on transistors."""
+
+import concurrent.futures
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rxpll import lock, measure, spice
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH_FILES = ROOT / "benches" / "loop"
+RTL_FILES = sorted((ROOT / "rtl").glob("*.sv"))
+
+REF_PERIOD = 4e-9
+REF_DELAY = 1e-9
+REF_EDGE = 20e-12
+FCW = 19.2
+ENABLE_CYCLE = 6
+SETTLE_CYCLES = 200
+WINDOW = 5e-12
+LAST_CYCLES = 40
+BRIDGE_DELAY = 10e-12
+C_LOGIC = 0.5e-15
+SETTLE_MAX_STEP = 5e-12
+# At 5 ps the ss transistor run stopped with a zero time step at a REF breakpoint (19 ns), and at 4 ps it ran.
+TRANSISTOR_MAX_STEP = 4e-12
+
+
+def bits(name, count):
+    return [f"{name}{index}" for index in range(count - 1, -1, -1)]
+
+
+CODE_PINS = bits("CODE", 10)
+Q_PINS = bits("Q", 32)
+FINE_PINS = bits("FINE", 8)
+BAND_PINS = bits("BAND", 5)
+P_PINS = bits("P", 3)
+
+
+def fcw_word(fcw):
+    return round(fcw * 65536)
+
+
+def wire_loads(nets, size="c_block"):
+    return "\n".join(f"cw{net.lower()} {net} 0 {{{size}*wire_scale*c_scale}}" for net in nets)
+
+
+def logic_loads(nets):
+    return "\n".join(f"cl{net.lower()} {net} 0 {{{C_LOGIC}*c_scale}}" for net in nets)
+
+
+def compile_logic(folder, parameters, name="loop"):
+    """The loop logic and its bench top as one Icarus image, presets given with -P."""
+    folder = Path(folder)
+    image = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(image)]
+    for key, value in parameters.items():
+        text = f'"{value}"' if isinstance(value, (str, Path)) else str(value)
+        command.append(f"-Ploop_top.{key}={text}")
+    command += [str(path) for path in RTL_FILES]
+    command += [str(BENCH_FILES / "dco_model.v"), str(BENCH_FILES / "loop_top.v")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not image.exists():
+        raise spice.SimulationError(f"iverilog failed: {done.stderr.strip() or done.stdout.strip()}")
+    return image
+
+
+def bridges(image, inputs, outputs, driven):
+    """Sense bridges into the logic, the logic itself, and drive bridges out of it."""
+    digital_in = [f"d_{net.lower()}" for net in inputs]
+    digital_out = [f"d_{net.lower()}" for net in outputs]
+    lines = [
+        f"asense [{' '.join(inputs)}] [{' '.join(digital_in)}] loop_sense",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] loop_logic",
+        f"adrive [{' '.join(f'd_{net.lower()}' for net in driven)}] [{' '.join(f'{net}L' for net in driven)}] loop_drive",
+        f".model loop_sense adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} "
+        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{image}"] delay={BRIDGE_DELAY}',
+        f".model loop_drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+        f"input_load={C_LOGIC} t_rise={BRIDGE_DELAY} t_fall={BRIDGE_DELAY})",
+    ]
+    lines += [f"xbuf{net.lower()} VDDF 0 {net}L {net} loop_buffer" for net in driven]
+    return "\n".join(lines)
+
+
+def settle_deck(setup, image, cycles, data):
+    stop_time = REF_DELAY + (cycles + 1) * REF_PERIOD
+    nets = ["REF", "REFOUT", "CKL", "RSTB", "START", "STOP"] + Q_PINS + CODE_PINS
+    body = f"""
+.include "{BENCH_FILES / 'fixtures.sp'}"
+
+vdd VDD 0 {{vdd}}
+vfixture VDDF 0 {{vdd}}
+vstopin STOPIN 0 0
+
+vref REFS 0 PULSE(0 {{vdd}} {REF_DELAY} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE} {REF_PERIOD})
+xdriver VDDF 0 REFS REF loop_driver
+
+xrefbuf VDD 0 REF REFOUT CKL RSTB refbuf
+xdtc VDD 0 REFOUT START {' '.join(CODE_PINS)} dtc
+xtdc VDD 0 START STOP RSTB {' '.join(Q_PINS)} tdc
+
+{wire_loads(nets)}
+{logic_loads(['CKL'] + Q_PINS)}
+
+{bridges(image, ['CKL', 'STOPIN'] + Q_PINS, ['STOP'] + CODE_PINS + FINE_PINS + BAND_PINS + P_PINS,
+         ['STOP'] + CODE_PINS)}
+
+.options method=trap klu
+.ic v(VDD)={{vdd}} v(VDDF)={{vdd}}
+.tran 1p {stop_time:.6g} 0 {SETTLE_MAX_STEP} uic
+.control
+{spice.WRDATA}
+run
+wrdata {data} v(REF) v(START) v(STOP) v(CKL) v(RSTB)
+.endc
+"""
+    return spice.deck(setup, "loop settling run, oscillator model with transistor refbuf, dtc and tdc", body)
+
+
+# Tuning
+
+def tuning_table(tuning):
+    """Period in seconds for every (band, fine), fitted to the measured points.
+
+    Each measured band gets a polynomial in FINE (quadratic with four points or more), and the
+    bands between or beyond them are interpolated or extrapolated linearly at each FINE code.
+    """
+    by_band = {}
+    for (band, fine), hz in tuning.items():
+        if not (math.isfinite(hz) and hz > 0):
+            raise spice.SimulationError(f"tuning point ({band}, {fine}) has no frequency")
+        by_band.setdefault(band, []).append((fine, hz))
+    fine = np.arange(256)
+    curves = {}
+    for band, points in by_band.items():
+        codes, hz = np.array(points).T
+        order = 2 if codes.size >= 4 else min(1, codes.size - 1)
+        curves[band] = np.polyval(np.polyfit(codes, hz, order), fine)
+    measured = sorted(curves)
+    table = np.zeros((32, 256))
+    for band in range(32):
+        if band in curves:
+            table[band] = curves[band]
+        elif len(measured) == 1:
+            table[band] = curves[measured[0]]
+        else:
+            upper = min(max(np.searchsorted(measured, band), 1), len(measured) - 1)
+            low, high = measured[upper - 1], measured[upper]
+            share = (band - low) / (high - low)
+            table[band] = curves[low] + share * (curves[high] - curves[low])
+    if np.any(table <= 0):
+        raise spice.SimulationError("the tuning fit reaches zero frequency")
+    return 1 / table
+
+
+def write_tuning(path, periods):
+    with open(path, "w") as file:
+        for band in range(32):
+            for fine in range(256):
+                file.write(f"{band} {fine} {periods[band, fine] * 1e12:.6f}\n")
+
+
+def channel_codes(periods, frequency):
+    """BAND whose mid-code is nearest the channel, and the FINE code nearest it in that band."""
+    band = int(np.argmin(np.abs(1 / periods[:, 128] - frequency)))
+    fine = int(np.argmin(np.abs(1 / periods[band] - frequency)))
+    return band, fine
+
+
+def fine_gain(periods, band, fine):
+    """Hz per FINE code about the preset, from the fit."""
+    low, high = max(fine - 8, 0), min(fine + 8, 255)
+    return (1 / periods[band, high] - 1 / periods[band, low]) / (high - low)
+
+
+def dtc_step(transfer, codes):
+    """Seconds per DTC code, a straight-line fit over the codes that the channel uses."""
+    points = sorted((code, delay) for code, delay in transfer.items() if min(codes) <= code <= max(codes))
+    if len(points) < 2:
+        raise spice.SimulationError("the DTC transfer has too few points in the code range used")
+    code, delay = np.array(points).T
+    return float(np.polyfit(code, delay, 1)[0])
+
+
+def loop_gains(step_tdc, hz_per_code, period):
+    """ALPHA (u4.12) and BETA (u0.16) words for a per-cycle loop gain of 0.06.
+
+    The RTL's own presets (0.2 and 0.003 codes per TDC step) assume 3 ps and 1 MHz a code, so
+    both are scaled by the measured gains and keep their ratio.
+    """
+    scale = 0.06 * step_tdc / (hz_per_code * REF_PERIOD * period) / (819 / 4096)
+    return round(819 * scale), max(round(197 * scale), 1)
+
+
+# Settling run
+
+def read_waves(path):
+    """wrdata columns by lower-case name, since ngspice keeps the case of some vectors and not others."""
+    return {name.lower(): values for name, values in spice.read_table(path).items()}
+
+
+def edge_times(table, name, level):
+    return measure.crossings(table["time"], table[f"v({name.lower()})"], level)
+
+
+def settle_errors(setup, folder, name, parameters, cycles, centre):
+    """One settling deck: its phase error per cycle, REF edge times and the logic's log."""
+    image = compile_logic(folder, parameters, name)
+    data = folder / f"{name}.txt"
+    spice.run(settle_deck(setup, image, cycles, data), folder, name)
+    table = read_waves(data)
+    level = setup.vdd / 2
+    reference, start = edge_times(table, "REF", level), edge_times(table, "START", level)
+    errors = lock.phase_errors(reference, start, edge_times(table, "STOP", level), centre)
+    extra = lock.cycle_starts(reference, start)[2]
+    divider = Path(parameters["DIVIDER_LOG"]).read_text()
+    if "missing" in divider or "above one period" in divider:
+        raise spice.SimulationError(f"the oscillator model stopped short: {parameters['DIVIDER_LOG']}")
+    return errors, reference, read_logic(parameters["LOGIC_LOG"]), extra
+
+
+def read_logic(path):
+    """cycle, time, band, fine, code, p, error, stop_missing and the filter output at every CKL edge."""
+    rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    if not rows or any(len(row) != 9 for row in rows):
+        raise spice.SimulationError(f"{path} is empty or garbled")
+    return np.array(rows, dtype=float)
+
+
+def settling_run(setup, plan):
+    """Pre-run with the loop open to find the starting phase, then the 200-cycle run."""
+    folder = setup.folder / "settle"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_tuning(folder / "tuning.txt", plan["periods"])
+    period = plan["periods"][plan["band"], plan["fine"]]
+    parameters = {
+        "FCW": fcw_word(FCW),
+        "BAND": plan["band"],
+        "FINE": plan["fine"],
+        "DTC_GAIN": plan["gain_word"],
+        "ALPHA": plan["alpha"],
+        "BETA": plan["beta"],
+        "BEHAVIOURAL_DCO": 1,
+        "TUNING_FILE": folder / "tuning.txt",
+        "MMD_PS": plan["mmd"] * 1e12,
+        "RETIME_PERIODS": plan["retime_periods"],
+        "CKQ_PS": plan["ckq"] * 1e12,
+        "FIRST_EDGE_PS": (REF_DELAY + plan["first_stop"] - plan["retime_periods"] * period - plan["ckq"]) * 1e12,
+    }
+
+    # Open loop, to find where STOP sits once the pipeline has filled
+    opened = dict(parameters, ENABLE_CYCLE=10**6, DIVIDER_LOG=folder / "divider_open.txt",
+                  LOGIC_LOG=folder / "logic_open.txt")
+    errors, _, _, _ = settle_errors(setup, folder, "settle_open", opened, ENABLE_CYCLE + 1, plan["centre"])
+    tail = np.arange(ENABLE_CYCLE - 2, ENABLE_CYCLE + 1)
+    if not np.all(np.isfinite(errors[tail])):
+        raise spice.SimulationError("the open-loop pre-run lost STOP")
+    slope, offset = np.polyfit(tail, errors[tail], 1)
+    predicted = offset + slope * ENABLE_CYCLE
+
+    # Closed from ENABLE_CYCLE with the starting error moved to plan["start_error"]
+    shifted = parameters["FIRST_EDGE_PS"] + (plan["start_error"] - predicted) * 1e12
+    closed = dict(parameters, ENABLE_CYCLE=ENABLE_CYCLE, FIRST_EDGE_PS=shifted,
+                  DIVIDER_LOG=folder / "divider.txt", LOGIC_LOG=folder / "logic.txt")
+    errors, reference, logic, extra = settle_errors(setup, folder, "settle", closed, ENABLE_CYCLE + SETTLE_CYCLES,
+                                                    plan["centre"])
+    return {"errors": errors, "reference": reference, "logic": logic, "extra_starts": extra}
+
+
+# Transistor run
+
+# AUX0 clocks the MMD and this phase the retimer, as wired in analog/rxpll.sp
+RETIMER_PHASE = 6
+LEAD_CYCLES = 4
+STEP_CYCLE = 7
+TRANSISTOR_CYCLES = 10
+ALIGN_TRIES = 4
+ALIGN_TOLERANCE = 2e-3
+
+
+def lanes():
+    lines = []
+    for phase in range(8):
+        for lane in range(4):
+            lines.append(f"clane{phase}{lane} PH{phase} 0 {{c_lane*wire_scale*c_scale}}")
+            lines.append(f"xsampler{phase}{lane} VDDF 0 PH{phase} sampler")
+    return "\n".join(lines)
+
+
+def bias_point(setup, folder, band, fine):
+    """Node voltages of bias and dco at the preset codes, to start the transistor run from.
+
+    The whole loop has no operating point that Newton's method finds (the ring, the TDC latches
+    and the dynamic MMD nodes), so the transistor run starts from initial conditions instead.
+    The DCO's bias filter settles over microseconds, so its nodes must start where this
+    operating point puts them.
+    """
+    codes = "\n".join(f"v{pin.lower()} {pin} 0 {{vdd*{(value >> index) & 1}}}"
+                      for pins, value in ((BAND_PINS, band), (FINE_PINS, fine))
+                      for index, pin in zip(range(len(pins) - 1, -1, -1), pins))
+    body = f"""
+vdd VDD 0 {{vdd}}
+venable ENB 0 0
+{codes}
+xbias VDD 0 ENB IB0 IB1 bias
+xib1 IB1 IB1 VDD VDD pfet nf=4 len=40n
+xdco VDD 0 IB0 {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} R0 R1 R2 R3 R4 R5 R6 R7 dco
+.options method=trap
+.control
+op
+print all
+.endc
+"""
+    log = spice.run(spice.deck(setup, "bias and dco operating point for the loop transistor run", body), folder,
+                    "bias_point")
+    values = {}
+    for line in log.split("\n"):
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name, text = parts[0].strip().lower(), parts[1].strip()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if not (name.startswith(("xbias.", "xdco.")) or name in ("ib0", "ib1")):
+            continue
+        if name.startswith("xdco.r") and name[6:].isdigit():
+            continue
+        try:
+            values[name] = float(text.split()[0])
+        except ValueError:
+            continue
+    if not any(name.startswith("xbias.") for name in values) or not any(name.startswith("xdco.") for name in values):
+        raise spice.SimulationError(f"{folder / 'bias_point.log'}: no bias or dco node voltages")
+    return values
+
+
+def transistor_deck(setup, image, ref_delay, stop_time, data, start, probes=None):
+    driven = CODE_PINS + FINE_PINS + BAND_PINS + P_PINS
+    phases = " ".join(f"PH{phase}" for phase in range(8))
+    if probes is None:
+        probes = ["REF", "xpll.START", "STOP", "CKL", "xpll.AUX0", f"xpll.AUX{RETIMER_PHASE}", "xpll.DIV"] + P_PINS
+        vectors = " ".join(f"v({probe})" for probe in probes) + " i(vdd)"
+    else:
+        vectors = " ".join(f"v({probe})" for probe in probes)
+    body = f"""
+.include "{ROOT / 'analog' / 'rxpll.sp'}"
+.include "{ROOT / 'benches' / 'sampler.sp'}"
+.include "{BENCH_FILES / 'fixtures.sp'}"
+
+vdd VDD 0 {{vdd}}
+vfixture VDDF 0 {{vdd}}
+venable ENBS 0 0
+xenable VDDF 0 ENBS ENB loop_buffer
+
+vref REFS 0 PULSE(0 {{vdd}} {ref_delay:.6g} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE} {REF_PERIOD})
+xdriver VDDF 0 REFS REF loop_driver
+
+xpll VDD 0 REF ENB {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} {' '.join(CODE_PINS)}
++ {' '.join(P_PINS)} {' '.join(Q_PINS)} CKL STOP {phases} rxpll
+
+{lanes()}
+{logic_loads(['CKL', 'STOP'] + Q_PINS)}
+
+{bridges(image, ['CKL', 'STOP'] + Q_PINS, ['STOPX'] + driven, driven)}
+
+* Bias and dco start from their own operating point, the ring from a pattern that starts it,
+* the supplies at vdd and every other node from zero. With uic a capacitor to VDD takes its
+* initial voltage from these values, so VDD must be among them.
+.ic {start}
+.options method=trap klu
+.tran 1p {stop_time:.6g} 0 {TRANSISTOR_MAX_STEP} uic
+.control
+{spice.WRDATA}
+run
+wrdata {data} {vectors}
+.endc
+"""
+    return spice.deck(setup, "loop transistor run, every analog block on transistors", body)
+
+
+# The DCO's filtered gate biases, which hold their starting value for microseconds
+FILTER_NODES = ("xdco.vb", "xdco.vd")
+
+
+def initial_conditions(setup, bias):
+    start = {f"xpll.{node}": value for node, value in bias.items()}
+    start.update({f"xpll.R{index}": setup.vdd if index >= 4 else 0.0 for index in range(8)})
+    start.update(VDD=setup.vdd, VDDF=setup.vdd)
+    return "\n+ ".join(f"v({node})={value:.7g}" for node, value in sorted(start.items()))
+
+
+def filter_start(setup, folder, plan, parameters):
+    """Starting values for the DCO's filter nodes that land them on their operating point.
+
+    With uic the device charges settle in the first femtoseconds and kick the filter nodes by
+    a few millivolts (5 mV on the starving gate at tt, which is 5 % of the ring frequency), and
+    the filter keeps that error. A 30 ps run measures the kick, and the start is moved against it.
+    """
+    missing = [node for node in FILTER_NODES if node not in plan["bias_point"]]
+    if missing:
+        raise spice.SimulationError(f"the bias point has no {', '.join(missing)}")
+    bias = dict(plan["bias_point"])
+    image = compile_logic(folder, parameters, "kick")
+    for attempt in range(3):
+        data = folder / "kick.txt"
+        deck = transistor_deck(setup, image, REF_DELAY, 30e-12, data, initial_conditions(setup, bias),
+                               [f"xpll.{node}" for node in FILTER_NODES])
+        spice.run(deck, folder, "kick")
+        table = read_waves(data)
+        errors = {node: plan["bias_point"][node] - table[f"v(xpll.{node})"][-1] for node in FILTER_NODES}
+        if max(abs(error) for error in errors.values()) < 0.2e-3:
+            break
+        for node, error in errors.items():
+            bias[node] += error
+    return bias
+
+
+def transistor_deck_run(setup, folder, name, parameters, ref_delay, cycles, plan):
+    image = compile_logic(folder, parameters, name)
+    data = folder / f"{name}.txt"
+    stop_time = ref_delay + cycles * REF_PERIOD + 2.5e-9
+    start = initial_conditions(setup, plan["start"])
+    spice.run(transistor_deck(setup, image, ref_delay, stop_time, data, start), folder, name)
+    table = read_waves(data)
+    level = setup.vdd / 2
+    names = ("REF", "xpll.START", "STOP", "xpll.AUX0", f"xpll.AUX{RETIMER_PHASE}", "xpll.DIV")
+    edges = {name: edge_times(table, name, level) for name in names}
+    errors = lock.phase_errors(edges["REF"], edges["xpll.START"], edges["STOP"], plan["centre"])
+    return table, edges, errors, read_logic(parameters["LOGIC_LOG"])
+
+
+def transistor_parameters(plan):
+    return {
+        "FCW": fcw_word(FCW),
+        "BAND": plan["band"],
+        "FINE": plan["fine"],
+        "DTC_GAIN": plan["gain_word"],
+        "ALPHA": plan["alpha"],
+        "BETA": plan["beta"],
+        "BEHAVIOURAL_DCO": 0,
+    }
+
+
+def ring_frequency(setup, folder, plan, parameters):
+    """Frequency of AUX0 after the first 1.2 ns of a short transistor run at the preset codes."""
+    image = compile_logic(folder, parameters, "ring")
+    data = folder / "ring.txt"
+    deck = transistor_deck(setup, image, REF_DELAY, 2.5e-9, data, initial_conditions(setup, plan["start"]),
+                           ["xpll.AUX0"])
+    spice.run(deck, folder, "ring")
+    table = read_waves(data)
+    edges = edge_times(table, "xpll.AUX0", setup.vdd / 2)
+    late = edges[edges > 1.2e-9]
+    if late.size < 3:
+        raise spice.SimulationError("the ring did not run in the short transistor run")
+    return (late.size - 1) / (late[-1] - late[0])
+
+
+def transistor_alignment(setup, plan, frequency):
+    """Presets that hold the transistor ring on the channel, then an open-loop run to place REF.
+
+    The tuning points come from the DCO's own bench, whose loads differ a little from the loop's,
+    so the ring is run in place at the preset codes, the whole tuning fit is scaled to match it
+    and FINE is chosen again in the same band (the band only if FINE would reach a rail), at
+    most twice.
+    """
+    folder = setup.folder / "transistor"
+    folder.mkdir(parents=True, exist_ok=True)
+    tried = {}
+    for _ in range(ALIGN_TRIES):
+        plan["bias_point"] = bias_point(setup, folder, plan["band"], plan["fine"])
+        opened = dict(transistor_parameters(plan), ENABLE_CYCLE=10**6, LOGIC_LOG=folder / "logic_open.txt")
+        plan["start"] = filter_start(setup, folder, plan, opened)
+        measured = ring_frequency(setup, folder, plan, opened)
+        tried[plan["band"], plan["fine"]] = (measured, plan["bias_point"], plan["start"], opened)
+        plan["periods"] = plan["periods"] * (1 / plan["periods"][plan["band"], plan["fine"]]) / measured
+        codes = (plan["band"], int(np.argmin(np.abs(1 / plan["periods"][plan["band"]] - frequency))))
+        if codes[1] in (0, 255):
+            codes = channel_codes(plan["periods"], frequency)
+        print(f"ring at {measured / 1e9:.4f} GHz with band {plan['band']} fine {plan['fine']}", flush=True)
+        if codes in tried:
+            break
+        plan["band"], plan["fine"] = codes
+
+    # Near a code the ring's measured frequency is not quite monotonic, so the search can swap
+    # between two neighbours. The code measured nearest the channel is kept.
+    best = min(tried, key=lambda code: abs(tried[code][0] - frequency))
+    measured, plan["bias_point"], plan["start"], opened = tried[best]
+    plan["band"], plan["fine"] = best
+    plan["periods"] = plan["periods"] * (1 / plan["periods"][best]) / measured
+    if abs(measured - frequency) > ALIGN_TOLERANCE * frequency:
+        raise spice.SimulationError(f"the ring came no nearer the channel than {measured / 1e9:.4f} GHz")
+
+    table, edges, errors, _ = transistor_deck_run(setup, folder, "align", opened, REF_DELAY, LEAD_CYCLES, plan)
+    aligned = errors[LEAD_CYCLES - 1:LEAD_CYCLES + 1]
+    if not np.all(np.isfinite(aligned)):
+        raise spice.SimulationError("the open-loop transistor run lost STOP")
+    return {"edges": edges, "ref_delay": REF_DELAY + float(np.mean(aligned))}
+
+
+def transistor_locked(setup, plan):
+    """Ten cycles from lock on transistors, with the DTC stepping START by about 30 ps."""
+    folder = setup.folder / "transistor"
+    closed = dict(transistor_parameters(plan), ENABLE_CYCLE=LEAD_CYCLES, STEP_CYCLE=STEP_CYCLE,
+                  CODE_STEP=plan["code_step"], LOGIC_LOG=folder / "logic.txt")
+    cycles = LEAD_CYCLES + TRANSISTOR_CYCLES - 1
+    table, edges, errors, logic = transistor_deck_run(setup, folder, "transistor", closed, plan["ref_delay"],
+                                                      cycles, plan)
+    return {"table": table, "edges": edges, "errors": errors, "logic": logic}
+
+
+def transistor_checks(run, vdd):
+    """Supply power over the locked cycles, the count of every division and the first correction."""
+    edges, table, errors, logic = run["edges"], run["table"], run["errors"], run["logic"]
+    reference = edges["REF"]
+    window = (table["time"] >= reference[LEAD_CYCLES]) & (table["time"] < reference[-1])
+    power = -float(np.mean(table["i(vdd)"][window])) * vdd
+
+    stops = edges["STOP"]
+    stops = stops[(stops > reference[LEAD_CYCLES - 1]) & (stops < edges["xpll.AUX0"][-1])]
+    p_values = lock.bus_values(table["time"], [table[f"v({pin.lower()})"] for pin in P_PINS], stops, vdd / 2)
+    counted, expected = lock.division_counts(edges["xpll.AUX0"], stops, p_values)
+
+    # The offset lands with the code written at CKL edge STEP_CYCLE, so the first REF edge after
+    # it carries the step, the next CKL edge samples it and the one after that corrects. CKL edges
+    # are counted from the logic's own log, since a start from initial conditions adds one.
+    # The filter output is taken before dither, so a one-code dither step cannot pass for a correction.
+    control = {int(row[0]): row[8] / 65536 for row in logic}
+    step_time = {int(row[0]): row[1] * 1e-12 for row in logic}[STEP_CYCLE]
+    stepped = int(np.searchsorted(reference, step_time))
+    first_step = control[STEP_CYCLE + 2] - control[STEP_CYCLE + 1]
+    phase_step = errors[stepped] - errors[stepped - 1]
+    return {
+        "power": power,
+        "counted": counted,
+        "expected": expected,
+        "count_errors": int(np.count_nonzero(counted != expected)),
+        "first_step": first_step,
+        "phase_step": phase_step,
+        "right_sign": bool(first_step != 0 and np.sign(first_step) == np.sign(phase_step)),
+    }
+
+
+# Characterisation
+
+def channel_tuning(setup, folder, frequency):
+    """Tuning points around the channel: a coarse band sweep, then FINE across the chosen band."""
+    from rxpll import tuning as dco
+
+    tuning = dict(dco.measure_tuning(setup, folder, [(band, 128) for band in (0, 8, 16, 24, 31)]))
+    for _ in range(3):
+        measured = sorted(band for band, fine in tuning if fine == 128)
+        hz = np.array([tuning[band, 128] for band in measured])
+        guess = int(round(np.interp(frequency, hz, measured))) if np.all(np.diff(hz) > 0) else measured[
+            int(np.argmin(np.abs(hz - frequency)))]
+        wanted = {(band, 128) for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31}
+        wanted |= {(guess, fine) for fine in (0, 64, 192, 255)}
+        wanted -= set(tuning)
+        if not wanted:
+            break
+        tuning.update(dco.measure_tuning(setup, folder, sorted(wanted)))
+    return tuning
+
+
+def divider_timing(edges, period):
+    """MMD delay, retimer placement and clock-to-Q from the open-loop transistor run.
+
+    A division ends at the last MMD clock edge before the divider's output rises. The retimer
+    captures on its first clock edge after that output, and its setup and hold are the gaps to
+    that edge and to the one before it.
+    """
+    clock, divider = edges["xpll.AUX0"], edges["xpll.DIV"]
+    retimer, stop = edges[f"xpll.AUX{RETIMER_PHASE}"], edges["STOP"]
+    rows = []
+    for output in divider[1:]:
+        ends, captures, before = clock[clock < output], retimer[retimer > output], retimer[retimer <= output]
+        if not (ends.size and captures.size and before.size):
+            continue
+        stops = stop[(stop > captures[0]) & (stop < captures[0] + period)]
+        if not stops.size:
+            continue
+        rows.append((output - ends[-1], captures[0] - ends[-1], stops[0] - captures[0], captures[0] - output,
+                     output - before[-1]))
+    if len(rows) < 2:
+        raise spice.SimulationError("the open-loop transistor run shows fewer than two whole divisions")
+    rows = np.array(rows)
+    return {
+        "mmd": float(np.median(rows[:, 0])),
+        "retime_periods": float(np.median(rows[:, 1])) / period,
+        "ckq": float(np.median(rows[:, 2])),
+        "setup": float(np.min(rows[:, 3])),
+        "hold": float(np.min(rows[:, 4])),
+    }
+
+
+def cpu_line(part, since):
+    now = spice.cpu_seconds()
+    print(f"CPU time of the {part}: {now - since:.1f} s", flush=True)
+    return now
+
+
+def figure(name, value, digits=2):
+    if math.isfinite(value):
+        print(f"{name} = {value:.{digits}f}", flush=True)
+    else:
+        print(f"{name} has no value: {value}", flush=True)
+
+
+def write_phase_csv(path, reference, errors, logic, first_cycle):
+    fine = {int(row[0]): row for row in logic}
+    with open(path, "w") as file:
+        file.write("cycle,time_ns,phase_error_ps,band,fine,code,p\n")
+        for cycle in range(first_cycle, errors.size):
+            row = fine.get(cycle)
+            codes = (f"{int(row[2])},{int(row[3])},{int(row[4])},{int(row[5])}" if row is not None else ",,,")
+            file.write(f"{cycle - first_cycle},{(reference[cycle] - reference[first_cycle]) * 1e9:.4f},"
+                       f"{errors[cycle] * 1e12:.4f},{codes}\n")
+
+
+def characterise(setup, frequency):
+    """Tuning points, TDC thresholds and DTC transfer at this corner, each in its own folder and process."""
+    from rxpll.benches import dtc, tdc
+
+    # At FCW 19.2 the codes are near gain * k / 5 (k = 0 to 5), so the gain is fitted again on those
+    def transfer():
+        codes = [round(code) for code in np.linspace(0, 1023, 9)]
+        found = dtc.measure_transfer(setup, setup.folder / "dtc", codes)
+        rough = (1 / frequency) / dtc_step(found, codes)
+        fitted = sorted({min(round(rough * k / 5), 1023) for k in range(6)})
+        found.update(dtc.measure_transfer(setup, setup.folder / "dtc", fitted, "transfer_fit"))
+        return found, fitted
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        tuning = pool.submit(channel_tuning, setup, setup.folder / "tuning", frequency)
+        thresholds = pool.submit(tdc.measure_thresholds, setup, setup.folder / "tdc")
+        dtc_transfer = pool.submit(transfer)
+        return tuning.result(), thresholds.result(), dtc_transfer.result()
+
+
+def main():
+    setup = spice.Setup.from_environment()
+    frequency = FCW / REF_PERIOD
+    period = 1 / frequency
+    clock = spice.cpu_seconds()
+
+    # Blocks at this corner
+    tuning, thresholds, (transfer, codes) = characterise(setup, frequency)
+    periods = tuning_table(tuning)
+    band, fine = channel_codes(periods, frequency)
+    thresholds = np.sort(np.asarray(thresholds, dtype=float))
+    if thresholds.size != 32 or not np.all(np.isfinite(thresholds)):
+        raise spice.SimulationError("the TDC threshold measurement did not give 32 thresholds")
+    centre = (thresholds[15] + thresholds[16]) / 2
+    step_tdc = (thresholds[-1] - thresholds[0]) / 31
+    step_dtc = dtc_step(transfer, codes)
+    gain = period / step_dtc
+    code_step = round(30e-12 / step_dtc)
+    if not (0 < gain and gain + code_step <= 1023):
+        raise spice.SimulationError(f"a DTC gain of {gain:.1f} codes a period does not fit the code range")
+    clock = cpu_line("tuning points, TDC thresholds and DTC transfer", clock)
+
+    plan = {
+        "periods": periods, "band": band, "fine": fine, "centre": centre, "gain_word": round(gain * 256),
+        "alpha": 819, "beta": 197, "code_step": code_step, "start_error": 30e-12,
+    }
+
+    # Ring in place, then divider and retimer from the open-loop run that also aligns REF
+    aligned = transistor_alignment(setup, plan, frequency)
+    plan["alpha"], plan["beta"] = loop_gains(step_tdc, fine_gain(plan["periods"], plan["band"], plan["fine"]),
+                                             plan["periods"][plan["band"], plan["fine"]])
+    print(f"channel band {plan['band']} fine {plan['fine']}, TDC step {step_tdc * 1e12:.3f} ps, "
+          f"centre {centre * 1e12:.2f} ps, DTC step {step_dtc * 1e12:.4f} ps, gain {gain:.1f} codes, "
+          f"alpha word {plan['alpha']}, beta word {plan['beta']}", flush=True)
+    timing = divider_timing(aligned["edges"], period)
+    plan.update(timing, ref_delay=aligned["ref_delay"],
+                first_stop=transfer[min(transfer, key=lambda code: abs(code - gain))] + centre + 100e-12)
+    clock = cpu_line("open-loop transistor run", clock)
+
+    # Settling run and transistor run side by side, one ngspice process each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, setup, plan)
+        transistor = pool.submit(transistor_locked, setup, plan)
+        settle, run = settling.result(), transistor.result()
+    clock = cpu_line("settling run and locked transistor run", clock)
+
+    errors = settle["errors"][ENABLE_CYCLE:]
+    write_phase_csv(setup.folder / "phase_error.csv", settle["reference"], settle["errors"], settle["logic"],
+                    ENABLE_CYCLE)
+    settled = lock.settle_index(errors, WINDOW)
+    settle_locked = lock.locked(errors, WINDOW, LAST_CYCLES)
+    checks = transistor_checks(run, setup.vdd)
+    write_phase_csv(setup.folder / "transistor_phase_error.csv", run["edges"]["REF"], run["errors"], run["logic"],
+                    LEAD_CYCLES)
+
+    # Figures
+    locked = settle_locked and checks["count_errors"] == 0 and checks["right_sign"]
+    # Supply power of every analog block with the lane loads. The logic is in d_cosim, so its power is not in it.
+    figure("power_mw", checks["power"] * 1e3, 3)
+    figure("start_error_ps", errors[0] * 1e12)
+    figure("settle_ns", (settled * REF_PERIOD * 1e9) if settled is not None else float("nan"), 1)
+    figure("residual_ps", lock.residual(errors, LAST_CYCLES) * 1e12)
+    figure("count_errors", checks["count_errors"], 0)
+    figure("start_extra_edges", settle["extra_starts"], 0)
+    figure("first_fine_step", checks["first_step"], 3)
+    figure("phase_step_ps", checks["phase_step"] * 1e12)
+    figure("retimer_setup_ps", timing["setup"] * 1e12)
+    figure("retimer_hold_ps", timing["hold"] * 1e12)
+    figure("locked", float(locked), 0)
+    spice.cpu_report("loop")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, lock.LockError, measure.MeasureError, ImportError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        spice.cpu_report("loop")
+        sys.exit(1)

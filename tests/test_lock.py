@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+from rxpll import lock
+
+PERIOD = 4e-9
+CENTRE = 46.5e-12
+
+
+def edges(errors, start_delay=300e-12):
+    """REF, START and STOP edges whose phase errors are the given ones."""
+    errors = np.asarray(errors, dtype=float)
+    reference = 1e-9 + PERIOD * np.arange(errors.size)
+    start = reference + start_delay
+    stop = start + CENTRE + errors
+    return reference, start, stop
+
+
+def test_phase_error_known_answer():
+    reference, start, stop = edges([30e-12, -12e-12, 2.5e-12])
+    errors = lock.phase_errors(reference, start, stop, CENTRE)
+    assert errors == pytest.approx([30e-12, -12e-12, 2.5e-12], abs=1e-16)
+
+
+def test_phase_error_sign_and_swapped_edges():
+    reference, start, stop = edges([20e-12, 20e-12])
+    swapped = lock.phase_errors(reference, stop, start, CENTRE)
+    assert swapped == pytest.approx([-2 * CENTRE - 20e-12] * 2, abs=1e-16)
+
+
+def test_stop_ahead_of_start_pairs_within_its_cycle():
+    reference, start, stop = edges([-80e-12, -80e-12, 5e-12])
+    errors = lock.phase_errors(reference, start, stop, CENTRE)
+    assert errors == pytest.approx([-80e-12, -80e-12, 5e-12], abs=1e-16)
+
+
+def test_missing_stop_gives_nan_and_no_lock():
+    reference, start, stop = edges(np.zeros(50))
+    errors = lock.phase_errors(reference, start, np.delete(stop, 45), CENTRE)
+    assert np.isnan(errors[45]) and np.isfinite(errors[44])
+    assert not lock.locked(errors)
+    assert lock.residual(errors) == float("inf")
+
+
+def test_garbled_start_edges_fail():
+    reference, start, stop = edges(np.zeros(5))
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(reference, np.delete(start, 2), stop, CENTRE)
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(reference, start[::-1], stop, CENTRE)
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(reference, start, [], CENTRE)
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(reference[:1], start[:1], stop[:1], CENTRE)
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(reference, start, stop, float("nan"))
+
+
+def test_a_late_second_start_is_counted_not_timed():
+    reference, start, stop = edges([7e-12, -3e-12, 1e-12])
+    glitched = np.sort(np.append(start, start[1] + 1.9e-9))
+    errors = lock.phase_errors(reference, glitched, stop, CENTRE)
+    assert errors == pytest.approx([7e-12, -3e-12, 1e-12], abs=1e-16)
+    found, period, extra = lock.cycle_starts(reference, glitched)
+    assert extra == 1 and period == pytest.approx(PERIOD)
+    assert found == pytest.approx(start, abs=1e-18)
+
+
+def test_residual_picks_the_worst_either_way():
+    errors = np.zeros(60)
+    errors[30], errors[50] = 4e-12, -4.5e-12
+    assert lock.residual(errors) == pytest.approx(4.5e-12)
+    errors[30], errors[50] = -4.5e-12, 4e-12
+    assert lock.residual(errors) == pytest.approx(4.5e-12)
+    errors[10] = 50e-12
+    assert lock.residual(errors) == pytest.approx(4.5e-12)
+
+
+def test_lock_window_and_length():
+    errors = np.full(60, 4.9e-12)
+    assert lock.locked(errors)
+    errors[-1] = -5.1e-12
+    assert not lock.locked(errors)
+    with pytest.raises(lock.LockError):
+        lock.locked(np.zeros(39))
+
+
+def test_settle_index():
+    errors = np.array([30, 20, 4, -6, 3, 2, -4, 1]) * 1e-12
+    assert lock.settle_index(errors) == 4
+    assert lock.settle_index(errors[::-1]) is None
+    assert lock.settle_index(np.zeros(3)) == 0
+    assert lock.settle_index(np.array([1e-12, np.nan, 1e-12])) == 2
+
+
+def test_bus_values_msb_first():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    high, low = np.full(4, 0.7), np.zeros(4)
+    step = np.array([0.0, 0.0, 0.7, 0.7])
+    values = lock.bus_values(t, [high, low, step], [0.5, 2.5], 0.35)
+    assert list(values) == [4, 5]
+    with pytest.raises(lock.LockError):
+        lock.bus_values(t, [high], [3.5], 0.35)
+    with pytest.raises(lock.LockError):
+        lock.bus_values(t, [high[:3]], [1.0], 0.35)
+
+
+def test_division_counts_known_answer():
+    clock = 10e-12 + 208e-12 * np.arange(200)
+    moduli = [19, 20, 19, 19]
+    stop = 40e-12 + 208e-12 * np.concatenate([[0], np.cumsum(moduli)])
+    p_values = np.array(moduli + [19]) - 16
+    counted, expected = lock.division_counts(clock, stop, p_values)
+    assert list(counted) == moduli and list(expected) == moduli
+    assert lock.count_errors(clock, stop, p_values) == 0
+    assert lock.count_errors(clock, stop, np.array([4, 3, 3, 3, 3])) == 2
+    assert lock.count_errors(clock, stop, p_values[::-1]) == 2
+
+
+def test_division_counts_bad_input():
+    clock = 208e-12 * np.arange(100)
+    stop = np.array([1e-9, 5e-9, 9e-9])
+    with pytest.raises(lock.LockError):
+        lock.division_counts(clock, stop, [3, 3])
+    with pytest.raises(lock.LockError):
+        lock.division_counts(clock, np.array([1e-9, 30e-9]), [3, 3])
+    with pytest.raises(lock.LockError):
+        lock.division_counts(clock, stop[::-1], [3, 3, 3])
+
+
+# Loop bench helpers
+
+def test_tuning_fit_known_answer():
+    from rxpll.benches import loop
+
+    tuning = {(band, fine): 4.0e9 + 0.1e9 * band + 1e6 * fine for band in (2, 6) for fine in (0, 128, 255)}
+    periods = loop.tuning_table(tuning)
+    assert 1 / periods[4, 100] == pytest.approx(4.5e9, rel=1e-9)
+    assert 1 / periods[8, 0] == pytest.approx(4.8e9, rel=1e-9)
+    assert loop.channel_codes(periods, 4.32e9) == (2, 120)
+    assert loop.fine_gain(periods, 2, 120) == pytest.approx(1e6, rel=1e-6)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.tuning_table({(3, 0): float("nan")})
+
+
+def test_dtc_step_and_gains():
+    from rxpll.benches import loop
+
+    transfer = {code: 150e-12 + 0.5e-12 * code for code in (0, 100, 200, 300, 900)}
+    transfer[900] += 20e-12
+    assert loop.dtc_step(transfer, [0, 300]) == pytest.approx(0.5e-12)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.dtc_step(transfer, [400, 500])
+    alpha, beta = loop.loop_gains(3e-12, 1e6, 1 / 4.8e9)
+    assert alpha == pytest.approx(819 * 0.06 / 0.0556, rel=0.02)
+    assert beta / alpha == pytest.approx(197 / 819, rel=0.02)
+    slower, _ = loop.loop_gains(3e-12, 2e6, 1 / 4.8e9)
+    assert slower == pytest.approx(alpha / 2, abs=1)
+
+
+def test_divider_timing_known_answer():
+    from rxpll.benches import loop
+
+    period = 1 / 4.8e9
+    clock = 10e-12 + period * np.arange(120)
+    ends = clock[[19, 38, 58, 77]]
+    edges = {
+        "xpll.AUX0": clock,
+        "xpll.AUX6": clock + 0.75 * period,
+        "xpll.DIV": ends + 40e-12,
+        "STOP": ends + 0.75 * period + 25e-12,
+    }
+    timing = loop.divider_timing(edges, period)
+    assert timing["mmd"] == pytest.approx(40e-12)
+    assert timing["retime_periods"] == pytest.approx(0.75)
+    assert timing["ckq"] == pytest.approx(25e-12)
+    assert timing["setup"] == pytest.approx(0.75 * period - 40e-12)
+    assert timing["hold"] == pytest.approx(40e-12 + 0.25 * period)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.divider_timing(dict(edges, STOP=edges["STOP"][:1]), period)
