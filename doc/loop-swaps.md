@@ -1,6 +1,6 @@
 # Loop bench block swaps
 
-The settling run was first closed on behavioural blocks and then given its transistor blocks one at a time, refbuf, then DTC, then TDC. The oscillator, divider and retimer stay behavioural in this run (`benches/loop/dco_model.v`), and the RTL runs in d_cosim with them. This note keeps the swaps that failed and why. Every run below was a hand run of the settling deck that `rxpll/benches/loop.py` writes, at tt, from a 30 ps starting error, and the figures are from the schematic.
+The settling run was first closed on behavioural blocks and then given its transistor blocks one at a time, refbuf, then DTC, then TDC. The oscillator, divider and retimer stay behavioural in this run (`benches/loop/dco_model.v`), and the RTL runs in d_cosim with them. This note keeps the swaps that failed and why. Every run below was a standalone run of the settling deck that `rxpll/benches/loop.py` writes, at tt, from a 30 ps starting error, and the figures are from the schematic.
 
 ## Behavioural loop
 
@@ -21,7 +21,7 @@ At FCW 19.2 the DTC code cycles through about 0, 0.2, 0.4, 0.6 and 0.8 of the ga
 
 In the locked run the error undershoots to about −10 ps before it comes back. The preset FINE leaves the oscillator a fraction of a code off the channel, and the proportional path holds that offset as phase until the integrator takes it over, with a time constant of about 70 cycles.
 
-The block figures behind that run were made by hand at tt: the TDC thresholds by the TDC bench's own `measure_thresholds`, and the tuning points and the DTC transfer by small decks of our own, because the DCO bench's `measure_tuning` did not exist yet.
+The block figures behind that run were made outside the bench at tt: the TDC thresholds by the TDC bench's own `measure_thresholds`, and the tuning points and the DTC transfer by small decks of our own, because the DCO bench's `measure_tuning` did not exist yet.
 
 ## Run time
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first cut had RVT stages of 16 fins at 20 nm and band switches of 2 to 32 fins per bit on every ring node. Its first tuning deck at tt (hand run, one code) gave 2.98 GHz at BAND 16 and FINE 128, with VR at 0.57 V, where the range needs about 4.4 GHz near mid-code.
+The first cut had RVT stages of 16 fins at 20 nm and band switches of 2 to 32 fins per bit on every ring node. Its first tuning deck at tt (standalone run, one code) gave 2.98 GHz at BAND 16 and FINE 128, with VR at 0.57 V, where the range needs about 4.4 GHz near mid-code.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With keepers at a third of the stage (24 fins against 72), a hand deck of the DCO and its eight phase buffers at tt (ngspice in a scratch folder) forced the ring into the pattern R0, R2, R4, R6 high and R1, R3, R5, R7 low with 60 ps current pulses, then released it. The ring never left that state: R0 and R4 sat together at 0.32 V, VR fell to 0.37 V, and nothing oscillated for the remaining 1.4 ns.
+With keepers at a third of the stage (24 fins against 72), a standalone deck of the DCO and its eight phase buffers at tt (ngspice in a scratch folder) forced the ring into the pattern R0, R2, R4, R6 high and R1, R3, R5, R7 low with 60 ps current pulses, then released it. The ring never left that state: R0 and R4 sat together at 0.32 V, VR fell to 0.37 V, and nothing oscillated for the remaining 1.4 ns.
 
 ## Cause
 

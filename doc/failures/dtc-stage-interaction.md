@@ -2,7 +2,7 @@
 
 ## What failed
 
-A hand-run transient at tt (all 32 coarse codes and all 32 fine codes at 2 ps steps, then combined) gave a DNL of -2.8 LSB and 5 reversals, all at coarse carries such as 895 to 896. The INL was 0.73 ps.
+A standalone transient at tt (all 32 coarse codes and all 32 fine codes at 2 ps steps, then combined) gave a DNL of -2.8 LSB and 5 reversals, all at coarse carries such as 895 to 896. The INL was 0.73 ps.
 
 ## Cause
 

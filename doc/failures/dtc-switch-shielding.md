@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first unit stage, a 6-fin inverter whose falling node carried a capacitor behind a 4-fin transmission gate, was run by hand in ngspice at tt with 0 to 60 fF. The first 10 fF added 8.4 ps, and each further 10 fF less, down to 0.4 ps for the last. In the first whole DTC (also a hand deck at tt) the fine stage had 1- and 2-fin gates, and its bits gave about half the delay per fF of a unit. With a weaker driver and the same gates, its steps grew from 0.50 to 0.65 ps across the fine codes, and the carry into bit 4 was only 0.27 ps.
+The first unit stage, a 6-fin inverter whose falling node carried a capacitor behind a 4-fin transmission gate, was run alone in ngspice at tt with 0 to 60 fF. The first 10 fF added 8.4 ps, and each further 10 fF less, down to 0.4 ps for the last. In the first whole DTC (also a standalone deck at tt) the fine stage had 1- and 2-fin gates, and its bits gave about half the delay per fF of a unit. With a weaker driver and the same gates, its steps grew from 0.50 to 0.65 ps across the fine codes, and the carry into bit 4 was only 0.27 ps.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # d_cosim drops bits of a Verilog port wider than 32
 
-We first gave the Icarus wrapper a single 35-bit input port for rst_n, ckl, stop and q[31:0]. In a hand deck that fed a 35-bit pass-through module through d_cosim (`ngspice -b`, logic only, no corner), the two most significant bits came back but bit 0 never changed. The same happens on the output side.
+The first Icarus wrapper had a single 35-bit input port for rst_n, ckl, stop and q[31:0]. In a standalone deck that fed a 35-bit pass-through module through d_cosim (`ngspice -b`, logic only, no corner), the two most significant bits came back but bit 0 never changed. The same happens on the output side.
 
 The ivlng shim keeps each Verilog port in one 32-bit VPI word and shifts each bit into place with a 32-bit integer. Bits past 31 alias onto lower bits or are lost, and ngspice gives no warning.
 

@@ -1,6 +1,6 @@
 # The full loop had no operating point
 
-The first transistor deck of the loop, run by hand at tt, stopped before time zero with "Transient op failed, timestep too small" and "trouble with node xpll.xbias.vn", after gmin and source stepping had both failed. Holding the ring nodes apart with `.ic` (R0 to R3 at 0, R4 to R7 at vdd) was enough for bias, dco and the phase buffers with their lane loads, but not once the TDC, MMD and retimer were in. `.nodeset` values for the bias and dco nodes did not help either.
+The first transistor deck of the loop, run alone at tt, stopped before time zero with "Transient op failed, timestep too small" and "trouble with node xpll.xbias.vn", after gmin and source stepping had both failed. Holding the ring nodes apart with `.ic` (R0 to R3 at 0, R4 to R7 at vdd) was enough for bias, dco and the phase buffers with their lane loads, but not once the TDC, MMD and retimer were in. `.nodeset` values for the bias and dco nodes did not help either.
 
 The ring has no stable point, the TDC latches and the capture flops are bistable, and the MMD's TSPC nodes are dynamic, so Newton's method has no single answer to find.
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first phase buffer had an RVT input inverter (3 PMOS and 4 NMOS fins at 40 nm), a 2-fin crossing latch and one 8-fin driver. In the tuning fixture at ff the ring swung from 0 to 0.40 V and OUT0 was high for about 35% of the period at 3.6 GHz, and never reached the rail at 7.7 GHz. A separate hand deck that drove one buffer with trapezoids of ring swing (0.40 V at ff, 0.44 V at tt, 0.47 V at ss) gave a duty cycle of 40 to 46% at 4.8 GHz and a delay of 90 to 110 ps.
+The first phase buffer had an RVT input inverter (3 PMOS and 4 NMOS fins at 40 nm), a 2-fin crossing latch and one 8-fin driver. In the tuning fixture at ff the ring swung from 0 to 0.40 V and OUT0 was high for about 35% of the period at 3.6 GHz, and never reached the rail at 7.7 GHz. A separate standalone deck that drove one buffer with trapezoids of ring swing (0.40 V at ff, 0.44 V at tt, 0.47 V at ss) gave a duty cycle of 40 to 46% at 4.8 GHz and a delay of 90 to 110 ps.
 
 ## Cause
 

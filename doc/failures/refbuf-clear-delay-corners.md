@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first clear delay was a 5 fF capacitor discharged through a 100 kOhm resistor. In a hand deck with the TDC's capture flops on RSTB it cleared 0.64, 0.78 and 0.50 ns after REF fell at tt, ss and ff. A discharge through a subthreshold nfet alone (8 fins, gate at 0.43 VDD) gave 0.55, 0.48 and 0.47 ns, so it was slowest at tt. An early variant of the final circuit also failed its operating point at ff ("Timestep too small" in the transient's first point).
+The first clear delay was a 5 fF capacitor discharged through a 100 kOhm resistor. In a standalone deck with the TDC's capture flops on RSTB it cleared 0.64, 0.78 and 0.50 ns after REF fell at tt, ss and ff. A discharge through a subthreshold nfet alone (8 fins, gate at 0.43 VDD) gave 0.55, 0.48 and 0.47 ns, so it was slowest at tt. An early variant of the final circuit also failed its operating point at ff ("Timestep too small" in the transient's first point).
 
 ## Cause
 
@@ -14,7 +14,7 @@ The delay is two halves in series. The first is the RC discharge (6 kOhm, 5 fF),
 
 ## Still open
 
-The compensation rests on the temperature of each corner, so it does not hold at the crossings. Hand runs of the bench's refbuf deck gave:
+The compensation rests on the temperature of each corner, so it does not hold at the crossings. Standalone runs of the bench's refbuf deck gave:
 
 | Case | Clear after REF falls |
 |---|---|

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first ballast on each X tap was a pair of MOS capacitors, a pfet and an nfet with drain, source and bulk tied to their own rail. A hand deck of the whole TDC at tt (`ngspice -b` on an `.op` deck, scratch folder) went through dynamic and true gmin stepping with "singular matrix" warnings on the internal drain nodes of those devices, and needed source stepping, about 14 s of CPU before the transient started.
+The first ballast on each X tap was a pair of MOS capacitors, a pfet and an nfet with drain, source and bulk tied to their own rail. A standalone deck of the whole TDC at tt (`ngspice -b` on an `.op` deck, scratch folder) went through dynamic and true gmin stepping with "singular matrix" warnings on the internal drain nodes of those devices, and needed source stepping, about 14 s of CPU before the transient started.
 
 ## Cause
 
