@@ -48,7 +48,7 @@ cw3 C3 VSS {c_local*wire_scale*c_scale}
 cw4 C4 VSS {c_local*wire_scale*c_scale}
 .ends dco_bands
 
-.subckt dco VDD VSS IB BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
+.subckt dco VDD VSS IB BYPASS BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
 + R0 R1 R2 R3 R4 R5 R6 R7
 
 * bias input and starving gate
@@ -56,6 +56,8 @@ xdiode IB IB VDD VDD pfet nf=16 len=40n ; 16 fins: same current density as xstar
 * 2 MOhm and 1.5 pF put the filter corner near 53 kHz at tt and 69 kHz at ff.
 rstarve IB VB {2e6*r_scale}
 cstarve VB VDD {1.5e-12*c_scale}
+xbpn IB BYPASS VB VSS nfet nf=4 ; 4 fins with its pfet: about 20 kOhm at mid-rail, 30 ns on 1.5 pF
+xbpp IB BYPASSB VB VDD pfet nf=4 ; as xbpn
 xstarve VR VB VDD VDD pfet nf=450 len=40n ; 450 fins: 28 times the bias current at low density, 2x length for flicker
 
 * DAC gate, mirrored down to a low current density
@@ -65,6 +67,13 @@ xnfeed VDAC NCOPY VSS VSS nfet nf=2 len=40n ; 2 fins: feeds the DAC diode
 xdacdiode VDAC VDAC VDD VDD pfet nf=5 len=40n ; 5 fins: sets the DAC unit current near 0.66 uA
 rdac VDAC VD {2e6*r_scale}
 cdac VD VDD {1.5e-12*c_scale}
+xbdn VDAC BYPASS VD VSS nfet nf=4 ; as xbpn
+xbdp VDAC BYPASSB VD VDD pfet nf=4 ; as xbpn
+
+* filter bypass
+* While BYPASS is high both filter resistors are shorted, so the gates follow the bias within
+* tens of nanoseconds during the bias wait and band search.
+xbypass VDD VSS BYPASS BYPASSB dco_inv
 
 * fine DAC, one binary current cell per FINE bit
 * Each cell's switch is a PMOS on its source, driven by the inverted bit, so a set bit adds
@@ -125,6 +134,7 @@ cwvr VR VSS {c_local*wire_scale*c_scale}
 cwncopy NCOPY VSS {c_local*wire_scale*c_scale}
 cwvdac VDAC VSS {c_local*wire_scale*c_scale}
 cwvd VD VSS {c_local*wire_scale*c_scale}
+cwbypassb BYPASSB VSS {c_local*wire_scale*c_scale}
 cws0 S0 VSS {c_local*wire_scale*c_scale}
 cws1 S1 VSS {c_local*wire_scale*c_scale}
 cws2 S2 VSS {c_local*wire_scale*c_scale}

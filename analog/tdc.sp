@@ -97,10 +97,18 @@ xn out X VSS VSS nfet_slvt nf=14 ; 14 fins: tau_x = 12 ps
 cout out VSS {c_local*wire_scale*c_scale}
 .ends tdc_ballast
 
-.subckt tdc VDD VSS START STOP RSTB Q31 Q30 Q29 Q28 Q27 Q26 Q25 Q24 Q23 Q22 Q21 Q20 Q19 Q18 Q17 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
+.subckt tdc VDD VSS START STOP RSTB Q31 Q30 Q29 Q28 Q27 Q26 Q25 Q24 Q23 Q22 Q21 Q20 Q19 Q18 Q17 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 SQ
 * edge capture
 xcapstart VDD VSS START RSTB startq tdc_capture
 xcapstop VDD VSS STOP RSTB stopq tdc_capture
+
+* STOP capture level for the logic, with a matching load on the START capture
+xsqp sqb stopq VDD VDD pfet_slvt nf=1 ; 1 fin: least load on stopq
+xsqn sqb stopq VSS VSS nfet_slvt nf=1 ; as xsqp
+xsqbp SQ sqb VDD VDD pfet_slvt nf=2 ; 2 fins: c_block and one logic input
+xsqbn SQ sqb VSS VSS nfet_slvt nf=2 ; as xsqbp
+xsdp sdb startq VDD VDD pfet_slvt nf=1 ; dummy of xsqp, keeps both captures equally loaded
+xsdn sdb startq VSS VSS nfet_slvt nf=1 ; as xsdp
 
 * X chain
 xstagex0 VDD VSS startq xtap0 tdc_stage
@@ -187,6 +195,8 @@ xdummy10_2 VDD VSS xtap10 tdc_dummy
 * wire loads
 cstartq startq VSS {c_local*wire_scale*c_scale}
 cstopq stopq VSS {c_local*wire_scale*c_scale}
+csqb sqb VSS {c_local*wire_scale*c_scale}
+csdb sdb VSS {c_local*wire_scale*c_scale}
 cxtap0 xtap0 VSS {c_local*wire_scale*c_scale}
 cxtap1 xtap1 VSS {c_local*wire_scale*c_scale}
 cxtap2 xtap2 VSS {c_local*wire_scale*c_scale}

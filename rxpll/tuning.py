@@ -38,7 +38,10 @@ cwenb enb 0 {{c_block*wire_scale*c_scale}}
 * static codes, each from a DC source through 1 kOhm
 {codes}
 
-xdco vdd_dco 0 ib0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
+* filter in place, as in tracking
+vbypass bypass 0 0
+
+xdco vdd_dco 0 ib0 bypass band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + r0 r1 r2 r3 r4 r5 r6 r7 dco
 
 * phase buffers, each ring node on the INP of one and the INN of another

@@ -101,10 +101,10 @@ xdriver VDDF 0 REFS REF loop_driver
 
 xrefbuf VDD 0 REF REFOUT CKL RSTB refbuf
 xdtc VDD 0 REFOUT START {' '.join(CODE_PINS)} dtc
-xtdc VDD 0 START STOP RSTB {' '.join(Q_PINS)} tdc
+xtdc VDD 0 START STOP RSTB {' '.join(Q_PINS)} SQ tdc
 
 {wire_loads(nets)}
-{logic_loads(['CKL'] + Q_PINS)}
+{logic_loads(['CKL', 'SQ'] + Q_PINS)}
 
 {bridges(image, ['CKL', 'STOPIN'] + Q_PINS, ['STOP'] + CODE_PINS + FINE_PINS + BAND_PINS + P_PINS,
          ['STOP'] + CODE_PINS)}
@@ -305,10 +305,11 @@ def bias_point(setup, folder, band, fine):
     body = f"""
 vdd VDD 0 {{vdd}}
 venable ENB 0 0
+vbypass BYPASS 0 0
 {codes}
 xbias VDD 0 ENB IB0 IB1 bias
 xib1 IB1 IB1 VDD VDD pfet nf=4 len=40n
-xdco VDD 0 IB0 {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} R0 R1 R2 R3 R4 R5 R6 R7 dco
+xdco VDD 0 IB0 BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} R0 R1 R2 R3 R4 R5 R6 R7 dco
 .options method=trap
 .control
 op
@@ -359,11 +360,12 @@ xenable VDDF 0 ENBS ENB loop_buffer
 vref REFS 0 PULSE(0 {{vdd}} {ref_delay:.6g} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE} {REF_PERIOD})
 xdriver VDDF 0 REFS REF loop_driver
 
-xpll VDD 0 REF ENB {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} {' '.join(CODE_PINS)}
-+ {' '.join(P_PINS)} {' '.join(Q_PINS)} CKL STOP {phases} rxpll
+vbypass BYPASS 0 0
+xpll VDD 0 REF ENB BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} {' '.join(CODE_PINS)}
++ {' '.join(P_PINS)} {' '.join(Q_PINS)} CKL STOP SQ {phases} rxpll
 
 {lanes()}
-{logic_loads(['CKL', 'STOP'] + Q_PINS)}
+{logic_loads(['CKL', 'STOP', 'SQ'] + Q_PINS)}
 
 {bridges(image, ['CKL', 'STOP'] + Q_PINS, ['STOPX'] + driven, driven)}
 

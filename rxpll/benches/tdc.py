@@ -155,7 +155,8 @@ cstart start 0 {BLOCK}
 cstop stop 0 {BLOCK}
 crstb rstb 0 {BLOCK}
 
-xtdc vdd 0 start stop rstb {Q_PORTS} tdc
+xtdc vdd 0 start stop rstb {Q_PORTS} sq tdc
+csq sq 0 {BLOCK}
 {loads}
 
 {cleared(stages)}
