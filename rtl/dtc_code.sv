@@ -1,12 +1,13 @@
-// DTC code for the next REF edge, gain * (1 - r) rounded to the nearest code and held at 1023.
-// Each divider edge comes early by r * T, so START is delayed by (1 - r) * T to line up with it.
-// The residue input belongs to the division that ends at the next REF edge. In integer mode the
-// accumulator holds its residue and the code stays where it was, which is the gain after reset.
+// DTC code register, gain * (1 - r) rounded to the nearest code and held at 1023.
+// The code written at CKL edge k is the one the DTC's own register takes at the next START, so it
+// belongs to REF edge k+2 and uses the residue of the division that ends there. In integer mode
+// the code is held, which keeps START where it was across a switch.
 module dtc_code #(
     parameter logic [18:0] GAIN_RESET = 19'd179200
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        hold,
     input  logic [18:0] gain,
     input  logic [15:0] residue,
     output logic [9:0]  code
@@ -29,7 +30,7 @@ module dtc_code #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             code <= CODE_RESET;
-        else
+        else if (!hold)
             code <= scaled_code(gain, residue);
     end
 

@@ -1,26 +1,30 @@
 // Proportional-integral filter from the TDC error to the DCO FINE code.
-// The integrator adds beta * error every cycle and the output adds alpha * error to it. Both
-// hold FINE codes with 16 fractional bits and are clamped to 0..255. FINE is the integer part
-// of the output plus the dither of a MASH 1-1 driven by its fraction, and while the loop is
-// disabled we load the integrator from the preset and drive FINE with it.
+// The integrator adds beta * error every cycle and the output adds alpha * error to it, both in
+// FINE codes with 16 fractional bits, clamped to 0..255. The gear multiplies alpha by 4 and beta
+// by 16 during acquisition. While run is low the integrator holds (or loads) and the output is
+// the integrator plus a whole-code offset, which the loop-gain measurement uses. FINE is the
+// integer part of the output plus the dither of a MASH 1-1 driven by its fraction.
 module loop_filter #(
-    parameter logic [7:0] FINE_RESET = 8'd128
+    parameter logic [23:0] FINE_RESET = 24'h80_0000
 ) (
     input  logic              clk,
     input  logic              rst_n,
-    input  logic              enable,
+    input  logic              run,
+    input  logic              gear,
+    input  logic              load,
+    input  logic [23:0]       load_value,
+    input  logic signed [7:0] offset,
     input  logic signed [5:0] error,
     input  logic [15:0]       alpha,
     input  logic [15:0]       beta,
-    input  logic [7:0]        preset,
     output logic [23:0]       integral,
     output logic [23:0]       control,
     output logic [7:0]        fine
 );
 
-    localparam logic signed [27:0] TOP = 28'sd255 <<< 16;
+    localparam logic signed [31:0] TOP = 32'sd255 <<< 16;
 
-    function automatic logic [23:0] clamp(input logic signed [27:0] value);
+    function automatic logic [23:0] clamp(input logic signed [31:0] value);
         if (value < 0)
             return '0;
         else if (value > TOP)
@@ -30,29 +34,32 @@ module loop_filter #(
     endfunction
 
     // Integral path, beta is u0.16
-    logic signed [27:0] integral_sum;
+    logic signed [31:0] integral_step;
     logic [23:0]        integral_next;
 
-    assign integral_sum  = $signed({4'd0, integral}) + error * $signed({12'd0, beta});
-    assign integral_next = enable ? clamp(integral_sum) : {preset, 16'd0};
+    assign integral_step = 32'(error * $signed({1'b0, beta})) <<< (gear ? 4 : 0);
+
+    assign integral_next = load ? load_value
+                         : run ? clamp($signed({8'd0, integral}) + integral_step)
+                         : integral;
 
     // Proportional path, alpha is u4.12
-    // The product is kept in its own signed net because an unsigned operand of the enable
-    // mux would make the multiply unsigned and turn negative errors into large positive ones.
-    logic signed [27:0] product;
-    logic signed [27:0] proportional;
+    // The product is kept in its own signed net because an unsigned operand of a mux would make
+    // the multiply unsigned and turn negative errors into large positive ones.
+    logic signed [31:0] product;
+    logic signed [31:0] proportional;
     logic [23:0]        control_next;
 
-    assign product      = error * $signed({12'd0, alpha});
-    assign proportional = enable ? product <<< 4 : 28'sd0;
-    assign control_next = clamp($signed({4'd0, integral_next}) + proportional);
+    assign product      = 32'(error * $signed({1'b0, alpha}));
+    assign proportional = run ? product <<< (gear ? 6 : 4) : 32'(offset) <<< 16;
+    assign control_next = clamp($signed({8'd0, integral_next}) + proportional);
 
     // MASH 1-1 on the fraction
-    logic [15:0] first_residue;
-    logic [15:0] second_residue;
-    logic        second_carry;
-    logic [16:0] first_sum;
-    logic [16:0] second_sum;
+    logic [15:0]       first_residue;
+    logic [15:0]       second_residue;
+    logic              second_carry;
+    logic [16:0]       first_sum;
+    logic [16:0]       second_sum;
     logic signed [2:0] dither;
     logic signed [9:0] fine_sum;
 
@@ -64,29 +71,28 @@ module loop_filter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integral       <= {FINE_RESET, 16'd0};
-            control        <= {FINE_RESET, 16'd0};
+            integral       <= FINE_RESET;
+            control        <= FINE_RESET;
             first_residue  <= '0;
             second_residue <= '0;
             second_carry   <= 1'b0;
-            fine           <= FINE_RESET;
+            fine           <= FINE_RESET[23:16];
         end else begin
-            integral <= integral_next;
-            control  <= control_next;
-            if (enable) begin
-                first_residue  <= first_sum[15:0];
-                second_residue <= second_sum[15:0];
-                second_carry   <= second_sum[16];
-            end else begin
+            integral       <= integral_next;
+            control        <= control_next;
+            // At a rail the dither state is cleared, so FINE sits on the rail instead of toggling off it.
+            if (control_next == '0 || control_next == TOP[23:0]) begin
                 first_residue  <= '0;
                 second_residue <= '0;
                 second_carry   <= 1'b0;
+            end else begin
+                first_residue  <= first_sum[15:0];
+                second_residue <= second_sum[15:0];
+                second_carry   <= second_sum[16];
             end
 
             // The dither spans -1 to +2, so the sum can step past either rail.
-            if (!enable)
-                fine <= preset;
-            else if (fine_sum < 0)
+            if (fine_sum < 0)
                 fine <= 8'd0;
             else if (fine_sum > 10'sd255)
                 fine <= 8'd255;

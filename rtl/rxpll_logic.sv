@@ -1,42 +1,44 @@
 // Loop logic of the receive clock IP, clocked by CKL 2 ns after each REF edge.
-// At every CKL edge it samples the TDC latches, writes the DTC code for the next REF edge and
-// the MMD modulus for the division after that, and moves the loop filter one step on the error
-// sampled at the previous edge. The preset registers take their reset values from the
-// parameters and can be rewritten through the synchronous write port.
+// At every CKL edge it samples the TDC latches and SQ, writes the DTC code and the MMD modulus
+// for the division that ends two REF edges later, and moves the loop filter one step. The
+// sequencer runs start-up and mode switches, and the APB registers hold the presets, whose reset
+// values are the module parameters.
 module rxpll_logic #(
-    parameter logic [20:0] FCW_PRESET         = 21'h128000,  // 18.5
-    parameter logic [4:0]  BAND_PRESET        = 5'd16,
-    parameter logic [7:0]  FINE_PRESET        = 8'd128,
-    parameter logic [18:0] DTC_GAIN_PRESET    = 19'd179200,  // 700.0
-    parameter logic [15:0] ALPHA_PRESET       = 16'd819,     // 0.200
-    parameter logic [15:0] BETA_PRESET        = 16'd197,     // 0.0030
-    parameter logic        LOOP_ENABLE_PRESET = 1'b1
+    parameter logic [2:0]  CONTROL_PRESET   = 3'b000,
+    parameter logic [20:0] FCW_PRESET       = 21'h128000,  // 18.5
+    parameter logic [4:0]  BAND_PRESET      = 5'd16,
+    parameter logic [23:0] FINE_PRESET      = 24'h80_0000, // u8.16, 128.0
+    parameter logic [18:0] DTC_GAIN_PRESET  = 19'd179200,  // u11.8, 700.0
+    parameter logic [15:0] ALPHA_PRESET     = 16'd819,     // u4.12, 0.200
+    parameter logic [15:0] BETA_PRESET      = 16'd197,     // u0.16, 0.0030
+    parameter logic [15:0] LMS_STEP_PRESET  = 16'd256,     // u8.8, 1.0
+    parameter logic [15:0] LOOP_GAIN_PRESET = 16'd1180     // u4.12, 0.288
 ) (
-    input  logic              ckl,
-    input  logic              rst_n,
-    input  logic              stop,
-    input  logic [31:0]       q,
-    input  logic              we,
-    input  logic [3:0]        addr,
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic [31:0]       wdata,
-    /* verilator lint_on UNUSEDSIGNAL */
-    output logic [4:0]        band,
-    output logic [7:0]        fine,
-    output logic [9:0]        dtc_code,
-    output logic [2:0]        p,
-    output logic signed [5:0] error,
-    output logic              stop_missing
-);
+    input  logic        ckl,
+    input  logic        rst_n,
+    input  logic        stop,
+    input  logic        sq,
+    input  logic [31:0] q,
 
-    // Register map
-    localparam logic [3:0] ADDR_FCW         = 4'd0;  // u5.16
-    localparam logic [3:0] ADDR_BAND        = 4'd1;  // code
-    localparam logic [3:0] ADDR_FINE_PRESET = 4'd2;  // code
-    localparam logic [3:0] ADDR_DTC_GAIN    = 4'd3;  // u11.8, DTC codes a DCO period
-    localparam logic [3:0] ADDR_ALPHA       = 4'd4;  // u4.12, FINE codes a TDC step
-    localparam logic [3:0] ADDR_BETA        = 4'd5;  // u0.16, FINE codes a TDC step a cycle
-    localparam logic [3:0] ADDR_LOOP_ENABLE = 4'd6;
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+
+    output logic [4:0]  band,
+    output logic [7:0]  fine,
+    output logic [9:0]  dtc_code,
+    output logic [2:0]  p,
+    output logic        bypass,
+    output logic        enb,
+    output logic        lock,
+    output logic        loss_of_lock,
+    output logic        cal_fail
+);
 
     // Reset synchroniser
     logic [1:0] reset_pipe;
@@ -51,39 +53,147 @@ module rxpll_logic #(
 
     assign reset_n = reset_pipe[1];
 
-    // Preset registers
-    logic [20:0] fcw;
-    logic [7:0]  fine_preset;
+    // Registers
+    logic        start;
+    logic        preset_mode;
+    logic        preset_lms;
+    logic [20:0] fcw_channel;
+    logic        fcw_written;
+    logic [15:0] alpha_preset;
+    logic [15:0] beta_preset;
+    logic [15:0] lms_step;
+    logic [4:0]  band_preset;
+    logic [23:0] fine_preset;
+    logic [18:0] dtc_gain_preset;
+    logic [15:0] loop_gain_nominal;
+    logic        ready;
+    logic [3:0]  state;
+    logic [15:0] loop_gain;
     logic [18:0] dtc_gain;
-    logic [15:0] alpha;
-    logic [15:0] beta;
-    logic        loop_enable;
+    logic        loss_event;
+    logic        loss_expected;
 
-    always_ff @(posedge ckl or negedge reset_n) begin
-        if (!reset_n) begin
-            fcw         <= FCW_PRESET;
-            band        <= BAND_PRESET;
-            fine_preset <= FINE_PRESET;
-            dtc_gain    <= DTC_GAIN_PRESET;
-            alpha       <= ALPHA_PRESET;
-            beta        <= BETA_PRESET;
-            loop_enable <= LOOP_ENABLE_PRESET;
-        end else if (we) begin
-            case (addr)
-                ADDR_FCW:         fcw         <= wdata[20:0];
-                ADDR_BAND:        band        <= wdata[4:0];
-                ADDR_FINE_PRESET: fine_preset <= wdata[7:0];
-                ADDR_DTC_GAIN:    dtc_gain    <= wdata[18:0];
-                ADDR_ALPHA:       alpha       <= wdata[15:0];
-                ADDR_BETA:        beta        <= wdata[15:0];
-                ADDR_LOOP_ENABLE: loop_enable <= wdata[0];
-                default: ;
-            endcase
-        end
-    end
+    regs #(
+        .CONTROL_RESET(CONTROL_PRESET),
+        .FCW_RESET(FCW_PRESET),
+        .ALPHA_RESET(ALPHA_PRESET),
+        .BETA_RESET(BETA_PRESET),
+        .LMS_STEP_RESET(LMS_STEP_PRESET),
+        .BAND_RESET(BAND_PRESET),
+        .FINE_RESET(FINE_PRESET),
+        .DTC_GAIN_RESET(DTC_GAIN_PRESET),
+        .LOOP_GAIN_RESET(LOOP_GAIN_PRESET)
+    ) registers (
+        .clk(ckl),
+        .rst_n(reset_n),
+        .psel(psel),
+        .penable(penable),
+        .pwrite(pwrite),
+        .paddr(paddr),
+        .pwdata(pwdata),
+        .prdata(prdata),
+        .pready(pready),
+        .pslverr(pslverr),
+        .start(start),
+        .preset_mode(preset_mode),
+        .preset_lms(preset_lms),
+        .fcw(fcw_channel),
+        .fcw_written(fcw_written),
+        .alpha(alpha_preset),
+        .beta(beta_preset),
+        .lms_step(lms_step),
+        .band_preset(band_preset),
+        .fine_preset(fine_preset),
+        .dtc_gain_preset(dtc_gain_preset),
+        .loop_gain_nominal(loop_gain_nominal),
+        .lock(lock),
+        .loss_of_lock(loss_event && !loss_expected),
+        .cal_fail(cal_fail),
+        .ready(ready),
+        .state(state),
+        .loop_gain(loop_gain),
+        .dtc_gain(dtc_gain),
+        .band(band),
+        .fine(fine),
+        .loss_seen(loss_of_lock)
+    );
 
-    // Divider modulus and DTC code
+    // Sequencer
+    logic [20:0]       fcw;
+    logic              preload;
+    logic [15:0]       preload_residue;
+    logic              code_hold;
+    logic              filter_run;
+    logic              filter_load;
+    logic [23:0]       filter_value;
+    logic signed [7:0] filter_offset;
+    logic              detect_active;
+    logic              settle;
+    logic              settling;
+    logic              lms_enable;
+    logic              gain_load;
+    logic [19:0]       gain_value;
+    logic              cal_clear;
+    logic [15:0]       alpha;
+    logic [15:0]       beta;
+    logic [3:0]        stops;
+    logic signed [5:0] error;
+    logic [23:0]       integral;
+
+    sequencer #(
+        .FCW_RESET(FCW_PRESET),
+        .FINE_RESET(FINE_PRESET),
+        .BAND_RESET(BAND_PRESET)
+    ) control (
+        .clk(ckl),
+        .rst_n(reset_n),
+        .start(start),
+        .preset_mode(preset_mode),
+        .preset_lms(preset_lms),
+        .fcw_channel(fcw_channel),
+        .fcw_written(fcw_written),
+        .band_preset(band_preset),
+        .fine_preset(fine_preset),
+        .dtc_gain_preset(dtc_gain_preset),
+        .alpha_preset(alpha_preset),
+        .beta_preset(beta_preset),
+        .loop_gain_nominal(loop_gain_nominal),
+        .stops(stops),
+        .error(error),
+        .integral(integral),
+        .code(dtc_code),
+        .gain(dtc_gain),
+        .lock(lock),
+        .loss_of_lock(loss_event),
+        .settling(settling),
+        .enb(enb),
+        .bypass(bypass),
+        .band(band),
+        .fcw(fcw),
+        .preload(preload),
+        .preload_residue(preload_residue),
+        .code_hold(code_hold),
+        .filter_run(filter_run),
+        .filter_load(filter_load),
+        .filter_value(filter_value),
+        .filter_offset(filter_offset),
+        .detect_active(detect_active),
+        .settle(settle),
+        .lms_enable(lms_enable),
+        .gain_load(gain_load),
+        .gain_value(gain_value),
+        .cal_clear(cal_clear),
+        .alpha(alpha),
+        .beta(beta),
+        .loop_gain(loop_gain),
+        .state_code(state),
+        .loss_expected(loss_expected),
+        .ready(ready)
+    );
+
+    // Divider modulus, DTC residue and code
     logic [15:0] residue;
+    logic [15:0] residue_next;
 
     frac_accum #(
         .FCW_RESET(FCW_PRESET)
@@ -91,8 +201,11 @@ module rxpll_logic #(
         .clk(ckl),
         .rst_n(reset_n),
         .fcw(fcw),
+        .preload(preload),
+        .preload_residue(preload_residue),
         .p(p),
-        .residue(residue)
+        .residue(residue),
+        .residue_next(residue_next)
     );
 
     dtc_code #(
@@ -100,17 +213,34 @@ module rxpll_logic #(
     ) dtc (
         .clk(ckl),
         .rst_n(reset_n),
+        .hold(code_hold),
         .gain(dtc_gain),
-        .residue(residue),
+        .residue(residue_next),
         .code(dtc_code)
     );
 
+    dtc_cal #(
+        .GAIN_RESET(DTC_GAIN_PRESET)
+    ) calibration (
+        .clk(ckl),
+        .rst_n(reset_n),
+        .enable(lms_enable),
+        .clear(cal_clear),
+        .load(gain_load),
+        .load_gain(gain_value),
+        .error(error),
+        .residue(residue),
+        .mu(lms_step),
+        .gain(dtc_gain),
+        .cal_fail(cal_fail)
+    );
+
     // Phase detection
-    // The thermometer, integral and control outputs are kept for the module testbenches.
+    // The thermometer and stop_missing are kept for the testbenches and the loop bench log.
     /* verilator lint_off UNUSEDSIGNAL */
     logic [31:0] thermometer;
-    logic [23:0] integral;
-    logic [23:0] control;
+    logic        stop_missing;
+    logic [23:0] control_word;
     /* verilator lint_on UNUSEDSIGNAL */
 
     logic [3:0]  stop_count;
@@ -126,26 +256,45 @@ module rxpll_logic #(
         .clk(ckl),
         .rst_n(reset_n),
         .q(q),
+        .sq(sq),
         .stop_count(stop_count),
+        .coarse(settling),
+        .coarse_clear(settle),
         .thermometer(thermometer),
+        .stops(stops),
         .error(error),
         .stop_missing(stop_missing)
     );
 
-    // Loop filter
+    // Loop filter and detection
     loop_filter #(
         .FINE_RESET(FINE_PRESET)
     ) filter (
         .clk(ckl),
         .rst_n(reset_n),
-        .enable(loop_enable),
+        .run(filter_run),
+        .gear(settling),
+        .load(filter_load),
+        .load_value(filter_value),
+        .offset(filter_offset),
         .error(error),
         .alpha(alpha),
         .beta(beta),
-        .preset(fine_preset),
         .integral(integral),
-        .control(control),
+        .control(control_word),
         .fine(fine)
+    );
+
+    lock_detect detector (
+        .clk(ckl),
+        .rst_n(reset_n),
+        .active(detect_active),
+        .settle(settle),
+        .error(error),
+        .fine(fine),
+        .lock(lock),
+        .loss_of_lock(loss_event),
+        .settling(settling)
     );
 
 endmodule

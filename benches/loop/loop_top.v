@@ -1,13 +1,13 @@
 // Loop logic as the loop bench runs it in d_cosim, with the oscillator model when asked.
-// The RTL starts with its loop disabled and the bench enables it through the write port at
-// CKL edge ENABLE_CYCLE, so the first cycles after reset set the starting phase. The DTC code
-// can be offset by CODE_STEP from CKL edge STEP_CYCLE on, which makes the phase step.
+// The logic comes out of reset holding the loop at its presets (preset mode, not started), and
+// the bench starts it over APB so that the first filter step lands on CKL edge ENABLE_CYCLE + 1.
+// The DTC code can be offset by CODE_STEP from CKL edge STEP_CYCLE on, which makes the phase step.
 `timescale 1ps/1fs
 
 module loop_top #(
     parameter logic [20:0] FCW = 21'h133333,
     parameter logic [4:0]  BAND = 5'd16,
-    parameter logic [7:0]  FINE = 8'd128,
+    parameter logic [23:0] FINE = 24'h80_0000,
     parameter logic [18:0] DTC_GAIN = 19'd179200,
     parameter logic [15:0] ALPHA = 16'd819,
     parameter logic [15:0] BETA = 16'd197,
@@ -24,23 +24,31 @@ module loop_top #(
     parameter real RETIME_PERIODS = 0.5,
     parameter real CKQ_PS = 20.0
 ) (
-    input  wire       ckl,
-    input  wire       stop_in,
+    input  wire        ckl,
+    input  wire        stop_in,
     input  wire [31:0] q,
-    output wire       stop_out,
-    output wire [9:0] code,
-    output wire [7:0] fine,
-    output wire [4:0] band,
-    output wire [2:0] p
+    input  wire        sq,
+    output wire        stop_out,
+    output wire [9:0]  code,
+    output wire [7:0]  fine,
+    output wire [4:0]  band,
+    output wire [2:0]  p
 );
 
     reg rst_n = 1'b1;
-    reg we = 1'b0;
+    reg psel = 1'b0;
+    reg penable = 1'b0;
     integer cycle = -1;
     integer log;
     wire [9:0] dtc_code;
-    wire signed [5:0] error;
-    wire stop_missing;
+    wire [31:0] prdata;
+    wire pready;
+    wire pslverr;
+    wire bypass;
+    wire enb;
+    wire lock;
+    wire loss_of_lock;
+    wire cal_fail;
     wire stop;
 
     initial begin
@@ -50,42 +58,53 @@ module loop_top #(
     end
 
     rxpll_logic #(
+        .CONTROL_PRESET(3'b010),
         .FCW_PRESET(FCW),
         .BAND_PRESET(BAND),
         .FINE_PRESET(FINE),
         .DTC_GAIN_PRESET(DTC_GAIN),
         .ALPHA_PRESET(ALPHA),
-        .BETA_PRESET(BETA),
-        .LOOP_ENABLE_PRESET(1'b0)
+        .BETA_PRESET(BETA)
     ) core (
         .ckl(ckl),
         .rst_n(rst_n),
         .stop(stop),
+        .sq(sq),
         .q(q),
-        .we(we),
-        .addr(4'd6),
-        .wdata(32'd1),
+        .psel(psel),
+        .penable(penable),
+        .pwrite(1'b1),
+        .paddr(8'h00),
+        .pwdata(32'h0000_0003),
+        .prdata(prdata),
+        .pready(pready),
+        .pslverr(pslverr),
         .band(band),
         .fine(fine),
         .dtc_code(dtc_code),
         .p(p),
-        .error(error),
-        .stop_missing(stop_missing)
+        .bypass(bypass),
+        .enb(enb),
+        .lock(lock),
+        .loss_of_lock(loss_of_lock),
+        .cal_fail(cal_fail)
     );
 
     // Code offset for the phase step
     reg [9:0] offset = 10'd0;
     assign code = dtc_code + offset;
 
-    // Loop enable, set up one cycle ahead of its CKL edge, and the step, which lands on the
-    // same CKL edge as the code that it offsets. One log line a CKL edge, once the logic has settled.
+    // Start through APB, written at CKL edge ENABLE_CYCLE - 1, because the sequencer takes one
+    // more edge to let the filter run. The step lands on the same CKL edge as the code that it
+    // offsets. One log line a CKL edge, once the logic has settled.
     always @(posedge ckl) begin
         cycle = cycle + 1;
-        we <= (cycle + 1 == ENABLE_CYCLE);
+        psel <= (cycle + 3 == ENABLE_CYCLE) || (cycle + 2 == ENABLE_CYCLE);
+        penable <= (cycle + 2 == ENABLE_CYCLE);
         if (cycle == STEP_CYCLE)
             offset <= CODE_STEP;
         #100 $fdisplay(log, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d", cycle, $realtime, band, fine, code, p,
-                       error, stop_missing, core.filter.control);
+                       core.error, core.stop_missing, core.filter.control);
         $fflush(log);
     end
 

@@ -106,7 +106,7 @@ xtdc VDD 0 START STOP RSTB {' '.join(Q_PINS)} SQ tdc
 {wire_loads(nets)}
 {logic_loads(['CKL', 'SQ'] + Q_PINS)}
 
-{bridges(image, ['CKL', 'STOPIN'] + Q_PINS, ['STOP'] + CODE_PINS + FINE_PINS + BAND_PINS + P_PINS,
+{bridges(image, ['CKL', 'STOPIN'] + Q_PINS + ['SQ'], ['STOP'] + CODE_PINS + FINE_PINS + BAND_PINS + P_PINS,
          ['STOP'] + CODE_PINS)}
 
 .options method=trap klu
@@ -240,7 +240,7 @@ def settling_run(setup, plan):
     parameters = {
         "FCW": fcw_word(FCW),
         "BAND": plan["band"],
-        "FINE": plan["fine"],
+        "FINE": round(plan["fine"] * 65536),
         "DTC_GAIN": plan["gain_word"],
         "ALPHA": plan["alpha"],
         "BETA": plan["beta"],
@@ -367,7 +367,7 @@ xpll VDD 0 REF ENB BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} {' '.join(
 {lanes()}
 {logic_loads(['CKL', 'STOP', 'SQ'] + Q_PINS)}
 
-{bridges(image, ['CKL', 'STOP'] + Q_PINS, ['STOPX'] + driven, driven)}
+{bridges(image, ['CKL', 'STOP'] + Q_PINS + ['SQ'], ['STOPX'] + driven, driven)}
 
 * Bias and dco start from their own operating point, the ring from a pattern that starts it,
 * the supplies at vdd and every other node from zero. With uic a capacitor to VDD takes its
@@ -439,7 +439,7 @@ def transistor_parameters(plan):
     return {
         "FCW": fcw_word(FCW),
         "BAND": plan["band"],
-        "FINE": plan["fine"],
+        "FINE": round(plan["fine"] * 65536),
         "DTC_GAIN": plan["gain_word"],
         "ALPHA": plan["alpha"],
         "BETA": plan["beta"],

@@ -7,12 +7,14 @@ module dtc_code_tb;
     logic        rst_n = 1'b1;
     logic [18:0] gain = 19'd179200;
     logic [15:0] residue = '0;
+    logic        hold = 1'b0;
     logic [9:0]  code;
 
     // 700.25 codes a period
     dtc_code #(.GAIN_RESET(19'd179264)) dut (
         .clk(clk),
         .rst_n(rst_n),
+        .hold(hold),
         .gain(gain),
         .residue(residue),
         .code(code)
@@ -135,6 +137,20 @@ module dtc_code_tb;
         @(posedge clk);
         #1;
         expect_true(code == 10'd350, $sformatf("code %0d after the edge", code));
+        end_case();
+
+        start_case("dtc_code hold keeps the code while gain and residue move");
+        apply(19'd179200, 16'h4000);
+        @(negedge clk);
+        hold = 1'b1;
+        for (int i = 0; i < 8; i++) begin
+            apply(19'(19'd120000 + 19'(i) * 19'd9000), 16'(i * 8000));
+            expect_true(code == 10'd525, $sformatf("held code %0d", code));
+        end
+        @(negedge clk);
+        hold = 1'b0;
+        apply(19'd179200, 16'h8000);
+        expect_true(code == 10'd350, $sformatf("code %0d after the hold", code));
         end_case();
 
         $display("dtc_code_tb: %0d passed, %0d failed", passed, failed);

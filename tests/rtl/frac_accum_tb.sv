@@ -6,15 +6,21 @@ module frac_accum_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic [20:0] fcw = 21'h124000;
+    logic        preload = 1'b0;
+    logic [15:0] preload_residue = '0;
     logic [2:0]  p;
     logic [15:0] residue;
+    logic [15:0] residue_next;
 
     frac_accum #(.FCW_RESET(21'h124000)) dut (
         .clk(clk),
         .rst_n(rst_n),
         .fcw(fcw),
+        .preload(preload),
+        .preload_residue(preload_residue),
         .p(p),
-        .residue(residue)
+        .residue(residue),
+        .residue_next(residue_next)
     );
 
     // CKL rises 2 ns after each REF edge
@@ -164,6 +170,34 @@ module frac_accum_tb;
         expect_true(p == 3'd3 && residue == 16'h8000, $sformatf("p %0d residue %h", p, residue));
         step();
         expect_true(p == 3'd4 && residue == 16'h0000, $sformatf("p %0d residue %h", p, residue));
+        end_case();
+
+        // Next residue
+        start_case("frac_accum residue_next before an edge is the residue after it");
+        restart(21'h12_0800);
+        for (int k = 0; k < 100; k++) begin
+            @(negedge clk);
+            last_residue = residue_next;
+            step();
+            expect_true(residue == last_residue, $sformatf("edge %0d residue %h next was %h", k, residue, last_residue));
+        end
+        end_case();
+
+        // Preload
+        start_case("frac_accum preload starts the sum from the preloaded residue");
+        restart(21'h110000);
+        step();
+        @(negedge clk);
+        fcw             = 21'h11_c000;
+        preload         = 1'b1;
+        preload_residue = 16'h6000;
+        #1;
+        expect_true(residue_next == 16'h2000, $sformatf("residue_next %h", residue_next));
+        step();
+        preload = 1'b0;
+        expect_true(residue == 16'h2000 && p == 3'd2, $sformatf("first division residue %h p %0d", residue, p));
+        step();
+        expect_true(residue == 16'he000 && p == 3'd1, $sformatf("second division residue %h p %0d", residue, p));
         end_case();
 
         // Clamp

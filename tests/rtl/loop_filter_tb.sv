@@ -5,23 +5,29 @@ module loop_filter_tb;
 
     logic              clk = 1'b0;
     logic              rst_n = 1'b1;
-    logic              enable = 1'b0;
+    logic              run = 1'b0;
+    logic              gear = 1'b0;
+    logic              load = 1'b0;
+    logic [23:0]       load_value = 24'h80_0000;
+    logic signed [7:0] offset = '0;
     logic signed [5:0] error = '0;
     logic [15:0]       alpha = 16'd819;
     logic [15:0]       beta = 16'd197;
-    logic [7:0]        preset = 8'd128;
     logic [23:0]       integral;
     logic [23:0]       control;
     logic [7:0]        fine;
 
-    loop_filter #(.FINE_RESET(8'd90)) dut (
+    loop_filter #(.FINE_RESET(24'h5a_0000)) dut (
         .clk(clk),
         .rst_n(rst_n),
-        .enable(enable),
+        .run(run),
+        .gear(gear),
+        .load(load),
+        .load_value(load_value),
+        .offset(offset),
         .error(error),
         .alpha(alpha),
         .beta(beta),
-        .preset(preset),
         .integral(integral),
         .control(control),
         .fine(fine)
@@ -65,15 +71,17 @@ module loop_filter_tb;
         #1;
     endtask
 
-    // Load the integrator from the preset and start from there.
+    // Load the integrator and start from there.
     task automatic start_from(input logic [7:0] code);
         @(negedge clk);
-        enable = 1'b0;
-        preset = code;
-        error  = '0;
+        run        = 1'b0;
+        load       = 1'b1;
+        load_value = {code, 16'd0};
+        error      = '0;
         @(posedge clk);
         @(negedge clk);
-        enable = 1'b1;
+        load = 1'b0;
+        run  = 1'b1;
     endtask
 
     // Mean FINE over a run with zero error, for a given integrator fraction
@@ -130,14 +138,39 @@ module loop_filter_tb;
         @(negedge clk);
         rst_n = 1'b1;
 
-        start_case("loop_filter disabled loads the preset register and ignores the error");
+        start_case("loop_filter held and loading takes the preset and ignores the error");
         @(negedge clk);
-        preset = 8'd77;
-        error  = 6'sd16;
+        load       = 1'b1;
+        load_value = {8'd77, 16'd0};
+        error      = 6'sd16;
         repeat (3) @(posedge clk);
         #1;
         expect_true(integral == {8'd77, 16'd0} && control == {8'd77, 16'd0} && fine == 8'd77,
                     $sformatf("integral %h control %h fine %0d", integral, control, fine));
+        @(negedge clk);
+        load = 1'b0;
+        repeat (3) @(posedge clk);
+        #1;
+        expect_true(integral == {8'd77, 16'd0} && fine == 8'd77,
+                    $sformatf("held integral %h fine %0d", integral, fine));
+        error = '0;
+        end_case();
+
+        start_case("loop_filter held output is the integrator plus the offset in whole codes");
+        @(negedge clk);
+        offset = 8'sd4;
+        @(posedge clk);
+        #1;
+        expect_true(integral == {8'd77, 16'd0} && control == {8'd81, 16'd0} && fine == 8'd81,
+                    $sformatf("+4: integral %h control %h fine %0d", integral, control, fine));
+        @(negedge clk);
+        offset = -8'sd4;
+        @(posedge clk);
+        #1;
+        expect_true(integral == {8'd77, 16'd0} && control == {8'd73, 16'd0} && fine == 8'd73,
+                    $sformatf("-4: integral %h control %h fine %0d", integral, control, fine));
+        @(negedge clk);
+        offset = '0;
         end_case();
 
         // alpha 819 / 4096 and beta 197 / 65536, an error of 4 steps
@@ -161,6 +194,20 @@ module loop_filter_tb;
         end
         step(6'sd0);
         expect_true(control == integral, "no proportional term at zero error");
+        end_case();
+
+        start_case("loop_filter gear multiplies alpha by 4 and beta by 16");
+        start_from(8'd128);
+        gear  = 1'b1;
+        start = {8'd128, 16'd0};
+        for (int n = 1; n <= 10; n++) begin
+            step(-6'sd3);
+            expect_true(integral == start - 24'(n * 3 * 197 * 16),
+                        $sformatf("cycle %0d integral %h", n, integral));
+            expect_true(control == integral - 24'(3 * 819 * 64),
+                        $sformatf("cycle %0d control %h integral %h", n, control, integral));
+        end
+        gear = 1'b0;
         end_case();
 
         start_case("loop_filter clamps integrator, output and FINE at 255");
@@ -195,6 +242,25 @@ module loop_filter_tb;
         check_dither(8'd100, 16'd59392, 4096);
         check_dither(8'd37, 16'd32768, 4096);
         check_dither(8'd200, 16'd7, 65536);
+        end_case();
+
+        start_case("loop_filter a held fractional preset (u8.16) dithers FINE to its mean");
+        @(negedge clk);
+        run        = 1'b0;
+        load       = 1'b1;
+        load_value = 24'h86_4000;
+        begin
+            longint sum;
+            sum = 0;
+            repeat (2) @(posedge clk);
+            for (int k = 0; k < 4096; k++) begin
+                @(posedge clk);
+                #1;
+                sum += longint'(fine);
+            end
+            expect_true(sum == longint'(4096 * 134 + 1024), $sformatf("FINE sum %0d", sum));
+        end
+        load = 1'b0;
         end_case();
 
         $display("loop_filter_tb: %0d passed, %0d failed", passed, failed);

@@ -38,16 +38,24 @@ fail() {
 }
 
 # Sources of each testbench, in compile order
-core="$rtl/frac_accum.sv $rtl/dtc_code.sv $rtl/stop_counter.sv $rtl/tdc_decode.sv $rtl/loop_filter.sv $rtl/rxpll_logic.sv"
+core="$rtl/frac_accum.sv $rtl/dtc_code.sv $rtl/dtc_cal.sv $rtl/stop_counter.sv $rtl/tdc_decode.sv"
+core="$core $rtl/loop_filter.sv $rtl/lock_detect.sv $rtl/serial_divide.sv $rtl/regs.sv $rtl/sequencer.sv"
+core="$core $rtl/rxpll_logic.sv"
 declare -A sources=(
     [frac_accum_tb]="$rtl/frac_accum.sv"
     [stop_counter_tb]="$rtl/stop_counter.sv"
     [tdc_decode_tb]="$rtl/tdc_decode.sv $rtl/stop_counter.sv"
     [dtc_code_tb]="$rtl/dtc_code.sv"
+    [dtc_cal_tb]="$rtl/dtc_cal.sv"
     [loop_filter_tb]="$rtl/loop_filter.sv"
+    [lock_detect_tb]="$rtl/lock_detect.sv"
+    [serial_divide_tb]="$rtl/serial_divide.sv"
+    [regs_tb]="$rtl/regs.sv"
     [rxpll_logic_tb]="$core"
+    [rxpll_logic_reset_tb]="$core"
 )
-benches="frac_accum_tb stop_counter_tb tdc_decode_tb dtc_code_tb loop_filter_tb rxpll_logic_tb"
+benches="frac_accum_tb stop_counter_tb tdc_decode_tb dtc_code_tb dtc_cal_tb loop_filter_tb lock_detect_tb"
+benches="$benches serial_divide_tb regs_tb rxpll_logic_tb rxpll_logic_reset_tb"
 
 # True when the target is missing or older than any input
 stale() {

@@ -1,65 +1,67 @@
-// Testbench for rxpll_logic around a behavioural DCO, MMD, DTC and TDC
+// Testbench for rxpll_logic around an event-driven DCO, MMD, retimer, DTC and TDC
 `timescale 1ps/1fs
 
 module rxpll_logic_tb;
 
-    localparam logic [20:0] FCW_PRESET      = 21'h124000;
-    localparam logic [4:0]  BAND_PRESET     = 5'd21;
-    localparam logic [7:0]  FINE_PRESET     = 8'd128;
-    localparam logic [18:0] DTC_GAIN_PRESET = 19'd179200;
-    localparam logic [15:0] ALPHA_PRESET    = 16'd819;
-    localparam logic [15:0] BETA_PRESET     = 16'd197;
-
-    localparam logic [3:0] ADDR_FCW         = 4'd0;
-    localparam logic [3:0] ADDR_BAND        = 4'd1;
-    localparam logic [3:0] ADDR_FINE_PRESET = 4'd2;
-    localparam logic [3:0] ADDR_DTC_GAIN    = 4'd3;
-    localparam logic [3:0] ADDR_ALPHA       = 4'd4;
-    localparam logic [3:0] ADDR_BETA        = 4'd5;
-    localparam logic [3:0] ADDR_LOOP_ENABLE = 4'd6;
-
-    // Reference and model constants, in ps
     localparam real REF_PERIOD   = 4000.0;
+    localparam real START_OFFSET = 250.0;
+    localparam real RETIME       = 60.0;
+    localparam real ARM          = 50.0;
+    localparam real CLEAR        = 2350.0;
     localparam real TDC_STEP     = 3.0;
-    localparam real START_OFFSET = 100.0;
-    localparam real DCO_GAIN     = 1.0e-6;
+    localparam int  MAX_CYCLES   = 16384;
 
-    logic              ckl = 1'b0;
-    logic              rst_n = 1'b1;
-    logic              stop = 1'b0;
-    logic [31:0]       q;
-    logic              we = 1'b0;
-    logic [3:0]        addr = '0;
-    logic [31:0]       wdata = '0;
-    logic [4:0]        band;
-    logic [7:0]        fine;
-    logic [9:0]        dtc_code;
-    logic [2:0]        p;
-    logic signed [5:0] error;
-    logic              stop_missing;
+    logic        ckl = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        stop = 1'b0;
+    logic        sq = 1'b0;
+    logic [31:0] q = '0;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
+    logic [4:0]  band;
+    logic [7:0]  fine;
+    logic [9:0]  dtc_code;
+    logic [2:0]  p;
+    logic        bypass;
+    logic        enb;
+    logic        lock;
+    logic        loss_of_lock;
+    logic        cal_fail;
 
     rxpll_logic #(
-        .FCW_PRESET(FCW_PRESET),
-        .BAND_PRESET(BAND_PRESET),
-        .FINE_PRESET(FINE_PRESET),
-        .DTC_GAIN_PRESET(DTC_GAIN_PRESET),
-        .ALPHA_PRESET(ALPHA_PRESET),
-        .BETA_PRESET(BETA_PRESET),
-        .LOOP_ENABLE_PRESET(1'b1)
+        .FCW_PRESET(21'h12_0800),
+        .BAND_PRESET(5'd9),
+        .FINE_PRESET(24'h80_0000),
+        .DTC_GAIN_PRESET(19'd179200)
     ) dut (
         .ckl(ckl),
         .rst_n(rst_n),
         .stop(stop),
+        .sq(sq),
         .q(q),
-        .we(we),
-        .addr(addr),
-        .wdata(wdata),
+        .psel(psel),
+        .penable(penable),
+        .pwrite(pwrite),
+        .paddr(paddr),
+        .pwdata(pwdata),
+        .prdata(prdata),
+        .pready(pready),
+        .pslverr(pslverr),
         .band(band),
         .fine(fine),
         .dtc_code(dtc_code),
         .p(p),
-        .error(error),
-        .stop_missing(stop_missing)
+        .bypass(bypass),
+        .enb(enb),
+        .lock(lock),
+        .loss_of_lock(loss_of_lock),
+        .cal_fail(cal_fail)
     );
 
     // CKL is the inverted REF, so REF edge k falls at 4 ns * k and CKL rises 2 ns later.
@@ -93,18 +95,65 @@ module rxpll_logic_tb;
         end
     endtask
 
-    // Unknown outputs, watched every nanosecond once reset has been asserted
-    // The check uses an XOR reduction, because Icarus 12 and 13 return 1 from $isunknown on a
-    // concatenation wider than 32 bits even when every bit is known.
-    bit          watching = 1'b0;
-    int          unknown_samples = 0;
-    logic [32:0] outputs;
+    // Oscillator
+    // f = f_base + band * band_hz + fine * fine_hz, read at every DCO edge so that a write lands
+    // at its real time inside the division. Edge times are kept as reals and never rounded.
+    real f_base = 3.3e9;
+    real band_hz = 110.0e6;
+    real fine_hz = 1.3e6;
+    real phase_shift = 0.0;
+    real dtc_step = 0.5;
 
-    assign outputs = {band, fine, dtc_code, p, error, stop_missing};
+    function automatic real period_now();
+        return 1.0e12 / (f_base + real'(band) * band_hz + real'(fine) * fine_hz);
+    endfunction
 
-    always #1000 begin
-        if (watching && ((^outputs) === 1'bx))
-            unknown_samples++;
+    real  dco_edge;
+    real  shift_now;
+    real  stop_time;
+    int   remaining;
+    event divider_edge;
+
+    initial begin
+        dco_edge  = 1000.0;
+        remaining = 16;
+        forever begin
+            #(dco_edge - $realtime);
+            remaining = remaining - 1;
+            if (remaining == 0) begin
+                remaining = 16 + int'(p);
+                stop_time = dco_edge + RETIME;
+                -> divider_edge;
+            end
+            // A phase shift is spread over several edges so that no period shrinks below 3/4.
+            shift_now = phase_shift;
+            if (shift_now < -0.25 * period_now())
+                shift_now = -0.25 * period_now();
+            else if (shift_now > 0.25 * period_now())
+                shift_now = 0.25 * period_now();
+            phase_shift = phase_shift - shift_now;
+            dco_edge = dco_edge + period_now() + shift_now;
+        end
+    end
+
+    // Retimer and TDC capture
+    // The TDC captures the first STOP between its arming and CKL. START loads the DTC's own code
+    // register, so the code written at CKL edge k is used at REF edge k+2.
+    real ref_time = 0.0;
+    real start_time = 0.0;
+    real captured_time;
+    bit  captured = 1'b0;
+    int  dtc_register = 700;
+    int  cycle = 0;
+
+    always @(divider_edge) begin
+        #(stop_time - $realtime);
+        stop = 1'b1;
+        if (!captured && stop_time >= ref_time + ARM && stop_time < ref_time + 2000.0) begin
+            captured      = 1'b1;
+            captured_time = stop_time;
+        end
+        #400 stop = 1'b0;
     end
 
     // TDC latch i = 8c + k decides high when STOP - START exceeds (4k + c) steps.
@@ -115,258 +164,380 @@ module rxpll_logic_tb;
         return word;
     endfunction
 
-    task automatic write_register(input logic [3:0] where, input logic [31:0] value);
+    // Records by REF edge
+    real phase [MAX_CYCLES];
+    real unregistered [MAX_CYCLES];
+    int  fines [MAX_CYCLES];
+    int  states [MAX_CYCLES];
+    bit  locks [MAX_CYCLES];
+    bit  losses [MAX_CYCLES];
+
+    int code_at_ref;
+
+    always @(negedge ckl) begin
+        ref_time    = $realtime;
+        captured    = 1'b0;
+        code_at_ref = int'(dtc_code);
+        start_time = ref_time + START_OFFSET + real'(dtc_register) * dtc_step;
+        if (cycle < MAX_CYCLES) begin
+            fines[cycle]  = int'(fine);
+            states[cycle] = int'(dut.state);
+            locks[cycle]  = lock;
+            losses[cycle] = loss_of_lock;
+        end
+        #(START_OFFSET + real'(dtc_register) * dtc_step);
+        dtc_register = int'(dtc_code);
+        #(1990.0 - $realtime + ref_time);
+        q  = captured ? latch_word(captured_time - start_time) : '1;
+        sq = captured;
+        if (cycle < MAX_CYCLES) begin
+            phase[cycle] = captured ? captured_time - start_time : 1.0e6;
+            unregistered[cycle] = stop_time - (ref_time + START_OFFSET + real'(code_at_ref) * dtc_step);
+        end
+        cycle = cycle + 1;
+    end
+
+    // Unknown outputs, watched every nanosecond once reset has been asserted
+    // The check uses an XOR reduction, because Icarus 12 and 13 return 1 from $isunknown on a
+    // concatenation wider than 32 bits even when every bit is known.
+    bit          watching = 1'b0;
+    int          unknown_samples = 0;
+    logic [32:0] outputs;
+
+    assign outputs = {band, fine, dtc_code, p, bypass, enb, lock, loss_of_lock, cal_fail, pready, pslverr};
+
+    always #1000 begin
+        if (watching && (((^outputs) === 1'bx) || ((^prdata) === 1'bx)))
+            unknown_samples++;
+    end
+
+    // APB
+    logic error_seen;
+    logic [31:0] read_value;
+
+    task automatic transfer(input logic write, input logic [7:0] where, input logic [31:0] value);
         @(negedge ckl);
-        we    = 1'b1;
-        addr  = where;
-        wdata = value;
+        #100;
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = write;
+        paddr   = where;
+        pwdata  = value;
         @(negedge ckl);
-        we    = 1'b0;
+        #100;
+        penable = 1'b1;
+        #1;
+        error_seen = pslverr;
+        read_value = prdata;
+        @(negedge ckl);
+        #100;
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
     endtask
+
+    localparam logic [7:0] CONTROL  = 8'h00;
+    localparam logic [7:0] FCW      = 8'h04;
+    localparam logic [7:0] ALPHA    = 8'h08;
+    localparam logic [7:0] BETA     = 8'h0c;
+    localparam logic [7:0] LMS_STEP = 8'h10;
+    localparam logic [7:0] BAND     = 8'h14;
+    localparam logic [7:0] FINE     = 8'h18;
+    localparam logic [7:0] DTC_GAIN = 8'h1c;
+    localparam logic [7:0] STATUS   = 8'h24;
+    localparam logic [7:0] LOOP     = 8'h28;
+    localparam logic [7:0] LEARNED  = 8'h2c;
 
     task automatic restart();
         @(negedge ckl);
         rst_n = 1'b0;
-        q     = latch_word(15.5 * TDC_STEP);
         #100;
         rst_n = 1'b1;
         repeat (3) @(negedge ckl);
     endtask
 
-    // Behavioural loop
-    // The DCO runs at FCW * f_ref plus DCO_GAIN per FINE code away from fine_target. The MMD
-    // loads p at its output edge and divides by 16 + p, START leaves the DTC at START_OFFSET
-    // plus code * T / gain, and STOP is the MMD output edge. FINE changes at the CKL edge, in
-    // the middle of a division, so the DCO phase is carried across that edge.
-    localparam int MAX_CYCLES = 4000;
-
-    real    difference [MAX_CYCLES];
-    real    late_pairing [MAX_CYCLES];
-    int     errors [MAX_CYCLES];
-    int     fines [MAX_CYCLES];
-    int     stops_missing [MAX_CYCLES];
-    bit     model_ok;
-
-    task automatic run_model(input logic [20:0] word, input real gain_codes, input int cycles,
-                             input real fine_target, input real dco_gain,
-                             input real phase_error);
-        real frequency_base;
-        real period;
-        real dtc_step;
-        real reference_time;
-        real divider_edge;
-        real start_time;
-        real clock_time;
-        real frequency_before;
-        real frequency_after;
-        real phase_done;
-        real code_before;
-        int  modulus;
-
-        frequency_base = real'(word) / 65536.0 / REF_PERIOD;
-        period         = 1.0 / frequency_base;
-        dtc_step       = period / gain_codes;
-        model_ok       = 1'b1;
-        code_before    = real'(dtc_code);
-
-        // Start in lock, STOP 15.5 steps after START, plus the phase error.
-        repeat (4) @(negedge ckl);
-        reference_time = $realtime;
-        divider_edge   = reference_time + START_OFFSET + real'(dtc_code) * dtc_step
-                       + 15.5 * TDC_STEP + phase_error;
-
-        for (int k = 0; k < cycles; k++) begin
-            // REF edge k
-            start_time = reference_time + START_OFFSET + real'(dtc_code) * dtc_step;
-            late_pairing[k] = divider_edge - (reference_time + START_OFFSET + code_before * dtc_step);
-            code_before = real'(dtc_code);
-
-            // MMD output edge
-            if (divider_edge < reference_time + 50.0 || divider_edge > reference_time + 1400.0) begin
-                model_ok = 1'b0;
-                $display("  divider edge %.1f ps after REF edge %0d", divider_edge - reference_time, k);
-                return;
-            end
-            #(divider_edge - $realtime);
-            modulus = 16 + int'(p);
-            stop = 1'b1;
-            difference[k] = divider_edge - start_time;
-            q = latch_word(difference[k]);
-            frequency_before = frequency_base + dco_gain * (real'(fine) - fine_target);
-            #500 stop = 1'b0;
-
-            // CKL edge
-            @(posedge ckl);
-            clock_time = $realtime;
-            #1;
-            errors[k] = int'(error);
-            fines[k]  = int'(fine);
-            stops_missing[k] = int'(stop_missing);
-            frequency_after = frequency_base + dco_gain * (real'(fine) - fine_target);
-            phase_done   = (clock_time - divider_edge) * frequency_before;
-            divider_edge = clock_time + (real'(modulus) - phase_done) / frequency_after;
-
-            @(negedge ckl);
-            reference_time = $realtime;
-        end
+    task automatic wait_cycles(input int count);
+        repeat (count) @(negedge ckl);
+        #2100;
     endtask
 
-    // Largest minus smallest of the model's STOP - START record, as paired or one cycle late
-    function automatic real spread(input bit late, input int first, input int last);
+    // The oscillator is set so that FINE (an integer) lands exactly on FCW * f_ref in this band.
+    task automatic tune(input real fcw, input int band_code, input real fine_code);
+        f_base = fcw * 250.0e6 - real'(band_code) * band_hz - fine_code * fine_hz;
+    endtask
+
+    // Shift the oscillator so that STOP - START becomes the target on the next edges.
+    task automatic align(input real target);
+        real measured;
+        wait_cycles(2);
+        measured = stop_time - start_time;
+        phase_shift = target - measured;
+        wait_cycles(6);
+    endtask
+
+    function automatic real spread(input bit registered, input int first, input int last);
         real value;
         real low;
         real high;
+        low  = 1.0e9;
+        high = -1.0e9;
         for (int k = first; k <= last; k++) begin
-            value = late ? late_pairing[k] : difference[k];
-            if (k == first || value < low)
+            value = registered ? phase[k] : unregistered[k];
+            if (value < low)
                 low = value;
-            if (k == first || value > high)
+            if (value > high)
                 high = value;
         end
         return high - low;
     endfunction
 
-    // Open loop: with the DCO exactly on frequency, STOP - START must stay constant within one
-    // DTC step, and pairing each code with the previous division must break it.
+    // Open loop in preset mode: with the DCO exactly on frequency, STOP - START must stay constant
+    // within one DTC step, and the code taken straight at the REF edge (no DTC register) must not.
     task automatic check_pairing(input logic [20:0] word, input bit fractional);
         real period;
         real paired;
         real unpaired;
+        int  first;
         period = 65536.0 * REF_PERIOD / real'(word);
-        restart();
-        write_register(ADDR_LOOP_ENABLE, 32'd0);
-        write_register(ADDR_FCW, {11'd0, word});
-        run_model(word, 700.0, 300, 128.0, 0.0, 0.0);
-        expect_true(model_ok, $sformatf("FCW %h: divider left the model window", word));
-        if (!model_ok)
-            return;
-        paired   = spread(1'b0, 8, 299);
-        unpaired = spread(1'b1, 8, 299);
-        $display("  FCW %.5f: STOP - START spread %.3f ps, %.3f ps with the code one cycle late",
+        dtc_step = period / 700.0;
+        tune(real'(word) / 65536.0, 9, 128.0);
+        transfer(1'b1, FCW, {11'd0, word});
+        transfer(1'b1, FINE, 32'h80_0000);
+        align(48.0);
+        first = cycle;
+        wait_cycles(300);
+        paired   = spread(1'b1, first, first + 299);
+        unpaired = spread(1'b0, first, first + 299);
+        $display("  FCW %.5f: STOP - START spread %.3f ps, %.3f ps with the code taken at REF",
                  real'(word) / 65536.0, paired, unpaired);
-        expect_true(paired <= period / 700.0 + 0.01,
-                    $sformatf("FCW %h spread %.3f ps over one DTC step %.3f ps", word, paired, period / 700.0));
+        expect_true(paired <= dtc_step + 0.01,
+                    $sformatf("FCW %h spread %.3f ps over one DTC step %.3f ps", word, paired, dtc_step));
         if (fractional)
             expect_true(unpaired > period / 4.0,
-                        $sformatf("FCW %h late pairing spread only %.3f ps", word, unpaired));
+                        $sformatf("FCW %h spread without the register only %.3f ps", word, unpaired));
     endtask
 
-    // Closed loop from a phase error and a frequency offset
-    task automatic check_lock(input logic [20:0] word, input real fine_target, input real phase_error);
-        real mean_error;
-        real mean_fine;
-        int  worst;
-        int  missing;
-        restart();
-        write_register(ADDR_FCW, {11'd0, word});
-        run_model(word, 700.0, 3000, fine_target, DCO_GAIN, phase_error);
-        expect_true(model_ok, $sformatf("FCW %h: divider left the model window", word));
-        if (!model_ok)
-            return;
-        if (phase_error > 0.0)
-            expect_true(errors[0] > 0 && fines[2] > int'(FINE_PRESET),
-                        $sformatf("first correction: error %0d, FINE %0d", errors[0], fines[2]));
-        else
-            expect_true(errors[0] < 0 && fines[2] < int'(FINE_PRESET),
-                        $sformatf("first correction: error %0d, FINE %0d", errors[0], fines[2]));
-        mean_error = 0.0;
-        mean_fine  = 0.0;
-        worst      = 0;
-        missing    = 0;
-        for (int k = 2000; k < 3000; k++) begin
-            mean_error += real'(errors[k]) / 1000.0;
-            mean_fine  += real'(fines[k]) / 1000.0;
-            if (errors[k] > worst)
-                worst = errors[k];
-            if (-errors[k] > worst)
-                worst = -errors[k];
+    // Cold start, counting cycles until the sequencer reaches tracking
+    int  started;
+    int  ready_at;
+
+    task automatic cold_start(input int limit);
+        transfer(1'b1, CONTROL, 32'd0);
+        transfer(1'b1, STATUS, 32'h700);
+        started  = cycle;
+        ready_at = -1;
+        transfer(1'b1, CONTROL, 32'd1);
+        while (cycle - started < limit && ready_at < 0) begin
+            @(negedge ckl);
+            if (dut.state == 4'd9)
+                ready_at = cycle - started;
         end
-        for (int k = 2; k < 3000; k++)
-            missing += stops_missing[k];
-        $display("  FCW %.5f: mean error %.3f steps, worst %0d, mean FINE %.4f for %.4f",
-                 real'(word) / 65536.0, mean_error, worst, mean_fine, fine_target);
-        expect_true(mean_error < 0.5 && mean_error > -0.5, $sformatf("mean error %.3f", mean_error));
-        expect_true(worst <= 2, $sformatf("worst error %0d", worst));
-        expect_true(mean_fine - fine_target < 0.05 && fine_target - mean_fine < 0.05,
-                    $sformatf("mean FINE %.4f", mean_fine));
-        expect_true(missing == 0, $sformatf("%0d cycles flagged STOP missing", missing));
     endtask
 
-    logic [23:0] integral_before;
+    function automatic int worst_error(input int first, input int last);
+        int worst;
+        worst = 0;
+        for (int k = first; k <= last; k++)
+            worst = ($rtoi((phase[k] - 48.0) / TDC_STEP) > worst) ? $rtoi((phase[k] - 48.0) / TDC_STEP)
+                  : (-$rtoi((phase[k] - 48.0) / TDC_STEP) > worst) ? -$rtoi((phase[k] - 48.0) / TDC_STEP) : worst;
+        return worst;
+    endfunction
+
+    real period;
+    real gain_expected;
+    real gain_learned;
+    real loop_expected;
+    real loop_measured;
+    real mean;
+    int  first;
+    int  count_loss;
+
+    // Switch bookkeeping, taken at the edge where a switch applies
+    bit          switch_seen;
+    bit          into_fraction;
+    logic [15:0] preload_seen;
+    int          code_held;
+    int          gain_new;
+
+    always @(posedge ckl) begin
+        if (dut.control.state == 4'd10 && dut.control.step == 3'd4) begin
+            switch_seen   = 1'b1;
+            into_fraction = dut.control.into_fraction;
+            preload_seen  = dut.control.preload_residue;
+            code_held     = int'(dtc_code);
+            gain_new      = int'(dut.dtc_gain);
+        end
+    end
+
+    // Switch to a new FCW in tracking, then wait for lock. Returns the cycles from the switch to
+    // lock, or -1.
+    int switch_at;
+    int locked_after;
+    int loss_count;
+
+    task automatic switch_to(input logic [20:0] word, input int limit);
+        real expected;
+        switch_seen = 1'b0;
+        transfer(1'b1, STATUS, 32'h100);
+        transfer(1'b1, FCW, {11'd0, word});
+        while (!switch_seen)
+            @(negedge ckl);
+        switch_at    = cycle;
+        locked_after = -1;
+        loss_count   = 0;
+        while (cycle - switch_at < limit && locked_after < 0) begin
+            @(negedge ckl);
+            if (loss_of_lock)
+                loss_count++;
+            if (lock)
+                locked_after = cycle - switch_at;
+        end
+        $display("  switch to %.5f: lock %0d cycles after it, loss of lock %0d, state %0d",
+                 real'(word) / 65536.0, locked_after, loss_count, dut.state);
+        expect_true(locked_after > 0 && locked_after <= 500 + 128 && loss_count == 0,
+                    $sformatf("to %h: lock after %0d, loss %0d", word, locked_after, loss_count));
+        if (into_fraction) begin
+            expected = 65536.0 * (1.0 - real'(code_held) * 256.0 / real'(gain_new));
+            if (expected < 0.0)
+                expected = 0.0;
+            $display("    preload %0d for code %0d at gain %.2f, expected %.1f", preload_seen, code_held,
+                     real'(gain_new) / 256.0, expected);
+            expect_true(real'(preload_seen) - expected < 2.0 && expected - real'(preload_seen) < 2.0,
+                        $sformatf("preload %0d expected %.1f", preload_seen, expected));
+        end
+    endtask
 
     initial begin
         // The check waits for one CKL edge in reset, since Verilator starts every flop at zero
         // and so sees no falling edge on the synchronised reset.
-        q = latch_word(15.5 * TDC_STEP);
         #100;
         rst_n = 1'b0;
         watching = 1'b1;
-        #3000;
+        #6000;
 
-        start_case("rxpll_logic reset drives every output to its preset");
-        expect_true(band == BAND_PRESET && fine == FINE_PRESET && dtc_code == 10'd700 &&
-                    p == 3'd2 && error == 6'sd0 && stop_missing == 1'b1,
-                    $sformatf("band %0d fine %0d dtc_code %0d p %0d error %0d stop_missing %0d",
-                              band, fine, dtc_code, p, error, stop_missing));
+        start_case("rxpll_logic reset drives the presets, bias off and bypass on");
+        expect_true(band == 5'd9 && fine == 8'd128 && dtc_code == 10'd700 && p == 3'd2 && bypass && enb
+                    && !lock && !loss_of_lock && !cal_fail,
+                    $sformatf("band %0d fine %0d dtc_code %0d p %0d bypass %0d enb %0d lock %0d loss %0d cal_fail %0d",
+                              band, fine, dtc_code, p, bypass, enb, lock, loss_of_lock, cal_fail));
         end_case();
 
-        #20000;
         rst_n = 1'b1;
-        repeat (3) @(negedge ckl);
+        wait_cycles(3);
 
-        start_case("rxpll_logic register writes reach band, FINE preset, DTC gain and FCW");
-        write_register(ADDR_BAND, 32'd9);
-        expect_true(band == 5'd9, $sformatf("band %0d", band));
-        write_register(ADDR_LOOP_ENABLE, 32'd0);
-        write_register(ADDR_FINE_PRESET, 32'd33);
-        @(posedge ckl);
-        #1;
-        expect_true(fine == 8'd33, $sformatf("fine %0d with the loop disabled", fine));
-        write_register(ADDR_FCW, 32'h0011_0000);
-        write_register(ADDR_DTC_GAIN, 32'd128000);
-        repeat (2) @(posedge ckl);
-        #1;
-        for (int k = 0; k < 4; k++) begin
-            @(posedge ckl);
-            #1;
-            expect_true(p == 3'd1, $sformatf("FCW 17 p %0d", p));
-            expect_true(dtc_code == dut.dtc.scaled_code(19'd128000, dut.residue),
-                        $sformatf("dtc_code %0d for residue %h", dtc_code, dut.residue));
-        end
+        start_case("rxpll_logic APB reaches the registers and refuses an FCW out of range");
+        transfer(1'b1, BAND, 32'd12);
+        transfer(1'b0, BAND, 32'd0);
+        expect_true(read_value == 32'd12 && !error_seen && band == 5'd12, $sformatf("BAND %0d", read_value));
+        transfer(1'b1, FCW, 32'h0f_0000);
+        expect_true(error_seen, "FCW 15.0 taken");
+        transfer(1'b0, FCW, 32'd0);
+        expect_true(read_value == 32'h12_0800, $sformatf("FCW %h after the refused write", read_value));
+        transfer(1'b0, STATUS, 32'd0);
+        expect_true(read_value[9] && read_value[19:16] == 4'd0, $sformatf("status %h", read_value));
+        transfer(1'b1, STATUS, 32'h200);
+        transfer(1'b1, BAND, 32'd9);
         end_case();
 
-        start_case("rxpll_logic alpha and beta writes set the filter's step and slope");
-        write_register(ADDR_ALPHA, 32'd2048);
-        write_register(ADDR_BETA, 32'd1000);
-        write_register(ADDR_LOOP_ENABLE, 32'd1);
-        @(negedge ckl);
-        q = latch_word(17.5 * TDC_STEP);
-        @(posedge ckl);
-        @(posedge ckl);
-        #1;
-        integral_before = dut.filter.integral;
-        for (int k = 0; k < 5; k++) begin
-            @(posedge ckl);
-            #1;
-            expect_true(dut.filter.integral == integral_before + 24'(2 * 1000 * (k + 1)),
-                        $sformatf("integral %h", dut.filter.integral));
-            expect_true(dut.filter.control == dut.filter.integral + 24'(2 * 2048 * 16),
-                        $sformatf("control %h integral %h", dut.filter.control, dut.filter.integral));
-        end
+        start_case("rxpll_logic DTC code pairs with the division it corrects (open loop, preset mode)");
+        transfer(1'b1, CONTROL, 32'd2);
+        check_pairing(21'h12_4000, 1'b1);
+        check_pairing(21'h13_3333, 1'b1);
+        check_pairing(21'h10_0800, 1'b1);
+        check_pairing(21'h11_8000, 1'b1);
+        check_pairing(21'h12_0800, 1'b1);
+        check_pairing(21'h11_0000, 1'b0);
         end_case();
 
-        start_case("rxpll_logic DTC code cancels the divider's fractional phase (open loop)");
-        check_pairing(21'h124000, 1'b1);
-        check_pairing(21'h133333, 1'b1);
-        check_pairing(21'h120800, 1'b1);
-        check_pairing(21'h108000, 1'b1);
-        check_pairing(21'h13f800, 1'b1);
-        check_pairing(21'h110000, 1'b0);
+        start_case("rxpll_logic preset mode closes the loop from a 20 ps phase error and a frequency offset");
+        dtc_step = 65536.0 * REF_PERIOD / real'(21'h12_4000) / 700.0;
+        tune(18.25, 9, 128.0);
+        f_base = f_base + 0.7 * fine_hz;
+        transfer(1'b1, FCW, 32'h12_4000);
+        align(68.0);
+        first = cycle;
+        transfer(1'b1, CONTROL, 32'd3);
+        wait_cycles(3000);
+        mean = 0.0;
+        for (int k = first + 2000; k < first + 3000; k++)
+            mean += real'(fines[k]) / 1000.0;
+        $display("  mean FINE %.4f for 127.3, worst error %0d steps, lock %0d", mean, worst_error(first + 2000, first + 2999), lock);
+        expect_true(fines[first + 8] > 128 && fines[first + 3] == 128,
+                    $sformatf("FINE %0d before the start, %0d after", fines[first + 3], fines[first + 8]));
+        expect_true(worst_error(first + 2000, first + 2999) <= 2, "error beyond 2 steps");
+        expect_true(mean > 127.25 && mean < 127.35, $sformatf("mean FINE %.4f", mean));
+        expect_true(lock && dut.dtc_gain == 19'd179200, $sformatf("lock %0d gain %0d", lock, dut.dtc_gain));
         end_case();
 
-        start_case("rxpll_logic closes the loop from a 20 ps phase error and a frequency offset");
-        check_lock(21'h124000, 129.4, 20.0);
-        check_lock(21'h120800, 127.3, -20.0);
+        start_case("rxpll_logic cold start at 18.03125 with the reset DTC gain 58% high");
+        f_base   = 3.3e9;
+        dtc_step = 0.5;
+        transfer(1'b1, FCW, 32'h12_0800);
+        cold_start(9000);
+        period = 65536.0 * REF_PERIOD / real'(21'h12_0800);
+        wait_cycles(1000);
+        gain_learned  = real'(dut.dtc_gain) / 256.0;
+        gain_expected = period / dtc_step;
+        loop_expected = fine_hz * REF_PERIOD * 1.0e-12 * (REF_PERIOD / 18.0) / TDC_STEP;
+        loop_measured = real'(dut.loop_gain) / 4096.0;
+        $display("  ready after %0d cycles, band %0d, DTC gain %.2f for %.2f, loop gain %.4f for %.4f, lock %0d, worst %0d",
+                 ready_at, band, gain_learned, gain_expected, loop_measured, loop_expected, lock,
+                 worst_error(cycle - 200, cycle - 1));
+        expect_true(ready_at > 0 && ready_at <= 7500, $sformatf("ready after %0d cycles", ready_at));
+        expect_true(lock && !cal_fail && !loss_of_lock, $sformatf("lock %0d cal_fail %0d loss %0d", lock, cal_fail, loss_of_lock));
+        expect_true(gain_learned / gain_expected > 0.98 && gain_learned / gain_expected < 1.02,
+                    $sformatf("gain %.2f", gain_learned));
+        expect_true(loop_measured / loop_expected > 0.9 && loop_measured / loop_expected < 1.1,
+                    $sformatf("loop gain %.4f", loop_measured));
+        expect_true(worst_error(cycle - 200, cycle - 1) <= 2, "error beyond 2 steps");
+        end_case();
+
+        start_case("rxpll_logic FCW out of range in tracking is refused and the channel kept");
+        transfer(1'b1, FCW, 32'h13_8000);
+        wait_cycles(100);
+        expect_true(error_seen && dut.state == 4'd9 && lock && dut.fcw_channel == 21'h12_0800,
+                    $sformatf("pslverr %0d state %0d lock %0d", error_seen, dut.state, lock));
+        transfer(1'b0, STATUS, 32'd0);
+        expect_true(read_value[9], $sformatf("status %h", read_value));
+        end_case();
+
+        start_case("rxpll_logic mode switches relock without loss of lock, START kept continuous");
+        switch_to(21'h12_0000, 1200);
+        switch_to(21'h12_8000, 1200);
+        switch_to(21'h10_f800, 1200);
+        switch_to(21'h10_0000, 1200);
+        switch_to(21'h13_3333, 1200);
+        switch_to(21'h11_0001, 1200);
+        end_case();
+
+        start_case("rxpll_logic a switch with stale tuning blanks loss of lock for 500 cycles, then restarts band search");
+        switch_seen = 1'b0;
+        transfer(1'b1, STATUS, 32'h100);
+        transfer(1'b1, FCW, 32'h12_4000);
+        while (!switch_seen)
+            @(negedge ckl);
+        f_base = f_base - 300.0e6;
+        switch_at = cycle;
+        while (!loss_of_lock && cycle - switch_at < 700)
+            @(negedge ckl);
+        wait_cycles(2);
+        $display("  loss of lock %0d cycles after the switch, state %0d", cycle - switch_at, dut.state);
+        expect_true(loss_of_lock && cycle - switch_at >= 500 && cycle - switch_at < 510 && dut.state == 4'd3,
+                    $sformatf("loss %0d at %0d, state %0d", loss_of_lock, cycle - switch_at, dut.state));
+        f_base = f_base + 300.0e6;
+        end_case();
+
+        start_case("rxpll_logic cold start with a DTC that cannot cover a period raises cal_fail and still locks");
+        dtc_step = 0.21;
+        transfer(1'b1, FCW, 32'h12_0800);
+        cold_start(9000);
+        wait_cycles(1000);
+        $display("  ready after %0d cycles, DTC gain %.2f for %.2f, cal_fail %0d, lock %0d, worst %0d",
+                 ready_at, real'(dut.dtc_gain) / 256.0, period / dtc_step, cal_fail, lock,
+                 worst_error(cycle - 200, cycle - 1));
+        expect_true(cal_fail && ready_at > 0 && lock, $sformatf("cal_fail %0d ready %0d lock %0d", cal_fail, ready_at, lock));
+        transfer(1'b0, STATUS, 32'd0);
+        expect_true(read_value[1] && read_value[10], $sformatf("status %h", read_value));
         end_case();
 
         start_case("rxpll_logic no output unknown from reset on");

@@ -7,7 +7,11 @@ module tdc_decode_tb;
     logic              rst_n = 1'b1;
     logic              stop = 1'b0;
     logic [31:0]       q = '0;
+    logic              sq = 1'b1;
+    logic              coarse = 1'b0;
+    logic              coarse_clear = 1'b0;
     logic [3:0]        stop_count;
+    logic [3:0]        stops;
     logic [31:0]       thermometer;
     logic signed [5:0] error;
     logic              stop_missing;
@@ -23,8 +27,12 @@ module tdc_decode_tb;
         .clk(clk),
         .rst_n(rst_n),
         .q(q),
+        .sq(sq),
         .stop_count(stop_count),
+        .coarse(coarse),
+        .coarse_clear(coarse_clear),
         .thermometer(thermometer),
+        .stops(stops),
         .error(error),
         .stop_missing(stop_missing)
     );
@@ -75,12 +83,47 @@ module tdc_decode_tb;
         return code;
     endfunction
 
-    // Apply a latch word at the REF edge and read the decode after the next CKL edge.
+    // Apply a latch word at the REF edge and read the decode after the second CKL edge, where it
+    // lines up with the STOP count.
     task automatic sample(input logic [31:0] word);
         @(negedge clk);
         q = word;
         @(posedge clk);
+        @(posedge clk);
         #1;
+    endtask
+
+    // Planned cycles for the coarse phase: STOP pulses in each REF cycle and the SQ level at CKL.
+    // The decode of cycle k shows after CKL edge k+1, so it is read one cycle later.
+    int                plan_stops [64];
+    bit                plan_sq [64];
+    logic signed [5:0] decoded [64];
+
+    task automatic run_plan(input int cycles);
+        for (int k = 0; k <= cycles; k++) begin
+            @(negedge clk);
+            q  = to_matrix(ones_below(20));
+            sq = (k < cycles) ? plan_sq[k] : 1'b1;
+            if (k == cycles || plan_stops[k] > 0) begin
+                #300 stop = 1'b1;
+                #200 stop = 1'b0;
+                if (k < cycles && plan_stops[k] > 1) begin
+                    #200 stop = 1'b1;
+                    #200 stop = 1'b0;
+                end
+            end
+            @(posedge clk);
+            #1;
+            if (k > 0)
+                decoded[k - 1] = error;
+        end
+    endtask
+
+    task automatic plan_normal(input int cycles);
+        for (int k = 0; k < cycles; k++) begin
+            plan_stops[k] = 1;
+            plan_sq[k]    = 1'b1;
+        end
     endtask
 
     // STOP driver
@@ -203,6 +246,75 @@ module tdc_decode_tb;
                         $sformatf("REF edge %0d flag %0d", ref_index - 1, stop_missing));
         end
         expect_true(flagged >= 20, $sformatf("only %0d cycles flagged", flagged));
+        end_case();
+
+        stop_enabled = 1'b0;
+        repeat (4) @(posedge clk);
+
+        start_case("tdc_decode coarse phase passes the TDC while every cycle has one captured STOP");
+        plan_normal(20);
+        run_plan(4);
+        coarse = 1'b1;
+        run_plan(20);
+        for (int k = 0; k < 20; k++)
+            expect_true(decoded[k] == 6'sd4, $sformatf("cycle %0d error %0d", k, decoded[k]));
+        end_case();
+
+        start_case("tdc_decode coarse phase: a missing STOP reads late until an extra one makes it up");
+        plan_normal(20);
+        plan_stops[5]  = 0;
+        plan_stops[12] = 2;
+        run_plan(20);
+        for (int k = 0; k < 20; k++)
+            expect_true(decoded[k] == ((k >= 5 && k < 12) ? 6'sd16 : 6'sd4),
+                        $sformatf("cycle %0d error %0d", k, decoded[k]));
+        end_case();
+
+        start_case("tdc_decode coarse phase: an extra STOP reads early until a missing one pays it back");
+        plan_normal(20);
+        plan_stops[4]  = 2;
+        plan_stops[9]  = 0;
+        run_plan(20);
+        for (int k = 0; k < 20; k++)
+            expect_true(decoded[k] == ((k >= 4 && k <= 9) ? -6'sd16 : 6'sd4),
+                        $sformatf("cycle %0d error %0d", k, decoded[k]));
+        end_case();
+
+        start_case("tdc_decode coarse phase: a STOP counted but not captured (clear window) reads early");
+        plan_normal(20);
+        plan_sq[7]  = 1'b0;
+        plan_sq[8]  = 1'b0;
+        plan_sq[15] = 1'b0;
+        run_plan(20);
+        for (int k = 0; k < 20; k++)
+            expect_true(decoded[k] == ((k == 7 || k == 8 || k == 15) ? -6'sd16 : 6'sd4),
+                        $sformatf("cycle %0d error %0d", k, decoded[k]));
+        end_case();
+
+        start_case("tdc_decode without coarse phase the TDC reads through slips and the clear window");
+        coarse = 1'b0;
+        plan_normal(20);
+        plan_stops[5] = 0;
+        plan_sq[9]    = 1'b0;
+        plan_stops[12] = 2;
+        run_plan(20);
+        for (int k = 0; k < 20; k++)
+            expect_true(decoded[k] == 6'sd4, $sformatf("cycle %0d error %0d", k, decoded[k]));
+        end_case();
+
+        start_case("tdc_decode coarse_clear restarts the cycle difference at zero");
+        coarse = 1'b1;
+        plan_normal(20);
+        plan_stops[3] = 0;
+        run_plan(10);
+        expect_true(decoded[8] == 6'sd16, $sformatf("before the clear error %0d", decoded[8]));
+        coarse_clear = 1'b1;
+        plan_normal(20);
+        run_plan(1);
+        coarse_clear = 1'b0;
+        run_plan(10);
+        for (int k = 0; k < 10; k++)
+            expect_true(decoded[k] == 6'sd4, $sformatf("cycle %0d after the clear error %0d", k, decoded[k]));
         end_case();
 
         $display("tdc_decode_tb: %0d passed, %0d failed", passed, failed);

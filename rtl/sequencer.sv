@@ -1,0 +1,624 @@
+// Start-up and mode-switch sequencer of the loop.
+// From reset we hold the fraction at zero (N = floor(FCW)), enable the bias with the DCO filter
+// bypassed, search the band by counting divider cycles, acquire and lock, then measure the loop
+// gain and scale alpha and beta, learn the tuning in the neighbouring bands, train the DTC gain at
+// N + 1/2 and last switch to the channel. Every switch (the same engine in start-up and tracking)
+// rescales the DTC gain by FCW_old/FCW_new, presets BAND and FINE from the learned tuning and
+// takes effect at one CKL edge, with START kept continuous.
+module sequencer #(
+    parameter logic [20:0] FCW_RESET    = 21'h128000,
+    parameter logic [23:0] FINE_RESET   = 24'h80_0000,
+    parameter logic [4:0]  BAND_RESET   = 5'd16,
+    parameter int          BIAS_CYCLES  = 256,
+    parameter int          TRIALS       = 64,
+    parameter int          TRAIN_CYCLES = 1536,
+    parameter int          LOCK_TIMEOUT = 1024
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+
+    // Registers
+    input  logic              start,
+    input  logic              preset_mode,
+    input  logic              preset_lms,
+    input  logic [20:0]       fcw_channel,
+    input  logic              fcw_written,
+    input  logic [4:0]        band_preset,
+    input  logic [23:0]       fine_preset,
+    input  logic [18:0]       dtc_gain_preset,
+    input  logic [15:0]       alpha_preset,
+    input  logic [15:0]       beta_preset,
+    input  logic [15:0]       loop_gain_nominal,
+
+    // Loop
+    input  logic [3:0]        stops,
+    input  logic signed [5:0] error,
+    input  logic [23:0]       integral,
+    input  logic [9:0]        code,
+    input  logic [18:0]       gain,
+    input  logic              lock,
+    input  logic              loss_of_lock,
+    input  logic              settling,
+
+    output logic              enb,
+    output logic              bypass,
+    output logic [4:0]        band,
+    output logic [20:0]       fcw,
+    output logic              preload,
+    output logic [15:0]       preload_residue,
+    output logic              code_hold,
+    output logic              filter_run,
+    output logic              filter_load,
+    output logic [23:0]       filter_value,
+    output logic signed [7:0] filter_offset,
+    output logic              detect_active,
+    output logic              settle,
+    output logic              lms_enable,
+    output logic              gain_load,
+    output logic [19:0]       gain_value,
+    output logic              cal_clear,
+    output logic [15:0]       alpha,
+    output logic [15:0]       beta,
+    output logic [15:0]       loop_gain,
+    output logic [3:0]        state_code,
+    output logic              loss_expected,
+    output logic              ready
+);
+
+    typedef enum logic [3:0] {
+        IDLE      = 4'd0,
+        PRESET    = 4'd1,
+        BIAS      = 4'd2,
+        SEARCH    = 4'd3,
+        ACQUIRE   = 4'd4,
+        MEASURE   = 4'd5,
+        SCALE     = 4'd6,
+        NEIGHBOUR = 4'd7,
+        TRAIN     = 4'd8,
+        TRACK     = 4'd9,
+        SWITCH    = 4'd10
+    } state_t;
+
+    typedef enum logic [2:0] {
+        SW_GAIN    = 3'd0,
+        SW_RESIDUE = 3'd1,
+        SW_WALK    = 3'd2,
+        SW_LOAD    = 3'd3,
+        SW_APPLY   = 3'd4
+    } switch_t;
+
+    localparam logic [23:0] MID_CODE      = 24'h80_0000;
+    localparam int          SEARCH_SETTLE = 16;
+    localparam int          SEARCH_COUNT  = 256;
+    localparam int          OFFSET_CODES  = 4;
+    localparam logic signed [31:0] TRAIN_SHIFT   = 32'sd112 <<< 16;  // FINE codes for half a unit of FCW, first guess
+    localparam logic signed [31:0] BAND_STEP     = 32'sd100 <<< 16;  // FINE codes a band, until measured
+    localparam logic signed [31:0] SLOPE_DEFAULT = 32'sd224 <<< 16;  // FINE codes a unit of FCW, until trained
+    localparam logic signed [31:0] FINE_LOW      = 32'sd32 <<< 16;
+    localparam logic signed [31:0] FINE_HIGH     = 32'sd224 <<< 16;
+
+    state_t  state;
+    logic    training_switch;
+    switch_t step;
+    logic [15:0] count;
+
+    // Divider
+    logic        divide_start;
+    logic [39:0] dividend;
+    logic [39:0] divisor;
+    logic        divide_busy;
+    logic        divide_done;
+    logic [39:0] quotient;
+
+    serial_divide #(.WIDTH(40)) divider (
+        .clk(clk),
+        .rst_n(rst_n),
+        .start(divide_start),
+        .dividend(dividend),
+        .divisor(divisor),
+        .busy(divide_busy),
+        .done(divide_done),
+        .quotient(quotient)
+    );
+
+    // Band search
+    logic [2:0]  search_bit;
+    logic [9:0]  search_total;
+
+    // Loop-gain measurement
+    logic [3:0]         trial_step;
+    logic [7:0]         trial;
+    logic signed [15:0] gain_sum;
+    logic signed [5:0]  error_mark;
+    logic               scale_beta;
+
+    // Learned tuning, index 0 is band b-1, 1 is b and 2 is b+1 at FCW N
+    logic [4:0]         base_band;
+    logic [23:0]        tuned [3];
+    logic [2:0]         tuned_valid;
+    logic [1:0]         neighbour;
+    logic signed [31:0] slope;
+    logic [4:0]         reference_band;
+    logic [23:0]        reference_integral;
+    logic [20:0]        reference_fcw;
+    logic               train_down;
+    logic signed [31:0] train_base;
+    logic               lock_before;
+
+    // Switch
+    logic [20:0]        fcw_target;
+    logic [19:0]        gain_target;
+    logic signed [31:0] fine_target;
+    logic [4:0]         band_target;
+    logic [3:0]         walk_steps;
+    logic               into_fraction;
+
+    logic [20:0] fcw_active;
+    logic fractional_now;
+    logic fractional_target;
+
+    assign fractional_now    = (fcw_active[15:0] != 16'd0);
+    assign fractional_target = (fcw_target[15:0] != 16'd0);
+
+    // Band offset
+    // The mean of the measured steps to each neighbour, or the default until one is measured.
+    logic signed [31:0] step_below;
+    logic signed [31:0] step_above;
+    logic signed [31:0] band_offset;
+    logic signed [31:0] band_measured;
+
+    assign step_below = $signed({8'd0, tuned[0]}) - $signed({8'd0, tuned[1]});
+    assign step_above = $signed({8'd0, tuned[1]}) - $signed({8'd0, tuned[2]});
+
+    assign band_measured = (tuned_valid[0] && tuned_valid[2]) ? (step_below + step_above) >>> 1
+                         : tuned_valid[0] ? step_below
+                         : tuned_valid[2] ? step_above
+                         : BAND_STEP;
+    assign band_offset   = (band_measured < (32'sd8 <<< 16)) ? BAND_STEP : band_measured;
+
+    // FINE predicted at a new FCW from the reference point and the slope
+    logic signed [21:0] fcw_change;
+    logic signed [53:0] fine_change;
+    logic signed [31:0] fine_predicted;
+
+    assign fcw_change     = $signed({1'b0, fcw_channel}) - $signed({1'b0, reference_fcw});
+    assign fine_change    = 54'(slope * fcw_change);
+    assign fine_predicted = $signed({8'd0, reference_integral}) + 32'(fine_change >>> 16);
+
+    // First guess of FINE in a neighbouring band, one default band step away
+    logic signed [31:0] neighbour_guess;
+
+    assign neighbour_guess = (neighbour == 2'd0) ? $signed({8'd0, tuned[1]}) + BAND_STEP
+                                                 : $signed({8'd0, tuned[1]}) - BAND_STEP;
+
+    // Training band: the learned band whose FINE at N + 1/2 lands nearest mid-code
+    logic signed [31:0] train_fine [3];
+    logic [1:0]         best_index;
+    logic [31:0]        best_distance;
+    logic [31:0]        distance;
+
+    always_comb begin
+        best_index    = 2'd1;
+        best_distance = '1;
+        distance      = '0;
+        for (int i = 0; i < 3; i++) begin
+            train_fine[i] = $signed({8'd0, tuned[i]}) + (train_down ? -TRAIN_SHIFT : TRAIN_SHIFT);
+            if (tuned_valid[i]) begin
+                distance = (train_fine[i] >= $signed({8'd0, MID_CODE})) ?
+                           32'(train_fine[i] - $signed({8'd0, MID_CODE})) :
+                           32'($signed({8'd0, MID_CODE}) - train_fine[i]);
+                if (distance < best_distance) begin
+                    best_distance = distance;
+                    best_index    = 2'(i);
+                end
+            end
+        end
+    end
+
+    function automatic logic [23:0] clamp_fine(input logic signed [31:0] value);
+        if (value < 0)
+            return '0;
+        else if (value > (32'sd255 <<< 16))
+            return 24'hff_0000;
+        else
+            return value[23:0];
+    endfunction
+
+    // Outputs
+    logic switch_apply;
+
+    assign switch_apply  = (state == SWITCH) && (step == SW_APPLY);
+    assign enb           = (state == IDLE) && !preset_mode;
+    assign bypass        = ((state == IDLE) && !preset_mode) || (state == BIAS) || (state == SEARCH);
+    assign fcw           = switch_apply ? fcw_target : fcw_active;
+    assign preload       = switch_apply && into_fraction;
+    assign code_hold     = switch_apply ? !fractional_target : !fractional_now;
+    assign filter_run    = ((state == PRESET) && start) || (state == ACQUIRE) || (state == SCALE)
+                         || (state == NEIGHBOUR) || (state == TRAIN) || (state == TRACK) || (state == SWITCH);
+    assign detect_active = filter_run || (state == MEASURE);
+    assign lms_enable    = ((state == TRAIN) || (state == TRACK)
+                            || ((state == PRESET) && start && preset_lms)) && fractional_now;
+    assign state_code    = state;
+    assign ready         = (state == TRACK);
+    assign loss_expected = (state == NEIGHBOUR) || (state == TRAIN);
+
+    // Measurement offsets: +d for 4 cycles, 3 idle, -d for 4 cycles, 3 idle
+    always_comb begin
+        filter_offset = '0;
+        if (state == MEASURE && !(trial_step == 4'd0 && trial == 8'(TRIALS))) begin
+            if (trial_step < 4'd4)
+                filter_offset = 8'(OFFSET_CODES);
+            else if (trial_step >= 4'd7 && trial_step < 4'd11)
+                filter_offset = -8'(OFFSET_CODES);
+        end
+    end
+
+    // Divider operands
+    always_comb begin
+        dividend = '0;
+        divisor  = '0;
+        if (state == SCALE) begin
+            dividend = 40'(scale_beta ? beta_preset : alpha_preset) * 40'(loop_gain_nominal);
+            divisor  = {24'd0, loop_gain};
+        end else if (step == SW_GAIN) begin
+            dividend = 40'(gain) * 40'(fcw_active);
+            divisor  = {19'd0, fcw_target};
+        end else begin
+            dividend = {6'd0, code, 24'd0};
+            divisor  = {20'd0, gain_target};
+        end
+    end
+
+    // FCW of the switch
+    logic [20:0] train_fcw;
+
+    assign train_fcw = train_down ? {fcw_active[20:16] - 5'd1, 16'h8000} : {fcw_active[20:16], 16'h8000};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state              <= IDLE;
+            training_switch    <= 1'b0;
+            step               <= SW_GAIN;
+            count              <= '0;
+            band               <= BAND_RESET;
+            fcw_active                <= FCW_RESET;
+            preload_residue    <= '0;
+            filter_load        <= 1'b1;
+            filter_value       <= FINE_RESET;
+            settle             <= 1'b0;
+            gain_load          <= 1'b0;
+            gain_value         <= '0;
+            cal_clear          <= 1'b0;
+            alpha              <= '0;
+            beta               <= '0;
+            loop_gain          <= '0;
+            divide_start       <= 1'b0;
+            search_bit         <= '0;
+            search_total       <= '0;
+            trial_step         <= '0;
+            trial              <= '0;
+            gain_sum           <= '0;
+            error_mark         <= '0;
+            scale_beta         <= 1'b0;
+            base_band          <= BAND_RESET;
+            tuned[0]           <= MID_CODE;
+            tuned[1]           <= MID_CODE;
+            tuned[2]           <= MID_CODE;
+            tuned_valid        <= '0;
+            neighbour          <= '0;
+            slope              <= SLOPE_DEFAULT;
+            reference_band     <= BAND_RESET;
+            reference_integral <= MID_CODE;
+            reference_fcw      <= FCW_RESET;
+            train_down         <= 1'b0;
+            train_base         <= '0;
+            lock_before        <= 1'b0;
+            fcw_target         <= FCW_RESET;
+            gain_target        <= '0;
+            fine_target        <= '0;
+            band_target        <= BAND_RESET;
+            walk_steps         <= '0;
+            into_fraction      <= 1'b0;
+        end else begin
+            filter_load  <= 1'b0;
+            settle       <= 1'b0;
+            gain_load    <= 1'b0;
+            cal_clear    <= 1'b0;
+            divide_start <= 1'b0;
+            lock_before  <= lock;
+            count        <= count + 16'd1;
+
+            case (state)
+                // Idle, or held at the preset registers
+                IDLE: begin
+                    band         <= band_preset;
+                    fcw_active          <= preset_mode ? fcw_channel : {fcw_channel[20:16], 16'd0};
+                    filter_load  <= 1'b1;
+                    filter_value <= fine_preset;
+                    gain_load    <= 1'b1;
+                    gain_value   <= {1'b0, dtc_gain_preset};
+                    alpha        <= alpha_preset;
+                    beta         <= beta_preset;
+                    count        <= '0;
+                    if (start && preset_mode) begin
+                        state <= PRESET;
+                    end else if (start) begin
+                        state       <= BIAS;
+                        cal_clear   <= 1'b1;
+                        tuned_valid <= '0;
+                        slope       <= SLOPE_DEFAULT;
+                    end
+                end
+
+                // Tracking from the presets, which follow their registers
+                PRESET: begin
+                    band  <= band_preset;
+                    fcw_active   <= fcw_channel;
+                    alpha <= alpha_preset;
+                    beta  <= beta_preset;
+                    if (!start)
+                        state <= IDLE;
+                end
+
+                BIAS: begin
+                    band         <= 5'b10000;
+                    filter_load  <= 1'b1;
+                    filter_value <= MID_CODE;
+                    if (count == 16'(BIAS_CYCLES - 1)) begin
+                        state        <= SEARCH;
+                        count        <= '0;
+                        search_bit   <= 3'd4;
+                        search_total <= '0;
+                    end
+                end
+
+                // Binary search, higher BAND is faster, target exactly SEARCH_COUNT divider cycles
+                SEARCH: begin
+                    filter_load  <= 1'b1;
+                    filter_value <= MID_CODE;
+                    fcw_active          <= {fcw_channel[20:16], 16'd0};
+                    if (count >= 16'(SEARCH_SETTLE))
+                        search_total <= search_total + {6'd0, stops};
+                    if (count == 16'(SEARCH_SETTLE + SEARCH_COUNT)) begin
+                        count        <= '0;
+                        search_total <= '0;
+                        if (search_total > 10'(SEARCH_COUNT))
+                            band[search_bit] <= 1'b0;
+                        if (search_bit == 3'd0) begin
+                            state  <= ACQUIRE;
+                            settle <= 1'b1;
+                        end else begin
+                            search_bit           <= search_bit - 3'd1;
+                            band[search_bit - 1] <= 1'b1;
+                        end
+                    end
+                end
+
+                ACQUIRE: begin
+                    base_band <= band;
+                    alpha     <= alpha_preset;
+                    beta      <= beta_preset;
+                    if (loss_of_lock || (!settling && count > 16'(LOCK_TIMEOUT))) begin
+                        state <= SEARCH;
+                        count <= '0;
+                        band  <= 5'b10000;
+                        search_bit <= 3'd4;
+                        search_total <= '0;
+                    end else if (settling) begin
+                        count <= '0;
+                    end else if (lock) begin
+                        state       <= MEASURE;
+                        tuned[1]    <= integral;
+                        tuned_valid <= 3'b010;
+                        trial_step  <= '0;
+                        trial       <= '0;
+                        gain_sum    <= '0;
+                    end
+                end
+
+                // Loop-gain measurement with the integrator held
+                // We read the error at the start of each trial and after its +d half, late enough
+                // that the FINE write mid-division and the decoder pipeline have both landed. A
+                // higher FINE brings STOP earlier, so the +d half lowers the error.
+                MEASURE: begin
+                    trial_step <= (trial_step == 4'd13) ? 4'd0 : trial_step + 4'd1;
+                    if (trial_step == 4'd0) begin
+                        error_mark <= error;
+                        if (trial != 8'd0)
+                            gain_sum <= gain_sum + 16'(error - error_mark);
+                        if (trial == 8'(TRIALS)) begin
+                            state        <= SCALE;
+                            scale_beta   <= 1'b0;
+                            loop_gain    <= 16'(gain_sum + 16'(error - error_mark)) << 1;
+                            divide_start <= 1'b1;
+                        end else begin
+                            trial <= trial + 8'd1;
+                        end
+                    end else if (trial_step == 4'd7) begin
+                        error_mark <= error;
+                        gain_sum   <= gain_sum - 16'(error - error_mark);
+                    end
+                end
+
+                // alpha and beta times the nominal over the measured loop gain
+                SCALE: begin
+                    if ($signed(loop_gain) <= 0) begin
+                        alpha     <= alpha_preset;
+                        beta      <= beta_preset;
+                        state     <= NEIGHBOUR;
+                        neighbour <= 2'd0;
+                        count     <= '0;
+                    end else if (divide_done) begin
+                        if (!scale_beta) begin
+                            alpha        <= (quotient > 40'hffff) ? 16'hffff : quotient[15:0];
+                            scale_beta   <= 1'b1;
+                            divide_start <= 1'b1;
+                        end else begin
+                            beta      <= (quotient > 40'hffff) ? 16'hffff : quotient[15:0];
+                            state     <= NEIGHBOUR;
+                            neighbour <= 2'd0;
+                            count     <= '0;
+                        end
+                    end
+                end
+
+                // Lock in each neighbouring band from the same FINE to learn its offset
+                NEIGHBOUR: begin
+                    if (neighbour == 2'd3) begin
+                        // All learned, so switch to N + 1/2 (N - 1/2 at 19)
+                        train_down      <= (fcw_active[20:16] == 5'd19);
+                        training_switch <= 1'b1;
+                        state           <= SWITCH;
+                        step            <= SW_GAIN;
+                        count           <= '0;
+                    end else if (count == 16'd0) begin
+                        // A neighbour whose first guess is near a rail is skipped, since the loop
+                        // could not settle there anyway.
+                        if (neighbour == 2'd1 || (neighbour == 2'd0 && (base_band == 5'd0 || neighbour_guess > FINE_HIGH))
+                                || (neighbour == 2'd2 && (base_band == 5'd31 || neighbour_guess < FINE_LOW))) begin
+                            neighbour <= neighbour + 2'd1;
+                            count     <= '0;
+                        end else begin
+                            band         <= base_band + 5'(neighbour) - 5'd1;
+                            filter_load  <= 1'b1;
+                            filter_value <= neighbour_guess[23:0];
+                            settle       <= 1'b1;
+                        end
+                    end else if (count > 16'd1 && !settling && lock) begin
+                        tuned[neighbour]       <= integral;
+                        tuned_valid[neighbour] <= 1'b1;
+                        neighbour              <= neighbour + 2'd1;
+                        count                  <= '0;
+                    end else if (loss_of_lock || count > 16'(LOCK_TIMEOUT + 512)) begin
+                        neighbour <= neighbour + 2'd1;
+                        count     <= '0;
+                    end
+                end
+
+                // DTC training, LMS on from the first cycle and no lock needed
+                // The settling window may time out here while the gain is still far off, which is
+                // not a failure, so training runs its full length whatever lock_detect says.
+                TRAIN: begin
+                    if (count == 16'(TRAIN_CYCLES)) begin
+                        // FINE per unit of FCW from half a unit
+                        slope <= train_down ? (train_base - $signed({8'd0, integral})) <<< 1
+                                            : ($signed({8'd0, integral}) - train_base) <<< 1;
+                        reference_band     <= band;
+                        reference_integral <= integral;
+                        reference_fcw      <= fcw_active;
+                        training_switch    <= 1'b0;
+                        state              <= SWITCH;
+                        step               <= SW_GAIN;
+                    end
+                end
+
+                TRACK: begin
+                    if (lock && !lock_before) begin
+                        reference_band     <= band;
+                        reference_integral <= integral;
+                        reference_fcw      <= fcw_active;
+                    end
+                    if (loss_of_lock) begin
+                        state        <= SEARCH;
+                        count        <= '0;
+                        band         <= 5'b10000;
+                        search_bit   <= 3'd4;
+                        search_total <= '0;
+                    end else if (fcw_written) begin
+                        state <= SWITCH;
+                        step  <= SW_GAIN;
+                    end
+                end
+
+                // Switch engine
+                SWITCH: begin
+                    case (step)
+                        SW_GAIN: begin
+                            if (!divide_busy && !divide_done && !divide_start) begin
+                                fcw_target    <= training_switch ? train_fcw : fcw_channel;
+                                divide_start  <= 1'b1;
+                            end else if (divide_done) begin
+                                gain_target   <= (quotient > 40'hfffff) ? 20'hfffff : quotient[19:0];
+                                into_fraction <= !fractional_now && fractional_target;
+                                if (!fractional_now && fractional_target) begin
+                                    step         <= SW_RESIDUE;
+                                    divide_start <= 1'b1;
+                                end else begin
+                                    step <= SW_WALK;
+                                end
+                                walk_steps <= '0;
+                                if (!training_switch) begin
+                                    fine_target <= fine_predicted;
+                                    band_target <= reference_band;
+                                end else begin
+                                    fine_target <= train_fine[best_index];
+                                    band_target <= base_band + 5'(best_index) - 5'd1;
+                                end
+                            end
+                        end
+
+                        // The residue that the held code stands for, signed and clamped at 0
+                        SW_RESIDUE: begin
+                            if (divide_done) begin
+                                if (quotient >= 40'h10000)
+                                    preload_residue <= '0;
+                                else if (quotient == 40'd0)
+                                    preload_residue <= 16'hffff;
+                                else
+                                    preload_residue <= 16'(17'h10000 - quotient[16:0]);
+                                step <= SW_WALK;
+                            end
+                        end
+
+                        // Move BAND one step at a time until FINE is back inside its range
+                        SW_WALK: begin
+                            walk_steps <= walk_steps + 4'd1;
+                            if (fine_target > FINE_HIGH && band_target != 5'd31 && walk_steps != 4'd8) begin
+                                band_target <= band_target + 5'd1;
+                                fine_target <= fine_target - band_offset;
+                            end else if (fine_target < FINE_LOW && band_target != 5'd0 && walk_steps != 4'd8) begin
+                                band_target <= band_target - 5'd1;
+                                fine_target <= fine_target + band_offset;
+                            end else begin
+                                step       <= SW_LOAD;
+                                gain_load  <= 1'b1;
+                                gain_value <= gain_target;
+                            end
+                        end
+
+                        // The gain has gone in one edge before the switch, so the first new code
+                        // uses it. FINE is loaded on the switch edge itself, with BAND.
+                        SW_LOAD: begin
+                            filter_load  <= 1'b1;
+                            filter_value <= clamp_fine(fine_target);
+                            settle       <= 1'b1;
+                            step         <= SW_APPLY;
+                        end
+
+                        SW_APPLY: begin
+                            train_base   <= fine_target - (train_down ? -TRAIN_SHIFT : TRAIN_SHIFT);
+                            fcw_active   <= fcw_target;
+                            band         <= band_target;
+                            count        <= '0;
+                            step         <= SW_GAIN;
+                            if (training_switch)
+                                state <= TRAIN;
+                            else
+                                state <= TRACK;
+                        end
+
+                        default: step <= SW_GAIN;
+                    endcase
+                end
+
+                default: state <= IDLE;
+            endcase
+
+            if (!start && state != IDLE) begin
+                state <= IDLE;
+                step  <= SW_GAIN;
+            end
+        end
+    end
+
+endmodule
