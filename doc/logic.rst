@@ -1,10 +1,10 @@
 Loop logic
 ==========
 
-The logic runs on CKL, the inverted reference, so it samples the TDC 2 ns after each REF edge, when every latch has decided. Its only clock crossing is a 4-bit Gray counter clocked by STOP and sampled through two flops. The modules in ``rtl/`` are described in their own headers. This note gives the rules of the parts that act outside one module, and of the parts that are not built yet.
+The logic runs on CKL, the inverted reference, so it samples the TDC 2 ns after each REF edge, when every latch has decided. Its only clock crossing is a 4-bit Gray counter clocked by STOP and sampled through two flops. Every module is synthesisable SystemVerilog in ``rtl/``, one module a file, and ``rxpll_logic`` is the top. The register map is in ``doc/registers.rst``.
 
-Built
------
+Modules
+-------
 
 .. list-table::
    :header-rows: 1
@@ -12,15 +12,104 @@ Built
    * - Module
      - Job
    * - ``frac_accum``
-     - First-order accumulator on a 16-bit fraction, one reference cycle ahead. The carry picks N or N+1, and P = N − 16 goes to the MMD's own register, which loads it at the divider's output edge.
-   * - ``tdc_decode``
-     - Reorders the 32 latch outputs by threshold and counts ones, which tolerates bubbles. The error is the count less 16, saturating at ±16 in 6 bits, with a flag when STOP was not captured in the cycle.
+     - First-order accumulator on a 16-bit fraction. The carry picks N or N+1, and P = N − 16 goes to the MMD's own register. On a switch into fractional mode the residue can be preloaded.
    * - ``dtc_code``
-     - DTC code = gain·(1 − r), where r is the residue of the division that the code corrects. The gain is a preset register until the LMS is built.
+     - DTC code = gain·(1 − r), rounded and held at 1023, for the residue r of the division whose P is written on the same edge. Held in integer mode.
+   * - ``dtc_cal``
+     - Sign-error LMS on the DTC gain, gain += μ·sign(e)·(1/2 − r), with cal_fail when the gain would leave the 10-bit code range.
+   * - ``stop_counter``
+     - Gray counter on STOP and its two-flop synchroniser.
+   * - ``tdc_decode``
+     - Reorders the 32 latches by threshold, counts ones (error = ones − 16), samples SQ and runs the coarse phase.
    * - ``loop_filter``
-     - Proportional-integral filter with a per-cycle gain near 0.06. FINE is the integer part of the filter output, dithered by a second-order ΣΔ of its fraction.
+     - Proportional-integral filter into FINE with 16 fractional bits, the acquisition gear, a hold with a whole-code offset for the loop-gain measurement, and a MASH 1-1 dither of the fraction.
+   * - ``lock_detect``
+     - Lock, loss of lock, and the settling window after a switch.
+   * - ``sequencer``
+     - Start-up order, loop-gain measurement, tuning and DTC training, and mode switches.
+   * - ``serial_divide``
+     - 40-bit restoring divider, one bit a cycle, shared by the sequencer's rescaling steps.
+   * - ``regs``
+     - APB registers in the CKL domain.
    * - ``rxpll_logic``
-     - Preset registers and the write port, around the modules above.
+     - The top, with the reset synchroniser.
+   * - ``rxpll_cosim``
+     - Icarus wrapper of the top for ngspice's d_cosim, with the APB port tied off.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - ``ckl``
+     - in
+     - 1
+     - Logic clock, REF inverted
+   * - ``rst_n``
+     - in
+     - 1
+     - Asynchronous reset, active low, released through two CKL flops
+   * - ``stop``
+     - in
+     - 1
+     - Retimed divider output, clocks the Gray counter
+   * - ``sq``
+     - in
+     - 1
+     - TDC STOP capture level, high once the TDC has caught STOP
+   * - ``q``
+     - in
+     - 32
+     - TDC latches, latch i = 8c + k has threshold 4k + c steps
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     -
+     - APB requester side
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - out
+     -
+     - APB completer side, ``pready`` always high
+   * - ``band``
+     - out
+     - 5
+     - DCO band, a higher code is faster
+   * - ``fine``
+     - out
+     - 8
+     - DCO fine DAC, a higher code is faster
+   * - ``dtc_code``
+     - out
+     - 10
+     - DTC code, taken by the DTC's own register at START
+   * - ``p``
+     - out
+     - 3
+     - MMD modulus less 16, taken by the MMD's own register at its output edge
+   * - ``bypass``
+     - out
+     - 1
+     - High shorts the DCO bias filter resistors
+   * - ``enb``
+     - out
+     - 1
+     - Bias enable, active low
+   * - ``lock``
+     - out
+     - 1
+     - Lock, live
+   * - ``loss_of_lock``
+     - out
+     - 1
+     - Loss of lock, sticky until cleared in STATUS
+   * - ``cal_fail``
+     - out
+     - 1
+     - DTC gain calibration failed, live until the next start
 
 Timing at the ports
 -------------------
@@ -35,80 +124,166 @@ Every output of ``rxpll_logic`` is a register on CKL. The table gives what each 
    * - ``p``
      - Modulus of the division that ends at REF edge k+2
    * - ``dtc_code``
-     - Code for REF edge k+1
-   * - ``error``
-     - TDC sample taken at CKL edge k, less 16
-   * - ``fine``
-     - Filter output from the error sampled at CKL edge k−1
-   * - ``stop_missing``
-     - Flag of the sample taken at CKL edge k−1, one edge after its error, because the STOP count crosses through two flops
-   * - ``band``
-     - Preset register
+     - Code for REF edge k+2, for the same division as ``p``
+   * - ``fine``, ``band``
+     - Filter output from the error of REF edge k−2, and the band of the sequencer
+   * - ``bypass``, ``enb``, ``lock``, ``loss_of_lock``, ``cal_fail``
+     - Sequencer and detector state
 
-While ``rst_n`` is low every output holds its preset, ``error`` is 0 and ``stop_missing`` is 1. Reset is released on the second CKL edge.
+Two registers outside the logic set this timing. The MMD loads P at its output edge, which comes just after STOP of REF edge k+1, and the DTC loads the code at the rising edge of START, 0.25 to 1.25 ns after REF edge k+1, once the timed edge has left the chain. So a code written at CKL edge k is used at REF edge k+2, exactly as P is, and we compute both from the same step of the accumulator. If the code were one edge late, every code would be paired with the previous division. The logic testbench checks the pairing in open loop, where STOP − START stays within one DTC step at 18.25, 19.2, 16.03125, 17.5 and 18.03125, and swings by 208 to 250 ps when the code is taken without the DTC's register (Icarus and Verilator, ``tests/rtl/run.sh test``).
 
-Registers
----------
+Internally the error of REF edge k is valid after CKL edge k+1. The TDC sample taken at CKL edge k is held one more edge, because the synchronised STOP count of the same cycle only arrives then, and the coarse phase needs both together. The loop therefore has two cycles of delay from a REF edge to FINE, which costs about 7° of phase at G = 0.06.
+
+While ``rst_n`` is low every output holds its reset value (presets for ``band``, ``fine``, ``dtc_code`` and ``p``, ``enb`` and ``bypass`` high unless the preset control word selects preset mode, status low). Reset is released on the second CKL edge. ``tests/rtl/rxpll_logic_reset_tb.sv`` samples every output bit during four cycles of reset and sixteen after it in Icarus and prints ``reset_unknowns = N``, which is 0.
+
+Normal operation
+----------------
+
+After ``start`` is written, the sequencer brings the loop up in this order. All counts are reference cycles.
 
 .. list-table::
    :header-rows: 1
 
-   * - Address
-     - Register
-     - Format
-     - Reset value
-   * - 0
-     - FCW
-     - u5.16, integer part clamped to 16..19
-     - 18.5
-   * - 1
-     - BAND
-     - 5 bits
-     - 16
-   * - 2
-     - FINE_PRESET
-     - 8 bits, the integrator's start, loaded while the loop is disabled
-     - 128
-   * - 3
-     - DTC_GAIN
-     - u11.8, DTC codes per DCO period
-     - 700.0
-   * - 4
-     - ALPHA
-     - u4.12, FINE codes per TDC step
-     - 0.200
-   * - 5
-     - BETA
-     - u0.16, FINE codes per TDC step per cycle
-     - 0.0030
-   * - 6
-     - LOOP_ENABLE
-     - 1 bit
-     - 1
+   * - Step
+     - State
+     - What happens
+   * - Bias wait
+     - 2
+     - ENB low, BYPASS high, FINE at mid-code, fraction forced to zero at N = floor(FCW). 256 cycles.
+   * - Band search
+     - 3
+     - Binary search from the top bit of BAND, BYPASS still high. Each step waits 16 cycles and then counts STOP cycles over 256 reference cycles. A count above 256 means the band is too fast and its bit is cleared. BYPASS falls when the search ends.
+   * - Acquisition
+     - 4
+     - Loop on with the gear and the coarse phase inside a settling window, until lock.
+   * - Loop gain
+     - 5
+     - Integrator held. FINE is offset by +4 codes for 4 cycles, left for 3, offset by −4 for 4 and left for 3, in 64 trials. The error read before and after each half gives the loop gain in TDC steps per FINE code per cycle.
+   * - Scaling
+     - 6
+     - α and β are multiplied by the nominal over the measured loop gain, which holds G.
+   * - Neighbours
+     - 7
+     - The loop locks in BAND − 1 and BAND + 1 from a first guess one default band step (100 codes) away and records each locked integrator. A neighbour whose guess is within 32 codes of a rail is skipped.
+   * - Training
+     - 8
+     - Switch to N + 1/2 (18.5 when N = 19) in the learned band whose FINE there lands nearest mid-code. The LMS runs from the first cycle for 1536 cycles, and no lock is needed. The integrator at the end gives FINE per unit of FCW.
+   * - Channel
+     - 10
+     - Switch to the channel's FCW with the gain rescaled by FCW_train/FCW_channel.
+   * - Tracking
+     - 9
+     - Lock is judged at the channel. The LMS runs in fractional mode. ``ready`` in STATUS is high.
 
-The reset values are module parameters, so a bench can compile the logic with its own presets (``iverilog -P``).
+Start-up runs at an integer ratio because an untrained DTC gain leaves a fractional sawtooth of tens of TDC steps, and the loop could never be judged locked. Training uses N + 1/2 rather than the channel because a channel near an integer moves the residue too slowly to teach the LMS anything (FCW 17 + 1/65536 moves it by 0.11 in the whole start-up).
+
+In the logic testbench a cold start at FCW 18.03125, with a DTC that needs 443.7 codes a period and the reset gain of 700, reaches tracking after 4865 cycles (19.5 µs) and locks. It learns a DTC gain of 443.42 and a loop gain of 0.3862 steps per code against the model's 0.3852. These come from the behavioural loop in ``tests/rtl/rxpll_logic_tb.sv`` (Icarus, ``tests/rtl/run.sh test``), not from the transistor model or the schematic.
+
+Coarse phase
+------------
+
+While the coarse phase is on (inside a settling window), ``tdc_decode`` keeps the difference between STOP cycles and reference cycles since the window opened. The error is overridden as follows, in this order:
+
+#. Difference above zero (the DCO has gained a cycle): −16, early.
+#. Difference below zero: +16, late.
+#. No STOP in the cycle, or a STOP counted but not captured (SQ low at CKL): −16, early. Such a STOP fell in the TDC's clear window before the reference edge, so it would otherwise read as late whatever its sign.
+#. Otherwise the TDC error.
+
+The flag and the difference come from the same synchronised count sample as the error. A cycle with no STOP that leaves the difference at zero pays back an extra STOP from earlier, which is why it reads early.
+
+Mode switches
+-------------
+
+A write of FCW in tracking starts a switch. The sequencer computes the new DTC gain (gain·FCW_old/FCW_new) on the divider, the preload residue if the switch enters fractional mode, and BAND and FINE from the learned tuning. FINE is predicted from the last locked integrator and the slope from training. When it falls outside 32 to 224 codes, BAND moves one step at a time by the learned band offset. The loop keeps running meanwhile. The switch itself lands on one CKL edge:
+
+* The new gain is loaded one edge before, so the first new code already uses it.
+* On the switch edge the accumulator takes the new FCW, FINE is loaded with BAND, lock drops and the settling window opens.
+* Entering integer mode holds the last DTC code, so START does not move.
+* Entering fractional mode preloads the residue that the held code stands for, r = 1 − code/gain_new, computed signed and clamped at 0. A negative r would wrap to nearly 1 and make the first division one DCO period longer, a 236 ps STOP step from 16.5 to 16 + 31/32.
+* Between two fractional channels the accumulator simply runs on, which moves STOP by at most r·(T_new − T_old).
+
+The gear, the coarse phase and the blanking of loss of lock end only after 64 cycles and once the error has held within ±2 codes for 16 cycles in a row. If that has not happened by 500 cycles, loss of lock is raised and band search restarts. The 64-cycle floor is there because a FINE or BAND write lands 2 to 3 ns into a division, so the step in STOP shows up a cycle later and can hold the TDC at full scale for a while after a first good reading.
+
+.. list-table:: Switches in the logic testbench, after the cold start at 18.03125 (behavioural loop, Icarus)
+   :header-rows: 1
+
+   * - Switch
+     - Cycles to lock
+     - Loss of lock
+   * - 18.03125 to 18.0
+     - 128
+     - no
+   * - 18.0 to 18.5
+     - 149
+     - no
+   * - 18.5 to 16.96875
+     - 165
+     - no
+   * - 16.96875 to 16.0
+     - 166
+     - no
+   * - 16.0 to 19.2
+     - 182
+     - no
+   * - 19.2 to 17 + 1/65536
+     - 167
+     - no
+
+Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes.
+
+Lock detection
+--------------
+
+Lock is declared after 128 cycles in a row within ±2 codes. Loss of lock is declared after 16 cycles in a row at full scale or with FINE at 0 or 255. It drops lock, sets the sticky bit, and in acquisition or tracking restarts band search. Inside a settling window loss of lock is blanked. While the sequencer learns a neighbour band or trains the DTC, a settling timeout is expected and is not reported.
+
+DTC calibration
+---------------
+
+The LMS reads the residue of the division whose error it sees, which is the residue register delayed by three edges. A late error (positive) at a small residue means the gain is too low, and the update raises it. μ is in DTC codes (u8.8, reset 1.0). Sign-error LMS stops learning once the residual sawtooth is inside the TDC's dead band, so in a noiseless run the gain settles within about Δ/T (1.4% at 3 ps and 216 ps) of the truth.
+
+When an update or a rescaled load would take the gain past 1023 codes, ``cal_fail`` is raised and the last gain is held. The loop still runs and locks with that gain. In the testbench a DTC step of 0.21 ps (1056 codes a period) raises ``cal_fail`` during training, holds the gain at 1023.0 and still locks at 18.03125.
+
+Preset mode
+-----------
+
+With the ``preset_mode`` bit set the sequencer skips start-up. Out of reset, or with ``start`` low, the loop is held at the preset registers: BAND and the integrator come from BAND and FINE (u8.16), the DTC gain from DTC_GAIN, and the accumulator runs the channel's FCW, so P and the code already follow the channel. The dither runs on the preset's fraction, so the held DCO sits on the preset's mean frequency. Writing ``start`` then runs the loop with α and β as written, without gear, coarse phase or LMS (unless the ``preset_lms`` bit is set). FCW writes take effect at once in this mode, without the switch procedure.
+
+The loop bench uses this mode. ``benches/loop/loop_top.v`` compiles the logic with CONTROL = 0b010 and writes 0b011 over APB at CKL edge ENABLE_CYCLE − 1, so the first filter step lands on CKL edge ENABLE_CYCLE + 1 as it did with the earlier enable register. Its log line keeps the same nine columns, where the error column is now the error of the REF edge one cycle before its CKL edge.
 
 Co-simulation
 -------------
 
-``rxpll_cosim`` wraps the logic for ngspice's d_cosim with Icarus. Icarus co-simulation mishandles a port wider than 32 bits, so each side has two ports, which ngspice sees as one vector in declaration order. Every bridge and the d_cosim instance itself take an explicit delay near 10 ps, since the 1 ns default would move every write. The analog-to-digital bridges have equal low and high thresholds, because a dead band lets a slow CKL edge reach Icarus as 0, x, 1 and clock the logic twice.
+``rxpll_cosim`` wraps the logic for ngspice's d_cosim with Icarus. Icarus co-simulation mishandles a port wider than 32 bits, so each side has two ports, which ngspice sees as one vector in declaration order. Every bridge and the d_cosim instance itself take an explicit delay near 10 ps, since the 1 ns default would move every write. The analog-to-digital bridges have equal low and high thresholds, because a dead band lets a slow CKL edge reach Icarus as 0, x, 1 and clock the logic twice. ``tests/rtl/cosim_smoke.cir`` runs a few cycles of the wrapper in preset mode and checks the reset values, the P and code sequence at 18.5, the error, the STOP flag and the output delay.
 
-Rules for the parts still to come
----------------------------------
+Tests
+-----
 
-These parts are listed in ``signoff/pending`` until they are built. Each rule below comes from a case that failed on paper (see ``doc/design_review.rst``) and is part of the part's definition.
+``make test-rtl`` lints every module with Icarus ``-Wall`` and Verilator ``-Wall`` (any warning fails), runs every testbench in Icarus and Verilator, and runs the d_cosim smoke deck. Each testbench prints ``NAME: N passed, 0 failed``.
 
-Sequencer
-   The bias wait bypasses the DCO's bias filter resistor, because the filter's time constant (at least 1.6 µs, 2.0 µs with slow passives) is longer than the 256-cycle wait. Band search may start only once the filter is back in and the gate bias is within 1% of its final value. The model's cold start includes the filter's settling.
+.. list-table::
+   :header-rows: 1
 
-Coarse phase
-   While the count difference between STOP and reference cycles is not zero, the TDC is overridden by full scale of the right sign. When the difference is zero and the STOP-missing flag is set, full scale early is forced, since a STOP lost in the clear window reads as late whatever its sign. The flag comes from the same synchronised count sample as the difference. The logic bench sweeps the starting phase over a whole reference period.
+   * - Testbench
+     - Cases
+   * - ``frac_accum_tb``
+     - Residue and P sequences, pairing of P and residue, integer mode, preload, write timing, clamp
+   * - ``tdc_decode_tb``
+     - Codes 0 to 32, reordering, bubbles, STOP flag, and the coarse phase: missing and extra STOPs, STOP in the clear window, off, and clear
+   * - ``dtc_code_tb``
+     - gain·(1 − r), saturation, rounding, hold
+   * - ``dtc_cal_tb``
+     - LMS step and sign with unequal residues in both orders three edges back, cal_fail on update and on load, no wrap below zero
+   * - ``loop_filter_tb``
+     - Proportional and integral steps, gear, hold with offset, clamps, dither mean, fractional preset
+   * - ``lock_detect_tb``
+     - Lock at exactly 128, loss at exactly 16 (full scale and rails), blanking, settling at 64 and after 16 good cycles, timeout at 500
+   * - ``serial_divide_tb``
+     - Exact and random quotients, zero divisor
+   * - ``regs_tb``
+     - Reset values, reads and writes, FCW limits refused with pslverr, read-only and unmapped addresses, sticky status
+   * - ``rxpll_logic_tb``
+     - Reset values, APB, open-loop pairing, preset-mode lock, cold start, FCW refused in tracking, six mode switches with their preloads, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, unknown outputs
+   * - ``rxpll_logic_reset_tb``
+     - Every output bit known during and after reset
 
-Mode switch and loss of lock
-   Lock is deasserted when a switch begins. Loss of lock is blanked while the switch settles, for at most 500 reference cycles (2 µs). On timeout loss of lock is reported and band search restarts. The logic bench includes a switch with a deliberately wrong preset.
-
-DTC gain training
-   The gain is trained at a fraction near 1/2 on a ratio within 16 to 19.2 (18.5 when N = 19), whatever the channel, and then rescaled by the channel's FCW. The logic bench includes a cold start at FCW = 17 + 1/65536.
-
-Agreement of model and transistors
-   The agreement figure is the difference in phase error at the tenth cycle after the step, divided by the correction that the model has made by then. The measurement is tested with a response of half the model's gain, which must fail the 20% limit.
+The synthesis check is ``yosys -p "read_slang rtl/*.sv --top rxpll_logic; synth -top rxpll_logic"``.
