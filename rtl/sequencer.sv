@@ -236,8 +236,13 @@ module sequencer #(
     assign filter_run    = ((state == PRESET) && start) || (state == ACQUIRE) || (state == SCALE)
                          || (state == NEIGHBOUR) || (state == TRAIN) || (state == TRACK) || (state == SWITCH);
     assign detect_active = filter_run || (state == MEASURE);
-    assign lms_enable    = ((state == TRAIN) || (state == TRACK)
-                            || ((state == PRESET) && start && preset_lms)) && fractional_now;
+    // Near an integer the residue hardly moves, so the loop's own mean error would walk the gain.
+    // We keep the LMS off in tracking unless the residue sweeps its range within 64 cycles.
+    logic residue_sweeps;
+
+    assign residue_sweeps = (fcw_active[15:0] >= 16'h0400) && (fcw_active[15:0] <= 16'hfc00);
+    assign lms_enable     = (state == TRAIN)
+                         || (((state == TRACK) || ((state == PRESET) && start && preset_lms)) && residue_sweeps);
     assign state_code    = state;
     assign ready         = (state == TRACK);
     assign loss_expected = (state == NEIGHBOUR) || (state == TRAIN);

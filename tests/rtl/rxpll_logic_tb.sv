@@ -351,6 +351,7 @@ module rxpll_logic_tb;
     real mean;
     int  first;
     int  count_loss;
+    int  clamped;
 
     // Switch bookkeeping, taken at the edge where a switch applies
     bit          switch_seen;
@@ -469,6 +470,21 @@ module rxpll_logic_tb;
         expect_true(lock && dut.dtc_gain == 19'd179200, $sformatf("lock %0d gain %0d", lock, dut.dtc_gain));
         end_case();
 
+        start_case("rxpll_logic LMS in preset mode at 18.25 settles within 2% of T over the DTC step");
+        transfer(1'b1, CONTROL, 32'd2);
+        dtc_step = 65536.0 * REF_PERIOD / real'(21'h12_4000) / 560.0;
+        tune(18.25, 9, 128.0);
+        transfer(1'b1, FCW, 32'h12_4000);
+        align(48.0);
+        transfer(1'b1, CONTROL, 32'd7);
+        wait_cycles(3000);
+        gain_learned = real'(dut.dtc_gain) / 256.0;
+        $display("  DTC gain %.2f for 560.00 from 700.00, worst error %0d", gain_learned, worst_error(cycle - 200, cycle - 1));
+        expect_true(gain_learned > 560.0 * 0.98 && gain_learned < 560.0 * 1.02, $sformatf("gain %.2f", gain_learned));
+        expect_true(lock && worst_error(cycle - 200, cycle - 1) <= 2, $sformatf("lock %0d", lock));
+        transfer(1'b1, CONTROL, 32'd0);
+        end_case();
+
         start_case("rxpll_logic cold start at 18.03125 with the reset DTC gain 58% high");
         f_base   = 3.3e9;
         dtc_step = 0.5;
@@ -510,6 +526,21 @@ module rxpll_logic_tb;
         switch_to(21'h11_0001, 1200);
         end_case();
 
+        // The held code stands for a negative residue when it was taken at residue 0 in 16.5,
+        // and the switch goes up to 19.2 from 16, so the preload must clamp at 0.
+        start_case("rxpll_logic entering fractional mode clamps a negative preload residue at 0");
+        clamped = 0;
+        for (int attempt = 0; attempt < 4 && clamped == 0; attempt++) begin
+            switch_to(21'h10_8000, 1200);
+            wait_cycles(attempt);
+            switch_to(21'h10_0000, 1200);
+            switch_to(21'h13_3333, 1200);
+            if (preload_seen == 16'd0 && real'(code_held) * 256.0 > real'(gain_new))
+                clamped++;
+        end
+        expect_true(clamped == 1, "no switch came from a code above the new gain");
+        end_case();
+
         start_case("rxpll_logic a switch with stale tuning blanks loss of lock for 500 cycles, then restarts band search");
         switch_seen = 1'b0;
         transfer(1'b1, STATUS, 32'h100);
@@ -538,6 +569,23 @@ module rxpll_logic_tb;
         expect_true(cal_fail && ready_at > 0 && lock, $sformatf("cal_fail %0d ready %0d lock %0d", cal_fail, ready_at, lock));
         transfer(1'b0, STATUS, 32'd0);
         expect_true(read_value[1] && read_value[10], $sformatf("status %h", read_value));
+        end_case();
+
+        start_case("rxpll_logic cold start at 17 + 1/65536 trains at 17.5 and locks at the channel");
+        dtc_step = 0.5;
+        transfer(1'b1, FCW, 32'h11_0001);
+        cold_start(9000);
+        wait_cycles(1000);
+        period        = 65536.0 * REF_PERIOD / real'(21'h11_0001);
+        gain_learned  = real'(dut.dtc_gain) / 256.0;
+        gain_expected = period / dtc_step;
+        $display("  ready after %0d cycles, DTC gain %.2f for %.2f, lock %0d, cal_fail %0d",
+                 ready_at, gain_learned, gain_expected, lock, cal_fail);
+        expect_true(ready_at > 0 && ready_at <= 7500 && lock && !cal_fail,
+                    $sformatf("ready %0d lock %0d cal_fail %0d", ready_at, lock, cal_fail));
+        // Training at N + 1/2 sees two residues, so sign-error LMS stops within 2 * step / T (2.6%).
+        expect_true(gain_learned / gain_expected > 0.97 && gain_learned / gain_expected < 1.03,
+                    $sformatf("gain %.2f", gain_learned));
         end_case();
 
         start_case("rxpll_logic no output unknown from reset on");
