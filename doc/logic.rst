@@ -173,11 +173,33 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
      - Switch to the channel's FCW with the gain rescaled by FCW_train/FCW_channel.
    * - Tracking
      - 9
-     - Lock is judged at the channel. The LMS runs in fractional mode. ``ready`` in STATUS is high.
+     - Lock is judged at the channel. The LMS runs when the fraction is between 1/64 and 63/64. ``ready`` in STATUS is high.
 
 Start-up runs at an integer ratio because an untrained DTC gain leaves a fractional sawtooth of tens of TDC steps, and the loop could never be judged locked. Training uses N + 1/2 rather than the channel because a channel near an integer moves the residue too slowly to teach the LMS anything (FCW 17 + 1/65536 moves it by 0.11 in the whole start-up).
 
-In the logic testbench a cold start at FCW 18.03125, with a DTC that needs 443.7 codes a period and the reset gain of 700, reaches tracking after 4865 cycles (19.5 µs) and locks. It learns a DTC gain of 443.42 and a loop gain of 0.3862 steps per code against the model's 0.3852. These come from the behavioural loop in ``tests/rtl/rxpll_logic_tb.sv`` (Icarus, ``tests/rtl/run.sh test``), not from the transistor model or the schematic.
+The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE code, 110 MHz a band), divider, retimer, DTC (0.5 ps a code) and TDC (3 ps a step) in ``tests/rtl/rxpll_logic_tb.sv``. The figures below come from that behavioural loop in Icarus (``tests/rtl/run.sh test``), not from the project's Python model or the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cold start
+     - Cycles to tracking
+     - DTC gain learned, model
+     - Loop gain measured, model
+   * - 18.03125, reset gain 700
+     - 4869
+     - 443.61, 443.67
+     - 0.3882, 0.3852
+   * - 17 + 1/65536
+     - 4687
+     - 468.52, 470.59
+     - not printed
+   * - 18.03125, DTC of 0.21 ps (1056 codes a period)
+     - 4716
+     - 1023.00 with cal_fail, 1056.37
+     - not printed
+
+Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked.
 
 Coarse phase
 ------------
@@ -214,13 +236,13 @@ The gear, the coarse phase and the blanking of loss of lock end only after 64 cy
      - 128
      - no
    * - 18.0 to 18.5
-     - 149
+     - 150
      - no
    * - 18.5 to 16.96875
-     - 165
+     - 170
      - no
    * - 16.96875 to 16.0
-     - 166
+     - 165
      - no
    * - 16.0 to 19.2
      - 182
@@ -229,7 +251,7 @@ The gear, the coarse phase and the blanking of loss of lock end only after 64 cy
      - 167
      - no
 
-Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes.
+Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case repeats 16.5, 16.0 and 19.2 until the code held at 16.0 stands for a negative residue at 19.2 (code 462 at a new gain of 405.64), and the preload clamps at 0 and the loop relocks in 180 cycles without loss of lock.
 
 Lock detection
 --------------
@@ -239,7 +261,9 @@ Lock is declared after 128 cycles in a row within ±2 codes. Loss of lock is dec
 DTC calibration
 ---------------
 
-The LMS reads the residue of the division whose error it sees, which is the residue register delayed by three edges. A late error (positive) at a small residue means the gain is too low, and the update raises it. μ is in DTC codes (u8.8, reset 1.0). Sign-error LMS stops learning once the residual sawtooth is inside the TDC's dead band, so in a noiseless run the gain settles within about Δ/T (1.4% at 3 ps and 216 ps) of the truth.
+The LMS reads the residue of the division whose error it sees, which is the residue register delayed by three edges. A late error (positive) at a small residue means the gain is too low, and the update raises it. μ is in DTC codes (u8.8, reset 1.0). Sign-error LMS stops learning once the residual sawtooth is inside the TDC's dead band. At N + 1/2 only two residues occur, so training alone leaves the gain within about 2Δ/T (2.6% at 3 ps and 228 ps) in a noiseless run, and a channel whose residue sweeps its range refines it further. In preset mode with the LMS on at 18.25, the gain goes from 700 to 563.76 against 560.
+
+Near an integer the residue hardly moves, so (1/2 − r) stays near 1/2 and the LMS would follow the sign of the loop's own mean error. The LMS therefore runs in tracking only when the fraction is between 1/64 and 63/64, so the residue sweeps its range within 64 cycles.
 
 When an update or a rescaled load would take the gain past 1023 codes, ``cal_fail`` is raised and the last gain is held. The loop still runs and locks with that gain. In the testbench a DTC step of 0.21 ps (1056 codes a period) raises ``cal_fail`` during training, holds the gain at 1023.0 and still locks at 18.03125.
 
@@ -282,8 +306,8 @@ Tests
    * - ``regs_tb``
      - Reset values, reads and writes, FCW limits refused with pslverr, read-only and unmapped addresses, sticky status
    * - ``rxpll_logic_tb``
-     - Reset values, APB, open-loop pairing, preset-mode lock, cold start, FCW refused in tracking, six mode switches with their preloads, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, unknown outputs
+     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, cold start at 18.03125, FCW refused in tracking, six mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, cold start at 17 + 1/65536, unknown outputs
    * - ``rxpll_logic_reset_tb``
      - Every output bit known during and after reset
 
-The synthesis check is ``yosys -p "read_slang rtl/*.sv --top rxpll_logic; synth -top rxpll_logic"``.
+The synthesis check is ``yosys -p "read_slang rtl/*.sv --top rxpll_logic; synth -top rxpll_logic"``. It was run once on this version and maps the top to 20,323 generic cells, 1,058 of them flops, with no warning from the front end. Most of the gates are the multipliers (the gain rescale, the FINE prediction, the DTC code and the LMS step) and the 40-bit divider.
