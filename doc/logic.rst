@@ -134,7 +134,7 @@ Two registers outside the logic set this timing. The MMD loads P at its output e
 
 Internally the error of REF edge k is valid after CKL edge k+1. The TDC sample taken at CKL edge k is held one more edge, because the synchronised STOP count of the same cycle only arrives then, and the coarse phase needs both together. The loop therefore has two cycles of delay from a REF edge to FINE, which costs about 7° of phase at G = 0.06.
 
-While ``rst_n`` is low every output holds its reset value (presets for ``band``, ``fine``, ``dtc_code`` and ``p``, ``enb`` and ``bypass`` high unless the preset control word selects preset mode, status low). Reset is released on the second CKL edge. ``tests/rtl/rxpll_logic_reset_tb.sv`` samples every output bit during four cycles of reset and sixteen after it in Icarus and prints ``reset_unknowns = N``, which is 0.
+While ``rst_n`` is low every output holds its reset value (presets for ``band``, ``fine``, ``dtc_code`` and ``p``, ``enb`` and ``bypass`` high unless the preset control word selects preset mode, status low). Reset is released on the second CKL edge. ``tests/rtl/reset_test.sh`` compiles ``tests/rtl/rxpll_logic_reset_tb.sv`` in Icarus, samples every output bit during four cycles of reset and sixteen after it, prints ``reset_unknowns = N`` and fails unless N is 0. It prints 0 on this version. A copy of the sequencer with BAND reset to x, run the same way, printed 30 and failed.
 
 Normal operation
 ----------------
@@ -187,19 +187,19 @@ The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE c
      - DTC gain learned, model
      - Loop gain measured, model
    * - 18.03125, reset gain 700
-     - 4869
-     - 443.61, 443.67
-     - 0.3882, 0.3852
+     - 4884
+     - 443.08, 443.67
+     - 0.3813, 0.3852
    * - 17 + 1/65536
-     - 4687
-     - 468.52, 470.59
+     - 4696
+     - 472.72, 470.59
      - not printed
    * - 18.03125, DTC of 0.21 ps (1056 codes a period)
-     - 4716
+     - 4733
      - 1023.00 with cal_fail, 1056.37
      - not printed
 
-Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked.
+Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked with the error within ±2 steps over its last 200 cycles.
 
 Coarse phase
 ------------
@@ -212,6 +212,8 @@ While the coarse phase is on (inside a settling window), ``tdc_decode`` keeps th
 #. Otherwise the TDC error.
 
 The flag and the difference come from the same synchronised count sample as the error. A cycle with no STOP that leaves the difference at zero pays back an extra STOP from earlier, which is why it reads early.
+
+In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acquisition begins, so STOP starts anywhere in the reference period, the clear window included. Every start locks within 376 to 609 cycles of acquisition and never falls back to band search (behavioural loop, Icarus).
 
 Mode switches
 -------------
@@ -306,7 +308,7 @@ Tests
    * - ``regs_tb``
      - Reset values, reads and writes, FCW limits refused with pslverr, read-only and unmapped addresses, sticky status
    * - ``rxpll_logic_tb``
-     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, cold start at 18.03125, FCW refused in tracking, six mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, cold start at 17 + 1/65536, unknown outputs
+     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, six mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, cold start at 17 + 1/65536, unknown outputs
    * - ``rxpll_logic_reset_tb``
      - Every output bit known during and after reset
 

@@ -164,13 +164,10 @@ module rxpll_logic_tb;
         return word;
     endfunction
 
-    // Records by REF edge
+    // Records by REF edge, kept for the last MAX_CYCLES edges
     real phase [MAX_CYCLES];
     real unregistered [MAX_CYCLES];
     int  fines [MAX_CYCLES];
-    int  states [MAX_CYCLES];
-    bit  locks [MAX_CYCLES];
-    bit  losses [MAX_CYCLES];
 
     int code_at_ref;
 
@@ -179,21 +176,14 @@ module rxpll_logic_tb;
         captured    = 1'b0;
         code_at_ref = int'(dtc_code);
         start_time = ref_time + START_OFFSET + real'(dtc_register) * dtc_step;
-        if (cycle < MAX_CYCLES) begin
-            fines[cycle]  = int'(fine);
-            states[cycle] = int'(dut.state);
-            locks[cycle]  = lock;
-            losses[cycle] = loss_of_lock;
-        end
+        fines[cycle % MAX_CYCLES]  = int'(fine);
         #(START_OFFSET + real'(dtc_register) * dtc_step);
         dtc_register = int'(dtc_code);
         #(1990.0 - $realtime + ref_time);
         q  = captured ? latch_word(captured_time - start_time) : '1;
         sq = captured;
-        if (cycle < MAX_CYCLES) begin
-            phase[cycle] = captured ? captured_time - start_time : 1.0e6;
-            unregistered[cycle] = stop_time - (ref_time + START_OFFSET + real'(code_at_ref) * dtc_step);
-        end
+        phase[cycle % MAX_CYCLES]        = captured ? captured_time - start_time : 1.0e6;
+        unregistered[cycle % MAX_CYCLES] = stop_time - (ref_time + START_OFFSET + real'(code_at_ref) * dtc_step);
         cycle = cycle + 1;
     end
 
@@ -282,7 +272,7 @@ module rxpll_logic_tb;
         low  = 1.0e9;
         high = -1.0e9;
         for (int k = first; k <= last; k++) begin
-            value = registered ? phase[k] : unregistered[k];
+            value = registered ? phase[k % MAX_CYCLES] : unregistered[k % MAX_CYCLES];
             if (value < low)
                 low = value;
             if (value > high)
@@ -338,8 +328,8 @@ module rxpll_logic_tb;
         int worst;
         worst = 0;
         for (int k = first; k <= last; k++)
-            worst = ($rtoi((phase[k] - 48.0) / TDC_STEP) > worst) ? $rtoi((phase[k] - 48.0) / TDC_STEP)
-                  : (-$rtoi((phase[k] - 48.0) / TDC_STEP) > worst) ? -$rtoi((phase[k] - 48.0) / TDC_STEP) : worst;
+            worst = ($rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP) > worst) ? $rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP)
+                  : (-$rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP) > worst) ? -$rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP) : worst;
         return worst;
     endfunction
 
@@ -352,6 +342,7 @@ module rxpll_logic_tb;
     int  first;
     int  count_loss;
     int  clamped;
+    int  restarts;
 
     // Switch bookkeeping, taken at the edge where a switch applies
     bit          switch_seen;
@@ -461,10 +452,10 @@ module rxpll_logic_tb;
         wait_cycles(3000);
         mean = 0.0;
         for (int k = first + 2000; k < first + 3000; k++)
-            mean += real'(fines[k]) / 1000.0;
+            mean += real'(fines[k % MAX_CYCLES]) / 1000.0;
         $display("  mean FINE %.4f for 127.3, worst error %0d steps, lock %0d", mean, worst_error(first + 2000, first + 2999), lock);
-        expect_true(fines[first + 8] > 128 && fines[first + 3] == 128,
-                    $sformatf("FINE %0d before the start, %0d after", fines[first + 3], fines[first + 8]));
+        expect_true(fines[(first + 8) % MAX_CYCLES] > 128 && fines[(first + 3) % MAX_CYCLES] == 128,
+                    $sformatf("FINE %0d before the start, %0d after", fines[(first + 3) % MAX_CYCLES], fines[(first + 8) % MAX_CYCLES]));
         expect_true(worst_error(first + 2000, first + 2999) <= 2, "error beyond 2 steps");
         expect_true(mean > 127.25 && mean < 127.35, $sformatf("mean FINE %.4f", mean));
         expect_true(lock && dut.dtc_gain == 19'd179200, $sformatf("lock %0d gain %0d", lock, dut.dtc_gain));
@@ -485,9 +476,38 @@ module rxpll_logic_tb;
         transfer(1'b1, CONTROL, 32'd0);
         end_case();
 
-        start_case("rxpll_logic cold start at 18.03125 with the reset DTC gain 58% high");
         f_base   = 3.3e9;
         dtc_step = 0.5;
+        transfer(1'b1, FCW, 32'h12_0800);
+
+        // The DCO is moved by a fraction of a reference period as acquisition begins, so STOP
+        // starts anywhere in the cycle, the clear window included.
+        start_case("rxpll_logic acquisition locks from every starting phase over a reference period");
+        for (int offset = 0; offset < 8; offset++) begin
+            transfer(1'b1, CONTROL, 32'd0);
+            transfer(1'b1, CONTROL, 32'd1);
+            while (dut.state != 4'd4)
+                @(negedge ckl);
+            phase_shift = 500.0 * real'(offset);
+            started  = cycle;
+            ready_at = -1;
+            restarts = 0;
+            while (cycle - started < 1500 && ready_at < 0) begin
+                @(negedge ckl);
+                if (dut.state == 4'd3)
+                    restarts++;
+                if (dut.state == 4'd5)
+                    ready_at = cycle - started;
+            end
+            $display("  shift %0d ps: lock %0d cycles into acquisition, %0d cycles back in band search",
+                     500 * offset, ready_at, restarts);
+            expect_true(ready_at > 0 && restarts == 0,
+                        $sformatf("shift %0d ps: lock after %0d, %0d in band search", 500 * offset, ready_at, restarts));
+        end
+        transfer(1'b1, CONTROL, 32'd0);
+        end_case();
+
+        start_case("rxpll_logic cold start at 18.03125 with the reset DTC gain 58% high");
         transfer(1'b1, FCW, 32'h12_0800);
         cold_start(9000);
         period = 65536.0 * REF_PERIOD / real'(21'h12_0800);
@@ -566,7 +586,8 @@ module rxpll_logic_tb;
         $display("  ready after %0d cycles, DTC gain %.2f for %.2f, cal_fail %0d, lock %0d, worst %0d",
                  ready_at, real'(dut.dtc_gain) / 256.0, period / dtc_step, cal_fail, lock,
                  worst_error(cycle - 200, cycle - 1));
-        expect_true(cal_fail && ready_at > 0 && lock, $sformatf("cal_fail %0d ready %0d lock %0d", cal_fail, ready_at, lock));
+        expect_true(cal_fail && ready_at > 0 && lock && worst_error(cycle - 200, cycle - 1) <= 2,
+                    $sformatf("cal_fail %0d ready %0d lock %0d", cal_fail, ready_at, lock));
         transfer(1'b0, STATUS, 32'd0);
         expect_true(read_value[1] && read_value[10], $sformatf("status %h", read_value));
         end_case();
