@@ -218,7 +218,7 @@ In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acq
 Mode switches
 -------------
 
-A write of FCW in tracking starts a switch. The sequencer computes the new DTC gain (gain·FCW_old/FCW_new) on the divider, the preload residue if the switch enters fractional mode, and BAND and FINE from the learned tuning. FINE is predicted from the last locked integrator and the slope from training. When it falls outside 32 to 224 codes, BAND moves one step at a time by the learned band offset. The loop keeps running meanwhile. The switch itself lands on one CKL edge:
+A write of FCW in tracking starts a switch, and so does a channel written during start-up or during another switch, once tracking is reached. The sequencer computes the new DTC gain (gain·FCW_old/FCW_new) on the divider, the preload residue if the switch enters fractional mode, and BAND and FINE from the learned tuning. FINE is predicted from the last locked integrator and the slope from training. When it falls outside 32 to 224 codes, BAND moves one step at a time by the learned band offset. The loop keeps running meanwhile. The switch itself lands on one CKL edge:
 
 * The new gain is loaded one edge before, so the first new code already uses it.
 * On the switch edge the accumulator takes the new FCW, FINE is loaded with BAND, lock drops and the settling window opens.
@@ -238,22 +238,22 @@ The gear, the coarse phase and the blanking of loss of lock end only after 64 cy
      - 128
      - no
    * - 18.0 to 18.5
-     - 150
+     - 149
      - no
    * - 18.5 to 16.96875
-     - 170
+     - 167
      - no
    * - 16.96875 to 16.0
      - 165
      - no
    * - 16.0 to 19.2
-     - 182
+     - 177
      - no
    * - 19.2 to 17 + 1/65536
-     - 167
+     - 168
      - no
 
-Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case repeats 16.5, 16.0 and 19.2 until the code held at 16.0 stands for a negative residue at 19.2 (code 462 at a new gain of 405.64), and the preload clamps at 0 and the loop relocks in 180 cycles without loss of lock.
+Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case repeats 16.5, 16.0 and 19.2 until the code held at 16.0 stands for a negative residue at 19.2 (code 433 at a new gain of 406.76, on the third try), and the preload clamps at 0 and the loop relocks in 186 cycles without loss of lock.
 
 Lock detection
 --------------

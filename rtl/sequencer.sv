@@ -92,8 +92,8 @@ module sequencer #(
     localparam int          SEARCH_COUNT  = 256;
     localparam int          OFFSET_CODES  = 4;
     localparam logic signed [31:0] TRAIN_SHIFT   = 32'sd112 <<< 16;  // FINE codes for half a unit of FCW, first guess
-    localparam logic signed [31:0] BAND_STEP     = 32'sd100 <<< 16;  // FINE codes a band, until measured
-    localparam logic signed [31:0] SLOPE_DEFAULT = 32'sd224 <<< 16;  // FINE codes a unit of FCW, until trained
+    localparam logic signed [31:0] BAND_STEP     = 32'sd100 <<< 16;  // FINE codes per band, until measured
+    localparam logic signed [31:0] SLOPE_DEFAULT = 32'sd224 <<< 16;  // FINE codes per unit of FCW, until trained
     localparam logic signed [31:0] FINE_LOW      = 32'sd32 <<< 16;
     localparam logic signed [31:0] FINE_HIGH     = 32'sd224 <<< 16;
 
@@ -447,7 +447,7 @@ module sequencer #(
 
                 // alpha and beta times the nominal over the measured loop gain
                 SCALE: begin
-                    if ($signed(loop_gain) <= 0) begin
+                    if ($signed(loop_gain) <= 0 && !divide_busy && !divide_start) begin
                         alpha     <= alpha_preset;
                         beta      <= beta_preset;
                         state     <= NEIGHBOUR;
@@ -529,7 +529,8 @@ module sequencer #(
                         band         <= 5'b10000;
                         search_bit   <= 3'd4;
                         search_total <= '0;
-                    end else if (fcw_written) begin
+                    end else if (fcw_written || fcw_channel != fcw_active) begin
+                        // A write that came during start-up or another switch is taken up here.
                         state <= SWITCH;
                         step  <= SW_GAIN;
                     end
