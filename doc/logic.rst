@@ -307,6 +307,8 @@ Tests
      - Exact and random quotients, zero divisor
    * - ``regs_tb``
      - Reset values, reads and writes, FCW limits refused with pslverr, read-only and unmapped addresses, sticky status
+   * - ``sequencer_tb``
+     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, the loop-gain trial pattern and its result against a phase model (0.375 for 0.385), α and β scaling, skipped neighbours, the training switch with its clamped preload, 1536 training cycles, the channel switch, integer mode, and restart on loss of lock
    * - ``rxpll_logic_tb``
      - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, six mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, cold start at 17 + 1/65536, unknown outputs
    * - ``rxpll_logic_reset_tb``

@@ -348,7 +348,8 @@ module sequencer #(
                     if (start && preset_mode) begin
                         state <= PRESET;
                     end else if (start) begin
-                        state       <= BIAS;
+                        state        <= BIAS;
+                        filter_value <= MID_CODE;
                         cal_clear   <= 1'b1;
                         tuned_valid <= '0;
                         slope       <= SLOPE_DEFAULT;

@@ -51,11 +51,12 @@ declare -A sources=(
     [lock_detect_tb]="$rtl/lock_detect.sv"
     [serial_divide_tb]="$rtl/serial_divide.sv"
     [regs_tb]="$rtl/regs.sv"
+    [sequencer_tb]="$rtl/sequencer.sv $rtl/serial_divide.sv"
     [rxpll_logic_tb]="$core"
     [rxpll_logic_reset_tb]="$core"
 )
 benches="frac_accum_tb stop_counter_tb tdc_decode_tb dtc_code_tb dtc_cal_tb loop_filter_tb lock_detect_tb"
-benches="$benches serial_divide_tb regs_tb rxpll_logic_tb rxpll_logic_reset_tb"
+benches="$benches serial_divide_tb regs_tb sequencer_tb rxpll_logic_tb rxpll_logic_reset_tb"
 
 # True when the target is missing or older than any input
 stale() {

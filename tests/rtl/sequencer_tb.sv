@@ -1,0 +1,357 @@
+// Testbench for sequencer, with the loop replaced by a divider-rate model and a phase integrator
+`timescale 1ps/1fs
+
+module sequencer_tb;
+
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b1;
+    logic              start = 1'b0;
+    logic              preset_mode = 1'b0;
+    logic              preset_lms = 1'b0;
+    logic [20:0]       fcw_channel = 21'h12_0800;
+    logic              fcw_written = 1'b0;
+    logic [4:0]        band_preset = 5'd7;
+    logic [23:0]       fine_preset = 24'h64_8000;
+    logic [18:0]       dtc_gain_preset = 19'd179200;
+    logic [15:0]       alpha_preset = 16'd819;
+    logic [15:0]       beta_preset = 16'd197;
+    logic [15:0]       loop_gain_nominal = 16'd1180;
+    logic [3:0]        stops = 4'd1;
+    logic signed [5:0] error = '0;
+    logic [23:0]       integral = 24'h80_0000;
+    logic [9:0]        code = 10'd700;
+    logic [18:0]       gain = 19'd179200;
+    logic              lock = 1'b0;
+    logic              loss_of_lock = 1'b0;
+    logic              settling = 1'b0;
+
+    logic              enb;
+    logic              bypass;
+    logic [4:0]        band;
+    logic [20:0]       fcw;
+    logic              preload;
+    logic [15:0]       preload_residue;
+    logic              code_hold;
+    logic              filter_run;
+    logic              filter_load;
+    logic [23:0]       filter_value;
+    logic signed [7:0] filter_offset;
+    logic              detect_active;
+    logic              settle;
+    logic              lms_enable;
+    logic              gain_load;
+    logic [19:0]       gain_value;
+    logic              cal_clear;
+    logic [15:0]       alpha;
+    logic [15:0]       beta;
+    logic [15:0]       loop_gain;
+    logic [3:0]        state_code;
+    logic              loss_expected;
+    logic              ready;
+
+    sequencer #(.FCW_RESET(21'h12_0800), .BAND_RESET(5'd7)) dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .start(start),
+        .preset_mode(preset_mode),
+        .preset_lms(preset_lms),
+        .fcw_channel(fcw_channel),
+        .fcw_written(fcw_written),
+        .band_preset(band_preset),
+        .fine_preset(fine_preset),
+        .dtc_gain_preset(dtc_gain_preset),
+        .alpha_preset(alpha_preset),
+        .beta_preset(beta_preset),
+        .loop_gain_nominal(loop_gain_nominal),
+        .stops(stops),
+        .error(error),
+        .integral(integral),
+        .code(code),
+        .gain(gain),
+        .lock(lock),
+        .loss_of_lock(loss_of_lock),
+        .settling(settling),
+        .enb(enb),
+        .bypass(bypass),
+        .band(band),
+        .fcw(fcw),
+        .preload(preload),
+        .preload_residue(preload_residue),
+        .code_hold(code_hold),
+        .filter_run(filter_run),
+        .filter_load(filter_load),
+        .filter_value(filter_value),
+        .filter_offset(filter_offset),
+        .detect_active(detect_active),
+        .settle(settle),
+        .lms_enable(lms_enable),
+        .gain_load(gain_load),
+        .gain_value(gain_value),
+        .cal_clear(cal_clear),
+        .alpha(alpha),
+        .beta(beta),
+        .loop_gain(loop_gain),
+        .state_code(state_code),
+        .loss_expected(loss_expected),
+        .ready(ready)
+    );
+
+    always #2000 clk = ~clk;
+
+    string case_name;
+    int    case_errors;
+    int    passed = 0;
+    int    failed = 0;
+
+    task automatic start_case(input string name);
+        case_name   = name;
+        case_errors = 0;
+    endtask
+
+    task automatic expect_true(input bit ok, input string detail);
+        if (!ok) begin
+            case_errors++;
+            if (case_errors <= 5)
+                $display("  %s: %s", case_name, detail);
+        end
+    endtask
+
+    task automatic end_case();
+        if (case_errors == 0) begin
+            passed++;
+            $display("PASS %s", case_name);
+        end else begin
+            failed++;
+            $display("FAIL %s (%0d mismatches)", case_name, case_errors);
+        end
+    endtask
+
+    // Divider-rate model for band search: STOPs a reference cycle at the DCO frequency of the
+    // present band with FINE at mid-code, over N = 18.
+    real divider_phase = 0.0;
+    real rate;
+    int  whole_before;
+
+    // Phase model for the loop-gain measurement: FINE offsets move the error by -0.385 steps a code
+    // a cycle, two edges after the offset is written.
+    localparam real LOOP_GAIN = 0.385;
+    real         loop_phase = 0.0;
+    logic signed [7:0] offset_history [2];
+    bit          phase_model = 1'b0;
+
+    always @(negedge clk) begin
+        rate = (3.3e9 + real'(band) * 110.0e6 + 128.0 * 1.3e6) / (18.0 * 250.0e6);
+        whole_before = $rtoi(divider_phase);
+        divider_phase = divider_phase + rate;
+        stops = 4'($rtoi(divider_phase) - whole_before);
+        if (phase_model) begin
+            loop_phase = loop_phase - LOOP_GAIN * real'(offset_history[1]);
+            error = 6'($rtoi(loop_phase + ((loop_phase < 0.0) ? -0.5 : 0.5)));
+        end
+    end
+
+    always @(posedge clk) begin
+        offset_history[1] <= offset_history[0];
+        offset_history[0] <= filter_offset;
+    end
+
+    // Cycles spent in each state
+    int cycles_in [16];
+
+    always @(posedge clk)
+        cycles_in[state_code] = cycles_in[state_code] + 1;
+
+    task automatic wait_state(input logic [3:0] target, input int limit);
+        int waited;
+        waited = 0;
+        while (state_code != target && waited < limit) begin
+            @(posedge clk);
+            #1;
+            waited++;
+        end
+        expect_true(state_code == target, $sformatf("state %0d, waited for %0d", state_code, target));
+    endtask
+
+    bit  bypass_in_bias;
+    bit  enb_in_bias;
+    bit  settle_seen;
+    bit  gain_loaded;
+    int  switch_edges;
+    int  search_bands [5];
+    int  search_index;
+    logic [4:0] previous_band;
+
+    initial begin
+        for (int i = 0; i < 16; i++)
+            cycles_in[i] = 0;
+        offset_history[0] = '0;
+        offset_history[1] = '0;
+        #100;
+        rst_n = 1'b0;
+        #100;
+        rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        #1;
+
+        start_case("sequencer idle: bias off, bypass on, FINE and BAND from the presets, FCW at N");
+        expect_true(enb && bypass && band == 5'd7 && filter_load && filter_value == 24'h64_8000
+                    && fcw == 21'h12_0000 && code_hold && !filter_run && !detect_active,
+                    $sformatf("enb %0d bypass %0d band %0d load %0d value %h fcw %h", enb, bypass, band,
+                               filter_load, filter_value, fcw));
+        end_case();
+
+        start_case("sequencer preset mode holds at the presets with the channel's FCW, then tracks");
+        preset_mode = 1'b1;
+        repeat (2) @(posedge clk);
+        #1;
+        expect_true(!enb && !bypass && fcw == 21'h12_0800 && !code_hold && !filter_run,
+                    $sformatf("enb %0d bypass %0d fcw %h hold %0d run %0d", enb, bypass, fcw, code_hold, filter_run));
+        start = 1'b1;
+        repeat (2) @(posedge clk);
+        #1;
+        expect_true(state_code == 4'd1 && filter_run && !lms_enable && alpha == 16'd819,
+                    $sformatf("state %0d run %0d lms %0d", state_code, filter_run, lms_enable));
+        preset_lms = 1'b1;
+        #1;
+        expect_true(lms_enable, "preset_lms left the LMS off");
+        start = 1'b0;
+        preset_lms = 1'b0;
+        preset_mode = 1'b0;
+        repeat (2) @(posedge clk);
+        #1;
+        expect_true(state_code == 4'd0, $sformatf("state %0d after start fell", state_code));
+        end_case();
+
+        start_case("sequencer bias wait: exactly 256 cycles with ENB low and BYPASS high, FINE at mid-code");
+        for (int i = 0; i < 16; i++)
+            cycles_in[i] = 0;
+        start = 1'b1;
+        bypass_in_bias = 1'b1;
+        enb_in_bias = 1'b0;
+        @(posedge clk);
+        #1;
+        while (state_code == 4'd2) begin
+            bypass_in_bias &= bypass;
+            enb_in_bias |= enb;
+            expect_true(filter_load && filter_value == 24'h80_0000 && fcw == 21'h12_0000,
+                        $sformatf("load %0d value %h fcw %h", filter_load, filter_value, fcw));
+            @(posedge clk);
+            #1;
+        end
+        expect_true(cycles_in[2] == 256 && bypass_in_bias && !enb_in_bias,
+                    $sformatf("%0d cycles, bypass %0d, enb %0d", cycles_in[2], bypass_in_bias, enb_in_bias));
+        end_case();
+
+        start_case("sequencer band search: five binary steps of 273 cycles, ending in the last band not too fast");
+        search_index = 0;
+        previous_band = band;
+        search_bands[0] = int'(band);
+        while (state_code == 4'd3) begin
+            expect_true(bypass && !enb, "bypass low or bias off in band search");
+            @(posedge clk);
+            #1;
+            if (band != previous_band && search_index < 4 && state_code == 4'd3) begin
+                search_index++;
+                search_bands[search_index] = int'(band);
+            end
+            previous_band = band;
+        end
+        $display("  bands tried %0d %0d %0d %0d %0d, chosen %0d after %0d cycles", search_bands[0], search_bands[1],
+                 search_bands[2], search_bands[3], search_bands[4], band, cycles_in[3]);
+        expect_true(band == 5'd9 && cycles_in[3] == 5 * 273, $sformatf("band %0d, %0d cycles", band, cycles_in[3]));
+        expect_true(state_code == 4'd4 && !bypass && settle, $sformatf("state %0d bypass %0d settle %0d",
+                                                                        state_code, bypass, settle));
+        end_case();
+
+        start_case("sequencer acquisition runs the loop and waits for lock");
+        settling = 1'b1;
+        repeat (20) @(posedge clk);
+        #1;
+        expect_true(state_code == 4'd4 && filter_run && detect_active, $sformatf("state %0d", state_code));
+        settling = 1'b0;
+        lock = 1'b1;
+        @(posedge clk);
+        #1;
+        expect_true(state_code == 4'd5, $sformatf("state %0d after lock", state_code));
+        end_case();
+
+        start_case("sequencer loop-gain measurement: +-4 codes with the integrator held, 0.385 steps a code");
+        phase_model = 1'b1;
+        for (int trial = 0; trial < 2; trial++)
+            for (int k = 0; k < 14; k++) begin
+                expect_true(!filter_run && filter_offset == ((k < 4) ? 8'sd4 : (k >= 7 && k < 11) ? -8'sd4 : 8'sd0),
+                            $sformatf("trial %0d step %0d run %0d offset %0d", trial, k, filter_run, filter_offset));
+                @(posedge clk);
+                #1;
+            end
+        wait_state(4'd6, 2000);
+        phase_model = 1'b0;
+        $display("  loop gain %.4f for %.4f", real'(loop_gain) / 4096.0, LOOP_GAIN);
+        expect_true(real'(loop_gain) / 4096.0 > 0.97 * LOOP_GAIN && real'(loop_gain) / 4096.0 < 1.03 * LOOP_GAIN,
+                    $sformatf("loop gain %0d", loop_gain));
+        end_case();
+
+        start_case("sequencer scales alpha and beta by the nominal over the measured loop gain");
+        wait_state(4'd7, 200);
+        expect_true(alpha == 16'(32'd819 * 32'd1180 / 32'(loop_gain)) && beta == 16'(32'd197 * 32'd1180 / 32'(loop_gain)),
+                    $sformatf("alpha %0d beta %0d for loop gain %0d", alpha, beta, loop_gain));
+        end_case();
+
+        // With the integrator at 128.0 both neighbours are a default band step (100 codes)
+        // away, 228 and 28, so both are skipped, and training goes to 18.5 in the base band.
+        start_case("sequencer skips neighbours whose guess is near a rail and switches to N + 1/2 for training");
+        switch_edges = 0;
+        gain_loaded = 1'b0;
+        while (!(state_code == 4'd10 && dut.step == 3'd4) && switch_edges < 200) begin
+            @(posedge clk);
+            #1;
+            switch_edges++;
+            if (gain_load)
+                gain_loaded = 1'b1;
+        end
+        expect_true(band == 5'd9 && fcw == 21'h12_8000 && preload && preload_residue == 16'd0 && !code_hold
+                    && gain_loaded && dut.gain_target == 20'd174356,
+                    $sformatf("band %0d fcw %h preload %0d residue %0d hold %0d gain %0d", band, fcw, preload,
+                               preload_residue, code_hold, dut.gain_target));
+        @(posedge clk);
+        #1;
+        expect_true(state_code == 4'd8 && lms_enable && loss_expected, $sformatf("state %0d lms %0d", state_code, lms_enable));
+        end_case();
+
+        start_case("sequencer trains for 1536 cycles whatever the detector says, then switches to the channel");
+        loss_of_lock = 1'b1;
+        @(posedge clk);
+        #1;
+        loss_of_lock = 1'b0;
+        for (int i = 0; i < 16; i++)
+            cycles_in[i] = 0;
+        wait_state(4'd10, 2000);
+        expect_true(cycles_in[8] == 1536, $sformatf("%0d cycles of training", cycles_in[8]));
+        while (!(state_code == 4'd10 && dut.step == 3'd4))
+            @(posedge clk);
+        #1;
+        expect_true(fcw == 21'h12_0800 && !preload, $sformatf("fcw %h preload %0d", fcw, preload));
+        wait_state(4'd9, 10);
+        expect_true(ready && lms_enable && !loss_expected, $sformatf("ready %0d lms %0d", ready, lms_enable));
+        end_case();
+
+        start_case("sequencer tracking: an integer channel holds the code and stops the LMS, loss of lock restarts band search");
+        fcw_channel = 21'h12_0000;
+        while (!(state_code == 4'd10 && dut.step == 3'd4))
+            @(posedge clk);
+        #1;
+        expect_true(fcw == 21'h12_0000 && code_hold && !preload, $sformatf("fcw %h hold %0d", fcw, code_hold));
+        wait_state(4'd9, 10);
+        expect_true(!lms_enable && code_hold, $sformatf("lms %0d hold %0d", lms_enable, code_hold));
+        loss_of_lock = 1'b1;
+        @(posedge clk);
+        #1;
+        loss_of_lock = 1'b0;
+        expect_true(state_code == 4'd3 && bypass && band == 5'b10000, $sformatf("state %0d band %0d", state_code, band));
+        end_case();
+
+        $display("sequencer_tb: %0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule
