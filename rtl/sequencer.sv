@@ -122,8 +122,25 @@ module sequencer #(
     );
 
     // Band search
+    // The binary search ends on the fastest band that is not too fast (b), and it has always
+    // measured b + 1 on the way. We keep the band of the two whose count is nearer 256, so FINE
+    // starts within about half a band step of the channel rather than up to a whole one.
     logic [2:0]  search_bit;
     logic [9:0]  search_total;
+    logic [9:0]  count_slow;
+    logic [9:0]  count_fast;
+    logic        seen_slow;
+    logic        seen_fast;
+    logic        search_too_fast;
+    logic [9:0]  slow_now;
+    logic [9:0]  fast_now;
+    logic        take_faster;
+
+    assign search_too_fast = search_total > 10'(SEARCH_COUNT);
+    assign slow_now        = search_too_fast ? count_slow : search_total;
+    assign fast_now        = search_too_fast ? search_total : count_fast;
+    assign take_faster     = (search_too_fast ? seen_slow : seen_fast)
+                           && (fast_now - 10'(SEARCH_COUNT) < 10'(SEARCH_COUNT) - slow_now);
 
     // Loop-gain measurement
     logic [3:0]         trial_step;
@@ -300,6 +317,10 @@ module sequencer #(
             divide_start       <= 1'b0;
             search_bit         <= '0;
             search_total       <= '0;
+            count_slow         <= '0;
+            count_fast         <= '0;
+            seen_slow          <= 1'b0;
+            seen_fast          <= 1'b0;
             trial_step         <= '0;
             trial              <= '0;
             gain_sum           <= '0;
@@ -332,6 +353,10 @@ module sequencer #(
             divide_start <= 1'b0;
             lock_before  <= lock;
             count        <= count + 16'd1;
+            if (state != SEARCH) begin
+                seen_slow <= 1'b0;
+                seen_fast <= 1'b0;
+            end
 
             case (state)
                 // Idle, or held at the preset registers
@@ -388,11 +413,21 @@ module sequencer #(
                     if (count == 16'(SEARCH_SETTLE + SEARCH_COUNT)) begin
                         count        <= '0;
                         search_total <= '0;
-                        if (search_total > 10'(SEARCH_COUNT))
+                        if (search_too_fast) begin
                             band[search_bit] <= 1'b0;
+                            count_fast       <= search_total;
+                            seen_fast        <= 1'b1;
+                        end else begin
+                            count_slow <= search_total;
+                            seen_slow  <= 1'b1;
+                        end
                         if (search_bit == 3'd0) begin
                             state  <= ACQUIRE;
                             settle <= 1'b1;
+                            if (search_too_fast)
+                                band <= take_faster ? band : band - 5'd1;
+                            else
+                                band <= take_faster ? band + 5'd1 : band;
                         end else begin
                             search_bit           <= search_bit - 3'd1;
                             band[search_bit - 1] <= 1'b1;

@@ -8,7 +8,6 @@ module rxpll_logic_tb;
     localparam real RETIME       = 60.0;
     localparam real ARM          = 50.0;
     localparam real CLEAR        = 2350.0;
-    localparam real TDC_STEP     = 3.0;
     localparam int  MAX_CYCLES   = 16384;
 
     logic        ckl = 1'b0;
@@ -103,6 +102,7 @@ module rxpll_logic_tb;
     real fine_hz = 1.3e6;
     real phase_shift = 0.0;
     real dtc_step = 0.5;
+    real tdc_step = 3.0;
 
     function automatic real period_now();
         return 1.0e12 / (f_base + real'(band) * band_hz + real'(fine) * fine_hz);
@@ -160,7 +160,7 @@ module rxpll_logic_tb;
     function automatic logic [31:0] latch_word(input real difference);
         logic [31:0] word;
         for (int i = 0; i < 32; i++)
-            word[i] = difference > TDC_STEP * real'(4 * (i % 8) + i / 8);
+            word[i] = difference > tdc_step * real'(4 * (i % 8) + i / 8);
         return word;
     endfunction
 
@@ -328,8 +328,8 @@ module rxpll_logic_tb;
         int worst;
         worst = 0;
         for (int k = first; k <= last; k++)
-            worst = ($rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP) > worst) ? $rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP)
-                  : (-$rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP) > worst) ? -$rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP) : worst;
+            worst = ($rtoi((phase[k % MAX_CYCLES] - 16.0 * tdc_step) / tdc_step) > worst) ? $rtoi((phase[k % MAX_CYCLES] - 16.0 * tdc_step) / tdc_step)
+                  : (-$rtoi((phase[k % MAX_CYCLES] - 16.0 * tdc_step) / tdc_step) > worst) ? -$rtoi((phase[k % MAX_CYCLES] - 16.0 * tdc_step) / tdc_step) : worst;
         return worst;
     endfunction
 
@@ -514,7 +514,7 @@ module rxpll_logic_tb;
         wait_cycles(1000);
         gain_learned  = real'(dut.dtc_gain) / 256.0;
         gain_expected = period / dtc_step;
-        loop_expected = fine_hz * REF_PERIOD * 1.0e-12 * (REF_PERIOD / 18.0) / TDC_STEP;
+        loop_expected = fine_hz * REF_PERIOD * 1.0e-12 * (REF_PERIOD / 18.0) / tdc_step;
         loop_measured = real'(dut.loop_gain) / 4096.0;
         $display("  ready after %0d cycles, band %0d, DTC gain %.2f for %.2f, loop gain %.4f for %.4f, lock %0d, worst %0d",
                  ready_at, band, gain_learned, gain_expected, loop_measured, loop_expected, lock,
@@ -544,15 +544,20 @@ module rxpll_logic_tb;
         switch_to(21'h10_0000, 1200);
         switch_to(21'h13_3333, 1200);
         switch_to(21'h11_0001, 1200);
+        switch_to(21'h10_0000, 1200);
+        switch_to(21'h10_f800, 1200);
         end_case();
 
-        // The held code stands for a negative residue when it was taken at residue 0 in 16.5,
-        // and the switch goes up to 19.2 from 16, so the preload must clamp at 0.
+        // At 16.25 one residue in four is below 1/8, and a code held there stands for a negative
+        // residue at 19.2 (via 16.0) whenever r < 0.15. The write to 16.0 is moved by one more cycle
+        // on each try, so one of the four lands on that code.
         start_case("rxpll_logic entering fractional mode clamps a negative preload residue at 0");
         clamped = 0;
         for (int attempt = 0; attempt < 4 && clamped == 0; attempt++) begin
-            switch_to(21'h10_8000, 1200);
-            wait_cycles(attempt);
+            switch_to(21'h10_4000, 1200);
+            for (int k = 0; k < 8 && real'(dtc_code) * 256.0 < 0.84 * real'(dut.dtc_gain); k++)
+                @(negedge ckl);
+            repeat (attempt) @(negedge ckl);
             switch_to(21'h10_0000, 1200);
             switch_to(21'h13_3333, 1200);
             if (preload_seen == 16'd0 && real'(code_held) * 256.0 > real'(gain_new))
@@ -607,6 +612,27 @@ module rxpll_logic_tb;
         // Training at N + 1/2 sees two residues, so sign-error LMS stops within 2 * step / T (2.6%).
         expect_true(gain_learned / gain_expected > 0.97 && gain_learned / gain_expected < 1.03,
                     $sformatf("gain %.2f", gain_learned));
+        end_case();
+
+        // The loop gain is K * T_ref * T / step, so both changes together lower it by 0.7 / 1.3.
+        start_case("rxpll_logic cold start with the fine gain 30% low and the TDC step 30% high holds G");
+        fine_hz  = 0.91e6;
+        tdc_step = 3.9;
+        transfer(1'b1, FCW, 32'h12_0800);
+        cold_start(9000);
+        wait_cycles(500);
+        loop_expected = fine_hz * REF_PERIOD * 1.0e-12 * (REF_PERIOD / 18.0) / tdc_step;
+        loop_measured = real'(dut.loop_gain) / 4096.0;
+        $display("  ready after %0d cycles, loop gain %.4f for %.4f, alpha %.4f, G %.4f, lock %0d",
+                 ready_at, loop_measured, loop_expected, real'(dut.alpha) / 4096.0,
+                 real'(dut.alpha) / 4096.0 * loop_expected, lock);
+        expect_true(ready_at > 0 && ready_at <= 7500 && lock, $sformatf("ready %0d lock %0d", ready_at, lock));
+        expect_true(loop_measured / loop_expected > 0.9 && loop_measured / loop_expected < 1.1,
+                    $sformatf("loop gain %.4f", loop_measured));
+        expect_true(real'(dut.alpha) / 4096.0 * loop_expected > 0.05 && real'(dut.alpha) / 4096.0 * loop_expected < 0.066,
+                    $sformatf("G %.4f", real'(dut.alpha) / 4096.0 * loop_expected));
+        fine_hz  = 1.3e6;
+        tdc_step = 3.0;
         end_case();
 
         start_case("rxpll_logic no output unknown from reset on");
