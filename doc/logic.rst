@@ -152,7 +152,7 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
      - ENB low, BYPASS high, FINE at mid-code, fraction forced to zero at N = floor(FCW). 256 cycles.
    * - Band search
      - 3
-     - Binary search from the top bit of BAND, BYPASS still high. Each step waits 16 cycles and then counts STOP cycles over 256 reference cycles. A count above 256 means the band is too fast and its bit is cleared. BYPASS falls when the search ends.
+     - Binary search from the top bit of BAND, BYPASS still high. Each step waits 16 cycles and then counts STOP cycles over 256 reference cycles. A count above 256 means the band is too fast and its bit is cleared. The search ends on the fastest band that is not too fast, and it has always measured the next band up on the way, so the one of the two whose count is nearer 256 is kept. BYPASS falls when the search ends.
    * - Acquisition
      - 4
      - Loop on with the gear and the coarse phase inside a settling window, until lock.
@@ -191,15 +191,19 @@ The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE c
      - 443.08, 443.67
      - 0.3813, 0.3852
    * - 17 + 1/65536
-     - 4696
-     - 472.72, 470.59
+     - 4683
+     - 475.00, 470.59
      - not printed
    * - 18.03125, DTC of 0.21 ps (1056 codes a period)
-     - 4733
+     - 4793
      - 1023.00 with cal_fail, 1056.37
      - not printed
+   * - 18.03125, fine gain 0.91 MHz (30% low) and TDC step 3.9 ps (30% high)
+     - 4803
+     - not printed
+     - 0.2095, 0.2074
 
-Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked with the error within ±2 steps over its last 200 cycles.
+Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.275, so G = α·(loop gain) stays at 0.057 against 0.058 at the nominal figures.
 
 Coarse phase
 ------------
@@ -251,9 +255,13 @@ The gear, the coarse phase and the blanking of loss of lock end only after 64 cy
      - no
    * - 19.2 to 17 + 1/65536
      - 168
+   * - 17 + 1/65536 to 16.0
+     - 163
+   * - 16.0 to 16.96875
+     - 166
      - no
 
-Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case repeats 16.5, 16.0 and 19.2 until the code held at 16.0 stands for a negative residue at 19.2 (code 433 at a new gain of 406.76, on the third try), and the preload clamps at 0 and the loop relocks in 186 cycles without loss of lock.
+Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case goes from 16.25 through 16.0 to 19.2, moving the write to 16.0 by one cycle on each try until the code held at 16.0 stands for a negative residue at 19.2. On the fourth try the code is 458 at a new gain of 414.50, the preload clamps at 0, and the loop relocks in 179 cycles without loss of lock.
 
 Lock detection
 --------------
@@ -310,7 +318,7 @@ Tests
    * - ``sequencer_tb``
      - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, the loop-gain trial pattern and its result against a phase model (0.375 for 0.385), α and β scaling, skipped neighbours, the training switch with its clamped preload, 1536 training cycles, the channel switch, integer mode, and restart on loss of lock
    * - ``rxpll_logic_tb``
-     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, six mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, cold start at 17 + 1/65536, unknown outputs
+     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, unknown outputs
    * - ``rxpll_logic_reset_tb``
      - Every output bit known during and after reset
 
