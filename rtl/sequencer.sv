@@ -253,6 +253,7 @@ module sequencer #(
     assign filter_run    = ((state == PRESET) && start) || (state == ACQUIRE) || (state == SCALE)
                          || (state == NEIGHBOUR) || (state == TRAIN) || (state == TRACK) || (state == SWITCH);
     assign detect_active = filter_run || (state == MEASURE);
+
     // Near an integer the residue hardly moves, so the loop's own mean error would walk the gain.
     // We keep the LMS off in tracking unless the residue sweeps its range within 64 cycles.
     logic residue_sweeps;
@@ -303,7 +304,7 @@ module sequencer #(
             step               <= SW_GAIN;
             count              <= '0;
             band               <= BAND_RESET;
-            fcw_active                <= FCW_RESET;
+            fcw_active         <= FCW_RESET;
             preload_residue    <= '0;
             filter_load        <= 1'b1;
             filter_value       <= FINE_RESET;
@@ -362,7 +363,7 @@ module sequencer #(
                 // Idle, or held at the preset registers
                 IDLE: begin
                     band         <= band_preset;
-                    fcw_active          <= preset_mode ? fcw_channel : {fcw_channel[20:16], 16'd0};
+                    fcw_active   <= preset_mode ? fcw_channel : {fcw_channel[20:16], 16'd0};
                     filter_load  <= 1'b1;
                     filter_value <= fine_preset;
                     gain_load    <= 1'b1;
@@ -407,7 +408,7 @@ module sequencer #(
                 SEARCH: begin
                     filter_load  <= 1'b1;
                     filter_value <= MID_CODE;
-                    fcw_active          <= {fcw_channel[20:16], 16'd0};
+                    fcw_active   <= {fcw_channel[20:16], 16'd0};
                     if (count >= 16'(SEARCH_SETTLE))
                         search_total <= search_total + {6'd0, stops};
                     if (count == 16'(SEARCH_SETTLE + SEARCH_COUNT)) begin
