@@ -322,4 +322,4 @@ Tests
    * - ``rxpll_logic_reset_tb``
      - Every output bit known during and after reset
 
-The synthesis check is ``yosys -p "read_slang rtl/*.sv --top rxpll_logic; synth -top rxpll_logic"``. It was run once on this version and maps the top to 20,323 generic cells, 1,058 of them flops, with no warning from the front end. Most of the gates are the multipliers (the gain rescale, the FINE prediction, the DTC code and the LMS step) and the 40-bit divider.
+The synthesis check is ``yosys -p "read_slang rtl/*.sv --top rxpll_logic; synth -top rxpll_logic"``. It was run on this version and maps the top to 20,511 generic cells, 1,080 of them flops, with no warning from the front end (ABC notes only that one extracted network is combinational). Most of the gates are the multipliers (the gain rescale, the FINE prediction, the DTC code and the LMS step) and the 40-bit divider.
