@@ -107,16 +107,16 @@ def code_levels(band, fine, vdd):
     return levels
 
 
-def fixture(setup, band, fine, lanes=True, root=None):
+def fixture(setup, band, fine, lanes=True, root=None, buffers=True):
     """Loads, supplies and code drivers around bias, dco and eight phasebufs at one code."""
     root = Path(root) if root else Path(__file__).resolve().parent.parent
     levels = code_levels(band, fine, setup.vdd)
     codes = "\n".join(CODE.format(name=name, level=level) for name, level in levels.items())
-    buffers = []
-    for k in range(PHASES):
+    phases = []
+    for k in range(PHASES if buffers else 0):
         lane_text = "\n".join(LANE.format(k=k, lane=lane) for lane in range(4)) if lanes else ""
-        buffers.append(BUFFER.format(k=k, opposite=(k + PHASES // 2) % PHASES, lanes=lane_text))
-    return FIXTURE.format(root=root, vdd=setup.vdd, codes=codes, buffers="\n\n".join(buffers))
+        phases.append(BUFFER.format(k=k, opposite=(k + PHASES // 2) % PHASES, lanes=lane_text))
+    return FIXTURE.format(root=root, vdd=setup.vdd, codes=codes, buffers="\n\n".join(phases))
 
 
 def point_name(band, fine):
@@ -253,6 +253,67 @@ def phase_frequency(time, phases, start=SETTLE, drift=0.002):
     if early and late and abs(np.mean(late) - np.mean(early)) > drift * np.mean(early):
         raise measure.MeasureError(f"period drifts from {np.mean(early):.4g} to {np.mean(late):.4g} s")
     return counts / spans
+
+
+# Start-up: ENB falls with BYPASS high, the bias wait of 256 reference cycles, then BYPASS falls
+ENABLE_TIME = 10e-9
+BIAS_WAIT = 256 * 4e-9
+RELEASE_TIME = ENABLE_TIME + BIAS_WAIT
+AFTER_RELEASE = 100e-9
+GATES = ("xdco.vb", "xdco.vd")
+
+
+def startup_deck(setup, band, fine):
+    """Bias and oscillator from ENB falling to 100 ns after BYPASS falls.
+
+    The ring gets no kick, so it stays on its balanced operating point and the run can take
+    large steps. The phase buffers are left out, because they load only the ring nodes and
+    their crossing latches sit on a metastable point with the ring at rest, where the
+    transient stalls. The gates see the starving device and the DAC as they are in the ring.
+    """
+    body = fixture(setup, band, fine, lanes=False, buffers=False)
+    enable = (f"venb enb_src 0 PWL(0 {setup.vdd} {ENABLE_TIME:g} {setup.vdd} "
+              f"{ENABLE_TIME + 20e-12:g} 0)")
+    release = (f"vbypass bypass_src 0 PWL(0 {setup.vdd} {RELEASE_TIME:g} {setup.vdd} "
+               f"{RELEASE_TIME + 20e-12:g} 0)\nrbypass bypass_src bypass {{1e3*r_scale}}\n"
+               f"cwbypass bypass 0 {{c_block*wire_scale*c_scale}}")
+    for old, new in (("venb enb_src 0 0", enable), ("vbypass bypass 0 0", release)):
+        if old not in body:
+            raise spice.SimulationError(f"the oscillator fixture has no line {old!r}")
+        body = body.replace(old, new)
+    body = re.sub(r"(?m)^ikick .*$", "", body)
+    # trap rings on the 1 ps ENB input node once the steps grow to nanoseconds, so gear here
+    body = body.replace("method=trap", "method=gear")
+    stop = RELEASE_TIME + AFTER_RELEASE
+    vectors = " ".join(f"v({node})" for node in GATES + ("r0", "r4", "bypass"))
+    control = "\n".join([".control", spice.WRDATA, f"tran 100p {stop:g} 0 1n", f"wrdata startup.txt {vectors}",
+                         "quit", ".endc"])
+    return spice.deck(setup, f"rxpll oscillator start-up, {setup.corner}", body + "\n" + control)
+
+
+def gate_error_pct(value, final, vdd):
+    """Distance of a PMOS gate from its final level, as a share of the final gate drive VDD - final."""
+    drive = vdd - final
+    if not (np.isfinite(value) and np.isfinite(final) and drive > 0):
+        raise measure.MeasureError(f"gate at {value} V, final {final} V, supply {vdd} V give no drive")
+    return 100.0 * abs(value - final) / drive
+
+
+def settle_pct(time, wave, final, vdd, at):
+    """gate_error_pct of a gate waveform at one instant, linearly interpolated."""
+    time, wave = measure._arrays(time, wave)
+    if not time[0] <= at <= time[-1]:
+        raise measure.MeasureError(f"the waveform does not reach {at:.4g} s")
+    return gate_error_pct(float(np.interp(at, time, wave)), final, vdd)
+
+
+def jump_pct(time, wave, final, vdd, start):
+    """Worst gate_error_pct of a gate waveform from start to its end."""
+    time, wave = measure._arrays(time, wave)
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise measure.MeasureError(f"the waveform has fewer than two samples after {start:.4g} s")
+    return max(gate_error_pct(value, final, vdd) for value in wave[after])
 
 
 def supply_current(wave, probe):

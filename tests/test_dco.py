@@ -191,3 +191,50 @@ def test_garbled_csv_is_refused(tmp_path, text):
 def test_missing_csv_is_refused(tmp_path):
     with pytest.raises(OSError):
         tuning.read_csv(tmp_path / "none.csv")
+
+
+# start-up of the filtered gates
+
+def gate_wave(final=0.30, start=0.70, tau=40e-9, stop=1.2e-6):
+    time = np.linspace(0.0, stop, 12001)
+    return time, final + (start - final) * np.exp(-time / tau)
+
+
+def test_settling_is_a_share_of_the_final_gate_drive():
+    time, wave = gate_wave()
+    at = 200e-9
+    expected = 100 * 0.40 * np.exp(-at / 40e-9) / (0.7 - 0.30)
+    assert tuning.settle_pct(time, wave, 0.30, 0.7, at) == pytest.approx(expected, rel=1e-3)
+    assert tuning.settle_pct(time, wave, 0.30, 0.7, 1.0e-6) < 1e-6
+
+
+def test_an_unsettled_gate_reads_as_such():
+    time, wave = gate_wave(tau=400e-9)
+    assert tuning.settle_pct(time, wave, 0.30, 0.7, 1.024e-6) == pytest.approx(100 * np.exp(-2.56), rel=1e-3)
+
+
+def test_jump_takes_the_worst_point_after_the_release_on_either_side():
+    time = np.linspace(0.0, 1.2e-6, 1201)
+    for sign in (1, -1):
+        wave = np.full(time.shape, 0.30)
+        wave[(time > 1.05e-6) & (time < 1.06e-6)] += sign * 0.004
+        wave[(time > 1.08e-6) & (time < 1.09e-6)] += sign * 0.002
+        assert tuning.jump_pct(time, wave, 0.30, 0.7, 1.034e-6) == pytest.approx(1.0, rel=1e-6)
+        # a bump before the release is not a jump
+        assert tuning.jump_pct(time, wave, 0.30, 0.7, 1.1e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_start_up_figures_refuse_garbled_input():
+    time, wave = gate_wave()
+    with pytest.raises(measure.MeasureError):
+        tuning.settle_pct(time, wave, 0.30, 0.7, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        tuning.settle_pct(time, wave[:-1], 0.30, 0.7, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        tuning.settle_pct(time, wave, 0.75, 0.7, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        tuning.jump_pct(time, wave, 0.30, 0.7, 1.3e-6)
+    broken = wave.copy()
+    broken[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        tuning.jump_pct(time, broken, 0.30, 0.7, 0.0)

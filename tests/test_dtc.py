@@ -111,7 +111,8 @@ def test_code_writes_alternate_between_the_ends_of_the_window():
     bit9 = waves[0]
     points = [float(x) for x in bit9[4:-1].split()]
     times, levels = points[0::2], points[1::2]
-    # code 1023 is written in cycle 0 at 3.0 ns, code 0 in cycle 1 at 2.0 ns, 512 in cycle 2 at 3.0 ns
+    # Code 1023 is written 3.0 ns after the lead edge and loaded by the lead START, so it times
+    # the first measured edge. Code 0 follows 2.0 ns after that edge, 512 3.0 ns after the next.
     start = dtc.REF_DELAY
     assert times[1] == pytest.approx(start + 3.0e-9)
     assert times[3] == pytest.approx(start + dtc.REF_PERIOD + 2.0e-9)
@@ -129,7 +130,7 @@ def edges_wave(t, rises, width, edge=10 * PS):
 
 
 def test_cycle_delays_known_answer_and_extra_edges():
-    t = np.arange(0, 12.5e-9, 1 * PS)
+    t = np.arange(0, 16.5e-9, 1 * PS)
     ref = dtc.REF_DELAY + dtc.REF_PERIOD * np.arange(3)
     inner = ref + 30 * PS
     start = ref + np.array([250, 300, 700]) * PS
@@ -143,7 +144,7 @@ def test_cycle_delays_known_answer_and_extra_edges():
 
 
 def test_cycle_delays_fail_on_a_missing_edge_or_a_wrong_cycle_count():
-    t = np.arange(0, 8.5e-9, 1 * PS)
+    t = np.arange(0, 12.5e-9, 1 * PS)
     ref = dtc.REF_DELAY + dtc.REF_PERIOD * np.arange(2)
     ref_wave, in_wave = edges_wave(t, ref, 2e-9), edges_wave(t, ref + 30 * PS, 2e-9)
     with pytest.raises(measure.MeasureError):
@@ -157,3 +158,37 @@ def test_codes_outside_the_range_are_refused_before_any_run():
         dtc.run_codes(None, None, [0, 1024], "never")
     with pytest.raises(measure.MeasureError):
         dtc.run_codes(None, None, [], "never")
+
+
+def register_waves(t, codes, edges, settle=0.3e-9):
+    """Register outputs that take code c just after START of the edge before edge c."""
+    bits = []
+    for bit in range(dtc.BITS):
+        level = np.zeros_like(t)
+        for index, code in enumerate(codes):
+            level[t >= edges[index] - dtc.REF_PERIOD + settle] = (code >> bit) & 1
+        bits.append(level * VDD)
+    return bits
+
+
+def test_register_check_counts_a_wrong_or_late_code():
+    t = np.arange(0, 20e-9, 5 * PS)
+    edges = dtc.REF_DELAY + dtc.REF_PERIOD * np.arange(1, 4)
+    codes = [5, 1023, 512]
+    assert dtc.register_errors(t, register_waves(t, codes, edges), edges, codes, VDD) == 0
+    assert dtc.register_errors(t, register_waves(t, [5, 1022, 512], edges), edges, codes, VDD) == 1
+    # a code that lands only after its own REF edge is one cycle late
+    late = register_waves(t, codes, edges, settle=dtc.REF_PERIOD + 0.1e-9)
+    assert dtc.register_errors(t, late, edges, codes, VDD) == 3
+
+
+def test_register_check_takes_a_level_between_rails_as_wrong():
+    t = np.arange(0, 20e-9, 5 * PS)
+    edges = dtc.REF_DELAY + dtc.REF_PERIOD * np.arange(1, 3)
+    bits = register_waves(t, [1, 1], edges)
+    bits[0] = bits[0] * 0.5
+    assert dtc.register_errors(t, bits, edges, [1, 1], VDD) == 2
+    with pytest.raises(measure.MeasureError):
+        dtc.register_errors(t, bits[:9], edges, [1, 1], VDD)
+    with pytest.raises(measure.MeasureError):
+        dtc.register_errors(t, bits, edges[:1], [1, 1], VDD)

@@ -227,3 +227,26 @@ def test_schedule_keeps_start_after_arming_and_clears_after_the_later_edge():
             assert min(step.start, step.stop) - step.arm >= tdc.LEAD_IN - 1e-18
             assert step.clear - max(step.start, step.stop) == pytest.approx(tdc.WINDOW, abs=1e-18)
         assert plan[1].arm - plan[0].clear == pytest.approx(tdc.CLEARING, abs=1e-18)
+
+
+def sq_wave(t, rise, fall, edge=10 * PS, vdd=0.7):
+    return vdd * np.clip(np.minimum((t - rise) / edge + 0.5, (fall - t) / edge + 0.5), 0, 1)
+
+
+def test_sq_timing_known_answer():
+    t = np.arange(0, 1.5e-9, 1 * PS)
+    rise, fall = tdc.sq_timing(t, sq_wave(t, 230 * PS, 820 * PS), 100 * PS, 200 * PS, 750 * PS, 0.7)
+    assert rise == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert fall == pytest.approx(70 * PS, abs=0.1 * PS)
+
+
+def test_sq_before_stop_or_falling_before_the_clear_fails():
+    t = np.arange(0, 1.5e-9, 1 * PS)
+    with pytest.raises(spice.SimulationError):
+        tdc.sq_timing(t, sq_wave(t, 180 * PS, 820 * PS), 100 * PS, 200 * PS, 750 * PS, 0.7)
+    with pytest.raises(spice.SimulationError):
+        tdc.sq_timing(t, sq_wave(t, 230 * PS, 700 * PS), 100 * PS, 200 * PS, 750 * PS, 0.7)
+    with pytest.raises(spice.SimulationError):
+        tdc.sq_timing(t, np.zeros_like(t), 100 * PS, 200 * PS, 750 * PS, 0.7)
+    with pytest.raises(spice.SimulationError):
+        tdc.sq_timing(t, sq_wave(t, -100 * PS, 820 * PS), 100 * PS, 200 * PS, 750 * PS, 0.7)

@@ -11,6 +11,29 @@ TARGET = 4.8e9
 # FINE offset either side of the 4.8 GHz code for the fine gain
 FINE_STEP = 32
 
+# band search starts at mid-code
+STARTUP_CODE = (tuning.BANDS // 2, tuning.FINES // 2)
+
+
+def startup(setup):
+    """Worst gate error at the end of the bias wait and after BYPASS falls, in % of the final drive.
+
+    The final level of each gate is the operating point with BYPASS low, as in tracking.
+    """
+    band, fine = STARTUP_CODE
+    final = tuning.operating_point(setup, setup.folder, band, fine, "startup_final")
+    spice.run(tuning.startup_deck(setup, band, fine), setup.folder, "startup")
+    wave = spice.read_table(setup.folder / "startup.txt")
+    settle, jump = {}, {}
+    for gate in tuning.GATES:
+        if gate not in final or f"v({gate})" not in wave:
+            raise spice.SimulationError(f"no value of {gate} in the start-up runs")
+        settle[gate] = tuning.settle_pct(wave["time"], wave[f"v({gate})"], final[gate], setup.vdd,
+                                         tuning.RELEASE_TIME)
+        jump[gate] = tuning.jump_pct(wave["time"], wave[f"v({gate})"], final[gate], setup.vdd,
+                                     tuning.RELEASE_TIME)
+    return settle, jump
+
 
 def main():
     setup = spice.Setup.from_environment()
@@ -32,6 +55,8 @@ def main():
     buffer_power = np.mean([tuning.supply_current(wave, "i(vbuf)") for wave in waves.values()]) * setup.vdd
     table[(band, low)], table[(band, high)] = f_low, f_high
 
+    settle, jump = startup(setup)
+
     csv = setup.folder / "tuning.csv"
     tuning.write_csv(table, csv, [
         f"bench dco, corner {setup.corner} ({setup.vdd:g} V, {setup.temp:g} C), schematic on transistors",
@@ -49,6 +74,11 @@ def main():
     print(f"span_min_pct = {figures['span_min_pct']:.2f}")
     print(f"kdco_mhz_per_code = {kdco / 1e6:.4f}")
     print(f"power_mw = {dco_power * 1e3:.4f}")
+    for gate in tuning.GATES:
+        print(f"{gate}: {settle[gate]:.4f} % off its final drive at the end of the bias wait, "
+              f"{jump[gate]:.4f} % at worst after BYPASS falls")
+    print(f"bias_settle_pct = {max(settle.values()):.4f}")
+    print(f"bias_jump_pct = {max(jump.values()):.4f}")
     print(f"phasebuf_power_mw = {buffer_power * 1e3:.4f}")
     spice.cpu_report("dco")
 

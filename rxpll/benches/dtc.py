@@ -12,14 +12,21 @@ WIRE = "{c_local*wire_scale*c_scale}"
 BLOCK = "{c_block*wire_scale*c_scale}"
 
 REF_PERIOD = 4e-9
-REF_DELAY = 0.5e-9
+# The run starts from zero volts (uic), because Newton finds no operating point once the code
+# register's ten static latches are in the deck. The chain has settled well before REF_DELAY.
+REF_DELAY = 2.5e-9
 REF_EDGE = 20e-12
 CODE_EDGE = 20e-12
 CODE_SOURCE_OHMS = 1e3
 
-# The logic may write the code anywhere from 2.0 to 3.0 ns after a reference edge. Writes
-# alternate between the two ends, which checks that neither disturbs the next edge.
+# The DTC's register loads on START's rising edge, so the logic presents the code for edge
+# k+1 from its write after edge k-1 until its write after edge k. Writes land anywhere from
+# 2.0 to 3.0 ns after a reference edge and alternate between the two ends, which checks the
+# register's setup on one side and its hold on the other.
 CODE_WRITES = (2.0e-9, 3.0e-9)
+
+# One reference cycle ahead of the measured ones loads the first code into the register
+LEAD_CYCLES = 1
 
 BITS = 10
 CODES = 1 << BITS
@@ -53,7 +60,8 @@ cout out VSS {WIRE}
 
 
 def code_waves(codes, vdd):
-    """PWL text for each code pin: code k holds from a write in cycle k - 1 until the next."""
+    """PWL text for each code pin. Code c is for measured cycle c, whose REF edge is edge c + 1 of
+    the run, and it is written after edge c - 1 of the run, so START of edge c loads it."""
     waves = []
     for bit in range(BITS - 1, -1, -1):
         last = (codes[0] >> bit) & 1
@@ -69,7 +77,7 @@ def code_waves(codes, vdd):
 
 
 def transfer_deck(setup, codes, name):
-    stop = REF_DELAY + len(codes) * REF_PERIOD
+    stop = REF_DELAY + (LEAD_CYCLES + len(codes)) * REF_PERIOD
     sources = "\n".join(
         f"v{pin.lower()} {pin}S 0 {wave}\nr{pin.lower()} {pin}S {pin} {{{CODE_SOURCE_OHMS:g}*r_scale}}\n"
         f"c{pin.lower()} {pin} 0 {BLOCK}"
@@ -98,11 +106,11 @@ crstb RSTB 0 {BLOCK}
 {sources}
 
 .options method=trap
-.tran 1p {stop:.6g} 0 {MAX_STEP}
+.tran 1p {stop:.6g} 0 {MAX_STEP} uic
 .control
 {spice.WRDATA}
 run
-wrdata {name}.txt v(REF) v(IN) v(START)
+wrdata {name}.txt v(REF) v(IN) v(START) {' '.join(f"v(xdtc.q{bit})" for bit in range(BITS))}
 .endc
 """
     return spice.deck(setup, "DTC transfer curve through refbuf", body)
@@ -134,13 +142,37 @@ def cycle_delays(t, ref, inner, start, level, cycles):
     return np.array(from_ref), np.array(from_in), extra
 
 
+def register_errors(t, bits, ref_edges, codes, vdd):
+    """Measured cycles whose REF edge finds the register holding anything but its own code.
+
+    bits[b] is the register output of bit b. A level between 20 and 80 % of VDD is an error.
+    """
+    ref_edges = np.asarray(ref_edges, float)
+    if len(bits) != BITS or ref_edges.size != len(codes):
+        raise measure.MeasureError(f"need {BITS} register outputs and one REF edge a code")
+    errors = 0
+    for edge, code in zip(ref_edges, codes):
+        for bit, wave in enumerate(bits):
+            level = np.interp(edge, t, wave) / vdd
+            if not (level > 0.8 if (code >> bit) & 1 else level < 0.2):
+                errors += 1
+                break
+    return errors
+
+
 def run_codes(setup, folder, codes, name):
+    """Delays of each measured cycle, extra START rises over the whole run, and register errors."""
     if not codes or any(not 0 <= code < CODES for code in codes):
         raise measure.MeasureError(f"codes must be a non-empty list within 0 to {CODES - 1}")
     spice.run(transfer_deck(setup, codes, name), folder, name)
     table = spice.read_table(folder / f"{name}.txt")
-    return cycle_delays(table["time"], table["v(REF)"], table["v(IN)"], table["v(START)"], setup.vdd / 2,
-                        len(codes))
+    t, ref = table["time"], table["v(REF)"]
+    from_ref, from_in, extra = cycle_delays(t, ref, table["v(IN)"], table["v(START)"], setup.vdd / 2,
+                                            LEAD_CYCLES + len(codes))
+    ref_edges = measure.crossings(t, ref, setup.vdd / 2)[LEAD_CYCLES:]
+    bits = [table[f"v(xdtc.q{bit})"] for bit in range(BITS)]
+    wrong = register_errors(t, bits, ref_edges, codes, setup.vdd)
+    return from_ref[LEAD_CYCLES:], from_in[LEAD_CYCLES:], extra, wrong
 
 
 def measure_transfer(setup, folder, codes, name="transfer"):
@@ -150,7 +182,7 @@ def measure_transfer(setup, folder, codes, name="transfer"):
     setup's corner. Repeated codes are measured each time and must agree within 0.05 ps.
     """
     codes = [int(code) for code in codes]
-    delays, _, _ = run_codes(setup, folder, codes, name)
+    delays, _, _, _ = run_codes(setup, folder, codes, name)
     found = {}
     for code, delay in zip(codes, delays):
         found.setdefault(code, []).append(delay)
@@ -222,7 +254,7 @@ def main():
     coarse_codes = [1 << bit for bit in COARSE_BITS]
     fine_codes = list(range(1, FINE))
     codes = [0] + coarse_codes + fine_codes + list(CHECK_CODES)
-    from_ref, from_in, extra = run_codes(setup, setup.folder, codes, "transfer")
+    from_ref, from_in, extra, wrong = run_codes(setup, setup.folder, codes, "transfer")
 
     parts = slice(1, 1 + len(coarse_codes)), slice(1 + len(coarse_codes), 1 + len(coarse_codes) + len(fine_codes))
     delays = combine(from_ref[0], from_ref[parts[0]], np.append(from_ref[0], from_ref[parts[1]]))
@@ -243,6 +275,7 @@ def main():
         ("dtc_reversals", found["reversals"], 0),
         ("dtc_combine_err_ps", combine_error * 1e12, 3),
         ("dtc_extra_edges", extra, 0),
+        ("dtc_register_errors", wrong, 0),
     ):
         if not math.isfinite(value):
             raise measure.MeasureError(f"{name} has no value")

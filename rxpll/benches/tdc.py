@@ -74,6 +74,8 @@ class Timed:
     y_taps: np.ndarray
     q_bits: np.ndarray
     settled: float
+    sq_rise: float = float("nan")
+    sq_fall: float = float("nan")
 
 
 @dataclasses.dataclass
@@ -161,11 +163,11 @@ csq sq 0 {BLOCK}
 
 {cleared(stages)}
 .options method=trap
-.tran 1p {plan[-1].clear:.6e} 0 1p uic
+.tran 1p {plan[-1].clear + CLEARING:.6e} 0 1p uic
 .control
 run
 {spice.WRDATA}
-wrdata {name}.txt v(start) v(stop) v(rstb) {' '.join(taps + outputs)}
+wrdata {name}.txt v(start) v(stop) v(rstb) v(sq) {' '.join(taps + outputs)}
 .endc
 """
     spice.run(spice.deck(setup, f"TDC tap timing {name}", body), folder, name)
@@ -201,7 +203,27 @@ def conversion(table, step, vdd, cleared_before):
         columns += [f"v(xtdc.ytap{c})" for c in range(thresholds.Y_TAPS)] + outputs
         if any(np.interp(step.arm, t, table[column]) > 0.2 * vdd for column in columns):
             raise spice.SimulationError(f"the TDC was not cleared before the conversion armed at {step.arm * 1e9:.3f} ns")
-    return Timed(t_stop - t_start, x_taps, y_taps, sample > half, settled - later)
+    sq_rise, sq_fall = sq_timing(t, table["v(sq)"], step.arm, t_stop, step.clear, vdd)
+    return Timed(t_stop - t_start, x_taps, y_taps, sample > half, settled - later, sq_rise, sq_fall)
+
+
+def sq_timing(t, sq, arm, stop, clear, vdd):
+    """(STOP rising to SQ rising, clear to SQ falling) of one conversion.
+
+    SQ must be low when the TDC arms, stay low until STOP rises, and fall after the clear.
+    """
+    half = vdd / 2
+    if np.interp(arm, t, sq) > 0.2 * vdd:
+        raise spice.SimulationError(f"SQ is high when the TDC arms at {arm * 1e9:.3f} ns")
+    rises = measure.crossings(t, sq, half, rising=True)
+    rises = rises[rises > arm]
+    if rises.size == 0 or rises[0] < stop:
+        raise spice.SimulationError(f"SQ did not rise after STOP in the conversion armed at {arm * 1e9:.3f} ns")
+    falls = measure.crossings(t, sq, half, rising=False)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0 or falls[0] < clear:
+        raise spice.SimulationError(f"SQ did not stay high until the clear at {clear * 1e9:.3f} ns")
+    return rises[0] - stop, falls[0] - clear
 
 
 def fixture_round(setup, folder, probes, name):
@@ -404,6 +426,8 @@ def main():
     print(f"refbuf_arm_ps = {timing['arm'] * 1e12:.2f}")
     print(f"refbuf_clear_ns = {timing['clear'] * 1e9:.4f}")
     print(f"refbuf_ckl_ps = {timing['ckl'] * 1e12:.2f}")
+    print(f"sq_delay_ps = {max(step.sq_rise for step in result.timed) * 1e12:.2f}")
+    print(f"sq_clear_ps = {max(step.sq_fall for step in result.timed) * 1e12:.2f}")
 
 
 if __name__ == "__main__":
