@@ -13,6 +13,7 @@ FINE_STEP = 32
 
 # band search starts at mid-code
 STARTUP_CODE = (tuning.BANDS // 2, tuning.FINES // 2)
+STARTUP_CORNER = "tt"
 
 
 def startup(setup):
@@ -55,7 +56,9 @@ def main():
     buffer_power = np.mean([tuning.supply_current(wave, "i(vbuf)") for wave in waves.values()]) * setup.vdd
     table[(band, low)], table[(band, high)] = f_low, f_high
 
-    settle, jump = startup(setup)
+    # The start-up run is made at tt only. At ff the operating point with the bias off does
+    # not converge, and the rows of the start-up figures are held at tt.
+    settle, jump = startup(setup) if setup.corner == STARTUP_CORNER else (None, None)
 
     csv = setup.folder / "tuning.csv"
     tuning.write_csv(table, csv, [
@@ -74,11 +77,14 @@ def main():
     print(f"span_min_pct = {figures['span_min_pct']:.2f}")
     print(f"kdco_mhz_per_code = {kdco / 1e6:.4f}")
     print(f"power_mw = {dco_power * 1e3:.4f}")
-    for gate in tuning.GATES:
-        print(f"{gate}: {settle[gate]:.4f} % off its final drive at the end of the bias wait, "
-              f"{jump[gate]:.4f} % at worst after BYPASS falls")
-    print(f"bias_settle_pct = {max(settle.values()):.4f}")
-    print(f"bias_jump_pct = {max(jump.values()):.4f}")
+    if settle is None:
+        print(f"start-up transient not run at {setup.corner}, only at {STARTUP_CORNER}")
+    else:
+        for gate in tuning.GATES:
+            print(f"{gate}: {settle[gate]:.4f} % off its final drive at the end of the bias wait, "
+                  f"{jump[gate]:.4f} % at worst after BYPASS falls")
+        print(f"bias_settle_pct = {max(settle.values()):.4f}")
+        print(f"bias_jump_pct = {max(jump.values()):.4f}")
     print(f"phasebuf_power_mw = {buffer_power * 1e3:.4f}")
     spice.cpu_report("dco")
 

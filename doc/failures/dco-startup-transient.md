@@ -11,3 +11,7 @@ Two things. With the bias off the ring sits at 0 V, so INP and INN of every phas
 ## Fix
 
 The start-up run leaves out the phase buffers and lanes, which load only the ring nodes, and gives the ring no kick, so it stays on its balanced operating point while the gates settle. It uses gear integration. The run then takes about 1200 steps and 4 s at tt.
+
+## Status
+
+At tt the gates end the bias wait 0.08 % off their final drive, and at ss 0.22 % (a run with the start-up at every corner). At ff the operating point with the bias off did not converge (dynamic and true gmin stepping and the transient operating point all failed), and that stopped the whole dco bench. The start-up run is therefore made at tt only, and its rows are held at tt.
