@@ -1,0 +1,128 @@
+"""Noise sources of the loop: the ring's impulse sensitivity and device noise, and edge jitter."""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rxpll import spice
+from rxpll.noise import edges, ring, spectra
+from rxpll.noise.plot import plot_by_source
+from rxpll.noise.generate import NoiseError, jitter_rms, open_loop_psd, sequences
+
+__all__ = ["measure", "sequences", "jitter_rms", "plot_by_source", "open_loop_psd", "NoiseError", "summary"]
+
+# offsets at which the figures are given
+OFFSET = 1e6
+
+# The node voltages for .noise are taken from the cycle before the first kick.
+SNAPSHOT_START = 0.6e-9
+
+
+def sensitivity(setup, folder, band, fine, node, period):
+    """Kick positions (share of the cycle) and time shifts per charge (s/C) of one node."""
+    name = "kick_" + node.replace(".", "_")
+    wave, kicks = ring.kick_run(setup, folder, band, fine, node, period, name)
+    crossings = ring.node_crossings(wave["time"], [wave[f"v(r{k})"] for k in range(ring.PHASES)], SNAPSHOT_START)
+    shifts, position, fitted = ring.phase_steps(crossings, kicks, period)
+    return wave, position, shifts / ring.KICK_CHARGE[node], fitted
+
+
+def instant_noise(setup, folder, band, fine, volts, index):
+    """Noise current spectra of the held nodes at one instant: (frequency, {node: (total, rest)})."""
+    name = f"noise_{index:02d}"
+    text, held = ring.noise_deck(setup, band, fine, volts, name)
+    spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, band {band} fine {fine}, {setup.corner}", text),
+              folder, name)
+    found, frequency = {}, None
+    for number, node in enumerate(held):
+        frequency, total, _, rest = ring.split_noise(ring.read_raw(Path(folder) / f"{name}_{number}.raw"))
+        found[node] = (total, rest)
+    return frequency, found
+
+
+def measure(setup, folder, band, fine, workers=2):
+    """Every noise parameter of the ring, the bias path, the refbuf and the DTC at one corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ring.seeds(setup, folder)
+    period = ring.ring_period(setup, folder, band, fine)
+
+    with ThreadPoolExecutor(max(1, int(workers))) as pool:
+        # impulse sensitivity of R0 and of the starved rail
+        kicks = {node: pool.submit(sensitivity, setup, folder, band, fine, node, period)
+                 for node in ("r0", ring.STARVED)}
+        wave, r0_position, r0_gain, fitted = kicks["r0"].result()
+        _, vr_position, vr_gain, _ = kicks[ring.STARVED].result()
+
+        # noise currents at instants of one cycle
+        instants, volts = ring.snapshots(wave, period, SNAPSHOT_START)
+        jobs = [pool.submit(instant_noise, setup, folder, band, fine, {node: values[index]
+                                                                        for node, values in volts.items()}, index)
+                for index in range(instants.size)]
+        noise = [job.result() for job in jobs]
+        edge_jitter = edges.measure_edges(setup, folder, pool)
+
+    frequency = noise[0][0]
+    nodes = [f"r{k}" for k in range(ring.PHASES)]
+    white = np.zeros((len(nodes), instants.size))
+    flicker = np.zeros_like(white)
+    for index, (_, found) in enumerate(noise):
+        for number, node in enumerate(nodes):
+            white[number, index], flicker[number, index] = spectra.white_flicker(frequency, found[node][0])
+    gains = [spectra.node_sensitivity(r0_position, r0_gain, k, ring.PHASES, instants) for k in range(ring.PHASES)]
+    white_s_y, flicker_s_y = spectra.ring_fm(r0_position, gains, instants, white, flicker)
+
+    bias_spectra = np.array([found[ring.STARVED][1] for _, found in noise])
+    vr_at_instants = ring.periodic_interp(vr_position, vr_gain, instants)
+    bias_s_y = spectra.bias_fm(vr_at_instants, bias_spectra, frequency)
+    in_band = frequency <= spectra.FIT_LIMIT
+
+    return {
+        "corner": setup.corner,
+        "vdd": setup.vdd,
+        "temp": setup.temp,
+        "band": int(band),
+        "fine": int(fine),
+        "method": "ring impulse sensitivity from charge kicks and .noise at held instants, schematic on transistors",
+        "ring": {
+            "period_s": period,
+            "kicked_period_s": fitted,
+            "frequency_hz": 1 / period,
+            "white_s_y": white_s_y,
+            "flicker_s_y": flicker_s_y,
+            "isf": {
+                "r0": {"position": r0_position.tolist(), "s_per_c": r0_gain.tolist(),
+                       "kick_c": ring.KICK_CHARGE["r0"]},
+                ring.STARVED: {"position": vr_position.tolist(), "s_per_c": vr_gain.tolist(),
+                               "kick_c": ring.KICK_CHARGE[ring.STARVED]},
+            },
+            "instants": instants.tolist(),
+            "node_white_a2_hz": white.tolist(),
+            "node_flicker_a2": flicker.tolist(),
+        },
+        "bias": {"frequency_hz": frequency[in_band].tolist(), "s_y": bias_s_y[in_band].tolist(),
+                 "vr_current_a2_hz": bias_spectra.mean(axis=0)[in_band].tolist()},
+        "edges": edge_jitter,
+    }
+
+
+def summary(measured, offset=OFFSET):
+    """Figures of one corner: open-loop phase noise at offset by source, flicker corner, edge jitter."""
+    carrier = measured["ring"]["frequency_hz"]
+    white, flicker = measured["ring"]["white_s_y"], measured["ring"]["flicker_s_y"]
+    bias = float(np.interp(np.log(offset), np.log(measured["bias"]["frequency_hz"]), measured["bias"]["s_y"]))
+    levels = {"dco_white": white, "dco_flicker": flicker / offset, "bias": bias}
+    figures = {f"pn_{source}_dbc_hz": float(spectra.phase_noise_dbc(level, offset, carrier))
+               for source, level in levels.items()}
+    figures["pn_ring_dbc_hz"] = float(spectra.phase_noise_dbc(white + flicker / offset, offset, carrier))
+    figures["pn_total_dbc_hz"] = float(spectra.phase_noise_dbc(sum(levels.values()), offset, carrier))
+    figures["flicker_corner_hz"] = flicker / white if white > 0 else float("inf")
+    isf = measured["ring"]["isf"]["r0"]
+    gains = ring.periodic_interp(isf["position"], isf["s_per_c"], np.arange(256) / 256)
+    figures["r0_sensitivity_rms_fs_per_fc"] = float(np.sqrt(np.mean(gains ** 2)))
+    figures["r0_sensitivity_mean_fs_per_fc"] = float(np.mean(gains))
+    figures["refbuf_jitter_fs"] = measured["edges"]["refbuf"]["jitter_s"] * 1e15
+    figures["dtc_jitter_fs"] = measured["edges"]["dtc"]["jitter_s"] * 1e15
+    return figures
+

@@ -1,0 +1,240 @@
+"""Impulse sensitivity and device noise of the ring, from the oscillator fixture."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from rxpll import measure, spice, tuning
+
+PHASES = tuning.PHASES
+STARVED = "xdco.vr"
+
+# kicks
+KICKS = 32
+KICK_CHARGE = {"r0": 0.3e-15, STARVED: 1.0e-15}
+KICK_WIDTH = 3e-12
+KICK_EDGE = 1e-12
+FIRST_KICK = 1.0e-9
+
+# Kicks land 4 + 11/32 periods apart, so the 32 kicks visit 32 evenly spread points of the cycle.
+SPACING = 4 + 11 / 32
+
+# The first crossings after a kick are skipped while the ring's amplitude recovers.
+RECOVERY = 1.5
+
+# The ring nodes move by tenths of a femtosecond per kick, so the tolerances are tighter than
+# in the tuning runs, and the step is held at 2 ps.
+ISF_OPTIONS = ".options reltol=1e-4 abstol=1e-12 vntol=1e-7"
+ISF_STEP = 2e-12
+
+INSTANTS = 20
+NOISE_POINTS = "dec 4 1e3 1e9"
+
+
+def probes():
+    return [f"v({STARVED})", "v(xdco.vb)", "v(xdco.vd)"]
+
+
+def kick_source(node, period, charge):
+    """A PWL current that puts charge on node KICKS times, and the kick centres."""
+    peak = charge / (KICK_WIDTH + KICK_EDGE)
+    centres = FIRST_KICK + np.arange(KICKS) * SPACING * period
+    points = ["0 0"]
+    for centre in centres:
+        start = centre - (KICK_WIDTH + KICK_EDGE) / 2
+        points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {peak:.6e}",
+                   f"{start + KICK_WIDTH:.6e} {peak:.6e}", f"{start + KICK_WIDTH + KICK_EDGE:.6e} 0"]
+    return f"iisf 0 {node} pwl({' '.join(points)})", centres
+
+
+def seeds(setup, folder):
+    key = (str(folder), setup.header, setup.netlist)
+    if key not in tuning.SEEDS:
+        tuning.SEEDS[key] = (tuning.operating_point(setup, folder, 0, 0, "seed_low"),
+                             tuning.operating_point(setup, folder, tuning.BANDS - 1, tuning.FINES - 1, "seed_high"))
+    return tuning.SEEDS[key]
+
+
+def kick_run(setup, folder, band, fine, node, period, name):
+    """One transient with KICKS charge kicks on node. Returns (waveform columns, kick centres)."""
+    low, high = seeds(setup, folder)
+    source, centres = kick_source(node, period, KICK_CHARGE[node])
+    stop = centres[-1] + SPACING * period
+    control = tuning.transient(probes(), stop, f"{name}.txt").replace(f"tran {tuning.STEP:g}", f"tran {ISF_STEP:g}")
+    control = control.replace(f"0 {tuning.STEP:g}", f"0 {ISF_STEP:g}")
+    body = "\n".join([tuning.fixture(setup, band, fine), ISF_OPTIONS, tuning.nodeset(band, fine, low, high),
+                      source, control])
+    spice.run(spice.deck(setup, f"rxpll ring kicks on {node}, band {band} fine {fine}, {setup.corner}", body),
+              folder, name)
+    wave = spice.read_table(Path(folder) / f"{name}.txt")
+    for column in ["time"] + [f"v(r{k})" for k in range(PHASES)] + probes():
+        if column not in wave:
+            raise spice.SimulationError(f"{folder}/{name}.txt lacks {column}")
+    if wave["time"][-1] < 0.999 * stop:
+        raise spice.SimulationError(f"{folder}/{name}.txt ends at {wave['time'][-1]:.3g} s")
+    return wave, centres
+
+
+def node_crossings(time, phases, start):
+    """Rising and falling mid-swing crossings of every ring node after start, as 2 * PHASES arrays.
+
+    Entry 2k holds the rising edges of node k and 2k + 1 its falling edges.
+    """
+    time = np.asarray(time, dtype=float)
+    inside = time >= start
+    edges = []
+    for wave in phases:
+        wave = np.asarray(wave, dtype=float)[inside]
+        if not wave.max() - wave.min() >= 0.1:
+            raise measure.MeasureError(f"a ring node swings only {wave.max() - wave.min():.3g} V")
+        level = (wave.max() + wave.min()) / 2
+        edges.append(measure.crossings(time[inside], wave, level, rising=True))
+        edges.append(measure.crossings(time[inside], wave, level, rising=False))
+    return edges
+
+
+def phase_steps(edges, kicks, period, recovery=RECOVERY):
+    """Time shift of the ring at each kick, from its edges, and where in the cycle each kick fell.
+
+    Every edge train is fitted as offset + m * T + s_j, where s_j is the shift accumulated by
+    the kicks before it (s_0 = 0), with one T shared by all trains. Edges within recovery
+    periods after a kick are left out. Returns (shifts in s, positive when the ring runs late,
+    kick positions as a share of the cycle after R0's rising edge, fitted period).
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size < 2 or np.any(np.diff(kicks) <= 0):
+        raise measure.MeasureError("kicks must be two or more, in order")
+    rows, values = [], []
+    trains = len(edges)
+    unknowns = trains + 1 + kicks.size
+    for train, times in enumerate(edges):
+        times = np.asarray(times, dtype=float)
+        if times.size < 3:
+            raise measure.MeasureError(f"edge train {train} has {times.size} edges")
+        count = np.round((times - times[0]) / period)
+        interval = np.searchsorted(kicks, times)
+        since = times - np.concatenate([[-np.inf], kicks])[interval]
+        for time, index, segment, after in zip(times, count, interval, since):
+            if after < recovery * period:
+                continue
+            row = np.zeros(unknowns)
+            row[train] = 1.0
+            row[trains] = index
+            if segment:
+                row[trains + segment] = 1.0
+            rows.append(row)
+            values.append(time)
+    matrix = np.array(rows)
+    used = np.count_nonzero(matrix[:, trains + 1:], axis=0)
+    if np.any(used[:-1] == 0) or matrix.shape[0] < unknowns + 8:
+        raise measure.MeasureError("too few settled edges between kicks")
+    solution, *_ = np.linalg.lstsq(matrix, np.array(values), rcond=None)
+    fitted = solution[trains]
+    cumulative = np.concatenate([[0.0], solution[trains + 1:]])
+    shifts = np.diff(cumulative)
+
+    # kick position against R0's rising edge, before the kick
+    rising = np.asarray(edges[0], dtype=float)
+    reference = rising[0] + cumulative[:-1]
+    position = np.mod((kicks - reference) / fitted, 1.0)
+    return shifts, position, fitted
+
+
+def periodic_interp(position, values, points):
+    """Linear interpolation of samples over one cycle, wrapping at the ends."""
+    order = np.argsort(position)
+    x, y = np.asarray(position)[order], np.asarray(values)[order]
+    x = np.concatenate([x[-1:] - 1.0, x, x[:1] + 1.0])
+    y = np.concatenate([y[-1:], y, y[:1]])
+    return np.interp(np.mod(points, 1.0), x, y)
+
+
+def ring_period(setup, folder, band, fine):
+    wave = tuning.run_points(setup, folder, [(band, fine)])[(band, fine)]
+    return 1.0 / tuning.wave_frequency(wave)
+
+
+def snapshots(wave, period, start, instants=INSTANTS):
+    """Node voltages at instants evenly spread over one cycle from the first R0 rising edge after start.
+
+    Returns (positions as a share of the cycle, {node: array of volts}).
+    """
+    time = wave["time"]
+    ring = wave["v(r0)"]
+    inside = time >= start
+    level = (ring[inside].max() + ring[inside].min()) / 2
+    rising = measure.crossings(time[inside], ring[inside], level, rising=True)
+    if rising.size < 2 or rising[0] + period > time[-1]:
+        raise measure.MeasureError("no whole cycle of R0 after the settling time")
+    position = np.arange(instants) / instants
+    when = rising[0] + position * period
+    nodes = {f"r{k}": wave[f"v(r{k})"] for k in range(PHASES)}
+    nodes.update({STARVED: wave[f"v({STARVED})"], "xdco.vb": wave["v(xdco.vb)"], "xdco.vd": wave["v(xdco.vd)"]})
+    return position, {node: np.interp(when, time, values) for node, values in nodes.items()}
+
+
+HOLD = """vhold{index} {node} 0 dc {volts:.6f}
+hsense{index} sense{index} 0 vhold{index} 1
+rsense{index} sense{index} 0 1e6 noisy=0"""
+
+
+def noise_deck(setup, band, fine, volts, name):
+    """Ring nodes and VR held at one instant, with each holding current copied to a sense node."""
+    held = [f"r{k}" for k in range(PHASES)] + [STARVED]
+    holds = "\n".join(HOLD.format(index=index, node=node, volts=volts[node]) for index, node in enumerate(held))
+    start = ".nodeset " + " ".join(f"v({node})={volts[node]:.6g}" for node in ("xdco.vb", "xdco.vd"))
+    fixture = tuning.fixture(setup, band, fine, lanes=False).replace(tuning.SOLVER, "")
+    fixture = fixture.replace("ikick 0 r0", "* ikick 0 r0")
+    fixture = re.sub(r"(?m)^(vdco vdd_dco 0 \S+)$", r"\1 ac 1", fixture)
+    lines = [".control", "set num_threads=1", "set filetype=ascii"]
+    for index in range(len(held)):
+        lines += [f"noise v(sense{index}) vdco {NOISE_POINTS} 1", f"write {name}_{index}.raw noise1.all",
+                  "destroy all"]
+    lines += ["quit", ".endc"]
+    # KLU breaks .noise in this ngspice, so the sparse solver is used.
+    return "\n".join([fixture, holds, ".options sparse", start, *lines]), held
+
+
+RING_DEVICE = re.compile(r"^onoise_n\.xdco\.xst\d\.\w+\.n1$")
+
+
+def read_raw(path):
+    """{name: values} of an ASCII raw file. Names that repeat keep their first column."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} does not exist")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise spice.SimulationError(f"{path} is not an ASCII raw file") from None
+    names = [lines[first + index].split()[1] for index in range(count)]
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1):
+        raise spice.SimulationError(f"{path}: {len(numbers)} numbers where {points * (count + 1)} were expected")
+    table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise spice.SimulationError(f"{path} holds a non-finite value")
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name, table[:, index])
+    return columns
+
+
+def split_noise(columns):
+    """(frequency, total, ring stages, the rest) as current spectra in A^2/Hz.
+
+    The sense nodes copy the holding current at 1 V/A, so volts read as amperes.
+    """
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in columns:
+            raise spice.SimulationError(f"noise results lack {name}")
+    total = columns["onoise_spectrum"] ** 2
+    ring = sum((values ** 2 for name, values in columns.items() if RING_DEVICE.match(name)), np.zeros_like(total))
+    if not np.any(ring > 0):
+        raise spice.SimulationError("noise results hold no ring device")
+    return columns["frequency"], total, ring, np.maximum(total - ring, 0.0)
