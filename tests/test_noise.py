@@ -238,3 +238,23 @@ def test_plot_by_source(tmp_path):
     assert path.stat().st_size > 1000
     with pytest.raises(NoiseError):
         plot_by_source({}, REF, path)
+
+
+def test_device_flicker_adds_per_device():
+    # two devices, each active on the half of the cycle where the sensitivity has one sign
+    gains = [np.array([1.0, 1.0, -1.0, -1.0])]
+    flicker = [[[1.0, 1.0, 0.0, 0.0], [0.0, 0.0, 1.0, 1.0]]]
+    assert spectra.device_flicker_fm(gains, flicker) == pytest.approx(0.5)
+    total = [np.array([1.0, 1.0, 1.0, 1.0])]
+    assert spectra.ring_fm(None, gains, None, total, total)[1] == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        spectra.device_flicker_fm(gains, [[[1.0, 1.0, 0.0]]])
+
+
+def test_device_flicker_reads_the_one_over_f_parts():
+    frequency = np.logspace(3, 9, 25)
+    columns = {"frequency": frequency, "onoise_n.xdco.xst0.xpa.n1_1overf": np.sqrt(4e-17 / frequency),
+               "onoise_n.xdco.xst0.xpa.n1_id": np.full(25, 1e-11)}
+    assert ring.device_flicker(columns) == pytest.approx({"n.xdco.xst0.xpa.n1": 4e-17})
+    with pytest.raises(Exception, match="flicker"):
+        ring.device_flicker({"frequency": frequency})

@@ -36,8 +36,9 @@ def instant_noise(setup, folder, band, fine, volts, index):
               folder, name)
     found, frequency = {}, None
     for number, node in enumerate(held):
-        frequency, total, _, rest = ring.split_noise(ring.read_raw(Path(folder) / f"{name}_{number}.raw"))
-        found[node] = (total, rest)
+        columns = ring.read_raw(Path(folder) / f"{name}_{number}.raw")
+        frequency, total, _, rest = ring.split_noise(columns)
+        found[node] = (total, rest, ring.device_flicker(columns))
     return frequency, found
 
 
@@ -71,7 +72,11 @@ def measure(setup, folder, band, fine, workers=2):
         for number, node in enumerate(nodes):
             white[number, index], flicker[number, index] = spectra.white_flicker(frequency, found[node][0])
     gains = [spectra.node_sensitivity(r0_position, r0_gain, k, ring.PHASES, instants) for k in range(ring.PHASES)]
-    white_s_y, flicker_s_y = spectra.ring_fm(r0_position, gains, instants, white, flicker)
+    white_s_y, coherent_s_y = spectra.ring_fm(r0_position, gains, instants, white, flicker)
+    devices = sorted({device for _, found in noise for node in nodes for device in found[node][2]})
+    per_device = np.array([[[found[node][2].get(device, 0.0) for _, found in noise] for device in devices]
+                           for node in nodes])
+    flicker_s_y = spectra.device_flicker_fm(gains, per_device)
 
     bias_spectra = np.array([found[ring.STARVED][1] for _, found in noise])
     vr_at_instants = ring.periodic_interp(vr_position, vr_gain, instants)
@@ -91,6 +96,7 @@ def measure(setup, folder, band, fine, workers=2):
             "frequency_hz": 1 / period,
             "white_s_y": white_s_y,
             "flicker_s_y": flicker_s_y,
+            "flicker_s_y_one_source": coherent_s_y,
             "isf": {
                 "r0": {"position": r0_position.tolist(), "s_per_c": r0_gain.tolist(),
                        "kick_c": ring.KICK_CHARGE["r0"]},

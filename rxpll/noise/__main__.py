@@ -34,6 +34,15 @@ def find_code(setup, folder, target=CARRIER):
     raise NoiseError(f"no band reaches {target / 1e9:g} GHz between bands {low} and {high}")
 
 
+def open_loop_plot(measured, path):
+    """Seeded open-loop sequences of every source, plotted as phase noise at the carrier."""
+    found = sequences(measured, CYCLES, REF_PERIOD, measured["ring"]["period_s"], SEED)
+    accumulated = ("dco_white", "dco_flicker", "bias")
+    open_loop = {source: np.cumsum(values) if source in accumulated else values for source, values in found.items()}
+    plot_by_source(open_loop, REF_PERIOD, path,
+                   title=f"Open-loop phase noise by source, {measured['corner']}, estimate from the schematic")
+
+
 def main():
     setup = spice.Setup.from_environment()
     band, fine = find_code(setup, setup.folder / "code")
@@ -41,12 +50,7 @@ def main():
     measured = measure(setup, setup.folder / "noise", band, fine)
     (setup.folder / "noise.json").write_text(json.dumps(measured, indent=1))
 
-    # open-loop sequences: the DCO's accumulated excess time, and the edge jitter
-    found = sequences(measured, CYCLES, REF_PERIOD, measured["ring"]["period_s"], SEED)
-    open_loop = {source: np.cumsum(values) if source in ("dco_white", "dco_flicker", "bias") else values
-                 for source, values in found.items()}
-    plot_by_source(open_loop, REF_PERIOD, setup.folder / "phase_noise.png",
-                   title=f"Open-loop phase noise by source, {setup.corner}, schematic estimate")
+    open_loop_plot(measured, setup.folder / "phase_noise.png")
 
     print(f"ring frequency {measured['ring']['frequency_hz'] / 1e9:.4f} GHz, band {band} fine {fine}")
     for name, value in summary(measured).items():

@@ -197,6 +197,10 @@ def noise_deck(setup, band, fine, volts, name):
 
 
 RING_DEVICE = re.compile(r"^onoise_n\.xdco\.xst\d\.\w+\.n1$")
+FLICKER_PART = re.compile(r"^onoise_(.+)_1overf$")
+
+# Flicker levels are read where every transfer to the holding source is still flat.
+FLICKER_LIMIT = 1e6
 
 
 def read_raw(path):
@@ -238,3 +242,19 @@ def split_noise(columns):
     if not np.any(ring > 0):
         raise spice.SimulationError("noise results hold no ring device")
     return columns["frequency"], total, ring, np.maximum(total - ring, 0.0)
+
+
+def device_flicker(columns, limit=FLICKER_LIMIT):
+    """{device: F} with each device's 1/f part of the current spectrum near F / f, in A^2."""
+    frequency = columns["frequency"]
+    low = (frequency > 0) & (frequency <= limit)
+    if not np.any(low):
+        raise spice.SimulationError(f"no noise frequency at or below {limit:g} Hz")
+    found = {}
+    for name, values in columns.items():
+        match = FLICKER_PART.match(name)
+        if match:
+            found[match[1]] = float(np.median(values[low] ** 2 * frequency[low]))
+    if not found:
+        raise spice.SimulationError("noise results hold no flicker contribution")
+    return found

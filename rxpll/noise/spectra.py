@@ -56,6 +56,19 @@ def ring_fm(position, sensitivity, instants, white, flicker):
     return white_level, flicker_level
 
 
+def device_flicker_fm(sensitivity, flicker):
+    """S_y flicker coefficient B (S_y = B / f) with every device's flicker taken apart.
+
+    flicker has shape (nodes, devices, instants) in A^2. Each device is its own slow source, so
+    the square of the mean of g alpha is taken for each device and node, and these add.
+    """
+    gains = np.asarray(sensitivity, dtype=float)[:, None, :]
+    flicker = np.asarray(flicker, dtype=float)
+    if flicker.ndim != 3 or flicker.shape[0] != gains.shape[0] or flicker.shape[2] != gains.shape[2]:
+        raise ValueError("sensitivity and flicker arrays differ in shape")
+    return float(np.sum(np.mean(gains * np.sqrt(flicker), axis=2) ** 2))
+
+
 def bias_fm(sensitivity, spectra, frequency, limit=FIT_LIMIT):
     """S_y of the starving node's noise at each frequency.
 
