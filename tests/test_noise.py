@@ -258,3 +258,12 @@ def test_device_flicker_reads_the_one_over_f_parts():
     assert ring.device_flicker(columns) == pytest.approx({"n.xdco.xst0.xpa.n1": 4e-17})
     with pytest.raises(Exception, match="flicker"):
         ring.device_flicker({"frequency": frequency})
+
+
+def test_kick_source_puts_its_charge():
+    line, centres = ring.kick_source("r0", 216e-12, 0.3e-15)
+    numbers = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
+    time, current = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.trapezoid(current, time) == pytest.approx(ring.KICKS * 0.3e-15, rel=1e-4)
+    assert centres.size == ring.KICKS
+    assert np.diff(centres) == pytest.approx(np.full(ring.KICKS - 1, ring.SPACING * 216e-12))

@@ -38,7 +38,7 @@ def probes():
 
 def kick_source(node, period, charge):
     """A PWL current that puts charge on node KICKS times, and the kick centres."""
-    peak = charge / (KICK_WIDTH + KICK_EDGE)
+    peak = charge / KICK_WIDTH
     centres = FIRST_KICK + np.arange(KICKS) * SPACING * period
     points = ["0 0"]
     for centre in centres:
