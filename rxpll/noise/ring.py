@@ -167,6 +167,8 @@ def snapshots(wave, period, start, instants=INSTANTS):
     rising = measure.crossings(time[inside], ring[inside], level, rising=True)
     if rising.size < 2 or rising[0] + period > time[-1]:
         raise measure.MeasureError("no whole cycle of R0 after the settling time")
+    if rising[0] + period > FIRST_KICK - (KICK_WIDTH + KICK_EDGE) / 2:
+        raise measure.MeasureError("the cycle for the noise instants runs into the first kick")
     position = np.arange(instants) / instants
     when = rising[0] + position * period
     nodes = {f"r{k}": wave[f"v(r{k})"] for k in range(PHASES)}
