@@ -74,7 +74,7 @@ The spectra are held as fractional frequency noise, which to first order does no
 Results
 -------
 
-Every figure below comes from the schematic on transistors (no layout), from ``python3 -m rxpll.noise`` run by ``signoff sim signoff/rxpll.toml noise --corner C`` with a command bench named ``noise`` that lists all eight cells. That bench costs about 17 minutes of CPU a corner, so it is not part of the configuration, and the model bench calls ``measure`` instead. The command finds the code nearest 4.625 GHz by a binary search over BAND at FINE 128 and a straight line in FINE, writes ``noise.json`` and ``phase_noise.png`` into its run folder, and prints the figures. Phase noise is the open-loop ring at 1 MHz offset. ``doc/phase_noise.png`` is the tt run's plot, remade from its ``noise.json`` by ``tools/plot_noise.py``.
+Every figure below comes from the schematic on transistors (no layout), from ``python3 -m rxpll.noise`` run by ``signoff sim signoff/rxpll.toml noise --corner C`` with a command bench named ``noise`` that lists all eight cells. That bench costs about 17 minutes of CPU a corner, so it is not part of the configuration, and the model bench calls ``measure`` instead. The command finds the code nearest 4.625 GHz by a binary search over BAND at FINE 128 and a straight line in FINE, writes ``noise.json`` and ``phase_noise.png`` into its run folder, and prints the figures. Phase noise is the open-loop ring at 1 MHz offset. ``doc/phase_noise.png`` is the tt run's plot, remade from its ``noise.json`` by ``tools/plot_noise.py``. It is drawn from 2^18 cycles of the seeded sequences, so its lowest offsets carry window leakage and the removed drift of a random walk, while ``open_loop_psd`` gives the exact open-loop spectra.
 
 .. list-table::
    :header-rows: 1
@@ -85,60 +85,60 @@ Every figure below comes from the schematic on transistors (no layout), from ``p
      - ff
    * - Code used (BAND, FINE) and ring frequency
      - 15, 147, 4.6264 GHz
-     - SS_CODE
-     - FF_CODE
+     - not run yet
+     - not run yet
    * - R0 sensitivity, rms and mean over the cycle (fs/fC)
      - 535, −323
-     - SS_G
-     - FF_G
+     - not run yet
+     - not run yet
    * - VR sensitivity, mean (fs/fC)
      - −587
-     - SS_VR
-     - FF_VR
+     - not run yet
+     - not run yet
    * - White FM of the ring, S_y (1/Hz)
      - 2.25e-16
-     - SS_W
-     - FF_W
+     - not run yet
+     - not run yet
    * - Flicker FM of the ring, B in S_y = B/f
      - 1.77e-11
-     - SS_B
-     - FF_B
+     - not run yet
+     - not run yet
    * - Flicker corner of the ring (1/f³ to 1/f²)
      - 79 kHz
-     - SS_FC
-     - FF_FC
+     - not run yet
+     - not run yet
    * - Ring white FM at 1 MHz (dBc/Hz)
      - −86.2
-     - SS_PW
-     - FF_PW
+     - not run yet
+     - not run yet
    * - Ring flicker FM at 1 MHz (dBc/Hz)
      - −97.2
-     - SS_PF
-     - FF_PF
+     - not run yet
+     - not run yet
    * - Ring total at 1 MHz (dBc/Hz)
      - −85.8
-     - SS_PR
-     - FF_PR
+     - not run yet
+     - not run yet
    * - Bias path at 1 MHz (dBc/Hz)
      - −71.8
-     - SS_PB
-     - FF_PB
+     - not run yet
+     - not run yet
    * - All DCO sources at 1 MHz (dBc/Hz)
      - −71.7
-     - SS_PT
-     - FF_PT
+     - not run yet
+     - not run yet
    * - Refbuf thermal jitter, rms per edge
      - 95 fs
-     - SS_RJ
-     - FF_RJ
+     - not run yet
+     - not run yet
    * - DTC thermal jitter at code 512, rms per edge
      - 1.11 ps
-     - SS_DJ
-     - FF_DJ
+     - not run yet
+     - not run yet
 
-The ring's own noise is typical of a ring at this power: −86 dBc/Hz at 1 MHz from about 0.8 mW gives a figure of merit near −160 dB. Treating the NMOS and PMOS flicker of each stage as separate sources raises B by 2.5 dB at tt over lumping each node's flicker into one source, because the two halves of the cycle carry sensitivities of opposite sign.
+The ring's own noise is typical of a ring at this power. With the 0.84 mW that the dco bench gives for the DCO at 4.8 GHz and tt, −86 dBc/Hz at 1 MHz is a figure of merit near −160 dB. Treating the NMOS and PMOS flicker of each stage as separate sources raises B by 2.5 dB at tt over lumping each node's flicker into one source, because the two halves of the cycle carry sensitivities of opposite sign.
 
-The bias path is the largest open-loop source from about 60 kHz to 5 MHz, 14 dB above the ring at 1 MHz at tt. It is the thermal noise of the 2 MΩ starving filter resistor, seen through the starving device's transconductance. In the tt run's first instant that resistor gave 60% of VR's noise current at 10 kHz, 91% at 100 kHz and 94% at 1 MHz, and the bias cell itself 38%, 8% and 3%. Below the filter corner the gate carries the resistor's full 4kTR, and the corner (53 kHz) is well inside the loop bandwidth, so the loop removes most of it. How much is left after the loop is for the model's jitter figure to show, since it is not estimated here.
+The bias path is the largest open-loop source below about 6 MHz at tt, 14 dB above the ring at 1 MHz. It is the thermal noise of the 2 MΩ starving filter resistor, seen through the starving device's transconductance. In the tt run's first instant that resistor gave 60% of VR's noise current at 10 kHz, 91% at 100 kHz and 94% at 1 MHz, and the bias cell itself 38%, 8% and 3%. Below the filter corner the gate carries the resistor's full 4kTR, and the corner (53 kHz) is well inside the loop bandwidth, so the loop removes most of it. How much is left after the loop is for the model's jitter figure to show, since it is not estimated here.
 
 The DTC's edge jitter is dominated by the slow falling edges of its capacitor nodes (about 0.23 ps each for the 28 fF units) and by the outputs of those units, which switch while their input is still moving (about 0.39 ps each). The refbuf adds under 0.1 ps.
 
