@@ -180,11 +180,11 @@ def test_ring_fm_white_and_flicker_weighting():
     gains = [np.array([1.0, 1.0, -1.0, -1.0])]
     white = [np.array([4.0, 4.0, 4.0, 4.0])]
     flicker = [np.array([1.0, 1.0, 1.0, 1.0])]
-    white_level, flicker_level = spectra.ring_fm(None, gains, None, white, flicker)
+    white_level, flicker_level = spectra.ring_fm(gains, white, flicker)
     assert white_level == pytest.approx(4.0)
     assert flicker_level == pytest.approx(0.0)
     flicker = [np.array([4.0, 4.0, 0.0, 0.0])]
-    assert spectra.ring_fm(None, gains, None, white, flicker)[1] == pytest.approx(1.0)
+    assert spectra.ring_fm(gains, white, flicker)[1] == pytest.approx(1.0)
 
 
 def test_node_sensitivity_is_shifted_by_its_phase():
@@ -246,7 +246,7 @@ def test_device_flicker_adds_per_device():
     flicker = [[[1.0, 1.0, 0.0, 0.0], [0.0, 0.0, 1.0, 1.0]]]
     assert spectra.device_flicker_fm(gains, flicker) == pytest.approx(0.5)
     total = [np.array([1.0, 1.0, 1.0, 1.0])]
-    assert spectra.ring_fm(None, gains, None, total, total)[1] == pytest.approx(0.0)
+    assert spectra.ring_fm(gains, total, total)[1] == pytest.approx(0.0)
     with pytest.raises(ValueError):
         spectra.device_flicker_fm(gains, [[[1.0, 1.0, 0.0]]])
 

@@ -72,7 +72,7 @@ def measure(setup, folder, band, fine, workers=2):
         for number, node in enumerate(nodes):
             white[number, index], flicker[number, index] = spectra.white_flicker(frequency, found[node][0])
     gains = [spectra.node_sensitivity(r0_position, r0_gain, k, ring.PHASES, instants) for k in range(ring.PHASES)]
-    white_s_y, coherent_s_y = spectra.ring_fm(r0_position, gains, instants, white, flicker)
+    white_s_y, coherent_s_y = spectra.ring_fm(gains, white, flicker)
     devices = sorted({device for _, found in noise for node in nodes for device in found[node][2]})
     per_device = np.array([[[found[node][2].get(device, 0.0) for _, found in noise] for device in devices]
                            for node in nodes])

@@ -61,8 +61,9 @@ def kick_run(setup, folder, band, fine, node, period, name):
     low, high = seeds(setup, folder)
     source, centres = kick_source(node, period, KICK_CHARGE[node])
     stop = centres[-1] + SPACING * period
-    control = tuning.transient(probes(), stop, f"{name}.txt").replace(f"tran {tuning.STEP:g}", f"tran {ISF_STEP:g}")
-    control = control.replace(f"0 {tuning.STEP:g}", f"0 {ISF_STEP:g}")
+    vectors = " ".join([f"v(r{k})" for k in range(PHASES)] + probes())
+    control = "\n".join([".control", spice.WRDATA, f"tran {ISF_STEP:g} {stop:g} 0 {ISF_STEP:g}",
+                          f"wrdata {name}.txt {vectors}", "quit", ".endc"])
     body = "\n".join([tuning.fixture(setup, band, fine), ISF_OPTIONS, tuning.nodeset(band, fine, low, high),
                       source, control])
     spice.run(spice.deck(setup, f"rxpll ring kicks on {node}, band {band} fine {fine}, {setup.corner}", body),

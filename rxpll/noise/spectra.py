@@ -9,6 +9,8 @@ import math
 
 import numpy as np
 
+from rxpll.noise.ring import periodic_interp
+
 # The white and flicker parts of each node's noise are fitted up to this frequency. Above it the
 # holding current picks up capacitive terms that the ring never sees as noise.
 FIT_LIMIT = 100e6
@@ -35,11 +37,10 @@ def node_sensitivity(position, seconds_per_coulomb, node, phases, points):
 
     Node k lags R0 by k / phases of a cycle, so a kick on it at x acts like one on R0 at x - k / phases.
     """
-    from rxpll.noise.ring import periodic_interp
     return periodic_interp(position, seconds_per_coulomb, np.asarray(points) - node / phases)
 
 
-def ring_fm(position, sensitivity, instants, white, flicker):
+def ring_fm(sensitivity, white, flicker):
     """(S_y white level, S_y flicker coefficient B, with S_y = B / f) of the ring nodes.
 
     sensitivity is a list of arrays, one per node, at the instants; white and flicker are arrays
