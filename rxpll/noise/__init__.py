@@ -15,7 +15,7 @@ __all__ = ["measure", "sequences", "jitter_rms", "plot_by_source", "open_loop_ps
 # offsets at which the figures are given
 OFFSET = 1e6
 
-# The node voltages for .noise are taken from the cycle before the first kick.
+# Edges are read, and the .noise instants taken, from here on. The ring has settled by then.
 SNAPSHOT_START = 0.6e-9
 
 
@@ -29,16 +29,22 @@ def sensitivity(setup, folder, band, fine, node, period):
 
 
 def instant_noise(setup, folder, band, fine, volts, index):
-    """Noise current spectra of the held nodes at one instant: (frequency, {node: (total, rest)})."""
+    """Noise current spectra of the held nodes at one instant.
+
+    Returns (frequency, {node: (total, rest, {device: flicker level})}). Each raw file is about
+    2 MB and there are 180 a corner, so it is removed once read.
+    """
     name = f"noise_{index:02d}"
     text, held = ring.noise_deck(setup, band, fine, volts, name)
     spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, band {band} fine {fine}, {setup.corner}", text),
               folder, name)
     found, frequency = {}, None
     for number, node in enumerate(held):
-        columns = ring.read_raw(Path(folder) / f"{name}_{number}.raw")
+        raw = Path(folder) / f"{name}_{number}.raw"
+        columns = ring.read_raw(raw)
         frequency, total, _, rest = ring.split_noise(columns)
         found[node] = (total, rest, ring.device_flicker(columns))
+        raw.unlink()
     return frequency, found
 
 
