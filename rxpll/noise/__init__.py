@@ -15,15 +15,18 @@ __all__ = ["measure", "sequences", "jitter_rms", "plot_by_source", "open_loop_ps
 # offsets at which the figures are given
 OFFSET = 1e6
 
-# Edges are read, and the .noise instants taken, from here on. The ring has settled by then.
-SNAPSHOT_START = 0.6e-9
+# The kick fit reads edges from EDGE_START on. The .noise instants come from the last whole cycle
+# that starts after SNAPSHOT_START and ends before the first kick, which at ss begins before
+# EDGE_START. The ring's period has settled to 0.1% by 0.35 ns at tt and ss.
+EDGE_START = 0.6e-9
+SNAPSHOT_START = 0.4e-9
 
 
 def sensitivity(setup, folder, band, fine, node, period):
     """Kick positions (share of the cycle) and time shifts per charge (s/C) of one node."""
     name = "kick_" + node.replace(".", "_")
     wave, kicks = ring.kick_run(setup, folder, band, fine, node, period, name)
-    crossings = ring.node_crossings(wave["time"], [wave[f"v(r{k})"] for k in range(ring.PHASES)], SNAPSHOT_START)
+    crossings = ring.node_crossings(wave["time"], [wave[f"v(r{k})"] for k in range(ring.PHASES)], EDGE_START)
     shifts, position, fitted = ring.phase_steps(crossings, kicks, period)
     return wave, position, shifts / ring.KICK_CHARGE[node], fitted
 

@@ -157,21 +157,21 @@ def ring_period(setup, folder, band, fine):
 
 
 def snapshots(wave, period, start, instants=INSTANTS):
-    """Node voltages at instants evenly spread over one cycle from the first R0 rising edge after start.
+    """Node voltages at instants evenly spread over the last whole cycle of R0 before the first kick.
 
-    Returns (positions as a share of the cycle, {node: array of volts}).
+    The cycle begins at a rising mid-swing crossing of R0 after start. Returns (positions as a
+    share of the cycle, {node: array of volts}).
     """
     time = wave["time"]
     ring = wave["v(r0)"]
     inside = time >= start
     level = (ring[inside].max() + ring[inside].min()) / 2
     rising = measure.crossings(time[inside], ring[inside], level, rising=True)
-    if rising.size < 2 or rising[0] + period > time[-1]:
-        raise measure.MeasureError("no whole cycle of R0 after the settling time")
-    if rising[0] + period > FIRST_KICK - (KICK_WIDTH + KICK_EDGE) / 2:
-        raise measure.MeasureError("the cycle for the noise instants runs into the first kick")
+    quiet = rising[rising + period <= FIRST_KICK - (KICK_WIDTH + KICK_EDGE) / 2]
+    if quiet.size < 1:
+        raise measure.MeasureError("no whole cycle of R0 between the settling time and the first kick")
     position = np.arange(instants) / instants
-    when = rising[0] + position * period
+    when = quiet[-1] + position * period
     nodes = {f"r{k}": wave[f"v(r{k})"] for k in range(PHASES)}
     nodes.update({STARVED: wave[f"v({STARVED})"], "xdco.vb": wave["v(xdco.vb)"], "xdco.vd": wave["v(xdco.vd)"]})
     return position, {node: np.interp(when, time, values) for node, values in nodes.items()}
