@@ -12,7 +12,7 @@ The shift of each kick is read from every mid-swing crossing of all eight ring n
 
 We keep the sensitivity as a time shift per charge, g(x) = Δt/Δq in s/C (numerically fs per fC), positive when the ring runs late. It relates to Hajimiri and Lee's function by g = Γ·T/(2π·q_max), so we never need q_max. The ring is symmetric, so node k, which lags R0 by k/8 of a cycle, has g_k(x) = g_0(x − k/8). The tolerances of these runs are tighter than in the tuning runs (reltol 1e-4, 2 ps steps), because a kick moves the edges by tens to hundreds of femtoseconds. Kicks that land close together in the cycle agree within a few femtoseconds of shift.
 
-At tt R0's sensitivity is largest, about −1050 fs/fC, just before its rising crossing, and reaches +420 fs/fC ahead of its falling crossing. The rising half dominates because the PMOS side is starved, so the mean over the cycle is large (−323 fs/fC against 535 fs/fC rms) and flicker noise upconverts strongly. VR's sensitivity is flat at −587 fs/fC within 3%, with a small ripple at eight times the ring frequency.
+At tt R0's sensitivity is largest, about −1050 fs/fC, just before its rising crossing, and reaches +420 fs/fC ahead of its falling crossing. The rising half, whose current comes through the starving device, dominates, so the mean over the cycle is large (−323 fs/fC against 535 fs/fC rms) and flicker noise upconverts strongly. VR's sensitivity is flat at −587 fs/fC within 3%, with a small ripple at eight times the ring frequency.
 
 Noise currents at held instants
 -------------------------------
