@@ -82,65 +82,67 @@ Every figure below comes from the schematic on transistors (no layout), from ``p
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
+     - tt (0.7 V, 25 °C)
+     - ss (0.665 V, 125 °C)
      - ff
    * - Code used (BAND, FINE) and ring frequency
      - 15, 147, 4.6264 GHz
-     - not run yet
+     - 21, 188, 4.6256 GHz
      - not run yet
    * - R0 sensitivity, rms and mean over the cycle (fs/fC)
      - 535, −323
-     - not run yet
+     - 546, −272
      - not run yet
    * - VR sensitivity, mean (fs/fC)
      - −587
-     - not run yet
+     - −474
      - not run yet
    * - White FM of the ring, S_y (1/Hz)
      - 2.25e-16
-     - not run yet
+     - 2.26e-16
      - not run yet
    * - Flicker FM of the ring, B in S_y = B/f
      - 1.77e-11
-     - not run yet
+     - 2.08e-11
      - not run yet
    * - Flicker corner of the ring (1/f³ to 1/f²)
      - 79 kHz
-     - not run yet
+     - 92 kHz
      - not run yet
    * - Ring white FM at 1 MHz (dBc/Hz)
      - −86.2
-     - not run yet
+     - −86.2
      - not run yet
    * - Ring flicker FM at 1 MHz (dBc/Hz)
      - −97.2
-     - not run yet
+     - −96.5
      - not run yet
    * - Ring total at 1 MHz (dBc/Hz)
      - −85.8
-     - not run yet
+     - −85.8
      - not run yet
    * - Bias path at 1 MHz (dBc/Hz)
      - −71.8
-     - not run yet
+     - −77.9
      - not run yet
    * - All DCO sources at 1 MHz (dBc/Hz)
      - −71.7
-     - not run yet
+     - −77.2
      - not run yet
    * - Refbuf thermal jitter, rms per edge
      - 95 fs
-     - not run yet
+     - 168 fs
      - not run yet
    * - DTC thermal jitter at code 512, rms per edge
      - 1.11 ps
-     - not run yet
+     - 2.06 ps
      - not run yet
 
 The ring's own noise is typical of a ring at this power. With the 0.84 mW that the dco bench gives for the DCO at 4.8 GHz and tt, −86 dBc/Hz at 1 MHz is a figure of merit near −160 dB. Treating the NMOS and PMOS flicker of each stage as separate sources raises B by 2.5 dB at tt over lumping each node's flicker into one source, because the two halves of the cycle carry sensitivities of opposite sign.
 
 The bias path is the largest open-loop source below about 6 MHz at tt, 14 dB above the ring at 1 MHz. It is the thermal noise of the 2 MΩ starving filter resistor, seen through the starving device's transconductance. In the tt run's first instant that resistor gave 60% of VR's noise current at 10 kHz, 91% at 100 kHz and 94% at 1 MHz, and the bias cell itself 38%, 8% and 3%. Below the filter corner the gate carries the resistor's full 4kTR, and the corner (53 kHz) is well inside the loop bandwidth, so the loop removes most of it. How much is left after the loop is for the model's jitter figure to show, since it is not estimated here.
+
+At ss the ring's own noise is within 1 dB of tt, the bias path is 6 dB lower at 1 MHz, and the edge jitter of the refbuf and the DTC nearly doubles, because the edges are slower and the currents that charge the nodes smaller.
 
 The DTC's edge jitter is dominated by the slow falling edges of its capacitor nodes (about 0.23 ps each for the 28 fF units) and by the outputs of those units, which switch while their input is still moving (about 0.39 ps each). The refbuf adds under 0.1 ps.
 
