@@ -6,7 +6,7 @@ The loop model draws its random jitter from five sources: white and flicker FM o
 Ring impulse sensitivity
 ------------------------
 
-We run the oscillator fixture of the dco bench (bias cell, DCO, eight phase buffers with their lane samplers) at the BAND and FINE nearest 4.625 GHz and kick one node with 32 charge pulses. Each pulse is a 4 ps trapezoid, and the pulses land 4 + 11/32 periods apart, so they visit 32 points spread over the cycle. R0 gets 0.3 fC a kick, about 1% of its charge swing, and the starved rail VR gets 1 fC. The two runs go in parallel.
+We run the oscillator fixture of the dco bench (bias cell, DCO, eight phase buffers with their lane samplers) at the BAND and FINE nearest 4.625 GHz and kick one node with 32 charge pulses. Each pulse is a 4 ps trapezoid, and the pulses land 4 + 11/32 periods apart, so they visit 32 points spread over the cycle. R0 gets 0.3 fC a kick and the starved rail VR gets 1 fC, small enough that no kick moves the edges by more than a third of a picosecond. The two runs go in parallel.
 
 The shift of each kick is read from every mid-swing crossing of all eight ring nodes, rising and falling, 16 edge trains in all. One least-squares fit gives each train its own offset, one period shared by all trains, and one step at each kick. Edges within 1.5 periods after a kick are left out while the amplitude recovers. A kick's position is its time after R0's rising crossing, as a share of the cycle.
 
@@ -17,7 +17,7 @@ At tt R0's sensitivity is largest, about −1050 fs/fC, just before its rising c
 Noise currents at held instants
 -------------------------------
 
-From the cycle before the first kick we take the voltages of R0 to R7, VR and the two filtered gates at 20 evenly spaced instants. For each instant a deck of the same fixture (without the lane samplers, whose tails have no DC path) holds R0 to R7 and VR with voltage sources at those values, and .noise gives the current noise in each holding source from 1 kHz to 1 GHz at four points a decade. A current-controlled voltage source copies each holding current to a sense node, because .noise only takes a voltage as its output, and its load resistor has ``noisy=0``. The decks use ``.options sparse``, because this ngspice's KLU breaks .noise.
+From the last whole cycle of R0's kick run that begins after 0.4 ns and ends before the first kick, we take the voltages of R0 to R7, VR and the two filtered gates at 20 evenly spaced instants. For each instant a deck of the same fixture (without the lane samplers, whose tails have no DC path) holds R0 to R7 and VR with voltage sources at those values, and .noise gives the current noise in each holding source from 1 kHz to 1 GHz at four points a decade. A current-controlled voltage source copies each holding current to a sense node, because .noise only takes a voltage as its output, and its load resistor has ``noisy=0``. The decks use ``.options sparse``, because this ngspice's KLU breaks .noise.
 
 For a ring node the spectrum is fitted as W + F/f up to 100 MHz, where the holding current starts to pick up capacitive terms. The flicker part is also read device by device from the 1/f contributions that .noise lists, because the NMOS and PMOS of a stage are separate sources that switch on at opposite halves of the cycle. For VR we keep only the noise of devices outside the ring stages, which is the bias cell, the starving device, the DAC and the two filter resistors. The ring transistors' noise is counted once, at the ring nodes.
 
