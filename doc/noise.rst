@@ -40,7 +40,7 @@ The excess time that the ring gathers then has the spectrum S_y/(2πf)², and th
 Refbuf and DTC edges
 --------------------
 
-A transient of one REF edge through the refbuf and the DTC at code 512 (the dtc bench's deck) gives the time and slew of the timed edge at every switching node on the path: ``refb`` and ``IN`` in the refbuf, and the inner node and output of every stage of the DTC up to START, 44 nodes in all. For each node we hold every path node at its voltage at the instant that node crosses VDD/2 and run .noise on its holding current. The DC current in that source is the current I that charges the node at that instant, and the white level W of its noise is the current noise. Charge q on the node moves its crossing by q/I, and white noise gathers charge of variance W·τ/2 over the transition τ = VDD/slew, so each node adds σ² = W·τ/(2I²). The stages are taken as independent and their variances add. This is a simple estimate. It uses the noise at mid-swing over the whole transition, which overstates the noise of the long falling edges at the capacitor nodes.
+A transient of one REF edge through the refbuf and the DTC at code 512 (the dtc bench's deck) gives the time and slew of the timed edge at every switching node on the path: ``refb`` and ``IN`` in the refbuf, and the inner node and output of every stage of the DTC up to START, 44 nodes in all. For each node we hold every path node at its voltage at the instant that node crosses VDD/2 and run .noise on its holding current. The DC current in that source is the current I that charges the node at that instant, and the white level W of its noise is the current noise. Charge q on the node moves its crossing by q/I, and white noise gathers charge of variance W·τ/2 over the transition τ = VDD/slew, so each node adds σ² = W·τ/(2I²). The stages are taken as independent and their variances add. This is a simple estimate, which takes the noise and the current at mid-swing as holding over the whole transition.
 
 Sequences and jitter
 --------------------
@@ -76,7 +76,7 @@ The spectra are held as fractional frequency noise, which to first order does no
 Results
 -------
 
-Every figure below comes from the schematic on transistors (no layout), from ``python3 -m rxpll.noise`` run by ``signoff sim signoff/rxpll.toml noise --corner C`` with a command bench named ``noise`` that lists all eight cells. That bench costs about 17 minutes of CPU a corner, so it is not part of the configuration, and the model bench calls ``measure`` instead. The command finds the code nearest 4.625 GHz by a binary search over BAND at FINE 128 and a straight line in FINE, writes ``noise.json`` and ``phase_noise.png`` into its run folder, and prints the figures. Phase noise is the open-loop ring at 1 MHz offset. ``doc/phase_noise.png`` is the tt run's plot, remade from its ``noise.json`` by ``tools/plot_noise.py``. It is drawn from 2^18 cycles of the seeded sequences, so its lowest offsets carry window leakage and the removed drift of a random walk, while ``open_loop_psd`` gives the exact open-loop spectra.
+Every figure below comes from the schematic on transistors (no layout), from ``python3 -m rxpll.noise`` run by ``signoff sim signoff/rxpll.toml noise --corner C`` with a command bench named ``noise`` that lists all eight cells. That bench costs 14 to 17 minutes of CPU a corner (850 s at ss, 1028 s at tt), so it is not part of the configuration, and the model bench calls ``measure`` instead. The command finds the code nearest 4.625 GHz by a binary search over BAND at FINE 128 and a straight line in FINE, writes ``noise.json`` and ``phase_noise.png`` into its run folder, and prints the figures. Phase noise is the open-loop ring at 1 MHz offset. ``doc/phase_noise.png`` is the tt run's plot, remade from its ``noise.json`` by ``tools/plot_noise.py``. It is drawn from 2^18 cycles of the seeded sequences, so its lowest offsets carry window leakage and the removed drift of a random walk, while ``open_loop_psd`` gives the exact open-loop spectra.
 
 .. list-table::
    :header-rows: 1
