@@ -35,10 +35,18 @@ def transient_deck(setup, name, nodes):
     return text.replace(probe, f"wrdata {name}.txt v(ref) " + " ".join(f"v({node})" for node in nodes))
 
 
-def noise_deck(setup, name, volts, output):
-    """The bench circuit with every switching node held at one instant's voltages."""
+def noise_deck(setup, name, volts, output, driven=False):
+    """The bench circuit with every switching node held at one instant's voltages.
+
+    With driven set, REF is left to the bench's driver with its source at VDD instead of held.
+    """
     text = dtc_bench.transfer_deck(setup, [CODE], name)
     text = re.sub(r"(?ms)^\.tran .*?^\.endc\n", "", text)
+    if driven:
+        text, count = re.subn(r"(?m)^vref REFS 0 PULSE\(.*$", "vref REFS 0 dc {vdd}", text)
+        if count != 1:
+            raise spice.SimulationError("the dtc bench deck has changed its REF source")
+        volts = {node: level for node, level in volts.items() if node != "ref"}
     text = re.sub(r"(?m)^vdd VDD 0 \{vdd\}$", "vdd VDD 0 {vdd} ac 1", text)
     if " ac 1" not in text:
         raise spice.SimulationError("the dtc bench deck has changed its supply")
@@ -100,7 +108,15 @@ def measure_edges(setup, folder, pool):
         volts = {"ref": float(np.interp(instants[node], time, wave["v(ref)"]))}
         volts.update({other: float(np.interp(instants[node], time, wave[f"v({other})"])) for other in path})
         deck_name = "edge_" + re.sub(r"\W", "_", node)
-        log = spice.run(noise_deck(setup, deck_name, volts, node), folder, deck_name)
+        try:
+            log = spice.run(noise_deck(setup, deck_name, volts, node), folder, deck_name)
+        except spice.SimulationError:
+            # At ff and -40 C the operating point can fail where the held REF fights the bench's
+            # driver. Past the refbuf REF is at the rail, so the driver may set it instead.
+            if node == REFBUF_PATH[0]:
+                raise
+            deck_name += "_driven"
+            log = spice.run(noise_deck(setup, deck_name, volts, node, driven=True), folder, deck_name)
         match = CURRENT.search(log)
         if not match:
             raise spice.SimulationError(f"{folder}/{deck_name}.log has no holding current")
