@@ -267,3 +267,16 @@ def test_kick_source_puts_its_charge():
     assert np.trapezoid(current, time) == pytest.approx(ring.KICKS * 0.3e-15, rel=1e-4)
     assert centres.size == ring.KICKS
     assert np.diff(centres) == pytest.approx(np.full(ring.KICKS - 1, ring.SPACING * 216e-12))
+
+
+def test_edge_noise_deck_holds_or_drives_ref(tmp_path):
+    from rxpll import spice
+    setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
+    volts = {"ref": 0.7, "xrefbuf.refb": 0.0, "in": 0.35}
+    held = edges.noise_deck(setup, "edge", volts, "in").split("\n")
+    assert "vhold0 ref 0 dc 0.700000" in held and "vhold2 in 0 dc 0.350000" in held
+    assert "noise v(sense2) vdd dec 4 1e3 1e9" in held
+    driven = edges.noise_deck(setup, "edge", volts, "in", driven=True).split("\n")
+    assert "vref REFS 0 dc {vdd}" in driven
+    assert not any(line.startswith("vhold") and " ref " in line for line in driven)
+    assert "noise v(sense1) vdd dec 4 1e3 1e9" in driven
