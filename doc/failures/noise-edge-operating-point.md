@@ -10,4 +10,4 @@ Each edge deck holds REF at its voltage at the node's instant, while the bench's
 
 ## Fix
 
-When a deck past the refbuf fails, it is run again with REF driven instead of held. Past the refbuf REF is at the rail, so the held nodes and their currents are unchanged. The refbuf's own first node keeps the held REF, because REF is still rising at its instant. The tt and ss decks passed at the first try and are unchanged.
+When a deck past the refbuf fails, it is run again with REF driven instead of held. Past the refbuf REF is at the rail in the transient too, and every path node is still held. The refbuf's own first node keeps the held REF, because REF is still rising at its instant. The tt and ss decks passed at the first try and are unchanged.
