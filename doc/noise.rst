@@ -76,7 +76,7 @@ The spectra are held as fractional frequency noise, which to first order does no
 Results
 -------
 
-Every figure below comes from the schematic on transistors (no layout), from ``python3 -m rxpll.noise`` run by ``signoff sim signoff/rxpll.toml noise --corner C`` with a command bench named ``noise`` that lists all eight cells. That bench costs 14 to 17 minutes of CPU a corner (850 s at ss, 1028 s at tt), so it is not part of the configuration, and the model bench calls ``measure`` instead. The command finds the code nearest 4.625 GHz by a binary search over BAND at FINE 128 and a straight line in FINE, writes ``noise.json`` and ``phase_noise.png`` into its run folder, and prints the figures. Phase noise is the open-loop ring at 1 MHz offset. ``doc/phase_noise.png`` is the tt run's plot, remade from its ``noise.json`` by ``tools/plot_noise.py``. It is drawn from 2^18 cycles of the seeded sequences, so its lowest offsets carry window leakage and the removed drift of a random walk, while ``open_loop_psd`` gives the exact open-loop spectra.
+Every figure below comes from the schematic on transistors (no layout), from ``python3 -m rxpll.noise`` run by ``signoff sim signoff/rxpll.toml noise --corner C`` with a command bench named ``noise`` that lists all eight cells. That bench costs 14 to 24 minutes of CPU a corner (1028 s at tt, 850 s at ss, 1432 s at ff), so it is not part of the configuration, and the model bench calls ``measure`` instead. The command finds the code nearest 4.625 GHz by a binary search over BAND at FINE 128 and a straight line in FINE, writes ``noise.json`` and ``phase_noise.png`` into its run folder, and prints the figures. Phase noise is the open-loop ring at 1 MHz offset. ``doc/phase_noise.png`` is the tt run's plot, remade from its ``noise.json`` by ``tools/plot_noise.py``. It is drawn from 2^18 cycles of the seeded sequences, so its lowest offsets carry window leakage and the removed drift of a random walk, while ``open_loop_psd`` gives the exact open-loop spectra.
 
 .. list-table::
    :header-rows: 1
@@ -84,65 +84,65 @@ Every figure below comes from the schematic on transistors (no layout), from ``p
    * - Figure
      - tt (0.7 V, 25 °C)
      - ss (0.665 V, 125 °C)
-     - ff
+     - ff (0.735 V, −40 °C)
    * - Code used (BAND, FINE) and ring frequency
      - 15, 147, 4.6264 GHz
      - 21, 188, 4.6256 GHz
-     - not run yet
+     - 12, 165, 4.6253 GHz
    * - R0 sensitivity, rms and mean over the cycle (fs/fC)
      - 535, −323
      - 546, −272
-     - not run yet
+     - 509, −317
    * - VR sensitivity, mean (fs/fC)
      - −587
      - −474
-     - not run yet
+     - −599
    * - White FM of the ring, S_y (1/Hz)
      - 2.25e-16
      - 2.26e-16
-     - not run yet
+     - 2.21e-16
    * - Flicker FM of the ring, B in S_y = B/f
      - 1.77e-11
      - 2.08e-11
-     - not run yet
+     - 1.28e-11
    * - Flicker corner of the ring (1/f³ to 1/f²)
      - 79 kHz
      - 92 kHz
-     - not run yet
+     - 58 kHz
    * - Ring white FM at 1 MHz (dBc/Hz)
      - −86.2
      - −86.2
-     - not run yet
+     - −86.3
    * - Ring flicker FM at 1 MHz (dBc/Hz)
      - −97.2
      - −96.5
-     - not run yet
+     - −98.6
    * - Ring total at 1 MHz (dBc/Hz)
      - −85.8
      - −85.8
-     - not run yet
+     - −86.0
    * - Bias path at 1 MHz (dBc/Hz)
      - −71.8
      - −77.9
-     - not run yet
+     - −68.4
    * - All DCO sources at 1 MHz (dBc/Hz)
      - −71.7
      - −77.2
-     - not run yet
+     - −68.3
    * - Refbuf thermal jitter, rms per edge
      - 95 fs
      - 168 fs
-     - not run yet
+     - 58 fs
    * - DTC thermal jitter at code 512, rms per edge
      - 1.11 ps
      - 2.06 ps
-     - not run yet
+     - 0.65 ps
 
 The ring's own noise is typical of a ring at this power. With the 0.84 mW that the dco bench gives for the DCO at 4.8 GHz and tt, −86 dBc/Hz at 1 MHz is a figure of merit near −160 dB. Treating the NMOS and PMOS flicker of each stage as separate sources raises B by 2.5 dB at tt over lumping each node's flicker into one source, because the two halves of the cycle carry sensitivities of opposite sign.
 
 The bias path is the largest open-loop source below about 6 MHz at tt, 14 dB above the ring at 1 MHz. It is the thermal noise of the 2 MΩ starving filter resistor, seen through the starving device's transconductance. In the tt run's first instant that resistor gave 60% of VR's noise current at 10 kHz, 91% at 100 kHz and 94% at 1 MHz, and the bias cell itself 38%, 8% and 3%. Below the filter corner the gate carries the resistor's full 4kTR, and the corner (53 kHz) is well inside the loop bandwidth, so the loop removes most of it. How much is left after the loop is for the model's jitter figure to show, since it is not estimated here.
 
-At ss the ring's own noise is within 1 dB of tt, the bias path is 6 dB lower at 1 MHz, and the edge jitter of the refbuf and the DTC nearly doubles, because the edges are slower and the currents that charge the nodes smaller.
+The ring's own noise moves by less than 1 dB over the three corners. The bias path is 6 dB lower than tt at ss and 3.4 dB higher at ff, at 1 MHz. The edge jitter of the refbuf and the DTC nearly doubles at ss and falls by 40% at ff, following the slew of the edges and the currents that charge the nodes.
 
 The DTC's edge jitter is dominated by the slow falling edges of its capacitor nodes (about 0.23 ps each for the 28 fF units) and by the outputs of those units, which switch while their input is still moving (about 0.39 ps each). The refbuf adds under 0.1 ps.
 
