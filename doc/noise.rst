@@ -144,7 +144,7 @@ The bias path is the largest open-loop source below about 6 MHz at tt, 14 dB abo
 
 The ring's own noise moves by less than 1 dB over the three corners. The bias path is 6 dB lower than tt at ss and 3.4 dB higher at ff, at 1 MHz. The edge jitter of the refbuf and the DTC nearly doubles at ss and falls by 40% at ff, following the slew of the edges and the currents that charge the nodes.
 
-The DTC's edge jitter is dominated by the slow falling edges of its capacitor nodes (about 0.23 ps each for the 28 fF units) and by the outputs of those units, which switch while their input is still moving (about 0.39 ps each). The refbuf adds under 0.1 ps.
+At tt the DTC's edge jitter is dominated by the slow falling edges of its capacitor nodes (about 0.23 ps each for the 28 fF units) and by the outputs of those units, which switch while their input is still moving (about 0.39 ps each). The refbuf adds under 0.1 ps. At ff the deck of the bit 7 unit's capacitor node lost its operating point with REF held, and ran again with REF left to the bench's driver, which past the refbuf is at the rail anyway.
 
 Caveats
 -------
