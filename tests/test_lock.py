@@ -130,27 +130,9 @@ def test_division_counts_bad_input():
 
 # Loop bench helpers
 
-def test_tuning_fit_known_answer():
+def test_loop_gains():
     from rxpll.benches import loop
 
-    tuning = {(band, fine): 4.0e9 + 0.1e9 * band + 1e6 * fine for band in (2, 6) for fine in (0, 128, 255)}
-    periods = loop.tuning_table(tuning)
-    assert 1 / periods[4, 100] == pytest.approx(4.5e9, rel=1e-9)
-    assert 1 / periods[8, 0] == pytest.approx(4.8e9, rel=1e-9)
-    assert loop.channel_codes(periods, 4.32e9) == (2, 120)
-    assert loop.fine_gain(periods, 2, 120) == pytest.approx(1e6, rel=1e-6)
-    with pytest.raises(loop.spice.SimulationError):
-        loop.tuning_table({(3, 0): float("nan")})
-
-
-def test_dtc_step_and_gains():
-    from rxpll.benches import loop
-
-    transfer = {code: 150e-12 + 0.5e-12 * code for code in (0, 100, 200, 300, 900)}
-    transfer[900] += 20e-12
-    assert loop.dtc_step(transfer, [0, 300]) == pytest.approx(0.5e-12)
-    with pytest.raises(loop.spice.SimulationError):
-        loop.dtc_step(transfer, [400, 500])
     alpha, beta = loop.loop_gains(3e-12, 1e6, 1 / 4.8e9)
     assert alpha == pytest.approx(819 * 0.06 / 0.0556, rel=0.02)
     assert beta / alpha == pytest.approx(197 / 819, rel=0.02)

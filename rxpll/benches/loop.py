@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxpll import lock, measure, spice
+from rxpll import blocks, lock, measure, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH_FILES = ROOT / "benches" / "loop"
@@ -123,67 +123,11 @@ wrdata {data} v(REF) v(START) v(STOP) v(CKL) v(RSTB)
 
 # Tuning
 
-def tuning_table(tuning):
-    """Period in seconds for every (band, fine), fitted to the measured points.
-
-    Each measured band gets a polynomial in FINE (quadratic with four points or more), and the
-    bands between or beyond them are interpolated or extrapolated linearly at each FINE code.
-    """
-    by_band = {}
-    for (band, fine), hz in tuning.items():
-        if not (math.isfinite(hz) and hz > 0):
-            raise spice.SimulationError(f"tuning point ({band}, {fine}) has no frequency")
-        by_band.setdefault(band, []).append((fine, hz))
-    fine = np.arange(256)
-    curves = {}
-    for band, points in by_band.items():
-        codes, hz = np.array(points).T
-        order = 2 if codes.size >= 4 else min(1, codes.size - 1)
-        curves[band] = np.polyval(np.polyfit(codes, hz, order), fine)
-    measured = sorted(curves)
-    table = np.zeros((32, 256))
-    for band in range(32):
-        if band in curves:
-            table[band] = curves[band]
-        elif len(measured) == 1:
-            table[band] = curves[measured[0]]
-        else:
-            upper = min(max(np.searchsorted(measured, band), 1), len(measured) - 1)
-            low, high = measured[upper - 1], measured[upper]
-            share = (band - low) / (high - low)
-            table[band] = curves[low] + share * (curves[high] - curves[low])
-    if np.any(table <= 0):
-        raise spice.SimulationError("the tuning fit reaches zero frequency")
-    return 1 / table
-
-
 def write_tuning(path, periods):
     with open(path, "w") as file:
         for band in range(32):
             for fine in range(256):
                 file.write(f"{band} {fine} {periods[band, fine] * 1e12:.6f}\n")
-
-
-def channel_codes(periods, frequency):
-    """BAND whose mid-code is nearest the channel, and the FINE code nearest it in that band."""
-    band = int(np.argmin(np.abs(1 / periods[:, 128] - frequency)))
-    fine = int(np.argmin(np.abs(1 / periods[band] - frequency)))
-    return band, fine
-
-
-def fine_gain(periods, band, fine):
-    """Hz per FINE code about the preset, from the fit."""
-    low, high = max(fine - 8, 0), min(fine + 8, 255)
-    return (1 / periods[band, high] - 1 / periods[band, low]) / (high - low)
-
-
-def dtc_step(transfer, codes):
-    """Seconds per DTC code, a straight-line fit over the codes that the channel uses."""
-    points = sorted((code, delay) for code, delay in transfer.items() if min(codes) <= code <= max(codes))
-    if len(points) < 2:
-        raise spice.SimulationError("the DTC transfer has too few points in the code range used")
-    code, delay = np.array(points).T
-    return float(np.polyfit(code, delay, 1)[0])
 
 
 def loop_gains(step_tdc, hz_per_code, period):
@@ -482,7 +426,7 @@ def transistor_alignment(setup, plan, frequency):
         plan["periods"] = plan["periods"] * (1 / plan["periods"][plan["band"], plan["fine"]]) / measured
         codes = (plan["band"], int(np.argmin(np.abs(1 / plan["periods"][plan["band"]] - frequency))))
         if codes[1] in (0, 255):
-            codes = channel_codes(plan["periods"], frequency)
+            codes = blocks.channel_codes(plan["periods"], frequency)
         print(f"ring at {measured / 1e9:.4f} GHz with band {plan['band']} fine {plan['fine']}", flush=True)
         if codes in tried:
             break
@@ -549,25 +493,6 @@ def transistor_checks(run, vdd):
 
 # Characterisation
 
-def channel_tuning(setup, folder, frequency):
-    """Tuning points around the channel: a coarse band sweep, then FINE across the chosen band."""
-    from rxpll import tuning as dco
-
-    tuning = dict(dco.measure_tuning(setup, folder, [(band, 128) for band in (0, 8, 16, 24, 31)]))
-    for _ in range(3):
-        measured = sorted(band for band, fine in tuning if fine == 128)
-        hz = np.array([tuning[band, 128] for band in measured])
-        guess = int(round(np.interp(frequency, hz, measured))) if np.all(np.diff(hz) > 0) else measured[
-            int(np.argmin(np.abs(hz - frequency)))]
-        wanted = {(band, 128) for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31}
-        wanted |= {(guess, fine) for fine in (0, 64, 192, 255)}
-        wanted -= set(tuning)
-        if not wanted:
-            break
-        tuning.update(dco.measure_tuning(setup, folder, sorted(wanted)))
-    return tuning
-
-
 def divider_timing(edges, period):
     """MMD delay, retimer placement and clock-to-Q from the open-loop transistor run.
 
@@ -625,20 +550,18 @@ def write_phase_csv(path, reference, errors, logic, first_cycle):
 
 def characterise(setup, frequency):
     """Tuning points, TDC thresholds and DTC transfer at this corner, each in its own folder and process."""
-    from rxpll.benches import dtc, tdc
-
     # At FCW 19.2 the codes are near gain * k / 5 (k = 0 to 5), so the gain is fitted again on those
     def transfer():
         codes = [round(code) for code in np.linspace(0, 1023, 9)]
-        found = dtc.measure_transfer(setup, setup.folder / "dtc", codes)
-        rough = (1 / frequency) / dtc_step(found, codes)
+        found = blocks.dtc_transfer(setup, setup.folder / "dtc", codes)
+        rough = (1 / frequency) / blocks.dtc_step(found, codes)
         fitted = sorted({min(round(rough * k / 5), 1023) for k in range(6)})
-        found.update(dtc.measure_transfer(setup, setup.folder / "dtc", fitted, "transfer_fit"))
+        found.update(blocks.dtc_transfer(setup, setup.folder / "dtc", fitted, "transfer_fit"))
         return found, fitted
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        tuning = pool.submit(channel_tuning, setup, setup.folder / "tuning", frequency)
-        thresholds = pool.submit(tdc.measure_thresholds, setup, setup.folder / "tdc")
+        tuning = pool.submit(blocks.channel_tuning, setup, setup.folder / "tuning", frequency)
+        thresholds = pool.submit(blocks.tdc_thresholds, setup, setup.folder / "tdc")
         dtc_transfer = pool.submit(transfer)
         return tuning.result(), thresholds.result(), dtc_transfer.result()
 
@@ -651,14 +574,11 @@ def main():
 
     # Blocks at this corner
     tuning, thresholds, (transfer, codes) = characterise(setup, frequency)
-    periods = tuning_table(tuning)
-    band, fine = channel_codes(periods, frequency)
-    thresholds = np.sort(np.asarray(thresholds, dtype=float))
-    if thresholds.size != 32 or not np.all(np.isfinite(thresholds)):
-        raise spice.SimulationError("the TDC threshold measurement did not give 32 thresholds")
-    centre = (thresholds[15] + thresholds[16]) / 2
-    step_tdc = (thresholds[-1] - thresholds[0]) / 31
-    step_dtc = dtc_step(transfer, codes)
+    periods = blocks.tuning_table(tuning)
+    band, fine = blocks.channel_codes(periods, frequency)
+    centre = blocks.tdc_centre(thresholds)
+    step_tdc = blocks.tdc_step(thresholds)
+    step_dtc = blocks.dtc_step(transfer, codes)
     gain = period / step_dtc
     code_step = round(30e-12 / step_dtc)
     if not (0 < gain and gain + code_step <= 1023):
@@ -672,7 +592,7 @@ def main():
 
     # Ring in place, then divider and retimer from the open-loop run that also aligns REF
     aligned = transistor_alignment(setup, plan, frequency)
-    plan["alpha"], plan["beta"] = loop_gains(step_tdc, fine_gain(plan["periods"], plan["band"], plan["fine"]),
+    plan["alpha"], plan["beta"] = loop_gains(step_tdc, blocks.fine_gain(plan["periods"], plan["band"], plan["fine"]),
                                              plan["periods"][plan["band"], plan["fine"]])
     print(f"channel band {plan['band']} fine {plan['fine']}, TDC step {step_tdc * 1e12:.3f} ps, "
           f"centre {centre * 1e12:.2f} ps, DTC step {step_dtc * 1e12:.4f} ps, gain {gain:.1f} codes, "
