@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/rxpll.toml
-BENCHES := dco tdc dtc mmd loop
+BENCHES := dco tdc dtc mmd loop model
 
-.PHONY: all build test test-python test-rtl signoff lock pending plots $(BENCHES)
+.PHONY: all build test test-python test-rtl signoff lock pending plots model-cases $(BENCHES)
 
 all: test
 
@@ -36,3 +36,7 @@ pending:
 plots:
 	$(PYTHON) tools/plot_tuning.py build/signoff/rxpll.sim.dco/spec/dco/tt/tuning.csv doc/tuning_curves.png
 	$(PYTHON) tools/plot_lock.py build/signoff/rxpll.sim.loop/spec/loop/tt/phase_error.csv doc/lock_transient.png
+
+# parameter sets of the model bench's last runs at tt, ss and ff, kept as test inputs
+model-cases:
+	$(PYTHON) -m rxpll.model.cases build/signoff/rxpll.sim.model/spec/model tests/cases

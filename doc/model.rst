@@ -1,0 +1,123 @@
+Loop model
+==========
+
+The model in ``rxpll/model/`` steps the loop one event at a time: REF edges, START and STOP, the TDC's arm and clear, the logic's CKL edge and its writes, and the DCO's divider edges. Each block is described by what its own bench measured at the same corner, so the model can run the hundreds of thousands of reference cycles that the bandwidth, spur and jitter rows need, which the transistor loop never could. ``rxpll.benches.model`` measures the blocks, fits the parameters and runs the model at each corner.
+
+Every figure of the model is a model figure. The random jitter in particular is an estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a transient and it has no periodic noise analysis.
+
+Equations
+---------
+
+REF edge *k* rises at *t*\ :sub:`k` = *k*·*T*\ :sub:`ref` (250 MHz). Everything else follows from it.
+
+START
+   START\ :sub:`k` = *t*\ :sub:`k` + *D*\ (*c*\ :sub:`k`), where *D* is the DTC's measured delay from REF at the refbuf input, INL included, and *c*\ :sub:`k` is the content of the DTC's code register. That register loads the CODE pins at START's rising edge, so the code used at edge *k*\ +1 is the one present at START\ :sub:`k`.
+
+DCO
+   The ring's phase φ (in cycles) grows at *f*\ (BAND, FINE)·*g*, where *f* is the tuning fit and *g* the relative level of the bias gates behind the filter, with d\ *g*/d\ *t* = (1 − *g*)/τ. In tracking *g* = 1. A write of BAND or FINE changes *f* at the write's own time, which is the CKL edge plus the logic's clock-to-output delay, so only the rest of the division runs at the new frequency.
+
+Divider and STOP
+   A division ends when φ reaches its end count. The MMD's output follows after *t*\ :sub:`mmd`, and at that edge its P register loads the P pins, which sets the next end count 16 + P further on. STOP rises *t*\ :sub:`ckq` after the ring has advanced *n*\ :sub:`retime` more cycles, because the retimer's clock is a phase of the ring itself.
+
+TDC
+   The capture flops are armed from *t*\ :sub:`k` + *t*\ :sub:`arm` until *t*\ :sub:`k` + *T*\ :sub:`ref`/2 + *t*\ :sub:`clear`. Latch *i* (threshold θ\ :sub:`i`, Q index 8\ *c* + *r* as in ``analog/tdc.sp``) reads 1 when START was captured and STOP either was not or came more than θ\ :sub:`i` after it. SQ is the STOP capture level. A STOP in the clear window is counted by the logic's STOP counter and not captured.
+
+Logic
+   CKL rises at *t*\ :sub:`k` + *T*\ :sub:`ref`/2 + *t*\ :sub:`ckl`, the twin takes Q, SQ and the STOP count, and its outputs reach the blocks after the logic delay.
+
+Noise
+   A DCO noise source adds its excess time *e*\ :sub:`k` at each REF edge, as a phase step of −\ *e*\ :sub:`k`·*f*·*g*. Reference and DTC noise move START.
+
+Output
+   The output's time error at each REF edge is *x*\ :sub:`k` = *t*\ :sub:`k` − φ(*t*\ :sub:`k`)·*T*\ :sub:`ref`/FCW. A late ring gives a positive *x*.
+
+Here is one cycle at the typical corner for FCW 18.5, to give a feel for the numbers. REF rises at 0 and START leaves the DTC some 350 to 570 ps later, depending on the code. STOP follows START by about the TDC's centre (51 ps), CKL rises at about 2.03 ns and the writes land at about 2.53 ns, in the middle of the division that ends at the next STOP.
+
+Parameters
+----------
+
+One corner's parameters are a ``Parameters`` dataclass, saved as JSON. ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json`` are copies of the bench's own files made by ``make model-cases``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Key
+     - Meaning
+     - Source
+   * - ``band_coefficients``
+     - Frequency of each band as a quadratic in FINE
+     - Tuning points of every band at FINE 0, 128 and 255 (``rxpll.blocks.tuning_points``), ring under its lane loads
+   * - ``tdc_thresholds``
+     - The 32 thresholds of STOP − START, sorted
+     - ``rxpll.blocks.tdc_thresholds`` (tap timing and latch bisection of the tdc bench)
+   * - ``tdc_arm``, ``tdc_clear``, ``ckl_delay``
+     - Arming after REF rises, clearing and CKL after REF falls
+     - ``rxpll.blocks.refbuf_timing``
+   * - ``dtc_delays``
+     - REF to START for all 1024 codes
+     - ``rxpll.blocks.dtc_transfer`` at code 0, each coarse bit alone and every fine code, added up as the dtc bench does
+   * - ``mmd_delay``, ``retimer_ckq``, ``retime_periods``
+     - Divider output after its last clock edge, retimer clock to STOP, ring cycles from a division's end to the capturing edge
+     - ``rxpll.blocks.divider_timing`` at 4.625 GHz
+   * - ``filter_tau``, ``bypass_tau``
+     - Time constant of the bias filter, with BYPASS low and high
+     - The filter's R and C in ``analog/dco.sp`` at the corner's r_scale and c_scale, and a 20 kΩ bypass switch
+   * - ``logic_delay``
+     - CKL to the logic's outputs at the blocks
+     - 0.5 ns, the middle of the 2 to 3 ns write window, until the flow gives a figure
+   * - ``noise``
+     - What ``rxpll.noise.measure`` returned at the 4.625 GHz channel
+     - Impulse sensitivity and .noise runs of the ring and bias
+
+Note that the ring's frequency during a cold start is taken as proportional to the gate level *g*, which no bench has measured. Only the start-up figure depends on it.
+
+Logic twin
+----------
+
+``rxpll.model.logic.Logic`` repeats the tracking logic word for word: the accumulator one cycle ahead, the DTC code gain·(1 − r) rounded from u11.8 times u1.16, the decoder's count of ones less 16, the PI filter on u8.16 words with ALPHA in u4.12 and BETA in u0.16, its MASH 1-1 dither, and the sign-sign LMS gain += μ·sign(e)·(1/2 − r). ``run_on_errors`` drives it from a recorded error sequence and returns FINE, the DTC code, P, the filter word and the gain after each CKL edge, which is what the logic bench compares with the RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Value after CKL edge *k*
+   * - ``p``
+     - Modulus of the division that ends at REF edge *k*\ +2
+   * - ``code``
+     - DTC code for REF edge *k*\ +2, taken by the DTC at START *k*\ +1
+   * - ``error``
+     - Sample taken at CKL edge *k*, less 16
+   * - ``fine``
+     - Filter output from the error sampled at CKL edge *k*\ −1
+   * - ``gain``
+     - LMS update from the error of CKL edge *k*\ −1 and the residue of the division it measured
+
+The sequencer, the coarse phase and lock detection are not in the twin. The long runs of the model start in tracking, and the logic bench runs those parts in the RTL around the model.
+
+Runs and figures
+----------------
+
+The bench sets ALPHA so that the loop gain per cycle is G = α·K·T\ :sub:`ref`·T/Δ = 0.06, with K and Δ from the fit at the channel, and BETA at 0.015 of ALPHA, which puts the integral zero near 0.6 MHz. This is what the logic's gain normalisation does with its own measurement.
+
+Bandwidth
+   Fractional mode at FCW 18.5 (4.625 GHz), without noise. REF is phase modulated with a sine of four TDC steps at 16 frequencies from 0.4 to 20 MHz, each a whole number of reference cycles long. After 1000 cycles of settling, |*H*| is the output's component over the stimulus's over eight periods. ``bandwidth_mhz`` is where |*H*| first falls through 1/√2, interpolated in log frequency.
+
+Spur
+   FCW 18.03125 (4.5078125 GHz), without noise, the DTC gain started 10% high with the LMS on (μ = 16/256 of a code). After 30000 cycles the output's time error is taken over 256 periods of 32 cycles, and every tone of the family (7.8125 MHz and its harmonics up to 125 MHz) is read. A time error of amplitude *a* is a phase of 2π·*f*\ :sub:`out`·*a*, whose sidebands sit at (π·*f*\ :sub:`out`·*a*)². ``spur_dbc`` is the worst tone, and ``spur_first_dbc`` the one at 7.8125 MHz.
+
+Jitter
+   FCW 18.5 with the seeded noise sequences of ``rxpll.noise`` (seed 1), 100000 cycles after settling, integrated from 10 kHz to 100 MHz. The same run is repeated with each source alone and with no noise at all. The quiet run holds the TDC, DTC and DAC quantization, each source's own share is its run less that in power, and the noisy run must agree with the root sum square of the shares within 25%, or the bench fails.
+
+Step response
+   ``rxpll.model.step_response(params, presets, code_step, cycles)`` repeats the loop bench's transistor step. The loop starts open from the presets, its starting phase is placed so that the error about CKL edge 4 is zero, the loop closes at CKL edge 4 and the DTC code is offset by ``code_step`` from CKL edge 7 on. It returns STOP − START − centre for every REF edge.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Tests
+-----
+
+``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding, accumulator carries, filter gains and sign, dither mean, LMS direction and size), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases.

@@ -1,0 +1,157 @@
+"""Model bench: block measurements at the corner, the model's parameters, and its figures."""
+
+import concurrent.futures
+import math
+import os
+import sys
+
+import numpy as np
+
+from rxpll import blocks, lock, measure, spice
+from rxpll.benches import dtc
+from rxpll.model import figures, fit, parameters, runs
+
+# Parallel ngspice processes, and model runs after them
+WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "4"))
+
+# Three codes a band give the quadratic of every band
+TUNING_FINES = (0, 128, 255)
+TUNING_GROUPS = 3
+
+JITTER_CYCLES = 100_000
+JITTER_SEED = 1
+# The noisy run and the sum of its sources, each run alone, must agree this well in rms
+SUM_TOLERANCE = 0.25
+
+
+def tuning_group(setup, group):
+    bands = [band for band in range(parameters.BANDS) if band % TUNING_GROUPS == group]
+    points = [(band, fine) for band in bands for fine in TUNING_FINES]
+    return blocks.tuning_points(setup, setup.folder / f"tuning{group}", points)
+
+
+def measure_blocks(setup, frequency):
+    """Every block measurement of the corner, each in its own folder and ngspice process."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        tuning = [pool.submit(tuning_group, setup, group) for group in range(TUNING_GROUPS)]
+        thresholds = pool.submit(blocks.tdc_thresholds, setup, setup.folder / "tdc")
+        transfer = pool.submit(blocks.dtc_transfer, setup, setup.folder / "dtc", fit.dtc_codes())
+        refbuf = pool.submit(blocks.refbuf_timing, setup, setup.folder / "refbuf")
+        divider = pool.submit(blocks.divider_timing, setup, setup.folder / "divider", frequency)
+        points = {}
+        for part in tuning:
+            points.update(part.result())
+        return points, thresholds.result(), refbuf.result(), transfer.result(), divider.result()
+
+
+def noise_module():
+    try:
+        from rxpll import noise
+    except ImportError:
+        return None
+    return noise
+
+
+def jitter(params, pool, noise, measured):
+    """Integrated jitter of the noisy run, the jitter of each source alone, and their agreement."""
+    presets = runs.loop_presets(params, runs.BANDWIDTH_FCW)
+    frequency = runs.output_frequency(presets, params)
+    cycles = runs.SETTLE_CYCLES + JITTER_CYCLES
+    sequences = noise.sequences(measured, cycles, params.ref_period, 1 / frequency, JITTER_SEED)
+    if not sequences:
+        raise spice.SimulationError("the noise model gave no sequences")
+    cases = {"all": sequences, "quantization": {}}
+    cases.update({source: {source: values} for source, values in sequences.items()})
+    names = list(cases)
+    outputs = dict(zip(names, pool.map(runs.jitter_run, [params] * len(names), [cases[name] for name in names],
+                                       [JITTER_CYCLES] * len(names))))
+    rms = {name: noise.jitter_rms(output, params.ref_period) for name, output in outputs.items()}
+    parts = [rms["quantization"]] + [math.sqrt(max(rms[source] ** 2 - rms["quantization"] ** 2, 0.0))
+                                     for source in sequences]
+    return rms, figures.sum_ratio(rms["all"], parts), outputs
+
+
+def figure(name, value, digits=3):
+    if not math.isfinite(value):
+        raise spice.SimulationError(f"{name} has no value")
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def main():
+    setup = spice.Setup.from_environment()
+    frequency = runs.BANDWIDTH_FCW / parameters.REF_PERIOD
+    clock = spice.cpu_seconds()
+
+    # Blocks at this corner
+    tuning, thresholds, refbuf, transfer, divider = measure_blocks(setup, frequency)
+    print(f"CPU time of the block measurements: {spice.cpu_seconds() - clock:.1f} s", flush=True)
+    params = fit.from_blocks(
+        setup.corner,
+        f"written by rxpll.benches.model at corner {setup.corner} from its own block simulations",
+        tuning, thresholds, refbuf, transfer, divider, setup.params,
+        sources={"netlist": str(setup.netlist), "vdd": setup.vdd, "temp": setup.temp})
+
+    noise = noise_module()
+    measured = None
+    if noise is not None:
+        band, fine = params.channel(frequency)
+        measured = noise.measure(setup, setup.folder / "noise", band, int(round(fine)))
+        params.noise = measured
+    params.save(setup.folder / f"model_{setup.corner}.json")
+
+    presets = runs.loop_presets(params, runs.BANDWIDTH_FCW)
+    print(f"channel at {frequency / 1e9:.4f} GHz: band {presets.band}, FINE {presets.fine / 65536:.3f}, "
+          f"ALPHA word {presets.alpha}, BETA word {presets.beta}, DTC gain word {presets.dtc_gain}", flush=True)
+    figure("tdc_step_ps", params.tdc_step * 1e12)
+    figure("dtc_step_ps", params.dtc_step * 1e12, 4)
+    figure("dtc_inl_ps", dtc.linearity(params.delays)["inl"] * 1e12)
+    figure("fine_gain_mhz", params.fine_gain(presets.band, presets.fine >> 16) / 1e6)
+    figure("retime_periods", params.retime_periods, 2)
+
+    # Model runs
+    clock = spice.cpu_seconds()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        tones = pool.submit(runs.bandwidth_curve, params)
+        spur = pool.submit(runs.spur_run, params)
+        frequencies, gains = tones.result()
+        found, gain_words = spur.result()
+        jitter_figures = jitter(params, pool, noise, measured) if noise is not None else None
+
+    with open(setup.folder / "transfer.csv", "w") as file:
+        file.write("f_mhz,gain\n")
+        file.writelines(f"{f / 1e6:.4f},{g:.5f}\n" for f, g in zip(frequencies, gains))
+    figure("bandwidth_mhz", figures.bandwidth(frequencies, gains) / 1e6)
+    figure("peaking_db", 20 * math.log10(float(np.max(gains))), 2)
+
+    spur_frequency = max(found, key=found.get)
+    print(f"worst fractional spur at {spur_frequency / 1e6:.4f} MHz", flush=True)
+    figure("spur_dbc", found[spur_frequency], 2)
+    figure("spur_first_dbc", found[1 / (runs.SPUR_PERIOD * params.ref_period)], 2)
+    settled = gain_words[-runs.SPUR_PERIOD * 64:] / 256
+    figure("dtc_gain_codes", float(np.mean(settled)), 2)
+    figure("dtc_gain_wander_codes", float(np.ptp(settled)), 3)
+
+    if jitter_figures is None:
+        print("jitter_ps is not printed: rxpll.noise is not in this build", flush=True)
+    else:
+        rms, ratio, outputs = jitter_figures
+        for name, value in rms.items():
+            print(f"jitter of {name}: {value * 1e12:.3f} ps rms", flush=True)
+        figure("jitter_sum_ratio", ratio)
+        if abs(ratio - 1) > SUM_TOLERANCE:
+            raise spice.SimulationError(f"the noisy run's jitter is {ratio:.2f} times the sum of its sources")
+        noise_module().plot_by_source({name: outputs[name] for name in rms if name != "all"},
+                                      params.ref_period, setup.folder / "phase_noise.png")
+        figure("jitter_ps", rms["all"] * 1e12)
+    print(f"CPU time of the model runs: {spice.cpu_seconds() - clock:.1f} s", flush=True)
+    spice.cpu_report("model")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, lock.LockError, figures.FigureError,
+            parameters.ParameterError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        spice.cpu_report("model")
+        sys.exit(1)
