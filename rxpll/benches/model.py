@@ -1,6 +1,8 @@
 """Model bench: block measurements at the corner, the model's parameters, and its figures."""
 
 import concurrent.futures
+import importlib
+import importlib.util
 import math
 import os
 import sys
@@ -9,7 +11,7 @@ import numpy as np
 
 from rxpll import blocks, lock, measure, spice
 from rxpll.benches import dtc
-from rxpll.model import figures, fit, parameters, runs
+from rxpll.model import figures, fit, linear, parameters, runs
 
 # Parallel ngspice processes, and model runs after them
 WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "4"))
@@ -20,8 +22,10 @@ TUNING_GROUPS = 3
 
 JITTER_CYCLES = 100_000
 JITTER_SEED = 1
-# The noisy run and the sum of its sources, each run alone, must agree this well in rms
-SUM_TOLERANCE = 0.25
+JITTER_BAND = (10e3, 100e6)
+# The noisy run may differ from the linear loop's sum of its sources by this factor at most.
+# The TDC's 3 ps step is coarse against the noise, so its gain is not quite linear.
+SUM_FACTOR = 2.0
 
 
 def tuning_group(setup, group):
@@ -30,8 +34,11 @@ def tuning_group(setup, group):
     return blocks.tuning_points(setup, setup.folder / f"tuning{group}", points)
 
 
-def measure_blocks(setup, frequency):
-    """Every block measurement of the corner, each in its own folder and ngspice process."""
+def measure_blocks(setup, frequency, noise):
+    """Every block measurement of the corner, each in its own folder and ngspice process.
+
+    The ring's noise is measured at the channel's codes, so it waits for the tuning points.
+    """
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         tuning = [pool.submit(tuning_group, setup, group) for group in range(TUNING_GROUPS)]
         thresholds = pool.submit(blocks.tdc_thresholds, setup, setup.folder / "tdc")
@@ -41,19 +48,25 @@ def measure_blocks(setup, frequency):
         points = {}
         for part in tuning:
             points.update(part.result())
-        return points, thresholds.result(), refbuf.result(), transfer.result(), divider.result()
+        band, fine = parameters.channel_code(parameters.fit_bands(points), frequency)
+        measured = pool.submit(noise.measure, setup, setup.folder / "noise", band, fine, 1) if noise else None
+        return (points, thresholds.result(), refbuf.result(), transfer.result(), divider.result(),
+                measured.result() if measured else None)
 
 
 def noise_module():
-    try:
-        from rxpll import noise
-    except ImportError:
+    """rxpll.noise where the build has it. A noise package that fails to import fails the bench."""
+    if importlib.util.find_spec("rxpll.noise") is None:
         return None
-    return noise
+    return importlib.import_module("rxpll.noise")
 
 
 def jitter(params, pool, noise, measured):
-    """Integrated jitter of the noisy run, the jitter of each source alone, and their agreement."""
+    """Jitter of the noisy run and of each source alone, and the linear loop's prediction of it.
+
+    The prediction takes each source's open-loop spectrum through the linear loop, with the
+    TDC's and the FINE DAC's quantization, and sums them in power.
+    """
     presets = runs.loop_presets(params, runs.BANDWIDTH_FCW)
     frequency = runs.output_frequency(presets, params)
     cycles = runs.SETTLE_CYCLES + JITTER_CYCLES
@@ -66,9 +79,20 @@ def jitter(params, pool, noise, measured):
     outputs = dict(zip(names, pool.map(runs.jitter_run, [params] * len(names), [cases[name] for name in names],
                                        [JITTER_CYCLES] * len(names))))
     rms = {name: noise.jitter_rms(output, params.ref_period) for name, output in outputs.items()}
-    parts = [rms["quantization"]] + [math.sqrt(max(rms[source] ** 2 - rms["quantization"] ** 2, 0.0))
-                                     for source in sequences]
-    return rms, figures.sum_ratio(rms["all"], parts), outputs
+
+    grid = np.geomspace(JITTER_BAND[0], JITTER_BAND[1], 4000)
+    loop = linear.LinearLoop(params, presets)
+    predicted = {source: linear.integrate(grid, psd, *JITTER_BAND)
+                 for source, psd in loop.output_psd(grid, noise.open_loop_psd(measured, grid, params.ref_period)).items()}
+    return rms, predicted, figures.sum_ratio(rms["all"], predicted.values()), outputs
+
+
+def spur_noise(params, noise):
+    """Noise sequences of the spur run, which dither the TDC as the ring's own noise would."""
+    presets = runs.loop_presets(params, runs.SPUR_FCW)
+    frequency = runs.output_frequency(presets, params)
+    cycles = runs.SPUR_SETTLE + runs.SPUR_PERIOD * runs.SPUR_NOISY_PERIODS
+    return noise.sequences(params.noise, cycles, params.ref_period, 1 / frequency, JITTER_SEED)
 
 
 def figure(name, value, digits=3):
@@ -83,20 +107,14 @@ def main():
     clock = spice.cpu_seconds()
 
     # Blocks at this corner
-    tuning, thresholds, refbuf, transfer, divider = measure_blocks(setup, frequency)
+    noise = noise_module()
+    tuning, thresholds, refbuf, transfer, divider, measured = measure_blocks(setup, frequency, noise)
     print(f"CPU time of the block measurements: {spice.cpu_seconds() - clock:.1f} s", flush=True)
     params = fit.from_blocks(
         setup.corner,
         f"written by rxpll.benches.model at corner {setup.corner} from its own block simulations",
         tuning, thresholds, refbuf, transfer, divider, setup.params,
-        sources={"netlist": str(setup.netlist), "vdd": setup.vdd, "temp": setup.temp})
-
-    noise = noise_module()
-    measured = None
-    if noise is not None:
-        band, fine = params.channel(frequency)
-        measured = noise.measure(setup, setup.folder / "noise", band, int(round(fine)))
-        params.noise = measured
+        sources={"netlist": str(setup.netlist), "vdd": setup.vdd, "temp": setup.temp}, noise=measured)
     params.save(setup.folder / f"model_{setup.corner}.json")
 
     presets = runs.loop_presets(params, runs.BANDWIDTH_FCW)
@@ -112,36 +130,43 @@ def main():
     clock = spice.cpu_seconds()
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         tones = pool.submit(runs.bandwidth_curve, params)
-        spur = pool.submit(runs.spur_run, params)
+        quiet = pool.submit(runs.spur_run, params)
+        noisy = pool.submit(runs.spur_run, params, noise_sequences=spur_noise(params, noise)) if noise else None
+        jitter_figures = jitter(params, pool, noise, measured) if noise else None
         frequencies, gains = tones.result()
-        found, gain_words = spur.result()
-        jitter_figures = jitter(params, pool, noise, measured) if noise is not None else None
+        found, gain_words = (noisy or quiet).result()
+        found_quiet, _ = quiet.result()
 
     with open(setup.folder / "transfer.csv", "w") as file:
         file.write("f_mhz,gain\n")
         file.writelines(f"{f / 1e6:.4f},{g:.5f}\n" for f, g in zip(frequencies, gains))
     figure("bandwidth_mhz", figures.bandwidth(frequencies, gains) / 1e6)
     figure("peaking_db", 20 * math.log10(float(np.max(gains))), 2)
+    figure("bandwidth_linear_mhz", linear.bandwidth(linear.LinearLoop(params, presets)) / 1e6)
 
     spur_frequency = max(found, key=found.get)
     print(f"worst fractional spur at {spur_frequency / 1e6:.4f} MHz", flush=True)
     figure("spur_dbc", found[spur_frequency], 2)
     figure("spur_first_dbc", found[1 / (runs.SPUR_PERIOD * params.ref_period)], 2)
     settled = gain_words[-runs.SPUR_PERIOD * 64:] / 256
+    figure("spur_quiet_dbc", max(found_quiet.values()), 2)
     figure("dtc_gain_codes", float(np.mean(settled)), 2)
     figure("dtc_gain_wander_codes", float(np.ptp(settled)), 3)
 
     if jitter_figures is None:
         print("jitter_ps is not printed: rxpll.noise is not in this build", flush=True)
     else:
-        rms, ratio, outputs = jitter_figures
+        rms, predicted, ratio, outputs = jitter_figures
         for name, value in rms.items():
-            print(f"jitter of {name}: {value * 1e12:.3f} ps rms", flush=True)
-        figure("jitter_sum_ratio", ratio)
-        if abs(ratio - 1) > SUM_TOLERANCE:
-            raise spice.SimulationError(f"the noisy run's jitter is {ratio:.2f} times the sum of its sources")
-        noise_module().plot_by_source({name: outputs[name] for name in rms if name != "all"},
-                                      params.ref_period, setup.folder / "phase_noise.png")
+            print(f"jitter of the model run with {name}: {value * 1e12:.3f} ps rms", flush=True)
+        for name, value in predicted.items():
+            print(f"jitter of {name} through the linear loop: {value * 1e12:.3f} ps rms", flush=True)
+        figure("jitter_linear_ps", math.sqrt(sum(value ** 2 for value in predicted.values())) * 1e12)
+        figure("jitter_linear_ratio", ratio)
+        if not 1 / SUM_FACTOR <= ratio <= SUM_FACTOR:
+            raise spice.SimulationError(f"the noisy run's jitter is {ratio:.2f} times the linear sum of its sources")
+        noise.plot_by_source({name: outputs[name] for name in rms if name != "all"},
+                             params.ref_period, setup.folder / "phase_noise.png")
         figure("jitter_ps", rms["all"] * 1e12)
     print(f"CPU time of the model runs: {spice.cpu_seconds() - clock:.1f} s", flush=True)
     spice.cpu_report("model")

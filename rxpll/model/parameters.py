@@ -94,11 +94,7 @@ class Parameters:
 
     def channel(self, frequency):
         """BAND whose mid code is nearest the frequency, and the FINE nearest it there, as a real number."""
-        band = int(np.argmin(np.abs(self.frequencies[:, FINES // 2] - frequency)))
-        curve = self.frequencies[band]
-        if not curve[0] <= frequency <= curve[-1]:
-            raise ParameterError(f"{frequency / 1e9:.4f} GHz is outside band {band}")
-        return band, float(np.interp(frequency, curve, np.arange(FINES)))
+        return channel(self.frequencies, frequency)
 
     # Files
 
@@ -175,7 +171,19 @@ def fit_bands(points):
     return rows
 
 
-def filter_time_constants(r_scale, c_scale):
-    """Time constants of the DCO's bias filter, in and out of bypass, from its R, C and switch."""
-    resistor, capacitor, switch = 2e6, 1.5e-12, 20e3
-    return resistor * r_scale * capacitor * c_scale, switch * capacitor * c_scale
+def channel(frequencies, frequency):
+    """BAND whose mid code is nearest the frequency, and the FINE that reaches it there, as a real number."""
+    band = int(np.argmin(np.abs(frequencies[:, FINES // 2] - frequency)))
+    curve = frequencies[band]
+    if np.any(np.diff(curve) <= 0):
+        raise ParameterError(f"band {band} does not rise with FINE")
+    if not curve[0] <= frequency <= curve[-1]:
+        raise ParameterError(f"{frequency / 1e9:.4f} GHz is outside band {band}")
+    return band, float(np.interp(frequency, curve, np.arange(FINES)))
+
+
+def channel_code(band_coefficients, frequency):
+    """(BAND, FINE) codes nearest the frequency, from band coefficients as fit_bands gives them."""
+    frequencies = np.array([np.polyval(row, np.arange(FINES)) for row in band_coefficients])
+    band, fine = channel(frequencies, frequency)
+    return band, int(round(fine))

@@ -16,6 +16,9 @@ LMS_STEP = 16
 BANDWIDTH_FCW = 18.5
 SPUR_FCW = 18.03125
 SPUR_PERIOD = 32
+SPUR_SETTLE = 30000
+SPUR_QUIET_PERIODS = 256
+SPUR_NOISY_PERIODS = 2048
 
 SETTLE_CYCLES = 1000
 TONE_PERIODS = 8
@@ -102,14 +105,20 @@ def bandwidth_curve(params, pool_map=map):
     return frequencies, np.abs(np.array(gains))
 
 
-def spur_run(params, settle_cycles=30000, window_periods=256, gain_error=0.1):
+def spur_run(params, settle_cycles=None, window_periods=None, gain_error=0.1, noise_sequences=None):
     """Fractional spurs at 4.5078125 GHz, the LMS started 10% off and left to settle.
 
-    Returns the spur family {frequency: dBc}, and the DTC gain word through the run.
+    Without noise the TDC reads zero for any error below half a step, so the DTC's INL can hide
+    in its dead zone. The ring's own noise dithers the TDC, and the noisy run has a longer
+    window to hold its noise floor under the spurs. Returns the spur family {frequency: dBc}
+    and the DTC gain word through the run.
     """
     presets = loop_presets(params, SPUR_FCW, 1 + gain_error, LMS_STEP)
+    settle_cycles = SPUR_SETTLE if settle_cycles is None else settle_cycles
+    if window_periods is None:
+        window_periods = SPUR_QUIET_PERIODS if noise_sequences is None else SPUR_NOISY_PERIODS
     window = SPUR_PERIOD * window_periods
-    record = Loop(params, presets).run(settle_cycles + window)
+    record = Loop(params, presets, noise=noise_sequences).run(settle_cycles + window)
     output = np.array(record.output[settle_cycles:settle_cycles + window])
     found = figures.spurs(output, output_frequency(presets, params), SPUR_PERIOD, params.ref_period)
     return found, np.array(record.gain)
