@@ -91,6 +91,9 @@ def test_filter_sign_and_gains():
     late = (1 << 20) - 1  # 20 ones, error +4
     logic.clock(late, 0)
     logic.clock(0x0000FFFF, 0)
+    # the decoder holds the sample one more edge, so the filter takes it at the third edge
+    assert logic.control == 125 << 16
+    logic.clock(0x0000FFFF, 0)
     # integral gains 4 * 0.0625, and the proportional 4 * 0.25 rides on it
     assert logic.control == (125 << 16) + (1 << 16) + (1 << 14)
     logic.clock(0x0000FFFF, 0)
@@ -112,10 +115,14 @@ def test_lms_moves_the_gain_the_right_way():
     start = twin.gain_word(400)
     late = twin.run_on_errors(presets, [1] * 40)[:, 4]
     early = twin.run_on_errors(presets, [-1] * 40)[:, 4]
-    # updates from CKL 1 on: two at r = 0 (+128 each), then r = 1/4, 1/2, 3/4, 0 (+64, 0, -64, +128)
-    # for 37 edges. A late error at small residues means too little DTC delay, so the gain grows.
-    assert late[-1] - start == 2 * 128 + 9 * 128 + 64
-    assert early[-1] - start == -(2 * 128 + 9 * 128 + 64)
+    # four updates at the reset residue 0 (+128 each), then r = 1/4, 1/2, 3/4, 0 (+64, 0, -64, +128)
+    # for 36 edges. A late error at small residues means too little DTC delay, so the gain grows.
+    assert late[-1] - start == 4 * 128 + 9 * 128
+    assert early[-1] - start == -(4 * 128 + 9 * 128)
+    # the step is rounded down before its sign is applied, as in the RTL
+    odd = twin.Presets.from_values(18.25, 20, 125, 400, 0, 0, lms_step=3)
+    assert twin.run_on_errors(odd, [1] * 5)[:, 4][-1] - start == 4 * 1 + 0
+    assert twin.run_on_errors(odd, [-1] * 5)[:, 4][-1] - start == -(4 * 1 + 0)
 
 
 def test_run_on_errors_rejects_garbage():

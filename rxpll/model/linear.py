@@ -10,7 +10,7 @@ from rxpll.model import logic as twin
 class LinearLoop:
     """Loop transfer per reference cycle with the TDC, the PI filter and the write timing.
 
-    A FINE word written at CKL k from the error of CKL k-1 moves the ring for the share rho of
+    A FINE word written at CKL k from the sample of CKL k-2 moves the ring for the share rho of
     the cycle that is left before REF k+1, and for all of the next. c is the time a FINE code
     moves the output in one reference cycle, K·T_ref·T.
     """
@@ -30,7 +30,7 @@ class LinearLoop:
         inverse = 1 / z
         controller = self.alpha + self.beta / (1 - inverse)
         landing = self.rho + (1 - self.rho) * inverse
-        return (self.c / self.step) * controller * inverse ** 2 * landing / (1 - inverse)
+        return (self.c / self.step) * controller * inverse ** 3 * landing / (1 - inverse)
 
     def reference_transfer(self, frequency):
         loop = self.open_loop(frequency)

@@ -9,7 +9,7 @@ FRACTION = 1 << FRACTION_BITS
 CODE_MAX = 1023
 FINE_MAX = 255
 CONTROL_TOP = FINE_MAX << 16
-GAIN_MAX = (1 << 19) - 1
+GAIN_LIMIT = CODE_MAX << 8
 ERROR_LIMIT = 16
 
 
@@ -68,11 +68,12 @@ class Presets:
 
 
 class Logic:
-    """Registers of the logic after each CKL edge.
+    """Registers of the logic in tracking after each CKL edge.
 
     After CKL edge k, p is the modulus of the division that ends at REF edge k+2, code is the
-    DTC code for REF edge k+2 (the DTC register takes it at START k+1), error is the sample
-    taken at CKL k, and fine comes from the error sampled at CKL k-1.
+    DTC code for REF edge k+2 (the DTC register takes it at START k+1), and error is the TDC
+    sample of CKL edge k-1, which the decoder holds one more edge to line it up with the STOP
+    count. FINE written at CKL edge k therefore comes from the sample of CKL edge k-2.
     """
 
     def __init__(self, presets):
@@ -89,14 +90,14 @@ class Logic:
         self.residue = 0
         self.p = modulus_base(presets.fcw >> FRACTION_BITS)
         self.code = scaled_code(self.gain, 0)
-        # residues of the divisions now in flight, oldest first
-        self.residues = [0, 0, 0]
+        # accumulator residues of the last four edges, oldest first
+        self.residues = [0, 0, 0, 0]
 
+        self.sampled_ones = ERROR_LIMIT
         self.error = 0
-        self.stop_count = 0
         self.stop_samples = [0, 0]
         self.last_count = 0
-        self.stop_missing = 1
+        self.stop_missing = 0
 
         self.integral = presets.fine
         self.control = presets.fine
@@ -108,59 +109,58 @@ class Logic:
     # Loop filter
 
     def filter_step(self, error):
+        """One edge of the PI filter in tracking (run high, gear low), or held with run low."""
         if self.enable:
             integral = clamp_control(self.integral + error * self.beta)
             proportional = (error * self.alpha) << 4
         else:
-            integral = self.presets.fine
+            integral = self.integral
             proportional = 0
         control = clamp_control(integral + proportional)
 
-        # MASH 1-1 on the fraction
+        # MASH 1-1 on the fraction, cleared at a rail
         first_sum = self.first_residue + (control & 0xFFFF)
         second_sum = self.second_residue + (first_sum & 0xFFFF)
         dither = (first_sum >> 16) + (second_sum >> 16) - self.second_carry
-        fine = min(max((control >> 16) + dither, 0), FINE_MAX)
-
-        self.integral, self.control = integral, control
-        if self.enable:
-            self.first_residue, self.second_residue, self.second_carry = (first_sum & 0xFFFF, second_sum & 0xFFFF,
-                                                                          second_sum >> 16)
-            self.fine = fine
-        else:
+        self.fine = min(max((control >> 16) + dither, 0), FINE_MAX)
+        if control in (0, CONTROL_TOP):
             self.first_residue = self.second_residue = self.second_carry = 0
-            self.fine = self.presets.fine >> FRACTION_BITS
+        else:
+            self.first_residue, self.second_residue = first_sum & 0xFFFF, second_sum & 0xFFFF
+            self.second_carry = second_sum >> 16
+        self.integral, self.control = integral, control
 
     # DTC gain calibration
 
-    def lms_step_update(self, error, residue):
-        """gain += mu * sign(e) * (1/2 - r), with (1/2 - r) as a signed u0.16 word."""
-        if not self.lms_step or self.cal_fail:
+    def lms_update(self, error, residue):
+        """gain += mu * sign(e) * (1/2 - r), mu in u8.8, (1/2 - r) in s0.16."""
+        if not self.lms_step or self.cal_fail or error == 0:
             return
-        delta = (self.lms_step * sign(error) * ((FRACTION >> 1) - residue)) >> FRACTION_BITS
-        gain = self.gain + delta
-        if gain < 0 or gain > GAIN_MAX or scaled_code(gain, 0) >= CODE_MAX:
+        step = (self.lms_step * ((FRACTION >> 1) - residue)) >> FRACTION_BITS
+        gain = self.gain + step if error > 0 else self.gain - step
+        if gain < 0 or gain > GAIN_LIMIT:
             self.cal_fail = 1
-            return
-        self.gain = gain
+        else:
+            self.gain = gain
 
     # One CKL edge
 
     def clock(self, q, stop_count):
         """Sample the latches and the STOP count at one CKL edge and update every register."""
         error = self.error
-        measured_residue = self.residues[0]
+        gain = self.gain
 
         self.filter_step(error)
-        self.lms_step_update(error, measured_residue)
+        self.lms_update(error, self.residues[0])
 
         total = self.residue + (self.fcw & 0xFFFF)
         self.residue = total & 0xFFFF
         self.p = modulus_base(self.fcw >> FRACTION_BITS) + (total >> FRACTION_BITS)
-        self.code = scaled_code(self.gain, self.residue)
+        self.code = scaled_code(gain, self.residue)
         self.residues = self.residues[1:] + [self.residue]
 
-        self.error = ordered_ones(q) - ERROR_LIMIT
+        self.error = self.sampled_ones - ERROR_LIMIT
+        self.sampled_ones = ordered_ones(q)
         self.last_count = self.stop_samples[1]
         self.stop_samples = [stop_count & 0xF, self.stop_samples[0]]
         self.stop_missing = int(self.stop_samples[1] == self.last_count)
@@ -172,8 +172,9 @@ class Logic:
 def run_on_errors(presets, errors):
     """Codes of the twin driven by a recorded error sequence instead of TDC samples.
 
-    errors[k] is the decoder's error word after CKL edge k (-16 to +16). Returns an array with
-    one row per CKL edge of (fine, code, p, control, gain) after that edge.
+    errors[k] is the error word (-16 to +16) on the decoder's output just before CKL edge k,
+    which the filter and the LMS take at that edge. Returns an array with one row per CKL edge
+    of (fine, code, p, control, gain) after that edge.
     """
     errors = np.asarray(errors)
     if errors.ndim != 1 or not np.issubdtype(errors.dtype, np.integer):
@@ -183,8 +184,7 @@ def run_on_errors(presets, errors):
     logic = Logic(presets)
     rows = []
     for error in errors:
-        ones = int(error) + ERROR_LIMIT
-        q = (1 << ones) - 1 if ones < 32 else 0xFFFFFFFF
-        logic.clock(q, 0)
+        logic.error = int(error)
+        logic.clock(0x0000FFFF, 0)
         rows.append((logic.fine, logic.code, logic.p, logic.control, logic.gain))
     return np.array(rows, dtype=np.int64)

@@ -8,9 +8,13 @@ from rxpll.model import figures
 from rxpll.model import logic as twin
 from rxpll.model.loop import Loop
 
-LOOP_GAIN = 0.06
-# The RTL presets, 0.200 and 0.0030 FINE codes a TDC step, put the integral zero near 0.6 MHz
-BETA_SHARE = (197 / 65536) / (819 / 4096)
+# The RTL's reset presets: ALPHA 0.200 (u4.12), BETA 0.0030 (u0.16) and a nominal loop gain of
+# 0.288 TDC steps per FINE code (u4.12). The logic scales both gains by nominal over measured.
+ALPHA_PRESET = 819
+BETA_PRESET = 197
+LOOP_GAIN_NOMINAL = 1180
+LOOP_GAIN = ALPHA_PRESET * LOOP_GAIN_NOMINAL / 4096 ** 2
+# u8.8, a sixteenth of a code a step at |1/2 - r| = 1
 LMS_STEP = 16
 
 BANDWIDTH_FCW = 18.5
@@ -58,17 +62,21 @@ def step_response(params, presets, code_step, cycles, step_cycle=7, enable_cycle
 
 
 def loop_presets(params, fcw, gain_scale=1.0, lms_step=0):
-    """Register words at a channel, with ALPHA and BETA set for a per-cycle loop gain of 0.06.
+    """Register words at a channel, with ALPHA and BETA scaled as the logic's normalisation does.
 
-    The loop gain in TDC steps per FINE code is K·T_ref·T/Δ, as the logic measures it, and the
-    DTC gain is the period over the DTC's mean step.
+    The loop gain in TDC steps per FINE code per cycle is K·T_ref·T/Δ, and the logic divides the
+    presets times the nominal gain by it, so G stays at 0.2 × 0.288. The DTC gain is the period
+    over the DTC's mean step.
     """
     frequency = fcw / params.ref_period
     band, fine = params.channel(frequency)
-    per_code = params.fine_gain(band, int(round(fine))) * params.ref_period / (frequency * params.tdc_step)
-    alpha = LOOP_GAIN / per_code
+    measured = params.fine_gain(band, int(round(fine))) * params.ref_period / (frequency * params.tdc_step)
+    measured_word = max(round(measured * 4096), 1)
+    alpha = min(ALPHA_PRESET * LOOP_GAIN_NOMINAL // measured_word, 0xFFFF)
+    beta = min(BETA_PRESET * LOOP_GAIN_NOMINAL // measured_word, 0xFFFF)
     gain = gain_scale / (frequency * params.dtc_step)
-    return twin.Presets.from_values(fcw, band, fine, gain, alpha, alpha * BETA_SHARE, lms_step)
+    return twin.Presets(twin.fcw_word(fcw), band, round(fine * twin.FRACTION), twin.gain_word(gain), alpha, beta,
+                        lms_step)
 
 
 def output_frequency(presets, params):
