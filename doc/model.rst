@@ -75,7 +75,7 @@ Note that the ring's frequency during a cold start is taken as proportional to t
 Logic twin
 ----------
 
-``rxpll.model.logic.Logic`` repeats the tracking logic word for word: the accumulator one cycle ahead, the DTC code gain·(1 − r) rounded from u11.8 times u1.16, the decoder's count of ones less 16, the PI filter on u8.16 words with ALPHA in u4.12 and BETA in u0.16, its MASH 1-1 dither, and the sign-sign LMS gain += μ·sign(e)·(1/2 − r). ``run_on_errors`` drives it from a recorded error sequence and returns FINE, the DTC code, P, the filter word and the gain after each CKL edge, which is what the logic bench compares with the RTL.
+``rxpll.model.logic.Logic`` repeats the tracking logic of ``rtl/`` word for word: the accumulator one cycle ahead, the DTC code gain·(1 − r) rounded from u11.8 times u1.16 with the gain as it was before the edge, the decoder's count of ones less 16 held one more edge, the PI filter on u8.16 words with ALPHA in u4.12 and BETA in u0.16, its MASH 1-1 dither (cleared at a rail), and the sign-error LMS of ``dtc_cal``, gain ± ⌊μ·(1/2 − r)⌋ with μ in u8.8 and cal_fail outside 0 to 1023 codes. ``run_on_errors`` drives it from a recorded error sequence (the decoder's output just before each CKL edge) and returns FINE, the DTC code, P, the filter word and the gain after each edge, which is what the logic bench compares with the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -87,27 +87,27 @@ Logic twin
    * - ``code``
      - DTC code for REF edge *k*\ +2, taken by the DTC at START *k*\ +1
    * - ``error``
-     - Sample taken at CKL edge *k*, less 16
+     - Sample taken at CKL edge *k*\ −1, less 16
    * - ``fine``
-     - Filter output from the error sampled at CKL edge *k*\ −1
+     - Filter output from the sample of CKL edge *k*\ −2
    * - ``gain``
-     - LMS update from the error of CKL edge *k*\ −1 and the residue of the division it measured
+     - LMS update from the same error and the residue of the division it measured (REF edge *k*\ −2)
 
 The sequencer, the coarse phase and lock detection are not in the twin. The long runs of the model start in tracking, and the logic bench runs those parts in the RTL around the model.
 
 Runs and figures
 ----------------
 
-The bench sets ALPHA so that the loop gain per cycle is G = α·K·T\ :sub:`ref`·T/Δ = 0.06, with K and Δ from the fit at the channel, and BETA at 0.015 of ALPHA, which puts the integral zero near 0.6 MHz. This is what the logic's gain normalisation does with its own measurement.
+The bench scales ALPHA and BETA as the logic's gain normalisation does: each preset (0.200 and 0.0030) is multiplied by the nominal loop gain (0.288 TDC steps per FINE code) and divided by the real one, K·T\ :sub:`ref`·T/Δ, with K and Δ from the fit at the channel. The loop gain per cycle is then G = 0.2 × 0.288 = 0.058, and the integral zero sits near 0.6 MHz. The logic measures its loop gain to about 2%, and the model takes it exactly.
 
 Bandwidth
-   Fractional mode at FCW 18.5 (4.625 GHz), without noise. REF is phase modulated with a sine of four TDC steps at 16 frequencies from 0.4 to 20 MHz, each a whole number of reference cycles long. After 1000 cycles of settling, |*H*| is the output's component over the stimulus's over eight periods. ``bandwidth_mhz`` is where |*H*| first falls through 1/√2, interpolated in log frequency.
+   Fractional mode at FCW 18.5 (4.625 GHz), without noise. REF is phase modulated with a sine of four TDC steps at 16 frequencies from 0.4 to 20 MHz, each a whole number of reference cycles long. After 1000 cycles of settling, |*H*| is the output's component over the stimulus's over eight periods. ``bandwidth_mhz`` is where |*H*| first falls through 1/√2, interpolated in log frequency. ``bandwidth_linear_mhz`` is the same point of the linear loop, as a check on both.
 
 Spur
-   FCW 18.03125 (4.5078125 GHz), without noise, the DTC gain started 10% high with the LMS on (μ = 16/256 of a code). After 30000 cycles the output's time error is taken over 256 periods of 32 cycles, and every tone of the family (7.8125 MHz and its harmonics up to 125 MHz) is read. A time error of amplitude *a* is a phase of 2π·*f*\ :sub:`out`·*a*, whose sidebands sit at (π·*f*\ :sub:`out`·*a*)². ``spur_dbc`` is the worst tone, and ``spur_first_dbc`` the one at 7.8125 MHz.
+   FCW 18.03125 (4.5078125 GHz), the DTC gain started 10% high with the LMS on (μ = 16/256 of a code, word 16 in u8.8). After 30000 cycles the output's time error is read over whole 32-cycle periods, and every tone of the family (7.8125 MHz and its harmonics up to 125 MHz) is taken. A time error of amplitude *a* is a phase of 2π·*f*\ :sub:`out`·*a*, whose sidebands sit at (π·*f*\ :sub:`out`·*a*)². ``spur_dbc`` is the worst tone of a run with the ring's, the bias path's and the edges' noise (2048 periods, so the noise floor per tone stays low), and ``spur_quiet_dbc`` the same without noise (256 periods). We give the noisy figure because a quiet TDC reads zero for any error under half a step, so a DTC INL of a few tenths of a ps can hide in that dead zone, while the ring's own noise dithers it as it will on silicon. ``spur_first_dbc`` is the tone at 7.8125 MHz.
 
 Jitter
-   FCW 18.5 with the seeded noise sequences of ``rxpll.noise`` (seed 1), 100000 cycles after settling, integrated from 10 kHz to 100 MHz. The same run is repeated with each source alone and with no noise at all. The quiet run holds the TDC, DTC and DAC quantization, each source's own share is its run less that in power, and the noisy run must agree with the root sum square of the shares within 25%, or the bench fails.
+   FCW 18.5 with the seeded noise sequences of ``rxpll.noise`` (seed 1), 100000 cycles after 1000 of settling, integrated from 10 kHz to 100 MHz. The same run is repeated with each source alone and with no noise, for the plot of phase noise by source. As a check the open-loop spectrum of each source is taken through the linear loop (``rxpll.model.linear``, with the same gains, the two-edge decoder and filter latency and the write's landing inside the division), the TDC's and the dithered FINE DAC's quantization are added, and the sum in power is integrated over the same band. The bench fails when the noisy run and that sum differ by more than a factor of 2, and prints the ratio. The TDC's 3 ps step is coarse against the noise, so the two are not expected to agree closely.
 
 Step response
    ``rxpll.model.step_response(params, presets, code_step, cycles)`` repeats the loop bench's transistor step. The loop starts open from the presets, its starting phase is placed so that the error about CKL edge 4 is zero, the loop closes at CKL edge 4 and the DTC code is offset by ``code_step`` from CKL edge 7 on. It returns STOP − START − centre for every REF edge.

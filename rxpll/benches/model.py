@@ -37,7 +37,8 @@ def tuning_group(setup, group):
 def measure_blocks(setup, frequency, noise):
     """Every block measurement of the corner, each in its own folder and ngspice process.
 
-    The ring's noise is measured at the channel's codes, so it waits for the tuning points.
+    The ring's noise is measured at the channel's codes once the other blocks are done, with the
+    same number of processes.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         tuning = [pool.submit(tuning_group, setup, group) for group in range(TUNING_GROUPS)]
@@ -48,10 +49,12 @@ def measure_blocks(setup, frequency, noise):
         points = {}
         for part in tuning:
             points.update(part.result())
+        found = (points, thresholds.result(), refbuf.result(), transfer.result(), divider.result())
+    measured = None
+    if noise:
         band, fine = parameters.channel_code(parameters.fit_bands(points), frequency)
-        measured = pool.submit(noise.measure, setup, setup.folder / "noise", band, fine, 1) if noise else None
-        return (points, thresholds.result(), refbuf.result(), transfer.result(), divider.result(),
-                measured.result() if measured else None)
+        measured = noise.measure(setup, setup.folder / "noise", band, fine, WORKERS)
+    return found + (measured,)
 
 
 def noise_module():
