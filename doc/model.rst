@@ -104,7 +104,7 @@ Bandwidth
    Fractional mode at FCW 18.5 (4.625 GHz), without noise. REF is phase modulated with a sine of four TDC steps at 16 frequencies from 0.4 to 20 MHz, each a whole number of reference cycles long. After 1000 cycles of settling, |*H*| is the output's component over the stimulus's over eight periods. ``bandwidth_mhz`` is where |*H*| first falls through 1/√2, interpolated in log frequency. ``bandwidth_linear_mhz`` is the same point of the linear loop, as a check on both.
 
 Spur
-   FCW 18.03125 (4.5078125 GHz), the DTC gain started 10% high with the LMS on (μ = 16/256 of a code, word 16 in u8.8). After 30000 cycles the output's time error is read over whole 32-cycle periods, and every tone of the family (7.8125 MHz and its harmonics up to 125 MHz) is taken. A time error of amplitude *a* is a phase of 2π·*f*\ :sub:`out`·*a*, whose sidebands sit at (π·*f*\ :sub:`out`·*a*)². ``spur_dbc`` is the worst tone of a run with the ring's, the bias path's and the edges' noise (2048 periods, so the noise floor per tone stays low), and ``spur_quiet_dbc`` the same without noise (256 periods). We give the noisy figure because a quiet TDC reads zero for any error under half a step, so a DTC INL of a few tenths of a ps can hide in that dead zone, while the ring's own noise dithers it as it will on silicon. ``spur_first_dbc`` is the tone at 7.8125 MHz.
+   FCW 18.03125 (4.5078125 GHz), the DTC gain started 10% high with the LMS on (μ = 16/256 of a code, word 16 in u8.8). After 30000 cycles the output's time error is read over whole 32-cycle periods, and every tone of the family (7.8125 MHz and its harmonics up to 125 MHz) is taken. A time error of amplitude *a* is a phase of 2π·*f*\ :sub:`out`·*a*, whose sidebands sit at (π·*f*\ :sub:`out`·*a*)². ``spur_dbc`` is the worst tone of a run with the ring's, the bias path's and the edges' noise (2048 periods, so the noise floor per tone stays low), and ``spur_quiet_dbc`` the same without noise (256 periods). We give the noisy figure because a quiet TDC reads zero for any error under half a step, so a DTC INL of a few tenths of a ps can hide in that dead zone, while the ring's own noise dithers it as it will on silicon. ``spur_first_dbc`` is the tone at 7.8125 MHz, and ``spur_floor_dbc`` what the noise alone puts in a tone's bin beside the worst one. A spur within a few dB of the floor is the floor.
 
 Jitter
    FCW 18.5 with the seeded noise sequences of ``rxpll.noise`` (seed 1), 100000 cycles after 1000 of settling, integrated from 10 kHz to 100 MHz. The same run is repeated with each source alone and with no noise, for the plot of phase noise by source. As a check the open-loop spectrum of each source is taken through the linear loop (``rxpll.model.linear``, with the same gains, the two-edge decoder and filter latency and the write's landing inside the division), the TDC's and the dithered FINE DAC's quantization are added, and the sum in power is integrated over the same band. The bench fails when the noisy run and that sum differ by more than a factor of 2, and prints the ratio. The TDC's 3 ps step is coarse against the noise, so the two are not expected to agree closely.

@@ -95,3 +95,16 @@ def test_sum_ratio():
         figures.sum_ratio(1.0, [])
     with pytest.raises(figures.FigureError):
         figures.sum_ratio(1.0, [math.nan])
+
+
+def test_tone_floor_of_white_noise():
+    # each bin of white noise holds count·sigma², as much as a tone of amplitude 2·sigma/sqrt(count)
+    rng = np.random.default_rng(1)
+    count, sigma, f_out = 32 * 512, 1e-12, 4.5e9
+    noise = rng.normal(scale=sigma, size=count)
+    expected = 20 * math.log10(math.pi * f_out * 2 * sigma / math.sqrt(count))
+    floor = figures.tone_floor(noise + cosine(1e-12, 32, count), f_out, 32, REF_PERIOD, 1 / (32 * REF_PERIOD))
+    assert floor == pytest.approx(expected, abs=1.0)
+    assert floor < figures.spurs(noise + cosine(1e-12, 32, count), f_out, 32, REF_PERIOD)[1 / (32 * REF_PERIOD)] - 20
+    with pytest.raises(figures.FigureError):
+        figures.tone_floor(noise[:-1], f_out, 32, REF_PERIOD, 1 / (32 * REF_PERIOD))

@@ -1,11 +1,13 @@
 """Model bench: block measurements at the corner, the model's parameters, and its figures."""
 
+import argparse
 import concurrent.futures
 import importlib
 import importlib.util
 import math
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -119,7 +121,13 @@ def main():
         tuning, thresholds, refbuf, transfer, divider, setup.params,
         sources={"netlist": str(setup.netlist), "vdd": setup.vdd, "temp": setup.temp}, noise=measured)
     params.save(setup.folder / f"model_{setup.corner}.json")
+    model_figures(params, setup.folder, noise if measured else None)
 
+
+def model_figures(params, folder, noise):
+    """Print the model's figures from one corner's parameters."""
+    frequency = runs.BANDWIDTH_FCW / parameters.REF_PERIOD
+    measured = params.noise
     presets = runs.loop_presets(params, runs.BANDWIDTH_FCW)
     print(f"channel at {frequency / 1e9:.4f} GHz: band {presets.band}, FINE {presets.fine / 65536:.3f}, "
           f"ALPHA word {presets.alpha}, BETA word {presets.beta}, DTC gain word {presets.dtc_gain}", flush=True)
@@ -137,10 +145,10 @@ def main():
         noisy = pool.submit(runs.spur_run, params, noise_sequences=spur_noise(params, noise)) if noise else None
         jitter_figures = jitter(params, pool, noise, measured) if noise else None
         frequencies, gains = tones.result()
-        found, gain_words = (noisy or quiet).result()
-        found_quiet, _ = quiet.result()
+        found, floor, gain_words = (noisy or quiet).result()
+        found_quiet, _, _ = quiet.result()
 
-    with open(setup.folder / "transfer.csv", "w") as file:
+    with open(Path(folder) / "transfer.csv", "w") as file:
         file.write("f_mhz,gain\n")
         file.writelines(f"{f / 1e6:.4f},{g:.5f}\n" for f, g in zip(frequencies, gains))
     figure("bandwidth_mhz", figures.bandwidth(frequencies, gains) / 1e6)
@@ -151,6 +159,7 @@ def main():
     print(f"worst fractional spur at {spur_frequency / 1e6:.4f} MHz", flush=True)
     figure("spur_dbc", found[spur_frequency], 2)
     figure("spur_first_dbc", found[1 / (runs.SPUR_PERIOD * params.ref_period)], 2)
+    figure("spur_floor_dbc", floor, 2)
     settled = gain_words[-runs.SPUR_PERIOD * 64:] / 256
     figure("spur_quiet_dbc", max(found_quiet.values()), 2)
     figure("dtc_gain_codes", float(np.mean(settled)), 2)
@@ -169,15 +178,27 @@ def main():
         if not 1 / SUM_FACTOR <= ratio <= SUM_FACTOR:
             raise spice.SimulationError(f"the noisy run's jitter is {ratio:.2f} times the linear sum of its sources")
         noise.plot_by_source({name: outputs[name] for name in rms if name != "all"},
-                             params.ref_period, setup.folder / "phase_noise.png")
+                             params.ref_period, Path(folder) / "phase_noise.png")
         figure("jitter_ps", rms["all"] * 1e12)
     print(f"CPU time of the model runs: {spice.cpu_seconds() - clock:.1f} s", flush=True)
-    spice.cpu_report("model")
+
+
+def rerun(arguments):
+    """The model's figures again from a saved parameter set, with no block simulation."""
+    parser = argparse.ArgumentParser(description=rerun.__doc__)
+    parser.add_argument("--parameters", required=True, help="model_CORNER.json from an earlier run")
+    parser.add_argument("--folder", required=True, help="folder for the transfer curve and the plot")
+    options = parser.parse_args(arguments)
+    params = parameters.Parameters.load(options.parameters)
+    Path(options.folder).mkdir(parents=True, exist_ok=True)
+    print(f"model figures from the parameters in {options.parameters}, no block simulated in this run")
+    model_figures(params, options.folder, noise_module() if params.noise else None)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        rerun(sys.argv[1:]) if sys.argv[1:] else main()
+        spice.cpu_report("model")
     except (spice.SimulationError, measure.MeasureError, lock.LockError, figures.FigureError,
             parameters.ParameterError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

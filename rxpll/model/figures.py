@@ -91,6 +91,24 @@ def spurs(time_error, f_out, period_cycles, ref_period):
     return found
 
 
+def tone_floor(time_error, f_out, period_cycles, ref_period, frequency, span=16):
+    """dBc that noise alone gives a tone at frequency, from the mean power of the span bins on
+    either side that hold no spur of the family."""
+    time_error = _sequence(time_error, "time error", least=period_cycles)
+    count = time_error.size
+    if count % period_cycles:
+        raise FigureError(f"{count} samples are not a whole number of {period_cycles}-sample periods")
+    spectrum = np.fft.rfft(time_error - np.mean(time_error))
+    centre = int(round(frequency * ref_period * count))
+    family = count // period_cycles
+    bins = [centre + offset for offset in range(-span, span + 1)
+            if offset and 0 < centre + offset < spectrum.size and (centre + offset) % family]
+    if len(bins) < span:
+        raise FigureError("too few bins beside the tone to read the noise floor")
+    amplitude = 2 * math.sqrt(float(np.mean(np.abs(spectrum[bins]) ** 2))) / count
+    return 20 * math.log10(max(math.pi * f_out * amplitude, 1e-30))
+
+
 def worst_spur(time_error, f_out, period_cycles, ref_period):
     """(frequency, dBc) of the largest spur of the family."""
     found = spurs(time_error, f_out, period_cycles, ref_period)

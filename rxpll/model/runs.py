@@ -119,7 +119,7 @@ def spur_run(params, settle_cycles=None, window_periods=None, gain_error=0.1, no
     Without noise the TDC reads zero for any error below half a step, so the DTC's INL can hide
     in its dead zone. The ring's own noise dithers the TDC, and the noisy run has a longer
     window to hold its noise floor under the spurs. Returns the spur family {frequency: dBc}
-    and the DTC gain word through the run.
+    the noise floor at the worst tone in dBc, and the DTC gain word through the run.
     """
     presets = loop_presets(params, SPUR_FCW, 1 + gain_error, LMS_STEP)
     settle_cycles = SPUR_SETTLE if settle_cycles is None else settle_cycles
@@ -128,8 +128,10 @@ def spur_run(params, settle_cycles=None, window_periods=None, gain_error=0.1, no
     window = SPUR_PERIOD * window_periods
     record = Loop(params, presets, noise=noise_sequences).run(settle_cycles + window)
     output = np.array(record.output[settle_cycles:settle_cycles + window])
-    found = figures.spurs(output, output_frequency(presets, params), SPUR_PERIOD, params.ref_period)
-    return found, np.array(record.gain)
+    f_out = output_frequency(presets, params)
+    found = figures.spurs(output, f_out, SPUR_PERIOD, params.ref_period)
+    floor = figures.tone_floor(output, f_out, SPUR_PERIOD, params.ref_period, max(found, key=found.get))
+    return found, floor, np.array(record.gain)
 
 
 def jitter_run(params, noise, cycles, settle_cycles=SETTLE_CYCLES):
