@@ -14,7 +14,7 @@ START
    START\ :sub:`k` = *t*\ :sub:`k` + *D*\ (*c*\ :sub:`k`), where *D* is the DTC's measured delay from REF at the refbuf input, INL included, and *c*\ :sub:`k` is the content of the DTC's code register. That register loads the CODE pins at START's rising edge, so the code used at edge *k*\ +1 is the one present at START\ :sub:`k`.
 
 DCO
-   The ring's phase φ (in cycles) grows at *f*\ (BAND, FINE)·*g*, where *f* is the tuning fit and *g* the relative level of the bias gates behind the filter, with d\ *g*/d\ *t* = (1 − *g*)/τ. In tracking *g* = 1. A write of BAND or FINE changes *f* at the write's own time, which is the CKL edge plus the logic's clock-to-output delay, so only the rest of the division runs at the new frequency.
+   The ring's phase φ (in cycles) grows at *f*\ (BAND, FINE)·*g*, where *f* is the tuning fit and *g* the relative level of the bias gates behind the filter, with d\ *g*/d\ *t* = (*g*\ :sub:`0` − *g*)/τ. The target *g*\ :sub:`0` is 1 while the bias is on (ENB low) and 0 while it is off, and τ is the filter's time constant or, with BYPASS high, the much shorter one through the bypass switches. In tracking *g* = 1. A write of BAND or FINE changes *f* at the write's own time, which is the CKL edge plus the logic's clock-to-output delay, so only the rest of the division runs at the new frequency.
 
 Divider and STOP
    A division ends when φ reaches its end count. The MMD's output follows after *t*\ :sub:`mmd`, and at that edge its P register loads the P pins, which sets the next end count 16 + P further on. STOP rises *t*\ :sub:`ckq` after the ring has advanced *n*\ :sub:`retime` more cycles, because the retimer's clock is a phase of the ring itself.

@@ -220,3 +220,18 @@ def test_parameter_json_holds_every_field(tmp_path):
     data = json.loads((tmp_path / "p.json").read_text())
     assert data["generated"] == "synthetic test set"
     assert len(data["dtc_delays"]) == 1024
+
+
+def test_bias_enable_starts_the_ring():
+    oscillator = loop.Oscillator(4e9, 0.0, 0.0, level=0.0, tau=30e-9, target=0.0)
+    assert oscillator.time_at(1.0) == math.inf
+    oscillator.advance(100e-9)
+    oscillator.target = 1.0
+    time = oscillator.time_at(1000.0)
+    assert time == pytest.approx(100e-9 + 250e-9 + 30e-9, rel=0.02)
+    # switched off again, the ring coasts for tau times its level in cycles, then stops
+    oscillator.advance(400e-9)
+    oscillator.target = 0.0
+    coast = 4e9 * 30e-9 * oscillator.level
+    assert oscillator.time_at(oscillator.phase + 0.5 * coast) == pytest.approx(400e-9 + 30e-9 * math.log(2))
+    assert oscillator.time_at(oscillator.phase + 1.01 * coast) == math.inf

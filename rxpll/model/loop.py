@@ -21,29 +21,31 @@ class Oscillator:
     """Phase of the DCO in cycles against time.
 
     The ring runs at the tuning table's frequency for the present BAND and FINE times the level
-    of its bias gates, which relaxes towards 1 with the bias filter's time constant. Between two
-    events the phase is the integral of that frequency, so every write lands at its own time.
+    of its bias gates, which relaxes towards its target (1 with the bias on, 0 with it off) with
+    the bias filter's time constant. Between two events the phase is the integral of that
+    frequency, so every write lands at its own time.
     """
 
-    def __init__(self, frequency, time, phase, level=1.0, tau=1e-9):
+    def __init__(self, frequency, time, phase, level=1.0, tau=1e-9, target=1.0):
         self.frequency = frequency
         self.time = time
         self.phase = phase
         self.level = level
         self.tau = tau
+        self.target = target
 
     def _lag(self):
-        return 1.0 - self.level
+        return self.target - self.level
 
     def phase_at(self, time):
         span = time - self.time
         lag = self._lag()
-        if lag < 1e-12:
-            return self.phase + self.frequency * span
-        return self.phase + self.frequency * (span - self.tau * lag * (1 - math.exp(-span / self.tau)))
+        if abs(lag) < 1e-12:
+            return self.phase + self.frequency * self.target * span
+        return self.phase + self.frequency * (self.target * span - self.tau * lag * (1 - math.exp(-span / self.tau)))
 
     def level_at(self, time):
-        return 1.0 - self._lag() * math.exp(-(time - self.time) / self.tau)
+        return self.target - self._lag() * math.exp(-(time - self.time) / self.tau)
 
     def time_at(self, phase):
         """Time at which the phase reaches the given value, with nothing written before then."""
@@ -51,14 +53,19 @@ class Oscillator:
         if needed <= 0:
             return self.time
         lag = self._lag()
-        if lag < 1e-12:
-            return self.time + needed / self.frequency
+        if abs(lag) < 1e-12:
+            return self.time + needed / (self.frequency * self.target) if self.target > 0 else math.inf
+        if self.target <= 0:
+            # a ring whose bias is off only coasts down
+            if needed >= self.frequency * self.tau * self.level:
+                return math.inf
+            return self.time - self.tau * math.log(1 - needed / (self.frequency * self.tau * self.level))
         # Newton from above on a convex, rising phase
-        span = needed / self.frequency + self.tau * lag
+        span = max(needed / (self.frequency * self.target) + self.tau * lag / self.target, 0.0)
         for _ in range(60):
             decay = math.exp(-span / self.tau)
-            excess = self.frequency * (span - self.tau * lag * (1 - decay)) - needed
-            slope = self.frequency * (1 - lag * decay)
+            excess = self.frequency * (self.target * span - self.tau * lag * (1 - decay)) - needed
+            slope = self.frequency * (self.target - lag * decay)
             step = excess / slope
             span -= step
             if abs(step) < 1e-18:
@@ -100,7 +107,8 @@ class Record:
 class Analog:
     """refbuf, DTC, TDC, DCO with its bias filter, MMD and retimer between the logic's writes.
 
-    pins holds what the logic drives (band, fine, code, p, bypass). The DTC's code register
+    pins holds what the logic drives (band, fine, code, p, bypass, and enb, high with the bias
+    off). The DTC's code register
     loads at START's rising edge and the MMD's P register at its output edge, each from the
     pins as they are at that instant.
     """
@@ -115,7 +123,8 @@ class Analog:
 
         frequency = params.frequency(self.pins["band"], self.pins["fine"])
         tau = params.bypass_tau if self.pins.get("bypass", 0) else params.filter_tau
-        self.oscillator = Oscillator(frequency, 0.0, -first_division_end * frequency, bias_level, tau)
+        target = 0.0 if self.pins.get("enb", 0) else 1.0
+        self.oscillator = Oscillator(frequency, 0.0, -first_division_end * frequency, bias_level, tau, target)
         self.division_end = 0.0
         self.last_division_end = 0.0
         self.captures = []
@@ -167,6 +176,8 @@ class Analog:
             self.pins[name] = value
         if "bypass" in values:
             self.oscillator.tau = self.params.bypass_tau if values["bypass"] else self.params.filter_tau
+        if "enb" in values:
+            self.oscillator.target = 0.0 if values["enb"] else 1.0
         self.oscillator.frequency = self.params.frequency(self.pins["band"], self.pins["fine"])
 
     def on_reference(self, time, cycle):
