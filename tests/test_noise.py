@@ -180,11 +180,11 @@ def test_ring_fm_white_and_flicker_weighting():
     gains = [np.array([1.0, 1.0, -1.0, -1.0])]
     white = [np.array([4.0, 4.0, 4.0, 4.0])]
     flicker = [np.array([1.0, 1.0, 1.0, 1.0])]
-    white_level, flicker_level = spectra.ring_fm(None, gains, None, white, flicker)
+    white_level, flicker_level = spectra.ring_fm(gains, white, flicker)
     assert white_level == pytest.approx(4.0)
     assert flicker_level == pytest.approx(0.0)
     flicker = [np.array([4.0, 4.0, 0.0, 0.0])]
-    assert spectra.ring_fm(None, gains, None, white, flicker)[1] == pytest.approx(1.0)
+    assert spectra.ring_fm(gains, white, flicker)[1] == pytest.approx(1.0)
 
 
 def test_node_sensitivity_is_shifted_by_its_phase():
@@ -238,3 +238,45 @@ def test_plot_by_source(tmp_path):
     assert path.stat().st_size > 1000
     with pytest.raises(NoiseError):
         plot_by_source({}, REF, path)
+
+
+def test_device_flicker_adds_per_device():
+    # two devices, each active on the half of the cycle where the sensitivity has one sign
+    gains = [np.array([1.0, 1.0, -1.0, -1.0])]
+    flicker = [[[1.0, 1.0, 0.0, 0.0], [0.0, 0.0, 1.0, 1.0]]]
+    assert spectra.device_flicker_fm(gains, flicker) == pytest.approx(0.5)
+    total = [np.array([1.0, 1.0, 1.0, 1.0])]
+    assert spectra.ring_fm(gains, total, total)[1] == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        spectra.device_flicker_fm(gains, [[[1.0, 1.0, 0.0]]])
+
+
+def test_device_flicker_reads_the_one_over_f_parts():
+    frequency = np.logspace(3, 9, 25)
+    columns = {"frequency": frequency, "onoise_n.xdco.xst0.xpa.n1_1overf": np.sqrt(4e-17 / frequency),
+               "onoise_n.xdco.xst0.xpa.n1_id": np.full(25, 1e-11)}
+    assert ring.device_flicker(columns) == pytest.approx({"n.xdco.xst0.xpa.n1": 4e-17})
+    with pytest.raises(Exception, match="flicker"):
+        ring.device_flicker({"frequency": frequency})
+
+
+def test_kick_source_puts_its_charge():
+    line, centres = ring.kick_source("r0", 216e-12, 0.3e-15)
+    numbers = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
+    time, current = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.trapezoid(current, time) == pytest.approx(ring.KICKS * 0.3e-15, rel=1e-4)
+    assert centres.size == ring.KICKS
+    assert np.diff(centres) == pytest.approx(np.full(ring.KICKS - 1, ring.SPACING * 216e-12))
+
+
+def test_edge_noise_deck_holds_or_drives_ref(tmp_path):
+    from rxpll import spice
+    setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
+    volts = {"ref": 0.7, "xrefbuf.refb": 0.0, "in": 0.35}
+    held = edges.noise_deck(setup, "edge", volts, "in").split("\n")
+    assert "vhold0 ref 0 dc 0.700000" in held and "vhold2 in 0 dc 0.350000" in held
+    assert "noise v(sense2) vdd dec 4 1e3 1e9" in held
+    driven = edges.noise_deck(setup, "edge", volts, "in", driven=True).split("\n")
+    assert "vref REFS 0 dc {vdd}" in driven
+    assert not any(line.startswith("vhold") and " ref " in line for line in driven)
+    assert "noise v(sense1) vdd dec 4 1e3 1e9" in driven

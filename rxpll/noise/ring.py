@@ -38,7 +38,7 @@ def probes():
 
 def kick_source(node, period, charge):
     """A PWL current that puts charge on node KICKS times, and the kick centres."""
-    peak = charge / (KICK_WIDTH + KICK_EDGE)
+    peak = charge / KICK_WIDTH
     centres = FIRST_KICK + np.arange(KICKS) * SPACING * period
     points = ["0 0"]
     for centre in centres:
@@ -61,8 +61,9 @@ def kick_run(setup, folder, band, fine, node, period, name):
     low, high = seeds(setup, folder)
     source, centres = kick_source(node, period, KICK_CHARGE[node])
     stop = centres[-1] + SPACING * period
-    control = tuning.transient(probes(), stop, f"{name}.txt").replace(f"tran {tuning.STEP:g}", f"tran {ISF_STEP:g}")
-    control = control.replace(f"0 {tuning.STEP:g}", f"0 {ISF_STEP:g}")
+    vectors = " ".join([f"v(r{k})" for k in range(PHASES)] + probes())
+    control = "\n".join([".control", spice.WRDATA, f"tran {ISF_STEP:g} {stop:g} 0 {ISF_STEP:g}",
+                          f"wrdata {name}.txt {vectors}", "quit", ".endc"])
     body = "\n".join([tuning.fixture(setup, band, fine), ISF_OPTIONS, tuning.nodeset(band, fine, low, high),
                       source, control])
     spice.run(spice.deck(setup, f"rxpll ring kicks on {node}, band {band} fine {fine}, {setup.corner}", body),
@@ -156,19 +157,21 @@ def ring_period(setup, folder, band, fine):
 
 
 def snapshots(wave, period, start, instants=INSTANTS):
-    """Node voltages at instants evenly spread over one cycle from the first R0 rising edge after start.
+    """Node voltages at instants evenly spread over the last whole cycle of R0 before the first kick.
 
-    Returns (positions as a share of the cycle, {node: array of volts}).
+    The cycle begins at a rising mid-swing crossing of R0 after start. Returns (positions as a
+    share of the cycle, {node: array of volts}).
     """
     time = wave["time"]
     ring = wave["v(r0)"]
     inside = time >= start
     level = (ring[inside].max() + ring[inside].min()) / 2
     rising = measure.crossings(time[inside], ring[inside], level, rising=True)
-    if rising.size < 2 or rising[0] + period > time[-1]:
-        raise measure.MeasureError("no whole cycle of R0 after the settling time")
+    quiet = rising[rising + period <= FIRST_KICK - (KICK_WIDTH + KICK_EDGE) / 2]
+    if quiet.size < 1:
+        raise measure.MeasureError("no whole cycle of R0 between the settling time and the first kick")
     position = np.arange(instants) / instants
-    when = rising[0] + position * period
+    when = quiet[-1] + position * period
     nodes = {f"r{k}": wave[f"v(r{k})"] for k in range(PHASES)}
     nodes.update({STARVED: wave[f"v({STARVED})"], "xdco.vb": wave["v(xdco.vb)"], "xdco.vd": wave["v(xdco.vd)"]})
     return position, {node: np.interp(when, time, values) for node, values in nodes.items()}
@@ -197,6 +200,10 @@ def noise_deck(setup, band, fine, volts, name):
 
 
 RING_DEVICE = re.compile(r"^onoise_n\.xdco\.xst\d\.\w+\.n1$")
+FLICKER_PART = re.compile(r"^onoise_(.+)_1overf$")
+
+# Flicker levels are read where every transfer to the holding source is still flat.
+FLICKER_LIMIT = 1e6
 
 
 def read_raw(path):
@@ -238,3 +245,19 @@ def split_noise(columns):
     if not np.any(ring > 0):
         raise spice.SimulationError("noise results hold no ring device")
     return columns["frequency"], total, ring, np.maximum(total - ring, 0.0)
+
+
+def device_flicker(columns, limit=FLICKER_LIMIT):
+    """{device: F} with each device's 1/f part of the current spectrum near F / f, in A^2."""
+    frequency = columns["frequency"]
+    low = (frequency > 0) & (frequency <= limit)
+    if not np.any(low):
+        raise spice.SimulationError(f"no noise frequency at or below {limit:g} Hz")
+    found = {}
+    for name, values in columns.items():
+        match = FLICKER_PART.match(name)
+        if match:
+            found[match[1]] = float(np.median(values[low] ** 2 * frequency[low]))
+    if not found:
+        raise spice.SimulationError("noise results hold no flicker contribution")
+    return found

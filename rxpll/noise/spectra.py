@@ -9,6 +9,8 @@ import math
 
 import numpy as np
 
+from rxpll.noise.ring import periodic_interp
+
 # The white and flicker parts of each node's noise are fitted up to this frequency. Above it the
 # holding current picks up capacitive terms that the ring never sees as noise.
 FIT_LIMIT = 100e6
@@ -35,11 +37,10 @@ def node_sensitivity(position, seconds_per_coulomb, node, phases, points):
 
     Node k lags R0 by k / phases of a cycle, so a kick on it at x acts like one on R0 at x - k / phases.
     """
-    from rxpll.noise.ring import periodic_interp
     return periodic_interp(position, seconds_per_coulomb, np.asarray(points) - node / phases)
 
 
-def ring_fm(position, sensitivity, instants, white, flicker):
+def ring_fm(sensitivity, white, flicker):
     """(S_y white level, S_y flicker coefficient B, with S_y = B / f) of the ring nodes.
 
     sensitivity is a list of arrays, one per node, at the instants; white and flicker are arrays
@@ -54,6 +55,19 @@ def ring_fm(position, sensitivity, instants, white, flicker):
     white_level = float(np.sum(np.mean(gains ** 2 * white, axis=1)))
     flicker_level = float(np.sum(np.mean(gains * np.sqrt(flicker), axis=1) ** 2))
     return white_level, flicker_level
+
+
+def device_flicker_fm(sensitivity, flicker):
+    """S_y flicker coefficient B (S_y = B / f) with every device's flicker taken apart.
+
+    flicker has shape (nodes, devices, instants) in A^2. Each device is its own slow source, so
+    the square of the mean of g alpha is taken for each device and node, and these add.
+    """
+    gains = np.asarray(sensitivity, dtype=float)[:, None, :]
+    flicker = np.asarray(flicker, dtype=float)
+    if flicker.ndim != 3 or flicker.shape[0] != gains.shape[0] or flicker.shape[2] != gains.shape[2]:
+        raise ValueError("sensitivity and flicker arrays differ in shape")
+    return float(np.sum(np.mean(gains * np.sqrt(flicker), axis=2) ** 2))
 
 
 def bias_fm(sensitivity, spectra, frequency, limit=FIT_LIMIT):
