@@ -59,6 +59,13 @@ def measure_blocks(setup, frequency, noise):
     return found + (measured,)
 
 
+def cosim_module():
+    """The logic bench's harness around the RTL, where the build has it."""
+    if importlib.util.find_spec("rxpll.model.cosim") is None:
+        return None
+    return importlib.import_module("rxpll.model.cosim")
+
+
 def noise_module():
     """rxpll.noise where the build has it. A noise package that fails to import fails the bench."""
     if importlib.util.find_spec("rxpll.noise") is None:
@@ -137,8 +144,13 @@ def model_figures(params, folder, noise):
     figure("fine_gain_mhz", params.fine_gain(presets.band, presets.fine >> 16) / 1e6)
     figure("retime_periods", params.retime_periods, 2)
 
-    # Model runs
+    # Model runs, and the RTL's relock and start-up around the model
     clock = spice.cpu_seconds()
+    cosim = cosim_module()
+    logic = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    if cosim:
+        relock = logic.submit(cosim.relock_us, params, Path(folder) / "relock")
+        startup = logic.submit(cosim.startup_us, params, Path(folder) / "startup")
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         tones = pool.submit(runs.bandwidth_curve, params)
         quiet = pool.submit(runs.spur_run, params)
@@ -180,6 +192,17 @@ def model_figures(params, folder, noise):
         noise.plot_by_source({name: outputs[name] for name in rms if name != "all"},
                              params.ref_period, Path(folder) / "phase_noise.png")
         figure("jitter_ps", rms["all"] * 1e12)
+
+    if cosim is None:
+        print("relock_us and startup_us are not printed: the logic bench's harness is not in this build", flush=True)
+    else:
+        for name, job in (("relock_us", relock), ("startup_us", startup)):
+            value = job.result()
+            if math.isfinite(value):
+                figure(name, value)
+            else:
+                print(f"{name} has no value: the RTL never settled in that run", flush=True)
+    logic.shutdown()
     print(f"CPU time of the model runs: {spice.cpu_seconds() - clock:.1f} s", flush=True)
 
 
