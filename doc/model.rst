@@ -115,7 +115,7 @@ Step response
 Results
 -------
 
-Every figure below is a model figure, from parameters that the model bench fitted to schematic simulations of the blocks at that corner (no layout). The parameters are the committed ``tests/cases/model_CORNER.json``, and the figures come from ``python3 -m rxpll.benches.model --parameters tests/cases/model_CORNER.json --folder DIR``, which runs only the model stage of the bench with the present code. The bench runs themselves were ``signoff sim signoff/rxpll.toml model --corner CORNER`` with two workers (``RXPLL_MODEL_WORKERS=2``) on a shared machine.
+Every figure below is a model figure, from parameters that the model bench fitted to schematic simulations of the blocks at that corner (no layout). The parameters are the committed ``tests/cases/model_CORNER.json``. The tt and ss figures come from ``python3 -m rxpll.benches.model --parameters tests/cases/model_CORNER.json --folder DIR``, which runs only the model stage of the bench with the present code, and the ff figures from the bench run itself. The bench runs themselves were ``signoff sim signoff/rxpll.toml model --corner CORNER`` with two workers (``RXPLL_MODEL_WORKERS=2``) on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -129,54 +129,54 @@ Every figure below is a model figure, from parameters that the model bench fitte
      - 2.4 to 3.6 MHz
      - 3.522
      - 3.526
-     - FF_BANDWIDTH
+     - 3.490
    * - ``bandwidth_linear_mhz``
      -
      - 3.553
      - 3.553
-     - FF_LINEAR
+     - 3.553
    * - ``peaking_db``
      -
      - 1.38
      - 1.34
-     - FF_PEAKING
+     - 1.39
    * - ``spur_dbc`` (worst tone, with noise)
      - at most −35 dBc
      - −71.89 (23.4 MHz)
      - −61.36 (15.6 MHz)
-     - FF_SPUR
+     - −63.27 (7.8 MHz)
    * - ``spur_floor_dbc``
      -
      - −78.97
      - −74.64
-     - FF_FLOOR
+     - −63.56
    * - ``spur_quiet_dbc``
      -
      - −74.27
      - −78.08
-     - FF_QUIET
+     - −72.59
    * - ``jitter_ps``
      - at most 5 ps
      - **6.786**
      - 3.807
-     - FF_JITTER
+     - **12.907**
    * - ``jitter_linear_ps``
      -
      - 6.894
      - 3.836
-     - FF_JLINEAR
+     - 12.997
    * - DTC gain after the LMS (codes)
      -
      - 435.88
      - 300.45
-     - FF_GAIN
+     - 639.70
    * - TDC step, DTC step (ps), fine gain (MHz a code)
      -
      - 2.961, 0.5092, 1.295
      - 3.927, 0.7387, 1.002
-     - FF_BLOCKS
+     - 2.356, 0.3476, 1.344
 
-The jitter at tt misses its limit, almost all of it from the bias path (6.57 of 6.79 ps), and ``doc/failures/model-jitter-bias.md`` has the breakdown. The tt parameters were fitted with the first merged version of ``rxpll.noise``, the ss ones with the same, and the ff ones with the version of the noise-ready tag, which changed the instants of the .noise runs. The bench printed the same figures at ss as the table. At tt the bench ran before the twin took up the decoder's extra register, and printed 3.458 MHz, −54.91 dBc and 6.422 ps.
+The jitter misses its limit at tt and ff, almost all of it from the bias path (6.57 of 6.79 ps at tt, 12.74 of 12.91 ps at ff), and ``doc/failures/model-jitter-bias.md`` has the breakdown. At ff the worst spur lies on the noise floor, so it is an upper bound. The tt parameters were fitted with the first merged version of ``rxpll.noise``, the ss ones with the same, and the ff ones with the version of the noise-ready tag, which changed the instants of the .noise runs. The bench printed the same figures at ss as the table. At tt the bench ran before the twin took up the decoder's extra register, and printed 3.458 MHz, −54.91 dBc and 6.422 ps.
 
 ``relock_us`` and ``startup_us`` come from the logic bench's harness (``rxpll.model.cosim``), which runs the RTL's sequencer in Verilator around this model, and the bench prints them when the harness is in the build. The bench runs above were made without it. A run of the harness's ``startup_us`` and ``relock_us`` on the tt parameters, in a scratch merge of the logic bench's branch, gave 19.3 µs for a cold start at 18.03125 and a worst relock of **2.172 µs** (17 to 17.96875), over the relock row's 2 µs. On the ss parameters the cold start took 20.4 µs, and two switches (16 to 16.96875, and 17.96875 to 17) never settled and raised loss of lock, so no relock figure was printed.
 
@@ -193,10 +193,10 @@ The jitter at tt misses its limit, almost all of it from the bias path (6.57 of 
      - 22.0 min
      - 1959 s (1877 s in block simulations)
    * - ff
-     - FF_WALL
-     - FF_CPU
+     - 26.5 min
+     - 2534 s (2476 s in block simulations)
 
-Both are over the 20 minutes the bench should take, because the noise measurement alone takes about 15 CPU minutes and the machine ran the other benches at the same time. With four workers the block simulations run twice as wide.
+All three are over the 20 minutes the bench should take, because the noise measurement alone takes about 15 CPU minutes and the machine ran the other benches at the same time. With four workers the block simulations run twice as wide.
 
 The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of the DTC's bit-7 unit. A standalone check at tt measured the faulted DTC (INL 17.0 ps, bit 7 about 32 ps short) and put its curve into the tt parameters, which moved ``spur_dbc`` from −71.9 to −26.6 dBc (−26.7 without noise), so the spur row fails as it should. The whole fault has not been run through ``signoff run``.
 

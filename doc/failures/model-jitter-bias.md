@@ -4,4 +4,6 @@ The model bench's first run with noise gave 6.42 ps rms at tt (10 kHz to 100 MHz
 
 The noise model's bias spectrum at the channel is a fractional frequency noise of 2.1e-12 /Hz at 10 kHz and 3.0e-13 /Hz at 100 kHz, falling as 1/f² above the filter's corner. That is roughly 100 to 500 times the design review's estimate of the bias cell's current noise, which was made without the filter. Inside the loop's band the loop's high-pass is not steep enough to remove it, so the phase noise by source shows the bias line near −78 dBc/Hz from 10 kHz to 1 MHz.
 
-No fix is made in the model, which takes the measured spectrum as it is. The bias spectrum and its flicker level (which rests on BSIM-CMG's default flicker parameters) need checking, and a lower filter corner or a quieter bias cell would be a circuit change. The jitter row stays pending with 6.79 ps at tt as its best figure.
+The fast corner is worse. Its bench run gave 12.91 ps, of which the bias path alone gives 12.74 ps, and the slow corner met the limit at 3.81 ps.
+
+No fix is made in the model, which takes the measured spectrum as it is. The bias spectrum and its flicker level (which rests on BSIM-CMG's default flicker parameters) need checking, and a lower filter corner or a quieter bias cell would be a circuit change. The jitter row stays pending, at 6.79 ps (tt), 3.81 ps (ss) and 12.91 ps (ff).
