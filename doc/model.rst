@@ -31,7 +31,7 @@ Noise
 Output
    The output's time error at each REF edge is *x*\ :sub:`k` = *t*\ :sub:`k` − φ(*t*\ :sub:`k`)·*T*\ :sub:`ref`/FCW. A late ring gives a positive *x*.
 
-Here is one cycle at the typical corner for FCW 18.5, to give a feel for the numbers. REF rises at 0 and START leaves the DTC some 350 to 570 ps later, depending on the code. STOP follows START by about the TDC's centre (51 ps), CKL rises at about 2.03 ns and the writes land at about 2.53 ns, in the middle of the division that ends at the next STOP.
+Here is one cycle at the typical corner for FCW 18.5, to give a feel for the numbers. REF rises at 0, the TDC is armed 20 ps later, and START leaves the DTC 356 to 578 ps after REF, depending on the code (0 to 436). In lock STOP follows START by the TDC's centre (51 ps). CKL rises at 2.025 ns, the writes land at 2.525 ns, in the middle of the division that ends at the next STOP, and the TDC clears at 2.363 ns. These are the tt parameters in ``tests/cases/model_tt.json``.
 
 Parameters
 ----------
