@@ -1,0 +1,362 @@
+"""cocotb harness that closes the loop around rxpll_logic with the edge-by-edge model."""
+
+import dataclasses
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "benches" / "logic"
+CASE_MODULE = "logic_cases"
+
+REF_PERIOD_PS = 4000
+CKL_DELAY_PS = 2000
+SAMPLE_LEAD_PS = 100
+READ_DELAY_PS = 100
+STOP_HIGH_PS = 200
+RESET_CYCLES = 4
+
+# The model's REF edge 0 is the simulator's second REF edge, after one CKL edge in reset.
+ORIGIN_PS = REF_PERIOD_PS
+
+# Outputs that the model takes at their write time, under the model's names
+DRIVES = {"band": "band", "fine": "fine", "dtc_code": "code", "p": "p", "bypass": "bypass", "enb": "enb"}
+STATUS = ("lock", "loss_of_lock", "cal_fail", "error")
+
+SETTLE_WINDOW = 5e-12
+
+
+class CosimError(RuntimeError):
+    """A co-simulation that could not run, or a result that it did not leave."""
+
+
+@dataclasses.dataclass
+class Cycle:
+    """What the analog side shows the logic in one reference cycle.
+
+    stops are the STOP rising edges, in seconds after REF edge k, that fall between CKL k-1 and
+    CKL k. q holds the 32 latch bits in the TDC's own order and sq the STOP capture level, both
+    as CKL k samples them. phase_error is STOP less START less the TDC's centre, nan when the
+    TDC caught no STOP.
+    """
+    stops: list
+    q: int
+    sq: int
+    phase_error: float
+
+
+# Settling and worst case
+
+def settle_cycles(errors, start, window=SETTLE_WINDOW):
+    """Cycles from the switch at start to the last cycle whose phase error lies outside the window.
+
+    A cycle with no captured STOP (nan) counts as outside. A run still outside at its last cycle
+    has not settled, and raises.
+    """
+    if len(errors) == 0:
+        raise CosimError("no phase error to judge")
+    if not 0 <= start < len(errors):
+        raise CosimError(f"switch cycle {start} is outside a run of {len(errors)} cycles")
+    last = None
+    for index in range(start, len(errors)):
+        error = errors[index]
+        if not isinstance(error, (int, float)):
+            raise CosimError(f"phase error of cycle {index} is {error!r}, not a number")
+        if not abs(error) <= window:
+            last = index
+    if last == len(errors) - 1:
+        raise CosimError(f"phase error still outside {window * 1e12:g} ps at the run's last cycle")
+    return 0 if last is None else last - start + 1
+
+
+def worst(results, key):
+    """The result with the largest value of key, which every result must carry as a number."""
+    if not results:
+        raise CosimError("no result to take a worst from")
+    for entry in results:
+        value = entry.get(key)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CosimError(f"{key} missing or not a number in {entry}")
+    return max(results, key=lambda entry: entry[key])
+
+
+# The model as the harness sees it
+
+class ModelSide:
+    """The model's analog side, stepped from one CKL edge to the next.
+
+    The model keeps its own event times, with REF edge k at k times the reference period, so
+    its STOP edges map onto the simulator's clock one for one. Writes go in at the model's own
+    logic delay after its CKL edge, which is the time the real outputs settle.
+    """
+
+    def __init__(self, params, pins, start_offset=0.0, bias_level=1.0):
+        from rxpll.model.loop import Analog
+
+        self.params = params
+        period = 1 / params.frequency(pins["band"], pins["fine"])
+        stop = params.delays[pins["code"]] + params.centre + start_offset
+        first_division_end = stop - params.retimer_ckq - params.retime_periods * period
+        self.analog = Analog(params, pins, first_division_end, bias_level=bias_level)
+        self.analog.cycles = 1 << 40
+        self.analog.schedule(self.analog.reference_time(0), "ref", 0)
+        self.k = -1
+        self.sampled = None
+
+    def _on_ckl(self, when, cycle):
+        analog = self.analog
+        self.sampled = (when, cycle, analog.sample(), analog.start_time, analog.stop_time)
+
+    def ckl_time(self, k):
+        params = self.params
+        return self.analog.reference_time(k) + params.ref_period / 2 + params.ckl_delay
+
+    def cycle(self):
+        self.k += 1
+        analog = self.analog
+        seen = len(analog.stopped)
+        self.sampled = None
+        analog.run_until(self.ckl_time(self.k), self._on_ckl)
+        if self.sampled is None or self.sampled[1] != self.k:
+            raise CosimError(f"the model gave no CKL edge for cycle {self.k}")
+        _, _, (q, sq), start, stop = self.sampled
+        reference = analog.reference_time(self.k)
+        error = stop - start - self.params.centre if start is not None and stop is not None else math.nan
+        return Cycle([edge - reference for edge in analog.stopped[seen:]], q, sq, error)
+
+    def write(self, **values):
+        when = self.ckl_time(self.k) + self.params.logic_delay
+        self.analog.write(when, {DRIVES[name]: value for name, value in values.items()})
+
+
+def model_analog(model_file, **options):
+    """Factory of ModelSide from a parameter file, for Harness."""
+    from rxpll.model.parameters import Parameters
+
+    params = Parameters.load(model_file)
+    return lambda pins: ModelSide(params, pins, **options)
+
+
+# Harness, run inside the simulator
+
+class Harness:
+    """One CKL cycle at a time: STOP edges, latch bits and SQ in, the logic's codes back out."""
+
+    def __init__(self, dut, analog_factory, reset_cycles=RESET_CYCLES):
+        self.dut = dut
+        self.analog_factory = analog_factory
+        self.analog = None
+        self.reset_cycles = reset_cycles
+        self.k = -1
+        self.drives = [name for name in DRIVES if hasattr(dut, name)]
+        self.status = [name for name in STATUS if hasattr(dut, name)]
+        self.has_sq = hasattr(dut, "sq")
+        self.apb = hasattr(dut, "psel")
+        self.history = {name: [] for name in self.drives + self.status + ["phase_error", "stops", "sq"]}
+        self.transactions = []
+        self.active = None
+        self.last = {}
+
+    async def start(self):
+        from cocotb.clock import Clock
+        from cocotb.triggers import Timer
+
+        dut = self.dut
+        dut.rst_n.value = 1
+        dut.stop.value = 0
+        dut.q.value = 0x0000FFFF
+        if self.has_sq:
+            dut.sq.value = 1
+        if self.apb:
+            for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
+                getattr(dut, name).value = 0
+
+        # CKL is the inverted REF, so it starts low and first rises at 2 ns.
+        Clock(dut.ckl, REF_PERIOD_PS, unit="ps").start(start_high=False)
+
+        # Reset falls after time zero and is held through one CKL edge, because a simulator that
+        # starts its flops at zero sees no edge of the async reset and resets them only on CKL.
+        await Timer(1, unit="ps")
+        dut.rst_n.value = 0
+        await Timer(ORIGIN_PS - 1, unit="ps")
+        self.last = self._read()
+        pins = {DRIVES[name]: self.last[name] for name in self.drives}
+        self.analog = self.analog_factory(pins)
+
+    @staticmethod
+    def now_ps():
+        from cocotb.utils import get_sim_time
+        return get_sim_time("ps")
+
+    def _read(self):
+        values = {name: int(getattr(self.dut, name).value) for name in self.drives + self.status}
+        if "error" in values:
+            values["error"] = getattr(self.dut, "error").value.to_signed()
+        return values
+
+    async def cycle(self):
+        """Reference cycle k, from just after CKL k-1 to just after CKL k."""
+        from cocotb.triggers import Timer
+
+        dut = self.dut
+        k = self.k + 1
+        ref_edge = ORIGIN_PS + k * REF_PERIOD_PS
+        sample_time = ref_edge + CKL_DELAY_PS - SAMPLE_LEAD_PS
+        result = self.analog.cycle()
+
+        # STOP pulses, shortened when two come close
+        floor = self.now_ps() + 1
+        for stop in sorted(result.stops):
+            rise = min(max(floor, ref_edge + round(stop * 1e12)), sample_time - 2)
+            fall = min(rise + STOP_HIGH_PS, sample_time - 1)
+            for when, level in ((rise, 1), (fall, 0)):
+                if when > self.now_ps():
+                    await Timer(when - self.now_ps(), unit="ps")
+                dut.stop.value = level
+            floor = fall + 1
+
+        # Latches, reset and bus ahead of CKL
+        await Timer(sample_time - self.now_ps(), unit="ps")
+        dut.q.value = result.q & 0xFFFFFFFF
+        if self.has_sq:
+            dut.sq.value = result.sq
+        dut.rst_n.value = int(k >= self.reset_cycles)
+        self._sample_bus()
+
+        await Timer(ref_edge + CKL_DELAY_PS + READ_DELAY_PS - self.now_ps(), unit="ps")
+        self.k = k
+        values = self._read()
+        self._advance_bus()
+        self.analog.write(**{name: values[name] for name in self.drives})
+        for name, value in values.items():
+            self.history[name].append(value)
+        self.history["phase_error"].append(result.phase_error)
+        self.history["stops"].append(len(result.stops))
+        self.history["sq"].append(result.sq)
+        self.last = values
+        return values
+
+    async def run(self, cycles, until=None):
+        """Up to cycles reference cycles, or until until(values) holds; returns the cycles run."""
+        for count in range(1, cycles + 1):
+            values = await self.cycle()
+            if until is not None and until(values):
+                return count
+        return cycles
+
+    # APB, set up after one CKL edge and sampled on the next
+
+    def _sample_bus(self):
+        transaction = self.active
+        if transaction is None or transaction["phase"] != "access":
+            return
+        dut = self.dut
+        transaction["ready"] = int(dut.pready.value)
+        transaction["read_data"] = int(dut.prdata.value)
+        transaction["error"] = int(dut.pslverr.value)
+
+    def _advance_bus(self):
+        if not self.apb:
+            return
+        dut = self.dut
+        transaction = self.active
+        if transaction is not None:
+            if transaction["phase"] == "access" and transaction["ready"]:
+                transaction["done"] = True
+                self.active = transaction = None
+            elif transaction["phase"] == "setup":
+                transaction["phase"] = "access"
+        if transaction is None and self.transactions:
+            self.active = transaction = self.transactions.pop(0)
+            transaction["phase"] = "setup"
+        dut.psel.value = int(transaction is not None)
+        dut.penable.value = int(transaction is not None and transaction["phase"] == "access")
+        if transaction is not None:
+            dut.pwrite.value = int(transaction["write"])
+            dut.paddr.value = transaction["addr"]
+            dut.pwdata.value = transaction["data"]
+
+    async def _transfer(self, write, addr, data=0, limit=16):
+        if not self.apb:
+            raise CosimError("the logic has no APB port")
+        transaction = {"write": write, "addr": addr, "data": data, "done": False,
+                       "ready": 0, "read_data": 0, "error": 0}
+        self.transactions.append(transaction)
+        for _ in range(limit):
+            await self.cycle()
+            if transaction["done"]:
+                return transaction
+        raise CosimError(f"APB transfer at address {addr:#x} did not complete in {limit} cycles")
+
+    async def write(self, addr, data):
+        """APB write; returns pslverr."""
+        return (await self._transfer(True, addr, data))["error"]
+
+    async def read(self, addr):
+        """APB read; returns (prdata, pslverr)."""
+        transaction = await self._transfer(False, addr)
+        return transaction["read_data"], transaction["error"]
+
+
+# Runner, outside the simulator
+
+def sources():
+    files = [path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.name != "rxpll_cosim.sv"]
+    if not files:
+        raise CosimError("no RTL under rtl/")
+    return files
+
+
+def build(build_dir, simulator="icarus", parameters=None):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner(simulator)
+    build_args = ["-Wno-fatal"] if simulator == "verilator" else []
+    runner.build(sources=sources(), hdl_toplevel="rxpll_logic", build_dir=build_dir,
+                 parameters=parameters or {}, build_args=build_args, timescale=("1ps", "1ps"),
+                 always=True, log_file=Path(build_dir) / "build.log")
+    return runner
+
+
+def run(cases, folder, model_file, simulator="icarus", settings=None, parameters=None, test_module=CASE_MODULE):
+    """Run cocotb cases in folder and return ({case: result}, seconds of wall time).
+
+    Each case leaves case_NAME.json in folder. A case that left none comes back with one failed
+    check, so a crash is counted and never passes.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("case_*.json"):
+        stale.unlink()
+    build_dir = folder / f"sim_{simulator}"
+    began = time.time()
+    runner = build(build_dir, simulator, parameters)
+
+    # The runner hands its own sys.path to the simulator's Python.
+    for path in (str(CASES), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    environment = {
+        "RXPLL_MODEL_FILE": str(Path(model_file).resolve()),
+        "RXPLL_CASE_DIR": str(folder),
+        "RXPLL_SETTINGS": json.dumps(settings or {}),
+    }
+    try:
+        runner.test(test_module=test_module, hdl_toplevel="rxpll_logic", test_dir=folder, build_dir=build_dir,
+                    test_filter=r"\.(" + "|".join(cases) + r")$", extra_env=environment,
+                    results_xml=str(folder / f"results_{simulator}.xml"), seed=1,
+                    log_file=folder / f"sim_{simulator}.log")
+    except SystemExit as error:
+        raise CosimError(f"cocotb run failed: {error}") from None
+
+    results = {}
+    for case in cases:
+        path = folder / f"case_{case}.json"
+        if path.exists():
+            results[case] = json.loads(path.read_text())
+        else:
+            results[case] = {"case": case, "failures": 1, "figures": {},
+                             "checks": [{"name": "case ran to its end", "passed": False, "detail": ""}]}
+    return results, time.time() - began
