@@ -2,15 +2,58 @@
 
 import importlib
 import json
+import math
 import os
 from pathlib import Path
 
 import cocotb
 
+from rxpll.model import cosim
 from rxpll.model.cosim import Harness
+
+# Register map
+CONTROL = 0x00
+FCW = 0x04
+ALPHA = 0x08
+BETA = 0x0C
+LMS_STEP = 0x10
+BAND = 0x14
+FINE = 0x18
+DTC_GAIN = 0x1C
+LOOP_NOMINAL = 0x20
+STATUS = 0x24
+LOOP_GAIN = 0x28
+DTC_LEARNED = 0x2C
+TUNING = 0x30
+
+START = 1 << 0
+STATUS_LOCK = 1 << 0
+STATUS_CAL_FAIL = 1 << 1
+STATUS_READY = 1 << 2
+STATUS_LOSS_SEEN = 1 << 8
+STATUS_FCW_REFUSED = 1 << 9
+STATUS_CAL_FAIL_SEEN = 1 << 10
+STATE_SEARCH = 3
+STATE_TRACK = 9
+
+REF_PERIOD = 4e-9
+START_UP_CYCLES = 7500
+SWITCH_CYCLES = 1500
+BLANKING_CYCLES = 500
+SWEEP_PHASES = 8
+
+
+def fcw_word(fcw):
+    return round(fcw * 65536)
+
+
+def state_of(status):
+    return (status >> 16) & 0xF
 
 
 class Checks:
+    """Named checks of one case, saved as case_NAME.json for the bench to count."""
+
     def __init__(self, name):
         self.name = name
         self.items = []
@@ -19,46 +62,333 @@ class Checks:
     def check(self, label, passed, detail=""):
         self.items.append({"name": label, "passed": bool(passed), "detail": str(detail)})
         cocotb.log.info("%s %s: %s %s", "PASS" if passed else "FAIL", self.name, label, detail)
+        return passed
 
     def save(self):
-        failures = sum(not item["passed"] for item in self.items)
-        if not self.items:
-            failures = 1
+        failures = sum(not item["passed"] for item in self.items) or (0 if self.items else 1)
         result = {"case": self.name, "failures": failures, "checks": self.items, "figures": self.figures}
-        folder = Path(os.environ["RXPLL_CASE_DIR"])
-        (folder / f"case_{self.name}.json").write_text(json.dumps(result, indent=1))
-        return failures
+        path = Path(os.environ["RXPLL_CASE_DIR"]) / f"case_{self.name}.json"
+        path.write_text(json.dumps(result, indent=1))
 
 
 def settings():
     return json.loads(os.environ.get("RXPLL_SETTINGS", "{}"))
 
 
-def analog_side(**overrides):
-    """The analog side named in the settings, built from the model's parameter file."""
+def model_file(corner):
+    models = settings().get("models", {})
+    if corner not in models:
+        raise cosim.CosimError(f"no model parameter set for corner {corner}")
+    return models[corner]
+
+
+def analog_side(corner, **options):
     chosen = settings().get("analog", "rxpll.model.cosim:model_analog")
     module, name = chosen.split(":")
-    factory = getattr(importlib.import_module(module), name)
-    return factory(os.environ["RXPLL_MODEL_FILE"], **overrides)
+    return getattr(importlib.import_module(module), name)(model_file(corner), **options)
+
+
+async def status(harness):
+    value, error = await harness.read(STATUS)
+    if error:
+        raise cosim.CosimError("STATUS read returned pslverr")
+    return value
+
+
+async def cold_start(harness, fcw, checks=None, limit=START_UP_CYCLES):
+    """Reset, write the channel and start; returns the cycles from reset to lock.
+
+    Lock means the sequencer tracks the channel (STATUS ready) with lock asserted. None when
+    that has not happened within limit cycles.
+    """
+    await harness.start()
+    await harness.run(cosim.RESET_CYCLES + 2)
+    refused = await harness.write(FCW, fcw_word(fcw))
+    if checks is not None:
+        checks.check(f"FCW {fcw:.6f} accepted", not refused)
+    await harness.write(CONTROL, START)
+    while harness.k < limit:
+        value = await status(harness)
+        if value & STATUS_READY and value & STATUS_LOCK and harness.last["lock"]:
+            return harness.k - cosim.RESET_CYCLES
+    return None
+
+
+async def switch(harness, fcw, cycles=SWITCH_CYCLES, before=None):
+    """Write a new channel and run on; returns the cycle index of the switch write."""
+    if before is not None:
+        before()
+    refused = await harness.write(FCW, fcw_word(fcw))
+    switched = harness.k
+    await harness.run(cycles)
+    return switched, refused
+
+
+def relock_cycles(harness, switched):
+    """Cycles from the switch write to the last one outside 5 ps, or None when never settled."""
+    try:
+        return cosim.settle_cycles(harness.history["phase_error"], switched)
+    except cosim.CosimError:
+        return None
+
+
+def raised_after(harness, name, since):
+    return any(harness.history[name][since:])
+
+
+# Cold starts
+
+async def start_case(dut, name, fcw, corner):
+    checks = Checks(name)
+    harness = Harness(dut, analog_side(corner))
+    cycles = await cold_start(harness, fcw, checks)
+    checks.figures["startup_us"] = None if cycles is None else cycles * REF_PERIOD * 1e6
+    if checks.check("locked on the channel within 30 us", cycles is not None, f"{cycles} cycles"):
+        await harness.run(300)
+        tail = harness.history["phase_error"][-200:]
+        worst = max(abs(error) if math.isfinite(error) else math.inf for error in tail)
+        checks.figures["residual_ps"] = worst * 1e12
+        checks.check("phase error within 5 ps over 200 cycles in lock", worst <= 5e-12, f"{worst * 1e12:.2f} ps")
+        checks.check("lock held and loss of lock never raised in lock",
+                     all(harness.history["lock"][-300:]) and not raised_after(harness, "loss_of_lock", harness.k - 300))
+        value = await status(harness)
+        checks.check("cal_fail low", not value & STATUS_CAL_FAIL_SEEN, f"status {value:#x}")
+    checks.save()
+    return harness
 
 
 @cocotb.test()
-async def smoke(dut):
-    checks = Checks("smoke")
-    harness = Harness(dut, analog_side())
+async def cold_start_spur_ss(dut):
+    await start_case(dut, "cold_start_spur_ss", 18.03125, "ss")
+
+
+@cocotb.test()
+async def cold_start_near_integer(dut):
+    await start_case(dut, "cold_start_near_integer", 17 + 1 / 65536, "tt")
+
+
+@cocotb.test()
+async def cold_start_4g0(dut):
+    await start_case(dut, "cold_start_4g0", 16.0, "tt")
+
+
+@cocotb.test()
+async def cold_start_4g8(dut):
+    await start_case(dut, "cold_start_4g8", 19.2, "tt")
+
+
+@cocotb.test()
+async def start_phase_sweep(dut):
+    """Cold starts with the first STOP moved across a whole reference period."""
+    checks = Checks("start_phase_sweep")
+    starts = []
+    for index in range(SWEEP_PHASES):
+        offset = index * REF_PERIOD / SWEEP_PHASES
+        harness = Harness(dut, analog_side("tt", start_offset=offset))
+        cycles = await cold_start(harness, 18.5)
+        starts.append(cycles)
+        checks.check(f"locked from a first STOP {offset * 1e9:.1f} ns late", cycles is not None, f"{cycles} cycles")
+    checks.figures["startup_cycles"] = starts
+    checks.save()
+
+
+# LMS
+
+@cocotb.test()
+async def lms_quarter(dut):
+    """At f = 1/4 the settled DTC gain is T over the DTC step."""
+    from rxpll.model.parameters import Parameters
+
+    checks = Checks("lms_quarter")
+    fcw = 18.25
+    harness = Harness(dut, analog_side("tt"))
+    cycles = await cold_start(harness, fcw, checks)
+    checks.check("locked at 18.25", cycles is not None, f"{cycles} cycles")
+    await harness.run(3000)
+    word, _ = await harness.read(DTC_LEARNED)
+    params = Parameters.load(model_file("tt"))
+    expected = REF_PERIOD / fcw / params.dtc_step
+    gain = word / 256
+    checks.figures.update(gain_codes=gain, expected_codes=expected)
+    checks.check("settled gain within 2% of T over the DTC step", abs(gain / expected - 1) <= 0.02,
+                 f"{gain:.1f} against {expected:.1f} codes")
+    checks.save()
+
+
+@cocotb.test()
+async def dtc_short(dut):
+    """A DTC whose range cannot cover a period raises cal_fail and the loop stays locked."""
+    checks = Checks("dtc_short")
+    harness = Harness(dut, analog_side("tt", dtc_scale=0.5))
+    cycles = await cold_start(harness, 18.5)
+    await harness.run(1000)
+    value = await status(harness)
+    checks.check("cal_fail raised", value & STATUS_CAL_FAIL_SEEN, f"status {value:#x}")
+    checks.check("locked with the short DTC", harness.last["lock"] and value & STATUS_READY,
+                 f"{cycles} cycles, status {value:#x}")
+    checks.save()
+
+
+# Mode switches
+
+@cocotb.test()
+async def switch_stale_preset(dut):
+    """The ring's tuning moves at a switch, so the learned preset is wrong by 5%."""
+    checks = Checks("switch_stale_preset")
+    analog_factory = analog_side("tt")
+    harness = Harness(dut, analog_factory)
+    cycles = await cold_start(harness, 18.0)
+    checks.check("locked at 18.0 before the switch", cycles is not None, f"{cycles} cycles")
+    switched, _ = await switch(harness, 18.5, cycles=BLANKING_CYCLES + 100,
+                               before=lambda: harness.analog.scale_frequency(1.05))
+    losses = [index for index in range(switched, len(harness.history["loss_of_lock"]))
+              if harness.history["loss_of_lock"][index]]
+    first = losses[0] - switched if losses else None
+    checks.figures["loss_of_lock_cycles"] = first
+    checks.check("lock dropped at the switch", not any(harness.history["lock"][switched + 2:switched + 64]))
+    checks.check("loss of lock raised within 500 cycles of the switch",
+                 first is not None and first <= BLANKING_CYCLES, f"{first} cycles")
+    restarted = False
+    for _ in range(200):
+        if state_of(await status(harness)) == STATE_SEARCH:
+            restarted = True
+            break
+    checks.check("band search restarted", restarted)
+    checks.save()
+
+
+async def switch_case(dut, name, corner, first, second, phases=(0,)):
+    """Lock at first, then switch to second at each of the given residue phases and back."""
+    checks = Checks(name)
+    harness = Harness(dut, analog_side(corner))
+    cycles = await cold_start(harness, first)
+    checks.check(f"locked at {first}", cycles is not None, f"{cycles} cycles")
+    results = []
+    for phase in phases:
+        await harness.run(phase)
+        switched, _ = await switch(harness, second)
+        settled = relock_cycles(harness, switched)
+        steps = [abs(error) for error in harness.history["phase_error"][switched:switched + 64]]
+        results.append({"phase": phase, "relock_cycles": settled, "largest_error_ps": max(steps) * 1e12,
+                        "code_at_switch": harness.history["dtc_code"][switched]})
+        checks.check(f"relocked within 2 us (phase {phase})",
+                     settled is not None and settled * REF_PERIOD <= 2e-6, f"{settled} cycles")
+        checks.check(f"loss of lock never raised (phase {phase})", not raised_after(harness, "loss_of_lock", switched))
+        switched, _ = await switch(harness, first)
+    checks.figures["switches"] = results
+    checks.save()
+    return results
+
+
+@cocotb.test()
+async def switch_ff_16_to_31_32(dut):
+    await switch_case(dut, "switch_ff_16_to_31_32", "ff", 16.0, 16 + 31 / 32)
+
+
+@cocotb.test()
+async def switch_residue_zero(dut):
+    """From 16.5 to 16 + 31/32 on both residue phases, one of which is the residue-0 edge."""
+    await switch_case(dut, "switch_residue_zero", "tt", 16.5, 16 + 31 / 32, phases=(0, 1))
+
+
+@cocotb.test()
+async def fcw_out_of_range(dut):
+    checks = Checks("fcw_out_of_range")
+    harness = Harness(dut, analog_side("tt"))
+    cycles = await cold_start(harness, 18.5)
+    checks.check("locked at 18.5", cycles is not None, f"{cycles} cycles")
+    for fcw in (15.5, 19.5):
+        refused = await harness.write(FCW, fcw_word(fcw))
+        checks.check(f"FCW {fcw} refused with pslverr", refused)
+    word, _ = await harness.read(FCW)
+    checks.check("FCW register kept 18.5", word == fcw_word(18.5), f"{word:#x}")
+    value = await status(harness)
+    checks.check("refusal flagged in STATUS", value & STATUS_FCW_REFUSED, f"status {value:#x}")
+    mark = harness.k
+    await harness.run(300)
+    checks.check("lock held on the channel", all(harness.history["lock"][mark:]))
+    checks.check("loss of lock never raised", not raised_after(harness, "loss_of_lock", mark))
+    worst = max(abs(error) for error in harness.history["phase_error"][mark:])
+    checks.check("phase error within 5 ps", worst <= 5e-12, f"{worst * 1e12:.2f} ps")
+    checks.save()
+
+
+# Registers
+
+@cocotb.test()
+async def registers(dut):
+    checks = Checks("registers")
+    harness = Harness(dut, analog_side("tt"))
     await harness.start()
-    await harness.run(int(settings().get("cycles", 2000)))
-    errors = harness.history["phase_error"][-200:]
-    for k in range(0, len(harness.history["fine"]), 100):
-        cocotb.log.info("cycle %d fine %d code %d p %d error %.1f ps stops %d", k, harness.history["fine"][k],
-                        harness.history["dtc_code"][k], harness.history["p"][k], harness.history["phase_error"][k] * 1e12,
-                        harness.history["stops"][k])
-    worst = max(abs(e) for e in errors)
-    checks.figures["worst_ps"] = worst * 1e12
-    checks.figures["fine"] = harness.history["fine"]
-    checks.figures["code"] = harness.history["dtc_code"]
-    checks.figures["error"] = harness.history["error"]
-    checks.figures["p"] = harness.history["p"]
-    checks.figures["phase"] = [e * 1e12 for e in harness.history["phase_error"]]
-    checks.check("phase error within 5 ps over the last 200 cycles", worst < 5e-12, f"{worst * 1e12:.2f} ps")
+    await harness.run(cosim.RESET_CYCLES + 4)
+    patterns = {ALPHA: (0xFFFF, 0xA5A5), BETA: (0xFFFF, 0x5A5A), LMS_STEP: (0xFFFF, 0x1234),
+                BAND: (0x1F, 0x0A), FINE: (0xFFFFFF, 0x5A5A5A), DTC_GAIN: (0x7FFFF, 0x2AAAA),
+                LOOP_NOMINAL: (0xFFFF, 0x0C3C)}
+    for address, (mask, value) in patterns.items():
+        for word in (value, ~value & mask):
+            error = await harness.write(address, word)
+            read, read_error = await harness.read(address)
+            checks.check(f"{address:#04x} holds {word:#x}", not error and not read_error and read == word,
+                         f"read {read:#x}")
+    for address in (LOOP_GAIN, DTC_LEARNED, TUNING):
+        before, _ = await harness.read(address)
+        error = await harness.write(address, 0x1234)
+        after, _ = await harness.read(address)
+        checks.check(f"read-only {address:#04x} refuses a write", error and before == after)
+    error = await harness.write(0x40, 1)
+    _, read_error = await harness.read(0x40)
+    checks.check("unmapped address returns pslverr", error and read_error)
+    checks.save()
+
+
+# Model figures
+
+@cocotb.test()
+async def relock_sweep(dut):
+    """Relock over N = 16 to 19 and f = 1/32, 1/2 and 31/32 (0.2 at N = 19), both ways."""
+    checks = Checks("relock_sweep")
+    corner = settings().get("corner", "tt")
+    switches = []
+    for integer in (16, 17, 18, 19):
+        fractions = (1 / 32, 1 / 2, 0.2) if integer == 19 else (1 / 32, 1 / 2, 31 / 32)
+        harness = Harness(dut, analog_side(corner))
+        cycles = await cold_start(harness, float(integer))
+        checks.check(f"locked at {integer}", cycles is not None, f"{cycles} cycles")
+        if cycles is None:
+            continue
+        for fraction in fractions:
+            for first, second in ((integer, integer + fraction), (integer + fraction, integer)):
+                switched, _ = await switch(harness, second)
+                settled = relock_cycles(harness, switched)
+                switches.append({"from": first, "to": second, "relock_cycles": settled,
+                                 "loss_of_lock": raised_after(harness, "loss_of_lock", switched)})
+                checks.check(f"settled after {first:.5f} to {second:.5f}", settled is not None, f"{settled} cycles")
+    checks.figures["switches"] = switches
+    checks.save()
+
+
+@cocotb.test()
+async def startup(dut):
+    checks = Checks("startup")
+    corner = settings().get("corner", "tt")
+    fcw = settings().get("startup_fcw", 18.03125)
+    harness = Harness(dut, analog_side(corner))
+    cycles = await cold_start(harness, fcw)
+    checks.figures["startup_cycles"] = cycles
+    checks.check("locked on the channel", cycles is not None, f"{cycles} cycles")
+    checks.save()
+
+
+# Twin of the tracking logic
+
+@cocotb.test()
+async def twin_identity(dut):
+    """Codes of the RTL on a recorded error sequence, for comparison with the model's twin."""
+    checks = Checks("twin_identity")
+    errors = json.loads(Path(settings()["errors"]).read_text())["errors"]
+    harness = Harness(dut, lambda pins: cosim.RecordedErrors(errors))
+    await harness.start()
+    await harness.run(len(errors))
+    checks.figures.update({name: harness.history[name] for name in ("fine", "dtc_code", "p")})
+    checks.check("ran every recorded cycle", len(harness.history["fine"]) == len(errors))
     checks.save()

@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "benches" / "logic"
 CASE_MODULE = "logic_cases"
@@ -26,6 +28,11 @@ DRIVES = {"band": "band", "fine": "fine", "dtc_code": "code", "p": "p", "bypass"
 STATUS = ("lock", "loss_of_lock", "cal_fail", "error")
 
 SETTLE_WINDOW = 5e-12
+
+LATCH_INDEX = [8 * (code % 4) + code // 4 for code in range(32)]
+
+# Running CKL of each design, so that a new harness can stop the last one's
+CLOCKS = {}
 
 
 class CosimError(RuntimeError):
@@ -92,9 +99,12 @@ class ModelSide:
     logic delay after its CKL edge, which is the time the real outputs settle.
     """
 
-    def __init__(self, params, pins, start_offset=0.0, bias_level=1.0):
+    def __init__(self, params, pins, start_offset=0.0, bias_level=1.0, dtc_scale=1.0):
         from rxpll.model.loop import Analog
 
+        # Each side owns its parameters, since a case may retune its ring or shorten its DTC.
+        delays = np.asarray(params.delays)
+        params = dataclasses.replace(params, dtc_delays=list(delays[0] + (delays - delays[0]) * dtc_scale))
         self.params = params
         period = 1 / params.frequency(pins["band"], pins["fine"])
         stop = params.delays[pins["code"]] + params.centre + start_offset
@@ -104,6 +114,13 @@ class ModelSide:
         self.analog.schedule(self.analog.reference_time(0), "ref", 0)
         self.k = -1
         self.sampled = None
+
+    def scale_frequency(self, factor):
+        """Move every tuning point by factor from the last CKL edge on, as a stale tuning table would."""
+        oscillator = self.analog.oscillator
+        oscillator.advance(max(oscillator.time, self.ckl_time(self.k)))
+        self.params.frequencies = self.params.frequencies * factor
+        oscillator.frequency *= factor
 
     def _on_ckl(self, when, cycle):
         analog = self.analog
@@ -129,6 +146,32 @@ class ModelSide:
     def write(self, **values):
         when = self.ckl_time(self.k) + self.params.logic_delay
         self.analog.write(when, {DRIVES[name]: value for name, value in values.items()})
+
+
+class RecordedErrors:
+    """Latch words that make the decoder read a recorded error sequence, one STOP a cycle.
+
+    The STOP comes 1 ns after each REF edge and is always captured, so the coarse phase sees a
+    count difference of zero and lets the recorded errors through.
+    """
+
+    def __init__(self, errors):
+        self.errors = [int(error) for error in errors]
+        if any(abs(error) > 16 for error in self.errors):
+            raise CosimError("an error word lies outside +-16")
+        self.k = -1
+
+    def cycle(self):
+        self.k += 1
+        error = self.errors[self.k] if self.k < len(self.errors) else 0
+        ones = error + 16
+        q = 0
+        for code in range(ones):
+            q |= 1 << LATCH_INDEX[code]
+        return Cycle([1e-9], q, 1, math.nan)
+
+    def write(self, **values):
+        pass
 
 
 def model_analog(model_file, **options):
@@ -158,6 +201,7 @@ class Harness:
         self.transactions = []
         self.active = None
         self.last = {}
+        self.base = 0
 
     async def start(self):
         from cocotb.clock import Clock
@@ -173,14 +217,22 @@ class Harness:
             for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
                 getattr(dut, name).value = 0
 
-        # CKL is the inverted REF, so it starts low and first rises at 2 ns.
-        Clock(dut.ckl, REF_PERIOD_PS, unit="ps").start(start_high=False)
+        # CKL is the inverted REF, so it starts low and first rises 2 ns after the base. A case
+        # can start the harness again, so an earlier clock is stopped first.
+        if CLOCKS.get(id(dut)) is not None:
+            CLOCKS[id(dut)].cancel()
+        self.base = -(-self.now_ps() // REF_PERIOD_PS) * REF_PERIOD_PS + REF_PERIOD_PS
+        await Timer(self.base - self.now_ps(), unit="ps")
+        CLOCKS[id(dut)] = Clock(dut.ckl, REF_PERIOD_PS, unit="ps").start(start_high=False)
 
-        # Reset falls after time zero and is held through one CKL edge, because a simulator that
+        # Reset falls after the base and is held through one CKL edge, because a simulator that
         # starts its flops at zero sees no edge of the async reset and resets them only on CKL.
         await Timer(1, unit="ps")
         dut.rst_n.value = 0
         await Timer(ORIGIN_PS - 1, unit="ps")
+        self.k = -1
+        for name in self.history:
+            self.history[name] = []
         self.last = self._read()
         pins = {DRIVES[name]: self.last[name] for name in self.drives}
         self.analog = self.analog_factory(pins)
@@ -202,7 +254,7 @@ class Harness:
 
         dut = self.dut
         k = self.k + 1
-        ref_edge = ORIGIN_PS + k * REF_PERIOD_PS
+        ref_edge = self.base + ORIGIN_PS + k * REF_PERIOD_PS
         sample_time = ref_edge + CKL_DELAY_PS - SAMPLE_LEAD_PS
         result = self.analog.cycle()
 
@@ -360,3 +412,54 @@ def run(cases, folder, model_file, simulator="icarus", settings=None, parameters
             results[case] = {"case": case, "failures": 1, "figures": {},
                              "checks": [{"name": "case ran to its end", "passed": False, "detail": ""}]}
     return results, time.time() - began
+
+
+# Figures for the model bench
+
+def _parameter_file(params, folder):
+    """A parameter set given as a path, or as a Parameters object saved into folder."""
+    if isinstance(params, (str, Path)):
+        path = Path(params)
+        if not path.exists():
+            raise CosimError(f"{path} does not exist")
+        return path
+    path = Path(folder) / "model_parameters.json"
+    params.save(path)
+    return path
+
+
+def _case(name, params, folder, simulator, settings):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = _parameter_file(params, folder)
+    settings = dict(settings, models={"run": str(path)}, corner="run")
+    results, _ = run([name], folder / name, path, simulator, settings)
+    return results[name]
+
+
+def relock_seconds(switches):
+    """Worst relock over the switches, in seconds; every switch must have settled."""
+    if not switches:
+        raise CosimError("no switch to judge")
+    for entry in switches:
+        if entry.get("relock_cycles") is None:
+            raise CosimError(f"switch from {entry.get('from')} to {entry.get('to')} never settled")
+    return worst(switches, "relock_cycles")["relock_cycles"] * REF_PERIOD_PS * 1e-12
+
+
+def relock_us(params, folder, simulator="verilator"):
+    """Worst relock over N = 16 to 19 and f = 1/32, 1/2, 31/32 (0.2 at N = 19), both ways, in us."""
+    result = _case("relock_sweep", params, folder, simulator, {})
+    if result["failures"]:
+        failed = [item["name"] for item in result["checks"] if not item["passed"]]
+        raise CosimError(f"relock sweep failed: {'; '.join(failed)}")
+    return relock_seconds(result["figures"]["switches"]) * 1e6
+
+
+def startup_us(params, folder, fcw=18.03125, simulator="verilator"):
+    """Cold start from reset to lock on the channel, in us."""
+    result = _case("startup", params, folder, simulator, {"startup_fcw": fcw})
+    cycles = result["figures"].get("startup_cycles")
+    if result["failures"] or cycles is None:
+        raise CosimError(f"no lock within the start-up limit at FCW {fcw}")
+    return cycles * REF_PERIOD_PS * 1e-6

@@ -1,0 +1,96 @@
+"""Logic bench: self-checking cases around the RTL and the model, and the Icarus reset test."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from rxpll import spice
+from rxpll.model import cosim
+
+ROOT = cosim.ROOT
+MODELS = {corner: ROOT / "tests" / "cases" / f"model_{corner}.json" for corner in ("tt", "ss", "ff")}
+
+# Two groups of about equal length, one simulator each
+GROUPS = (
+    ("cold_start_spur_ss", "cold_start_near_integer", "cold_start_4g0", "cold_start_4g8", "lms_quarter",
+     "dtc_short", "registers"),
+    ("start_phase_sweep", "switch_stale_preset", "switch_ff_16_to_31_32", "switch_residue_zero",
+     "fcw_out_of_range"),
+)
+CASES = tuple(case for group in GROUPS for case in group)
+RESET_UNKNOWNS = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
+
+
+class BenchError(RuntimeError):
+    """A part of the bench that could not run."""
+
+
+def model_files():
+    if missing := [str(path) for path in MODELS.values() if not path.exists()]:
+        raise BenchError(f"model parameter sets missing: {', '.join(missing)}")
+    return {corner: str(path) for corner, path in MODELS.items()}
+
+
+def count_failures(results, cases):
+    """Failed checks over the cases; a case with no result counts one."""
+    total = 0
+    for case in cases:
+        result = results.get(case)
+        if not isinstance(result, dict) or not isinstance(result.get("failures"), int) or result["failures"] < 0:
+            total += 1
+            continue
+        total += result["failures"]
+    return total
+
+
+def run_cases(folder, simulator, groups=GROUPS):
+    models = model_files()
+    settings = {"models": models}
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        jobs = [pool.submit(cosim.run, group, Path(folder) / f"group{index}", models["tt"], simulator, settings)
+                for index, group in enumerate(groups)]
+        for job in jobs:
+            found, _ = job.result()
+            results.update(found)
+    return results
+
+
+def reset_unknowns(folder):
+    """Outputs unknown after reset, from the RTL's own Icarus reset test."""
+    command = [sys.executable, "-m", "rxpll.logic_reset", str(Path(folder) / "reset")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / "reset.log").write_text(done.stdout + done.stderr)
+    found = RESET_UNKNOWNS.findall(done.stdout)
+    if done.returncode not in (0, 1) or len(found) != 1:
+        raise BenchError(f"reset test gave no single reset_unknowns line (exit {done.returncode}); see reset.log")
+    return int(found[0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--simulator", default="verilator", choices=("icarus", "verilator"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    results = run_cases(folder, args.simulator)
+    for case in CASES:
+        result = results[case]
+        failed = [item["name"] for item in result.get("checks", []) if not item["passed"]]
+        print(f"case {case}: {result.get('failures')} failed of {len(result.get('checks', []))}"
+              + (f" ({'; '.join(failed)})" if failed else ""), flush=True)
+    unknowns = reset_unknowns(folder)
+
+    print(f"failures = {count_failures(results, CASES)}")
+    print(f"reset_unknowns = {unknowns}")
+    spice.cpu_report("logic")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,139 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rxpll.benches import logic
+from rxpll.model import cosim
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_TT = ROOT / "tests" / "cases" / "model_tt.json"
+
+# CONTROL word that starts tracking from the preset registers with the LMS on
+TRACK_PRESETS = 0b111
+
+
+# Settling
+
+def test_settle_counts_to_last_cycle_outside():
+    errors = [0.0] * 10 + [20e-12, -6e-12, 4e-12, 1e-12, -5.5e-12] + [0.0] * 20
+    assert cosim.settle_cycles(errors, 10) == 5
+    assert cosim.settle_cycles(errors, 12) == 3
+
+
+def test_settle_is_zero_when_never_outside():
+    assert cosim.settle_cycles([1e-12, -4.9e-12, 0.0], 0) == 0
+
+
+def test_settle_counts_a_missing_stop_as_outside():
+    errors = [0.0, 0.0, math.nan, 0.0, 0.0]
+    assert cosim.settle_cycles(errors, 0) == 3
+
+
+def test_settle_catches_a_window_twice_too_wide():
+    errors = [0.0, 8e-12, 0.0, 0.0]
+    assert cosim.settle_cycles(errors, 0) == 2
+    assert cosim.settle_cycles(errors, 0, window=10e-12) == 0
+
+
+def test_settle_fails_on_a_run_that_ends_outside():
+    with pytest.raises(cosim.CosimError):
+        cosim.settle_cycles([0.0, 0.0, 6e-12], 0)
+
+
+@pytest.mark.parametrize("errors, start", [([], 0), ([0.0, 0.0], 2), ([0.0, 0.0], -1), ([0.0, "5"], 0)])
+def test_settle_fails_on_garbled_input(errors, start):
+    with pytest.raises(cosim.CosimError):
+        cosim.settle_cycles(errors, start)
+
+
+# Worst case
+
+def test_worst_picks_the_largest_in_both_orders():
+    low, high = {"relock_cycles": 120}, {"relock_cycles": 310}
+    assert cosim.worst([low, high], "relock_cycles") is high
+    assert cosim.worst([high, low], "relock_cycles") is high
+
+
+def test_relock_seconds_is_cycles_times_the_reference_period():
+    switches = [{"from": 16, "to": 16.5, "relock_cycles": 250}, {"from": 16.5, "to": 16, "relock_cycles": 100}]
+    assert cosim.relock_seconds(switches) == pytest.approx(1e-6)
+    assert cosim.relock_seconds(switches[::-1]) == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("switches", [[], [{"from": 16, "to": 17, "relock_cycles": None}], [{"from": 16, "to": 17}]])
+def test_relock_seconds_fails_on_an_unsettled_or_missing_switch(switches):
+    with pytest.raises(cosim.CosimError):
+        cosim.relock_seconds(switches)
+
+
+# Failure count
+
+def test_failures_add_up_and_a_missing_case_counts():
+    results = {"a": {"failures": 2}, "b": {"failures": 0}}
+    assert logic.count_failures(results, ["a", "b"]) == 2
+    assert logic.count_failures(results, ["a", "b", "c"]) == 3
+    assert logic.count_failures({"a": {"failures": "x"}}, ["a"]) == 1
+
+
+def test_recorded_errors_give_the_decoder_its_word():
+    side = cosim.RecordedErrors([-16, -1, 0, 7, 16])
+    for expected in (-16, -1, 0, 7, 16):
+        cycle = side.cycle()
+        assert bin(cycle.q).count("1") - 16 == expected
+        assert cycle.sq == 1 and len(cycle.stops) == 1
+    with pytest.raises(cosim.CosimError):
+        cosim.RecordedErrors([17])
+
+
+def test_recorded_errors_fill_the_lowest_thresholds_first():
+    # threshold order 0, 1, 2, 3 sits at Q indices 0, 8, 16, 24
+    cycle = cosim.RecordedErrors([-12]).cycle()
+    assert cycle.q == (1 << 0) | (1 << 8) | (1 << 16) | (1 << 24)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.relock_us(tmp_path / "absent.json", tmp_path)
+
+
+# Twin of the tracking logic against the RTL
+
+def recorded_errors(cycles=4000):
+    """Decoder words of the model's own closed loop, pulled in from a FINE preset 6 codes off."""
+    from rxpll.model import logic as twin
+    from rxpll.model.loop import Loop
+    from rxpll.model.parameters import Parameters
+
+    params = Parameters.load(MODEL_TT)
+    fcw = 18.25
+    band, fine = params.channel(fcw / params.ref_period)
+    presets = twin.Presets.from_values(fcw, band, fine + 6, 0.9 * params.ref_period / fcw / params.dtc_step,
+                                       0.2, 0.003, lms_step=64)
+    record = Loop(params, presets, start_error=20e-12).run(cycles)
+    return presets, [int(error) for error in record.error]
+
+
+def test_rtl_and_twin_give_the_same_codes(tmp_path):
+    from rxpll.model import logic as twin
+
+    presets, errors = recorded_errors()
+    assert len(errors) == 4000 and max(errors) - min(errors) >= 8
+    path = tmp_path / "errors.json"
+    path.write_text(json.dumps({"errors": errors}))
+    parameters = {"FCW_PRESET": presets.fcw, "BAND_PRESET": presets.band, "FINE_PRESET": presets.fine,
+                  "DTC_GAIN_PRESET": presets.dtc_gain, "ALPHA_PRESET": presets.alpha, "BETA_PRESET": presets.beta,
+                  "LMS_STEP_PRESET": presets.lms_step, "CONTROL_PRESET": TRACK_PRESETS}
+    results, _ = cosim.run(["twin_identity"], tmp_path, MODEL_TT, "icarus", {"errors": str(path)}, parameters)
+    rtl = results["twin_identity"]
+    assert rtl["failures"] == 0
+
+    active = cosim.RESET_CYCLES + 2
+    rows = twin.run_on_errors(presets, errors[active:])
+    for column, name in enumerate(("fine", "dtc_code", "p")):
+        mine = np.array(rtl["figures"][name][active:])
+        theirs = rows[:, column]
+        differ = np.nonzero(mine != theirs)[0]
+        assert differ.size == 0, f"{name} differs first at cycle {differ[0] + active}"
