@@ -107,8 +107,11 @@ async def cold_start(harness, fcw, checks=None, limit=START_UP_CYCLES):
     if checks is not None:
         checks.check(f"FCW {fcw:.6f} accepted", not refused)
     await harness.write(CONTROL, START)
+    harness.states = []
     while harness.k < limit:
         value = await status(harness)
+        if not harness.states or harness.states[-1][1] != state_of(value):
+            harness.states.append((harness.k, state_of(value)))
         if value & STATUS_READY and value & STATUS_LOCK and harness.last["lock"]:
             return harness.k - cosim.RESET_CYCLES
     return None
@@ -143,6 +146,7 @@ async def start_case(dut, name, fcw, corner):
     harness = Harness(dut, analog_side(corner))
     cycles = await cold_start(harness, fcw, checks)
     checks.figures["startup_us"] = None if cycles is None else cycles * REF_PERIOD * 1e6
+    checks.figures["states"] = harness.states
     if checks.check("locked on the channel within 30 us", cycles is not None, f"{cycles} cycles"):
         await harness.run(300)
         tail = harness.history["phase_error"][-200:]
@@ -375,6 +379,7 @@ async def startup(dut):
     harness = Harness(dut, analog_side(corner))
     cycles = await cold_start(harness, fcw)
     checks.figures["startup_cycles"] = cycles
+    checks.figures["states"] = harness.states
     checks.check("locked on the channel", cycles is not None, f"{cycles} cycles")
     checks.save()
 

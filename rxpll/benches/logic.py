@@ -12,7 +12,8 @@ from rxpll import spice
 from rxpll.model import cosim
 
 ROOT = cosim.ROOT
-MODELS = {corner: ROOT / "tests" / "cases" / f"model_{corner}.json" for corner in ("tt", "ss", "ff")}
+MODELS = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
 
 # Two groups of about equal length, one simulator each
 GROUPS = (
@@ -29,10 +30,11 @@ class BenchError(RuntimeError):
     """A part of the bench that could not run."""
 
 
-def model_files():
-    if missing := [str(path) for path in MODELS.values() if not path.exists()]:
+def model_files(folder=MODELS):
+    files = {corner: Path(folder) / f"model_{corner}.json" for corner in CORNERS}
+    if missing := [str(path) for path in files.values() if not path.exists()]:
         raise BenchError(f"model parameter sets missing: {', '.join(missing)}")
-    return {corner: str(path) for corner, path in MODELS.items()}
+    return {corner: str(path.resolve()) for corner, path in files.items()}
 
 
 def count_failures(results, cases):
@@ -47,12 +49,13 @@ def count_failures(results, cases):
     return total
 
 
-def run_cases(folder, simulator, groups=GROUPS):
-    models = model_files()
+def run_cases(folder, simulator, models=MODELS, rtl=cosim.ROOT / "rtl", groups=GROUPS):
+    models = model_files(models)
     settings = {"models": models}
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        jobs = [pool.submit(cosim.run, group, Path(folder) / f"group{index}", models["tt"], simulator, settings)
+        jobs = [pool.submit(cosim.run, group, Path(folder) / f"group{index}", models["tt"], simulator, settings,
+                            rtl=rtl)
                 for index, group in enumerate(groups)]
         for job in jobs:
             found, _ = job.result()
@@ -75,20 +78,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--simulator", default="verilator", choices=("icarus", "verilator"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--models", default=str(MODELS), help="folder of model_tt.json, model_ss.json, model_ff.json")
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"))
+    parser.add_argument("--cases", nargs="*", default=CASES)
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    results = run_cases(folder, args.simulator)
-    for case in CASES:
+    groups = [tuple(case for case in group if case in args.cases) for group in GROUPS]
+    results = run_cases(folder, args.simulator, args.models, args.rtl, [group for group in groups if group])
+    for case in args.cases:
         result = results[case]
         failed = [item["name"] for item in result.get("checks", []) if not item["passed"]]
         print(f"case {case}: {result.get('failures')} failed of {len(result.get('checks', []))}"
               + (f" ({'; '.join(failed)})" if failed else ""), flush=True)
-    unknowns = reset_unknowns(folder)
-
-    print(f"failures = {count_failures(results, CASES)}")
-    print(f"reset_unknowns = {unknowns}")
+    print(f"failures = {count_failures(results, args.cases)}", flush=True)
+    print(f"reset_unknowns = {reset_unknowns(folder)}")
     spice.cpu_report("logic")
 
 

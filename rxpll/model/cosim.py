@@ -354,25 +354,26 @@ class Harness:
 
 # Runner, outside the simulator
 
-def sources():
-    files = [path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.name != "rxpll_cosim.sv"]
+def sources(rtl=ROOT / "rtl"):
+    files = [path for path in sorted(Path(rtl).glob("*.sv")) if path.name != "rxpll_cosim.sv"]
     if not files:
-        raise CosimError("no RTL under rtl/")
+        raise CosimError(f"no RTL under {rtl}")
     return files
 
 
-def build(build_dir, simulator="icarus", parameters=None):
+def build(build_dir, simulator="icarus", parameters=None, rtl=ROOT / "rtl"):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner(simulator)
     build_args = ["-Wno-fatal"] if simulator == "verilator" else []
-    runner.build(sources=sources(), hdl_toplevel="rxpll_logic", build_dir=build_dir,
+    runner.build(sources=sources(rtl), hdl_toplevel="rxpll_logic", build_dir=build_dir,
                  parameters=parameters or {}, build_args=build_args, timescale=("1ps", "1ps"),
                  always=True, log_file=Path(build_dir) / "build.log")
     return runner
 
 
-def run(cases, folder, model_file, simulator="icarus", settings=None, parameters=None, test_module=CASE_MODULE):
+def run(cases, folder, model_file, simulator="icarus", settings=None, parameters=None, rtl=ROOT / "rtl",
+        test_module=CASE_MODULE):
     """Run cocotb cases in folder and return ({case: result}, seconds of wall time).
 
     Each case leaves case_NAME.json in folder. A case that left none comes back with one failed
@@ -384,7 +385,7 @@ def run(cases, folder, model_file, simulator="icarus", settings=None, parameters
         stale.unlink()
     build_dir = folder / f"sim_{simulator}"
     began = time.time()
-    runner = build(build_dir, simulator, parameters)
+    runner = build(build_dir, simulator, parameters, rtl)
 
     # The runner hands its own sys.path to the simulator's Python.
     for path in (str(CASES), str(ROOT)):
