@@ -1,0 +1,109 @@
+Logic bench
+===========
+
+The logic bench runs ``rxpll_logic`` in a Verilog simulator under cocotb and closes every loop of the logic around the edge-by-edge model of the analog side (``rxpll.model``). Nothing analog is simulated here. The model takes its block figures from the committed parameter sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``, which the model bench made from the block benches of each corner.
+
+Harness
+-------
+
+``rxpll/model/cosim.py`` holds the harness. It runs one reference cycle at a time, with REF edge k at k·4 ns on the model's clock and CKL rising 2 ns later on the simulator's. In each cycle we do the following:
+
+#. The model runs up to its CKL edge k and returns the STOP edges that fell since CKL k−1, the 32 latch bits in the TDC's own order, SQ and the phase error (STOP less START less the TDC's centre).
+#. The harness pulses ``stop`` at each STOP time, so the RTL's Gray counter counts real edges, and sets ``q`` and ``sq`` 100 ps ahead of CKL.
+#. 100 ps after CKL it reads BAND, FINE, the DTC code, P, BYPASS and ENB and hands them to the model, which applies them at its own write time inside the division (the model's ``logic_delay`` after its CKL edge).
+
+APB transfers go through the same loop. The bus is set up after one CKL edge, and ``pready``, ``prdata`` and ``pslverr`` are read just ahead of the edge that ends the access phase, so a transfer takes two reference cycles and the loop keeps running during it.
+
+Reset is driven low 1 ps after the harness starts and held through one CKL edge before the model starts. Verilator begins with every flop at zero, so the reset synchroniser's output never falls and the flops on it would be reset only by the first CKL edge (see ``doc/failures/logicbench-verilator-reset.md``). With the reset held this way, Icarus and Verilator give the same codes cycle for cycle.
+
+A plain Python command runs everything, since the harness builds and starts the simulator through ``cocotb_tools.runner``:
+
+.. code-block:: sh
+
+   python3 -m rxpll.benches.logic                    # the bench, as signoff runs it
+   python3 -m rxpll.benches.logic --cases registers  # one case while working
+
+Simulator
+---------
+
+Both simulators run the harness. On the first harness runs (20,000 cycles of the present RTL around a synthetic parameter set) Icarus took 11.6 s and Verilator 8.1 s of simulation, and Verilator's build took about 8 s more. The bench uses Verilator. Python and the model take most of the time in either simulator, so the difference is small.
+
+Cases
+-----
+
+Every case checks its own results and writes them to ``case_NAME.json``. The bench adds up the failed checks into ``failures``. A case that crashes or leaves no result counts as one failure, and a failing case stays in the bench.
+
+Lock on a channel means that the sequencer reports tracking (STATUS ready) and ``lock`` is asserted. Relock is counted from the CKL edge that ends the FCW write to the last cycle whose noiseless phase error is outside 5 ps, and a cycle with no captured STOP counts as outside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 10 8
+
+   * - Case
+     - Checks
+     - Finding
+     - Corner
+   * - ``cold_start_spur_ss``
+     - Cold start from reset at 18.03125 locks within 30 µs, then holds the phase error within 5 ps over 200 cycles with no loss of lock and no cal_fail.
+     - L1
+     - ss
+   * - ``cold_start_near_integer``
+     - The same at 17 + 1/65536, where the channel's residue moves too slowly to train the DTC gain.
+     - S4
+     - tt
+   * - ``cold_start_4g0``, ``cold_start_4g8``
+     - The same at 16.0 and 19.2 (4.0 and 4.8 GHz).
+     -
+     - tt
+   * - ``start_phase_sweep``
+     - Cold starts at 18.5 with the first STOP moved by eighths of a reference period, so some of them fall in the TDC's clear window. Each must lock.
+     - S1, L2
+     - tt
+   * - ``switch_stale_preset``
+     - Locked at 18.0, the ring's tuning moves up by 5% at the moment of a switch to 18.5, so the learned preset is wrong. Lock must drop, loss of lock must be raised within 500 cycles and band search must restart.
+     - S3
+     - tt
+   * - ``switch_ff_16_to_31_32``
+     - Switch from 16.0 to 16 + 31/32 and back. Each relocks within 2 µs and loss of lock is never raised.
+     - L3
+     - ff
+   * - ``switch_residue_zero``
+     - Switch from 16.5 to 16 + 31/32 on both residue phases, one of which is the residue-0 edge, and back. Each relocks within 2 µs and loss of lock is never raised.
+     - L4
+     - tt
+   * - ``dtc_short``
+     - The model's DTC delays are compressed to half their span, so the range cannot cover a DCO period. cal_fail must be raised and the loop must still lock.
+     -
+     - tt
+   * - ``fcw_out_of_range``
+     - While locked at 18.5, writes of 15.5 and 19.5 must return pslverr and set the refusal flag, and the FCW register, lock and phase error must stay as they were.
+     -
+     - tt
+   * - ``registers``
+     - Every writable register holds two complementary patterns, read-only registers refuse writes, and an unmapped address returns pslverr.
+     -
+     - tt
+   * - ``lms_quarter``
+     - Locked at 18.25 for 3000 cycles more, the learned DTC gain equals T over the mean DTC step within 2%.
+     - R2
+     - tt
+
+The reset test is the RTL's own Icarus test, ``rxpll.logic_reset``, which counts outputs that are unknown after reset. The bench prints its count as ``reset_unknowns``.
+
+Model figures
+-------------
+
+The model bench calls two functions of the harness with its parameter set:
+
+``relock_us(params, folder)``
+   Cold start at each N from 16 to 19, then switches to N + f and back for f = 1/32, 1/2 and 31/32 (0.2 at N = 19). It returns the worst relock in µs and fails if any switch has not settled after 1500 cycles.
+
+``startup_us(params, folder)``
+   Cold start at 18.03125 from reset to lock on the channel, in µs.
+
+Both run noiseless.
+
+Twin of the tracking logic
+--------------------------
+
+``tests/test_logic.py`` runs the model's own closed loop (its Python twin of the logic) at 18.25 from a FINE preset 6 codes off and records the decoder's error words over 4000 cycles. The RTL, started in tracking from the same presets with the LMS on, is then driven with latch words that give the same errors. FINE, the DTC code and P must equal the twin's cycle for cycle.
