@@ -72,7 +72,7 @@ Lock on a channel means that the sequencer reports tracking (STATUS ready) and `
      - L4
      - tt
    * - ``dtc_short``
-     - The model's DTC delays are compressed to half their span, so the range cannot cover a DCO period. cal_fail must be raised and the loop must still lock.
+     - The model's DTC delays are compressed to 70% of a DCO period at 18.5, so no gain can cover a period. cal_fail must be raised and the loop must still lock.
      -
      - tt
    * - ``fcw_out_of_range``

@@ -64,7 +64,9 @@ class Checks:
         cocotb.log.info("%s %s: %s %s", "PASS" if passed else "FAIL", self.name, label, detail)
         return passed
 
-    def save(self):
+    def save(self, harness=None):
+        if harness is not None and settings().get("trace"):
+            self.figures["trace"] = {name: values for name, values in harness.history.items()}
         failures = sum(not item["passed"] for item in self.items) or (0 if self.items else 1)
         result = {"case": self.name, "failures": failures, "checks": self.items, "figures": self.figures}
         path = Path(os.environ["RXPLL_CASE_DIR"]) / f"case_{self.name}.json"
@@ -221,10 +223,11 @@ async def lms_quarter(dut):
 
 @cocotb.test()
 async def dtc_short(dut):
-    """A DTC whose range cannot cover a period raises cal_fail and the loop stays locked."""
+    """A DTC whose range is 70% of a DCO period raises cal_fail and the loop stays locked."""
     checks = Checks("dtc_short")
-    harness = Harness(dut, analog_side("tt", dtc_scale=0.5))
-    cycles = await cold_start(harness, 18.5)
+    fcw = 18.5
+    harness = Harness(dut, analog_side("tt", dtc_range=0.7 * REF_PERIOD / fcw))
+    cycles = await cold_start(harness, fcw)
     await harness.run(1000)
     value = await status(harness)
     checks.check("cal_fail raised", value & STATUS_CAL_FAIL_SEEN, f"status {value:#x}")
@@ -381,7 +384,7 @@ async def startup(dut):
     checks.figures["startup_cycles"] = cycles
     checks.figures["states"] = harness.states
     checks.check("locked on the channel", cycles is not None, f"{cycles} cycles")
-    checks.save()
+    checks.save(harness)
 
 
 # Twin of the tracking logic

@@ -99,12 +99,13 @@ class ModelSide:
     logic delay after its CKL edge, which is the time the real outputs settle.
     """
 
-    def __init__(self, params, pins, start_offset=0.0, bias_level=1.0, dtc_scale=1.0):
+    def __init__(self, params, pins, start_offset=0.0, bias_level=1.0, dtc_range=None):
         from rxpll.model.loop import Analog
 
         # Each side owns its parameters, since a case may retune its ring or shorten its DTC.
         delays = np.asarray(params.delays)
-        params = dataclasses.replace(params, dtc_delays=list(delays[0] + (delays - delays[0]) * dtc_scale))
+        scale = 1.0 if dtc_range is None else dtc_range / (delays[-1] - delays[0])
+        params = dataclasses.replace(params, dtc_delays=list(delays[0] + (delays - delays[0]) * scale))
         self.params = params
         period = 1 / params.frequency(pins["band"], pins["fine"])
         stop = params.delays[pins["code"]] + params.centre + start_offset
