@@ -18,9 +18,8 @@ CORNERS = ("tt", "ss", "ff")
 # Two groups of about equal length, one simulator each
 GROUPS = (
     ("cold_start_spur_ss", "cold_start_near_integer", "cold_start_4g0", "cold_start_4g8", "lms_quarter",
-     "dtc_short", "registers"),
-    ("start_phase_sweep", "switch_stale_preset", "switch_ff_16_to_31_32", "switch_residue_zero",
-     "fcw_out_of_range"),
+     "dtc_short", "registers", "fcw_out_of_range", "switch_stale_preset"),
+    ("start_phase_sweep", "switch_ff_16_to_31_32", "switch_residue_zero"),
 )
 CASES = tuple(case for group in GROUPS for case in group)
 RESET_UNKNOWNS = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
