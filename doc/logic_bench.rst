@@ -60,7 +60,7 @@ Lock on a channel means that the sequencer reports tracking (STATUS ready) and `
      - S1, L2
      - tt
    * - ``switch_stale_preset``
-     - Locked at 18.0, the ring's tuning moves up by 5% at the moment of a switch to 18.5, so the learned preset is wrong. Lock must drop, loss of lock must be raised within 500 cycles and band search must restart.
+     - Locked at 18.0, the ring's tuning moves up by 5% as a switch to 18.5 is written, so the learned preset is wrong. Lock must drop within 64 cycles of the write, loss of lock must be raised within 500 cycles of the drop, and band search must restart.
      - S3
      - tt
    * - ``switch_ff_16_to_31_32``

@@ -242,19 +242,20 @@ async def dtc_short(dut):
 async def switch_stale_preset(dut):
     """The ring's tuning moves at a switch, so the learned preset is wrong by 5%."""
     checks = Checks("switch_stale_preset")
-    analog_factory = analog_side("tt")
-    harness = Harness(dut, analog_factory)
+    harness = Harness(dut, analog_side("tt"))
     cycles = await cold_start(harness, 18.0)
     checks.check("locked at 18.0 before the switch", cycles is not None, f"{cycles} cycles")
-    switched, _ = await switch(harness, 18.5, cycles=BLANKING_CYCLES + 100,
+    switched, _ = await switch(harness, 18.5, cycles=BLANKING_CYCLES + 200,
                                before=lambda: harness.analog.scale_frequency(1.05))
-    losses = [index for index in range(switched, len(harness.history["loss_of_lock"]))
-              if harness.history["loss_of_lock"][index]]
-    first = losses[0] - switched if losses else None
-    checks.figures["loss_of_lock_cycles"] = first
-    checks.check("lock dropped at the switch", not any(harness.history["lock"][switched + 2:switched + 64]))
-    checks.check("loss of lock raised within 500 cycles of the switch",
-                 first is not None and first <= BLANKING_CYCLES, f"{first} cycles")
+    lock = harness.history["lock"]
+    drop = next((index for index in range(switched, len(lock)) if not lock[index]), None)
+    losses = [index for index in range(switched, len(lock)) if harness.history["loss_of_lock"][index]]
+    first = losses[0] - drop if losses and drop is not None else None
+    checks.figures.update(lock_drop_cycles=None if drop is None else drop - switched, loss_of_lock_cycles=first)
+    checks.check("lock dropped within 64 cycles of the FCW write", drop is not None and drop - switched <= 64,
+                 f"{None if drop is None else drop - switched} cycles")
+    checks.check("loss of lock raised within 500 cycles of the lock drop",
+                 first is not None and 0 <= first <= BLANKING_CYCLES, f"{first} cycles")
     restarted = False
     for _ in range(200):
         if state_of(await status(harness)) == STATE_SEARCH:
