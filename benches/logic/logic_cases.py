@@ -121,6 +121,7 @@ async def cold_start(harness, fcw, checks=None, limit=START_UP_CYCLES):
 
 async def switch(harness, fcw, cycles=SWITCH_CYCLES, before=None):
     """Write a new channel and run on; returns the cycle index of the switch write."""
+    await clear_loss(harness)
     if before is not None:
         before()
     refused = await harness.write(FCW, fcw_word(fcw))
@@ -137,6 +138,12 @@ def relock_cycles(harness, switched):
         return None
 
 
+async def clear_loss(harness):
+    """Clear the sticky loss-of-lock flag; returns the first cycle that judges it afresh."""
+    await harness.write(STATUS, STATUS_LOSS_SEEN)
+    return harness.k + 1
+
+
 def raised_after(harness, name, since):
     return any(harness.history[name][since:])
 
@@ -150,16 +157,17 @@ async def start_case(dut, name, fcw, corner):
     checks.figures["startup_us"] = None if cycles is None else cycles * REF_PERIOD * 1e6
     checks.figures["states"] = harness.states
     if checks.check("locked on the channel within 30 us", cycles is not None, f"{cycles} cycles"):
+        mark = await clear_loss(harness)
         await harness.run(300)
         tail = harness.history["phase_error"][-200:]
         worst = max(abs(error) if math.isfinite(error) else math.inf for error in tail)
         checks.figures["residual_ps"] = worst * 1e12
         checks.check("phase error within 5 ps over 200 cycles in lock", worst <= 5e-12, f"{worst * 1e12:.2f} ps")
-        checks.check("lock held and loss of lock never raised in lock",
-                     all(harness.history["lock"][-300:]) and not raised_after(harness, "loss_of_lock", harness.k - 300))
+        checks.check("lock held over 300 cycles", all(harness.history["lock"][-300:]))
+        checks.check("loss of lock never raised over 300 cycles", not raised_after(harness, "loss_of_lock", mark))
         value = await status(harness)
         checks.check("cal_fail low", not value & STATUS_CAL_FAIL_SEEN, f"status {value:#x}")
-    checks.save()
+    checks.save(harness)
     return harness
 
 
@@ -305,6 +313,7 @@ async def fcw_out_of_range(dut):
     harness = Harness(dut, analog_side("tt"))
     cycles = await cold_start(harness, 18.5)
     checks.check("locked at 18.5", cycles is not None, f"{cycles} cycles")
+    mark = await clear_loss(harness)
     for fcw in (15.5, 19.5):
         refused = await harness.write(FCW, fcw_word(fcw))
         checks.check(f"FCW {fcw} refused with pslverr", refused)
@@ -312,7 +321,6 @@ async def fcw_out_of_range(dut):
     checks.check("FCW register kept 18.5", word == fcw_word(18.5), f"{word:#x}")
     value = await status(harness)
     checks.check("refusal flagged in STATUS", value & STATUS_FCW_REFUSED, f"status {value:#x}")
-    mark = harness.k
     await harness.run(300)
     checks.check("lock held on the channel", all(harness.history["lock"][mark:]))
     checks.check("loss of lock never raised", not raised_after(harness, "loss_of_lock", mark))
