@@ -96,10 +96,10 @@ Model figures
 The model bench calls two functions of the harness with its parameter set:
 
 ``relock_us(params, folder)``
-   Cold start at each N from 16 to 19, then switches to N + f and back for f = 1/32, 1/2 and 31/32 (0.2 at N = 19). It returns the worst relock in µs and fails if any switch has not settled after 1500 cycles.
+   Cold start at each N from 16 to 19, then switches to N + f and back for f = 1/32, 1/2 and 31/32. At N = 19 the channels 19.5 and 19.97 are out of range, so f = 1/32 and 0.2 are used there. It returns the worst relock in µs, or infinity when an N never locked or a switch had not settled after 1500 cycles, and writes every switch to ``relock.json``.
 
 ``startup_us(params, folder)``
-   Cold start at 18.03125 from reset to lock on the channel, in µs.
+   Cold start at 18.03125 from reset to lock on the channel, in µs, or infinity when it never locked.
 
 Both run noiseless.
 

@@ -63,8 +63,14 @@ def test_relock_seconds_is_cycles_times_the_reference_period():
     assert cosim.relock_seconds(switches[::-1]) == pytest.approx(1e-6)
 
 
-@pytest.mark.parametrize("switches", [[], [{"from": 16, "to": 17, "relock_cycles": None}], [{"from": 16, "to": 17}]])
-def test_relock_seconds_fails_on_an_unsettled_or_missing_switch(switches):
+def test_relock_seconds_is_infinite_when_a_switch_never_settled():
+    switches = [{"from": 16, "to": 17, "relock_cycles": 100}, {"from": 17, "to": 16, "relock_cycles": None}]
+    assert cosim.relock_seconds(switches) == math.inf
+    assert cosim.relock_seconds(switches[::-1]) == math.inf
+
+
+@pytest.mark.parametrize("switches", [[], [{"from": 16, "to": 17}], [{"from": 16, "to": 17, "relock_cycles": "9"}]])
+def test_relock_seconds_fails_on_garbled_switches(switches):
     with pytest.raises(cosim.CosimError):
         cosim.relock_seconds(switches)
 

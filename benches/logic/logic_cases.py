@@ -284,7 +284,8 @@ async def switch_case(dut, name, corner, first, second, phases=(0,)):
         await harness.run(phase)
         switched, _ = await switch(harness, second)
         settled = relock_cycles(harness, switched)
-        steps = [abs(error) for error in harness.history["phase_error"][switched:switched + 64]]
+        steps = [abs(error) if math.isfinite(error) else math.inf
+                 for error in harness.history["phase_error"][switched:switched + 64]]
         results.append({"phase": phase, "relock_cycles": settled, "largest_error_ps": max(steps) * 1e12,
                         "code_at_switch": harness.history["dtc_code"][switched]})
         checks.check(f"relocked within 2 us (phase {phase})",
@@ -361,12 +362,15 @@ async def registers(dut):
 
 @cocotb.test()
 async def relock_sweep(dut):
-    """Relock over N = 16 to 19 and f = 1/32, 1/2 and 31/32 (0.2 at N = 19), both ways."""
+    """Relock over N = 16 to 19 and f = 1/32, 1/2 and 31/32, both ways.
+
+    At N = 19 the channels above 19.2 are out of range, so 0.2 stands in for both.
+    """
     checks = Checks("relock_sweep")
     corner = settings().get("corner", "tt")
     switches = []
     for integer in (16, 17, 18, 19):
-        fractions = (1 / 32, 1 / 2, 0.2) if integer == 19 else (1 / 32, 1 / 2, 31 / 32)
+        fractions = (1 / 32, 0.2) if integer == 19 else (1 / 32, 1 / 2, 31 / 32)
         harness = Harness(dut, analog_side(corner))
         cycles = await cold_start(harness, float(integer))
         checks.check(f"locked at {integer}", cycles is not None, f"{cycles} cycles")
@@ -374,10 +378,11 @@ async def relock_sweep(dut):
             continue
         for fraction in fractions:
             for first, second in ((integer, integer + fraction), (integer + fraction, integer)):
-                switched, _ = await switch(harness, second)
+                switched, refused = await switch(harness, second)
                 settled = relock_cycles(harness, switched)
                 switches.append({"from": first, "to": second, "relock_cycles": settled,
                                  "loss_of_lock": raised_after(harness, "loss_of_lock", switched)})
+                checks.check(f"FCW {second:.5f} accepted", not refused)
                 checks.check(f"settled after {first:.5f} to {second:.5f}", settled is not None, f"{settled} cycles")
     checks.figures["switches"] = switches
     checks.save()

@@ -421,7 +421,7 @@ def run(cases, folder, model_file, simulator="icarus", settings=None, parameters
 def _parameter_file(params, folder):
     """A parameter set given as a path, or as a Parameters object saved into folder."""
     if isinstance(params, (str, Path)):
-        path = Path(params)
+        path = Path(params).resolve()
         if not path.exists():
             raise CosimError(f"{path} does not exist")
         return path
@@ -436,32 +436,41 @@ def _case(name, params, folder, simulator, settings):
     path = _parameter_file(params, folder)
     settings = dict(settings, models={"run": str(path)}, corner="run")
     results, _ = run([name], folder / name, path, simulator, settings)
-    return results[name]
+    result = results[name]
+    if not result["figures"]:
+        raise CosimError(f"case {name} did not run to its end; see {folder / name}")
+    return result
 
 
 def relock_seconds(switches):
-    """Worst relock over the switches, in seconds; every switch must have settled."""
+    """Worst relock over the switches, in seconds; inf when a switch never settled."""
     if not switches:
         raise CosimError("no switch to judge")
     for entry in switches:
-        if entry.get("relock_cycles") is None:
-            raise CosimError(f"switch from {entry.get('from')} to {entry.get('to')} never settled")
+        if "relock_cycles" not in entry:
+            raise CosimError(f"switch {entry} has no relock figure")
+        if entry["relock_cycles"] is None:
+            return math.inf
     return worst(switches, "relock_cycles")["relock_cycles"] * REF_PERIOD_PS * 1e-12
 
 
 def relock_us(params, folder, simulator="verilator"):
-    """Worst relock over N = 16 to 19 and f = 1/32, 1/2, 31/32 (0.2 at N = 19), both ways, in us."""
+    """Worst relock over N = 16 to 19 and f = 1/32, 1/2, 31/32 (0.2 at N = 19), both ways, in us.
+
+    A switch that never settled, or an N that never locked, gives inf. relock.json in folder
+    lists every switch.
+    """
     result = _case("relock_sweep", params, folder, simulator, {})
-    if result["failures"]:
-        failed = [item["name"] for item in result["checks"] if not item["passed"]]
-        raise CosimError(f"relock sweep failed: {'; '.join(failed)}")
+    Path(folder, "relock.json").write_text(json.dumps(result, indent=1))
+    locked = [item for item in result["checks"] if item["name"].startswith("locked at")]
+    if len(locked) != 4 or not all(item["passed"] for item in locked):
+        return math.inf
     return relock_seconds(result["figures"]["switches"]) * 1e6
 
 
 def startup_us(params, folder, fcw=18.03125, simulator="verilator"):
-    """Cold start from reset to lock on the channel, in us."""
+    """Cold start from reset to lock on the channel, in us; inf when it never locked."""
     result = _case("startup", params, folder, simulator, {"startup_fcw": fcw})
+    Path(folder, "startup.json").write_text(json.dumps(result, indent=1))
     cycles = result["figures"].get("startup_cycles")
-    if result["failures"] or cycles is None:
-        raise CosimError(f"no lock within the start-up limit at FCW {fcw}")
-    return cycles * REF_PERIOD_PS * 1e-6
+    return math.inf if cycles is None else cycles * REF_PERIOD_PS * 1e-6
