@@ -72,7 +72,7 @@ Lock on a channel means that the sequencer reports tracking (STATUS ready) and `
      - L4
      - tt
    * - ``dtc_short``
-     - The model's DTC delays are compressed to 70% of a DCO period at 18.5, so no gain can cover a period. cal_fail must be raised and the loop must still lock.
+     - The model's DTC delays are compressed to 96% of a DCO period at 18.5, so no gain covers a period. cal_fail must be raised and the loop must still lock, which it can because the 9 ps shortfall is within the lock window of ±2 TDC steps.
      -
      - tt
    * - ``fcw_out_of_range``
