@@ -26,7 +26,25 @@ A plain Python command runs everything, since the harness builds and starts the 
 Simulator
 ---------
 
-Both simulators run the harness. On the first harness runs (20,000 cycles of the present RTL around a synthetic parameter set) Icarus took 11.6 s and Verilator 8.1 s of simulation, and Verilator's build took about 8 s more. The bench uses Verilator. Python and the model take most of the time in either simulator, so the difference is small.
+Both simulators run the harness and give the same codes. Python and the model take most of the time in either, so Verilator's faster kernel is largely spent on its build. We measured with the RTL at the tag ``rtl-ready`` and a synthetic parameter set:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Icarus 13
+     - Verilator 5.046
+   * - One cold start at 18.5, 5250 cycles, simulation only
+     - 4.5 s
+     - 2.5 s
+   * - Same run with the build
+     - 7.7 s
+     - 29.0 s
+   * - Whole bench, two simulators at a time, wall time
+     - 67 s
+     - 84 to 97 s
+
+The bench therefore uses Icarus (``--simulator verilator`` selects the other). The relock sweep of the model bench is one run of about 60,000 cycles, where Verilator's build is paid once, and it uses Verilator.
 
 Cases
 -----

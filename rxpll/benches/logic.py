@@ -83,7 +83,7 @@ def reset_unknowns(folder, rtl=ROOT / "rtl"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--simulator", default="verilator", choices=("icarus", "verilator"))
+    parser.add_argument("--simulator", default="icarus", choices=("icarus", "verilator"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--models", default=str(MODELS), help="folder of model_tt.json, model_ss.json, model_ff.json")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"))
