@@ -376,18 +376,25 @@ async def relock_sweep(dut):
     for integer in (16, 17, 18, 19):
         fractions = (1 / 32, 0.2) if integer == 19 else (1 / 32, 1 / 2, 31 / 32)
         harness = Harness(dut, analog_side(corner))
-        cycles = await cold_start(harness, float(integer))
-        checks.check(f"locked at {integer}", cycles is not None, f"{cycles} cycles")
-        if cycles is None:
-            continue
+        locked = await cold_start(harness, float(integer)) is not None
+        checks.check(f"locked at {integer}", locked)
+
+        # A switch that never settled leaves no lock to switch from, so the loop starts again.
         for fraction in fractions:
             for first, second in ((integer, integer + fraction), (integer + fraction, integer)):
+                if not locked:
+                    harness = Harness(dut, analog_side(corner))
+                    locked = await cold_start(harness, float(first)) is not None
+                    checks.check(f"locked again at {first:.5f}", locked)
+                    if not locked:
+                        continue
                 switched, refused = await switch(harness, second)
                 settled = relock_cycles(harness, switched)
                 switches.append({"from": first, "to": second, "relock_cycles": settled,
                                  "loss_of_lock": raised_after(harness, "loss_of_lock", switched)})
                 checks.check(f"FCW {second:.5f} accepted", not refused)
                 checks.check(f"settled after {first:.5f} to {second:.5f}", settled is not None, f"{settled} cycles")
+                locked = settled is not None
     checks.figures["switches"] = switches
     checks.save(harness)
 

@@ -462,8 +462,8 @@ def relock_us(params, folder, simulator="verilator"):
     """
     result = _case("relock_sweep", params, folder, simulator, {})
     Path(folder, "relock.json").write_text(json.dumps(result, indent=1))
-    locked = [item for item in result["checks"] if item["name"].startswith("locked at")]
-    if len(locked) != 4 or not all(item["passed"] for item in locked):
+    locked = [item for item in result["checks"] if item["name"].startswith("locked")]
+    if len(locked) < 4 or not all(item["passed"] for item in locked):
         return math.inf
     return relock_seconds(result["figures"]["switches"]) * 1e6
 
