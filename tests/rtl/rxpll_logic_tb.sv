@@ -164,13 +164,10 @@ module rxpll_logic_tb;
         return word;
     endfunction
 
-    // Records by REF edge
+    // Records by REF edge, kept for the last MAX_CYCLES edges
     real phase [MAX_CYCLES];
     real unregistered [MAX_CYCLES];
     int  fines [MAX_CYCLES];
-    int  states [MAX_CYCLES];
-    bit  locks [MAX_CYCLES];
-    bit  losses [MAX_CYCLES];
 
     int code_at_ref;
 
@@ -179,21 +176,14 @@ module rxpll_logic_tb;
         captured    = 1'b0;
         code_at_ref = int'(dtc_code);
         start_time = ref_time + START_OFFSET + real'(dtc_register) * dtc_step;
-        if (cycle < MAX_CYCLES) begin
-            fines[cycle]  = int'(fine);
-            states[cycle] = int'(dut.state);
-            locks[cycle]  = lock;
-            losses[cycle] = loss_of_lock;
-        end
+        fines[cycle % MAX_CYCLES]  = int'(fine);
         #(START_OFFSET + real'(dtc_register) * dtc_step);
         dtc_register = int'(dtc_code);
         #(1990.0 - $realtime + ref_time);
         q  = captured ? latch_word(captured_time - start_time) : '1;
         sq = captured;
-        if (cycle < MAX_CYCLES) begin
-            phase[cycle] = captured ? captured_time - start_time : 1.0e6;
-            unregistered[cycle] = stop_time - (ref_time + START_OFFSET + real'(code_at_ref) * dtc_step);
-        end
+        phase[cycle % MAX_CYCLES]        = captured ? captured_time - start_time : 1.0e6;
+        unregistered[cycle % MAX_CYCLES] = stop_time - (ref_time + START_OFFSET + real'(code_at_ref) * dtc_step);
         cycle = cycle + 1;
     end
 
@@ -282,7 +272,7 @@ module rxpll_logic_tb;
         low  = 1.0e9;
         high = -1.0e9;
         for (int k = first; k <= last; k++) begin
-            value = registered ? phase[k] : unregistered[k];
+            value = registered ? phase[k % MAX_CYCLES] : unregistered[k % MAX_CYCLES];
             if (value < low)
                 low = value;
             if (value > high)
@@ -338,8 +328,8 @@ module rxpll_logic_tb;
         int worst;
         worst = 0;
         for (int k = first; k <= last; k++)
-            worst = ($rtoi((phase[k] - 48.0) / TDC_STEP) > worst) ? $rtoi((phase[k] - 48.0) / TDC_STEP)
-                  : (-$rtoi((phase[k] - 48.0) / TDC_STEP) > worst) ? -$rtoi((phase[k] - 48.0) / TDC_STEP) : worst;
+            worst = ($rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP) > worst) ? $rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP)
+                  : (-$rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP) > worst) ? -$rtoi((phase[k % MAX_CYCLES] - 48.0) / TDC_STEP) : worst;
         return worst;
     endfunction
 
@@ -351,6 +341,8 @@ module rxpll_logic_tb;
     real mean;
     int  first;
     int  count_loss;
+    int  clamped;
+    int  restarts;
 
     // Switch bookkeeping, taken at the edge where a switch applies
     bit          switch_seen;
@@ -460,18 +452,62 @@ module rxpll_logic_tb;
         wait_cycles(3000);
         mean = 0.0;
         for (int k = first + 2000; k < first + 3000; k++)
-            mean += real'(fines[k]) / 1000.0;
+            mean += real'(fines[k % MAX_CYCLES]) / 1000.0;
         $display("  mean FINE %.4f for 127.3, worst error %0d steps, lock %0d", mean, worst_error(first + 2000, first + 2999), lock);
-        expect_true(fines[first + 8] > 128 && fines[first + 3] == 128,
-                    $sformatf("FINE %0d before the start, %0d after", fines[first + 3], fines[first + 8]));
+        expect_true(fines[(first + 8) % MAX_CYCLES] > 128 && fines[(first + 3) % MAX_CYCLES] == 128,
+                    $sformatf("FINE %0d before the start, %0d after", fines[(first + 3) % MAX_CYCLES], fines[(first + 8) % MAX_CYCLES]));
         expect_true(worst_error(first + 2000, first + 2999) <= 2, "error beyond 2 steps");
         expect_true(mean > 127.25 && mean < 127.35, $sformatf("mean FINE %.4f", mean));
         expect_true(lock && dut.dtc_gain == 19'd179200, $sformatf("lock %0d gain %0d", lock, dut.dtc_gain));
         end_case();
 
-        start_case("rxpll_logic cold start at 18.03125 with the reset DTC gain 58% high");
+        start_case("rxpll_logic LMS in preset mode at 18.25 settles within 2% of T over the DTC step");
+        transfer(1'b1, CONTROL, 32'd2);
+        dtc_step = 65536.0 * REF_PERIOD / real'(21'h12_4000) / 560.0;
+        tune(18.25, 9, 128.0);
+        transfer(1'b1, FCW, 32'h12_4000);
+        align(48.0);
+        transfer(1'b1, CONTROL, 32'd7);
+        wait_cycles(3000);
+        gain_learned = real'(dut.dtc_gain) / 256.0;
+        $display("  DTC gain %.2f for 560.00 from 700.00, worst error %0d", gain_learned, worst_error(cycle - 200, cycle - 1));
+        expect_true(gain_learned > 560.0 * 0.98 && gain_learned < 560.0 * 1.02, $sformatf("gain %.2f", gain_learned));
+        expect_true(lock && worst_error(cycle - 200, cycle - 1) <= 2, $sformatf("lock %0d", lock));
+        transfer(1'b1, CONTROL, 32'd0);
+        end_case();
+
         f_base   = 3.3e9;
         dtc_step = 0.5;
+        transfer(1'b1, FCW, 32'h12_0800);
+
+        // The DCO is moved by a fraction of a reference period as acquisition begins, so STOP
+        // starts anywhere in the cycle, the clear window included.
+        start_case("rxpll_logic acquisition locks from every starting phase over a reference period");
+        for (int offset = 0; offset < 8; offset++) begin
+            transfer(1'b1, CONTROL, 32'd0);
+            transfer(1'b1, CONTROL, 32'd1);
+            while (dut.state != 4'd4)
+                @(negedge ckl);
+            phase_shift = 500.0 * real'(offset);
+            started  = cycle;
+            ready_at = -1;
+            restarts = 0;
+            while (cycle - started < 1500 && ready_at < 0) begin
+                @(negedge ckl);
+                if (dut.state == 4'd3)
+                    restarts++;
+                if (dut.state == 4'd5)
+                    ready_at = cycle - started;
+            end
+            $display("  shift %0d ps: lock %0d cycles into acquisition, %0d cycles back in band search",
+                     500 * offset, ready_at, restarts);
+            expect_true(ready_at > 0 && restarts == 0,
+                        $sformatf("shift %0d ps: lock after %0d, %0d in band search", 500 * offset, ready_at, restarts));
+        end
+        transfer(1'b1, CONTROL, 32'd0);
+        end_case();
+
+        start_case("rxpll_logic cold start at 18.03125 with the reset DTC gain 58% high");
         transfer(1'b1, FCW, 32'h12_0800);
         cold_start(9000);
         period = 65536.0 * REF_PERIOD / real'(21'h12_0800);
@@ -510,6 +546,21 @@ module rxpll_logic_tb;
         switch_to(21'h11_0001, 1200);
         end_case();
 
+        // The held code stands for a negative residue when it was taken at residue 0 in 16.5,
+        // and the switch goes up to 19.2 from 16, so the preload must clamp at 0.
+        start_case("rxpll_logic entering fractional mode clamps a negative preload residue at 0");
+        clamped = 0;
+        for (int attempt = 0; attempt < 4 && clamped == 0; attempt++) begin
+            switch_to(21'h10_8000, 1200);
+            wait_cycles(attempt);
+            switch_to(21'h10_0000, 1200);
+            switch_to(21'h13_3333, 1200);
+            if (preload_seen == 16'd0 && real'(code_held) * 256.0 > real'(gain_new))
+                clamped++;
+        end
+        expect_true(clamped == 1, "no switch came from a code above the new gain");
+        end_case();
+
         start_case("rxpll_logic a switch with stale tuning blanks loss of lock for 500 cycles, then restarts band search");
         switch_seen = 1'b0;
         transfer(1'b1, STATUS, 32'h100);
@@ -535,9 +586,27 @@ module rxpll_logic_tb;
         $display("  ready after %0d cycles, DTC gain %.2f for %.2f, cal_fail %0d, lock %0d, worst %0d",
                  ready_at, real'(dut.dtc_gain) / 256.0, period / dtc_step, cal_fail, lock,
                  worst_error(cycle - 200, cycle - 1));
-        expect_true(cal_fail && ready_at > 0 && lock, $sformatf("cal_fail %0d ready %0d lock %0d", cal_fail, ready_at, lock));
+        expect_true(cal_fail && ready_at > 0 && lock && worst_error(cycle - 200, cycle - 1) <= 2,
+                    $sformatf("cal_fail %0d ready %0d lock %0d", cal_fail, ready_at, lock));
         transfer(1'b0, STATUS, 32'd0);
         expect_true(read_value[1] && read_value[10], $sformatf("status %h", read_value));
+        end_case();
+
+        start_case("rxpll_logic cold start at 17 + 1/65536 trains at 17.5 and locks at the channel");
+        dtc_step = 0.5;
+        transfer(1'b1, FCW, 32'h11_0001);
+        cold_start(9000);
+        wait_cycles(1000);
+        period        = 65536.0 * REF_PERIOD / real'(21'h11_0001);
+        gain_learned  = real'(dut.dtc_gain) / 256.0;
+        gain_expected = period / dtc_step;
+        $display("  ready after %0d cycles, DTC gain %.2f for %.2f, lock %0d, cal_fail %0d",
+                 ready_at, gain_learned, gain_expected, lock, cal_fail);
+        expect_true(ready_at > 0 && ready_at <= 7500 && lock && !cal_fail,
+                    $sformatf("ready %0d lock %0d cal_fail %0d", ready_at, lock, cal_fail));
+        // Training at N + 1/2 sees two residues, so sign-error LMS stops within 2 * step / T (2.6%).
+        expect_true(gain_learned / gain_expected > 0.97 && gain_learned / gain_expected < 1.03,
+                    $sformatf("gain %.2f", gain_learned));
         end_case();
 
         start_case("rxpll_logic no output unknown from reset on");
