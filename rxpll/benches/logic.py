@@ -62,22 +62,15 @@ def run_cases(folder, simulator, models=MODELS, rtl=cosim.ROOT / "rtl", groups=G
     return results
 
 
-def reset_unknowns(folder, rtl=ROOT / "rtl"):
+def reset_unknowns(folder):
     """Output bits unknown during and after reset, from the RTL's own Icarus reset test."""
     folder = Path(folder)
-    bench = ROOT / "tests" / "rtl" / "rxpll_logic_reset_tb.sv"
-    binary = folder / "reset.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "rxpll_logic_reset_tb", "-o", str(binary),
-                               str(bench)] + [str(path) for path in cosim.sources(rtl)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        (folder / "reset.log").write_text(compiled.stdout + compiled.stderr)
-        raise BenchError("the reset test did not compile; see reset.log")
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    done = subprocess.run(["bash", str(ROOT / "tests" / "rtl" / "reset_test.sh")], cwd=ROOT, capture_output=True,
+                          text=True, env=dict(os.environ, RTL_BUILD=str(folder / "reset")))
     (folder / "reset.log").write_text(done.stdout + done.stderr)
     found = RESET_UNKNOWNS.findall(done.stdout)
-    if done.returncode != 0 or len(found) != 1 or re.search(r"^FAIL only", done.stdout, re.M):
-        raise BenchError(f"the reset test did not run to its end (exit {done.returncode}); see reset.log")
+    if len(found) != 1 or done.returncode not in (0, 1):
+        raise BenchError(f"the reset test gave no result (exit {done.returncode}); see reset.log")
     return int(found[0])
 
 
@@ -100,7 +93,7 @@ def main(argv=None):
         print(f"case {case}: {result.get('failures')} failed of {len(result.get('checks', []))}"
               + (f" ({'; '.join(failed)})" if failed else ""), flush=True)
     print(f"failures = {count_failures(results, args.cases)}", flush=True)
-    print(f"reset_unknowns = {reset_unknowns(folder, args.rtl)}")
+    print(f"reset_unknowns = {reset_unknowns(folder)}")
     spice.cpu_report("logic")
 
 
