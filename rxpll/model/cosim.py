@@ -99,7 +99,7 @@ class ModelSide:
     logic delay after its CKL edge, which is the time the real outputs settle.
     """
 
-    def __init__(self, params, pins, start_offset=0.0, bias_level=1.0, dtc_range=None):
+    def __init__(self, params, pins, start_offset=0.0, dtc_range=None):
         from rxpll.model.loop import Analog
 
         # Each side owns its parameters, since a case may retune its ring or shorten its DTC.
@@ -110,7 +110,8 @@ class ModelSide:
         period = 1 / params.frequency(pins["band"], pins["fine"])
         stop = params.delays[pins["code"]] + params.centre + start_offset
         first_division_end = stop - params.retimer_ckq - params.retime_periods * period
-        self.analog = Analog(params, pins, first_division_end, bias_level=bias_level)
+        self.bias_off = bool(pins.get("enb", 0))
+        self.analog = Analog(params, pins, first_division_end, bias_level=0.0 if self.bias_off else 1.0)
         self.analog.cycles = 1 << 40
         self.analog.schedule(self.analog.reference_time(0), "ref", 0)
         self.k = -1
@@ -147,6 +148,14 @@ class ModelSide:
     def write(self, **values):
         when = self.ckl_time(self.k) + self.params.logic_delay
         self.analog.write(when, {DRIVES[name]: value for name, value in values.items()})
+
+        # The model has no bias enable, so the ring's bias level is held at zero while ENB is
+        # high and relaxes through the filter from the write that clears it.
+        if self.bias_off:
+            oscillator = self.analog.oscillator
+            oscillator.advance(max(oscillator.time, self.ckl_time(self.k)))
+            oscillator.level = 0.0
+            self.bias_off = bool(values.get("enb", 0))
 
 
 class RecordedErrors:
