@@ -108,7 +108,7 @@ def test_missing_parameter_file_fails(tmp_path):
 # Twin of the tracking logic against the RTL
 
 def recorded_errors(cycles=4000):
-    """Decoder words of the model's own closed loop, pulled in from a FINE preset 6 codes off."""
+    """TDC error words of the model's own closed loop, pulled in from a FINE preset 6 codes off."""
     from rxpll.model import logic as twin
     from rxpll.model.loop import Loop
     from rxpll.model.parameters import Parameters
@@ -136,10 +136,13 @@ def test_rtl_and_twin_give_the_same_codes(tmp_path):
     rtl = results["twin_identity"]
     assert rtl["failures"] == 0
 
+    # The RTL leaves reset at CKL edge 6, and its decoder shows each sample two edges later, so
+    # the twin's decoder words are the samples delayed by two with the reset word ahead.
     active = cosim.RESET_CYCLES + 2
-    rows = twin.run_on_errors(presets, errors[active:])
+    rows = twin.run_on_errors(presets, [0, 0] + errors[active:-2])
     for column, name in enumerate(("fine", "dtc_code", "p")):
         mine = np.array(rtl["figures"][name][active:])
         theirs = rows[:, column]
         differ = np.nonzero(mine != theirs)[0]
-        assert differ.size == 0, f"{name} differs first at cycle {differ[0] + active}"
+        assert differ.size == 0, (f"{name} differs at {differ.size} cycles, first at cycle {differ[0] + active} "
+                                  f"(RTL {mine[differ[0]]}, twin {theirs[differ[0]]})")
