@@ -1,6 +1,5 @@
 """Self-checking cases of the logic bench, run by cocotb around rxpll_logic and the model."""
 
-import importlib
 import json
 import math
 import os
@@ -34,7 +33,6 @@ STATUS_LOSS_SEEN = 1 << 8
 STATUS_FCW_REFUSED = 1 << 9
 STATUS_CAL_FAIL_SEEN = 1 << 10
 STATE_SEARCH = 3
-STATE_TRACK = 9
 
 REF_PERIOD = 4e-9
 START_UP_CYCLES = 7500
@@ -85,9 +83,7 @@ def model_file(corner):
 
 
 def analog_side(corner, **options):
-    chosen = settings().get("analog", "rxpll.model.cosim:model_analog")
-    module, name = chosen.split(":")
-    return getattr(importlib.import_module(module), name)(model_file(corner), **options)
+    return cosim.model_analog(model_file(corner), **options)
 
 
 async def status(harness):
@@ -120,7 +116,7 @@ async def cold_start(harness, fcw, checks=None, limit=START_UP_CYCLES):
 
 
 async def switch(harness, fcw, cycles=SWITCH_CYCLES, before=None):
-    """Write a new channel and run on; returns the cycle index of the switch write."""
+    """Write a new channel and run on; returns the cycle of the write's last edge and its pslverr."""
     await clear_loss(harness)
     if before is not None:
         before()
@@ -148,6 +144,11 @@ def raised_after(harness, name, since):
     return any(harness.history[name][since:])
 
 
+def largest_error(errors):
+    """Largest |phase error|; inf when a cycle caught no STOP."""
+    return max(abs(error) if math.isfinite(error) else math.inf for error in errors)
+
+
 # Cold starts
 
 async def start_case(dut, name, fcw, corner):
@@ -159,8 +160,7 @@ async def start_case(dut, name, fcw, corner):
     if checks.check("locked on the channel within 30 us", cycles is not None, f"{cycles} cycles"):
         mark = await clear_loss(harness)
         await harness.run(300)
-        tail = harness.history["phase_error"][-200:]
-        worst = max(abs(error) if math.isfinite(error) else math.inf for error in tail)
+        worst = largest_error(harness.history["phase_error"][-200:])
         checks.figures["residual_ps"] = worst * 1e12
         checks.check("phase error within 5 ps over 200 cycles in lock", worst <= 5e-12, f"{worst * 1e12:.2f} ps")
         checks.check("lock held over 300 cycles", all(harness.history["lock"][-300:]))
@@ -285,12 +285,13 @@ async def switch_case(dut, name, corner, first, second, phases=(0,)):
     checks.check(f"locked at {first}", cycles is not None, f"{cycles} cycles")
     results = []
     for phase in phases:
-        await harness.run(phase)
+        # The clear and the write take four cycles, so the parity of the write's edge is kept.
+        while harness.k % 2 != phase:
+            await harness.cycle()
         switched, _ = await switch(harness, second)
         settled = relock_cycles(harness, switched)
-        steps = [abs(error) if math.isfinite(error) else math.inf
-                 for error in harness.history["phase_error"][switched:switched + 64]]
-        results.append({"phase": phase, "relock_cycles": settled, "largest_error_ps": max(steps) * 1e12,
+        results.append({"phase": phase, "relock_cycles": settled,
+                        "largest_error_ps": largest_error(harness.history["phase_error"][switched:switched + 64]) * 1e12,
                         "code_at_switch": harness.history["dtc_code"][switched]})
         checks.check(f"relocked within 2 us (phase {phase})",
                      settled is not None and settled * REF_PERIOD <= 2e-6, f"{settled} cycles")
@@ -329,7 +330,7 @@ async def fcw_out_of_range(dut):
     await harness.run(300)
     checks.check("lock held on the channel", all(harness.history["lock"][mark:]))
     checks.check("loss of lock never raised", not raised_after(harness, "loss_of_lock", mark))
-    worst = max(abs(error) for error in harness.history["phase_error"][mark:])
+    worst = largest_error(harness.history["phase_error"][mark:])
     checks.check("phase error within 5 ps", worst <= 5e-12, f"{worst * 1e12:.2f} ps")
     checks.save(harness)
 
