@@ -8,14 +8,21 @@ from rxpll.model import figures
 from rxpll.model import logic as twin
 from rxpll.model.loop import Loop
 
-LOOP_GAIN = 0.06
-# The RTL presets, 0.200 and 0.0030 FINE codes a TDC step, put the integral zero near 0.6 MHz
-BETA_SHARE = (197 / 65536) / (819 / 4096)
+# The RTL's reset presets: ALPHA 0.200 (u4.12), BETA 0.0030 (u0.16) and a nominal loop gain of
+# 0.288 TDC steps per FINE code (u4.12). The logic scales both gains by nominal over measured.
+ALPHA_PRESET = 819
+BETA_PRESET = 197
+LOOP_GAIN_NOMINAL = 1180
+LOOP_GAIN = ALPHA_PRESET * LOOP_GAIN_NOMINAL / 4096 ** 2
+# u8.8, a sixteenth of a code a step at |1/2 - r| = 1
 LMS_STEP = 16
 
 BANDWIDTH_FCW = 18.5
 SPUR_FCW = 18.03125
 SPUR_PERIOD = 32
+SPUR_SETTLE = 30000
+SPUR_QUIET_PERIODS = 256
+SPUR_NOISY_PERIODS = 2048
 
 SETTLE_CYCLES = 1000
 TONE_PERIODS = 8
@@ -55,17 +62,21 @@ def step_response(params, presets, code_step, cycles, step_cycle=7, enable_cycle
 
 
 def loop_presets(params, fcw, gain_scale=1.0, lms_step=0):
-    """Register words at a channel, with ALPHA and BETA set for a per-cycle loop gain of 0.06.
+    """Register words at a channel, with ALPHA and BETA scaled as the logic's normalisation does.
 
-    The loop gain in TDC steps per FINE code is K·T_ref·T/Δ, as the logic measures it, and the
-    DTC gain is the period over the DTC's mean step.
+    The loop gain in TDC steps per FINE code per cycle is K·T_ref·T/Δ, and the logic divides the
+    presets times the nominal gain by it, so G stays at 0.2 × 0.288. The DTC gain is the period
+    over the DTC's mean step.
     """
     frequency = fcw / params.ref_period
     band, fine = params.channel(frequency)
-    per_code = params.fine_gain(band, int(round(fine))) * params.ref_period / (frequency * params.tdc_step)
-    alpha = LOOP_GAIN / per_code
+    measured = params.fine_gain(band, int(round(fine))) * params.ref_period / (frequency * params.tdc_step)
+    measured_word = max(round(measured * 4096), 1)
+    alpha = min(ALPHA_PRESET * LOOP_GAIN_NOMINAL // measured_word, 0xFFFF)
+    beta = min(BETA_PRESET * LOOP_GAIN_NOMINAL // measured_word, 0xFFFF)
     gain = gain_scale / (frequency * params.dtc_step)
-    return twin.Presets.from_values(fcw, band, fine, gain, alpha, alpha * BETA_SHARE, lms_step)
+    return twin.Presets(twin.fcw_word(fcw), band, round(fine * twin.FRACTION), twin.gain_word(gain), alpha, beta,
+                        lms_step)
 
 
 def output_frequency(presets, params):
@@ -102,17 +113,25 @@ def bandwidth_curve(params, pool_map=map):
     return frequencies, np.abs(np.array(gains))
 
 
-def spur_run(params, settle_cycles=30000, window_periods=256, gain_error=0.1):
+def spur_run(params, settle_cycles=None, window_periods=None, gain_error=0.1, noise_sequences=None):
     """Fractional spurs at 4.5078125 GHz, the LMS started 10% off and left to settle.
 
-    Returns the spur family {frequency: dBc}, and the DTC gain word through the run.
+    Without noise the TDC reads zero for any error below half a step, so the DTC's INL can hide
+    in its dead zone. The ring's own noise dithers the TDC, and the noisy run has a longer
+    window to hold its noise floor under the spurs. Returns the spur family {frequency: dBc}
+    the noise floor at the worst tone in dBc, and the DTC gain word through the run.
     """
     presets = loop_presets(params, SPUR_FCW, 1 + gain_error, LMS_STEP)
+    settle_cycles = SPUR_SETTLE if settle_cycles is None else settle_cycles
+    if window_periods is None:
+        window_periods = SPUR_QUIET_PERIODS if noise_sequences is None else SPUR_NOISY_PERIODS
     window = SPUR_PERIOD * window_periods
-    record = Loop(params, presets).run(settle_cycles + window)
+    record = Loop(params, presets, noise=noise_sequences).run(settle_cycles + window)
     output = np.array(record.output[settle_cycles:settle_cycles + window])
-    found = figures.spurs(output, output_frequency(presets, params), SPUR_PERIOD, params.ref_period)
-    return found, np.array(record.gain)
+    f_out = output_frequency(presets, params)
+    found = figures.spurs(output, f_out, SPUR_PERIOD, params.ref_period)
+    floor = figures.tone_floor(output, f_out, SPUR_PERIOD, params.ref_period, max(found, key=found.get))
+    return found, floor, np.array(record.gain)
 
 
 def jitter_run(params, noise, cycles, settle_cycles=SETTLE_CYCLES):
