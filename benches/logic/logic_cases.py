@@ -144,6 +144,16 @@ def raised_after(harness, name, since):
     return any(harness.history[name][since:])
 
 
+def mean_ratio(harness, cycles=1000):
+    """Mean division ratio over the last cycles, which a loop on its channel holds at FCW."""
+    moduli = harness.history["p"][-cycles:]
+    return 16 + sum(moduli) / len(moduli)
+
+
+def on_channel(harness, fcw):
+    return abs(mean_ratio(harness) - fcw) < 2e-3
+
+
 def largest_error(errors):
     """Largest |phase error|; inf when a cycle caught no STOP."""
     return max(abs(error) if math.isfinite(error) else math.inf for error in errors)
@@ -293,6 +303,8 @@ async def switch_case(dut, name, corner, first, second, phases=(0,)):
         results.append({"phase": phase, "relock_cycles": settled,
                         "largest_error_ps": largest_error(harness.history["phase_error"][switched:switched + 64]) * 1e12,
                         "code_at_switch": harness.history["dtc_code"][switched]})
+        checks.check(f"divides by {second:.5f} on average (phase {phase})", on_channel(harness, second),
+                     f"{mean_ratio(harness):.5f}")
         checks.check(f"relocked within 2 us (phase {phase})",
                      settled is not None and settled * REF_PERIOD <= 2e-6, f"{settled} cycles")
         checks.check(f"loss of lock never raised (phase {phase})", not raised_after(harness, "loss_of_lock", switched))
@@ -392,8 +404,11 @@ async def relock_sweep(dut):
                 switched, refused = await switch(harness, second)
                 settled = relock_cycles(harness, switched)
                 switches.append({"from": first, "to": second, "relock_cycles": settled,
-                                 "loss_of_lock": raised_after(harness, "loss_of_lock", switched)})
+                                 "loss_of_lock": raised_after(harness, "loss_of_lock", switched),
+                                 "ratio": mean_ratio(harness)})
                 checks.check(f"FCW {second:.5f} accepted", not refused)
+                checks.check(f"divides by {second:.5f} on average after the switch", on_channel(harness, second),
+                             f"{mean_ratio(harness):.5f}")
                 checks.check(f"settled after {first:.5f} to {second:.5f}", settled is not None, f"{settled} cycles")
                 locked = settled is not None
     checks.figures["switches"] = switches
