@@ -12,7 +12,7 @@ Harness
 #. The harness pulses ``stop`` at each STOP time, so the RTL's Gray counter counts real edges, and sets ``q`` and ``sq`` 100 ps ahead of CKL.
 #. 100 ps after CKL it reads BAND, FINE, the DTC code, P, BYPASS and ENB and hands them to the model, which applies them at its own write time inside the division (the model's ``logic_delay`` after its CKL edge).
 
-The model has no bias enable of its own. While ENB is high the harness holds the ring's bias level at zero, so the ring gives no edges, and from the cycle that clears ENB the level rises through the bias filter with the time constant that BYPASS selects. A cold start therefore includes the filter's settling.
+ENB goes to the model like the codes. The ring starts from reset with its bias off and its gates at zero, and after ENB falls they rise through the bias filter with the time constant that BYPASS selects, so a cold start includes the filter's settling.
 
 APB transfers go through the same loop. The bus is set up after one CKL edge, and ``pready``, ``prdata`` and ``pslverr`` are read just ahead of the edge that ends the access phase, so a transfer takes two reference cycles and the loop keeps running during it.
 

@@ -110,8 +110,8 @@ class ModelSide:
         period = 1 / params.frequency(pins["band"], pins["fine"])
         stop = params.delays[pins["code"]] + params.centre + start_offset
         first_division_end = stop - params.retimer_ckq - params.retime_periods * period
-        self.bias_off = bool(pins.get("enb", 0))
-        self.analog = Analog(params, pins, first_division_end, bias_level=0.0 if self.bias_off else 1.0)
+        # A ring whose bias starts off has its gates at zero.
+        self.analog = Analog(params, pins, first_division_end, bias_level=0.0 if pins.get("enb", 0) else 1.0)
         self.analog.cycles = 1 << 40
         self.analog.schedule(self.analog.reference_time(0), "ref", 0)
         self.k = -1
@@ -148,14 +148,6 @@ class ModelSide:
     def write(self, **values):
         when = self.ckl_time(self.k) + self.params.logic_delay
         self.analog.write(when, {DRIVES[name]: value for name, value in values.items()})
-
-        # The model has no bias enable, so the ring's bias level is held at zero while ENB is
-        # high and relaxes through the filter from the write that clears it.
-        if self.bias_off:
-            oscillator = self.analog.oscillator
-            oscillator.advance(max(oscillator.time, self.ckl_time(self.k)))
-            oscillator.level = 0.0
-            self.bias_off = bool(values.get("enb", 0))
 
 
 class RecordedErrors:
