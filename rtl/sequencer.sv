@@ -122,8 +122,25 @@ module sequencer #(
     );
 
     // Band search
+    // The binary search ends on the fastest band that is not too fast (b), and it has always
+    // measured b + 1 on the way. We keep the band of the two whose count is nearer 256, so FINE
+    // starts within about half a band step of the channel rather than up to a whole one.
     logic [2:0]  search_bit;
     logic [9:0]  search_total;
+    logic [9:0]  count_slow;
+    logic [9:0]  count_fast;
+    logic        seen_slow;
+    logic        seen_fast;
+    logic        search_too_fast;
+    logic [9:0]  slow_now;
+    logic [9:0]  fast_now;
+    logic        take_faster;
+
+    assign search_too_fast = search_total > 10'(SEARCH_COUNT);
+    assign slow_now        = search_too_fast ? count_slow : search_total;
+    assign fast_now        = search_too_fast ? search_total : count_fast;
+    assign take_faster     = (search_too_fast ? seen_slow : seen_fast)
+                           && (fast_now - 10'(SEARCH_COUNT) < 10'(SEARCH_COUNT) - slow_now);
 
     // Loop-gain measurement
     logic [3:0]         trial_step;
@@ -236,6 +253,7 @@ module sequencer #(
     assign filter_run    = ((state == PRESET) && start) || (state == ACQUIRE) || (state == SCALE)
                          || (state == NEIGHBOUR) || (state == TRAIN) || (state == TRACK) || (state == SWITCH);
     assign detect_active = filter_run || (state == MEASURE);
+
     // Near an integer the residue hardly moves, so the loop's own mean error would walk the gain.
     // We keep the LMS off in tracking unless the residue sweeps its range within 64 cycles.
     logic residue_sweeps;
@@ -286,7 +304,7 @@ module sequencer #(
             step               <= SW_GAIN;
             count              <= '0;
             band               <= BAND_RESET;
-            fcw_active                <= FCW_RESET;
+            fcw_active         <= FCW_RESET;
             preload_residue    <= '0;
             filter_load        <= 1'b1;
             filter_value       <= FINE_RESET;
@@ -300,6 +318,10 @@ module sequencer #(
             divide_start       <= 1'b0;
             search_bit         <= '0;
             search_total       <= '0;
+            count_slow         <= '0;
+            count_fast         <= '0;
+            seen_slow          <= 1'b0;
+            seen_fast          <= 1'b0;
             trial_step         <= '0;
             trial              <= '0;
             gain_sum           <= '0;
@@ -332,12 +354,16 @@ module sequencer #(
             divide_start <= 1'b0;
             lock_before  <= lock;
             count        <= count + 16'd1;
+            if (state != SEARCH) begin
+                seen_slow <= 1'b0;
+                seen_fast <= 1'b0;
+            end
 
             case (state)
                 // Idle, or held at the preset registers
                 IDLE: begin
                     band         <= band_preset;
-                    fcw_active          <= preset_mode ? fcw_channel : {fcw_channel[20:16], 16'd0};
+                    fcw_active   <= preset_mode ? fcw_channel : {fcw_channel[20:16], 16'd0};
                     filter_load  <= 1'b1;
                     filter_value <= fine_preset;
                     gain_load    <= 1'b1;
@@ -382,17 +408,27 @@ module sequencer #(
                 SEARCH: begin
                     filter_load  <= 1'b1;
                     filter_value <= MID_CODE;
-                    fcw_active          <= {fcw_channel[20:16], 16'd0};
+                    fcw_active   <= {fcw_channel[20:16], 16'd0};
                     if (count >= 16'(SEARCH_SETTLE))
                         search_total <= search_total + {6'd0, stops};
                     if (count == 16'(SEARCH_SETTLE + SEARCH_COUNT)) begin
                         count        <= '0;
                         search_total <= '0;
-                        if (search_total > 10'(SEARCH_COUNT))
+                        if (search_too_fast) begin
                             band[search_bit] <= 1'b0;
+                            count_fast       <= search_total;
+                            seen_fast        <= 1'b1;
+                        end else begin
+                            count_slow <= search_total;
+                            seen_slow  <= 1'b1;
+                        end
                         if (search_bit == 3'd0) begin
                             state  <= ACQUIRE;
                             settle <= 1'b1;
+                            if (search_too_fast)
+                                band <= take_faster ? band : band - 5'd1;
+                            else
+                                band <= take_faster ? band + 5'd1 : band;
                         end else begin
                             search_bit           <= search_bit - 3'd1;
                             band[search_bit - 1] <= 1'b1;
