@@ -30,10 +30,14 @@ class BenchError(RuntimeError):
 
 
 def model_files(folder=MODELS):
+    """Parameter sets by corner. A case whose corner has none fails when it asks for it."""
     files = {corner: Path(folder) / f"model_{corner}.json" for corner in CORNERS}
-    if missing := [str(path) for path in files.values() if not path.exists()]:
-        raise BenchError(f"model parameter sets missing: {', '.join(missing)}")
-    return {corner: str(path.resolve()) for corner, path in files.items()}
+    if not files["tt"].exists():
+        raise BenchError(f"{files['tt']} is missing")
+    for corner, path in files.items():
+        if not path.exists():
+            print(f"model parameter set {path} is missing, so the cases at {corner} fail", flush=True)
+    return {corner: str(path.resolve()) for corner, path in files.items() if path.exists()}
 
 
 def count_failures(results, cases):
