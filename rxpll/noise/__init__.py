@@ -15,29 +15,39 @@ __all__ = ["measure", "sequences", "jitter_rms", "plot_by_source", "open_loop_ps
 # offsets at which the figures are given
 OFFSET = 1e6
 
-# The node voltages for .noise are taken from the cycle before the first kick.
-SNAPSHOT_START = 0.6e-9
+# The kick fit reads edges from EDGE_START on. The .noise instants come from the last whole cycle
+# that starts after SNAPSHOT_START and ends before the first kick, which at ss begins before
+# EDGE_START. The ring's period has settled to 0.1% by 0.35 ns at tt and ss.
+EDGE_START = 0.6e-9
+SNAPSHOT_START = 0.4e-9
 
 
 def sensitivity(setup, folder, band, fine, node, period):
     """Kick positions (share of the cycle) and time shifts per charge (s/C) of one node."""
     name = "kick_" + node.replace(".", "_")
     wave, kicks = ring.kick_run(setup, folder, band, fine, node, period, name)
-    crossings = ring.node_crossings(wave["time"], [wave[f"v(r{k})"] for k in range(ring.PHASES)], SNAPSHOT_START)
+    crossings = ring.node_crossings(wave["time"], [wave[f"v(r{k})"] for k in range(ring.PHASES)], EDGE_START)
     shifts, position, fitted = ring.phase_steps(crossings, kicks, period)
     return wave, position, shifts / ring.KICK_CHARGE[node], fitted
 
 
 def instant_noise(setup, folder, band, fine, volts, index):
-    """Noise current spectra of the held nodes at one instant: (frequency, {node: (total, rest)})."""
+    """Noise current spectra of the held nodes at one instant.
+
+    Returns (frequency, {node: (total, rest, {device: flicker level})}). Each raw file is about
+    2 MB and there are 180 a corner, so it is removed once read.
+    """
     name = f"noise_{index:02d}"
     text, held = ring.noise_deck(setup, band, fine, volts, name)
     spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, band {band} fine {fine}, {setup.corner}", text),
               folder, name)
     found, frequency = {}, None
     for number, node in enumerate(held):
-        frequency, total, _, rest = ring.split_noise(ring.read_raw(Path(folder) / f"{name}_{number}.raw"))
-        found[node] = (total, rest)
+        raw = Path(folder) / f"{name}_{number}.raw"
+        columns = ring.read_raw(raw)
+        frequency, total, _, rest = ring.split_noise(columns)
+        found[node] = (total, rest, ring.device_flicker(columns))
+        raw.unlink()
     return frequency, found
 
 
@@ -71,7 +81,11 @@ def measure(setup, folder, band, fine, workers=2):
         for number, node in enumerate(nodes):
             white[number, index], flicker[number, index] = spectra.white_flicker(frequency, found[node][0])
     gains = [spectra.node_sensitivity(r0_position, r0_gain, k, ring.PHASES, instants) for k in range(ring.PHASES)]
-    white_s_y, flicker_s_y = spectra.ring_fm(r0_position, gains, instants, white, flicker)
+    white_s_y, coherent_s_y = spectra.ring_fm(gains, white, flicker)
+    devices = sorted({device for _, found in noise for node in nodes for device in found[node][2]})
+    per_device = np.array([[[found[node][2].get(device, 0.0) for _, found in noise] for device in devices]
+                           for node in nodes])
+    flicker_s_y = spectra.device_flicker_fm(gains, per_device)
 
     bias_spectra = np.array([found[ring.STARVED][1] for _, found in noise])
     vr_at_instants = ring.periodic_interp(vr_position, vr_gain, instants)
@@ -91,6 +105,7 @@ def measure(setup, folder, band, fine, workers=2):
             "frequency_hz": 1 / period,
             "white_s_y": white_s_y,
             "flicker_s_y": flicker_s_y,
+            "flicker_s_y_one_source": coherent_s_y,
             "isf": {
                 "r0": {"position": r0_position.tolist(), "s_per_c": r0_gain.tolist(),
                        "kick_c": ring.KICK_CHARGE["r0"]},
