@@ -123,7 +123,66 @@ The model bench calls two functions of the harness with its parameter set:
 
 Both run noiseless.
 
+Results
+-------
+
+The last run was ``signoff sim signoff/rxpll.toml logic --corner tt`` on the RTL at the tag ``rtl-ready`` (67785d5) and the committed parameter sets of tt, ss and ff. It printed ``failures = 0`` and ``reset_unknowns = 0`` and took 40 s of wall time (69 s of CPU) with two Icarus runs at a time. Every figure below comes from the model around the RTL, and none from a schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failed checks
+     - Figure of the run
+   * - ``cold_start_spur_ss``
+     - 0 of 6
+     - Lock after 20.4 µs, phase error within 1.7 ps in lock
+   * - ``cold_start_near_integer``
+     - 0 of 6
+     - Lock after 20.7 µs, within 1.7 ps
+   * - ``cold_start_4g0``, ``cold_start_4g8``
+     - 0 of 6 each
+     - Lock after 19.3 and 19.2 µs, within 1.7 and 1.9 ps
+   * - ``start_phase_sweep``
+     - 0 of 8
+     - Lock after 4747 to 4963 cycles (19.0 to 19.9 µs) from every starting phase
+   * - ``switch_stale_preset``
+     - 0 of 4
+     - Lock dropped 15 cycles after the write, and loss of lock came 1 cycle later
+   * - ``switch_ff_16_to_31_32``
+     - 0 of 4
+     - Relock in 216 cycles (0.86 µs), no loss of lock
+   * - ``switch_residue_zero``
+     - 0 of 7
+     - Relock in 203 and 64 cycles. The largest phase error in the 64 cycles after the switch was 274 ps on one residue phase and 55 ps on the other.
+   * - ``lms_quarter``
+     - 0 of 3
+     - Gain 432.0 codes against T over the DTC step of 430.4 (0.4% high)
+   * - ``dtc_short``, ``fcw_out_of_range``, ``registers``
+     - 0 of 2, 0 of 8, 0 of 18
+     -
+
+Note that no case bounds the phase step at a switch itself. The 274 ps of ``switch_residue_zero`` is larger than the 236 ps step that the review found for the unclamped preload, but the loop relocked well within 2 µs without loss of lock.
+
+The model figures were run with the same RTL by calling the two functions directly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``startup_us`` at 18.03125
+     - ``relock_us``
+   * - tt
+     - 19.3
+     - 2.172, from 17 to 17.96875 (543 cycles), over the relock row's 2 µs
+   * - ss
+     - 20.4
+     - infinite. The cold start at 17 never locked, and the switches from 16 to 16.96875 and from 17.96875 to 17 never settled and raised loss of lock.
+   * - ff
+     - 20.6
+     - infinite. The switch from 18 to 18.96875 never settled and raised loss of lock (the ratio averaged 18.09 at the end). Every other switch settled.
+
 Twin of the tracking logic
 --------------------------
 
-``tests/test_logic.py`` runs the model's own closed loop (its Python twin of the logic) at 18.25 from a FINE preset 6 codes off and records the decoder's error words over 4000 cycles. The RTL, started in tracking from the same presets with the LMS on, is then driven with latch words that give the same errors. FINE, the DTC code and P must equal the twin's cycle for cycle.
+``tests/test_logic.py`` runs the model's own closed loop (its Python twin of the logic) at 18.25 from a FINE preset 6 codes off and records the decoder's error words over 4000 cycles. The RTL, started in tracking from the same presets with the LMS on, is then driven with latch words that give the same errors, and the twin with the decoder's words, which trail the samples by two CKL edges. FINE, the DTC code and P must equal the twin's cycle for cycle. On the tt parameter set they do over all 3994 cycles after reset (``pytest tests/test_logic.py``).
