@@ -182,6 +182,11 @@ The model figures were run with the same RTL by calling the two functions direct
      - 20.6
      - infinite. The switch from 18 to 18.96875 never settled and raised loss of lock (the ratio averaged 18.09 at the end). Every other switch settled.
 
+Planted fault
+-------------
+
+``faults/logic-lms-sign.patch`` swaps the sign of the LMS update in ``rtl/dtc_cal.sv``, a slip that compiles cleanly and looks right at a glance. Configured as the ``logic-lms-sign`` fault, it must fail the row ``logic_bench``. On a copy of the final tree with the patch applied, ``python3 -m rxpll.benches.logic`` printed ``failures = 28`` (cold starts that never lock or raise cal_fail, the LMS case, the short DTC, the phase sweep and the switches), against 0 without it.
+
 Twin of the tracking logic
 --------------------------
 
