@@ -1,0 +1,193 @@
+Logic bench
+===========
+
+The logic bench runs ``rxpll_logic`` in a Verilog simulator under cocotb and closes every loop of the logic around the edge-by-edge model of the analog side (``rxpll.model``). Nothing analog is simulated here. The model takes its block figures from the committed parameter sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``, which the model bench made from the block benches of each corner.
+
+Harness
+-------
+
+``rxpll/model/cosim.py`` holds the harness. It runs one reference cycle at a time, with REF edge k at k·4 ns on the model's clock and CKL rising 2 ns later on the simulator's. In each cycle we do the following:
+
+#. The model runs up to its CKL edge k and returns the STOP edges that fell since CKL k−1, the 32 latch bits in the TDC's own order, SQ and the phase error (STOP less START less the TDC's centre).
+#. The harness pulses ``stop`` at each STOP time, so the RTL's Gray counter counts real edges, and sets ``q`` and ``sq`` 100 ps ahead of CKL.
+#. 100 ps after CKL it reads BAND, FINE, the DTC code, P, BYPASS and ENB and hands them to the model, which applies them at its own write time inside the division (the model's ``logic_delay`` after its CKL edge).
+
+ENB goes to the model like the codes. The ring starts from reset with its bias off and its gates at zero, and after ENB falls they rise through the bias filter with the time constant that BYPASS selects, so a cold start includes the filter's settling.
+
+APB transfers go through the same loop. The bus is set up after one CKL edge, and ``pready``, ``prdata`` and ``pslverr`` are read just ahead of the edge that ends the access phase, so a transfer takes two reference cycles and the loop keeps running during it.
+
+Reset is driven low 1 ps after the harness starts and held through one CKL edge before the model starts. Verilator begins with every flop at zero, so the reset synchroniser's output never falls and the flops on it would be reset only by the first CKL edge (see ``doc/failures/logicbench-verilator-reset.md``). With the reset held this way, Icarus and Verilator give the same codes cycle for cycle.
+
+A plain Python command runs everything, since the harness builds and starts the simulator through ``cocotb_tools.runner``:
+
+.. code-block:: sh
+
+   python3 -m rxpll.benches.logic                    # the bench, as signoff runs it
+   python3 -m rxpll.benches.logic --cases registers  # one case while working
+
+Simulator
+---------
+
+Both simulators run the harness and give the same codes. Python and the model take most of the time in either, so Verilator's faster kernel is largely spent on its build. We measured with the RTL at the tag ``rtl-ready`` and a synthetic parameter set:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Icarus 13
+     - Verilator 5.046
+   * - One cold start at 18.5, 5250 cycles, simulation only
+     - 4.5 s
+     - 2.5 s
+   * - Same run with the build
+     - 7.7 s
+     - 29.0 s
+   * - Whole bench, two simulators at a time, wall time
+     - 67 s
+     - 84 to 97 s
+
+The bench therefore uses Icarus (``--simulator verilator`` selects the other). The relock sweep of the model bench is one run of about 60,000 cycles. It took 41 s on Verilator and 43 s on Icarus (build included, synthetic parameter set), and it uses Verilator.
+
+Cases
+-----
+
+Every case checks its own results and writes them to ``case_NAME.json``. The bench adds up the failed checks into ``failures``. A case that crashes or leaves no result counts as one failure, and a failing case stays in the bench.
+
+Lock on a channel means that the sequencer reports tracking (STATUS ready) and ``lock`` is asserted. Relock is counted from the CKL edge that ends the FCW write to the last cycle whose noiseless phase error is outside 5 ps, and a cycle with no captured STOP counts as outside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 10 8
+
+   * - Case
+     - Checks
+     - Finding
+     - Corner
+   * - ``cold_start_spur_ss``
+     - Cold start from reset at 18.03125 locks within 30 µs, then holds the phase error within 5 ps over 200 cycles with no loss of lock and no cal_fail.
+     - L1
+     - ss
+   * - ``cold_start_near_integer``
+     - The same at 17 + 1/65536, where the channel's residue moves too slowly to train the DTC gain.
+     - S4
+     - tt
+   * - ``cold_start_4g0``, ``cold_start_4g8``
+     - The same at 16.0 and 19.2 (4.0 and 4.8 GHz).
+     -
+     - tt
+   * - ``start_phase_sweep``
+     - Cold starts at 18.5 with the first STOP moved by eighths of a reference period, so some of them fall in the TDC's clear window. Each must lock.
+     - S1, L2
+     - tt
+   * - ``switch_stale_preset``
+     - Locked at 18.0, the ring's tuning moves up by 5% as a switch to 18.5 is written, so the learned preset is wrong. Lock must drop within 64 cycles of the write, loss of lock must be raised within 500 cycles of the drop, and band search must restart.
+     - S3
+     - tt
+   * - ``switch_ff_16_to_31_32``
+     - Switch from 16.0 to 16 + 31/32 and back. Each relocks within 2 µs and loss of lock is never raised.
+     - L3
+     - ff
+   * - ``switch_residue_zero``
+     - Switch from 16.5 to 16 + 31/32 on both residue phases, one of which is the residue-0 edge, and back. Each relocks within 2 µs and loss of lock is never raised.
+     - L4
+     - tt
+   * - ``dtc_short``
+     - The model's DTC delays are compressed to 96% of a DCO period at 18.5, so no gain covers a period. cal_fail must be raised and the loop must still lock, which it can because the 9 ps shortfall is within the lock window of ±2 TDC steps.
+     -
+     - tt
+   * - ``fcw_out_of_range``
+     - While locked at 18.5, writes of 15.5 and 19.5 must return pslverr and set the refusal flag, and the FCW register, lock and phase error must stay as they were.
+     -
+     - tt
+   * - ``registers``
+     - Every writable register holds two complementary patterns, read-only registers refuse writes, and an unmapped address returns pslverr.
+     -
+     - tt
+   * - ``lms_quarter``
+     - Locked at 18.25 for 3000 cycles more, the learned DTC gain equals T over the mean DTC step within 2%.
+     - R2
+     - tt
+
+The reset test is the RTL's own Icarus test, ``rxpll.logic_reset``, which counts outputs that are unknown after reset. The bench prints its count as ``reset_unknowns``.
+
+Model figures
+-------------
+
+The model bench calls two functions of the harness with its parameter set:
+
+``relock_us(params, folder)``
+   Cold start at each N from 16 to 19, then switches to N + f and back for f = 1/32, 1/2 and 31/32. At N = 19 the channels 19.5 and 19.97 are out of range, so f = 1/32 and 0.2 are used there. It returns the worst relock in µs, or infinity when an N never locked or a switch had not settled after 1500 cycles, and writes every switch to ``relock.json``.
+
+``startup_us(params, folder)``
+   Cold start at 18.03125 from reset to lock on the channel, in µs, or infinity when it never locked.
+
+Both run noiseless.
+
+Results
+-------
+
+The last run was ``signoff sim signoff/rxpll.toml logic --corner tt`` on the RTL at the tag ``rtl-ready`` (67785d5) and the committed parameter sets of tt, ss and ff. It printed ``failures = 0`` and ``reset_unknowns = 0`` and took 40 s of wall time (69 s of CPU) with two Icarus runs at a time. Every figure below comes from the model around the RTL, and none from a schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failed checks
+     - Figure of the run
+   * - ``cold_start_spur_ss``
+     - 0 of 6
+     - Lock after 20.4 µs, phase error within 1.7 ps in lock
+   * - ``cold_start_near_integer``
+     - 0 of 6
+     - Lock after 20.7 µs, within 1.7 ps
+   * - ``cold_start_4g0``, ``cold_start_4g8``
+     - 0 of 6 each
+     - Lock after 19.3 and 19.2 µs, within 1.7 and 1.9 ps
+   * - ``start_phase_sweep``
+     - 0 of 8
+     - Lock after 4747 to 4963 cycles (19.0 to 19.9 µs) from every starting phase
+   * - ``switch_stale_preset``
+     - 0 of 4
+     - Lock dropped 15 cycles after the write, and loss of lock came 1 cycle later
+   * - ``switch_ff_16_to_31_32``
+     - 0 of 4
+     - Relock in 216 cycles (0.86 µs), no loss of lock
+   * - ``switch_residue_zero``
+     - 0 of 7
+     - Relock in 203 and 64 cycles. The largest phase error in the 64 cycles after the switch was 274 ps on one residue phase and 55 ps on the other.
+   * - ``lms_quarter``
+     - 0 of 3
+     - Gain 432.0 codes against T over the DTC step of 430.4 (0.4% high)
+   * - ``dtc_short``, ``fcw_out_of_range``, ``registers``
+     - 0 of 2, 0 of 8, 0 of 18
+     -
+
+Note that no case bounds the phase step at a switch itself. The 274 ps of ``switch_residue_zero`` is larger than the 236 ps step that the review found for the unclamped preload, but the loop relocked well within 2 µs without loss of lock.
+
+The model figures were run with the same RTL by calling the two functions directly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``startup_us`` at 18.03125
+     - ``relock_us``
+   * - tt
+     - 19.3
+     - 2.172, from 17 to 17.96875 (543 cycles), over the relock row's 2 µs
+   * - ss
+     - 20.4
+     - infinite. The cold start at 17 never locked, and the switches from 16 to 16.96875 and from 17.96875 to 17 never settled and raised loss of lock.
+   * - ff
+     - 20.6
+     - infinite. The switch from 18 to 18.96875 never settled and raised loss of lock (the ratio averaged 18.09 at the end). Every other switch settled.
+
+Planted fault
+-------------
+
+``faults/logic-lms-sign.patch`` swaps the sign of the LMS update in ``rtl/dtc_cal.sv``, a slip that compiles cleanly and looks right at a glance. Configured as the ``logic-lms-sign`` fault, it must fail the row ``logic_bench``. On a copy of the final tree with the patch applied, ``python3 -m rxpll.benches.logic`` printed ``failures = 28`` (cold starts that never lock or raise cal_fail, the LMS case, the short DTC, the phase sweep and the switches), against 0 without it.
+
+Twin of the tracking logic
+--------------------------
+
+``tests/test_logic.py`` runs the model's own closed loop (its Python twin of the logic) at 18.25 from a FINE preset 6 codes off and records the decoder's error words over 4000 cycles. The RTL, started in tracking from the same presets with the LMS on, is then driven with latch words that give the same errors, and the twin with the decoder's words, which trail the samples by two CKL edges. FINE, the DTC code and P must equal the twin's cycle for cycle. On the tt parameter set they do over all 3994 cycles after reset (``pytest tests/test_logic.py``).
