@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design began, and a second set of cases came from a later reading of the plan and the specification. Each finding below held for the plan. The fix is now part of the design, and the last column names the test or run that covers it. Where that cover belongs to a part that is not built yet, the row says so, and the part's rule is written into its description in ``doc/logic.rst`` and the case stands in ``signoff/pending``.
+The plan was reviewed before design began, and a second set of cases came from a later reading of the plan and the specification. A third set (L1 to L5 and D1) came from one more reading, with small cycle models of the loop and the first landing's netlists and waveforms. Each finding below held for the plan. The fix is now part of the design, and the last column names the test or run that covers it.
 
 Plan review
 -----------
@@ -24,7 +24,7 @@ Plan review
      - DTC code = gain·r delays START by the same amount that the divider edge is early, so FCW 18.25 swings by 329 ps and the LMS rails.
      - serious
      - DTC code = gain·(1 − r). The LMS update, when it is built, is gain += μ·sign(e)·(1/2 − r).
-     - RTL test of the DTC code against gain·(1 − r). The LMS case at f = 1/4 comes with the LMS.
+     - RTL test of the DTC code against gain·(1 − r). Logic bench LMS case at f = 1/4, whose settled gain must equal T over the DTC step within 2%.
    * - R3
      - G = 0.072 gave a 3.7 to 3.9 MHz bandwidth at tt, and the corners spread it from 2.2 to 4.8 MHz.
      - serious
@@ -34,17 +34,17 @@ Plan review
      - Switching 17 to 17.875 needs about 220 FINE codes and an unmeasured band step, so FINE railed and relock took 2.8 µs.
      - serious
      - Start-up learns K and the FINE offsets of neighbouring bands in closed loop and trains the DTC gain at a fraction of 1/2. A switch presets BAND and FINE from that table and keeps START continuous.
-     - Relock row, which comes with the model and the sequencer.
+     - Relock row of the model bench, through the RTL in cocotb.
    * - R5
      - A signed 5-bit error wrapped +16 to −16, and a STOP lost in the clear window read as late.
      - serious
      - A 6-bit error saturating at ±16 and a flag for a STOP that was never captured. The count difference overrides the TDC during acquisition.
-     - RTL decoder tests with all ones, all zeros and bubbles. The override comes with the coarse phase.
+     - RTL decoder tests with all ones, all zeros and bubbles, and the coarse-phase cases of the decoder testbench.
    * - R6
      - Rounding FINE turned the TDC's ±1-step pattern into whole-code toggles locked to the fractional pattern (−30 to −33 dBc).
      - serious
      - FINE is dithered by a second-order ΣΔ of the integrator's fraction, and the DTC's INL after calibration is held within ±1 ps.
-     - Loop filter RTL test of the dither average. DTC bench INL. The spur row comes with the model.
+     - Loop filter RTL test of the dither average. DTC bench INL. Spur row of the model bench at every corner.
    * - R7
      - The planned benches cost 700 to 2700 CPU minutes, beyond CI's budget.
      - serious
@@ -54,7 +54,7 @@ Plan review
      - Bias current noise reached the ring through the starving device and the DAC, worth 3.6 to 6 ps rms.
      - moderate
      - An RC low-pass well below 1 MHz filters the starving and DAC gate bias.
-     - Part of the DCO. The jitter row by source comes with the model.
+     - Jitter row of the model bench, with the phase noise by source.
    * - R9
      - The DTC step moves 2.27 times from ff to ss, so 10 bits could not give 300 ps at ff with 0.6 ps at ss.
      - serious
@@ -87,24 +87,54 @@ Second review
      - After band search a STOP that falls in the TDC's clear window is lost and reads as late, while the sampled count difference is zero. The loop then hunts around 2 ns early and never locks for about half of all starting phases.
      - serious
      - When the count difference is zero and the STOP-missing flag is set, the coarse phase forces full scale early. The flag is taken from the same synchronised count sample as the difference.
-     - Not built yet (coarse phase). A logic bench sweep of the starting phase over a whole reference period comes with it.
+     - Logic bench sweep of the starting phase over a whole reference period, with the model's clear window.
    * - S2
      - The bias filter's time constant is at least 1.6 µs, so after the 256-cycle bias wait the gate bias has made at most 47% of its move and band search picks a band that is far too fast once it settles.
      - serious
      - The sequencer bypasses the filter resistor during the bias wait, and the model's cold start includes the filter's settling.
-     - Not built yet (sequencer). A bias and DCO start-up transient comes with it.
+     - dco bench start-up transient at tt (rows ``bias_settle`` and ``bias_jump``). The model's cold start includes the filter.
    * - S3
      - After a mode switch with stale tuning FINE rails and the error never comes within 4 codes, so loss of lock is blanked for ever.
      - serious
      - Lock is deasserted when a switch begins, and the blanking ends after 500 reference cycles (2 µs). On timeout loss of lock is reported and band search restarts.
-     - Not built yet (lock detection and mode switch). A logic bench case with a deliberately wrong preset comes with it.
+     - Logic bench switch with a deliberately wrong preset, and the RTL test of the 500-cycle blanking timeout.
    * - S4
      - At FCW = 17 + 1/65536 the residue moves by 0.11 in the whole start-up, so the LMS learns nothing and a 30% gain error gives a 70 ps START jump at the wrap.
      - serious
      - The DTC gain is always trained at a fraction near 1/2 on a ratio within 16 to 19.2 (18.5 for N = 19) and then rescaled by FCW.
-     - Not built yet (LMS and sequencer). A near-integer cold start in the logic bench comes with it.
+     - Logic bench cold start at 17 + 1/65536.
    * - S5
      - The agreement figure divides a ten-cycle difference by the 30 ps step, so a transistor loop with half the model's gain passes at 19%.
      - serious
      - The difference at the tenth cycle is divided by the correction that the model has made by then, with the same 20% limit.
-     - Not built yet (agreement needs the model). Its test with a half-gain response, which must fail, comes with it.
+     - Loop bench figure ``agree_err_pct``. Its test with a response of half the model's gain, which must fail.
+   * - L1
+     - A cold start at 18.03125 with the reset DTC gain of 700 codes leaves a fractional sawtooth of ±4 to ±36 TDC steps over the corners (true gains 641, 436 and 300 codes at ff, tt and ss), so lock is never declared and the training that follows lock never runs.
+     - serious
+     - Band search, acquisition, lock and the loop-gain measurement run with the fraction forced to zero at N = floor(FCW). The DTC gain is trained at N + 1/2 with the LMS on from the first cycle, and only then does the loop switch to the channel with the gain rescaled by FCW.
+     - RTL sequencer testbench, cold start at 18.03125 with reset gain 700. Logic bench cold start at 18.03125 on the ss parameter set.
+   * - L2
+     - The STOP counter is clocked by the raw STOP, so a STOP in the clear window is counted, the STOP-missing flag stays low and the TDC reads +16. The S1 fix never fires.
+     - serious
+     - The TDC brings out its STOP capture level (SQ), which the logic samples at CKL beside the latches. A STOP that was counted but not captured forces full scale early. The model's TDC has the arm and clear windows at the measured delays.
+     - TDC bench SQ timing. Logic bench sweep of the starting phase over a whole reference period with the model's clear window.
+   * - L3
+     - New BAND and FINE land 2 to 3 ns into the division that ends at the next REF edge, so a switch steps STOP by 69 to 143 ps (16 to 16 + 31/32 at ff). Ending the gear on the first cycle within 4 codes leaves the TDC at full scale long enough to raise loss of lock.
+     - serious
+     - The gear and blanking end only after 64 cycles and once the error has held within ±2 codes for 16 cycles, and never later than 500 cycles. The model applies every write at its real time inside the division.
+     - Logic bench switch at ff from 16 to 16 + 31/32 with loss of lock never raised. Relock row of the model bench.
+   * - L4
+     - Entering fractional mode from 16.5 (residue 0) to 16 + 31/32 preloads a residue of −0.028, which wraps to 0.972 and makes the first division 17, a 236 ps STOP step.
+     - moderate
+     - The preload is computed signed and clamped at 0, so START moves by at most T_old − T_new.
+     - RTL test of the clamped preload. Logic bench switch from 16.5 to 16 + 31/32 on the residue-0 edge.
+   * - L5
+     - The settling run cost 23 s of CPU a cycle and ran 200 cycles, so the loop bench took 78 minutes at tt and CI 82 minutes. The FINE preset was an integer, so the integrator started up to half a code off, and the 13-cycle transistor run did not reach the tenth cycle after the step.
+     - serious
+     - The FINE preset carries 16 fractional bits from the bench's own tuning fit, the settling run starts from the divider timing beside the transistor alignment with its pre-run folded into the enable cycles, its length is set by settling plus the 40-cycle hold, and the transistor run has 18 cycles.
+     - Each bench prints its CPU time and CI prints its wall time.
+   * - D1
+     - The logic wrote the DTC code at CKL while REF's falling edge was inside the chain, so START gave a second pulse of about 300 ps after every falling edge.
+     - moderate
+     - A 10-bit code register inside the DTC loads on START's rising edge, and the logic computes the code one more cycle ahead, as it does for P.
+     - DTC bench row ``dtc_extra_edges`` (zero at every corner). The loop bench prints the extra START edges of its settling run.
