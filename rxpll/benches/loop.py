@@ -19,7 +19,7 @@ REF_DELAY = 1e-9
 REF_EDGE = 20e-12
 FCW = 19.2
 ENABLE_CYCLE = 6
-SETTLE_CYCLES = 200
+SETTLE_CYCLES = 90
 WINDOW = 5e-12
 LAST_CYCLES = 40
 BRIDGE_DELAY = 10e-12
@@ -27,6 +27,15 @@ C_LOGIC = 0.5e-15
 SETTLE_MAX_STEP = 5e-12
 # At 5 ps the ss transistor run stopped with a zero time step at a REF breakpoint (19 ns), and at 4 ps it ran.
 TRANSISTOR_MAX_STEP = 4e-12
+
+# The logic's log line follows its CKL edge by 100 ps
+LOG_DELAY = 100e-12
+# The DTC's code register loads at START, which comes 0.3 to 1.3 ns after REF
+DTC_REGISTER = False
+START_LOAD = 0.8e-9
+
+# Only the vectors that are written are kept, which saves the memory and time of every node
+SETTLE_VECTORS = "v(REF) v(START) v(STOP) v(CKL) v(RSTB)"
 
 
 def bits(name, count):
@@ -52,16 +61,25 @@ def logic_loads(nets):
     return "\n".join(f"cl{net.lower()} {net} 0 {{{C_LOGIC}*c_scale}}" for net in nets)
 
 
-def compile_logic(folder, parameters, name="loop"):
-    """The loop logic and its bench top as one Icarus image, presets given with -P."""
+def compile_logic(folder, parameters, name="loop", clock=None):
+    """The loop logic and its bench top as one Icarus image, presets given with -P.
+
+    With clock, a second root drives CKL from those parameters, for a run in Icarus alone.
+    """
     folder = Path(folder)
     image = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(image)]
-    for key, value in parameters.items():
-        text = f'"{value}"' if isinstance(value, (str, Path)) else str(value)
-        command.append(f"-Ploop_top.{key}={text}")
-    command += [str(path) for path in RTL_FILES]
-    command += [str(BENCH_FILES / "dco_model.v"), str(BENCH_FILES / "loop_top.v")]
+    sources = [BENCH_FILES / "dco_model.v", BENCH_FILES / "loop_top.v"]
+    roots = {"loop_top": parameters}
+    if clock is not None:
+        command[3:3] = ["-s", "loop_open_clock"]
+        sources.append(BENCH_FILES / "open_loop.v")
+        roots["loop_open_clock"] = clock
+    for root, values in roots.items():
+        for key, value in values.items():
+            text = f'"{value}"' if isinstance(value, (str, Path)) else str(value)
+            command.append(f"-P{root}.{key}={text}")
+    command += [str(path) for path in RTL_FILES + sources]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not image.exists():
         raise spice.SimulationError(f"iverilog failed: {done.stderr.strip() or done.stdout.strip()}")
@@ -86,7 +104,8 @@ def bridges(image, inputs, outputs, driven):
     return "\n".join(lines)
 
 
-def settle_deck(setup, image, cycles, data):
+def settle_deck(setup, image, cycles, data, max_step=None):
+    max_step = max_step or SETTLE_MAX_STEP
     stop_time = REF_DELAY + (cycles + 1) * REF_PERIOD
     nets = ["REF", "REFOUT", "CKL", "RSTB", "START", "STOP"] + Q_PINS + CODE_PINS
     body = f"""
@@ -111,11 +130,12 @@ xtdc VDD 0 START STOP RSTB {' '.join(Q_PINS)} SQ tdc
 
 .options method=trap klu
 .ic v(VDD)={{vdd}} v(VDDF)={{vdd}}
-.tran 1p {stop_time:.6g} 0 {SETTLE_MAX_STEP} uic
+.tran 1p {stop_time:.6g} 0 {max_step} uic
 .control
 {spice.WRDATA}
+save {SETTLE_VECTORS}
 run
-wrdata {data} v(REF) v(START) v(STOP) v(CKL) v(RSTB)
+wrdata {data} {SETTLE_VECTORS}
 .endc
 """
     return spice.deck(setup, "loop settling run, oscillator model with transistor refbuf, dtc and tdc", body)
@@ -151,19 +171,17 @@ def edge_times(table, name, level):
     return measure.crossings(table["time"], table[f"v({name.lower()})"], level)
 
 
-def settle_errors(setup, folder, name, parameters, cycles, centre):
+def settle_errors(setup, folder, name, parameters, cycles, centre, max_step=None):
     """One settling deck: its phase error per cycle, REF edge times and the logic's log."""
     image = compile_logic(folder, parameters, name)
     data = folder / f"{name}.txt"
-    spice.run(settle_deck(setup, image, cycles, data), folder, name)
+    spice.run(settle_deck(setup, image, cycles, data, max_step), folder, name)
     table = read_waves(data)
     level = setup.vdd / 2
     reference, start = edge_times(table, "REF", level), edge_times(table, "START", level)
     errors = lock.phase_errors(reference, start, edge_times(table, "STOP", level), centre)
     extra = lock.cycle_starts(reference, start)[2]
-    divider = Path(parameters["DIVIDER_LOG"]).read_text()
-    if "missing" in divider or "above one period" in divider:
-        raise spice.SimulationError(f"the oscillator model stopped short: {parameters['DIVIDER_LOG']}")
+    read_divider(parameters["DIVIDER_LOG"])
     return errors, reference, read_logic(parameters["LOGIC_LOG"]), extra
 
 
@@ -175,8 +193,54 @@ def read_logic(path):
     return np.array(rows, dtype=float)
 
 
+def read_divider(path):
+    """DCO edge (s), BAND and FINE of every division end that the oscillator model logged."""
+    text = Path(path).read_text()
+    if "missing" in text or "above one period" in text:
+        raise spice.SimulationError(f"the oscillator model stopped short: {path}")
+    rows = [line.split() for line in text.split("\n") if line.strip()]
+    if not rows or any(len(row) != 5 for row in rows):
+        raise spice.SimulationError(f"{path} is empty or garbled")
+    rows = np.array(rows, dtype=float)
+    return rows[:, 0] * 1e-12, rows[:, 3].astype(int), rows[:, 4].astype(int)
+
+
+def codes_at(logic, times):
+    """The DTC code on the CODE pins at each time, from the logic's log."""
+    written = logic[:, 1] * 1e-12 - LOG_DELAY
+    index = np.searchsorted(written, times) - 1
+    if np.any(index < 0):
+        raise spice.SimulationError("a DTC code is needed before the logic wrote one")
+    return logic[index, 4]
+
+
+def open_loop_errors(folder, parameters, plan, cycles):
+    """Phase errors of the settling run with the loop open, from the RTL and the oscillator model
+    in Icarus alone.
+
+    START is taken from the DTC transfer at each code, counted from the REF source's mid-edge,
+    so the driver's own delay of about 10 ps is left out. The DTC times each REF edge with the
+    code held in its register, which it took at the START edge before.
+    """
+    clock = {"REF_DELAY_PS": REF_DELAY * 1e12, "REF_PERIOD_PS": REF_PERIOD * 1e12,
+             "CKL_DELAY_PS": plan["ckl_delay"] * 1e12, "CYCLES": cycles + 1}
+    image = compile_logic(folder, parameters, "open_loop", clock)
+    done = subprocess.run(["vvp", "-n", image.name], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"vvp {image}: {done.stderr.strip() or done.stdout.strip()}")
+    edges, bands, fines = read_divider(parameters["DIVIDER_LOG"])
+    periods = plan["periods"][bands, fines]
+    stop = edges + plan["retime_periods"] * periods + plan["ckq"]
+    reference = REF_DELAY + REF_EDGE / 2 + REF_PERIOD * np.arange(cycles + 1)
+    logic = read_logic(parameters["LOGIC_LOG"])
+    sampled = reference - REF_PERIOD + START_LOAD if DTC_REGISTER else reference
+    codes, delays = np.array(sorted(plan["transfer"].items())).T
+    start = reference + np.interp(codes_at(logic, sampled), codes, delays)
+    return lock.phase_errors(reference, start, stop, plan["centre"])
+
+
 def settling_run(setup, plan):
-    """Pre-run with the loop open to find the starting phase, then the 200-cycle run."""
+    """The settling run, its starting phase placed by an open-loop run of the logic alone."""
     folder = setup.folder / "settle"
     folder.mkdir(parents=True, exist_ok=True)
     write_tuning(folder / "tuning.txt", plan["periods"])
@@ -196,13 +260,13 @@ def settling_run(setup, plan):
         "FIRST_EDGE_PS": (REF_DELAY + plan["first_stop"] - plan["retime_periods"] * period - plan["ckq"]) * 1e12,
     }
 
-    # Open loop, to find where STOP sits once the pipeline has filled
+    # Open loop in Icarus, to find where STOP sits once the pipeline has filled
     opened = dict(parameters, ENABLE_CYCLE=10**6, DIVIDER_LOG=folder / "divider_open.txt",
                   LOGIC_LOG=folder / "logic_open.txt")
-    errors, _, _, _ = settle_errors(setup, folder, "settle_open", opened, ENABLE_CYCLE + 1, plan["centre"])
+    errors = open_loop_errors(folder, opened, plan, ENABLE_CYCLE + 1)
     tail = np.arange(ENABLE_CYCLE - 2, ENABLE_CYCLE + 1)
     if not np.all(np.isfinite(errors[tail])):
-        raise spice.SimulationError("the open-loop pre-run lost STOP")
+        raise spice.SimulationError("the open-loop run lost STOP")
     slope, offset = np.polyfit(tail, errors[tail], 1)
     predicted = offset + slope * ENABLE_CYCLE
 
@@ -212,7 +276,8 @@ def settling_run(setup, plan):
                   DIVIDER_LOG=folder / "divider.txt", LOGIC_LOG=folder / "logic.txt")
     errors, reference, logic, extra = settle_errors(setup, folder, "settle", closed, ENABLE_CYCLE + SETTLE_CYCLES,
                                                     plan["centre"])
-    return {"errors": errors, "reference": reference, "logic": logic, "extra_starts": extra}
+    return {"errors": errors, "reference": reference, "logic": logic, "extra_starts": extra,
+            "predicted": predicted}
 
 
 # Transistor run
