@@ -127,3 +127,26 @@ def division_counts(clock, stop, p_values, base=16):
 def count_errors(clock, stop, p_values, base=16):
     counted, expected = division_counts(clock, stop, p_values, base)
     return int(np.count_nonzero(counted != expected))
+
+
+def agreement(transistor, model, stepped, after=10):
+    """Model against transistors on a phase step, in percent.
+
+    transistor and model are phase errors per REF edge, and stepped indexes in each the first
+    edge that carries the step. The figure is the difference between the two at the tenth edge
+    after the step, over the correction that the model has made by then.
+    """
+    values = []
+    for name, errors, first in (("transistor", transistor, stepped[0]), ("model", model, stepped[1])):
+        errors = np.asarray(errors, dtype=float)
+        if errors.ndim != 1 or not 0 <= first or first + after >= errors.size:
+            raise LockError(f"the {name} run does not reach the edge {after} after its step")
+        pair = errors[[first, first + after]]
+        if not np.all(np.isfinite(pair)):
+            raise LockError(f"the {name} run has no phase error at the step or {after} edges after it")
+        values.append(pair)
+    (_, transistor_after), (model_step, model_after) = values
+    correction = model_step - model_after
+    if correction == 0:
+        raise LockError("the model made no correction after the step")
+    return float(100 * abs(transistor_after - model_after) / abs(correction))

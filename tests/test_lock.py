@@ -160,3 +160,58 @@ def test_divider_timing_known_answer():
     assert timing["hold"] == pytest.approx(40e-12 + 0.25 * period)
     with pytest.raises(loop.spice.SimulationError):
         loop.divider_timing(dict(edges, STOP=edges["STOP"][:1]), period)
+
+
+# Agreement with the model
+
+def step_response(gain, step=30e-12, cycles=20, first=9):
+    """Phase error of a first-order loop that removes gain of the error each cycle after a step."""
+    errors = np.zeros(cycles)
+    errors[first:] = step * (1 - gain) ** np.arange(cycles - first)
+    return errors
+
+
+def test_agreement_known_answer():
+    model = step_response(0.1)
+    transistor = model.copy()
+    transistor[19] += 0.05 * (model[9] - model[19])
+    assert lock.agreement(transistor, model, (9, 9)) == pytest.approx(5.0, rel=1e-9)
+    assert lock.agreement(model, model, (9, 9)) == 0
+
+
+def test_half_the_model_gain_fails_the_limit():
+    # 30 ps step, loop gain 0.1 a cycle in the model and 0.05 on transistors: 38.4 % against 20 %
+    found = lock.agreement(step_response(0.05), step_response(0.1), (9, 9))
+    assert found == pytest.approx(38.4, abs=0.1)
+    assert found > 20
+
+
+def test_agreement_aligns_each_run_on_its_own_step():
+    model = step_response(0.1, first=9, cycles=20)
+    transistor = step_response(0.1, first=10, cycles=21)
+    assert lock.agreement(transistor, model, (10, 9)) == pytest.approx(0.0, abs=1e-9)
+    assert lock.agreement(transistor, model, (9, 9)) == pytest.approx(6.0, abs=0.1)
+
+
+def test_agreement_swapped_runs_differ():
+    slow, fast = step_response(0.05), step_response(0.1)
+    assert lock.agreement(slow, fast, (9, 9)) == pytest.approx(38.4, abs=0.1)
+    assert lock.agreement(fast, slow, (9, 9)) == pytest.approx(62.3, abs=0.1)
+
+
+def test_agreement_bad_input_fails():
+    model = step_response(0.1)
+    with pytest.raises(lock.LockError):
+        lock.agreement(model[:15], model, (9, 9))
+    with pytest.raises(lock.LockError):
+        lock.agreement(model, [], (9, 9))
+    broken = model.copy()
+    broken[19] = np.nan
+    with pytest.raises(lock.LockError):
+        lock.agreement(broken, model, (9, 9))
+    with pytest.raises(lock.LockError):
+        lock.agreement(model, broken, (9, 9))
+    with pytest.raises(lock.LockError):
+        lock.agreement(model, np.zeros(20), (9, 9))
+    with pytest.raises(lock.LockError):
+        lock.agreement(model, model, (-1, 9))

@@ -4,6 +4,7 @@ import concurrent.futures
 import math
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,11 @@ SETTLE_MAX_STEP = 5e-12
 # At 5 ps the ss transistor run stopped with a zero time step at a REF breakpoint (19 ns), and at 4 ps it ran.
 TRANSISTOR_MAX_STEP = 4e-12
 
+# Fractional bits of loop_top's FINE preset
+FINE_FRACTION_BITS = 0
+
+# CKL to a settled logic output: sense bridge, d_cosim and drive bridge, each 10 ps, and the buffer
+LOGIC_DELAY = 40e-12
 # The logic's log line follows its CKL edge by 100 ps
 LOG_DELAY = 100e-12
 # The DTC's code register loads at START, which comes 0.3 to 1.3 ns after REF
@@ -72,7 +78,7 @@ def compile_logic(folder, parameters, name="loop", clock=None):
     sources = [BENCH_FILES / "dco_model.v", BENCH_FILES / "loop_top.v"]
     roots = {"loop_top": parameters}
     if clock is not None:
-        command[3:3] = ["-s", "loop_open_clock"]
+        command[2:2] = ["-s", "loop_open_clock"]
         sources.append(BENCH_FILES / "open_loop.v")
         roots["loop_open_clock"] = clock
     for root, values in roots.items():
@@ -201,8 +207,12 @@ def read_divider(path):
     rows = [line.split() for line in text.split("\n") if line.strip()]
     if not rows or any(len(row) != 5 for row in rows):
         raise spice.SimulationError(f"{path} is empty or garbled")
-    rows = np.array(rows, dtype=float)
-    return rows[:, 0] * 1e-12, rows[:, 3].astype(int), rows[:, 4].astype(int)
+    # The first division's modulus is unknown (x), since P had not been loaded yet
+    try:
+        rows = np.array([[row[0], row[3], row[4]] for row in rows], dtype=float)
+    except ValueError:
+        raise spice.SimulationError(f"{path} is garbled") from None
+    return rows[:, 0] * 1e-12, rows[:, 1].astype(int), rows[:, 2].astype(int)
 
 
 def codes_at(logic, times):
@@ -233,9 +243,8 @@ def open_loop_errors(folder, parameters, plan, cycles):
     stop = edges + plan["retime_periods"] * periods + plan["ckq"]
     reference = REF_DELAY + REF_EDGE / 2 + REF_PERIOD * np.arange(cycles + 1)
     logic = read_logic(parameters["LOGIC_LOG"])
-    sampled = reference - REF_PERIOD + START_LOAD if DTC_REGISTER else reference
     codes, delays = np.array(sorted(plan["transfer"].items())).T
-    start = reference + np.interp(codes_at(logic, sampled), codes, delays)
+    start = reference + np.interp(codes_at(logic, timing_times(reference)), codes, delays)
     return lock.phase_errors(reference, start, stop, plan["centre"])
 
 
@@ -286,7 +295,7 @@ def settling_run(setup, plan):
 RETIMER_PHASE = 6
 LEAD_CYCLES = 4
 STEP_CYCLE = 7
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 18
 ALIGN_TRIES = 4
 ALIGN_TOLERANCE = 2e-3
 
@@ -386,6 +395,7 @@ xpll VDD 0 REF ENB BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} {' '.join(
 .tran 1p {stop_time:.6g} 0 {TRANSISTOR_MAX_STEP} uic
 .control
 {spice.WRDATA}
+save {vectors}
 run
 wrdata {data} {vectors}
 .endc
@@ -514,7 +524,7 @@ def transistor_alignment(setup, plan, frequency):
 
 
 def transistor_locked(setup, plan):
-    """Ten cycles from lock on transistors, with the DTC stepping START by about 30 ps."""
+    """Cycles from lock on transistors, with the DTC stepping START by about 30 ps."""
     folder = setup.folder / "transistor"
     closed = dict(transistor_parameters(plan), ENABLE_CYCLE=LEAD_CYCLES, STEP_CYCLE=STEP_CYCLE,
                   CODE_STEP=plan["code_step"], LOGIC_LOG=folder / "logic.txt")
@@ -536,14 +546,15 @@ def transistor_checks(run, vdd):
     p_values = lock.bus_values(table["time"], [table[f"v({pin.lower()})"] for pin in P_PINS], stops, vdd / 2)
     counted, expected = lock.division_counts(edges["xpll.AUX0"], stops, p_values)
 
-    # The offset lands with the code written at CKL edge STEP_CYCLE, so the first REF edge after
-    # it carries the step, the next CKL edge samples it and the one after that corrects. CKL edges
-    # are counted from the logic's own log, since a start from initial conditions adds one.
-    # The filter output is taken before dither, so a one-code dither step cannot pass for a correction.
-    control = {int(row[0]): row[8] / 65536 for row in logic}
-    step_time = {int(row[0]): row[1] * 1e-12 for row in logic}[STEP_CYCLE]
-    stepped = int(np.searchsorted(reference, step_time))
-    first_step = control[STEP_CYCLE + 2] - control[STEP_CYCLE + 1]
+    # The REF edge that carries the step is the first one timed by an offset code, and the CKL
+    # edge after it samples the step. The filter output is taken before dither, so a one-code
+    # dither step cannot pass for a correction. CKL edges are counted from the logic's own log,
+    # since a start from initial conditions adds one.
+    stepped = stepped_edge(logic, reference)
+    sampled = int(np.searchsorted(logic[:, 1] * 1e-12 - LOG_DELAY, reference[stepped]))
+    if sampled + 1 >= logic.shape[0]:
+        raise spice.SimulationError("the transistor run ends before the first correction")
+    first_step = (logic[sampled + 1, 8] - logic[sampled, 8]) / 65536
     phase_step = errors[stepped] - errors[stepped - 1]
     return {
         "power": power,
@@ -553,7 +564,25 @@ def transistor_checks(run, vdd):
         "first_step": first_step,
         "phase_step": phase_step,
         "right_sign": bool(first_step != 0 and np.sign(first_step) == np.sign(phase_step)),
+        "stepped": stepped,
     }
+
+
+def timing_times(reference):
+    """When the DTC takes the code that times each REF edge."""
+    return reference - REF_PERIOD + START_LOAD if DTC_REGISTER else reference
+
+
+def stepped_edge(logic, reference):
+    """Index of the first REF edge timed by a code written at or after CKL edge STEP_CYCLE."""
+    rows = np.nonzero(logic[:, 0] == STEP_CYCLE)[0]
+    if rows.size != 1:
+        raise spice.SimulationError(f"the logic's log has no single line for CKL edge {STEP_CYCLE}")
+    written = logic[rows[0], 1] * 1e-12 - LOG_DELAY
+    later = np.nonzero(timing_times(reference) > written)[0]
+    if later.size == 0 or later[0] == 0:
+        raise spice.SimulationError("no REF edge of the transistor run carries the step")
+    return int(later[0])
 
 
 # Characterisation
@@ -589,9 +618,10 @@ def divider_timing(edges, period):
     }
 
 
-def cpu_line(part, since):
+def cpu_line(part, since, began):
     now = spice.cpu_seconds()
-    print(f"CPU time of the {part}: {now - since:.1f} s", flush=True)
+    print(f"CPU time of the {part}: {now - since:.1f} s, at {(time.monotonic() - began) / 60:.1f} min wall",
+          flush=True)
     return now
 
 
@@ -600,6 +630,16 @@ def figure(name, value, digits=2):
         print(f"{name} = {value:.{digits}f}", flush=True)
     else:
         print(f"{name} has no value: {value}", flush=True)
+
+
+def write_step_csv(path, transistor, model, transistor_step, model_step):
+    """Both runs' phase errors per REF edge, counted from the edge that carries the step."""
+    first = min(transistor_step, model_step)
+    with open(path, "w") as file:
+        file.write("edge_after_step,transistor_ps,model_ps\n")
+        for offset in range(-first, min(transistor.size - transistor_step, model.size - model_step)):
+            file.write(f"{offset},{transistor[transistor_step + offset] * 1e12:.4f},"
+                       f"{model[model_step + offset] * 1e12:.4f}\n")
 
 
 def write_phase_csv(path, reference, errors, logic, first_cycle):
@@ -614,21 +654,82 @@ def write_phase_csv(path, reference, errors, logic, first_cycle):
 
 
 def characterise(setup, frequency):
-    """Tuning points, TDC thresholds and DTC transfer at this corner, each in its own folder and process."""
+    """Every block figure that both runs need, in three threads of one ngspice process each."""
+
     # At FCW 19.2 the codes are near gain * k / 5 (k = 0 to 5), so the gain is fitted again on those
-    def transfer():
+    def transfer_and_divider():
         codes = [round(code) for code in np.linspace(0, 1023, 9)]
         found = blocks.dtc_transfer(setup, setup.folder / "dtc", codes)
         rough = (1 / frequency) / blocks.dtc_step(found, codes)
         fitted = sorted({min(round(rough * k / 5), 1023) for k in range(6)})
         found.update(blocks.dtc_transfer(setup, setup.folder / "dtc", fitted, "transfer_fit"))
-        return found, fitted
+        return found, fitted, blocks.divider_timing(setup, setup.folder / "mmd", frequency)
+
+    def tdc_and_refbuf():
+        return blocks.tdc_thresholds(setup, setup.folder / "tdc"), blocks.refbuf_timing(setup, setup.folder / "refbuf")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         tuning = pool.submit(blocks.channel_tuning, setup, setup.folder / "tuning", frequency)
-        thresholds = pool.submit(blocks.tdc_thresholds, setup, setup.folder / "tdc")
-        dtc_transfer = pool.submit(transfer)
-        return tuning.result(), thresholds.result(), dtc_transfer.result()
+        tdc = pool.submit(tdc_and_refbuf)
+        dtc = pool.submit(transfer_and_divider)
+        return tuning.result(), tdc.result(), dtc.result()
+
+
+def transistor_branch(setup, plan, frequency):
+    """Ring alignment, then the locked run with its step."""
+    began = time.monotonic()
+    aligned = transistor_alignment(setup, plan, frequency)
+    plan.update(ref_delay=aligned["ref_delay"], margins=divider_timing(aligned["edges"], 1 / frequency))
+    print(f"transistor ring in place with band {plan['band']} fine {plan['fine']} after "
+          f"{(time.monotonic() - began) / 60:.1f} min wall", flush=True)
+    run = transistor_locked(setup, plan)
+    print(f"transistor run done after {(time.monotonic() - began) / 60:.1f} min wall", flush=True)
+    return run
+
+
+def settling_branch(setup, plan):
+    began = time.monotonic()
+    settle = settling_run(setup, plan)
+    print(f"settling run done after {(time.monotonic() - began) / 60:.1f} min wall", flush=True)
+    return settle
+
+
+def model_step(setup, plan, run, refbuf, thresholds):
+    """The model's phase errors for the transistor run's step, from the same presets and block figures.
+
+    The model takes the tuning fit as scaled to the ring in place, and the DTC delay of every
+    code interpolated between the measured codes.
+    """
+    from rxpll import model
+    from rxpll.model import parameters as model_parameters
+
+    points = {(band, fine): 1 / plan["periods"][band, fine] for band in range(blocks.BANDS)
+              for fine in (0, 64, 128, 192, 255)}
+    codes, delays = np.array(sorted(plan["transfer"].items())).T
+    filter_tau, bypass_tau = model_parameters.filter_time_constants(setup.params["r_scale"], setup.params["c_scale"])
+    params = model.Parameters(
+        corner=setup.corner, generated="loop bench", ref_period=REF_PERIOD,
+        band_coefficients=model_parameters.fit_bands(points), tdc_thresholds=list(thresholds),
+        tdc_arm=refbuf["arm"], tdc_clear=refbuf["clear"], ckl_delay=refbuf["ckl"], logic_delay=LOGIC_DELAY,
+        dtc_delays=list(np.interp(np.arange(1024), codes, delays)), mmd_delay=plan["mmd"],
+        retime_periods=plan["retime_periods"], retimer_ckq=plan["ckq"], filter_tau=filter_tau,
+        bypass_tau=bypass_tau)
+    words = transistor_parameters(plan)
+    presets = model.Presets(fcw=words["FCW"], band=words["BAND"], fine=words["FINE"] << (16 - FINE_FRACTION_BITS),
+                            dtc_gain=words["DTC_GAIN"], alpha=words["ALPHA"], beta=words["BETA"])
+    errors = run["errors"]
+    start_error = float(np.mean(errors[LEAD_CYCLES - 1:LEAD_CYCLES + 1]))
+    cycles = errors.size
+
+    def response(code_step):
+        return model.step_response(params, presets, code_step, cycles, step_cycle=STEP_CYCLE,
+                                   enable_cycle=LEAD_CYCLES, start_error=start_error)
+
+    stepped, flat = response(plan["code_step"]), response(0)
+    moved = np.nonzero(np.abs(stepped - flat) > 1e-12)[0]
+    if moved.size == 0:
+        raise spice.SimulationError("the model's step moved no phase error")
+    return stepped, int(moved[0])
 
 
 def main():
@@ -636,9 +737,10 @@ def main():
     frequency = FCW / REF_PERIOD
     period = 1 / frequency
     clock = spice.cpu_seconds()
+    began = time.monotonic()
 
     # Blocks at this corner
-    tuning, thresholds, (transfer, codes) = characterise(setup, frequency)
+    tuning, (thresholds, refbuf), (transfer, codes, timing) = characterise(setup, frequency)
     periods = blocks.tuning_table(tuning)
     band, fine = blocks.channel_codes(periods, frequency)
     centre = blocks.tdc_centre(thresholds)
@@ -648,31 +750,27 @@ def main():
     code_step = round(30e-12 / step_dtc)
     if not (0 < gain and gain + code_step <= 1023):
         raise spice.SimulationError(f"a DTC gain of {gain:.1f} codes a period does not fit the code range")
-    clock = cpu_line("tuning points, TDC thresholds and DTC transfer", clock)
+    alpha, beta = loop_gains(step_tdc, blocks.fine_gain(periods, band, fine), periods[band, fine])
+    print(f"channel band {band} fine {fine}, TDC step {step_tdc * 1e12:.3f} ps, centre {centre * 1e12:.2f} ps, "
+          f"DTC step {step_dtc * 1e12:.4f} ps, gain {gain:.1f} codes, alpha word {alpha}, beta word {beta}, "
+          f"MMD delay {timing['mmd'] * 1e12:.1f} ps, retimer clock-to-Q {timing['ckq'] * 1e12:.1f} ps", flush=True)
+    clock = cpu_line("block measurements", clock, began)
 
     plan = {
         "periods": periods, "band": band, "fine": fine, "centre": centre, "gain_word": round(gain * 256),
-        "alpha": 819, "beta": 197, "code_step": code_step, "start_error": 30e-12,
+        "alpha": alpha, "beta": beta, "code_step": code_step, "start_error": 30e-12, "transfer": transfer,
+        "ckl_delay": refbuf["ckl"], "fine_word": blocks.fine_word(blocks.fractional_fine(periods, band, frequency)),
+        "first_stop": transfer[min(transfer, key=lambda code: abs(code - gain))] + centre + 100e-12,
+        **timing,
     }
 
-    # Ring in place, then divider and retimer from the open-loop run that also aligns REF
-    aligned = transistor_alignment(setup, plan, frequency)
-    plan["alpha"], plan["beta"] = loop_gains(step_tdc, blocks.fine_gain(plan["periods"], plan["band"], plan["fine"]),
-                                             plan["periods"][plan["band"], plan["fine"]])
-    print(f"channel band {plan['band']} fine {plan['fine']}, TDC step {step_tdc * 1e12:.3f} ps, "
-          f"centre {centre * 1e12:.2f} ps, DTC step {step_dtc * 1e12:.4f} ps, gain {gain:.1f} codes, "
-          f"alpha word {plan['alpha']}, beta word {plan['beta']}", flush=True)
-    timing = divider_timing(aligned["edges"], period)
-    plan.update(timing, ref_delay=aligned["ref_delay"],
-                first_stop=transfer[min(transfer, key=lambda code: abs(code - gain))] + centre + 100e-12)
-    clock = cpu_line("open-loop transistor run", clock)
-
-    # Settling run and transistor run side by side, one ngspice process each
+    # Settling run beside the transistor alignment and run, one ngspice process each
+    transistor_plan = dict(plan)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, setup, plan)
-        transistor = pool.submit(transistor_locked, setup, plan)
+        settling = pool.submit(settling_branch, setup, plan)
+        transistor = pool.submit(transistor_branch, setup, transistor_plan, frequency)
         settle, run = settling.result(), transistor.result()
-    clock = cpu_line("settling run and locked transistor run", clock)
+    clock = cpu_line("settling run and transistor alignment and run", clock, began)
 
     errors = settle["errors"][ENABLE_CYCLE:]
     write_phase_csv(setup.folder / "phase_error.csv", settle["reference"], settle["errors"], settle["logic"],
@@ -688,15 +786,29 @@ def main():
     # Supply power of every analog block with the lane loads. The logic is in d_cosim, so its power is not in it.
     figure("power_mw", checks["power"] * 1e3, 3)
     figure("start_error_ps", errors[0] * 1e12)
+    figure("predicted_start_error_ps", settle["predicted"] * 1e12)
     figure("settle_ns", (settled * REF_PERIOD * 1e9) if settled is not None else float("nan"), 1)
     figure("residual_ps", lock.residual(errors, LAST_CYCLES) * 1e12)
     figure("count_errors", checks["count_errors"], 0)
     figure("start_extra_edges", settle["extra_starts"], 0)
     figure("first_fine_step", checks["first_step"], 3)
     figure("phase_step_ps", checks["phase_step"] * 1e12)
-    figure("retimer_setup_ps", timing["setup"] * 1e12)
-    figure("retimer_hold_ps", timing["hold"] * 1e12)
+    figure("retimer_setup_ps", transistor_plan["margins"]["setup"] * 1e12)
+    figure("retimer_hold_ps", transistor_plan["margins"]["hold"] * 1e12)
     figure("locked", float(locked), 0)
+
+    # Model on the same step. Without it agree_err_pct is not printed, so its row fails.
+    try:
+        model_errors, model_stepped = model_step(setup, transistor_plan, run, refbuf, thresholds)
+        agree = lock.agreement(run["errors"], model_errors, (checks["stepped"], model_stepped))
+    except (ValueError, ImportError) as error:
+        print(f"agree_err_pct has no value: the model step failed: {error}", flush=True)
+    else:
+        write_step_csv(setup.folder / "step_response.csv", run["errors"], model_errors, checks["stepped"],
+                       model_stepped)
+        figure("agree_err_pct", agree, 1)
+    cpu_line("model step", clock, began)
+    print(f"wall time of bench loop: {(time.monotonic() - began) / 60:.1f} min", flush=True)
     spice.cpu_report("loop")
 
 
