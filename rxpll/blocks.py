@@ -170,10 +170,10 @@ def retime_periods(mmd_delay, lag, period):
 def divider_timing(setup, folder, frequency):
     """MMD delay, retimer clock-to-Q, placement and margins from the mmd bench's deck.
 
-    Only the bench's own alternating segment is run, with its clock at frequency and the
-    logic's write timing, so P toggles between 011 and 100 as it does at FCW 19.2.
+    The bench's deck runs one segment, with its clock at frequency and P toggled between 011
+    and 100 at the logic's later write time, as at FCW 19.2.
     """
-    parts = next(segment[2] for segment in mmd.SEGMENTS if segment[0] == mmd.MAIN)
+    parts = (("toggle", mmd.WRITE_DELAYS[1], 2),)
     steps, clocks, stop = mmd.program(((mmd.MAIN, frequency, parts),))
     folder = Path(folder)
     spice.run(mmd.deck(setup, "divider", steps, clocks, stop), folder, "divider")

@@ -215,3 +215,60 @@ def test_agreement_bad_input_fails():
         lock.agreement(model, np.zeros(20), (9, 9))
     with pytest.raises(lock.LockError):
         lock.agreement(model, model, (-1, 9))
+
+
+# Settling run placement and the step
+
+def logic_rows(cycles, step_cycle=7, offset=60):
+    """Logic log rows: cycle, time (ps), band, fine, code, p, error, stop_missing, control."""
+    rows = []
+    for cycle in range(cycles):
+        written = 1000 + 2060 + 4000 * (cycle - 1) if cycle else 5
+        code = 100 + cycle + (offset if cycle >= step_cycle else 0)
+        rows.append([cycle, written + 100, 16, 128, code, 3, 0, 0, (128 << 16) + cycle])
+    return np.array(rows, dtype=float)
+
+
+def test_codes_at_reads_the_code_on_the_pins(monkeypatch):
+    from rxpll.benches import loop
+
+    logic = logic_rows(10)
+    reference = 1e-9 + PERIOD * np.arange(8)
+    assert list(loop.codes_at(logic, reference)) == [100, 101, 102, 103, 104, 105, 106, 167]
+    with pytest.raises(loop.spice.SimulationError):
+        loop.codes_at(logic, np.array([1e-15]))
+
+
+def test_stepped_edge_with_and_without_the_code_register(monkeypatch):
+    from rxpll.benches import loop
+
+    step = loop.STEP_CYCLE
+    logic = logic_rows(12, step_cycle=step)
+    reference = 1e-9 + PERIOD * np.arange(12)
+    monkeypatch.setattr(loop, "DTC_REGISTER", False)
+    assert loop.stepped_edge(logic, reference) == step
+    monkeypatch.setattr(loop, "DTC_REGISTER", True)
+    assert loop.stepped_edge(logic, reference) == step + 1
+    with pytest.raises(loop.spice.SimulationError):
+        loop.stepped_edge(logic[:step], reference)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.stepped_edge(logic, reference[:step])
+
+
+def test_read_divider(tmp_path):
+    from rxpll.benches import loop
+
+    path = tmp_path / "divider.txt"
+    path.write_text("1546.7500 0 x 8 128\n5505.0833 1 19 8 129\n")
+    edges, bands, fines = loop.read_divider(path)
+    assert edges == pytest.approx([1546.75e-12, 5505.0833e-12])
+    assert list(bands) == [8, 8] and list(fines) == [128, 129]
+    path.write_text("1546.7500 0 x 8 128\nmissing tuning at band 8 fine 300\n")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_divider(path)
+    path.write_text("1546.7500 0 19 8\n")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_divider(path)
+    path.write_text("")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_divider(path)

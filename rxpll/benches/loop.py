@@ -20,7 +20,7 @@ REF_DELAY = 1e-9
 REF_EDGE = 20e-12
 FCW = 19.2
 ENABLE_CYCLE = 6
-SETTLE_CYCLES = 90
+SETTLE_CYCLES = 80
 WINDOW = 5e-12
 LAST_CYCLES = 40
 BRIDGE_DELAY = 10e-12
@@ -294,8 +294,8 @@ def settling_run(setup, plan):
 # AUX0 clocks the MMD and this phase the retimer, as wired in analog/rxpll.sp
 RETIMER_PHASE = 6
 LEAD_CYCLES = 4
-STEP_CYCLE = 7
-TRANSISTOR_CYCLES = 18
+STEP_CYCLE = 6
+TRANSISTOR_CYCLES = 14
 ALIGN_TRIES = 4
 ALIGN_TOLERANCE = 2e-3
 
@@ -657,21 +657,25 @@ def characterise(setup, frequency):
     """Every block figure that both runs need, in three threads of one ngspice process each."""
 
     # At FCW 19.2 the codes are near gain * k / 5 (k = 0 to 5), so the gain is fitted again on those
-    def transfer_and_divider():
+    def transfer():
         codes = [round(code) for code in np.linspace(0, 1023, 9)]
         found = blocks.dtc_transfer(setup, setup.folder / "dtc", codes)
         rough = (1 / frequency) / blocks.dtc_step(found, codes)
         fitted = sorted({min(round(rough * k / 5), 1023) for k in range(6)})
         found.update(blocks.dtc_transfer(setup, setup.folder / "dtc", fitted, "transfer_fit"))
-        return found, fitted, blocks.divider_timing(setup, setup.folder / "mmd", frequency)
+        return found, fitted
+
+    def tuning_and_divider():
+        return (blocks.channel_tuning(setup, setup.folder / "tuning", frequency),
+                blocks.divider_timing(setup, setup.folder / "mmd", frequency))
 
     def tdc_and_refbuf():
         return blocks.tdc_thresholds(setup, setup.folder / "tdc"), blocks.refbuf_timing(setup, setup.folder / "refbuf")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        tuning = pool.submit(blocks.channel_tuning, setup, setup.folder / "tuning", frequency)
+        tuning = pool.submit(tuning_and_divider)
         tdc = pool.submit(tdc_and_refbuf)
-        dtc = pool.submit(transfer_and_divider)
+        dtc = pool.submit(transfer)
         return tuning.result(), tdc.result(), dtc.result()
 
 
@@ -740,7 +744,7 @@ def main():
     began = time.monotonic()
 
     # Blocks at this corner
-    tuning, (thresholds, refbuf), (transfer, codes, timing) = characterise(setup, frequency)
+    (tuning, timing), (thresholds, refbuf), (transfer, codes) = characterise(setup, frequency)
     periods = blocks.tuning_table(tuning)
     band, fine = blocks.channel_codes(periods, frequency)
     centre = blocks.tdc_centre(thresholds)
