@@ -16,6 +16,7 @@ module loop_open_clock #(
         force loop_top.ckl = ckl;
         force loop_top.stop_in = 1'b0;
         force loop_top.q = 32'h0000ffff;
+        force loop_top.sq = 1'b1;
         #5 ckl = 1'b1;
         #(REF_DELAY_PS - 5.0 + CKL_DELAY_PS) ckl = 1'b0;
         repeat (CYCLES) begin

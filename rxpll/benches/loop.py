@@ -30,7 +30,7 @@ SETTLE_MAX_STEP = 5e-12
 TRANSISTOR_MAX_STEP = 4e-12
 
 # Fractional bits of loop_top's FINE preset
-FINE_FRACTION_BITS = 0
+FINE_FRACTION_BITS = 16
 
 # CKL to a settled logic output: sense bridge, d_cosim and drive bridge, each 10 ps, and the buffer
 LOGIC_DELAY = 40e-12
@@ -244,7 +244,10 @@ def open_loop_errors(folder, parameters, plan, cycles):
     reference = REF_DELAY + REF_EDGE / 2 + REF_PERIOD * np.arange(cycles + 1)
     logic = read_logic(parameters["LOGIC_LOG"])
     codes, delays = np.array(sorted(plan["transfer"].items())).T
-    start = reference + np.interp(codes_at(logic, timing_times(reference)), codes, delays)
+    # The code register's content at the first REF edge is not known, and that edge is never used
+    taken = timing_times(reference)
+    taken[0] = max(taken[0], logic[0, 1] * 1e-12)
+    start = reference + np.interp(codes_at(logic, taken), codes, delays)
     return lock.phase_errors(reference, start, stop, plan["centre"])
 
 
@@ -257,7 +260,7 @@ def settling_run(setup, plan):
     parameters = {
         "FCW": fcw_word(FCW),
         "BAND": plan["band"],
-        "FINE": round(plan["fine"] * 65536),
+        "FINE": plan["fine_word"],
         "DTC_GAIN": plan["gain_word"],
         "ALPHA": plan["alpha"],
         "BETA": plan["beta"],
@@ -458,7 +461,7 @@ def transistor_parameters(plan):
     return {
         "FCW": fcw_word(FCW),
         "BAND": plan["band"],
-        "FINE": round(plan["fine"] * 65536),
+        "FINE": plan["fine_word"],
         "DTC_GAIN": plan["gain_word"],
         "ALPHA": plan["alpha"],
         "BETA": plan["beta"],
@@ -493,6 +496,7 @@ def transistor_alignment(setup, plan, frequency):
     folder.mkdir(parents=True, exist_ok=True)
     tried = {}
     for _ in range(ALIGN_TRIES):
+        plan["fine_word"] = plan["fine"] << blocks.FINE_FRACTION_BITS
         plan["bias_point"] = bias_point(setup, folder, plan["band"], plan["fine"])
         opened = dict(transistor_parameters(plan), ENABLE_CYCLE=10**6, LOGIC_LOG=folder / "logic_open.txt")
         plan["start"] = filter_start(setup, folder, plan, opened)
@@ -512,6 +516,7 @@ def transistor_alignment(setup, plan, frequency):
     best = min(tried, key=lambda code: abs(tried[code][0] - frequency))
     measured, plan["bias_point"], plan["start"], opened = tried[best]
     plan["band"], plan["fine"] = best
+    plan["fine_word"] = plan["fine"] << blocks.FINE_FRACTION_BITS
     plan["periods"] = plan["periods"] * (1 / plan["periods"][best]) / measured
     if abs(measured - frequency) > ALIGN_TOLERANCE * frequency:
         raise spice.SimulationError(f"the ring came no nearer the channel than {measured / 1e9:.4f} GHz")
@@ -683,7 +688,8 @@ def transistor_branch(setup, plan, frequency):
     """Ring alignment, then the locked run with its step."""
     began = time.monotonic()
     aligned = transistor_alignment(setup, plan, frequency)
-    plan.update(ref_delay=aligned["ref_delay"], margins=divider_timing(aligned["edges"], 1 / frequency))
+    plan.update(ref_delay=aligned["ref_delay"], margins=divider_timing(aligned["edges"], 1 / frequency),
+                fine_word=blocks.fine_word(blocks.fractional_fine(plan["periods"], plan["band"], frequency)))
     print(f"transistor ring in place with band {plan['band']} fine {plan['fine']} after "
           f"{(time.monotonic() - began) / 60:.1f} min wall", flush=True)
     run = transistor_locked(setup, plan)
