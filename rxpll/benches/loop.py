@@ -729,7 +729,8 @@ def model_step(setup, plan, run, refbuf, thresholds):
                             dtc_gain=words["DTC_GAIN"], alpha=words["ALPHA"], beta=words["BETA"])
     errors = run["errors"]
     start_error = float(np.mean(errors[LEAD_CYCLES - 1:LEAD_CYCLES + 1]))
-    cycles = errors.size
+    # The model may count its edges from one earlier than the transistor run, so it runs a little longer
+    cycles = errors.size + 4
 
     def response(code_step):
         return model.step_response(params, presets, code_step, cycles, step_cycle=STEP_CYCLE,
