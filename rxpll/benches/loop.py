@@ -34,6 +34,8 @@ FINE_FRACTION_BITS = 16
 
 # CKL to a settled logic output: sense bridge, d_cosim and drive bridge, each 10 ps, and the buffer
 LOGIC_DELAY = 40e-12
+# STOP leaves d_cosim one bridge delay late and crosses mid-rail half a drive edge later
+STOP_PATH = 1.5 * BRIDGE_DELAY
 # The logic's log line follows its CKL edge by 100 ps
 LOG_DELAY = 100e-12
 # The DTC's code register loads at START, which comes 0.3 to 1.3 ns after REF
@@ -229,7 +231,7 @@ def open_loop_errors(folder, parameters, plan, cycles):
     in Icarus alone.
 
     START is taken from the DTC transfer at each code, counted from the REF source's mid-edge,
-    so the driver's own delay of about 10 ps is left out. The DTC times each REF edge with the
+    so the REF driver's own delay of a few ps is left out. The DTC times each REF edge with the
     code held in its register, which it took at the START edge before.
     """
     clock = {"REF_DELAY_PS": REF_DELAY * 1e12, "REF_PERIOD_PS": REF_PERIOD * 1e12,
@@ -240,7 +242,7 @@ def open_loop_errors(folder, parameters, plan, cycles):
         raise spice.SimulationError(f"vvp {image}: {done.stderr.strip() or done.stdout.strip()}")
     edges, bands, fines = read_divider(parameters["DIVIDER_LOG"])
     periods = plan["periods"][bands, fines]
-    stop = edges + plan["retime_periods"] * periods + plan["ckq"]
+    stop = edges + plan["retime_periods"] * periods + plan["ckq"] + STOP_PATH
     reference = REF_DELAY + REF_EDGE / 2 + REF_PERIOD * np.arange(cycles + 1)
     logic = read_logic(parameters["LOGIC_LOG"])
     codes, delays = np.array(sorted(plan["transfer"].items())).T
@@ -288,8 +290,7 @@ def settling_run(setup, plan):
                   DIVIDER_LOG=folder / "divider.txt", LOGIC_LOG=folder / "logic.txt")
     errors, reference, logic, extra = settle_errors(setup, folder, "settle", closed, ENABLE_CYCLE + SETTLE_CYCLES,
                                                     plan["centre"])
-    return {"errors": errors, "reference": reference, "logic": logic, "extra_starts": extra,
-            "predicted": predicted}
+    return {"errors": errors, "reference": reference, "logic": logic, "extra_starts": extra}
 
 
 # Transistor run
@@ -797,7 +798,6 @@ def main():
     # Supply power of every analog block with the lane loads. The logic is in d_cosim, so its power is not in it.
     figure("power_mw", checks["power"] * 1e3, 3)
     figure("start_error_ps", errors[0] * 1e12)
-    figure("predicted_start_error_ps", settle["predicted"] * 1e12)
     figure("settle_ns", (settled * REF_PERIOD * 1e9) if settled is not None else float("nan"), 1)
     figure("residual_ps", lock.residual(errors, LAST_CYCLES) * 1e12)
     figure("count_errors", checks["count_errors"], 0)
