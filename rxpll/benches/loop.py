@@ -1,4 +1,4 @@
-"""Loop bench: settling run on the oscillator model, then ten reference cycles on transistors."""
+"""Loop bench: settling run on the oscillator model, a short locked run on transistors, and the model."""
 
 import concurrent.futures
 import math
@@ -42,7 +42,7 @@ LOG_DELAY = 100e-12
 DTC_REGISTER = False
 START_LOAD = 0.8e-9
 
-# Only the vectors that are written are kept, which saves the memory and time of every node
+# Only the vectors that are written are kept, which saves the memory of every other node
 SETTLE_VECTORS = "v(REF) v(START) v(STOP) v(CKL) v(RSTB)"
 
 
