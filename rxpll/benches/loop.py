@@ -39,7 +39,7 @@ STOP_PATH = 1.5 * BRIDGE_DELAY
 # The logic's log line follows its CKL edge by 100 ps
 LOG_DELAY = 100e-12
 # The DTC's code register loads at START, which comes 0.3 to 1.3 ns after REF
-DTC_REGISTER = False
+DTC_REGISTER = True
 START_LOAD = 0.8e-9
 
 # Only the vectors that are written are kept, which saves the memory of every other node
