@@ -17,7 +17,9 @@ RTL_FILES = sorted((ROOT / "rtl").glob("*.sv"))
 
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
-REF_EDGE = 20e-12
+# With 20 ps edges the 1.98 ns high and low times are whole multiples of the 5 ps and 4 ps maximum
+# steps, and at ss ngspice stopped a rounding error short of a REF breakpoint with d_cosim in the deck.
+REF_EDGE = 21e-12
 FCW = 19.2
 ENABLE_CYCLE = 6
 SETTLE_CYCLES = 80
