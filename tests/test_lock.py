@@ -160,3 +160,115 @@ def test_divider_timing_known_answer():
     assert timing["hold"] == pytest.approx(40e-12 + 0.25 * period)
     with pytest.raises(loop.spice.SimulationError):
         loop.divider_timing(dict(edges, STOP=edges["STOP"][:1]), period)
+
+
+# Agreement with the model
+
+def step_response(gain, step=30e-12, cycles=20, first=9):
+    """Phase error of a first-order loop that removes gain of the error each cycle after a step."""
+    errors = np.zeros(cycles)
+    errors[first:] = step * (1 - gain) ** np.arange(cycles - first)
+    return errors
+
+
+def test_agreement_known_answer():
+    model = step_response(0.1)
+    transistor = model.copy()
+    transistor[19] += 0.05 * (model[9] - model[19])
+    assert lock.agreement(transistor, model, (9, 9)) == pytest.approx(5.0, rel=1e-9)
+    assert lock.agreement(model, model, (9, 9)) == 0
+
+
+def test_half_the_model_gain_fails_the_limit():
+    # 30 ps step, loop gain 0.1 a cycle in the model and 0.05 on transistors: 38.4 % against 20 %
+    found = lock.agreement(step_response(0.05), step_response(0.1), (9, 9))
+    assert found == pytest.approx(38.4, abs=0.1)
+    assert found > 20
+
+
+def test_agreement_aligns_each_run_on_its_own_step():
+    model = step_response(0.1, first=9, cycles=20)
+    transistor = step_response(0.1, first=10, cycles=21)
+    assert lock.agreement(transistor, model, (10, 9)) == pytest.approx(0.0, abs=1e-9)
+    assert lock.agreement(transistor, model, (9, 9)) == pytest.approx(6.0, abs=0.1)
+
+
+def test_agreement_swapped_runs_differ():
+    slow, fast = step_response(0.05), step_response(0.1)
+    assert lock.agreement(slow, fast, (9, 9)) == pytest.approx(38.4, abs=0.1)
+    assert lock.agreement(fast, slow, (9, 9)) == pytest.approx(62.3, abs=0.1)
+
+
+def test_agreement_bad_input_fails():
+    model = step_response(0.1)
+    with pytest.raises(lock.LockError):
+        lock.agreement(model[:15], model, (9, 9))
+    with pytest.raises(lock.LockError):
+        lock.agreement(model, [], (9, 9))
+    broken = model.copy()
+    broken[19] = np.nan
+    with pytest.raises(lock.LockError):
+        lock.agreement(broken, model, (9, 9))
+    with pytest.raises(lock.LockError):
+        lock.agreement(model, broken, (9, 9))
+    with pytest.raises(lock.LockError):
+        lock.agreement(model, np.zeros(20), (9, 9))
+    with pytest.raises(lock.LockError):
+        lock.agreement(model, model, (-1, 9))
+
+
+# Settling run placement and the step
+
+def logic_rows(cycles, step_cycle=7, offset=60):
+    """Logic log rows: cycle, time (ps), band, fine, code, p, error, stop_missing, control."""
+    rows = []
+    for cycle in range(cycles):
+        written = 1000 + 2060 + 4000 * (cycle - 1) if cycle else 5
+        code = 100 + cycle + (offset if cycle >= step_cycle else 0)
+        rows.append([cycle, written + 100, 16, 128, code, 3, 0, 0, (128 << 16) + cycle])
+    return np.array(rows, dtype=float)
+
+
+def test_codes_at_reads_the_code_on_the_pins(monkeypatch):
+    from rxpll.benches import loop
+
+    logic = logic_rows(10)
+    reference = 1e-9 + PERIOD * np.arange(8)
+    assert list(loop.codes_at(logic, reference)) == [100, 101, 102, 103, 104, 105, 106, 167]
+    with pytest.raises(loop.spice.SimulationError):
+        loop.codes_at(logic, np.array([1e-15]))
+
+
+def test_stepped_edge_with_and_without_the_code_register(monkeypatch):
+    from rxpll.benches import loop
+
+    step = loop.STEP_CYCLE
+    logic = logic_rows(12, step_cycle=step)
+    reference = 1e-9 + PERIOD * np.arange(12)
+    monkeypatch.setattr(loop, "DTC_REGISTER", False)
+    assert loop.stepped_edge(logic, reference) == step
+    monkeypatch.setattr(loop, "DTC_REGISTER", True)
+    assert loop.stepped_edge(logic, reference) == step + 1
+    with pytest.raises(loop.spice.SimulationError):
+        loop.stepped_edge(logic[:step], reference)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.stepped_edge(logic, reference[:step])
+
+
+def test_read_divider(tmp_path):
+    from rxpll.benches import loop
+
+    path = tmp_path / "divider.txt"
+    path.write_text("1546.7500 0 x 8 128\n5505.0833 1 19 8 129\n")
+    edges, bands, fines = loop.read_divider(path)
+    assert edges == pytest.approx([1546.75e-12, 5505.0833e-12])
+    assert list(bands) == [8, 8] and list(fines) == [128, 129]
+    path.write_text("1546.7500 0 x 8 128\nmissing tuning at band 8 fine 300\n")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_divider(path)
+    path.write_text("1546.7500 0 19 8\n")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_divider(path)
+    path.write_text("")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_divider(path)
