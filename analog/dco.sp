@@ -53,11 +53,12 @@ cw4 C4 VSS {c_local*wire_scale*c_scale}
 
 * bias input and starving gate
 xdiode IB IB VDD VDD pfet nf=16 len=40n ; 16 fins: same current density as xstarve, and headroom for the bias output
-* 2 MOhm and 1.5 pF put the filter corner near 53 kHz at tt and 69 kHz at ff.
-rstarve IB VB {2e6*r_scale}
-cstarve VB VDD {1.5e-12*c_scale}
-xbpn IB BYPASS VB VSS nfet nf=4 ; 4 fins with its pfet: about 20 kOhm at mid-rail, 30 ns on 1.5 pF
-xbpp IB BYPASSB VB VDD pfet nf=4 ; as xbpn
+* 200 kOhm and 15 pF put the filter corner near 53 kHz at tt and 69 kHz at ff. The resistor's
+* own thermal noise reaches the ring through xstarve, so it is kept low and the capacitor large.
+rstarve IB VB {200e3*r_scale}
+cstarve VB VDD {15e-12*c_scale}
+xbpn IB BYPASS VB VSS nfet nf=16 ; 16 fins with its pfet: about 5 kOhm at mid-rail, 80 ns on 15 pF
+xbpp IB BYPASSB VB VDD pfet nf=16 ; as xbpn
 xstarve VR VB VDD VDD pfet nf=450 len=40n ; 450 fins: 28 times the bias current at low density, 2x length for flicker
 
 * DAC gate, mirrored down to a low current density
@@ -65,10 +66,12 @@ xcopy NCOPY VB VDD VDD pfet nf=5 len=40n ; 5 fins: 5/16 of the bias current
 xncopy NCOPY NCOPY VSS VSS nfet nf=7 len=40n ; 7 fins: 2/7 of its current into xnfeed
 xnfeed VDAC NCOPY VSS VSS nfet nf=2 len=40n ; 2 fins: feeds the DAC diode
 xdacdiode VDAC VDAC VDD VDD pfet nf=5 len=40n ; 5 fins: sets the DAC unit current near 0.66 uA
+* The DAC branch runs at a few microamps, so its capacitor stays small enough to settle within
+* the bias wait. Its resistor's noise reaches the ring through the small DAC devices only.
 rdac VDAC VD {2e6*r_scale}
 cdac VD VDD {1.5e-12*c_scale}
-xbdn VDAC BYPASS VD VSS nfet nf=4 ; as xbpn
-xbdp VDAC BYPASSB VD VDD pfet nf=4 ; as xbpn
+xbdn VDAC BYPASS VD VSS nfet nf=4 ; 4 fins with its pfet: about 20 kOhm at mid-rail, 30 ns on 1.5 pF
+xbdp VDAC BYPASSB VD VDD pfet nf=4 ; as xbdn
 
 * filter bypass
 * While BYPASS is high both filter resistors are shorted, so the gates follow the bias within

@@ -257,6 +257,7 @@ def phase_frequency(time, phases, start=SETTLE, drift=0.002):
 
 # Start-up: ENB falls with BYPASS high, the bias wait of 256 reference cycles, then BYPASS falls
 ENABLE_TIME = 10e-9
+ENABLE_EDGE = 100e-12
 BIAS_WAIT = 256 * 4e-9
 RELEASE_TIME = ENABLE_TIME + BIAS_WAIT
 AFTER_RELEASE = 100e-9
@@ -272,8 +273,10 @@ def startup_deck(setup, band, fine):
     transient stalls. The gates see the starving device and the DAC as they are in the ring.
     """
     body = fixture(setup, band, fine, lanes=False, buffers=False)
+    # A 20 ps ENB edge stopped gear with a zero time step at the edge once the starving filter
+    # had 15 pF and 16-fin bypass switches, so ENB falls over 100 ps, still a logic edge.
     enable = (f"venb enb_src 0 PWL(0 {setup.vdd} {ENABLE_TIME:g} {setup.vdd} "
-              f"{ENABLE_TIME + 20e-12:g} 0)")
+              f"{ENABLE_TIME + ENABLE_EDGE:g} 0)")
     release = (f"vbypass bypass_src 0 PWL(0 {setup.vdd} {RELEASE_TIME:g} {setup.vdd} "
                f"{RELEASE_TIME + 20e-12:g} 0)\nrbypass bypass_src bypass {{1e3*r_scale}}\n"
                f"cwbypass bypass 0 {{c_block*wire_scale*c_scale}}")
