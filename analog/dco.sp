@@ -53,9 +53,10 @@ cw4 C4 VSS {c_local*wire_scale*c_scale}
 
 * bias input and starving gate
 xdiode IB IB VDD VDD pfet nf=16 len=40n ; 16 fins: same current density as xstarve, and headroom for the bias output
-* 200 kOhm and 15 pF put the filter corner near 53 kHz at tt and 69 kHz at ff. The resistor's
-* own thermal noise reaches the ring through xstarve, so it is kept low and the capacitor large.
-rstarve IB VB {200e3*r_scale}
+* 1 MOhm and 15 pF put the filter corner near 11 kHz at tt, 8 kHz at ss and 14 kHz at ff. The
+* resistor's own thermal noise reaches the ring through xstarve, and above the corner it falls
+* with R times C squared, so the capacitor is large.
+rstarve IB VB {1e6*r_scale}
 cstarve VB VDD {15e-12*c_scale}
 xbpn IB BYPASS VB VSS nfet nf=16 ; 16 fins with its pfet: about 5 kOhm at mid-rail, 80 ns on 15 pF
 xbpp IB BYPASSB VB VDD pfet nf=16 ; as xbpn

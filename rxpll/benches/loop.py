@@ -22,7 +22,10 @@ REF_DELAY = 1e-9
 REF_EDGE = 21e-12
 FCW = 19.2
 ENABLE_CYCLE = 6
-SETTLE_CYCLES = 80
+# The model's settling of a 30 ps start at tt ends its last cycle outside 5 ps 53 to 66 cycles
+# after the enable, because the integral path leaves a tail of about 4.5 ps, so 110 cycles hold
+# the 40-cycle window with some margin.
+SETTLE_CYCLES = 110
 WINDOW = 5e-12
 LAST_CYCLES = 40
 BRIDGE_DELAY = 10e-12

@@ -10,8 +10,8 @@ from rxpll.model.parameters import DTC_CODES, Parameters, ParameterError, fit_ba
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# The filter bypass switch is a 4-fin nfet and pfet pair at mid-rail
-BYPASS_OHMS = 20e3
+# The filter bypass switch is a 16-fin nfet and pfet pair at mid-rail (estimate, not simulated)
+BYPASS_OHMS = 5e3
 # Logic clock to output, from CKL to BAND, FINE, CODE and P at the blocks
 LOGIC_DELAY = 0.5e-9
 
