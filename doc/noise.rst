@@ -140,7 +140,7 @@ Every figure below comes from the schematic on transistors (no layout), from ``p
 
 The ring's own noise is typical of a ring at this power. With the 0.84 mW that the dco bench gives for the DCO at 4.8 GHz and tt, −86 dBc/Hz at 1 MHz is a figure of merit near −160 dB. Treating the NMOS and PMOS flicker of each stage as separate sources raises B by 2.5 dB at tt over lumping each node's flicker into one source, because the two halves of the cycle carry sensitivities of opposite sign.
 
-The bias path is the largest open-loop source below about 6 MHz at tt, 14 dB above the ring at 1 MHz. It is the thermal noise of the 2 MΩ starving filter resistor, seen through the starving device's transconductance. In the tt run's first instant that resistor gave 60% of VR's noise current at 10 kHz, 91% at 100 kHz and 94% at 1 MHz, and the bias cell itself 38%, 8% and 3%. Below the filter corner the gate carries the resistor's full 4kTR, and the corner (53 kHz) is well inside the loop bandwidth, so the loop removes most of it. How much is left after the loop is for the model's jitter figure to show, since it is not estimated here.
+The table above was measured with the first starving filter, 2 MΩ and 1.5 pF. With it the bias path was the largest open-loop source below about 6 MHz at tt, 14 dB above the ring at 1 MHz. It was the thermal noise of the 2 MΩ starving filter resistor, seen through the starving device's transconductance. In the tt run's first instant that resistor gave 60% of VR's noise current at 10 kHz, 91% at 100 kHz and 94% at 1 MHz, and the bias cell itself 38%, 8% and 3%. Below the filter corner the gate carries the resistor's full 4kTR, and the corner (53 kHz) is well inside the loop bandwidth, so the loop removes most of it. The model bench's first jitter figures (6.8 ps at tt and 12.9 ps at ff) were nearly all this line, so the filter is now 1 MΩ and 15 pF, with its corner near 11 kHz (see the failure note on the bias filter noise). The same noise run at tt (``signoff sim signoff/rxpll.toml noise --corner tt`` with a temporary bench entry, schematic) then gave −85.8 dBc/Hz for the bias path at 1 MHz, against −71.8 dBc/Hz before, with the ring's own lines unchanged (white −86.2, flicker −97.2 dBc/Hz). The ss and ff columns were not run again with the new filter.
 
 The ring's own noise moves by less than 1 dB over the three corners. The bias path is 6 dB lower than tt at ss and 3.4 dB higher at ff, at 1 MHz. The edge jitter of the refbuf and the DTC nearly doubles at ss and falls by 40% at ff, following the slew of the edges and the currents that charge the nodes.
 

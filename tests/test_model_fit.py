@@ -30,7 +30,8 @@ def test_filter_time_constants(tmp_path):
     netlist.write_text("rstarve IB VB {2e6*r_scale}\ncstarve VB VDD {1.5e-12*c_scale}\n")
     slow, fast = fit.filter_time_constants(1.15, 1.1, netlist)
     assert slow == pytest.approx(2e6 * 1.15 * 1.5e-12 * 1.1)
-    assert fast == pytest.approx(20e3 * 1.5e-12 * 1.1)
+    assert fast == pytest.approx(fit.BYPASS_OHMS * 1.5e-12 * 1.1)
+    assert fast < slow / 100
     netlist.write_text("rstarve IB VB 2meg\n")
     with pytest.raises(parameters.ParameterError):
         fit.filter_time_constants(1.0, 1.0, netlist)

@@ -39,16 +39,17 @@ A bold figure misses its limit and stands in `signoff/pending` with its reason, 
 On a fresh machine with the tools listed below, from the repository's root:
 
 ```
-.ci/run                                  # installs, builds, tests and runs the whole sign-off
-make loop CORNER=tt                      # the main job: the loop bench at the typical corner
-make test                                # the project's tests (Python measurement code and RTL)
+.ci/run                     # installs, builds, tests and runs the whole sign-off
+make model CORNER=tt        # the main job: block benches and the loop model at tt, cold start to lock through the logic
+make loop CORNER=tt         # the sign-off run of the closed loop on transistors at tt
+make test                   # the project's tests (Python measurement code, model, RTL and the cocotb twin test)
 ```
 
-`make test` needs pytest, NumPy and SciPy (``pip install -r requirements.txt``). Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, dtc, mmd and loop.
+`make model CORNER=tt` measures every block at the typical corner, fits the model, and runs a cold start from reset to lock through the RTL in cocotb, the bandwidth, spur and jitter runs and the relock sweep. It takes about 15 to 30 minutes on 8 cores. `make loop CORNER=tt` is the transistor loop bench, about an hour at tt. `make test` needs the Python packages of `requirements.txt` (`pip install -r requirements.txt`). Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, dtc, mmd, model, loop and logic (the logic bench has no corner and runs on the model parameter sets in `tests/cases/`).
 
 ## Tools
 
-The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit, Icarus Verilog 13 with ngspice's `ivlng` co-simulation plug-in, Verilator 5, yosys with read_slang, and the ASAP7 kit under `$PDK_ROOT`. Sign-off is the `signoff` command, which the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit, Icarus Verilog 13 with ngspice's `ivlng` co-simulation plug-in, Verilator 5, yosys with read_slang, the ASAP7 kit under `$PDK_ROOT`, and Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb 2 from PyPI. Sign-off is the `signoff` command, which the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -56,9 +57,12 @@ The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit, Icarus Ve
 |---|---|
 | `analog/` | One SPICE subcircuit a block, and `rxpll.sp`, the top level |
 | `rtl/` | The logic in SystemVerilog |
-| `rxpll/` | Bench commands and measurement code in Python |
-| `benches/` | Bench fixtures and behavioural models used only by benches |
+| `rxpll/` | Bench commands, block measurements (`blocks.py`) and measurement code in Python |
+| `rxpll/model/` | Edge-by-edge loop model, its Python twin of the tracking logic, and the cocotb harness |
+| `rxpll/noise/` | Ring impulse sensitivity, .noise at held instants, seeded noise sequences and jitter |
+| `benches/` | Bench fixtures, behavioural models used only by benches, and the logic bench's cases |
+| `faults/` | Planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, and RTL testbenches in `tests/rtl/` |
+| `tests/` | pytest tests, RTL testbenches in `tests/rtl/`, and the model parameter sets in `tests/cases/` |
 | `doc/` | Design notes, the review table, design failures and plots |
 | `tools/` | Plot scripts |
