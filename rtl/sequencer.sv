@@ -96,6 +96,7 @@ module sequencer #(
     localparam logic signed [31:0] SLOPE_DEFAULT = 32'sd224 <<< 16;  // FINE codes per unit of FCW, until trained
     localparam logic signed [31:0] FINE_LOW      = 32'sd32 <<< 16;
     localparam logic signed [31:0] FINE_HIGH     = 32'sd224 <<< 16;
+    localparam logic signed [31:0] FINE_TOP      = 32'sd255 <<< 16;
 
     state_t  state;
     logic    training_switch;
@@ -291,6 +292,13 @@ module sequencer #(
             divisor  = {20'd0, gain_target};
         end
     end
+
+    // Walk limits
+    logic signed [31:0] walk_low;
+    logic signed [31:0] walk_high;
+
+    assign walk_low  = training_switch ? 32'sd0 : FINE_LOW;
+    assign walk_high = training_switch ? FINE_TOP : FINE_HIGH;
 
     // FCW of the switch
     logic [20:0] train_fcw;
@@ -514,16 +522,19 @@ module sequencer #(
                         step            <= SW_GAIN;
                         count           <= '0;
                     end else if (count == 16'd0) begin
-                        // A neighbour whose first guess is near a rail is skipped, since the loop
-                        // could not settle there anyway.
-                        if (neighbour == 2'd1 || (neighbour == 2'd0 && (base_band == 5'd0 || neighbour_guess > FINE_HIGH))
-                                || (neighbour == 2'd2 && (base_band == 5'd31 || neighbour_guess < FINE_LOW))) begin
+                        // Every neighbour is tried, from its guess pulled inside the FINE margins.
+                        // Band steps run from about 30 to 150 codes, so a guess near a rail says
+                        // little, and an unmeasured step later corrupts the slope and every preset.
+                        if (neighbour == 2'd1 || (neighbour == 2'd0 && base_band == 5'd0)
+                                || (neighbour == 2'd2 && base_band == 5'd31)) begin
                             neighbour <= neighbour + 2'd1;
                             count     <= '0;
                         end else begin
                             band         <= base_band + 5'(neighbour) - 5'd1;
                             filter_load  <= 1'b1;
-                            filter_value <= neighbour_guess[23:0];
+                            filter_value <= neighbour_guess > FINE_HIGH ? FINE_HIGH[23:0]
+                                          : neighbour_guess < FINE_LOW ? FINE_LOW[23:0]
+                                          : neighbour_guess[23:0];
                             settle       <= 1'b1;
                         end
                     end else if (count > 16'd1 && !settling && lock) begin
@@ -614,12 +625,15 @@ module sequencer #(
                         end
 
                         // Move BAND one step at a time until FINE is back inside its range
+                        // The training switch stays in its learned band unless FINE would leave the
+                        // DAC, because the slope is measured from that band's FINE at N, and a walked
+                        // band has only an estimate there.
                         SW_WALK: begin
                             walk_steps <= walk_steps + 4'd1;
-                            if (fine_target > FINE_HIGH && band_target != 5'd31 && walk_steps != 4'd8) begin
+                            if (fine_target > walk_high && band_target != 5'd31 && walk_steps != 4'd8) begin
                                 band_target <= band_target + 5'd1;
                                 fine_target <= fine_target - band_offset;
-                            end else if (fine_target < FINE_LOW && band_target != 5'd0 && walk_steps != 4'd8) begin
+                            end else if (fine_target < walk_low && band_target != 5'd0 && walk_steps != 4'd8) begin
                                 band_target <= band_target - 5'd1;
                                 fine_target <= fine_target + band_offset;
                             end else begin

@@ -177,6 +177,7 @@ module sequencer_tb;
     bit  settle_seen;
     bit  gain_loaded;
     int  switch_edges;
+    int  neighbour_loads;
     int  search_bands [5];
     int  search_index;
     logic [4:0] previous_band;
@@ -297,22 +298,32 @@ module sequencer_tb;
                     $sformatf("alpha %0d beta %0d for loop gain %0d", alpha, beta, loop_gain));
         end_case();
 
-        // With the integrator at 128.0 both neighbours are a default band step (100 codes)
-        // away, 228 and 28, so both are skipped, and training goes to 18.5 in the base band.
-        start_case("sequencer skips neighbours whose guess is near a rail and switches to N + 1/2 for training");
+        // Both neighbours are tried from a default band step (100 codes) away, pulled inside the
+        // margins to 224 and 32. The stand-in integrator sits at 128.0 in every band, so all three
+        // learned values tie and training goes to 18.5 in band 8 without a walk.
+        start_case("sequencer tries both neighbours from guesses inside the margins and switches to N + 1/2 for training");
         switch_edges = 0;
         gain_loaded = 1'b0;
+        neighbour_loads = 0;
         while (!(state_code == 4'd10 && dut.step == 3'd4) && switch_edges < 200) begin
             @(posedge clk);
             #1;
             switch_edges++;
             if (gain_load)
                 gain_loaded = 1'b1;
+            if (state_code == 4'd7 && filter_load) begin
+                if ((band == 5'd8 && filter_value == 24'he0_0000) || (band == 5'd10 && filter_value == 24'h20_0000))
+                    neighbour_loads++;
+                else
+                    $display("  unexpected neighbour load: band %0d fine %h", band, filter_value);
+            end
         end
-        expect_true(band == 5'd9 && fcw == 21'h12_8000 && preload && preload_residue == 16'd0 && !code_hold
-                    && gain_loaded && dut.gain_target == 20'd174356,
-                    $sformatf("band %0d fcw %h preload %0d residue %0d hold %0d gain %0d", band, fcw, preload,
-                               preload_residue, code_hold, dut.gain_target));
+        expect_true(neighbour_loads == 2 && dut.tuned_valid == 3'b111, $sformatf("%0d neighbour loads, learned %b",
+                                                                              neighbour_loads, dut.tuned_valid));
+        expect_true(dut.band_target == 5'd8 && dut.fine_target == (32'sd240 <<< 16) && fcw == 21'h12_8000
+                    && preload && preload_residue == 16'd0 && !code_hold && gain_loaded && dut.gain_target == 20'd174356,
+                    $sformatf("band %0d fine %h fcw %h preload %0d residue %0d hold %0d gain %0d", dut.band_target,
+                               dut.fine_target, fcw, preload, preload_residue, code_hold, dut.gain_target));
         @(posedge clk);
         #1;
         expect_true(state_code == 4'd8 && lms_enable && loss_expected, $sformatf("state %0d lms %0d", state_code, lms_enable));
