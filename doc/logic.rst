@@ -164,10 +164,10 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
      - α and β are multiplied by the nominal over the measured loop gain, which holds G.
    * - Neighbours
      - 7
-     - The loop locks in BAND − 1 and BAND + 1 from a first guess one default band step (100 codes) away and records each locked integrator. A neighbour whose guess is within 32 codes of a rail is skipped.
+     - The loop locks in BAND − 1 and BAND + 1 from a first guess one default band step (100 codes) away, pulled inside 32 to 224 codes, and records each locked integrator. Both neighbours are always tried, because the real band steps run from about 30 to 150 codes and a guess near a rail says little about the band. A neighbour that cannot lock costs one settling window (500 cycles) and is left out of the table.
    * - Training
      - 8
-     - Switch to N + 1/2 (18.5 when N = 19) in the learned band whose FINE there lands nearest mid-code. The LMS runs from the first cycle for 1536 cycles, and no lock is needed. The integrator at the end gives FINE per unit of FCW.
+     - Switch to N + 1/2 (18.5 when N = 19) in the learned band whose FINE there lands nearest mid-code. This switch leaves the band only when the predicted FINE is outside the DAC (0 to 255), not at the 32 to 224 margins, because the slope is taken from that band's FINE at N. The LMS runs from the first cycle for 1536 cycles, and no lock is needed. The integrator at the end gives FINE per unit of FCW.
    * - Channel
      - 10
      - Switch to the channel's FCW with the gain rescaled by FCW_train/FCW_channel.
@@ -187,23 +187,23 @@ The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE c
      - DTC gain learned, model
      - Loop gain measured, model
    * - 18.03125, reset gain 700
-     - 4884
-     - 443.08, 443.67
+     - 5115
+     - 443.89, 443.67
      - 0.3813, 0.3852
    * - 17 + 1/65536
-     - 4683
-     - 475.00, 470.59
+     - 4915
+     - 472.63, 470.59
      - not printed
    * - 18.03125, DTC of 0.21 ps (1056 codes a period)
-     - 4793
+     - 5018
      - 1023.00 with cal_fail, 1056.37
      - not printed
    * - 18.03125, fine gain 0.91 MHz (30% low) and TDC step 3.9 ps (30% high)
-     - 4803
+     - 5298
      - not printed
-     - 0.2095, 0.2074
+     - 0.2051, 0.2074
 
-Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.275, so G = α·(loop gain) stays at 0.057 against 0.058 at the nominal figures.
+Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.281, so G = α·(loop gain) stays at 0.058, as at the nominal figures.
 
 Coarse phase
 ------------
@@ -245,23 +245,50 @@ The gear, the coarse phase and the blanking of loss of lock end only after 64 cy
      - 149
      - no
    * - 18.5 to 16.96875
-     - 167
+     - 166
      - no
    * - 16.96875 to 16.0
-     - 165
+     - 164
      - no
    * - 16.0 to 19.2
      - 177
      - no
    * - 19.2 to 17 + 1/65536
-     - 168
+     - 180
    * - 17 + 1/65536 to 16.0
-     - 163
+     - 165
    * - 16.0 to 16.96875
      - 166
      - no
 
-Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case goes from 16.25 through 16.0 to 19.2, moving the write to 16.0 by one cycle on each try until the code held at 16.0 stands for a negative residue at 19.2. On the fourth try the code is 458 at a new gain of 414.50, the preload clamps at 0, and the loop relocks in 179 cycles without loss of lock.
+Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case goes from 16.25 through 16.0 to 19.2, moving the write to 16.0 by one cycle on each try until the code held at 16.0 stands for a negative residue at 19.2. On the fourth try the code is 426 at a new gain of 416.61, the preload clamps at 0, and the loop relocks in 181 cycles without loss of lock.
+
+Relock against the model
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The relock sweep closes the loop around the edge-by-edge model instead of the behavioural loop. We ran ``relock_us`` and ``startup_us`` of ``rxpll.model.cosim`` (Verilator) on the model parameter sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``. The figures come from the model, not the schematic. Relock is counted from the FCW write to the last cycle outside 5 ps, over N = 16 to 19 with f = 1/32, 1/2 and 31/32 (0.2 at N = 19) in both directions. Start-up is the cold start at 18.03125.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst relock
+     - Worst switch
+     - Start-up
+   * - tt
+     - 0.980 µs (245 cycles)
+     - 17 to 17.96875
+     - 20.15 µs
+   * - ss
+     - 2.356 µs (589 cycles)
+     - 17 to 17.96875
+     - 21.21 µs
+   * - ff
+     - 0.872 µs (218 cycles)
+     - 17 to 17.96875
+     - 21.94 µs
+
+No switch raised loss of lock, and every switch ended on its channel's mean ratio. The ss corner still misses the 2 µs row. A switch from N to N + 31/32 needs FINE about 250 codes higher, which lands two or three bands above the band learned at N. Only the bands next to the start-up band are measured, and the band steps of the model differ by up to a factor of four from one band to the next (33 to 150 codes at tt), so the walk past the table uses the mean of the measured steps and can pick the wrong band. At ss, 17 to 17.96875 walks from band 18 with a step of 64 codes and presets 176 codes in band 21, where the channel sits at 55 codes. The loop then slews about 120 codes with the gear. The same switch at tt presets 217 codes in band 13 against 193.
 
 Lock detection
 --------------
@@ -316,7 +343,7 @@ Tests
    * - ``regs_tb``
      - Reset values, reads and writes, FCW limits refused with pslverr, read-only and unmapped addresses, sticky status
    * - ``sequencer_tb``
-     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, the loop-gain trial pattern and its result against a phase model (0.375 for 0.385), α and β scaling, skipped neighbours, the training switch with its clamped preload, 1536 training cycles, the channel switch, integer mode, and restart on loss of lock
+     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, the loop-gain trial pattern and its result against a phase model (0.375 for 0.385), α and β scaling, both neighbours loaded from guesses inside the margins, the training switch with its clamped preload, 1536 training cycles, the channel switch, integer mode, and restart on loss of lock
    * - ``rxpll_logic_tb``
      - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, unknown outputs
    * - ``rxpll_logic_reset_tb``
