@@ -76,7 +76,8 @@ module sequencer #(
         NEIGHBOUR = 4'd7,
         TRAIN     = 4'd8,
         TRACK     = 4'd9,
-        SWITCH    = 4'd10
+        SWITCH    = 4'd10,
+        UPPER     = 4'd11
     } state_t;
 
     typedef enum logic [2:0] {
@@ -163,6 +164,18 @@ module sequencer #(
     logic signed [31:0] train_base;
     logic               lock_before;
 
+    // Bands above the training band, learned at N + 1/2 where they are in range.
+    // upper_step[i] is FINE in band upper_band + i less FINE in band upper_band + i + 1.
+    logic [4:0]         upper_band;
+    logic [1:0]         upper_index;
+    logic [23:0]        upper_fine [3];
+    logic [1:0]         upper_valid;
+    logic signed [31:0] upper_step [2];
+    logic signed [31:0] upper_guess;
+
+    assign upper_step[0] = $signed({8'd0, upper_fine[0]}) - $signed({8'd0, upper_fine[1]});
+    assign upper_step[1] = $signed({8'd0, upper_fine[1]}) - $signed({8'd0, upper_fine[2]});
+
     // Switch
     logic [20:0]        fcw_target;
     logic [19:0]        gain_target;
@@ -193,6 +206,23 @@ module sequencer #(
                          : tuned_valid[2] ? step_above
                          : BAND_STEP;
     assign band_offset   = (band_measured < (32'sd8 <<< 16)) ? BAND_STEP : band_measured;
+
+    // First guess in the next band above the training band
+    assign upper_guess = $signed({8'd0, upper_fine[upper_index - 2'd1]}) - band_offset;
+
+    // FINE step from band b up to b + 1, measured where we have it
+    function automatic logic signed [31:0] step_up(input logic [4:0] from);
+        if (upper_valid[0] && from == upper_band)
+            return upper_step[0];
+        else if (upper_valid[1] && from == upper_band + 5'd1)
+            return upper_step[1];
+        else if (tuned_valid[0] && tuned_valid[1] && from == base_band - 5'd1 && step_below >= (32'sd8 <<< 16))
+            return step_below;
+        else if (tuned_valid[1] && tuned_valid[2] && from == base_band && step_above >= (32'sd8 <<< 16))
+            return step_above;
+        else
+            return band_offset;
+    endfunction
 
     // FINE predicted at a new FCW from the reference point and the slope
     logic signed [21:0] fcw_change;
@@ -252,7 +282,8 @@ module sequencer #(
     assign preload       = switch_apply && into_fraction;
     assign code_hold     = switch_apply ? !fractional_target : !fractional_now;
     assign filter_run    = ((state == PRESET) && start) || (state == ACQUIRE) || (state == SCALE)
-                         || (state == NEIGHBOUR) || (state == TRAIN) || (state == TRACK) || (state == SWITCH);
+                         || (state == NEIGHBOUR) || (state == TRAIN) || (state == UPPER) || (state == TRACK)
+                         || (state == SWITCH);
     assign detect_active = filter_run || (state == MEASURE);
 
     // Near an integer the residue hardly moves, so the loop's own mean error would walk the gain.
@@ -264,7 +295,7 @@ module sequencer #(
                          || (((state == TRACK) || ((state == PRESET) && start && preset_lms)) && residue_sweeps);
     assign state_code    = state;
     assign ready         = (state == TRACK);
-    assign loss_expected = (state == NEIGHBOUR) || (state == TRAIN);
+    assign loss_expected = (state == NEIGHBOUR) || (state == TRAIN) || (state == UPPER);
 
     // Measurement offsets: +d for 4 cycles, 3 idle, -d for 4 cycles, 3 idle
     always_comb begin
@@ -348,6 +379,12 @@ module sequencer #(
             train_down         <= 1'b0;
             train_base         <= '0;
             lock_before        <= 1'b0;
+            upper_band         <= BAND_RESET;
+            upper_index        <= '0;
+            upper_fine[0]      <= MID_CODE;
+            upper_fine[1]      <= MID_CODE;
+            upper_fine[2]      <= MID_CODE;
+            upper_valid        <= '0;
             fcw_target         <= FCW_RESET;
             gain_target        <= '0;
             fine_target        <= '0;
@@ -386,6 +423,7 @@ module sequencer #(
                         filter_value <= MID_CODE;
                         cal_clear   <= 1'b1;
                         tuned_valid <= '0;
+                        upper_valid <= '0;
                         slope       <= SLOPE_DEFAULT;
                     end
                 end
@@ -560,8 +598,38 @@ module sequencer #(
                         reference_integral <= integral;
                         reference_fcw      <= fcw_active;
                         training_switch    <= 1'b0;
-                        state              <= SWITCH;
-                        step               <= SW_GAIN;
+                        upper_band         <= band;
+                        upper_fine[0]      <= integral;
+                        upper_valid        <= '0;
+                        upper_index        <= 2'd1;
+                        state              <= UPPER;
+                        count              <= '0;
+                    end
+                end
+
+                // Lock in the two bands above the training band at the training FCW
+                // A switch to N + 31/32 lands two or three bands above the start-up band, where
+                // N itself is out of range, and the band steps vary too much to extrapolate.
+                UPPER: begin
+                    if (upper_index == 2'd3 || upper_band + 5'(upper_index) < upper_band) begin
+                        state <= SWITCH;
+                        step  <= SW_GAIN;
+                    end else if (count == 16'd0) begin
+                        band         <= upper_band + 5'(upper_index);
+                        filter_load  <= 1'b1;
+                        filter_value <= upper_guess > FINE_HIGH ? FINE_HIGH[23:0]
+                                      : upper_guess < FINE_LOW ? FINE_LOW[23:0]
+                                      : upper_guess[23:0];
+                        settle       <= 1'b1;
+                    end else if (count > 16'd1 && !settling && lock) begin
+                        upper_fine[upper_index]      <= integral;
+                        upper_valid[upper_index - 1] <= 1'b1;
+                        upper_index                  <= upper_index + 2'd1;
+                        count                        <= '0;
+                    end else if (loss_of_lock || count > 16'(LOCK_TIMEOUT + 512)) begin
+                        // The band above a failed one cannot be learned from it either.
+                        upper_index <= 2'd3;
+                        count       <= '0;
                     end
                 end
 
@@ -632,10 +700,10 @@ module sequencer #(
                             walk_steps <= walk_steps + 4'd1;
                             if (fine_target > walk_high && band_target != 5'd31 && walk_steps != 4'd8) begin
                                 band_target <= band_target + 5'd1;
-                                fine_target <= fine_target - band_offset;
+                                fine_target <= fine_target - step_up(band_target);
                             end else if (fine_target < walk_low && band_target != 5'd0 && walk_steps != 4'd8) begin
                                 band_target <= band_target - 5'd1;
-                                fine_target <= fine_target + band_offset;
+                                fine_target <= fine_target + step_up(band_target - 5'd1);
                             end else begin
                                 step       <= SW_LOAD;
                                 gain_load  <= 1'b1;
