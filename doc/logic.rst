@@ -168,6 +168,9 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
    * - Training
      - 8
      - Switch to N + 1/2 (18.5 when N = 19) in the learned band whose FINE there lands nearest mid-code. This switch leaves the band only when the predicted FINE is outside the DAC (0 to 255), not at the 32 to 224 margins, because the slope is taken from that band's FINE at N. The LMS runs from the first cycle for 1536 cycles, and no lock is needed. The integrator at the end gives FINE per unit of FCW.
+   * - Upper bands
+     - 11
+     - Still at N + 1/2, the loop locks in the two bands above the training band and records each locked integrator, so the band steps that a switch to the top of the range crosses are measured. Each guess is the previous band's FINE less the mean learned step, pulled inside 32 to 224 codes. If a band fails to lock, the one above it is not tried.
    * - Channel
      - 10
      - Switch to the channel's FCW with the gain rescaled by FCW_train/FCW_channel.
@@ -187,23 +190,23 @@ The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE c
      - DTC gain learned, model
      - Loop gain measured, model
    * - 18.03125, reset gain 700
-     - 5115
-     - 443.89, 443.67
+     - 5568
+     - 443.49, 443.67
      - 0.3813, 0.3852
    * - 17 + 1/65536
-     - 4915
-     - 472.63, 470.59
+     - 5510
+     - 469.61, 470.59
      - not printed
    * - 18.03125, DTC of 0.21 ps (1056 codes a period)
-     - 5018
+     - 5445
      - 1023.00 with cal_fail, 1056.37
      - not printed
    * - 18.03125, fine gain 0.91 MHz (30% low) and TDC step 3.9 ps (30% high)
-     - 5298
+     - 5649
      - not printed
-     - 0.2051, 0.2074
+     - 0.2031, 0.2074
 
-Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.281, so G = α·(loop gain) stays at 0.058, as at the nominal figures.
+Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.283, so G = α·(loop gain) stays at 0.059 against 0.058 at the nominal figures.
 
 Coarse phase
 ------------
@@ -222,7 +225,7 @@ In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acq
 Mode switches
 -------------
 
-A write of FCW in tracking starts a switch, and so does a channel written during start-up or during another switch, once tracking is reached. The sequencer computes the new DTC gain (gain·FCW_old/FCW_new) on the divider, the preload residue if the switch enters fractional mode, and BAND and FINE from the learned tuning. FINE is predicted from the last locked integrator and the slope from training. When it falls outside 32 to 224 codes, BAND moves one step at a time by the learned band offset. The loop keeps running meanwhile. The switch itself lands on one CKL edge:
+A write of FCW in tracking starts a switch, and so does a channel written during start-up or during another switch, once tracking is reached. The sequencer computes the new DTC gain (gain·FCW_old/FCW_new) on the divider, the preload residue if the switch enters fractional mode, and BAND and FINE from the learned tuning. FINE is predicted from the last locked integrator and the slope from training. When it falls outside 32 to 224 codes, BAND moves one step at a time. Each step uses the measured FINE difference between the two bands where one was learned (the neighbours at N or the upper bands at N + 1/2), and the mean learned step elsewhere. The loop keeps running meanwhile. The switch itself lands on one CKL edge:
 
 * The new gain is loaded one edge before, so the first new code already uses it.
 * On the switch edge the accumulator takes the new FCW, FINE is loaded with BAND, lock drops and the settling window opens.
@@ -245,23 +248,23 @@ The gear, the coarse phase and the blanking of loss of lock end only after 64 cy
      - 149
      - no
    * - 18.5 to 16.96875
-     - 166
+     - 170
      - no
    * - 16.96875 to 16.0
-     - 164
+     - 165
      - no
    * - 16.0 to 19.2
-     - 177
+     - 181
      - no
    * - 19.2 to 17 + 1/65536
-     - 180
+     - 168
    * - 17 + 1/65536 to 16.0
-     - 165
+     - 163
    * - 16.0 to 16.96875
-     - 166
+     - 154
      - no
 
-Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case goes from 16.25 through 16.0 to 19.2, moving the write to 16.0 by one cycle on each try until the code held at 16.0 stands for a negative residue at 19.2. On the fourth try the code is 426 at a new gain of 416.61, the preload clamps at 0, and the loop relocks in 181 cycles without loss of lock.
+Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case goes from 16.25 through 16.0 to 19.2, moving the write to 16.0 by one cycle on each try until the code held at 16.0 stands for a negative residue at 19.2. On the fourth try the code is 437 at a new gain of 415.82, the preload clamps at 0, and the loop relocks in 180 cycles without loss of lock.
 
 Relock against the model
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -276,19 +279,19 @@ The relock sweep closes the loop around the edge-by-edge model instead of the be
      - Worst switch
      - Start-up
    * - tt
-     - 0.980 µs (245 cycles)
-     - 17 to 17.96875
-     - 20.15 µs
+     - 0.508 µs (127 cycles)
+     - 16 to 16.96875
+     - 21.96 µs
    * - ss
-     - 2.356 µs (589 cycles)
-     - 17 to 17.96875
-     - 21.21 µs
+     - 1.336 µs (334 cycles)
+     - 17 to 17.03125
+     - 23.94 µs
    * - ff
-     - 0.872 µs (218 cycles)
-     - 17 to 17.96875
-     - 21.94 µs
+     - 0.640 µs (160 cycles)
+     - 16 to 16.03125
+     - 23.46 µs
 
-No switch raised loss of lock, and every switch ended on its channel's mean ratio. The ss corner still misses the 2 µs row. A switch from N to N + 31/32 needs FINE about 250 codes higher, which lands two or three bands above the band learned at N. Only the bands next to the start-up band are measured, and the band steps of the model differ by up to a factor of four from one band to the next (33 to 150 codes at tt), so the walk past the table uses the mean of the measured steps and can pick the wrong band. At ss, 17 to 17.96875 walks from band 18 with a step of 64 codes and presets 176 codes in band 21, where the channel sits at 55 codes. The loop then slews about 120 codes with the gear. The same switch at tt presets 217 codes in band 13 against 193.
+No switch raised loss of lock, and every switch ended on its channel's mean ratio. A switch from N to N + 31/32 needs FINE about 250 codes higher, which lands two or three bands above the start-up band. The model's band steps differ by up to a factor of four from one band to the next (33 to 150 codes at tt), so a walk by the mean step could pick the wrong band. At ss, 17 to 17.96875 walked from band 18 to band 21 with FINE 176 where the channel sits at 55, and took 589 cycles. With the upper bands learned it presets 186 codes in band 20 against 183 and relocks in 125 cycles in the sweep. The slowest switches that remain at ss (about 300 to 330 cycles) are the first after a cold start at N. In a traced run of 17 to 17.96875 as the first switch, FINE settled within about 30 cycles, and the rest was an error at the residue wrap, up to 31 ps, that the LMS removed over about 250 cycles. The DTC gain carried over from training is therefore off at that corner, and the LMS and not the preset sets the relock there.
 
 Lock detection
 --------------
@@ -343,7 +346,7 @@ Tests
    * - ``regs_tb``
      - Reset values, reads and writes, FCW limits refused with pslverr, read-only and unmapped addresses, sticky status
    * - ``sequencer_tb``
-     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, the loop-gain trial pattern and its result against a phase model (0.375 for 0.385), α and β scaling, both neighbours loaded from guesses inside the margins, the training switch with its clamped preload, 1536 training cycles, the channel switch, integer mode, and restart on loss of lock
+     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, the loop-gain trial pattern and its result against a phase model (0.375 for 0.385), α and β scaling, both neighbours loaded from guesses inside the margins, the training switch with its clamped preload, 1536 training cycles, the two upper bands loaded from guesses inside the margins, the channel switch, integer mode, and restart on loss of lock
    * - ``rxpll_logic_tb``
      - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, unknown outputs
    * - ``rxpll_logic_reset_tb``

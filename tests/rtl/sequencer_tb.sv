@@ -178,6 +178,7 @@ module sequencer_tb;
     bit  gain_loaded;
     int  switch_edges;
     int  neighbour_loads;
+    int  upper_loads;
     int  search_bands [5];
     int  search_index;
     logic [4:0] previous_band;
@@ -329,18 +330,32 @@ module sequencer_tb;
         expect_true(state_code == 4'd8 && lms_enable && loss_expected, $sformatf("state %0d lms %0d", state_code, lms_enable));
         end_case();
 
-        start_case("sequencer trains for 1536 cycles whatever the detector says, then switches to the channel");
+        start_case("sequencer trains for 1536 cycles whatever the detector says, learns two bands above, then switches to the channel");
         loss_of_lock = 1'b1;
         @(posedge clk);
         #1;
         loss_of_lock = 1'b0;
         for (int i = 0; i < 16; i++)
             cycles_in[i] = 0;
-        wait_state(4'd10, 2000);
+        wait_state(4'd11, 2000);
         expect_true(cycles_in[8] == 1536, $sformatf("%0d cycles of training", cycles_in[8]));
-        while (!(state_code == 4'd10 && dut.step == 3'd4))
+
+        // The stand-in integrator stays at 128.0, so each upper guess is a default band step
+        // below it (28) and is pulled up to 32.
+        upper_loads = 0;
+        while (!(state_code == 4'd10 && dut.step == 3'd4)) begin
             @(posedge clk);
-        #1;
+            #1;
+            if (state_code == 4'd11 && filter_load) begin
+                if ((band == 5'd9 || band == 5'd10) && filter_value == 24'h20_0000 && settle)
+                    upper_loads++;
+                else
+                    $display("  unexpected upper load: band %0d fine %h", band, filter_value);
+            end
+        end
+        expect_true(upper_loads == 2 && dut.upper_valid == 2'b11 && dut.upper_band == 5'd8,
+                    $sformatf("%0d upper loads, learned %b above band %0d", upper_loads, dut.upper_valid,
+                              dut.upper_band));
         expect_true(fcw == 21'h12_0800 && !preload, $sformatf("fcw %h preload %0d", fcw, preload));
         wait_state(4'd9, 10);
         expect_true(ready && lms_enable && !loss_expected, $sformatf("ready %0d lms %0d", ready, lms_enable));

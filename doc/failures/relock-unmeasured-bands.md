@@ -10,4 +10,4 @@ A switch from N to N + 31/32 needs FINE about 250 codes above its value at N, tw
 
 ## Fix
 
-Not fixed. The same switch at tt presets 217 codes in band 13 against 193 and relocks in 245 cycles, which passes. A fix needs the table to reach the bands above the start-up band, for example by learning them at N + 1/2 during training, where they are in range, and predicting each band from its own learned point.
+After training at N + 1/2, where the bands above the start-up band are in range, the loop now locks in the two bands above the training band and records each integrator. The walk uses the measured FINE difference wherever one of the two bands was learned and the mean step only beyond the table. The ss switch from 17 to 17.96875 now presets 186 codes in band 20 against 183. The sweep gives 0.508 µs at tt, 1.336 µs at ss and 0.640 µs at ff, and the cold start at 18.03125 takes 21.96, 23.94 and 23.46 µs. The two extra locks add 1.5 to 2.7 µs to start-up.
