@@ -291,7 +291,7 @@ The relock sweep closes the loop around the edge-by-edge model instead of the be
      - 16 to 16.03125
      - 23.46 µs
 
-No switch raised loss of lock, and every switch ended on its channel's mean ratio. A switch from N to N + 31/32 needs FINE about 250 codes higher, which lands two or three bands above the start-up band. The model's band steps differ by up to a factor of four from one band to the next (33 to 150 codes at tt), so a walk by the mean step could pick the wrong band. At ss, 17 to 17.96875 walked from band 18 to band 21 with FINE 176 where the channel sits at 55, and took 589 cycles. With the upper bands learned it presets 186 codes in band 20 against 183 and relocks in 125 cycles in the sweep. The slowest switches that remain at ss (about 300 to 330 cycles) are the first after a cold start at N. In a traced run of 17 to 17.96875 as the first switch, FINE settled within about 30 cycles, and the rest was an error at the residue wrap, up to 31 ps, that the LMS removed over about 250 cycles. The DTC gain carried over from training is therefore off at that corner, and the LMS and not the preset sets the relock there.
+No switch raised loss of lock, and every switch ended on its channel's mean ratio. A switch from N to N + 31/32 needs FINE 190 to 260 codes higher, which lands two or three bands above the start-up band. The model's band steps differ by up to a factor of four from one band to the next (about 30 to 150 codes at tt), so a walk by the mean step can pick the wrong band. Walking by the mean step, the ss switch from 17 to 17.96875 went from band 18 to band 21 with FINE 176, where the channel sits at 55, and took 589 cycles. With the upper bands learned it presets 186 codes in band 20 against 183 and relocks in 125 cycles in the sweep. The slowest switches that remain at ss (333 and 334 cycles) are the first ones after the cold starts at 17 and 19. In a traced run of 17 to 17.96875 as the first switch, FINE settled within about 30 cycles, and the rest was an error at the residue wrap, up to 31 ps, that the LMS removed over about 250 cycles. The DTC gain carried over from training is therefore off at that corner, and the LMS and not the preset sets the relock there.
 
 Lock detection
 --------------

@@ -6,7 +6,7 @@ The relock sweep on the model (`relock_us`, Verilator) gave 2.172 µs at tt. At 
 
 ## Cause
 
-The neighbour of the start-up band was skipped whenever its first guess, one default band step (100 codes) away, fell within 32 codes of a rail. With the base band near mid-code one neighbour was always skipped (at ff, band 12 from 117 guessed 17, while it locks at 72). Training then picked the base band, whose FINE at N + 1/2 was above 224, so the walk moved it to the skipped band with the default or mean band step. The slope was measured against that estimate, which was 36 codes off at ff and about 64 codes off at ss. Every later preset inherited the error, and at ss the channel switch from 17.5 to 17 preset FINE 55 in band 19, which cannot reach 17.0, so the loop railed and band search restarted.
+The neighbour of the start-up band was skipped whenever its first guess, one default band step (100 codes) away, fell within 32 codes of a rail. With the base band near mid-code one neighbour was always skipped (at ff, band 12 from 117 guessed 17, while it locks at 72). Training then picked the base band, whose FINE at N + 1/2 was above 224, so the walk moved it to the skipped band with the default or mean band step. The slope was measured against that estimate, which was 36 codes off at ff and about 64 codes off at ss. Every later preset inherited the error. At ff the sweep's switch from 18 to 18.96875 did not come within ±2 codes by the 500-cycle cap, so loss of lock restarted band search, and the mean ratio of 18.09 over the last 1000 cycles is mostly the restarted start-up at N = 18. At ss the channel switch from 17.5 to 17 preset FINE 55 in band 19, which cannot reach 17.0, so the loop railed and band search restarted.
 
 ## Fix
 
