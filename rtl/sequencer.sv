@@ -2,7 +2,7 @@
 // From reset we hold the fraction at zero (N = floor(FCW)), enable the bias with the DCO filter
 // bypassed, search the band by counting divider cycles, acquire and lock, then measure the loop
 // gain and scale alpha and beta, learn the tuning in the neighbouring bands, train the DTC gain at
-// N + 1/2 and last switch to the channel. Every switch (the same engine in start-up and tracking)
+// N + 1/2, learn the two bands above there and last switch to the channel. Every switch (the same engine in start-up and tracking)
 // rescales the DTC gain by FCW_old/FCW_new, presets BAND and FINE from the learned tuning and
 // takes effect at one CKL edge, with START kept continuous.
 module sequencer #(
