@@ -112,3 +112,5 @@ Sequencer states
      - Tracking
    * - 10
      - Switch in progress
+   * - 11
+     - Upper bands, locked at N + 1/2 after training to learn the two bands above the training band

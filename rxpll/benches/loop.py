@@ -304,7 +304,9 @@ def settling_run(setup, plan):
 RETIMER_PHASE = 6
 LEAD_CYCLES = 4
 STEP_CYCLE = 6
-TRANSISTOR_CYCLES = 14
+# 16 cycles after the lead keep the tenth edge after the step inside the run, whichever REF
+# edge the first offset code lands on
+TRANSISTOR_CYCLES = 16
 ALIGN_TRIES = 4
 ALIGN_TOLERANCE = 2e-3
 
@@ -558,14 +560,15 @@ def transistor_checks(run, vdd):
     counted, expected = lock.division_counts(edges["xpll.AUX0"], stops, p_values)
 
     # The REF edge that carries the step is the first one timed by an offset code, and the CKL
-    # edge after it samples the step. The filter output is taken before dither, so a one-code
+    # edge after it samples the step. The decoder holds that sample one more edge, so the filter
+    # moves on the CKL edge after that. The filter output is taken before dither, so a one-code
     # dither step cannot pass for a correction. CKL edges are counted from the logic's own log,
     # since a start from initial conditions adds one.
     stepped = stepped_edge(logic, reference)
     sampled = int(np.searchsorted(logic[:, 1] * 1e-12 - LOG_DELAY, reference[stepped]))
-    if sampled + 1 >= logic.shape[0]:
+    if sampled + 2 >= logic.shape[0]:
         raise spice.SimulationError("the transistor run ends before the first correction")
-    first_step = (logic[sampled + 1, 8] - logic[sampled, 8]) / 65536
+    first_step = (logic[sampled + 2, 8] - logic[sampled + 1, 8]) / 65536
     phase_step = errors[stepped] - errors[stepped - 1]
     return {
         "power": power,
@@ -717,12 +720,13 @@ def model_step(setup, plan, run, refbuf, thresholds):
     code interpolated between the measured codes.
     """
     from rxpll import model
+    from rxpll.model import fit as model_fit
     from rxpll.model import parameters as model_parameters
 
     points = {(band, fine): 1 / plan["periods"][band, fine] for band in range(blocks.BANDS)
               for fine in (0, 64, 128, 192, 255)}
     codes, delays = np.array(sorted(plan["transfer"].items())).T
-    filter_tau, bypass_tau = model_parameters.filter_time_constants(setup.params["r_scale"], setup.params["c_scale"])
+    filter_tau, bypass_tau = model_fit.filter_time_constants(setup.params["r_scale"], setup.params["c_scale"])
     params = model.Parameters(
         corner=setup.corner, generated="loop bench", ref_period=REF_PERIOD,
         band_coefficients=model_parameters.fit_bands(points), tdc_thresholds=list(thresholds),
@@ -817,7 +821,7 @@ def main():
     try:
         model_errors, model_stepped = model_step(setup, transistor_plan, run, refbuf, thresholds)
         agree = lock.agreement(run["errors"], model_errors, (checks["stepped"], model_stepped))
-    except (ValueError, ImportError) as error:
+    except (ValueError, ImportError, lock.LockError, spice.SimulationError) as error:
         print(f"agree_err_pct has no value: the model step failed: {error}", flush=True)
     else:
         write_step_csv(setup.folder / "step_response.csv", run["errors"], model_errors, checks["stepped"],
