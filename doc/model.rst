@@ -115,6 +115,49 @@ Step response
 Results
 -------
 
+The starving filter of the DCO is now 1 MΩ and 15 pF (see ``doc/failures/dco-bias-filter-noise.md``), and the sequencer learns the bands that a switch walks into (``doc/failures/relock-*.md``). The table below comes from ``signoff sim signoff/rxpll.toml model``, all three corners at once with two workers each (``RXPLL_MODEL_WORKERS=2``), on that design. Every figure is a model figure from parameters fitted to schematic simulations of the blocks at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+   * - ``bandwidth_mhz``
+     - 2.4 to 3.6 MHz
+     - 3.528
+     - 3.494
+   * - ``spur_dbc``
+     - at most −35 dBc
+     - −70.30
+     - −61.15
+   * - ``jitter_ps``
+     - at most 5 ps
+     - 2.882
+     - 2.554
+   * - ``jitter_linear_ps`` (check)
+     -
+     - 2.985
+     - 2.648
+   * - ``relock_us``
+     - at most 2 µs
+     - 0.512
+     - 1.208
+   * - ``startup_us``
+     - at most 30 µs (stretch)
+     - 22.048
+     - 24.076
+   * - CPU time of the bench
+     -
+     - 2389 s
+     - 2374 s
+
+The ff run of this set was still in its noise measurement when this note was written; CI's run gives all three corners. The committed parameter sets in ``tests/cases/`` were made by the earlier runs below, with the 2 MΩ filter, which changes only their filter time constants and noise entries.
+
+First results, with the 2 MΩ filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 Every figure below is a model figure, from parameters that the model bench fitted to schematic simulations of the blocks at that corner (no layout). The parameters are the committed ``tests/cases/model_CORNER.json``. The tt and ss figures come from ``python3 -m rxpll.benches.model --parameters tests/cases/model_CORNER.json --folder DIR``, which runs only the model stage of the bench with the present code, and the ff figures from the bench run itself. The bench runs themselves were ``signoff sim signoff/rxpll.toml model --corner CORNER`` with two workers (``RXPLL_MODEL_WORKERS=2``) on a shared machine.
 
 .. list-table::
@@ -178,7 +221,7 @@ Every figure below is a model figure, from parameters that the model bench fitte
 
 The jitter misses its limit at tt and ff, almost all of it from the bias path (6.57 of 6.79 ps at tt, 12.74 of 12.91 ps at ff), and ``doc/failures/model-jitter-bias.md`` has the breakdown. At ff the worst spur lies on the noise floor, so it is an upper bound. The tt parameters were fitted with the first merged version of ``rxpll.noise``, the ss ones with the same, and the ff ones with the version of the noise-ready tag, which changed the instants of the .noise runs. The bench printed the same figures at ss as the table. At tt the bench ran before the twin took up the decoder's extra register, and printed 3.458 MHz, −54.91 dBc and 6.422 ps.
 
-``relock_us`` and ``startup_us`` come from the logic bench's harness (``rxpll.model.cosim``), which runs the RTL's sequencer in Verilator around this model, and the bench prints them when the harness is in the build. The bench runs above were made without it. A run of the harness's ``startup_us`` and ``relock_us`` on the tt parameters, in a scratch merge of the logic bench's branch, gave 19.3 µs for a cold start at 18.03125 and a worst relock of **2.172 µs** (17 to 17.96875), over the relock row's 2 µs. On the ss parameters the cold start took 20.4 µs, and two switches (16 to 16.96875, and 17.96875 to 17) never settled and raised loss of lock, so no relock figure was printed.
+``relock_us`` and ``startup_us`` come from the logic bench's harness (``rxpll.model.cosim``), which runs the RTL's sequencer in Verilator around this model. The first bench runs were made without it. A run of the harness's ``startup_us`` and ``relock_us`` on the tt parameters, in a scratch merge of the logic bench's branch, gave 19.3 µs for a cold start at 18.03125 and a worst relock of **2.172 µs** (17 to 17.96875), over the relock row's 2 µs. On the ss parameters the cold start took 20.4 µs, and two switches (16 to 16.96875, and 17.96875 to 17) never settled and raised loss of lock, so no relock figure was printed. Both came from the sequencer's band walk, which is mended (see the relock failure notes).
 
 .. list-table::
    :header-rows: 1
