@@ -14,25 +14,67 @@ rxpll is a fractional-N digital PLL for the deserializer cluster of a switch chi
 
 ## Results
 
-Every figure below comes from a schematic simulation on the kit's transistors (no layout is extracted), run by `signoff sim signoff/rxpll.toml BENCH --corner C` with the bench and corner named in the table, and again by the whole `signoff run` in CI. Nothing here comes from the model yet.
+Each figure names the run that made it. "CI" is the whole `signoff run` of `.ci/run` on a fresh clone at commit 221170e (the design as it stands, documents aside). "sim" is `signoff sim signoff/rxpll.toml BENCH --corner C` run alone during the same work, on the same design unless the row says otherwise. Schematic figures come from the kit's transistors with the stated wire loads (no layout is extracted). Model figures come from the edge-by-edge model whose parameters the model bench fits to schematic block simulations at the same corner.
 
-| Row | Limit | tt | ss | ff | Bench |
+### Blocks (schematic)
+
+| Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 4.0 GHz | 3.325 | 2.923 | 3.567 | dco |
-| Highest frequency (range_high) | at least 4.8 GHz | 6.788 | 5.789 | 7.296 | dco |
-| Least band overlap (band_overlap) | at least 10 % | 41.9 | 31.7 | 47.4 | dco |
-| Fine gain near 4.8 GHz | about 1 MHz a code | 1.31 | 1.01 | 1.38 | dco |
-| TDC step (tdc_step) | 1.5 to 4.5 ps | 2.962 | 3.927 | 2.356 | tdc |
-| TDC reversals (tdc_monotonic) | 0 | 0 | 0 | 0 | tdc |
-| TDC clear after REF falls | 0.3 to 0.4 ns | 0.363 | 0.356 | 0.334 | tdc |
-| DTC step (dtc_step, ss) | at most 1.0 ps | 0.509 | 0.739 | 0.348 | dtc |
-| DTC range (dtc_range, ff) | at least 280 ps | 521 | 756 | 356 | dtc |
-| DTC INL after a straight-line fit (dtc_inl) | within 1.0 ps | 0.33 | 0.87 | **1.11** | dtc |
-| Wrong divider counts, P toggled 011/100 at 4.8 GHz (mmd_counts) | 0 | 0 | 0 | 0 | mmd |
-| Retimer setup / hold (retimer_setup, retimer_hold) | at least 30 ps | 108 / 98 | 87 / 117 | 122 / 85 | mmd |
-LOOP_ROWS
+| Lowest frequency (range_low) | at most 4.0 GHz | 3.327 | 2.931 | 3.556 | CI, dco |
+| Highest frequency (range_high) | at least 4.8 GHz | 6.791 | 5.799 | 7.282 | CI, dco |
+| Least band overlap (band_overlap) | at least 10 % | 42.0 | 31.7 | 47.7 | CI, dco |
+| Fine gain near 4.8 GHz | about 1 MHz a code | 1.31 | 0.99 | 1.38 | CI, dco |
+| Bias gates off their final drive after the 256-cycle wait (bias_settle) | at most 1 % | 0.040 | | | CI, dco, tt only |
+| Bias gate jump when BYPASS falls (bias_jump) | at most 1 % | 0.045 | | | CI, dco, tt only |
+| TDC step (tdc_step) | 1.5 to 4.5 ps | 2.961 | 3.927 | 2.356 | CI, tdc |
+| TDC reversals (tdc_monotonic) | 0 | 0 | 0 | 0 | CI, tdc |
+| TDC clear after REF falls | 0.3 to 0.4 ns | 0.363 | 0.356 | 0.334 | CI, tdc |
+| STOP to SQ | | 30.6 ps | 43.1 ps | 22.5 ps | CI, tdc |
+| DTC step (dtc_step, ss) | at most 1.0 ps | 0.509 | 0.739 | 0.348 | sim, dtc |
+| DTC range (dtc_range, ff) | at least 280 ps | 521 | 756 | 356 | sim, dtc |
+| DTC INL after a straight-line fit (dtc_inl) | within 1.0 ps | 0.33 | 0.86 | **1.12** | sim, dtc |
+| Extra START edges a cycle (dtc_extra_edges) | 0 | 0 | 0 | 0 | sim, dtc |
+| Wrong divider counts, P toggled 011/100 at 4.8 GHz (mmd_counts) | 0 | 0 | 0 | 0 | first landing's CI, mmd (block unchanged) |
+| Retimer setup / hold (retimer_setup, retimer_hold) | at least 30 ps | 108 / 98 | 87 / 117 | 122 / 85 | first landing's CI, mmd (block unchanged) |
 
-A bold figure misses its limit and stands in `signoff/pending` with its reason, as does every row of the specification that is not built yet (the phase-spacing and duty-cycle mismatch bench, the model and its rows, the logic bench and the flow). The DTC rows, the divider count and the retimer margins are the project's own rows, taken from the architecture's block targets.
+The dtc figures are from runs made before the DCO's filter change, which does not touch the DTC or its bench.
+
+### Loop on transistors (schematic)
+
+| Figure | Limit | tt | Run |
+|---|---|---|---|
+| Settling run holds ±5 ps for its last 40 cycles, every division counted right, first correction of the right sign (lock_typical, lock) | 1 | 1 | sim, loop, commit b1fcd5a |
+| Supply power at 4.8 GHz, every analog block with the lane loads (power) | at most 30 mW | 1.705 | sim, loop, commit b1fcd5a |
+| Start error of the settling run | | 25.1 ps | sim, loop, commit b1fcd5a |
+| Settling time to ±5 ps | | 84 ns | sim, loop |
+| Residual error, rms of the last 40 cycles | | 3.22 ps | sim, loop |
+| Wrong divider counts in the 18-cycle transistor run at FCW 19.2 | 0 | 0 | sim, loop |
+| Extra START edges in the settling run | 0 | 0 | sim, loop |
+| Phase step of the transistor run | about 30 ps | −30.2 ps | sim, loop |
+| First FINE correction after the step | same sign as the step | −1.81 codes, read from the run's logic log (the bench printed −0.002, one CKL edge early, since mended) | sim, loop, commit b1fcd5a |
+
+All the tt loop figures above come from one run, started at commit b1fcd5a. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim. The transistor run has every analog block on transistors. At ss and ff the loop bench has not been run since the DTC's code register and the new logic, so the lock row stays in `signoff/pending`, as does the model-against-transistor agreement (agree_err_pct), which has no measured figure yet.
+
+### Model (model figures from schematic block fits)
+
+| Row | Limit | tt | ss | Run |
+|---|---|---|---|---|
+| Closed-loop bandwidth at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.53 | 3.49 | sim, model |
+| Integrated jitter 10 kHz to 100 MHz at 4.625 GHz (jitter), estimate from simulated sensitivities and device noise | at most 5 ps (stretch 3.5) | 2.88 | 2.55 | sim, model |
+| Fractional spur at 4.5078125 GHz after the LMS (spur) | at most −35 dBc (stretch −45) | −70.3 | −61.2 | sim, model |
+| Relock after an integer/fractional switch, worst over the range (relock) | at most 2 µs | 0.51 | 1.21 | sim, model |
+| Cold start to lock at 18.03125 (startup, stretch) | at most 30 µs | 22.0 | 24.1 | sim, model |
+
+The model runs were `signoff sim signoff/rxpll.toml model` for all three corners at once, started at commit b1fcd5a. Their relock and start-up stage compiles the RTL when it starts, which was after the sequencer's band-walk fix (commit 2aa05c2). The ff column was not finished in these runs; the first ff run, with the earlier 2 MΩ starving filter, gave 3.49 MHz and −63.3 dBc. `doc/model.rst` has the method and every run, and `doc/noise.rst` the noise sources.
+
+### Logic
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Failed checks of the logic bench around the model (logic_bench) | 0 | 0 | CI, logic |
+| Outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | CI, logic |
+
+A bold figure misses its limit and stands in `signoff/pending` with its reason, as does every row of the specification that is not built yet (the phase-spacing and duty-cycle mismatch bench and the logic's flow). The DTC rows, the DCO start-up rows, the divider count and the retimer margins are the project's own rows, taken from the architecture's block targets. `spur_typical` repeats the spur row at tt for the planted DTC fault.
 
 ## Set-up
 
