@@ -30,14 +30,14 @@ Each figure names the run that made it. "CI" is the whole `signoff run` of `.ci/
 | TDC reversals (tdc_monotonic) | 0 | 0 | 0 | 0 | CI, tdc |
 | TDC clear after REF falls | 0.3 to 0.4 ns | 0.363 | 0.356 | 0.334 | CI, tdc |
 | STOP to SQ | | 30.6 ps | 43.1 ps | 22.5 ps | CI, tdc |
-| DTC step (dtc_step, ss) | at most 1.0 ps | 0.509 | 0.739 | 0.348 | sim, dtc |
-| DTC range (dtc_range, ff) | at least 280 ps | 521 | 756 | 356 | sim, dtc |
-| DTC INL after a straight-line fit (dtc_inl) | within 1.0 ps | 0.33 | 0.86 | **1.12** | sim, dtc |
-| Extra START edges a cycle (dtc_extra_edges) | 0 | 0 | 0 | 0 | sim, dtc |
-| Wrong divider counts, P toggled 011/100 at 4.8 GHz (mmd_counts) | 0 | 0 | 0 | 0 | first landing's CI, mmd (block unchanged) |
-| Retimer setup / hold (retimer_setup, retimer_hold) | at least 30 ps | 108 / 98 | 87 / 117 | 122 / 85 | first landing's CI, mmd (block unchanged) |
+| DTC step (dtc_step, ss) | at most 1.0 ps | 0.509 | 0.739 | 0.348 | sim at tt, CI at ss and ff, dtc |
+| DTC range (dtc_range, ff) | at least 280 ps | 521 | 756 | 356 | sim at tt, CI at ss and ff, dtc |
+| DTC INL after a straight-line fit (dtc_inl) | within 1.0 ps | 0.33 | 0.86 | **1.12** | sim at tt, CI at ss and ff, dtc |
+| Extra START edges a cycle (dtc_extra_edges) | 0 | 0 | 0 | 0 | sim at tt, CI at ss and ff, dtc |
+| Wrong divider counts, P toggled 011/100 at 4.8 GHz (mmd_counts) | 0 | 0 | 0 | 0 | CI at tt, first landing's CI at ss and ff, mmd (block unchanged) |
+| Retimer setup / hold (retimer_setup, retimer_hold) | at least 30 ps | 108 / 98 | 87 / 117 | 122 / 85 | CI at tt, first landing's CI at ss and ff, mmd (block unchanged) |
 
-The dtc figures are from runs made before the DCO's filter change, which does not touch the DTC or its bench.
+The dtc figures at tt are from a standalone run made before the DCO's filter change, which does not touch the DTC or its bench.
 
 ### Loop on transistors (schematic)
 
@@ -59,13 +59,13 @@ All the tt loop figures above come from one run, started at commit b1fcd5a. The 
 
 | Row | Limit | tt | ss | Run |
 |---|---|---|---|---|
-| Closed-loop bandwidth at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.53 | 3.49 | sim, model |
-| Integrated jitter 10 kHz to 100 MHz at 4.625 GHz (jitter), estimate from simulated sensitivities and device noise | at most 5 ps (stretch 3.5) | 2.88 | 2.55 | sim, model |
-| Fractional spur at 4.5078125 GHz after the LMS (spur) | at most −35 dBc (stretch −45) | −70.3 | −61.2 | sim, model |
-| Relock after an integer/fractional switch, worst over the range (relock) | at most 2 µs | 0.51 | 1.21 | sim, model |
-| Cold start to lock at 18.03125 (startup, stretch) | at most 30 µs | 22.0 | 24.1 | sim, model |
+| Closed-loop bandwidth at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.53 | 3.49 | CI and sim, model |
+| Integrated jitter 10 kHz to 100 MHz at 4.625 GHz (jitter), estimate from simulated sensitivities and device noise | at most 5 ps (stretch 3.5) | 2.88 | 2.55 | CI and sim, model |
+| Fractional spur at 4.5078125 GHz after the LMS (spur) | at most −35 dBc (stretch −45) | −70.3 | −61.2 | CI and sim, model |
+| Relock after an integer/fractional switch, worst over the range (relock) | at most 2 µs | 0.51 | 1.21 | CI and sim, model |
+| Cold start to lock at 18.03125 (startup, stretch) | at most 30 µs | 22.0 | 24.1 | CI and sim, model |
 
-The model runs were `signoff sim signoff/rxpll.toml model` for all three corners at once, started at commit b1fcd5a. Their relock and start-up stage compiles the RTL when it starts, which was after the sequencer's band-walk fix (commit 2aa05c2). The ff column was not finished in these runs; the first ff run, with the earlier 2 MΩ starving filter, gave 3.49 MHz and −63.3 dBc. `doc/model.rst` has the method and every run, and `doc/noise.rst` the noise sources.
+CI's model bench printed the same tt and ss figures as the standalone runs, which were `signoff sim signoff/rxpll.toml model` for all three corners at once, started at commit b1fcd5a. Their relock and start-up stage compiles the RTL when it starts, which was after the sequencer's band-walk fix (commit 2aa05c2). The ff column was not finished in these runs; the first ff run, with the earlier 2 MΩ starving filter, gave 3.49 MHz and −63.3 dBc. `doc/model.rst` has the method and every run, and `doc/noise.rst` the noise sources.
 
 ### Logic
 
