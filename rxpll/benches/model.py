@@ -16,7 +16,7 @@ from rxpll.benches import dtc
 from rxpll.model import figures, fit, linear, parameters, runs
 
 # Parallel ngspice processes, and model runs after them
-WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "4"))
+WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "6"))
 
 # Three codes a band give the quadratic of every band
 TUNING_FINES = (0, 128, 255)

@@ -53,7 +53,7 @@ The dtc figures at tt are from a standalone run made before the DCO's filter cha
 | Phase step of the transistor run | about 30 ps | −30.2 ps | sim, loop |
 | First FINE correction after the step | same sign as the step | −1.81 codes, read from the run's logic log (the bench printed −0.002, one CKL edge early, since mended) | sim, loop, commit b1fcd5a |
 
-All the tt loop figures above come from one run, started at commit b1fcd5a. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim. The transistor run has every analog block on transistors. At ss and ff the loop bench has not been run since the DTC's code register and the new logic, so the lock row stays in `signoff/pending`, as does the model-against-transistor agreement (agree_err_pct), which has no measured figure yet.
+All the tt loop figures above come from one run, started at commit b1fcd5a with 110 settling cycles. Its phase error stayed within 5 ps from cycle 21 after the enable to the end, so the bench now runs 80. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim. The transistor run has every analog block on transistors. At ss and ff the loop bench has not been run since the DTC's code register and the new logic, so the lock row stays in `signoff/pending`, as does the model-against-transistor agreement (agree_err_pct), which has no measured figure yet.
 
 ### Model (model figures from schematic block fits)
 
