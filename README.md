@@ -41,19 +41,22 @@ The dtc figures at tt are from a standalone run made before the DCO's filter cha
 
 ### Loop on transistors (schematic)
 
-| Figure | Limit | tt | Run |
-|---|---|---|---|
-| Settling run holds ±5 ps for its last 40 cycles, every division counted right, first correction of the right sign (lock_typical, lock) | 1 | 1 | sim, loop, commit b1fcd5a |
-| Supply power at 4.8 GHz, every analog block with the lane loads (power) | at most 30 mW | 1.705 | sim, loop, commit b1fcd5a |
-| Start error of the settling run | | 25.1 ps | sim, loop, commit b1fcd5a |
-| Settling time to ±5 ps | | 84 ns | sim, loop |
-| Residual error, rms of the last 40 cycles | | 3.22 ps | sim, loop |
-| Wrong divider counts in the 18-cycle transistor run at FCW 19.2 | 0 | 0 | sim, loop |
-| Extra START edges in the settling run | 0 | 0 | sim, loop |
-| Phase step of the transistor run | about 30 ps | −30.2 ps | sim, loop |
-| First FINE correction after the step | same sign as the step | −1.81 codes, read from the run's logic log (the bench printed −0.002, one CKL edge early, since mended) | sim, loop, commit b1fcd5a |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Settling run holds ±5 ps for its last 40 cycles, every division counted right, first correction of the right sign (lock_typical, lock) | 1 | 1 | 1 | 1 |
+| Supply power at 4.8 GHz, every analog block with the lane loads (power, tt) | at most 30 mW | 1.705 | 1.518 | 1.935 |
+| Start error of the settling run | | 25.1 ps | 30.9 ps | 20.8 ps |
+| Settling time to ±5 ps | | 84 ns | 84 ns | 76 ns |
+| Residual error over the last 40 cycles | | 3.22 ps | 4.71 ps | 2.52 ps |
+| Wrong divider counts in the transistor run at FCW 19.2 | 0 | 0 | 0 | 0 |
+| Extra START edges in the settling run | 0 | 0 | 0 | 0 |
+| Phase step of the transistor run | about 30 ps | −30.2 ps | −30.4 ps | −29.7 ps |
+| First FINE correction after the step | same sign as the step | −1.82 | −2.31 | −1.36 |
+| Model against transistors on the step (agreement) | at most 20 % | **93.5** | **85.2** | 12.3 |
 
-All the tt loop figures above come from one run, started at commit b1fcd5a with 110 settling cycles. Its phase error stayed within 5 ps from cycle 21 after the enable to the end, so the bench now runs 80. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim. The transistor run has every analog block on transistors. At ss and ff the loop bench has not been run since the DTC's code register and the new logic, so the lock row stays in `signoff/pending`, as does the model-against-transistor agreement (agree_err_pct), which has no measured figure yet.
+Every figure above comes from CI's loop bench at commit 221170e, which ran 110 settling cycles and 16 transistor cycles after the lead. The phase error stayed within 5 ps from cycle 19 to 21 after the enable at every corner, so the bench now runs 80 settling cycles and 15 transistor cycles, which the tt run at commit b1fcd5a (110 cycles, same settling trajectory) also supports. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim. The transistor run has every analog block on transistors. The bench took 69 to 72 minutes of wall time a corner in that CI run, with every other bench running beside it.
+
+By the tenth edge after the step the transistor loop at tt has corrected 6.9 ps and the model 12.1 ps, so the transistor loop's gain is near half the model's there and at ss. The agreement row stays in `signoff/pending` until that is explained.
 
 ### Model (model figures from schematic block fits)
 
