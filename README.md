@@ -68,7 +68,7 @@ By the tenth edge after the step the transistor loop at tt has corrected 6.9 ps 
 | Relock after an integer/fractional switch, worst over the range (relock) | at most 2 µs | 0.51 | 1.21 | CI and sim, model |
 | Cold start to lock at 18.03125 (startup, stretch) | at most 30 µs | 22.0 | 24.1 | CI and sim, model |
 
-CI's model bench printed the same tt and ss figures as the standalone runs, which were `signoff sim signoff/rxpll.toml model` for all three corners at once, started at commit b1fcd5a. Their relock and start-up stage compiles the RTL when it starts, which was after the sequencer's band-walk fix (commit 2aa05c2). The ff column was not finished in these runs; the first ff run, with the earlier 2 MΩ starving filter, gave 3.49 MHz and −63.3 dBc. `doc/model.rst` has the method and every run, and `doc/noise.rst` the noise sources.
+CI's model bench printed the same tt and ss figures as the standalone runs, which were `signoff sim signoff/rxpll.toml model` for all three corners at once, started at commit b1fcd5a. Their relock and start-up stage compiles the RTL when it starts, which was after the sequencer's band-walk fix (commit 2aa05c2). The ff column was finished neither in these runs nor in that CI run, where the model bench passed its 60-minute limit at ff (now 120, see `doc/failures/model-ci-timeout.md`); the first ff run, with the earlier 2 MΩ starving filter, gave 3.49 MHz and −63.3 dBc. `doc/model.rst` has the method and every run, and `doc/noise.rst` the noise sources.
 
 ### Logic
 
