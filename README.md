@@ -77,7 +77,7 @@ CI's model bench printed the same tt and ss figures as the standalone runs, whic
 | Failed checks of the logic bench around the model (logic_bench) | 0 | 0 | CI, logic |
 | Outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | CI, logic |
 
-A bold figure misses its limit and stands in `signoff/pending` with its reason, as does every row of the specification that is not built yet (the phase-spacing and duty-cycle mismatch bench and the logic's flow). The DTC rows, the DCO start-up rows, the divider count and the retimer margins are the project's own rows, taken from the architecture's block targets. `spur_typical` repeats the spur row at tt for the planted DTC fault.
+A bold figure misses its limit and stands in `signoff/pending` with its reason, as does every row of the specification that is not built yet (the phase-spacing and duty-cycle mismatch bench and the logic's flow). The DTC rows, the DCO start-up rows, the divider count and the retimer margins are the project's own rows, taken from the architecture's block targets. The planted DTC capacitor fault of the model is built but left out of CI for its time, as `signoff/pending` says.
 
 ## Set-up
 
