@@ -241,7 +241,7 @@ The jitter misses its limit at tt and ff, almost all of it from the bias path (6
 
 All three are over the 20 minutes the bench should take, because the noise measurement alone takes about 15 CPU minutes and the machine ran the other benches at the same time. With four workers the block simulations run twice as wide.
 
-The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of the DTC's bit-7 unit. A standalone check at tt measured the faulted DTC (INL 17.0 ps, bit 7 about 32 ps short) and put its curve into the tt parameters, which moved ``spur_dbc`` from −71.9 to −26.6 dBc (−26.7 without noise), so the spur row fails as it should. The whole fault has not been run through ``signoff run``.
+The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of the DTC's bit-7 unit. A standalone check at tt measured the faulted DTC (INL 17.0 ps, bit 7 about 32 ps short) and put its curve into the tt parameters, which moved ``spur_dbc`` from −71.9 to −26.6 dBc (−26.7 without noise), so the spur row fails as it should. The whole fault has not been run through ``signoff run``: it is left out of the configuration for now, because its rerun of the model bench added about 25 minutes to a CI run of about 110 (see ``signoff/pending``).
 
 Tests
 -----
