@@ -272,3 +272,21 @@ def test_read_divider(tmp_path):
     path.write_text("")
     with pytest.raises(loop.spice.SimulationError):
         loop.read_divider(path)
+
+
+def test_edge_frequency_known_answer():
+    from rxpll.benches import loop
+
+    period = 1 / 4.8e9
+    edges = 1e-9 + np.arange(100) * period + 0.3e-12 * np.sin(np.arange(100))
+    assert loop.edge_frequency(edges, 3e-9) == pytest.approx(4.8e9, rel=2e-5)
+    assert loop.edge_frequency(edges, 3e-9) != pytest.approx(2.4e9, rel=0.1)
+
+
+def test_edge_frequency_short_or_backward_train_fails():
+    from rxpll.benches import loop
+
+    with pytest.raises(loop.spice.SimulationError):
+        loop.edge_frequency(np.arange(20) * 1e-10, 3e-9)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.edge_frequency(5e-9 - np.arange(20) * 1e-11, 3e-9)

@@ -22,9 +22,9 @@ REF_DELAY = 1e-9
 REF_EDGE = 21e-12
 FCW = 19.2
 ENABLE_CYCLE = 6
-# The tt settling run of 110 cycles stayed within 5 ps from cycle 21 after the enable on, so 80
-# cycles hold the 40-cycle window with margin
-SETTLE_CYCLES = 80
+# Settling runs of 80 and 110 cycles stayed within 5 ps from cycle 19 to 21 after the enable on at
+# every corner, so 70 cycles hold the 40-cycle window with 9 cycles to spare
+SETTLE_CYCLES = 70
 WINDOW = 5e-12
 LAST_CYCLES = 40
 BRIDGE_DELAY = 10e-12
@@ -307,6 +307,8 @@ STEP_CYCLE = 6
 TRANSISTOR_CYCLES = 15
 ALIGN_TRIES = 4
 ALIGN_TOLERANCE = 2e-3
+# The ring has left its starting pattern well before this
+STEADY_AFTER = 3e-9
 
 
 def lanes():
@@ -531,7 +533,25 @@ def transistor_alignment(setup, plan, frequency):
     aligned = errors[LEAD_CYCLES - 1:LEAD_CYCLES + 1]
     if not np.all(np.isfinite(aligned)):
         raise spice.SimulationError("the open-loop transistor run lost STOP")
+
+    # The short ring run sets the codes but times only six periods, which left the tt run 3 MHz
+    # off its fractional FINE. The open-loop run's 75 periods set the fit's scale for that preset.
+    steady = edge_frequency(edges["xpll.AUX0"], STEADY_AFTER)
+    plan["periods"] = plan["periods"] * (1 / plan["periods"][plan["band"], plan["fine"]]) / steady
+    print(f"ring at {steady / 1e9:.5f} GHz over the open-loop run", flush=True)
     return {"edges": edges, "ref_delay": REF_DELAY + float(np.mean(aligned))}
+
+
+def edge_frequency(edges, start):
+    """Frequency of an edge train after start, from a straight-line fit of edge time on count."""
+    late = np.asarray(edges, dtype=float)
+    late = late[late > start]
+    if late.size < 10:
+        raise spice.SimulationError(f"only {late.size} ring edges after {start * 1e9:.1f} ns")
+    period = np.polyfit(np.arange(late.size), late, 1)[0]
+    if not period > 0:
+        raise spice.SimulationError("the ring's edges do not advance")
+    return 1 / period
 
 
 def transistor_locked(setup, plan):
