@@ -492,13 +492,14 @@ def ring_frequency(setup, folder, plan, parameters):
     return (late.size - 1) / (late[-1] - late[0])
 
 
-def transistor_alignment(setup, plan, frequency):
-    """Presets that hold the transistor ring on the channel, then an open-loop run to place REF.
+def ring_alignment(setup, plan, frequency):
+    """Presets that hold the transistor ring on the channel.
 
     The tuning points come from the DCO's own bench, whose loads differ a little from the loop's,
     so the ring is run in place at the preset codes, the whole tuning fit is scaled to match it
     and FINE is chosen again in the same band (the band only if FINE would reach a rail), at
-    most twice.
+    most twice. The ring runs open loop with the DTC at code 0, so this needs only the tuning
+    and starts while the other blocks are still being measured.
     """
     folder = setup.folder / "transistor"
     folder.mkdir(parents=True, exist_ok=True)
@@ -506,10 +507,11 @@ def transistor_alignment(setup, plan, frequency):
     for _ in range(ALIGN_TRIES):
         plan["fine_word"] = plan["fine"] << blocks.FINE_FRACTION_BITS
         plan["bias_point"] = bias_point(setup, folder, plan["band"], plan["fine"])
-        opened = dict(transistor_parameters(plan), ENABLE_CYCLE=10**6, LOGIC_LOG=folder / "logic_open.txt")
+        opened = {"FCW": fcw_word(FCW), "BAND": plan["band"], "FINE": plan["fine_word"], "DTC_GAIN": 0, "ALPHA": 0,
+                  "BETA": 0, "BEHAVIOURAL_DCO": 0, "ENABLE_CYCLE": 10**6, "LOGIC_LOG": folder / "logic_ring.txt"}
         plan["start"] = filter_start(setup, folder, plan, opened)
         measured = ring_frequency(setup, folder, plan, opened)
-        tried[plan["band"], plan["fine"]] = (measured, plan["bias_point"], plan["start"], opened)
+        tried[plan["band"], plan["fine"]] = (measured, plan["bias_point"], plan["start"])
         plan["periods"] = plan["periods"] * (1 / plan["periods"][plan["band"], plan["fine"]]) / measured
         codes = (plan["band"], int(np.argmin(np.abs(1 / plan["periods"][plan["band"]] - frequency))))
         if codes[1] in (0, 255):
@@ -522,13 +524,19 @@ def transistor_alignment(setup, plan, frequency):
     # Near a code the ring's measured frequency is not quite monotonic, so the search can swap
     # between two neighbours. The code measured nearest the channel is kept.
     best = min(tried, key=lambda code: abs(tried[code][0] - frequency))
-    measured, plan["bias_point"], plan["start"], opened = tried[best]
+    measured, plan["bias_point"], plan["start"] = tried[best]
     plan["band"], plan["fine"] = best
-    plan["fine_word"] = plan["fine"] << blocks.FINE_FRACTION_BITS
     plan["periods"] = plan["periods"] * (1 / plan["periods"][best]) / measured
     if abs(measured - frequency) > ALIGN_TOLERANCE * frequency:
         raise spice.SimulationError(f"the ring came no nearer the channel than {measured / 1e9:.4f} GHz")
+    return {key: plan[key] for key in ("band", "fine", "periods", "bias_point", "start")}
 
+
+def transistor_alignment(setup, plan):
+    """An open-loop run at the integer preset that places REF and times the ring."""
+    folder = setup.folder / "transistor"
+    plan["fine_word"] = plan["fine"] << blocks.FINE_FRACTION_BITS
+    opened = dict(transistor_parameters(plan), ENABLE_CYCLE=10**6, LOGIC_LOG=folder / "logic_open.txt")
     table, edges, errors, _ = transistor_deck_run(setup, folder, "align", opened, REF_DELAY, LEAD_CYCLES, plan)
     aligned = errors[LEAD_CYCLES - 1:LEAD_CYCLES + 1]
     if not np.all(np.isfinite(aligned)):
@@ -685,8 +693,12 @@ def write_phase_csv(path, reference, errors, logic, first_cycle):
                        f"{errors[cycle] * 1e12:.4f},{codes}\n")
 
 
-def characterise(setup, frequency):
-    """Every block figure that both runs need, in three threads of one ngspice process each."""
+def characterise(setup, frequency, pool):
+    """Every block figure that both runs need, and the transistor ring's presets, as futures.
+
+    Each job is one ngspice process at a time. The ring alignment needs only the tuning, so it
+    runs beside the slower DTC transfer.
+    """
 
     # At FCW 19.2 the codes are near gain * k / 5 (k = 0 to 5), so the gain is fitted again on those
     def transfer():
@@ -697,24 +709,29 @@ def characterise(setup, frequency):
         found.update(blocks.dtc_transfer(setup, setup.folder / "dtc", fitted, "transfer_fit"))
         return found, fitted
 
-    def tuning_and_divider():
-        return (blocks.channel_tuning(setup, setup.folder / "tuning", frequency),
-                blocks.divider_timing(setup, setup.folder / "mmd", frequency))
-
     def tdc_and_refbuf():
         return blocks.tdc_thresholds(setup, setup.folder / "tdc"), blocks.refbuf_timing(setup, setup.folder / "refbuf")
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        tuning = pool.submit(tuning_and_divider)
-        tdc = pool.submit(tdc_and_refbuf)
-        dtc = pool.submit(transfer)
-        return tuning.result(), tdc.result(), dtc.result()
+    def ring():
+        periods = blocks.tuning_table(tuning.result())
+        band, fine = blocks.channel_codes(periods, frequency)
+        return ring_alignment(setup, {"periods": periods, "band": band, "fine": fine}, frequency)
+
+    tuning = pool.submit(blocks.channel_tuning, setup, setup.folder / "tuning", frequency)
+    found = {
+        "tuning": tuning,
+        "dtc": pool.submit(transfer),
+        "tdc": pool.submit(tdc_and_refbuf),
+        "divider": pool.submit(blocks.divider_timing, setup, setup.folder / "mmd", frequency),
+    }
+    found["ring"] = pool.submit(ring)
+    return found
 
 
 def transistor_branch(setup, plan, frequency):
-    """Ring alignment, then the locked run with its step."""
+    """Open-loop alignment, then the locked run with its step."""
     began = time.monotonic()
-    aligned = transistor_alignment(setup, plan, frequency)
+    aligned = transistor_alignment(setup, plan)
     plan.update(ref_delay=aligned["ref_delay"], margins=divider_timing(aligned["edges"], 1 / frequency),
                 fine_word=blocks.fine_word(blocks.fractional_fine(plan["periods"], plan["band"], frequency)))
     print(f"transistor ring in place with band {plan['band']} fine {plan['fine']} after "
@@ -779,7 +796,11 @@ def main():
     began = time.monotonic()
 
     # Blocks at this corner
-    (tuning, timing), (thresholds, refbuf), (transfer, codes) = characterise(setup, frequency)
+    # The pool's four workers take the tuning, DTC transfer, TDC and divider, then the ring
+    blocks_pool = concurrent.futures.ThreadPoolExecutor(max_workers=4)
+    jobs = characterise(setup, frequency, blocks_pool)
+    tuning, timing = jobs["tuning"].result(), jobs["divider"].result()
+    (thresholds, refbuf), (transfer, codes) = jobs["tdc"].result(), jobs["dtc"].result()
     periods = blocks.tuning_table(tuning)
     band, fine = blocks.channel_codes(periods, frequency)
     centre = blocks.tdc_centre(thresholds)
@@ -804,11 +825,12 @@ def main():
     }
 
     # Settling run beside the transistor alignment and run, one ngspice process each
-    transistor_plan = dict(plan)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(settling_branch, setup, plan)
-        transistor = pool.submit(transistor_branch, setup, transistor_plan, frequency)
-        settle, run = settling.result(), transistor.result()
+        transistor_plan = dict(plan, **jobs["ring"].result())
+        blocks_pool.shutdown()
+        run = transistor_branch(setup, transistor_plan, frequency)
+        settle = settling.result()
     clock = cpu_line("settling run and transistor alignment and run", clock, began)
 
     errors = settle["errors"][ENABLE_CYCLE:]
