@@ -25,6 +25,11 @@ MEASURE_FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?
 MEASURE_VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
 
+# CI starts every bench at once, and the loop bench's two serial transients set its length. The
+# other benches run at this niceness, so they take the cores the loop bench leaves.
+BACKGROUND_NICENESS = 10
+
+
 class SimulationError(RuntimeError):
     """A run that failed, aborted or left a measure without a value."""
 
@@ -58,6 +63,11 @@ class Setup:
             params[name] = float(text)
         return cls(header, netlist, folder, environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]),
                    float(environ["SIGNOFF_TEMP"]), params, environ.get("SIGNOFF_SEED", ""))
+
+
+def background():
+    """Lower this bench's priority and that of every simulation it starts."""
+    os.nice(BACKGROUND_NICENESS)
 
 
 def deck(setup, title, body):

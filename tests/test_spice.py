@@ -54,3 +54,13 @@ def test_missing_table_fails(tmp_path):
 def test_setup_needs_signoff(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.Setup.from_environment({})
+
+
+def test_background_lowers_priority_of_the_bench_and_its_runs():
+    import os
+    import subprocess
+    import sys
+
+    script = "import os; from rxpll import spice; before = os.nice(0); spice.background(); print(os.nice(0) - before)"
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
+    assert int(done.stdout) == min(spice.BACKGROUND_NICENESS, 19 - os.nice(0))
