@@ -133,20 +133,21 @@ def agreement(transistor, model, stepped, after=10):
     """Model against transistors on a phase step, in percent.
 
     transistor and model are phase errors per REF edge, and stepped indexes in each the first
-    edge that carries the step. The figure is the difference between the two at the tenth edge
+    edge that carries the step. Each run is taken from its own error on the edge before the step,
+    since the transistor run starts from initial conditions and is still pulling in by a few
+    picoseconds there. The figure is the difference between the two moves at the tenth edge
     after the step, over the correction that the model has made by then.
     """
-    values = []
+    moves, corrections = [], []
     for name, errors, first in (("transistor", transistor, stepped[0]), ("model", model, stepped[1])):
         errors = np.asarray(errors, dtype=float)
-        if errors.ndim != 1 or not 0 <= first or first + after >= errors.size:
-            raise LockError(f"the {name} run does not reach the edge {after} after its step")
-        pair = errors[[first, first + after]]
-        if not np.all(np.isfinite(pair)):
-            raise LockError(f"the {name} run has no phase error at the step or {after} edges after it")
-        values.append(pair)
-    (_, transistor_after), (model_step, model_after) = values
-    correction = model_step - model_after
-    if correction == 0:
+        if errors.ndim != 1 or not 1 <= first or first + after >= errors.size:
+            raise LockError(f"the {name} run does not reach from the edge before its step to {after} after it")
+        before, at, later = errors[[first - 1, first, first + after]]
+        if not np.all(np.isfinite([before, at, later])):
+            raise LockError(f"the {name} run has no phase error before the step, at it or {after} edges after it")
+        moves.append(later - before)
+        corrections.append(at - later)
+    if corrections[1] == 0:
         raise LockError("the model made no correction after the step")
-    return float(100 * abs(transistor_after - model_after) / abs(correction))
+    return float(100 * abs(moves[0] - moves[1]) / abs(corrections[1]))

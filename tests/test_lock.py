@@ -193,6 +193,14 @@ def test_agreement_aligns_each_run_on_its_own_step():
     assert lock.agreement(transistor, model, (9, 9)) == pytest.approx(6.0, abs=0.1)
 
 
+def test_agreement_takes_each_run_from_the_edge_before_its_step():
+    model = step_response(0.1)
+    offset = model - 4e-12
+    assert lock.agreement(offset, model, (9, 9)) == pytest.approx(0.0, abs=1e-9)
+    slow = step_response(0.05) + 4e-12
+    assert lock.agreement(slow, model, (9, 9)) == pytest.approx(38.4, abs=0.1)
+
+
 def test_agreement_swapped_runs_differ():
     slow, fast = step_response(0.05), step_response(0.1)
     assert lock.agreement(slow, fast, (9, 9)) == pytest.approx(38.4, abs=0.1)
@@ -215,6 +223,12 @@ def test_agreement_bad_input_fails():
         lock.agreement(model, np.zeros(20), (9, 9))
     with pytest.raises(lock.LockError):
         lock.agreement(model, model, (-1, 9))
+    with pytest.raises(lock.LockError):
+        lock.agreement(model, model, (9, 0))
+    before = model.copy()
+    before[8] = np.nan
+    with pytest.raises(lock.LockError):
+        lock.agreement(before, model, (9, 9))
 
 
 # Settling run placement and the step
