@@ -106,7 +106,7 @@ Second review
    * - S5
      - The agreement figure divides a ten-cycle difference by the 30 ps step, so a transistor loop with half the model's gain passes at 19%.
      - serious
-     - The difference at the tenth cycle is divided by the correction that the model has made by then, with the same 20% limit.
+     - The difference at the tenth cycle is divided by the correction that the model has made by then, with the same 20% limit. Each run is taken from its own error on the edge before the step, so the transistor run's pull-in from its initial conditions does not count as disagreement.
      - Loop bench figure ``agree_err_pct``. Its test with a response of half the model's gain, which must fail.
    * - L1
      - A cold start at 18.03125 with the reset DTC gain of 700 codes leaves a fractional sawtooth of ±4 to ±36 TDC steps over the corners (true gains 641, 436 and 300 codes at ff, tt and ss), so lock is never declared and the training that follows lock never runs.
