@@ -145,6 +145,35 @@ def dtc_transfer(setup, folder, codes, name="transfer"):
     return dtc.measure_transfer(setup, Path(folder), codes, name)
 
 
+def dtc_parts(codes, parts):
+    """Codes split into at most parts runs of about equal length, in their order, for decks side by side."""
+    codes = [int(code) for code in codes]
+    if not codes or int(parts) < 1:
+        raise ValueError("the DTC transfer needs codes and one part or more")
+    size = -(-len(codes) // int(parts))
+    return [codes[start:start + size] for start in range(0, len(codes), size)]
+
+
+def merge_transfers(parts):
+    """One {code: seconds} from the transfers of several decks. A code measured in more than one
+    must agree within the dtc bench's tolerance for repeats, and the mean is kept."""
+    found = {}
+    for part in parts:
+        if not part:
+            raise spice.SimulationError("a part of the DTC transfer has no code")
+        for code, delay in part.items():
+            found.setdefault(int(code), []).append(float(delay))
+    merged = {}
+    for code, values in found.items():
+        if not all(math.isfinite(value) for value in values):
+            raise spice.SimulationError(f"DTC code {code} has no finite delay")
+        if max(values) - min(values) > dtc.REPEAT_TOLERANCE:
+            raise spice.SimulationError(f"DTC code {code} gave delays {(max(values) - min(values)) * 1e12:.3f} ps "
+                                        "apart in different decks")
+        merged[code] = sum(values) / len(values)
+    return merged
+
+
 def dtc_step(transfer, codes):
     """Seconds per DTC code, a straight-line fit over the span of codes given."""
     points = sorted((code, delay) for code, delay in transfer.items() if min(codes) <= code <= max(codes))

@@ -116,3 +116,33 @@ def test_retime_periods_rejects_a_bad_lag():
         blocks.retime_periods(50 * PS, 1.2, 208 * PS)
     with pytest.raises(ValueError):
         blocks.retime_periods(-5 * PS, 0.75, 208 * PS)
+
+
+# DTC transfer in parts
+
+def test_dtc_parts_keep_every_code_in_order():
+    codes = list(range(37))
+    parts = blocks.dtc_parts(codes, 3)
+    assert [len(part) for part in parts] == [13, 13, 11]
+    assert sum(parts, []) == codes
+    assert blocks.dtc_parts([5, 1], 4) == [[5], [1]]
+    assert blocks.dtc_parts(codes, 1) == [codes]
+    with pytest.raises(ValueError):
+        blocks.dtc_parts([], 3)
+    with pytest.raises(ValueError):
+        blocks.dtc_parts(codes, 0)
+
+
+def test_merge_transfers_joins_parts_and_averages_repeats():
+    merged = blocks.merge_transfers([{0: 100 * PS, 32: 116 * PS}, {1: 100.5 * PS, 32: 116.04 * PS}])
+    assert merged == pytest.approx({0: 100 * PS, 1: 100.5 * PS, 32: 116.02 * PS})
+
+
+def test_merge_transfers_refuses_repeats_apart_in_either_order():
+    for parts in ([{3: 101 * PS}, {3: 101.2 * PS}], [{3: 101.2 * PS}, {3: 101 * PS}]):
+        with pytest.raises(spice.SimulationError, match="code 3"):
+            blocks.merge_transfers(parts)
+    with pytest.raises(spice.SimulationError):
+        blocks.merge_transfers([{0: 100 * PS}, {}])
+    with pytest.raises(spice.SimulationError):
+        blocks.merge_transfers([{0: float("nan")}])

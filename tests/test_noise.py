@@ -280,3 +280,59 @@ def test_edge_noise_deck_holds_or_drives_ref(tmp_path):
     assert "vref REFS 0 dc {vdd}" in driven
     assert not any(line.startswith("vhold") and " ref " in line for line in driven)
     assert "noise v(sense1) vdd dec 4 1e3 1e9" in driven
+
+
+def ring_wave(period=216e-12, stop=1e-9):
+    time = np.linspace(0, stop, 5001)
+    wave = {"time": time}
+    for k in range(ring.PHASES):
+        wave[f"v(r{k})"] = 0.2 + 0.2 * np.sin(2 * np.pi * (time / period - k / ring.PHASES))
+    wave[f"v({ring.STARVED})"] = np.full(time.size, 0.49)
+    wave["v(xbuf0.a)"] = 0.35 + 0.3 * np.cos(2 * np.pi * time / period)
+    return wave
+
+
+def test_snapshots_give_every_node_over_one_cycle():
+    period = 216e-12
+    position, volts = ring.snapshots(ring_wave(period), period, 0.4e-9)
+    assert position == pytest.approx(np.arange(ring.INSTANTS) / ring.INSTANTS)
+    assert set(volts) == {f"r{k}" for k in range(ring.PHASES)} | {ring.STARVED, "xbuf0.a"}
+    # the cycle starts where R0 rises through mid-swing
+    assert volts["r0"][0] == pytest.approx(0.2, abs=1e-3)
+    assert volts["r0"][ring.INSTANTS // 4] == pytest.approx(0.4, abs=2e-3)
+    assert volts["xbuf0.a"][0] == pytest.approx(0.65, abs=2e-3)
+    assert volts["xbuf0.a"][ring.INSTANTS // 2] == pytest.approx(0.05, abs=2e-3)
+    wave = ring_wave(period)
+    del wave["v(r5)"]
+    with pytest.raises(measure.MeasureError, match="r5"):
+        ring.snapshots(wave, period, 0.4e-9)
+
+
+def test_ring_noise_deck_holds_the_ring_and_starts_the_rest(tmp_path):
+    from rxpll import spice
+    setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
+    volts = {f"r{k}": 0.05 * k for k in range(ring.PHASES)}
+    volts.update({ring.STARVED: 0.48, "xdco.vb": 0.32, "xbuf3.b": 0.61})
+    text, held = ring.noise_deck(setup, 16, 111, volts, "noise_00")
+    lines = text.split("\n")
+    assert held == [f"r{k}" for k in range(ring.PHASES)] + [ring.STARVED]
+    assert "vhold3 r3 0 dc 0.150000" in lines and "vhold8 xdco.vr 0 dc 0.480000" in lines
+    start = [line for line in lines if line.startswith(".nodeset")]
+    assert start == [".nodeset v(xdco.vb)=0.32 v(xbuf3.b)=0.61"]
+    assert sum(line.startswith("noise v(sense") for line in lines) == len(held)
+
+
+def test_held_point_keeps_the_unheld_nodes(tmp_path):
+    log = "\n".join([f"r{k} = {0.05 * k:.6e}" for k in range(ring.PHASES)] +
+                     ["xdco.vr = 4.8e-01", "xbuf3.b = 6.1e-01", "sense2 = 1.0e-06", "vhold2#branch = 1e-06",
+                      "n.xbuf3.xpa.n1#t = 3e-01"])
+    assert ring.held_point(log, tmp_path, "noise_00_op") == {"xbuf3.b": 0.61}
+    from rxpll import spice
+    with pytest.raises(spice.SimulationError):
+        ring.held_point("xbuf3.b = 6.1e-01", tmp_path, "noise_00_op")
+    setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
+    volts = {f"r{k}": 0.05 * k for k in range(ring.PHASES)}
+    volts.update({ring.STARVED: 0.48, "xbuf3.b": 0.61})
+    lines = ring.held_point_deck(setup, 16, 111, volts).split("\n")
+    assert "op" in lines and "print all" in lines and "vhold8 xdco.vr 0 dc 0.480000" in lines
+    assert not any(line.startswith("noise ") for line in lines)

@@ -34,6 +34,9 @@ FINE_BITS = 5
 FINE = 1 << FINE_BITS
 COARSE_BITS = range(FINE_BITS, BITS)
 
+# A code measured more than once must give the same delay within this
+REPEAT_TOLERANCE = 0.05e-12
+
 # Full codes measured as they are, to check how the parts add up
 CHECK_CODES = (1023, 480, 543)
 
@@ -187,7 +190,7 @@ def measure_transfer(setup, folder, codes, name="transfer"):
     for code, delay in zip(codes, delays):
         found.setdefault(code, []).append(delay)
     for code, values in found.items():
-        if np.ptp(values) > 0.05e-12:
+        if np.ptp(values) > REPEAT_TOLERANCE:
             raise measure.MeasureError(f"code {code} gave delays {np.ptp(values) * 1e12:.3f} ps apart")
     return {code: float(np.mean(values)) for code, values in found.items()}
 

@@ -11,12 +11,16 @@ from pathlib import Path
 
 import numpy as np
 
-from rxpll import blocks, lock, measure, spice
+from rxpll import blocks, jobs, lock, measure, spice
 from rxpll.benches import dtc
 from rxpll.model import figures, fit, linear, parameters, runs
 
 # Parallel ngspice processes, and model runs after them
 WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "6"))
+
+# The DTC transfer's codes run as this many decks side by side. Each added deck repeats the
+# lead cycle and the start from zero, about 4% more CPU time at two.
+DTC_PARTS = 2
 
 # Three codes a band give the quadratic of every band
 TUNING_FINES = (0, 128, 255)
@@ -39,24 +43,32 @@ def tuning_group(setup, group):
 def measure_blocks(setup, frequency, noise):
     """Every block measurement of the corner, each in its own folder and ngspice process.
 
-    The ring's noise is measured at the channel's codes once the other blocks are done, with the
-    same number of processes.
+    All of them share one pool of WORKERS. The ring's noise starts once the tuning points give
+    the channel's codes, and its decks go ahead of the block decks still waiting.
     """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    pool = jobs.Pool(WORKERS)
+    try:
         tuning = [pool.submit(tuning_group, setup, group) for group in range(TUNING_GROUPS)]
-        thresholds = pool.submit(blocks.tdc_thresholds, setup, setup.folder / "tdc")
-        transfer = pool.submit(blocks.dtc_transfer, setup, setup.folder / "dtc", fit.dtc_codes())
-        refbuf = pool.submit(blocks.refbuf_timing, setup, setup.folder / "refbuf")
+        transfer = [pool.submit(blocks.dtc_transfer, setup, setup.folder / "dtc" / f"part{index}", codes,
+                                f"transfer{index}")
+                    for index, codes in enumerate(blocks.dtc_parts(fit.dtc_codes(), DTC_PARTS))]
         divider = pool.submit(blocks.divider_timing, setup, setup.folder / "divider", frequency)
+        thresholds = pool.submit(blocks.tdc_thresholds, setup, setup.folder / "tdc")
+        refbuf = pool.submit(blocks.refbuf_timing, setup, setup.folder / "refbuf")
         points = {}
         for part in tuning:
             points.update(part.result())
-        found = (points, thresholds.result(), refbuf.result(), transfer.result(), divider.result())
-    measured = None
-    if noise:
-        band, fine = parameters.channel_code(parameters.fit_bands(points), frequency)
-        measured = noise.measure(setup, setup.folder / "noise", band, fine, WORKERS)
-    return found + (measured,)
+        measured = None
+        if noise:
+            band, fine = parameters.channel_code(parameters.fit_bands(points), frequency)
+            measured = noise.measure(setup, setup.folder / "noise", band, fine, pool=pool.ahead())
+        found = (points, thresholds.result(), refbuf.result(), blocks.merge_transfers([job.result() for job in transfer]),
+                 divider.result(), measured)
+    except BaseException:
+        pool.shutdown(cancel_futures=True)
+        raise
+    pool.shutdown()
+    return found
 
 
 def cosim_module():

@@ -34,11 +34,16 @@ def sensitivity(setup, folder, band, fine, node, period):
 def instant_noise(setup, folder, band, fine, volts, index):
     """Noise current spectra of the held nodes at one instant.
 
-    Returns (frequency, {node: (total, rest, {device: flicker level})}). Each raw file is about
-    2 MB and there are 180 a corner, so it is removed once read.
+    The held circuit's operating point is found once from the transient's levels, and the
+    .noise deck starts from it. Returns (frequency, {node: (total, rest, {device: flicker
+    level})}). Each raw file is about 2 MB and there are 180 a corner, so it is removed once read.
     """
     name = f"noise_{index:02d}"
-    text, held = ring.noise_deck(setup, band, fine, volts, name)
+    title = f"rxpll ring held at instant {index}, band {band} fine {fine}, {setup.corner}"
+    log = spice.run(spice.deck(setup, title, ring.held_point_deck(setup, band, fine, volts)), folder, f"{name}_op")
+    start = {node: volts[node] for node in ring.HELD}
+    start.update(ring.held_point(log, folder, f"{name}_op"))
+    text, held = ring.noise_deck(setup, band, fine, start, name)
     spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, band {band} fine {fine}, {setup.corner}", text),
               folder, name)
     found, frequency = {}, None
@@ -51,27 +56,46 @@ def instant_noise(setup, folder, band, fine, volts, index):
     return frequency, found
 
 
-def measure(setup, folder, band, fine, workers=2):
-    """Every noise parameter of the ring, the bias path, the refbuf and the DTC at one corner."""
+def ring_start(setup, folder, band, fine):
+    """Operating points that seed the ring's decks, and the ring's period at the code."""
+    ring.seeds(setup, folder)
+    return ring.ring_period(setup, folder, band, fine)
+
+
+def measure(setup, folder, band, fine, workers=2, pool=None):
+    """Every noise parameter of the ring, the bias path, the refbuf and the DTC at one corner.
+
+    Each simulation is a job of pool, which may be shared with other measurements, or of a pool
+    of workers threads made here. The ring's kicks, its .noise decks and the edge decks run
+    side by side.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    ring.seeds(setup, folder)
-    period = ring.ring_period(setup, folder, band, fine)
+    if pool is None:
+        with ThreadPoolExecutor(max(1, int(workers))) as own:
+            return measure(setup, folder, band, fine, pool=own)
 
-    with ThreadPoolExecutor(max(1, int(workers))) as pool:
+    # The ring's decks go first, because the kicks are the longest runs of the corner.
+    start = pool.submit(ring_start, setup, folder, band, fine)
+    with ThreadPoolExecutor(1) as side:
+        edge_job = side.submit(edges.measure_edges, setup, folder, pool)
+        period = start.result()
+
         # impulse sensitivity of R0 and of the starved rail
         kicks = {node: pool.submit(sensitivity, setup, folder, band, fine, node, period)
                  for node in ("r0", ring.STARVED)}
-        wave, r0_position, r0_gain, fitted = kicks["r0"].result()
-        _, vr_position, vr_gain, _ = kicks[ring.STARVED].result()
 
         # noise currents at instants of one cycle
+        wave = pool.submit(ring.snapshot_run, setup, folder, band, fine).result()
         instants, volts = ring.snapshots(wave, period, SNAPSHOT_START)
         jobs = [pool.submit(instant_noise, setup, folder, band, fine, {node: values[index]
                                                                         for node, values in volts.items()}, index)
                 for index in range(instants.size)]
+
+        _, r0_position, r0_gain, fitted = kicks["r0"].result()
+        _, vr_position, vr_gain, _ = kicks[ring.STARVED].result()
         noise = [job.result() for job in jobs]
-        edge_jitter = edges.measure_edges(setup, folder, pool)
+        edge_jitter = edge_job.result()
 
     frequency = noise[0][0]
     nodes = [f"r{k}" for k in range(ring.PHASES)]

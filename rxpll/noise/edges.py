@@ -74,11 +74,14 @@ def stage_jitter(white, current, slew, vdd):
 
 
 def measure_edges(setup, folder, pool):
-    """{'refbuf': {...}, 'dtc': {...}} with the jitter of each and its stages."""
+    """{'refbuf': {...}, 'dtc': {...}} with the jitter of each and its stages.
+
+    Every simulation is a job of pool, and the caller's thread only waits.
+    """
     folder = Path(folder)
     path = REFBUF_PATH + dtc_path()
     name = "edge_wave"
-    spice.run(transient_deck(setup, name, path), folder, name)
+    pool.submit(spice.run, transient_deck(setup, name, path), folder, name).result()
     wave = spice.read_table(folder / f"{name}.txt")
     time = wave["time"]
     columns = ["v(ref)"] + [f"v({node})" for node in path]

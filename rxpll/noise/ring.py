@@ -29,6 +29,7 @@ ISF_OPTIONS = ".options reltol=1e-4 abstol=1e-12 vntol=1e-7"
 ISF_STEP = 2e-12
 
 INSTANTS = 20
+HELD = [f"r{k}" for k in range(PHASES)] + [STARVED]
 NOISE_POINTS = "dec 4 1e3 1e9"
 
 
@@ -56,25 +57,53 @@ def seeds(setup, folder):
     return tuning.SEEDS[key]
 
 
-def kick_run(setup, folder, band, fine, node, period, name):
-    """One transient with KICKS charge kicks on node. Returns (waveform columns, kick centres)."""
+def ring_deck(setup, folder, band, fine, lines, stop, vectors, name, title):
+    """The oscillator fixture at one code, a transient to stop, and wrdata of vectors."""
     low, high = seeds(setup, folder)
-    source, centres = kick_source(node, period, KICK_CHARGE[node])
-    stop = centres[-1] + SPACING * period
-    vectors = " ".join([f"v(r{k})" for k in range(PHASES)] + probes())
     control = "\n".join([".control", spice.WRDATA, f"tran {ISF_STEP:g} {stop:g} 0 {ISF_STEP:g}",
-                          f"wrdata {name}.txt {vectors}", "quit", ".endc"])
+                          f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc"])
     body = "\n".join([tuning.fixture(setup, band, fine), ISF_OPTIONS, tuning.nodeset(band, fine, low, high),
-                      source, control])
-    spice.run(spice.deck(setup, f"rxpll ring kicks on {node}, band {band} fine {fine}, {setup.corner}", body),
-              folder, name)
+                      *lines, control])
+    return spice.deck(setup, title, body)
+
+
+def ring_wave(folder, name, vectors, stop):
     wave = spice.read_table(Path(folder) / f"{name}.txt")
-    for column in ["time"] + [f"v(r{k})" for k in range(PHASES)] + probes():
+    for column in ["time"] + list(vectors):
         if column not in wave:
             raise spice.SimulationError(f"{folder}/{name}.txt lacks {column}")
     if wave["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"{folder}/{name}.txt ends at {wave['time'][-1]:.3g} s")
-    return wave, centres
+    return wave
+
+
+def kick_run(setup, folder, band, fine, node, period, name):
+    """One transient with KICKS charge kicks on node. Returns (waveform columns, kick centres)."""
+    source, centres = kick_source(node, period, KICK_CHARGE[node])
+    stop = centres[-1] + SPACING * period
+    vectors = [f"v(r{k})" for k in range(PHASES)] + probes()
+    text = ring_deck(setup, folder, band, fine, [source], stop, vectors, name,
+                     f"rxpll ring kicks on {node}, band {band} fine {fine}, {setup.corner}")
+    spice.run(text, folder, name)
+    return ring_wave(folder, name, vectors, stop), centres
+
+
+def snapshot_run(setup, folder, band, fine, name="snapshot"):
+    """The kick runs' deck up to the first kick, without the kick source, with every node written.
+
+    Before the first kick the kick runs carry no current on their kick source, so this run
+    follows them step for step, and the .noise decks take their held levels and their
+    starting guess for every other node from it.
+    """
+    low, _ = seeds(setup, folder)
+    vectors = [f"v({node})" for node in low]
+    for node in [f"r{k}" for k in range(PHASES)] + [STARVED]:
+        if node not in low:
+            raise spice.SimulationError(f"the oscillator operating point lacks {node}")
+    text = ring_deck(setup, folder, band, fine, [], FIRST_KICK, vectors, name,
+                     f"rxpll ring before the kicks, band {band} fine {fine}, {setup.corner}")
+    spice.run(text, folder, name)
+    return ring_wave(folder, name, vectors, FIRST_KICK)
 
 
 def node_crossings(time, phases, start):
@@ -160,7 +189,7 @@ def snapshots(wave, period, start, instants=INSTANTS):
     """Node voltages at instants evenly spread over the last whole cycle of R0 before the first kick.
 
     The cycle begins at a rising mid-swing crossing of R0 after start. Returns (positions as a
-    share of the cycle, {node: array of volts}).
+    share of the cycle, {node: array of volts}) with every node the waveform holds.
     """
     time = wave["time"]
     ring = wave["v(r0)"]
@@ -172,8 +201,10 @@ def snapshots(wave, period, start, instants=INSTANTS):
         raise measure.MeasureError("no whole cycle of R0 between the settling time and the first kick")
     position = np.arange(instants) / instants
     when = quiet[-1] + position * period
-    nodes = {f"r{k}": wave[f"v(r{k})"] for k in range(PHASES)}
-    nodes.update({STARVED: wave[f"v({STARVED})"], "xdco.vb": wave["v(xdco.vb)"], "xdco.vd": wave["v(xdco.vd)"]})
+    nodes = {name[2:-1]: values for name, values in wave.items() if name.startswith("v(") and name.endswith(")")}
+    for node in [f"r{k}" for k in range(PHASES)] + [STARVED]:
+        if node not in nodes:
+            raise measure.MeasureError(f"the waveform lacks v({node})")
     return position, {node: np.interp(when, time, values) for node, values in nodes.items()}
 
 
@@ -182,21 +213,48 @@ hsense{index} sense{index} 0 vhold{index} 1
 rsense{index} sense{index} 0 1e6 noisy=0"""
 
 
-def noise_deck(setup, band, fine, volts, name):
-    """Ring nodes and VR held at one instant, with each holding current copied to a sense node."""
-    held = [f"r{k}" for k in range(PHASES)] + [STARVED]
-    holds = "\n".join(HOLD.format(index=index, node=node, volts=volts[node]) for index, node in enumerate(held))
-    start = ".nodeset " + " ".join(f"v({node})={volts[node]:.6g}" for node in ("xdco.vb", "xdco.vd"))
+def held_circuit(setup, band, fine, volts):
+    """The fixture without its lane samplers, with the ring nodes and VR held at one instant.
+
+    Each holding current is copied to a sense node, and every other node of volts goes on a
+    .nodeset line. From the bias and code nodes alone, gmin and source stepping end in NaN at
+    some instants, so the decks start from the transient's own levels at that instant.
+    """
+    holds = "\n".join(HOLD.format(index=index, node=node, volts=volts[node]) for index, node in enumerate(HELD))
+    guesses = {node: value for node, value in volts.items() if node not in HELD}
+    start = ".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in guesses.items()) if guesses else ""
     fixture = tuning.fixture(setup, band, fine, lanes=False).replace(tuning.SOLVER, "")
     fixture = fixture.replace("ikick 0 r0", "* ikick 0 r0")
     fixture = re.sub(r"(?m)^(vdco vdd_dco 0 \S+)$", r"\1 ac 1", fixture)
+    # KLU breaks .noise in this ngspice, so the sparse solver is used.
+    return "\n".join([fixture, holds, ".options sparse", start])
+
+
+def held_point_deck(setup, band, fine, volts):
+    """The held circuit's operating point, with every node printed."""
+    return "\n".join([held_circuit(setup, band, fine, volts), ".control", "set num_threads=1", "op", "print all",
+                       "quit", ".endc"])
+
+
+def held_point(log, folder, name):
+    """{node: volts} of every unheld node in the log of held_point_deck."""
+    found = tuning.node_values(log, folder, name, HELD)
+    return {node: value for node, value in found.items() if node not in HELD and not node.startswith("sense")}
+
+
+def noise_deck(setup, band, fine, volts, name):
+    """.noise of each holding current in turn, on the held circuit.
+
+    Every .noise solves the operating point again. Started from the held circuit's own
+    operating point (held_point) Newton needs no gmin stepping, which makes the deck about
+    eight times faster than from the transient's levels.
+    """
     lines = [".control", "set num_threads=1", "set filetype=ascii"]
-    for index in range(len(held)):
+    for index in range(len(HELD)):
         lines += [f"noise v(sense{index}) vdco {NOISE_POINTS} 1", f"write {name}_{index}.raw noise1.all",
                   "destroy all"]
     lines += ["quit", ".endc"]
-    # KLU breaks .noise in this ngspice, so the sparse solver is used.
-    return "\n".join([fixture, holds, ".options sparse", start, *lines]), held
+    return "\n".join([held_circuit(setup, band, fine, volts), *lines]), list(HELD)
 
 
 RING_DEVICE = re.compile(r"^onoise_n\.xdco\.xst\d\.\w+\.n1$")
