@@ -7,6 +7,7 @@ import importlib.util
 import math
 import os
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +41,37 @@ def tuning_group(setup, group):
     return blocks.tuning_points(setup, setup.folder / f"tuning{group}", points)
 
 
+def when_tuned(tuning, noise, setup, frequency, pool):
+    """A future of the channel's (band, fine) and of the ring's first noise job, set once every
+    tuning group is done.
+
+    It is set in the worker thread that finishes the last group, before that worker takes another
+    job, so the ring's first deck goes ahead of the block decks still waiting.
+    """
+    started = concurrent.futures.Future()
+    remaining = [len(tuning)]
+    lock = threading.Lock()
+
+    def tuned(_):
+        with lock:
+            remaining[0] -= 1
+            if remaining[0]:
+                return
+        try:
+            points = {}
+            for part in tuning:
+                points.update(part.result())
+            band, fine = parameters.channel_code(parameters.fit_bands(points), frequency)
+            first = pool.submit(noise.ring_start, setup, setup.folder / "noise", band, fine) if noise else None
+            started.set_result((points, band, fine, first))
+        except BaseException as error:
+            started.set_exception(error)
+
+    for job in tuning:
+        job.add_done_callback(tuned)
+    return started
+
+
 def measure_blocks(setup, frequency, noise):
     """Every block measurement of the corner, each in its own folder and ngspice process.
 
@@ -49,19 +81,17 @@ def measure_blocks(setup, frequency, noise):
     pool = jobs.Pool(WORKERS)
     try:
         tuning = [pool.submit(tuning_group, setup, group) for group in range(TUNING_GROUPS)]
+        tuned = when_tuned(tuning, noise, setup, frequency, pool.ahead())
         transfer = [pool.submit(blocks.dtc_transfer, setup, setup.folder / "dtc" / f"part{index}", codes,
                                 f"transfer{index}")
                     for index, codes in enumerate(blocks.dtc_parts(fit.dtc_codes(), DTC_PARTS))]
         divider = pool.submit(blocks.divider_timing, setup, setup.folder / "divider", frequency)
         thresholds = pool.submit(blocks.tdc_thresholds, setup, setup.folder / "tdc")
         refbuf = pool.submit(blocks.refbuf_timing, setup, setup.folder / "refbuf")
-        points = {}
-        for part in tuning:
-            points.update(part.result())
+        points, band, fine, first = tuned.result()
         measured = None
         if noise:
-            band, fine = parameters.channel_code(parameters.fit_bands(points), frequency)
-            measured = noise.measure(setup, setup.folder / "noise", band, fine, pool=pool.ahead())
+            measured = noise.measure(setup, setup.folder / "noise", band, fine, pool=pool.ahead(), start=first)
         found = (points, thresholds.result(), refbuf.result(), blocks.merge_transfers([job.result() for job in transfer]),
                  divider.result(), measured)
     except BaseException:

@@ -62,21 +62,23 @@ def ring_start(setup, folder, band, fine):
     return ring.ring_period(setup, folder, band, fine)
 
 
-def measure(setup, folder, band, fine, workers=2, pool=None):
+def measure(setup, folder, band, fine, workers=2, pool=None, start=None):
     """Every noise parameter of the ring, the bias path, the refbuf and the DTC at one corner.
 
     Each simulation is a job of pool, which may be shared with other measurements, or of a pool
-    of workers threads made here. The ring's kicks, its .noise decks and the edge decks run
-    side by side.
+    of workers threads made here. start may be a future of ring_start at the same folder and
+    code, submitted earlier. The ring's kicks, its .noise decks and the edge decks run side by
+    side.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if pool is None:
         with ThreadPoolExecutor(max(1, int(workers))) as own:
-            return measure(setup, folder, band, fine, pool=own)
+            return measure(setup, folder, band, fine, pool=own, start=start)
 
     # The ring's decks go first, because the kicks are the longest runs of the corner.
-    start = pool.submit(ring_start, setup, folder, band, fine)
+    if start is None:
+        start = pool.submit(ring_start, setup, folder, band, fine)
     with ThreadPoolExecutor(1) as side:
         edge_job = side.submit(edges.measure_edges, setup, folder, pool)
         period = start.result()
