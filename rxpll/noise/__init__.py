@@ -31,21 +31,39 @@ def sensitivity(setup, folder, band, fine, node, period):
     return wave, position, shifts / ring.KICK_CHARGE[node], fitted
 
 
+def held_point(setup, folder, band, fine, volts, name, title):
+    """{node: volts} of the held circuit's operating point at one instant, every node included.
+
+    Newton starts from the transient's level at every unheld node. Where gmin and source stepping
+    still end in NaN from there, it starts again from the filtered gates alone, which is how the
+    decks started before and which finds most of those instants.
+    """
+    held = {node: volts[node] for node in ring.HELD}
+    gates = dict(held, **{node: volts[node] for node in ("xdco.vb", "xdco.vd")})
+    for attempt, start in enumerate((volts, gates)):
+        deck_name = f"{name}_op" if attempt == 0 else f"{name}_op_gates"
+        try:
+            log = spice.run(spice.deck(setup, title, ring.held_point_deck(setup, band, fine, start)), folder,
+                            deck_name)
+        except spice.SimulationError:
+            if attempt:
+                raise
+            continue
+        return dict(held, **ring.held_point(log, folder, deck_name))
+
+
 def instant_noise(setup, folder, band, fine, volts, index):
     """Noise current spectra of the held nodes at one instant.
 
-    The held circuit's operating point is found once from the transient's levels, and the
-    .noise deck starts from it. Returns (frequency, {node: (total, rest, {device: flicker
-    level})}). Each raw file is about 2 MB and there are 180 a corner, so it is removed once read.
+    The held circuit's operating point is solved once, and the .noise deck starts from it.
+    Returns (frequency, {node: (total, rest, {device: flicker level})}). Each raw file is about
+    2 MB and there are 180 a corner, so it is removed once read.
     """
     name = f"noise_{index:02d}"
-    title = f"rxpll ring held at instant {index}, band {band} fine {fine}, {setup.corner}"
-    log = spice.run(spice.deck(setup, title, ring.held_point_deck(setup, band, fine, volts)), folder, f"{name}_op")
-    start = {node: volts[node] for node in ring.HELD}
-    start.update(ring.held_point(log, folder, f"{name}_op"))
+    title = f"band {band} fine {fine}, {setup.corner}"
+    start = held_point(setup, folder, band, fine, volts, name, f"rxpll ring held at instant {index}, {title}")
     text, held = ring.noise_deck(setup, band, fine, start, name)
-    spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, band {band} fine {fine}, {setup.corner}", text),
-              folder, name)
+    spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, {title}", text), folder, name)
     found, frequency = {}, None
     for number, node in enumerate(held):
         raw = Path(folder) / f"{name}_{number}.raw"
@@ -87,14 +105,15 @@ def measure(setup, folder, band, fine, workers=2, pool=None, start=None):
         kicks = {node: pool.submit(sensitivity, setup, folder, band, fine, node, period)
                  for node in ("r0", ring.STARVED)}
 
-        # noise currents at instants of one cycle
-        wave = pool.submit(ring.snapshot_run, setup, folder, band, fine).result()
-        instants, volts = ring.snapshots(wave, period, SNAPSHOT_START)
+        # noise currents at instants of one cycle, which begins at R0's mid-swing in the whole kick run
+        snapshot = pool.submit(ring.snapshot_run, setup, folder, band, fine, period)
+        wave, r0_position, r0_gain, fitted = kicks["r0"].result()
+        instants, volts = ring.snapshots(snapshot.result(), period, SNAPSHOT_START,
+                                         level=ring.mid_swing(wave, SNAPSHOT_START))
         jobs = [pool.submit(instant_noise, setup, folder, band, fine, {node: values[index]
                                                                         for node, values in volts.items()}, index)
                 for index in range(instants.size)]
 
-        _, r0_position, r0_gain, fitted = kicks["r0"].result()
         _, vr_position, vr_gain, _ = kicks[ring.STARVED].result()
         noise = [job.result() for job in jobs]
         edge_jitter = edge_job.result()

@@ -88,20 +88,21 @@ def kick_run(setup, folder, band, fine, node, period, name):
     return ring_wave(folder, name, vectors, stop), centres
 
 
-def snapshot_run(setup, folder, band, fine, name="snapshot"):
-    """The kick runs' deck up to the first kick, without the kick source, with every node written.
+def snapshot_run(setup, folder, band, fine, period, name="snapshot"):
+    """The kick run of R0 up to its first kick, with every node written.
 
-    Before the first kick the kick runs carry no current on their kick source, so this run
-    follows them step for step, and the .noise decks take their held levels and their
-    starting guess for every other node from it.
+    Up to there it is the same run sample for sample, and the .noise decks take their held
+    levels and their starting guess for every other node from it. The kick source stays in,
+    because leaving it out moves the ring's edges by a fraction of a picosecond at ff.
     """
     low, _ = seeds(setup, folder)
     vectors = [f"v({node})" for node in low]
-    for node in [f"r{k}" for k in range(PHASES)] + [STARVED]:
+    for node in HELD:
         if node not in low:
             raise spice.SimulationError(f"the oscillator operating point lacks {node}")
-    text = ring_deck(setup, folder, band, fine, [], FIRST_KICK, vectors, name,
-                     f"rxpll ring before the kicks, band {band} fine {fine}, {setup.corner}")
+    source, _ = kick_source("r0", period, KICK_CHARGE["r0"])
+    text = ring_deck(setup, folder, band, fine, [source], FIRST_KICK, vectors, name,
+                     f"rxpll ring up to the first kick on r0, band {band} fine {fine}, {setup.corner}")
     spice.run(text, folder, name)
     return ring_wave(folder, name, vectors, FIRST_KICK)
 
@@ -185,16 +186,26 @@ def ring_period(setup, folder, band, fine):
     return 1.0 / tuning.wave_frequency(wave)
 
 
-def snapshots(wave, period, start, instants=INSTANTS):
+def mid_swing(wave, start):
+    """Middle of R0's swing in a waveform after start."""
+    ring = wave["v(r0)"][wave["time"] >= start]
+    if ring.size < 2:
+        raise measure.MeasureError(f"the waveform ends before {start:.3g} s")
+    return float((ring.max() + ring.min()) / 2)
+
+
+def snapshots(wave, period, start, instants=INSTANTS, level=None):
     """Node voltages at instants evenly spread over the last whole cycle of R0 before the first kick.
 
-    The cycle begins at a rising mid-swing crossing of R0 after start. Returns (positions as a
-    share of the cycle, {node: array of volts}) with every node the waveform holds.
+    The cycle begins where R0 rises through level (by default the middle of its swing in the
+    waveform) after start. Returns (positions as a share of the cycle, {node: array of volts})
+    with every node the waveform holds.
     """
     time = wave["time"]
     ring = wave["v(r0)"]
     inside = time >= start
-    level = (ring[inside].max() + ring[inside].min()) / 2
+    if level is None:
+        level = mid_swing(wave, start)
     rising = measure.crossings(time[inside], ring[inside], level, rising=True)
     quiet = rising[rising + period <= FIRST_KICK - (KICK_WIDTH + KICK_EDGE) / 2]
     if quiet.size < 1:
@@ -217,12 +228,11 @@ def held_circuit(setup, band, fine, volts):
     """The fixture without its lane samplers, with the ring nodes and VR held at one instant.
 
     Each holding current is copied to a sense node, and every other node of volts goes on a
-    .nodeset line. From the bias and code nodes alone, gmin and source stepping end in NaN at
-    some instants, so the decks start from the transient's own levels at that instant.
+    .nodeset line.
     """
     holds = "\n".join(HOLD.format(index=index, node=node, volts=volts[node]) for index, node in enumerate(HELD))
-    guesses = {node: value for node, value in volts.items() if node not in HELD}
-    start = ".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in guesses.items()) if guesses else ""
+    others = {node: value for node, value in volts.items() if node not in HELD}
+    start = ".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in others.items()) if others else ""
     fixture = tuning.fixture(setup, band, fine, lanes=False).replace(tuning.SOLVER, "")
     fixture = fixture.replace("ikick 0 r0", "* ikick 0 r0")
     fixture = re.sub(r"(?m)^(vdco vdd_dco 0 \S+)$", r"\1 ac 1", fixture)
