@@ -7,8 +7,9 @@ from concurrent.futures import Executor, Future
 
 
 class Pool(Executor):
-    """At most workers jobs at once. Jobs submitted through ahead() start before the others,
-    and jobs of one level start in the order they were submitted."""
+    """At most workers jobs at once. Jobs submitted through ahead(level) start before those of
+    lower levels (ordinary jobs are level 0), and jobs of one level start in the order they were
+    submitted."""
 
     def __init__(self, workers):
         if int(workers) < 1:
@@ -24,9 +25,9 @@ class Pool(Executor):
     def submit(self, fn, /, *args, **kwargs):
         return self._put(0, fn, args, kwargs)
 
-    def ahead(self):
-        """An executor that puts its jobs into this pool ahead of the ordinary ones."""
-        return _Ahead(self)
+    def ahead(self, level=1):
+        """An executor that puts its jobs into this pool at level, ahead of lower levels."""
+        return _Ahead(self, level)
 
     def _put(self, level, fn, args, kwargs):
         future = Future()
@@ -67,8 +68,9 @@ class Pool(Executor):
 
 
 class _Ahead(Executor):
-    def __init__(self, pool):
+    def __init__(self, pool, level):
         self._pool = pool
+        self._level = level
 
     def submit(self, fn, /, *args, **kwargs):
-        return self._pool._put(1, fn, args, kwargs)
+        return self._pool._put(self._level, fn, args, kwargs)

@@ -56,3 +56,15 @@ def test_shutdown_can_cancel_waiting_jobs():
 def test_a_pool_needs_a_worker():
     with pytest.raises(ValueError):
         jobs.Pool(0)
+
+
+def test_higher_levels_start_first():
+    pool, release, _ = blocked_pool()
+    order = []
+    jobs_in = [pool.submit(order.append, "ordinary"), pool.ahead(1).submit(order.append, "edge"),
+               pool.ahead(2).submit(order.append, "ring"), pool.ahead(1).submit(order.append, "edge again")]
+    release.set()
+    for job in jobs_in:
+        job.result(10)
+    pool.shutdown()
+    assert order == ["ring", "edge", "edge again", "ordinary"]

@@ -336,3 +336,15 @@ def test_held_point_keeps_the_unheld_nodes(tmp_path):
     lines = ring.held_point_deck(setup, 16, 111, volts).split("\n")
     assert "op" in lines and "print all" in lines and "vhold8 xdco.vr 0 dc 0.480000" in lines
     assert not any(line.startswith("noise ") for line in lines)
+
+
+def test_held_circuit_shunts_only_when_asked(tmp_path):
+    from rxpll import spice
+    setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
+    volts = {node: 0.3 for node in ring.HELD}
+    plain = ring.held_circuit(setup, 16, 111, volts).split("\n")
+    shunted = ring.held_circuit(setup, 16, 111, volts, shunt=True).split("\n")
+    assert ".options sparse" in plain and not any("rshunt" in line for line in plain)
+    assert ".options sparse rshunt=1e+12" in shunted
+    text, _ = ring.noise_deck(setup, 16, 111, volts, "noise_00", shunt=True)
+    assert ".options sparse rshunt=1e+12" in text.split("\n")

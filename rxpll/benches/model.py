@@ -76,12 +76,13 @@ def measure_blocks(setup, frequency, noise):
     """Every block measurement of the corner, each in its own folder and ngspice process.
 
     All of them share one pool of WORKERS. The ring's noise starts once the tuning points give
-    the channel's codes, and its decks go ahead of the block decks still waiting.
+    the channel's codes. The kicks are the longest runs and the .noise decks follow them, so the
+    ring's decks go ahead of the edge decks, and those ahead of the block decks still waiting.
     """
     pool = jobs.Pool(WORKERS)
     try:
         tuning = [pool.submit(tuning_group, setup, group) for group in range(TUNING_GROUPS)]
-        tuned = when_tuned(tuning, noise, setup, frequency, pool.ahead())
+        tuned = when_tuned(tuning, noise, setup, frequency, pool.ahead(2))
         transfer = [pool.submit(blocks.dtc_transfer, setup, setup.folder / "dtc" / f"part{index}", codes,
                                 f"transfer{index}")
                     for index, codes in enumerate(blocks.dtc_parts(fit.dtc_codes(), DTC_PARTS))]
@@ -91,7 +92,8 @@ def measure_blocks(setup, frequency, noise):
         points, band, fine, first = tuned.result()
         measured = None
         if noise:
-            measured = noise.measure(setup, setup.folder / "noise", band, fine, pool=pool.ahead(), start=first)
+            measured = noise.measure(setup, setup.folder / "noise", band, fine, pool=pool.ahead(2), start=first,
+                                     edge_pool=pool.ahead(1))
         found = (points, thresholds.result(), refbuf.result(), blocks.merge_transfers([job.result() for job in transfer]),
                  divider.result(), measured)
     except BaseException:

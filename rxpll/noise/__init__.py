@@ -32,24 +32,26 @@ def sensitivity(setup, folder, band, fine, node, period):
 
 
 def held_point(setup, folder, band, fine, volts, name, title):
-    """{node: volts} of the held circuit's operating point at one instant, every node included.
+    """The held circuit's operating point at one instant, every node included, and whether it
+    needed ring.SHUNT_OHMS at every node.
 
-    Newton starts from the transient's level at every unheld node. Where gmin and source stepping
-    still end in NaN from there, it starts again from the filtered gates alone, which is how the
-    decks started before and which finds most of those instants.
+    Newton starts from the transient's level at every unheld node, then, where gmin and source
+    stepping end in NaN, with the shunts, then from the filtered gates alone, without and with
+    the shunts. At ff each start fails at some instant where another passes.
     """
     held = {node: volts[node] for node in ring.HELD}
     gates = dict(held, **{node: volts[node] for node in ("xdco.vb", "xdco.vd")})
-    for attempt, start in enumerate((volts, gates)):
-        deck_name = f"{name}_op" if attempt == 0 else f"{name}_op_gates"
+    attempts = [("", volts, False), ("_shunt", volts, True), ("_gates", gates, False), ("_gates_shunt", gates, True)]
+    for number, (suffix, start, shunt) in enumerate(attempts):
+        deck_name = f"{name}_op{suffix}"
         try:
-            log = spice.run(spice.deck(setup, title, ring.held_point_deck(setup, band, fine, start)), folder,
+            log = spice.run(spice.deck(setup, title, ring.held_point_deck(setup, band, fine, start, shunt)), folder,
                             deck_name)
         except spice.SimulationError:
-            if attempt:
+            if number == len(attempts) - 1:
                 raise
             continue
-        return dict(held, **ring.held_point(log, folder, deck_name))
+        return dict(held, **ring.held_point(log, folder, deck_name)), shunt
 
 
 def instant_noise(setup, folder, band, fine, volts, index):
@@ -61,8 +63,8 @@ def instant_noise(setup, folder, band, fine, volts, index):
     """
     name = f"noise_{index:02d}"
     title = f"band {band} fine {fine}, {setup.corner}"
-    start = held_point(setup, folder, band, fine, volts, name, f"rxpll ring held at instant {index}, {title}")
-    text, held = ring.noise_deck(setup, band, fine, start, name)
+    start, shunt = held_point(setup, folder, band, fine, volts, name, f"rxpll ring held at instant {index}, {title}")
+    text, held = ring.noise_deck(setup, band, fine, start, name, shunt)
     spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, {title}", text), folder, name)
     found, frequency = {}, None
     for number, node in enumerate(held):
@@ -80,25 +82,26 @@ def ring_start(setup, folder, band, fine):
     return ring.ring_period(setup, folder, band, fine)
 
 
-def measure(setup, folder, band, fine, workers=2, pool=None, start=None):
+def measure(setup, folder, band, fine, workers=2, pool=None, start=None, edge_pool=None):
     """Every noise parameter of the ring, the bias path, the refbuf and the DTC at one corner.
 
-    Each simulation is a job of pool, which may be shared with other measurements, or of a pool
-    of workers threads made here. start may be a future of ring_start at the same folder and
-    code, submitted earlier. The ring's kicks, its .noise decks and the edge decks run side by
-    side.
+    Each simulation is a job of pool (the edge decks of edge_pool where given), which may be
+    shared with other measurements, or of a pool of workers threads made here. start may be a
+    future of ring_start at the same folder and code, submitted earlier. The ring's kicks, its
+    .noise decks and the edge decks run side by side.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if pool is None:
         with ThreadPoolExecutor(max(1, int(workers))) as own:
             return measure(setup, folder, band, fine, pool=own, start=start)
+    edge_pool = edge_pool or pool
 
     # The ring's decks go first, because the kicks are the longest runs of the corner.
     if start is None:
         start = pool.submit(ring_start, setup, folder, band, fine)
     with ThreadPoolExecutor(1) as side:
-        edge_job = side.submit(edges.measure_edges, setup, folder, pool)
+        edge_job = side.submit(edges.measure_edges, setup, folder, edge_pool)
         period = start.result()
 
         # impulse sensitivity of R0 and of the starved rail

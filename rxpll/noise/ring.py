@@ -30,6 +30,10 @@ ISF_STEP = 2e-12
 
 INSTANTS = 20
 HELD = [f"r{k}" for k in range(PHASES)] + [STARVED]
+# Off band switches leave their capacitor nodes with leakage as their only DC path. At some held
+# instants Newton needs this much to ground at every node, which adds 1.6e-32 A^2/Hz of noise
+# against 1e-22 A^2/Hz at a ring node.
+SHUNT_OHMS = 1e12
 NOISE_POINTS = "dec 4 1e3 1e9"
 
 
@@ -224,11 +228,11 @@ hsense{index} sense{index} 0 vhold{index} 1
 rsense{index} sense{index} 0 1e6 noisy=0"""
 
 
-def held_circuit(setup, band, fine, volts):
+def held_circuit(setup, band, fine, volts, shunt=False):
     """The fixture without its lane samplers, with the ring nodes and VR held at one instant.
 
     Each holding current is copied to a sense node, and every other node of volts goes on a
-    .nodeset line.
+    .nodeset line. With shunt set, every node has SHUNT_OHMS to ground.
     """
     holds = "\n".join(HOLD.format(index=index, node=node, volts=volts[node]) for index, node in enumerate(HELD))
     others = {node: value for node, value in volts.items() if node not in HELD}
@@ -237,12 +241,13 @@ def held_circuit(setup, band, fine, volts):
     fixture = fixture.replace("ikick 0 r0", "* ikick 0 r0")
     fixture = re.sub(r"(?m)^(vdco vdd_dco 0 \S+)$", r"\1 ac 1", fixture)
     # KLU breaks .noise in this ngspice, so the sparse solver is used.
-    return "\n".join([fixture, holds, ".options sparse", start])
+    options = ".options sparse" + (f" rshunt={SHUNT_OHMS:g}" if shunt else "")
+    return "\n".join([fixture, holds, options, start])
 
 
-def held_point_deck(setup, band, fine, volts):
+def held_point_deck(setup, band, fine, volts, shunt=False):
     """The held circuit's operating point, with every node printed."""
-    return "\n".join([held_circuit(setup, band, fine, volts), ".control", "set num_threads=1", "op", "print all",
+    return "\n".join([held_circuit(setup, band, fine, volts, shunt), ".control", "set num_threads=1", "op", "print all",
                        "quit", ".endc"])
 
 
@@ -252,7 +257,7 @@ def held_point(log, folder, name):
     return {node: value for node, value in found.items() if node not in HELD and not node.startswith("sense")}
 
 
-def noise_deck(setup, band, fine, volts, name):
+def noise_deck(setup, band, fine, volts, name, shunt=False):
     """.noise of each holding current in turn, on the held circuit.
 
     Every .noise solves the operating point again. Started from the held circuit's own
@@ -264,7 +269,7 @@ def noise_deck(setup, band, fine, volts, name):
         lines += [f"noise v(sense{index}) vdco {NOISE_POINTS} 1", f"write {name}_{index}.raw noise1.all",
                   "destroy all"]
     lines += ["quit", ".endc"]
-    return "\n".join([held_circuit(setup, band, fine, volts), *lines]), list(HELD)
+    return "\n".join([held_circuit(setup, band, fine, volts, shunt), *lines]), list(HELD)
 
 
 RING_DEVICE = re.compile(r"^onoise_n\.xdco\.xst\d\.\w+\.n1$")
