@@ -65,7 +65,15 @@ def instant_noise(setup, folder, band, fine, volts, index):
     title = f"band {band} fine {fine}, {setup.corner}"
     start, shunt = held_point(setup, folder, band, fine, volts, name, f"rxpll ring held at instant {index}, {title}")
     text, held = ring.noise_deck(setup, band, fine, start, name, shunt)
-    spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, {title}", text), folder, name)
+    try:
+        spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, {title}", text), folder, name)
+    except spice.SimulationError:
+        # At ff a .noise deck can still lose the point it was given, and the shunts have found it
+        # again where that happened.
+        if shunt:
+            raise
+        text, held = ring.noise_deck(setup, band, fine, start, name, shunt=True)
+        spice.run(spice.deck(setup, f"rxpll ring noise at instant {index} with shunts, {title}", text), folder, name)
     found, frequency = {}, None
     for number, node in enumerate(held):
         raw = Path(folder) / f"{name}_{number}.raw"

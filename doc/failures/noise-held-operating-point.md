@@ -2,12 +2,18 @@
 
 ## What failed
 
-In CI the model bench failed at ff with `noise/noise_00.sp: Error: Transient op failed, timestep too small`. The decks of instants 0 and 2 at ff spent minutes in gmin and source stepping before they gave up, while the other instants took 10 to 30 s. The run of the baseline at ff on the same commit failed in the same way (instant 2 lost the operating point of every second .noise analysis, about 60 s each).
+In CI the model bench failed at ff with `noise/noise_00.sp: Error: Transient op failed, timestep too small`. A run at ff on the same commit failed the same way. Its deck of instant 2 lost the operating point in every second .noise analysis after about 60 s of gmin stepping, source stepping and a transient operating point each, while the decks that converged took 10 to 30 s.
 
 ## Cause
 
-Each .noise deck held R0 to R7 and VR, and gave a .nodeset only to the two filtered gates. Newton started every other node (phase buffer latches and drivers, bias cell, code drivers, band switches) from zero, and direct Newton never converged. Dynamic gmin stepping usually found the point, but at some instants it ended in NaN on every band switch node, and true gmin, source stepping and the transient operating point followed and failed. Each deck runs .noise nine times, once for each holding source, and each of them solves the operating point from scratch, so a bad instant paid that nine times.
+Each .noise deck held R0 to R7 and VR and gave a .nodeset only to the two filtered gates, so Newton started every other node from zero. Direct Newton never converged, and at some instants gmin stepping ended in NaN on every unheld node. Several node types have a poor DC path while the ring is held. The capacitor nodes behind off band switches have only leakage to ground, and the crossing latches of the phase buffers see inputs near their crossing. Each deck runs .noise nine times, once for each holding source, and each of them solves the operating point from scratch, so a bad instant paid that nine times.
+
+Setting every unheld node to its level in the transient at that instant is not enough on its own. At ff it fixed instants 0 and 2 of that run, but it failed at other instants that the filtered gates alone had passed, and 1 TOhm from every node to ground (`rshunt`) fixed most of those and failed at two others. Which instants fail moves when the instants move by a fraction of a picosecond.
 
 ## Fix
 
-A short run of the kick deck, stopped at the first kick and without the kick source, writes every node. Its waveform is the same as the kick runs' up to there, sample for sample. Each instant now has an operating point deck with every unheld node set to its transient level at that instant. That deck converges after one dynamic gmin stepping. The .noise deck then gets the solved operating point as its .nodeset, and its nine analyses converge without gmin stepping. At ff instant 2 now takes 2 s for the operating point and 2 s for the nine .noise runs, against 16 s with the transient's levels alone. Where the old deck converged, the spectra agree with it to 1e-13 at ff. At tt they moved by up to 1% at a node and instant, and the ring's white and flicker FM levels by 0.003% and 0.14%, which is within the decks' reltol of 2e-3.
+- A run of R0's kick deck stopped at the first kick writes every node. Up to there it is the kick run sample for sample, and the cycle starts at R0's mid-swing in the whole kick run, so the instants and held levels are exactly those of the earlier decks.
+- Each instant gets an operating point deck of its own. It starts from the transient's levels, then from those with the shunts, then from the filtered gates, then from those with the shunts, and the first that converges is used. The shunts add 1.6e-32 A^2/Hz of noise at a node against about 1e-22 A^2/Hz at a ring node.
+- The .noise deck gets the solved point as its .nodeset (with the shunts where the point needed them), and its nine analyses then converge at once. At ff one instant took 2 s for the point and 2 s for the nine .noise runs, against 16 s from the transient's levels alone.
+
+Where the earlier deck converged at ff, the spectra of the new one agree with it to 1e-13.
