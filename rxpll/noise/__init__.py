@@ -32,8 +32,8 @@ def sensitivity(setup, folder, band, fine, node, period):
 
 
 def held_point(setup, folder, band, fine, volts, name, title):
-    """The held circuit's operating point at one instant, every node included, and whether it
-    needed ring.SHUNT_OHMS at every node.
+    """The held circuit's operating point at one instant, every node included, whether it
+    needed ring.SHUNT_OHMS at every node, and the start it was found from.
 
     Newton starts from the transient's level at every unheld node, then, where gmin and source
     stepping end in NaN, with the shunts, then from the filtered gates alone, without and with
@@ -51,7 +51,7 @@ def held_point(setup, folder, band, fine, volts, name, title):
             if number == len(attempts) - 1:
                 raise
             continue
-        return dict(held, **ring.held_point(log, folder, deck_name)), shunt
+        return dict(held, **ring.held_point(log, folder, deck_name)), shunt, start
 
 
 def instant_noise(setup, folder, band, fine, volts, index):
@@ -63,17 +63,19 @@ def instant_noise(setup, folder, band, fine, volts, index):
     """
     name = f"noise_{index:02d}"
     title = f"band {band} fine {fine}, {setup.corner}"
-    start, shunt = held_point(setup, folder, band, fine, volts, name, f"rxpll ring held at instant {index}, {title}")
-    text, held = ring.noise_deck(setup, band, fine, start, name, shunt)
-    try:
-        spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, {title}", text), folder, name)
-    except spice.SimulationError:
-        # At ff a .noise deck can still lose the point it was given, and the shunts have found it
-        # again where that happened.
-        if shunt:
-            raise
-        text, held = ring.noise_deck(setup, band, fine, start, name, shunt=True)
-        spice.run(spice.deck(setup, f"rxpll ring noise at instant {index} with shunts, {title}", text), folder, name)
+    point, shunt, start = held_point(setup, folder, band, fine, volts, name,
+                                     f"rxpll ring held at instant {index}, {title}")
+    # At ff a .noise deck can still lose the point it was given. The shunts have found it again
+    # where that happened, and otherwise the deck starts as the operating point deck did.
+    tries = [(point, shunt)] + ([(point, True)] if not shunt else []) + [(start, shunt)]
+    for number, (guess, shunted) in enumerate(tries):
+        text, held = ring.noise_deck(setup, band, fine, guess, name, shunted)
+        try:
+            spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, {title}", text), folder, name)
+            break
+        except spice.SimulationError:
+            if number == len(tries) - 1:
+                raise
     found, frequency = {}, None
     for number, node in enumerate(held):
         raw = Path(folder) / f"{name}_{number}.raw"

@@ -15,6 +15,6 @@ No single start has found every instant at ff. Setting every unheld node to its 
 - A run of R0's kick deck stopped at the first kick writes every node. Up to there it is the kick run sample for sample, and the cycle starts at R0's mid-swing in the whole kick run, so the instants and held levels are exactly those of the earlier decks.
 - Each instant gets an operating point deck of its own. It starts from the transient's levels, then from those with the shunts, then from the filtered gates, then from those with the shunts, and the first that converges is used. The shunts add 1.6e-32 A²/Hz of noise at a node against about 1e-22 A²/Hz at a ring node.
 - The .noise deck gets the solved point as its .nodeset (with the shunts where the point needed them). Its nine analyses then converge at once at most instants (2 s for the point and 2 s for the nine .noise runs at instant 2 of the first run, against 16 s from the transient's levels alone). Where the earlier deck converged at ff, the spectra agree with it to 1e-13.
-- A .noise deck that still loses its point runs again with the shunts.
+- A .noise deck that still loses its point runs again with the shunts, and then from the start that found the point.
 
 This is not enough at ff. In the last run every instant found its operating point, but the .noise decks of instants 14 and 16 lost it again from the solved point, and instant 16 lost it with the shunts as well, so the bench failed. Still open: an operating point that .noise cannot lose, for example by holding the off band switches' capacitor nodes at their solved levels in the .noise deck, or a transient of the held circuit replayed from the kick run up to the instant.
