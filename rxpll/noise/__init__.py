@@ -31,16 +31,51 @@ def sensitivity(setup, folder, band, fine, node, period):
     return wave, position, shifts / ring.KICK_CHARGE[node], fitted
 
 
+def held_point(setup, folder, band, fine, volts, name, title):
+    """The held circuit's operating point at one instant, every node included, whether it
+    needed ring.SHUNT_OHMS at every node, and the start it was found from.
+
+    Newton starts from the transient's level at every unheld node, then, where gmin and source
+    stepping end in NaN, with the shunts, then from the filtered gates alone, without and with
+    the shunts. At ff each start fails at some instant where another passes.
+    """
+    held = {node: volts[node] for node in ring.HELD}
+    gates = dict(held, **{node: volts[node] for node in ("xdco.vb", "xdco.vd")})
+    attempts = [("", volts, False), ("_shunt", volts, True), ("_gates", gates, False), ("_gates_shunt", gates, True)]
+    for number, (suffix, start, shunt) in enumerate(attempts):
+        deck_name = f"{name}_op{suffix}"
+        try:
+            log = spice.run(spice.deck(setup, title, ring.held_point_deck(setup, band, fine, start, shunt)), folder,
+                            deck_name)
+        except spice.SimulationError:
+            if number == len(attempts) - 1:
+                raise
+            continue
+        return dict(held, **ring.held_point(log, folder, deck_name)), shunt, start
+
+
 def instant_noise(setup, folder, band, fine, volts, index):
     """Noise current spectra of the held nodes at one instant.
 
+    The held circuit's operating point is solved once, and the .noise deck starts from it.
     Returns (frequency, {node: (total, rest, {device: flicker level})}). Each raw file is about
     2 MB and there are 180 a corner, so it is removed once read.
     """
     name = f"noise_{index:02d}"
-    text, held = ring.noise_deck(setup, band, fine, volts, name)
-    spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, band {band} fine {fine}, {setup.corner}", text),
-              folder, name)
+    title = f"band {band} fine {fine}, {setup.corner}"
+    point, shunt, start = held_point(setup, folder, band, fine, volts, name,
+                                     f"rxpll ring held at instant {index}, {title}")
+    # At ff a .noise deck can still lose the point it was given. The shunts have found it again
+    # where that happened, and otherwise the deck starts as the operating point deck did.
+    tries = [(point, shunt)] + ([(point, True)] if not shunt else []) + [(start, shunt)]
+    for number, (guess, shunted) in enumerate(tries):
+        text, held = ring.noise_deck(setup, band, fine, guess, name, shunted)
+        try:
+            spice.run(spice.deck(setup, f"rxpll ring noise at instant {index}, {title}", text), folder, name)
+            break
+        except spice.SimulationError:
+            if number == len(tries) - 1:
+                raise
     found, frequency = {}, None
     for number, node in enumerate(held):
         raw = Path(folder) / f"{name}_{number}.raw"
@@ -51,27 +86,50 @@ def instant_noise(setup, folder, band, fine, volts, index):
     return frequency, found
 
 
-def measure(setup, folder, band, fine, workers=2):
-    """Every noise parameter of the ring, the bias path, the refbuf and the DTC at one corner."""
+def ring_start(setup, folder, band, fine):
+    """Operating points that seed the ring's decks, and the ring's period at the code."""
+    ring.seeds(setup, folder)
+    return ring.ring_period(setup, folder, band, fine)
+
+
+def measure(setup, folder, band, fine, workers=2, pool=None, start=None, edge_pool=None):
+    """Every noise parameter of the ring, the bias path, the refbuf and the DTC at one corner.
+
+    Each simulation is a job of pool (the edge decks of edge_pool where given), which may be
+    shared with other measurements, or of a pool of workers threads made here. start may be a
+    future of ring_start at the same folder and code, submitted earlier. The ring's kicks, its
+    .noise decks and the edge decks run side by side.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    ring.seeds(setup, folder)
-    period = ring.ring_period(setup, folder, band, fine)
+    if pool is None:
+        with ThreadPoolExecutor(max(1, int(workers))) as own:
+            return measure(setup, folder, band, fine, pool=own, start=start)
+    edge_pool = edge_pool or pool
 
-    with ThreadPoolExecutor(max(1, int(workers))) as pool:
+    # The ring's decks go first, because the kicks are the longest runs of the corner.
+    if start is None:
+        start = pool.submit(ring_start, setup, folder, band, fine)
+    with ThreadPoolExecutor(1) as side:
+        edge_job = side.submit(edges.measure_edges, setup, folder, edge_pool)
+        period = start.result()
+
         # impulse sensitivity of R0 and of the starved rail
         kicks = {node: pool.submit(sensitivity, setup, folder, band, fine, node, period)
                  for node in ("r0", ring.STARVED)}
-        wave, r0_position, r0_gain, fitted = kicks["r0"].result()
-        _, vr_position, vr_gain, _ = kicks[ring.STARVED].result()
 
-        # noise currents at instants of one cycle
-        instants, volts = ring.snapshots(wave, period, SNAPSHOT_START)
+        # noise currents at instants of one cycle, which begins at R0's mid-swing in the whole kick run
+        snapshot = pool.submit(ring.snapshot_run, setup, folder, band, fine, period)
+        wave, r0_position, r0_gain, fitted = kicks["r0"].result()
+        instants, volts = ring.snapshots(snapshot.result(), period, SNAPSHOT_START,
+                                         level=ring.mid_swing(wave, SNAPSHOT_START))
         jobs = [pool.submit(instant_noise, setup, folder, band, fine, {node: values[index]
                                                                         for node, values in volts.items()}, index)
                 for index in range(instants.size)]
+
+        _, vr_position, vr_gain, _ = kicks[ring.STARVED].result()
         noise = [job.result() for job in jobs]
-        edge_jitter = edges.measure_edges(setup, folder, pool)
+        edge_jitter = edge_job.result()
 
     frequency = noise[0][0]
     nodes = [f"r{k}" for k in range(ring.PHASES)]
