@@ -312,13 +312,17 @@ def test_ring_noise_deck_holds_the_ring_and_starts_the_rest(tmp_path):
     from rxpll import spice
     setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
     volts = {f"r{k}": 0.05 * k for k in range(ring.PHASES)}
-    volts.update({ring.STARVED: 0.48, "xdco.vb": 0.32, "xbuf3.b": 0.61})
+    volts.update({ring.STARVED: 0.48, "xdco.vb": 0.32, "xbuf3.c": 0.61})
+    volts.update({node: 0.01 * index for index, node in enumerate(ring.LATCHES)})
     text, held = ring.noise_deck(setup, 16, 111, volts, "noise_00")
     lines = text.split("\n")
     assert held == [f"r{k}" for k in range(ring.PHASES)] + [ring.STARVED]
     assert "vhold3 r3 0 dc 0.150000" in lines and "vhold8 xdco.vr 0 dc 0.480000" in lines
+    assert "vlatch7 xbuf3.b 0 dc 0.07" in lines and sum(line.startswith("vlatch") for line in lines) == 16
     start = [line for line in lines if line.startswith(".nodeset")]
-    assert start == [".nodeset v(xdco.vb)=0.32 v(xbuf3.b)=0.61"]
+    assert start == [".nodeset v(xdco.vb)=0.32 v(xbuf3.c)=0.61"]
+    with pytest.raises(spice.SimulationError):
+        ring.noise_deck(setup, 16, 111, {node: value for node, value in volts.items() if node != "xbuf5.a"}, "noise_00")
     assert sum(line.startswith("noise v(sense") for line in lines) == len(held)
 
 
@@ -333,6 +337,7 @@ def test_held_point_keeps_the_unheld_nodes(tmp_path):
     setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
     volts = {f"r{k}": 0.05 * k for k in range(ring.PHASES)}
     volts.update({ring.STARVED: 0.48, "xbuf3.b": 0.61})
+    volts.update({node: 0.3 for node in ring.LATCHES})
     lines = ring.held_point_deck(setup, 16, 111, volts).split("\n")
     assert "op" in lines and "print all" in lines and "vhold8 xdco.vr 0 dc 0.480000" in lines
     assert not any(line.startswith("noise ") for line in lines)
@@ -341,7 +346,7 @@ def test_held_point_keeps_the_unheld_nodes(tmp_path):
 def test_held_circuit_shunts_only_when_asked(tmp_path):
     from rxpll import spice
     setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
-    volts = {node: 0.3 for node in ring.HELD}
+    volts = {node: 0.3 for node in ring.HELD + ring.LATCHES}
     plain = ring.held_circuit(setup, 16, 111, volts).split("\n")
     shunted = ring.held_circuit(setup, 16, 111, volts, shunt=True).split("\n")
     assert ".options sparse" in plain and not any("rshunt" in line for line in plain)

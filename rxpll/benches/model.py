@@ -159,6 +159,7 @@ def figure(name, value, digits=3):
 
 def main():
     setup = spice.Setup.from_environment()
+    spice.background()
     frequency = runs.BANDWIDTH_FCW / parameters.REF_PERIOD
     clock = spice.cpu_seconds()
 

@@ -30,6 +30,12 @@ ISF_STEP = 2e-12
 
 INSTANTS = 20
 HELD = [f"r{k}" for k in range(PHASES)] + [STARVED]
+# Each phase buffer's input latch can sit near its crossing at a held instant, where the held
+# circuit has three operating points and Newton at ff found none. Holding both latch nodes at the
+# transient's levels moved the non-ring part of a ring node's noise by under 0.5 % at ff, and
+# the total by 3e-6.
+LATCHES = [f"xbuf{k}.{side}" for k in range(PHASES) for side in "ab"]
+LATCH = "vlatch{index} {node} 0 dc {volts:.9g}"
 # Off band switches leave their capacitor nodes with leakage as their only DC path. At some held
 # instants Newton needs this much to ground at every node, which adds 1.6e-32 A^2/Hz of noise
 # against 1e-22 A^2/Hz at a ring node.
@@ -229,13 +235,18 @@ rsense{index} sense{index} 0 1e6 noisy=0"""
 
 
 def held_circuit(setup, band, fine, volts, shunt=False):
-    """The fixture without its lane samplers, with the ring nodes and VR held at one instant.
+    """The fixture without its lane samplers, with the ring nodes, VR and the phase buffers'
+    latches held at one instant.
 
-    Each holding current is copied to a sense node, and every other node of volts goes on a
-    .nodeset line. With shunt set, every node has SHUNT_OHMS to ground.
+    Each holding current of a ring node or VR is copied to a sense node, and every other node of
+    volts goes on a .nodeset line. With shunt set, every node has SHUNT_OHMS to ground.
     """
-    holds = "\n".join(HOLD.format(index=index, node=node, volts=volts[node]) for index, node in enumerate(HELD))
-    others = {node: value for node, value in volts.items() if node not in HELD}
+    missing = [node for node in HELD + LATCHES if node not in volts]
+    if missing:
+        raise spice.SimulationError(f"the held instant has no level for {', '.join(missing[:3])}")
+    holds = "\n".join([HOLD.format(index=index, node=node, volts=volts[node]) for index, node in enumerate(HELD)]
+                      + [LATCH.format(index=index, node=node, volts=volts[node]) for index, node in enumerate(LATCHES)])
+    others = {node: value for node, value in volts.items() if node not in HELD + LATCHES}
     start = ".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in others.items()) if others else ""
     fixture = tuning.fixture(setup, band, fine, lanes=False).replace(tuning.SOLVER, "")
     fixture = fixture.replace("ikick 0 r0", "* ikick 0 r0")
