@@ -36,11 +36,11 @@ def held_point(setup, folder, band, fine, volts, name, title):
     needed ring.SHUNT_OHMS at every node, and the start it was found from.
 
     Newton starts from the transient's level at every unheld node, then, where gmin and source
-    stepping end in NaN, with the shunts, then from the filtered gates alone, without and with
+    stepping end in NaN, with the shunts, then from the filtered gates and the held latches alone, without and with
     the shunts. At ff each start fails at some instant where another passes.
     """
     held = {node: volts[node] for node in ring.HELD}
-    gates = dict(held, **{node: volts[node] for node in ("xdco.vb", "xdco.vd")})
+    gates = dict(held, **{node: volts[node] for node in ["xdco.vb", "xdco.vd"] + ring.LATCHES})
     attempts = [("", volts, False), ("_shunt", volts, True), ("_gates", gates, False), ("_gates_shunt", gates, True)]
     for number, (suffix, start, shunt) in enumerate(attempts):
         deck_name = f"{name}_op{suffix}"
