@@ -19,7 +19,7 @@ Noise currents at held instants
 
 A third run of R0's kick deck stops at the first kick and writes every node of the fixture. Up to there it is the kick run sample for sample. The cycle is the last whole cycle of R0 that begins after 0.4 ns and ends before the first kick, and it begins where R0 rises through the middle of its swing in the whole kick run. At 20 evenly spaced instants of that cycle we take the voltage of every node. For each instant a deck of the same fixture (without the lane samplers, whose tails have no DC path) holds R0 to R7 and VR with voltage sources at those values, and .noise gives the current noise in each holding source from 1 kHz to 1 GHz at four points a decade. A current-controlled voltage source copies each holding current to a sense node, because .noise only takes a voltage as its output, and its load resistor has ``noisy=0``. The decks use ``.options sparse``, because this ngspice's KLU breaks .noise.
 
-Each .noise solves the operating point again, nine times a deck, so the held circuit's operating point is solved once in a deck of its own and the .noise deck gets it as its .nodeset. Newton then converges at once. The operating point deck starts every unheld node (phase buffers, bias, code drivers, DCO internals) at its level in the transient at that instant. Where gmin and source stepping still end in NaN, it tries again with 1 TΩ from every node to ground, then from the two filtered gates alone, and then from those with the shunts. The capacitor nodes behind off band switches have only leakage as their DC path, and at ff some instants need the shunts. The .noise deck then keeps them too, and a .noise deck that loses its point runs again with them, and then from the start that found the point. They add 1.6e-32 A²/Hz at a node, against about 1e-22 A²/Hz at a ring node. At ff some instants still fail (see the failure note on the held operating point).
+Each .noise solves the operating point again, nine times a deck, so the held circuit's operating point is solved once in a deck of its own and the .noise deck gets it as its .nodeset. Newton then converges at once. The operating point deck starts every unheld node (phase buffers, bias, code drivers, DCO internals) at its level in the transient at that instant. Where gmin and source stepping still end in NaN, it tries again with 1 TΩ from every node to ground, then from the two filtered gates alone, and then from those with the shunts. The capacitor nodes behind off band switches have only leakage as their DC path, and at ff some instants need the shunts. The .noise deck then keeps them too, and a .noise deck that loses its point runs again with them, and then from the start that found the point. They add 1.6e-32 A²/Hz at a node, against about 1e-22 A²/Hz at a ring node. Both nodes of each phase buffer's input latch are held at their transient levels too, because a latch whose inputs sit near their crossing gives the held circuit three operating points, and at ff Newton then found none at some instants. The latches reach the ring nodes only through the buffers' input gates, and holding them moved a ring node's total noise current by 3e-6 at ff (see the failure note on the held operating point).
 
 For a ring node the spectrum is fitted as W + F/f up to 100 MHz, where the holding current starts to pick up capacitive terms. The flicker part is also read device by device from the 1/f contributions that .noise lists, because the NMOS and PMOS of a stage are separate sources that switch on at opposite halves of the cycle. For VR we keep only the noise of devices outside the ring stages, which is the bias cell, the starving device, the DAC and the two filter resistors. The ring transistors' noise is counted once, at the ring nodes.
 
