@@ -153,7 +153,7 @@ The starving filter of the DCO is now 1 MΩ and 15 pF (see ``doc/failures/dco-bi
      - 2389 s
      - 2374 s
 
-The ff run of this set was still in its noise measurement when this note was written; CI's run gives all three corners. The committed parameter sets in ``tests/cases/`` were made by the earlier runs below, with the 2 MΩ filter, which changes only their filter time constants and noise entries.
+The ff run of this set was still in its noise measurement when this note was written. The runs of the present bench below give all three corners. The committed parameter sets in ``tests/cases/`` were made by the earlier runs further down, with the 2 MΩ filter, which changes only their filter time constants and noise entries.
 
 Run time
 ~~~~~~~~
@@ -161,6 +161,35 @@ Run time
 The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (six by default). The DTC transfer is split into two decks of its own, which costs about 4% more CPU time than one long deck and halves its wall time. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The two kick runs are the longest runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
 
 A run of the bench at tt with four workers (``RXPLL_MODEL_WORKERS=4 signoff sim signoff/rxpll.toml model --corner tt``), on a machine shared with other benches, took 410 s of wall time and 1441 s of CPU time, 1354 s of it in block simulations. Its figures were the same as in the table above within their noise: 3.528 MHz, 2.884 ps, −69.37 dBc, 0.512 µs and 22.048 µs. The spur is sensitive to small changes of the noise. Rerunning the model stage on the tt parameters of the table with the ring's flicker or white level changed by 0.1% to 0.2% gave −69.62 to −70.60 dBc, against −70.30 dBc unchanged. The .noise decks of the 20 instants took 35 s of CPU time in that run, the two kick runs 313 s and the DTC decks 486 s. At ff the bench still fails on the held operating point of some instants.
+
+The ss and ff runs of the present bench, with the phase buffers' latches held in the .noise decks, were ``signoff sim signoff/rxpll.toml model --corner ss`` with four workers beside the ff run of the first try, and ``--corner ff`` with six workers beside a tt run of the planted fault. Their figures (model figures, schematic block fits) are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - ``bandwidth_mhz``
+     - 3.494
+     - 3.507
+   * - ``spur_dbc``
+     - −60.99
+     - −61.16
+   * - ``jitter_ps``
+     - 2.552
+     - 3.278
+   * - ``relock_us``
+     - 1.208
+     - 0.564
+   * - ``startup_us``
+     - 24.076
+     - 24.424
+   * - Wall time, CPU time
+     - about 11 min, 1447 s
+     - about 11 min, 1999 s
+
+At ff two of the 20 held instants needed a later start of their operating point deck (see the failure note on the held operating point), which costs about 100 s of CPU time each.
 
 First results, with the 2 MΩ filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -248,7 +277,7 @@ The jitter misses its limit at tt and ff, almost all of it from the bias path (6
 
 All three are over the 20 minutes the bench should take, because the noise measurement alone takes about 15 CPU minutes and the machine ran the other benches at the same time. With four workers the block simulations run twice as wide.
 
-The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of the DTC's bit-7 unit. A standalone check at tt measured the faulted DTC (INL 17.0 ps, bit 7 about 32 ps short) and put its curve into the tt parameters, which moved ``spur_dbc`` from −71.9 to −26.6 dBc (−26.7 without noise), so the spur row fails as it should. The whole fault has not been run through ``signoff run``: it is left out of the configuration for now, because its rerun of the model bench added about 25 minutes to a CI run of about 110 (see ``signoff/pending``).
+The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of the DTC's bit-7 unit. ``signoff run`` applies it to a copy and reruns the model bench for the project's row ``spur_typical``, the spur row at tt alone, so the fault costs one model bench and not three. A run of the bench at tt on a patched copy (``signoff sim signoff/rxpll.toml model --corner tt``, two workers) measured the faulted DTC at 17.0 ps of INL and printed ``spur_dbc = -26.67``, so the row fails as it should.
 
 Tests
 -----

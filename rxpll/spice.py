@@ -26,7 +26,9 @@ MEASURE_VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\
 
 
 # CI starts every bench at once, and the loop bench's two serial transients set its length. The
-# other benches run at this niceness, so they take the cores the loop bench leaves.
+# model bench, with its wide pool and long time limit, runs at this niceness, so it takes the
+# cores the loop bench leaves. The short block benches stay at normal priority, since at lower
+# priority the dtc bench at ff ran past its 30-minute limit in CI.
 BACKGROUND_NICENESS = 10
 
 

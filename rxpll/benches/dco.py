@@ -38,7 +38,6 @@ def startup(setup):
 
 def main():
     setup = spice.Setup.from_environment()
-    spice.background()
 
     # tuning table
     points = [(band, fine) for band in range(tuning.BANDS) for fine in (0, tuning.FINES - 1)]

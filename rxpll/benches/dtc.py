@@ -252,7 +252,6 @@ def write_csv(path, delays, inner, residual, measured):
 
 def main():
     setup = spice.Setup.from_environment()
-    spice.background()
 
     # Code 0, each coarse bit, every fine code, then full codes that check the sum
     coarse_codes = [1 << bit for bit in COARSE_BITS]

@@ -385,7 +385,6 @@ def write_csv(path, result):
 
 def main():
     setup = spice.Setup.from_environment()
-    spice.background()
     steps, clocks, stop = program()
     spice.run(deck(setup, "divider", steps, clocks, stop), setup.folder, "divider")
     timed = next((begin, end) for begin, end, name, _ in clocks if name == MAIN)

@@ -407,7 +407,6 @@ def write_csv(path, result):
 
 def main():
     setup = spice.Setup.from_environment()
-    spice.background()
     folder = setup.folder
     result = measure_all(setup, folder)
     found = result.thresholds

@@ -14,7 +14,7 @@ rxpll is a fractional-N digital PLL for the deserializer cluster of a switch chi
 
 ## Results
 
-Each figure names the run that made it. "CI" is the whole `signoff run` of `.ci/run` on a fresh clone at commit 221170e (the design as it stands, documents aside). "sim" is `signoff sim signoff/rxpll.toml BENCH --corner C` run alone during the same work, on the same design unless the row says otherwise. Schematic figures come from the kit's transistors with the stated wire loads (no layout is extracted). Model figures come from the edge-by-edge model whose parameters the model bench fits to schematic block simulations at the same corner.
+Each figure names the run that made it. "CI" is the whole `signoff run` of `.ci/run` on a fresh clone at commit b731638 (the design as it stands, documents aside). "sim" is `signoff sim signoff/rxpll.toml BENCH --corner C` run alone during the same work, on the same design unless the row says otherwise. Schematic figures come from the kit's transistors with the stated wire loads (no layout is extracted). Model figures come from the edge-by-edge model whose parameters the model bench fits to schematic block simulations at the same corner.
 
 ### Blocks (schematic)
 
@@ -43,32 +43,30 @@ The dtc figures at tt are from a standalone run made before the DCO's filter cha
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Settling run holds ±5 ps for its last 40 cycles, every division counted right, first correction of the right sign (lock_typical, lock) | 1 | 1 | 1 | 1 |
-| Supply power at 4.8 GHz, every analog block with the lane loads (power, tt) | at most 30 mW | 1.705 | 1.518 | 1.935 |
-| Start error of the settling run | | 25.1 ps | 30.9 ps | 20.8 ps |
-| Settling time to ±5 ps | | 84 ns | 84 ns | 76 ns |
-| Residual error over the last 40 cycles | | 3.22 ps | 4.71 ps | 2.52 ps |
-| Wrong divider counts in the transistor run at FCW 19.2 | 0 | 0 | 0 | 0 |
-| Extra START edges in the settling run | 0 | 0 | 0 | 0 |
-| Phase step of the transistor run | about 30 ps | −30.2 ps | −30.4 ps | −29.7 ps |
-| First FINE correction after the step | same sign as the step | −1.82 | −2.31 | −1.36 |
-| Model against transistors on the step (agreement) | at most 20 % | **93.5** | **85.2** | 12.3 |
+| Settling run holds ±5 ps for its last 40 cycles, every division counted right, first correction of the right sign (lock_typical, lock) | 1 | 1 | 1 | «L_LOCKED» |
+| Supply power at 4.8 GHz, every analog block with the lane loads (power, tt) | at most 30 mW | 1.704 | 1.518 | «L_POWER» |
+| Start error of the settling run | | 25.1 ps | 30.9 ps | «L_START» |
+| Settling time to ±5 ps | | 84 ns | 84 ns | «L_SETTLE» |
+| Residual error over the last 40 cycles | | 3.79 ps | 4.73 ps | «L_RESID» |
+| Wrong divider counts in the transistor run at FCW 19.2 | 0 | 0 | 0 | «L_COUNT» |
+| Extra START edges in the settling run | 0 | 0 | 0 | «L_EXTRA» |
+| Phase step of the transistor run | about 30 ps | −30.3 ps | −30.3 ps | «L_STEP» |
+| First FINE correction after the step | same sign as the step | −1.81 | −2.30 | «L_FIRST» |
+| Model against transistors on the step (agreement) | at most 20 % | 8.1 | 6.6 | «L_AGREE» |
 
-Every figure above comes from CI's loop bench at commit 221170e, which ran 110 settling cycles and 16 transistor cycles after the lead. The phase error stayed within 5 ps from cycle 19 to 21 after the enable at every corner, so the bench now runs 80 settling cycles and 15 transistor cycles, which the tt run at commit b1fcd5a (110 cycles, same settling trajectory) also supports. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim. The transistor run has every analog block on transistors. The bench took 69 to 72 minutes of wall time a corner in that CI run, with every other bench running beside it.
-
-By the tenth edge after the step the transistor loop at tt has corrected 6.9 ps and the model 12.1 ps, so the transistor loop's gain is near half the model's there and at ss. The agreement row stays in `signoff/pending` until that is explained.
+Every figure above comes from CI's loop bench. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim, for 70 cycles after the enable. The transistor run has every analog block on transistors, four open-loop cycles and 15 more after the loop closes, with the DTC stepping START by about 30 ps two cycles after the close. The agreement compares the two loops' moves from the edge before the step to the tenth edge after it, over the model's correction (see the failure note on the transistor run's start). The bench took 34.8, 31.8 and «L_WALL_FF» minutes of wall time at tt, ss and ff in that CI run, with every other bench running beside it.
 
 ### Model (model figures from schematic block fits)
 
-| Row | Limit | tt | ss | Run |
-|---|---|---|---|---|
-| Closed-loop bandwidth at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.53 | 3.49 | CI and sim, model |
-| Integrated jitter 10 kHz to 100 MHz at 4.625 GHz (jitter), estimate from simulated sensitivities and device noise | at most 5 ps (stretch 3.5) | 2.88 | 2.55 | CI and sim, model |
-| Fractional spur at 4.5078125 GHz after the LMS (spur) | at most −35 dBc (stretch −45) | −70.3 | −61.2 | CI and sim, model |
-| Relock after an integer/fractional switch, worst over the range (relock) | at most 2 µs | 0.51 | 1.21 | CI and sim, model |
-| Cold start to lock at 18.03125 (startup, stretch) | at most 30 µs | 22.0 | 24.1 | CI and sim, model |
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Closed-loop bandwidth at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.53 | 3.49 | 3.51 | CI, model |
+| Integrated jitter 10 kHz to 100 MHz at 4.625 GHz (jitter), estimate from simulated sensitivities and device noise | at most 5 ps (stretch 3.5) | 2.88 | 2.55 | 3.28 | CI, model |
+| Fractional spur at 4.5078125 GHz after the LMS (spur, and spur_typical at tt) | at most −35 dBc (stretch −45) | −70.3 | −61.0 | −61.2 | CI, model |
+| Relock after an integer/fractional switch, worst over the range (relock) | at most 2 µs | 0.51 | 1.21 | 0.56 | CI, model |
+| Cold start to lock at 18.03125 (startup, stretch) | at most 30 µs | 22.0 | 24.1 | 24.4 | CI, model |
 
-CI's model bench printed the same tt and ss figures as the standalone runs, which were `signoff sim signoff/rxpll.toml model` for all three corners at once, started at commit b1fcd5a. Their relock and start-up stage compiles the RTL when it starts, which was after the sequencer's band-walk fix (commit 2aa05c2). The ff column was finished neither in these runs nor in that CI run, where the model bench passed its 60-minute limit at ff (now 120, see `doc/failures/model-ci-timeout.md`); the first ff run, with the earlier 2 MΩ starving filter, gave 3.49 MHz and −63.3 dBc. `doc/model.rst` has the method and every run, and `doc/noise.rst` the noise sources.
+The model bench measured its blocks afresh at each corner in CI and took 1845, 1820 and 3113 s of CPU time at tt, ss and ff. At ff two of the ring's held instants needed later starts of their operating point. `doc/model.rst` has the method and every run, and `doc/noise.rst` the noise sources. The planted DTC capacitor fault (bit 7 at half its capacitor) reruns the model bench at tt for the row spur_typical, and CI's fault check «F_RESULT».
 
 ### Logic
 
@@ -77,7 +75,7 @@ CI's model bench printed the same tt and ss figures as the standalone runs, whic
 | Failed checks of the logic bench around the model (logic_bench) | 0 | 0 | CI, logic |
 | Outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | CI, logic |
 
-A bold figure misses its limit and stands in `signoff/pending` with its reason, as does every row of the specification that is not built yet (the phase-spacing and duty-cycle mismatch bench and the logic's flow). The DTC rows, the DCO start-up rows, the divider count and the retimer margins are the project's own rows, taken from the architecture's block targets. The planted DTC capacitor fault of the model is built but left out of CI for its time, as `signoff/pending` says.
+A bold figure misses its limit and stands in `signoff/pending` with its reason, as does every row of the specification that is not built yet (the phase-spacing and duty-cycle mismatch bench and the logic's flow). The DTC rows, the DCO start-up rows, the divider count, the retimer margins and spur_typical are the project's own rows, taken from the architecture's block targets.
 
 ## Set-up
 
@@ -90,7 +88,7 @@ make loop CORNER=tt         # the sign-off run of the closed loop on transistors
 make test                   # the project's tests (Python measurement code, model, RTL and the cocotb twin test)
 ```
 
-`make model CORNER=tt` measures every block at the typical corner, fits the model, and runs a cold start from reset to lock through the RTL in cocotb, the bandwidth, spur and jitter runs and the relock sweep. It takes about 15 to 30 minutes on 8 cores. `make loop CORNER=tt` is the transistor loop bench, about an hour at tt. `make test` needs the Python packages of `requirements.txt` (`pip install -r requirements.txt`). Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, dtc, mmd, model, loop and logic (the logic bench has no corner and runs on the model parameter sets in `tests/cases/`).
+`make model CORNER=tt` measures every block at the typical corner, fits the model, and runs a cold start from reset to lock through the RTL in cocotb, the bandwidth, spur and jitter runs and the relock sweep. It took 7 minutes of wall time with four workers on a shared 8-core machine. `make loop CORNER=tt` is the transistor loop bench, about 30 minutes at tt. `make test` needs the Python packages of `requirements.txt` (`pip install -r requirements.txt`). Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, dtc, mmd, model, loop and logic (the logic bench has no corner and runs on the model parameter sets in `tests/cases/`).
 
 ## Tools
 
