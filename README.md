@@ -14,7 +14,7 @@ rxpll is a fractional-N digital PLL for the deserializer cluster of a switch chi
 
 ## Results
 
-Each figure names the run that made it. "CI" is the whole `signoff run` of `.ci/run` on a fresh clone at commit b731638 (the design as it stands, documents aside). "sim" is `signoff sim signoff/rxpll.toml BENCH --corner C` run alone during the same work, on the same design unless the row says otherwise. Schematic figures come from the kit's transistors with the stated wire loads (no layout is extracted). Model figures come from the edge-by-edge model whose parameters the model bench fits to schematic block simulations at the same corner.
+Each figure names the run that made it. "CI" is the whole `signoff run` of `.ci/run` on a fresh clone at commit b731638, whose circuits, logic and benches are those of the design as it stands. That run ended in an error, because the dtc bench at ff, then run at lower priority, passed its 30-minute limit (see the failure note on the dtc time-out). The block benches now run at normal priority with a 60-minute limit, and every other figure of that run is given below. "sim" is `signoff sim signoff/rxpll.toml BENCH --corner C` run alone during the same work, on the same design unless the row says otherwise. Schematic figures come from the kit's transistors with the stated wire loads (no layout is extracted). Model figures come from the edge-by-edge model whose parameters the model bench fits to schematic block simulations at the same corner.
 
 ### Blocks (schematic)
 
@@ -30,31 +30,31 @@ Each figure names the run that made it. "CI" is the whole `signoff run` of `.ci/
 | TDC reversals (tdc_monotonic) | 0 | 0 | 0 | 0 | CI, tdc |
 | TDC clear after REF falls | 0.3 to 0.4 ns | 0.363 | 0.356 | 0.334 | CI, tdc |
 | STOP to SQ | | 30.6 ps | 43.1 ps | 22.5 ps | CI, tdc |
-| DTC step (dtc_step, ss) | at most 1.0 ps | 0.509 | 0.739 | 0.348 | sim at tt, CI at ss and ff, dtc |
-| DTC range (dtc_range, ff) | at least 280 ps | 521 | 756 | 356 | sim at tt, CI at ss and ff, dtc |
-| DTC INL after a straight-line fit (dtc_inl) | within 1.0 ps | 0.33 | 0.86 | **1.12** | sim at tt, CI at ss and ff, dtc |
-| Extra START edges a cycle (dtc_extra_edges) | 0 | 0 | 0 | 0 | sim at tt, CI at ss and ff, dtc |
-| Wrong divider counts, P toggled 011/100 at 4.8 GHz (mmd_counts) | 0 | 0 | 0 | 0 | CI at tt, first landing's CI at ss and ff, mmd (block unchanged) |
-| Retimer setup / hold (retimer_setup, retimer_hold) | at least 30 ps | 108 / 98 | 87 / 117 | 122 / 85 | CI at tt, first landing's CI at ss and ff, mmd (block unchanged) |
+| DTC step (dtc_step, ss) | at most 1.0 ps | 0.509 | 0.739 | 0.348 | CI at tt and ss, CI of commit 221170e at ff, dtc |
+| DTC range (dtc_range, ff) | at least 280 ps | 521 | 756 | 356 | CI at tt and ss, CI of commit 221170e at ff, dtc |
+| DTC INL after a straight-line fit (dtc_inl) | within 1.0 ps | 0.33 | 0.86 | **1.12** | CI at tt and ss, CI of commit 221170e at ff, dtc |
+| Extra START edges a cycle (dtc_extra_edges) | 0 | 0 | 0 | 0 | CI at tt and ss, CI of commit 221170e at ff, dtc |
+| Wrong divider counts, P toggled 011/100 at 4.8 GHz (mmd_counts) | 0 | 0 | 0 | 0 | CI, mmd |
+| Retimer setup / hold (retimer_setup, retimer_hold) | at least 30 ps | 108 / 98 | 87 / 117 | 122 / 85 | CI, mmd |
 
-The dtc figures at tt are from a standalone run made before the DCO's filter change, which does not touch the DTC or its bench.
+The DTC has not changed since commit 221170e, whose CI gave the ff column of the DTC rows. The model bench of the run named here measured the same INL at ff (1.117 ps).
 
 ### Loop on transistors (schematic)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Settling run holds ±5 ps for its last 40 cycles, every division counted right, first correction of the right sign (lock_typical, lock) | 1 | 1 | 1 | «L_LOCKED» |
-| Supply power at 4.8 GHz, every analog block with the lane loads (power, tt) | at most 30 mW | 1.704 | 1.518 | «L_POWER» |
-| Start error of the settling run | | 25.1 ps | 30.9 ps | «L_START» |
-| Settling time to ±5 ps | | 84 ns | 84 ns | «L_SETTLE» |
-| Residual error over the last 40 cycles | | 3.79 ps | 4.73 ps | «L_RESID» |
-| Wrong divider counts in the transistor run at FCW 19.2 | 0 | 0 | 0 | «L_COUNT» |
-| Extra START edges in the settling run | 0 | 0 | 0 | «L_EXTRA» |
-| Phase step of the transistor run | about 30 ps | −30.3 ps | −30.3 ps | «L_STEP» |
-| First FINE correction after the step | same sign as the step | −1.81 | −2.30 | «L_FIRST» |
-| Model against transistors on the step (agreement) | at most 20 % | 8.1 | 6.6 | «L_AGREE» |
+| Settling run holds ±5 ps for its last 40 cycles, every division counted right, first correction of the right sign (lock_typical, lock) | 1 | 1 | 1 | 1 |
+| Supply power at 4.8 GHz, every analog block with the lane loads (power, tt) | at most 30 mW | 1.704 | 1.518 | 1.934 |
+| Start error of the settling run | | 25.1 ps | 30.9 ps | 20.8 ps |
+| Settling time to ±5 ps | | 84 ns | 84 ns | 76 ns |
+| Residual error over the last 40 cycles | | 3.79 ps | 4.73 ps | 2.75 ps |
+| Wrong divider counts in the transistor run at FCW 19.2 | 0 | 0 | 0 | 0 |
+| Extra START edges in the settling run | 0 | 0 | 0 | 0 |
+| Phase step of the transistor run | about 30 ps | −30.3 ps | −30.3 ps | −30.4 ps |
+| First FINE correction after the step | same sign as the step | −1.81 | −2.30 | −1.48 |
+| Model against transistors on the step (agreement) | at most 20 % | 8.1 | 6.6 | 0.1 |
 
-Every figure above comes from CI's loop bench. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim, for 70 cycles after the enable. The transistor run has every analog block on transistors, four open-loop cycles and 15 more after the loop closes, with the DTC stepping START by about 30 ps two cycles after the close. The agreement compares the two loops' moves from the edge before the step to the tenth edge after it, over the model's correction (see the failure note on the transistor run's start). The bench took 34.8, 31.8 and «L_WALL_FF» minutes of wall time at tt, ss and ff in that CI run, with every other bench running beside it.
+Every figure above comes from CI's loop bench. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim, for 70 cycles after the enable. The transistor run has every analog block on transistors, four open-loop cycles and 15 more after the loop closes, with the DTC stepping START by about 30 ps two cycles after the close. The agreement compares the two loops' moves from the edge before the step to the tenth edge after it, over the model's correction (see the failure note on the transistor run's start). The bench took 34.8, 31.8 and 42.9 minutes of wall time at tt, ss and ff in that CI run, with every other bench running beside it.
 
 ### Model (model figures from schematic block fits)
 
@@ -66,7 +66,7 @@ Every figure above comes from CI's loop bench. The settling run uses the behavio
 | Relock after an integer/fractional switch, worst over the range (relock) | at most 2 µs | 0.51 | 1.21 | 0.56 | CI, model |
 | Cold start to lock at 18.03125 (startup, stretch) | at most 30 µs | 22.0 | 24.1 | 24.4 | CI, model |
 
-The model bench measured its blocks afresh at each corner in CI and took 1845, 1820 and 3113 s of CPU time at tt, ss and ff. At ff two of the ring's held instants needed later starts of their operating point. `doc/model.rst` has the method and every run, and `doc/noise.rst` the noise sources. The planted DTC capacitor fault (bit 7 at half its capacitor) reruns the model bench at tt for the row spur_typical, and CI's fault check «F_RESULT».
+The model bench measured its blocks afresh at each corner in CI and took 1845, 1820 and 3113 s of CPU time at tt, ss and ff. At ff two of the ring's held instants needed later starts of their operating point. `doc/model.rst` has the method and every run, and `doc/noise.rst` the noise sources. The planted DTC capacitor fault (bit 7 at half its capacitor) reruns the model bench at tt for the row spur_typical, and a standalone run of the model bench at tt on a patched copy printed −26.67 dBc, so the row fails as it should. CI's fault check was not reached in the run named here (see below).
 
 ### Logic
 
@@ -76,6 +76,8 @@ The model bench measured its blocks afresh at each corner in CI and took 1845, 1
 | Outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | CI, logic |
 
 A bold figure misses its limit and stands in `signoff/pending` with its reason, as does every row of the specification that is not built yet (the phase-spacing and duty-cycle mismatch bench and the logic's flow). The DTC rows, the DCO start-up rows, the divider count, the retimer margins and spur_typical are the project's own rows, taken from the architecture's block targets.
+
+In the run named here the spec check took 52 minutes of wall time on 8 cores, with the three loop benches at 32 to 43 minutes each, and 368 minutes of CPU time over the benches that finished. The fault check did not run, since the spec check had ended in an error, so that run does not show the whole CI inside 60 minutes.
 
 ## Set-up
 
