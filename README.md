@@ -77,7 +77,7 @@ The model bench measured its blocks afresh at each corner in CI and took 1845, 1
 
 A bold figure misses its limit and stands in `signoff/pending` with its reason, as does every row of the specification that is not built yet (the phase-spacing and duty-cycle mismatch bench and the logic's flow). The DTC rows, the DCO start-up rows, the divider count, the retimer margins and spur_typical are the project's own rows, taken from the architecture's block targets.
 
-In the run named here the spec check took 52 minutes of wall time on 8 cores, with the three loop benches at 32 to 43 minutes each, and 368 minutes of CPU time over the benches that finished. The fault check did not run, since the spec check had ended in an error, so that run does not show the whole CI inside 60 minutes.
+In the run named here the spec check took 52 minutes of wall time on 8 cores, with the three loop benches at 32 to 43 minutes each, and 368 minutes of CPU time over the benches that finished. The fault check did not run, since the spec check had ended in an error, so that run does not show the whole CI inside 60 minutes. The next fresh-clone CI run, of commit e12ba56 (block benches at normal priority), ended SIGNOFF OPEN with both planted faults caught, its spec check in 50 minutes and the whole run in 61 minutes 51 seconds, just over the 60 it should take.
 
 ## Set-up
 
