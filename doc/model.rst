@@ -158,7 +158,7 @@ The ff run of this set was still in its noise measurement when this note was wri
 Run time
 ~~~~~~~~
 
-The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (six by default). The DTC transfer is split into two decks of its own, which costs about 4% more CPU time than one long deck and halves its wall time. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The two kick runs are the longest runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
+The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default). In CI the bench runs at low priority beside the other benches, and a fault's rerun of it runs alone, where eight workers shorten it most. The DTC transfer is split into three decks of its own, each of which repeats the lead cycle, about 3% more CPU time a deck. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
 
 A run of the bench at tt with four workers (``RXPLL_MODEL_WORKERS=4 signoff sim signoff/rxpll.toml model --corner tt``), on a machine shared with other benches, took 410 s of wall time and 1441 s of CPU time, 1354 s of it in block simulations. Its figures were the same as in the table above within their noise: 3.528 MHz, 2.884 ps, −69.37 dBc, 0.512 µs and 22.048 µs. The spur is sensitive to small changes of the noise. Rerunning the model stage on the tt parameters of the table with the ring's flicker or white level changed by 0.1% to 0.2% gave −69.62 to −70.60 dBc, against −70.30 dBc unchanged. The .noise decks of the 20 instants took 35 s of CPU time in that run, the two kick runs 313 s and the DTC decks 486 s. At ff the bench still fails on the held operating point of some instants.
 

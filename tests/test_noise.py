@@ -269,6 +269,36 @@ def test_kick_source_puts_its_charge():
     assert np.diff(centres) == pytest.approx(np.full(ring.KICKS - 1, ring.SPACING * 216e-12))
 
 
+def test_kick_parts_visit_the_single_runs_points():
+    period = 216e-12
+    _, single = ring.kick_source("r0", period, 0.3e-15)
+    whole = np.sort(np.mod((single - ring.FIRST_KICK) / period, 1.0))
+    parts = [ring.kick_source("r0", period, 0.3e-15, part, 2)[1] for part in range(2)]
+    assert [centres.size for centres in parts] == [ring.KICKS // 2] * 2
+    assert parts[0] == pytest.approx(single[:ring.KICKS // 2])
+    # the second part starts half a cycle in, where kick 16 of the single run falls
+    assert parts[1][0] - ring.FIRST_KICK == pytest.approx(0.5 * period)
+    joined = np.sort(np.mod((np.concatenate(parts) - ring.FIRST_KICK) / period, 1.0))
+    assert joined == pytest.approx(whole, abs=1e-9)
+    assert np.unique(np.round(joined * ring.KICKS)).size == ring.KICKS
+    with pytest.raises(ValueError):
+        ring.kick_source("r0", period, 0.3e-15, 2, 2)
+    with pytest.raises(ValueError):
+        ring.kick_source("r0", period, 0.3e-15, 0, 5)
+
+
+def test_joined_parts_keep_every_kick_in_cycle_order():
+    from rxpll import noise
+    first = ("wave0", np.array([0.6, 0.1]), np.array([6.0, 1.0]), 210e-12)
+    second = ("wave1", np.array([0.35, 0.85]), np.array([3.5, 8.5]), 214e-12)
+    for parts in ([first, second], [second, first]):
+        wave, position, gain, fitted = noise.joined(parts)
+        assert position == pytest.approx([0.1, 0.35, 0.6, 0.85])
+        assert gain == pytest.approx([1.0, 3.5, 6.0, 8.5])
+        assert fitted == pytest.approx(212e-12)
+    assert noise.joined([first, second])[0] == "wave0"
+
+
 def test_edge_noise_deck_holds_or_drives_ref(tmp_path):
     from rxpll import spice
     setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")

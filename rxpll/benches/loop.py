@@ -22,9 +22,9 @@ REF_DELAY = 1e-9
 REF_EDGE = 21e-12
 FCW = 19.2
 ENABLE_CYCLE = 6
-# Settling runs of 80 and 110 cycles stayed within 5 ps from cycle 19 to 21 after the enable on at
-# every corner, so 70 cycles hold the 40-cycle window with 9 cycles to spare
-SETTLE_CYCLES = 70
+# Settling runs of 70, 80 and 110 cycles stayed within 5 ps from cycle 19 to 21 after the enable
+# on at every corner, so 64 cycles hold the 40-cycle window with 3 cycles to spare
+SETTLE_CYCLES = 64
 WINDOW = 5e-12
 LAST_CYCLES = 40
 BRIDGE_DELAY = 10e-12

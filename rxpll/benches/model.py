@@ -16,12 +16,13 @@ from rxpll import blocks, jobs, lock, measure, spice
 from rxpll.benches import dtc
 from rxpll.model import figures, fit, linear, parameters, runs
 
-# Parallel ngspice processes, and model runs after them
-WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "6"))
+# Parallel ngspice processes, and model runs after them. In CI the bench runs at low priority
+# beside the others, and a fault's rerun runs alone, where all eight cores shorten it.
+WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "8"))
 
 # The DTC transfer's codes run as this many decks side by side. Each added deck repeats the
-# lead cycle and the start from zero, about 4% more CPU time at two.
-DTC_PARTS = 2
+# lead cycle and the start from zero, about 3% more CPU time each.
+DTC_PARTS = 3
 
 # Three codes a band give the quadratic of every band
 TUNING_FINES = (0, 128, 255)

@@ -22,13 +22,23 @@ EDGE_START = 0.6e-9
 SNAPSHOT_START = 0.4e-9
 
 
-def sensitivity(setup, folder, band, fine, node, period):
-    """Kick positions (share of the cycle) and time shifts per charge (s/C) of one node."""
-    name = "kick_" + node.replace(".", "_")
-    wave, kicks = ring.kick_run(setup, folder, band, fine, node, period, name)
+def sensitivity(setup, folder, band, fine, node, period, part=0, parts=1):
+    """Kick positions (share of the cycle) and time shifts per charge (s/C) of one node, from one
+    part of its kicks."""
+    name = "kick_" + node.replace(".", "_") + (f"_part{part}" if parts > 1 else "")
+    wave, kicks = ring.kick_run(setup, folder, band, fine, node, period, name, part, parts)
     crossings = ring.node_crossings(wave["time"], [wave[f"v(r{k})"] for k in range(ring.PHASES)], EDGE_START)
     shifts, position, fitted = ring.phase_steps(crossings, kicks, period)
     return wave, position, shifts / ring.KICK_CHARGE[node], fitted
+
+
+def joined(parts):
+    """One node's sensitivity from its parts: the first part's waveform, every kick in cycle order,
+    and the mean fitted period."""
+    position = np.concatenate([part[1] for part in parts])
+    gain = np.concatenate([part[2] for part in parts])
+    order = np.argsort(position)
+    return parts[0][0], position[order], gain[order], float(np.mean([part[3] for part in parts]))
 
 
 def held_point(setup, folder, band, fine, volts, name, title):
@@ -115,19 +125,20 @@ def measure(setup, folder, band, fine, workers=2, pool=None, start=None, edge_po
         period = start.result()
 
         # impulse sensitivity of R0 and of the starved rail
-        kicks = {node: pool.submit(sensitivity, setup, folder, band, fine, node, period)
+        kicks = {node: [pool.submit(sensitivity, setup, folder, band, fine, node, period, part, ring.KICK_PARTS)
+                        for part in range(ring.KICK_PARTS)]
                  for node in ("r0", ring.STARVED)}
 
         # noise currents at instants of one cycle, which begins at R0's mid-swing in the whole kick run
         snapshot = pool.submit(ring.snapshot_run, setup, folder, band, fine, period)
-        wave, r0_position, r0_gain, fitted = kicks["r0"].result()
+        wave, r0_position, r0_gain, fitted = joined([job.result() for job in kicks["r0"]])
         instants, volts = ring.snapshots(snapshot.result(), period, SNAPSHOT_START,
                                          level=ring.mid_swing(wave, SNAPSHOT_START))
         jobs = [pool.submit(instant_noise, setup, folder, band, fine, {node: values[index]
                                                                         for node, values in volts.items()}, index)
                 for index in range(instants.size)]
 
-        _, vr_position, vr_gain, _ = kicks[ring.STARVED].result()
+        _, vr_position, vr_gain, _ = joined([job.result() for job in kicks[ring.STARVED]])
         noise = [job.result() for job in jobs]
         edge_jitter = edge_job.result()
 

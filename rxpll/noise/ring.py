@@ -20,6 +20,11 @@ FIRST_KICK = 1.0e-9
 # Kicks land 4 + 11/32 periods apart, so the 32 kicks visit 32 evenly spread points of the cycle.
 SPACING = 4 + 11 / 32
 
+# The kicks of one node run as this many decks side by side. Part p takes the kicks from
+# p * KICKS / KICK_PARTS on and starts them where the single run's cycle would have them, so
+# the parts together visit the same 32 points. Each added deck repeats the first nanosecond.
+KICK_PARTS = 2
+
 # The first crossings after a kick are skipped while the ring's amplitude recovers.
 RECOVERY = 1.5
 
@@ -47,10 +52,14 @@ def probes():
     return [f"v({STARVED})", "v(xdco.vb)", "v(xdco.vd)"]
 
 
-def kick_source(node, period, charge):
-    """A PWL current that puts charge on node KICKS times, and the kick centres."""
+def kick_source(node, period, charge, part=0, parts=1):
+    """A PWL current that puts charge on node, once for each kick of this part, and the kick centres."""
+    if not (int(parts) >= 1 and KICKS % int(parts) == 0 and 0 <= int(part) < int(parts)):
+        raise ValueError(f"part {part} of {parts} does not split {KICKS} kicks evenly")
+    count = KICKS // int(parts)
+    skipped = int(part) * count * SPACING
     peak = charge / KICK_WIDTH
-    centres = FIRST_KICK + np.arange(KICKS) * SPACING * period
+    centres = FIRST_KICK + (skipped - np.floor(skipped) + np.arange(count) * SPACING) * period
     points = ["0 0"]
     for centre in centres:
         start = centre - (KICK_WIDTH + KICK_EDGE) / 2
@@ -87,9 +96,9 @@ def ring_wave(folder, name, vectors, stop):
     return wave
 
 
-def kick_run(setup, folder, band, fine, node, period, name):
-    """One transient with KICKS charge kicks on node. Returns (waveform columns, kick centres)."""
-    source, centres = kick_source(node, period, KICK_CHARGE[node])
+def kick_run(setup, folder, band, fine, node, period, name, part=0, parts=1):
+    """One transient with one part of the charge kicks on node. Returns (waveform columns, kick centres)."""
+    source, centres = kick_source(node, period, KICK_CHARGE[node], part, parts)
     stop = centres[-1] + SPACING * period
     vectors = [f"v(r{k})" for k in range(PHASES)] + probes()
     text = ring_deck(setup, folder, band, fine, [source], stop, vectors, name,
