@@ -91,46 +91,74 @@ else
     fail "lint verilator: verilator not found"
 fi
 
-# Testbenches
+# Build of one testbench, when stale. A failed build leaves no binary and its log behind.
+binary_of() {
+    case "$1" in
+        icarus) echo "$build/icarus/$2.vvp" ;;
+        verilator) echo "$build/verilator/$2/$2" ;;
+    esac
+}
+
+compile() {
+    local simulator=$1 bench=$2
+    local inputs="$here/$bench.sv ${sources[$bench]}"
+    local log="$build/$simulator/$bench.log"
+    local binary
+    binary=$(binary_of "$simulator" "$bench")
+    stale "$binary" $inputs || return 0
+    rm -f "$binary"
+    case "$simulator" in
+        icarus)
+            # The RTL carries no timescale and inherits the testbench's without a warning.
+            iverilog -g2012 -Wall -Wno-timescale -o "$binary" $inputs > "$log.build" 2>&1
+            if [ $? -ne 0 ] || [ -s "$log.build" ]; then
+                rm -f "$binary"
+            fi
+            ;;
+        verilator)
+            # The behavioural models use computed delays, which may be zero.
+            verilator --binary -j 1 -Wno-ZERODLY --timescale 1ps/1fs \
+                --top-module "$bench" --Mdir "$build/verilator/$bench" -o "$bench" \
+                $inputs > "$log.build" 2>&1 || rm -f "$binary"
+            ;;
+    esac
+}
+
+# Testbenches are built side by side, because the Verilator builds take most of the time
+jobs=${RTL_JOBS:-$(nproc)}
 for simulator in $simulators; do
     mkdir -p "$build/$simulator"
     for bench in $benches; do
-        inputs="$here/$bench.sv ${sources[$bench]}"
+        case "$simulator" in
+            icarus|verilator) ;;
+            *) continue ;;
+        esac
+        while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
+            wait -n
+        done
+        compile "$simulator" "$bench" &
+    done
+done
+wait
+
+for simulator in $simulators; do
+    for bench in $benches; do
         log="$build/$simulator/$bench.log"
         case "$simulator" in
-            icarus)
-                # The RTL carries no timescale and inherits the testbench's without a warning.
-                binary="$build/icarus/$bench.vvp"
-                if stale "$binary" $inputs; then
-                    rm -f "$binary"
-                    iverilog -g2012 -Wall -Wno-timescale -o "$binary" $inputs > "$log.build" 2>&1
-                    if [ $? -ne 0 ] || [ -s "$log.build" ]; then
-                        rm -f "$binary"
-                        fail "icarus $bench (compile)" "$log.build"
-                        continue
-                    fi
-                fi
-                run=(vvp -n "$binary")
-                ;;
-            verilator)
-                binary="$build/verilator/$bench/$bench"
-                if stale "$binary" $inputs; then
-                    rm -f "$binary"
-                    # The behavioural models use computed delays, which may be zero.
-                    if ! verilator --binary -j 1 -Wno-ZERODLY --timescale 1ps/1fs \
-                            --top-module "$bench" --Mdir "$build/verilator/$bench" -o "$bench" \
-                            $inputs > "$log.build" 2>&1; then
-                        rm -f "$binary"
-                        fail "verilator $bench (compile)" "$log.build"
-                        continue
-                    fi
-                fi
-                run=("$binary")
-                ;;
+            icarus|verilator) ;;
             *)
                 fail "unknown simulator $simulator"
                 continue
                 ;;
+        esac
+        binary=$(binary_of "$simulator" "$bench")
+        if [ ! -e "$binary" ]; then
+            fail "$simulator $bench (compile)" "$log.build"
+            continue
+        fi
+        case "$simulator" in
+            icarus) run=(vvp -n "$binary") ;;
+            verilator) run=("$binary") ;;
         esac
         [ "$mode" = build ] && continue
         if "${run[@]}" > "$log" 2>&1 && clean_log "$log"; then
