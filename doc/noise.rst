@@ -6,7 +6,7 @@ The loop model draws its random jitter from five sources: white and flicker FM o
 Ring impulse sensitivity
 ------------------------
 
-We run the oscillator fixture of the dco bench (bias cell, DCO, eight phase buffers with their lane samplers) at the BAND and FINE nearest 4.625 GHz and kick one node with 32 charge pulses. Each pulse is a 4 ps trapezoid, and the pulses land 4 + 11/32 periods apart, so they visit 32 points spread over the cycle. R0 gets 0.3 fC a kick and the starved rail VR gets 1 fC, small enough that no kick moves the edges by more than a third of a picosecond. The two runs go in parallel.
+We run the oscillator fixture of the dco bench (bias cell, DCO, eight phase buffers with their lane samplers) at the BAND and FINE nearest 4.625 GHz and kick one node with 32 charge pulses. Each pulse is a 4 ps trapezoid, and the pulses land 4 + 11/32 periods apart, so they visit 32 points spread over the cycle. R0 gets 0.3 fC a kick and the starved rail VR gets 1 fC, small enough that no kick moves the edges by more than a third of a picosecond. Each node's kicks run as two decks of 16 side by side, the second starting half a cycle later, so the two visit the same 32 points, and the four decks run in parallel.
 
 The shift of each kick is read from every mid-swing crossing of all eight ring nodes, rising and falling, 16 edge trains in all. One least-squares fit gives each train its own offset, one period shared by all trains, and one step at each kick. Edges within 1.5 periods after a kick are left out while the amplitude recovers. A kick's position is its time after R0's rising crossing, as a share of the cycle.
 
@@ -17,7 +17,7 @@ At tt R0's sensitivity is largest, about −1050 fs/fC, just before its rising c
 Noise currents at held instants
 -------------------------------
 
-A third run of R0's kick deck stops at the first kick and writes every node of the fixture. Up to there it is the kick run sample for sample. The cycle is the last whole cycle of R0 that begins after 0.4 ns and ends before the first kick, and it begins where R0 rises through the middle of its swing in the whole kick run. At 20 evenly spaced instants of that cycle we take the voltage of every node. For each instant a deck of the same fixture (without the lane samplers, whose tails have no DC path) holds R0 to R7 and VR with voltage sources at those values, and .noise gives the current noise in each holding source from 1 kHz to 1 GHz at four points a decade. A current-controlled voltage source copies each holding current to a sense node, because .noise only takes a voltage as its output, and its load resistor has ``noisy=0``. The decks use ``.options sparse``, because this ngspice's KLU breaks .noise.
+One more run of R0's first kick deck stops at the first kick and writes every node of the fixture. Up to there it is the kick run sample for sample. The cycle is the last whole cycle of R0 that begins after 0.4 ns and ends before the first kick, and it begins where R0 rises through the middle of its swing in the whole kick run. At 20 evenly spaced instants of that cycle we take the voltage of every node. For each instant a deck of the same fixture (without the lane samplers, whose tails have no DC path) holds R0 to R7 and VR with voltage sources at those values, and .noise gives the current noise in each holding source from 1 kHz to 1 GHz at four points a decade. A current-controlled voltage source copies each holding current to a sense node, because .noise only takes a voltage as its output, and its load resistor has ``noisy=0``. The decks use ``.options sparse``, because this ngspice's KLU breaks .noise.
 
 Each .noise solves the operating point again, nine times a deck, so the held circuit's operating point is solved once in a deck of its own and the .noise deck gets it as its .nodeset. Newton then converges at once. The operating point deck starts every unheld node (phase buffers, bias, code drivers, DCO internals) at its level in the transient at that instant. Where gmin and source stepping still end in NaN, it tries again with 1 TΩ from every node to ground, then from the two filtered gates alone, and then from those with the shunts. The capacitor nodes behind off band switches have only leakage as their DC path, and at ff some instants need the shunts. The .noise deck then keeps them too, and a .noise deck that loses its point runs again with them, and then from the start that found the point. They add 1.6e-32 A²/Hz at a node, against about 1e-22 A²/Hz at a ring node. Both nodes of each phase buffer's input latch are held at their transient levels too, because a latch whose inputs sit near their crossing gives the held circuit three operating points, and at ff Newton then found none at some instants. The latches reach the ring nodes only through the buffers' input gates, and holding them moved a ring node's total noise current by 3e-6 at ff (see the failure note on the held operating point).
 
