@@ -87,8 +87,23 @@ def run(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
+    return _execute(path, path.name, folder, name)
+
+
+def run_deck(deck, folder, name):
+    """Run a deck file where it stands, with folder as the working directory, so that its
+    relative includes find the files written into folder first. Returns the log's text."""
+    deck = Path(deck).resolve()
+    if not deck.exists():
+        raise SimulationError(f"{deck} does not exist")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return _execute(folder / f"{name}.log", str(deck), folder, name)
+
+
+def _execute(path, argument, folder, name):
     # stdbuf keeps stderr from landing inside a printed number
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", argument], cwd=folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, errors="replace")
     (folder / f"{name}.log").write_text(done.stdout)
     if done.returncode != 0:

@@ -183,6 +183,16 @@ def transient(probes=(), stop=SETTLE + WINDOW, output="wave.txt"):
 SEEDS = {}
 
 
+def starting_points(setup, folder):
+    """Operating points at code 0 and with every bit set, which nodeset() combines for any code."""
+    folder = Path(folder)
+    key = (str(folder), setup.header, setup.netlist)
+    if key not in SEEDS:
+        SEEDS[key] = (operating_point(setup, folder, 0, 0, "seed_low"),
+                      operating_point(setup, folder, BANDS - 1, FINES - 1, "seed_high"))
+    return SEEDS[key]
+
+
 def run_points(setup, folder, points, probes=(), stop=SETTLE + WINDOW):
     """One deck per (band, fine), each transient from its own operating point.
 
@@ -193,11 +203,7 @@ def run_points(setup, folder, points, probes=(), stop=SETTLE + WINDOW):
     points = [(int(band), int(fine)) for band, fine in points]
     if not points:
         raise ValueError("no points to measure")
-    key = (str(folder), setup.header, setup.netlist)
-    if key not in SEEDS:
-        SEEDS[key] = (operating_point(setup, folder, 0, 0, "seed_low"),
-                      operating_point(setup, folder, BANDS - 1, FINES - 1, "seed_high"))
-    low, high = SEEDS[key]
+    low, high = starting_points(setup, folder)
     waves = {}
     for band, fine in points:
         name = point_name(band, fine)

@@ -1,0 +1,237 @@
+"""Phases bench: spacing and duty cycle of the eight phases at 4.8 GHz over 16 mismatch seeds."""
+
+import dataclasses
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rxpll import measure, phases, spice, tuning
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "phases" / "phases.sp"
+LIMITS = ROOT / "signoff" / "rxpll.limits.toml"
+
+TARGET = 4.8e9
+SEEDS = range(1, 17)
+WORKERS = 4
+
+# Mismatch moves the ring away from 4.8 GHz at the code found without it, mostly through the
+# bias current. Each seed is brought back by BAND and FINE, as the loop would do, and a run
+# counts once it is within this share.
+TOLERANCE = 0.01
+ATTEMPTS = 3
+
+# A short probe finds each seed's frequency at the code found without mismatch. The measured
+# runs take a finer step, because at 4 ps a spacing moved by up to 0.18 ps against a 1 ps run,
+# and at 3 ps by 0.04 ps. The ring has settled to within 0.003 ps by 0.25 ns, and the measured
+# window holds four periods at 4.75 GHz, so three whole periods at least.
+PROBE = {"tstep": 4e-12, "tstop": 0.6e-9}
+PROBE_START = 0.2e-9
+RUN = {"tstep": 3e-12, "tstop": 1.1e-9}
+START = 0.25e-9
+
+SEARCH_BANDS = (8, 16, 24)
+
+# The deck prints these devices' offsets. The IP's must be drawn and the fixture's must be zero.
+OFFSET = re.compile(r"(?m)^@n\.([\w.]+)\.n1\[delvtrand\]\s*=\s*(\S+)\s*$")
+IP_DEVICES = ("xbias.xna", "xdco.xstarve", "xdco.xst2.xnb", "xbuf0.xpa", "xbuf5.xno")
+FIXTURE_DEVICES = ("xlane3_1.xsampler.xtail", "xaux6.xn")
+
+
+@dataclasses.dataclass
+class Seed:
+    seed: int
+    band: int
+    fine: int
+    frequency: float
+    offsets: tuple
+    found: phases.Phases = None
+    note: str = ""
+    probe: float = float("nan")
+
+
+def limits(path=LIMITS):
+    """(spacing max in ps, duty min in %, duty max in %) from the specification's rows."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    try:
+        return float(rows["phase_spacing"]["max"]), float(rows["duty_low"]["min"]), float(rows["duty_high"]["max"])
+    except KeyError as error:
+        raise ValueError(f"{path}: no limit {error} for the phases rows") from None
+
+
+def nominal_tuning(setup, folder, pool):
+    """Tuning fit and the 4.8 GHz code, from a handful of decks without mismatch."""
+    tuning.starting_points(setup, folder)
+    table = {}
+
+    def measure_points(points):
+        for result in pool.map(lambda point: tuning.measure_tuning(setup, folder, [point]), points):
+            table.update(result)
+
+    # bands at mid-code, then FINE across the nearest band
+    measure_points([(band, phases.FINE_MID) for band in SEARCH_BANDS])
+    periods = [1 / table[(band, phases.FINE_MID)] for band in SEARCH_BANDS]
+    if np.any(np.diff(periods) >= 0):
+        raise spice.SimulationError("the ring does not speed up as BAND rises")
+    guess = int(round(np.interp(1 / TARGET, periods[::-1], SEARCH_BANDS[::-1])))
+    measure_points([(guess, fine) for fine in (0, phases.FINE_MID, phases.FINE_TOP) if (guess, fine) not in table])
+    fit = phases.Tuning(table, guess)
+
+    # one correction from the code's own frequency
+    band, fine, reached = fit.code(TARGET)
+    measure_points([(band, fine)])
+    band, fine, reached = fit.code(TARGET * fit.frequency(band, fine) / table[(band, fine)])
+    if not reached:
+        raise spice.SimulationError(f"no code reaches {TARGET / 1e9:g} GHz without mismatch")
+    if (band, fine) not in table:
+        measure_points([(band, fine)])
+    return fit, (band, fine), table
+
+
+def run_inc(setup, seed, band, fine, times, start_points):
+    levels = tuning.code_levels(band, fine, setup.vdd)
+    return "\n".join([
+        f".option seed={seed}",
+        f'.include "{setup.header}"',
+        f'.include "{setup.netlist}"',
+        ".param " + " ".join(f"level_{name}={level:g}" for name, level in levels.items()),
+        ".param " + " ".join(f"{name}={value:g}" for name, value in times.items()),
+        tuning.nodeset(band, fine, *start_points),
+    ]) + "\n"
+
+
+def offsets(log, folder):
+    values = {match[1].lower(): float(match[2]) for match in OFFSET.finditer(log)}
+    missing = [device for device in IP_DEVICES + FIXTURE_DEVICES if device not in values]
+    if missing:
+        raise spice.SimulationError(f"{folder}: no offset printed for {', '.join(missing)}")
+    if any(values[device] == 0 for device in IP_DEVICES):
+        raise spice.SimulationError(f"{folder}: mismatch is off in the IP")
+    if any(values[device] != 0 for device in FIXTURE_DEVICES):
+        raise spice.SimulationError(f"{folder}: mismatch reaches the fixture")
+    return tuple(values[device] for device in IP_DEVICES)
+
+
+def one_run(setup, seed, band, fine, times, start_points, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.inc").write_text(run_inc(setup, seed, band, fine, times, start_points))
+    log = spice.run_deck(DECK, folder, "phases")
+    wave = spice.read_table(folder / "phases.txt")
+    columns = [f"v(out{k})" for k in range(phases.PHASES)]
+    if any(column not in wave for column in ["time"] + columns):
+        raise spice.SimulationError(f"{folder}/phases.txt lacks an OUT column")
+    if wave["time"][-1] < 0.99 * times["tstop"]:
+        raise spice.SimulationError(f"{folder}/phases.txt ends at {wave['time'][-1]:.4g} s")
+    return offsets(log, folder), wave["time"], [wave[column] for column in columns]
+
+
+def seed_run(setup, seed, fit, code, start_points):
+    """One seed brought to 4.8 GHz and measured, or a Seed with a note saying why not."""
+    folder = setup.folder / f"seed{seed:02d}"
+    band, fine = code
+    drawn, time, waves = one_run(setup, seed, band, fine, PROBE, start_points, folder / "probe")
+    try:
+        frequency = tuning.phase_frequency(time, waves, start=PROBE_START)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"seed {seed} probe: {error}") from None
+
+    probe = frequency
+    for attempt in range(1, ATTEMPTS + 1):
+        band, fine, reached = fit.code(TARGET * fit.frequency(band, fine) / frequency)
+        if not reached:
+            return Seed(seed, band, fine, frequency, drawn, probe=probe,
+                        note=f"MISS, no code reaches {TARGET / 1e9:g} GHz")
+        again, time, waves = one_run(setup, seed, band, fine, RUN, start_points, folder / f"run{attempt}")
+        if again != drawn:
+            raise spice.SimulationError(f"seed {seed} drew other offsets in run {attempt} than in its probe")
+        try:
+            frequency = tuning.phase_frequency(time, waves, start=START)
+            if abs(frequency / TARGET - 1) <= TOLERANCE:
+                found = phases.measure_phases(time, waves, setup.vdd / 2, START)
+                return Seed(seed, band, fine, 1 / found.period, drawn, found, probe=probe)
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"seed {seed} run {attempt}: {error}") from None
+    return Seed(seed, band, fine, frequency, drawn, probe=probe, note=f"MISS, still off after {ATTEMPTS} runs")
+
+
+def misses(found, bounds):
+    spacing_max, duty_low, duty_high = bounds
+    names = []
+    if np.max(np.abs(found.spacing)) * 1e12 > spacing_max:
+        names.append("phase_spacing")
+    if np.min(found.duty) * 100 < duty_low:
+        names.append("duty_low")
+    if np.max(found.duty) * 100 > duty_high:
+        names.append("duty_high")
+    return names
+
+
+def seed_line(result, bounds):
+    head = (f"seed {result.seed:2d}: {result.probe / 1e9:.3f} GHz at first, BAND {result.band:2d} FINE {result.fine:3d} "
+            f"at {result.frequency / 1e9:.4f} GHz")
+    if result.found is None:
+        return f"{head}, {result.note}"
+    found = result.found
+    k = int(np.argmax(np.abs(found.spacing)))
+    low, high = int(np.argmin(found.duty)), int(np.argmax(found.duty))
+    text = (f"{head}, spacing {found.spacing[k] * 1e12:+.3f} ps (OUT{k} to OUT{(k + 1) % phases.PHASES}), "
+            f"duty {found.duty[low] * 100:.3f} % (OUT{low}) to {found.duty[high] * 100:.3f} % (OUT{high}), "
+            f"{found.cycles} periods")
+    missed = misses(found, bounds)
+    if missed:
+        text += f", MISS {' '.join(missed)}"
+    if result.note:
+        text += f", {result.note}"
+    return text
+
+
+def main():
+    setup = spice.Setup.from_environment()
+    bounds = limits()
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        folder = setup.folder / "tuning"
+        fit, code, table = nominal_tuning(setup, folder, pool)
+        start_points = tuning.starting_points(setup, folder)
+        print(f"without mismatch: BAND {code[0]} FINE {code[1]} runs at {table[code] / 1e9:.4f} GHz "
+              f"({len(table)} tuning decks)", flush=True)
+        jobs = [pool.submit(seed_run, setup, seed, fit, code, start_points) for seed in SEEDS]
+        results = [job.result() for job in jobs]
+
+    drawn = [result.offsets for result in results]
+    if len(set(drawn)) != len(drawn):
+        raise spice.SimulationError("two seeds drew the same offsets")
+    for result in results:
+        print(seed_line(result, bounds))
+
+    off = [str(result.seed) for result in results if result.note]
+    measured = {result.seed: result.found for result in results if not result.note}
+    if not measured:
+        raise spice.SimulationError(f"no seed was brought to {TARGET / 1e9:g} GHz")
+    worst = phases.worst(measured)
+    spacing, seed, k = worst["spacing"]
+    low, low_seed, low_phase = worst["duty_min"]
+    high, high_seed, high_phase = worst["duty_max"]
+    if off:
+        print(f"over the {len(measured)} seeds at {TARGET / 1e9:g} GHz: spacing error {spacing * 1e12:.4f} ps, "
+              f"duty {low * 100:.4f} to {high * 100:.4f} %")
+        raise spice.SimulationError(f"seeds {', '.join(off)} were not brought to {TARGET / 1e9:g} GHz")
+    print(f"worst spacing: seed {seed}, OUT{k} to OUT{(k + 1) % phases.PHASES}")
+    print(f"lowest duty: seed {low_seed}, OUT{low_phase}; highest duty: seed {high_seed}, OUT{high_phase}")
+    print(f"spacing_err_ps = {spacing * 1e12:.4f}")
+    print(f"duty_min_pct = {low * 100:.4f}")
+    print(f"duty_max_pct = {high * 100:.4f}")
+    spice.cpu_report("phases")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"bench phases failed: {error}", file=sys.stderr)
+        spice.cpu_report("phases")
+        sys.exit(1)

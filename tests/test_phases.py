@@ -1,0 +1,239 @@
+import numpy as np
+import pytest
+
+from rxpll import measure, phases, spice
+from rxpll.benches import phases as bench
+
+PERIOD = 1 / 4.8e9
+VDD = 0.7
+EDGE = 10e-12
+
+
+def trapezoid(time, first_rise, period, duty, edge=EDGE, high=VDD):
+    """Rail-to-rail clock whose mid-rail crossings fall exactly on first_rise + n * period
+    (rising) and those plus duty * period (falling)."""
+    phase = np.mod(time - first_rise + edge / 2, period)
+    high_time = duty * period
+    wave = np.where(phase < edge, phase / edge,
+                    np.where(phase < high_time, 1.0,
+                             np.where(phase < high_time + edge, 1 - (phase - high_time) / edge, 0.0)))
+    return high * wave
+
+
+def eight_phases(skew=None, duty=None, period=PERIOD, duration=1.4e-9, step=0.5e-12, order=range(8)):
+    time = np.arange(0.0, duration, step)
+    skew = np.zeros(8) if skew is None else np.asarray(skew, dtype=float)
+    duty = np.full(8, 0.5) if duty is None else np.asarray(duty, dtype=float)
+    waves = [trapezoid(time, 50e-12 + slot * period / 8 + skew[k], period, duty[k]) for k, slot in enumerate(order)]
+    return time, waves
+
+
+# spacing and duty
+
+def test_even_phases_have_no_error():
+    time, waves = eight_phases()
+    found = phases.measure_phases(time, waves, VDD / 2, 0.3e-9)
+    assert found.period == pytest.approx(PERIOD, rel=1e-6)
+    assert np.max(np.abs(found.spacing)) < 0.01e-12
+    assert found.duty == pytest.approx(np.full(8, 0.5), abs=1e-5)
+    assert found.cycles >= 4
+
+
+def test_a_late_phase_widens_the_gap_before_it_and_narrows_the_one_after():
+    skew = np.zeros(8)
+    skew[3] = 2e-12
+    time, waves = eight_phases(skew=skew)
+    found = phases.measure_phases(time, waves, VDD / 2, 0.3e-9)
+    expected = np.zeros(8)
+    expected[2], expected[3] = 2e-12, -2e-12
+    assert found.spacing == pytest.approx(expected, abs=0.01e-12)
+
+
+def test_the_last_pair_wraps_to_out0():
+    skew = np.zeros(8)
+    skew[0] = -1.5e-12
+    time, waves = eight_phases(skew=skew)
+    found = phases.measure_phases(time, waves, VDD / 2, 0.3e-9)
+    assert found.spacing[7] == pytest.approx(-1.5e-12, abs=0.01e-12)
+    assert found.spacing[0] == pytest.approx(1.5e-12, abs=0.01e-12)
+
+
+def test_spacing_errors_add_up_to_zero():
+    rng = np.random.default_rng(3)
+    time, waves = eight_phases(skew=rng.normal(0, 2e-12, 8))
+    found = phases.measure_phases(time, waves, VDD / 2, 0.3e-9)
+    assert abs(found.spacing.sum()) < 0.01e-12
+
+
+def test_duty_is_the_high_share_from_rising_to_falling_edge():
+    duty = np.full(8, 0.5)
+    duty[5], duty[1] = 0.48, 0.53
+    time, waves = eight_phases(duty=duty)
+    found = phases.measure_phases(time, waves, VDD / 2, 0.3e-9)
+    assert found.duty == pytest.approx(duty, abs=1e-5)
+    # Duty does not move the rising edges, so the spacing stays clean.
+    assert np.max(np.abs(found.spacing)) < 0.01e-12
+
+
+def test_swapped_phases_show_a_large_error():
+    order = [0, 2, 1, 3, 4, 5, 6, 7]
+    time, waves = eight_phases(order=order)
+    found = phases.measure_phases(time, waves, VDD / 2, 0.3e-9)
+    assert found.spacing[0] == pytest.approx(PERIOD / 8, abs=0.01e-12)
+    assert found.spacing[1] == pytest.approx(6 * PERIOD / 8, abs=0.01e-12)
+    assert found.spacing[2] == pytest.approx(PERIOD / 8, abs=0.01e-12)
+
+
+def test_an_early_window_is_refused_when_the_period_drifts():
+    time = np.arange(0.0, 1.4e-9, 0.5e-12)
+    # The phase runs 2 % slower over the run, so its period drifts.
+    stretched = time * (1 - 0.01 * time / 1.4e-9)
+    waves = [trapezoid(stretched, 50e-12 + k * PERIOD / 8, PERIOD, 0.5) for k in range(8)]
+    with pytest.raises(measure.MeasureError, match="drift"):
+        phases.measure_phases(time, waves, VDD / 2, 0.3e-9)
+
+
+@pytest.mark.parametrize("damage", ["seven", "nan", "flat", "short", "length", "glitch"])
+def test_missing_or_garbled_phases_fail(damage):
+    time, waves = eight_phases()
+    start = 0.3e-9
+    if damage == "seven":
+        waves = waves[:7]
+    elif damage == "nan":
+        waves[4] = waves[4].copy()
+        waves[4][1000] = np.nan
+    elif damage == "flat":
+        waves[2] = np.full_like(time, VDD / 4)
+    elif damage == "short":
+        start = 1.1e-9
+    elif damage == "length":
+        waves[6] = waves[6][:-5]
+    elif damage == "glitch":
+        waves[1] = waves[1].copy()
+        high = np.nonzero(waves[1] > 0.9 * VDD)[0]
+        middle = high[len(high) // 2]
+        waves[1][middle:middle + 4] = 0.0
+    with pytest.raises(measure.MeasureError):
+        phases.measure_phases(time, waves, VDD / 2, start)
+
+
+# worst over seeds
+
+def result(spacing_ps, duty):
+    return phases.Phases(PERIOD, np.asarray(spacing_ps) * 1e-12, np.asarray(duty), 4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_picks_the_largest_error_of_either_sign_and_the_duty_extremes(reverse):
+    first = result([1.5, -0.5, 0, 0, 0, 0, 0, -1.0], [0.50, 0.49, 0.51, 0.5, 0.5, 0.5, 0.5, 0.5])
+    second = result([0.2, 0, 0, -2.5, 2.3, 0, 0, 0], [0.50, 0.50, 0.50, 0.5, 0.5, 0.48, 0.52, 0.5])
+    seeds = [(3, first), (9, second)]
+    worst = phases.worst(dict(seeds[::-1] if reverse else seeds))
+    assert worst["spacing"][0] == pytest.approx(2.5e-12)
+    assert worst["spacing"][1:] == (9, 3)
+    assert worst["duty_min"] == (0.48, 9, 5)
+    assert worst["duty_max"] == (0.52, 9, 6)
+
+    first.duty[2] = 0.53
+    second.spacing[3] = -1.0e-12
+    worst = phases.worst(dict(seeds[::-1] if reverse else seeds))
+    assert worst["spacing"][1:] == (9, 4)
+    assert worst["duty_max"] == (0.53, 3, 2)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        phases.worst({})
+
+
+# code search
+
+def model(band, fine):
+    period = 260e-12 - 4e-12 * band
+    return (1 / period) * (1 + 0.0005 * (fine - 128))
+
+
+def model_table(bands=(8, 16, 24), slope_band=17):
+    table = {(band, 128): model(band, 128) for band in bands}
+    table.update({(slope_band, fine): model(slope_band, fine) for fine in (0, 128, 255)})
+    return table
+
+
+def test_the_fit_finds_the_code_of_a_known_ring():
+    fit = phases.Tuning(model_table(), 17)
+    assert fit.frequency(20, 200) == pytest.approx(model(20, 200), rel=1e-9)
+    assert fit.frequency(30, 10) == pytest.approx(model(30, 10), rel=1e-9)
+    band, fine, reached = fit.code(model(19, 140))
+    assert reached
+    assert fit.frequency(band, fine) == pytest.approx(model(19, 140), rel=3e-4)
+    assert abs(fine - 128) <= 12
+
+
+def test_a_target_out_of_range_gives_the_nearer_end():
+    fit = phases.Tuning(model_table(), 17)
+    assert fit.code(model(31, 255) * 1.05) == (31, 255, False)
+    assert fit.code(model(0, 0) * 0.95) == (0, 0, False)
+
+
+@pytest.mark.parametrize("damage", ["one band", "no slope", "falling", "nan"])
+def test_a_garbled_tuning_fails(damage):
+    table = model_table()
+    if damage == "one band":
+        table = {point: hz for point, hz in table.items() if point[0] == 17}
+    elif damage == "no slope":
+        del table[(17, 255)]
+    elif damage == "falling":
+        table[(24, 128)] = table[(8, 128)] / 2
+    elif damage == "nan":
+        table[(16, 128)] = np.nan
+    with pytest.raises(ValueError):
+        phases.Tuning(table, 17)
+
+
+# bench helpers
+
+def test_limits_come_from_the_specification():
+    assert bench.limits() == (4.0, 47.0, 53.0)
+
+
+def test_missing_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "phase_spacing"\nmax = 4\n')
+    with pytest.raises(ValueError):
+        bench.limits(path)
+
+
+LOG = """@n.xbias.xna.n1[delvtrand] = 2.5e-03
+@n.xdco.xstarve.n1[delvtrand] = 1.3e-03
+@n.xdco.xst2.xnb.n1[delvtrand] = -4.8e-04
+@n.xbuf0.xpa.n1[delvtrand] = -7.7e-03
+@n.xbuf5.xno.n1[delvtrand] = 9.4e-03
+@n.xlane3_1.xsampler.xtail.n1[delvtrand] = -0.0e+00
+@n.xaux6.xn.n1[delvtrand] = 0.0e+00
+"""
+
+
+def test_offsets_are_read_and_checked():
+    assert bench.offsets(LOG, "run") == (2.5e-3, 1.3e-3, -4.8e-4, -7.7e-3, 9.4e-3)
+    with pytest.raises(spice.SimulationError, match="no offset"):
+        bench.offsets(LOG.replace("xbuf0", "xbufx"), "run")
+    with pytest.raises(spice.SimulationError, match="off in the IP"):
+        bench.offsets(LOG.replace("= 1.3e-03", "= 0.0"), "run")
+    with pytest.raises(spice.SimulationError, match="fixture"):
+        bench.offsets(LOG.replace("= -0.0e+00", "= 1e-3"), "run")
+
+
+def test_a_seed_past_a_limit_is_listed_as_a_miss():
+    bounds = (4.0, 47.0, 53.0)
+    inside = result([3.9, 0, 0, 0, 0, 0, 0, -3.9], [0.471, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.529])
+    assert bench.misses(inside, bounds) == []
+    outside = result([0, 0, -4.1, 0, 0, 0, 0, 0], [0.469, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.531])
+    assert bench.misses(outside, bounds) == ["phase_spacing", "duty_low", "duty_high"]
+    line = bench.seed_line(bench.Seed(7, 17, 150, 4.8e9, (), outside), bounds)
+    assert "MISS phase_spacing duty_low duty_high" in line
+    assert "-4.100 ps (OUT2 to OUT3)" in line
+
+
+def test_a_missing_deck_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck(tmp_path / "none.sp", tmp_path, "none")

@@ -90,7 +90,7 @@ make loop CORNER=tt         # the sign-off run of the closed loop on transistors
 make test                   # the project's tests (Python measurement code, model, RTL and the cocotb twin test)
 ```
 
-`make model CORNER=tt` measures every block at the typical corner, fits the model, and runs a cold start from reset to lock through the RTL in cocotb, the bandwidth, spur and jitter runs and the relock sweep. It took 7 minutes of wall time with four workers on a shared 8-core machine. `make loop CORNER=tt` is the transistor loop bench, about 30 minutes at tt. `make test` needs the Python packages of `requirements.txt` (`pip install -r requirements.txt`). Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, dtc, mmd, model, loop and logic (the logic bench has no corner and runs on the model parameter sets in `tests/cases/`).
+`make model CORNER=tt` measures every block at the typical corner, fits the model, and runs a cold start from reset to lock through the RTL in cocotb, the bandwidth, spur and jitter runs and the relock sweep. It took 7 minutes of wall time with four workers on a shared 8-core machine. `make loop CORNER=tt` is the transistor loop bench, about 30 minutes at tt. `make test` needs the Python packages of `requirements.txt` (`pip install -r requirements.txt`). Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, dtc, mmd, phases, model, loop and logic (the logic bench has no corner and runs on the model parameter sets in `tests/cases/`).
 
 ## Tools
 
