@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/rxpll.toml
 BENCHES := dco tdc dtc mmd loop model logic
 
-.PHONY: all build test test-python test-rtl signoff lock pending plots model-cases $(BENCHES)
+.PHONY: all build test test-python test-rtl signoff lock pending plots model-cases crossings $(BENCHES)
 
 all: test
 
@@ -40,3 +40,8 @@ plots:
 # parameter sets of the model bench's last runs at tt, ss and ff, kept as test inputs
 model-cases:
 	$(PYTHON) -m rxpll.model.cases build/signoff/rxpll.sim.model/spec/model tests/cases
+
+# block benches at the crossings of the corner ranges, two runs at a time, outside CI
+crossings:
+	$(PYTHON) tools/crossings.py run
+	$(PYTHON) tools/crossings.py table
