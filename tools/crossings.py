@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +25,9 @@ BENCHES = ("dco", "tdc", "mmd")
 BEGIN = ".. begin of the table made by tools/crossings.py"
 END = ".. end of the table made by tools/crossings.py"
 
-ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>.*) \((?P<limit>[^()]*)\) at (?P<where>.+)$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.*)$")
+JUDGED = re.compile(r"^(?P<value>.*) \((?P<limit>[^()]*)\) at (?P<where>.+)$")
+UNMEASURED = "not measured"
 FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 CPU = re.compile(r"^CPU time of bench \w+: (?P<seconds>[\d.]+) s$")
 
@@ -129,7 +132,15 @@ def parse_output(text):
             match = ROW.match(line)
             if not match:
                 raise CrossingError(f"unparsed row line: {line}")
-            rows.append(match.groupdict())
+            row = {"row": match["row"], "status": match["status"], "value": None, "limit": None,
+                   "reason": None}
+            if match["status"] == UNMEASURED:
+                row["reason"] = match["rest"]
+            elif judged := JUDGED.match(match["rest"]):
+                row.update(value=judged["value"], limit=judged["limit"])
+            else:
+                raise CrossingError(f"unparsed row line: {line}")
+            rows.append(row)
         elif match := FIGURE.match(line):
             if match["name"] in figures:
                 raise CrossingError(f"figure {match['name']} printed twice")
@@ -150,6 +161,26 @@ def cause(text):
     return found[-3:]
 
 
+def check_header(text, crossing):
+    """Raise unless a run's header holds the crossing's corner and every value set with --at."""
+    lines = text.split("\n")
+    if not lines or not lines[0].startswith(f"* {crossing.corner} "):
+        raise CrossingError(f"the header is not of corner {crossing.corner}: {lines[0] if lines else ''}")
+    found = {}
+    for line in lines:
+        if match := re.match(r"^\.temp\s+(\S+)\s*$", line):
+            found["temp"] = match[1]
+        elif match := re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line):
+            found[match[1]] = match[2]
+    for key, value in crossing.at:
+        try:
+            same = key in found and float(found[key]) == float(value)
+        except ValueError:
+            same = False
+        if not same:
+            raise CrossingError(f"the header sets {key} to {found.get(key, 'nothing')}, not {value}")
+
+
 def read_run(crossing, bench):
     base = RUNS / crossing.name
     paths = [base / f"{bench}.json", base / f"{bench}.out"]
@@ -162,13 +193,57 @@ def read_run(crossing, bench):
     logs = sorted((base / bench / "spec" / bench).glob("*/command.log"))
     if len(logs) != 1:
         raise CrossingError(f"{base / bench} holds {len(logs)} bench logs, not one")
+    check_header((logs[0].parent / "header.spice").read_text(), crossing)
     log = logs[0].read_text(errors="replace")
-    rows, _, _ = parse_output(paths[1].read_text(errors="replace"))
+    output = paths[1].read_text(errors="replace")
+    rows, _, _ = parse_output(output)
     _, figures, cpu = parse_output(log)
-    record.update(rows=rows, figures=figures, bench_cpu_s=cpu, cause=cause(log) if record["exit"] else [])
+
+    # a bench that failed, exited non-zero or was killed before its CPU report
+    told = [line for line in output.split("\n") if f"the command of bench {bench} " in line]
+    stopped = re.search(rf"(?m)^bench {bench} failed", log) or told or cpu is None
+    record.update(rows=rows, figures=figures, bench_cpu_s=cpu,
+                  cause=(cause(log) or told[:1] or ["no line names a cause"]) if stopped else [])
     if record["exit"] == 0 and not rows:
         raise CrossingError(f"{paths[1]}: the run passed but signoff judged no row")
     return record
+
+
+def load_rows(config=ROOT / CONFIG):
+    """Every [[spec]] row of the configuration and the files it includes, by name."""
+    rows, pending = {}, [Path(config)]
+    while pending:
+        path = pending.pop()
+        data = tomllib.loads(path.read_text())
+        for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+            pending.append(ROOT / name)
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "max" in spec:
+        return f"at most {spec['max']:g}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    raise CrossingError(f"row {spec['name']} has no limit")
+
+
+def entry(row, spec, corner):
+    """Text of one row at one crossing, and whether it counts as missed."""
+    if corner not in spec.get("corners", [corner]):
+        return f"not judged ({', '.join(spec['corners'])} only)", False
+    if row is None:
+        return "**no line**", True
+    if row["status"] == UNMEASURED:
+        return "**not measured**", True
+    if met(row["status"]):
+        return f"{row['value']}, met", False
+    return f"**{row['value']}, {row['status'].split(' on ')[0]}**", True
 
 
 def cell(text):
@@ -194,35 +269,47 @@ def number(value):
     return f"{value:g}"
 
 
-def table(records):
+def table(records, specs):
     """The generated part of the document."""
-    out = [BEGIN, "", "The part of this page from here to the end of the notes is generated by "
-           "``python3 tools/crossings.py table`` (``make crossings``) from the runs in ``build/crossings``. "
-           "Every figure is from the schematic on the kit's transistors with the stated wire loads.", ""]
+    out = [BEGIN, "", "The rest of this page is generated by ``python3 tools/crossings.py table`` "
+           "(``make crossings``) from the runs in ``build/crossings``. Every figure is from the schematic "
+           "on the kit's transistors with the stated wire loads.", ""]
 
     out += ["Crossings", "---------", ""]
     out += list_table(("Crossing", "Corner", "Set with --at", "Meaning"),
                       [(crossing.name, crossing.corner, crossing.setting(), crossing.title) for crossing in CROSSINGS])
     out.append("")
 
-    out += ["Rows", "----", ""]
-    lines, missed = [], 0
-    for crossing in CROSSINGS:
-        for bench in BENCHES:
-            record = records[crossing.name, bench]
-            if record["exit"] and not record["rows"]:
-                lines.append((crossing.name, bench, "every row", " ", "no figure", "**stopped**",
-                              run_label(crossing, bench)))
-                missed += 1
-            for row in record["rows"]:
-                good = met(row["status"])
-                missed += not good
-                verdict = "met" if good else f"**{row['status']}**"
-                lines.append((crossing.name, bench, row["row"], row["limit"], row["value"], verdict,
-                              run_label(crossing, bench)))
-    out += list_table(("Crossing", "Bench", "Row", "Limit", "Figure", "Result", "Run"), lines)
-    out += ["", f"{missed} of {len(lines)} entries miss their limit or have no figure." if missed
-            else f"Every one of the {len(lines)} entries meets its limit.", ""]
+    out += ["Rows", "----", "",
+            "Each column is one run, named in the last line and listed under Runs. A figure in bold misses "
+            "its limit or was not measured. A row that the configuration holds at fewer corners is not judged "
+            "at a crossing of another corner.", ""]
+    missed, entries = 0, 0
+    for bench in BENCHES:
+        names = []
+        for crossing in CROSSINGS:
+            for row in records[crossing.name, bench]["rows"]:
+                if row["row"] not in names:
+                    names.append(row["row"])
+        if not names:
+            raise CrossingError(f"no run of bench {bench} names a row")
+        lines = []
+        for name in names:
+            if name not in specs:
+                raise CrossingError(f"row {name} is not in the configuration")
+            line = [f"{name}", limit_text(specs[name])]
+            for crossing in CROSSINGS:
+                found = [row for row in records[crossing.name, bench]["rows"] if row["row"] == name]
+                text, bad = entry(found[0] if found else None, specs[name], crossing.corner)
+                line.append(text)
+                missed += bad
+                entries += not text.startswith("not judged")
+            lines.append(line)
+        lines.append(["Run", " ", *(run_label(crossing, bench) for crossing in CROSSINGS)])
+        out += [f"Bench {bench}:", ""]
+        out += list_table(("Row", "Limit", *(crossing.name for crossing in CROSSINGS)), lines) + [""]
+    out += [f"{missed} of the {entries} judged entries miss their limit or have no figure." if missed
+            else f"Every one of the {entries} judged entries meets its limit.", ""]
 
     out += ["Other figures", "-------------", "",
             "No row judges these figures. They are printed by the same runs.", ""]
@@ -239,22 +326,22 @@ def table(records):
     for crossing in CROSSINGS:
         for bench in BENCHES:
             record = records[crossing.name, bench]
-            cpu = f"{record['cpu_s']:.0f}"
             lines.append((run_label(crossing, bench), f"``{record['command']}``", record["commit"][:12],
-                          str(record["exit"]), f"{record['wall_s']:.0f}", cpu))
+                          str(record["exit"]), f"{record['wall_s']:.0f}", f"{record['cpu_s']:.0f}"))
     out += list_table(("Run", "Command line", "Commit", "Exit", "Wall (s)", "CPU (s)"), lines, (12, 58, 12, 5, 7, 6))
     out += ["", "CPU time is that of the whole run, every ngspice process included. Two runs shared the machine "
-            "at a time, each with one ngspice thread.", ""]
+            "at a time, each with one ngspice thread. signoff exits with 1 when a row is missed or not measured, and "
+            "``--corner`` also judges the rows held at tt alone at the corner it names, where the dco bench does "
+            "not print them.", ""]
 
     stopped = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES
-               if records[crossing.name, bench]["exit"]]
-    out += ["Runs that stopped", "-----------------", ""]
+               if records[crossing.name, bench]["cause"]]
+    out += ["Benches that stopped", "--------------------", ""]
     if not stopped:
-        out += ["Every run finished with exit code 0.", ""]
+        out += ["Every bench ran to its end.", ""]
     for crossing, bench in stopped:
-        record = records[crossing.name, bench]
-        out.append(f"``{run_label(crossing, bench)}`` ended with exit code {record['exit']}. Its log says:")
-        out += ["", "::", ""] + [f"   {line}" for line in record["cause"] or ["(no line of the log names a cause)"]]
+        out.append(f"The bench of run ``{run_label(crossing, bench)}`` stopped. Its log says:")
+        out += ["", "::", ""] + [f"   {line}" for line in records[crossing.name, bench]["cause"]]
         out.append("")
     out.append(END)
     return "\n".join(out) + "\n"
@@ -274,7 +361,7 @@ def write_table(path):
     commits = {record["commit"] for record in records.values()}
     if len(commits) != 1:
         raise CrossingError(f"the runs come from {len(commits)} commits: {', '.join(sorted(commits))}")
-    path.write_text(splice(path.read_text(), table(records)))
+    path.write_text(splice(path.read_text(), table(records, load_rows())))
     print(f"table of {len(records)} runs written into {path}")
 
 
