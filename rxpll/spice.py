@@ -81,6 +81,11 @@ def errors(log):
     return [line.strip() for line in log.split("\n") if FATAL.search(line)]
 
 
+def analysed(log):
+    """Whether a log shows an analysis that ran to its end or to a stop condition of the deck."""
+    return any(mark in log for mark in ("No. of Data Rows", "Measurements for", "condition met: stop"))
+
+
 def run(text, folder, name):
     """Run a deck in folder. Returns the log's text, or raises SimulationError."""
     folder = Path(folder)
@@ -95,7 +100,7 @@ def run(text, folder, name):
         raise SimulationError(f"{path}: ngspice exit code {done.returncode}")
     if found := errors(done.stdout):
         raise SimulationError(f"{path}: {found[0]}")
-    if "No. of Data Rows" not in done.stdout and "Measurements for" not in done.stdout:
+    if not analysed(done.stdout):
         raise SimulationError(f"{path}: the deck ran no analysis")
     return done.stdout
 

@@ -30,6 +30,13 @@ def test_aborts_are_errors():
     assert not spice.errors(LOG)
 
 
+def test_an_analysis_ends_at_its_last_row_or_at_a_stop_condition():
+    assert spice.analysed("No. of Data Rows : 470\nNote: Simulation executed from .control section")
+    assert spice.analysed(LOG)
+    assert spice.analysed("1 : condition met: stop  when v(done) > 0.85")
+    assert not spice.analysed("Circuit: * TDC conversion\nNote: Simulation executed from .control section")
+
+
 def test_read_table(tmp_path):
     path = tmp_path / "a.txt"
     path.write_text(" time v(a) v(b)\n 0 0.1 0.2\n 1e-12 0.3 0.4\n")

@@ -28,6 +28,7 @@ Each figure names the run that made it. "CI" is the whole `signoff run` of `.ci/
 | Bias gate jump when BYPASS falls (bias_jump) | at most 1 % | 0.045 | | | CI, dco, tt only |
 | TDC step (tdc_step) | 1.5 to 4.5 ps | 2.961 | 3.927 | 2.356 | CI, tdc |
 | TDC reversals (tdc_monotonic) | 0 | 0 | 0 | 0 | CI, tdc |
+| TDC reversals under mismatch, worst of seeds 1 to 8 (tdc_monotonic_mismatch, stretch) | 0 | 3 | 3 | 2 | sim, tdc_mismatch |
 | TDC clear after REF falls | 0.3 to 0.4 ns | 0.363 | 0.356 | 0.334 | CI, tdc |
 | STOP to SQ | | 30.6 ps | 43.1 ps | 22.5 ps | CI, tdc |
 | DTC step (dtc_step, ss) | at most 1.0 ps | 0.509 | 0.739 | 0.348 | CI at tt and ss, CI of commit 221170e at ff, dtc |
@@ -36,6 +37,8 @@ Each figure names the run that made it. "CI" is the whole `signoff run` of `.ci/
 | Extra START edges a cycle (dtc_extra_edges) | 0 | 0 | 0 | 0 | CI at tt and ss, CI of commit 221170e at ff, dtc |
 | Wrong divider counts, P toggled 011/100 at 4.8 GHz (mmd_counts) | 0 | 0 | 0 | 0 | CI, mmd |
 | Retimer setup / hold (retimer_setup, retimer_hold) | at least 30 ps | 108 / 98 | 87 / 117 | 122 / 85 | CI, mmd |
+
+The TDC misses its stretch row under mismatch at every corner, with one to three reversals in every seed except seed 8 at ff (see the design note "TDC under mismatch"). A stretch row gates nothing.
 
 The DTC has not changed since commit 221170e, whose CI gave the ff column of the DTC rows. The model bench of the run named here measured the same INL at ff (1.117 ps).
 
@@ -90,7 +93,7 @@ make loop CORNER=tt         # the sign-off run of the closed loop on transistors
 make test                   # the project's tests (Python measurement code, model, RTL and the cocotb twin test)
 ```
 
-`make model CORNER=tt` measures every block at the typical corner, fits the model, and runs a cold start from reset to lock through the RTL in cocotb, the bandwidth, spur and jitter runs and the relock sweep. It took 7 minutes of wall time with four workers on a shared 8-core machine. `make loop CORNER=tt` is the transistor loop bench, about 30 minutes at tt. `make test` needs the Python packages of `requirements.txt` (`pip install -r requirements.txt`). Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, dtc, mmd, model, loop and logic (the logic bench has no corner and runs on the model parameter sets in `tests/cases/`).
+`make model CORNER=tt` measures every block at the typical corner, fits the model, and runs a cold start from reset to lock through the RTL in cocotb, the bandwidth, spur and jitter runs and the relock sweep. It took 7 minutes of wall time with four workers on a shared 8-core machine. `make loop CORNER=tt` is the transistor loop bench, about 30 minutes at tt. `make test` needs the Python packages of `requirements.txt` (`pip install -r requirements.txt`). Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, tdc_mismatch, dtc, mmd, model, loop and logic (the logic bench has no corner and runs on the model parameter sets in `tests/cases/`).
 
 ## Tools
 
