@@ -57,7 +57,7 @@ The DTC has not changed since commit 221170e, whose CI gave the ff column of the
 | First FINE correction after the step | same sign as the step | −1.81 | −2.30 | −1.48 |
 | Model against transistors on the step (agreement) | at most 20 % | 8.1 | 6.6 | 0.1 |
 
-Every figure above comes from CI's loop bench. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim, for 70 cycles after the enable. The transistor run has every analog block on transistors, four open-loop cycles and 15 more after the loop closes, with the DTC stepping START by about 30 ps two cycles after the close. The agreement compares the two loops' moves from the edge before the step to the tenth edge after it, over the model's correction (see the failure note on the transistor run's start). The bench took 34.8, 31.8 and 42.9 minutes of wall time at tt, ss and ff in that CI run, with every other bench running beside it.
+Every figure above comes from CI's loop bench. The settling run uses the behavioural oscillator and divider fitted to the corner's benches, with transistor refbuf, DTC and TDC and the RTL in d_cosim, for 70 cycles after the enable in the run named here. The bench now stops after 64, which cuts the same deck shorter, and that run's errors stay within 3.8, 4.7 and 3.3 ps over cycles 24 to 63. The transistor run has every analog block on transistors, four open-loop cycles and 15 more after the loop closes, with the DTC stepping START by about 30 ps two cycles after the close. The agreement compares the two loops' moves from the edge before the step to the tenth edge after it, over the model's correction (see the failure note on the transistor run's start). The bench took 34.8, 31.8 and 42.9 minutes of wall time at tt, ss and ff in that CI run, with every other bench running beside it.
 
 ### Model (model figures from schematic block fits)
 
@@ -80,7 +80,7 @@ The model bench measured its blocks afresh at each corner in CI and took 1845, 1
 
 A bold figure misses its limit and stands in `signoff/pending` with its reason, as does every row of the specification that is not built yet (the phase-spacing and duty-cycle mismatch bench and the logic's flow). The DTC rows, the DCO start-up rows, the divider count, the retimer margins and spur_typical are the project's own rows, taken from the architecture's block targets.
 
-In the run named here the spec check took 52 minutes of wall time on 8 cores, with the three loop benches at 32 to 43 minutes each, and 368 minutes of CPU time over the benches that finished. The fault check did not run, since the spec check had ended in an error, so that run does not show the whole CI inside 60 minutes. The next fresh-clone CI run, of commit e12ba56 (block benches at normal priority), ended SIGNOFF OPEN with both planted faults caught, its spec check in 50 minutes and the whole run in 61 minutes 51 seconds, just over the 60 it should take.
+In the run named here the spec check took 52 minutes of wall time on 8 cores, with the three loop benches at 32 to 43 minutes each, and 368 minutes of CPU time over the benches that finished. The fault check did not run, since the spec check had ended in an error, so that run does not show the whole CI inside 60 minutes. The next fresh-clone CI run, of commit e12ba56 (block benches at normal priority), ended SIGNOFF OPEN with both planted faults caught, its spec check in 50 minutes and the whole run in 61 minutes 51 seconds, just over the 60 it should take. Since then the RTL testbenches build side by side, the settling run is 64 cycles, and the model bench splits its DTC transfer and kicks over more decks (see the failure note on CI's wall time). Two later fresh-clone CI runs also carried the phases bench, a bias cell with larger devices and four samplers merged into one wider sampler a phase (commit 80e5a00, and commit 63834de with a rebuilt DTC). Their spec checks took 43 minutes each and every row met its limit except the loop's agreement at ff (24.4 and 33.4 % against at most 20), so those changes were taken out again. The phases bench met phase_spacing, duty_low and duty_high at every corner in both runs (3.18, 3.64 and 3.47 ps; 49.07 to 51.99, 47.51 to 50.77 and 49.84 to 52.85 %) and is kept, out of the configuration, with its bias cell described in `doc/phases.rst`. The design as it stands has had no whole CI run of its own: its circuits and its loop bench are those of commit e12ba56 apart from the shorter settling run.
 
 ## Set-up
 
