@@ -138,3 +138,43 @@ Second review
      - moderate
      - A 10-bit code register inside the DTC loads on START's rising edge, and the logic computes the code one more cycle ahead, as it does for P.
      - DTC bench row ``dtc_extra_edges`` (zero at every corner). The loop bench prints the extra START edges of its settling run.
+
+Third review
+------------
+
+Once every corner had been run, the design was read again as a whole: the analog netlists and the runs behind them, the logic (with cocotb probes through the project's harness), the model against closed forms and at channels of the reviewers' choosing, and the netlists against the kit's design rules. A last reading of the revised plan added V1 to V5. Cases still open are listed in ``signoff/pending`` under the key given in the last column, and CI prints that list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - D2
+     - 39 devices (ring stages, starving device, DAC, bias cell, phase buffers' inputs) are drawn at 40, 200 and 320 nm, but ASAP7 has one gate length, exactly 20 nm (design rule GATE.W.1).
+     - serious
+     - Every device at 20 nm, and a longer device is a series stack of 20 nm instances, each with its own offset.
+     - Open (``gate_length_20nm``): a test that every transistor in ``analog/`` and ``benches/`` is a 20 nm kit device, and every bench rerun on the stacks.
+   * - A1
+     - With the project's threshold offsets (25 mV a fin) the DTC's INL is 3.1 to 10.4 ps at tt and 8.3 to 18.2 ps at ss over seeds 1 to 6, so seed 3 at ss gives about −34 dBc at 18.03125. CI runs the DTC without mismatch only.
+     - serious
+     - INL within ±1 ps on every seed after calibration, by sizing or by a calibration of the coarse weights in the logic.
+     - Open (``dtc_inl_mismatch``): ``dtc_inl`` on mismatch seeds at every corner and the model's spur with each seed's DTC.
+   * - A2
+     - Mismatch moves the ring by up to 17 %, so the fastest seed's lowest frequency is about 4.07 to 4.11 GHz at ff. Without mismatch the low end already misses at ff, 125 °C, 0.665 V (4.325 GHz), because the constant-gm bias rises 1.7 times over temperature.
+     - serious
+     - A larger input diode and bias output, more capacitance at band 0, and a bias whose temperature coefficient is chosen with the ring's.
+     - Open (``range_on_seeds``, ``crossing_dco_range_hot``): range on the phases bench's seeds and at the crossings as rows.
+   * - A3
+     - Under mismatch the TDC's steps near lock range from 0.62 to 1.44 times its mean, while the loop-gain measurement spans about ±4.6 steps, so the bandwidth can move to about 2.4 to 5.6 MHz.
+     - moderate
+     - Small offsets about the lock point with more trials, and the central latches sized for lower offset.
+     - Open (``bandwidth_tdc_mismatch``): the model's bandwidth with each TDC mismatch seed's thresholds.
+   * - A4
+     - IB1 ends in a 4-fin diode inside the macro and is no pin, so a second DCO wired there would share the current 16:4 with the stand-in.
+     - moderate
+     - IB1 is a pin, both outputs see a DCO input, and the stand-in moves into the benches.
+     - Open (``bias_second_output``): a dco bench case with a second DCO on IB1 whose BYPASS steps while the first ring runs.

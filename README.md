@@ -110,17 +110,19 @@ Every row of the specification is measured in CI. What misses a limit, and every
 On a fresh machine with the tools listed below, from the repository's root:
 
 ```
-.ci/run                     # installs, builds, tests and runs the whole sign-off
 make model CORNER=tt        # the main job: block benches and the loop model at tt, cold start to lock through the logic
-make loop CORNER=tt         # the sign-off run of the closed loop on transistors at tt
 make test                   # the project's tests (Python measurement code, model, RTL and the cocotb twin test)
+.ci/run                     # what CI runs: installs, builds, runs make test and the whole sign-off
+make loop CORNER=tt         # the sign-off run of the closed loop on transistors at tt
 make crossings              # dco, tdc, dtc, mmd and phases benches at the corner crossings, outside CI
 make wireload               # every bench at every corner with every wire load doubled, outside CI
 make area                   # estimated area of the analog blocks from their netlists
 make datasheet RUN=build/signoff/rxpll/spec RUN_NAME="..."   # datasheet tables and plots from a whole run
 ```
 
-`make model CORNER=tt` measures every block at the typical corner, fits the model, and runs a cold start from reset to lock through the RTL in cocotb, the bandwidth, spur and jitter runs and the relock sweep. It took 7 minutes of wall time with four workers on a shared 8-core machine. `make loop CORNER=tt` is the transistor loop bench, about 30 minutes at tt. `make crossings` runs thirty block bench runs, two at a time, and took 46 minutes of wall time. Its results are in `doc/crossings.rst`. `make wireload` runs the 21 runs of the wire-load study, three at a time, and `make wireload-table REFERENCE=... REFERENCE_NAME=...` writes their table into `doc/wireload.rst` against the values of a whole run. `make datasheet` writes the result tables of `doc/datasheet.md` from the spec folder of a whole sign-off run and redraws its plots from the same run, and RUN_NAME is how the datasheet names that run. `make test` needs the Python packages of `requirements.txt` (`pip install -r requirements.txt`). Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, dtc, mmd, phases, model, loop, logic and flow (the logic and flow benches have no corner, and the logic bench runs on the model parameter sets in `tests/cases/`).
+Every make target that runs Python first makes `build/venv` from `requirements.txt` if it is missing (`make venv` does only that), and runs every Python command through it, the benches that `signoff` starts included. `BASE_PYTHON` names the interpreter that makes the venv (default `python3`, which must be 3.11). `.ci/run` uses the same venv and calls `make test`.
+
+`make model CORNER=tt` measures every block at the typical corner, fits the model, and runs a cold start from reset to lock through the RTL in cocotb, the bandwidth, spur and jitter runs and the relock sweep. `make loop CORNER=tt` is the transistor loop bench, about 30 minutes at tt. `make crossings` runs thirty block bench runs, two at a time, and took 46 minutes of wall time. Its results are in `doc/crossings.rst`. `make wireload` runs the 21 runs of the wire-load study, three at a time, and `make wireload-table REFERENCE=... REFERENCE_NAME=...` writes their table into `doc/wireload.rst` against the values of a whole run. `make datasheet` writes the result tables of `doc/datasheet.md` from the spec folder of a whole sign-off run and redraws its plots from the same run, and RUN_NAME is how the datasheet names that run. Each bench can be run alone with `make BENCH CORNER=tt`, where BENCH is one of dco, tdc, dtc, mmd, phases, model, loop, logic and flow (the logic and flow benches have no corner, and the logic bench runs on the model parameter sets in `tests/cases/`).
 
 ## Tools
 
