@@ -54,9 +54,13 @@ plots: venv
 layout-plot:
 	$(PYTHON_EXE) tools/plot_layout.py
 
-# parameter sets of the model bench's last runs at tt, ss and ff, kept as test inputs
+# parameter sets of the model bench at tt, ss and ff, kept as test inputs; each run empties the
+# bench's folder, so every corner is copied out before the next one runs
 model-cases: venv
-	$(PYTHON) -m rxpll.model.cases build/signoff/rxpll.sim.model/spec/model tests/cases
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    $(PYTHON) -m rxpll.model.cases build/signoff/rxpll.sim.model/spec/model tests/cases $$corner || exit 1; \
+	done
 
 # block benches at the crossings of the corner ranges, two runs at a time, outside CI
 crossings: venv
