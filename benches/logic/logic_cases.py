@@ -33,11 +33,13 @@ STATUS_LOSS_SEEN = 1 << 8
 STATUS_FCW_REFUSED = 1 << 9
 STATUS_CAL_FAIL_SEEN = 1 << 10
 STATE_SEARCH = 3
+STATE_TRACK = 9
 
 REF_PERIOD = 4e-9
 START_UP_CYCLES = 7500
 SWITCH_CYCLES = 1500
 BLANKING_CYCLES = 500
+SWITCH_LIMIT = 400
 SWEEP_PHASES = 8
 
 
@@ -262,22 +264,46 @@ async def dtc_short(dut):
 
 @cocotb.test()
 async def switch_stale_preset(dut):
-    """The ring's tuning moves at a switch, so the learned preset is wrong by 5%."""
+    """The ring's tuning moves by 5% once a switch has landed, so the learned preset is stale.
+
+    Lock must fall on the edge that writes the FCW, and the settling window must end in loss of
+    lock and band search at most 500 cycles after that same edge.
+    """
     checks = Checks("switch_stale_preset")
     harness = Harness(dut, analog_side("tt"))
     cycles = await cold_start(harness, 18.0)
     checks.check("locked at 18.0 before the switch", cycles is not None, f"{cycles} cycles")
-    switched, _ = await switch(harness, 18.5, cycles=BLANKING_CYCLES + 200,
-                               before=lambda: harness.analog.scale_frequency(1.05))
+    await clear_loss(harness)
+    refused = await harness.write(FCW, fcw_word(18.5))
+    written = harness.k
+    checks.check("FCW 18.5 accepted", not refused)
+
+    # Wait for tracking on the new channel, then move the ring
+    landed = None
+    left = False
+    while harness.k < written + SWITCH_LIMIT:
+        tracking = state_of(await status(harness)) == STATE_TRACK
+        if left and tracking:
+            landed = harness.k
+            break
+        left = left or not tracking
+    checks.check("switch landed", landed is not None, f"{None if landed is None else landed - written} cycles")
+    if landed is not None:
+        harness.analog.scale_frequency(1.05)
+    await harness.run(max(0, written + BLANKING_CYCLES + 100 - harness.k))
+
     lock = harness.history["lock"]
-    drop = next((index for index in range(switched, len(lock)) if not lock[index]), None)
-    losses = [index for index in range(switched, len(lock)) if harness.history["loss_of_lock"][index]]
-    first = losses[0] - drop if losses and drop is not None else None
-    checks.figures.update(lock_drop_cycles=None if drop is None else drop - switched, loss_of_lock_cycles=first)
-    checks.check("lock dropped within 64 cycles of the FCW write", drop is not None and drop - switched <= 64,
-                 f"{None if drop is None else drop - switched} cycles")
-    checks.check("loss of lock raised within 500 cycles of the lock drop",
-                 first is not None and 0 <= first <= BLANKING_CYCLES, f"{first} cycles")
+    loss = harness.history["loss_of_lock"]
+    drop = next((index for index in range(written, len(lock)) if not lock[index]), None)
+    first = next((index for index in range(written, len(loss)) if loss[index]), None)
+    checks.figures.update(switch_landed_cycles=None if landed is None else landed - written,
+                          lock_drop_cycles=None if drop is None else drop - written,
+                          loss_of_lock_cycles=None if first is None else first - written)
+    checks.check("lock dropped on the edge that wrote the FCW", drop == written,
+                 f"{None if drop is None else drop - written} cycles after the write")
+    checks.check("loss of lock raised after the switch landed and within 500 cycles of the write",
+                 first is not None and landed is not None and landed < first <= written + BLANKING_CYCLES,
+                 f"{None if first is None else first - written} cycles after the write")
     restarted = False
     for _ in range(200):
         if state_of(await status(harness)) == STATE_SEARCH:
