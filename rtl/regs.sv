@@ -1,12 +1,13 @@
 // APB register block of the loop logic, in the CKL domain with no wait states.
 // A write of an FCW outside 16.0 to 19.2 is refused with pslverr and flagged in status, and the
-// loop keeps its channel. Writes to read-only or unmapped addresses also return pslverr.
+// loop keeps its channel. Writes to read-only or unmapped addresses also return pslverr. The
+// registers run on a gated clock that only ticks for a bus access or a status event.
 module regs #(
     parameter logic [2:0]  CONTROL_RESET      = 3'b000,
     parameter logic [20:0] FCW_RESET          = 21'h128000,
     parameter logic [15:0] ALPHA_RESET        = 16'd819,
     parameter logic [15:0] BETA_RESET         = 16'd197,
-    parameter logic [15:0] LMS_STEP_RESET     = 16'd256,
+    parameter logic [2:0]  LMS_SHIFT_RESET    = 3'd0,
     parameter logic [4:0]  BAND_RESET         = 5'd16,
     parameter logic [23:0] FINE_RESET         = 24'h80_0000,
     parameter logic [18:0] DTC_GAIN_RESET     = 19'd179200,
@@ -30,10 +31,11 @@ module regs #(
     output logic        preset_mode,
     output logic        preset_lms,
     output logic [20:0] fcw,
+    output logic        fcw_write,
     output logic        fcw_written,
     output logic [15:0] alpha,
     output logic [15:0] beta,
-    output logic [15:0] lms_step,
+    output logic [2:0]  lms_shift,
     output logic [4:0]  band_preset,
     output logic [23:0] fine_preset,
     output logic [18:0] dtc_gain_preset,
@@ -97,15 +99,24 @@ module regs #(
     // Writable registers and sticky status
     logic fcw_refused;
     logic cal_fail_seen;
+    logic gated_clk;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    assign fcw_write = write && paddr == ADDR_FCW && fcw_allowed;
+
+    clock_gate register_gate (
+        .clk(clk),
+        .enable(psel || fcw_written || loss_of_lock || (cal_fail && !cal_fail_seen)),
+        .gated(gated_clk)
+    );
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             {preset_lms, preset_mode, start} <= CONTROL_RESET;
             fcw               <= FCW_RESET;
             fcw_written       <= 1'b0;
             alpha             <= ALPHA_RESET;
             beta              <= BETA_RESET;
-            lms_step          <= LMS_STEP_RESET;
+            lms_shift         <= LMS_SHIFT_RESET;
             band_preset       <= BAND_RESET;
             fine_preset       <= FINE_RESET;
             dtc_gain_preset   <= DTC_GAIN_RESET;
@@ -126,7 +137,7 @@ module regs #(
                     end
                     ADDR_ALPHA:    alpha             <= pwdata[15:0];
                     ADDR_BETA:     beta              <= pwdata[15:0];
-                    ADDR_LMS_STEP: lms_step          <= pwdata[15:0];
+                    ADDR_LMS_STEP: lms_shift         <= pwdata[2:0];
                     ADDR_BAND:     band_preset       <= pwdata[4:0];
                     ADDR_FINE:     fine_preset       <= pwdata[23:0];
                     ADDR_DTC_GAIN: dtc_gain_preset   <= pwdata[18:0];
@@ -159,7 +170,7 @@ module regs #(
             ADDR_FCW:       prdata[20:0]  = fcw;
             ADDR_ALPHA:     prdata[15:0]  = alpha;
             ADDR_BETA:      prdata[15:0]  = beta;
-            ADDR_LMS_STEP:  prdata[15:0]  = lms_step;
+            ADDR_LMS_STEP:  prdata[2:0]   = lms_shift;
             ADDR_BAND:      prdata[4:0]   = band_preset;
             ADDR_FINE:      prdata[23:0]  = fine_preset;
             ADDR_DTC_GAIN:  prdata[18:0]  = dtc_gain_preset;

@@ -11,7 +11,7 @@ module rxpll_logic #(
     parameter logic [18:0] DTC_GAIN_PRESET  = 19'd179200,  // u11.8, 700.0
     parameter logic [15:0] ALPHA_PRESET     = 16'd819,     // u4.12, 0.200
     parameter logic [15:0] BETA_PRESET      = 16'd197,     // u0.16, 0.0030
-    parameter logic [15:0] LMS_STEP_PRESET  = 16'd256,     // u8.8, 1.0
+    parameter logic [2:0]  LMS_SHIFT_PRESET = 3'd0,        // step 2^-shift codes, 1.0
     parameter logic [15:0] LOOP_GAIN_PRESET = 16'd1180     // u4.12, 0.288
 ) (
     input  logic        ckl,
@@ -58,10 +58,11 @@ module rxpll_logic #(
     logic        preset_mode;
     logic        preset_lms;
     logic [20:0] fcw_channel;
+    logic        fcw_write;
     logic        fcw_written;
     logic [15:0] alpha_preset;
     logic [15:0] beta_preset;
-    logic [15:0] lms_step;
+    logic [2:0]  lms_shift;
     logic [4:0]  band_preset;
     logic [23:0] fine_preset;
     logic [18:0] dtc_gain_preset;
@@ -78,7 +79,7 @@ module rxpll_logic #(
         .FCW_RESET(FCW_PRESET),
         .ALPHA_RESET(ALPHA_PRESET),
         .BETA_RESET(BETA_PRESET),
-        .LMS_STEP_RESET(LMS_STEP_PRESET),
+        .LMS_SHIFT_RESET(LMS_SHIFT_PRESET),
         .BAND_RESET(BAND_PRESET),
         .FINE_RESET(FINE_PRESET),
         .DTC_GAIN_RESET(DTC_GAIN_PRESET),
@@ -98,10 +99,11 @@ module rxpll_logic #(
         .preset_mode(preset_mode),
         .preset_lms(preset_lms),
         .fcw(fcw_channel),
+        .fcw_write(fcw_write),
         .fcw_written(fcw_written),
         .alpha(alpha_preset),
         .beta(beta_preset),
-        .lms_step(lms_step),
+        .lms_shift(lms_shift),
         .band_preset(band_preset),
         .fine_preset(fine_preset),
         .dtc_gain_preset(dtc_gain_preset),
@@ -130,7 +132,10 @@ module rxpll_logic #(
     logic              detect_active;
     logic              settle;
     logic              settling;
+    logic              tracking;
     logic              lms_enable;
+    logic              training;
+    logic              forced;
     logic              gain_load;
     logic [19:0]       gain_value;
     logic              cal_clear;
@@ -142,8 +147,8 @@ module rxpll_logic #(
 
     sequencer #(
         .FCW_RESET(FCW_PRESET),
-        .FINE_RESET(FINE_PRESET),
-        .BAND_RESET(BAND_PRESET)
+        .BAND_RESET(BAND_PRESET),
+        .PRESET_RESET(CONTROL_PRESET[1])
     ) control (
         .clk(ckl),
         .rst_n(reset_n),
@@ -160,6 +165,7 @@ module rxpll_logic #(
         .loop_gain_nominal(loop_gain_nominal),
         .stops(stops),
         .error(error),
+        .forced(forced),
         .integral(integral),
         .code(dtc_code),
         .gain(dtc_gain),
@@ -179,7 +185,9 @@ module rxpll_logic #(
         .filter_offset(filter_offset),
         .detect_active(detect_active),
         .settle(settle),
+        .tracking(tracking),
         .lms_enable(lms_enable),
+        .training(training),
         .gain_load(gain_load),
         .gain_value(gain_value),
         .cal_clear(cal_clear),
@@ -225,12 +233,14 @@ module rxpll_logic #(
         .clk(ckl),
         .rst_n(reset_n),
         .enable(lms_enable),
+        .training(training),
         .clear(cal_clear),
         .load(gain_load),
         .load_gain(gain_value),
         .error(error),
         .residue(residue),
-        .mu(lms_step),
+        .fraction(fcw[15:0]),
+        .mu_shift(lms_shift),
         .gain(dtc_gain),
         .cal_fail(cal_fail)
     );
@@ -263,6 +273,7 @@ module rxpll_logic #(
         .thermometer(thermometer),
         .stops(stops),
         .error(error),
+        .forced(forced),
         .stop_missing(stop_missing)
     );
 
@@ -289,6 +300,7 @@ module rxpll_logic #(
         .clk(ckl),
         .rst_n(reset_n),
         .active(detect_active),
+        .drop(fcw_write && tracking),
         .settle(settle),
         .error(error),
         .fine(fine),

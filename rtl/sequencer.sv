@@ -2,16 +2,17 @@
 // From reset we hold the fraction at zero (N = floor(FCW)), enable the bias with the DCO filter
 // bypassed, search the band by counting divider cycles, acquire and lock, then measure the loop
 // gain and scale alpha and beta, learn the tuning in the neighbouring bands, train the DTC gain at
-// N + 1/2, learn the two bands above there and last switch to the channel. Every switch (the same engine in start-up and tracking)
-// rescales the DTC gain by FCW_old/FCW_new, presets BAND and FINE from the learned tuning and
-// takes effect at one CKL edge, with START kept continuous.
+// N + 33/64, learn the two bands above there and last switch to the channel. Every switch rescales
+// the DTC gain by FCW_old/FCW_new, presets BAND and FINE from the learned tuning and takes effect
+// at one CKL edge with START kept continuous. The FINE arithmetic goes through one adder over
+// several cycles, and everything but the tuning references runs on a clock that stops in tracking.
 module sequencer #(
     parameter logic [20:0] FCW_RESET    = 21'h128000,
-    parameter logic [23:0] FINE_RESET   = 24'h80_0000,
     parameter logic [4:0]  BAND_RESET   = 5'd16,
+    parameter logic        PRESET_RESET = 1'b0,
     parameter int          BIAS_CYCLES  = 256,
     parameter int          TRIALS       = 64,
-    parameter int          TRAIN_CYCLES = 1536,
+    parameter int          TRAIN_CYCLES = 2048,
     parameter int          LOCK_TIMEOUT = 1024
 ) (
     input  logic              clk,
@@ -33,7 +34,10 @@ module sequencer #(
     // Loop
     input  logic [3:0]        stops,
     input  logic signed [5:0] error,
+    input  logic              forced,
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [23:0]       integral,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic [9:0]        code,
     input  logic [18:0]       gain,
     input  logic              lock,
@@ -53,7 +57,9 @@ module sequencer #(
     output logic signed [7:0] filter_offset,
     output logic              detect_active,
     output logic              settle,
+    output logic              tracking,
     output logic              lms_enable,
+    output logic              training,
     output logic              gain_load,
     output logic [19:0]       gain_value,
     output logic              cal_clear,
@@ -85,24 +91,54 @@ module sequencer #(
         SW_RESIDUE = 3'd1,
         SW_WALK    = 3'd2,
         SW_LOAD    = 3'd3,
-        SW_APPLY   = 3'd4
+        SW_APPLY   = 3'd4,
+        SW_CHOOSE  = 3'd5
     } switch_t;
 
-    localparam logic [23:0] MID_CODE      = 24'h80_0000;
+    // FINE values here are s13.8 codes, and the learned ones are kept as u8.8.
     localparam int          SEARCH_SETTLE = 16;
     localparam int          SEARCH_COUNT  = 256;
     localparam int          OFFSET_CODES  = 4;
-    localparam logic signed [31:0] TRAIN_SHIFT   = 32'sd112 <<< 16;  // FINE codes for half a unit of FCW, first guess
-    localparam logic signed [31:0] BAND_STEP     = 32'sd100 <<< 16;  // FINE codes per band, until measured
-    localparam logic signed [31:0] SLOPE_DEFAULT = 32'sd224 <<< 16;  // FINE codes per unit of FCW, until trained
-    localparam logic signed [31:0] FINE_LOW      = 32'sd32 <<< 16;
-    localparam logic signed [31:0] FINE_HIGH     = 32'sd224 <<< 16;
-    localparam logic signed [31:0] FINE_TOP      = 32'sd255 <<< 16;
+    localparam logic signed [21:0] MID_CODE       = 22'sd128 <<< 8;
+    localparam logic signed [21:0] BAND_STEP      = 22'sd100 <<< 8;  // FINE codes per band, until measured
+    localparam logic signed [17:0] SLOPE_DEFAULT  = 18'sd224 <<< 8;  // FINE codes per unit of FCW, until trained
+    // Training sits 33/64 above N, or 31/64 below it at N = 19, and these are the first guesses of
+    // FINE there from the default slope.
+    localparam logic signed [21:0] TRAIN_UP       = 22'sd29568;      // 115.5 codes
+    localparam logic signed [21:0] TRAIN_DOWN     = -22'sd27776;     // -108.5 codes
+    // FINE codes per unit of FCW are the training's FINE change times 64/33 (or -64/31), s7.14.
+    localparam logic signed [21:0] SLOPE_UP       = 22'sd31775;
+    localparam logic signed [21:0] SLOPE_DOWN     = -22'sd33825;
+    localparam logic [15:0]        TRAIN_FRACTION = 16'h8400;
 
-    state_t  state;
-    logic    training_switch;
-    switch_t step;
-    logic [15:0] count;
+    state_t      state;
+    switch_t     step;
+    logic [2:0]  phase;
+    logic        training_switch;
+    logic        channel_switch;
+    logic [11:0] count;
+
+    // Clock gate
+    // In tracking nothing here moves until a write, a loss of lock or a stop, so the clock is off.
+    logic work_clk;
+    logic work_enable;
+    logic [20:0] fcw_active;
+
+    assign work_enable = (state != TRACK) || fcw_written || (fcw_channel != fcw_active) || loss_of_lock || !start;
+
+    clock_gate work_gate (
+        .clk(clk),
+        .enable(work_enable),
+        .gated(work_clk)
+    );
+
+    // Adder
+    logic signed [21:0] sum_a;
+    logic signed [21:0] sum_b;
+    logic               subtract;
+    logic signed [21:0] sum;
+
+    assign sum = sum_a + (sum_b ^ {22{subtract}}) + 22'(subtract);
 
     // Divider
     logic        divide_start;
@@ -111,9 +147,12 @@ module sequencer #(
     logic        divide_busy;
     logic        divide_done;
     logic [39:0] quotient;
+    logic [23:0] quotient_high;
+
+    assign quotient_high = quotient[39:16];
 
     serial_divide #(.WIDTH(40), .DIVISOR_WIDTH(21)) divider (
-        .clk(clk),
+        .clk(work_clk),
         .rst_n(rst_n),
         .start(divide_start),
         .dividend(dividend),
@@ -124,20 +163,17 @@ module sequencer #(
     );
 
     // Multiplier
-    // Each product goes ahead of its division, and the FINE prediction runs beside the gain
-    // division, so a switch waits for one multiplication more than the division alone.
     logic               multiply_start;
-    logic signed [31:0] multiplicand;
+    logic signed [19:0] multiplicand;
     logic signed [21:0] multiplier;
     logic               multiply_busy;
     logic               multiply_done;
-    logic signed [53:0] product;
-    logic        [39:0] product_low;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [41:0] product;
+    /* verilator lint_on UNUSEDSIGNAL */
 
-    assign product_low = product[39:0];
-
-    serial_multiply #(.WIDTH_A(32), .WIDTH_B(22)) multiplication (
-        .clk(clk),
+    serial_multiply #(.WIDTH_A(20), .WIDTH_B(22)) multiplication (
+        .clk(work_clk),
         .rst_n(rst_n),
         .start(multiply_start),
         .multiplicand(multiplicand),
@@ -170,137 +206,259 @@ module sequencer #(
 
     // Loop-gain measurement
     logic [3:0]         trial_step;
-    logic [7:0]         trial;
+    logic [6:0]         trial;
     logic signed [15:0] gain_sum;
     logic signed [5:0]  error_mark;
     logic               scale_beta;
 
-    // Learned tuning, index 0 is band b-1, 1 is b and 2 is b+1 at FCW N
+    // Learned tuning
+    // tuned[0..2] is FINE at N in bands b-1, b and b+1, and upper[0..2] FINE at the training FCW
+    // in the training band and the two above it.
     logic [4:0]         base_band;
-    logic [23:0]        tuned [3];
+    logic [15:0]        tuned [3];
     logic [2:0]         tuned_valid;
     logic [1:0]         neighbour;
-    logic signed [31:0] slope;
-    logic [4:0]         reference_band;
-    logic [23:0]        reference_integral;
-    logic [20:0]        reference_fcw;
-    logic               train_down;
-    logic signed [31:0] train_base;
-    logic               lock_before;
-
-    // Bands above the training band, learned at N + 1/2 where they are in range.
-    // upper_step[i] is FINE in band upper_band + i less FINE in band upper_band + i + 1.
     logic [4:0]         upper_band;
     logic [1:0]         upper_index;
-    logic [23:0]        upper_fine [3];
+    logic [15:0]        upper [3];
     logic [1:0]         upper_valid;
-    logic signed [31:0] upper_step [2];
-    logic signed [31:0] upper_guess;
+    logic [15:0]        band_offset;
+    logic signed [17:0] slope;
+    logic signed [17:0] train_base;
+    logic               train_down;
+    logic signed [17:0] accumulator;
+    logic [1:0]         best_index;
+    logic [17:0]        best_distance;
 
-    assign upper_step[0] = $signed({8'd0, upper_fine[0]}) - $signed({8'd0, upper_fine[1]});
-    assign upper_step[1] = $signed({8'd0, upper_fine[1]}) - $signed({8'd0, upper_fine[2]});
+    // Tuning references, refreshed in every locked cycle of tracking on the free-running clock
+    logic [4:0]  reference_band;
+    logic [15:0] reference_integral;
+    logic [20:0] reference_fcw;
+    logic        reference_take;
 
     // Switch
     logic [20:0]        fcw_target;
-    logic [19:0]        gain_target;
-    logic signed [31:0] fine_target;
+    logic signed [21:0] fine_target;
     logic [4:0]         band_target;
     logic [3:0]         walk_steps;
     logic               into_fraction;
-
-    logic [20:0] fcw_active;
-    logic fractional_now;
-    logic fractional_target;
+    logic               predicted;
+    logic               fractional_now;
+    logic               fractional_target;
 
     assign fractional_now    = (fcw_active[15:0] != 16'd0);
     assign fractional_target = (fcw_target[15:0] != 16'd0);
 
-    // Band offset
-    // The mean of the measured steps to each neighbour, or the default until one is measured.
-    logic signed [31:0] step_below;
-    logic signed [31:0] step_above;
-    logic signed [31:0] band_offset;
-    logic signed [31:0] band_measured;
-
-    assign step_below = $signed({8'd0, tuned[0]}) - $signed({8'd0, tuned[1]});
-    assign step_above = $signed({8'd0, tuned[1]}) - $signed({8'd0, tuned[2]});
-
-    assign band_measured = (tuned_valid[0] && tuned_valid[2]) ? (step_below + step_above) >>> 1
-                         : tuned_valid[0] ? step_below
-                         : tuned_valid[2] ? step_above
-                         : BAND_STEP;
-    assign band_offset   = (band_measured < (32'sd8 <<< 16)) ? BAND_STEP : band_measured;
-
-    // First guess in the next band above the training band
-    assign upper_guess = $signed({8'd0, upper_fine[upper_index - 2'd1]}) - band_offset;
-
-    // FINE step from band b up to b + 1, measured where we have it
-    function automatic logic signed [31:0] step_up(input logic [4:0] from);
-        if (upper_valid[0] && from == upper_band)
-            return upper_step[0];
-        else if (upper_valid[1] && from == upper_band + 5'd1)
-            return upper_step[1];
-        else if (tuned_valid[0] && tuned_valid[1] && from == base_band - 5'd1 && step_below >= (32'sd8 <<< 16))
-            return step_below;
-        else if (tuned_valid[1] && tuned_valid[2] && from == base_band && step_above >= (32'sd8 <<< 16))
-            return step_above;
-        else
-            return band_offset;
+    function automatic logic signed [21:0] widen(input logic [15:0] value);
+        return $signed({6'd0, value});
     endfunction
 
-    // FINE predicted at a new FCW from the reference point and the slope
-    // The product is slope * fcw_change once the multiplier has run beside the gain division.
-    logic signed [21:0] fcw_change;
-    logic signed [31:0] fine_predicted;
+    // Comparisons with whole codes, from the bits
+    /* verilator lint_off UNUSEDSIGNAL */
+    function automatic logic at_least_256(input logic signed [21:0] value);
+        return !value[21] && (|value[20:16]);
+    endfunction
 
-    assign fcw_change     = $signed({1'b0, fcw_target}) - $signed({1'b0, reference_fcw});
-    assign fine_predicted = $signed({8'd0, reference_integral}) + 32'(product >>> 16);
+    function automatic logic above_224(input logic signed [21:0] value);
+        return at_least_256(value) || (!value[21] && value[15:8] >= 8'd225);
+    endfunction
 
-    // First guess of FINE in a neighbouring band, one default band step away
-    logic signed [31:0] neighbour_guess;
+    function automatic logic below_32(input logic signed [21:0] value);
+        return value[21] || !(|value[20:13]);
+    endfunction
 
-    assign neighbour_guess = (neighbour == 2'd0) ? $signed({8'd0, tuned[1]}) + BAND_STEP
-                                                 : $signed({8'd0, tuned[1]}) - BAND_STEP;
+    function automatic logic below_8(input logic signed [21:0] value);
+        return value[21] || !(|value[20:11]);
+    endfunction
+    /* verilator lint_on UNUSEDSIGNAL */
 
-    // Training band: the learned band whose FINE at N + 1/2 lands nearest mid-code
-    logic signed [31:0] train_fine [3];
-    logic [1:0]         best_index;
-    logic [31:0]        best_distance;
-    logic [31:0]        distance;
+    // FINE pulled inside the margins, where a guess should start
+    function automatic logic signed [21:0] inside_margins(input logic signed [21:0] value);
+        if (above_224(value))
+            return 22'sd224 <<< 8;
+        else if (below_32(value))
+            return 22'sd32 <<< 8;
+        else
+            return value;
+    endfunction
 
+    // Walk limits
+    // The training switch stays in its learned band unless FINE would leave the DAC.
+    logic walk_up;
+    logic walk_down;
+
+    assign walk_up   = training_switch ? at_least_256(fine_target) : above_224(fine_target);
+    assign walk_down = training_switch ? fine_target[21] : below_32(fine_target);
+
+    // Band step for the walk, measured from the band below when FINE is low
+    logic [4:0] walk_from;
+    logic       walk_upper_low;
+    logic       walk_upper_high;
+    logic       walk_tuned_low;
+    logic       walk_tuned_high;
+
+    assign walk_from       = walk_up ? band_target : band_target - 5'd1;
+    assign walk_upper_low  = upper_valid[0] && walk_from == upper_band;
+    assign walk_upper_high = upper_valid[1] && walk_from == upper_band + 5'd1;
+    assign walk_tuned_low  = tuned_valid[0] && tuned_valid[1] && walk_from == base_band - 5'd1;
+    assign walk_tuned_high = tuned_valid[1] && tuned_valid[2] && walk_from == base_band;
+
+    // Word slices, kept out of the processes below
+    logic [15:0]        integral_word;
+    logic [39:0]        product_low;
+    logic signed [21:0] product_fine;
+    logic signed [17:0] product_slope;
+    logic signed [17:0] sum_short;
+    logic               valid_below;
+    logic               valid_above;
+    logic               phase_odd;
+    logic [1:0]         phase_band;
+
+    assign integral_word = integral[23:8];
+    assign product_low   = product[39:0];
+    assign product_fine  = product[37:16];
+    assign product_slope = product[31:14];
+    assign sum_short     = sum[17:0];
+    assign valid_below   = tuned_valid[0];
+    assign valid_above   = tuned_valid[2];
+    assign phase_odd     = phase[0];
+    assign phase_band    = phase[2:1];
+
+    // Mean band step: half of FINE b-1 less FINE b+1, or the one step learned
+    logic signed [21:0] band_measured;
+
+    assign band_measured = (valid_below && valid_above) ? sum >>> 1
+                         : (valid_below || valid_above) ? sum
+                         : BAND_STEP;
+
+    function automatic logic [15:0] tuned_at(input logic [1:0] index);
+        case (index)
+            2'd0:    return tuned[0];
+            2'd1:    return tuned[1];
+            default: return tuned[2];
+        endcase
+    endfunction
+
+    // Adder operands
     always_comb begin
-        best_index    = 2'd1;
-        best_distance = '1;
-        distance      = '0;
-        for (int i = 0; i < 3; i++) begin
-            train_fine[i] = $signed({8'd0, tuned[i]}) + (train_down ? -TRAIN_SHIFT : TRAIN_SHIFT);
-            if (tuned_valid[i]) begin
-                distance = (train_fine[i] >= $signed({8'd0, MID_CODE})) ?
-                           32'(train_fine[i] - $signed({8'd0, MID_CODE})) :
-                           32'($signed({8'd0, MID_CODE}) - train_fine[i]);
-                if (distance < best_distance) begin
-                    best_distance = distance;
-                    best_index    = 2'(i);
+        sum_a    = '0;
+        sum_b    = '0;
+        subtract = 1'b0;
+        case (state)
+            NEIGHBOUR: begin
+                if (neighbour == 2'd3) begin
+                    sum_a    = widen(valid_below ? tuned[0] : tuned[1]);
+                    sum_b    = widen(valid_above ? tuned[2] : tuned[1]);
+                    subtract = 1'b1;
+                end else begin
+                    sum_a    = widen(tuned[1]);
+                    sum_b    = BAND_STEP;
+                    subtract = (neighbour != 2'd0);
                 end
             end
-        end
+            UPPER: begin
+                sum_a    = widen(upper[upper_index - 2'd1]);
+                sum_b    = widen(band_offset);
+                subtract = 1'b1;
+            end
+            TRAIN: begin
+                sum_a    = widen(integral_word);
+                sum_b    = 22'(train_base);
+                subtract = 1'b1;
+            end
+            SWITCH: begin
+                case (step)
+                    SW_GAIN: begin
+                        if (multiply_done) begin
+                            // FINE predicted from the reference point and the slope
+                            sum_a = widen(reference_integral);
+                            sum_b = product_fine;
+                        end else begin
+                            sum_a    = $signed({1'b0, fcw_target});
+                            sum_b    = $signed({1'b0, reference_fcw});
+                            subtract = 1'b1;
+                        end
+                    end
+                    SW_CHOOSE: begin
+                        // Even phases: distance of band i's FINE at the training FCW from mid-code,
+                        // odd phases: that distance against the best so far. The last phase gives
+                        // FINE in the chosen band.
+                        if (phase == 3'd6) begin
+                            sum_a = widen(tuned_at(best_index));
+                            sum_b = train_down ? TRAIN_DOWN : TRAIN_UP;
+                        end else if (!phase_odd) begin
+                            sum_a = widen(tuned_at(phase_band));
+                            sum_b = (train_down ? TRAIN_DOWN : TRAIN_UP) - MID_CODE;
+                        end else begin
+                            sum_a    = 22'(accumulator);
+                            sum_b    = $signed({4'd0, best_distance});
+                            subtract = 1'b1;
+                        end
+                    end
+                    SW_WALK: begin
+                        if (!phase_odd) begin
+                            sum_a    = widen(walk_upper_low ? upper[0] : walk_upper_high ? upper[1]
+                                             : walk_tuned_low ? tuned[0] : tuned[1]);
+                            sum_b    = widen(walk_upper_low ? upper[1] : walk_upper_high ? upper[2]
+                                             : walk_tuned_low ? tuned[1] : tuned[2]);
+                            subtract = 1'b1;
+                        end else begin
+                            sum_a    = fine_target;
+                            sum_b    = 22'(accumulator);
+                            subtract = walk_up;
+                        end
+                    end
+                    SW_LOAD: begin
+                        sum_a    = fine_target;
+                        sum_b    = train_down ? TRAIN_DOWN : TRAIN_UP;
+                        subtract = 1'b1;
+                    end
+                    default: ;
+                endcase
+            end
+            default: ;
+        endcase
     end
 
-    function automatic logic [23:0] clamp_fine(input logic signed [31:0] value);
-        if (value < 0)
-            return '0;
-        else if (value > (32'sd255 <<< 16))
-            return 24'hff_0000;
-        else
-            return value[23:0];
-    endfunction
+    // Multiplier and divider operands
+    always_comb begin
+        multiplicand = $signed({1'b0, gain});
+        multiplier   = $signed({1'b0, fcw_active});
+        dividend     = '0;
+        divisor      = '0;
+        case (state)
+            SCALE: begin
+                multiplicand = $signed({4'd0, scale_beta ? beta_preset : alpha_preset});
+                multiplier   = $signed({6'd0, loop_gain_nominal});
+                dividend     = product_low;
+                divisor      = {5'd0, loop_gain};
+            end
+            TRAIN: begin
+                multiplicand = 20'(accumulator);
+                multiplier   = train_down ? SLOPE_DOWN : SLOPE_UP;
+            end
+            SWITCH: begin
+                if (step == SW_RESIDUE) begin
+                    dividend = {6'd0, code, 24'd0};
+                    divisor  = {1'b0, gain_value};
+                end else begin
+                    if (divide_start || divide_busy) begin
+                        multiplicand = 20'(slope);
+                        multiplier   = sum;
+                    end
+                    dividend = product_low;
+                    divisor  = fcw_target;
+                end
+            end
+            default: ;
+        endcase
+    end
 
     // Outputs
     logic switch_apply;
+    logic residue_sweeps;
 
     assign switch_apply  = (state == SWITCH) && (step == SW_APPLY);
-    assign enb           = (state == IDLE) && !preset_mode;
-    assign bypass        = ((state == IDLE) && !preset_mode) || (state == BIAS) || (state == SEARCH);
     assign fcw           = switch_apply ? fcw_target : fcw_active;
     assign preload       = switch_apply && into_fraction;
     assign code_hold     = switch_apply ? !fractional_target : !fractional_now;
@@ -308,14 +466,19 @@ module sequencer #(
                          || (state == NEIGHBOUR) || (state == TRAIN) || (state == UPPER) || (state == TRACK)
                          || (state == SWITCH);
     assign detect_active = filter_run || (state == MEASURE);
+    assign filter_value  = (state == IDLE || state == PRESET) ? fine_preset
+                         : fine_target[21] ? 24'd0
+                         : at_least_256(fine_target) ? 24'hff_0000
+                         : {fine_target[15:0], 8'd0};
 
-    // Near an integer the residue hardly moves, so the loop's own mean error would walk the gain.
-    // We keep the LMS off in tracking unless the residue sweeps its range within 64 cycles.
-    logic residue_sweeps;
-
-    assign residue_sweeps = (fcw_active[15:0] >= 16'h0400) && (fcw_active[15:0] <= 16'hfc00);
-    assign lms_enable     = (state == TRAIN)
-                         || (((state == TRACK) || ((state == PRESET) && start && preset_lms)) && residue_sweeps);
+    // The LMS learns in training, and in tracking only where the residue sweeps its range within
+    // 64 cycles, and never from an error that the coarse phase or the gear has forced.
+    assign residue_sweeps = (fcw_active[15:0] != 16'd0) && (fcw_active[9:0] == 10'd0);
+    assign training       = (state == TRAIN);
+    assign lms_enable     = !forced && !settling
+                         && (training || (((state == TRACK) || ((state == PRESET) && start && preset_lms))
+                                          && residue_sweeps));
+    assign tracking      = (state == TRACK) || ((state == SWITCH) && channel_switch);
     assign state_code    = state;
     assign ready         = (state == TRACK);
     assign loss_expected = (state == NEIGHBOUR) || (state == TRAIN) || (state == UPPER);
@@ -323,7 +486,7 @@ module sequencer #(
     // Measurement offsets: +d for 4 cycles, 3 idle, -d for 4 cycles, 3 idle
     always_comb begin
         filter_offset = '0;
-        if (state == MEASURE && !(trial_step == 4'd0 && trial == 8'(TRIALS))) begin
+        if (state == MEASURE && !(trial_step == 4'd0 && trial == 7'(TRIALS))) begin
             if (trial_step < 4'd4)
                 filter_offset = 8'(OFFSET_CODES);
             else if (trial_step >= 4'd7 && trial_step < 4'd11)
@@ -331,105 +494,91 @@ module sequencer #(
         end
     end
 
-    // Multiplier and divider operands
-    always_comb begin
-        multiplicand = $signed({13'd0, gain});
-        multiplier   = $signed({1'b0, fcw_active});
-        dividend     = '0;
-        divisor      = '0;
-        if (state == SCALE) begin
-            multiplicand = $signed({16'd0, scale_beta ? beta_preset : alpha_preset});
-            multiplier   = $signed({6'd0, loop_gain_nominal});
-            dividend     = product_low;
-            divisor      = {5'd0, loop_gain};
-        end else if (step == SW_GAIN) begin
-            if (divide_start || divide_busy) begin
-                multiplicand = slope;
-                multiplier   = fcw_change;
-            end
-            dividend = product_low;
-            divisor  = fcw_target;
-        end else begin
-            dividend = {6'd0, code, 24'd0};
-            divisor  = {1'b0, gain_target};
-        end
-    end
-
-    // Walk limits
-    logic signed [31:0] walk_low;
-    logic signed [31:0] walk_high;
-
-    assign walk_low  = training_switch ? 32'sd0 : FINE_LOW;
-    assign walk_high = training_switch ? FINE_TOP : FINE_HIGH;
-
-    // Walk step, measured from the band below when FINE is low
-    logic               walk_up;
-    logic signed [31:0] walk_step;
-
-    assign walk_up   = fine_target > walk_high;
-    assign walk_step = step_up(walk_up ? band_target : band_target - 5'd1);
-
-    // FCW of the switch
-    logic [20:0] train_fcw;
-
-    assign train_fcw = train_down ? {fcw_active[20:16] - 5'd1, 16'h8000} : {fcw_active[20:16], 16'h8000};
+    assign reference_take = ((state == TRACK) && lock) || ((state == TRAIN) && count == 12'(TRAIN_CYCLES));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state              <= IDLE;
-            training_switch    <= 1'b0;
-            step               <= SW_GAIN;
-            count              <= '0;
-            band               <= BAND_RESET;
-            fcw_active         <= FCW_RESET;
-            preload_residue    <= '0;
-            filter_load        <= 1'b1;
-            filter_value       <= FINE_RESET;
-            settle             <= 1'b0;
-            gain_load          <= 1'b0;
-            gain_value         <= '0;
-            cal_clear          <= 1'b0;
-            alpha              <= '0;
-            beta               <= '0;
-            loop_gain          <= '0;
-            divide_start       <= 1'b0;
-            multiply_start     <= 1'b0;
-            search_bit         <= '0;
-            search_total       <= '0;
-            count_slow         <= '0;
-            count_fast         <= '0;
-            seen_slow          <= 1'b0;
-            seen_fast          <= 1'b0;
-            trial_step         <= '0;
-            trial              <= '0;
-            gain_sum           <= '0;
-            error_mark         <= '0;
-            scale_beta         <= 1'b0;
-            base_band          <= BAND_RESET;
-            tuned[0]           <= MID_CODE;
-            tuned[1]           <= MID_CODE;
-            tuned[2]           <= MID_CODE;
-            tuned_valid        <= '0;
-            neighbour          <= '0;
-            slope              <= SLOPE_DEFAULT;
             reference_band     <= BAND_RESET;
-            reference_integral <= MID_CODE;
+            reference_integral <= 16'h8000;
             reference_fcw      <= FCW_RESET;
-            train_down         <= 1'b0;
-            train_base         <= '0;
-            lock_before        <= 1'b0;
-            upper_band         <= BAND_RESET;
-            upper_index        <= '0;
-            upper_fine[0]      <= MID_CODE;
-            upper_fine[1]      <= MID_CODE;
-            upper_fine[2]      <= MID_CODE;
-            upper_valid        <= '0;
-            fcw_target         <= FCW_RESET;
-            gain_target        <= '0;
-            fine_target        <= '0;
-            band_target        <= BAND_RESET;
-            walk_steps         <= '0;
-            into_fraction      <= 1'b0;
+        end else if (reference_take) begin
+            reference_band     <= band;
+            reference_integral <= integral[23:8];
+            reference_fcw      <= fcw_active;
+        end
+    end
+
+    // Band search restart
+    task automatic restart_search();
+        state          <= SEARCH;
+        step           <= SW_GAIN;
+        count          <= '0;
+        band           <= 5'b10000;
+        search_bit     <= 3'd4;
+        search_total   <= '0;
+        channel_switch <= 1'b0;
+        bypass         <= 1'b1;
+    endtask
+
+    always_ff @(posedge work_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state           <= IDLE;
+            step            <= SW_GAIN;
+            phase           <= '0;
+            training_switch <= 1'b0;
+            channel_switch  <= 1'b0;
+            count           <= '0;
+            enb             <= !PRESET_RESET;
+            bypass          <= !PRESET_RESET;
+            band            <= BAND_RESET;
+            fcw_active      <= FCW_RESET;
+            preload_residue <= '0;
+            filter_load     <= 1'b1;
+            settle          <= 1'b0;
+            gain_load       <= 1'b0;
+            gain_value      <= '0;
+            cal_clear       <= 1'b0;
+            alpha           <= '0;
+            beta            <= '0;
+            loop_gain       <= '0;
+            divide_start    <= 1'b0;
+            multiply_start  <= 1'b0;
+            search_bit      <= '0;
+            search_total    <= '0;
+            count_slow      <= '0;
+            count_fast      <= '0;
+            seen_slow       <= 1'b0;
+            seen_fast       <= 1'b0;
+            trial_step      <= '0;
+            trial           <= '0;
+            gain_sum        <= '0;
+            error_mark      <= '0;
+            scale_beta      <= 1'b0;
+            base_band       <= BAND_RESET;
+            tuned[0]        <= 16'h8000;
+            tuned[1]        <= 16'h8000;
+            tuned[2]        <= 16'h8000;
+            tuned_valid     <= '0;
+            neighbour       <= '0;
+            upper_band      <= BAND_RESET;
+            upper_index     <= '0;
+            upper[0]        <= 16'h8000;
+            upper[1]        <= 16'h8000;
+            upper[2]        <= 16'h8000;
+            upper_valid     <= '0;
+            band_offset     <= 16'(BAND_STEP);
+            slope           <= SLOPE_DEFAULT;
+            train_base      <= '0;
+            train_down      <= 1'b0;
+            accumulator     <= '0;
+            best_index      <= 2'd1;
+            best_distance   <= 18'h1_ffff;
+            fcw_target      <= FCW_RESET;
+            fine_target     <= MID_CODE;
+            band_target     <= BAND_RESET;
+            walk_steps      <= '0;
+            into_fraction   <= 1'b0;
+            predicted       <= 1'b0;
         end else begin
             filter_load    <= 1'b0;
             settle         <= 1'b0;
@@ -437,8 +586,9 @@ module sequencer #(
             cal_clear      <= 1'b0;
             divide_start   <= 1'b0;
             multiply_start <= 1'b0;
-            lock_before    <= lock;
-            count          <= count + 16'd1;
+            count          <= count + 12'd1;
+            enb            <= (state == IDLE) && !preset_mode;
+            bypass         <= ((state == IDLE) && !preset_mode) || (state == BIAS) || (state == SEARCH);
             if (state != SEARCH) begin
                 seen_slow <= 1'b0;
                 seen_fast <= 1'b0;
@@ -447,20 +597,19 @@ module sequencer #(
             case (state)
                 // Idle, or held at the preset registers
                 IDLE: begin
-                    band         <= band_preset;
-                    fcw_active   <= preset_mode ? fcw_channel : {fcw_channel[20:16], 16'd0};
-                    filter_load  <= 1'b1;
-                    filter_value <= fine_preset;
-                    gain_load    <= 1'b1;
-                    gain_value   <= {1'b0, dtc_gain_preset};
-                    alpha        <= alpha_preset;
-                    beta         <= beta_preset;
-                    count        <= '0;
+                    band        <= band_preset;
+                    fcw_active  <= preset_mode ? fcw_channel : {fcw_channel[20:16], 16'd0};
+                    filter_load <= 1'b1;
+                    gain_load   <= 1'b1;
+                    gain_value  <= {1'b0, dtc_gain_preset};
+                    alpha       <= alpha_preset;
+                    beta        <= beta_preset;
+                    count       <= '0;
+                    fine_target <= MID_CODE;
                     if (start && preset_mode) begin
                         state <= PRESET;
                     end else if (start) begin
-                        state        <= BIAS;
-                        filter_value <= MID_CODE;
+                        state       <= BIAS;
                         cal_clear   <= 1'b1;
                         tuned_valid <= '0;
                         upper_valid <= '0;
@@ -470,19 +619,19 @@ module sequencer #(
 
                 // Tracking from the presets, which follow their registers
                 PRESET: begin
-                    band  <= band_preset;
-                    fcw_active   <= fcw_channel;
-                    alpha <= alpha_preset;
-                    beta  <= beta_preset;
+                    band       <= band_preset;
+                    fcw_active <= fcw_channel;
+                    alpha      <= alpha_preset;
+                    beta       <= beta_preset;
                     if (!start)
                         state <= IDLE;
                 end
 
                 BIAS: begin
-                    band         <= 5'b10000;
-                    filter_load  <= 1'b1;
-                    filter_value <= MID_CODE;
-                    if (count == 16'(BIAS_CYCLES - 1)) begin
+                    band        <= 5'b10000;
+                    filter_load <= 1'b1;
+                    fine_target <= MID_CODE;
+                    if (count == 12'(BIAS_CYCLES - 1)) begin
                         state        <= SEARCH;
                         count        <= '0;
                         search_bit   <= 3'd4;
@@ -492,12 +641,12 @@ module sequencer #(
 
                 // Binary search, higher BAND is faster, target exactly SEARCH_COUNT divider cycles
                 SEARCH: begin
-                    filter_load  <= 1'b1;
-                    filter_value <= MID_CODE;
-                    fcw_active   <= {fcw_channel[20:16], 16'd0};
-                    if (count >= 16'(SEARCH_SETTLE))
+                    filter_load <= 1'b1;
+                    fine_target <= MID_CODE;
+                    fcw_active  <= {fcw_channel[20:16], 16'd0};
+                    if (count >= 12'(SEARCH_SETTLE))
                         search_total <= search_total + {6'd0, stops};
-                    if (count == 16'(SEARCH_SETTLE + SEARCH_COUNT)) begin
+                    if (count == 12'(SEARCH_SETTLE + SEARCH_COUNT)) begin
                         count        <= '0;
                         search_total <= '0;
                         if (search_too_fast) begin
@@ -526,17 +675,13 @@ module sequencer #(
                     base_band <= band;
                     alpha     <= alpha_preset;
                     beta      <= beta_preset;
-                    if (loss_of_lock || (!settling && count > 16'(LOCK_TIMEOUT))) begin
-                        state <= SEARCH;
-                        count <= '0;
-                        band  <= 5'b10000;
-                        search_bit <= 3'd4;
-                        search_total <= '0;
+                    if (loss_of_lock || (!settling && count > 12'(LOCK_TIMEOUT))) begin
+                        restart_search();
                     end else if (settling) begin
                         count <= '0;
                     end else if (lock) begin
                         state       <= MEASURE;
-                        tuned[1]    <= integral;
+                        tuned[1]    <= integral[23:8];
                         tuned_valid <= 3'b010;
                         trial_step  <= '0;
                         trial       <= '0;
@@ -552,15 +697,15 @@ module sequencer #(
                     trial_step <= (trial_step == 4'd13) ? 4'd0 : trial_step + 4'd1;
                     if (trial_step == 4'd0) begin
                         error_mark <= error;
-                        if (trial != 8'd0)
+                        if (trial != 7'd0)
                             gain_sum <= gain_sum + 16'(error - error_mark);
-                        if (trial == 8'(TRIALS)) begin
+                        if (trial == 7'(TRIALS)) begin
                             state          <= SCALE;
                             scale_beta     <= 1'b0;
                             loop_gain      <= 16'(gain_sum + 16'(error - error_mark)) << 1;
                             multiply_start <= 1'b1;
                         end else begin
-                            trial <= trial + 8'd1;
+                            trial <= trial + 7'd1;
                         end
                     end else if (trial_step == 4'd7) begin
                         error_mark <= error;
@@ -581,11 +726,11 @@ module sequencer #(
                         divide_start <= 1'b1;
                     end else if (divide_done) begin
                         if (!scale_beta) begin
-                            alpha          <= (quotient > 40'hffff) ? 16'hffff : quotient[15:0];
+                            alpha          <= (|quotient_high) ? 16'hffff : quotient[15:0];
                             scale_beta     <= 1'b1;
                             multiply_start <= 1'b1;
                         end else begin
-                            beta      <= (quotient > 40'hffff) ? 16'hffff : quotient[15:0];
+                            beta      <= (|quotient_high) ? 16'hffff : quotient[15:0];
                             state     <= NEIGHBOUR;
                             neighbour <= 2'd0;
                             count     <= '0;
@@ -596,13 +741,14 @@ module sequencer #(
                 // Lock in each neighbouring band from the same FINE to learn its offset
                 NEIGHBOUR: begin
                     if (neighbour == 2'd3) begin
-                        // All learned, so switch to N + 1/2 (N - 1/2 at 19)
+                        // All learned: keep the mean band step and switch to N + 33/64 (N - 31/64 at 19)
+                        band_offset <= below_8(band_measured) ? 16'(BAND_STEP) : band_measured[15:0];
                         train_down      <= (fcw_active[20:16] == 5'd19);
                         training_switch <= 1'b1;
                         state           <= SWITCH;
                         step            <= SW_GAIN;
                         count           <= '0;
-                    end else if (count == 16'd0) begin
+                    end else if (count == 12'd0) begin
                         // Every neighbour is tried, from its guess pulled inside the FINE margins.
                         // Band steps run from about 30 to 150 codes, so a guess near a rail says
                         // little, and an unmeasured step later corrupts the slope and every preset.
@@ -611,42 +757,39 @@ module sequencer #(
                             neighbour <= neighbour + 2'd1;
                             count     <= '0;
                         end else begin
-                            band         <= base_band + 5'(neighbour) - 5'd1;
-                            filter_load  <= 1'b1;
-                            filter_value <= neighbour_guess > FINE_HIGH ? FINE_HIGH[23:0]
-                                          : neighbour_guess < FINE_LOW ? FINE_LOW[23:0]
-                                          : neighbour_guess[23:0];
-                            settle       <= 1'b1;
+                            band        <= base_band + 5'(neighbour) - 5'd1;
+                            filter_load <= 1'b1;
+                            fine_target <= inside_margins(sum);
+                            settle      <= 1'b1;
                         end
-                    end else if (count > 16'd1 && !settling && lock) begin
-                        tuned[neighbour]       <= integral;
+                    end else if (count > 12'd1 && !settling && lock) begin
+                        tuned[neighbour]       <= integral[23:8];
                         tuned_valid[neighbour] <= 1'b1;
                         neighbour              <= neighbour + 2'd1;
                         count                  <= '0;
-                    end else if (loss_of_lock || count > 16'(LOCK_TIMEOUT + 512)) begin
+                    end else if (loss_of_lock || count > 12'(LOCK_TIMEOUT + 512)) begin
                         neighbour <= neighbour + 2'd1;
                         count     <= '0;
                     end
                 end
 
-                // DTC training, LMS on from the first cycle and no lock needed
+                // DTC training, LMS on from the first unforced cycle and no lock needed
                 // The settling window may time out here while the gain is still far off, which is
                 // not a failure, so training runs its full length whatever lock_detect says.
+                // At its end FINE's change from N gives the slope, through the multiplier.
                 TRAIN: begin
-                    if (count == 16'(TRAIN_CYCLES)) begin
-                        // FINE per unit of FCW from half a unit
-                        slope <= train_down ? (train_base - $signed({8'd0, integral})) <<< 1
-                                            : ($signed({8'd0, integral}) - train_base) <<< 1;
-                        reference_band     <= band;
-                        reference_integral <= integral;
-                        reference_fcw      <= fcw_active;
-                        training_switch    <= 1'b0;
-                        upper_band         <= band;
-                        upper_fine[0]      <= integral;
-                        upper_valid        <= '0;
-                        upper_index        <= 2'd1;
-                        state              <= UPPER;
-                        count              <= '0;
+                    if (count == 12'(TRAIN_CYCLES)) begin
+                        accumulator    <= sum_short;
+                        multiply_start <= 1'b1;
+                    end else if (multiply_done) begin
+                        slope           <= product_slope;
+                        training_switch <= 1'b0;
+                        upper_band      <= band;
+                        upper[0]        <= integral[23:8];
+                        upper_valid     <= '0;
+                        upper_index     <= 2'd1;
+                        state           <= UPPER;
+                        count           <= '0;
                     end
                 end
 
@@ -657,19 +800,17 @@ module sequencer #(
                     if (upper_index == 2'd3 || upper_band + 5'(upper_index) < upper_band) begin
                         state <= SWITCH;
                         step  <= SW_GAIN;
-                    end else if (count == 16'd0) begin
-                        band         <= upper_band + 5'(upper_index);
-                        filter_load  <= 1'b1;
-                        filter_value <= upper_guess > FINE_HIGH ? FINE_HIGH[23:0]
-                                      : upper_guess < FINE_LOW ? FINE_LOW[23:0]
-                                      : upper_guess[23:0];
-                        settle       <= 1'b1;
-                    end else if (count > 16'd1 && !settling && lock) begin
-                        upper_fine[upper_index]      <= integral;
+                    end else if (count == 12'd0) begin
+                        band        <= upper_band + 5'(upper_index);
+                        filter_load <= 1'b1;
+                        fine_target <= inside_margins(sum);
+                        settle      <= 1'b1;
+                    end else if (count > 12'd1 && !settling && lock) begin
+                        upper[upper_index]           <= integral[23:8];
                         upper_valid[upper_index - 1] <= 1'b1;
                         upper_index                  <= upper_index + 2'd1;
                         count                        <= '0;
-                    end else if (loss_of_lock || count > 16'(LOCK_TIMEOUT + 512)) begin
+                    end else if (loss_of_lock || count > 12'(LOCK_TIMEOUT + 512)) begin
                         // The band above a failed one cannot be learned from it either.
                         upper_index <= 2'd3;
                         count       <= '0;
@@ -677,103 +818,128 @@ module sequencer #(
                 end
 
                 TRACK: begin
-                    if (lock && !lock_before) begin
-                        reference_band     <= band;
-                        reference_integral <= integral;
-                        reference_fcw      <= fcw_active;
-                    end
                     if (loss_of_lock) begin
-                        state        <= SEARCH;
-                        count        <= '0;
-                        band         <= 5'b10000;
-                        search_bit   <= 3'd4;
-                        search_total <= '0;
+                        restart_search();
                     end else if (fcw_written || fcw_channel != fcw_active) begin
                         // A write that came during start-up or another switch is taken up here.
-                        state <= SWITCH;
-                        step  <= SW_GAIN;
+                        state          <= SWITCH;
+                        step           <= SW_GAIN;
+                        channel_switch <= 1'b1;
                     end
                 end
 
                 // Switch engine
                 SWITCH: begin
                     case (step)
-                        // Gain product, then its division beside the FINE prediction
+                        // Gain product, then its division beside the FINE prediction, or beside
+                        // the choice of the training band
                         SW_GAIN: begin
                             if (!multiply_busy && !multiply_done && !multiply_start
                                     && !divide_busy && !divide_done && !divide_start) begin
-                                fcw_target     <= training_switch ? train_fcw : fcw_channel;
+                                fcw_target     <= training_switch ? {fcw_active[20:16] - 5'(train_down), TRAIN_FRACTION}
+                                                                  : fcw_channel;
                                 multiply_start <= 1'b1;
-                            end else if (multiply_done && !divide_busy && !divide_start) begin
+                                predicted      <= 1'b0;
+                            end else if (multiply_done && !divide_busy && !divide_start && !predicted) begin
                                 divide_start   <= 1'b1;
-                                multiply_start <= 1'b1;
+                                multiply_start <= !training_switch;
+                                predicted      <= training_switch;
+                            end else if (multiply_done) begin
+                                fine_target <= sum;
+                                predicted   <= 1'b1;
                             end else if (divide_done) begin
-                                gain_target   <= (quotient > 40'hfffff) ? 20'hfffff : quotient[19:0];
+                                gain_value    <= (|quotient_high[23:4]) ? 20'hfffff : quotient[19:0];
                                 into_fraction <= !fractional_now && fractional_target;
-                                if (!fractional_now && fractional_target) begin
+                                walk_steps    <= '0;
+                                phase         <= '0;
+                                band_target   <= reference_band;
+                                best_index    <= 2'd1;
+                                best_distance <= 18'h1_ffff;
+                                if (training_switch)
+                                    step <= SW_CHOOSE;
+                                else if (!fractional_now && fractional_target) begin
                                     step         <= SW_RESIDUE;
                                     divide_start <= 1'b1;
-                                end else begin
+                                end else
                                     step <= SW_WALK;
-                                end
-                                walk_steps <= '0;
-                                if (!training_switch) begin
-                                    fine_target <= fine_predicted;
-                                    band_target <= reference_band;
-                                end else begin
-                                    fine_target <= train_fine[best_index];
-                                    band_target <= base_band + 5'(best_index) - 5'd1;
-                                end
+                            end
+                        end
+
+                        // Training band: the learned band whose FINE at the training FCW lands
+                        // nearest mid-code, compared one band at a time
+                        SW_CHOOSE: begin
+                            phase <= phase + 3'd1;
+                            if (phase == 3'd6) begin
+                                fine_target <= sum;
+                                band_target <= base_band + 5'(best_index) - 5'd1;
+                                phase       <= '0;
+                                if (!fractional_now) begin
+                                    step         <= SW_RESIDUE;
+                                    divide_start <= 1'b1;
+                                end else
+                                    step <= SW_WALK;
+                            end else if (!phase[0]) begin
+                                accumulator <= sum_short ^ {18{sum[21]}};
+                            end else if (tuned_valid[phase_band] && sum[21]) begin
+                                best_distance <= accumulator;
+                                best_index    <= phase[2:1];
                             end
                         end
 
                         // The residue that the held code stands for, signed and clamped at 0
                         SW_RESIDUE: begin
                             if (divide_done) begin
-                                if (quotient >= 40'h10000)
+                                if (|quotient_high)
                                     preload_residue <= '0;
-                                else if (quotient == 40'd0)
+                                else if (quotient[15:0] == 16'd0)
                                     preload_residue <= 16'hffff;
                                 else
                                     preload_residue <= 16'(17'h10000 - quotient[16:0]);
-                                step <= SW_WALK;
+                                step  <= SW_WALK;
+                                phase <= '0;
                             end
                         end
 
                         // Move BAND one step at a time until FINE is back inside its range
-                        // The training switch stays in its learned band unless FINE would leave the
-                        // DAC, because the slope is measured from that band's FINE at N, and a walked
-                        // band has only an estimate there.
+                        // Even phases take the step between the bands, odd phases move FINE by it.
+                        // A step learned at N that is under 8 codes is not trusted.
                         SW_WALK: begin
-                            walk_steps <= walk_steps + 4'd1;
-                            if (walk_up && band_target != 5'd31 && walk_steps != 4'd8) begin
-                                band_target <= band_target + 5'd1;
-                                fine_target <= fine_target - walk_step;
-                            end else if (fine_target < walk_low && band_target != 5'd0 && walk_steps != 4'd8) begin
-                                band_target <= band_target - 5'd1;
-                                fine_target <= fine_target + walk_step;
+                            phase <= phase ^ 3'd1;
+                            if (!phase[0]) begin
+                                if ((walk_up || walk_down) && walk_steps != 4'd8
+                                        && !(walk_up && band_target == 5'd31) && !(walk_down && band_target == 5'd0)) begin
+                                    if (walk_upper_low || walk_upper_high
+                                            || ((walk_tuned_low || walk_tuned_high) && !below_8(sum)))
+                                        accumulator <= sum_short;
+                                    else
+                                        accumulator <= $signed({2'd0, band_offset});
+                                end else begin
+                                    step      <= SW_LOAD;
+                                    gain_load <= 1'b1;
+                                    phase     <= '0;
+                                end
                             end else begin
-                                step       <= SW_LOAD;
-                                gain_load  <= 1'b1;
-                                gain_value <= gain_target;
+                                walk_steps  <= walk_steps + 4'd1;
+                                fine_target <= sum;
+                                band_target <= walk_up ? band_target + 5'd1 : band_target - 5'd1;
                             end
                         end
 
                         // The gain has gone in one edge before the switch, so the first new code
                         // uses it. FINE is loaded on the switch edge itself, with BAND.
                         SW_LOAD: begin
-                            filter_load  <= 1'b1;
-                            filter_value <= clamp_fine(fine_target);
-                            settle       <= 1'b1;
-                            step         <= SW_APPLY;
+                            filter_load <= 1'b1;
+                            settle      <= 1'b1;
+                            train_base  <= sum_short;
+                            step        <= SW_APPLY;
                         end
 
                         SW_APPLY: begin
-                            train_base   <= fine_target - (train_down ? -TRAIN_SHIFT : TRAIN_SHIFT);
-                            fcw_active   <= fcw_target;
-                            band         <= band_target;
-                            count        <= '0;
-                            step         <= SW_GAIN;
+                            fcw_active     <= fcw_target;
+                            band           <= band_target;
+                            count          <= '0;
+                            step           <= SW_GAIN;
+                            channel_switch <= 1'b0;
                             if (training_switch)
                                 state <= TRAIN;
                             else
@@ -782,14 +948,19 @@ module sequencer #(
 
                         default: step <= SW_GAIN;
                     endcase
+
+                    // A channel switch that loses lock before it lands goes to band search at once.
+                    if (channel_switch && loss_of_lock && step != SW_APPLY)
+                        restart_search();
                 end
 
                 default: state <= IDLE;
             endcase
 
             if (!start && state != IDLE) begin
-                state <= IDLE;
-                step  <= SW_GAIN;
+                state          <= IDLE;
+                step           <= SW_GAIN;
+                channel_switch <= 1'b0;
             end
         end
     end

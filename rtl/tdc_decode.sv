@@ -3,7 +3,7 @@
 // and take the count of ones less 16 as the error, which keeps its value under bubbles. The
 // sample is held one more edge so that it lines up with the synchronised STOP count of the same
 // cycle. With coarse set, a nonzero difference between STOP and reference cycles, or a STOP
-// counted but not captured, replaces the error with full scale of the right sign.
+// counted but not captured, replaces the error with full scale of the right sign, and forced says so.
 module tdc_decode (
     input  logic              clk,
     input  logic              rst_n,
@@ -15,6 +15,7 @@ module tdc_decode (
     output logic [31:0]       thermometer,
     output logic [3:0]        stops,
     output logic signed [5:0] error,
+    output logic              forced,
     output logic              stop_missing
 );
 
@@ -101,6 +102,7 @@ module tdc_decode (
     // A cycle with no STOP that still leaves the difference at zero pays back an earlier extra
     // STOP, so it reads early as well.
     always_comb begin
+        forced = coarse;
         if (!coarse)
             error = fine_error;
         else if (difference_clamped > 0)
@@ -109,8 +111,10 @@ module tdc_decode (
             error = LATE;
         else if (stop_missing || !captured)
             error = EARLY;
-        else
-            error = fine_error;
+        else begin
+            error  = fine_error;
+            forced = 1'b0;
+        end
     end
 
 endmodule

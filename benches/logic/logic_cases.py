@@ -381,7 +381,7 @@ async def registers(dut):
     harness = Harness(dut, analog_side("tt"))
     await harness.start()
     await harness.run(cosim.RESET_CYCLES + 4)
-    patterns = {ALPHA: (0xFFFF, 0xA5A5), BETA: (0xFFFF, 0x5A5A), LMS_STEP: (0xFFFF, 0x1234),
+    patterns = {ALPHA: (0xFFFF, 0xA5A5), BETA: (0xFFFF, 0x5A5A), LMS_STEP: (0x7, 0x5),
                 BAND: (0x1F, 0x0A), FINE: (0xFFFFFF, 0x5A5A5A), DTC_GAIN: (0x7FFFF, 0x2AAAA),
                 LOOP_NOMINAL: (0xFFFF, 0x0C3C)}
     for address, (mask, value) in patterns.items():

@@ -6,6 +6,7 @@ module lock_detect_tb;
     logic              clk = 1'b0;
     logic              rst_n = 1'b1;
     logic              active = 1'b0;
+    logic              drop = 1'b0;
     logic              settle = 1'b0;
     logic signed [5:0] error = 6'sd10;
     logic [7:0]        fine = 8'd128;
@@ -17,6 +18,7 @@ module lock_detect_tb;
         .clk(clk),
         .rst_n(rst_n),
         .active(active),
+        .drop(drop),
         .settle(settle),
         .error(error),
         .fine(fine),
@@ -50,6 +52,14 @@ module lock_detect_tb;
         @(posedge clk);
         #1;
         settle = 1'b0;
+    endtask
+
+    task automatic pulse_drop();
+        @(negedge clk);
+        drop = 1'b1;
+        @(posedge clk);
+        #1;
+        drop = 1'b0;
     endtask
 
     // Cycles from the settle pulse until settling falls, at most limit
@@ -145,6 +155,37 @@ module lock_detect_tb;
         start_case("lock_detect settling times out at 500 cycles with loss of lock");
         settle_run(1000, 520);
         expect_true(settled_after == 500 && losses == 1, $sformatf("ended after %0d, losses %0d", settled_after, losses));
+        end_case();
+
+        start_case("lock_detect an FCW write drops lock on its own edge, and full scale before the settle is loss of lock");
+        run(130, 6'sd0, 8'd128);
+        expect_true(lock, "no lock before the write");
+        losses = 0;
+        pulse_drop();
+        expect_true(!lock && !settling && losses == 0, $sformatf("lock %0d settling %0d", lock, settling));
+        run(130, 6'sd0, 8'd128);
+        expect_true(!lock, "lock came back before the settle");
+        run(15, -6'sd16, 8'd128);
+        expect_true(losses == 0, $sformatf("%0d losses after 15 cycles at full scale", losses));
+        run(1, -6'sd16, 8'd128);
+        expect_true(losses == 1, $sformatf("%0d losses after 16 cycles at full scale", losses));
+        end_case();
+
+        start_case("lock_detect the 500-cycle limit counts from the write, with the settle 112 cycles later");
+        run(130, 6'sd0, 8'd128);
+        losses = 0;
+        pulse_drop();
+        run(111, 6'sd0, 8'd128);
+        pulse_settle();
+        expect_true(settling && !lock, $sformatf("settling %0d lock %0d", settling, lock));
+        settled_after = -1;
+        for (int j = 113; j <= 520; j++) begin
+            run(1, 6'sd16, 8'd128);
+            if (losses != 0 && settled_after < 0)
+                settled_after = j;
+        end
+        expect_true(settled_after == 499 && losses == 1 && !settling,
+                    $sformatf("loss at edge %0d after the write, %0d losses", settled_after, losses));
         end_case();
 
         start_case("lock_detect inactive clears lock and counts");

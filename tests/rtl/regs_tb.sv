@@ -17,10 +17,11 @@ module regs_tb;
     logic        preset_mode;
     logic        preset_lms;
     logic [20:0] fcw;
+    logic        fcw_write;
     logic        fcw_written;
     logic [15:0] alpha;
     logic [15:0] beta;
-    logic [15:0] lms_step;
+    logic [2:0]  lms_shift;
     logic [4:0]  band_preset;
     logic [23:0] fine_preset;
     logic [18:0] dtc_gain_preset;
@@ -41,7 +42,7 @@ module regs_tb;
         .FCW_RESET(21'h12_0800),
         .ALPHA_RESET(16'd700),
         .BETA_RESET(16'd150),
-        .LMS_STEP_RESET(16'd300),
+        .LMS_SHIFT_RESET(3'd5),
         .BAND_RESET(5'd7),
         .FINE_RESET(24'h86_4000),
         .DTC_GAIN_RESET(19'd150000),
@@ -61,10 +62,11 @@ module regs_tb;
         .preset_mode(preset_mode),
         .preset_lms(preset_lms),
         .fcw(fcw),
+        .fcw_write(fcw_write),
         .fcw_written(fcw_written),
         .alpha(alpha),
         .beta(beta),
-        .lms_step(lms_step),
+        .lms_shift(lms_shift),
         .band_preset(band_preset),
         .fine_preset(fine_preset),
         .dtc_gain_preset(dtc_gain_preset),
@@ -88,10 +90,16 @@ module regs_tb;
     logic        error_seen;
     logic [31:0] read_value;
     int          written_pulses;
+    int          write_strobes;
 
+    // The strobe is sampled just ahead of the edge that takes the write.
     always @(negedge clk)
         if (fcw_written)
             written_pulses++;
+
+    always @(posedge clk)
+        if (fcw_write)
+            write_strobes++;
 
     // One APB transfer, setup then access, with pslverr and prdata taken in the access phase
     task automatic transfer(input logic write, input logic [7:0] where, input logic [31:0] value);
@@ -127,7 +135,7 @@ module regs_tb;
 
         start_case("regs reset values come from the parameters");
         addresses = '{8'h00, 8'h04, 8'h08, 8'h0c, 8'h10, 8'h14, 8'h18, 8'h1c, 8'h20};
-        resets    = '{32'h2, 32'h12_0800, 32'd700, 32'd150, 32'd300, 32'd7, 32'h86_4000, 32'd150000, 32'd1000};
+        resets    = '{32'h2, 32'h12_0800, 32'd700, 32'd150, 32'd5, 32'd7, 32'h86_4000, 32'd150000, 32'd1000};
         for (int i = 0; i < 9; i++) begin
             transfer(1'b0, addresses[i], 32'd0);
             expect_true(read_value == resets[i] && !error_seen,
@@ -138,7 +146,7 @@ module regs_tb;
         end_case();
 
         start_case("regs writes reach every read-write register and read back");
-        values = '{32'h5, 32'h11_4000, 32'd1234, 32'd321, 32'd77, 32'd30, 32'hfe_ffff, 32'h7_ffff, 32'd2000};
+        values = '{32'h5, 32'h11_4000, 32'd1234, 32'd321, 32'd6, 32'd30, 32'hfe_ffff, 32'h7_ffff, 32'd2000};
         for (int i = 0; i < 9; i++) begin
             transfer(1'b1, addresses[i], (i == 1) ? values[i] : values[i] | 32'hff00_0000);
             expect_true(!error_seen, $sformatf("pslverr writing %h", addresses[i]));
@@ -147,29 +155,33 @@ module regs_tb;
                                                              addresses[i], read_value, values[i]));
         end
         expect_true(start && !preset_mode && preset_lms && alpha == 16'd1234 && beta == 16'd321
-                    && lms_step == 16'd77 && band_preset == 5'd30 && fine_preset == 24'hfe_ffff
+                    && lms_shift == 3'd6 && band_preset == 5'd30 && fine_preset == 24'hfe_ffff
                     && dtc_gain_preset == 19'h7_ffff && loop_gain_nominal == 16'd2000,
                     "outputs differ from the written values");
         end_case();
 
-        start_case("regs FCW 16.0 and 19.2 are taken, each with one fcw_written pulse");
+        start_case("regs FCW 16.0 and 19.2 are taken, each with one write strobe and one fcw_written pulse");
         written_pulses = 0;
+        write_strobes = 0;
         transfer(1'b1, 8'h04, 32'h10_0000);
         expect_true(!error_seen && fcw == 21'h10_0000, $sformatf("16.0: pslverr %0d fcw %h", error_seen, fcw));
         transfer(1'b1, 8'h04, 32'h13_3333);
         expect_true(!error_seen && fcw == 21'h13_3333, $sformatf("19.2: pslverr %0d fcw %h", error_seen, fcw));
-        expect_true(written_pulses == 2, $sformatf("%0d fcw_written pulses", written_pulses));
+        expect_true(written_pulses == 2 && write_strobes == 2,
+                    $sformatf("%0d fcw_written pulses, %0d strobes", written_pulses, write_strobes));
         end_case();
 
         start_case("regs FCW outside 16.0 to 19.2 is refused with pslverr, flagged, and the channel kept");
         written_pulses = 0;
+        write_strobes = 0;
         transfer(1'b1, 8'h04, 32'h0f_ffff);
         expect_true(error_seen && fcw == 21'h13_3333, $sformatf("below: pslverr %0d fcw %h", error_seen, fcw));
         transfer(1'b1, 8'h04, 32'h13_3334);
         expect_true(error_seen && fcw == 21'h13_3333, $sformatf("above: pslverr %0d fcw %h", error_seen, fcw));
         transfer(1'b1, 8'h04, 32'h0112_0000);
         expect_true(error_seen && fcw == 21'h13_3333, $sformatf("high bits: pslverr %0d fcw %h", error_seen, fcw));
-        expect_true(written_pulses == 0, $sformatf("%0d fcw_written pulses", written_pulses));
+        expect_true(written_pulses == 0 && write_strobes == 0,
+                    $sformatf("%0d fcw_written pulses, %0d strobes", written_pulses, write_strobes));
         transfer(1'b0, 8'h24, 32'd0);
         expect_true(read_value[9], $sformatf("status %h without the refused flag", read_value));
         transfer(1'b1, 8'h24, 32'h0000_0200);

@@ -38,7 +38,7 @@ fail() {
 }
 
 # Sources of each testbench, in compile order
-core="$rtl/frac_accum.sv $rtl/dtc_code.sv $rtl/dtc_cal.sv $rtl/stop_counter.sv $rtl/tdc_decode.sv"
+core="$rtl/clock_gate.sv $rtl/frac_accum.sv $rtl/dtc_code.sv $rtl/dtc_cal.sv $rtl/stop_counter.sv $rtl/tdc_decode.sv"
 core="$core $rtl/loop_filter.sv $rtl/lock_detect.sv $rtl/serial_divide.sv $rtl/serial_multiply.sv $rtl/regs.sv"
 core="$core $rtl/sequencer.sv"
 core="$core $rtl/rxpll_logic.sv"

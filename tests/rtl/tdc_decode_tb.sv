@@ -15,6 +15,7 @@ module tdc_decode_tb;
     logic [31:0]       thermometer;
     logic signed [5:0] error;
     logic              stop_missing;
+    logic              forced;
 
     stop_counter counter (
         .stop(stop),
@@ -34,6 +35,7 @@ module tdc_decode_tb;
         .thermometer(thermometer),
         .stops(stops),
         .error(error),
+        .forced(forced),
         .stop_missing(stop_missing)
     );
 
@@ -73,6 +75,8 @@ module tdc_decode_tb;
     bit                plan_sq [64];
     logic signed [5:0] decoded [64];
 
+    bit overrode [64];
+
     task automatic run_plan(input int cycles);
         for (int k = 0; k <= cycles; k++) begin
             @(negedge clk);
@@ -88,8 +92,10 @@ module tdc_decode_tb;
             end
             @(posedge clk);
             #1;
-            if (k > 0)
-                decoded[k - 1] = error;
+            if (k > 0) begin
+                decoded[k - 1]  = error;
+                overrode[k - 1] = forced;
+            end
         end
     endtask
 
@@ -231,7 +237,8 @@ module tdc_decode_tb;
         coarse = 1'b1;
         run_plan(20);
         for (int k = 0; k < 20; k++)
-            expect_true(decoded[k] == 6'sd4, $sformatf("cycle %0d error %0d", k, decoded[k]));
+            expect_true(decoded[k] == 6'sd4 && !overrode[k], $sformatf("cycle %0d error %0d forced %0d", k,
+                                                                      decoded[k], overrode[k]));
         end_case();
 
         start_case("tdc_decode coarse phase: a missing STOP reads late until an extra one makes it up");
@@ -240,8 +247,8 @@ module tdc_decode_tb;
         plan_stops[12] = 2;
         run_plan(20);
         for (int k = 0; k < 20; k++)
-            expect_true(decoded[k] == ((k >= 5 && k < 12) ? 6'sd16 : 6'sd4),
-                        $sformatf("cycle %0d error %0d", k, decoded[k]));
+            expect_true(decoded[k] == ((k >= 5 && k < 12) ? 6'sd16 : 6'sd4) && overrode[k] == (k >= 5 && k < 12),
+                        $sformatf("cycle %0d error %0d forced %0d", k, decoded[k], overrode[k]));
         end_case();
 
         start_case("tdc_decode coarse phase: an extra STOP reads early until a missing one pays it back");
@@ -261,8 +268,9 @@ module tdc_decode_tb;
         plan_sq[15] = 1'b0;
         run_plan(20);
         for (int k = 0; k < 20; k++)
-            expect_true(decoded[k] == ((k == 7 || k == 8 || k == 15) ? -6'sd16 : 6'sd4),
-                        $sformatf("cycle %0d error %0d", k, decoded[k]));
+            expect_true(decoded[k] == ((k == 7 || k == 8 || k == 15) ? -6'sd16 : 6'sd4)
+                        && overrode[k] == (k == 7 || k == 8 || k == 15),
+                        $sformatf("cycle %0d error %0d forced %0d", k, decoded[k], overrode[k]));
         end_case();
 
         start_case("tdc_decode without coarse phase the TDC reads through slips and the clear window");
@@ -273,7 +281,8 @@ module tdc_decode_tb;
         plan_stops[12] = 2;
         run_plan(20);
         for (int k = 0; k < 20; k++)
-            expect_true(decoded[k] == 6'sd4, $sformatf("cycle %0d error %0d", k, decoded[k]));
+            expect_true(decoded[k] == 6'sd4 && !overrode[k], $sformatf("cycle %0d error %0d forced %0d", k,
+                                                                      decoded[k], overrode[k]));
         end_case();
 
         start_case("tdc_decode coarse_clear restarts the cycle difference at zero");
