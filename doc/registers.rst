@@ -1,7 +1,7 @@
 Register map
 ============
 
-The registers sit on an AMBA 3 APB port in the CKL domain. Every transfer completes without wait states (``pready`` is always high). A write to a read-only or unmapped address, a read of an unmapped address, and a write of an FCW outside 16.0 to 19.2 end with ``pslverr`` and change nothing. Addresses are byte addresses of 32-bit words, and unused bits read as 0.
+The registers sit on an AMBA 3 APB port in the CKL domain. Every transfer completes without wait states (``pready`` is always high). The register flops run on a gated clock that ticks only during a transfer, on the cycle after an FCW write, and when a sticky status bit is to be set, so they draw no clock power in tracking. A write to a read-only or unmapped address, a read of an unmapped address, and a write of an FCW outside 16.0 to 19.2 end with ``pslverr`` and change nothing. Addresses are byte addresses of 32-bit words, and unused bits read as 0.
 
 The reset value of every writable register is a parameter of ``rxpll_logic`` (``CONTROL_PRESET``, ``FCW_PRESET`` and so on), so a bench can compile its own presets in, for example ``iverilog -P rxpll_logic.FCW_PRESET=1181696``. The reset values below are the defaults.
 
@@ -21,7 +21,7 @@ The reset value of every writable register is a parameter of ``rxpll_logic`` (``
      - RW
    * - 0x04
      - FCW
-     - [20:0] channel, u5.16. 16.0 (0x100000) to 19.2 (0x133333) is accepted and starts a switch in tracking. Anything else is refused with ``pslverr``, flagged in STATUS, and the loop keeps its channel.
+     - [20:0] channel, u5.16. 16.0 (0x100000) to 19.2 (0x133333) is accepted and starts a switch in tracking, and lock falls on the edge that writes it. Anything else is refused with ``pslverr``, flagged in STATUS, and the loop keeps its channel.
      - 18.5 (0x128000)
      - RW
    * - 0x08
@@ -36,8 +36,8 @@ The reset value of every writable register is a parameter of ``rxpll_logic`` (``
      - RW
    * - 0x10
      - LMS_STEP
-     - [15:0] μ in DTC codes, u8.8
-     - 1.0 (256)
+     - [2:0] LMS step as a shift, μ = 2^−shift DTC codes (parameter ``LMS_SHIFT_PRESET``)
+     - 0 (μ = 1 code)
      - RW
    * - 0x14
      - BAND
@@ -113,4 +113,4 @@ Sequencer states
    * - 10
      - Switch in progress
    * - 11
-     - Upper bands, locked at N + 1/2 after training to learn the two bands above the training band
+     - Upper bands, locked at the training FCW to learn the two bands above the training band

@@ -103,9 +103,11 @@ module regs #(
 
     assign fcw_write = write && paddr == ADDR_FCW && fcw_allowed;
 
+    // The clock also runs in reset, because a simulator that starts its flops at zero sees no
+    // falling edge of the reset and resets them only on a clock edge.
     clock_gate register_gate (
         .clk(clk),
-        .enable(psel || fcw_written || loss_of_lock || (cal_fail && !cal_fail_seen)),
+        .enable(!rst_n || psel || fcw_written || loss_of_lock || (cal_fail && !cal_fail_seen)),
         .gated(gated_clk)
     );
 

@@ -124,7 +124,7 @@ module sequencer #(
     logic work_enable;
     logic [20:0] fcw_active;
 
-    assign work_enable = (state != TRACK) || fcw_written || (fcw_channel != fcw_active) || loss_of_lock || !start;
+    assign work_enable = !rst_n || (state != TRACK) || fcw_written || (fcw_channel != fcw_active) || loss_of_lock || !start;
 
     clock_gate work_gate (
         .clk(clk),
@@ -508,6 +508,69 @@ module sequencer #(
         end
     end
 
+    // Registers with one write each
+    // Their selects repeat the conditions of the state machine below, so each takes one
+    // multiplexer rather than one for every state that writes it.
+    logic walk_more;
+    logic fine_to_mid;
+    logic fine_to_guess;
+    logic fine_to_sum;
+    logic step_to_accumulator;
+    logic gains_to_preset;
+    logic gains_to_quotient;
+
+    assign walk_more           = (walk_up || walk_down) && walk_steps != 4'd8
+                               && !(walk_up && band_target == 5'd31) && !(walk_down && band_target == 5'd0);
+    assign fine_to_mid         = (state == IDLE) || (state == BIAS) || (state == SEARCH);
+    assign fine_to_guess       = ((state == NEIGHBOUR) || (state == UPPER)) && count == 12'd0;
+    assign fine_to_sum         = (state == SWITCH)
+                               && (((step == SW_GAIN) && multiply_done && (divide_busy || divide_start || predicted))
+                                   || ((step == SW_CHOOSE) && phase == 3'd6)
+                                   || ((step == SW_WALK) && phase_odd));
+    assign step_to_accumulator = ((state == TRAIN) && count == 12'(TRAIN_CYCLES))
+                               || ((state == SWITCH) && (step == SW_CHOOSE) && !phase_odd && phase != 3'd6)
+                               || ((state == SWITCH) && (step == SW_WALK) && !phase_odd && walk_more);
+    assign gains_to_preset     = (state == IDLE) || (state == PRESET) || (state == ACQUIRE)
+                               || ((state == SCALE) && $signed(loop_gain) <= 0 && !multiply_busy && !multiply_start
+                                   && !divide_busy && !divide_start);
+    assign gains_to_quotient   = (state == SCALE) && !gains_to_preset && !multiply_done && divide_done;
+
+    always_ff @(posedge work_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine_target <= MID_CODE;
+            accumulator <= '0;
+            alpha       <= '0;
+            beta        <= '0;
+        end else begin
+            if (fine_to_mid)
+                fine_target <= MID_CODE;
+            else if (fine_to_guess)
+                fine_target <= inside_margins(sum);
+            else if (fine_to_sum)
+                fine_target <= sum;
+
+            // The walk takes a learned step only when it is a real one
+            if (step_to_accumulator) begin
+                if (state == SWITCH && step == SW_CHOOSE)
+                    accumulator <= sum_short ^ {18{sum[21]}};
+                else if (state == SWITCH && !(walk_upper_low || walk_upper_high
+                                              || ((walk_tuned_low || walk_tuned_high) && !below_8(sum))))
+                    accumulator <= $signed({2'd0, band_offset});
+                else
+                    accumulator <= sum_short;
+            end
+
+            if (gains_to_preset) begin
+                alpha <= alpha_preset;
+                beta  <= beta_preset;
+            end else if (gains_to_quotient && !scale_beta) begin
+                alpha <= (|quotient_high) ? 16'hffff : quotient[15:0];
+            end else if (gains_to_quotient) begin
+                beta  <= (|quotient_high) ? 16'hffff : quotient[15:0];
+            end
+        end
+    end
+
     // Band search restart
     task automatic restart_search();
         state          <= SEARCH;
@@ -538,8 +601,6 @@ module sequencer #(
             gain_load       <= 1'b0;
             gain_value      <= '0;
             cal_clear       <= 1'b0;
-            alpha           <= '0;
-            beta            <= '0;
             loop_gain       <= '0;
             divide_start    <= 1'b0;
             multiply_start  <= 1'b0;
@@ -570,11 +631,9 @@ module sequencer #(
             slope           <= SLOPE_DEFAULT;
             train_base      <= '0;
             train_down      <= 1'b0;
-            accumulator     <= '0;
             best_index      <= 2'd1;
             best_distance   <= 18'h1_ffff;
             fcw_target      <= FCW_RESET;
-            fine_target     <= MID_CODE;
             band_target     <= BAND_RESET;
             walk_steps      <= '0;
             into_fraction   <= 1'b0;
@@ -602,10 +661,7 @@ module sequencer #(
                     filter_load <= 1'b1;
                     gain_load   <= 1'b1;
                     gain_value  <= {1'b0, dtc_gain_preset};
-                    alpha       <= alpha_preset;
-                    beta        <= beta_preset;
                     count       <= '0;
-                    fine_target <= MID_CODE;
                     if (start && preset_mode) begin
                         state <= PRESET;
                     end else if (start) begin
@@ -621,8 +677,6 @@ module sequencer #(
                 PRESET: begin
                     band       <= band_preset;
                     fcw_active <= fcw_channel;
-                    alpha      <= alpha_preset;
-                    beta       <= beta_preset;
                     if (!start)
                         state <= IDLE;
                 end
@@ -630,7 +684,6 @@ module sequencer #(
                 BIAS: begin
                     band        <= 5'b10000;
                     filter_load <= 1'b1;
-                    fine_target <= MID_CODE;
                     if (count == 12'(BIAS_CYCLES - 1)) begin
                         state        <= SEARCH;
                         count        <= '0;
@@ -642,7 +695,6 @@ module sequencer #(
                 // Binary search, higher BAND is faster, target exactly SEARCH_COUNT divider cycles
                 SEARCH: begin
                     filter_load <= 1'b1;
-                    fine_target <= MID_CODE;
                     fcw_active  <= {fcw_channel[20:16], 16'd0};
                     if (count >= 12'(SEARCH_SETTLE))
                         search_total <= search_total + {6'd0, stops};
@@ -673,8 +725,6 @@ module sequencer #(
 
                 ACQUIRE: begin
                     base_band <= band;
-                    alpha     <= alpha_preset;
-                    beta      <= beta_preset;
                     if (loss_of_lock || (!settling && count > 12'(LOCK_TIMEOUT))) begin
                         restart_search();
                     end else if (settling) begin
@@ -717,8 +767,6 @@ module sequencer #(
                 SCALE: begin
                     if ($signed(loop_gain) <= 0 && !multiply_busy && !multiply_start && !divide_busy
                             && !divide_start) begin
-                        alpha     <= alpha_preset;
-                        beta      <= beta_preset;
                         state     <= NEIGHBOUR;
                         neighbour <= 2'd0;
                         count     <= '0;
@@ -726,11 +774,9 @@ module sequencer #(
                         divide_start <= 1'b1;
                     end else if (divide_done) begin
                         if (!scale_beta) begin
-                            alpha          <= (|quotient_high) ? 16'hffff : quotient[15:0];
                             scale_beta     <= 1'b1;
                             multiply_start <= 1'b1;
                         end else begin
-                            beta      <= (|quotient_high) ? 16'hffff : quotient[15:0];
                             state     <= NEIGHBOUR;
                             neighbour <= 2'd0;
                             count     <= '0;
@@ -759,7 +805,6 @@ module sequencer #(
                         end else begin
                             band        <= base_band + 5'(neighbour) - 5'd1;
                             filter_load <= 1'b1;
-                            fine_target <= inside_margins(sum);
                             settle      <= 1'b1;
                         end
                     end else if (count > 12'd1 && !settling && lock) begin
@@ -779,7 +824,6 @@ module sequencer #(
                 // At its end FINE's change from N gives the slope, through the multiplier.
                 TRAIN: begin
                     if (count == 12'(TRAIN_CYCLES)) begin
-                        accumulator    <= sum_short;
                         multiply_start <= 1'b1;
                     end else if (multiply_done) begin
                         slope           <= product_slope;
@@ -803,7 +847,6 @@ module sequencer #(
                     end else if (count == 12'd0) begin
                         band        <= upper_band + 5'(upper_index);
                         filter_load <= 1'b1;
-                        fine_target <= inside_margins(sum);
                         settle      <= 1'b1;
                     end else if (count > 12'd1 && !settling && lock) begin
                         upper[upper_index]           <= integral[23:8];
@@ -845,7 +888,6 @@ module sequencer #(
                                 multiply_start <= !training_switch;
                                 predicted      <= training_switch;
                             end else if (multiply_done) begin
-                                fine_target <= sum;
                                 predicted   <= 1'b1;
                             end else if (divide_done) begin
                                 gain_value    <= (|quotient_high[23:4]) ? 20'hfffff : quotient[19:0];
@@ -870,7 +912,6 @@ module sequencer #(
                         SW_CHOOSE: begin
                             phase <= phase + 3'd1;
                             if (phase == 3'd6) begin
-                                fine_target <= sum;
                                 band_target <= base_band + 5'(best_index) - 5'd1;
                                 phase       <= '0;
                                 if (!fractional_now) begin
@@ -879,7 +920,6 @@ module sequencer #(
                                 end else
                                     step <= SW_WALK;
                             end else if (!phase[0]) begin
-                                accumulator <= sum_short ^ {18{sum[21]}};
                             end else if (tuned_valid[phase_band] && sum[21]) begin
                                 best_distance <= accumulator;
                                 best_index    <= phase[2:1];
@@ -906,21 +946,13 @@ module sequencer #(
                         SW_WALK: begin
                             phase <= phase ^ 3'd1;
                             if (!phase[0]) begin
-                                if ((walk_up || walk_down) && walk_steps != 4'd8
-                                        && !(walk_up && band_target == 5'd31) && !(walk_down && band_target == 5'd0)) begin
-                                    if (walk_upper_low || walk_upper_high
-                                            || ((walk_tuned_low || walk_tuned_high) && !below_8(sum)))
-                                        accumulator <= sum_short;
-                                    else
-                                        accumulator <= $signed({2'd0, band_offset});
-                                end else begin
+                                if (!walk_more) begin
                                     step      <= SW_LOAD;
                                     gain_load <= 1'b1;
                                     phase     <= '0;
                                 end
                             end else begin
                                 walk_steps  <= walk_steps + 4'd1;
-                                fine_target <= sum;
                                 band_target <= walk_up ? band_target + 5'd1 : band_target - 5'd1;
                             end
                         end

@@ -17,7 +17,7 @@ module activity_dump;
         for (int word = 0; word < 3; word++) begin
             $dumpvars(0, rxpll_logic_tb.dut.calibration.paired[word]);
             $dumpvars(0, rxpll_logic_tb.dut.control.tuned[word]);
-            $dumpvars(0, rxpll_logic_tb.dut.control.upper_fine[word]);
+            $dumpvars(0, rxpll_logic_tb.dut.control.upper[word]);
         end
         repeat (CYCLES) @(posedge rxpll_logic_tb.ckl);
         $dumpoff;

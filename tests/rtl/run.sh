@@ -52,8 +52,8 @@ declare -A sources=(
     [lock_detect_tb]="$rtl/lock_detect.sv"
     [serial_divide_tb]="$rtl/serial_divide.sv"
     [serial_multiply_tb]="$rtl/serial_multiply.sv"
-    [regs_tb]="$rtl/regs.sv"
-    [sequencer_tb]="$rtl/sequencer.sv $rtl/serial_divide.sv $rtl/serial_multiply.sv"
+    [regs_tb]="$rtl/regs.sv $rtl/clock_gate.sv"
+    [sequencer_tb]="$rtl/sequencer.sv $rtl/serial_divide.sv $rtl/serial_multiply.sv $rtl/clock_gate.sv"
     [rxpll_logic_tb]="$core"
     [rxpll_logic_reset_tb]="$core"
 )

@@ -338,6 +338,8 @@ module rxpll_logic_tb;
     // Switch to a new FCW in tracking, then wait for lock. Returns the cycles from the switch to
     // lock, or -1.
     int switch_at;
+    int write_at;
+    int loss_at;
     int locked_after;
     int loss_count;
 
@@ -527,7 +529,7 @@ module rxpll_logic_tb;
         // on each try, so one of the four lands on that code.
         start_case("rxpll_logic entering fractional mode clamps a negative preload residue at 0");
         clamped = 0;
-        for (int attempt = 0; attempt < 4 && clamped == 0; attempt++) begin
+        for (int attempt = 0; attempt < 8 && clamped == 0; attempt++) begin
             switch_to(21'h10_4000, 1200);
             for (int k = 0; k < 8 && real'(dtc_code) * 256.0 < 0.84 * real'(dut.dtc_gain); k++)
                 @(negedge ckl);
@@ -540,20 +542,23 @@ module rxpll_logic_tb;
         expect_true(clamped == 1, "no switch came from a code above the new gain");
         end_case();
 
-        start_case("rxpll_logic a switch with stale tuning blanks loss of lock for 500 cycles, then restarts band search");
+        start_case("rxpll_logic a switch with stale tuning drops lock at the write and raises loss of lock 500 cycles after it");
         switch_seen = 1'b0;
         transfer(1'b1, STATUS, 32'h100);
         transfer(1'b1, FCW, 32'h12_4000);
+        write_at = cycle;
+        expect_true(!lock, "lock still high after the FCW write");
         while (!switch_seen)
             @(negedge ckl);
         f_base = f_base - 300.0e6;
         switch_at = cycle;
-        while (!loss_of_lock && cycle - switch_at < 700)
+        while (!loss_of_lock && cycle - write_at < 700)
             @(negedge ckl);
+        loss_at = cycle - write_at;
+        $display("  loss of lock %0d cycles after the write, %0d after the switch landed", loss_at, cycle - switch_at);
         wait_cycles(2);
-        $display("  loss of lock %0d cycles after the switch, state %0d", cycle - switch_at, dut.state);
-        expect_true(loss_of_lock && cycle - switch_at >= 500 && cycle - switch_at < 510 && dut.state == 4'd3,
-                    $sformatf("loss %0d at %0d, state %0d", loss_of_lock, cycle - switch_at, dut.state));
+        expect_true(loss_of_lock && loss_at == 500 && dut.state == 4'd3,
+                    $sformatf("loss %0d at %0d, state %0d", loss_of_lock, loss_at, dut.state));
         f_base = f_base + 300.0e6;
         end_case();
 

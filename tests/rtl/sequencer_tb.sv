@@ -18,6 +18,7 @@ module sequencer_tb;
     logic [15:0]       loop_gain_nominal = 16'd1180;
     logic [3:0]        stops = 4'd1;
     logic signed [5:0] error = '0;
+    logic              forced = 1'b0;
     logic [23:0]       integral = 24'h80_0000;
     logic [9:0]        code = 10'd700;
     logic [18:0]       gain = 19'd179200;
@@ -38,7 +39,9 @@ module sequencer_tb;
     logic signed [7:0] filter_offset;
     logic              detect_active;
     logic              settle;
+    logic              tracking;
     logic              lms_enable;
+    logic              training;
     logic              gain_load;
     logic [19:0]       gain_value;
     logic              cal_clear;
@@ -65,6 +68,7 @@ module sequencer_tb;
         .loop_gain_nominal(loop_gain_nominal),
         .stops(stops),
         .error(error),
+        .forced(forced),
         .integral(integral),
         .code(code),
         .gain(gain),
@@ -84,7 +88,9 @@ module sequencer_tb;
         .filter_offset(filter_offset),
         .detect_active(detect_active),
         .settle(settle),
+        .tracking(tracking),
         .lms_enable(lms_enable),
+        .training(training),
         .gain_load(gain_load),
         .gain_value(gain_value),
         .cal_clear(cal_clear),
@@ -127,6 +133,27 @@ module sequencer_tb;
     always @(posedge clk) begin
         offset_history[1] <= offset_history[0];
         offset_history[0] <= filter_offset;
+    end
+
+    // Changes of ENB and BYPASS, each with the time of the last clock edge
+    time last_edge = 0;
+    int  enb_changes = 0;
+    int  bypass_changes = 0;
+    int  off_edge_changes = 0;
+
+    always @(posedge clk)
+        last_edge = $time;
+
+    always @(enb) begin
+        enb_changes++;
+        if ($time != last_edge)
+            off_edge_changes++;
+    end
+
+    always @(bypass) begin
+        bypass_changes++;
+        if ($time != last_edge)
+            off_edge_changes++;
     end
 
     // Cycles spent in each state
@@ -198,12 +225,15 @@ module sequencer_tb;
         expect_true(state_code == 4'd0, $sformatf("state %0d after start fell", state_code));
         end_case();
 
-        start_case("sequencer bias wait: exactly 256 cycles with ENB low and BYPASS high, FINE at mid-code");
+        start_case("sequencer bias wait: exactly 256 cycles, ENB low from the second and BYPASS high, FINE at mid-code");
         for (int i = 0; i < 16; i++)
             cycles_in[i] = 0;
         start = 1'b1;
         bypass_in_bias = 1'b1;
         enb_in_bias = 1'b0;
+        @(posedge clk);
+        #1;
+        expect_true(state_code == 4'd2 && enb && bypass, $sformatf("first bias cycle: enb %0d bypass %0d", enb, bypass));
         @(posedge clk);
         #1;
         while (state_code == 4'd2) begin
@@ -219,6 +249,9 @@ module sequencer_tb;
         end_case();
 
         start_case("sequencer band search: five binary steps of 273 cycles, ending in the last band not too fast");
+        enb_changes = 0;
+        bypass_changes = 0;
+        off_edge_changes = 0;
         search_index = 0;
         previous_band = band;
         search_bands[0] = int'(band);
@@ -235,8 +268,16 @@ module sequencer_tb;
         $display("  bands tried %0d %0d %0d %0d %0d, chosen %0d after %0d cycles", search_bands[0], search_bands[1],
                  search_bands[2], search_bands[3], search_bands[4], band, cycles_in[3]);
         expect_true(band == 5'd9 && cycles_in[3] == 5 * 273, $sformatf("band %0d, %0d cycles", band, cycles_in[3]));
-        expect_true(state_code == 4'd4 && !bypass && settle, $sformatf("state %0d bypass %0d settle %0d",
-                                                                        state_code, bypass, settle));
+        expect_true(state_code == 4'd4 && bypass && !enb && settle, $sformatf("state %0d bypass %0d settle %0d",
+                                                                                 state_code, bypass, settle));
+        end_case();
+
+        start_case("sequencer search to acquire: BYPASS falls once, on the next clock edge, and ENB never moves");
+        repeat (4) @(posedge clk);
+        #1;
+        expect_true(!bypass && !enb && bypass_changes == 1 && enb_changes == 0 && off_edge_changes == 0,
+                    $sformatf("bypass %0d enb %0d, %0d and %0d changes, %0d away from an edge", bypass, enb,
+                              bypass_changes, enb_changes, off_edge_changes));
         end_case();
 
         start_case("sequencer acquisition runs the loop and waits for lock");
@@ -276,7 +317,7 @@ module sequencer_tb;
         // Both neighbours are tried from a default band step (100 codes) away, pulled inside the
         // margins to 224 and 32. The stand-in integrator sits at 128.0 in every band, so all three
         // learned values tie and training goes to 18.5 in band 8 without a walk.
-        start_case("sequencer tries both neighbours from guesses inside the margins and switches to N + 1/2 for training");
+        start_case("sequencer tries both neighbours from guesses inside the margins and switches to N + 33/64 for training");
         switch_edges = 0;
         gain_loaded = 1'b0;
         neighbour_loads = 0;
@@ -295,24 +336,34 @@ module sequencer_tb;
         end
         expect_true(neighbour_loads == 2 && dut.tuned_valid == 3'b111, $sformatf("%0d neighbour loads, learned %b",
                                                                               neighbour_loads, dut.tuned_valid));
-        expect_true(dut.band_target == 5'd8 && dut.fine_target == (32'sd240 <<< 16) && fcw == 21'h12_8000
-                    && preload && preload_residue == 16'd0 && !code_hold && gain_loaded && dut.gain_target == 20'd174356,
+        expect_true(dut.band_target == 5'd8 && dut.fine_target == 22'sh00_f380 && fcw == 21'h12_8400
+                    && preload && preload_residue == 16'd0 && !code_hold && gain_loaded && gain_value == 20'd174209,
                     $sformatf("band %0d fine %h fcw %h preload %0d residue %0d hold %0d gain %0d", dut.band_target,
-                               dut.fine_target, fcw, preload, preload_residue, code_hold, dut.gain_target));
+                               dut.fine_target, fcw, preload, preload_residue, code_hold, gain_value));
         @(posedge clk);
         #1;
-        expect_true(state_code == 4'd8 && lms_enable && loss_expected, $sformatf("state %0d lms %0d", state_code, lms_enable));
+        expect_true(state_code == 4'd8 && training && lms_enable && loss_expected,
+                    $sformatf("state %0d training %0d lms %0d", state_code, training, lms_enable));
+        forced = 1'b1;
+        #1;
+        expect_true(training && !lms_enable, "LMS left on with the error forced");
+        forced = 1'b0;
+        settling = 1'b1;
+        #1;
+        expect_true(training && !lms_enable, "LMS left on with the gear on");
+        settling = 1'b0;
         end_case();
 
-        start_case("sequencer trains for 1536 cycles whatever the detector says, learns two bands above, then switches to the channel");
+        start_case("sequencer trains for 2048 cycles whatever the detector says, learns two bands above, then switches to the channel");
         loss_of_lock = 1'b1;
         @(posedge clk);
         #1;
         loss_of_lock = 1'b0;
         for (int i = 0; i < 16; i++)
             cycles_in[i] = 0;
-        wait_state(4'd11, 2000);
-        expect_true(cycles_in[8] == 1536, $sformatf("%0d cycles of training", cycles_in[8]));
+        wait_state(4'd11, 2200);
+        // The slope's product takes 24 more edges.
+        expect_true(cycles_in[8] == 2048 + 24, $sformatf("%0d cycles of training", cycles_in[8]));
 
         // The stand-in integrator stays at 128.0, so each upper guess is a default band step
         // below it (28) and is pulled up to 32.
@@ -332,10 +383,29 @@ module sequencer_tb;
                               dut.upper_band));
         expect_true(fcw == 21'h12_0800 && !preload, $sformatf("fcw %h preload %0d", fcw, preload));
         wait_state(4'd9, 10);
-        expect_true(ready && lms_enable && !loss_expected, $sformatf("ready %0d lms %0d", ready, lms_enable));
+        expect_true(ready && lms_enable && !loss_expected && tracking,
+                    $sformatf("ready %0d lms %0d tracking %0d", ready, lms_enable, tracking));
         end_case();
 
-        start_case("sequencer tracking: an integer channel holds the code and stops the LMS, loss of lock restarts band search");
+        start_case("sequencer tracking: the references follow every locked cycle and BAND stays");
+        previous_band = band;
+        lock = 1'b1;
+        for (int k = 0; k < 8; k++) begin
+            integral = 24'h7a_0000 + 24'(k) * 24'h100;
+            @(posedge clk);
+            #1;
+            expect_true(dut.reference_integral == integral[23:8] && dut.reference_band == band
+                        && dut.reference_fcw == 21'h12_0800 && band == previous_band,
+                        $sformatf("reference %h for %h, band %0d", dut.reference_integral, integral, band));
+        end
+        lock = 1'b0;
+        integral = 24'h60_0000;
+        repeat (2) @(posedge clk);
+        #1;
+        expect_true(dut.reference_integral == 16'h7a07, $sformatf("reference %h taken without lock", dut.reference_integral));
+        end_case();
+
+        start_case("sequencer tracking: an integer channel holds the code and stops the LMS");
         fcw_channel = 21'h12_0000;
         while (!(state_code == 4'd10 && dut.step == 3'd4))
             @(posedge clk);
@@ -343,12 +413,27 @@ module sequencer_tb;
         expect_true(fcw == 21'h12_0000 && code_hold && !preload, $sformatf("fcw %h hold %0d", fcw, code_hold));
         wait_state(4'd9, 10);
         expect_true(!lms_enable && code_hold, $sformatf("lms %0d hold %0d", lms_enable, code_hold));
+        end_case();
+
+        start_case("sequencer a channel switch that loses lock before it lands goes to band search at once");
+        fcw_written = 1'b1;
+        fcw_channel = 21'h12_4000;
+        @(posedge clk);
+        #1;
+        fcw_written = 1'b0;
+        @(posedge clk);
+        #1;
+        expect_true(state_code == 4'd10 && tracking, $sformatf("state %0d tracking %0d", state_code, tracking));
+        repeat (10) @(posedge clk);
+        #1;
         loss_of_lock = 1'b1;
         @(posedge clk);
         #1;
         loss_of_lock = 1'b0;
-        expect_true(state_code == 4'd3 && bypass && band == 5'b10000, $sformatf("state %0d band %0d", state_code, band));
+        expect_true(state_code == 4'd3 && !tracking && bypass && band == 5'b10000,
+                    $sformatf("state %0d tracking %0d bypass %0d band %0d", state_code, tracking, bypass, band));
         end_case();
+
 
         $display("sequencer_tb: %0d passed, %0d failed", passed, failed);
         $finish;
