@@ -243,20 +243,34 @@ async def lms_quarter(dut):
 
 @cocotb.test()
 async def dtc_short(dut):
-    """A DTC 4% short of a DCO period raises cal_fail and the loop still locks.
+    """A DTC 4% short of a DCO period raises cal_fail, holds the gain at the top code, and locks.
 
     The shortfall is kept below the lock window of +-2 TDC steps, since a DTC much shorter
-    than a period leaves a sawtooth that no loop could hold within it.
+    than a period leaves a sawtooth that no loop could hold within it. Once locked, the phase
+    error may swing by half the shortfall either side of the centre plus one TDC step.
     """
+    from rxpll.model.parameters import Parameters
+
     checks = Checks("dtc_short")
     fcw = 18.5
-    harness = Harness(dut, analog_side("tt", dtc_range=0.96 * REF_PERIOD / fcw))
+    period = REF_PERIOD / fcw
+    harness = Harness(dut, analog_side("tt", dtc_range=0.96 * period))
     cycles = await cold_start(harness, fcw)
     await harness.run(1000)
     value = await status(harness)
     checks.check("cal_fail raised", value & STATUS_CAL_FAIL_SEEN, f"status {value:#x}")
     checks.check("locked with the short DTC", harness.last["lock"] and value & STATUS_READY,
                  f"{cycles} cycles, status {value:#x}")
+    word, _ = await harness.read(DTC_LEARNED)
+    checks.figures["gain_codes"] = word / 256
+    checks.check("gain held at 1023 codes", word == 1023 << 8, f"{word / 256:.2f} codes")
+    await harness.run(200)
+    params = Parameters.load(model_file("tt"))
+    bound = 0.5 * 0.04 * period + params.tdc_step
+    worst = largest_error(harness.history["phase_error"][-200:])
+    checks.figures.update(residual_ps=worst * 1e12, bound_ps=bound * 1e12)
+    checks.check("phase error within half the shortfall and one TDC step over 200 cycles", worst <= bound,
+                 f"{worst * 1e12:.2f} ps against {bound * 1e12:.2f} ps")
     checks.save(harness)
 
 
