@@ -75,7 +75,9 @@ Note that the ring's frequency during a cold start is taken as proportional to t
 Logic twin
 ----------
 
-``rxpll.model.logic.Logic`` repeats the tracking logic of ``rtl/`` word for word: the accumulator one cycle ahead, the DTC code gain·(1 − r) rounded from u11.8 times u1.16 with the gain as it was before the edge, the decoder's count of ones less 16 held one more edge, the PI filter on u8.16 words with ALPHA in u4.12 and BETA in u0.16, its MASH 1-1 dither (cleared at a rail), and the sign-error LMS of ``dtc_cal``, gain ± ⌊μ·(1/2 − r)⌋ with μ in u8.8 and cal_fail outside 0 to 1023 codes. ``run_on_errors`` drives it from a recorded error sequence (the decoder's output just before each CKL edge) and returns FINE, the DTC code, P, the filter word and the gain after each edge, which is what the logic bench compares with the RTL.
+``rxpll.model.logic.Logic`` repeats the tracking logic of ``rtl/`` word for word: the accumulator one cycle ahead, the DTC code gain·(1 − r) with the gain rounded to u10.2 and (1 − r) to u1.11 (a 12 by 12 product, rounded to the nearest code and held at 1023) from the gain as it was before the edge, the decoder's count of ones less 16 held one more edge, the PI filter on u8.16 words with ALPHA in u4.12 and BETA in u0.16, its MASH 1-1 dither (cleared at a rail), and the sign-error LMS of ``dtc_cal``. ``run_on_errors`` drives it from a recorded error sequence (the decoder's output just before each CKL edge) and returns FINE, the DTC code, P, the filter word and the gain after each edge, which is what the logic bench compares with the RTL.
+
+The LMS moves the gain by sign(*e*)·(*r̄* − *r*)·2\ :sup:`−s` codes, where *s* is ``lms_shift`` (the LMS_STEP register), *r* the residue of the division that the error measured, and *r̄* = 1/2 − lsb(*f*)/2 the exact mean of a first-order accumulator's residues at fraction *f* (1/4 at *f* = 1/2, 63/128 at 33/64). Both 2(*r̄* − *r*) and the step are formed in 1/256 of a code from the residue's top nine bits and the fraction's bits down to 1/256, and the step is shifted before its sign is applied, so it floors as the RTL's arithmetic shift does. The LMS runs only in training or, with ``lms_on`` set (CONTROL's preset_lms for the preset run), where the fraction is a nonzero multiple of 1/64, so the residue sweeps its range within 64 cycles. It holds while ``forced`` is set (the coarse phase or the acquisition gear). An update that would leave 0 to 1023 codes holds the gain and sets cal_fail, which stops the LMS outside training. A training runs even with cal_fail set, and one that ends without such an update clears it.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +95,7 @@ Logic twin
    * - ``gain``
      - LMS update from the same error and the residue of the division it measured (REF edge *k*\ −2)
 
-The sequencer, the coarse phase and lock detection are not in the twin. The long runs of the model start in tracking, and the logic bench runs those parts in the RTL around the model.
+The sequencer, the coarse phase and lock detection are not in the twin. The long runs of the model start in tracking, or in training with ``training`` set, and the logic bench runs those parts in the RTL around the model.
 
 Runs and figures
 ----------------
@@ -104,7 +106,12 @@ Bandwidth
    Fractional mode at FCW 18.5 (4.625 GHz), without noise. REF is phase modulated with a sine of four TDC steps at 16 frequencies from 0.4 to 20 MHz, each a whole number of reference cycles long. After 1000 cycles of settling, |*H*| is the output's component over the stimulus's over eight periods. ``bandwidth_mhz`` is where |*H*| first falls through 1/√2, interpolated in log frequency. ``bandwidth_linear_mhz`` is the same point of the linear loop, as a check on both.
 
 Spur
-   FCW 18.03125 (4.5078125 GHz), the DTC gain started 10% high with the LMS on (μ = 16/256 of a code, word 16 in u8.8). After 30000 cycles the output's time error is read over whole 32-cycle periods, and every tone of the family (7.8125 MHz and its harmonics up to 125 MHz) is taken. A time error of amplitude *a* is a phase of 2π·*f*\ :sub:`out`·*a*, whose sidebands sit at (π·*f*\ :sub:`out`·*a*)². ``spur_dbc`` is the worst tone of a run with the ring's, the bias path's and the edges' noise (2048 periods, so the noise floor per tone stays low), and ``spur_quiet_dbc`` the same without noise (256 periods). We give the noisy figure because a quiet TDC reads zero for any error under half a step, so a DTC INL of a few tenths of a ps can hide in that dead zone, while the ring's own noise dithers it as it will on silicon. ``spur_first_dbc`` is the tone at 7.8125 MHz, and ``spur_floor_dbc`` what the noise alone puts in a tone's bin beside the worst one. A spur within a few dB of the floor is the floor.
+   FCW 18.03125 (4.5078125 GHz), the DTC gain started 10% high with the LMS on at the RTL's reset step of one code (``LMS_SHIFT`` 0). The LMS settles within about a thousand cycles at that step, so after 8192 cycles the output's time error is read over whole 32-cycle periods, and every tone of the family (7.8125 MHz and its harmonics up to 125 MHz) is taken. A time error of amplitude *a* is a phase of 2π·*f*\ :sub:`out`·*a*, whose sidebands sit at (π·*f*\ :sub:`out`·*a*)². ``spur_dbc`` is the worst tone of a run with the ring's, the bias path's and the edges' noise (2048 periods, so the noise floor per tone stays low), and ``spur_quiet_dbc`` the same without noise (256 periods). We give the noisy figure because a quiet TDC reads zero for any error under half a step, so a DTC INL of a few tenths of a ps can hide in that dead zone, while the ring's own noise dithers it as it will on silicon. ``spur_first_dbc`` is the tone at 7.8125 MHz, and ``spur_floor_dbc`` what the noise alone puts in a tone's bin beside the worst one. A spur within a few dB of the floor is the floor. The tones are read from one FFT of the window.
+
+Spur over channels
+   ``spur_channels_dbc`` is the worst tone over nine channels: 17 + 1/65536, 17 + 1/1024, 17 + 1/64 and 18 − 1/64, 18 − 1/1024, 18 − 1/65536 on both sides of an integer, 16 + 1/65536 and 19.2 at the ends of the range, and 18.03125. Each channel's DTC gain arrives as the RTL brings it. The model trains at N + 33/64 (18 + 33/64 for N = 19) for 1536 cycles, the sequencer's training length, from a gain 10% high with the LMS on from the first cycle, and the last gain word is rescaled with the sequencer's integer arithmetic, ⌊gain·FCW\ :sub:`train`/FCW\ :sub:`channel`⌋ on the u11.8 and u5.16 words. The channel then runs with the LMS on wherever the logic has it on (here at 1/64, 63/64 and 1/32). After 4096 cycles of settling the time error is read over whole residue periods, at least 8192 cycles, so one period at 1/65536 and 19.2 (65,536 cycles) and eight at 1/1024. Every multiple of *f*\ :sub:`ref` divided by the residue period is a tone of the family, down to 3.8 kHz at 1/65536.
+
+   These runs are noiseless. At 1/65536 the family has a tone in every bin of a one-period window, and with noise the largest bin holds −34 to −35 dBc of noise alone even with an exact gain (tt parameters), so a noisy figure would measure the noise. Windows long enough to average it down would need thousands of 65,536-cycle periods. A quiet TDC can hide an error under half a step, but a gain error large enough to matter is not hidden. On the tt parameters a gain 1% high at 17 + 1/1024 gave −33.7 dBc and 2% high at 17 + 1/65536 gave −34.2 dBc, against −73 and −47 dBc with the exact gain. The bench prints each channel's worst tone, its trained and rescaled gain against the best-fit gain over the codes the channel uses, and the worst channel.
 
 Jitter
    FCW 18.5 with the seeded noise sequences of ``rxpll.noise`` (seed 1), 100000 cycles after 1000 of settling, integrated from 10 kHz to 100 MHz. The same run is repeated with each source alone and with no noise, for the plot of phase noise by source. As a check the open-loop spectrum of each source is taken through the linear loop (``rxpll.model.linear``, with the same gains, the two-edge decoder and filter latency and the write's landing inside the division), the TDC's and the dithered FINE DAC's quantization are added, and the sum in power is integrated over the same band. The bench fails when the noisy run and that sum differ by more than a factor of 2, and prints the ratio. The TDC's 3 ps step is coarse against the noise, so the two are not expected to agree closely.

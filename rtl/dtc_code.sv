@@ -13,16 +13,20 @@ module dtc_code #(
     output logic [9:0]  code
 );
 
-    // gain is u11.8 and (1 - r) is u1.16, so the product is u12.24
+    // Both operands are rounded to 12 bits, gain to u10.2 and (1 - r) to u1.11, so the product is
+    // u11.13. Their rounding moves a code by at most 3/8 before the final rounding, and a gain of
+    // 1024 codes or more holds the code at 1023.
     function automatic logic [9:0] scaled_code(input logic [18:0] gain_word,
                                                input logic [15:0] residue_word);
-        logic [16:0] complement;
-        logic [35:0] product;
-        logic [12:0] rounded;
-        complement = 17'h10000 - {1'b0, residue_word};
-        product    = {17'd0, gain_word} * {19'd0, complement};
-        rounded    = 13'((product + 36'h0_0080_0000) >> 24);
-        return (rounded > 13'd1023) ? 10'd1023 : rounded[9:0];
+        logic [13:0] gain_rounded;
+        logic [11:0] complement;
+        logic [23:0] product;
+        logic [10:0] rounded;
+        gain_rounded = 14'(({1'b0, gain_word} + 20'd32) >> 6);
+        complement   = 12'((17'h10010 - {1'b0, residue_word}) >> 5);
+        product      = gain_rounded[11:0] * complement;
+        rounded      = 11'((25'(product) + 25'h1000) >> 13);
+        return (gain_rounded[13:12] != 2'b00 || rounded > 11'd1023) ? 10'd1023 : rounded[9:0];
     endfunction
 
     localparam logic [9:0] CODE_RESET = scaled_code(GAIN_RESET, 16'd0);

@@ -22,9 +22,9 @@ module loop_filter #(
     output logic [7:0]        fine
 );
 
-    localparam logic signed [31:0] TOP = 32'sd255 <<< 16;
+    localparam logic signed [29:0] TOP = 30'sd255 <<< 16;
 
-    function automatic logic [23:0] clamp(input logic signed [31:0] value);
+    function automatic logic [23:0] clamp(input logic signed [29:0] value);
         if (value < 0)
             return '0;
         else if (value > TOP)
@@ -33,26 +33,59 @@ module loop_filter #(
             return value[23:0];
     endfunction
 
+    // Error times a gain word
+    // The decoder saturates the error at +-16, so we form the product by shift and add of its
+    // magnitude in two radix-4 digits, which is smaller than a multiplier. Errors beyond 16 are
+    // never produced and are not handled.
+    logic [4:0] magnitude;
+    assign magnitude = error[5] ? 5'(-error) : error[4:0];
+
+    function automatic logic signed [22:0] times_error(input logic [4:0] size, input logic negative,
+                                                      input logic [15:0] gain_word);
+        logic [17:0] triple;
+        logic [17:0] low;
+        logic [20:0] high;
+        logic [20:0] sum;
+        triple = 18'(gain_word) + (18'(gain_word) << 1);
+        case (size[1:0])
+            2'd0: low = '0;
+            2'd1: low = 18'(gain_word);
+            2'd2: low = 18'(gain_word) << 1;
+            default: low = triple;
+        endcase
+        case (size[4:2])
+            3'd0: high = '0;
+            3'd1: high = 21'(gain_word) << 2;
+            3'd2: high = 21'(gain_word) << 3;
+            3'd3: high = 21'(triple) << 2;
+            default: high = 21'(gain_word) << 4;
+        endcase
+        sum = high + 21'(low);
+        return negative ? -$signed({2'b00, sum}) : $signed({2'b00, sum});
+    endfunction
+
     // Integral path, beta is u0.16
-    logic signed [31:0] integral_step;
+    logic signed [22:0] integral_product;
+    logic signed [26:0] integral_step;
     logic [23:0]        integral_next;
 
-    assign integral_step = 32'(error * $signed({1'b0, beta})) <<< (gear ? 4 : 0);
+    assign integral_product = times_error(magnitude, error[5], beta);
+    assign integral_step = 27'(integral_product) <<< (gear ? 4 : 0);
 
     assign integral_next = load ? load_value
-                         : run ? clamp($signed({8'd0, integral}) + integral_step)
+                         : run ? clamp(30'($signed({1'b0, integral})) + 30'(integral_step))
                          : integral;
 
     // Proportional path, alpha is u4.12
     // The product is kept in its own signed net because an unsigned operand of a mux would make
     // the multiply unsigned and turn negative errors into large positive ones.
-    logic signed [31:0] product;
-    logic signed [31:0] proportional;
+    logic signed [22:0] product;
+    logic signed [28:0] proportional;
     logic [23:0]        control_next;
 
-    assign product      = 32'(error * $signed({1'b0, alpha}));
-    assign proportional = run ? product <<< (gear ? 6 : 4) : 32'(offset) <<< 16;
-    assign control_next = clamp($signed({8'd0, integral_next}) + proportional);
+    assign product      = times_error(magnitude, error[5], alpha);
+    assign proportional = run ? 29'(product) <<< (gear ? 6 : 4) : 29'(offset) <<< 16;
+    assign control_next = clamp(30'($signed({1'b0, integral_next})) + 30'(proportional));
 
     // MASH 1-1 on the fraction
     logic [15:0]       first_residue;

@@ -11,7 +11,7 @@ module rxpll_logic #(
     parameter logic [18:0] DTC_GAIN_PRESET  = 19'd179200,  // u11.8, 700.0
     parameter logic [15:0] ALPHA_PRESET     = 16'd819,     // u4.12, 0.200
     parameter logic [15:0] BETA_PRESET      = 16'd197,     // u0.16, 0.0030
-    parameter logic [15:0] LMS_STEP_PRESET  = 16'd256,     // u8.8, 1.0
+    parameter logic [2:0]  LMS_SHIFT_PRESET = 3'd0,        // step of 2^-0 code
     parameter logic [15:0] LOOP_GAIN_PRESET = 16'd1180     // u4.12, 0.288
 ) (
     input  logic        ckl,
@@ -61,7 +61,9 @@ module rxpll_logic #(
     logic        fcw_written;
     logic [15:0] alpha_preset;
     logic [15:0] beta_preset;
+    /* verilator lint_off UNUSEDSIGNAL */
     logic [15:0] lms_step;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [4:0]  band_preset;
     logic [23:0] fine_preset;
     logic [18:0] dtc_gain_preset;
@@ -78,7 +80,7 @@ module rxpll_logic #(
         .FCW_RESET(FCW_PRESET),
         .ALPHA_RESET(ALPHA_PRESET),
         .BETA_RESET(BETA_PRESET),
-        .LMS_STEP_RESET(LMS_STEP_PRESET),
+        .LMS_STEP_RESET({13'd0, LMS_SHIFT_PRESET}),
         .BAND_RESET(BAND_PRESET),
         .FINE_RESET(FINE_PRESET),
         .DTC_GAIN_RESET(DTC_GAIN_PRESET),
@@ -219,18 +221,28 @@ module rxpll_logic #(
         .code(dtc_code)
     );
 
+    // The LMS holds while the gear forces the error, and in tracking runs only where the residue
+    // sweeps its range within 64 cycles.
+    logic lms_training;
+    logic lms_update;
+
+    assign lms_training = (state == 4'd8);
+    assign lms_update   = lms_enable && !settling && (lms_training || fcw[9:0] == 10'd0);
+
     dtc_cal #(
         .GAIN_RESET(DTC_GAIN_PRESET)
     ) calibration (
         .clk(ckl),
         .rst_n(reset_n),
-        .enable(lms_enable),
+        .enable(lms_update),
+        .training(lms_training),
         .clear(cal_clear),
         .load(gain_load),
         .load_gain(gain_value),
         .error(error),
         .residue(residue),
-        .mu(lms_step),
+        .fraction(fcw[15:0]),
+        .mu_shift(lms_step[2:0]),
         .gain(dtc_gain),
         .cal_fail(cal_fail)
     );

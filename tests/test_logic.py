@@ -107,31 +107,33 @@ def test_missing_parameter_file_fails(tmp_path):
 
 # Twin of the tracking logic against the RTL
 
-def recorded_errors(cycles=4000):
-    """TDC error words of the model's own closed loop, pulled in from a FINE preset 6 codes off."""
+def recorded_errors(fcw, cycles=4000):
+    """TDC error words of the model's own closed loop, pulled in from a FINE preset 6 codes off and
+    a DTC gain 10% low, with the LMS on wherever the logic has it on."""
     from rxpll.model import logic as twin
     from rxpll.model.loop import Loop
     from rxpll.model.parameters import Parameters
 
     params = Parameters.load(MODEL_TT)
-    fcw = 18.25
     band, fine = params.channel(fcw / params.ref_period)
     presets = twin.Presets.from_values(fcw, band, fine + 6, 0.9 * params.ref_period / fcw / params.dtc_step,
-                                       0.2, 0.003, lms_step=64)
+                                       0.2, 0.003, lms_shift=0, lms_on=1)
     record = Loop(params, presets, start_error=20e-12).run(cycles)
     return presets, [int(error) for error in record.error]
 
 
-def test_rtl_and_twin_give_the_same_codes(tmp_path):
+# The LMS is off at 18 + 1/1024, whose residue takes 1024 cycles to sweep, and on at 18.03125.
+@pytest.mark.parametrize("fcw, lms_running", [(18 + 1 / 1024, False), (18.03125, True)])
+def test_rtl_and_twin_give_the_same_codes(tmp_path, fcw, lms_running):
     from rxpll.model import logic as twin
 
-    presets, errors = recorded_errors()
+    presets, errors = recorded_errors(fcw)
     assert len(errors) == 4000 and max(errors) - min(errors) >= 8
     path = tmp_path / "errors.json"
     path.write_text(json.dumps({"errors": errors}))
     parameters = {"FCW_PRESET": presets.fcw, "BAND_PRESET": presets.band, "FINE_PRESET": presets.fine,
                   "DTC_GAIN_PRESET": presets.dtc_gain, "ALPHA_PRESET": presets.alpha, "BETA_PRESET": presets.beta,
-                  "LMS_STEP_PRESET": presets.lms_step, "CONTROL_PRESET": TRACK_PRESETS}
+                  "LMS_SHIFT_PRESET": presets.lms_shift, "CONTROL_PRESET": TRACK_PRESETS}
     results, _ = cosim.run(["twin_identity"], tmp_path, MODEL_TT, "icarus", {"errors": str(path)}, parameters)
     rtl = results["twin_identity"]
     assert rtl["failures"] == 0
@@ -146,3 +148,4 @@ def test_rtl_and_twin_give_the_same_codes(tmp_path):
         differ = np.nonzero(mine != theirs)[0]
         assert differ.size == 0, (f"{name} differs at {differ.size} cycles, first at cycle {differ[0] + active} "
                                   f"(RTL {mine[differ[0]]}, twin {theirs[differ[0]]})")
+    assert (np.ptp(rows[:, 4]) > 0) == lms_running

@@ -110,19 +110,91 @@ def test_dither_mean_is_the_fraction():
     assert set(fines) <= {124, 125, 126, 127}
 
 
+def test_scaled_code_rounds_its_operands_as_the_rtl_does():
+    # 700.25 codes at r = 0 round to 700 through the u10.2 gain, and r = 1/65536 rounds away
+    assert twin.scaled_code(179264, 0) == 700
+    assert twin.scaled_code(179264, 1) == 700
+    assert twin.scaled_code(twin.gain_word(1023), 1 << 15) == 512
+    assert twin.scaled_code(twin.gain_word(1500), 1 << 15) == 1023
+    assert twin.scaled_code(0, 1 << 14) == 0
+
+
+def test_lms_sweep_rule():
+    assert twin.lms_sweeps(0x0400) and twin.lms_sweeps(0xFC00) and twin.lms_sweeps(0x8400)
+    assert twin.lms_sweeps(0x0800)
+    assert not twin.lms_sweeps(0) and not twin.lms_sweeps(0x0040) and not twin.lms_sweeps(0x0001)
+    assert not twin.lms_sweeps(0x3333)
+
+
+def lms_changes(fraction, errors, residue, shift=0, gain=400, **state):
+    """Gain change of each LMS update of a twin at 18 + fraction, every update paired with residue."""
+    presets = twin.Presets(twin.fcw_word(18) + fraction, 20, 125 << 16, twin.gain_word(gain), 0, 0, shift, 1)
+    logic = twin.Logic(presets)
+    for name, value in state.items():
+        setattr(logic, name, value)
+    changes = []
+    for error in errors:
+        before = logic.gain
+        logic.lms_update(error, residue)
+        changes.append(logic.gain - before)
+    return changes, logic
+
+
+def test_lms_step_known_answers():
+    # in 1/256 code: (r_mean - r) * 2^-shift with r_mean = 1/2 - lsb(fraction)/2
+    assert lms_changes(0x8000, [3], 0x1000)[0] == [48]
+    assert lms_changes(0x8000, [1, -16], 0x1000, shift=2)[0] == [12, -12]
+    assert lms_changes(0x8400, [2], 0xC000)[0] == [-66]
+    assert lms_changes(0x8400, [-2], 0xC000, shift=1)[0] == [33]
+    assert lms_changes(0x0800, [5, 0], 0)[0] == [124, 0]
+    assert lms_changes(0x0800, [5], 0xFC00)[0] == [-128]
+
+
+def test_lms_gating():
+    # off near an integer, off while forced, on in training whatever the fraction
+    assert lms_changes(0x0040, [4], 0)[0] == [0]
+    assert lms_changes(0x0800, [4], 0, forced=1)[0] == [0]
+    assert lms_changes(0x0040, [4], 0, training=1)[0] == [128]
+    presets = twin.Presets.from_values(18.03125, 20, 125, 400, 0, 0)
+    assert presets.lms_on == 0 and not twin.Logic(presets).lms_enabled()
+    with pytest.raises(ValueError):
+        twin.Presets.from_values(18.03125, 20, 125, 400, 0, 0, lms_shift=8)
+
+
+def test_lms_failure_and_training():
+    # an update past 1023 codes holds the gain and stops the LMS outside training
+    changes, logic = lms_changes(0x0800, [8, -8, -8], 0, gain=1022.9)
+    assert changes == [0, 0, 0] and logic.cal_fail == 1
+    # a training runs with cal_fail set and clears it one edge after it ends clean
+    logic.training = 1
+    logic.lms_update(-8, 0)
+    assert logic.gain == twin.gain_word(1022.9) - 124 and logic.cal_fail == 1
+    logic.training = 0
+    logic.lms_update(0, 0)
+    assert logic.cal_fail == 0
+    # a failure inside the training survives its end
+    logic.training = 1
+    logic.gain = twin.GAIN_LIMIT - 10
+    logic.lms_update(8, 0)
+    logic.lms_update(-8, 0)
+    logic.training = 0
+    logic.lms_update(0, 0)
+    assert logic.cal_fail == 1 and logic.gain == twin.GAIN_LIMIT - 10 - 124
+
+
 def test_lms_moves_the_gain_the_right_way():
-    presets = twin.Presets.from_values(18.25, 20, 125, 400, 0, 0, lms_step=256)
+    presets = twin.Presets.from_values(18.25, 20, 125, 400, 0, 0, lms_shift=0, lms_on=1)
     start = twin.gain_word(400)
     late = twin.run_on_errors(presets, [1] * 40)[:, 4]
     early = twin.run_on_errors(presets, [-1] * 40)[:, 4]
-    # four updates at the reset residue 0 (+128 each), then r = 1/4, 1/2, 3/4, 0 (+64, 0, -64, +128)
-    # for 36 edges. A late error at small residues means too little DTC delay, so the gain grows.
-    assert late[-1] - start == 4 * 128 + 9 * 128
-    assert early[-1] - start == -(4 * 128 + 9 * 128)
-    # the step is rounded down before its sign is applied, as in the RTL
-    odd = twin.Presets.from_values(18.25, 20, 125, 400, 0, 0, lms_step=3)
-    assert twin.run_on_errors(odd, [1] * 5)[:, 4][-1] - start == 4 * 1 + 0
-    assert twin.run_on_errors(odd, [-1] * 5)[:, 4][-1] - start == -(4 * 1 + 0)
+    # r_mean is 3/8 at 1/4. Four updates at the reset residue 0 (+96 each), then r = 1/4, 1/2, 3/4, 0
+    # (+32, -32, -96, +96) for 36 edges. A late error at small residues means too little DTC delay.
+    assert late[-1] - start == 4 * 96
+    assert early[-1] - start == -4 * 96
+    # the step is shifted before its sign is applied, as in the RTL, so -1/4 LSB floors to -1
+    halved = twin.Presets.from_values(18.25, 20, 125, 400, 0, 0, lms_shift=7, lms_on=1)
+    assert twin.run_on_errors(halved, [1] * 5)[:, 4][-1] - start == 4 * 0 + 0
+    assert twin.run_on_errors(halved, [1] * 8)[:, 4][-1] - start == 4 * 0 + 0 - 1 - 1
 
 
 def test_run_on_errors_rejects_garbage():

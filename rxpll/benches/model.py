@@ -16,8 +16,7 @@ from rxpll import blocks, jobs, lock, measure, spice
 from rxpll.benches import dtc
 from rxpll.model import figures, fit, linear, parameters, runs
 
-# Parallel ngspice processes, and model runs after them. In CI the bench runs at low priority
-# beside the others, and a fault's rerun runs alone, where all eight cores shorten it.
+# Parallel ngspice processes, and model runs after them
 WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "8"))
 
 # The DTC transfer's codes run as this many decks side by side. Each added deck repeats the
@@ -29,6 +28,9 @@ TUNING_FINES = (0, 128, 255)
 TUNING_GROUPS = 3
 
 JITTER_CYCLES = 100_000
+# Each source alone only feeds the plot by source and its own printed line, so its run is shorter.
+# 62,500 cycles still resolve 4 kHz, under half the band's lower edge.
+SOURCE_CYCLES = 62_500
 JITTER_SEED = 1
 JITTER_BAND = (10e3, 100e6)
 # The noisy run may differ from the linear loop's sum of its sources by this factor at most.
@@ -133,8 +135,9 @@ def jitter(params, pool, noise, measured):
     cases = {"all": sequences, "quantization": {}}
     cases.update({source: {source: values} for source, values in sequences.items()})
     names = list(cases)
+    lengths = [JITTER_CYCLES if name == "all" else SOURCE_CYCLES for name in names]
     outputs = dict(zip(names, pool.map(runs.jitter_run, [params] * len(names), [cases[name] for name in names],
-                                       [JITTER_CYCLES] * len(names))))
+                                       lengths)))
     rms = {name: noise.jitter_rms(output, params.ref_period) for name, output in outputs.items()}
 
     grid = np.geomspace(JITTER_BAND[0], JITTER_BAND[1], 4000)
@@ -198,6 +201,10 @@ def model_figures(params, folder, noise):
         relock = logic.submit(cosim.relock_us, params, Path(folder) / "relock")
         startup = logic.submit(cosim.startup_us, params, Path(folder) / "startup")
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        trainings = sorted({runs.training_fcw(fcw) for fcw in runs.CHANNELS})
+        trained = dict(zip(trainings, pool.map(runs.training, [params] * len(trainings), trainings)))
+        channels = [pool.submit(runs.channel_spur, params, fcw, int(trained[runs.training_fcw(fcw)][-1]))
+                    for fcw in runs.CHANNELS]
         tones = pool.submit(runs.bandwidth_curve, params)
         quiet = pool.submit(runs.spur_run, params)
         noisy = pool.submit(runs.spur_run, params, noise_sequences=spur_noise(params, noise)) if noise else None
@@ -205,6 +212,7 @@ def model_figures(params, folder, noise):
         frequencies, gains = tones.result()
         found, floor, gain_words = (noisy or quiet).result()
         found_quiet, _, _ = quiet.result()
+        channel_figures = [job.result() for job in channels]
 
     with open(Path(folder) / "transfer.csv", "w") as file:
         file.write("f_mhz,gain\n")
@@ -222,6 +230,16 @@ def model_figures(params, folder, noise):
     figure("spur_quiet_dbc", max(found_quiet.values()), 2)
     figure("dtc_gain_codes", float(np.mean(settled)), 2)
     figure("dtc_gain_wander_codes", float(np.ptp(settled)), 3)
+
+    # Worst spur over the channel set, noiseless, each gain trained and rescaled as the RTL does it
+    for found_channel in channel_figures:
+        error = 100 * (found_channel["rescaled"] / found_channel["true"] - 1)
+        print(f"channel {found_channel['fcw']:.6f}: worst spur {found_channel['spur_dbc']:.2f} dBc at "
+              f"{found_channel['spur_hz'] / 1e3:.1f} kHz, DTC gain {found_channel['rescaled'] / 256:.2f} codes "
+              f"from training against {found_channel['true'] / 256:.2f} ({error:+.2f}%)", flush=True)
+    worst = figures.worst_channel(channel_figures)
+    print(f"worst channel of the set: FCW {worst['fcw']:.6f}", flush=True)
+    figure("spur_channels_dbc", worst["spur_dbc"], 2)
 
     if jitter_figures is None:
         print("jitter_ps is not printed: rxpll.noise is not in this build", flush=True)

@@ -75,20 +75,26 @@ def spurs(time_error, f_out, period_cycles, ref_period):
 
     time_error is the output's time error in seconds at each REF edge, over a whole number of
     periods. A time error a·cos(wt) is a phase of 2·pi·f_out·a radians, whose sidebands each
-    sit at (pi·f_out·a)² of the carrier.
+    sit at (pi·f_out·a)² of the carrier. The tones are read from one FFT, so a family of 65,536
+    harmonics costs no more than one of 32.
     """
     time_error = _sequence(time_error, "time error", least=period_cycles)
     if not (math.isfinite(f_out) and f_out > 0):
         raise FigureError("the output frequency must be positive")
-    found = {}
-    for harmonic in range(1, period_cycles // 2 + 1):
-        amplitude = abs(tone(time_error - np.mean(time_error), period_cycles / harmonic))
-        if harmonic == period_cycles / 2:
-            amplitude /= 2
-        frequency = harmonic / (period_cycles * ref_period)
-        phase = 2 * math.pi * f_out * amplitude
-        found[frequency] = 20 * math.log10(max(phase / 2, 1e-30))
-    return found
+    if int(period_cycles) != period_cycles or period_cycles < 2:
+        raise FigureError(f"a period of {period_cycles} cycles is not a whole number of two or more")
+    count = time_error.size
+    if count % period_cycles:
+        raise FigureError(f"{count} samples are not a whole number of {period_cycles}-sample periods")
+    period_cycles = int(period_cycles)
+    spectrum = np.fft.rfft(time_error - np.mean(time_error))
+    family = count // period_cycles
+    harmonics = np.arange(1, period_cycles // 2 + 1)
+    amplitudes = 2 * np.abs(spectrum[harmonics * family]) / count
+    if period_cycles % 2 == 0:
+        amplitudes[-1] /= 2
+    levels = 20 * np.log10(np.maximum(math.pi * f_out * amplitudes, 1e-30))
+    return {harmonic / (period_cycles * ref_period): float(level) for harmonic, level in zip(harmonics, levels)}
 
 
 def tone_floor(time_error, f_out, period_cycles, ref_period, frequency, span=16):
@@ -114,6 +120,21 @@ def worst_spur(time_error, f_out, period_cycles, ref_period):
     found = spurs(time_error, f_out, period_cycles, ref_period)
     frequency = max(found, key=found.get)
     return frequency, found[frequency]
+
+
+def worst_channel(results):
+    """The channel whose worst spur is highest, from one dict per channel with fcw and spur_dbc."""
+    results = list(results)
+    if not results:
+        raise FigureError("no channel to compare")
+    for result in results:
+        try:
+            level, fcw = float(result["spur_dbc"]), float(result["fcw"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise FigureError(f"a channel result is garbled: {result!r}") from error
+        if not (math.isfinite(level) and math.isfinite(fcw)):
+            raise FigureError(f"the channel at FCW {fcw} has no finite spur")
+    return max(results, key=lambda result: float(result["spur_dbc"]))
 
 
 def sum_ratio(total_rms, parts_rms):

@@ -28,9 +28,29 @@ def modulus_base(integer_part):
 
 
 def scaled_code(gain, residue):
-    """gain * (1 - r) rounded to the nearest code and held at 1023 (u11.8 times u1.16)."""
-    product = gain * (FRACTION - residue)
-    return min((product + (1 << 23)) >> 24, CODE_MAX)
+    """gain * (1 - r) rounded to the nearest code and held at 1023.
+
+    Both operands are first rounded to 12 bits, gain to u10.2 and (1 - r) to u1.11, and a gain of
+    1024 codes or more holds the code at 1023.
+    """
+    gain_rounded = (gain + 32) >> 6
+    complement = (FRACTION + 16 - residue) >> 5
+    if gain_rounded >= 1 << 12:
+        return CODE_MAX
+    return min((gain_rounded * complement + (1 << 12)) >> 13, CODE_MAX)
+
+
+def lowest_bit(fraction):
+    """Value of the fraction's lowest set bit in units of 1/256, zero below 1/256."""
+    if fraction & 0xFF:
+        return 0
+    top = fraction >> 8
+    return top & -top
+
+
+def lms_sweeps(fraction):
+    """True where the residue sweeps its range within 64 cycles, the only tracking with the LMS on."""
+    return fraction != 0 and fraction & 0x3FF == 0
 
 
 def ordered_ones(q):
@@ -56,15 +76,19 @@ class Presets:
     dtc_gain: int
     alpha: int
     beta: int
-    lms_step: int = 0
+    lms_shift: int = 0
+    lms_on: int = 0
     loop_enable: int = 1
 
     @classmethod
-    def from_values(cls, fcw, band, fine, dtc_gain, alpha, beta, lms_step=0, loop_enable=1):
+    def from_values(cls, fcw, band, fine, dtc_gain, alpha, beta, lms_shift=0, lms_on=0, loop_enable=1):
         """Presets from real numbers: FINE in codes with 16 fractional bits, gain in DTC codes,
-        ALPHA and BETA in FINE codes a TDC step."""
+        ALPHA and BETA in FINE codes a TDC step. The LMS step is 2^-lms_shift codes, and lms_on is
+        the preset run's LMS bit (CONTROL's preset_lms)."""
+        if not 0 <= int(lms_shift) <= 7:
+            raise ValueError(f"the LMS shift {lms_shift} is outside 0..7")
         return cls(fcw_word(fcw), int(band), round(fine * FRACTION), gain_word(dtc_gain), round(alpha * 4096),
-                   round(beta * FRACTION), int(lms_step), int(loop_enable))
+                   round(beta * FRACTION), int(lms_shift), int(bool(lms_on)), int(loop_enable))
 
 
 class Logic:
@@ -74,6 +98,9 @@ class Logic:
     DTC code for REF edge k+2 (the DTC register takes it at START k+1), and error is the TDC
     sample of CKL edge k-1, which the decoder holds one more edge to line it up with the STOP
     count. FINE written at CKL edge k therefore comes from the sample of CKL edge k-2.
+
+    training and forced follow the sequencer's TRAIN state and the acquisition gear. Outside
+    training the LMS runs only with lms_on and where the residue sweeps (lms_sweeps).
     """
 
     def __init__(self, presets):
@@ -83,9 +110,14 @@ class Logic:
         self.gain = presets.dtc_gain
         self.alpha = presets.alpha
         self.beta = presets.beta
-        self.lms_step = presets.lms_step
+        self.lms_shift = presets.lms_shift
+        self.lms_on = presets.lms_on
         self.enable = presets.loop_enable
         self.cal_fail = 0
+        self.training = 0
+        self.forced = 0
+        self.was_training = 0
+        self.failed_training = 0
 
         self.residue = 0
         self.p = modulus_base(presets.fcw >> FRACTION_BITS)
@@ -132,16 +164,27 @@ class Logic:
 
     # DTC gain calibration
 
+    def lms_enabled(self):
+        fraction = self.fcw & 0xFFFF
+        return not self.forced and (self.training or (self.lms_on and lms_sweeps(fraction)))
+
     def lms_update(self, error, residue):
-        """gain += mu * sign(e) * (1/2 - r), mu in u8.8, (1/2 - r) in s0.16."""
-        if not self.lms_step or self.cal_fail or error == 0:
-            return
-        step = (self.lms_step * ((FRACTION >> 1) - residue)) >> FRACTION_BITS
-        gain = self.gain + step if error > 0 else self.gain - step
-        if gain < 0 or gain > GAIN_LIMIT:
-            self.cal_fail = 1
-        else:
-            self.gain = gain
+        """gain += sign(e) * (r_mean - r) * 2^-shift, with 2 * (r_mean - r) = 1 - lsb - 2r in 1/256."""
+        updating = self.lms_enabled() and (self.training or not self.cal_fail)
+        centred = 256 - lowest_bit(self.fcw & 0xFFFF) - (residue >> 7)
+        gain = self.gain + sign(error) * (centred >> (1 + self.lms_shift))
+        out_of_range = gain < 0 or gain > GAIN_LIMIT
+        passed = self.was_training and not self.training and not self.failed_training
+
+        self.failed_training = int(bool(self.training and (self.failed_training or (updating and out_of_range))))
+        self.was_training = self.training
+        if updating:
+            if out_of_range:
+                self.cal_fail = 1
+            else:
+                self.gain = gain
+        if passed and not (updating and out_of_range):
+            self.cal_fail = 0
 
     # One CKL edge
 

@@ -1,5 +1,6 @@
 """Runs of the model that give the bench's figures and the loop bench's step."""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -14,15 +15,23 @@ ALPHA_PRESET = 819
 BETA_PRESET = 197
 LOOP_GAIN_NOMINAL = 1180
 LOOP_GAIN = ALPHA_PRESET * LOOP_GAIN_NOMINAL / 4096 ** 2
-# u8.8, a sixteenth of a code a step at |1/2 - r| = 1
-LMS_STEP = 16
+# LMS step of 2^-LMS_SHIFT codes, the RTL's reset value of LMS_STEP
+LMS_SHIFT = 0
 
 BANDWIDTH_FCW = 18.5
 SPUR_FCW = 18.03125
 SPUR_PERIOD = 32
-SPUR_SETTLE = 30000
+# A whole-code LMS step settles from 10% off within about a thousand cycles
+SPUR_SETTLE = 8192
 SPUR_QUIET_PERIODS = 256
 SPUR_NOISY_PERIODS = 2048
+
+# Channels of the worst-spur figure: fractions from 1/65536 to 1/64 on both sides of an integer,
+# both ends of the range, and the spur row's own channel
+CHANNELS = (16 + 1 / 65536, 17 + 1 / 65536, 17 + 1 / 1024, 17 + 1 / 64, 18 - 1 / 64, 18 - 1 / 1024,
+            18 - 1 / 65536, SPUR_FCW, 19.2)
+CHANNEL_SETTLE = 4096
+CHANNEL_WINDOW = 8192
 
 SETTLE_CYCLES = 1000
 TONE_PERIODS = 8
@@ -61,7 +70,7 @@ def step_response(params, presets, code_step, cycles, step_cycle=7, enable_cycle
     return loop.run(cycles).phase_errors(params.centre)
 
 
-def loop_presets(params, fcw, gain_scale=1.0, lms_step=0):
+def loop_presets(params, fcw, gain_scale=1.0, lms_on=0, lms_shift=LMS_SHIFT):
     """Register words at a channel, with ALPHA and BETA scaled as the logic's normalisation does.
 
     The loop gain in TDC steps per FINE code per cycle is K·T_ref·T/Δ, and the logic divides the
@@ -76,7 +85,7 @@ def loop_presets(params, fcw, gain_scale=1.0, lms_step=0):
     beta = min(BETA_PRESET * LOOP_GAIN_NOMINAL // measured_word, 0xFFFF)
     gain = gain_scale / (frequency * params.dtc_step)
     return twin.Presets(twin.fcw_word(fcw), band, round(fine * twin.FRACTION), twin.gain_word(gain), alpha, beta,
-                        lms_step)
+                        lms_shift, lms_on)
 
 
 def output_frequency(presets, params):
@@ -121,7 +130,7 @@ def spur_run(params, settle_cycles=None, window_periods=None, gain_error=0.1, no
     window to hold its noise floor under the spurs. Returns the spur family {frequency: dBc}
     the noise floor at the worst tone in dBc, and the DTC gain word through the run.
     """
-    presets = loop_presets(params, SPUR_FCW, 1 + gain_error, LMS_STEP)
+    presets = loop_presets(params, SPUR_FCW, 1 + gain_error, lms_on=1)
     settle_cycles = SPUR_SETTLE if settle_cycles is None else settle_cycles
     if window_periods is None:
         window_periods = SPUR_QUIET_PERIODS if noise_sequences is None else SPUR_NOISY_PERIODS
@@ -139,3 +148,87 @@ def jitter_run(params, noise, cycles, settle_cycles=SETTLE_CYCLES):
     presets = loop_presets(params, BANDWIDTH_FCW)
     record = Loop(params, presets, noise=noise).run(settle_cycles + cycles)
     return np.array(record.output[settle_cycles:settle_cycles + cycles])
+
+
+# DTC gain as the sequencer brings it to a channel
+TRAIN_FRACTION = 0x8400
+TRAIN_CYCLES = 1536
+TRAIN_TOP = 19
+
+
+def training_fcw(fcw):
+    """FCW of the training for a channel: N + 33/64, with N = 19 trained at 18 + 33/64."""
+    whole = min(int(math.floor(fcw)), TRAIN_TOP - 1)
+    return whole + TRAIN_FRACTION / twin.FRACTION
+
+
+def rescaled_gain(gain, fcw_from, fcw_to):
+    """The sequencer's rescale of a u11.8 gain word by FCW words, floor(gain * from / to)."""
+    if min(gain, fcw_from, fcw_to) < 0 or fcw_to == 0:
+        raise ValueError("the gain and FCW words must be positive")
+    return gain * fcw_from // fcw_to
+
+
+def training(params, fcw, gain_error=0.1, cycles=TRAIN_CYCLES, noise=None):
+    """Gain words of a training at this FCW, from gain_error off with the LMS on from the first cycle.
+
+    Training starts from the channel's own codes with the loop in lock, as it does once the
+    sequencer's switch to the training FCW has settled.
+    """
+    presets = loop_presets(params, fcw, 1 + gain_error, lms_on=1)
+    loop = Loop(params, presets, noise=noise)
+    loop.logic.training = 1
+    return np.array(loop.run(cycles).gain)
+
+
+def trained_gain(params, fcw, gain_error=0.1, trained=None):
+    """Gain word at a channel after training at training_fcw(fcw) and the rescale.
+
+    trained is the last gain word of that training where it has already been run.
+    """
+    train = training_fcw(fcw)
+    if trained is None:
+        trained = int(training(params, train, gain_error)[-1])
+    return rescaled_gain(int(trained), twin.fcw_word(train), twin.fcw_word(fcw))
+
+
+def true_gain(params, fcw):
+    """Codes a DCO period at the channel from the best-fit DTC slope over the codes it uses."""
+    period = params.ref_period / fcw
+    used = int(round(period / params.dtc_step))
+    codes = np.arange(min(used, len(params.delays) - 1) + 1)
+    slope = np.polyfit(codes, np.asarray(params.delays)[codes], 1)[0]
+    return period / slope
+
+
+def residue_period(fcw):
+    """REF cycles after which the accumulator's residues repeat."""
+    fraction = twin.fcw_word(fcw) & 0xFFFF
+    if fraction == 0:
+        raise ValueError(f"FCW {fcw} is an integer channel with no residue")
+    return twin.FRACTION // math.gcd(fraction, twin.FRACTION)
+
+
+def channel_window(fcw, least=CHANNEL_WINDOW):
+    """Whole residue periods of at least `least` cycles, so every spur of the family sits on a bin."""
+    period = residue_period(fcw)
+    return period * max(1, -(-least // period))
+
+
+def channel_spur(params, fcw, trained=None, gain_error=0.1):
+    """Worst fractional spur of a noiseless run at a channel whose DTC gain came from training.
+
+    The gain is trained at training_fcw(fcw) from gain_error off (or taken as the last word of
+    that training, trained) and rescaled by FCW as the sequencer does it. The LMS stays on at the
+    channel wherever the logic has it on. Returns the channel's figures, the gain words in u11.8.
+    """
+    gain = trained_gain(params, fcw, gain_error, trained)
+    presets = dataclasses.replace(loop_presets(params, fcw, lms_on=1), dtc_gain=gain)
+    window = channel_window(fcw)
+    cycles = CHANNEL_SETTLE + window
+    record = Loop(params, presets).run(cycles)
+    output = np.array(record.output[CHANNEL_SETTLE:cycles])
+    frequency, level = figures.worst_spur(output, output_frequency(presets, params), residue_period(fcw),
+                                          params.ref_period)
+    return {"fcw": fcw, "spur_dbc": level, "spur_hz": frequency, "rescaled": gain, "final": int(record.gain[-1]),
+            "true": true_gain(params, fcw) * 256}
