@@ -256,7 +256,9 @@ module rxpll_logic_tb;
     endfunction
 
     // Open loop in preset mode: with the DCO exactly on frequency, STOP - START must stay constant
-    // within one DTC step, and the code taken straight at the REF edge (no DTC register) must not.
+    // within the code's own rounding, and the code taken straight at the REF edge (no DTC register)
+    // must not. The 12 by 12 product is within 7/8 of a code of gain * (1 - r), so the spread may
+    // reach 1.75 DTC steps, while a code paired with the wrong division spreads by a quarter period.
     task automatic check_pairing(input logic [20:0] word, input bit fractional);
         real period;
         real paired;
@@ -274,8 +276,8 @@ module rxpll_logic_tb;
         unpaired = spread(1'b0, first, first + 299);
         $display("  FCW %.5f: STOP - START spread %.3f ps, %.3f ps with the code taken at REF",
                  real'(word) / 65536.0, paired, unpaired);
-        expect_true(paired <= dtc_step + 0.01,
-                    $sformatf("FCW %h spread %.3f ps over one DTC step %.3f ps", word, paired, dtc_step));
+        expect_true(paired <= 1.75 * dtc_step + 0.01,
+                    $sformatf("FCW %h spread %.3f ps over 1.75 DTC steps of %.3f ps", word, paired, dtc_step));
         if (fractional)
             expect_true(unpaired > period / 4.0,
                         $sformatf("FCW %h spread without the register only %.3f ps", word, unpaired));
