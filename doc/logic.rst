@@ -3,6 +3,8 @@ Loop logic
 
 The logic runs on CKL, the inverted reference, so it samples the TDC 2 ns after each REF edge, when every latch has decided. Its only clock crossing is a 4-bit Gray counter clocked by STOP and sampled through two flops. Every module is synthesisable SystemVerilog in ``rtl/``, one module a file, and ``rxpll_logic`` is the top. The register map is in ``doc/registers.rst``.
 
+The start-up logic (the sequencer with its multiplier and divider) and the registers sit on two gated clocks, so in tracking only the datapath that changes every cycle is clocked: the decoder, the loop filter, the accumulator, the DTC code and its LMS, the lock detector and the sequencer's tuning references.
+
 Modules
 -------
 
@@ -16,23 +18,25 @@ Modules
    * - ``dtc_code``
      - DTC code = gain·(1 − r), rounded and held at 1023, for the residue r of the division whose P is written on the same edge. Held in integer mode.
    * - ``dtc_cal``
-     - Sign-error LMS on the DTC gain, gain += μ·sign(e)·(1/2 − r), with cal_fail when the gain would leave the 10-bit code range.
+     - Sign-error LMS on the DTC gain, gain += 2^−shift·sign(e)·(r̄ − r), with r̄ the mean residue of the fraction, and cal_fail when the gain would leave the 10-bit code range. A training that ends without such an update clears cal_fail.
    * - ``stop_counter``
      - Gray counter on STOP and its two-flop synchroniser.
    * - ``tdc_decode``
-     - Reorders the 32 latches by threshold, counts ones (error = ones − 16), samples SQ and runs the coarse phase.
+     - Reorders the 32 latches by threshold, counts ones (error = ones − 16), samples SQ and runs the coarse phase. ``forced`` is high in every cycle whose error the coarse phase has replaced.
    * - ``loop_filter``
      - Proportional-integral filter into FINE with 16 fractional bits, the acquisition gear, a hold with a whole-code offset for the loop-gain measurement, and a MASH 1-1 dither of the fraction.
    * - ``lock_detect``
-     - Lock, loss of lock, and the settling window after a switch.
+     - Lock, loss of lock, the drop of lock at an FCW write, and the settling window after a switch.
    * - ``sequencer``
-     - Start-up order, loop-gain measurement, tuning and DTC training, and mode switches.
+     - Start-up order, loop-gain measurement, tuning and DTC training, and mode switches. Its FINE arithmetic runs through one 22-bit adder over several cycles.
    * - ``serial_divide``
      - 40-bit restoring divider, one bit a cycle, shared by the sequencer's rescaling steps. The quotient shifts in behind the dividend, and the remainder is as wide as the divisor (21 bits in the sequencer).
    * - ``serial_multiply``
-     - 32 by 22-bit two's complement shift-and-add multiplier, one bit a cycle, which forms the divider's dividends and the FINE prediction.
+     - 20 by 22-bit two's complement shift-and-add multiplier, one bit a cycle, which forms the divider's dividends, the FINE prediction and the slope from training.
+   * - ``clock_gate``
+     - Latch-based clock gate. Under ``SYNTHESIS`` it is the kit's ``ICGx1_ASAP7_75t_R`` with SE tied low.
    * - ``regs``
-     - APB registers in the CKL domain.
+     - APB registers in the CKL domain, on their own gated clock.
    * - ``rxpll_logic``
      - The top, with the reset synchroniser.
    * - ``rxpll_cosim``
@@ -95,11 +99,11 @@ Ports
    * - ``bypass``
      - out
      - 1
-     - High shorts the DCO bias filter resistors
+     - High shorts the DCO bias filter resistors, from a flop
    * - ``enb``
      - out
      - 1
-     - Bias enable, active low
+     - Bias enable, active low, from a flop
    * - ``lock``
      - out
      - 1
@@ -116,7 +120,7 @@ Ports
 Timing at the ports
 -------------------
 
-Every output of ``rxpll_logic`` is a register on CKL. The table gives what each output holds after CKL edge k, which rises 2 ns after REF edge k.
+Every output of ``rxpll_logic`` is a register on CKL, ENB and BYPASS included. A decoded state would glitch: SEARCH to ACQUIRE changes three of the four state bits, and BYPASS falls on that change. The table gives what each output holds after CKL edge k, which rises 2 ns after REF edge k.
 
 .. list-table::
    :header-rows: 1
@@ -129,14 +133,16 @@ Every output of ``rxpll_logic`` is a register on CKL. The table gives what each 
      - Code for REF edge k+2, for the same division as ``p``
    * - ``fine``, ``band``
      - Filter output from the error of REF edge k−2, and the band of the sequencer
-   * - ``bypass``, ``enb``, ``lock``, ``loss_of_lock``, ``cal_fail``
-     - Sequencer and detector state
+   * - ``bypass``, ``enb``
+     - Decoded from the sequencer state of the edge before, so they follow a state change one edge later
+   * - ``lock``, ``loss_of_lock``, ``cal_fail``
+     - Detector and calibration state
 
 Two registers outside the logic set this timing. The MMD loads P at its output edge, which comes just after STOP of REF edge k+1, and the DTC loads the code at the rising edge of START, 0.25 to 1.25 ns after REF edge k+1, once the timed edge has left the chain. So a code written at CKL edge k is used at REF edge k+2, exactly as P is, and we compute both from the same step of the accumulator. If the code were one edge late, every code would be paired with the previous division. The logic testbench checks the pairing in open loop, where STOP − START stays within one DTC step at 18.25, 19.2, 16.03125, 17.5 and 18.03125, and swings by 208 to 250 ps when the code is taken without the DTC's register (Icarus and Verilator, ``tests/rtl/run.sh test``).
 
 Internally the error of REF edge k is valid after CKL edge k+1. The TDC sample taken at CKL edge k is held one more edge, because the synchronised STOP count of the same cycle only arrives then, and the coarse phase needs both together. The loop therefore has two cycles of delay from a REF edge to FINE, which costs about 7° of phase at G = 0.06.
 
-While ``rst_n`` is low every output holds its reset value (presets for ``band``, ``fine``, ``dtc_code`` and ``p``, ``enb`` and ``bypass`` high unless the preset control word selects preset mode, status low). Reset is released on the second CKL edge. ``tests/rtl/reset_test.sh`` compiles ``tests/rtl/rxpll_logic_reset_tb.sv`` in Icarus, samples every output bit during four cycles of reset and sixteen after it, prints ``reset_unknowns = N`` and fails unless N is 0. It prints 0 on this version. A copy of the sequencer with BAND reset to x, run the same way, printed 30 and failed.
+While ``rst_n`` is low every output holds its reset value (presets for ``band``, ``fine``, ``dtc_code`` and ``p``, ``enb`` and ``bypass`` high unless the preset control word selects preset mode, status low). Reset is released on the second CKL edge. ``tests/rtl/reset_test.sh`` compiles ``tests/rtl/rxpll_logic_reset_tb.sv`` in Icarus, samples every output bit during four cycles of reset and sixteen after it, prints ``reset_unknowns = N`` and fails unless N is 0. It prints 0 on this version. A copy of the sequencer with BAND reset to x, run the same way, printed 30 and failed on an earlier version.
 
 Normal operation
 ----------------
@@ -151,10 +157,10 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
      - What happens
    * - Bias wait
      - 2
-     - ENB low, BYPASS high, FINE at mid-code, fraction forced to zero at N = floor(FCW). 256 cycles.
+     - ENB low from the second cycle, BYPASS high, FINE at mid-code, fraction forced to zero at N = floor(FCW). 256 cycles.
    * - Band search
      - 3
-     - Binary search from the top bit of BAND, BYPASS still high. Each step waits 16 cycles and then counts STOP cycles over 256 reference cycles. A count above 256 means the band is too fast and its bit is cleared. The search ends on the fastest band that is not too fast, and it has always measured the next band up on the way, so the one of the two whose count is nearer 256 is kept. BYPASS falls when the search ends.
+     - Binary search from the top bit of BAND, BYPASS still high. Each step waits 16 cycles and then counts STOP cycles over 256 reference cycles. A count above 256 means the band is too fast and its bit is cleared. The search ends on the fastest band that is not too fast, and it has always measured the next band up on the way, so the one of the two whose count is nearer 256 is kept. BYPASS falls on the edge after the search ends.
    * - Acquisition
      - 4
      - Loop on with the gear and the coarse phase inside a settling window, until lock.
@@ -169,20 +175,20 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
      - The loop locks in BAND − 1 and BAND + 1 from a first guess one default band step (100 codes) away, pulled inside 32 to 224 codes, and records each locked integrator. Both neighbours are always tried, because the real band steps run from about 30 to 150 codes and a guess near a rail says little about the band. A neighbour that cannot lock costs one settling window (500 cycles) and is left out of the table.
    * - Training
      - 8
-     - Switch to N + 1/2 (18.5 when N = 19) in the learned band whose FINE there lands nearest mid-code. This switch leaves the band only when the predicted FINE is outside the DAC (0 to 255), not at the 32 to 224 margins, because the slope is taken from that band's FINE at N. The LMS runs from the first cycle for 1536 cycles, and no lock is needed. The integrator at the end gives FINE per unit of FCW.
+     - Switch to N + 33/64 (18 + 33/64 when N = 19) in the learned band whose FINE there lands nearest mid-code. The three bands are compared one at a time on the adder while the gain is divided. This switch leaves the band only when the predicted FINE is outside the DAC (0 to 255), not at the 32 to 224 margins, because the slope is taken from that band's FINE at N. Training lasts 2048 cycles and needs no lock. The LMS runs in every cycle whose error is not forced, that is outside the settling window and wherever the coarse phase has not replaced the error. At the end the integrator's change from N, times 64/33 (or −64/31) on the multiplier, gives FINE per unit of FCW.
    * - Upper bands
      - 11
-     - Still at N + 1/2, the loop locks in the two bands above the training band and records each locked integrator, so the band steps that a switch to the top of the range crosses are measured. Each guess is the previous band's FINE less the mean learned step, pulled inside 32 to 224 codes. If a band fails to lock, the one above it is not tried.
+     - Still at the training FCW, the loop locks in the two bands above the training band and records each locked integrator, so the band steps that a switch to the top of the range crosses are measured. Each guess is the previous band's FINE less the mean learned step, pulled inside 32 to 224 codes. If a band fails to lock, the one above it is not tried.
    * - Channel
      - 10
      - Switch to the channel's FCW with the gain rescaled by FCW_train/FCW_channel.
    * - Tracking
      - 9
-     - Lock is judged at the channel. The LMS runs when the fraction is between 1/64 and 63/64. ``ready`` in STATUS is high.
+     - Lock is judged at the channel. The LMS runs when the fraction is not zero and its ten low bits are, so the residue sweeps its range within 64 cycles. In every locked cycle the references for the next switch (BAND, the integrator and the FCW) are taken again, and BAND never moves. ``ready`` in STATUS is high.
 
-Start-up runs at an integer ratio because an untrained DTC gain leaves a fractional sawtooth of tens of TDC steps, and the loop could never be judged locked. Training uses N + 1/2 rather than the channel because a channel near an integer moves the residue too slowly to teach the LMS anything (FCW 17 + 1/65536 moves it by 0.11 in the whole start-up).
+Start-up runs at an integer ratio because an untrained DTC gain leaves a fractional sawtooth of tens of TDC steps, and the loop could never be judged locked. Training uses N + 33/64 rather than the channel because a channel near an integer moves the residue too slowly to teach the LMS anything (FCW 17 + 1/65536 moves it by 0.11 in the whole start-up). Its residue visits all 64 multiples of 1/64 every 64 cycles, so the LMS learns the slope of the DTC over the whole code range. At N + 1/2 it would see only two codes and learn the chord between them, and the rescaled gain would be off at channels near an integer.
 
-The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE code, 110 MHz a band), divider, retimer, DTC (0.5 ps a code) and TDC (3 ps a step) in ``tests/rtl/rxpll_logic_tb.sv``. The figures below come from that behavioural loop in Icarus (``tests/rtl/run.sh test``), not from the project's Python model or the schematic.
+The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE code, 110 MHz a band), divider, retimer, DTC (0.5 ps a code) and TDC (3 ps a step) in ``tests/rtl/rxpll_logic_tb.sv``. The figures below come from that behavioural loop in Icarus (``tests/rtl/run.sh test`` on commit f404f53), not from the project's Python model or the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -192,23 +198,23 @@ The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE c
      - DTC gain learned, model
      - Loop gain measured, model
    * - 18.03125, reset gain 700
-     - 5711
-     - 443.85, 443.67
-     - 0.3813, 0.3852
+     - 6201
+     - 443.21, 443.67
+     - 0.3843, 0.3852
    * - 17 + 1/65536
-     - 5663
-     - 477.06, 470.59
+     - 6205
+     - 471.37, 470.59
      - not printed
    * - 18.03125, DTC of 0.21 ps (1056 codes a period)
-     - 5563
+     - 6135
      - 1023.00 with cal_fail, 1056.37
      - not printed
    * - 18.03125, fine gain 0.91 MHz (30% low) and TDC step 3.9 ps (30% high)
-     - 5750
+     - 6267
      - not printed
-     - 0.2051, 0.2074
+     - 0.2036, 0.2074
 
-Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.281, so G = α·(loop gain) stays at 0.058, as at the nominal figures.
+Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. Training is 512 cycles longer than at N + 1/2 (see ``doc/failures/logic-training-forced-length.md``), which accounts for most of the 400 to 600 cycles that start-up gained. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.283, so G = α·(loop gain) stays at 0.059, as at the nominal figures.
 
 Coarse phase
 ------------
@@ -222,22 +228,22 @@ While the coarse phase is on (inside a settling window), ``tdc_decode`` keeps th
 
 The flag and the difference come from the same synchronised count sample as the error. A cycle with no STOP that leaves the difference at zero pays back an extra STOP from earlier, which is why it reads early.
 
-In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acquisition begins, so STOP starts anywhere in the reference period, the clear window included. Every start locks within 376 to 609 cycles of acquisition and never falls back to band search (behavioural loop, Icarus).
+In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acquisition begins, so STOP starts anywhere in the reference period, the clear window included. Every start locks within 376 to 610 cycles of acquisition and never falls back to band search (behavioural loop, Icarus).
 
 Mode switches
 -------------
 
-A write of FCW in tracking starts a switch, and so does a channel written during start-up or during another switch, once tracking is reached. The sequencer computes the new DTC gain (gain·FCW_old/FCW_new) on the multiplier and then the divider, the preload residue if the switch enters fractional mode, and BAND and FINE from the learned tuning. FINE is predicted from the last locked integrator and the slope from training. When it falls outside 32 to 224 codes, BAND moves one step at a time. Each step uses the measured FINE difference between the two bands where one was learned (the neighbours at N or the upper bands at N + 1/2), and the mean learned step elsewhere. The loop keeps running meanwhile. The switch itself lands on one CKL edge:
+A write of FCW in tracking starts a switch, and so does a channel written during start-up or during another switch, once tracking is reached. Lock falls on the very edge that writes the FCW register, because the register block hands the write strobe to the lock detector directly. The sequencer then computes the new DTC gain (gain·FCW_old/FCW_new) on the multiplier and then the divider, the preload residue if the switch enters fractional mode, and BAND and FINE from the learned tuning. FINE is predicted from the references of the last locked cycle and the slope from training, with the product on the multiplier beside the division and the sum on the adder. When FINE falls outside 32 to 224 codes, BAND moves one step at a time, two cycles a step: the adder first forms the FINE difference between the two bands where one was learned (the neighbours at N or the upper bands at the training FCW), or takes the mean learned step elsewhere, and then moves FINE by it. The loop keeps running meanwhile, and the ordinary loss-of-lock detector stays armed. If it fires before the switch lands, the sequencer goes to band search at once. The switch itself lands on one CKL edge:
 
 * The new gain is loaded one edge before, so the first new code already uses it.
-* On the switch edge the accumulator takes the new FCW, FINE is loaded with BAND, lock drops and the settling window opens.
+* On the switch edge the accumulator takes the new FCW, FINE is loaded with BAND and the settling window opens.
 * Entering integer mode holds the last DTC code, so START does not move.
 * Entering fractional mode preloads the residue that the held code stands for, r = 1 − code/gain_new, computed signed and clamped at 0. A negative r would wrap to nearly 1 and make the first division one DCO period longer, a 236 ps STOP step from 16.5 to 16 + 31/32.
 * Between two fractional channels the accumulator simply runs on, which moves STOP by at most r·(T_new − T_old).
 
-The gear, the coarse phase and the blanking of loss of lock end only after 64 cycles and once the error has held within ±2 codes for 16 cycles in a row. If that has not happened by 500 cycles, loss of lock is raised and band search restarts. The 64-cycle floor is there because a FINE or BAND write lands 2 to 3 ns into a division, so the step in STOP shows up a cycle later and can hold the TDC at full scale for a while after a first good reading.
+The gear, the coarse phase and the blanking of loss of lock end only after 64 cycles and once the error has held within ±2 codes for 16 cycles in a row. If that has not happened 500 cycles after the FCW write (the write's own cycle counted, so the sticky flag shows loss of lock on the 500th edge), loss of lock is raised and band search restarts. The switch itself takes about 70 to 115 of those cycles. The 64-cycle floor is there because a FINE or BAND write lands 2 to 3 ns into a division, so the step in STOP shows up a cycle later and can hold the TDC at full scale for a while after a first good reading.
 
-.. list-table:: Switches in the logic testbench, after the cold start at 18.03125 (behavioural loop, Icarus)
+.. list-table:: Switches in the logic testbench after the cold start at 18.03125, cycles from the landing of the switch (behavioural loop, Icarus, commit f404f53)
    :header-rows: 1
 
    * - Switch
@@ -250,30 +256,30 @@ The gear, the coarse phase and the blanking of loss of lock end only after 64 cy
      - 149
      - no
    * - 18.5 to 16.96875
-     - 162
+     - 171
      - no
    * - 16.96875 to 16.0
-     - 164
+     - 165
      - no
    * - 16.0 to 19.2
      - 181
      - no
    * - 19.2 to 17 + 1/65536
-     - 166
+     - 168
      - no
    * - 17 + 1/65536 to 16.0
-     - 164
+     - 165
      - no
    * - 16.0 to 16.96875
      - 154
      - no
 
-Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case goes from 16.25 through 16.0 to 19.2, moving the write to 16.0 by one cycle on each try until the code held at 16.0 stands for a negative residue at 19.2. On the fourth try the code is 438 at a new gain of 416.14, the preload clamps at 0, and the loop relocks in 180 cycles without loss of lock.
+Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case goes from 16.25 through 16.0 to 19.2, moving the write to 16.0 by one cycle on each try until the code held at 16.0 stands for a negative residue at 19.2. On the eighth try the code is 475 at a new gain of 419.66, the preload clamps at 0, and the loop relocks in 178 cycles without loss of lock. In the stale-tuning case the DCO is moved by 300 MHz once the switch to 18.25 has landed (71 cycles after the write). Lock is low from the write on, loss of lock shows 500 cycles after the write, and band search restarts.
 
 Relock against the model
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The relock sweep closes the loop around the edge-by-edge model instead of the behavioural loop. We ran ``relock_us`` and ``startup_us`` of ``rxpll.model.cosim`` (Verilator) on the model parameter sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``. The figures come from the model, not the schematic. Relock is counted from the FCW write to the last cycle outside 5 ps, over N = 16 to 19 with f = 1/32, 1/2 and 31/32 (0.2 at N = 19) in both directions. Start-up is the cold start at 18.03125.
+The relock sweep closes the loop around the edge-by-edge model instead of the behavioural loop. We ran ``relock_us`` and ``startup_us`` of ``rxpll.model.cosim`` (Verilator) on the model parameter sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json`` with the logic of commit c9055b6. The figures come from the model, not the schematic. Relock is counted from the FCW write to the last cycle outside 5 ps, over N = 16 to 19 with f = 1/32, 1/2 and 31/32 (0.2 at N = 19) in both directions, so it includes the 70 to 115 cycles in which the switch is computed. Start-up is the cold start at 18.03125.
 
 .. list-table::
    :header-rows: 1
@@ -283,33 +289,37 @@ The relock sweep closes the loop around the edge-by-edge model instead of the be
      - Worst switch
      - Start-up
    * - tt
-     - 0.604 µs (151 cycles)
+     - 0.640 µs (160 cycles)
      - 16 to 16.96875
-     - 22.31 µs
+     - 24.69 µs
    * - ss
-     - 1.432 µs (358 cycles)
+     - 1.440 µs (360 cycles)
      - 19 to 19.03125
-     - 24.40 µs
+     - 27.09 µs
    * - ff
-     - 0.728 µs (182 cycles)
-     - 16 to 16.03125
-     - 23.82 µs
+     - 0.628 µs (157 cycles)
+     - 17 to 17.96875
+     - 25.82 µs
 
-No switch raised loss of lock, and every switch ended on its channel's mean ratio. Each switch lands 24 cycles later than it did when the products were combinational (the gain product takes 22 cycles ahead of the division), so every relock above is about 0.1 µs longer than on that version (0.508, 1.336 and 0.640 µs). A switch from N to N + 31/32 needs FINE 190 to 260 codes higher, which lands two or three bands above the start-up band. The model's band steps differ by up to a factor of four from one band to the next (about 30 to 150 codes at tt), so a walk by the mean step can pick the wrong band. Walking by the mean step, the ss switch from 17 to 17.96875 went from band 18 to band 21 with FINE 176, where the channel sits at 55, and took 589 cycles. With the upper bands learned it presets 186 codes in band 20 against 183, and it relocks in 148 cycles in the sweep. The slowest switches that remain at ss (344 and 358 cycles) are the first ones after the cold starts at 17 and 19. In a traced run of 17 to 17.96875 as the first switch, on the sequencer before the serial multiplier, FINE settled within about 30 cycles, and the rest was an error at the residue wrap, up to 31 ps, that the LMS removed over about 250 cycles. The DTC gain carried over from training is therefore off at that corner, and the LMS and not the preset sets the relock there.
+No switch raised loss of lock, and every switch ended on its channel's mean ratio. Against the version before the serial FINE arithmetic (0.604, 1.432 and 0.728 µs) the relock moved by at most 0.1 µs either way. The walk's two cycles a band step and the three-band comparison of the training switch add a few cycles, and the slope, now learned over the whole code range at N + 33/64, changes which switches are slowest. Start-up is 2.0 to 2.7 µs longer, most of it the longer training.
+
+A switch from N to N + 31/32 needs FINE 190 to 260 codes higher, which lands two or three bands above the start-up band. The model's band steps differ by up to a factor of four from one band to the next (about 30 to 150 codes at tt), so a walk by the mean step can pick the wrong band, which is why the two bands above the training band are learned. The slowest switches at ss are the first ones after the cold starts at 17 and 19, where the LMS and not the preset sets the relock.
 
 Lock detection
 --------------
 
-Lock is declared after 128 cycles in a row within ±2 codes. Loss of lock is declared after 16 cycles in a row at full scale or with FINE at 0 or 255. It drops lock, sets the sticky bit, and in acquisition or tracking restarts band search. Inside a settling window loss of lock is blanked. While the sequencer learns a neighbour band or trains the DTC, a settling timeout is expected and is not reported.
+Lock is declared after 128 cycles in a row within ±2 codes. Loss of lock is declared after 16 cycles in a row at full scale or with FINE at 0 or 255. It drops lock, sets the sticky bit, and in acquisition, tracking or a switch from tracking restarts band search. Inside a settling window loss of lock is blanked. While the sequencer learns a neighbour band or trains the DTC, a settling timeout is expected and is not reported.
+
+An FCW write in tracking (``drop``) clears lock on its own edge and starts the 500-cycle limit. Until the switch lands and opens the settling window, lock cannot return, and the ordinary detector keeps running. The settle pulse of the switch then keeps the limit counted from the write instead of starting it again.
 
 DTC calibration
 ---------------
 
-The LMS reads the residue of the division whose error it sees, which is the residue register delayed by three edges. A late error (positive) at a small residue means the gain is too low, and the update raises it. μ is in DTC codes (u8.8, reset 1.0). Sign-error LMS stops learning once the residual sawtooth is inside the TDC's dead band. At N + 1/2 only two residues occur, so training alone leaves the gain within about 2Δ/T (2.6% at 3 ps and 228 ps) in a noiseless run, and a channel whose residue sweeps its range refines it further. In preset mode with the LMS on at 18.25, the gain goes from 700 to 563.76 against 560.
+The LMS reads the residue of the division whose error it sees, which is the residue register delayed by three edges. A late error (positive) at a small residue means the gain is too low, and the update raises it. The regressor is centred on the exact mean residue of the fraction, r̄ = 1/2 − lsb(f)/2 with lsb(f) the weight of the fraction's lowest set bit, so a channel's own mean error cannot walk the gain. The step is a shift, μ = 2^−shift DTC codes, with the shift in LMS_STEP (reset 0, one code).
 
-Near an integer the residue hardly moves, so (1/2 − r) stays near 1/2 and the LMS would follow the sign of the loop's own mean error. The LMS therefore runs in tracking only when the fraction is between 1/64 and 63/64, so the residue sweeps its range within 64 cycles.
+The sequencer decides when the LMS may learn and hands ``dtc_cal`` an enable that is already gated. It is on in training, and in tracking (or preset mode with ``preset_lms``) only where the residue sweeps its range within 64 cycles, that is where the fraction is not zero and its ten low bits are. Near an integer the residue hardly moves, and a sign-sign LMS there would walk away from the right gain. It is off in every cycle whose error is forced, which is while the coarse phase replaces the TDC sample or the acquisition gear is on (the settling window). Those errors say where the DCO is, not how long the DTC is, and at N + 1/2 the ±16 of the coarse phase used to drag the gain one way by tens of codes.
 
-When an update or a rescaled load would take the gain past 1023 codes, ``cal_fail`` is raised and the last gain is held. The loop still runs and locks with that gain. In the testbench a DTC step of 0.21 ps (1056 codes a period) raises ``cal_fail`` during training, holds the gain at 1023.0 and still locks at 18.03125.
+When an update or a rescaled load would take the gain past 1023 codes, ``cal_fail`` is raised and the last gain is held. Outside training the LMS then stops, and the loop still runs and locks with that gain. A later training runs the LMS anyway and clears ``cal_fail`` when it ends without another such update, which happens when band search restarts after a loss of lock. A start from idle clears it too. In the testbench a DTC step of 0.21 ps (1056 codes a period) raises ``cal_fail`` during training, holds the gain at 1023.0 and still locks at 18.03125, and in preset mode with the LMS on at 18.25 the gain goes from 700 to 562.76 against 560.
 
 Preset mode
 -----------
@@ -317,6 +327,54 @@ Preset mode
 With the ``preset_mode`` bit set the sequencer skips start-up. Out of reset, or with ``start`` low, the loop is held at the preset registers: BAND and the integrator come from BAND and FINE (u8.16), the DTC gain from DTC_GAIN, and the accumulator runs the channel's FCW, so P and the code already follow the channel. The dither runs on the preset's fraction, so the held DCO sits on the preset's mean frequency. Writing ``start`` then runs the loop with α and β as written, without gear, coarse phase or LMS (unless the ``preset_lms`` bit is set). FCW writes take effect at once in this mode, without the switch procedure.
 
 The loop bench uses this mode. ``benches/loop/loop_top.v`` compiles the logic with CONTROL = 0b010 and writes 0b011 over APB at CKL edge ENABLE_CYCLE − 1, so the first filter step lands on CKL edge ENABLE_CYCLE + 1 as it did with the earlier enable register. Its log line keeps the same nine columns, where the error column is now the error of the REF edge one cycle before its CKL edge.
+
+Clock gating
+------------
+
+Over half of the flops belong to start-up: the sequencer's learned tuning, its switch engine, the multiplier and the divider. In tracking they hold still, so they run on ``work_clk``, whose gate opens only when something can change them: any state other than tracking, an FCW write or a channel that differs from the active one, loss of lock, ``start`` low, or reset. The first cycle of a switch is therefore clocked, and the gate closes again on the edge after the switch lands in tracking. The tuning references, which are taken again in every locked cycle of tracking, stay on CKL. The registers have their own gate, open during an APB transfer, on the cycle after an FCW write (which clears ``fcw_written``), when a sticky status bit is to be set, and in reset.
+
+Both gates also open in reset, because a simulator that starts its flops at zero (Verilator) never sees the reset synchroniser fall and resets the flops only on a clock edge (``doc/failures/logic-gated-clock-reset.md``). ``clock_gate`` is a latch, transparent while the clock is low, and an AND in simulation, which Icarus, Verilator and the d_cosim wrapper all run. Under ``SYNTHESIS`` it instantiates the kit's ``ICGx1_ASAP7_75t_R`` with SE tied low. The flow needs the ICG cells off its don't-use list and the define passed to the slang front end.
+
+Size budget
+-----------
+
+The logic should stay within about 8,000 cells and 1.5 mW in the flow. ``tools/logic_cells.py`` gives a quick count per module: yosys with ``read_slang -D SYNTHESIS --keep-hierarchy``, ``synth -noabc``, then the flops and gates mapped by ``dfflibmap`` and ``abc`` onto the kit's typical RVT libraries with the flow's don't-use list. It runs in about a minute, with no placement or repair, so the flow bench's count will differ somewhat (on the logic of commit 6c8162a this count gave 18,531 cells, and the last flow run 17,543).
+
+.. list-table:: Cells per module, quick synthesis of commit f404f53 (RTL as in c9055b6), against the budget
+   :header-rows: 1
+
+   * - Part
+     - Modules
+     - Budget
+     - Commit 6c8162a
+     - Commit f404f53
+   * - Sequencer with its serial units
+     - ``sequencer``, ``serial_multiply``, ``serial_divide``, its gate
+     - 3,500
+     - 10,088
+     - 6,704
+   * - Registers
+     - ``regs`` with its gate
+     - 1,200
+     - 742
+     - 712
+   * - Tracking datapath
+     - ``loop_filter``, ``dtc_cal``, ``dtc_code``, ``frac_accum``
+     - 2,000
+     - 6,901
+     - 3,900
+   * - The rest
+     - ``lock_detect``, ``tdc_decode``, ``stop_counter``, the top
+     - 1,300
+     - 800
+     - 899
+   * - Total
+     -
+     - 8,000
+     - 18,531
+     - 12,215
+
+The sequencer is still about twice its budget. Its 514 flops (the learned tuning at u8.8, the switch targets, the scaled gains, the references) cost about three cells each with their enables and the kit's inverted flop outputs, and the state machine's next-state logic is most of the rest: in trial syntheses, removing the switch engine took about 2,080 cells away and removing the learning states about 1,900. Writing the widest registers from one place each saved only about 60 cells, so the next steps are structural: one serial unit for both the product and the quotient (about 400 cells), the learned tuning at u8.4, and a sequencer that steps a small table of operations instead of a case per state. The flow's power has not been measured on this version.
 
 Co-simulation
 -------------
@@ -336,7 +394,7 @@ Tests
    * - ``frac_accum_tb``
      - Residue and P sequences, pairing of P and residue, integer mode, preload, write timing, clamp
    * - ``tdc_decode_tb``
-     - Codes 0 to 32, reordering, bubbles, STOP flag, and the coarse phase: missing and extra STOPs, STOP in the clear window, off, and clear
+     - Codes 0 to 32, reordering, bubbles, STOP flag, and the coarse phase with its ``forced`` flag: missing and extra STOPs, STOP in the clear window, off, and clear
    * - ``dtc_code_tb``
      - gain·(1 − r), saturation, rounding, hold
    * - ``dtc_cal_tb``
@@ -344,18 +402,18 @@ Tests
    * - ``loop_filter_tb``
      - Proportional and integral steps, gear, hold with offset, clamps, dither mean, fractional preset
    * - ``lock_detect_tb``
-     - Lock at exactly 128, loss at exactly 16 (full scale and rails), blanking, settling at 64 and after 16 good cycles, timeout at 500
+     - Lock at exactly 128, loss at exactly 16 (full scale and rails), blanking, settling at 64 and after 16 good cycles, timeout at 500, lock dropped on the write's edge with the detector armed until the settle, and the limit counted from the write with the settle 112 cycles later
    * - ``serial_divide_tb``
      - Exact and random quotients, zero divisor
    * - ``serial_multiply_tb``
      - Products of every sign in 22 cycles, both operands at their extremes, the gain and FINE products of a switch, random operands, operands changed as soon as start is taken
    * - ``regs_tb``
-     - Reset values, reads and writes, FCW limits refused with pslverr, read-only and unmapped addresses, sticky status
+     - Reset values, reads and writes, FCW limits refused with pslverr and without a write strobe, one strobe and one ``fcw_written`` pulse for each accepted FCW, read-only and unmapped addresses, sticky status
    * - ``sequencer_tb``
-     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, the loop-gain trial pattern and its result against a phase model (0.375 for 0.385), α and β scaling, both neighbours loaded from guesses inside the margins, the training switch with its clamped preload, 1536 training cycles, the two upper bands loaded from guesses inside the margins, the channel switch, integer mode, and restart on loss of lock
+     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, BYPASS falling once on a clock edge and ENB still from search to acquisition, the loop-gain trial pattern and its result against a phase model, α and β scaling, both neighbours loaded from guesses inside the margins, the training switch to N + 33/64 with its FINE, gain and clamped preload, the LMS held while forced or in the gear, 2048 training cycles, the two upper bands loaded from guesses inside the margins, the channel switch, the references following every locked cycle with BAND still, integer mode, and band search at once on loss of lock during a switch
    * - ``rxpll_logic_tb``
-     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that times out at 500 cycles and restarts band search, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, unknown outputs
+     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that drops lock at the write and raises loss of lock 500 cycles after it, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, unknown outputs
    * - ``rxpll_logic_reset_tb``
      - Every output bit known during and after reset
 
-The synthesis check is ``yosys -p "read_slang rtl/*.sv --top rxpll_logic; synth -top rxpll_logic"``. It was run on this version (commit 380c14b) and maps the top to 14,112 generic cells, 1,196 of them flops, with no warning from the front end (ABC notes only that one extracted network is combinational). The gain rescale and the FINE prediction share the serial multiplier, so the largest combinational blocks are now the products that change every cycle (the DTC code, the LMS step and the loop filter's two gains) and the sequencer's 32-bit FINE arithmetic.
+The synthesis check is ``python3 tools/logic_cells.py``, whose counts are in the size budget above.

@@ -80,8 +80,8 @@ Lock on a channel means that the sequencer reports tracking (STATUS ready) and `
      - S1, L2
      - tt
    * - ``switch_stale_preset``
-     - Locked at 18.0, the ring's tuning moves up by 5% as a switch to 18.5 is written, so the learned preset is wrong. Lock must drop within 64 cycles of the write, loss of lock must be raised within 500 cycles of the drop, and band search must restart.
-     - S3
+     - Locked at 18.0, a switch to 18.5 is written, and once STATUS shows tracking again (the switch has landed) the ring's tuning moves up by 5%, so the learned preset is wrong. Lock must be low on the edge that wrote the FCW, loss of lock must show after the landing and at most 500 cycles after the write, and band search must restart.
+     - S3, B1
      - tt
    * - ``switch_ff_16_to_31_32``
      - Switch from 16.0 to 16 + 31/32 and back. Each relocks within 2 µs and loss of lock is never raised.
@@ -92,8 +92,8 @@ Lock on a channel means that the sequencer reports tracking (STATUS ready) and `
      - L4
      - tt
    * - ``dtc_short``
-     - The model's DTC delays are compressed to 96% of a DCO period at 18.5, so no gain covers a period. cal_fail must be raised and the loop must still lock, which it can because the 9 ps shortfall is within the lock window of ±2 TDC steps.
-     -
+     - The model's DTC delays are compressed to 96% of a DCO period at 18.5, so no gain covers a period. cal_fail must be raised and the loop must still lock, which it can because the 9 ps shortfall is within the lock window of ±2 TDC steps. The learned gain must be held at 1023 codes, and over 200 cycles in lock the phase error must stay within half the shortfall plus one TDC step (7.3 ps on the tt set).
+     - B5
      - tt
    * - ``fcw_out_of_range``
      - While locked at 18.5, writes of 15.5 and 19.5 must return pslverr and set the refusal flag, and the FCW register, lock and phase error must stay as they were.
@@ -126,7 +126,53 @@ Both run noiseless.
 Results
 -------
 
-The last run was ``signoff sim signoff/rxpll.toml logic --corner tt`` on the RTL at the tag ``rtl-ready`` (67785d5) and the committed parameter sets of tt, ss and ff. It printed ``failures = 0`` and ``reset_unknowns = 0`` and took 40 s of wall time (69 s of CPU) with two Icarus runs at a time. Every figure below comes from the model around the RTL, and none from a schematic.
+The stale-preset case was corrected first and run on the logic as it stood before the fixes to lock and switches (case of commit 0c6ea00 on the RTL of commit 6c8162a, ``python3 -m rxpll.benches.logic --cases switch_stale_preset``). It printed ``case switch_stale_preset: 2 failed of 6 (lock dropped on the edge that wrote the FCW; loss of lock raised after the switch landed and within 500 cycles of the write)``. The switch landed 114 cycles after the write, lock fell 113 cycles after it, and no loss of lock showed in the 600 cycles after the write that the case records, because the old detector blanked loss of lock for 500 cycles counted from the landing. Band search restarted later, while the case was still polling STATUS.
+
+On commit c9055b6, ``signoff sim signoff/rxpll.toml logic --corner tt`` printed ``failures = 0`` and ``reset_unknowns = 0``. The same case then gave a landing after 114 cycles, lock low on the write's own edge and loss of lock 500 cycles after the write. The other figures of that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failed checks
+     - Figure of the run
+   * - ``cold_start_spur_ss``
+     - 0 of 6
+     - Lock after 27.1 µs, phase error within 2.2 ps in lock
+   * - ``cold_start_near_integer``
+     - 0 of 6
+     - Lock after 25.7 µs, within 1.6 ps
+   * - ``cold_start_4g0``, ``cold_start_4g8``
+     - 0 of 6 each
+     - Lock after 24.5 and 25.6 µs, within 1.8 and 1.7 ps
+   * - ``start_phase_sweep``
+     - 0 of 8
+     - Lock after 6154 to 6478 cycles (24.6 to 25.9 µs) from every starting phase
+   * - ``switch_stale_preset``
+     - 0 of 6
+     - Lock low on the write's edge, loss of lock 500 cycles after the write
+   * - ``switch_ff_16_to_31_32``
+     - 0 of 4
+     - Relock in 146 cycles counted from the write, no loss of lock
+   * - ``switch_residue_zero``
+     - 0 of 7
+     - Relock in 107 and 100 cycles, largest phase error in the 64 cycles after the write 1.6 and 0.8 ps
+   * - ``lms_quarter``
+     - 0 of 3
+     - Gain 431.2 codes against T over the DTC step of 430.4 (0.2% high)
+   * - ``dtc_short``
+     - 0 of 4
+     - Gain held at 1023.00 codes, phase error within 2.7 ps against 7.3 ps
+   * - ``fcw_out_of_range``, ``registers``
+     - 0 of 8, 0 of 18
+     -
+
+The whole bench took 0.8 CPU-minutes, against 0.6 on commit 6c8162a. Training is 512 cycles longer and every cold start pays for it, and the short-DTC case runs 200 cycles more.
+
+Earlier runs
+~~~~~~~~~~~~
+
+An earlier run was ``signoff sim signoff/rxpll.toml logic --corner tt`` on the RTL at the tag ``rtl-ready`` (67785d5) and the committed parameter sets of tt, ss and ff. It printed ``failures = 0`` and ``reset_unknowns = 0`` and took 40 s of wall time (69 s of CPU) with two Icarus runs at a time. Every figure below comes from the model around the RTL, and none from a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +235,7 @@ The model figures were run with the same RTL by calling the two functions direct
 Planted fault
 -------------
 
-``faults/logic-lms-sign.patch`` swaps the sign of the LMS update in ``rtl/dtc_cal.sv``, a slip that compiles cleanly and looks right at a glance. Configured as the ``logic-lms-sign`` fault, it must fail the row ``logic_bench``. On a copy of the final tree with the patch applied, ``python3 -m rxpll.benches.logic`` printed ``failures = 28`` (cold starts that never lock or raise cal_fail, the LMS case, the short DTC, the phase sweep and the switches), against 0 without it.
+``faults/logic-lms-sign.patch`` swaps the sign of the LMS update in ``rtl/dtc_cal.sv``, a slip that compiles cleanly and looks right at a glance. Configured as the ``logic-lms-sign`` fault, it must fail the row ``logic_bench``. On a copy of an earlier tree with the patch applied, ``python3 -m rxpll.benches.logic`` printed ``failures = 28`` (cold starts that never lock or raise cal_fail, the LMS case, the short DTC, the phase sweep and the switches), against 0 without it.
 
 Twin of the tracking logic
 --------------------------
