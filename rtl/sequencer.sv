@@ -331,51 +331,79 @@ module sequencer #(
                          : (valid_below || valid_above) ? sum
                          : BAND_STEP;
 
-    function automatic logic [15:0] tuned_at(input logic [1:0] index);
+    // Adder operands
+    // Each side of the adder picks one of a few sources, and the learned tuning is read through
+    // one table port a side, indexed 0 to 2 for the bands around b and 4 to 6 above the training band.
+    typedef enum logic [2:0] {
+        A_TABLE, A_INTEGRAL, A_REFERENCE, A_FCW, A_ACCUMULATOR, A_FINE
+    } a_source_t;
+
+    typedef enum logic [2:0] {
+        B_TABLE, B_CONSTANT, B_OFFSET, B_BASE, B_PRODUCT, B_REFERENCE, B_DISTANCE, B_ACCUMULATOR
+    } b_source_t;
+
+    a_source_t          a_source;
+    b_source_t          b_source;
+    logic [2:0]         a_index;
+    logic [2:0]         b_index;
+    logic signed [21:0] constant;
+    logic signed [21:0] train_shift;
+
+    assign train_shift = train_down ? TRAIN_DOWN : TRAIN_UP;
+
+    function automatic logic [15:0] table_at(input logic [2:0] index);
         case (index)
-            2'd0:    return tuned[0];
-            2'd1:    return tuned[1];
-            default: return tuned[2];
+            3'd0:    return tuned[0];
+            3'd2:    return tuned[2];
+            3'd4:    return upper[0];
+            3'd5:    return upper[1];
+            3'd6:    return upper[2];
+            default: return tuned[1];
         endcase
     endfunction
 
-    // Adder operands
     always_comb begin
-        sum_a    = '0;
-        sum_b    = '0;
+        a_source = A_FINE;
+        b_source = B_ACCUMULATOR;
+        a_index  = 3'd1;
+        b_index  = 3'd1;
+        constant = train_shift;
         subtract = 1'b0;
         case (state)
             NEIGHBOUR: begin
+                a_source = A_TABLE;
                 if (neighbour == 2'd3) begin
-                    sum_a    = widen(valid_below ? tuned[0] : tuned[1]);
-                    sum_b    = widen(valid_above ? tuned[2] : tuned[1]);
+                    a_index  = valid_below ? 3'd0 : 3'd1;
+                    b_source = B_TABLE;
+                    b_index  = valid_above ? 3'd2 : 3'd1;
                     subtract = 1'b1;
                 end else begin
-                    sum_a    = widen(tuned[1]);
-                    sum_b    = BAND_STEP;
+                    b_source = B_CONSTANT;
+                    constant = BAND_STEP;
                     subtract = (neighbour != 2'd0);
                 end
             end
             UPPER: begin
-                sum_a    = widen(upper[upper_index - 2'd1]);
-                sum_b    = widen(band_offset);
+                a_source = A_TABLE;
+                a_index  = {1'b1, upper_index - 2'd1};
+                b_source = B_OFFSET;
                 subtract = 1'b1;
             end
             TRAIN: begin
-                sum_a    = widen(integral_word);
-                sum_b    = 22'(train_base);
+                a_source = A_INTEGRAL;
+                b_source = B_BASE;
                 subtract = 1'b1;
             end
             SWITCH: begin
                 case (step)
                     SW_GAIN: begin
+                        // FCW change for the product, then FINE predicted from the reference point
                         if (multiply_done) begin
-                            // FINE predicted from the reference point and the slope
-                            sum_a = widen(reference_integral);
-                            sum_b = product_fine;
+                            a_source = A_REFERENCE;
+                            b_source = B_PRODUCT;
                         end else begin
-                            sum_a    = $signed({1'b0, fcw_target});
-                            sum_b    = $signed({1'b0, reference_fcw});
+                            a_source = A_FCW;
+                            b_source = B_REFERENCE;
                             subtract = 1'b1;
                         end
                     end
@@ -384,39 +412,60 @@ module sequencer #(
                         // odd phases: that distance against the best so far. The last phase gives
                         // FINE in the chosen band.
                         if (phase == 3'd6) begin
-                            sum_a = widen(tuned_at(best_index));
-                            sum_b = train_down ? TRAIN_DOWN : TRAIN_UP;
+                            a_source = A_TABLE;
+                            a_index  = {1'b0, best_index};
+                            b_source = B_CONSTANT;
                         end else if (!phase_odd) begin
-                            sum_a = widen(tuned_at(phase_band));
-                            sum_b = (train_down ? TRAIN_DOWN : TRAIN_UP) - MID_CODE;
+                            a_source = A_TABLE;
+                            a_index  = {1'b0, phase_band};
+                            b_source = B_CONSTANT;
+                            constant = train_shift - MID_CODE;
                         end else begin
-                            sum_a    = 22'(accumulator);
-                            sum_b    = $signed({4'd0, best_distance});
+                            a_source = A_ACCUMULATOR;
+                            b_source = B_DISTANCE;
                             subtract = 1'b1;
                         end
                     end
                     SW_WALK: begin
                         if (!phase_odd) begin
-                            sum_a    = widen(walk_upper_low ? upper[0] : walk_upper_high ? upper[1]
-                                             : walk_tuned_low ? tuned[0] : tuned[1]);
-                            sum_b    = widen(walk_upper_low ? upper[1] : walk_upper_high ? upper[2]
-                                             : walk_tuned_low ? tuned[1] : tuned[2]);
+                            a_source = A_TABLE;
+                            b_source = B_TABLE;
+                            a_index  = walk_upper_low ? 3'd4 : walk_upper_high ? 3'd5 : walk_tuned_low ? 3'd0 : 3'd1;
+                            b_index  = walk_upper_low ? 3'd5 : walk_upper_high ? 3'd6 : walk_tuned_low ? 3'd1 : 3'd2;
                             subtract = 1'b1;
                         end else begin
-                            sum_a    = fine_target;
-                            sum_b    = 22'(accumulator);
                             subtract = walk_up;
                         end
                     end
                     SW_LOAD: begin
-                        sum_a    = fine_target;
-                        sum_b    = train_down ? TRAIN_DOWN : TRAIN_UP;
+                        b_source = B_CONSTANT;
                         subtract = 1'b1;
                     end
                     default: ;
                 endcase
             end
             default: ;
+        endcase
+    end
+
+    always_comb begin
+        case (a_source)
+            A_TABLE:       sum_a = widen(table_at(a_index));
+            A_INTEGRAL:    sum_a = widen(integral_word);
+            A_REFERENCE:   sum_a = widen(reference_integral);
+            A_FCW:         sum_a = $signed({1'b0, fcw_target});
+            A_ACCUMULATOR: sum_a = 22'(accumulator);
+            default:       sum_a = fine_target;
+        endcase
+        case (b_source)
+            B_TABLE:       sum_b = widen(table_at(b_index));
+            B_CONSTANT:    sum_b = constant;
+            B_OFFSET:      sum_b = widen(band_offset);
+            B_BASE:        sum_b = 22'(train_base);
+            B_PRODUCT:     sum_b = product_fine;
+            B_REFERENCE:   sum_b = $signed({1'b0, reference_fcw});
+            B_DISTANCE:    sum_b = $signed({4'd0, best_distance});
+            default:       sum_b = 22'(accumulator);
         endcase
     end
 
