@@ -227,7 +227,7 @@ module rxpll_logic #(
     logic lms_update;
 
     assign lms_training = (state == 4'd8);
-    assign lms_update   = lms_enable && !settling && (lms_training || fcw[9:0] == 10'd0);
+    assign lms_update   = lms_enable && (lms_training || fcw[9:0] == 10'd0);
 
     dtc_cal #(
         .GAIN_RESET(DTC_GAIN_PRESET)
