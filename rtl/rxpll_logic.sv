@@ -221,8 +221,9 @@ module rxpll_logic #(
         .code(dtc_code)
     );
 
-    // The LMS holds while the gear forces the error, and in tracking runs only where the residue
-    // sweeps its range within 64 cycles.
+    // In tracking the LMS runs only where the residue sweeps its range within 64 cycles. It is not
+    // held during the acquisition gear, because this sequencer keeps the gear on through training
+    // until the gain is learned.
     logic lms_training;
     logic lms_update;
 
