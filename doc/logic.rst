@@ -188,7 +188,7 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
 
 Start-up runs at an integer ratio because an untrained DTC gain leaves a fractional sawtooth of tens of TDC steps, and the loop could never be judged locked. Training uses N + 33/64 rather than the channel because a channel near an integer moves the residue too slowly to teach the LMS anything (FCW 17 + 1/65536 moves it by 0.11 in the whole start-up). Its residue visits all 64 multiples of 1/64 every 64 cycles, so the LMS learns the slope of the DTC over the whole code range. At N + 1/2 it would see only two codes and learn the chord between them, and the rescaled gain would be off at channels near an integer.
 
-The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE code, 110 MHz a band), divider, retimer, DTC (0.5 ps a code) and TDC (3 ps a step) in ``tests/rtl/rxpll_logic_tb.sv``. The figures below come from that behavioural loop in Icarus (``tests/rtl/run.sh test`` on commit f404f53), not from the project's Python model or the schematic.
+The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE code, 110 MHz a band), divider, retimer, DTC (0.5 ps a code) and TDC (3 ps a step) in ``tests/rtl/rxpll_logic_tb.sv``. The figures below come from that behavioural loop in Icarus (``tests/rtl/run.sh test`` on commits f404f53 and d63efee, which printed the same figures), not from the project's Python model or the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -340,19 +340,19 @@ Size budget
 
 The logic should stay within about 8,000 cells and 1.5 mW in the flow. ``tools/logic_cells.py`` gives a quick count per module: yosys with ``read_slang -D SYNTHESIS --keep-hierarchy``, ``synth -noabc``, then the flops and gates mapped by ``dfflibmap`` and ``abc`` onto the kit's typical RVT libraries with the flow's don't-use list. It runs in about a minute, with no placement or repair, so the flow bench's count will differ somewhat (on the logic of commit 6c8162a this count gave 18,531 cells, and the last flow run 17,543).
 
-.. list-table:: Cells per module, quick synthesis of commit f404f53 (RTL as in c9055b6), against the budget
+.. list-table:: Cells per module, quick synthesis of commits 6c8162a and 6fd73f0, against the budget
    :header-rows: 1
 
    * - Part
      - Modules
      - Budget
      - Commit 6c8162a
-     - Commit f404f53
+     - Commit 6fd73f0
    * - Sequencer with its serial units
      - ``sequencer``, ``serial_multiply``, ``serial_divide``, its gate
      - 3,500
      - 10,088
-     - 6,704
+     - 6,552
    * - Registers
      - ``regs`` with its gate
      - 1,200
@@ -372,9 +372,9 @@ The logic should stay within about 8,000 cells and 1.5 mW in the flow. ``tools/l
      -
      - 8,000
      - 18,531
-     - 12,215
+     - 12,063
 
-The sequencer is still about twice its budget. Its 514 flops (the learned tuning at u8.8, the switch targets, the scaled gains, the references) cost about three cells each with their enables and the kit's inverted flop outputs, and the state machine's next-state logic is most of the rest: in trial syntheses, removing the switch engine took about 2,080 cells away and removing the learning states about 1,900. Writing the widest registers from one place each saved only about 60 cells, so the next steps are structural: one serial unit for both the product and the quotient (about 400 cells), the learned tuning at u8.4, and a sequencer that steps a small table of operations instead of a case per state. The flow's power has not been measured on this version.
+The sequencer is still nearly twice its budget. Its 514 flops (the learned tuning at u8.8, the switch targets, the scaled gains, the references) cost about three cells each with their enables and the kit's inverted flop outputs, and the state machine's next-state logic is most of the rest: in trial syntheses, removing the switch engine took about 2,080 cells away and removing the learning states about 1,900. Writing the widest registers from one place each saved only about 60 cells, and one read port a side into the learned tuning about 150, so the next steps are structural: one serial unit for both the product and the quotient (about 400 cells), the learned tuning at u8.4, and a sequencer that steps a small table of operations instead of a case per state. The flow's power has not been measured on this version.
 
 Co-simulation
 -------------

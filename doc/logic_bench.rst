@@ -128,7 +128,7 @@ Results
 
 The stale-preset case was corrected first and run on the logic as it stood before the fixes to lock and switches (case of commit 0c6ea00 on the RTL of commit 6c8162a, ``python3 -m rxpll.benches.logic --cases switch_stale_preset``). It printed ``case switch_stale_preset: 2 failed of 6 (lock dropped on the edge that wrote the FCW; loss of lock raised after the switch landed and within 500 cycles of the write)``. The switch landed 114 cycles after the write, lock fell 113 cycles after it, and no loss of lock showed in the 600 cycles after the write that the case records, because the old detector blanked loss of lock for 500 cycles counted from the landing. Band search restarted later, while the case was still polling STATUS.
 
-On commit c9055b6, ``signoff sim signoff/rxpll.toml logic --corner tt`` printed ``failures = 0`` and ``reset_unknowns = 0``. The same case then gave a landing after 114 cycles, lock low on the write's own edge and loss of lock 500 cycles after the write. The other figures of that run:
+On commits c0bef7a and 6fd73f0, ``signoff sim signoff/rxpll.toml logic --corner tt`` printed ``failures = 0`` and ``reset_unknowns = 0``, with the same figures in every case. The same case then gave a landing after 114 cycles, lock low on the write's own edge and loss of lock 500 cycles after the write. The other figures of that run:
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ On commit c9055b6, ``signoff sim signoff/rxpll.toml logic --corner tt`` printed 
      - 0 of 8, 0 of 18
      -
 
-The whole bench took 0.8 CPU-minutes, against 0.6 on commit 6c8162a. Training is 512 cycles longer and every cold start pays for it, and the short-DTC case runs 200 cycles more.
+The whole bench took 0.83 and 0.97 CPU-minutes (50 and 58 s, the second on a busier machine), against 0.64 on commit 6c8162a. Training is 512 cycles longer and every cold start pays for it, and the short-DTC case runs 200 cycles more.
 
 Earlier runs
 ~~~~~~~~~~~~
