@@ -115,7 +115,7 @@ Ports
    * - ``cal_fail``
      - out
      - 1
-     - DTC gain calibration failed, live until the next start
+     - DTC gain calibration failed, live until the next start or a later training that ends without another failure
 
 Timing at the ports
 -------------------
