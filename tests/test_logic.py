@@ -105,6 +105,62 @@ def test_missing_parameter_file_fails(tmp_path):
         cosim.relock_us(tmp_path / "absent.json", tmp_path)
 
 
+# Cell count
+
+def logic_cells():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("logic_cells", ROOT / "tools" / "logic_cells.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+STAT = """
+=== sequencer ===
+
+        +----------Local Count, excluding submodules.
+     5686 7.07E+02 cells
+      861   75.32   AO21x1_ASAP7_75t_R
+
+=== regs ===
+
+   Number of cells:                711
+"""
+
+
+def test_cell_count_reads_both_stat_layouts_in_order():
+    counts = logic_cells().parse_stat(STAT)
+    assert counts == {"sequencer": 5686, "regs": 711}
+    assert list(counts) == ["sequencer", "regs"]
+
+
+def test_cell_count_fails_without_a_count():
+    tools = logic_cells()
+    with pytest.raises(tools.SynthesisError):
+        tools.parse_stat("=== sequencer ===\n   no figure here\n")
+
+
+def test_cell_count_fails_without_rtl_or_libraries(tmp_path):
+    tools = logic_cells()
+    with pytest.raises(tools.SynthesisError):
+        tools.synthesise(tmp_path, tmp_path)
+    with pytest.raises(tools.SynthesisError):
+        tools.liberty_files(tmp_path, tmp_path)
+
+
+def test_cell_count_of_two_and_gates_is_two(tmp_path):
+    tools = logic_cells()
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "pair.sv").write_text("module pair (input logic [1:0] a, b, output logic [1:0] y);\n"
+                                 "    assign y = a & b;\nendmodule\n")
+    assert tools.synthesise(rtl, tmp_path, "pair") == {"pair": 2}
+    (rtl / "pair.sv").write_text("module pair (input logic [1:0] a, b, output logic y);\n"
+                                 "    assign y = a[0] & b[0];\nendmodule\n")
+    assert tools.synthesise(rtl, tmp_path, "pair") == {"pair": 1}
+
+
 # Twin of the tracking logic against the RTL
 
 def recorded_errors(fcw, cycles=4000):
