@@ -134,7 +134,7 @@ Every output of ``rxpll_logic`` is a register on CKL, ENB and BYPASS included. A
    * - ``fine``, ``band``
      - Filter output from the error of REF edge k−2, and the band of the sequencer
    * - ``bypass``, ``enb``
-     - Decoded from the sequencer state of the edge before, so they follow a state change one edge later
+     - Decoded from the sequencer state of the edge before, so they follow a state change one edge later, except that BYPASS rises on the same edge as a restart of band search
    * - ``lock``, ``loss_of_lock``, ``cal_fail``
      - Detector and calibration state
 
