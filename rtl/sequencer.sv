@@ -140,47 +140,36 @@ module sequencer #(
 
     assign sum = sum_a + (sum_b ^ {22{subtract}}) + 22'(subtract);
 
-    // Divider
-    logic        divide_start;
-    logic [39:0] dividend;
-    logic [20:0] divisor;
-    logic        divide_busy;
-    logic        divide_done;
-    logic [39:0] quotient;
-    logic [23:0] quotient_high;
-
-    assign quotient_high = quotient[39:16];
-
-    serial_divide #(.WIDTH(40), .DIVISOR_WIDTH(21)) divider (
-        .clk(work_clk),
-        .rst_n(rst_n),
-        .start(divide_start),
-        .dividend(dividend),
-        .divisor(divisor),
-        .busy(divide_busy),
-        .done(divide_done),
-        .quotient(quotient)
-    );
-
-    // Multiplier
-    logic               multiply_start;
+    // Multiplier and divider
+    // One unit forms every product, and divides it when asked. A quotient at or above 2^20 comes
+    // back with its top bit set, which the steps below read as an overflow.
+    logic               arithmetic_start;
+    logic               arithmetic_divide;
     logic signed [19:0] multiplicand;
     logic signed [21:0] multiplier;
-    logic               multiply_busy;
-    logic               multiply_done;
+    logic [20:0]        divisor;
+    logic               arithmetic_busy;
+    logic               arithmetic_done;
     /* verilator lint_off UNUSEDSIGNAL */
     logic signed [41:0] product;
     /* verilator lint_on UNUSEDSIGNAL */
+    logic [20:0]        quotient;
+    logic               quotient_over_16;
 
-    serial_multiply #(.WIDTH_A(20), .WIDTH_B(22)) multiplication (
+    assign quotient_over_16 = |quotient[20:16];
+
+    serial_multiply #(.WIDTH_A(20), .WIDTH_B(22), .QUOTIENT_WIDTH(21)) arithmetic (
         .clk(work_clk),
         .rst_n(rst_n),
-        .start(multiply_start),
+        .start(arithmetic_start),
+        .divide(arithmetic_divide),
         .multiplicand(multiplicand),
         .multiplier(multiplier),
-        .busy(multiply_busy),
-        .done(multiply_done),
-        .product(product)
+        .divisor(divisor),
+        .busy(arithmetic_busy),
+        .done(arithmetic_done),
+        .product(product),
+        .quotient(quotient)
     );
 
     // Band search
@@ -242,7 +231,7 @@ module sequencer #(
     logic [4:0]         band_target;
     logic [3:0]         walk_steps;
     logic               into_fraction;
-    logic               predicted;
+    logic               rescaled;
     logic               fractional_now;
     logic               fractional_target;
 
@@ -305,7 +294,6 @@ module sequencer #(
 
     // Word slices, kept out of the processes below
     logic [15:0]        integral_word;
-    logic [39:0]        product_low;
     logic signed [21:0] product_fine;
     logic signed [17:0] product_slope;
     logic signed [17:0] sum_short;
@@ -315,7 +303,6 @@ module sequencer #(
     logic [1:0]         phase_band;
 
     assign integral_word = integral[23:8];
-    assign product_low   = product[39:0];
     assign product_fine  = product[37:16];
     assign product_slope = product[31:14];
     assign sum_short     = sum[17:0];
@@ -398,7 +385,7 @@ module sequencer #(
                 case (step)
                     SW_GAIN: begin
                         // FCW change for the product, then FINE predicted from the reference point
-                        if (multiply_done) begin
+                        if (arithmetic_done) begin
                             a_source = A_REFERENCE;
                             b_source = B_PRODUCT;
                         end else begin
@@ -470,33 +457,32 @@ module sequencer #(
     end
 
     // Multiplier and divider operands
+    // The residue's dividend is the code times 2^24, formed as (16 code) times 2^20.
     always_comb begin
-        multiplicand = $signed({1'b0, gain});
-        multiplier   = $signed({1'b0, fcw_active});
-        dividend     = '0;
-        divisor      = '0;
+        multiplicand      = $signed({1'b0, gain});
+        multiplier        = $signed({1'b0, fcw_active});
+        divisor           = fcw_target;
+        arithmetic_divide = 1'b1;
         case (state)
             SCALE: begin
                 multiplicand = $signed({4'd0, scale_beta ? beta_preset : alpha_preset});
                 multiplier   = $signed({6'd0, loop_gain_nominal});
-                dividend     = product_low;
                 divisor      = {5'd0, loop_gain};
             end
             TRAIN: begin
-                multiplicand = 20'(accumulator);
-                multiplier   = train_down ? SLOPE_DOWN : SLOPE_UP;
+                multiplicand      = 20'(accumulator);
+                multiplier        = train_down ? SLOPE_DOWN : SLOPE_UP;
+                arithmetic_divide = 1'b0;
             end
             SWITCH: begin
                 if (step == SW_RESIDUE) begin
-                    dividend = {6'd0, code, 24'd0};
-                    divisor  = {1'b0, gain_value};
-                end else begin
-                    if (divide_start || divide_busy) begin
-                        multiplicand = 20'(slope);
-                        multiplier   = sum;
-                    end
-                    dividend = product_low;
-                    divisor  = fcw_target;
+                    multiplicand = $signed({6'd0, code, 4'd0});
+                    multiplier   = 22'sh10_0000;
+                    divisor      = {1'b0, gain_value};
+                end else if (rescaled) begin
+                    multiplicand      = 20'(slope);
+                    multiplier        = sum;
+                    arithmetic_divide = 1'b0;
                 end
             end
             default: ;
@@ -573,16 +559,15 @@ module sequencer #(
     assign fine_to_mid         = (state == IDLE) || (state == BIAS) || (state == SEARCH);
     assign fine_to_guess       = ((state == NEIGHBOUR) || (state == UPPER)) && count == 12'd0;
     assign fine_to_sum         = (state == SWITCH)
-                               && (((step == SW_GAIN) && multiply_done && (divide_busy || divide_start || predicted))
+                               && (((step == SW_GAIN) && arithmetic_done && rescaled)
                                    || ((step == SW_CHOOSE) && phase == 3'd6)
                                    || ((step == SW_WALK) && phase_odd));
     assign step_to_accumulator = ((state == TRAIN) && count == 12'(TRAIN_CYCLES))
                                || ((state == SWITCH) && (step == SW_CHOOSE) && !phase_odd && phase != 3'd6)
                                || ((state == SWITCH) && (step == SW_WALK) && !phase_odd && walk_more);
     assign gains_to_preset     = (state == IDLE) || (state == PRESET) || (state == ACQUIRE)
-                               || ((state == SCALE) && $signed(loop_gain) <= 0 && !multiply_busy && !multiply_start
-                                   && !divide_busy && !divide_start);
-    assign gains_to_quotient   = (state == SCALE) && !gains_to_preset && !multiply_done && divide_done;
+                               || ((state == SCALE) && $signed(loop_gain) <= 0 && !arithmetic_busy && !arithmetic_start);
+    assign gains_to_quotient   = (state == SCALE) && !gains_to_preset && arithmetic_done;
 
     always_ff @(posedge work_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -613,9 +598,9 @@ module sequencer #(
                 alpha <= alpha_preset;
                 beta  <= beta_preset;
             end else if (gains_to_quotient && !scale_beta) begin
-                alpha <= (|quotient_high) ? 16'hffff : quotient[15:0];
+                alpha <= quotient_over_16 ? 16'hffff : quotient[15:0];
             end else if (gains_to_quotient) begin
-                beta  <= (|quotient_high) ? 16'hffff : quotient[15:0];
+                beta  <= quotient_over_16 ? 16'hffff : quotient[15:0];
             end
         end
     end
@@ -651,8 +636,7 @@ module sequencer #(
             gain_value      <= '0;
             cal_clear       <= 1'b0;
             loop_gain       <= '0;
-            divide_start    <= 1'b0;
-            multiply_start  <= 1'b0;
+            arithmetic_start <= 1'b0;
             search_bit      <= '0;
             search_total    <= '0;
             count_slow      <= '0;
@@ -686,14 +670,13 @@ module sequencer #(
             band_target     <= BAND_RESET;
             walk_steps      <= '0;
             into_fraction   <= 1'b0;
-            predicted       <= 1'b0;
+            rescaled        <= 1'b0;
         end else begin
             filter_load    <= 1'b0;
             settle         <= 1'b0;
             gain_load      <= 1'b0;
             cal_clear      <= 1'b0;
-            divide_start   <= 1'b0;
-            multiply_start <= 1'b0;
+            arithmetic_start <= 1'b0;
             count          <= count + 12'd1;
             enb            <= (state == IDLE) && !preset_mode;
             bypass         <= ((state == IDLE) && !preset_mode) || (state == BIAS) || (state == SEARCH);
@@ -799,10 +782,10 @@ module sequencer #(
                         if (trial != 7'd0)
                             gain_sum <= gain_sum + 16'(error - error_mark);
                         if (trial == 7'(TRIALS)) begin
-                            state          <= SCALE;
-                            scale_beta     <= 1'b0;
-                            loop_gain      <= 16'(gain_sum + 16'(error - error_mark)) << 1;
-                            multiply_start <= 1'b1;
+                            state            <= SCALE;
+                            scale_beta       <= 1'b0;
+                            loop_gain        <= 16'(gain_sum + 16'(error - error_mark)) << 1;
+                            arithmetic_start <= 1'b1;
                         end else begin
                             trial <= trial + 7'd1;
                         end
@@ -814,17 +797,14 @@ module sequencer #(
 
                 // alpha and beta times the nominal over the measured loop gain
                 SCALE: begin
-                    if ($signed(loop_gain) <= 0 && !multiply_busy && !multiply_start && !divide_busy
-                            && !divide_start) begin
+                    if ($signed(loop_gain) <= 0 && !arithmetic_busy && !arithmetic_start) begin
                         state     <= NEIGHBOUR;
                         neighbour <= 2'd0;
                         count     <= '0;
-                    end else if (multiply_done) begin
-                        divide_start <= 1'b1;
-                    end else if (divide_done) begin
+                    end else if (arithmetic_done) begin
                         if (!scale_beta) begin
-                            scale_beta     <= 1'b1;
-                            multiply_start <= 1'b1;
+                            scale_beta       <= 1'b1;
+                            arithmetic_start <= 1'b1;
                         end else begin
                             state     <= NEIGHBOUR;
                             neighbour <= 2'd0;
@@ -873,8 +853,8 @@ module sequencer #(
                 // At its end FINE's change from N gives the slope, through the multiplier.
                 TRAIN: begin
                     if (count == 12'(TRAIN_CYCLES)) begin
-                        multiply_start <= 1'b1;
-                    end else if (multiply_done) begin
+                        arithmetic_start <= 1'b1;
+                    end else if (arithmetic_done) begin
                         slope           <= product_slope;
                         training_switch <= 1'b0;
                         upper_band      <= band;
@@ -923,23 +903,20 @@ module sequencer #(
                 // Switch engine
                 SWITCH: begin
                     case (step)
-                        // Gain product, then its division beside the FINE prediction, or beside
+                        // Gain product and its division, then the FINE prediction, or for training
                         // the choice of the training band
                         SW_GAIN: begin
-                            if (!multiply_busy && !multiply_done && !multiply_start
-                                    && !divide_busy && !divide_done && !divide_start) begin
-                                fcw_target     <= training_switch ? {fcw_active[20:16] - 5'(train_down), TRAIN_FRACTION}
-                                                                  : fcw_channel;
-                                multiply_start <= 1'b1;
-                                predicted      <= 1'b0;
-                            end else if (multiply_done && !divide_busy && !divide_start && !predicted) begin
-                                divide_start   <= 1'b1;
-                                multiply_start <= !training_switch;
-                                predicted      <= training_switch;
-                            end else if (multiply_done) begin
-                                predicted   <= 1'b1;
-                            end else if (divide_done) begin
-                                gain_value    <= (|quotient_high[23:4]) ? 20'hfffff : quotient[19:0];
+                            if (!arithmetic_busy && !arithmetic_done && !arithmetic_start) begin
+                                fcw_target       <= training_switch ? {fcw_active[20:16] - 5'(train_down), TRAIN_FRACTION}
+                                                                    : fcw_channel;
+                                arithmetic_start <= 1'b1;
+                                rescaled         <= 1'b0;
+                            end else if (arithmetic_done && !rescaled) begin
+                                gain_value       <= quotient[20] ? 20'hfffff : quotient[19:0];
+                                rescaled         <= 1'b1;
+                                arithmetic_start <= !training_switch;
+                            end
+                            if (arithmetic_done && (rescaled || training_switch)) begin
                                 into_fraction <= !fractional_now && fractional_target;
                                 walk_steps    <= '0;
                                 phase         <= '0;
@@ -949,8 +926,8 @@ module sequencer #(
                                 if (training_switch)
                                     step <= SW_CHOOSE;
                                 else if (!fractional_now && fractional_target) begin
-                                    step         <= SW_RESIDUE;
-                                    divide_start <= 1'b1;
+                                    step             <= SW_RESIDUE;
+                                    arithmetic_start <= 1'b1;
                                 end else
                                     step <= SW_WALK;
                             end
@@ -964,8 +941,8 @@ module sequencer #(
                                 band_target <= base_band + 5'(best_index) - 5'd1;
                                 phase       <= '0;
                                 if (!fractional_now) begin
-                                    step         <= SW_RESIDUE;
-                                    divide_start <= 1'b1;
+                                    step             <= SW_RESIDUE;
+                                    arithmetic_start <= 1'b1;
                                 end else
                                     step <= SW_WALK;
                             end else if (!phase[0]) begin
@@ -977,13 +954,13 @@ module sequencer #(
 
                         // The residue that the held code stands for, signed and clamped at 0
                         SW_RESIDUE: begin
-                            if (divide_done) begin
-                                if (|quotient_high)
+                            if (arithmetic_done) begin
+                                if (quotient_over_16)
                                     preload_residue <= '0;
                                 else if (quotient[15:0] == 16'd0)
                                     preload_residue <= 16'hffff;
                                 else
-                                    preload_residue <= 16'(17'h10000 - quotient[16:0]);
+                                    preload_residue <= -quotient[15:0];
                                 step  <= SW_WALK;
                                 phase <= '0;
                             end

@@ -9,7 +9,7 @@ rtl=$root/rtl
 mkdir -p "$build"
 
 sources=""
-for module in clock_gate frac_accum dtc_code dtc_cal stop_counter tdc_decode loop_filter lock_detect serial_divide serial_multiply regs sequencer rxpll_logic; do
+for module in clock_gate frac_accum dtc_code dtc_cal stop_counter tdc_decode loop_filter lock_detect serial_multiply regs sequencer rxpll_logic; do
     sources="$sources $rtl/$module.sv"
 done
 

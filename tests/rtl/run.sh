@@ -39,7 +39,7 @@ fail() {
 
 # Sources of each testbench, in compile order
 core="$rtl/clock_gate.sv $rtl/frac_accum.sv $rtl/dtc_code.sv $rtl/dtc_cal.sv $rtl/stop_counter.sv $rtl/tdc_decode.sv"
-core="$core $rtl/loop_filter.sv $rtl/lock_detect.sv $rtl/serial_divide.sv $rtl/serial_multiply.sv $rtl/regs.sv"
+core="$core $rtl/loop_filter.sv $rtl/lock_detect.sv $rtl/serial_multiply.sv $rtl/regs.sv"
 core="$core $rtl/sequencer.sv"
 core="$core $rtl/rxpll_logic.sv"
 declare -A sources=(
@@ -50,15 +50,14 @@ declare -A sources=(
     [dtc_cal_tb]="$rtl/dtc_cal.sv"
     [loop_filter_tb]="$rtl/loop_filter.sv"
     [lock_detect_tb]="$rtl/lock_detect.sv"
-    [serial_divide_tb]="$rtl/serial_divide.sv"
     [serial_multiply_tb]="$rtl/serial_multiply.sv"
     [regs_tb]="$rtl/regs.sv $rtl/clock_gate.sv"
-    [sequencer_tb]="$rtl/sequencer.sv $rtl/serial_divide.sv $rtl/serial_multiply.sv $rtl/clock_gate.sv"
+    [sequencer_tb]="$rtl/sequencer.sv $rtl/serial_multiply.sv $rtl/clock_gate.sv"
     [rxpll_logic_tb]="$core"
     [rxpll_logic_reset_tb]="$core"
 )
 benches="frac_accum_tb stop_counter_tb tdc_decode_tb dtc_code_tb dtc_cal_tb loop_filter_tb lock_detect_tb"
-benches="$benches serial_divide_tb serial_multiply_tb regs_tb sequencer_tb rxpll_logic_tb rxpll_logic_reset_tb"
+benches="$benches serial_multiply_tb regs_tb sequencer_tb rxpll_logic_tb rxpll_logic_reset_tb"
 
 # True when the target is missing or older than any input
 stale() {
