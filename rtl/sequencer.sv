@@ -213,7 +213,6 @@ module sequencer #(
     logic [1:0]         upper_valid;
     logic [15:0]        band_offset;
     logic signed [17:0] slope;
-    logic signed [17:0] train_base;
     logic               train_down;
     logic signed [17:0] accumulator;
     logic [1:0]         best_index;
@@ -326,7 +325,7 @@ module sequencer #(
     } a_source_t;
 
     typedef enum logic [2:0] {
-        B_TABLE, B_CONSTANT, B_OFFSET, B_BASE, B_PRODUCT, B_REFERENCE, B_DISTANCE, B_ACCUMULATOR
+        B_TABLE, B_CONSTANT, B_OFFSET, B_PRODUCT, B_REFERENCE, B_DISTANCE, B_ACCUMULATOR
     } b_source_t;
 
     a_source_t          a_source;
@@ -378,7 +377,6 @@ module sequencer #(
             end
             TRAIN: begin
                 a_source = A_INTEGRAL;
-                b_source = B_BASE;
                 subtract = 1'b1;
             end
             SWITCH: begin
@@ -448,7 +446,6 @@ module sequencer #(
             B_TABLE:       sum_b = widen(table_at(b_index));
             B_CONSTANT:    sum_b = constant;
             B_OFFSET:      sum_b = widen(band_offset);
-            B_BASE:        sum_b = 22'(train_base);
             B_PRODUCT:     sum_b = product_fine;
             B_REFERENCE:   sum_b = $signed({1'b0, reference_fcw});
             B_DISTANCE:    sum_b = $signed({4'd0, best_distance});
@@ -496,6 +493,12 @@ module sequencer #(
     assign switch_apply  = (state == SWITCH) && (step == SW_APPLY);
     assign fcw           = switch_apply ? fcw_target : fcw_active;
     assign preload       = switch_apply && into_fraction;
+
+    // The residue's quotient stays in the serial unit until the switch lands, so the preload is
+    // read from it there.
+    assign preload_residue = quotient_over_16 ? 16'd0
+                           : (quotient[15:0] == 16'd0) ? 16'hffff
+                           : -quotient[15:0];
     assign code_hold     = switch_apply ? !fractional_target : !fractional_now;
     assign filter_run    = ((state == PRESET) && start) || (state == ACQUIRE) || (state == SCALE)
                          || (state == NEIGHBOUR) || (state == TRAIN) || (state == UPPER) || (state == TRACK)
@@ -563,6 +566,7 @@ module sequencer #(
                                    || ((step == SW_CHOOSE) && phase == 3'd6)
                                    || ((step == SW_WALK) && phase_odd));
     assign step_to_accumulator = ((state == TRAIN) && count == 12'(TRAIN_CYCLES))
+                               || ((state == SWITCH) && (step == SW_LOAD))
                                || ((state == SWITCH) && (step == SW_CHOOSE) && !phase_odd && phase != 3'd6)
                                || ((state == SWITCH) && (step == SW_WALK) && !phase_odd && walk_more);
     assign gains_to_preset     = (state == IDLE) || (state == PRESET) || (state == ACQUIRE)
@@ -587,8 +591,9 @@ module sequencer #(
             if (step_to_accumulator) begin
                 if (state == SWITCH && step == SW_CHOOSE)
                     accumulator <= sum_short ^ {18{sum[21]}};
-                else if (state == SWITCH && !(walk_upper_low || walk_upper_high
-                                              || ((walk_tuned_low || walk_tuned_high) && !below_8(sum))))
+                else if (state == SWITCH && step == SW_WALK && !(walk_upper_low || walk_upper_high
+                                                                  || ((walk_tuned_low || walk_tuned_high)
+                                                                      && !below_8(sum))))
                     accumulator <= $signed({2'd0, band_offset});
                 else
                     accumulator <= sum_short;
@@ -629,7 +634,6 @@ module sequencer #(
             bypass          <= !PRESET_RESET;
             band            <= BAND_RESET;
             fcw_active      <= FCW_RESET;
-            preload_residue <= '0;
             filter_load     <= 1'b1;
             settle          <= 1'b0;
             gain_load       <= 1'b0;
@@ -662,7 +666,6 @@ module sequencer #(
             upper_valid     <= '0;
             band_offset     <= 16'(BAND_STEP);
             slope           <= SLOPE_DEFAULT;
-            train_base      <= '0;
             train_down      <= 1'b0;
             best_index      <= 2'd1;
             best_distance   <= 18'h1_ffff;
@@ -955,12 +958,6 @@ module sequencer #(
                         // The residue that the held code stands for, signed and clamped at 0
                         SW_RESIDUE: begin
                             if (arithmetic_done) begin
-                                if (quotient_over_16)
-                                    preload_residue <= '0;
-                                else if (quotient[15:0] == 16'd0)
-                                    preload_residue <= 16'hffff;
-                                else
-                                    preload_residue <= -quotient[15:0];
                                 step  <= SW_WALK;
                                 phase <= '0;
                             end
@@ -988,7 +985,6 @@ module sequencer #(
                         SW_LOAD: begin
                             filter_load <= 1'b1;
                             settle      <= 1'b1;
-                            train_base  <= sum_short;
                             step        <= SW_APPLY;
                         end
 
