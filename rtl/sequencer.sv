@@ -95,7 +95,7 @@ module sequencer #(
         SW_CHOOSE  = 3'd5
     } switch_t;
 
-    // FINE values here are s13.8 codes, and the learned ones are kept as u8.8.
+    // FINE values here are s13.8 codes, and the learned ones and the band step are kept as u8.4.
     localparam int          SEARCH_SETTLE = 16;
     localparam int          SEARCH_COUNT  = 256;
     localparam int          OFFSET_CODES  = 4;
@@ -204,14 +204,14 @@ module sequencer #(
     // tuned[0..2] is FINE at N in bands b-1, b and b+1, and upper[0..2] FINE at the training FCW
     // in the training band and the two above it.
     logic [4:0]         base_band;
-    logic [15:0]        tuned [3];
+    logic [11:0]        tuned [3];
     logic [2:0]         tuned_valid;
     logic [1:0]         neighbour;
     logic [4:0]         upper_band;
     logic [1:0]         upper_index;
-    logic [15:0]        upper [3];
+    logic [11:0]        upper [3];
     logic [1:0]         upper_valid;
-    logic [15:0]        band_offset;
+    logic [11:0]        band_offset;
     logic signed [17:0] slope;
     logic               train_down;
     logic signed [17:0] accumulator;
@@ -220,7 +220,7 @@ module sequencer #(
 
     // Tuning references, refreshed in every locked cycle of tracking on the free-running clock
     logic [4:0]  reference_band;
-    logic [15:0] reference_integral;
+    logic [11:0] reference_integral;
     logic [20:0] reference_fcw;
     logic        reference_take;
 
@@ -239,6 +239,10 @@ module sequencer #(
 
     function automatic logic signed [21:0] widen(input logic [15:0] value);
         return $signed({6'd0, value});
+    endfunction
+
+    function automatic logic signed [21:0] widen_learned(input logic [11:0] value);
+        return $signed({6'd0, value, 4'd0});
     endfunction
 
     // Comparisons with whole codes, from the bits
@@ -293,6 +297,7 @@ module sequencer #(
 
     // Word slices, kept out of the processes below
     logic [15:0]        integral_word;
+    logic [11:0]        integral_learned;
     logic signed [21:0] product_fine;
     logic signed [17:0] product_slope;
     logic signed [17:0] sum_short;
@@ -301,7 +306,8 @@ module sequencer #(
     logic               phase_odd;
     logic [1:0]         phase_band;
 
-    assign integral_word = integral[23:8];
+    assign integral_word    = integral[23:8];
+    assign integral_learned = integral[23:12];
     assign product_fine  = product[37:16];
     assign product_slope = product[31:14];
     assign sum_short     = sum[17:0];
@@ -337,7 +343,7 @@ module sequencer #(
 
     assign train_shift = train_down ? TRAIN_DOWN : TRAIN_UP;
 
-    function automatic logic [15:0] table_at(input logic [2:0] index);
+    function automatic logic [11:0] table_at(input logic [2:0] index);
         case (index)
             3'd0:    return tuned[0];
             3'd2:    return tuned[2];
@@ -435,17 +441,17 @@ module sequencer #(
 
     always_comb begin
         case (a_source)
-            A_TABLE:       sum_a = widen(table_at(a_index));
+            A_TABLE:       sum_a = widen_learned(table_at(a_index));
             A_INTEGRAL:    sum_a = widen(integral_word);
-            A_REFERENCE:   sum_a = widen(reference_integral);
+            A_REFERENCE:   sum_a = widen_learned(reference_integral);
             A_FCW:         sum_a = $signed({1'b0, fcw_target});
             A_ACCUMULATOR: sum_a = 22'(accumulator);
             default:       sum_a = fine_target;
         endcase
         case (b_source)
-            B_TABLE:       sum_b = widen(table_at(b_index));
+            B_TABLE:       sum_b = widen_learned(table_at(b_index));
             B_CONSTANT:    sum_b = constant;
-            B_OFFSET:      sum_b = widen(band_offset);
+            B_OFFSET:      sum_b = widen_learned(band_offset);
             B_PRODUCT:     sum_b = product_fine;
             B_REFERENCE:   sum_b = $signed({1'b0, reference_fcw});
             B_DISTANCE:    sum_b = $signed({4'd0, best_distance});
@@ -537,11 +543,11 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reference_band     <= BAND_RESET;
-            reference_integral <= 16'h8000;
+            reference_integral <= 12'h800;
             reference_fcw      <= FCW_RESET;
         end else if (reference_take) begin
             reference_band     <= band;
-            reference_integral <= integral[23:8];
+            reference_integral <= integral_learned;
             reference_fcw      <= fcw_active;
         end
     end
@@ -594,7 +600,7 @@ module sequencer #(
                 else if (state == SWITCH && step == SW_WALK && !(walk_upper_low || walk_upper_high
                                                                   || ((walk_tuned_low || walk_tuned_high)
                                                                       && !below_8(sum))))
-                    accumulator <= $signed({2'd0, band_offset});
+                    accumulator <= $signed({2'd0, band_offset, 4'd0});
                 else
                     accumulator <= sum_short;
             end
@@ -653,18 +659,18 @@ module sequencer #(
             error_mark      <= '0;
             scale_beta      <= 1'b0;
             base_band       <= BAND_RESET;
-            tuned[0]        <= 16'h8000;
-            tuned[1]        <= 16'h8000;
-            tuned[2]        <= 16'h8000;
+            tuned[0]        <= 12'h800;
+            tuned[1]        <= 12'h800;
+            tuned[2]        <= 12'h800;
             tuned_valid     <= '0;
             neighbour       <= '0;
             upper_band      <= BAND_RESET;
             upper_index     <= '0;
-            upper[0]        <= 16'h8000;
-            upper[1]        <= 16'h8000;
-            upper[2]        <= 16'h8000;
+            upper[0]        <= 12'h800;
+            upper[1]        <= 12'h800;
+            upper[2]        <= 12'h800;
             upper_valid     <= '0;
-            band_offset     <= 16'(BAND_STEP);
+            band_offset     <= BAND_STEP[15:4];
             slope           <= SLOPE_DEFAULT;
             train_down      <= 1'b0;
             best_index      <= 2'd1;
@@ -766,7 +772,7 @@ module sequencer #(
                         count <= '0;
                     end else if (lock) begin
                         state       <= MEASURE;
-                        tuned[1]    <= integral[23:8];
+                        tuned[1]    <= integral_learned;
                         tuned_valid <= 3'b010;
                         trial_step  <= '0;
                         trial       <= '0;
@@ -820,7 +826,7 @@ module sequencer #(
                 NEIGHBOUR: begin
                     if (neighbour == 2'd3) begin
                         // All learned: keep the mean band step and switch to N + 33/64 (N - 31/64 at 19)
-                        band_offset <= below_8(band_measured) ? 16'(BAND_STEP) : band_measured[15:0];
+                        band_offset <= below_8(band_measured) ? BAND_STEP[15:4] : band_measured[15:4];
                         train_down      <= (fcw_active[20:16] == 5'd19);
                         training_switch <= 1'b1;
                         state           <= SWITCH;
@@ -840,7 +846,7 @@ module sequencer #(
                             settle      <= 1'b1;
                         end
                     end else if (count > 12'd1 && !settling && lock) begin
-                        tuned[neighbour]       <= integral[23:8];
+                        tuned[neighbour]       <= integral_learned;
                         tuned_valid[neighbour] <= 1'b1;
                         neighbour              <= neighbour + 2'd1;
                         count                  <= '0;
@@ -861,7 +867,7 @@ module sequencer #(
                         slope           <= product_slope;
                         training_switch <= 1'b0;
                         upper_band      <= band;
-                        upper[0]        <= integral[23:8];
+                        upper[0]        <= integral_learned;
                         upper_valid     <= '0;
                         upper_index     <= 2'd1;
                         state           <= UPPER;
@@ -881,7 +887,7 @@ module sequencer #(
                         filter_load <= 1'b1;
                         settle      <= 1'b1;
                     end else if (count > 12'd1 && !settling && lock) begin
-                        upper[upper_index]           <= integral[23:8];
+                        upper[upper_index]           <= integral_learned;
                         upper_valid[upper_index - 1] <= 1'b1;
                         upper_index                  <= upper_index + 2'd1;
                         count                        <= '0;

@@ -391,10 +391,10 @@ module sequencer_tb;
         previous_band = band;
         lock = 1'b1;
         for (int k = 0; k < 8; k++) begin
-            integral = 24'h7a_0000 + 24'(k) * 24'h100;
+            integral = 24'h7a_0000 + 24'(k) * 24'h1000;
             @(posedge clk);
             #1;
-            expect_true(dut.reference_integral == integral[23:8] && dut.reference_band == band
+            expect_true(dut.reference_integral == integral[23:12] && dut.reference_band == band
                         && dut.reference_fcw == 21'h12_0800 && band == previous_band,
                         $sformatf("reference %h for %h, band %0d", dut.reference_integral, integral, band));
         end
@@ -402,7 +402,7 @@ module sequencer_tb;
         integral = 24'h60_0000;
         repeat (2) @(posedge clk);
         #1;
-        expect_true(dut.reference_integral == 16'h7a07, $sformatf("reference %h taken without lock", dut.reference_integral));
+        expect_true(dut.reference_integral == 12'h7a7, $sformatf("reference %h taken without lock", dut.reference_integral));
         end_case();
 
         start_case("sequencer tracking: an integer channel holds the code and stops the LMS");
