@@ -32,15 +32,23 @@ module serial_multiply #(
     logic                       divide_next;
     logic                       dividing;
 
+    // Adder
+    // The multiplication adds or subtracts the multiplicand, and the division subtracts the
+    // divisor, through the same adder.
+    logic [WIDTH_A+1:0] addend;
+    logic [WIDTH_A+1:0] augend;
+    logic               subtract;
+    logic [WIDTH_A+1:0] total;
+
+    assign total = addend + (augend ^ {(WIDTH_A+2){subtract}}) + (WIDTH_A+2)'(subtract);
+
     // Multiplication step
     // The last bit of the multiplier weighs -2^(WIDTH_B-1).
     logic signed [WIDTH_A:0]    upper;
     logic signed [WIDTH_A:0]    partial;
 
     assign upper   = $signed(work[WORK_WIDTH-1:WIDTH_B]);
-    assign partial = !work[0] ? upper
-                   : (count == 1) ? upper - operand
-                   : upper + operand;
+    assign partial = !work[0] ? upper : $signed(total[WIDTH_A:0]);
 
     // Division step
     // The remainder sits above the last QUOTIENT_WIDTH bits. The product must not be negative and
@@ -53,7 +61,11 @@ module serial_multiply #(
 
     assign remainder = work[REMAINDER_WIDTH+QUOTIENT_WIDTH-1:QUOTIENT_WIDTH];
     assign next_bit  = work[QUOTIENT_WIDTH-1];
-    assign trial     = {remainder, next_bit} - {1'b0, divisor};
+    assign trial     = total[REMAINDER_WIDTH:0];
+
+    assign addend   = dividing ? {remainder, next_bit} : {upper[WIDTH_A], upper};
+    assign augend   = dividing ? {1'b0, divisor} : (WIDTH_A+2)'(operand);
+    assign subtract = dividing || count == 1;
 
     assign product  = work[WIDTH_A+WIDTH_B-1:0];
     assign quotient = work[QUOTIENT_WIDTH-1:0];
