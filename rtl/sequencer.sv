@@ -199,6 +199,12 @@ module sequencer #(
     logic signed [15:0] gain_sum;
     logic signed [5:0]  error_mark;
     logic               scale_beta;
+    logic signed [6:0]  error_change;
+    logic signed [15:0] gain_next;
+
+    // The +d half subtracts its error change and the -d half adds its own, through one adder.
+    assign error_change = 7'(error) - 7'(error_mark);
+    assign gain_next    = gain_sum + ((trial_step == 4'd7) ? -16'(error_change) : 16'(error_change));
 
     // Learned tuning
     // tuned[0..2] is FINE at N in bands b-1, b and b+1, and upper[0..2] FINE at the training FCW
@@ -789,18 +795,18 @@ module sequencer #(
                     if (trial_step == 4'd0) begin
                         error_mark <= error;
                         if (trial != 7'd0)
-                            gain_sum <= gain_sum + 16'(error - error_mark);
+                            gain_sum <= gain_next;
                         if (trial == 7'(TRIALS)) begin
                             state            <= SCALE;
                             scale_beta       <= 1'b0;
-                            loop_gain        <= 16'(gain_sum + 16'(error - error_mark)) << 1;
+                            loop_gain        <= gain_next << 1;
                             arithmetic_start <= 1'b1;
                         end else begin
                             trial <= trial + 7'd1;
                         end
                     end else if (trial_step == 4'd7) begin
                         error_mark <= error;
-                        gain_sum   <= gain_sum - 16'(error - error_mark);
+                        gain_sum   <= gain_next;
                     end
                 end
 
