@@ -337,13 +337,12 @@ module sequencer #(
     } a_source_t;
 
     typedef enum logic [2:0] {
-        B_TABLE, B_CONSTANT, B_OFFSET, B_PRODUCT, B_REFERENCE, B_DISTANCE, B_ACCUMULATOR
+        B_ZERO, B_CONSTANT, B_OFFSET, B_PRODUCT, B_REFERENCE, B_DISTANCE, B_ACCUMULATOR
     } b_source_t;
 
     a_source_t          a_source;
     b_source_t          b_source;
     logic [2:0]         a_index;
-    logic [2:0]         b_index;
     logic signed [21:0] constant;
     logic signed [21:0] train_shift;
 
@@ -364,16 +363,16 @@ module sequencer #(
         a_source = A_FINE;
         b_source = B_ACCUMULATOR;
         a_index  = 3'd1;
-        b_index  = 3'd1;
         constant = train_shift;
         subtract = 1'b0;
         case (state)
             NEIGHBOUR: begin
                 a_source = A_TABLE;
-                if (neighbour == 2'd3) begin
+                if (neighbour == 2'd3 && count == 12'd0) begin
+                    a_index  = valid_above ? 3'd2 : 3'd1;
+                    b_source = B_ZERO;
+                end else if (neighbour == 2'd3) begin
                     a_index  = valid_below ? 3'd0 : 3'd1;
-                    b_source = B_TABLE;
-                    b_index  = valid_above ? 3'd2 : 3'd1;
                     subtract = 1'b1;
                 end else begin
                     b_source = B_CONSTANT;
@@ -424,11 +423,15 @@ module sequencer #(
                         end
                     end
                     SW_WALK: begin
-                        if (!phase_odd) begin
+                        // FINE of the faster band, then that of the slower band less it, then the
+                        // move itself
+                        if (phase == 3'd0) begin
                             a_source = A_TABLE;
-                            b_source = B_TABLE;
+                            a_index  = walk_upper_low ? 3'd5 : walk_upper_high ? 3'd6 : walk_tuned_low ? 3'd1 : 3'd2;
+                            b_source = B_ZERO;
+                        end else if (phase == 3'd1) begin
+                            a_source = A_TABLE;
                             a_index  = walk_upper_low ? 3'd4 : walk_upper_high ? 3'd5 : walk_tuned_low ? 3'd0 : 3'd1;
-                            b_index  = walk_upper_low ? 3'd5 : walk_upper_high ? 3'd6 : walk_tuned_low ? 3'd1 : 3'd2;
                             subtract = 1'b1;
                         end else begin
                             subtract = walk_up;
@@ -455,7 +458,7 @@ module sequencer #(
             default:       sum_a = fine_target;
         endcase
         case (b_source)
-            B_TABLE:       sum_b = widen_learned(table_at(b_index));
+            B_ZERO:        sum_b = '0;
             B_CONSTANT:    sum_b = constant;
             B_OFFSET:      sum_b = widen_learned(band_offset);
             B_PRODUCT:     sum_b = product_fine;
@@ -576,11 +579,12 @@ module sequencer #(
     assign fine_to_sum         = (state == SWITCH)
                                && (((step == SW_GAIN) && arithmetic_done && rescaled)
                                    || ((step == SW_CHOOSE) && phase == 3'd6)
-                                   || ((step == SW_WALK) && phase_odd));
+                                   || ((step == SW_WALK) && phase == 3'd2));
     assign step_to_accumulator = ((state == TRAIN) && count == 12'(TRAIN_CYCLES))
                                || ((state == SWITCH) && (step == SW_LOAD))
                                || ((state == SWITCH) && (step == SW_CHOOSE) && !phase_odd && phase != 3'd6)
-                               || ((state == SWITCH) && (step == SW_WALK) && !phase_odd && walk_more);
+                               || ((state == SWITCH) && (step == SW_WALK) && (phase == 3'd1 || (phase == 3'd0 && walk_more)))
+                               || ((state == NEIGHBOUR) && neighbour == 2'd3 && count == 12'd0);
     assign gains_to_preset     = (state == IDLE) || (state == PRESET) || (state == ACQUIRE)
                                || ((state == SCALE) && $signed(loop_gain) <= 0 && !arithmetic_busy && !arithmetic_start);
     assign gains_to_quotient   = (state == SCALE) && !gains_to_preset && arithmetic_done;
@@ -603,7 +607,7 @@ module sequencer #(
             if (step_to_accumulator) begin
                 if (state == SWITCH && step == SW_CHOOSE)
                     accumulator <= sum_short ^ {18{sum[21]}};
-                else if (state == SWITCH && step == SW_WALK && !(walk_upper_low || walk_upper_high
+                else if (state == SWITCH && step == SW_WALK && phase == 3'd1 && !(walk_upper_low || walk_upper_high
                                                                   || ((walk_tuned_low || walk_tuned_high)
                                                                       && !below_8(sum))))
                     accumulator <= $signed({2'd0, band_offset, 4'd0});
@@ -832,12 +836,15 @@ module sequencer #(
                 NEIGHBOUR: begin
                     if (neighbour == 2'd3) begin
                         // All learned: keep the mean band step and switch to N + 33/64 (N - 31/64 at 19)
-                        band_offset <= below_8(band_measured) ? BAND_STEP[15:4] : band_measured[15:4];
-                        train_down      <= (fcw_active[20:16] == 5'd19);
-                        training_switch <= 1'b1;
-                        state           <= SWITCH;
-                        step            <= SW_GAIN;
-                        count           <= '0;
+                        // The first cycle takes FINE in the faster band into the step accumulator.
+                        if (count != 12'd0) begin
+                            band_offset <= below_8(band_measured) ? BAND_STEP[15:4] : band_measured[15:4];
+                            train_down      <= (fcw_active[20:16] == 5'd19);
+                            training_switch <= 1'b1;
+                            state           <= SWITCH;
+                            step            <= SW_GAIN;
+                            count           <= '0;
+                        end
                     end else if (count == 12'd0) begin
                         // Every neighbour is tried, from its guess pulled inside the FINE margins.
                         // Band steps run from about 30 to 150 codes, so a guess near a rail says
@@ -976,17 +983,18 @@ module sequencer #(
                         end
 
                         // Move BAND one step at a time until FINE is back inside its range
-                        // Even phases take the step between the bands, odd phases move FINE by it.
+                        // The first two phases take the step between the bands, the third moves FINE by it.
                         // A step learned at N that is under 8 codes is not trusted.
                         SW_WALK: begin
-                            phase <= phase ^ 3'd1;
-                            if (!phase[0]) begin
+                            phase <= phase + 3'd1;
+                            if (phase == 3'd0) begin
                                 if (!walk_more) begin
                                     step      <= SW_LOAD;
                                     gain_load <= 1'b1;
                                     phase     <= '0;
                                 end
-                            end else begin
+                            end else if (phase != 3'd1) begin
+                                phase       <= '0;
                                 walk_steps  <= walk_steps + 4'd1;
                                 band_target <= walk_up ? band_target + 5'd1 : band_target - 5'd1;
                             end
