@@ -217,6 +217,7 @@ module sequencer #(
     logic [1:0]         upper_index;
     logic [11:0]        upper [3];
     logic [1:0]         upper_valid;
+    logic               upper_done;
     logic [11:0]        band_offset;
     logic signed [17:0] slope;
     logic               train_down;
@@ -295,6 +296,7 @@ module sequencer #(
     logic       walk_tuned_low;
     logic       walk_tuned_high;
 
+    assign upper_done      = upper_index == 2'd3 || upper_band + 5'(upper_index) < upper_band;
     assign walk_from       = walk_up ? band_target : band_target - 5'd1;
     assign walk_upper_low  = upper_valid[0] && walk_from == upper_band;
     assign walk_upper_high = upper_valid[1] && walk_from == upper_band + 5'd1;
@@ -549,16 +551,81 @@ module sequencer #(
 
     assign reference_take = ((state == TRACK) && lock) || ((state == TRAIN) && count == 12'(TRAIN_CYCLES));
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Learned tuning and references on gated clocks
+    // These are written seldom and from one source each, so a clock gate for each register takes
+    // the place of a hold multiplexer on every bit. The gates also run in reset, for simulators
+    // that start every flop at zero.
+    logic reference_clk;
+
+    clock_gate reference_gate (
+        .clk(clk),
+        .enable(reference_take || !rst_n),
+        .gated(reference_clk)
+    );
+
+    always_ff @(posedge reference_clk or negedge rst_n) begin
         if (!rst_n) begin
             reference_band     <= BAND_RESET;
             reference_integral <= 12'h800;
             reference_fcw      <= FCW_RESET;
-        end else if (reference_take) begin
+        end else begin
             reference_band     <= band;
             reference_integral <= integral_learned;
             reference_fcw      <= fcw_active;
         end
+    end
+
+    // A band has locked in acquisition, as a neighbour, after training or as an upper band.
+    logic learn_acquired;
+    logic learn_neighbour;
+    logic learn_trained;
+    logic learn_upper;
+
+    assign learn_acquired  = (state == ACQUIRE) && !loss_of_lock && !settling && count <= 12'(LOCK_TIMEOUT) && lock;
+    assign learn_neighbour = (state == NEIGHBOUR) && neighbour != 2'd3 && count > 12'd1 && !settling && lock;
+    assign learn_trained   = (state == TRAIN) && count != 12'(TRAIN_CYCLES) && arithmetic_done;
+    assign learn_upper     = (state == UPPER) && !upper_done && count > 12'd1 && !settling && lock;
+
+    logic [2:0] tuned_write;
+    logic [2:0] upper_write;
+
+    assign tuned_write = {learn_neighbour && neighbour == 2'd2, learn_acquired, learn_neighbour && neighbour == 2'd0};
+    assign upper_write = {learn_upper && upper_index == 2'd2, learn_upper && upper_index == 2'd1, learn_trained};
+
+    for (genvar entry = 0; entry < 3; entry++) begin : learned_entries
+        logic        tuned_clk;
+        logic        upper_clk;
+        logic [11:0] tuned_value;
+        logic [11:0] upper_value;
+
+        clock_gate tuned_gate (
+            .clk(clk),
+            .enable(tuned_write[entry] || !rst_n),
+            .gated(tuned_clk)
+        );
+
+        clock_gate upper_gate (
+            .clk(clk),
+            .enable(upper_write[entry] || !rst_n),
+            .gated(upper_clk)
+        );
+
+        always_ff @(posedge tuned_clk or negedge rst_n) begin
+            if (!rst_n)
+                tuned_value <= 12'h800;
+            else
+                tuned_value <= integral_learned;
+        end
+
+        always_ff @(posedge upper_clk or negedge rst_n) begin
+            if (!rst_n)
+                upper_value <= 12'h800;
+            else
+                upper_value <= integral_learned;
+        end
+
+        assign tuned[entry] = tuned_value;
+        assign upper[entry] = upper_value;
     end
 
     // Registers with one write each
@@ -669,16 +736,10 @@ module sequencer #(
             error_mark      <= '0;
             scale_beta      <= 1'b0;
             base_band       <= BAND_RESET;
-            tuned[0]        <= 12'h800;
-            tuned[1]        <= 12'h800;
-            tuned[2]        <= 12'h800;
             tuned_valid     <= '0;
             neighbour       <= '0;
             upper_band      <= BAND_RESET;
             upper_index     <= '0;
-            upper[0]        <= 12'h800;
-            upper[1]        <= 12'h800;
-            upper[2]        <= 12'h800;
             upper_valid     <= '0;
             band_offset     <= BAND_STEP[15:4];
             slope           <= SLOPE_DEFAULT;
@@ -782,7 +843,6 @@ module sequencer #(
                         count <= '0;
                     end else if (lock) begin
                         state       <= MEASURE;
-                        tuned[1]    <= integral_learned;
                         tuned_valid <= 3'b010;
                         trial_step  <= '0;
                         trial       <= '0;
@@ -858,8 +918,7 @@ module sequencer #(
                             filter_load <= 1'b1;
                             settle      <= 1'b1;
                         end
-                    end else if (count > 12'd1 && !settling && lock) begin
-                        tuned[neighbour]       <= integral_learned;
+                    end else if (learn_neighbour) begin
                         tuned_valid[neighbour] <= 1'b1;
                         neighbour              <= neighbour + 2'd1;
                         count                  <= '0;
@@ -880,7 +939,6 @@ module sequencer #(
                         slope           <= product_slope;
                         training_switch <= 1'b0;
                         upper_band      <= band;
-                        upper[0]        <= integral_learned;
                         upper_valid     <= '0;
                         upper_index     <= 2'd1;
                         state           <= UPPER;
@@ -892,15 +950,14 @@ module sequencer #(
                 // A switch to N + 31/32 lands two or three bands above the start-up band, where
                 // N itself is out of range, and the band steps vary too much to extrapolate.
                 UPPER: begin
-                    if (upper_index == 2'd3 || upper_band + 5'(upper_index) < upper_band) begin
+                    if (upper_done) begin
                         state <= SWITCH;
                         step  <= SW_GAIN;
                     end else if (count == 12'd0) begin
                         band        <= upper_band + 5'(upper_index);
                         filter_load <= 1'b1;
                         settle      <= 1'b1;
-                    end else if (count > 12'd1 && !settling && lock) begin
-                        upper[upper_index]           <= integral_learned;
+                    end else if (learn_upper) begin
                         upper_valid[upper_index - 1] <= 1'b1;
                         upper_index                  <= upper_index + 2'd1;
                         count                        <= '0;
