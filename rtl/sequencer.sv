@@ -183,15 +183,14 @@ module sequencer #(
     logic        seen_slow;
     logic        seen_fast;
     logic        search_too_fast;
-    logic [9:0]  slow_now;
-    logic [9:0]  fast_now;
+    logic [10:0] search_pair;
     logic        take_faster;
 
+    // b + 1 is nearer when its count lies less above 256 than b's lies below, that is when the
+    // two counts add up to less than 512.
     assign search_too_fast = search_total > 10'(SEARCH_COUNT);
-    assign slow_now        = search_too_fast ? count_slow : search_total;
-    assign fast_now        = search_too_fast ? search_total : count_fast;
-    assign take_faster     = (search_too_fast ? seen_slow : seen_fast)
-                           && (fast_now - 10'(SEARCH_COUNT) < 10'(SEARCH_COUNT) - slow_now);
+    assign search_pair     = 11'(search_total) + 11'(search_too_fast ? count_slow : count_fast);
+    assign take_faster     = (search_too_fast ? seen_slow : seen_fast) && search_pair < 11'(2 * SEARCH_COUNT);
 
     // Loop-gain measurement
     logic [3:0]         trial_step;
