@@ -3,7 +3,7 @@ Loop logic
 
 The logic runs on CKL, the inverted reference, so it samples the TDC 2 ns after each REF edge, when every latch has decided. Its only clock crossing is a 4-bit Gray counter clocked by STOP and sampled through two flops. Every module is synthesisable SystemVerilog in ``rtl/``, one module a file, and ``rxpll_logic`` is the top. The register map is in ``doc/registers.rst``.
 
-The start-up logic (the sequencer with its multiplier and divider) and the registers sit on two gated clocks, so in tracking only the datapath that changes every cycle is clocked: the decoder, the loop filter, the accumulator, the DTC code and its LMS, the lock detector and the sequencer's tuning references.
+The start-up logic (the sequencer with its serial unit) and the registers sit on gated clocks, so in tracking only the datapath that changes every cycle is clocked: the decoder, the loop filter, the accumulator, the DTC code and its LMS, the lock detector and the sequencer's tuning references.
 
 Modules
 -------
@@ -29,10 +29,8 @@ Modules
      - Lock, loss of lock, the drop of lock at an FCW write, and the settling window after a switch.
    * - ``sequencer``
      - Start-up order, loop-gain measurement, tuning and DTC training, and mode switches. Its FINE arithmetic runs through one 22-bit adder over several cycles.
-   * - ``serial_divide``
-     - 40-bit restoring divider, one bit a cycle, shared by the sequencer's rescaling steps. The quotient shifts in behind the dividend, and the remainder is as wide as the divisor (21 bits in the sequencer).
    * - ``serial_multiply``
-     - 20 by 22-bit two's complement shift-and-add multiplier, one bit a cycle, which forms the divider's dividends, the FINE prediction and the slope from training.
+     - 20 by 22-bit two's complement shift-and-add multiplier, one bit a cycle, which can then divide its product in place by a 21-bit divisor, one quotient bit a cycle, through the same adder. It forms every product and quotient of the sequencer: the rescaled DTC gain, α and β, the preload residue, the FINE prediction and the slope from training. The quotient has 21 bits, and its top bit is set exactly when the true quotient reaches 2^20, so the sequencer reads it as an overflow.
    * - ``clock_gate``
      - Latch-based clock gate. Under ``SYNTHESIS`` it is the kit's ``ICGx1_ASAP7_75t_R`` with SE tied low.
    * - ``regs``
@@ -175,7 +173,7 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
      - The loop locks in BAND − 1 and BAND + 1 from a first guess one default band step (100 codes) away, pulled inside 32 to 224 codes, and records each locked integrator. Both neighbours are always tried, because the real band steps run from about 30 to 150 codes and a guess near a rail says little about the band. A neighbour that cannot lock costs one settling window (500 cycles) and is left out of the table.
    * - Training
      - 8
-     - Switch to N + 33/64 (18 + 33/64 when N = 19) in the learned band whose FINE there lands nearest mid-code. The three bands are compared one at a time on the adder while the gain is divided. This switch leaves the band only when the predicted FINE is outside the DAC (0 to 255), not at the 32 to 224 margins, because the slope is taken from that band's FINE at N. Training lasts 2048 cycles and needs no lock. The LMS runs in every cycle whose error is not forced, that is outside the settling window and wherever the coarse phase has not replaced the error. At the end the integrator's change from N, times 64/33 (or −64/31) on the multiplier, gives FINE per unit of FCW.
+     - Switch to N + 33/64 (18 + 33/64 when N = 19) in the learned band whose FINE there lands nearest mid-code. The three bands are compared one at a time on the adder once the gain is rescaled. This switch leaves the band only when the predicted FINE is outside the DAC (0 to 255), not at the 32 to 224 margins, because the slope is taken from that band's FINE at N. Training lasts 2048 cycles and needs no lock. The LMS runs in every cycle whose error is not forced, that is outside the settling window and wherever the coarse phase has not replaced the error. At the end the integrator's change from N, times 64/33 (or −64/31) on the multiplier, gives FINE per unit of FCW.
    * - Upper bands
      - 11
      - Still at the training FCW, the loop locks in the two bands above the training band and records each locked integrator, so the band steps that a switch to the top of the range crosses are measured. Each guess is the previous band's FINE less the mean learned step, pulled inside 32 to 224 codes. If a band fails to lock, the one above it is not tried.
@@ -233,12 +231,12 @@ In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acq
 Mode switches
 -------------
 
-A write of FCW in tracking starts a switch, and so does a channel written during start-up or during another switch, once tracking is reached. Lock falls on the very edge that writes the FCW register, because the register block hands the write strobe to the lock detector directly. The sequencer then computes the new DTC gain (gain·FCW_old/FCW_new) on the multiplier and then the divider, the preload residue if the switch enters fractional mode, and BAND and FINE from the learned tuning. FINE is predicted from the references of the last locked cycle and the slope from training, with the product on the multiplier beside the division and the sum on the adder. When FINE falls outside 32 to 224 codes, BAND moves one step at a time, two cycles a step: the adder first forms the FINE difference between the two bands where one was learned (the neighbours at N or the upper bands at the training FCW), or takes the mean learned step elsewhere, and then moves FINE by it. The loop keeps running meanwhile, and the ordinary loss-of-lock detector stays armed. If it fires before the switch lands, the sequencer goes to band search at once. The switch itself lands on one CKL edge:
+A write of FCW in tracking starts a switch, and so does a channel written during start-up or during another switch, once tracking is reached. Lock falls on the very edge that writes the FCW register, because the register block hands the write strobe to the lock detector directly. The sequencer then computes, one after the other on its serial unit, the new DTC gain (gain·FCW_old/FCW_new, 22 cycles of product and 21 of division), the FINE prediction's product (22 cycles) and, if the switch enters fractional mode, the preload residue (code·2^24/gain_new, 43 cycles). FINE is predicted from the references of the last locked cycle and the slope from training, with the sum on the adder, and BAND and FINE then come from the learned tuning. When FINE falls outside 32 to 224 codes, BAND moves one step at a time, three cycles a step: the adder first reads FINE of the faster band and then subtracts it from that of the slower band where both were learned (the neighbours at N or the upper bands at the training FCW), or takes the mean learned step elsewhere, and then moves FINE by it. The loop keeps running meanwhile, and the ordinary loss-of-lock detector stays armed. If it fires before the switch lands, the sequencer goes to band search at once. The switch itself lands on one CKL edge:
 
 * The new gain is loaded one edge before, so the first new code already uses it.
 * On the switch edge the accumulator takes the new FCW, FINE is loaded with BAND and the settling window opens.
 * Entering integer mode holds the last DTC code, so START does not move.
-* Entering fractional mode preloads the residue that the held code stands for, r = 1 − code/gain_new, computed signed and clamped at 0. A negative r would wrap to nearly 1 and make the first division one DCO period longer, a 236 ps STOP step from 16.5 to 16 + 31/32.
+* Entering fractional mode preloads the residue that the held code stands for, r = 1 − code/gain_new, computed signed and clamped at 0. A negative r would wrap to nearly 1 and make the first division one DCO period longer, a 236 ps STOP step from 16.5 to 16 + 31/32. The preload is read from the quotient, which stays in the serial unit until the switch lands.
 * Between two fractional channels the accumulator simply runs on, which moves STOP by at most r·(T_new − T_old).
 
 The gear, the coarse phase and the blanking of loss of lock end only after 64 cycles and once the error has held within ±2 codes for 16 cycles in a row. If that has not happened 500 cycles after the FCW write (the write's own cycle counted, so the sticky flag shows loss of lock on the 500th edge), loss of lock is raised and band search restarts. The switch itself takes about 70 to 115 of those cycles. The 64-cycle floor is there because a FINE or BAND write lands 2 to 3 ns into a division, so the step in STOP shows up a cycle later and can hold the TDC at full scale for a while after a first good reading.
@@ -279,29 +277,37 @@ Lock is never faster than 128 cycles, since the detector needs 128 cycles within
 Relock against the model
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The relock sweep closes the loop around the edge-by-edge model instead of the behavioural loop. We ran ``relock_us`` and ``startup_us`` of ``rxpll.model.cosim`` (Verilator) on the model parameter sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json`` with the logic of commit c9055b6. The figures come from the model, not the schematic. Relock is counted from the FCW write to the last cycle outside 5 ps, over N = 16 to 19 with f = 1/32, 1/2 and 31/32 (0.2 at N = 19) in both directions, so it includes the 70 to 115 cycles in which the switch is computed. Start-up is the cold start at 18.03125.
+The relock sweep closes the loop around the edge-by-edge model instead of the behavioural loop. We ran ``relock_us`` and ``startup_us`` of ``rxpll.model.cosim`` (Verilator) on the model parameter sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json`` with the logic of commits c9055b6 and 980c25a. The figures come from the model, not the schematic. Relock is counted from the FCW write to the last cycle outside 5 ps, over N = 16 to 19 with f = 1/32, 1/2 and 31/32 (0.2 at N = 19) in both directions, so it includes the 70 to 115 cycles in which the switch is computed, and three more for every band step of the walk. Start-up is the cold start at 18.03125.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Worst relock
+     - Worst relock, c9055b6
+     - Worst relock, 980c25a
      - Worst switch
-     - Start-up
+     - Start-up, c9055b6
+     - Start-up, 980c25a
    * - tt
      - 0.640 µs (160 cycles)
+     - 0.672 µs (168 cycles)
      - 16 to 16.96875
      - 24.69 µs
+     - 24.52 µs
    * - ss
      - 1.440 µs (360 cycles)
+     - 1.460 µs (365 cycles)
      - 19 to 19.03125
      - 27.09 µs
+     - 27.08 µs
    * - ff
      - 0.628 µs (157 cycles)
+     - 0.656 µs (164 cycles)
      - 17 to 17.96875
      - 25.82 µs
+     - 25.58 µs
 
-No switch raised loss of lock, and every switch ended on its channel's mean ratio. Against the version before the serial FINE arithmetic (0.604, 1.432 and 0.728 µs) the relock moved by at most 0.1 µs either way. The walk's two cycles a band step and the three-band comparison of the training switch add a few cycles, and the slope, now learned over the whole code range at N + 33/64, changes which switches are slowest. Start-up is 2.0 to 2.7 µs longer, most of it the longer training.
+No switch raised loss of lock, and every switch ended on its channel's mean ratio, on both commits. Against the version before the serial FINE arithmetic (0.604, 1.432 and 0.728 µs) the relock of c9055b6 moved by at most 0.1 µs either way. The walk's two cycles a band step and the three-band comparison of the training switch add a few cycles, and the slope, now learned over the whole code range at N + 33/64, changes which switches are slowest. Start-up is 2.0 to 2.7 µs longer, most of it the longer training. The single serial unit, the learned tuning at u8.4 and the walk's third cycle a step of commit 980c25a (see the size budget below) moved the worst relock by at most 0.03 µs and start-up by at most 0.24 µs.
 
 A switch from N to N + 31/32 needs FINE 190 to 260 codes higher, which lands two or three bands above the start-up band. The model's band steps differ by up to a factor of four from one band to the next (about 30 to 150 codes at tt), so a walk by the mean step can pick the wrong band, which is why the two bands above the training band are learned. The slowest switches at ss are the first ones after the cold starts at 17 and 19, where the LMS and not the preset sets the relock.
 
@@ -331,16 +337,16 @@ The loop bench uses this mode. ``benches/loop/loop_top.v`` compiles the logic wi
 Clock gating
 ------------
 
-Over half of the flops belong to start-up: the sequencer's learned tuning, its switch engine, the multiplier and the divider. In tracking they hold still, so they run on ``work_clk``, whose gate opens only when something can change them: any state other than tracking, an FCW write or a channel that differs from the active one, loss of lock, ``start`` low, or reset. The first cycle of a switch is therefore clocked, and the gate closes again on the edge after the switch lands in tracking. The tuning references, which are taken again in every locked cycle of tracking, stay on CKL. The registers have their own gate, open during an APB transfer, on the cycle after an FCW write (which clears ``fcw_written``), when a sticky status bit is to be set, and in reset.
+Over half of the flops belong to start-up: the sequencer's learned tuning, its switch engine and its serial unit. In tracking they hold still, so they run on ``work_clk``, whose gate opens only when something can change them: any state other than tracking, an FCW write or a channel that differs from the active one, loss of lock, ``start`` low, or reset. The first cycle of a switch is therefore clocked, and the gate closes again on the edge after the switch lands in tracking. The tuning references, which are taken again in every locked cycle of tracking, have a gate of their own on CKL that opens when they are taken, and each of the six learned tuning entries has one that opens when its band locks. These registers have one source each, so the gate also replaces a hold multiplexer on every bit. The registers have their own gate, open during an APB transfer, on the cycle after an FCW write (which clears ``fcw_written``), when a sticky status bit is to be set, and in reset.
 
-Both gates also open in reset, because a simulator that starts its flops at zero (Verilator) never sees the reset synchroniser fall and resets the flops only on a clock edge (``doc/failures/logic-gated-clock-reset.md``). ``clock_gate`` is a latch, transparent while the clock is low, and an AND in simulation, which Icarus, Verilator and the d_cosim wrapper all run. Under ``SYNTHESIS`` it instantiates the kit's ``ICGx1_ASAP7_75t_R`` with SE tied low. The flow needs the ICG cells off its don't-use list and the define passed to the slang front end.
+Every gate also opens in reset, because a simulator that starts its flops at zero (Verilator) never sees the reset synchroniser fall and resets the flops only on a clock edge (``doc/failures/logic-gated-clock-reset.md``). ``clock_gate`` is a latch, transparent while the clock is low, and an AND in simulation, which Icarus, Verilator and the d_cosim wrapper all run. Under ``SYNTHESIS`` it instantiates the kit's ``ICGx1_ASAP7_75t_R`` with SE tied low. The flow needs the ICG cells off its don't-use list and the define passed to the slang front end.
 
 Size budget
 -----------
 
 The logic should stay within about 8,000 cells and 1.5 mW in the flow. ``tools/logic_cells.py`` gives a quick count per module: yosys with ``read_slang -D SYNTHESIS --keep-hierarchy``, ``synth -noabc``, then the flops and gates mapped by ``dfflibmap`` and ``abc`` onto the kit's typical RVT libraries with the flow's don't-use list. It runs in about a minute, with no placement or repair, so the flow bench's count will differ somewhat (on the logic of commit 6c8162a this count gave 18,531 cells, and the last flow run 17,543).
 
-.. list-table:: Cells per module, quick synthesis of commits 6c8162a and 6fd73f0, against the budget
+.. list-table:: Cells per module, quick synthesis of commits 6c8162a, 6fd73f0 and 980c25a, against the budget
    :header-rows: 1
 
    * - Part
@@ -348,33 +354,89 @@ The logic should stay within about 8,000 cells and 1.5 mW in the flow. ``tools/l
      - Budget
      - Commit 6c8162a
      - Commit 6fd73f0
-   * - Sequencer with its serial units
-     - ``sequencer``, ``serial_multiply``, ``serial_divide``, its gate
+     - Commit 980c25a
+   * - Sequencer with its serial unit
+     - ``sequencer``, ``serial_multiply`` (with ``serial_divide`` up to 6fd73f0), its gates
      - 3,500
      - 10,088
      - 6,552
+     - 5,285
    * - Registers
      - ``regs`` with its gate
      - 1,200
      - 742
+     - 712
      - 712
    * - Tracking datapath
      - ``loop_filter``, ``dtc_cal``, ``dtc_code``, ``frac_accum``
      - 2,000
      - 6,901
      - 3,900
+     - 3,903
    * - The rest
      - ``lock_detect``, ``tdc_decode``, ``stop_counter``, the top
      - 1,300
      - 800
      - 899
+     - 897
    * - Total
      -
      - 8,000
      - 18,531
      - 12,063
+     - 10,797
 
-The sequencer is still nearly twice its budget. Its 514 flops (the learned tuning at u8.8, the switch targets, the scaled gains, the references) cost about three cells each with their enables and the kit's inverted flop outputs, and the state machine's next-state logic is most of the rest: in trial syntheses, removing the switch engine took about 2,080 cells away and removing the learning states about 1,900. Writing the widest registers from one place each saved only about 60 cells, and one read port a side into the learned tuning about 150, so the next steps are structural: one serial unit for both the product and the quotient (about 400 cells), the learned tuning at u8.4, and a sequencer that steps a small table of operations instead of a case per state. The flow's power has not been measured on this version.
+The sequencer is still half again over its budget. We took it down in steps that each kept the behaviour, and after every step the RTL testbenches passed in Icarus and Verilator (all but the Verilator lint of ``dtc_code_tb``, which fails on the testbench itself) and the logic bench (``signoff sim signoff/rxpll.toml logic --corner tt``) gave ``failures = 0`` and ``reset_unknowns = 0``. The counts below are the sequencer with its serial unit and gates, and the whole logic, from ``tools/logic_cells.py`` on each commit.
+
+.. list-table:: Steps toward the sequencer's budget
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - Sequencer
+     - Total
+   * - 15f228a
+     - Starting point, with a separate multiplier and divider
+     - 6,552
+     - 12,063
+   * - d501d38
+     - One serial unit forms every product and divides it in place, with a 21-quotient-bit division
+     - 6,066
+     - 11,575
+   * - cd1824b
+     - FINE at N for training kept in the step accumulator, and the preload residue read from the quotient
+     - 5,982
+     - 11,491
+   * - cb2388a
+     - Learned tuning, tuning reference and band step at u8.4
+     - 5,786
+     - 11,295
+   * - 2cea6b6
+     - Multiplication and division share one adder
+     - 5,581
+     - 11,090
+   * - 5a0d24f
+     - Both halves of a loop-gain trial through one adder
+     - 5,504
+     - 11,015
+   * - c230a85
+     - One table port into the learned tuning, so a walk step takes three cycles
+     - 5,392
+     - 10,903
+   * - 5ee4411
+     - Learned tuning entries and references each on a gated clock instead of hold multiplexers
+     - 5,333
+     - 10,847
+   * - 980c25a
+     - Nearer of b and b + 1 in band search from the sum of the two counts
+     - 5,285
+     - 10,797
+
+The serial unit saved most. Its division now runs only the 21 quotient bits that the sequencer can use, so a division of the 40-bit product takes 21 cycles instead of 40, and a switch computes its product, division and FINE product one after the other in about the time the separate units took side by side. The learned tuning at u8.4 holds FINE to 1/16 of a code, far below what a preset needs, since the loop corrects several codes in its first cycles. A clock gate saved only where the register has one source. Gating α, β, FINE and the step accumulator, which each pick between several sources, saved nothing in a trial, and neither did reading the reference through the table port, so both were left out. Holding the multiplicand instead of latching it in the serial unit saved 20 cells in a trial and was also left out, because α and β could then change under an APB write during the scaling.
+
+The shorter precision and the serial order cost little in relock and start-up. On the model parameter sets (``relock_us`` and ``startup_us``, Verilator, model not schematic) the worst relock at ss went from 1.440 µs to 1.400 µs with the serial unit (commit d501d38), stayed at 1.400 µs with the u8.4 tuning (commit cb2388a), and went to 1.460 µs (365 cycles, 19 to 19.03125) with the three-cycle walk step (commit c230a85), where it stayed at commit 980c25a, against 2 µs. Start-up at ss went from 27.09 µs to 26.88 µs, then 27.08 µs with the u8.4 tuning and at commit 980c25a, against 30 µs.
+
+Trial syntheses with one part removed at a time show where the rest of the sequencer goes (on commits 5a0d24f to 980c25a): the neighbour learning about 540 cells, the upper bands 465, the loop-gain measurement with the scaling 440, the band search 420, the training band's choice 150 and the band walk 95. The flops are 447 (commit c230a85), and with their hold multiplexers and the kit's inverted flop outputs they make up about a quarter. The rest is next-state logic spread over the states, so the next step is still the structural one: a sequencer that steps a small table of operations on the adder and the serial unit instead of a case per state. The flow's cell count and power have not been measured on this version.
 
 Co-simulation
 -------------
@@ -403,10 +465,8 @@ Tests
      - Proportional and integral steps, gear, hold with offset, clamps, dither mean, fractional preset
    * - ``lock_detect_tb``
      - Lock at exactly 128, loss at exactly 16 (full scale and rails), blanking, settling at 64 and after 16 good cycles, timeout at 500, lock dropped on the write's edge with the detector armed until the settle, and the limit counted from the write with the settle 112 cycles later
-   * - ``serial_divide_tb``
-     - Exact and random quotients, zero divisor
    * - ``serial_multiply_tb``
-     - Products of every sign in 22 cycles, both operands at their extremes, the gain and FINE products of a switch, random operands, operands changed as soon as start is taken
+     - Products of every sign in 22 cycles, both operands at their extremes, the gain and FINE products of a switch, random operands, operands changed as soon as start is taken, and on the sequencer's widths exact quotients of products in 22 + 21 cycles, the gain and residue quotients of a switch, the top bit set exactly from a quotient of 2^20, random operands and a zero divisor
    * - ``regs_tb``
      - Reset values, reads and writes, FCW limits refused with pslverr and without a write strobe, one strobe and one ``fcw_written`` pulse for each accepted FCW, read-only and unmapped addresses, sticky status
    * - ``sequencer_tb``

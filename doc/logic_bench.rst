@@ -212,6 +212,8 @@ These figures were taken before the sequencer learned the bands that a switch wa
 
 The sequencer then moved its products onto a serial multiplier, so a switch lands 24 cycles later. On that RTL (commit 380c14b) the bench (``signoff sim -j 3 signoff/rxpll.toml logic``) printed ``failures = 0`` and ``reset_unknowns = 0`` in 25 s of wall time, ``switch_ff_16_to_31_32`` relocked in 144 cycles, and ``switch_residue_zero`` in 139 and 88 cycles with largest errors of 1.6 and 1.2 ps. The cold starts locked after 22.5 to 24.4 µs.
 
+The sequencer was then brought toward its cell budget with one serial unit for every product and quotient, the learned tuning at u8.4 and a third cycle for every band step of the walk. On that RTL (commit 980c25a) the bench (``signoff sim signoff/rxpll.toml logic --corner tt``) again printed ``failures = 0`` and ``reset_unknowns = 0``, ``switch_ff_16_to_31_32`` relocked in 156 cycles, and ``switch_residue_zero`` in 106 and 103 cycles. The cold starts locked after 6,064 to 6,769 cycles (24.3 to 27.1 µs).
+
 Note that no case bounds the phase step at a switch itself. The 274 ps of ``switch_residue_zero`` is larger than the 236 ps step that the review found for the unclamped preload, but the loop relocked well within 2 µs without loss of lock.
 
 The model figures were run with the same RTL by calling the two functions directly. The relock misses below came from the sequencer's band walk, and the runs after its fix (the same functions on the same parameter sets, Verilator) gave a worst relock of 0.508 µs at tt, 1.336 µs at ss and 0.640 µs at ff, and start-up at 18.03125 of 21.96, 23.94 and 23.46 µs, with no switch raising loss of lock. With the serial multiplier (commit 380c14b) they gave 0.604, 1.432 and 0.728 µs, and 22.31, 24.40 and 23.82 µs, again with no switch raising loss of lock.
