@@ -470,7 +470,7 @@ Tests
    * - ``regs_tb``
      - Reset values, reads and writes, FCW limits refused with pslverr and without a write strobe, one strobe and one ``fcw_written`` pulse for each accepted FCW, read-only and unmapped addresses, sticky status
    * - ``sequencer_tb``
-     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, BYPASS falling once on a clock edge and ENB still from search to acquisition, the loop-gain trial pattern and its result against a phase model, α and β scaling, both neighbours loaded from guesses inside the margins, the training switch to N + 33/64 with its FINE, gain and clamped preload, the LMS held while forced or in the gear, 2048 training cycles, the two upper bands loaded from guesses inside the margins, the channel switch, the references following every locked cycle with BAND still, integer mode, and band search at once on loss of lock during a switch
+     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, BYPASS falling once on a clock edge and ENB still from search to acquisition, the loop-gain trial pattern and its result against a phase model, α and β scaling, both neighbours loaded from guesses inside the margins, the training switch to N + 33/64 with its FINE, gain and clamped preload, the LMS held while forced or in the gear, 2048 training cycles, the two upper bands loaded from guesses inside the margins, the channel switch, the references following every locked cycle with BAND still, integer mode, band search at once on loss of lock during a switch, and three more searches that keep b + 1 or b as it is nearer 256, with b + 1 measured before b or last
    * - ``rxpll_logic_tb``
      - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that drops lock at the write and raises loss of lock 500 cycles after it, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, unknown outputs
    * - ``rxpll_logic_reset_tb``

@@ -107,8 +107,9 @@ module sequencer_tb;
     `include "case_report.svh"
 
     // Divider-rate model for band search: STOPs a reference cycle at the DCO frequency of the
-    // present band with FINE at mid-code, over N = 18.
+    // present band with FINE at mid-code, over N = 18, moved by search_offset.
     real divider_phase = 0.0;
+    real search_offset = 0.0;
     real rate;
     int  whole_before;
 
@@ -120,7 +121,7 @@ module sequencer_tb;
     bit          phase_model = 1'b0;
 
     always @(negedge clk) begin
-        rate = (3.3e9 + real'(band) * 110.0e6 + 128.0 * 1.3e6) / (18.0 * 250.0e6);
+        rate = (3.3e9 + real'(band) * 110.0e6 + 128.0 * 1.3e6 + search_offset) / (18.0 * 250.0e6);
         whole_before = $rtoi(divider_phase);
         divider_phase = divider_phase + rate;
         stops = 4'($rtoi(divider_phase) - whole_before);
@@ -181,6 +182,10 @@ module sequencer_tb;
     int  neighbour_loads;
     int  upper_loads;
     int  search_bands [5];
+    // DCO offsets that leave b + 1 or b nearer 256, with b + 1 measured before b (the first two)
+    // or last (the other two): counts 251 and 257.5, 251.2 and 257.5, 254.1 and 260.4
+    real search_offsets [3] = '{-40.0e6, 70.0e6, 120.0e6};
+    int  search_expected [3] = '{10, 9, 8};
     int  search_index;
     logic [4:0] previous_band;
 
@@ -432,6 +437,24 @@ module sequencer_tb;
         loss_of_lock = 1'b0;
         expect_true(state_code == 4'd3 && !tracking && bypass && band == 5'b10000,
                     $sformatf("state %0d tracking %0d bypass %0d band %0d", state_code, tracking, bypass, band));
+        end_case();
+
+        // The search above ended in b = 9 with its count 2.5 under 256 and b + 1 3.8 over.
+        start_case("sequencer band search keeps the nearer of b and b + 1, whichever was measured last");
+        for (int k = 0; k < 3; k++) begin
+            search_offset = search_offsets[k];
+            while (state_code == 4'd3)
+                @(posedge clk);
+            #1;
+            expect_true(state_code == 4'd4 && band == 5'(search_expected[k]),
+                        $sformatf("offset %0.0f MHz: state %0d band %0d, not %0d", search_offsets[k] / 1.0e6,
+                                  state_code, band, search_expected[k]));
+            loss_of_lock = 1'b1;
+            @(posedge clk);
+            #1;
+            loss_of_lock = 1'b0;
+        end
+        search_offset = 0.0;
         end_case();
 
 
