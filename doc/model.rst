@@ -31,7 +31,7 @@ Noise
 Output
    The output's time error at each REF edge is *x*\ :sub:`k` = *t*\ :sub:`k` − φ(*t*\ :sub:`k`)·*T*\ :sub:`ref`/FCW. A late ring gives a positive *x*.
 
-Here is one cycle at the typical corner for FCW 18.5, to give a feel for the numbers. REF rises at 0, the TDC is armed 20 ps later, and START leaves the DTC 356 to 578 ps after REF, depending on the code (0 to 436). In lock STOP follows START by the TDC's centre (51 ps). CKL rises at 2.025 ns, the writes land at 2.525 ns, in the middle of the division that ends at the next STOP, and the TDC clears at 2.363 ns. These are the tt parameters in ``tests/cases/model_tt.json``.
+Here is one cycle at the typical corner for FCW 18.5, to give a feel for the numbers. REF rises at 0, the TDC is armed 20 ps later, and START leaves the DTC 363 to 579 ps after REF, depending on the code (0 to 424). In lock STOP follows START by the TDC's centre (51 ps). CKL rises at 2.025 ns, the writes land at 2.525 ns, in the middle of the division that ends at the next STOP, and the TDC clears at 2.363 ns. These are the tt parameters in ``tests/cases/model_tt.json``.
 
 Parameters
 ----------
@@ -109,9 +109,9 @@ Spur
    FCW 18.03125 (4.5078125 GHz), the DTC gain started 10% high with the LMS on at the RTL's reset step of one code (``LMS_SHIFT`` 0). The LMS settles within about a thousand cycles at that step, so after 8192 cycles the output's time error is read over whole 32-cycle periods, and every tone of the family (7.8125 MHz and its harmonics up to 125 MHz) is taken. A time error of amplitude *a* is a phase of 2π·*f*\ :sub:`out`·*a*, whose sidebands sit at (π·*f*\ :sub:`out`·*a*)². ``spur_dbc`` is the worst tone of a run with the ring's, the bias path's and the edges' noise (2048 periods, so the noise floor per tone stays low), and ``spur_quiet_dbc`` the same without noise (256 periods). We give the noisy figure because a quiet TDC reads zero for any error under half a step, so a DTC INL of a few tenths of a ps can hide in that dead zone, while the ring's own noise dithers it as it will on silicon. ``spur_first_dbc`` is the tone at 7.8125 MHz, and ``spur_floor_dbc`` what the noise alone puts in a tone's bin beside the worst one. A spur within a few dB of the floor is the floor. The tones are read from one FFT of the window.
 
 Spur over channels
-   ``spur_channels_dbc`` is the worst tone over nine channels: 17 + 1/65536, 17 + 1/1024, 17 + 1/64 and 18 − 1/64, 18 − 1/1024, 18 − 1/65536 on both sides of an integer, 16 + 1/65536 and 19.2 at the ends of the range, and 18.03125. Each channel's DTC gain arrives as the RTL brings it. The model trains at N + 33/64 (18 + 33/64 for N = 19) for 1536 cycles, the sequencer's training length, from a gain 10% high with the LMS on from the first cycle, and the last gain word is rescaled with the sequencer's integer arithmetic, ⌊gain·FCW\ :sub:`train`/FCW\ :sub:`channel`⌋ on the u11.8 and u5.16 words. The channel then runs with the LMS on wherever the logic has it on (here at 1/64, 63/64 and 1/32). After 4096 cycles of settling the time error is read over whole residue periods, at least 8192 cycles, so one period at 1/65536 and 19.2 (65,536 cycles) and eight at 1/1024. Every multiple of *f*\ :sub:`ref` divided by the residue period is a tone of the family, down to 3.8 kHz at 1/65536.
+   ``spur_channels_dbc`` is the worst tone over nine channels: 17 + 1/65536, 17 + 1/1024, 17 + 1/64 and 18 − 1/64, 18 − 1/1024, 18 − 1/65536 on both sides of an integer, 16 + 1/65536 and 19.2 at the ends of the range, and 18.03125. Each channel's DTC gain arrives as the RTL brings it. The model trains at N + 33/64 (18 + 33/64 for N = 19) for 1536 cycles, the sequencer's training length, from a gain 10% high with the LMS on from the first cycle, and the last gain word is rescaled with the sequencer's integer arithmetic, ⌊gain·FCW\ :sub:`train`/FCW\ :sub:`channel`⌋ on the u11.8 and u5.16 words. The channel then runs with the LMS on wherever the logic has it on (here at 1/64, 63/64 and 1/32). After 4096 cycles of settling the time error is read over whole residue periods, at least 4096 cycles, so one period at 1/65536 and 19.2 (65,536 cycles) and four at 1/1024. Every multiple of *f*\ :sub:`ref` divided by the residue period is a tone of the family, down to 3.8 kHz at 1/65536.
 
-   These runs are noiseless. At 1/65536 the family has a tone in every bin of a one-period window, and with noise the largest bin holds −34 to −35 dBc of noise alone even with an exact gain (tt parameters), so a noisy figure would measure the noise. Windows long enough to average it down would need thousands of 65,536-cycle periods. A quiet TDC can hide an error under half a step, but a gain error large enough to matter is not hidden. On the tt parameters a gain 1% high at 17 + 1/1024 gave −33.7 dBc and 2% high at 17 + 1/65536 gave −34.2 dBc, against −73 and −47 dBc with the exact gain. The bench prints each channel's worst tone, its trained and rescaled gain against the best-fit gain over the codes the channel uses, and the worst channel.
+   These runs are noiseless. At 1/65536 the family has a tone in every bin of a one-period window, and with noise the largest bin holds −41 to −46 dBc of noise alone with an exact gain (tt parameters, 17 + 1/1024 and 17 + 1/65536), only a few dB under the tones that matter. Windows long enough to average the noise down would need many 65,536-cycle periods. A quiet TDC can hide an error under half a step, but a gain error large enough to matter is not hidden. On the tt parameters a gain 1% high at 17 + 1/1024 gave −35.4 dBc and 2% high at 17 + 1/65536 gave −34.3 dBc, against −57.8 and −44.6 dBc with the best-fit gain. The bench prints each channel's worst tone, its trained and rescaled gain against the best-fit gain over the codes the channel uses, and the worst channel.
 
 Jitter
    FCW 18.5 with the seeded noise sequences of ``rxpll.noise`` (seed 1), 100000 cycles after 1000 of settling, integrated from 10 kHz to 100 MHz. The same run is repeated with each source alone and with no noise, for the plot of phase noise by source. As a check the open-loop spectrum of each source is taken through the linear loop (``rxpll.model.linear``, with the same gains, the two-edge decoder and filter latency and the write's landing inside the division), the TDC's and the dithered FINE DAC's quantization are added, and the sum in power is integrated over the same band. The bench fails when the noisy run and that sum differ by more than a factor of 2, and prints the ratio. The TDC's 3 ps step is coarse against the noise, so the two are not expected to agree closely.
@@ -122,7 +122,7 @@ Step response
 Results
 -------
 
-The starving filter of the DCO is now 1 MΩ and 15 pF (see ``doc/failures/dco-bias-filter-noise.md``), and the sequencer learns the bands that a switch walks into (``doc/failures/relock-*.md``). The table below comes from ``signoff sim signoff/rxpll.toml model``, all three corners at once with two workers each (``RXPLL_MODEL_WORKERS=2``), on that design. Every figure is a model figure from parameters fitted to schematic simulations of the blocks at the same corner.
+The table comes from ``signoff sim signoff/rxpll.toml model --corner C``, one corner at a time with three workers (``RXPLL_MODEL_WORKERS=3``) on a machine shared with other benches, at commit a94bac1. Every figure is a model figure from parameters fitted to schematic simulations of the blocks at the same corner (no layout). ``relock_us`` and ``startup_us`` come from the RTL in Verilator around the model, with the sequencer of that commit, which still trains at N + 1/2. The parameter sets of these runs are the committed ``tests/cases/model_CORNER.json``.
 
 .. list-table::
    :header-rows: 1
@@ -131,162 +131,73 @@ The starving filter of the DCO is now 1 MΩ and 15 pF (see ``doc/failures/dco-bi
      - Limit
      - tt
      - ss
+     - ff
    * - ``bandwidth_mhz``
      - 2.4 to 3.6 MHz
-     - 3.528
-     - 3.494
-   * - ``spur_dbc``
+     - 3.495
+     - 3.508
+     - 3.491
+   * - ``spur_dbc`` (18.03125, with noise)
      - at most −35 dBc
-     - −70.30
-     - −61.15
+     - −72.49
+     - −68.28
+     - −71.09
+   * - ``spur_floor_dbc``
+     -
+     - −66.06
+     - −66.64
+     - −65.95
+   * - ``spur_channels_dbc`` (channel set, noiseless)
+     - at most −35 dBc (project)
+     - −43.61 (18 − 1/65536)
+     - −39.18 (17 + 1/65536)
+     - −48.71 (18 − 1/65536)
+   * - Rescaled gain against the best fit, over the set
+     -
+     - +0.06 to +0.20%
+     - −0.13 to −0.04%
+     - −0.03 to +0.19%
    * - ``jitter_ps``
      - at most 5 ps
-     - 2.882
-     - 2.554
+     - 2.921
+     - 2.505
+     - 3.395
    * - ``jitter_linear_ps`` (check)
      -
-     - 2.985
-     - 2.648
+     - 3.028
+     - 2.596
+     - 3.507
    * - ``relock_us``
      - at most 2 µs
-     - 0.512
-     - 1.208
+     - 0.596
+     - 1.364
+     - 0.600
    * - ``startup_us``
      - at most 30 µs (stretch)
-     - 22.048
-     - 24.076
-   * - CPU time of the bench
+     - 23.536
+     - 23.872
+     - 26.596
+   * - CPU time of the bench (block simulations, model runs)
      -
-     - 2389 s
-     - 2374 s
+     - 1110 s (1005, 105)
+     - 1057 s (973, 84)
+     - 1278 s (1187, 91)
 
-The ff run of this set was still in its noise measurement when this note was written. The runs of the present bench below give all three corners. The committed parameter sets in ``tests/cases/`` were made by the earlier runs further down, with the 2 MΩ filter, which changes only their filter time constants and noise entries.
+In every channel of the set the worst tone of a near-integer channel sits at the family's first or second harmonic (3.8 or 7.6 kHz at 1/65536), and the channels whose LMS runs (1/64, 63/64, 1/32) stay below −59 dBc. The spur row's channel reads −72.49 dBc at tt with the LMS at one code a step, whose gain wanders by 10.2 codes peak to peak in the noisy run (2.3%), against 1.1 codes at the earlier 1/16 code. The spur stays as low because at 18.03125 the residue sweeps every 32 cycles, and the loop filters the wander's effect.
 
 Run time
 ~~~~~~~~
 
-The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default). In CI the bench runs at low priority beside the other benches, and a fault's rerun of it runs alone, where eight workers shorten it most. The DTC transfer is split into three decks of its own, each of which repeats the lead cycle, about 3% more CPU time a deck. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
+The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default, and CI sets no other value). The bench lowers its own priority and that of every simulation it starts to niceness 10 (``rxpll.spice.background``), so the loop bench keeps its cores. The configuration itself sets no priority. The DTC transfer is split into three decks of its own, each of which repeats the lead cycle, about 3% more CPU time a deck. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
 
-A run of the bench at tt with four workers (``RXPLL_MODEL_WORKERS=4 signoff sim signoff/rxpll.toml model --corner tt``), on a machine shared with other benches, took 410 s of wall time and 1441 s of CPU time, 1354 s of it in block simulations. Its figures were the same as in the table above within their noise: 3.528 MHz, 2.884 ps, −69.37 dBc, 0.512 µs and 22.048 µs. The spur is sensitive to small changes of the noise. Rerunning the model stage on the tt parameters of the table with the ring's flicker or white level changed by 0.1% to 0.2% gave −69.62 to −70.60 dBc, against −70.30 dBc unchanged. The .noise decks of the 20 instants took 35 s of CPU time in that run, the two kick runs 313 s and the DTC decks 486 s. At ff the bench still fails on the held operating point of some instants.
+The model runs after the block simulations take about a tenth of the bench's CPU time. The channel set adds four trainings of 1536 cycles (one for each training FCW, shared by the channels that use it) and nine channel runs of 8192 to 69,632 cycles. The bench pays for them inside its model runs. The spur runs settle for 8192 cycles instead of 30,000, since the LMS now steps by whole codes, the runs with one noise source alone, which feed only the plot by source and their own printed lines, take 62,500 cycles instead of 100,000 (the noisy run of the jitter figure keeps its 100,000), and the TDC's latch word is found by bisection of the sorted thresholds instead of a loop over all 32, which gives the same words. Run one after another in one process on the tt parameters, the model runs other than the RTL's (bandwidth, both spur runs and the eight jitter runs) took 30.2 s of CPU time with the code of commit 6c8162a, and 29.5 s with the present code, 10.6 s of it in the channel set.
 
-The ss and ff runs of the present bench, with the phase buffers' latches held in the .noise decks, were ``signoff sim signoff/rxpll.toml model --corner ss`` with four workers beside the ff run of the first try, and ``--corner ff`` with six workers beside a tt run of the planted fault. Their figures (model figures, schematic block fits) are below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss
-     - ff
-   * - ``bandwidth_mhz``
-     - 3.494
-     - 3.507
-   * - ``spur_dbc``
-     - −60.99
-     - −61.16
-   * - ``jitter_ps``
-     - 2.552
-     - 3.278
-   * - ``relock_us``
-     - 1.208
-     - 0.564
-   * - ``startup_us``
-     - 24.076
-     - 24.424
-   * - Wall time, CPU time
-     - about 11 min, 1447 s
-     - about 11 min, 1999 s
-
-At ff two of the 20 held instants needed a later start of their operating point deck (see the failure note on the held operating point), which costs about 100 s of CPU time each.
-
-First results, with the 2 MΩ filter
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Every figure below is a model figure, from parameters that the model bench fitted to schematic simulations of the blocks at that corner (no layout). The parameters are the committed ``tests/cases/model_CORNER.json``. The tt and ss figures come from ``python3 -m rxpll.benches.model --parameters tests/cases/model_CORNER.json --folder DIR``, which runs only the model stage of the bench with the present code, and the ff figures from the bench run itself. The bench runs themselves were ``signoff sim signoff/rxpll.toml model --corner CORNER`` with two workers (``RXPLL_MODEL_WORKERS=2``) on a shared machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - ``bandwidth_mhz``
-     - 2.4 to 3.6 MHz
-     - 3.522
-     - 3.526
-     - 3.490
-   * - ``bandwidth_linear_mhz``
-     -
-     - 3.553
-     - 3.553
-     - 3.553
-   * - ``peaking_db``
-     -
-     - 1.38
-     - 1.34
-     - 1.39
-   * - ``spur_dbc`` (worst tone, with noise)
-     - at most −35 dBc
-     - −71.89 (23.4 MHz)
-     - −61.36 (15.6 MHz)
-     - −63.27 (7.8 MHz)
-   * - ``spur_floor_dbc``
-     -
-     - −78.97
-     - −74.64
-     - −63.56
-   * - ``spur_quiet_dbc``
-     -
-     - −74.27
-     - −78.08
-     - −72.59
-   * - ``jitter_ps``
-     - at most 5 ps
-     - **6.786**
-     - 3.807
-     - **12.907**
-   * - ``jitter_linear_ps``
-     -
-     - 6.894
-     - 3.836
-     - 12.997
-   * - DTC gain after the LMS (codes)
-     -
-     - 435.88
-     - 300.45
-     - 639.70
-   * - TDC step, DTC step (ps), fine gain (MHz a code)
-     -
-     - 2.961, 0.5092, 1.295
-     - 3.927, 0.7387, 1.002
-     - 2.356, 0.3476, 1.344
-
-The jitter misses its limit at tt and ff, almost all of it from the bias path (6.57 of 6.79 ps at tt, 12.74 of 12.91 ps at ff), and ``doc/failures/model-jitter-bias.md`` has the breakdown. At ff the worst spur lies on the noise floor, so it is an upper bound. The tt parameters were fitted with the first merged version of ``rxpll.noise``, the ss ones with the same, and the ff ones with the version of the noise-ready tag, which changed the instants of the .noise runs. The bench printed the same figures at ss as the table. At tt the bench ran before the twin took up the decoder's extra register, and printed 3.458 MHz, −54.91 dBc and 6.422 ps.
-
-``relock_us`` and ``startup_us`` come from the logic bench's harness (``rxpll.model.cosim``), which runs the RTL's sequencer in Verilator around this model. The first bench runs were made without it. A run of the harness's ``startup_us`` and ``relock_us`` on the tt parameters, in a scratch merge of the logic bench's branch, gave 19.3 µs for a cold start at 18.03125 and a worst relock of **2.172 µs** (17 to 17.96875), over the relock row's 2 µs. On the ss parameters the cold start took 20.4 µs, and two switches (16 to 16.96875, and 17.96875 to 17) never settled and raised loss of lock, so no relock figure was printed. Both came from the sequencer's band walk, which is mended (see the relock failure notes).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench run
-     - Wall time
-     - CPU time (bench and its simulations)
-   * - tt
-     - 29.7 min
-     - 2344 s (2274 s in block simulations)
-   * - ss
-     - 22.0 min
-     - 1959 s (1877 s in block simulations)
-   * - ff
-     - 26.5 min
-     - 2534 s (2476 s in block simulations)
-
-All three are over the 20 minutes the bench should take, because the noise measurement alone takes about 15 CPU minutes and the machine ran the other benches at the same time. With four workers the block simulations run twice as wide.
+Planted fault
+~~~~~~~~~~~~~
 
 The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of the DTC's bit-7 unit. ``signoff run`` applies it to a copy and reruns the model bench for the project's row ``spur_typical``, the spur row at tt alone, so the fault costs one model bench and not three. A run of the bench at tt on a patched copy (``signoff sim signoff/rxpll.toml model --corner tt``, two workers) measured the faulted DTC at 17.0 ps of INL and printed ``spur_dbc = -26.67``, so the row fails as it should.
 
 Tests
 -----
 
-``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding, accumulator carries, filter gains and sign, dither mean, LMS direction and size), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases.
+``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding of both operands, accumulator carries, filter gains and sign, dither mean, the LMS step against known answers at three fractions and two shifts, its gate, cal_fail and training, and its direction), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_channels.py`` holds the training and the rescale on the tt parameters. The gain trained at N + 33/64 from 10% high or low and rescaled lands within 0.5% of the best-fit gain at 16 + 1/65536, 17 + 1/1024, 18 − 1/65536 and 19.2, while training at N + 1/2 misses that at 17 + 1/65536. From a gain 2% high or low the runs at 18 + 1/65536, 16/65536, 64/65536 and 512/65536 (residue periods of 65,536 down to 128 cycles) leave the gain word exactly where it was for 16,384 cycles, and at 18 + 1/64 the LMS pulls it within 0.5%. The same file checks the channel windows, the worst channel in both orders and on garbled input, and that a gain 2% off at 18 − 1/1024 raises the channel's spur by more than 10 dB. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases. The twin test in ``tests/test_logic.py`` runs the RTL in Icarus on errors recorded from the model at 18 + 1/1024 (LMS off) and 18.03125 (LMS on) and compares FINE, the DTC code and P in every cycle.

@@ -46,6 +46,7 @@ module dtc_cal #(
     // Centred regressor, 2 * (r_mean - r) = 1 - lsb - 2r in units of 1/256
     // This is exact wherever the fraction is a multiple of 1/256 and the residues of 1/512, which
     // covers every fraction on which the LMS runs (training at 33/64, tracking on multiples of 1/64).
+    // A residue preloaded by a switch may carry lower bits, which move r by less than 1/512.
     logic [7:0]         lowest;
     logic signed [9:0]  centred;
     logic signed [9:0]  step;

@@ -40,7 +40,8 @@ def test_residue_period_and_window():
     assert runs.residue_period(18.03125) == 32
     assert runs.residue_period(18 - 1 / 1024) == 1024
     assert runs.channel_window(17 + 1 / 65536) == 65536
-    assert runs.channel_window(18.03125) == 8192
+    assert runs.channel_window(18.03125) == 4096
+    assert runs.channel_window(18 - 1 / 1024) == 4096
     assert runs.channel_window(19.2) == 65536
     with pytest.raises(ValueError):
         runs.residue_period(18.0)

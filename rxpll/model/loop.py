@@ -1,5 +1,6 @@
 """Edge-by-edge model of the loop: one event at a time, REF edge by REF edge."""
 
+import bisect
 import dataclasses
 import heapq
 import math
@@ -129,6 +130,13 @@ class Analog:
         self.last_division_end = 0.0
         self.captures = []
 
+        # Latch words by how many thresholds STOP - START exceeds, for a bisection at each sample
+        order = sorted(range(len(params.thresholds)), key=lambda code: params.thresholds[code])
+        self.sorted_thresholds = [float(params.thresholds[code]) for code in order]
+        self.latch_words = [0]
+        for code in order:
+            self.latch_words.append(self.latch_words[-1] | 1 << LATCH_INDEX[code])
+
         self.events = []
         self.sequence = 0
         self.cycle = -1
@@ -215,11 +223,9 @@ class Analog:
         sq = int(self.stop_time is not None)
         if self.start_time is None:
             return 0, sq
-        q = 0
-        for code, threshold in enumerate(self.params.thresholds):
-            if self.stop_time is None or self.stop_time - self.start_time > threshold:
-                q |= 1 << LATCH_INDEX[code]
-        return q, sq
+        if self.stop_time is None:
+            return self.latch_words[-1], sq
+        return self.latch_words[bisect.bisect_left(self.sorted_thresholds, self.stop_time - self.start_time)], sq
 
     def run_until(self, until, on_ckl):
         """Process every event up to the given time. on_ckl(time, cycle) is the logic's CKL edge."""
