@@ -122,7 +122,7 @@ Step response
 Results
 -------
 
-The table comes from ``signoff sim signoff/rxpll.toml model --corner C``, one corner at a time with three workers (``RXPLL_MODEL_WORKERS=3``) on a machine shared with other benches, at commit a94bac1. Every figure is a model figure from parameters fitted to schematic simulations of the blocks at the same corner (no layout). ``relock_us`` and ``startup_us`` come from the RTL in Verilator around the model, with the sequencer of that commit, which still trains at N + 1/2. The parameter sets of these runs are the committed ``tests/cases/model_CORNER.json``.
+The table comes from ``signoff sim signoff/rxpll.toml model --corner C``, one corner at a time with three workers (``RXPLL_MODEL_WORKERS=3``) on a machine shared with other benches, at commit a94bac1. Every figure is a model figure from parameters fitted to schematic simulations of the blocks at the same corner (no layout). ``relock_us`` and ``startup_us`` come from the RTL in Verilator around the model, with the sequencer of that commit, which still trains at N + 1/2. The parameter sets of these runs are the committed ``tests/cases/model_CORNER.json``. A rerun at tt on commit e1dbc71, which shortens the windows of the channels that sweep fast and finds the latch word by bisection, printed the same figures except for those three channels (−70.66 to −72.34 dBc) and took 1077 s of CPU time (999 s in block simulations, 78 s in model runs).
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ The table comes from ``signoff sim signoff/rxpll.toml model --corner C``, one co
      - 1057 s (973, 84)
      - 1278 s (1187, 91)
 
-In every channel of the set the worst tone of a near-integer channel sits at the family's first or second harmonic (3.8 or 7.6 kHz at 1/65536), and the channels whose LMS runs (1/64, 63/64, 1/32) stay below −59 dBc. The spur row's channel reads −72.49 dBc at tt with the LMS at one code a step, whose gain wanders by 10.2 codes peak to peak in the noisy run (2.3%), against 1.1 codes at the earlier 1/16 code. The spur stays as low because at 18.03125 the residue sweeps every 32 cycles, and the loop filters the wander's effect.
+At every corner the worst channel is one at 1/65536 from an integer, with its worst tone at 3.8 or 7.6 kHz, the family's first or second. The channels whose LMS runs (1/64, 63/64 and 1/32) stay below −70 dBc. At 18.03125 the LMS now steps by one code, the RTL's reset value, and its gain wanders by 10.2 codes peak to peak in the noisy run at tt (2.3%), against 1.1 codes at the earlier 1/16 code. The spur row still holds there with 37 dB to spare.
 
 Run time
 ~~~~~~~~

@@ -92,7 +92,7 @@ module dtc_code_tb;
         for (int i = 0; i < 1000; i++) begin
             logic [18:0] gain_word;
             logic [15:0] residue_word;
-            gain_word    = 19'((19'd51200 + next_random() % 32'd210000) & ~32'h3f);
+            gain_word    = 19'((32'd51200 + next_random() % 32'd210000) & ~32'h3f);
             residue_word = 16'(next_random() >> 8) & 16'hffe0;
             apply(gain_word, residue_word);
             target = ideal(gain_word, residue_word);
