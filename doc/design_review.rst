@@ -178,3 +178,68 @@ Once every corner had been run, the design was read again as a whole: the analog
      - moderate
      - IB1 is a pin, both outputs see a DCO input, and the stand-in moves into the benches.
      - Open (``bias_second_output``): a dco bench case with a second DCO on IB1 whose BYPASS steps while the first ring runs.
+   * - B1
+     - The logic bench's stale-preset case moved the ring before the FCW write, so the ordinary detector raised loss of lock while the switch was still being computed, and the case passed on that unrelated event. The 500-cycle timeout was never tested.
+     - serious
+     - The case waits until the switch has landed, then moves the ring by 5 %, and times the lock drop and the timeout from the FCW write.
+     - Logic bench case ``switch_stale_preset``. On the logic of commit 6c8162a it failed 2 of its 6 checks (lock fell 113 cycles after the write, and no loss of lock came within 600 cycles), and it passes on the present logic (``doc/logic_bench.rst``).
+   * - B2
+     - Loss of lock was ignored during a switch, and lock stayed high for about 112 cycles after an FCW write while the serial products ran.
+     - moderate
+     - Lock drops on the edge that writes FCW, and loss of lock before a switch lands sends the sequencer to band search at once. Relock still counts from the write.
+     - RTL tests ``lock_detect`` (an FCW write drops lock on its own edge) and ``sequencer`` (a switch that loses lock before it lands goes to band search). Logic bench switch cases, timed from the write.
+   * - B3
+     - Tracking never moves BAND, and a cold start can leave FINE near 50 of 256, so a drift of about 2 % after lock rails FINE and forces a cold restart.
+     - serious
+     - The sequencer refreshes its references every locked cycle, and (with V3) band search centres the lock point in FINE while the bias's temperature coefficient follows the ring's.
+     - The refresh is built, and BAND never moves in tracking. Open (``temperature_after_lock``): the logic bench's temperature ramp with the ring's measured drift.
+   * - B4
+     - ENB and BYPASS were decoded from the 4-bit state, and SEARCH to ACQUIRE changes three bits, so the bias enable could glitch as BYPASS fell.
+     - minor
+     - Each comes from its own flop.
+     - RTL test ``sequencer`` (search to acquire: BYPASS falls once and ENB never moves). Icarus reset test, row ``logic_reset``.
+   * - B5
+     - The LMS ran while the coarse phase forced ±16, which at N + 1/2 always moved the gain one way, and cal_fail never cleared once set.
+     - moderate
+     - The LMS holds while the decoder forces the error or the gear is on, its regressor is centred on the mean residue (1/2 less half the fraction's lowest set bit), and a training that ends with no out-of-range update clears cal_fail.
+     - RTL test ``dtc_cal`` (step, sign, mean residue, training and cal_fail). Logic bench case ``dtc_short``, which also checks the held gain and the phase error once locked.
+   * - M1
+     - The loop has about 3.6 cycles of delay, so G = 0.058 gives 3.50 MHz with 1.4 dB of peaking, 2 to 3 % under the bandwidth row's limit at every corner.
+     - moderate
+     - Gains set for 3.0 MHz with the real delay counted, together with the quieter bias path.
+     - Open (``bias_path_jitter``): the bandwidth row, centred, and a test of the model's bandwidth against the closed form of its own gains with the delay.
+   * - M2
+     - Outside fractions 1/64 to 63/64 the LMS was off and the gain rescaled from training at N + 1/2 was 1.5 to 2 % off, so near-integer channels gave −31 to −36 dBc inside the loop.
+     - serious
+     - Training at N + 33/64, whose residue covers the code range in 64 cycles, so the rescaled gain holds near integers.
+     - Model bench row ``spur_channels`` (worst spur over nine channels at every corner). ``tests/test_model_channels.py``: the rescaled gain within 0.5 % at near-integer channels.
+   * - M3
+     - The twin had no LMS gate and a step of 1/16 code where the RTL's reset step is 1 code, so at near-integer channels its codes differed from the RTL's.
+     - moderate
+     - The twin follows the RTL's gating, shift step and code rounding, and the parameter sets are remade from the present blocks.
+     - ``tests/test_logic.py`` twin test against the RTL in Icarus at 18 + 1/1024 (LMS off) and 18.03125 (LMS on). ``tests/cases/model_*.json`` remade by ``make model-cases``.
+   * - V1
+     - With the ring's stage devices as two 20 nm devices in series the ring tops out at 4.21 GHz at ss.
+     - serious
+     - Ring stage and keeper devices stay single 20 nm devices, with the bands resized.
+     - Open (``gate_length_20nm``): range_high at ss on the slow mismatch seeds.
+   * - V2
+     - A sign-sign LMS on a channel whose residue sweeps once in 993 cycles walks the gain away.
+     - serious
+     - The LMS runs in tracking only where the fraction's ten lowest bits are zero (a residue period of 64 cycles or less), and training covers the code range.
+     - ``tests/test_model_channels.py``: from ±2 %, residue periods from 128 to 65,536 cycles leave the gain unchanged, and 1/64 pulls it in. RTL test ``dtc_cal`` and the twin test.
+   * - V3
+     - A band step in tracking whose FINE compensation is a code off moves every lane phase by about 15 ps.
+     - serious
+     - No band step in tracking. Band search centres the lock point, and one band covers the temperature range.
+     - BAND never moves in tracking (RTL). Open (``temperature_after_lock``): the temperature ramp.
+   * - V4
+     - The plan's CPU table summed to about 390 CPU-minutes with the faults' reruns, twice the 200-minute aim.
+     - serious
+     - The table is kept from measured CPU, CI prints its total, and the whole CI stays under 300 CPU-minutes.
+     - ``.ci/run`` prints the CPU of every process it waited for. The figure of the last whole run is in the README.
+   * - V5
+     - 6,000 cells cannot hold the logic, whose sequencer alone was 6,834 generic cells.
+     - serious
+     - About 8,000 cells and 1.5 mW, budgeted module by module, with the sequencer's wide FINE arithmetic serial and its datapath clock-gated in tracking.
+     - Flow bench rows ``logic_cells`` and ``logic_power``. The per-module count in ``doc/logic.rst``.
