@@ -34,15 +34,15 @@ Start-up begins when `start` is written in CONTROL. Every count below is in refe
 | Acquisition | at least 128 | from 0.51 µs | BYPASS low, loop on with the acquisition gear and the coarse phase, until lock |
 | Loop gain | 64 trials of 14 | 3.58 µs | FINE offset by ±4 codes with the integrator held, then α and β rescaled |
 | Neighbouring bands | up to 500 each | up to 2 µs each | Locks in BAND − 1 and BAND + 1 and records their FINE |
-| DTC training | 1536 | 6.14 µs | Switch to N + 1/2, LMS from the first cycle |
-| Upper bands | up to 500 each | up to 2 µs each | Locks in the two bands above the training band at N + 1/2 |
+| DTC training | 2048 | 8.19 µs | Switch to N + 33/64, LMS on whenever the error is not forced |
+| Upper bands | up to 500 each | up to 2 µs each | Locks in the two bands above the training band at N + 33/64 |
 | Channel | one switch | as a mode switch | Switch to the channel's FCW with the DTC gain rescaled, then tracking |
 
 The architecture gives the whole start-up 30 µs (7500 cycles), which the stretch row startup holds for the model's cold start at 18.03125. Lock is declared after 128 cycles in a row within ±2 TDC codes, and loss of lock after 16 cycles in a row at full scale or with FINE at a rail.
 
 ### Mode switch
 
-A write of FCW in tracking switches the channel, for example from integer mode at 18.0 to fractional mode at 18.5. The switch lands on one CKL edge. BAND and FINE are preset from the tuning learned at start-up, the DTC gain is rescaled by FCW_old/FCW_new, and START stays continuous. Lock drops at once. The acquisition gear and the coarse phase end after at least 64 cycles (0.26 µs), once the error has held within ±2 codes for 16 cycles in a row. Lock returns once the error has held within ±2 codes for 128 cycles in a row, so no sooner than 0.51 µs after the switch. If the error has not settled by 500 cycles (2 µs), loss of lock is raised and band search starts again. The relock row below gives the model's time to 5 ps of phase error, worst over N = 16 to 19 and fractions of 1/32, 1/2 and 31/32 in both directions.
+A write of FCW in tracking switches the channel, for example from integer mode at 18.0 to fractional mode at 18.5. The switch lands on one CKL edge. BAND and FINE are preset from the tuning learned at start-up, the DTC gain is rescaled by FCW_old/FCW_new, and START stays continuous. Lock drops on the edge that writes FCW, and a loss of lock before the switch lands starts band search at once. The acquisition gear and the coarse phase end after at least 64 cycles (0.26 µs), once the error has held within ±2 codes for 16 cycles in a row. Lock returns once the error has held within ±2 codes for 128 cycles in a row, so no sooner than 0.51 µs after the switch. If the error has not settled by 500 cycles (2 µs), loss of lock is raised and band search starts again. The relock row below gives the model's time to 5 ps of phase error, worst over N = 16 to 19 and fractions of 1/32, 1/2 and 31/32 in both directions.
 
 ## Pins
 
@@ -83,7 +83,7 @@ The registers sit on the APB port in the CKL domain. Addresses are byte addresse
 | 0x04 | FCW | RW | 18.5 (0x128000) | Channel, u5.16, 16.0 to 19.2 accepted, anything else refused with `pslverr` |
 | 0x08 | ALPHA | RW | 0.200 (819) | Proportional gain, FINE codes per TDC step, u4.12 |
 | 0x0C | BETA | RW | 0.0030 (197) | Integral gain, FINE codes per TDC step per cycle, u0.16 |
-| 0x10 | LMS_STEP | RW | 1.0 (256) | LMS step μ in DTC codes, u8.8 |
+| 0x10 | LMS_STEP | RW | 0 | LMS step as a shift, μ = 2^−shift DTC codes |
 | 0x14 | BAND | RW | 16 | BAND preset for idle and preset mode |
 | 0x18 | FINE | RW | 128.0 (0x800000) | Integrator preset, u8.16 |
 | 0x1C | DTC_GAIN | RW | 700.0 (179200) | DTC gain preset, codes per DCO period, u11.8 |
