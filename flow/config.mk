@@ -31,9 +31,9 @@ export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 # Cells kept out
 # After its first pass the detailed router leaves 0.3 to 1.2 violations at the pins of each
 # many-input AND-OR and OR-AND cell below, against about 0.05 at a two-input gate. The platform
-# sets its own list after this file, so ours is an override that repeats the platform's four
-# patterns.
-override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+# sets its own list after this file, so ours is an override. It repeats the platform's patterns
+# except ICG*, because the logic instantiates ICGx1 to gate its start-up datapath.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* \
                                  AO221x* AO222x* AO32x* AOI221x* OA211x* OA22x* OA222x* OA33x* \
                                  OR5x* AND5x*
 

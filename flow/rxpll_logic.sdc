@@ -41,11 +41,13 @@ set_load 4.0 $digital_outputs
 # TDC latches and SQ
 # START rises at most 1.25 ns after REF, STOP is within 16 TDC steps of it in lock (63 ps at
 # ss) and the slowest latch decides 138 ps later (ss, tdc bench), so the sample is ready
-# 1.45 ns after REF, which is 3.45 ns after the CKL edge before it. The latches are cleared
-# 334 ps after REF falls and CKL rises 18 ps after it (ff, tdc bench), so they hold for 300 ps
-# after CKL.
+# 1.45 ns after REF, which is 3.45 ns after the CKL edge before it.
+# For hold we take the earliest clear of the crossing runs, 184 ps after REF falls at ff,
+# 125 C and 0.665 V. CKL's own delay after REF's fall was not recorded there. The refbuf
+# failure note puts the clear 0.16 ns after CKL at that point, about 24 ps of CKL delay against
+# 18 ps at ff, and we allow 34 ps, so the latches hold for 150 ps after CKL.
 set_input_delay -clock ckl -max 3450 $tdc_inputs
-set_input_delay -clock ckl -min 300 $tdc_inputs
+set_input_delay -clock ckl -min 150 $tdc_inputs
 
 # DTC code, divider modulus, tuning and bias
 # The dtc and mmd benches write the code and P 2.0 to 3.0 ns after REF, that is up to 1 ns
