@@ -53,8 +53,55 @@ foreach inst [$block getInsts] {
 puts "cell count $cells"
 puts [format "cell area %.2f um2" $area]
 
+# Clock gates and the flops behind them
+# A gated flop is found by walking each gate's GCLK net through the clock tree's buffers and
+# inverters. It counts as timed when STA sees CKL at its clock pin. Names are compared without
+# escapes, because STA and the database escape brackets differently.
+set clocked {}
+foreach register [all_registers -clock ckl -cells] {
+  dict set clocked [string map {\\ {}} [get_full_name $register]] 1
+}
+set gates 0
+set gated 0
+set timed 0
+foreach inst [$block getInsts] {
+  if { ![string match ICG* [[$inst getMaster] getName]] } {
+    continue
+  }
+  incr gates
+  set nets [list [[$inst findITerm GCLK] getNet]]
+  while { [llength $nets] > 0 } {
+    set net [lindex $nets 0]
+    set nets [lrange $nets 1 end]
+    if { $net == "NULL" } {
+      continue
+    }
+    foreach iterm [$net getITerms] {
+      if { ![$iterm isInputSignal] } {
+        continue
+      }
+      set load [$iterm getInst]
+      set master [[$load getMaster] getName]
+      if { [string match DFF* $master] } {
+        incr gated
+        if { [dict exists $clocked [string map {\\ {}} [$load getName]]] } {
+          incr timed
+        }
+      } elseif { [string match BUF* $master] || [string match INV* $master] } {
+        lappend nets [[$load findITerm Y] getNet]
+      }
+    }
+  }
+}
+puts "clock gates $gates"
+puts "gated flops $gated"
+puts "gated flops timed $timed"
+
 # Power, with the registers and ports switching as in the RTL testbench
 if { [info exists ::env(FLOW_ACTIVITY)] && $::env(FLOW_ACTIVITY) != "" } {
   source $::env(FLOW_ACTIVITY)
   report_power
+  puts "instance power begin"
+  report_power -instances [get_cells *] -digits 6
+  puts "instance power end"
 }

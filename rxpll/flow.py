@@ -121,3 +121,177 @@ def unannotated(text):
     if len(names) != int(count[0]) + int(partly[0]):
         raise ReportError(f"the annotation report lists {len(names)} drivers against counts {count[0]} and {partly[0]}")
     return [name for name in names if not DUMMY_LOAD.match(name)]
+
+
+ELAPSED = re.compile(r"^Elapsed time: (\S+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+) ", re.M)
+
+
+def _clock(text):
+    """Seconds of a time as GNU time's %E prints it, [hours:]minutes:seconds."""
+    parts = text.split(":")
+    if len(parts) not in (2, 3):
+        raise ReportError(f"elapsed time {text!r} is not [h:]min:sec")
+    seconds = 0.0
+    for part in parts:
+        seconds = seconds * 60 + _number(part, "elapsed time")
+    return seconds
+
+
+def stage_times(logs):
+    """{stage: (wall s, CPU s)} from the time line that ends each of the flow's stage logs."""
+    if not logs:
+        raise ReportError("the flow left no stage log")
+    times = {}
+    for stage, text in logs.items():
+        found = ELAPSED.findall(text)
+        if len(found) != 1:
+            raise ReportError(f"stage log {stage} has {len(found)} time lines, not one")
+        wall, user, system = found[0]
+        times[stage] = (_clock(wall), _number(user, "user time") + _number(system, "system time"))
+    return times
+
+
+CELL = re.compile(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(.*?)\s*\)\s*(?:,|$)", re.S)
+OUTPUT_PINS = {"Y", "Q", "QN", "CON", "SN", "GCLK", "H", "L"}
+SEQUENTIAL = ("DFF", "DHL", "DLL", "ICG", "SDF")
+CLOCK_PINS = {"CLK"}
+TOP = "top"
+SHARED = "shared"
+CLOCK_TREE = "clock tree"
+
+
+def _instances(netlist):
+    """[(cell, instance, {pin: net})] of a flat gate-level netlist."""
+    found = []
+    for cell, name, pins in CELL.findall(netlist):
+        if cell in ("module", "input", "output", "wire", "assign"):
+            continue
+        connections = dict(CONNECTION.findall(pins))
+        if not connections:
+            raise ReportError(f"instance {name} of {cell} has no pin")
+        found.append((cell, name[1:] if name.startswith("\\") else name, connections))
+    if not found:
+        raise ReportError("the netlist holds no instance")
+    return found
+
+
+def modules(netlist):
+    """{instance: module} of the routed netlist.
+
+    Flops and instantiated cells keep their module in their name (filter.fine[2]$_DFF_P_). A
+    gate the flow named itself belongs to the module whose flops it feeds, to the clock tree when
+    it feeds a clock pin, to the top when it feeds only output ports, and is shared when it feeds
+    the flops of more than one module.
+    """
+    cells = _instances(netlist)
+    sinks = {}
+    for cell, name, pins in cells:
+        for pin, net in pins.items():
+            if pin not in OUTPUT_PINS and net:
+                sinks.setdefault(net, []).append((name, pin))
+    owner, outputs, sequential = {}, {}, set()
+    for cell, name, pins in cells:
+        nets = [net for pin, net in pins.items() if pin in OUTPUT_PINS and net]
+        if not nets and not DUMMY_LOAD.match(f"{name}/Y"):
+            raise ReportError(f"instance {name} of {cell} drives nothing")
+        outputs[name] = nets
+        if not nets:
+            owner[name] = CLOCK_TREE
+        if cell.startswith(SEQUENTIAL):
+            sequential.add(name)
+        if "." in name:
+            owner[name] = name.split(".", 1)[0]
+        elif name in sequential:
+            owner[name] = TOP
+
+    reach = {}
+    for start in outputs:
+        if start in owner:
+            continue
+        stack = [(start, False)]
+        while stack:
+            name, expanded = stack.pop()
+            if name in reach or name in owner:
+                continue
+            loads = [load for net in outputs[name] for load in sinks.get(net, ())]
+            if not expanded:
+                stack.append((name, True))
+                stack += [(load, False) for load, _ in loads if load not in owner and load not in reach]
+                continue
+            found = set()
+            for load, pin in loads:
+                if load in owner:
+                    found.add(CLOCK_TREE if load in sequential and pin in CLOCK_PINS else owner[load])
+                else:
+                    found |= reach.get(load, set())
+            reach[name] = found
+    for name, found in reach.items():
+        if CLOCK_TREE in found:
+            owner[name] = CLOCK_TREE
+        elif len(found) == 1:
+            owner[name] = next(iter(found))
+        else:
+            owner[name] = SHARED if found else TOP
+    return owner
+
+
+GATING = re.compile(r"^(clock gates|gated flops|gated flops timed) (\S+)\s*$", re.M)
+INSTANCE_POWER_BLOCK = re.compile(r"^instance power begin\s*$(.*?)^instance power end\s*$", re.M | re.S)
+
+
+def clock_gating(text):
+    """(gates, gated flops, gated flops that STA clocks) from the measurement script."""
+    found = {}
+    for name, value in GATING.findall(text):
+        if name in found:
+            raise ReportError(f"{name} is given twice")
+        found[name] = _number(value, name)
+    if len(found) != 3:
+        raise ReportError(f"expected the clock gate, gated flop and timed flop counts, found {sorted(found)}")
+    gates, gated, timed = (found[name] for name in ("clock gates", "gated flops", "gated flops timed"))
+    if any(value != int(value) or value < 0 for value in (gates, gated, timed)) or timed > gated:
+        raise ReportError(f"clock gating counts {gates}, {gated}, {timed} are not counts")
+    return int(gates), int(gated), int(timed)
+
+
+def instance_power(text):
+    """{instance: total power in W} from report_power -instances between the script's markers."""
+    found = INSTANCE_POWER_BLOCK.findall(text)
+    if len(found) != 1:
+        raise ReportError(f"expected one instance power block, found {len(found)}")
+    powers = {}
+    for line in found[0].splitlines():
+        words = line.split()
+        if not words or words[0] in ("Internal", "Power") or set(words[0]) == {"-"}:
+            continue
+        if len(words) != 5:
+            raise ReportError(f"unparsed instance power line {line.strip()!r}")
+        values = [_number(value, "instance power") for value in words[:4]]
+        name = words[4].replace("\\", "")
+        if min(values) < 0 or abs(sum(values[:3]) - values[3]) > 0.02 * values[3] + 1e-15:
+            raise ReportError(f"instance {name} has powers {values} that do not add up")
+        if name in powers:
+            raise ReportError(f"instance {name} is listed twice")
+        powers[name] = values[3]
+    if not powers:
+        raise ReportError("the instance power block lists no instance")
+    return powers
+
+
+def breakdown(owner, powers):
+    """{module: (cells, power W)} over the routed netlist's instances.
+
+    Every instance of the netlist must have a power. The power report also lists the fill, tap
+    and end cells, which the netlist leaves out, and those must draw nothing.
+    """
+    missing = sorted(set(owner) - set(powers))
+    extra = sorted(name for name in set(powers) - set(owner) if powers[name] != 0)
+    if missing or extra:
+        raise ReportError(f"{len(missing)} instances have no power (first {missing[:3]}) and "
+                          f"{len(extra)} powers no instance (first {extra[:3]})")
+    table = {}
+    for name, module in owner.items():
+        cells, power = table.get(module, (0, 0.0))
+        table[module] = (cells + 1, power + powers[name])
+    return table

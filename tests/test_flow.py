@@ -161,3 +161,144 @@ def test_unannotated_drivers_leave_out_the_dummy_loads():
 def test_unannotated_report_missing_or_garbled_fails(text):
     with pytest.raises(flow.ReportError):
         flow.unannotated(text)
+
+
+YOSYS_LOG = """yosys -import
+...
+Elapsed time: 0:47.85[h:]min:sec. CPU time: user 46.46 sys 0.96 (99%). Peak memory: 235728KB.
+"""
+
+ROUTE_TIME = "Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 7000.25 sys 12.75 (188%). Peak memory: 9KB.\n"
+
+
+def test_stage_times_known_answer():
+    times = flow.stage_times({"1_2_yosys": YOSYS_LOG, "5_2_route": ROUTE_TIME})
+    assert times["1_2_yosys"] == pytest.approx((47.85, 47.42))
+    assert times["5_2_route"] == pytest.approx((3723.5, 7013.0))
+
+
+@pytest.mark.parametrize("logs", [
+    {},
+    {"5_2_route": "[INFO DRT-0199]   Number of violations = 0.\n"},
+    {"5_2_route": ROUTE_TIME + ROUTE_TIME},
+    {"5_2_route": ROUTE_TIME.replace("1:02:03.50", "3.5")},
+    {"5_2_route": ROUTE_TIME.replace("user 7000.25", "user many")},
+])
+def test_stage_times_missing_or_garbled_fail(logs):
+    with pytest.raises(flow.ReportError):
+        flow.stage_times(logs)
+
+
+ROUTED = """module rxpll_logic (ckl, a, y);
+  input ckl;
+  input a;
+  output y;
+  wire n1, n2, n3, n4, n5;
+  DFFHQNx1_ASAP7_75t_R \\filter.fine[0]$_DFF_P_  (.CLK(clknet_1), .D(n1), .QN(n2));
+  DFFHQNx1_ASAP7_75t_R \\lock.count[0]$_DFF_P_  (.CLK(clknet_1), .D(n3), .QN(n4));
+  ICGx1_ASAP7_75t_R \\sequencer.gate.cell  (.CLK(clknet_1), .ENA(n2), .SE(1'b0), .GCLK(gated));
+  DFFHQNx1_ASAP7_75t_R \\sequencer.state[0]$_DFF_P_  (.CLK(gated), .D(n4), .QN(n6));
+  BUFx4_ASAP7_75t_R clkbuf_0_ckl (.A(ckl), .Y(clknet_1));
+  INVx1_ASAP7_75t_R _100_ (.A(a), .Y(n5));
+  NAND2xp5_ASAP7_75t_R _101_ (.A(n5), .B(n2), .Y(n1));
+  NOR2xp33_ASAP7_75t_R _102_ (.A(n5), .B(n2), .Y(n3));
+  BUFx2_ASAP7_75t_R hold1 (.A(n6), .Y(y));
+  AND2x2_ASAP7_75t_R _103_ (.A(n2), .B(n4), .Y(n7));
+  BUFx2_ASAP7_75t_R _104_ (.A(n7), .Y(n8));
+  OR2x2_ASAP7_75t_R _105_ (.A(n8), .B(a), .Y(n9));
+  DFFHQNx1_ASAP7_75t_R _106_ (.CLK(clknet_1), .D(n9), .QN(n10));
+  INVx8_ASAP7_75t_R clkload0 (.A(clknet_1));
+endmodule
+"""
+
+
+def test_modules_known_answer():
+    owner = flow.modules(ROUTED)
+    assert owner["filter.fine[0]$_DFF_P_"] == "filter"
+    assert owner["sequencer.gate.cell"] == "sequencer"
+    assert owner["clkbuf_0_ckl"] == flow.CLOCK_TREE
+    assert owner["_101_"] == "filter"
+    assert owner["_102_"] == "lock"
+    assert owner["_100_"] == flow.SHARED
+    assert owner["hold1"] == flow.TOP
+    assert owner["_106_"] == flow.TOP
+    assert owner["_103_"] == owner["_104_"] == owner["_105_"] == flow.TOP
+    assert owner["clkload0"] == flow.CLOCK_TREE
+    assert len(owner) == 14
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "module m (a);\n  input a;\nendmodule\n",
+    ROUTED.replace(".QN(n10)", ".D2(n10)"),
+    ROUTED.replace("(.A(a), .Y(n5))", "()"),
+])
+def test_modules_of_a_missing_or_garbled_netlist_fail(text):
+    with pytest.raises(flow.ReportError):
+        flow.modules(text)
+
+
+GATING = "clock gates 2\ngated flops 310\ngated flops timed 310\n"
+
+
+def test_clock_gating_counts():
+    assert flow.clock_gating(GATING) == (2, 310, 310)
+    assert flow.clock_gating(GATING.replace("timed 310", "timed 12")) == (2, 310, 12)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    GATING.replace("gated flops timed 310\n", ""),
+    GATING + "clock gates 2\n",
+    GATING.replace("timed 310", "timed 311"),
+    GATING.replace("gates 2", "gates two"),
+])
+def test_clock_gating_missing_or_garbled_fails(text):
+    with pytest.raises(flow.ReportError):
+        flow.clock_gating(text)
+
+
+INSTANCE_POWER = """instance power begin
+   Internal  Switching    Leakage      Total
+      Power      Power      Power      Power
+----------------------------------------------
+ 2.000000e-06 1.000000e-06 1.000000e-09 3.001000e-06 filter.fine\\[0\\]$_DFF_P_
+ 1.000000e-06 0.000000e+00 1.000000e-09 1.001000e-06 _101_
+ 5.000000e-07 5.000000e-07 0.000000e+00 1.000000e-06 clkbuf_0_ckl
+instance power end
+"""
+
+
+def test_instance_power_and_breakdown():
+    powers = flow.instance_power(INSTANCE_POWER)
+    assert powers == pytest.approx({"filter.fine[0]$_DFF_P_": 3.001e-6, "_101_": 1.001e-6, "clkbuf_0_ckl": 1e-6})
+    owner = {"filter.fine[0]$_DFF_P_": "filter", "_101_": "filter", "clkbuf_0_ckl": flow.CLOCK_TREE}
+    table = flow.breakdown(owner, powers)
+    assert table["filter"] == (2, pytest.approx(4.002e-6))
+    assert table[flow.CLOCK_TREE] == (1, pytest.approx(1e-6))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    INSTANCE_POWER.replace("instance power end\n", ""),
+    INSTANCE_POWER.replace("3.001000e-06 filter", "9.001000e-06 filter"),
+    INSTANCE_POWER.replace("1.000000e-09 1.001000e-06 _101_", "1.000000e-09 x _101_"),
+    INSTANCE_POWER.replace(" 5.000000e-07 5.000000e-07 0.000000e+00 1.000000e-06 clkbuf_0_ckl\n", " 5.0e-07 clkbuf_0_ckl\n"),
+    "instance power begin\ninstance power end\n",
+])
+def test_instance_power_missing_or_garbled_fails(text):
+    with pytest.raises(flow.ReportError):
+        flow.instance_power(text)
+
+
+def test_breakdown_needs_every_instance():
+    powers = flow.instance_power(INSTANCE_POWER)
+    with pytest.raises(flow.ReportError):
+        flow.breakdown({"_101_": "filter"}, powers)
+    with pytest.raises(flow.ReportError):
+        flow.breakdown({**dict.fromkeys(powers, "filter"), "_999_": "lock"}, powers)
+
+
+def test_breakdown_passes_over_cells_that_draw_nothing():
+    powers = {"_101_": 1e-6, "FILLER_0_12": 0.0}
+    assert flow.breakdown({"_101_": "filter"}, powers) == {"filter": (1, pytest.approx(1e-6))}

@@ -73,10 +73,11 @@ def stage_paths(folder):
         "spef": folder / "results" / tail / "6_final.spef",
         "gds": folder / "results" / tail / "6_final.gds",
         "netlist": folder / "results" / tail / "6_final.v",
+        "logs": folder / "logs" / tail,
         "route_log": folder / "logs" / tail / "5_2_route.log",
         "drc": folder / "reports" / tail / "5_route_drc.rpt",
     }
-    missing = [str(path) for path in paths.values() if not path.is_file()]
+    missing = [str(path) for path in paths.values() if not path.exists()]
     if missing:
         raise FlowError(f"the flow left no {', '.join(missing)}")
     return paths
@@ -172,6 +173,18 @@ def main(argv=None):
     violations = flow.route_violations(paths["route_log"].read_text(errors="replace"),
                                        paths["drc"].read_text(errors="replace"))
 
+    gates, gated, timed = flow.clock_gating(reports["slow"])
+    print(f"clock gates {gates}, gating {gated} flops, of which STA clocks {timed}")
+    if timed != gated or (gates and not gated):
+        raise FlowError(f"{gated - timed} of the {gated} gated flops have no clock in STA")
+
+    owner = flow.modules(paths["netlist"].read_text())
+    powers = flow.instance_power(report)
+    if abs(sum(powers.values()) * 1e3 - power) > 0.01 * power:
+        raise FlowError(f"the instances' power adds up to {sum(powers.values()) * 1e3:.3f} mW, not {power:.3f}")
+    for module, (cells, watts) in sorted(flow.breakdown(owner, powers).items(), key=lambda row: -row[1][0]):
+        print(f"module {module}: {cells} cells, {watts * 1e3:.3f} mW")
+
     print(f"setup_slack_ps = {flow.worst(setup)[1]:.2f}")
     print(f"hold_slack_ps = {flow.worst(hold)[1]:.2f}")
     print(f"route_violations = {violations}")
@@ -181,6 +194,16 @@ def main(argv=None):
     print(f"activity_flops = {annotated}")
     print(f"activity_unmatched_flops = {unmatched}")
     print(f"flow_minutes = {(time.monotonic() - started) / 60:.1f}")
+
+    # The stage logs' own CPU must be inside the bench's, which counts every child it waited for
+    stages = flow.stage_times({path.name[:-4]: path.read_text(errors="replace")
+                               for path in sorted(paths["logs"].glob("*.log")) if not path.name.endswith(".tmp.log")})
+    for stage, (wall, cpu) in stages.items():
+        print(f"stage {stage}: {wall / 60:.2f} min wall, {cpu / 60:.2f} min CPU")
+    stage_cpu = sum(cpu for _, cpu in stages.values())
+    print(f"flow_cpu_minutes = {stage_cpu / 60:.1f}")
+    if not args.measure_only and spice.cpu_seconds() < 0.99 * stage_cpu:
+        raise FlowError(f"the bench counts {spice.cpu_seconds() / 60:.1f} CPU minutes, less than its flow's stages")
     spice.cpu_report("flow")
 
 
