@@ -38,10 +38,14 @@ override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* \
                                  OR5x* AND5x*
 
 # Floorplan and placement
-export CORE_UTILIZATION = 50
+# One site of padding on either side of each cell keeps neighbouring pins apart on M1 and M2,
+# where most of the detailed router's violations after its first pass sit.
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Repair margins in ps
 # The flow repairs on estimated parasitics with both corners in one session, and the
