@@ -29,7 +29,7 @@ Everything not listed here is the platform's default.
      - Reason
    * - ``SYNTH_HDL_FRONTEND``
      - ``slang``
-     - SystemVerilog through yosys' built-in ``read_slang``
+     - SystemVerilog through yosys' built-in ``read_slang``. The flow's synthesis script passes ``-D SYNTHESIS`` to it, so the RTL's ``ifdef SYNTHESIS`` branches (the kit's clock-gating cell) reach the layout without a define of our own.
    * - ``CORNER``
      - ``WC``
      - Synthesis maps to the slow library. The platform's default is the fast one.
@@ -43,11 +43,14 @@ Everything not listed here is the platform's default.
      - empty
      - Adders go to ABC instead of ``FAx1`` and ``HAxp5`` cells, which repair cannot size
    * - ``DONT_USE_CELLS``
-     - the platform's list, and AO221, AO222, AO32, AOI221, OA211, OA22, OA222, OA33, OR5 and AND5
-     - These cells leave 0.3 to 1.2 violations an instance after the router's first pass (see below). The platform sets the variable after the design's file, so ours is an ``override`` that repeats the platform's patterns.
+     - the platform's list less ``ICG*``, and AO221, AO222, AO32, AOI221, OA211, OA22, OA222, OA33, OR5 and AND5
+     - The many-input cells leave 0.3 to 1.2 violations an instance after the router's first pass (see below). The platform keeps its clock-gating cells out, and the logic instantiates ``ICGx1_ASAP7_75t_R``, so ``ICG*`` comes off the list while ``SDF*`` stays. The platform sets the variable after the design's file, so ours is an ``override``.
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 50%, 0.65
-     - As in the stock ASAP7 designs. Hold repair adds about 1% of cell area.
+     - 40%, 0.65
+     - Leaves room for the padding below
+   * - ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``, ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
+     - 1, 1
+     - One site beside each cell. On the same logic it cut global routing and the detailed router's pin access from 6.7 to 1.4 minutes of CPU (see Run time).
    * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
      - 20 ps, 0
      - The flow repairs on estimated parasitics, so hold is repaired with a margin
@@ -55,8 +58,8 @@ Everything not listed here is the platform's default.
      - 1, empty, empty
      - The bench measures the layout itself, so the flow's own metrics and IR drop analysis are skipped
    * - ``NUM_CORES``
-     - 4
-     - OpenROAD runs on four threads
+     - 3
+     - OpenROAD runs on three threads (``THREADS`` in ``rxpll/benches/flow.py``)
 
 Constraints
 -----------
@@ -73,8 +76,8 @@ CKL runs at 250 MHz (4 ns), and every other time is taken from the bench or docu
      - Source
    * - ``q``, ``sq``
      - 3450 ps in
-     - 300 ps in
-     - START rises at most 1.25 ns after REF, STOP is within 16 TDC steps of it in lock (63 ps at ss), and the slowest latch decides 138 ps later (tdc bench at ss), so the sample is ready 1.45 ns after REF, 3.45 ns after the CKL edge before it. The TDC is cleared 334 ps after REF falls and CKL rises 18 ps after REF falls (tdc bench at ff), so the latches hold for 300 ps after CKL.
+     - 150 ps in
+     - START rises at most 1.25 ns after REF, STOP is within 16 TDC steps of it in lock (63 ps at ss), and the slowest latch decides 138 ps later (tdc bench at ss), so the sample is ready 1.45 ns after REF, 3.45 ns after the CKL edge before it. For hold we take the earliest clear of the crossing runs, 184 ps after REF falls at ff, 125 °C and 0.665 V. The crossing table does not give CKL's delay after REF's fall there. The refbuf failure note puts the clear 0.16 ns after CKL at that point (about 24 ps of CKL delay, against 18 ps at ff), and we allow 34 ps, which leaves 150 ps.
    * - ``dtc_code``, ``p``, ``band``, ``fine``, ``bypass``, ``enb``
      - 3000 ps out
      - 0 out
@@ -105,7 +108,13 @@ After the flow, ``flow/measure.tcl`` times the final layout (``6_final.odb`` wit
 
 The script sets the 5% derate itself after reading the SDC, so the judged slack keeps it whatever the SDC says. The bench fails when ``check_setup`` reports anything (an unconstrained endpoint, a missing input or output delay, an unclocked register, a loop), or when a driver other than the clock tree's dummy loads has no extracted parasitics. Route violations are the last count of the detailed router's log, which must equal the number of entries in its DRC report. The cell count and area leave out fill, decap and tap cells.
 
+The logic gates the clocks of some registers with ``ICGx1_ASAP7_75t_R``. The clock tree is built through the gate, and STA carries CKL through it, since the Liberty cell is a clock-gating cell with a CLK to GCLK arc and its own setup and hold checks on ENA. The script walks each gate's GCLK net through the clock tree's buffers and inverters to the flops it reaches, and counts how many of them STA sees clocked by CKL. The bench fails if any gated flop has no clock, or if there are gates and no flop behind them. ``check_setup`` would also report an unclocked register.
+
 Power is reported with the typical library at 250 MHz. We annotate every flop output and input port with the switching that Icarus records in the RTL testbench ``rxpll_logic_tb``, over the first 1000 cycles of tracking after its cold start at 18.03125 with the LMS on (``benches/flow/activity_dump.sv``). OpenSTA propagates that activity through the gates. A flop whose bit is missing from the dump, such as a word of an unpacked array, takes the mean of its variable's dumped bits. Note that the testbench's TDC model leaves Q unchanged between conversions, while the real TDC clears and sets its latches every cycle, so the Q ports switch more in the chip than here. They only reach the 33 sampling flops.
+
+The routed netlist is flat. Flops and instantiated cells keep their instance path in their name (``filter.fine[2]$_DFF_P_``), but the gates that ABC and repair made are numbered. The bench gives each numbered gate to the module whose flops it feeds, to the clock tree when it feeds a clock pin, to the top when it feeds only output ports, and counts it as shared when it feeds the flops of more than one module. It sums ``report_power -instances`` over those groups and prints one line for each module instance, with its cells and power. The instances' power must add up to the total within 1%. The grouping follows fan-out, so a gate of a product that feeds two modules' registers is shared and not split.
+
+Each stage of the flow ends its log with the time of its process (GNU time). The bench prints those lines and their sum of CPU as ``flow_cpu_minutes``. Its own CPU figure, printed by ``spice.cpu_report``, counts itself and every child process it waited for, and the bench fails if that figure is smaller than the stages' sum, since the figure would then miss the flow.
 
 Results
 -------
