@@ -179,10 +179,11 @@ def _instances(netlist):
 def modules(netlist):
     """{instance: module} of the routed netlist.
 
-    Flops and instantiated cells keep their module in their name (filter.fine[2]$_DFF_P_). A
-    gate the flow named itself belongs to the module whose flops it feeds, to the clock tree when
-    it feeds a clock pin, to the top when it feeds only output ports, and is shared when it feeds
-    the flops of more than one module.
+    Flops and clock gates keep their module in their name (filter.fine[2]$_DFF_P_). Any other
+    cell belongs to the module whose flops it feeds, to the clock tree when it feeds a clock pin,
+    to the top when it feeds only output ports, and is shared when it feeds the flops of more
+    than one module. Its own name is no guide, because the flow names buffers after the nets
+    they drive (clkbuf_leaf_3_control.arithmetic.clk).
     """
     cells = _instances(netlist)
     sinks = {}
@@ -200,10 +201,8 @@ def modules(netlist):
             owner[name] = CLOCK_TREE
         if cell.startswith(SEQUENTIAL):
             sequential.add(name)
-        if "." in name:
-            owner[name] = name.split(".", 1)[0]
-        elif name in sequential:
-            owner[name] = TOP
+        if name in sequential:
+            owner[name] = name.split(".", 1)[0] if "." in name else TOP
 
     reach = {}
     for start in outputs:

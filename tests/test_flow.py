@@ -199,6 +199,10 @@ ROUTED = """module rxpll_logic (ckl, a, y);
   ICGx1_ASAP7_75t_R \\sequencer.gate.cell  (.CLK(clknet_1), .ENA(n2), .SE(1'b0), .GCLK(gated));
   DFFHQNx1_ASAP7_75t_R \\sequencer.state[0]$_DFF_P_  (.CLK(gated), .D(n4), .QN(n6));
   BUFx4_ASAP7_75t_R clkbuf_0_ckl (.A(ckl), .Y(clknet_1));
+  BUFx4_ASAP7_75t_R \\clkbuf_leaf_0_sequencer.gated  (.A(gated), .Y(gated_leaf));
+  DFFHQNx1_ASAP7_75t_R \\sequencer.state[1]$_DFF_P_  (.CLK(gated_leaf), .D(n4), .QN(n11));
+  TIEHIx1_ASAP7_75t_R \\lock.count[0]$_DFF_P__1  (.H(n12));
+  DFFASRHQNx1_ASAP7_75t_R \\lock.count[1]$_DFF_PN0_  (.CLK(clknet_1), .D(n3), .QN(n13), .SETN(n12), .RESETN(r));
   INVx1_ASAP7_75t_R _100_ (.A(a), .Y(n5));
   NAND2xp5_ASAP7_75t_R _101_ (.A(n5), .B(n2), .Y(n1));
   NOR2xp33_ASAP7_75t_R _102_ (.A(n5), .B(n2), .Y(n3));
@@ -224,7 +228,10 @@ def test_modules_known_answer():
     assert owner["_106_"] == flow.TOP
     assert owner["_103_"] == owner["_104_"] == owner["_105_"] == flow.TOP
     assert owner["clkload0"] == flow.CLOCK_TREE
-    assert len(owner) == 14
+    assert owner["clkbuf_leaf_0_sequencer.gated"] == flow.CLOCK_TREE
+    assert owner["sequencer.state[1]$_DFF_P_"] == "sequencer"
+    assert owner["lock.count[0]$_DFF_P__1"] == "lock"
+    assert len(owner) == 18
 
 
 @pytest.mark.parametrize("text", [
