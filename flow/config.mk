@@ -47,10 +47,6 @@ export PLACE_DENSITY    = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Routing layers
-# Global routing left M6 and M7 below 0.2% of their tracks, so the routers work on M2 to M5.
-export MAX_ROUTING_LAYER = M5
-
 # Repair margins in ps
 # The flow repairs on estimated parasitics with both corners in one session, and the
 # extracted layout timed one corner at a time moves by a few ps, so hold is repaired to 20 ps.
