@@ -119,94 +119,176 @@ Each stage of the flow ends its log with the time of its process (GNU time). The
 Results
 -------
 
-The tables and the run time come from the extracted layout of one run, ``signoff sim signoff/rxpll.toml flow`` at commit b3b8795, on four OpenROAD threads on a shared 8-core machine. Slack is OpenSTA on the routed layout with the flow's RCX parasitics, one corner a session, with the 5% derate.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - Slow
-     - Fast
-     - Limit
-   * - Worst setup slack
-     - 136.16 ps
-     - 607.02 ps
-     - at least 0
-   * - Worst hold slack
-     - 47.60 ps
-     - 19.85 ps
-     - at least 0
-   * - Route violations
-     - 0
-     -
-     - 0
+Every figure below is from the extracted layout of a run of ``signoff sim signoff/rxpll.toml flow`` on three OpenROAD threads, on the 8-core machine shared with three other engineers' runs. Slack is OpenSTA on the routed layout with the flow's RCX parasitics, one corner a session, with the 5% derate. The runs follow the logic as it shrank, from the RTL of commit 6c8162a to the merge of the new datapath (branch ``track``) and the new sequencer (branch ``seq``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Size and power
-     - Value
-   * - Cells after synthesis (1,196 of them flops)
-     - 16,339 (2054 µm²)
-   * - Cells in the layout, without fill, decap and tap cells
-     - 17,543
-   * - Cell area in the layout
-     - 2142.7 µm²
-   * - Die
-     - 68.1 µm by 68.1 µm, 50% utilisation at the floorplan
-   * - Hold buffers inserted after the clock tree
-     - 381
-   * - Power at the typical corner, 250 MHz, tracking at 18.03125
-     - 3.18 mW (78% combinational, 12% clock, 10% flops)
+   * - Commit
+     - Logic and settings
+     - Cells
+     - Area
+     - Power
+     - Setup, slow / fast
+     - Hold, slow / fast
+     - Wall
+     - CPU
+   * - 8b07444
+     - RTL of 6c8162a, new TDC hold window, 50% utilisation, no padding
+     - 17,642
+     - 2150 µm²
+     - 3.18 mW
+     - 133.82 / 569.16 ps
+     - 49.93 / 20.81 ps
+     - 20.4 min
+     - 48.6 min
+   * - 2152920
+     - the same RTL, one site of padding at 40%
+     - 17,725
+     - 2158 µm²
+     - 3.21 mW
+     - 145.71 / 561.82 ps
+     - 49.57 / 21.08 ps
+     - 17.1 min
+     - 38.9 min
+   * - 11015be
+     - with the new datapath
+     - 15,049
+     - 1853 µm²
+     - 2.20 mW
+     - 157.61 / 555.30 ps
+     - 52.48 / 21.74 ps
+     - 16.3 min
+     - 38.8 min
+   * - c0db17b
+     - with the new datapath and sequencer, clock gates in the layout
+     - 11,615
+     - 1419 µm²
+     - 1.95 mW
+     - 142.59 / 556.49 ps
+     - 51.41 / 21.64 ps
+     - 15.6 min
+     - 37.4 min
+   * - 9c87e65
+     - the same RTL and settings, with the bench's module grouping mended
+     - 11,615
+     - 1419 µm²
+     - 1.95 mW
+     - 142.59 / 556.49 ps
+     - 51.41 / 21.64 ps
+     - 15.7 min
+     - 37.9 min
 
-The worst setup path runs from the synchronised STOP count (``stop_crossing.second_sample``) through the cycle difference and the error into the loop filter's products and sum, and ends on ``filter.fine``. The worst hold path is the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, which repair held at its 20 ps margin. The power is 6% above the 3 mW that the architecture's power budget gives the logic.
+Every run ended detailed routing with no violation. CPU is the bench's own figure, which counts the flow's processes and the measurement.
+
+The runs of commits c0db17b and 9c87e65 are of the present logic, and the second gave every figure of the first again, with the same violation count after each routing pass. Its worst setup path runs from the TDC decoder's thermometer register through the error into the loop filter's sum and ends on ``filter.fine``. The worst hold path is the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, which repair held at its 20 ps margin at the fast corner. Repair inserted 741 hold buffers after the clock tree, against 480 at commit 8b07444, because the gated trees add skew and the TDC window is shorter.
+
+Its two clock gates (``registers`` and ``control.arithmetic``) clock 608 of the 914 flops, and STA clocks all 608 through them. The clock tree synthesis builds one tree from CKL to the gates and the ungated flops and one behind each gate, and then balances the latency of CKL with three delay buffers.
+
+.. list-table:: Cells and power by module instance, commit 9c87e65 (typical library, 250 MHz, tracking at 18.03125)
+   :header-rows: 1
+
+   * - Instance
+     - Cells
+     - Power
+   * - ``control`` (sequencer)
+     - 4,455
+     - 0.028 mW
+   * - ``filter``
+     - 2,612
+     - 0.548 mW
+   * - shared between modules
+     - 1,193
+     - 0.067 mW
+   * - ``dtc``
+     - 803
+     - 1.036 mW
+   * - ``registers``
+     - 803
+     - 0.002 mW
+   * - ``calibration``
+     - 542
+     - 0.076 mW
+   * - ``decoder``
+     - 474
+     - 0.029 mW
+   * - ``detector``
+     - 245
+     - 0.013 mW
+   * - top level (reset synchroniser, output ports)
+     - 241
+     - 0.004 mW
+   * - clock tree
+     - 141
+     - 0.136 mW
+   * - ``accumulator``
+     - 65
+     - 0.007 mW
+   * - ``stop_crossing``
+     - 41
+     - 0.009 mW
+
+The cells include one tie cell for each flop. Every register has an asynchronous reset, the kit's only such flop is ``DFFASRHQNx1``, and its unused set or reset pin is tied high, so 914 of the 11,615 cells are ``TIEHIx1``. The DTC code's product, which changes every cycle, draws more than half of the power, and the gated sequencer and register file draw almost none in tracking.
+
+Against the size and power budget of the logic (about 8,000 cells and 1.5 mW), the present logic is at 11,615 cells and 1.95 mW.
 
 Routing
 ~~~~~~~
 
-In the run above the detailed router's first pass ended on 3,249 violations, the next passes on 172, 132 and 4, and the fifth on 0. Thousands after the first pass are what this router gives on ASAP7, and they say nothing bad about the floorplan. The stock gcd design, taken to detailed routing in the installed flow (``make DESIGN_CONFIG=designs/asap7/gcd/config.mk route``), ends its first pass on 63 violations for 430 instances. To see where ours sit, we ran the first pass alone on the globally routed block of an earlier run, with this RTL but the former 40-bit remainder and only the platform's cells kept out. It ended on 4,096 violations for about 18,600 instances, and we mapped each violation to the instances under it. Most are end-of-line keep-outs and rechecks on M2 at cell pins, at 1.2 an instance for AO221x1, 0.6 to 1.0 for AO32x1, AO222x2, OA222x2, OA33x2 and OR5x1, 0.37 for OA211x2 and 0.36 for the flop with asynchronous set and reset (DFFASRHQNx1, whose SETN and RESETN are drawn on M2 inside the cell), against about 0.05 for two-input gates, inverters and buffers. About 1% involve a tie net. In two full runs of that RTL, keeping the worst of these cells out brought the first two passes from 4,096 and 399 violations to 3,507 and 251.
+In the run of commit c0db17b the detailed router's first pass ended on 2,098 violations, the next passes on 165, 97, 2 and 2, and the sixth on 0. Thousands after the first pass are what this router gives on ASAP7. The stock gcd design, taken to detailed routing in the installed flow (``make DESIGN_CONFIG=designs/asap7/gcd/config.mk route``), ends its first pass on 63 violations for 430 instances. An earlier study of the first pass (failure note on the route time) found most violations at cell pins on M2, at 1.2 an instance for AO221x1, 0.6 to 1.0 for AO32x1, AO222x2, OA222x2, OA33x2 and OR5x1, 0.37 for OA211x2 and 0.36 for ``DFFASRHQNx1``, whose SETN and RESETN are drawn on M2 inside the cell, against about 0.05 for two-input gates, inverters and buffers. The many-input cells are kept out since.
 
-The time goes into the first three passes. The first routes every worker region of the block. The second and third reroute every net of each region that holds a violation, and after the first pass that is nearly every region. A full pass costs about 45 ms of CPU for each instance, so the routing time follows the instance count. The history is in the failure notes on the route time and on the sequencer's products.
+The first two passes each reroute the whole block, and the third every region with a violation. Their cost has not followed the cell count. From commit 8b07444 to c0db17b the cells fell by 34%, while the first pass went from 12.2 to 9.7 minutes of CPU and the second from 14.0 to 11.0, close to the 24% fall in flops (1,196 to 914). Each flop is ``DFFASRHQNx1``, which had 0.36 violations an instance in the earlier study, with a tie cell beside it. The routing time should therefore fall with the number of flops with asynchronous reset more than with the number of gates.
 
 Run time
 ~~~~~~~~
 
-The run above took 16.96 minutes of wall time and 50 minutes of CPU time.
-
-.. list-table::
+.. list-table:: CPU minutes by stage, from the time line of each stage's log
    :header-rows: 1
 
    * - Stage
-     - Wall time
+     - 8b07444
+     - c0db17b
    * - Synthesis
-     - 1.0 min
+     - 0.9
+     - 0.6
    * - Floorplan, placement and clock tree
-     - 1.9 min
+     - 2.3
+     - 2.3
    * - Global routing, with its pin access
-     - 1.4 min
+     - 3.8
+     - 1.1
    * - Detailed routing, with its own pin access
-     - 11.5 min
+     - 40.1
+     - 32.1
    * - Fill, GDS and final report
-     - 0.5 min
-   * - Measurement of the three corners and the activity run
-     - 0.6 min
+     - 0.7
+     - 0.4
+   * - Flow
+     - 47.7
+     - 36.6
+   * - Bench, with the measurement and the activity run
+     - 48.6
+     - 37.4
 
-Detailed routing is most of it. The bench's limit in ``signoff/rxpll.toml`` is 50 minutes, because in CI the flow shares the machine with every other bench.
+The bench counts every process it waited for, and in each run its figure was above the sum of the stage logs, which the bench checks. Detailed routing is 86% of it. Padding each cell by one site made pin access cheap: on the same RTL, global routing went from 3.8 to 1.1 minutes and the detailed router's pin access from 2.9 minutes to 13 s, while the passes stayed as they were. Routing on M2 to M5 alone (commit 7ffae76), since global routing had left M6 and M7 below 0.2% of their tracks, made the first pass worse on the present logic, with 2,480 violations and 10.4 CPU-minutes against 2,098 and 9.7. We stopped that run and went back to the platform's layers. Fill, GDS and the final report take under a minute together, so cutting them would not change the figure. The first two routing passes use their three threads fully (2.9 CPU-minutes a minute), so fewer threads would lengthen the run without cutting its CPU.
+
+CI runs the flow twice, once for the rows and once for the planted fault, so the present logic costs about 75 CPU-minutes of CI's 300 against about 30 aimed at. The 15 CPU-minutes a run are not reached. They need a smaller routing job, which on the evidence above means fewer flops with asynchronous reset (a register with a synchronous or no reset maps to ``DFFHQNx1`` with no tie cell) as well as fewer cells.
+
+The bench's limit in ``signoff/rxpll.toml`` is 50 minutes of wall time, because in CI the flow shares the machine with every other bench.
 
 Layout
 ------
 
 .. figure:: flow_layout.png
 
-   Routed ``rxpll_logic``, M2 to M7 (M2 blue, M3 green, M4 orange, M5 purple, M6 yellow, M7 cyan). Drawn by ``tools/plot_layout.py`` (``make layout-plot``) from the routed layout of the run above (``build/flow/results/asap7/rxpll_logic/base/6_final.gds``).
+   Routed ``rxpll_logic`` of the run of commit 9c87e65, M2 to M7 (M2 blue, M3 green, M4 orange, M5 purple, M6 yellow, M7 cyan). The wide M5 and M6 lines are the power grid. Drawn by ``tools/plot_layout.py`` (``make layout-plot``) from ``build/flow/results/asap7/rxpll_logic/base/6_final.gds`` of that run.
 
 Planted fault
 -------------
 
-``faults/flow-hold-repair-off.patch`` sets ``HOLD_SLACK_MARGIN`` to −1000 ps in ``flow/config.mk``, a margin that a designer might use to keep hold repair out of the way while closing setup and then forget. Repair after the clock tree and after global routing then fixes only hold misses worse than −1 ns, and both report that they found none. It must fail the row ``hold_slack``. It is not yet in the configuration's faults, because CI reruns a fault's bench after the spec check, and a second 17-minute flow there would take CI past its hour.
+``faults/flow-hold-repair-off.patch`` sets ``HOLD_SLACK_MARGIN`` to −1000 ps in ``flow/config.mk``, a margin that a designer might use to keep hold repair out of the way while closing setup and then forget. Repair after the clock tree and after global routing then acts only on hold misses worse than −1 ns, and in the run below both reported that they found none. It must fail the row ``hold_slack``.
 
-We applied the patch to a copy of commit b3b8795 under ``/tmp`` and ran ``signoff sim signoff/rxpll.toml flow`` there. From the extracted layout of that run:
+We applied the patch to a copy of commit 62a3c62 (the logic of 11015be, with the padded placement) under ``/tmp`` and ran ``signoff sim signoff/rxpll.toml flow`` there. From the extracted layout of that run:
 
 .. list-table::
    :header-rows: 1
@@ -215,10 +297,10 @@ We applied the patch to a copy of commit b3b8795 under ``/tmp`` and ran ``signof
      - Slow
      - Fast
    * - Worst hold slack
-     - −137.87 ps
-     - −88.32 ps
+     - −136.35 ps
+     - −86.67 ps
    * - Worst setup slack
-     - 135.76 ps
-     - 607.82 ps
+     - 161.50 ps
+     - 608.84 ps
 
-The row ``hold_slack`` missed at −137.87 ps, and the setup and route rows still passed (0 violations, 17,162 cells without the hold buffers). The run took 18.4 minutes of wall time and 56 minutes of CPU time, on the same shared machine as the run above.
+The row ``hold_slack`` missed at −136.35 ps, and the setup and route rows still passed (0 violations, 14,502 cells without the 547 hold buffers of the clean run). The worst hold paths run from the APB inputs (``pwdata``) into the register file, whose clock arrives through the clock tree after the requester's launch. The run took 15.3 minutes of wall time and 34.7 minutes of CPU.
