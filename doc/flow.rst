@@ -112,14 +112,14 @@ The logic gates the clocks of some registers with ``ICGx1_ASAP7_75t_R``. The clo
 
 Power is reported with the typical library at 250 MHz. We annotate every flop output and input port with the switching that Icarus records in the RTL testbench ``rxpll_logic_tb``, over the first 1000 cycles of tracking after its cold start at 18.03125 with the LMS on (``benches/flow/activity_dump.sv``). OpenSTA propagates that activity through the gates. A flop whose bit is missing from the dump, such as a word of an unpacked array, takes the mean of its variable's dumped bits. Note that the testbench's TDC model leaves Q unchanged between conversions, while the real TDC clears and sets its latches every cycle, so the Q ports switch more in the chip than here. They only reach the 33 sampling flops.
 
-The routed netlist is flat. Flops and instantiated cells keep their instance path in their name (``filter.fine[2]$_DFF_P_``), but the gates that ABC and repair made are numbered. The bench gives each numbered gate to the module whose flops it feeds, to the clock tree when it feeds a clock pin, to the top when it feeds only output ports, and counts it as shared when it feeds the flops of more than one module. It sums ``report_power -instances`` over those groups and prints one line for each module instance, with its cells and power. The instances' power must add up to the total within 1%. The grouping follows fan-out, so a gate of a product that feeds two modules' registers is shared and not split.
+The routed netlist is flat. Flops and clock gates keep their instance path in their name (``filter.fine[2]$_DFF_P_``), while ABC numbers its gates and the flow names its buffers after the nets they drive. The bench therefore gives every other cell to the module whose flops it feeds, to the clock tree when it feeds a clock pin, to the top when it feeds only output ports, and counts it as shared when it feeds the flops of more than one module. It sums ``report_power -instances`` over those groups and prints one line for each module instance, with its cells and power. The instances' power must add up to the total within 1%. The grouping follows fan-out, so a gate of a product that feeds two modules' registers is shared and not split.
 
 Each stage of the flow ends its log with the time of its process (GNU time). The bench prints those lines and their sum of CPU as ``flow_cpu_minutes``. Its own CPU figure, printed by ``spice.cpu_report``, counts itself and every child process it waited for, and the bench fails if that figure is smaller than the stages' sum, since the figure would then miss the flow.
 
 Results
 -------
 
-Every figure below is from the extracted layout of a run of ``signoff sim signoff/rxpll.toml flow`` on three OpenROAD threads, on the 8-core machine shared with three other engineers' runs. Slack is OpenSTA on the routed layout with the flow's RCX parasitics, one corner a session, with the 5% derate. The runs follow the logic as it shrank, from the RTL of commit 6c8162a to the merge of the new datapath (branch ``track``) and the new sequencer (branch ``seq``).
+Every figure below is from the extracted layout of a run of ``signoff sim signoff/rxpll.toml flow`` on three OpenROAD threads, on an 8-core machine shared with other runs. Slack is OpenSTA on the routed layout with the flow's RCX parasitics, one corner a session, with the 5% derate. The runs follow the logic as it shrank, from the RTL of commit 6c8162a to the merge of the new datapath (branch ``track``) and the new sequencer (branch ``seq``).
 
 .. list-table::
    :header-rows: 1
@@ -181,9 +181,9 @@ Every figure below is from the extracted layout of a run of ``signoff sim signof
 
 Every run ended detailed routing with no violation. CPU is the bench's own figure, which counts the flow's processes and the measurement.
 
-The runs of commits c0db17b and 9c87e65 are of the present logic, and the second gave every figure of the first again, with the same violation count after each routing pass. Its worst setup path runs from the TDC decoder's thermometer register through the error into the loop filter's sum and ends on ``filter.fine``. The worst hold path is the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, which repair held at its 20 ps margin at the fast corner. Repair inserted 741 hold buffers after the clock tree, against 480 at commit 8b07444, because the gated trees add skew and the TDC window is shorter.
+The runs of commits c0db17b and 9c87e65 are of the present logic, and the second gave every figure of the first again, with the same violation count after each routing pass. The worst setup path runs from the TDC decoder's thermometer register through the error into the loop filter's sum and ends on ``filter.fine``. The worst hold path is the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, which repair held at its 20 ps margin at the fast corner. Repair inserted 741 hold buffers after the clock tree, against 480 on the old RTL at commit 8b07444. We have not separated how many of them the gated trees and the shorter TDC window each need.
 
-Its two clock gates (``registers`` and ``control.arithmetic``) clock 608 of the 914 flops, and STA clocks all 608 through them. The clock tree synthesis builds one tree from CKL to the gates and the ungated flops and one behind each gate, and then balances the latency of CKL with three delay buffers.
+The two clock gates (``registers`` and ``control.arithmetic``) clock 608 of the 914 flops, and STA clocks all 608 through them. The clock tree synthesis builds one tree from CKL to the gates and the ungated flops and one behind each gate, and then balances the latency of CKL with three delay buffers.
 
 .. list-table:: Cells and power by module instance, commit 9c87e65 (typical library, 250 MHz, tracking at 18.03125)
    :header-rows: 1
@@ -237,7 +237,7 @@ Routing
 
 In the run of commit c0db17b the detailed router's first pass ended on 2,098 violations, the next passes on 165, 97, 2 and 2, and the sixth on 0. Thousands after the first pass are what this router gives on ASAP7. The stock gcd design, taken to detailed routing in the installed flow (``make DESIGN_CONFIG=designs/asap7/gcd/config.mk route``), ends its first pass on 63 violations for 430 instances. An earlier study of the first pass (failure note on the route time) found most violations at cell pins on M2, at 1.2 an instance for AO221x1, 0.6 to 1.0 for AO32x1, AO222x2, OA222x2, OA33x2 and OR5x1, 0.37 for OA211x2 and 0.36 for ``DFFASRHQNx1``, whose SETN and RESETN are drawn on M2 inside the cell, against about 0.05 for two-input gates, inverters and buffers. The many-input cells are kept out since.
 
-The first two passes each reroute the whole block, and the third every region with a violation. Their cost has not followed the cell count. From commit 8b07444 to c0db17b the cells fell by 34%, while the first pass went from 12.2 to 9.7 minutes of CPU and the second from 14.0 to 11.0, close to the 24% fall in flops (1,196 to 914). Each flop is ``DFFASRHQNx1``, which had 0.36 violations an instance in the earlier study, with a tie cell beside it. The routing time should therefore fall with the number of flops with asynchronous reset more than with the number of gates.
+The first two passes each reroute the whole block, and the third every region with a violation. Their cost has not followed the cell count. From commit 8b07444 to c0db17b the cells fell by 34%, while the first pass went from 12.2 to 9.7 minutes of CPU and the second from 14.0 to 11.0, close to the 24% fall in flops (1,196 to 914). Each flop is ``DFFASRHQNx1``, which had 0.36 violations an instance in the earlier study, with a tie cell beside it. We therefore expect the routing time to follow the number of flops with asynchronous reset more than the number of gates, though no run has yet changed one without the other.
 
 Run time
 ~~~~~~~~
