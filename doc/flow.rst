@@ -272,7 +272,7 @@ Run time
 
 The bench counts every process it waited for, and in each run its figure was above the sum of the stage logs, which the bench checks. Detailed routing is 86% of it. Padding each cell by one site made pin access cheap: on the same RTL, global routing went from 3.8 to 1.1 minutes and the detailed router's pin access from 2.9 minutes to 13 s, while the passes stayed as they were. Routing on M2 to M5 alone (commit 7ffae76), since global routing had left M6 and M7 below 0.2% of their tracks, made the first pass worse on the present logic, with 2,480 violations and 10.4 CPU-minutes against 2,098 and 9.7. We stopped that run and went back to the platform's layers. Fill, GDS and the final report take under a minute together, so cutting them would not change the figure. The first two routing passes use their three threads fully (2.9 CPU-minutes a minute), so fewer threads would lengthen the run without cutting its CPU.
 
-CI runs the flow twice, once for the rows and once for the planted fault, so the present logic costs about 75 CPU-minutes of CI's 300 against about 30 aimed at. The 15 CPU-minutes a run are not reached. They need a smaller routing job, which on the evidence above means fewer flops with asynchronous reset (a register with a synchronous or no reset maps to ``DFFHQNx1`` with no tie cell) as well as fewer cells.
+CI runs the flow twice, once for the rows and once for the planted fault, so the present logic costs about 68 CPU-minutes of CI's 300 (37.9 for the rows and 30.5 for the fault's rerun, which inserts no hold buffers) against about 30 aimed at. The 15 CPU-minutes a run are not reached. They need a smaller routing job, which on the evidence above means fewer flops with asynchronous reset (a register with a synchronous or no reset maps to ``DFFHQNx1`` with no tie cell) as well as fewer cells.
 
 The bench's limit in ``signoff/rxpll.toml`` is 50 minutes of wall time, because in CI the flow shares the machine with every other bench.
 
@@ -286,9 +286,9 @@ Layout
 Planted fault
 -------------
 
-``faults/flow-hold-repair-off.patch`` sets ``HOLD_SLACK_MARGIN`` to −1000 ps in ``flow/config.mk``, a margin that a designer might use to keep hold repair out of the way while closing setup and then forget. Repair after the clock tree and after global routing then acts only on hold misses worse than −1 ns, and in the run below both reported that they found none. It must fail the row ``hold_slack``.
+``faults/flow-hold-repair-off.patch`` sets ``HOLD_SLACK_MARGIN`` to −1000 ps in ``flow/config.mk``, a margin that a designer might use to keep hold repair out of the way while closing setup and then forget. Repair after the clock tree and after global routing then acts only on hold misses worse than −1 ns. It must fail the row ``hold_slack``.
 
-We applied the patch to a copy of commit 62a3c62 (the logic of 11015be, with the padded placement) under ``/tmp`` and ran ``signoff sim signoff/rxpll.toml flow`` there. From the extracted layout of that run:
+We applied the patch to a copy of commit 9c87e65, the present logic, under ``/tmp`` and ran ``signoff sim signoff/rxpll.toml flow`` there. Both repairs reported that they found no hold violation. From the extracted layout of that run:
 
 .. list-table::
    :header-rows: 1
@@ -297,10 +297,10 @@ We applied the patch to a copy of commit 62a3c62 (the logic of 11015be, with the
      - Slow
      - Fast
    * - Worst hold slack
-     - −136.35 ps
-     - −86.67 ps
+     - −207.03 ps
+     - −122.89 ps
    * - Worst setup slack
-     - 161.50 ps
-     - 608.84 ps
+     - 143.77 ps
+     - 636.30 ps
 
-The row ``hold_slack`` missed at −136.35 ps, and the setup and route rows still passed (0 violations, 14,502 cells without the 547 hold buffers of the clean run). The worst hold paths run from the APB inputs (``pwdata``) into the register file, whose clock arrives through the clock tree after the requester's launch. The run took 15.3 minutes of wall time and 34.7 minutes of CPU.
+The row ``hold_slack`` missed at −207.03 ps, and the setup and route rows still passed (0 violations, 10,874 cells, which is the clean run less its 741 hold buffers). The worst hold paths run from the APB inputs (``pwdata``) into the register file, whose gated clock arrives through the clock gate and its tree after the requester's launch. The run took 12.6 minutes of wall time and 30.5 minutes of CPU. An earlier run of the patch on a copy of commit 62a3c62 (the logic of 11015be) missed at −136.35 ps at the slow corner and −86.67 ps at the fast one, with the same paths.
