@@ -29,7 +29,7 @@ Everything not listed here is the platform's default.
      - Reason
    * - ``SYNTH_HDL_FRONTEND``
      - ``slang``
-     - SystemVerilog through yosys' built-in ``read_slang``
+     - SystemVerilog through yosys' built-in ``read_slang``. The flow's synthesis script passes ``-D SYNTHESIS`` to it, so the RTL's ``ifdef SYNTHESIS`` branches (the kit's clock-gating cell) reach the layout without a define of our own.
    * - ``CORNER``
      - ``WC``
      - Synthesis maps to the slow library. The platform's default is the fast one.
@@ -43,11 +43,14 @@ Everything not listed here is the platform's default.
      - empty
      - Adders go to ABC instead of ``FAx1`` and ``HAxp5`` cells, which repair cannot size
    * - ``DONT_USE_CELLS``
-     - the platform's list, and AO221, AO222, AO32, AOI221, OA211, OA22, OA222, OA33, OR5 and AND5
-     - These cells leave 0.3 to 1.2 violations an instance after the router's first pass (see below). The platform sets the variable after the design's file, so ours is an ``override`` that repeats the platform's patterns.
+     - the platform's list less ``ICG*``, and AO221, AO222, AO32, AOI221, OA211, OA22, OA222, OA33, OR5 and AND5
+     - The many-input cells leave 0.3 to 1.2 violations an instance after the router's first pass (see below). The platform keeps its clock-gating cells out, and the logic instantiates ``ICGx1_ASAP7_75t_R``, so ``ICG*`` comes off the list while ``SDF*`` stays. The platform sets the variable after the design's file, so ours is an ``override``.
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 50%, 0.65
-     - As in the stock ASAP7 designs. Hold repair adds about 1% of cell area.
+     - 40%, 0.65
+     - Leaves room for the padding below
+   * - ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``, ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
+     - 1, 1
+     - One site beside each cell. On the same logic it cut global routing and the detailed router's pin access from 6.7 to 1.4 minutes of CPU (see Run time).
    * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
      - 20 ps, 0
      - The flow repairs on estimated parasitics, so hold is repaired with a margin
@@ -55,8 +58,8 @@ Everything not listed here is the platform's default.
      - 1, empty, empty
      - The bench measures the layout itself, so the flow's own metrics and IR drop analysis are skipped
    * - ``NUM_CORES``
-     - 4
-     - OpenROAD runs on four threads
+     - 3
+     - OpenROAD runs on three threads (``THREADS`` in ``rxpll/benches/flow.py``)
 
 Constraints
 -----------
@@ -73,8 +76,8 @@ CKL runs at 250 MHz (4 ns), and every other time is taken from the bench or docu
      - Source
    * - ``q``, ``sq``
      - 3450 ps in
-     - 300 ps in
-     - START rises at most 1.25 ns after REF, STOP is within 16 TDC steps of it in lock (63 ps at ss), and the slowest latch decides 138 ps later (tdc bench at ss), so the sample is ready 1.45 ns after REF, 3.45 ns after the CKL edge before it. The TDC is cleared 334 ps after REF falls and CKL rises 18 ps after REF falls (tdc bench at ff), so the latches hold for 300 ps after CKL.
+     - 150 ps in
+     - START rises at most 1.25 ns after REF, STOP is within 16 TDC steps of it in lock (63 ps at ss), and the slowest latch decides 138 ps later (tdc bench at ss), so the sample is ready 1.45 ns after REF, 3.45 ns after the CKL edge before it. For hold we take the earliest clear of the crossing runs, 184 ps after REF falls at ff, 125 °C and 0.665 V. The crossing table does not give CKL's delay after REF's fall there. The refbuf failure note puts the clear 0.16 ns after CKL at that point (about 24 ps of CKL delay, against 18 ps at ff), and we allow 34 ps, which leaves 150 ps.
    * - ``dtc_code``, ``p``, ``band``, ``fine``, ``bypass``, ``enb``
      - 3000 ps out
      - 0 out
@@ -105,99 +108,187 @@ After the flow, ``flow/measure.tcl`` times the final layout (``6_final.odb`` wit
 
 The script sets the 5% derate itself after reading the SDC, so the judged slack keeps it whatever the SDC says. The bench fails when ``check_setup`` reports anything (an unconstrained endpoint, a missing input or output delay, an unclocked register, a loop), or when a driver other than the clock tree's dummy loads has no extracted parasitics. Route violations are the last count of the detailed router's log, which must equal the number of entries in its DRC report. The cell count and area leave out fill, decap and tap cells.
 
+The logic gates the clocks of some registers with ``ICGx1_ASAP7_75t_R``. The clock tree is built through the gate, and STA carries CKL through it, since the Liberty cell is a clock-gating cell with a CLK to GCLK arc and its own setup and hold checks on ENA. The script walks each gate's GCLK net through the clock tree's buffers and inverters to the flops it reaches, and counts how many of them STA sees clocked by CKL. The bench fails if any gated flop has no clock, or if there are gates and no flop behind them. ``check_setup`` would also report an unclocked register.
+
 Power is reported with the typical library at 250 MHz. We annotate every flop output and input port with the switching that Icarus records in the RTL testbench ``rxpll_logic_tb``, over the first 1000 cycles of tracking after its cold start at 18.03125 with the LMS on (``benches/flow/activity_dump.sv``). OpenSTA propagates that activity through the gates. A flop whose bit is missing from the dump, such as a word of an unpacked array, takes the mean of its variable's dumped bits. Note that the testbench's TDC model leaves Q unchanged between conversions, while the real TDC clears and sets its latches every cycle, so the Q ports switch more in the chip than here. They only reach the 33 sampling flops.
+
+The routed netlist is flat. Flops and clock gates keep their instance path in their name (``filter.fine[2]$_DFF_P_``), while ABC numbers its gates and the flow names its buffers after the nets they drive. The bench therefore gives every other cell to the module whose flops it feeds, to the clock tree when it feeds a clock pin, to the top when it feeds only output ports, and counts it as shared when it feeds the flops of more than one module. It sums ``report_power -instances`` over those groups and prints one line for each module instance, with its cells and power. The instances' power must add up to the total within 1%. The grouping follows fan-out, so a gate of a product that feeds two modules' registers is shared and not split.
+
+Each stage of the flow ends its log with the time of its process (GNU time). The bench prints those lines and their sum of CPU as ``flow_cpu_minutes``. Its own CPU figure, printed by ``spice.cpu_report``, counts itself and every child process it waited for, and the bench fails if that figure is smaller than the stages' sum, since the figure would then miss the flow.
 
 Results
 -------
 
-The tables and the run time come from the extracted layout of one run, ``signoff sim signoff/rxpll.toml flow`` at commit b3b8795, on four OpenROAD threads on a shared 8-core machine. Slack is OpenSTA on the routed layout with the flow's RCX parasitics, one corner a session, with the 5% derate.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - Slow
-     - Fast
-     - Limit
-   * - Worst setup slack
-     - 136.16 ps
-     - 607.02 ps
-     - at least 0
-   * - Worst hold slack
-     - 47.60 ps
-     - 19.85 ps
-     - at least 0
-   * - Route violations
-     - 0
-     -
-     - 0
+Every figure below is from the extracted layout of a run of ``signoff sim signoff/rxpll.toml flow`` on three OpenROAD threads, on an 8-core machine shared with other runs. Slack is OpenSTA on the routed layout with the flow's RCX parasitics, one corner a session, with the 5% derate. The runs follow the logic as it shrank, from the RTL of commit 6c8162a to the merge of the new datapath (branch ``track``) and the new sequencer (branch ``seq``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Size and power
-     - Value
-   * - Cells after synthesis (1,196 of them flops)
-     - 16,339 (2054 µm²)
-   * - Cells in the layout, without fill, decap and tap cells
-     - 17,543
-   * - Cell area in the layout
-     - 2142.7 µm²
-   * - Die
-     - 68.1 µm by 68.1 µm, 50% utilisation at the floorplan
-   * - Hold buffers inserted after the clock tree
-     - 381
-   * - Power at the typical corner, 250 MHz, tracking at 18.03125
-     - 3.18 mW (78% combinational, 12% clock, 10% flops)
+   * - Commit
+     - Logic and settings
+     - Cells
+     - Area
+     - Power
+     - Setup, slow / fast
+     - Hold, slow / fast
+     - Wall
+     - CPU
+   * - 8b07444
+     - RTL of 6c8162a, new TDC hold window, 50% utilisation, no padding
+     - 17,642
+     - 2150 µm²
+     - 3.18 mW
+     - 133.82 / 569.16 ps
+     - 49.93 / 20.81 ps
+     - 20.4 min
+     - 48.6 min
+   * - 2152920
+     - the same RTL, one site of padding at 40%
+     - 17,725
+     - 2158 µm²
+     - 3.21 mW
+     - 145.71 / 561.82 ps
+     - 49.57 / 21.08 ps
+     - 17.1 min
+     - 38.9 min
+   * - 11015be
+     - with the new datapath
+     - 15,049
+     - 1853 µm²
+     - 2.20 mW
+     - 157.61 / 555.30 ps
+     - 52.48 / 21.74 ps
+     - 16.3 min
+     - 38.8 min
+   * - c0db17b
+     - with the new datapath and sequencer, clock gates in the layout
+     - 11,615
+     - 1419 µm²
+     - 1.95 mW
+     - 142.59 / 556.49 ps
+     - 51.41 / 21.64 ps
+     - 15.6 min
+     - 37.4 min
+   * - 9c87e65
+     - the same RTL and settings, with the bench's module grouping mended
+     - 11,615
+     - 1419 µm²
+     - 1.95 mW
+     - 142.59 / 556.49 ps
+     - 51.41 / 21.64 ps
+     - 15.7 min
+     - 37.9 min
 
-The worst setup path runs from the synchronised STOP count (``stop_crossing.second_sample``) through the cycle difference and the error into the loop filter's products and sum, and ends on ``filter.fine``. The worst hold path is the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, which repair held at its 20 ps margin. The power is 6% above the 3 mW that the architecture's power budget gives the logic.
+Every run ended detailed routing with no violation. CPU is the bench's own figure, which counts the flow's processes and the measurement.
+
+The runs of commits c0db17b and 9c87e65 are of the present logic, and the second gave every figure of the first again, with the same violation count after each routing pass. The worst setup path runs from the TDC decoder's thermometer register through the error into the loop filter's sum and ends on ``filter.fine``. The worst hold path is the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, which repair held at its 20 ps margin at the fast corner. Repair inserted 741 hold buffers after the clock tree, against 480 on the old RTL at commit 8b07444. We have not separated how many of them the gated trees and the shorter TDC window each need.
+
+The two clock gates (``registers`` and ``control.arithmetic``) clock 608 of the 914 flops, and STA clocks all 608 through them. The clock tree synthesis builds one tree from CKL to the gates and the ungated flops and one behind each gate, and then balances the latency of CKL with three delay buffers.
+
+.. list-table:: Cells and power by module instance, commit 9c87e65 (typical library, 250 MHz, tracking at 18.03125)
+   :header-rows: 1
+
+   * - Instance
+     - Cells
+     - Power
+   * - ``control`` (sequencer)
+     - 4,455
+     - 0.028 mW
+   * - ``filter``
+     - 2,612
+     - 0.548 mW
+   * - shared between modules
+     - 1,193
+     - 0.067 mW
+   * - ``dtc``
+     - 803
+     - 1.036 mW
+   * - ``registers``
+     - 803
+     - 0.002 mW
+   * - ``calibration``
+     - 542
+     - 0.076 mW
+   * - ``decoder``
+     - 474
+     - 0.029 mW
+   * - ``detector``
+     - 245
+     - 0.013 mW
+   * - top level (reset synchroniser, output ports)
+     - 241
+     - 0.004 mW
+   * - clock tree
+     - 141
+     - 0.136 mW
+   * - ``accumulator``
+     - 65
+     - 0.007 mW
+   * - ``stop_crossing``
+     - 41
+     - 0.009 mW
+
+The cells include one tie cell for each flop. Every register has an asynchronous reset, the kit's only such flop is ``DFFASRHQNx1``, and its unused set or reset pin is tied high, so 914 of the 11,615 cells are ``TIEHIx1``. The DTC code's product, which changes every cycle, draws more than half of the power, and the gated sequencer and register file draw almost none in tracking.
+
+Against the size and power budget of the logic (about 8,000 cells and 1.5 mW), the present logic is at 11,615 cells and 1.95 mW.
 
 Routing
 ~~~~~~~
 
-In the run above the detailed router's first pass ended on 3,249 violations, the next passes on 172, 132 and 4, and the fifth on 0. Thousands after the first pass are what this router gives on ASAP7, and they say nothing bad about the floorplan. The stock gcd design, taken to detailed routing in the installed flow (``make DESIGN_CONFIG=designs/asap7/gcd/config.mk route``), ends its first pass on 63 violations for 430 instances. To see where ours sit, we ran the first pass alone on the globally routed block of an earlier run, with this RTL but the former 40-bit remainder and only the platform's cells kept out. It ended on 4,096 violations for about 18,600 instances, and we mapped each violation to the instances under it. Most are end-of-line keep-outs and rechecks on M2 at cell pins, at 1.2 an instance for AO221x1, 0.6 to 1.0 for AO32x1, AO222x2, OA222x2, OA33x2 and OR5x1, 0.37 for OA211x2 and 0.36 for the flop with asynchronous set and reset (DFFASRHQNx1, whose SETN and RESETN are drawn on M2 inside the cell), against about 0.05 for two-input gates, inverters and buffers. About 1% involve a tie net. In two full runs of that RTL, keeping the worst of these cells out brought the first two passes from 4,096 and 399 violations to 3,507 and 251.
+In the run of commit c0db17b the detailed router's first pass ended on 2,098 violations, the next passes on 165, 97, 2 and 2, and the sixth on 0. Thousands after the first pass are what this router gives on ASAP7. The stock gcd design, taken to detailed routing in the installed flow (``make DESIGN_CONFIG=designs/asap7/gcd/config.mk route``), ends its first pass on 63 violations for 430 instances. An earlier study of the first pass (failure note on the route time) found most violations at cell pins on M2, at 1.2 an instance for AO221x1, 0.6 to 1.0 for AO32x1, AO222x2, OA222x2, OA33x2 and OR5x1, 0.37 for OA211x2 and 0.36 for ``DFFASRHQNx1``, whose SETN and RESETN are drawn on M2 inside the cell, against about 0.05 for two-input gates, inverters and buffers. The many-input cells are kept out since.
 
-The time goes into the first three passes. The first routes every worker region of the block. The second and third reroute every net of each region that holds a violation, and after the first pass that is nearly every region. A full pass costs about 45 ms of CPU for each instance, so the routing time follows the instance count. The history is in the failure notes on the route time and on the sequencer's products.
+The first two passes each reroute the whole block, and the third every region with a violation. Their cost has not followed the cell count. From commit 8b07444 to c0db17b the cells fell by 34%, while the first pass went from 12.2 to 9.7 minutes of CPU and the second from 14.0 to 11.0, close to the 24% fall in flops (1,196 to 914). Each flop is ``DFFASRHQNx1``, which had 0.36 violations an instance in the earlier study, with a tie cell beside it. We therefore expect the routing time to follow the number of flops with asynchronous reset more than the number of gates, though no run has yet changed one without the other.
 
 Run time
 ~~~~~~~~
 
-The run above took 16.96 minutes of wall time and 50 minutes of CPU time.
-
-.. list-table::
+.. list-table:: CPU minutes by stage, from the time line of each stage's log
    :header-rows: 1
 
    * - Stage
-     - Wall time
+     - 8b07444
+     - c0db17b
    * - Synthesis
-     - 1.0 min
+     - 0.9
+     - 0.6
    * - Floorplan, placement and clock tree
-     - 1.9 min
+     - 2.3
+     - 2.3
    * - Global routing, with its pin access
-     - 1.4 min
+     - 3.8
+     - 1.1
    * - Detailed routing, with its own pin access
-     - 11.5 min
+     - 40.1
+     - 32.1
    * - Fill, GDS and final report
-     - 0.5 min
-   * - Measurement of the three corners and the activity run
-     - 0.6 min
+     - 0.7
+     - 0.4
+   * - Flow
+     - 47.7
+     - 36.6
+   * - Bench, with the measurement and the activity run
+     - 48.6
+     - 37.4
 
-Detailed routing is most of it. The bench's limit in ``signoff/rxpll.toml`` is 50 minutes, because in CI the flow shares the machine with every other bench.
+The bench counts every process it waited for, and in each run its figure was above the sum of the stage logs, which the bench checks. Detailed routing is 86% of it. Padding each cell by one site made pin access cheap: on the same RTL, global routing went from 3.8 to 1.1 minutes and the detailed router's pin access from 2.9 minutes to 13 s, while the passes stayed as they were. Routing on M2 to M5 alone (commit 7ffae76), since global routing had left M6 and M7 below 0.2% of their tracks, made the first pass worse on the present logic, with 2,480 violations and 10.4 CPU-minutes against 2,098 and 9.7. We stopped that run and went back to the platform's layers. Fill, GDS and the final report take under a minute together, so cutting them would not change the figure. The first two routing passes use their three threads fully (2.9 CPU-minutes a minute), so fewer threads would lengthen the run without cutting its CPU.
+
+CI runs the flow twice, once for the rows and once for the planted fault, so the present logic costs about 68 CPU-minutes of CI's 300 (37.9 for the rows and 30.5 for the fault's rerun, which inserts no hold buffers) against about 30 aimed at. The 15 CPU-minutes a run are not reached. They need a smaller routing job, which on the evidence above means fewer flops with asynchronous reset (a register with a synchronous or no reset maps to ``DFFHQNx1`` with no tie cell) as well as fewer cells.
+
+The bench's limit in ``signoff/rxpll.toml`` is 50 minutes of wall time, because in CI the flow shares the machine with every other bench.
 
 Layout
 ------
 
 .. figure:: flow_layout.png
 
-   Routed ``rxpll_logic``, M2 to M7 (M2 blue, M3 green, M4 orange, M5 purple, M6 yellow, M7 cyan). Drawn by ``tools/plot_layout.py`` (``make layout-plot``) from the routed layout of the run above (``build/flow/results/asap7/rxpll_logic/base/6_final.gds``).
+   Routed ``rxpll_logic`` of the run of commit 9c87e65, M2 to M7 (M2 blue, M3 green, M4 orange, M5 purple, M6 yellow, M7 cyan). The wide M5 and M6 lines are the power grid. Drawn by ``tools/plot_layout.py`` (``make layout-plot``) from ``build/flow/results/asap7/rxpll_logic/base/6_final.gds`` of that run.
 
 Planted fault
 -------------
 
-``faults/flow-hold-repair-off.patch`` sets ``HOLD_SLACK_MARGIN`` to −1000 ps in ``flow/config.mk``, a margin that a designer might use to keep hold repair out of the way while closing setup and then forget. Repair after the clock tree and after global routing then fixes only hold misses worse than −1 ns, and both report that they found none. It must fail the row ``hold_slack``. It is not yet in the configuration's faults, because CI reruns a fault's bench after the spec check, and a second 17-minute flow there would take CI past its hour.
+``faults/flow-hold-repair-off.patch`` sets ``HOLD_SLACK_MARGIN`` to −1000 ps in ``flow/config.mk``, a margin that a designer might use to keep hold repair out of the way while closing setup and then forget. Repair after the clock tree and after global routing then acts only on hold misses worse than −1 ns. It must fail the row ``hold_slack``.
 
-We applied the patch to a copy of commit b3b8795 under ``/tmp`` and ran ``signoff sim signoff/rxpll.toml flow`` there. From the extracted layout of that run:
+We applied the patch to a copy of commit 9c87e65, the present logic, under ``/tmp`` and ran ``signoff sim signoff/rxpll.toml flow`` there. Both repairs reported that they found no hold violation. From the extracted layout of that run:
 
 .. list-table::
    :header-rows: 1
@@ -206,10 +297,10 @@ We applied the patch to a copy of commit b3b8795 under ``/tmp`` and ran ``signof
      - Slow
      - Fast
    * - Worst hold slack
-     - −137.87 ps
-     - −88.32 ps
+     - −207.03 ps
+     - −122.89 ps
    * - Worst setup slack
-     - 135.76 ps
-     - 607.82 ps
+     - 143.77 ps
+     - 636.30 ps
 
-The row ``hold_slack`` missed at −137.87 ps, and the setup and route rows still passed (0 violations, 17,162 cells without the hold buffers). The run took 18.4 minutes of wall time and 56 minutes of CPU time, on the same shared machine as the run above.
+The row ``hold_slack`` missed at −207.03 ps, and the setup and route rows still passed (0 violations, 10,874 cells, which is the clean run less its 741 hold buffers). The worst hold paths run from the APB inputs (``pwdata``) into the register file, whose gated clock arrives through the clock gate and its tree after the requester's launch. The run took 12.6 minutes of wall time and 30.5 minutes of CPU. An earlier run of the patch on a copy of commit 62a3c62 (the logic of 11015be) missed at −136.35 ps at the slow corner and −86.67 ps at the fast one, with the same paths.
