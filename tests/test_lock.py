@@ -304,3 +304,22 @@ def test_edge_frequency_short_or_backward_train_fails():
         loop.edge_frequency(np.arange(20) * 1e-10, 3e-9)
     with pytest.raises(loop.spice.SimulationError):
         loop.edge_frequency(5e-9 - np.arange(20) * 1e-11, 3e-9)
+
+
+def test_transfer_codes_known_answer():
+    from rxpll.benches import loop
+
+    fitted, measured = loop.transfer_codes(409.0)
+    assert fitted == [0, 82, 164, 245, 327, 409]
+    assert measured == fitted + [491]
+    gain, step = 409.0, round(30e-12 * 4.8e9 * 409.0)
+    assert gain + step < measured[-1] < 2 * gain
+    assert loop.transfer_codes(900.0)[1][-1] == 1023
+
+
+def test_transfer_codes_bad_gain_fails():
+    from rxpll.benches import loop
+
+    for rough in (0.0, -409.0, float("nan"), float("inf")):
+        with pytest.raises(loop.spice.SimulationError):
+            loop.transfer_codes(rough)

@@ -30,6 +30,11 @@ LAST_CYCLES = 40
 BRIDGE_DELAY = 10e-12
 C_LOGIC = 0.5e-15
 SETTLE_MAX_STEP = 5e-12
+# A run whose STOP has been placed next to START ends this long after its last REF edge, since
+# START comes within 0.6 ns of REF at every code. The open-loop alignment, whose STOP can be half
+# a reference period from START, runs OPEN_TAIL past it.
+TAIL = 1e-9
+OPEN_TAIL = 2.5e-9
 # At 5 ps the ss transistor run stopped with a zero time step at a REF breakpoint (19 ns), and at 4 ps it ran.
 TRANSISTOR_MAX_STEP = 4e-12
 
@@ -118,7 +123,7 @@ def bridges(image, inputs, outputs, driven):
 
 def settle_deck(setup, image, cycles, data, max_step=None):
     max_step = max_step or SETTLE_MAX_STEP
-    stop_time = REF_DELAY + (cycles + 1) * REF_PERIOD
+    stop_time = REF_DELAY + cycles * REF_PERIOD + TAIL
     nets = ["REF", "REFOUT", "CKL", "RSTB", "START", "STOP"] + Q_PINS + CODE_PINS
     body = f"""
 .include "{BENCH_FILES / 'fixtures.sp'}"
@@ -451,10 +456,10 @@ def filter_start(setup, folder, plan, parameters):
     return bias
 
 
-def transistor_deck_run(setup, folder, name, parameters, ref_delay, cycles, plan):
+def transistor_deck_run(setup, folder, name, parameters, ref_delay, cycles, plan, tail=TAIL):
     image = compile_logic(folder, parameters, name)
     data = folder / f"{name}.txt"
-    stop_time = ref_delay + cycles * REF_PERIOD + 2.5e-9
+    stop_time = ref_delay + cycles * REF_PERIOD + tail
     start = initial_conditions(setup, plan["start"])
     spice.run(transistor_deck(setup, image, ref_delay, stop_time, data, start), folder, name)
     table = read_waves(data)
@@ -537,7 +542,8 @@ def transistor_alignment(setup, plan):
     folder = setup.folder / "transistor"
     plan["fine_word"] = plan["fine"] << blocks.FINE_FRACTION_BITS
     opened = dict(transistor_parameters(plan), ENABLE_CYCLE=10**6, LOGIC_LOG=folder / "logic_open.txt")
-    table, edges, errors, _ = transistor_deck_run(setup, folder, "align", opened, REF_DELAY, LEAD_CYCLES, plan)
+    table, edges, errors, _ = transistor_deck_run(setup, folder, "align", opened, REF_DELAY, LEAD_CYCLES, plan,
+                                                OPEN_TAIL)
     aligned = errors[LEAD_CYCLES - 1:LEAD_CYCLES + 1]
     if not np.all(np.isfinite(aligned)):
         raise spice.SimulationError("the open-loop transistor run lost STOP")
@@ -693,6 +699,23 @@ def write_phase_csv(path, reference, errors, logic, first_cycle):
                        f"{errors[cycle] * 1e12:.4f},{codes}\n")
 
 
+# The ends of the code range give the gain closely enough to choose the codes it is fitted on
+ROUGH_CODES = (0, 1023)
+
+
+def transfer_codes(rough):
+    """Codes for the DTC gain fit, and the codes measured with them, from a rough gain.
+
+    At FCW 19.2 the loop's codes are near gain * k / 5 (k = 0 to 5), so the gain is fitted on
+    those. The 30 ps phase step adds about 0.15 of the gain, so the code at k = 6 is measured
+    as well, and the model interpolates the stepped codes between measured ones.
+    """
+    if not (math.isfinite(rough) and rough > 0):
+        raise spice.SimulationError(f"a rough DTC gain of {rough} codes a period")
+    codes = [min(round(rough * k / 5), 1023) for k in range(7)]
+    return sorted(set(codes[:6])), sorted(set(codes))
+
+
 def characterise(setup, frequency, pool):
     """Every block figure that both runs need, and the transistor ring's presets, as futures.
 
@@ -700,13 +723,11 @@ def characterise(setup, frequency, pool):
     runs beside the slower DTC transfer.
     """
 
-    # At FCW 19.2 the codes are near gain * k / 5 (k = 0 to 5), so the gain is fitted again on those
     def transfer():
-        codes = [round(code) for code in np.linspace(0, 1023, 9)]
-        found = blocks.dtc_transfer(setup, setup.folder / "dtc", codes)
-        rough = (1 / frequency) / blocks.dtc_step(found, codes)
-        fitted = sorted({min(round(rough * k / 5), 1023) for k in range(6)})
-        found.update(blocks.dtc_transfer(setup, setup.folder / "dtc", fitted, "transfer_fit"))
+        found = blocks.dtc_transfer(setup, setup.folder / "dtc", list(ROUGH_CODES))
+        rough = (1 / frequency) / blocks.dtc_step(found, ROUGH_CODES)
+        fitted, measured = transfer_codes(rough)
+        found.update(blocks.dtc_transfer(setup, setup.folder / "dtc", measured, "transfer_fit"))
         return found, fitted
 
     def tdc_and_refbuf():
