@@ -38,7 +38,7 @@ fail() {
 }
 
 # Sources of each testbench, in compile order
-core="$rtl/frac_accum.sv $rtl/dtc_code.sv $rtl/dtc_cal.sv $rtl/stop_counter.sv $rtl/tdc_decode.sv"
+core="$rtl/clock_gate.sv $rtl/frac_accum.sv $rtl/dtc_code.sv $rtl/dtc_cal.sv $rtl/stop_counter.sv $rtl/tdc_decode.sv"
 core="$core $rtl/loop_filter.sv $rtl/lock_detect.sv $rtl/serial_divide.sv $rtl/serial_multiply.sv $rtl/regs.sv"
 core="$core $rtl/sequencer.sv"
 core="$core $rtl/rxpll_logic.sv"
@@ -52,8 +52,8 @@ declare -A sources=(
     [lock_detect_tb]="$rtl/lock_detect.sv"
     [serial_divide_tb]="$rtl/serial_divide.sv"
     [serial_multiply_tb]="$rtl/serial_multiply.sv"
-    [regs_tb]="$rtl/regs.sv"
-    [sequencer_tb]="$rtl/sequencer.sv $rtl/serial_divide.sv $rtl/serial_multiply.sv"
+    [regs_tb]="$rtl/regs.sv $rtl/clock_gate.sv"
+    [sequencer_tb]="$rtl/sequencer.sv $rtl/serial_divide.sv $rtl/serial_multiply.sv $rtl/clock_gate.sv"
     [rxpll_logic_tb]="$core"
     [rxpll_logic_reset_tb]="$core"
 )
