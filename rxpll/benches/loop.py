@@ -21,6 +21,8 @@ REF_DELAY = 1e-9
 # steps, and at ss ngspice stopped a rounding error short of a REF breakpoint with d_cosim in the deck.
 REF_EDGE = 21e-12
 FCW = 19.2
+# The decoder forces full scale at CKL edge 4, its first after STOP is seen, so a loop closed
+# from edge 4 took its first step from 16 where edge 5 gave 8 (tt). Edge 6 leaves one to spare.
 ENABLE_CYCLE = 6
 # Settling runs of 70, 80 and 110 cycles stayed within 5 ps from cycle 19 to 21 after the enable
 # on at every corner, so 64 cycles hold the 40-cycle window with 3 cycles to spare
