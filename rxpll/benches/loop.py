@@ -729,7 +729,10 @@ def characterise(setup, frequency, pool):
         found = blocks.dtc_transfer(setup, setup.folder / "dtc", list(ROUGH_CODES))
         rough = (1 / frequency) / blocks.dtc_step(found, ROUGH_CODES)
         fitted, measured = transfer_codes(rough)
-        found.update(blocks.dtc_transfer(setup, setup.folder / "dtc", measured, "transfer_fit"))
+        # The first deck measured code 0 after a lead cycle at code 0, as the second deck would,
+        # so no code is measured twice
+        found.update(blocks.dtc_transfer(setup, setup.folder / "dtc", [code for code in measured if code not in found],
+                                         "transfer_fit"))
         return found, fitted
 
     def tdc_and_refbuf():
