@@ -26,3 +26,15 @@ The block figures behind that run were made outside the bench at tt: the TDC thr
 ## Run time
 
 The TDC has 486 transistors, the DTC 137 and the refbuf 21. With the 5 ps maximum step that `doc/failures/loop-cosim-time-step.md` explains, the settling deck takes about 2000 Newton iterations a reference cycle at about 10 ms each, mostly in device evaluation. The locked run above took 4735 s of CPU for its open-loop pre-run and 206 cycles, about 23 s a cycle, so the settling run alone needs more than an hour of CPU at one corner, against about 30 minutes for the whole bench.
+
+The bench as it stands took 2087 s of CPU and 18.7 minutes of wall time at tt (`signoff sim` of the loop bench on commit 960c1b9, schematic, on a machine shared with other runs). The table gives each part, with its time points, which do not depend on the machine's load as the CPU time does. The block measurements of two runs of the same commit took 282 and 329 s of CPU.
+
+| Part | Time points | Wall time | Before the cuts (commit 6c8162a) |
+|---|---|---|---|
+| Block measurements, four workers and the ring alignment | | 2.3 min, 329 s of CPU | 3.1 min, 337 s of CPU |
+| DTC transfer, rough and fitted decks | 7595 and 18076 | 46 and 92 s | 22287 and 15970, 113 and 75 s |
+| Settling run, 71 reference cycles | 57852 | 14.5 min | 58460 |
+| Transistor alignment, open loop | 4968 | 3.5 min | 4968 |
+| Transistor run, 18 reference cycles | 19113 | 12.9 min | 19496 |
+
+The settling run and the transistor branch run side by side after the block measurements, and together they take about 85 % of the CPU. Their length is set by what they must show (40 locked cycles after about 21 of settling, and the tenth edge after the step), and their cost per time point by the 932 and about 1650 transistors evaluated about three times a time point (2.9 Newton iterations on average). `doc/failures/loop-cpu-cuts.md` lists the faster settings we tried and what they did to the figures. The rough DTC gain now comes from codes 0 and 1023, and the fitted deck measures the codes near gain × k / 5 for k = 1 to 6 (the sixth brackets the stepped codes for the model), so the model interpolates the DTC between those codes rather than on a 128-code grid. That moved the agreement figure from 13.6 to 14.2 % at tt, with every other figure unchanged.
