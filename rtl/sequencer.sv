@@ -95,7 +95,7 @@ module sequencer #(
         SW_CHOOSE  = 3'd5
     } switch_t;
 
-    // FINE values here are s13.8 codes, and the learned ones are kept as u8.8.
+    // FINE values here are s13.8 codes, and the learned ones and the band step are kept as u8.4.
     localparam int          SEARCH_SETTLE = 16;
     localparam int          SEARCH_COUNT  = 256;
     localparam int          OFFSET_CODES  = 4;
@@ -140,47 +140,36 @@ module sequencer #(
 
     assign sum = sum_a + (sum_b ^ {22{subtract}}) + 22'(subtract);
 
-    // Divider
-    logic        divide_start;
-    logic [39:0] dividend;
-    logic [20:0] divisor;
-    logic        divide_busy;
-    logic        divide_done;
-    logic [39:0] quotient;
-    logic [23:0] quotient_high;
-
-    assign quotient_high = quotient[39:16];
-
-    serial_divide #(.WIDTH(40), .DIVISOR_WIDTH(21)) divider (
-        .clk(work_clk),
-        .rst_n(rst_n),
-        .start(divide_start),
-        .dividend(dividend),
-        .divisor(divisor),
-        .busy(divide_busy),
-        .done(divide_done),
-        .quotient(quotient)
-    );
-
-    // Multiplier
-    logic               multiply_start;
+    // Multiplier and divider
+    // One unit forms every product, and divides it when asked. A quotient at or above 2^20 comes
+    // back with its top bit set, which the steps below read as an overflow.
+    logic               arithmetic_start;
+    logic               arithmetic_divide;
     logic signed [19:0] multiplicand;
     logic signed [21:0] multiplier;
-    logic               multiply_busy;
-    logic               multiply_done;
+    logic [20:0]        divisor;
+    logic               arithmetic_busy;
+    logic               arithmetic_done;
     /* verilator lint_off UNUSEDSIGNAL */
     logic signed [41:0] product;
     /* verilator lint_on UNUSEDSIGNAL */
+    logic [20:0]        quotient;
+    logic               quotient_over_16;
 
-    serial_multiply #(.WIDTH_A(20), .WIDTH_B(22)) multiplication (
+    assign quotient_over_16 = |quotient[20:16];
+
+    serial_multiply #(.WIDTH_A(20), .WIDTH_B(22), .QUOTIENT_WIDTH(21)) arithmetic (
         .clk(work_clk),
         .rst_n(rst_n),
-        .start(multiply_start),
+        .start(arithmetic_start),
+        .divide(arithmetic_divide),
         .multiplicand(multiplicand),
         .multiplier(multiplier),
-        .busy(multiply_busy),
-        .done(multiply_done),
-        .product(product)
+        .divisor(divisor),
+        .busy(arithmetic_busy),
+        .done(arithmetic_done),
+        .product(product),
+        .quotient(quotient)
     );
 
     // Band search
@@ -194,15 +183,14 @@ module sequencer #(
     logic        seen_slow;
     logic        seen_fast;
     logic        search_too_fast;
-    logic [9:0]  slow_now;
-    logic [9:0]  fast_now;
+    logic [10:0] search_pair;
     logic        take_faster;
 
+    // b + 1 is nearer when its count lies less above 256 than b's lies below, that is when the
+    // two counts add up to less than 512.
     assign search_too_fast = search_total > 10'(SEARCH_COUNT);
-    assign slow_now        = search_too_fast ? count_slow : search_total;
-    assign fast_now        = search_too_fast ? search_total : count_fast;
-    assign take_faster     = (search_too_fast ? seen_slow : seen_fast)
-                           && (fast_now - 10'(SEARCH_COUNT) < 10'(SEARCH_COUNT) - slow_now);
+    assign search_pair     = 11'(search_total) + 11'(search_too_fast ? count_slow : count_fast);
+    assign take_faster     = (search_too_fast ? seen_slow : seen_fast) && search_pair < 11'(2 * SEARCH_COUNT);
 
     // Loop-gain measurement
     logic [3:0]         trial_step;
@@ -210,21 +198,27 @@ module sequencer #(
     logic signed [15:0] gain_sum;
     logic signed [5:0]  error_mark;
     logic               scale_beta;
+    logic signed [6:0]  error_change;
+    logic signed [15:0] gain_next;
+
+    // The +d half subtracts its error change and the -d half adds its own, through one adder.
+    assign error_change = 7'(error) - 7'(error_mark);
+    assign gain_next    = gain_sum + ((trial_step == 4'd7) ? -16'(error_change) : 16'(error_change));
 
     // Learned tuning
     // tuned[0..2] is FINE at N in bands b-1, b and b+1, and upper[0..2] FINE at the training FCW
     // in the training band and the two above it.
     logic [4:0]         base_band;
-    logic [15:0]        tuned [3];
+    logic [11:0]        tuned [3];
     logic [2:0]         tuned_valid;
     logic [1:0]         neighbour;
     logic [4:0]         upper_band;
     logic [1:0]         upper_index;
-    logic [15:0]        upper [3];
+    logic [11:0]        upper [3];
     logic [1:0]         upper_valid;
-    logic [15:0]        band_offset;
+    logic               upper_done;
+    logic [11:0]        band_offset;
     logic signed [17:0] slope;
-    logic signed [17:0] train_base;
     logic               train_down;
     logic signed [17:0] accumulator;
     logic [1:0]         best_index;
@@ -232,7 +226,7 @@ module sequencer #(
 
     // Tuning references, refreshed in every locked cycle of tracking on the free-running clock
     logic [4:0]  reference_band;
-    logic [15:0] reference_integral;
+    logic [11:0] reference_integral;
     logic [20:0] reference_fcw;
     logic        reference_take;
 
@@ -242,7 +236,7 @@ module sequencer #(
     logic [4:0]         band_target;
     logic [3:0]         walk_steps;
     logic               into_fraction;
-    logic               predicted;
+    logic               rescaled;
     logic               fractional_now;
     logic               fractional_target;
 
@@ -251,6 +245,10 @@ module sequencer #(
 
     function automatic logic signed [21:0] widen(input logic [15:0] value);
         return $signed({6'd0, value});
+    endfunction
+
+    function automatic logic signed [21:0] widen_learned(input logic [11:0] value);
+        return $signed({6'd0, value, 4'd0});
     endfunction
 
     // Comparisons with whole codes, from the bits
@@ -297,6 +295,7 @@ module sequencer #(
     logic       walk_tuned_low;
     logic       walk_tuned_high;
 
+    assign upper_done      = upper_index == 2'd3 || upper_band + 5'(upper_index) < upper_band;
     assign walk_from       = walk_up ? band_target : band_target - 5'd1;
     assign walk_upper_low  = upper_valid[0] && walk_from == upper_band;
     assign walk_upper_high = upper_valid[1] && walk_from == upper_band + 5'd1;
@@ -305,7 +304,7 @@ module sequencer #(
 
     // Word slices, kept out of the processes below
     logic [15:0]        integral_word;
-    logic [39:0]        product_low;
+    logic [11:0]        integral_learned;
     logic signed [21:0] product_fine;
     logic signed [17:0] product_slope;
     logic signed [17:0] sum_short;
@@ -314,8 +313,8 @@ module sequencer #(
     logic               phase_odd;
     logic [1:0]         phase_band;
 
-    assign integral_word = integral[23:8];
-    assign product_low   = product[39:0];
+    assign integral_word    = integral[23:8];
+    assign integral_learned = integral[23:12];
     assign product_fine  = product[37:16];
     assign product_slope = product[31:14];
     assign sum_short     = sum[17:0];
@@ -339,19 +338,18 @@ module sequencer #(
     } a_source_t;
 
     typedef enum logic [2:0] {
-        B_TABLE, B_CONSTANT, B_OFFSET, B_BASE, B_PRODUCT, B_REFERENCE, B_DISTANCE, B_ACCUMULATOR
+        B_ZERO, B_CONSTANT, B_OFFSET, B_PRODUCT, B_REFERENCE, B_DISTANCE, B_ACCUMULATOR
     } b_source_t;
 
     a_source_t          a_source;
     b_source_t          b_source;
     logic [2:0]         a_index;
-    logic [2:0]         b_index;
     logic signed [21:0] constant;
     logic signed [21:0] train_shift;
 
     assign train_shift = train_down ? TRAIN_DOWN : TRAIN_UP;
 
-    function automatic logic [15:0] table_at(input logic [2:0] index);
+    function automatic logic [11:0] table_at(input logic [2:0] index);
         case (index)
             3'd0:    return tuned[0];
             3'd2:    return tuned[2];
@@ -366,16 +364,16 @@ module sequencer #(
         a_source = A_FINE;
         b_source = B_ACCUMULATOR;
         a_index  = 3'd1;
-        b_index  = 3'd1;
         constant = train_shift;
         subtract = 1'b0;
         case (state)
             NEIGHBOUR: begin
                 a_source = A_TABLE;
-                if (neighbour == 2'd3) begin
+                if (neighbour == 2'd3 && count == 12'd0) begin
+                    a_index  = valid_above ? 3'd2 : 3'd1;
+                    b_source = B_ZERO;
+                end else if (neighbour == 2'd3) begin
                     a_index  = valid_below ? 3'd0 : 3'd1;
-                    b_source = B_TABLE;
-                    b_index  = valid_above ? 3'd2 : 3'd1;
                     subtract = 1'b1;
                 end else begin
                     b_source = B_CONSTANT;
@@ -391,14 +389,13 @@ module sequencer #(
             end
             TRAIN: begin
                 a_source = A_INTEGRAL;
-                b_source = B_BASE;
                 subtract = 1'b1;
             end
             SWITCH: begin
                 case (step)
                     SW_GAIN: begin
                         // FCW change for the product, then FINE predicted from the reference point
-                        if (multiply_done) begin
+                        if (arithmetic_done) begin
                             a_source = A_REFERENCE;
                             b_source = B_PRODUCT;
                         end else begin
@@ -427,11 +424,15 @@ module sequencer #(
                         end
                     end
                     SW_WALK: begin
-                        if (!phase_odd) begin
+                        // FINE of the faster band, then that of the slower band less it, then the
+                        // move itself
+                        if (phase == 3'd0) begin
                             a_source = A_TABLE;
-                            b_source = B_TABLE;
+                            a_index  = walk_upper_low ? 3'd5 : walk_upper_high ? 3'd6 : walk_tuned_low ? 3'd1 : 3'd2;
+                            b_source = B_ZERO;
+                        end else if (phase == 3'd1) begin
+                            a_source = A_TABLE;
                             a_index  = walk_upper_low ? 3'd4 : walk_upper_high ? 3'd5 : walk_tuned_low ? 3'd0 : 3'd1;
-                            b_index  = walk_upper_low ? 3'd5 : walk_upper_high ? 3'd6 : walk_tuned_low ? 3'd1 : 3'd2;
                             subtract = 1'b1;
                         end else begin
                             subtract = walk_up;
@@ -450,18 +451,17 @@ module sequencer #(
 
     always_comb begin
         case (a_source)
-            A_TABLE:       sum_a = widen(table_at(a_index));
+            A_TABLE:       sum_a = widen_learned(table_at(a_index));
             A_INTEGRAL:    sum_a = widen(integral_word);
-            A_REFERENCE:   sum_a = widen(reference_integral);
+            A_REFERENCE:   sum_a = widen_learned(reference_integral);
             A_FCW:         sum_a = $signed({1'b0, fcw_target});
             A_ACCUMULATOR: sum_a = 22'(accumulator);
             default:       sum_a = fine_target;
         endcase
         case (b_source)
-            B_TABLE:       sum_b = widen(table_at(b_index));
+            B_ZERO:        sum_b = '0;
             B_CONSTANT:    sum_b = constant;
-            B_OFFSET:      sum_b = widen(band_offset);
-            B_BASE:        sum_b = 22'(train_base);
+            B_OFFSET:      sum_b = widen_learned(band_offset);
             B_PRODUCT:     sum_b = product_fine;
             B_REFERENCE:   sum_b = $signed({1'b0, reference_fcw});
             B_DISTANCE:    sum_b = $signed({4'd0, best_distance});
@@ -470,33 +470,32 @@ module sequencer #(
     end
 
     // Multiplier and divider operands
+    // The residue's dividend is the code times 2^24, formed as (16 code) times 2^20.
     always_comb begin
-        multiplicand = $signed({1'b0, gain});
-        multiplier   = $signed({1'b0, fcw_active});
-        dividend     = '0;
-        divisor      = '0;
+        multiplicand      = $signed({1'b0, gain});
+        multiplier        = $signed({1'b0, fcw_active});
+        divisor           = fcw_target;
+        arithmetic_divide = 1'b1;
         case (state)
             SCALE: begin
                 multiplicand = $signed({4'd0, scale_beta ? beta_preset : alpha_preset});
                 multiplier   = $signed({6'd0, loop_gain_nominal});
-                dividend     = product_low;
                 divisor      = {5'd0, loop_gain};
             end
             TRAIN: begin
-                multiplicand = 20'(accumulator);
-                multiplier   = train_down ? SLOPE_DOWN : SLOPE_UP;
+                multiplicand      = 20'(accumulator);
+                multiplier        = train_down ? SLOPE_DOWN : SLOPE_UP;
+                arithmetic_divide = 1'b0;
             end
             SWITCH: begin
                 if (step == SW_RESIDUE) begin
-                    dividend = {6'd0, code, 24'd0};
-                    divisor  = {1'b0, gain_value};
-                end else begin
-                    if (divide_start || divide_busy) begin
-                        multiplicand = 20'(slope);
-                        multiplier   = sum;
-                    end
-                    dividend = product_low;
-                    divisor  = fcw_target;
+                    multiplicand = $signed({6'd0, code, 4'd0});
+                    multiplier   = 22'sh10_0000;
+                    divisor      = {1'b0, gain_value};
+                end else if (rescaled) begin
+                    multiplicand      = 20'(slope);
+                    multiplier        = sum;
+                    arithmetic_divide = 1'b0;
                 end
             end
             default: ;
@@ -510,6 +509,12 @@ module sequencer #(
     assign switch_apply  = (state == SWITCH) && (step == SW_APPLY);
     assign fcw           = switch_apply ? fcw_target : fcw_active;
     assign preload       = switch_apply && into_fraction;
+
+    // The residue's quotient stays in the serial unit until the switch lands, so the preload is
+    // read from it there.
+    assign preload_residue = quotient_over_16 ? 16'd0
+                           : (quotient[15:0] == 16'd0) ? 16'hffff
+                           : -quotient[15:0];
     assign code_hold     = switch_apply ? !fractional_target : !fractional_now;
     assign filter_run    = ((state == PRESET) && start) || (state == ACQUIRE) || (state == SCALE)
                          || (state == NEIGHBOUR) || (state == TRAIN) || (state == UPPER) || (state == TRACK)
@@ -545,16 +550,81 @@ module sequencer #(
 
     assign reference_take = ((state == TRACK) && lock) || ((state == TRAIN) && count == 12'(TRAIN_CYCLES));
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Learned tuning and references on gated clocks
+    // These are written seldom and from one source each, so a clock gate for each register takes
+    // the place of a hold multiplexer on every bit. The gates also run in reset, for simulators
+    // that start every flop at zero.
+    logic reference_clk;
+
+    clock_gate reference_gate (
+        .clk(clk),
+        .enable(reference_take || !rst_n),
+        .gated(reference_clk)
+    );
+
+    always_ff @(posedge reference_clk or negedge rst_n) begin
         if (!rst_n) begin
             reference_band     <= BAND_RESET;
-            reference_integral <= 16'h8000;
+            reference_integral <= 12'h800;
             reference_fcw      <= FCW_RESET;
-        end else if (reference_take) begin
+        end else begin
             reference_band     <= band;
-            reference_integral <= integral[23:8];
+            reference_integral <= integral_learned;
             reference_fcw      <= fcw_active;
         end
+    end
+
+    // A band has locked in acquisition, as a neighbour, after training or as an upper band.
+    logic learn_acquired;
+    logic learn_neighbour;
+    logic learn_trained;
+    logic learn_upper;
+
+    assign learn_acquired  = (state == ACQUIRE) && !loss_of_lock && !settling && count <= 12'(LOCK_TIMEOUT) && lock;
+    assign learn_neighbour = (state == NEIGHBOUR) && neighbour != 2'd3 && count > 12'd1 && !settling && lock;
+    assign learn_trained   = (state == TRAIN) && count != 12'(TRAIN_CYCLES) && arithmetic_done;
+    assign learn_upper     = (state == UPPER) && !upper_done && count > 12'd1 && !settling && lock;
+
+    logic [2:0] tuned_write;
+    logic [2:0] upper_write;
+
+    assign tuned_write = {learn_neighbour && neighbour == 2'd2, learn_acquired, learn_neighbour && neighbour == 2'd0};
+    assign upper_write = {learn_upper && upper_index == 2'd2, learn_upper && upper_index == 2'd1, learn_trained};
+
+    for (genvar entry = 0; entry < 3; entry++) begin : learned_entries
+        logic        tuned_clk;
+        logic        upper_clk;
+        logic [11:0] tuned_value;
+        logic [11:0] upper_value;
+
+        clock_gate tuned_gate (
+            .clk(clk),
+            .enable(tuned_write[entry] || !rst_n),
+            .gated(tuned_clk)
+        );
+
+        clock_gate upper_gate (
+            .clk(clk),
+            .enable(upper_write[entry] || !rst_n),
+            .gated(upper_clk)
+        );
+
+        always_ff @(posedge tuned_clk or negedge rst_n) begin
+            if (!rst_n)
+                tuned_value <= 12'h800;
+            else
+                tuned_value <= integral_learned;
+        end
+
+        always_ff @(posedge upper_clk or negedge rst_n) begin
+            if (!rst_n)
+                upper_value <= 12'h800;
+            else
+                upper_value <= integral_learned;
+        end
+
+        assign tuned[entry] = tuned_value;
+        assign upper[entry] = upper_value;
     end
 
     // Registers with one write each
@@ -573,16 +643,17 @@ module sequencer #(
     assign fine_to_mid         = (state == IDLE) || (state == BIAS) || (state == SEARCH);
     assign fine_to_guess       = ((state == NEIGHBOUR) || (state == UPPER)) && count == 12'd0;
     assign fine_to_sum         = (state == SWITCH)
-                               && (((step == SW_GAIN) && multiply_done && (divide_busy || divide_start || predicted))
+                               && (((step == SW_GAIN) && arithmetic_done && rescaled)
                                    || ((step == SW_CHOOSE) && phase == 3'd6)
-                                   || ((step == SW_WALK) && phase_odd));
+                                   || ((step == SW_WALK) && phase == 3'd2));
     assign step_to_accumulator = ((state == TRAIN) && count == 12'(TRAIN_CYCLES))
+                               || ((state == SWITCH) && (step == SW_LOAD))
                                || ((state == SWITCH) && (step == SW_CHOOSE) && !phase_odd && phase != 3'd6)
-                               || ((state == SWITCH) && (step == SW_WALK) && !phase_odd && walk_more);
+                               || ((state == SWITCH) && (step == SW_WALK) && (phase == 3'd1 || (phase == 3'd0 && walk_more)))
+                               || ((state == NEIGHBOUR) && neighbour == 2'd3 && count == 12'd0);
     assign gains_to_preset     = (state == IDLE) || (state == PRESET) || (state == ACQUIRE)
-                               || ((state == SCALE) && $signed(loop_gain) <= 0 && !multiply_busy && !multiply_start
-                                   && !divide_busy && !divide_start);
-    assign gains_to_quotient   = (state == SCALE) && !gains_to_preset && !multiply_done && divide_done;
+                               || ((state == SCALE) && $signed(loop_gain) <= 0 && !arithmetic_busy && !arithmetic_start);
+    assign gains_to_quotient   = (state == SCALE) && !gains_to_preset && arithmetic_done;
 
     always_ff @(posedge work_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -602,9 +673,10 @@ module sequencer #(
             if (step_to_accumulator) begin
                 if (state == SWITCH && step == SW_CHOOSE)
                     accumulator <= sum_short ^ {18{sum[21]}};
-                else if (state == SWITCH && !(walk_upper_low || walk_upper_high
-                                              || ((walk_tuned_low || walk_tuned_high) && !below_8(sum))))
-                    accumulator <= $signed({2'd0, band_offset});
+                else if (state == SWITCH && step == SW_WALK && phase == 3'd1 && !(walk_upper_low || walk_upper_high
+                                                                  || ((walk_tuned_low || walk_tuned_high)
+                                                                      && !below_8(sum))))
+                    accumulator <= $signed({2'd0, band_offset, 4'd0});
                 else
                     accumulator <= sum_short;
             end
@@ -613,9 +685,9 @@ module sequencer #(
                 alpha <= alpha_preset;
                 beta  <= beta_preset;
             end else if (gains_to_quotient && !scale_beta) begin
-                alpha <= (|quotient_high) ? 16'hffff : quotient[15:0];
+                alpha <= quotient_over_16 ? 16'hffff : quotient[15:0];
             end else if (gains_to_quotient) begin
-                beta  <= (|quotient_high) ? 16'hffff : quotient[15:0];
+                beta  <= quotient_over_16 ? 16'hffff : quotient[15:0];
             end
         end
     end
@@ -644,15 +716,13 @@ module sequencer #(
             bypass          <= !PRESET_RESET;
             band            <= BAND_RESET;
             fcw_active      <= FCW_RESET;
-            preload_residue <= '0;
             filter_load     <= 1'b1;
             settle          <= 1'b0;
             gain_load       <= 1'b0;
             gain_value      <= '0;
             cal_clear       <= 1'b0;
             loop_gain       <= '0;
-            divide_start    <= 1'b0;
-            multiply_start  <= 1'b0;
+            arithmetic_start <= 1'b0;
             search_bit      <= '0;
             search_total    <= '0;
             count_slow      <= '0;
@@ -665,20 +735,13 @@ module sequencer #(
             error_mark      <= '0;
             scale_beta      <= 1'b0;
             base_band       <= BAND_RESET;
-            tuned[0]        <= 16'h8000;
-            tuned[1]        <= 16'h8000;
-            tuned[2]        <= 16'h8000;
             tuned_valid     <= '0;
             neighbour       <= '0;
             upper_band      <= BAND_RESET;
             upper_index     <= '0;
-            upper[0]        <= 16'h8000;
-            upper[1]        <= 16'h8000;
-            upper[2]        <= 16'h8000;
             upper_valid     <= '0;
-            band_offset     <= 16'(BAND_STEP);
+            band_offset     <= BAND_STEP[15:4];
             slope           <= SLOPE_DEFAULT;
-            train_base      <= '0;
             train_down      <= 1'b0;
             best_index      <= 2'd1;
             best_distance   <= 18'h1_ffff;
@@ -686,14 +749,13 @@ module sequencer #(
             band_target     <= BAND_RESET;
             walk_steps      <= '0;
             into_fraction   <= 1'b0;
-            predicted       <= 1'b0;
+            rescaled        <= 1'b0;
         end else begin
             filter_load    <= 1'b0;
             settle         <= 1'b0;
             gain_load      <= 1'b0;
             cal_clear      <= 1'b0;
-            divide_start   <= 1'b0;
-            multiply_start <= 1'b0;
+            arithmetic_start <= 1'b0;
             count          <= count + 12'd1;
             enb            <= (state == IDLE) && !preset_mode;
             bypass         <= ((state == IDLE) && !preset_mode) || (state == BIAS) || (state == SEARCH);
@@ -780,7 +842,6 @@ module sequencer #(
                         count <= '0;
                     end else if (lock) begin
                         state       <= MEASURE;
-                        tuned[1]    <= integral[23:8];
                         tuned_valid <= 3'b010;
                         trial_step  <= '0;
                         trial       <= '0;
@@ -797,34 +858,31 @@ module sequencer #(
                     if (trial_step == 4'd0) begin
                         error_mark <= error;
                         if (trial != 7'd0)
-                            gain_sum <= gain_sum + 16'(error - error_mark);
+                            gain_sum <= gain_next;
                         if (trial == 7'(TRIALS)) begin
-                            state          <= SCALE;
-                            scale_beta     <= 1'b0;
-                            loop_gain      <= 16'(gain_sum + 16'(error - error_mark)) << 1;
-                            multiply_start <= 1'b1;
+                            state            <= SCALE;
+                            scale_beta       <= 1'b0;
+                            loop_gain        <= gain_next << 1;
+                            arithmetic_start <= 1'b1;
                         end else begin
                             trial <= trial + 7'd1;
                         end
                     end else if (trial_step == 4'd7) begin
                         error_mark <= error;
-                        gain_sum   <= gain_sum - 16'(error - error_mark);
+                        gain_sum   <= gain_next;
                     end
                 end
 
                 // alpha and beta times the nominal over the measured loop gain
                 SCALE: begin
-                    if ($signed(loop_gain) <= 0 && !multiply_busy && !multiply_start && !divide_busy
-                            && !divide_start) begin
+                    if ($signed(loop_gain) <= 0 && !arithmetic_busy && !arithmetic_start) begin
                         state     <= NEIGHBOUR;
                         neighbour <= 2'd0;
                         count     <= '0;
-                    end else if (multiply_done) begin
-                        divide_start <= 1'b1;
-                    end else if (divide_done) begin
+                    end else if (arithmetic_done) begin
                         if (!scale_beta) begin
-                            scale_beta     <= 1'b1;
-                            multiply_start <= 1'b1;
+                            scale_beta       <= 1'b1;
+                            arithmetic_start <= 1'b1;
                         end else begin
                             state     <= NEIGHBOUR;
                             neighbour <= 2'd0;
@@ -837,12 +895,15 @@ module sequencer #(
                 NEIGHBOUR: begin
                     if (neighbour == 2'd3) begin
                         // All learned: keep the mean band step and switch to N + 33/64 (N - 31/64 at 19)
-                        band_offset <= below_8(band_measured) ? 16'(BAND_STEP) : band_measured[15:0];
-                        train_down      <= (fcw_active[20:16] == 5'd19);
-                        training_switch <= 1'b1;
-                        state           <= SWITCH;
-                        step            <= SW_GAIN;
-                        count           <= '0;
+                        // The first cycle takes FINE in the faster band into the step accumulator.
+                        if (count != 12'd0) begin
+                            band_offset <= below_8(band_measured) ? BAND_STEP[15:4] : band_measured[15:4];
+                            train_down      <= (fcw_active[20:16] == 5'd19);
+                            training_switch <= 1'b1;
+                            state           <= SWITCH;
+                            step            <= SW_GAIN;
+                            count           <= '0;
+                        end
                     end else if (count == 12'd0) begin
                         // Every neighbour is tried, from its guess pulled inside the FINE margins.
                         // Band steps run from about 30 to 150 codes, so a guess near a rail says
@@ -856,8 +917,7 @@ module sequencer #(
                             filter_load <= 1'b1;
                             settle      <= 1'b1;
                         end
-                    end else if (count > 12'd1 && !settling && lock) begin
-                        tuned[neighbour]       <= integral[23:8];
+                    end else if (learn_neighbour) begin
                         tuned_valid[neighbour] <= 1'b1;
                         neighbour              <= neighbour + 2'd1;
                         count                  <= '0;
@@ -873,12 +933,11 @@ module sequencer #(
                 // At its end FINE's change from N gives the slope, through the multiplier.
                 TRAIN: begin
                     if (count == 12'(TRAIN_CYCLES)) begin
-                        multiply_start <= 1'b1;
-                    end else if (multiply_done) begin
+                        arithmetic_start <= 1'b1;
+                    end else if (arithmetic_done) begin
                         slope           <= product_slope;
                         training_switch <= 1'b0;
                         upper_band      <= band;
-                        upper[0]        <= integral[23:8];
                         upper_valid     <= '0;
                         upper_index     <= 2'd1;
                         state           <= UPPER;
@@ -890,15 +949,14 @@ module sequencer #(
                 // A switch to N + 31/32 lands two or three bands above the start-up band, where
                 // N itself is out of range, and the band steps vary too much to extrapolate.
                 UPPER: begin
-                    if (upper_index == 2'd3 || upper_band + 5'(upper_index) < upper_band) begin
+                    if (upper_done) begin
                         state <= SWITCH;
                         step  <= SW_GAIN;
                     end else if (count == 12'd0) begin
                         band        <= upper_band + 5'(upper_index);
                         filter_load <= 1'b1;
                         settle      <= 1'b1;
-                    end else if (count > 12'd1 && !settling && lock) begin
-                        upper[upper_index]           <= integral[23:8];
+                    end else if (learn_upper) begin
                         upper_valid[upper_index - 1] <= 1'b1;
                         upper_index                  <= upper_index + 2'd1;
                         count                        <= '0;
@@ -923,23 +981,20 @@ module sequencer #(
                 // Switch engine
                 SWITCH: begin
                     case (step)
-                        // Gain product, then its division beside the FINE prediction, or beside
+                        // Gain product and its division, then the FINE prediction, or for training
                         // the choice of the training band
                         SW_GAIN: begin
-                            if (!multiply_busy && !multiply_done && !multiply_start
-                                    && !divide_busy && !divide_done && !divide_start) begin
-                                fcw_target     <= training_switch ? {fcw_active[20:16] - 5'(train_down), TRAIN_FRACTION}
-                                                                  : fcw_channel;
-                                multiply_start <= 1'b1;
-                                predicted      <= 1'b0;
-                            end else if (multiply_done && !divide_busy && !divide_start && !predicted) begin
-                                divide_start   <= 1'b1;
-                                multiply_start <= !training_switch;
-                                predicted      <= training_switch;
-                            end else if (multiply_done) begin
-                                predicted   <= 1'b1;
-                            end else if (divide_done) begin
-                                gain_value    <= (|quotient_high[23:4]) ? 20'hfffff : quotient[19:0];
+                            if (!arithmetic_busy && !arithmetic_done && !arithmetic_start) begin
+                                fcw_target       <= training_switch ? {fcw_active[20:16] - 5'(train_down), TRAIN_FRACTION}
+                                                                    : fcw_channel;
+                                arithmetic_start <= 1'b1;
+                                rescaled         <= 1'b0;
+                            end else if (arithmetic_done && !rescaled) begin
+                                gain_value       <= quotient[20] ? 20'hfffff : quotient[19:0];
+                                rescaled         <= 1'b1;
+                                arithmetic_start <= !training_switch;
+                            end
+                            if (arithmetic_done && (rescaled || training_switch)) begin
                                 into_fraction <= !fractional_now && fractional_target;
                                 walk_steps    <= '0;
                                 phase         <= '0;
@@ -949,8 +1004,8 @@ module sequencer #(
                                 if (training_switch)
                                     step <= SW_CHOOSE;
                                 else if (!fractional_now && fractional_target) begin
-                                    step         <= SW_RESIDUE;
-                                    divide_start <= 1'b1;
+                                    step             <= SW_RESIDUE;
+                                    arithmetic_start <= 1'b1;
                                 end else
                                     step <= SW_WALK;
                             end
@@ -964,8 +1019,8 @@ module sequencer #(
                                 band_target <= base_band + 5'(best_index) - 5'd1;
                                 phase       <= '0;
                                 if (!fractional_now) begin
-                                    step         <= SW_RESIDUE;
-                                    divide_start <= 1'b1;
+                                    step             <= SW_RESIDUE;
+                                    arithmetic_start <= 1'b1;
                                 end else
                                     step <= SW_WALK;
                             end else if (!phase[0]) begin
@@ -977,30 +1032,25 @@ module sequencer #(
 
                         // The residue that the held code stands for, signed and clamped at 0
                         SW_RESIDUE: begin
-                            if (divide_done) begin
-                                if (|quotient_high)
-                                    preload_residue <= '0;
-                                else if (quotient[15:0] == 16'd0)
-                                    preload_residue <= 16'hffff;
-                                else
-                                    preload_residue <= 16'(17'h10000 - quotient[16:0]);
+                            if (arithmetic_done) begin
                                 step  <= SW_WALK;
                                 phase <= '0;
                             end
                         end
 
                         // Move BAND one step at a time until FINE is back inside its range
-                        // Even phases take the step between the bands, odd phases move FINE by it.
+                        // The first two phases take the step between the bands, the third moves FINE by it.
                         // A step learned at N that is under 8 codes is not trusted.
                         SW_WALK: begin
-                            phase <= phase ^ 3'd1;
-                            if (!phase[0]) begin
+                            phase <= phase + 3'd1;
+                            if (phase == 3'd0) begin
                                 if (!walk_more) begin
                                     step      <= SW_LOAD;
                                     gain_load <= 1'b1;
                                     phase     <= '0;
                                 end
-                            end else begin
+                            end else if (phase != 3'd1) begin
+                                phase       <= '0;
                                 walk_steps  <= walk_steps + 4'd1;
                                 band_target <= walk_up ? band_target + 5'd1 : band_target - 5'd1;
                             end
@@ -1011,7 +1061,6 @@ module sequencer #(
                         SW_LOAD: begin
                             filter_load <= 1'b1;
                             settle      <= 1'b1;
-                            train_base  <= sum_short;
                             step        <= SW_APPLY;
                         end
 
