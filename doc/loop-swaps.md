@@ -27,14 +27,17 @@ The block figures behind that run were made outside the bench at tt: the TDC thr
 
 The TDC has 486 transistors, the DTC 137 and the refbuf 21. With the 5 ps maximum step that `doc/failures/loop-cosim-time-step.md` explains, the settling deck takes about 2000 Newton iterations a reference cycle at about 10 ms each, mostly in device evaluation. The locked run above took 4735 s of CPU for its open-loop pre-run and 206 cycles, about 23 s a cycle, so the settling run alone needs more than an hour of CPU at one corner, against about 30 minutes for the whole bench.
 
-The bench as it stands took 2087 s of CPU and 18.7 minutes of wall time at tt (`signoff sim` of the loop bench on commit 960c1b9, schematic, on a machine shared with other runs). The table gives each part, with its time points, which do not depend on the machine's load as the CPU time does. The block measurements of two runs of the same commit took 282 and 329 s of CPU.
+The bench as it stands took 1957 s of CPU and 17.2 minutes of wall time at tt (`signoff sim` of the loop bench on commit 0ed56ca, schematic, on a machine shared with other runs). The table gives each part, with its time points, which do not depend on the machine's load as the CPU time does. Runs of one commit took 282 to 329 s of CPU for the block measurements.
 
 | Part | Time points | Wall time | Before the cuts (commit 6c8162a) |
 |---|---|---|---|
-| Block measurements, four workers and the ring alignment | | 2.3 min, 329 s of CPU | 3.1 min, 337 s of CPU |
-| DTC transfer, rough and fitted decks | 7595 and 18076 | 46 and 92 s | 22287 and 15970, 113 and 75 s |
-| Settling run, 71 reference cycles | 57852 | 14.5 min | 58460 |
-| Transistor alignment, open loop | 4968 | 3.5 min | 4968 |
-| Transistor run, 18 reference cycles | 19113 | 12.9 min | 19496 |
+| Block measurements, four workers and the ring alignment | | 2.0 min, 303 s of CPU | 3.1 min, 337 s of CPU |
+| DTC transfer, rough and fitted decks | 7595 and 15998 | 42 and 78 s | 22287 and 15970, 113 and 75 s |
+| Settling run, 71 reference cycles | 57851 | 12.4 min | 58460 |
+| Transistor alignment, open loop | 4968 | 3.0 min | 4968 |
+| Transistor run, 18 reference cycles | 19113 | 12.2 min | 19496 |
+| Whole bench | | 17.2 min, 1957 s of CPU | 19.6 min, 2044 s of CPU |
 
-The settling run and the transistor branch run side by side after the block measurements, and together they take about 85 % of the CPU. Their length is set by what they must show (40 locked cycles after about 21 of settling, and the tenth edge after the step), and their cost per time point by the 932 and about 1650 transistors evaluated about three times a time point (2.9 Newton iterations on average). `doc/failures/loop-cpu-cuts.md` lists the faster settings we tried and what they did to the figures. The rough DTC gain now comes from codes 0 and 1023, and the fitted deck measures the codes near gain × k / 5 for k = 1 to 6 (the sixth brackets the stepped codes for the model), so the model interpolates the DTC between those codes rather than on a 128-code grid. That moved the agreement figure from 13.6 to 14.2 % at tt, with every other figure unchanged.
+The settling run and the transistor branch run side by side after the block measurements, and together they take about 85 % of the CPU. Their length is set by what they must show (40 locked cycles after about 21 of settling, and the tenth edge after the step), and their cost per time point by the 932 and about 1650 transistors, each evaluated about three times a time point (2.9 Newton iterations on average). `doc/failures/loop-cpu-cuts.md` lists the faster settings we tried and what they did to the figures.
+
+The rough DTC gain now comes from codes 0 and 1023, and the fitted deck measures the codes near gain × k / 5 for k = 1 to 6 (the sixth brackets the stepped codes for the model), so the model interpolates the DTC between those codes rather than on a 128-code grid. That moved the agreement figure from 13.6 to 14.2 % at tt. The gain came out 408.9 codes where it had been 409.0, which raised the start error by 0.08 ps. Cycle 23 after the enable then read 5.006 ps instead of 4.999 ps, so settle_ns went from 84 to 96 ns, while the residual stayed at 3.9 ps and the loop stayed locked. Note that settle_ns steps by whole cycles whenever one late error crosses 5 ps.
