@@ -21,8 +21,8 @@ REF_DELAY = 1e-9
 # steps, and at ss ngspice stopped a rounding error short of a REF breakpoint with d_cosim in the deck.
 REF_EDGE = 21e-12
 FCW = 19.2
-# The decoder forces full scale at CKL edge 4, its first after STOP is seen, so a loop closed
-# from edge 4 took its first step from 16 where edge 5 gave 8 (tt). Edge 6 leaves one to spare.
+# The decoder's sample at CKL edge 4, its first after STOP is seen, does not follow the phase
+# (16 where edge 5 gave 8 at tt), so the loop is not closed before edge 5. Edge 6 leaves one to spare.
 ENABLE_CYCLE = 6
 # Settling runs of 70, 80 and 110 cycles stayed within 5 ps from cycle 19 to 21 after the enable
 # on at every corner, so 64 cycles hold the 40-cycle window with 3 cycles to spare
@@ -32,9 +32,10 @@ LAST_CYCLES = 40
 BRIDGE_DELAY = 10e-12
 C_LOGIC = 0.5e-15
 SETTLE_MAX_STEP = 5e-12
-# A run whose STOP has been placed next to START ends this long after its last REF edge, since
-# START comes within 0.6 ns of REF at every code. The open-loop alignment, whose STOP can be half
-# a reference period from START, runs OPEN_TAIL past it.
+# A run whose STOP has been placed next to START ends this long after its last REF edge. The
+# loop's codes put START at most a DCO period and the 30 ps step past its code-0 delay (0.36 ns
+# at tt). The open-loop alignment, whose STOP can be half a reference period from START, runs
+# OPEN_TAIL past it.
 TAIL = 1e-9
 OPEN_TAIL = 2.5e-9
 # At 5 ps the ss transistor run stopped with a zero time step at a REF breakpoint (19 ns), and at 4 ps it ran.
