@@ -178,10 +178,19 @@ Every figure below is from the extracted layout of a run of ``signoff sim signof
      - 51.41 / 21.64 ps
      - 15.7 min
      - 37.9 min
+   * - 10d1797
+     - the sequencer's last size steps (one table port, nine clock gates), with the loop bench's and this bench's changes merged
+     - 11,485
+     - 1407 µm²
+     - 1.84 mW
+     - 162.32 / 561.77 ps
+     - 47.72 / 21.08 ps
+     - 16.8 min
+     - 41.3 min
 
 Every run ended detailed routing with no violation. CPU is the bench's own figure, which counts the flow's processes and the measurement.
 
-The runs of commits c0db17b and 9c87e65 are of the present logic, and the second gave every figure of the first again, with the same violation count after each routing pass. The worst setup path runs from the TDC decoder's thermometer register through the error into the loop filter's sum and ends on ``filter.fine``. The worst hold path is the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, which repair held at its 20 ps margin at the fast corner. Repair inserted 741 hold buffers after the clock tree, against 480 on the old RTL at commit 8b07444. We have not separated how many of them the gated trees and the shorter TDC window each need.
+The run of commit 10d1797 is of the present logic, with the sequencer's last size steps, and gave 11,485 cells, 1.84 mW and the slacks in the table. The runs of commits c0db17b and 9c87e65 are of the logic before those steps, and the second gave every figure of the first again, with the same violation count after each routing pass. The worst setup path runs from the TDC decoder's thermometer register through the error into the loop filter's sum and ends on ``filter.fine``. The worst hold path is the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, which repair held at its 20 ps margin at the fast corner. Repair inserted 741 hold buffers after the clock tree, against 480 on the old RTL at commit 8b07444. We have not separated how many of them the gated trees and the shorter TDC window each need.
 
 The two clock gates (``registers`` and ``control.arithmetic``) clock 608 of the 914 flops, and STA clocks all 608 through them. The clock tree synthesis builds one tree from CKL to the gates and the ungated flops and one behind each gate, and then balances the latency of CKL with three delay buffers.
 
@@ -230,7 +239,7 @@ The two clock gates (``registers`` and ``control.arithmetic``) clock 608 of the 
 
 The cells include one tie cell for each flop. Every register has an asynchronous reset, the kit's only such flop is ``DFFASRHQNx1``, and its unused set or reset pin is tied high, so 914 of the 11,615 cells are ``TIEHIx1``. The DTC code's product, which changes every cycle, draws more than half of the power, and the gated sequencer and register file draw almost none in tracking.
 
-Against the size and power budget of the logic (about 8,000 cells and 1.5 mW), the present logic is at 11,615 cells and 1.95 mW.
+Against the size and power budget of the logic (about 8,000 cells and 1.5 mW), the present logic is at 11,485 cells and 1.84 mW (commit 10d1797). The table of cells and power by module above is of commit 9c87e65.
 
 Routing
 ~~~~~~~

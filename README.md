@@ -100,7 +100,7 @@ Every row of the specification is measured in CI. What misses a limit, and every
 * The TDC under mismatch misses its stretch row (tdc_monotonic_mismatch, worst of seeds 1 to 8), which gates nothing (`doc/tdc_mismatch.rst`).
 * The corner crossings (`doc/crossings.rst`, `make crossings`, outside CI) cover the dco, tdc, dtc, mmd and phases benches. The DCO's lowest frequency misses at ff, 125 C and 0.665 V (4.325 GHz), the DTC's INL at ss and −40 C (1.945 ps), and the phases bench has no figure at two crossings where two seeds cannot reach 4.8 GHz and a duty cycle of 53.67 % at one.
 * With every wire load doubled (`doc/wireload.rst`, `make wireload`, outside CI) the loop misses lock at tt by its overshoot (5.27 ps against ±5), the phases' duty cycle reaches 53.54 % at ff, and three runs (loop at ss, model at ff, phases at ss) give no figure.
-* The routed logic has 11,615 cells and draws 1.95 mW against the project's rows of 8,000 cells and 1.5 mW (flow bench, commit 9c87e65, `doc/flow.rst`). The sequencer is most of the cells, and the DTC code's product most of the power. The flow takes about 38 CPU-minutes a run, and CI runs it twice, once for its rows and once for the hold fault.
+* The routed logic has 11,485 cells and draws 1.84 mW against the project's rows of 8,000 cells and 1.5 mW (flow bench, signoff sim on commit 10d1797, `doc/flow.rst`). The sequencer is most of the cells, and the DTC code's product most of the power. The flow takes about 41 CPU-minutes a run, and CI runs it twice, once for its rows and once for the hold fault.
 * The parts of the third design review that concern the ring, the bias, the DTC, the TDC and the phase buffers are not built yet: every device at the kit's 20 nm gate, the range on mismatch seeds and at the crossings, the temperature drift after lock, the bias path's jitter with the bandwidth centred at 3.0 MHz, IB1 as a pin, and the DTC, bandwidth and phase rows on mismatch seeds (`doc/design_review.rst`).
 * The model bench's ring and DTC noise decks are still written by Python, while every other bench runs plain decks under `benches/`.
 
