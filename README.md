@@ -16,7 +16,7 @@ rxpll is a fractional-N digital PLL for the deserializer cluster of a switch chi
 
 The tables below are those of the datasheet (`doc/datasheet.md`), made by `tools/datasheet_tables.py` from the spec folder of one whole sign-off run, which each table names. Schematic figures come from the kit's transistors with the stated wire loads, and no layout is extracted. Model figures come from the edge-by-edge loop model, whose parameters the model bench fits to schematic block runs at the same corner. The jitter is an estimate from simulated sensitivities and device noise. A figure in parentheses is printed by its bench at a corner where the row is not judged.
 
-The run named in the tables is the fresh-clone CI run of commit 587583d (`.ci/run` with an empty HOME on 8 cores), the design as it stands. Every row of the configuration passed (32 of 32 in the spec check, in 41 minutes), the three planted faults were caught (4 minutes), the verdict was SIGNOFF PASS, and the whole run took 46 minutes 18 seconds. The run before it, of commit f00e9b6 without the TDC mismatch bench, gave the same figures in 52 minutes. Since the run of commit 80e5a00 (agreement 33.4 % at ff) the DCO's fine DAC has binary weights (failure note "DCO: the fine DAC's low bits were far from binary"), the rebuilt DTC is back, the block benches run as plain decks, the sequencer's three products share one serial multiplier, and the flow and TDC mismatch benches are in the configuration. The flow bench's figures (setup slack 136.16 ps, hold slack 19.85 ps, no route violation, 17,543 cells, 2142.7 µm² and 3.18 mW) come from the routed layout of the logic, the only layout of the IP.
+The run named in the tables is the fresh-clone CI run of commit 447898d (`.ci/run` with an empty HOME on 8 cores), the design as it stands. The spec check passed 33 of its 35 items in 40 minutes, the four planted faults were caught (15 minutes, the flow's hold fault included), and the verdict was SIGNOFF OPEN, because the routed logic misses the project's rows for its size and power (logic_cells and logic_power, both in `signoff/pending`). The whole run took 57 minutes 4 seconds and 368.5 CPU-minutes (user and system time of every process `.ci/run` waited for), over the 300 CPU-minutes that CI is budgeted. Since the run of commit 587583d the logic drops lock at an FCW write, trains the DTC gain at N + 33/64 with a shift-step LMS centred on the mean residue, and fits in 11,485 routed cells (from 17,543), the model bench judges the worst spur over a set of near-integer and end-of-range channels (spur_channels), and the flow's hold fault is the fourth fault of the configuration. The flow bench's figures (setup slack 162.32 ps, hold slack 21.08 ps, no route violation, 11,485 cells, 1.84 mW) come from the routed layout of the logic, the only layout of the IP.
 
 ### Rows of the specification
 
@@ -34,20 +34,20 @@ The run named in the tables is the fresh-clone CI run of commit 587583d (`.ci/ru
 | Highest duty cycle of any phase, over 16 mismatch seeds (duty_high) | at most 53 % | 51.9761 | 50.7676 | 52.8327 | schematic, phases bench | met on the schematic |
 | Closed-loop -3 dB bandwidth, fractional mode at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.495 | 3.508 | 3.491 | model on schematic block fits, model bench | met on the schematic |
 | Integrated rms jitter, 10 kHz to 100 MHz at 4.625 GHz (model estimate) (jitter) | at most 5 ps (stretch 3.5) | 2.921 | 2.505 | 3.395 | model on schematic block fits, model bench | met on the schematic |
-| Fractional spur at 4.5078125 GHz (N = 18.03125) after the DTC gain calibration settles (spur) | at most −35 dBc (stretch −45) | −71 | −71.55 | −72.21 | model on schematic block fits, model bench | met on the schematic |
-| Cold start from reset to lock, with band search, tuning and DTC training (startup) | at most 30 µs (stretch) | 23.788 | 24.076 | 26.596 | model on schematic block fits, model bench | met on the schematic (stretch) |
-| Time to 5 ps of phase error after an integer/fractional mode switch, worst over the range (relock) | at most 2 µs | 0.644 | 1.368 | 0.604 | model on schematic block fits, model bench | met on the schematic |
+| Fractional spur at 4.5078125 GHz (N = 18.03125) after the DTC gain calibration settles (spur) | at most −35 dBc (stretch −45) | −72.49 | −68.28 | −71.09 | model on schematic block fits, model bench | met on the schematic |
+| Cold start from reset to lock, with band search, tuning and DTC training (startup) | at most 30 µs (stretch) | 25.276 | 26.176 | 29.428 | model on schematic block fits, model bench | met on the schematic (stretch) |
+| Time to 5 ps of phase error after an integer/fractional mode switch, worst over the range (relock) | at most 2 µs | 0.628 | 1.396 | 0.636 | model on schematic block fits, model bench | met on the schematic |
 | Closed loop reaches and holds lock on transistors (lock_typical) | at least 1 | 1 | (1) | (1) | schematic, loop bench | met on the schematic |
 | Closed loop reaches and holds lock on transistors (lock) | at least 1 | 1 | 1 | 1 | schematic, loop bench | met on the schematic |
-| Model against transistors on the loop's phase-step response (agreement) | at most 20 % | 13.6 | 14.6 | 0.5 | schematic, loop bench | met on the schematic |
+| Model against transistors on the loop's phase-step response (agreement) | at most 20 % | 14.2 | 14.6 | 0.5 | schematic, loop bench | met on the schematic |
 | Supply power at 4.8 GHz, loop run on transistors (power) | at most 30 mW | 1.705 | (1.555) | (1.914) | schematic, loop bench | met on the schematic |
 | Failed checks of the self-checking bench around the model (logic_bench) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
 | Outputs unknown after reset, Icarus (logic_reset) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
-| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 136.16 | no corner | no corner | logic layout, flow bench | met |
-| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 19.85 | no corner | no corner | logic layout, flow bench | met |
+| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 162.32 | no corner | no corner | logic layout, flow bench | met |
+| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 21.08 | no corner | no corner | logic layout, flow bench | met |
 | Routing and DRC violations after the stock flow (route_violations) | at most 0 | 0 | no corner | no corner | logic layout, flow bench | met |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table specification -->
 
 ### Rows of the project's blocks
@@ -63,13 +63,16 @@ These are block targets of the architecture, and rows that judge a planted fault
 | START rises beyond one a reference cycle, with the code written 2.0 or 3.0 ns after each REF edge (dtc_extra_edges) | at most 0 | 0 | 0 | 0 | schematic, dtc bench | met on the schematic |
 | Starving or DAC gate off its final level at the end of the 256-cycle bias wait, in % of the final gate drive (bias_settle) | at most 1 % | 0.0397 | not run | not run | schematic, dco bench | met on the schematic |
 | Starving or DAC gate off its final level at worst once BYPASS falls, in % of the final gate drive (bias_jump) | at most 1 % | 0.0445 | not run | not run | schematic, dco bench | met on the schematic |
-| Fractional spur at 4.5078125 GHz after the DTC gain calibration settles, typical corner (spur_typical) | at most −35 dBc | −71 | (−71.55) | (−72.21) | model on schematic block fits, model bench | met on the schematic |
+| Fractional spur at 4.5078125 GHz after the DTC gain calibration settles, typical corner (spur_typical) | at most −35 dBc | −72.49 | (−68.28) | (−71.09) | model on schematic block fits, model bench | met on the schematic |
 | Highest duty cycle of any phase over 16 mismatch seeds, typical corner (duty_high_typical) | at most 53 % | 51.9761 | (50.7676) | (52.8327) | schematic, phases bench | met on the schematic |
+| Worst fractional spur over the model bench's channel set (fractions from 1/65536 to 1/64 on both sides of an integer, both ends of the range and 18.03125), the DTC gain trained at N + 33/64 and rescaled by FCW (spur_channels) | at most −35 dBc | −43.61 | −39.18 | −48.71 | model on schematic block fits, model bench | met on the schematic |
 | Divisions of the wrong count, P toggled between 011 and 100 at 4.8 GHz with the logic's write timing (mmd_counts) | at most 0 | 0 | 0 | 0 | schematic, mmd bench | met on the schematic |
 | MMD output to the retimer's capturing clock edge (retimer_setup) | at least 30 ps | 108.07 | 86.72 | 121.71 | schematic, mmd bench | met on the schematic |
 | Retimer's previous clock edge to the MMD output (retimer_hold) | at least 30 ps | 97.78 | 117.19 | 85.49 | schematic, mmd bench | met on the schematic |
+| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 11485 | no corner | no corner | logic layout, flow bench | missed |
+| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 1.84 | no corner | no corner | logic layout, flow bench | missed |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table project -->
 
 ### Loop on transistors
@@ -79,18 +82,18 @@ The settling run starts from preset codes with a phase error and runs for 64 ref
 <!-- begin of table loop, made by tools/datasheet_tables.py -->
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Phase error at the start of the settling run (ps) | 24.63 | 30.79 | 20.84 |
-| Settling run, time to ±5 ps (ns) | 84 | 84 | 80 |
-| Settling run, worst error of the last 40 cycles (ps) | 3.90 | 4.32 | 3.40 |
+| Phase error at the start of the settling run (ps) | 24.72 | 30.79 | 20.84 |
+| Settling run, time to ±5 ps (ns) | 96 | 84 | 80 |
+| Settling run, worst error of the last 40 cycles (ps) | 3.89 | 4.32 | 3.18 |
 | Transistor run, divisions of the wrong count | 0 | 0 | 0 |
 | Settling run, extra START edges | 0 | 0 | 0 |
 | Transistor run, phase step from the DTC (ps) | −29.58 | −30.05 | −30.16 |
 | Transistor run, first FINE correction after the step (codes) | −1.534 | −2.115 | −1.389 |
-| Agreement of model and transistors on the step (%) | 13.6 | 14.6 | 0.5 |
+| Agreement of model and transistors on the step (%) | 14.2 | 14.6 | 0.5 |
 | Supply power of every analog block at 4.8 GHz (mW) | 1.705 | 1.555 | 1.914 |
-| Wall time of the bench (min) | 32.9 | 30.0 | 37.9 |
+| Wall time of the bench (min) | 30.8 | 27.9 | 35.8 |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table loop -->
 
 ### Open items and studies

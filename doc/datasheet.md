@@ -109,20 +109,19 @@ The corners are tt (0.7 V, 25 °C), ss (0.665 V, 125 °C, resistors 15 % high an
 
 ## Results
 
-The tables below come from the whole CI run of the design as it stands, the fresh-clone `.ci/run` of commit 587583d with an empty HOME, which took 46 minutes on 8 cores and ended SIGNOFF PASS. `tools/datasheet_tables.py` makes them from that run's spec folder.
+The tables below come from the whole CI run of the design as it stands, the fresh-clone `.ci/run` of commit 447898d with an empty HOME, which took 57 minutes on 8 cores and ended SIGNOFF OPEN, with the routed logic's size and power rows in `signoff/pending`. `tools/datasheet_tables.py` makes them from that run's spec folder.
 
 Schematic figures come from the kit's transistors with the stated wire loads and no extracted layout. Model figures come from the edge-by-edge loop model, whose parameters the model bench fits to schematic block runs at the same corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. A figure in parentheses was measured by the same run at a corner where its row is not judged. The last column quotes signoff's own status of the row in that run.
 
 <!-- begin of table run, made by tools/datasheet_tables.py -->
 | Check | Status | Items passed | Items not passed | Minutes |
 |---|---|---|---|---|
-| lock | pass | 2 of 2 | none | 0.0 |
-| spec | pass | 32 of 32 | none | 41.4 |
-| faults | pass | 3 of 3 | none | 3.7 |
+| spec | open | 33 of 35 | logic_cells (fail), logic_power (fail) | 40.3 |
+| faults | pass | 4 of 4 | none | 15.3 |
 
-Verdict of the run: PASS.
+Verdict of the run: OPEN.
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table run -->
 
 ### Rows of the specification
@@ -141,20 +140,20 @@ Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
 | Highest duty cycle of any phase, over 16 mismatch seeds (duty_high) | at most 53 % | 51.9761 | 50.7676 | 52.8327 | schematic, phases bench | met on the schematic |
 | Closed-loop -3 dB bandwidth, fractional mode at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.495 | 3.508 | 3.491 | model on schematic block fits, model bench | met on the schematic |
 | Integrated rms jitter, 10 kHz to 100 MHz at 4.625 GHz (model estimate) (jitter) | at most 5 ps (stretch 3.5) | 2.921 | 2.505 | 3.395 | model on schematic block fits, model bench | met on the schematic |
-| Fractional spur at 4.5078125 GHz (N = 18.03125) after the DTC gain calibration settles (spur) | at most −35 dBc (stretch −45) | −71 | −71.55 | −72.21 | model on schematic block fits, model bench | met on the schematic |
-| Cold start from reset to lock, with band search, tuning and DTC training (startup) | at most 30 µs (stretch) | 23.788 | 24.076 | 26.596 | model on schematic block fits, model bench | met on the schematic (stretch) |
-| Time to 5 ps of phase error after an integer/fractional mode switch, worst over the range (relock) | at most 2 µs | 0.644 | 1.368 | 0.604 | model on schematic block fits, model bench | met on the schematic |
+| Fractional spur at 4.5078125 GHz (N = 18.03125) after the DTC gain calibration settles (spur) | at most −35 dBc (stretch −45) | −72.49 | −68.28 | −71.09 | model on schematic block fits, model bench | met on the schematic |
+| Cold start from reset to lock, with band search, tuning and DTC training (startup) | at most 30 µs (stretch) | 25.276 | 26.176 | 29.428 | model on schematic block fits, model bench | met on the schematic (stretch) |
+| Time to 5 ps of phase error after an integer/fractional mode switch, worst over the range (relock) | at most 2 µs | 0.628 | 1.396 | 0.636 | model on schematic block fits, model bench | met on the schematic |
 | Closed loop reaches and holds lock on transistors (lock_typical) | at least 1 | 1 | (1) | (1) | schematic, loop bench | met on the schematic |
 | Closed loop reaches and holds lock on transistors (lock) | at least 1 | 1 | 1 | 1 | schematic, loop bench | met on the schematic |
-| Model against transistors on the loop's phase-step response (agreement) | at most 20 % | 13.6 | 14.6 | 0.5 | schematic, loop bench | met on the schematic |
+| Model against transistors on the loop's phase-step response (agreement) | at most 20 % | 14.2 | 14.6 | 0.5 | schematic, loop bench | met on the schematic |
 | Supply power at 4.8 GHz, loop run on transistors (power) | at most 30 mW | 1.705 | (1.555) | (1.914) | schematic, loop bench | met on the schematic |
 | Failed checks of the self-checking bench around the model (logic_bench) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
 | Outputs unknown after reset, Icarus (logic_reset) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
-| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 136.16 | no corner | no corner | logic layout, flow bench | met |
-| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 19.85 | no corner | no corner | logic layout, flow bench | met |
+| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 162.32 | no corner | no corner | logic layout, flow bench | met |
+| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 21.08 | no corner | no corner | logic layout, flow bench | met |
 | Routing and DRC violations after the stock flow (route_violations) | at most 0 | 0 | no corner | no corner | logic layout, flow bench | met |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table specification -->
 
 The TDC under mismatch (tdc_monotonic_mismatch) misses its stretch row at every corner, with reversals in the worst of seeds 1 to 8 (see the design note "TDC under mismatch"). A stretch row gates nothing. The slack and routing rows come from the flow bench, whose figures are from the routed layout of the logic (the only layout of the IP).
@@ -172,13 +171,16 @@ These are the block targets of the architecture, which the project holds as rows
 | START rises beyond one a reference cycle, with the code written 2.0 or 3.0 ns after each REF edge (dtc_extra_edges) | at most 0 | 0 | 0 | 0 | schematic, dtc bench | met on the schematic |
 | Starving or DAC gate off its final level at the end of the 256-cycle bias wait, in % of the final gate drive (bias_settle) | at most 1 % | 0.0397 | not run | not run | schematic, dco bench | met on the schematic |
 | Starving or DAC gate off its final level at worst once BYPASS falls, in % of the final gate drive (bias_jump) | at most 1 % | 0.0445 | not run | not run | schematic, dco bench | met on the schematic |
-| Fractional spur at 4.5078125 GHz after the DTC gain calibration settles, typical corner (spur_typical) | at most −35 dBc | −71 | (−71.55) | (−72.21) | model on schematic block fits, model bench | met on the schematic |
+| Fractional spur at 4.5078125 GHz after the DTC gain calibration settles, typical corner (spur_typical) | at most −35 dBc | −72.49 | (−68.28) | (−71.09) | model on schematic block fits, model bench | met on the schematic |
 | Highest duty cycle of any phase over 16 mismatch seeds, typical corner (duty_high_typical) | at most 53 % | 51.9761 | (50.7676) | (52.8327) | schematic, phases bench | met on the schematic |
+| Worst fractional spur over the model bench's channel set (fractions from 1/65536 to 1/64 on both sides of an integer, both ends of the range and 18.03125), the DTC gain trained at N + 33/64 and rescaled by FCW (spur_channels) | at most −35 dBc | −43.61 | −39.18 | −48.71 | model on schematic block fits, model bench | met on the schematic |
 | Divisions of the wrong count, P toggled between 011 and 100 at 4.8 GHz with the logic's write timing (mmd_counts) | at most 0 | 0 | 0 | 0 | schematic, mmd bench | met on the schematic |
 | MMD output to the retimer's capturing clock edge (retimer_setup) | at least 30 ps | 108.07 | 86.72 | 121.71 | schematic, mmd bench | met on the schematic |
 | Retimer's previous clock edge to the MMD output (retimer_hold) | at least 30 ps | 97.78 | 117.19 | 85.49 | schematic, mmd bench | met on the schematic |
+| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 11485 | no corner | no corner | logic layout, flow bench | missed |
+| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 1.84 | no corner | no corner | logic layout, flow bench | missed |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table project -->
 
 ### Loop on transistors
@@ -188,18 +190,18 @@ The loop bench makes two runs at each corner, because a full lock on transistors
 <!-- begin of table loop, made by tools/datasheet_tables.py -->
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Phase error at the start of the settling run (ps) | 24.63 | 30.79 | 20.84 |
-| Settling run, time to ±5 ps (ns) | 84 | 84 | 80 |
-| Settling run, worst error of the last 40 cycles (ps) | 3.90 | 4.32 | 3.40 |
+| Phase error at the start of the settling run (ps) | 24.72 | 30.79 | 20.84 |
+| Settling run, time to ±5 ps (ns) | 96 | 84 | 80 |
+| Settling run, worst error of the last 40 cycles (ps) | 3.89 | 4.32 | 3.18 |
 | Transistor run, divisions of the wrong count | 0 | 0 | 0 |
 | Settling run, extra START edges | 0 | 0 | 0 |
 | Transistor run, phase step from the DTC (ps) | −29.58 | −30.05 | −30.16 |
 | Transistor run, first FINE correction after the step (codes) | −1.534 | −2.115 | −1.389 |
-| Agreement of model and transistors on the step (%) | 13.6 | 14.6 | 0.5 |
+| Agreement of model and transistors on the step (%) | 14.2 | 14.6 | 0.5 |
 | Supply power of every analog block at 4.8 GHz (mW) | 1.705 | 1.555 | 1.914 |
-| Wall time of the bench (min) | 32.9 | 30.0 | 37.9 |
+| Wall time of the bench (min) | 30.8 | 27.9 | 35.8 |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table loop -->
 
 ![Phase error of the settling run at tt](datasheet_lock.png)
@@ -220,16 +222,16 @@ The model runs 100,000 reference cycles at 4.625 GHz with seeded noise sequences
 | Source | tt, model run | ss, model run | ff, model run | tt, linear sum | ss, linear sum | ff, linear sum |
 |---|---|---|---|---|---|---|
 | All sources | 2.921 | 2.505 | 3.395 | 3.028 | 2.596 | 3.507 |
-| White FM of the ring | 2.102 | 2.116 | 2.080 | 2.204 | 2.158 | 2.208 |
-| Flicker FM of the ring | 1.019 | 1.431 | 0.774 | 0.438 | 0.478 | 0.375 |
-| Bias and starving current, through the filter | 2.015 | 1.587 | 2.661 | 1.971 | 1.233 | 2.661 |
-| Refbuf thermal jitter | 0.657 | 0.571 | 0.388 | 0.020 | 0.035 | 0.012 |
-| DTC thermal jitter | 0.375 | 0.513 | 0.319 | 0.231 | 0.431 | 0.134 |
-| TDC and DAC quantization | 0.423 | 0.675 | 0.343 | TDC 0.178, DAC 0.383 | TDC 0.236, DAC 0.297 | TDC 0.142, DAC 0.397 |
+| White FM of the ring | 2.136 | 2.157 | 2.106 | 2.204 | 2.158 | 2.208 |
+| Flicker FM of the ring | 1.019 | 1.425 | 0.775 | 0.438 | 0.478 | 0.375 |
+| Bias and starving current, through the filter | 1.996 | 1.597 | 2.645 | 1.971 | 1.233 | 2.661 |
+| Refbuf thermal jitter | 0.470 | 0.875 | 0.280 | 0.020 | 0.035 | 0.012 |
+| DTC thermal jitter | 0.370 | 0.502 | 0.317 | 0.231 | 0.431 | 0.134 |
+| TDC and DAC quantization | 0.439 | 0.377 | 0.260 | TDC 0.178, DAC 0.383 | TDC 0.236, DAC 0.297 | TDC 0.142, DAC 0.397 |
 
 Every figure is in ps rms, integrated from 10 kHz to 100 MHz at 4.625 GHz.
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table jitter -->
 
 ![Phase noise by source at tt](datasheet_phase_noise.png)
@@ -246,51 +248,50 @@ The specification's power row is the supply power of every analog block at 4.8 G
 | Every analog block with the lane loads, transistor loop run | 1.705 | 1.555 | 1.914 | schematic, loop bench |
 | DCO with its DAC, near 4.8 GHz | 0.8361 | 0.8019 | 0.8391 | schematic, dco bench |
 | Eight phase buffers with the lane loads | 0.7523 | 0.6441 | 0.9393 | schematic, dco bench |
-| Logic, estimate of the flow | 3.180 | no corner | no corner | logic layout, flow bench |
+| Logic, estimate of the flow | 1.840 | no corner | no corner | logic layout, flow bench |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table power -->
 
 ### Wire-load margins
 
-The study doubles every wire load (wire_scale = 2) and runs every bench at every corner again, which stands in for layout of the analog blocks. The design note "Doubled wire loads" has the margins, the runs and the causes of what misses. A figure that reads "not run" at two times is one whose run stopped (loop at ss, model at ff, phases at ss).
+The study doubles every wire load (wire_scale = 2) and runs every bench at every corner again, which stands in for layout of the analog blocks. It has not been run on the design of the run named below, whose logic changed since, so its column reads "not yet run". The design note "Doubled wire loads" has the margins of the last study, on commits 5091639, 43852aa and 2cb9564, the runs and the causes of what missed.
 
 <!-- begin of table wire_loads, made by tools/datasheet_tables.py -->
 | Row | Limit | Loads as stated | Every load doubled |
 |---|---|---|---|
-| range_low | at most 4 GHz | 3.3302 (tt), 3.048 (ss), 3.5111 (ff) | 3.2578 (tt), 2.9752 (ss), 3.4421 (ff) |
-| range_high | at least 4.8 GHz | 6.8221 (tt), 5.9506 (ss), 7.2288 (ff) | 6.6536 (tt), 5.786 (ss), 7.0754 (ff) |
-| band_overlap | at least 10 % | 45.8 (tt), 37.02 (ss), 49.46 (ff) | 43.21 (tt), 34.46 (ss), 47.05 (ff) |
-| tdc_step | 1.5 to 4.5 ps | 2.9606 (tt), 3.9266 (ss), 2.3559 (ff) | 3.1762 (tt), 4.261 (ss), 2.4919 (ff) |
-| tdc_monotonic | at most 0 | 0 (tt), 0 (ss), 0 (ff) | 0 (tt), 0 (ss), 0 (ff) |
-| tdc_monotonic_mismatch | at most 0 | 3 (tt), 3 (ss), 2 (ff) | not run (tt), not run (ss), not run (ff) |
-| phase_spacing | at most 4 ps | 3.2061 (tt), 3.6367 (ss), 3.4461 (ff) | 3.6217 (tt), not run (ss), 3.2294 (ff) |
-| duty_low | at least 47 % | 49.1087 (tt), 47.4517 (ss), 49.8263 (ff) | 49.1902 (tt), not run (ss), 50.3556 (ff) |
-| duty_high | at most 53 % | 51.9761 (tt), 50.7676 (ss), 52.8327 (ff) | 52.7578 (tt), not run (ss), 53.5436 (ff) |
-| bandwidth | 2.4 to 3.6 MHz | 3.495 (tt), 3.508 (ss), 3.491 (ff) | 3.519 (tt), 3.536 (ss), not run (ff) |
-| jitter | at most 5 ps | 2.921 (tt), 2.505 (ss), 3.395 (ff) | 2.978 (tt), 2.64 (ss), not run (ff) |
-| spur | at most −35 dBc | −71 (tt), −71.55 (ss), −72.21 (ff) | −65.76 (tt), −67.88 (ss), not run (ff) |
-| startup | at most 30 µs | 23.788 (tt), 24.076 (ss), 26.596 (ff) | 24.352 (tt), 24.232 (ss), not run (ff) |
-| relock | at most 2 µs | 0.644 (tt), 1.368 (ss), 0.604 (ff) | 0.512 (tt), 1.52 (ss), not run (ff) |
-| lock_typical | at least 1 | 1 (tt) | 0 (tt) |
-| lock | at least 1 | 1 (tt), 1 (ss), 1 (ff) | 0 (tt), not run (ss), 1 (ff) |
-| agreement | at most 20 % | 13.6 (tt), 14.6 (ss), 0.5 (ff) | 14.4 (tt), not run (ss), 2.5 (ff) |
-| power | at most 30 mW | 1.705 (tt) | 2.001 (tt) |
-| dtc_range | at least 280 ps | 354.65 (ff) | 369.08 (ff) |
-| dtc_step | at most 1 ps | 0.7398 (ss) | 0.7773 (ss) |
-| dtc_inl | at most 1 ps | 0.264 (tt), 0.264 (ss), 0.056 (ff) | 0.295 (tt), 0.387 (ss), 0.228 (ff) |
-| dtc_extra_edges | at most 0 | 0 (tt), 0 (ss), 0 (ff) | 0 (tt), 0 (ss), 0 (ff) |
-| bias_settle | at most 1 % | 0.0397 (tt) | 0.0397 (tt) |
-| bias_jump | at most 1 % | 0.0445 (tt) | 0.0448 (tt) |
-| spur_typical | at most −35 dBc | −71 (tt) | −65.76 (tt) |
-| duty_high_typical | at most 53 % | 51.9761 (tt) | 52.7578 (tt) |
-| mmd_counts | at most 0 | 0 (tt), 0 (ss), 0 (ff) | 0 (tt), 0 (ss), 0 (ff) |
-| retimer_setup | at least 30 ps | 108.07 (tt), 86.72 (ss), 121.71 (ff) | 94.45 (tt), 64.53 (ss), 113.31 (ff) |
-| retimer_hold | at least 30 ps | 97.78 (tt), 117.19 (ss), 85.49 (ff) | 109.43 (tt), 135.88 (ss), 92.6 (ff) |
+| range_low | at most 4 GHz | 3.3302 (tt), 3.048 (ss), 3.5111 (ff) | not yet run |
+| range_high | at least 4.8 GHz | 6.8221 (tt), 5.9506 (ss), 7.2288 (ff) | not yet run |
+| band_overlap | at least 10 % | 45.8 (tt), 37.02 (ss), 49.46 (ff) | not yet run |
+| tdc_step | 1.5 to 4.5 ps | 2.9606 (tt), 3.9266 (ss), 2.3559 (ff) | not yet run |
+| tdc_monotonic | at most 0 | 0 (tt), 0 (ss), 0 (ff) | not yet run |
+| tdc_monotonic_mismatch | at most 0 | 3 (tt), 3 (ss), 2 (ff) | not yet run |
+| phase_spacing | at most 4 ps | 3.2061 (tt), 3.6367 (ss), 3.4461 (ff) | not yet run |
+| duty_low | at least 47 % | 49.1087 (tt), 47.4517 (ss), 49.8263 (ff) | not yet run |
+| duty_high | at most 53 % | 51.9761 (tt), 50.7676 (ss), 52.8327 (ff) | not yet run |
+| bandwidth | 2.4 to 3.6 MHz | 3.495 (tt), 3.508 (ss), 3.491 (ff) | not yet run |
+| jitter | at most 5 ps | 2.921 (tt), 2.505 (ss), 3.395 (ff) | not yet run |
+| spur | at most −35 dBc | −72.49 (tt), −68.28 (ss), −71.09 (ff) | not yet run |
+| startup | at most 30 µs | 25.276 (tt), 26.176 (ss), 29.428 (ff) | not yet run |
+| relock | at most 2 µs | 0.628 (tt), 1.396 (ss), 0.636 (ff) | not yet run |
+| lock_typical | at least 1 | 1 (tt) | not yet run |
+| lock | at least 1 | 1 (tt), 1 (ss), 1 (ff) | not yet run |
+| agreement | at most 20 % | 14.2 (tt), 14.6 (ss), 0.5 (ff) | not yet run |
+| power | at most 30 mW | 1.705 (tt) | not yet run |
+| dtc_range | at least 280 ps | 354.65 (ff) | not yet run |
+| dtc_step | at most 1 ps | 0.7398 (ss) | not yet run |
+| dtc_inl | at most 1 ps | 0.264 (tt), 0.264 (ss), 0.056 (ff) | not yet run |
+| dtc_extra_edges | at most 0 | 0 (tt), 0 (ss), 0 (ff) | not yet run |
+| bias_settle | at most 1 % | 0.0397 (tt) | not yet run |
+| bias_jump | at most 1 % | 0.0445 (tt) | not yet run |
+| spur_typical | at most −35 dBc | −72.49 (tt) | not yet run |
+| duty_high_typical | at most 53 % | 51.9761 (tt) | not yet run |
+| spur_channels | at most −35 dBc | −43.61 (tt), −39.18 (ss), −48.71 (ff) | not yet run |
+| mmd_counts | at most 0 | 0 (tt), 0 (ss), 0 (ff) | not yet run |
+| retimer_setup | at least 30 ps | 108.07 (tt), 86.72 (ss), 121.71 (ff) | not yet run |
+| retimer_hold | at least 30 ps | 97.78 (tt), 117.19 (ss), 85.49 (ff) | not yet run |
 
-The doubled loads come from the wire-load runs of make wireload on commits 5091639, 43852aa and 2cb9564 (design note "Doubled wire loads").
-
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- end of table wire_loads -->
 
 ### Estimated area
@@ -310,15 +311,15 @@ Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 587583d.
 | tdc | 1 | 492 | 1096 | 0.000 | 0.000 | 8.0 | 0.0 | 0.0 | 8.0 |
 | rxpll (top level) | 1 | 25 | 76 | 0.000 | 0.000 | 0.6 | 0.0 | 0.0 | 0.6 |
 | Analog blocks | | | | | | | | | 10503.9 |
-| Logic (cell area from the flow, flow bench of the fresh-clone CI run of commit 587583d) | | | | | | | | | 2142.7 |
-| IP | | | | | | | | | 12646.6 |
+| Logic (cell area from the flow, flow bench of the fresh-clone CI run of commit 447898d) | | | | | | | | | 1406.6 |
+| IP | | | | | | | | | 11910.5 |
 
 - Transistors: fins × 27 nm × (gates + 1) × 54 nm, with length / 20 nm gates in series, times a layout factor of 2.5. Fin pitch, gate pitch and gate length are the kit's (ASAP7 design rule manual, FIN.S.1, GATE.S.1 and GATE.W.1), and the factor is that of the kit's INVx1 and DFFHQNx1 cells.
 - Capacitors: 2 fF/µm², times 1.2. The density is assumed (a MOM stack), because the kit has no capacitor device.
 - Resistors: 1000 Ω/sq and 0.02 µm² a square, times 1.2. Both are assumed, because the kit has no resistor device.
 - Not counted: 718 wire-load capacitors, which stand for routing, and 40 resistors of 10 MΩ or more, which only give a floating node its DC level for the operating point.
 
-Made by tools/datasheet_tables.py from the netlists in analog/ of the checkout that ran it, and the flow bench of the fresh-clone CI run of commit 587583d.
+Made by tools/datasheet_tables.py from the netlists in analog/ of the checkout that ran it, and the flow bench of the fresh-clone CI run of commit 447898d.
 <!-- end of table area -->
 
 ## Refreshing the tables
