@@ -29,18 +29,13 @@ module dtc_cal #(
     // Residue pairing
     // residue after CKL m belongs to REF edge m+2, and the error read at CKL c to REF edge c-2,
     // so the residue is delayed by three more edges. Only its top 9 bits enter the regressor.
+    // The LMS stays off long after reset, so the pipeline needs no reset.
     logic [8:0] paired [3];
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            paired[0] <= '0;
-            paired[1] <= '0;
-            paired[2] <= '0;
-        end else begin
-            paired[0] <= residue[15:7];
-            paired[1] <= paired[0];
-            paired[2] <= paired[1];
-        end
+    always_ff @(posedge clk) begin
+        paired[0] <= residue[15:7];
+        paired[1] <= paired[0];
+        paired[2] <= paired[1];
     end
 
     // Centred regressor, 2 * (r_mean - r) = 1 - lsb - 2r in units of 1/256
@@ -81,7 +76,7 @@ module dtc_cal #(
     assign out_of_range    = (updated < 0) || (updated > $signed({1'b0, GAIN_MAX}));
     assign training_passed = was_training && !training && !failed_training;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             gain            <= GAIN_RESET;
             cal_fail        <= 1'b0;

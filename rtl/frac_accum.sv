@@ -35,14 +35,19 @@ module frac_accum #(
     assign sum          = {1'b0, start} + {1'b0, fcw[15:0]};
     assign residue_next = sum[15:0];
 
+    // P is an output and resets at once, the residue on the next edge.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            p <= P_RESET;
+        else
+            p <= modulus_base(fcw[20:16]) + {2'b00, sum[16]};
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n)
             residue <= '0;
-            p       <= P_RESET;
-        end else begin
+        else
             residue <= sum[15:0];
-            p       <= modulus_base(fcw[20:16]) + {2'b00, sum[16]};
-        end
     end
 
 endmodule

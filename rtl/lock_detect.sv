@@ -39,7 +39,7 @@ module lock_detect (
 
     assign limit_reached = (pending || settling) && (limit_count + 9'd1 >= 9'(SETTLE_LIMIT));
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             window_count <= '0;
             bad_count    <= '0;

@@ -103,15 +103,14 @@ module regs #(
 
     assign fcw_write = write && paddr == ADDR_FCW && fcw_allowed;
 
-    // The clock also runs in reset, because a simulator that starts its flops at zero sees no
-    // falling edge of the reset and resets them only on a clock edge.
+    // The clock also runs in reset, because the registers reset on a clock edge.
     clock_gate register_gate (
         .clk(clk),
         .enable(!rst_n || psel || fcw_written || loss_of_lock || (cal_fail && !cal_fail_seen)),
         .gated(gated_clk)
     );
 
-    always_ff @(posedge gated_clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk) begin
         if (!rst_n) begin
             {preset_lms, preset_mode, start} <= CONTROL_RESET;
             fcw               <= FCW_RESET;
@@ -165,25 +164,28 @@ module regs #(
     end
 
     // Read back
+    // The data is zero outside a transfer, so it needs no reset of its own and does not toggle.
     always_comb begin
         prdata = '0;
-        case (paddr)
-            ADDR_CONTROL:   prdata[2:0]   = {preset_lms, preset_mode, start};
-            ADDR_FCW:       prdata[20:0]  = fcw;
-            ADDR_ALPHA:     prdata[15:0]  = alpha;
-            ADDR_BETA:      prdata[15:0]  = beta;
-            ADDR_LMS_STEP:  prdata[2:0]   = lms_shift;
-            ADDR_BAND:      prdata[4:0]   = band_preset;
-            ADDR_FINE:      prdata[23:0]  = fine_preset;
-            ADDR_DTC_GAIN:  prdata[18:0]  = dtc_gain_preset;
-            ADDR_LOOP_NOM:  prdata[15:0]  = loop_gain_nominal;
-            ADDR_STATUS:    prdata[19:0]  = {state, 5'd0, cal_fail_seen, fcw_refused, loss_seen,
-                                             5'd0, ready, cal_fail, lock};
-            ADDR_LOOP_GAIN: prdata[15:0]  = loop_gain;
-            ADDR_DTC_LEARN: prdata[18:0]  = dtc_gain;
-            ADDR_TUNING:    prdata[15:0]  = {fine, 3'd0, band};
-            default: ;
-        endcase
+        if (psel) begin
+            case (paddr)
+                ADDR_CONTROL:   prdata[2:0]   = {preset_lms, preset_mode, start};
+                ADDR_FCW:       prdata[20:0]  = fcw;
+                ADDR_ALPHA:     prdata[15:0]  = alpha;
+                ADDR_BETA:      prdata[15:0]  = beta;
+                ADDR_LMS_STEP:  prdata[2:0]   = lms_shift;
+                ADDR_BAND:      prdata[4:0]   = band_preset;
+                ADDR_FINE:      prdata[23:0]  = fine_preset;
+                ADDR_DTC_GAIN:  prdata[18:0]  = dtc_gain_preset;
+                ADDR_LOOP_NOM:  prdata[15:0]  = loop_gain_nominal;
+                ADDR_STATUS:    prdata[19:0]  = {state, 5'd0, cal_fail_seen, fcw_refused, loss_seen,
+                                                 5'd0, ready, cal_fail, lock};
+                ADDR_LOOP_GAIN: prdata[15:0]  = loop_gain;
+                ADDR_DTC_LEARN: prdata[18:0]  = dtc_gain;
+                ADDR_TUNING:    prdata[15:0]  = {fine, 3'd0, band};
+                default: ;
+            endcase
+        end
     end
 
 endmodule

@@ -41,8 +41,12 @@ module rxpll_logic #(
 );
 
     // Reset synchroniser
+    // Its output clears the output registers at once and every other register with a reset on a
+    // clock edge. It falls at once and rises on a CKL edge, so both uses are safe.
     logic [1:0] reset_pipe;
+    /* verilator lint_off SYNCASYNCNET */
     logic       reset_n;
+    /* verilator lint_on SYNCASYNCNET */
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n)
@@ -52,6 +56,24 @@ module rxpll_logic #(
     end
 
     assign reset_n = reset_pipe[1];
+
+    // Outputs in reset
+    // These six come from registers with a synchronous reset, so we force them to their reset
+    // values while the synchronised reset is low. That holds them from the moment rst_n falls,
+    // before the first CKL edge, and the select is steady outside reset, so they cannot glitch.
+    logic [4:0] band_register;
+    logic       enb_register;
+    logic       bypass_register;
+    logic       lock_register;
+    logic       loss_seen;
+    logic       cal_fail_register;
+
+    assign band         = reset_n ? band_register : BAND_PRESET;
+    assign enb          = reset_n ? enb_register : !CONTROL_PRESET[1];
+    assign bypass       = reset_n ? bypass_register : !CONTROL_PRESET[1];
+    assign lock         = reset_n && lock_register;
+    assign loss_of_lock = reset_n && loss_seen;
+    assign cal_fail     = reset_n && cal_fail_register;
 
     // Registers
     logic        start;
@@ -108,16 +130,16 @@ module rxpll_logic #(
         .fine_preset(fine_preset),
         .dtc_gain_preset(dtc_gain_preset),
         .loop_gain_nominal(loop_gain_nominal),
-        .lock(lock),
+        .lock(lock_register),
         .loss_of_lock(loss_event && !loss_expected),
-        .cal_fail(cal_fail),
+        .cal_fail(cal_fail_register),
         .ready(ready),
         .state(state),
         .loop_gain(loop_gain),
         .dtc_gain(dtc_gain),
-        .band(band),
+        .band(band_register),
         .fine(fine),
-        .loss_seen(loss_of_lock)
+        .loss_seen(loss_seen)
     );
 
     // Sequencer
@@ -169,12 +191,12 @@ module rxpll_logic #(
         .integral(integral),
         .code(dtc_code),
         .gain(dtc_gain),
-        .lock(lock),
+        .lock(lock_register),
         .loss_of_lock(loss_event),
         .settling(settling),
-        .enb(enb),
-        .bypass(bypass),
-        .band(band),
+        .enb(enb_register),
+        .bypass(bypass_register),
+        .band(band_register),
         .fcw(fcw),
         .preload(preload),
         .preload_residue(preload_residue),
@@ -242,7 +264,7 @@ module rxpll_logic #(
         .fraction(fcw[15:0]),
         .mu_shift(lms_shift),
         .gain(dtc_gain),
-        .cal_fail(cal_fail)
+        .cal_fail(cal_fail_register)
     );
 
     // Phase detection
@@ -264,7 +286,6 @@ module rxpll_logic #(
 
     tdc_decode decoder (
         .clk(ckl),
-        .rst_n(reset_n),
         .q(q),
         .sq(sq),
         .stop_count(stop_count),
@@ -304,7 +325,7 @@ module rxpll_logic #(
         .settle(settle),
         .error(error),
         .fine(fine),
-        .lock(lock),
+        .lock(lock_register),
         .loss_of_lock(loss_event),
         .settling(settling)
     );

@@ -552,26 +552,20 @@ module sequencer #(
 
     // Learned tuning and references on gated clocks
     // These are written seldom and from one source each, so a clock gate for each register takes
-    // the place of a hold multiplexer on every bit. The gates also run in reset, for simulators
-    // that start every flop at zero.
+    // the place of a hold multiplexer on every bit. Start-up writes each of them before it is
+    // read, so they have no reset.
     logic reference_clk;
 
     clock_gate reference_gate (
         .clk(clk),
-        .enable(reference_take || !rst_n),
+        .enable(reference_take),
         .gated(reference_clk)
     );
 
-    always_ff @(posedge reference_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            reference_band     <= BAND_RESET;
-            reference_integral <= 12'h800;
-            reference_fcw      <= FCW_RESET;
-        end else begin
-            reference_band     <= band;
-            reference_integral <= integral_learned;
-            reference_fcw      <= fcw_active;
-        end
+    always_ff @(posedge reference_clk) begin
+        reference_band     <= band;
+        reference_integral <= integral_learned;
+        reference_fcw      <= fcw_active;
     end
 
     // A band has locked in acquisition, as a neighbour, after training or as an upper band.
@@ -599,29 +593,21 @@ module sequencer #(
 
         clock_gate tuned_gate (
             .clk(clk),
-            .enable(tuned_write[entry] || !rst_n),
+            .enable(tuned_write[entry]),
             .gated(tuned_clk)
         );
 
         clock_gate upper_gate (
             .clk(clk),
-            .enable(upper_write[entry] || !rst_n),
+            .enable(upper_write[entry]),
             .gated(upper_clk)
         );
 
-        always_ff @(posedge tuned_clk or negedge rst_n) begin
-            if (!rst_n)
-                tuned_value <= 12'h800;
-            else
-                tuned_value <= integral_learned;
-        end
+        always_ff @(posedge tuned_clk)
+            tuned_value <= integral_learned;
 
-        always_ff @(posedge upper_clk or negedge rst_n) begin
-            if (!rst_n)
-                upper_value <= 12'h800;
-            else
-                upper_value <= integral_learned;
-        end
+        always_ff @(posedge upper_clk)
+            upper_value <= integral_learned;
 
         assign tuned[entry] = tuned_value;
         assign upper[entry] = upper_value;
@@ -655,40 +641,35 @@ module sequencer #(
                                || ((state == SCALE) && $signed(loop_gain) <= 0 && !arithmetic_busy && !arithmetic_start);
     assign gains_to_quotient   = (state == SCALE) && !gains_to_preset && arithmetic_done;
 
-    always_ff @(posedge work_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // FINE target, step accumulator and gains
+    // Each is loaded in idle or by the step before the one that reads it, so none has a reset.
+    always_ff @(posedge work_clk) begin
+        if (fine_to_mid)
             fine_target <= MID_CODE;
-            accumulator <= '0;
-            alpha       <= '0;
-            beta        <= '0;
-        end else begin
-            if (fine_to_mid)
-                fine_target <= MID_CODE;
-            else if (fine_to_guess)
-                fine_target <= inside_margins(sum);
-            else if (fine_to_sum)
-                fine_target <= sum;
+        else if (fine_to_guess)
+            fine_target <= inside_margins(sum);
+        else if (fine_to_sum)
+            fine_target <= sum;
 
-            // The walk takes a learned step only when it is a real one
-            if (step_to_accumulator) begin
-                if (state == SWITCH && step == SW_CHOOSE)
-                    accumulator <= sum_short ^ {18{sum[21]}};
-                else if (state == SWITCH && step == SW_WALK && phase == 3'd1 && !(walk_upper_low || walk_upper_high
-                                                                  || ((walk_tuned_low || walk_tuned_high)
-                                                                      && !below_8(sum))))
-                    accumulator <= $signed({2'd0, band_offset, 4'd0});
-                else
-                    accumulator <= sum_short;
-            end
+        // The walk takes a learned step only when it is a real one
+        if (step_to_accumulator) begin
+            if (state == SWITCH && step == SW_CHOOSE)
+                accumulator <= sum_short ^ {18{sum[21]}};
+            else if (state == SWITCH && step == SW_WALK && phase == 3'd1 && !(walk_upper_low || walk_upper_high
+                                                              || ((walk_tuned_low || walk_tuned_high)
+                                                                  && !below_8(sum))))
+                accumulator <= $signed({2'd0, band_offset, 4'd0});
+            else
+                accumulator <= sum_short;
+        end
 
-            if (gains_to_preset) begin
-                alpha <= alpha_preset;
-                beta  <= beta_preset;
-            end else if (gains_to_quotient && !scale_beta) begin
-                alpha <= quotient_over_16 ? 16'hffff : quotient[15:0];
-            end else if (gains_to_quotient) begin
-                beta  <= quotient_over_16 ? 16'hffff : quotient[15:0];
-            end
+        if (gains_to_preset) begin
+            alpha <= alpha_preset;
+            beta  <= beta_preset;
+        end else if (gains_to_quotient && !scale_beta) begin
+            alpha <= quotient_over_16 ? 16'hffff : quotient[15:0];
+        end else if (gains_to_quotient) begin
+            beta  <= quotient_over_16 ? 16'hffff : quotient[15:0];
         end
     end
 
@@ -704,7 +685,7 @@ module sequencer #(
         bypass         <= 1'b1;
     endtask
 
-    always_ff @(posedge work_clk or negedge rst_n) begin
+    always_ff @(posedge work_clk) begin
         if (!rst_n) begin
             state           <= IDLE;
             step            <= SW_GAIN;

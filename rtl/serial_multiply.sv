@@ -70,48 +70,46 @@ module serial_multiply #(
     assign product  = work[WIDTH_A+WIDTH_B-1:0];
     assign quotient = work[QUOTIENT_WIDTH-1:0];
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Control
+    // The working registers are loaded at start and read only once done, so they have no reset.
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
-            operand     <= '0;
-            work        <= '0;
-            count       <= '0;
-            divide_next <= 1'b0;
-            dividing    <= 1'b0;
-            busy        <= 1'b0;
-            done        <= 1'b0;
+            dividing <= 1'b0;
+            busy     <= 1'b0;
+            done     <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                operand     <= multiplicand;
-                work        <= {{(WIDTH_A+1){1'b0}}, multiplier};
-                count       <= COUNT_WIDTH'(WIDTH_B);
-                divide_next <= divide;
-                dividing    <= 1'b0;
-                busy        <= 1'b1;
-            end else if (busy && !dividing) begin
-                work  <= {partial[WIDTH_A], partial, work[WIDTH_B-1:1]};
-                count <= count - 1'b1;
-                if (count == 1) begin
-                    if (divide_next) begin
-                        dividing <= 1'b1;
-                        count    <= COUNT_WIDTH'(QUOTIENT_WIDTH);
-                    end else begin
-                        busy <= 1'b0;
-                        done <= 1'b1;
-                    end
-                end
-            end else if (busy) begin
-                if (!trial[REMAINDER_WIDTH])
-                    work[REMAINDER_WIDTH+QUOTIENT_WIDTH-1:0] <= {trial[REMAINDER_WIDTH-1:0], work[QUOTIENT_WIDTH-2:0], 1'b1};
-                else
-                    work[REMAINDER_WIDTH+QUOTIENT_WIDTH-1:0] <= {work[REMAINDER_WIDTH+QUOTIENT_WIDTH-2:0], 1'b0};
-                count <= count - 1'b1;
-                if (count == 1) begin
+                dividing <= 1'b0;
+                busy     <= 1'b1;
+            end else if (busy && count == 1) begin
+                if (!dividing && divide_next) begin
+                    dividing <= 1'b1;
+                end else begin
                     dividing <= 1'b0;
                     busy     <= 1'b0;
                     done     <= 1'b1;
                 end
             end
+        end
+    end
+
+    // Working registers
+    always_ff @(posedge clk) begin
+        if (start) begin
+            operand     <= multiplicand;
+            work        <= {{(WIDTH_A+1){1'b0}}, multiplier};
+            count       <= COUNT_WIDTH'(WIDTH_B);
+            divide_next <= divide;
+        end else if (busy && !dividing) begin
+            work  <= {partial[WIDTH_A], partial, work[WIDTH_B-1:1]};
+            count <= (count == 1 && divide_next) ? COUNT_WIDTH'(QUOTIENT_WIDTH) : count - 1'b1;
+        end else if (busy) begin
+            if (!trial[REMAINDER_WIDTH])
+                work[REMAINDER_WIDTH+QUOTIENT_WIDTH-1:0] <= {trial[REMAINDER_WIDTH-1:0], work[QUOTIENT_WIDTH-2:0], 1'b1};
+            else
+                work[REMAINDER_WIDTH+QUOTIENT_WIDTH-1:0] <= {work[REMAINDER_WIDTH+QUOTIENT_WIDTH-2:0], 1'b0};
+            count <= count - 1'b1;
         end
     end
 

@@ -6,7 +6,6 @@
 // counted but not captured, replaces the error with full scale of the right sign, and forced says so.
 module tdc_decode (
     input  logic              clk,
-    input  logic              rst_n,
     input  logic [31:0]       q,
     input  logic              sq,
     input  logic [3:0]        stop_count,
@@ -31,23 +30,17 @@ module tdc_decode (
     end
 
     // Sample and align
-    // Reset to the mid code so the filter sees no error before the first sample.
+    // No reset, because the synchroniser holds reset for two CKL edges after it is released and
+    // both stages take the latches on those edges.
     logic [31:0] sampled;
     logic        sq_sampled;
     logic        captured;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            sampled     <= 32'h0000_ffff;
-            thermometer <= 32'h0000_ffff;
-            sq_sampled  <= 1'b1;
-            captured    <= 1'b1;
-        end else begin
-            sampled     <= ordered;
-            thermometer <= sampled;
-            sq_sampled  <= sq;
-            captured    <= sq_sampled;
-        end
+    always_ff @(posedge clk) begin
+        sampled     <= ordered;
+        thermometer <= sampled;
+        sq_sampled  <= sq;
+        captured    <= sq_sampled;
     end
 
     // Count of ones
@@ -67,12 +60,8 @@ module tdc_decode (
     // After CKL k+1, stop_count holds the STOPs seen up to CKL k and last_count those up to CKL k-1.
     logic [3:0] last_count;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            last_count <= '0;
-        else
-            last_count <= stop_count;
-    end
+    always_ff @(posedge clk)
+        last_count <= stop_count;
 
     assign stops        = stop_count - last_count;
     assign stop_missing = (stops == 4'd0);
@@ -88,10 +77,9 @@ module tdc_decode (
                               : (difference_next < -9'sd127) ? -8'sd127
                               : difference_next[7:0];
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            difference <= '0;
-        else if (coarse_clear || !coarse)
+    // The coarse phase is off in reset, which clears the difference.
+    always_ff @(posedge clk) begin
+        if (coarse_clear || !coarse)
             difference <= '0;
         else
             difference <= difference_clamped;

@@ -71,7 +71,9 @@ module dtc_cal_tb;
         rst_n = 1'b0;
         #100;
 
+        // The calibration resets on a clock edge.
         start_case("dtc_cal reset holds the preset gain and no failure");
+        @(negedge clk);
         expect_true(gain == 19'd179200 && !cal_fail, $sformatf("gain %0d cal_fail %0d", gain, cal_fail));
         end_case();
 

@@ -60,10 +60,13 @@ module frac_accum_tb;
 
     initial begin
         // Reset
+        // P resets at once and the residue on the first clock edge.
         start_case("frac_accum reset holds residue 0 and p = N - 16");
         #100;
         rst_n = 1'b0;
         #100;
+        expect_true(p == 3'd2, $sformatf("p %0d before a clock edge", p));
+        @(negedge clk);
         expect_true(residue == 16'h0000 && p == 3'd2,
                     $sformatf("residue %h p %0d", residue, p));
         end_case();

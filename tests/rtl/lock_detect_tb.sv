@@ -77,9 +77,10 @@ module lock_detect_tb;
     endtask
 
     initial begin
+        // The detector resets on a clock edge.
         #100;
         rst_n = 1'b0;
-        #100;
+        @(negedge clk);
         rst_n = 1'b1;
         active = 1'b1;
         losses = 0;

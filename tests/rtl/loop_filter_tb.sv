@@ -104,11 +104,17 @@ module loop_filter_tb;
         rst_n = 1'b0;
         #100;
 
-        start_case("loop_filter reset starts the integrator and FINE at the preset parameter");
+        // In the logic the sequencer loads the integrator throughout reset, which has no reset of its own.
+        start_case("loop_filter reset sets FINE at once, and a load in reset fills the integrator");
+        expect_true(fine == 8'd90, $sformatf("fine %0d before a clock edge", fine));
+        load       = 1'b1;
+        load_value = {8'd90, 16'd0};
+        @(negedge clk);
         expect_true(integral == {8'd90, 16'd0} && control == {8'd90, 16'd0} && fine == 8'd90,
                     $sformatf("integral %h control %h fine %0d", integral, control, fine));
         end_case();
 
+        load = 1'b0;
         @(negedge clk);
         rst_n = 1'b1;
 

@@ -127,10 +127,11 @@ module regs_tb;
     logic [31:0] resets [9];
 
     initial begin
+        // The registers reset on a clock edge.
         written_pulses = 0;
         #100;
         rst_n = 1'b0;
-        #100;
+        @(negedge clk);
         rst_n = 1'b1;
 
         start_case("regs reset values come from the parameters");

@@ -52,11 +52,13 @@ module stop_counter_tb;
         rst_n = 1'b0;
         #100;
 
+        // The samples have no reset and fill from the cleared counter on two CKL edges.
         start_case("stop_counter reset clears the count");
+        expect_true(dut.gray == 4'd0, $sformatf("gray %0d before a clock edge", dut.gray));
+        repeat (2) @(negedge clk);
         expect_true(count == 4'd0 && dut.gray == 4'd0, $sformatf("count %0d", count));
         end_case();
 
-        @(negedge clk);
         rst_n = 1'b1;
 
         // One STOP 0.3 ns after each REF edge, as in lock

@@ -26,7 +26,6 @@ module tdc_decode_tb;
 
     tdc_decode dut (
         .clk(clk),
-        .rst_n(rst_n),
         .q(q),
         .sq(sq),
         .stop_count(stop_count),
@@ -129,14 +128,16 @@ module tdc_decode_tb;
     initial begin
         #100;
         rst_n = 1'b0;
-        #100;
+        q = to_matrix(ones_below(16));
 
-        start_case("tdc_decode reset gives the mid code and no error");
+        // The decoder has no reset. The top holds reset for two CKL edges after its release, and
+        // the decoder must be filled from the latches by then.
+        start_case("tdc_decode two edges in reset at the mid code give no error");
+        repeat (2) @(negedge clk);
         expect_true(error == 6'sd0 && thermometer == 32'h0000_ffff,
                     $sformatf("error %0d thermometer %h", error, thermometer));
         end_case();
 
-        @(negedge clk);
         rst_n = 1'b1;
 
         start_case("tdc_decode all ones give +16");
