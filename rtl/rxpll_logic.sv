@@ -286,6 +286,7 @@ module rxpll_logic #(
 
     tdc_decode decoder (
         .clk(ckl),
+        .rst_n(reset_n),
         .q(q),
         .sq(sq),
         .stop_count(stop_count),

@@ -6,6 +6,7 @@
 // counted but not captured, replaces the error with full scale of the right sign, and forced says so.
 module tdc_decode (
     input  logic              clk,
+    input  logic              rst_n,
     input  logic [31:0]       q,
     input  logic              sq,
     input  logic [3:0]        stop_count,
@@ -53,8 +54,9 @@ module tdc_decode (
             ones = ones + {5'd0, thermometer[t]};
     end
 
-    // No clamp is needed because the count runs from 0 to 32.
-    assign fine_error = $signed(ones - 6'd16);
+    // No clamp is needed because the count runs from 0 to 32. The error reads zero in reset,
+    // before the sampling stages have filled.
+    assign fine_error = rst_n ? $signed(ones - 6'd16) : 6'sd0;
 
     // STOPs in the cycle
     // After CKL k+1, stop_count holds the STOPs seen up to CKL k and last_count those up to CKL k-1.

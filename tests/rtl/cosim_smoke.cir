@@ -96,8 +96,7 @@ if abs(b_reset - 16) > 0.01
   echo "FAIL band during reset" $&b_reset
   let failures = failures + 1
 end
-* The decoder has no reset, so the two CKL edges in reset already fill it with the 20 ones.
-if abs(e_reset - 4) > 0.01
+if abs(e_reset) > 0.01
   echo "FAIL error during reset" $&e_reset
   let failures = failures + 1
 end
