@@ -268,6 +268,10 @@ module sequencer #(
     function automatic logic below_8(input logic signed [21:0] value);
         return value[21] || !(|value[20:11]);
     endfunction
+
+    function automatic logic at_least_128(input logic signed [21:0] value);
+        return !value[21] && (|value[20:15]);
+    endfunction
     /* verilator lint_on UNUSEDSIGNAL */
 
     // FINE pulled inside the margins, where a guess should start
@@ -280,13 +284,20 @@ module sequencer #(
             return value;
     endfunction
 
-    // Walk limits
-    // The training switch stays in its learned band unless FINE would leave the DAC.
+    // Walk direction
+    // The training switch stays in its learned band unless FINE would leave the DAC. Tracking
+    // never moves BAND, so a channel switch walks toward mid-code and keeps each step that brings
+    // FINE nearer to it, which leaves the most room for drift on either side.
     logic walk_up;
     logic walk_down;
+    logic walk_nearer;
 
-    assign walk_up   = training_switch ? at_least_256(fine_target) : above_224(fine_target);
-    assign walk_down = training_switch ? fine_target[21] : below_32(fine_target);
+    assign walk_up   = training_switch ? at_least_256(fine_target) : at_least_128(fine_target);
+    assign walk_down = training_switch ? fine_target[21] : !at_least_128(fine_target);
+
+    // A step s up from FINE f lands nearer mid-code when 2f - s is at least 256 codes, and a step
+    // down when 2f + s is below 256. The adder forms 2f -+ s in the phase before the move.
+    assign walk_nearer = training_switch || (walk_up == at_least_256(sum));
 
     // Band step for the walk, measured from the band below when FINE is low
     logic [4:0] walk_from;
@@ -334,7 +345,7 @@ module sequencer #(
     // Each side of the adder picks one of a few sources, and the learned tuning is read through
     // one table port a side, indexed 0 to 2 for the bands around b and 4 to 6 above the training band.
     typedef enum logic [2:0] {
-        A_TABLE, A_INTEGRAL, A_REFERENCE, A_FCW, A_ACCUMULATOR, A_FINE
+        A_TABLE, A_INTEGRAL, A_REFERENCE, A_FCW, A_ACCUMULATOR, A_FINE, A_FINE_TWICE
     } a_source_t;
 
     typedef enum logic [2:0] {
@@ -425,7 +436,7 @@ module sequencer #(
                     end
                     SW_WALK: begin
                         // FINE of the faster band, then that of the slower band less it, then the
-                        // move itself
+                        // test whether the move brings FINE nearer mid-code, then the move itself
                         if (phase == 3'd0) begin
                             a_source = A_TABLE;
                             a_index  = walk_upper_low ? 3'd5 : walk_upper_high ? 3'd6 : walk_tuned_low ? 3'd1 : 3'd2;
@@ -434,6 +445,9 @@ module sequencer #(
                             a_source = A_TABLE;
                             a_index  = walk_upper_low ? 3'd4 : walk_upper_high ? 3'd5 : walk_tuned_low ? 3'd0 : 3'd1;
                             subtract = 1'b1;
+                        end else if (phase == 3'd2) begin
+                            a_source = A_FINE_TWICE;
+                            subtract = walk_up;
                         end else begin
                             subtract = walk_up;
                         end
@@ -456,6 +470,7 @@ module sequencer #(
             A_REFERENCE:   sum_a = widen_learned(reference_integral);
             A_FCW:         sum_a = $signed({1'b0, fcw_target});
             A_ACCUMULATOR: sum_a = 22'(accumulator);
+            A_FINE_TWICE:  sum_a = fine_target <<< 1;
             default:       sum_a = fine_target;
         endcase
         case (b_source)
@@ -631,7 +646,7 @@ module sequencer #(
     assign fine_to_sum         = (state == SWITCH)
                                && (((step == SW_GAIN) && arithmetic_done && rescaled)
                                    || ((step == SW_CHOOSE) && phase == 3'd6)
-                                   || ((step == SW_WALK) && phase == 3'd2));
+                                   || ((step == SW_WALK) && phase == 3'd3));
     assign step_to_accumulator = ((state == TRAIN) && count == 12'(TRAIN_CYCLES))
                                || ((state == SWITCH) && (step == SW_LOAD))
                                || ((state == SWITCH) && (step == SW_CHOOSE) && !phase_odd && phase != 3'd6)
@@ -1019,18 +1034,17 @@ module sequencer #(
                             end
                         end
 
-                        // Move BAND one step at a time until FINE is back inside its range
-                        // The first two phases take the step between the bands, the third moves FINE by it.
-                        // A step learned at N that is under 8 codes is not trusted.
+                        // Move BAND one step at a time toward mid-FINE
+                        // The first two phases take the step between the bands, the third tests
+                        // it and the fourth moves FINE by it. A step learned at N that is under
+                        // 8 codes is not trusted.
                         SW_WALK: begin
                             phase <= phase + 3'd1;
-                            if (phase == 3'd0) begin
-                                if (!walk_more) begin
-                                    step      <= SW_LOAD;
-                                    gain_load <= 1'b1;
-                                    phase     <= '0;
-                                end
-                            end else if (phase != 3'd1) begin
+                            if ((phase == 3'd0 && !walk_more) || (phase == 3'd2 && !walk_nearer)) begin
+                                step      <= SW_LOAD;
+                                gain_load <= 1'b1;
+                                phase     <= '0;
+                            end else if (phase == 3'd3) begin
                                 phase       <= '0;
                                 walk_steps  <= walk_steps + 4'd1;
                                 band_target <= walk_up ? band_target + 5'd1 : band_target - 5'd1;

@@ -70,16 +70,22 @@ module rxpll_logic_tb;
 
     // Oscillator
     // f = f_base + band * band_hz + fine * fine_hz, read at every DCO edge so that a write lands
-    // at its real time inside the division. Edge times are kept as reals and never rounded.
+    // at its real time inside the division. Edge times are kept as reals and never rounded. Odd
+    // bands can be moved by band_uneven, which makes the band steps alternate.
     real f_base = 3.3e9;
     real band_hz = 110.0e6;
+    real band_uneven = 0.0;
     real fine_hz = 1.3e6;
     real phase_shift = 0.0;
     real dtc_step = 0.5;
     real tdc_step = 3.0;
 
+    function automatic real band_frequency(input int code);
+        return real'(code) * band_hz + ((code % 2 == 1) ? band_uneven : 0.0);
+    endfunction
+
     function automatic real period_now();
-        return 1.0e12 / (f_base + real'(band) * band_hz + real'(fine) * fine_hz);
+        return 1.0e12 / (f_base + band_frequency(int'(band)) + real'(fine) * fine_hz);
     endfunction
 
     real  dco_edge;
@@ -227,7 +233,7 @@ module rxpll_logic_tb;
 
     // The oscillator is set so that FINE (an integer) lands exactly on FCW * f_ref in this band.
     task automatic tune(input real fcw, input int band_code, input real fine_code);
-        f_base = fcw * 250.0e6 - real'(band_code) * band_hz - fine_code * fine_hz;
+        f_base = fcw * 250.0e6 - band_frequency(band_code) - fine_code * fine_hz;
     endtask
 
     // Shift the oscillator so that STOP - START becomes the target on the next edges.
@@ -309,6 +315,14 @@ module rxpll_logic_tb;
         return worst;
     endfunction
 
+    // Distance from mid-code of the FINE that puts a band on the channel
+    function automatic real fine_distance(input real fcw, input int code);
+        real distance;
+        distance = (fcw * 250.0e6 - f_base - band_frequency(code)) / fine_hz - 128.0;
+        return (distance < 0.0) ? -distance : distance;
+    endfunction
+
+    int  nearest;
     real period;
     real gain_expected;
     real gain_learned;
@@ -614,6 +628,30 @@ module rxpll_logic_tb;
                     $sformatf("G %.4f", real'(dut.alpha) / 4096.0 * loop_expected));
         fine_hz  = 1.3e6;
         tdc_step = 3.0;
+        end_case();
+
+        // Steps of 150 and 70 MHz alternate. The search at N = 18 ends in band 9 and training
+        // at 18.515625 in band 10, whose FINE at the channel (209) is inside the DAC's margins,
+        // while band 11 puts it at 94.
+        start_case("rxpll_logic cold start at 18.6875 on uneven band steps ends in the band nearest mid-FINE");
+        band_uneven = 40.0e6;
+        transfer(1'b1, FCW, 32'h12_b000);
+        cold_start(9000);
+        wait_cycles(500);
+        nearest = 0;
+        for (int code = 1; code < 32; code++)
+            if (fine_distance(18.6875, code) < fine_distance(18.6875, nearest))
+                nearest = code;
+        mean = 0.0;
+        for (int k = cycle - 256; k < cycle; k++)
+            mean += real'(fines[k % MAX_CYCLES]) / 256.0;
+        $display("  ready after %0d cycles, search band %0d, band %0d with mean FINE %.2f, nearest mid-FINE band %0d (%.2f codes from mid), lock %0d",
+                 ready_at, dut.control.base_band, band, mean, nearest, fine_distance(18.6875, nearest), lock);
+        expect_true(ready_at > 0 && ready_at <= 7500 && lock && !loss_of_lock,
+                    $sformatf("ready %0d lock %0d loss %0d", ready_at, lock, loss_of_lock));
+        expect_true(dut.control.base_band != 5'(nearest), "the search already ends in the nearest band");
+        expect_true(band == 5'(nearest), $sformatf("band %0d, nearest %0d", band, nearest));
+        band_uneven = 0.0;
         end_case();
 
         start_case("rxpll_logic no output unknown from reset on");
