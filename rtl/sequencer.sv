@@ -286,18 +286,24 @@ module sequencer #(
 
     // Walk direction
     // The training switch stays in its learned band unless FINE would leave the DAC. Tracking
-    // never moves BAND, so a channel switch walks toward mid-code and keeps each step that brings
-    // FINE nearer to it, which leaves the most room for drift on either side.
+    // never moves BAND, so the last switch of start-up walks toward mid-code and keeps each step
+    // that brings FINE nearer to it, which leaves the most room for drift on either side. A switch
+    // in tracking walks only until FINE is inside 32 to 224, because a step past the learned bands
+    // is the mean step, and every extra one makes the preset less exact and the relock longer.
+    logic walk_centre;
     logic walk_up;
     logic walk_down;
     logic walk_nearer;
 
-    assign walk_up   = training_switch ? at_least_256(fine_target) : at_least_128(fine_target);
-    assign walk_down = training_switch ? fine_target[21] : !at_least_128(fine_target);
+    assign walk_centre = !training_switch && !channel_switch;
+    assign walk_up     = training_switch ? at_least_256(fine_target)
+                       : walk_centre ? at_least_128(fine_target) : above_224(fine_target);
+    assign walk_down   = training_switch ? fine_target[21]
+                       : walk_centre ? !at_least_128(fine_target) : below_32(fine_target);
 
     // A step s up from FINE f lands nearer mid-code when 2f - s is at least 256 codes, and a step
     // down when 2f + s is below 256. The adder forms 2f -+ s in the phase before the move.
-    assign walk_nearer = training_switch || (walk_up == at_least_256(sum));
+    assign walk_nearer = !walk_centre || (walk_up == at_least_256(sum));
 
     // Band step for the walk, measured from the band below when FINE is low
     logic [4:0] walk_from;
@@ -1034,10 +1040,10 @@ module sequencer #(
                             end
                         end
 
-                        // Move BAND one step at a time toward mid-FINE
+                        // Move BAND one step at a time
                         // The first two phases take the step between the bands, the third tests
-                        // it and the fourth moves FINE by it. A step learned at N that is under
-                        // 8 codes is not trusted.
+                        // whether it brings FINE nearer mid-code and the fourth moves FINE by it.
+                        // A step learned at N that is under 8 codes is not trusted.
                         SW_WALK: begin
                             phase <= phase + 3'd1;
                             if ((phase == 3'd0 && !walk_more) || (phase == 3'd2 && !walk_nearer)) begin

@@ -542,10 +542,11 @@ module rxpll_logic_tb;
 
         // At 16.25 one residue in four is below 1/8, and a code held there stands for a negative
         // residue at 19.2 (via 16.0) whenever r < 0.15. The write to 16.0 is moved by one more cycle
-        // on each try, so one of the four lands on that code.
+        // on each try. The preload from 19.2 shifts the residues at 16.25 by a different amount on
+        // each try, so a try lands on such a code about one time in six, and we allow 32 tries.
         start_case("rxpll_logic entering fractional mode clamps a negative preload residue at 0");
         clamped = 0;
-        for (int attempt = 0; attempt < 8 && clamped == 0; attempt++) begin
+        for (int attempt = 0; attempt < 32 && clamped == 0; attempt++) begin
             switch_to(21'h10_4000, 1200);
             for (int k = 0; k < 8 && real'(dtc_code) * 256.0 < 0.84 * real'(dut.dtc_gain); k++)
                 @(negedge ckl);
