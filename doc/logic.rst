@@ -140,7 +140,7 @@ Two registers outside the logic set this timing. The MMD loads P at its output e
 
 Internally the error of REF edge k is valid after CKL edge k+1. The TDC sample taken at CKL edge k is held one more edge, because the synchronised STOP count of the same cycle only arrives then, and the coarse phase needs both together. The loop therefore has two cycles of delay from a REF edge to FINE, which costs about 7° of phase at G = 0.06.
 
-While ``rst_n`` is low every output holds its reset value (presets for ``band``, ``fine``, ``dtc_code`` and ``p``, ``enb`` and ``bypass`` high unless the preset control word selects preset mode, status low). Reset is released on the second CKL edge. ``tests/rtl/reset_test.sh`` compiles ``tests/rtl/rxpll_logic_reset_tb.sv`` in Icarus, samples every output bit during four cycles of reset and sixteen after it, prints ``reset_unknowns = N`` and fails unless N is 0. It prints 0 on this version. A copy of the sequencer with BAND reset to x, run the same way, printed 30 and failed on an earlier version.
+While ``rst_n`` is low every output holds its reset value (presets for ``band``, ``fine``, ``dtc_code`` and ``p``, ``enb`` and ``bypass`` high unless the preset control word selects preset mode, status low, read data zero). Reset is released on the second CKL edge. ``tests/rtl/reset_test.sh`` compiles ``tests/rtl/rxpll_logic_reset_tb.sv`` in Icarus, samples every output bit during four cycles of reset and sixteen after it, prints ``reset_unknowns = N`` and fails unless N is 0. It prints 0 on this version. A copy of the sequencer with BAND reset to x, run the same way, printed 30 and failed on an earlier version.
 
 Normal operation
 ----------------
@@ -179,14 +179,16 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
      - Still at the training FCW, the loop locks in the two bands above the training band and records each locked integrator, so the band steps that a switch to the top of the range crosses are measured. Each guess is the previous band's FINE less the mean learned step, pulled inside 32 to 224 codes. If a band fails to lock, the one above it is not tried.
    * - Channel
      - 10
-     - Switch to the channel's FCW with the gain rescaled by FCW_train/FCW_channel.
+     - Switch to the channel's FCW with the gain rescaled by FCW_train/FCW_channel, in the band whose FINE at the channel lands nearest mid-code (see Mode switches).
    * - Tracking
      - 9
      - Lock is judged at the channel. The LMS runs when the fraction is not zero and its ten low bits are, so the residue sweeps its range within 64 cycles. In every locked cycle the references for the next switch (BAND, the integrator and the FCW) are taken again, and BAND never moves. ``ready`` in STATUS is high.
 
+Band search, acquisition and the neighbours run at N, so the band they pick is the one nearest mid-FINE at N, and training picks the one nearest mid-FINE at N + 33/64. Neither is the band of the channel. Tracking never moves BAND, and the ring drifts with temperature, so the channel's band must leave FINE room on both sides. The last switch of start-up therefore walks BAND until FINE at the channel is as near mid-code as the learned tuning can put it. For example, on a ring whose band steps alternate between 150 and 70 MHz, a cold start at 18.6875 searches to band 9 at 18 and trains in band 10, where FINE at the channel would be 209. The walk moves it to band 11 with FINE at 94, the nearest of all bands to mid-code. We keep the search at N rather than counting at the channel with the fraction running, because acquisition and the loop-gain measurement have to lock at N before the DTC is trained, and a band chosen for N + 0.9 leaves FINE at N below the DAC.
+
 Start-up runs at an integer ratio because an untrained DTC gain leaves a fractional sawtooth of tens of TDC steps, and the loop could never be judged locked. Training uses N + 33/64 rather than the channel because a channel near an integer moves the residue too slowly to teach the LMS anything (FCW 17 + 1/65536 moves it by 0.11 in the whole start-up). Its residue visits all 64 multiples of 1/64 every 64 cycles, so the LMS learns the slope of the DTC over the whole code range. At N + 1/2 it would see only two codes and learn the chord between them, and the rescaled gain would be off at channels near an integer.
 
-The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE code, 110 MHz a band), divider, retimer, DTC (0.5 ps a code) and TDC (3 ps a step) in ``tests/rtl/rxpll_logic_tb.sv``. The figures below come from that behavioural loop in Icarus (``tests/rtl/run.sh test`` on commits f404f53 and d63efee, which printed the same figures), not from the project's Python model or the schematic.
+The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE code, 110 MHz a band, or alternate steps of 150 and 70 MHz), divider, retimer, DTC (0.5 ps a code) and TDC (3 ps a step) in ``tests/rtl/rxpll_logic_tb.sv``. The figures below come from that behavioural loop in Icarus (``tests/rtl/run.sh test`` on commit c135522), not from the project's Python model or the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -196,23 +198,27 @@ The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE c
      - DTC gain learned, model
      - Loop gain measured, model
    * - 18.03125, reset gain 700
-     - 6201
-     - 443.21, 443.67
+     - 6161
+     - 443.89, 443.67
      - 0.3843, 0.3852
    * - 17 + 1/65536
-     - 6205
-     - 471.37, 470.59
+     - 6075
+     - 470.99, 470.59
      - not printed
    * - 18.03125, DTC of 0.21 ps (1056 codes a period)
-     - 6135
+     - 6118
      - 1023.00 with cal_fail, 1056.37
      - not printed
    * - 18.03125, fine gain 0.91 MHz (30% low) and TDC step 3.9 ps (30% high)
-     - 6267
+     - 6294
      - not printed
-     - 0.2036, 0.2074
+     - 0.2080, 0.2074
+   * - 18.6875, band steps of 150 and 70 MHz
+     - 6205
+     - not printed
+     - not printed
 
-Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. Training is 512 cycles longer than at N + 1/2 (see ``doc/failures/logic-training-forced-length.md``), which accounts for most of the 400 to 600 cycles that start-up gained. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.283, so G = α·(loop gain) stays at 0.059, as at the nominal figures.
+Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. The walk toward mid-FINE at the last switch costs two cycles for the step it tests and declines, and one more for each step it takes. On the commit before it (25a3139) the first four cold starts took 6155, 6140, 6118 and 6213 cycles, and the one at 18.6875 took 6196 and ended in band 10 with FINE at 209. The last acquisition now starts in another band, which moved the cycles to tracking by −65 to +81, more than the walk itself. The figures also depend on what the testbench ran before each cold start. Training is 512 cycles longer than at N + 1/2 (see ``doc/failures/logic-training-forced-length.md``), which accounts for most of the 400 to 600 cycles that start-up gained. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.277, so G = α·(loop gain) stays at 0.057, as at the nominal figures (0.200 times 0.288).
 
 Coarse phase
 ------------
@@ -231,7 +237,11 @@ In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acq
 Mode switches
 -------------
 
-A write of FCW in tracking starts a switch, and so does a channel written during start-up or during another switch, once tracking is reached. Lock falls on the very edge that writes the FCW register, because the register block hands the write strobe to the lock detector directly. The sequencer then computes, one after the other on its serial unit, the new DTC gain (gain·FCW_old/FCW_new, 22 cycles of product and 21 of division), the FINE prediction's product (22 cycles) and, if the switch enters fractional mode, the preload residue (code·2^24/gain_new, 43 cycles). FINE is predicted from the references of the last locked cycle and the slope from training, with the sum on the adder, and BAND and FINE then come from the learned tuning. When FINE falls outside 32 to 224 codes, BAND moves one step at a time, three cycles a step: the adder first reads FINE of the faster band and then subtracts it from that of the slower band where both were learned (the neighbours at N or the upper bands at the training FCW), or takes the mean learned step elsewhere, and then moves FINE by it. The loop keeps running meanwhile, and the ordinary loss-of-lock detector stays armed. If it fires before the switch lands, the sequencer goes to band search at once. The switch itself lands on one CKL edge:
+A write of FCW in tracking starts a switch, and so does a channel written during start-up or during another switch, once tracking is reached. Lock falls on the very edge that writes the FCW register, because the register block hands the write strobe to the lock detector directly. The sequencer then computes, one after the other on its serial unit, the new DTC gain (gain·FCW_old/FCW_new, 22 cycles of product and 21 of division), the FINE prediction's product (22 cycles) and, if the switch enters fractional mode, the preload residue (code·2^24/gain_new, 43 cycles). FINE is predicted from the references of the last locked cycle and the slope from training, with the sum on the adder, and BAND and FINE then come from the learned tuning. When FINE falls outside 32 to 224 codes, BAND then moves one step at a time, four cycles a step. The adder first reads FINE of the faster band and then subtracts it from that of the slower band where both were learned (the neighbours at N or the upper bands at the training FCW), or takes the mean learned step elsewhere. The third cycle tests the step, and the fourth moves FINE by it.
+
+The last switch of start-up walks further, toward mid-FINE, because tracking never moves BAND and the channel's band must leave FINE room for the ring's drift on both sides. In its third cycle the adder forms 2f − s for a step s up from FINE f (2f + s for a step down), and the step is taken only if it lands FINE nearer mid-code, which is when 2f − s is at least 256 codes (2f + s below 256). That walk ends at the first step that would not bring FINE nearer, so it costs two cycles for the step it declines. Every walk ends after eight steps or at band 0 or 31. Switches in tracking do not walk to mid-FINE, because a step past the bands that start-up learned is the mean step, and in the model at ff a switch from 16 to 16.96875 walked that way took 420 cycles to relock (``doc/failures/logic-switch-centre-relock.md``). The training switch leaves its learned band only when FINE would leave the DAC (0 to 255), because the slope is taken from that band's FINE at N.
+
+The loop keeps running meanwhile, and the ordinary loss-of-lock detector stays armed. If it fires before the switch lands, the sequencer goes to band search at once. The switch itself lands on one CKL edge:
 
 * The new gain is loaded one edge before, so the first new code already uses it.
 * On the switch edge the accumulator takes the new FCW, FINE is loaded with BAND and the settling window opens.
@@ -241,7 +251,7 @@ A write of FCW in tracking starts a switch, and so does a channel written during
 
 The gear, the coarse phase and the blanking of loss of lock end only after 64 cycles and once the error has held within ±2 codes for 16 cycles in a row. If that has not happened 500 cycles after the FCW write (the write's own cycle counted, so the sticky flag shows loss of lock on the 500th edge), loss of lock is raised and band search restarts. The switch itself takes about 70 to 115 of those cycles. The 64-cycle floor is there because a FINE or BAND write lands 2 to 3 ns into a division, so the step in STOP shows up a cycle later and can hold the TDC at full scale for a while after a first good reading.
 
-.. list-table:: Switches in the logic testbench after the cold start at 18.03125, cycles from the landing of the switch (behavioural loop, Icarus, commit f404f53)
+.. list-table:: Switches in the logic testbench after the cold start at 18.03125, cycles from the landing of the switch (behavioural loop, Icarus, commit c135522)
    :header-rows: 1
 
    * - Switch
@@ -254,7 +264,7 @@ The gear, the coarse phase and the blanking of loss of lock end only after 64 cy
      - 149
      - no
    * - 18.5 to 16.96875
-     - 171
+     - 169
      - no
    * - 16.96875 to 16.0
      - 165
@@ -263,13 +273,13 @@ The gear, the coarse phase and the blanking of loss of lock end only after 64 cy
      - 181
      - no
    * - 19.2 to 17 + 1/65536
-     - 168
+     - 167
      - no
    * - 17 + 1/65536 to 16.0
      - 165
      - no
    * - 16.0 to 16.96875
-     - 154
+     - 153
      - no
 
 Lock is never faster than 128 cycles, since the detector needs 128 cycles within ±2 codes. A further case goes from 16.25 through 16.0 to 19.2, moving the write to 16.0 by one cycle on each try until the code held at 16.0 stands for a negative residue at 19.2. On the eighth try the code is 475 at a new gain of 419.66, the preload clamps at 0, and the loop relocks in 178 cycles without loss of lock. In the stale-tuning case the DCO is moved by 300 MHz once the switch to 18.25 has landed (71 cycles after the write). Lock is low from the write on, loss of lock shows 500 cycles after the write, and band search restarts.
@@ -309,6 +319,8 @@ The relock sweep closes the loop around the edge-by-edge model instead of the be
 
 No switch raised loss of lock, and every switch ended on its channel's mean ratio, on both commits. Against the version before the serial FINE arithmetic (0.604, 1.432 and 0.728 µs) the relock of c9055b6 moved by at most 0.1 µs either way. The walk's two cycles a band step and the three-band comparison of the training switch add a few cycles, and the slope, now learned over the whole code range at N + 33/64, changes which switches are slowest. Start-up is 2.0 to 2.7 µs longer, most of it the longer training. The single serial unit, the learned tuning at u8.4 and the walk's third cycle a step of commit 980c25a (see the size budget below) moved the worst relock by at most 0.03 µs and start-up by at most 0.24 µs.
 
+With the last switch of start-up walking to mid-FINE (commit c135522) we ran both again on the same parameter sets. Start-up took 25.300, 26.200 and 29.716 µs at tt, ss and ff, against 25.276, 26.176 and 29.428 µs before it (the fresh-clone CI of commit 447898d, whose logic is that of commit 6afb6d6, and at ff also our own run of 6afb6d6). At tt and ss the walk added 6 cycles. At ff it added 6 cycles before the switch landed and 66 more before lock, because the loop acquires the channel in another band, which leaves 0.28 µs of the 30 µs. The worst relock was 0.644 µs at tt and 0.664 µs at ff (both 16 to 16.96875) and 1.396 µs at ss (19 to 19.03125), against 0.628, 0.636 and 1.396 µs, and no switch raised loss of lock. Each walk step of a switch in tracking now spends one more cycle on its test, and we have not separated that from the other causes of the few cycles of difference.
+
 A switch from N to N + 31/32 needs FINE 190 to 260 codes higher, which lands two or three bands above the start-up band. The model's band steps differ by up to a factor of four from one band to the next (about 30 to 150 codes at tt), so a walk by the mean step can pick the wrong band, which is why the two bands above the training band are learned. The slowest switches at ss are the first ones after the cold starts at 17 and 19, where the LMS and not the preset sets the relock.
 
 Lock detection
@@ -339,7 +351,30 @@ Clock gating
 
 Over half of the flops belong to start-up: the sequencer's learned tuning, its switch engine and its serial unit. In tracking they hold still, so they run on ``work_clk``, whose gate opens only when something can change them: any state other than tracking, an FCW write or a channel that differs from the active one, loss of lock, ``start`` low, or reset. The first cycle of a switch is therefore clocked, and the gate closes again on the edge after the switch lands in tracking. The tuning references, which are taken again in every locked cycle of tracking, have a gate of their own on CKL that opens when they are taken, and each of the six learned tuning entries has one that opens when its band locks. These registers have one source each, so the gate also replaces a hold multiplexer on every bit. The registers have their own gate, open during an APB transfer, on the cycle after an FCW write (which clears ``fcw_written``), when a sticky status bit is to be set, and in reset.
 
-Every gate also opens in reset, because a simulator that starts its flops at zero (Verilator) never sees the reset synchroniser fall and resets the flops only on a clock edge (``doc/failures/logic-gated-clock-reset.md``). ``clock_gate`` is a latch, transparent while the clock is low, and an AND in simulation, which Icarus, Verilator and the d_cosim wrapper all run. Under ``SYNTHESIS`` it instantiates the kit's ``ICGx1_ASAP7_75t_R`` with SE tied low. The flow needs the ICG cells off its don't-use list and the define passed to the slang front end.
+The gates of the sequencer and of the registers also open in reset, because those registers reset on a clock edge (``doc/failures/logic-gated-clock-reset.md`` gives the earlier reason, a simulator that starts its flops at zero). The learned tuning entries and the references have no reset, so their gates stay shut in reset. ``clock_gate`` is a latch, transparent while the clock is low, and an AND in simulation, which Icarus, Verilator and the d_cosim wrapper all run. Under ``SYNTHESIS`` it instantiates the kit's ``ICGx1_ASAP7_75t_R`` with SE tied low. The flow needs the ICG cells off its don't-use list and the define passed to the slang front end.
+
+Reset
+-----
+
+Most registers have no asynchronous reset. It is kept only where a register must hold its value while ``rst_n`` is low or runs on another clock: the two-flop reset synchroniser, the Gray counter on STOP, and the output registers of FINE, the DTC code and P. These 27 flops are ``DFFASRHQNx1`` in the layout, each with a tie cell on its unused pin. Every other register is a plain ``DFFHQNx1``, with or without a synchronous reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset
+     - Registers
+   * - Asynchronous
+     - Reset synchroniser, STOP Gray counter, ``fine``, ``dtc_code``, ``p``
+   * - Synchronous, on CKL with the synchronised reset low
+     - Sequencer state, counters, flags and its other control registers, the serial unit's handshake, the register file, the lock detector, the calibration's gain and flags, the accumulator's residue, the dither state
+   * - None, because each is loaded before it is read
+     - Decoder sampling stages and its STOP difference, the STOP count's two samples, the LMS residue pipeline, the integrator and the output word, the serial unit's operands and working register, the sequencer's FINE target, step accumulator, α and β, the learned tuning and the references
+
+This relies on the clock running in reset. The synchroniser keeps the internal reset low for two CKL edges after ``rst_n`` rises, and the sequencer's and registers' gates open while it is low, so every synchronous reset takes effect even if CKL only starts with the release. The decoder's two sampling stages fill from the TDC on those two edges, and the integrator loads the preset, which the sequencer selects in idle. The error reads zero while the internal reset is low, because the model harness reads it after one edge of reset (``doc/failures/logic-decoder-error-in-reset.md``). The STOP difference is cleared whenever the coarse phase is off, as it is in reset.
+
+BAND, ENB, BYPASS, LOCK, LOSS_OF_LOCK and CAL_FAIL come from registers with a synchronous reset. At the port each goes through one gate that forces its reset value while the synchronised reset is low, so it holds that value from the moment ``rst_n`` falls, before any CKL edge. The gate's select is steady outside reset, so these outputs cannot glitch. Read data is zero while ``psel`` is low. Verilator reports the synchronised reset as used both synchronously and asynchronously (SYNCASYNCNET), and the warning is waived at its declaration since it falls at once and rises on a CKL edge.
+
+The reset test (``tests/rtl/reset_test.sh``) prints ``reset_unknowns = 0`` on commit c135522, and every RTL testbench passes in Icarus and Verilator. The unit testbenches of the modules that now reset on an edge hold reset across one CKL edge before they check the reset values.
 
 Size budget
 -----------
@@ -456,7 +491,7 @@ Tests
    * - ``frac_accum_tb``
      - Residue and P sequences, pairing of P and residue, integer mode, preload, write timing, clamp
    * - ``tdc_decode_tb``
-     - Codes 0 to 32, reordering, bubbles, STOP flag, and the coarse phase with its ``forced`` flag: missing and extra STOPs, STOP in the clear window, off, and clear
+     - Zero error in reset with the sampling stages filled on two edges, codes 0 to 32, reordering, bubbles, STOP flag, and the coarse phase with its ``forced`` flag: missing and extra STOPs, STOP in the clear window, off, and clear
    * - ``dtc_code_tb``
      - gain·(1 − r), saturation, rounding, hold
    * - ``dtc_cal_tb``
@@ -472,7 +507,7 @@ Tests
    * - ``sequencer_tb``
      - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, BYPASS falling once on a clock edge and ENB still from search to acquisition, the loop-gain trial pattern and its result against a phase model, α and β scaling, both neighbours loaded from guesses inside the margins, the training switch to N + 33/64 with its FINE, gain and clamped preload, the LMS held while forced or in the gear, 2048 training cycles, the two upper bands loaded from guesses inside the margins, the channel switch, the references following every locked cycle with BAND still, integer mode, band search at once on loss of lock during a switch, and three more searches that keep b + 1 or b as it is nearer 256, with b + 1 measured before b or last
    * - ``rxpll_logic_tb``
-     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that drops lock at the write and raises loss of lock 500 cycles after it, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, unknown outputs
+     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that drops lock at the write and raises loss of lock 500 cycles after it, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, cold start at 18.6875 on uneven band steps that must end in the band nearest mid-FINE, unknown outputs
    * - ``rxpll_logic_reset_tb``
      - Every output bit known during and after reset
 

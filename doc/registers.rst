@@ -1,7 +1,7 @@
 Register map
 ============
 
-The registers sit on an AMBA 3 APB port in the CKL domain. Every transfer completes without wait states (``pready`` is always high). The register flops run on a gated clock that ticks only during a transfer, on the cycle after an FCW write, and when a sticky status bit is to be set, so they draw no clock power in tracking. A write to a read-only or unmapped address, a read of an unmapped address, and a write of an FCW outside 16.0 to 19.2 end with ``pslverr`` and change nothing. Addresses are byte addresses of 32-bit words, and unused bits read as 0.
+The registers sit on an AMBA 3 APB port in the CKL domain. Every transfer completes without wait states (``pready`` is always high). The register flops run on a gated clock that ticks only during a transfer, on the cycle after an FCW write, and when a sticky status bit is to be set, so they draw no clock power in tracking. A write to a read-only or unmapped address, a read of an unmapped address, and a write of an FCW outside 16.0 to 19.2 end with ``pslverr`` and change nothing. Addresses are byte addresses of 32-bit words, and unused bits read as 0. ``prdata`` is 0 while ``psel`` is low. The registers reset on a CKL edge while the synchronised reset is low, and the clock gate is open in reset.
 
 The reset value of every writable register is a parameter of ``rxpll_logic`` (``CONTROL_PRESET``, ``FCW_PRESET`` and so on), so a bench can compile its own presets in, for example ``iverilog -P rxpll_logic.FCW_PRESET=1181696``. The reset values below are the defaults.
 
