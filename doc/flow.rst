@@ -119,7 +119,7 @@ Each stage of the flow ends its log with the time of its process (GNU time). The
 Results
 -------
 
-Every figure below is from the extracted layout of a run of ``signoff sim signoff/rxpll.toml flow`` on three OpenROAD threads, on an 8-core machine shared with other runs. Slack is OpenSTA on the routed layout with the flow's RCX parasitics, one corner a session, with the 5% derate. The runs follow the logic as it shrank, from the RTL of commit 6c8162a to the merge of the new datapath (branch ``track``) and the new sequencer (branch ``seq``).
+Every figure below is from the extracted layout of a run of ``signoff sim signoff/rxpll.toml flow`` on three OpenROAD threads, on an 8-core machine shared with other runs. Slack is OpenSTA on the routed layout with the flow's RCX parasitics, one corner a session, with the 5% derate. The runs follow the logic as it shrank, from the RTL of commit 6c8162a to the merge of the new datapath (branch ``track``) and the new sequencer (branch ``seq``), and then to the logic whose registers have no asynchronous reset.
 
 .. list-table::
    :header-rows: 1
@@ -187,66 +187,141 @@ Every figure below is from the extracted layout of a run of ``signoff sim signof
      - 47.72 / 21.08 ps
      - 16.8 min
      - 41.3 min
+   * - 6afb6d6
+     - the RTL of 10d1797 again, on a more heavily loaded machine
+     - 11,485
+     - 1407 µm²
+     - 1.84 mW
+     - 162.32 / 561.77 ps
+     - 47.72 / 21.08 ps
+     - 41.5 min
+     - 45.5 min
+   * - c135522
+     - 27 flops with an asynchronous reset instead of 914, and the walk to mid-FINE at the end of start-up
+     - 10,479
+     - 1336 µm²
+     - 1.77 mW
+     - 128.73 / 565.16 ps
+     - 40.77 / 19.20 ps
+     - 30.2 min
+     - 41.1 min
 
 Every run ended detailed routing with no violation. CPU is the bench's own figure, which counts the flow's processes and the measurement.
 
-The run of commit 10d1797 is of the present logic, with the sequencer's last size steps, and gave 11,485 cells, 1.84 mW and the slacks in the table. The runs of commits c0db17b and 9c87e65 are of the logic before those steps, and the second gave every figure of the first again, with the same violation count after each routing pass. The worst setup path runs from the TDC decoder's thermometer register through the error into the loop filter's sum and ends on ``filter.fine``. The worst hold path is the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, which repair held at its 20 ps margin at the fast corner. Repair inserted 741 hold buffers after the clock tree, against 480 on the old RTL at commit 8b07444. We have not separated how many of them the gated trees and the shorter TDC window each need.
+The run of commit c135522 is of the present logic, whose registers reset synchronously or not at all except for 27 flops (``doc/logic.rst``, Reset). It gave 10,479 cells, 1.77 mW and the slacks in the table. The runs of commits 10d1797 and 6afb6d6 are of the same RTL before that change, and the second gave every figure of the first again but the time, since the machine carried a load of 12 to 15 on its 8 cores against less in the first. We compare c135522 with 6afb6d6, because both ran under about the same load. The runs of commits c0db17b and 9c87e65 are of the logic before the sequencer's last size steps, and the second gave every figure of the first again, with the same violation count after each routing pass.
 
-The two clock gates (``registers`` and ``control.arithmetic``) clock 608 of the 914 flops, and STA clocks all 608 through them. The clock tree synthesis builds one tree from CKL to the gates and the ungated flops and one behind each gate, and then balances the latency of CKL with three delay buffers.
+The worst setup path runs from the TDC decoder's thermometer register through the error into the loop filter's sum and ends on ``filter.fine``, at every commit from c0db17b on. At c135522 it has 34 ps less slack at the slow corner than at 6afb6d6. The gate that holds the error at zero in reset now lies in that cone, and we have not separated its delay from the change in placement. The worst hold path at the fast corner runs from the integrator into the learned tuning entries (``control.learned_entries``), whose gated clock arrives late, and repair left it at 19.2 ps against its 20 ps target on estimated parasitics. At 6afb6d6 it was the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, at 21.08 ps. Repair inserted 658 hold buffers after the clock tree at c135522, against 732 at 6afb6d6, 741 at 10d1797 and 480 on the old RTL at commit 8b07444. We have not separated how many of them the gated trees and the shorter TDC window each need.
 
-.. list-table:: Cells and power by module instance, commit 9c87e65 (typical library, 250 MHz, tracking at 18.03125)
+At commit c135522 the nine clock gates clock 646 of the 914 flops, and STA clocks all 646 through them. The clock tree synthesis builds one tree from CKL to the gates and the ungated flops and one behind each gate, and then balances the latency of CKL with three delay buffers.
+
+.. list-table:: Cells and power by module instance, commits 6afb6d6 and c135522 (typical library, 250 MHz, tracking at 18.03125)
    :header-rows: 1
 
    * - Instance
-     - Cells
-     - Power
+     - Cells, 6afb6d6
+     - Power, 6afb6d6
+     - Cells, c135522
+     - Power, c135522
    * - ``control`` (sequencer)
-     - 4,455
+     - 4,114
      - 0.028 mW
+     - 3,783
+     - 0.023 mW
    * - ``filter``
-     - 2,612
-     - 0.548 mW
+     - 2,799
+     - 0.521 mW
+     - 2,499
+     - 0.612 mW
    * - shared between modules
-     - 1,193
-     - 0.067 mW
+     - 1,188
+     - 0.068 mW
+     - 984
+     - 0.062 mW
    * - ``dtc``
-     - 803
-     - 1.036 mW
+     - 825
+     - 0.943 mW
+     - 857
+     - 0.766 mW
    * - ``registers``
-     - 803
+     - 795
      - 0.002 mW
+     - 813
+     - 0.000 mW
    * - ``calibration``
-     - 542
-     - 0.076 mW
+     - 550
+     - 0.073 mW
+     - 480
+     - 0.084 mW
    * - ``decoder``
-     - 474
-     - 0.029 mW
+     - 452
+     - 0.021 mW
+     - 304
+     - 0.035 mW
    * - ``detector``
-     - 245
+     - 246
      - 0.013 mW
+     - 243
+     - 0.017 mW
    * - top level (reset synchroniser, output ports)
-     - 241
+     - 239
      - 0.004 mW
+     - 267
+     - 0.005 mW
    * - clock tree
-     - 141
-     - 0.136 mW
+     - 177
+     - 0.147 mW
+     - 160
+     - 0.148 mW
    * - ``accumulator``
-     - 65
+     - 59
      - 0.007 mW
+     - 60
+     - 0.009 mW
    * - ``stop_crossing``
      - 41
      - 0.009 mW
+     - 29
+     - 0.010 mW
 
-The cells include one tie cell for each flop. Every register has an asynchronous reset, the kit's only such flop is ``DFFASRHQNx1``, and its unused set or reset pin is tied high, so 914 of the 11,615 cells are ``TIEHIx1``. The DTC code's product, which changes every cycle, draws more than half of the power, and the gated sequencer and register file draw almost none in tracking.
+Up to commit 6afb6d6 every register had an asynchronous reset. The kit's only such flop is ``DFFASRHQNx1``, and its unused set or reset pin is tied high, so 914 of the 11,485 cells were ``TIEHIx1``. At commit c135522 synthesis maps 887 flops to ``DFFHQx4``, the kit's only rising-edge flop with a true output, and 27 to ``DFFASRHQNx1``, and the layout holds 29 ``TIEHIx1`` and 17 ``TIELOx1``. The DTC code's product, which changes every cycle, draws the largest share of the power, and the gated sequencer and register file draw almost none in tracking. Between the two runs the DTC code's share fell by 0.18 mW and the filter's rose by 0.09 mW, while the total fell by 0.07 mW. The grouping follows fan-out, so a gate that moves from one module's cone to another moves its power with it, and we have not traced which gates moved.
 
-Against the size and power budget of the logic (about 8,000 cells and 1.5 mW), the present logic is at 11,485 cells and 1.84 mW (commit 10d1797). The table of cells and power by module above is of commit 9c87e65.
+Against the size and power budget of the logic (about 8,000 cells and 1.5 mW), the present logic is at 10,479 cells and 1.77 mW (commit c135522).
 
 Routing
 ~~~~~~~
 
 In the run of commit c0db17b the detailed router's first pass ended on 2,098 violations, the next passes on 165, 97, 2 and 2, and the sixth on 0. Thousands after the first pass are what this router gives on ASAP7. The stock gcd design, taken to detailed routing in the installed flow (``make DESIGN_CONFIG=designs/asap7/gcd/config.mk route``), ends its first pass on 63 violations for 430 instances. An earlier study of the first pass (failure note on the route time) found most violations at cell pins on M2, at 1.2 an instance for AO221x1, 0.6 to 1.0 for AO32x1, AO222x2, OA222x2, OA33x2 and OR5x1, 0.37 for OA211x2 and 0.36 for ``DFFASRHQNx1``, whose SETN and RESETN are drawn on M2 inside the cell, against about 0.05 for two-input gates, inverters and buffers. The many-input cells are kept out since.
 
-The first two passes each reroute the whole block, and the third every region with a violation. Their cost has not followed the cell count. From commit 8b07444 to c0db17b the cells fell by 34%, while the first pass went from 12.2 to 9.7 minutes of CPU and the second from 14.0 to 11.0, close to the 24% fall in flops (1,196 to 914). Each flop is ``DFFASRHQNx1``, which had 0.36 violations an instance in the earlier study, with a tie cell beside it. We therefore expect the routing time to follow the number of flops with asynchronous reset more than the number of gates, though no run has yet changed one without the other.
+The first two passes each reroute the whole block, and the third every region with a violation. Their cost has not followed the cell count. From commit 8b07444 to c0db17b the cells fell by 34%, while the first pass went from 12.2 to 9.7 minutes of CPU and the second from 14.0 to 11.0, close to the 24% fall in flops (1,196 to 914). Each flop was ``DFFASRHQNx1``, which had 0.36 violations an instance in the earlier study, with a tie cell beside it, so we expected the routing time to follow the number of flops with asynchronous reset more than the number of gates.
+
+The run of commit c135522 tested that. With 887 of the 914 flops and their tie cells changed to plain flops, the first pass ended on 2,066 violations against 2,317 at 6afb6d6, 251 fewer, or 0.28 for each flop changed. The passes ended as follows.
+
+.. list-table:: Detailed routing by pass, violations at its end and CPU minutes
+   :header-rows: 1
+
+   * - Pass
+     - 6afb6d6
+     - c135522
+   * - 1
+     - 2,317 in 12.9
+     - 2,066 in 11.5
+   * - 2
+     - 131 in 15.5
+     - 168 in 14.4
+   * - 3
+     - 84 in 7.2
+     - 82 in 7.1
+   * - 4
+     - 5 in 1.2
+     - 1 in 1.3
+   * - 5
+     - 5 in 0.1
+     - 0 in 0.0
+   * - 6
+     - 0 in 1.5
+     -
+
+Detailed routing took 35.2 CPU-minutes against 39.1, 10% less, for 9% fewer cells. The first two passes fell by 11% and 7%. So the flops with asynchronous reset were not special beyond their own share of instances, and the routing time follows the instance count, as the failure note on the route time found (about 45 ms of CPU an instance for each full pass). Note also that the same logic took 9.7 CPU-minutes in its first pass at c0db17b and 12.9 at 6afb6d6, on a busier machine, so a CPU figure of this bench is only comparable with one taken under about the same load.
 
 Run time
 ~~~~~~~~
@@ -257,31 +332,47 @@ Run time
    * - Stage
      - 8b07444
      - c0db17b
+     - 6afb6d6
+     - c135522
    * - Synthesis
      - 0.9
      - 0.6
+     - 0.7
+     - 0.7
    * - Floorplan, placement and clock tree
      - 2.3
      - 2.3
+     - 3.2
+     - 3.0
    * - Global routing, with its pin access
      - 3.8
      - 1.1
+     - 1.3
+     - 0.9
    * - Detailed routing, with its own pin access
      - 40.1
      - 32.1
+     - 39.1
+     - 35.2
    * - Fill, GDS and final report
      - 0.7
      - 0.4
+     - 0.4
+     - 0.5
    * - Flow
      - 47.7
      - 36.6
+     - 44.7
+     - 40.3
    * - Bench, with the measurement and the activity run
      - 48.6
      - 37.4
+     - 45.5
+     - 41.1
 
-The bench counts every process it waited for, and in each run its figure was above the sum of the stage logs, which the bench checks. Detailed routing is 86% of it. Padding each cell by one site made pin access cheap: on the same RTL, global routing went from 3.8 to 1.1 minutes and the detailed router's pin access from 2.9 minutes to 13 s, while the passes stayed as they were. Routing on M2 to M5 alone (commit 7ffae76), since global routing had left M6 and M7 below 0.2% of their tracks, made the first pass worse on the present logic, with 2,480 violations and 10.4 CPU-minutes against 2,098 and 9.7. We stopped that run and went back to the platform's layers. Fill, GDS and the final report take under a minute together, so cutting them would not change the figure. The first two routing passes use their three threads fully (2.9 CPU-minutes a minute), so fewer threads would lengthen the run without cutting its CPU.
+The bench counts every process it waited for, and in each run its figure was above the sum of the stage logs, which the bench checks. Detailed routing is 86% of it at commit c135522. Padding each cell by one site made pin access cheap: on the same RTL, global routing went from 3.8 to 1.1 minutes and the detailed router's pin access from 2.9 minutes to 13 s, while the passes stayed as they were. Routing on M2 to M5 alone (commit 7ffae76), since global routing had left M6 and M7 below 0.2% of their tracks, made the first pass worse on the present logic, with 2,480 violations and 10.4 CPU-minutes against 2,098 and 9.7. We stopped that run and went back to the platform's layers. Fill, GDS and the final report take under a minute together, so cutting them would not change the figure. On a quiet machine the first two routing passes use their three threads fully (2.9 CPU-minutes a minute at c0db17b), so fewer threads would lengthen the run without cutting its CPU. Under the load of the runs of 6afb6d6 and c135522 they reached 1.0 to 1.6.
 
-CI runs the flow twice, once for the rows and once for the planted fault, so the present logic costs about 68 CPU-minutes of CI's 300 (37.9 for the rows and 30.5 for the fault's rerun, which inserts no hold buffers) against about 30 aimed at. The 15 CPU-minutes a run are not reached. They need a smaller routing job, which on the evidence above means fewer flops with asynchronous reset (a register with a synchronous or no reset maps to ``DFFHQNx1`` with no tie cell) as well as fewer cells.
+CI runs the flow twice, once for the rows and once for the planted fault. On the logic of 10d1797 that cost about 68 CPU-minutes of CI's 300 on a quiet machine (37.9 for the rows and 30.5 for the fault's rerun, which inserts no hold buffers), and the fresh-clone CI of commit 447898d gave the flow bench 46. The change of the resets took a tenth off the run for the rows. The fault has not been rerun on the present logic, and if its rerun falls by as much, the two cost about 62 CPU-minutes on a quiet machine, against about 30 aimed at. The 15 CPU-minutes a run are not reached. Since the routing time follows the instance count, 15 CPU-minutes would take a block of about 4,000 instances at the load of these runs, well under the 8,000 cells of the budget, or a cheaper way to catch the hold fault than a second full flow.
 
 The bench's limit in ``signoff/rxpll.toml`` is 50 minutes of wall time, because in CI the flow shares the machine with every other bench.
 

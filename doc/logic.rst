@@ -374,6 +374,8 @@ This relies on the clock running in reset. The synchroniser keeps the internal r
 
 BAND, ENB, BYPASS, LOCK, LOSS_OF_LOCK and CAL_FAIL come from registers with a synchronous reset. At the port each goes through one gate that forces its reset value while the synchronised reset is low, so it holds that value from the moment ``rst_n`` falls, before any CKL edge. The gate's select is steady outside reset, so these outputs cannot glitch. Read data is zero while ``psel`` is low. Verilator reports the synchronised reset as used both synchronously and asynchronously (SYNCASYNCNET), and the warning is waived at its declaration since it falls at once and rises on a CKL edge.
 
+In the flow bench the change took the routed block from 11,485 to 10,479 cells and from 1.84 to 1.77 mW, and the bench from 45.5 to 41.1 CPU-minutes under about the same load (runs of commits 6afb6d6 and c135522, see ``doc/flow.rst``).
+
 The reset test (``tests/rtl/reset_test.sh``) prints ``reset_unknowns = 0`` on commit c135522, and every RTL testbench passes in Icarus and Verilator. The unit testbenches of the modules that now reset on an edge hold reset across one CKL edge before they check the reset values.
 
 Size budget
