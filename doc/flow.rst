@@ -372,7 +372,7 @@ Run time
 
 The bench counts every process it waited for, and in each run its figure was above the sum of the stage logs, which the bench checks. Detailed routing is 86% of it at commit c135522. Padding each cell by one site made pin access cheap: on the same RTL, global routing went from 3.8 to 1.1 minutes and the detailed router's pin access from 2.9 minutes to 13 s, while the passes stayed as they were. Routing on M2 to M5 alone (commit 7ffae76), since global routing had left M6 and M7 below 0.2% of their tracks, made the first pass worse on the present logic, with 2,480 violations and 10.4 CPU-minutes against 2,098 and 9.7. We stopped that run and went back to the platform's layers. Fill, GDS and the final report take under a minute together, so cutting them would not change the figure. On a quiet machine the first two routing passes use their three threads fully (2.9 CPU-minutes a minute at c0db17b), so fewer threads would lengthen the run without cutting its CPU. Under the load of the runs of 6afb6d6 and c135522 they reached 1.0 to 1.6.
 
-CI runs the flow twice, once for the rows and once for the planted fault. On the logic of 10d1797 that cost about 68 CPU-minutes of CI's 300 on a quiet machine (37.9 for the rows and 30.5 for the fault's rerun, which inserts no hold buffers), and the fresh-clone CI of commit 447898d gave the flow bench 46. The change of the resets took a tenth off the run for the rows. The fault has not been rerun on the present logic, and if its rerun falls by as much, the two cost about 62 CPU-minutes on a quiet machine, against about 30 aimed at. The 15 CPU-minutes a run are not reached. Since the routing time follows the instance count, 15 CPU-minutes would take a block of about 4,000 instances at the load of these runs, well under the 8,000 cells of the budget, or a cheaper way to catch the hold fault than a second full flow.
+CI runs the flow twice, once for the rows and once for the planted fault. On the logic of 10d1797 that cost about 68 CPU-minutes of CI's 300 on a quiet machine (37.9 for the rows and 30.5 for the fault's rerun, which inserts no hold buffers), and the fresh-clone CI of commit 447898d gave the flow bench 46. The change of the resets took a tenth off the run for the rows, and the fault's rerun on the present logic took 39.6 CPU-minutes under a lighter load (see Planted fault below). Scaled from the quiet runs of 10d1797, the two should cost about 62 CPU-minutes on a quiet machine, against about 30 aimed at, and in a loaded CI they may cost 80. The 15 CPU-minutes a run are not reached. Since the routing time follows the instance count, 15 CPU-minutes would take a block of about 4,000 instances at the load of these runs, well under the 8,000 cells of the budget, or a cheaper way to catch the hold fault than a second full flow.
 
 The bench's limit in ``signoff/rxpll.toml`` is 50 minutes of wall time, because in CI the flow shares the machine with every other bench.
 
@@ -404,3 +404,5 @@ We applied the patch to a copy of commit 9c87e65, the present logic, under ``/tm
      - 636.30 ps
 
 The row ``hold_slack`` missed at −207.03 ps, and the setup and route rows still passed (0 violations, 10,874 cells, which is the clean run less its 741 hold buffers). The worst hold paths run from the APB inputs (``pwdata``) into the register file, whose gated clock arrives through the clock gate and its tree after the requester's launch. The run took 12.6 minutes of wall time and 30.5 minutes of CPU. An earlier run of the patch on a copy of commit 62a3c62 (the logic of 11015be) missed at −136.35 ps at the slow corner and −86.67 ps at the fast one, with the same paths.
+
+On a copy of commit c135522, the logic without asynchronous reset, the patched run missed ``hold_slack`` at −152.76 ps at the slow corner and −90.83 ps at the fast one, again from ``pwdata`` into the register file, while setup (132.80 and 642.34 ps) and routing (0 violations) passed. It had 9,821 cells, the clean run's 10,479 less its 658 hold buffers, and took 21.1 minutes of wall time and 39.6 minutes of CPU, 33.7 of them in detailed routing. The machine was less loaded towards its end than in the clean run, which is one reason its router reached 2.1 CPU-minutes a minute.
