@@ -2,7 +2,7 @@ import threading
 
 import pytest
 
-from rxpll import jobs
+from rxpll import jobs, spice
 from rxpll.benches import model as bench
 
 
@@ -51,3 +51,27 @@ def test_a_failed_tuning_group_fails_the_channel():
     with pytest.raises(ValueError):
         tuned.result(10)
     pool.shutdown()
+
+
+def test_jitter_prints_every_source_once(capsys):
+    rms = {"all": 3e-12, "quantization": 0.4e-12, "dco_white": 2e-12, "dco_flicker": 1e-12, "bias": 1.6e-12,
+           "ref": 0.9e-12, "dtc": 0.5e-12}
+    predicted = {"dco_white": 2.1e-12, "dco_flicker": 0.5e-12, "bias": 1.2e-12, "ref": 0.04e-12, "dtc": 0.4e-12,
+                 "tdc_quantization": 0.2e-12, "dac_quantization": 0.3e-12}
+    bench.print_by_source(rms, predicted)
+    lines = capsys.readouterr().out.splitlines()
+    assert "  bias path: 1.600, 1.200" in lines
+    assert "  ring white: 2.000, 2.100" in lines
+    assert "  TDC quantization: 0.400, 0.200" in lines
+    assert "  FINE DAC quantization: in the TDC's run, 0.300" in lines
+    assert "  reference: 0.900, 0.040" in lines
+    assert len(lines) == 9
+
+
+def test_jitter_by_source_fails_on_a_missing_source():
+    rms = {"all": 3e-12, "quantization": 0.4e-12, "dco_white": 2e-12, "dco_flicker": 1e-12, "ref": 0.9e-12,
+           "dtc": 0.5e-12}
+    predicted = {"dco_white": 2.1e-12, "dco_flicker": 0.5e-12, "bias": 1.2e-12, "ref": 0.04e-12, "dtc": 0.4e-12,
+                 "tdc_quantization": 0.2e-12, "dac_quantization": 0.3e-12}
+    with pytest.raises(spice.SimulationError, match="bias"):
+        bench.print_by_source(rms, predicted)

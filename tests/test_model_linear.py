@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rxpll.model import linear, runs
+from rxpll.model import figures, linear, parameters, runs
 from rxpll.model import logic as twin
 from test_model import synthetic
 
@@ -38,3 +39,56 @@ def test_integrate_known_answer():
         linear.integrate(frequency, np.full(frequency.size, np.nan))
     with pytest.raises(ValueError):
         linear.integrate(np.array([1.0, 2.0]), np.ones(2))
+
+
+# Bandwidth against the closed form
+
+CASES = Path(__file__).resolve().parent / "cases"
+CORNERS = ("tt", "ss", "ff")
+
+
+class FirstOrder:
+    """A reference transfer 1/(1 + jf/f0), whose -3 dB point is f0 and which never peaks."""
+
+    def __init__(self, corner):
+        self.corner = corner
+
+    def reference_transfer(self, frequency):
+        return 1 / (1 + 1j * np.asarray(frequency) / self.corner)
+
+
+def test_bandwidth_and_peaking_known_answer():
+    assert linear.bandwidth(FirstOrder(2e6)) == pytest.approx(2e6, rel=0.005)
+    assert linear.bandwidth(FirstOrder(3e6)) == pytest.approx(3e6, rel=0.005)
+    assert linear.peaking(FirstOrder(3e6)) == pytest.approx(0.0, abs=0.01)
+    with pytest.raises(ValueError):
+        linear.bandwidth(FirstOrder(1e9))
+
+
+@pytest.fixture(scope="module", params=CORNERS)
+def corner_set(request):
+    return parameters.Parameters.load(CASES / f"model_{request.param}.json")
+
+
+def test_presets_centre_the_bandwidth(corner_set):
+    loop = linear.LinearLoop(corner_set, runs.loop_presets(corner_set, runs.BANDWIDTH_FCW))
+    assert linear.bandwidth(loop) == pytest.approx(3.0e6, rel=0.03)
+    assert 0.5 < linear.peaking(loop) < 1.5
+
+
+def test_model_bandwidth_agrees_with_the_closed_form(corner_set):
+    presets = runs.loop_presets(corner_set, runs.BANDWIDTH_FCW)
+    frequencies, gains = runs.bandwidth_curve(corner_set)
+    measured = figures.bandwidth(frequencies, gains)
+    assert measured == pytest.approx(linear.bandwidth(linear.LinearLoop(corner_set, presets)), rel=0.05)
+
+
+def test_closed_form_counts_the_delay(corner_set):
+    # One cycle less between the sample and the write would move the -3 dB point by about 7%,
+    # which the 5% agreement above would catch.
+    presets = runs.loop_presets(corner_set, runs.BANDWIDTH_FCW)
+    loop = linear.LinearLoop(corner_set, presets)
+    shorter = linear.LinearLoop(corner_set, presets)
+    shorter.open_loop = lambda frequency: loop.open_loop(frequency) * np.exp(
+        2j * np.pi * np.asarray(frequency, dtype=float) * loop.ref_period)
+    assert linear.bandwidth(shorter) < 0.95 * linear.bandwidth(loop)

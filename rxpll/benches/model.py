@@ -20,8 +20,9 @@ from rxpll.model import figures, fit, linear, parameters, runs
 WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "8"))
 
 # The DTC transfer's codes run as this many decks side by side. Each added deck repeats the
-# lead cycle and the start from zero, about 3% more CPU time each.
-DTC_PARTS = 3
+# start from zero and the lead cycle, 6.5 ns or about 20 s of CPU time at tt. Two decks of
+# about 250 s each are still no longer than the ring's noise decks that run after the tuning.
+DTC_PARTS = 2
 
 # Three codes a band give the quadratic of every band
 TUNING_FINES = (0, 128, 255)
@@ -147,6 +148,33 @@ def jitter(params, pool, noise, measured):
     return rms, predicted, figures.sum_ratio(rms["all"], predicted.values()), outputs
 
 
+# Sources by their model run alone and through the linear loop. The model's run without noise
+# holds the TDC's and the FINE DAC's quantization together, so it is printed once, on the TDC's line.
+SOURCES = (
+    ("bias path", "bias", "bias"),
+    ("ring white", "dco_white", "dco_white"),
+    ("ring flicker", "dco_flicker", "dco_flicker"),
+    ("TDC quantization", "quantization", "tdc_quantization"),
+    ("FINE DAC quantization", None, "dac_quantization"),
+    ("DTC", "dtc", "dtc"),
+    ("reference", "ref", "ref"),
+)
+
+
+def print_by_source(rms, predicted):
+    """One line a source in ps rms, from its model run alone and through the linear loop."""
+    missing = [run for _, run, _ in SOURCES if run and run not in rms] + ["all"] * ("all" not in rms)
+    missing += [share for _, _, share in SOURCES if share not in predicted]
+    if missing:
+        raise spice.SimulationError(f"the jitter of {', '.join(missing)} is missing")
+    print("jitter by source in ps rms, model run alone and linear loop:", flush=True)
+    for label, run, share in SOURCES:
+        alone = "in the TDC's run" if run is None else f"{rms[run] * 1e12:.3f}"
+        print(f"  {label}: {alone}, {predicted[share] * 1e12:.3f}", flush=True)
+    total = math.sqrt(sum(value ** 2 for value in predicted.values()))
+    print(f"  all sources: {rms['all'] * 1e12:.3f}, {total * 1e12:.3f}", flush=True)
+
+
 def spur_noise(params, noise):
     """Noise sequences of the spur run, which dither the TDC as the ring's own noise would."""
     presets = runs.loop_presets(params, runs.SPUR_FCW)
@@ -219,7 +247,9 @@ def model_figures(params, folder, noise):
         file.writelines(f"{f / 1e6:.4f},{g:.5f}\n" for f, g in zip(frequencies, gains))
     figure("bandwidth_mhz", figures.bandwidth(frequencies, gains) / 1e6)
     figure("peaking_db", 20 * math.log10(float(np.max(gains))), 2)
-    figure("bandwidth_linear_mhz", linear.bandwidth(linear.LinearLoop(params, presets)) / 1e6)
+    closed_form = linear.LinearLoop(params, presets)
+    figure("bandwidth_linear_mhz", linear.bandwidth(closed_form) / 1e6)
+    figure("peaking_linear_db", linear.peaking(closed_form), 2)
 
     spur_frequency = max(found, key=found.get)
     print(f"worst fractional spur at {spur_frequency / 1e6:.4f} MHz", flush=True)
@@ -245,10 +275,8 @@ def model_figures(params, folder, noise):
         print("jitter_ps is not printed: rxpll.noise is not in this build", flush=True)
     else:
         rms, predicted, ratio, outputs = jitter_figures
-        for name, value in rms.items():
-            print(f"jitter of the model run with {name}: {value * 1e12:.3f} ps rms", flush=True)
-        for name, value in predicted.items():
-            print(f"jitter of {name} through the linear loop: {value * 1e12:.3f} ps rms", flush=True)
+        print_by_source(rms, predicted)
+        figure("jitter_bias_ps", rms["bias"] * 1e12)
         figure("jitter_linear_ps", math.sqrt(sum(value ** 2 for value in predicted.values())) * 1e12)
         figure("jitter_linear_ratio", ratio)
         if not 1 / SUM_FACTOR <= ratio <= SUM_FACTOR:

@@ -76,3 +76,11 @@ def bandwidth(loop, low=1e4, high=1e8, count=4000):
     if below.size == 0:
         raise ValueError("the linear loop has no -3 dB point below 100 MHz")
     return float(frequency[below[0]])
+
+
+def peaking(loop, low=1e4, high=1e8, count=4000):
+    """Largest |H| of the reference transfer in dB, on the same grid as bandwidth."""
+    magnitude = np.abs(loop.reference_transfer(np.geomspace(low, high, count)))
+    if not np.all(np.isfinite(magnitude)):
+        raise ValueError("the linear loop's transfer is not finite")
+    return float(20 * np.log10(np.max(magnitude)))
