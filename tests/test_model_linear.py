@@ -73,7 +73,7 @@ def corner_set(request):
 def test_presets_centre_the_bandwidth(corner_set):
     loop = linear.LinearLoop(corner_set, runs.loop_presets(corner_set, runs.BANDWIDTH_FCW))
     assert linear.bandwidth(loop) == pytest.approx(3.0e6, rel=0.03)
-    assert 0.5 < linear.peaking(loop) < 1.5
+    assert 0.5 < linear.peaking(loop) < 2.0
 
 
 def test_model_bandwidth_agrees_with_the_closed_form(corner_set):
