@@ -100,14 +100,14 @@ The sequencer, the coarse phase and lock detection are not in the twin. The long
 Runs and figures
 ----------------
 
-The bench scales ALPHA and BETA as the logic's gain normalisation does: each preset (0.172 and 0.0024) is multiplied by the nominal loop gain (0.288 TDC steps per FINE code) and divided by the real one, K·T\ :sub:`ref`·T/Δ, with K and Δ from the fit at the channel. The loop gain per cycle is then G = 0.172 × 0.288 = 0.049, and the integral zero sits near 0.57 MHz. The logic measures its loop gain to about 2%, and the model takes it exactly.
+The bench scales ALPHA and BETA as the logic's gain normalisation does: each preset (0.200 and 0.0030) is multiplied by the nominal loop gain (0.288 TDC steps per FINE code) and divided by the real one, K·T\ :sub:`ref`·T/Δ, with K and Δ from the fit at the channel. The loop gain per cycle is then G = 0.2 × 0.288 = 0.058, and the integral zero sits near 0.6 MHz. The logic measures its loop gain to about 2%, and the model takes it exactly.
 
 Loop gains
 ----------
 
-The loop is slower than its one-cycle picture. A sample taken at CKL edge *k* reaches FINE at edge *k*\ +2 (the decoder holds it one edge to line it up with the STOP count, and the filter takes one more), the write lands 2.5 ns into a division, and the ring's phase is only read at the next REF edge. ``rxpll.model.linear.LinearLoop`` counts all of it: three cycles from the sample to the first REF edge the write can move, plus the share ρ of the write's own cycle (0.37 at every corner). That is about 3.6 cycles in all, and such a delay lifts the −3 dB point of a type-II loop, because it adds peaking near crossover. The design review (case M1) puts a one-cycle loop with the old G = 0.058 at 2.96 MHz, while the linear loop with the real delay gave 3.55 MHz with 1.5 dB of peaking and the tone sweep 3.49 to 3.51 MHz, 2 to 3% under the bandwidth row's upper limit.
+The loop is slower than its one-cycle picture. A sample taken at CKL edge *k* reaches FINE at edge *k*\ +2 (the decoder holds it one edge to line it up with the STOP count, and the filter takes one more), the write lands 2.5 ns into a division, and the ring's phase is only read at the next REF edge. ``rxpll.model.linear.LinearLoop`` counts all of it: three cycles from the sample to the first REF edge the write can move, plus the share ρ of the write's own cycle (0.37 at every corner). That is about 3.6 cycles in all, and such a delay lifts the −3 dB point of a type-II loop, because it adds peaking near crossover. The design review (case M1) puts a one-cycle loop with G = 0.058 at 2.96 MHz, while the linear loop with the real delay gives 3.55 MHz with 1.5 dB of peaking and the tone sweep 3.49 to 3.51 MHz, 2 to 3% under the bandwidth row's upper limit.
 
-The presets now put the closed form at 3.0 MHz on every corner's parameter set. We lowered both gains by about 15% and kept their ratio close to the old one, so the integral zero moved only from 0.6 to 0.57 MHz. Less peaking at the same bandwidth needs a lower BETA, and every lower BETA we tried made some cold start of the RTL around the model lose lock soon after it reached tracking (see the failure note on the first 3 MHz presets). A lower BETA also costs jitter, because the bias path's noise sits below the loop's crossover. The linear loop gives, for the committed parameter sets:
+Presets of 0.172 and 0.0024 (words 703 and 160) would put the closed form at 3.0 MHz on every corner's parameter set. They lower both gains by about 15% and keep their ratio close to the present one, so the integral zero moves only from 0.6 to 0.57 MHz. The linear loop gives, for the committed parameter sets:
 
 .. list-table::
    :header-rows: 1
@@ -134,9 +134,11 @@ The presets now put the closed form at 3.0 MHz on every corner's parameter set. 
      - 3.33, 2.79, 3.95 ps
      - 2.27, 1.39, 3.11 ps
 
-The centring costs jitter, mostly in the bias path, so it goes together with a quieter bias path. Taking one stage out of the path from the TDC sample to FINE would help. In tracking, the count of ones could be taken from the first sample register rather than from the aligned copy, with the alignment kept for the coarse phase and the STOP count, and the LMS would then pair each error with the residue one edge later. The combinational path from a flop through the count and the filter to FINE would stay as it is. In the linear loop the same gains then give 2.82 MHz at 1.51 dB, and 3.0 MHz at about the same peaking takes ALPHA 741 and BETA 180, which is 5% more proportional and 12% more integral gain.
+The RTL still runs on the old presets, because the sequencer does not tolerate lower ones yet. With 703 and 160 the RTL around the model passed the logic bench, the relock sweeps at tt, ss and ff (worst 0.65, 1.40 and 0.67 µs) and the start-up at 18.03125 (25.9 µs at tt, 26.7 µs at ss and 29.5 µs at ff, against 25.3 µs at tt before), but ``tests/rtl/rxpll_logic_tb.sv`` failed to acquire from one of its eight starting phases. Every other pair we tried between 660 and 800 for ALPHA failed at least one case of that testbench, and lower BETA at 3.0 MHz made cold starts around the model lose lock soon after tracking began. The failure note on the presets for 3 MHz has the list. The acquisition runs on the raw presets with the gear, and the loop-gain measurement that follows it came out at 0.186 and 0.291 against the true 0.385 in two of those runs, so both depend on the presets in ways that the tracking loop does not. They must hold for lower presets before the presets can move.
 
-``tests/test_model_linear.py`` holds the presets' closed form within 3% of 3.0 MHz with 0.5 to 2 dB of peaking on each committed parameter set, and holds the model's own tone sweep (``runs.bandwidth_curve``, as the bench measures it) within 5% of the closed form with the same gains. A closed form one cycle short would miss that by about 7%, which the same file checks. The three sweeps take about 4 s of CPU time.
+Centring also costs jitter, mostly in the bias path, so it goes together with a quieter bias path. Taking one stage out of the path from the TDC sample to FINE would help. In tracking, the count of ones could be taken from the first sample register rather than from the aligned copy, with the alignment kept for the coarse phase and the STOP count, and the LMS would then pair each error with the residue one edge later. The combinational path from a flop through the count and the filter to FINE would stay as it is. In the linear loop 703 and 160 then give 2.82 MHz at 1.51 dB, and 3.0 MHz at about the same peaking takes ALPHA 741 and BETA 180, which is 5% more proportional and 12% more integral gain than without the change.
+
+``tests/test_model_linear.py`` holds the model's own tone sweep (``runs.bandwidth_curve``, as the bench measures it) within 5% of the closed form with the same gains on each committed parameter set. A closed form one cycle short would miss that by about 7%, which the same file checks. The three sweeps take about 4 s of CPU time.
 
 Bandwidth
    Fractional mode at FCW 18.5 (4.625 GHz), without noise. REF is phase modulated with a sine of four TDC steps at 16 frequencies from 0.4 to 20 MHz, each a whole number of reference cycles long. After 1000 cycles of settling, |*H*| is the output's component over the stimulus's over eight periods. ``bandwidth_mhz`` is where |*H*| first falls through 1/√2, interpolated in log frequency. ``bandwidth_linear_mhz`` and ``peaking_linear_db`` are the same figures of the linear loop, as a check on both.
@@ -238,4 +240,4 @@ The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of th
 Tests
 -----
 
-``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding of both operands, accumulator carries, filter gains and sign, dither mean, the LMS step against known answers at three fractions and two shifts, its gate, cal_fail and training, and its direction), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_channels.py`` holds the training and the rescale on the tt parameters. The gain trained at N + 33/64 from 10% high or low and rescaled lands within 0.5% of the best-fit gain at 16 + 1/65536, 17 + 1/1024, 18 − 1/65536 and 19.2, while training at N + 1/2 misses that at 17 + 1/65536. From a gain 2% high or low the runs at 18 + 1/65536, 16/65536, 64/65536 and 512/65536 (residue periods of 65,536 down to 128 cycles) leave the gain word exactly where it was for 16,384 cycles, and at 18 + 1/64 the LMS pulls it within 0.5%. The same file checks the channel windows, the worst channel in both orders and on garbled input, and that a gain 2% off at 18 − 1/1024 raises the channel's spur by more than 10 dB. ``tests/test_model_linear.py`` checks the linear loop's bandwidth and peaking on a first-order transfer with a known answer, and the presets against the closed form as described under Loop gains. ``tests/test_model_bench.py`` checks the jitter lines by source and fails on a missing source. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases. The twin test in ``tests/test_logic.py`` runs the RTL in Icarus on errors recorded from the model at 18 + 1/1024 (LMS off) and 18.03125 (LMS on) and compares FINE, the DTC code and P in every cycle.
+``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding of both operands, accumulator carries, filter gains and sign, dither mean, the LMS step against known answers at three fractions and two shifts, its gate, cal_fail and training, and its direction), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_channels.py`` holds the training and the rescale on the tt parameters. The gain trained at N + 33/64 from 10% high or low and rescaled lands within 0.5% of the best-fit gain at 16 + 1/65536, 17 + 1/1024, 18 − 1/65536 and 19.2, while training at N + 1/2 misses that at 17 + 1/65536. From a gain 2% high or low the runs at 18 + 1/65536, 16/65536, 64/65536 and 512/65536 (residue periods of 65,536 down to 128 cycles) leave the gain word exactly where it was for 16,384 cycles, and at 18 + 1/64 the LMS pulls it within 0.5%. The same file checks the channel windows, the worst channel in both orders and on garbled input, and that a gain 2% off at 18 − 1/1024 raises the channel's spur by more than 10 dB. ``tests/test_model_linear.py`` checks the linear loop's bandwidth and peaking on a first-order transfer with a known answer, and the model's tone sweep against the closed form as described under Loop gains. ``tests/test_model_bench.py`` checks the jitter lines by source and fails on a missing source. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases. The twin test in ``tests/test_logic.py`` runs the RTL in Icarus on errors recorded from the model at 18 + 1/1024 (LMS off) and 18.03125 (LMS on) and compares FINE, the DTC code and P in every cycle.

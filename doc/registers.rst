@@ -27,12 +27,12 @@ The reset value of every writable register is a parameter of ``rxpll_logic`` (``
    * - 0x08
      - ALPHA
      - [15:0] proportional gain in FINE codes per TDC step, u4.12, for the nominal loop gain
-     - 0.172 (703)
+     - 0.200 (819)
      - RW
    * - 0x0C
      - BETA
      - [15:0] integral gain in FINE codes per TDC step per cycle, u0.16, for the nominal loop gain
-     - 0.0024 (160)
+     - 0.0030 (197)
      - RW
    * - 0x10
      - LMS_STEP
@@ -80,7 +80,7 @@ The reset value of every writable register is a parameter of ``rxpll_logic`` (``
      - BAND, FINE
      - RO
 
-In tracking the scaled gains are α = ALPHA·LOOP_NOMINAL/LOOP_GAIN and β = BETA·LOOP_NOMINAL/LOOP_GAIN. With the defaults and a measured loop gain of 0.385, for example, α becomes 0.128 and G = α·0.385 stays at 0.049.
+In tracking the scaled gains are α = ALPHA·LOOP_NOMINAL/LOOP_GAIN and β = BETA·LOOP_NOMINAL/LOOP_GAIN. With the defaults and a measured loop gain of 0.385, for example, α becomes 0.150 and G = α·0.385 stays at 0.058.
 
 Sequencer states
 ----------------

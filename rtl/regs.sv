@@ -5,8 +5,8 @@
 module regs #(
     parameter logic [2:0]  CONTROL_RESET      = 3'b000,
     parameter logic [20:0] FCW_RESET          = 21'h128000,
-    parameter logic [15:0] ALPHA_RESET        = 16'd703,
-    parameter logic [15:0] BETA_RESET         = 16'd160,
+    parameter logic [15:0] ALPHA_RESET        = 16'd819,
+    parameter logic [15:0] BETA_RESET         = 16'd197,
     parameter logic [2:0]  LMS_SHIFT_RESET    = 3'd0,
     parameter logic [4:0]  BAND_RESET         = 5'd16,
     parameter logic [23:0] FINE_RESET         = 24'h80_0000,

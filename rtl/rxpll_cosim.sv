@@ -30,8 +30,8 @@ module rxpll_cosim #(
     parameter logic [4:0]  BAND     = 5'd16,
     parameter logic [23:0] FINE     = 24'h80_0000, // 128.0
     parameter logic [18:0] DTC_GAIN = 19'd179200,  // 700.0
-    parameter logic [15:0] ALPHA    = 16'd703,     // 0.172
-    parameter logic [15:0] BETA     = 16'd160      // 0.0024
+    parameter logic [15:0] ALPHA    = 16'd819,     // 0.200
+    parameter logic [15:0] BETA     = 16'd197      // 0.0030
 ) (
     input  logic [3:0]  clocks,
     input  logic [31:0] q,

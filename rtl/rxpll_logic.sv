@@ -9,8 +9,8 @@ module rxpll_logic #(
     parameter logic [4:0]  BAND_PRESET      = 5'd16,
     parameter logic [23:0] FINE_PRESET      = 24'h80_0000, // u8.16, 128.0
     parameter logic [18:0] DTC_GAIN_PRESET  = 19'd179200,  // u11.8, 700.0
-    parameter logic [15:0] ALPHA_PRESET     = 16'd703,     // u4.12, 0.172
-    parameter logic [15:0] BETA_PRESET      = 16'd160,     // u0.16, 0.0024
+    parameter logic [15:0] ALPHA_PRESET     = 16'd819,     // u4.12, 0.200
+    parameter logic [15:0] BETA_PRESET      = 16'd197,     // u0.16, 0.0030
     parameter logic [2:0]  LMS_SHIFT_PRESET = 3'd0,        // step 2^-shift codes, 1.0
     parameter logic [15:0] LOOP_GAIN_PRESET = 16'd1180     // u4.12, 0.288
 ) (

@@ -70,12 +70,6 @@ def corner_set(request):
     return parameters.Parameters.load(CASES / f"model_{request.param}.json")
 
 
-def test_presets_centre_the_bandwidth(corner_set):
-    loop = linear.LinearLoop(corner_set, runs.loop_presets(corner_set, runs.BANDWIDTH_FCW))
-    assert linear.bandwidth(loop) == pytest.approx(3.0e6, rel=0.03)
-    assert 0.5 < linear.peaking(loop) < 2.0
-
-
 def test_model_bandwidth_agrees_with_the_closed_form(corner_set):
     presets = runs.loop_presets(corner_set, runs.BANDWIDTH_FCW)
     frequencies, gains = runs.bandwidth_curve(corner_set)

@@ -9,11 +9,10 @@ from rxpll.model import figures
 from rxpll.model import logic as twin
 from rxpll.model.loop import Loop
 
-# The RTL's reset presets: ALPHA 0.172 (u4.12), BETA 0.0024 (u0.16) and a nominal loop gain of
+# The RTL's reset presets: ALPHA 0.200 (u4.12), BETA 0.0030 (u0.16) and a nominal loop gain of
 # 0.288 TDC steps per FINE code (u4.12). The logic scales both gains by nominal over measured.
-# They put the -3 dB point at 3.0 MHz with the loop's 3.6 cycles of delay counted.
-ALPHA_PRESET = 703
-BETA_PRESET = 160
+ALPHA_PRESET = 819
+BETA_PRESET = 197
 LOOP_GAIN_NOMINAL = 1180
 LOOP_GAIN = ALPHA_PRESET * LOOP_GAIN_NOMINAL / 4096 ** 2
 # LMS step of 2^-LMS_SHIFT codes, the RTL's reset value of LMS_STEP
