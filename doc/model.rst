@@ -228,9 +228,9 @@ At every corner the worst channel is one at 1/65536 from an integer, with its wo
 Run time
 ~~~~~~~~
 
-The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default, and CI sets no other value). The bench lowers its own priority and that of every simulation it starts to niceness 10 (``rxpll.spice.background``), so the loop bench keeps its cores. The configuration itself sets no priority. The DTC transfer is split into three decks of its own, each of which repeats the lead cycle, about 3% more CPU time a deck. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
+The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default, and CI sets no other value). The bench lowers its own priority and that of every simulation it starts to niceness 10 (``rxpll.spice.background``), so the loop bench keeps its cores. The configuration itself sets no priority. The DTC transfer is split into three decks of its own, each of which repeats the start before the first REF edge and the lead cycle. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
 
-The model runs after the block simulations take about a tenth of the bench's CPU time. The channel set adds four trainings of 1536 cycles (one for each training FCW, shared by the channels that use it) and nine channel runs of 8192 to 69,632 cycles. The bench pays for them inside its model runs. The spur runs settle for 8192 cycles instead of 30,000, since the LMS now steps by whole codes, the runs with one noise source alone, which feed only the plot by source and their own printed lines, take 62,500 cycles instead of 100,000 (the noisy run of the jitter figure keeps its 100,000), and the TDC's latch word is found by bisection of the sorted thresholds instead of a loop over all 32, which gives the same words. Run one after another in one process on the tt parameters, the model runs other than the RTL's (bandwidth, both spur runs and the eight jitter runs) took 30.2 s of CPU time with the code of commit 6c8162a, and 29.5 s with the present code, 10.6 s of it in the channel set.
+The model runs after the block simulations take about a tenth of the bench's CPU time. The channel set adds four trainings of 1536 cycles (one for each training FCW, shared by the channels that use it) and nine channel runs of 8192 to 69,632 cycles. The bench pays for them inside its model runs. The spur runs settle for 8192 cycles instead of 30,000, since the LMS now steps by whole codes, the runs with one noise source alone, which feed the plot by source, their own printed lines and ``jitter_bias_ps``, take 62,500 cycles instead of 100,000 (the noisy run of the jitter figure keeps its 100,000), and the TDC's latch word is found by bisection of the sorted thresholds instead of a loop over all 32, which gives the same words. Run one after another in one process on the tt parameters, the model runs other than the RTL's (bandwidth, both spur runs and the eight jitter runs) took 30.2 s of CPU time with the code of commit 6c8162a, and 29.5 s with the present code, 10.6 s of it in the channel set.
 
 Planted fault
 ~~~~~~~~~~~~~

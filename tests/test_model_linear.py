@@ -50,11 +50,11 @@ CORNERS = ("tt", "ss", "ff")
 class FirstOrder:
     """A reference transfer 1/(1 + jf/f0), whose -3 dB point is f0 and which never peaks."""
 
-    def __init__(self, corner):
-        self.corner = corner
+    def __init__(self, cutoff):
+        self.cutoff = cutoff
 
     def reference_transfer(self, frequency):
-        return 1 / (1 + 1j * np.asarray(frequency) / self.corner)
+        return 1 / (1 + 1j * np.asarray(frequency) / self.cutoff)
 
 
 def test_bandwidth_and_peaking_known_answer():
