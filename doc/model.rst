@@ -134,7 +134,7 @@ Presets of 0.172 and 0.0024 (words 703 and 160) would put the closed form at 3.0
      - 3.33, 2.79, 3.95 ps
      - 2.27, 1.39, 3.11 ps
 
-The RTL still runs on the old presets, because the sequencer does not tolerate lower ones yet. With 703 and 160 the RTL around the model passed the logic bench, the relock sweeps at tt, ss and ff (worst 0.65, 1.40 and 0.67 µs) and the start-up at 18.03125 (25.9 µs at tt, 26.7 µs at ss and 29.5 µs at ff, against 25.3 µs at tt before), but ``tests/rtl/rxpll_logic_tb.sv`` failed to acquire from one of its eight starting phases. Every other pair we tried between 660 and 800 for ALPHA failed at least one case of that testbench, and lower BETA at 3.0 MHz made cold starts around the model lose lock soon after tracking began. The failure note on the presets for 3 MHz has the list. The acquisition runs on the raw presets with the gear, and the loop-gain measurement that follows it came out at 0.186 and 0.291 against the true 0.385 in two of those runs, so both depend on the presets in ways that the tracking loop does not. They must hold for lower presets before the presets can move.
+The RTL still runs on the old presets, because the sequencer does not tolerate lower ones yet. With 703 and 160 the RTL around the model passed the logic bench, the relock sweeps at tt, ss and ff (worst 0.65, 1.40 and 0.67 µs) and the start-up at 18.03125 (25.9, 26.7 and 29.5 µs at tt, ss and ff, against 25.3, 26.2 and 29.4 µs with the present presets), but ``tests/rtl/rxpll_logic_tb.sv`` failed to acquire from one of its eight starting phases. Every other pair we tried between 660 and 800 for ALPHA failed at least one case of that testbench, and lower BETA at 3.0 MHz made cold starts around the model lose lock soon after tracking began. The failure note on the presets for 3 MHz has the list. The acquisition runs on the raw presets with the gear, and the loop-gain measurement that follows it came out at 0.186 and 0.291 against the true 0.385 in two of those runs, so both depend on the presets in ways that the tracking loop does not. They must hold for lower presets before the presets can move.
 
 Centring also costs jitter, mostly in the bias path, so it goes together with a quieter bias path. Taking one stage out of the path from the TDC sample to FINE would help. In tracking, the count of ones could be taken from the first sample register rather than from the aligned copy, with the alignment kept for the coarse phase and the STOP count, and the LMS would then pair each error with the residue one edge later. The combinational path from a flop through the count and the filter to FINE would stay as it is. In the linear loop 703 and 160 then give 2.82 MHz at 1.51 dB, and 3.0 MHz at about the same peaking takes ALPHA 741 and BETA 180, which is 5% more proportional and 12% more integral gain than without the change.
 
@@ -154,7 +154,7 @@ Spur over channels
 Jitter
    FCW 18.5 with the seeded noise sequences of ``rxpll.noise`` (seed 1), 100000 cycles after 1000 of settling, integrated from 10 kHz to 100 MHz. The same run is repeated with each source alone and with no noise, for the plot of phase noise by source. As a check the open-loop spectrum of each source is taken through the linear loop (``rxpll.model.linear``, with the same gains, the two-edge decoder and filter latency and the write's landing inside the division), the TDC's and the dithered FINE DAC's quantization are added, and the sum in power is integrated over the same band. The bench fails when the noisy run and that sum differ by more than a factor of 2, and prints the ratio. The TDC's 3 ps step is coarse against the noise, so the two are not expected to agree closely.
 
-   The bench prints one line a source (bias path, ring white, ring flicker, TDC quantization, FINE DAC quantization, DTC and reference), each with its model run alone and its share through the linear loop. The model's run without noise holds the TDC's and the FINE DAC's quantization together, so that figure sits on the TDC's line. ``jitter_bias_ps`` is the model run with the bias path alone, the figure the bias path's 0.7 ps budget is judged by. Note that each run alone also carries the quantization, and that a noise source small against the TDC step reads high alone, because it breaks up the quantization's pattern. The reference's run alone gave 0.88 ps at ss against 0.035 ps through the linear loop.
+   The bench prints one line a source (bias path, ring white, ring flicker, TDC quantization, FINE DAC quantization, DTC and reference), each with its model run alone and its share through the linear loop. The model's run without noise holds the TDC's and the FINE DAC's quantization together, so that figure sits on the TDC's line. ``jitter_bias_ps`` is the model run with the bias path alone, the figure the bias path's 0.7 ps budget is judged by. Note that each run alone also carries the quantization, and that a noise source small against the TDC step reads high alone, because it breaks up the quantization's pattern. The reference's run alone gives 0.875 ps at ss against 0.035 ps through the linear loop (see the table under Results).
 
 Step response
    ``rxpll.model.step_response(params, presets, code_step, cycles)`` repeats the loop bench's transistor step. The loop starts open from the presets, its starting phase is placed so that the error about CKL edge 4 is zero, the loop closes at CKL edge 4 and the DTC code is offset by ``code_step`` from CKL edge 7 on. It returns STOP − START − centre for every REF edge.
@@ -225,12 +225,115 @@ The table comes from ``signoff sim signoff/rxpll.toml model --corner C``, one co
 
 At every corner the worst channel is one at 1/65536 from an integer, with its worst tone at 3.8 or 7.6 kHz, the family's first or second. The channels whose LMS runs (1/64, 63/64 and 1/32) stay below −70 dBc. At 18.03125 the LMS now steps by one code, the RTL's reset value, and its gain wanders by 10.2 codes peak to peak in the noisy run at tt (2.3%), against 1.1 codes at the earlier 1/16 code. The spur row still holds there with 37 dB to spare.
 
+The bias path's share is judged against its 0.7 ps budget. The lines by source below come from the model figures rerun on the committed parameter sets (``python3 -m rxpll.benches.model --parameters tests/cases/model_CORNER.json``, two workers, on commit 5cd40dc), which repeat the table's bandwidth, spur and jitter figures. Each entry is the model run with that source alone, then its share through the linear loop, in ps rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - Bias path (``jitter_bias_ps``)
+     - 1.996, 1.971
+     - 1.597, 1.233
+     - 2.645, 2.661
+   * - Ring white
+     - 2.136, 2.204
+     - 2.157, 2.158
+     - 2.106, 2.208
+   * - Ring flicker
+     - 1.019, 0.438
+     - 1.425, 0.478
+     - 0.775, 0.375
+   * - TDC quantization (the model run holds the DAC's too)
+     - 0.439, 0.178
+     - 0.377, 0.236
+     - 0.260, 0.142
+   * - FINE DAC quantization
+     - 0.383 (linear)
+     - 0.297 (linear)
+     - 0.397 (linear)
+   * - DTC
+     - 0.370, 0.231
+     - 0.502, 0.431
+     - 0.317, 0.134
+   * - Reference
+     - 0.470, 0.020
+     - 0.875, 0.035
+     - 0.280, 0.012
+   * - All sources (``jitter_ps``, ``jitter_linear_ps``)
+     - 2.921, 3.028
+     - 2.505, 2.596
+     - 3.395, 3.507
+
+The bias path is the largest source at ff and second to the ring's white noise at tt and ss, and it misses its budget by a factor of 2.3 to 3.8 at every corner.
+
 Run time
 ~~~~~~~~
 
 The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default, and CI sets no other value). The bench lowers its own priority and that of every simulation it starts to niceness 10 (``rxpll.spice.background``), so the loop bench keeps its cores. The configuration itself sets no priority. The DTC transfer is split into three decks of its own, each of which repeats the start before the first REF edge and the lead cycle. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
 
 The model runs after the block simulations take about a tenth of the bench's CPU time. The channel set adds four trainings of 1536 cycles (one for each training FCW, shared by the channels that use it) and nine channel runs of 8192 to 69,632 cycles. The bench pays for them inside its model runs. The spur runs settle for 8192 cycles instead of 30,000, since the LMS now steps by whole codes, the runs with one noise source alone, which feed the plot by source, their own printed lines and ``jitter_bias_ps``, take 62,500 cycles instead of 100,000 (the noisy run of the jitter figure keeps its 100,000), and the TDC's latch word is found by bisection of the sorted thresholds instead of a loop over all 32, which gives the same words. Run one after another in one process on the tt parameters, the model runs other than the RTL's (bandwidth, both spur runs and the eight jitter runs) took 30.2 s of CPU time with the code of commit 6c8162a, and 29.5 s with the present code, 10.6 s of it in the channel set.
+
+Where the CPU time goes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+We timed every ngspice process of one bench run (``signoff sim signoff/rxpll.toml model --corner tt`` with two workers on commit 6afb6d6, schematic), reading each process's own CPU time when it ended through a wrapper kept outside the project. The bench printed 1201.7 s in all, 1112.5 s of it in the block measurements and 89.1 s in the model runs. The machine ran other benches at the same time, with a load average of 12 to 17 on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measurement
+     - Decks
+     - CPU time
+     - Share of the bench
+   * - DTC transfer, 37 codes
+     - 3
+     - 498.7 s
+     - 41.5%
+   * - Ring kicks, two nodes
+     - 4
+     - 206.3 s
+     - 17.2%
+   * - Tuning points, 96 codes and the seed operating points
+     - 108
+     - 157.4 s
+     - 13.1%
+   * - Edge noise of refbuf and the DTC stages
+     - 45
+     - 102.0 s
+     - 8.5%
+   * - TDC thresholds
+     - 12
+     - 58.3 s
+     - 4.9%
+   * - Divider and retimer
+     - 1
+     - 42.7 s
+     - 3.6%
+   * - Ring .noise at 20 held instants, with their operating points
+     - 40
+     - 27.1 s
+     - 2.3%
+   * - Ring start, snapshot and refbuf timing
+     - 7
+     - 8.5 s
+     - 0.7%
+   * - Python between the decks (fit, noise spectra)
+     -
+     - 11.5 s
+     - 1.0%
+   * - Model runs, the RTL's relock and start-up in Verilator included
+     -
+     - 89.1 s
+     - 7.4%
+
+The model runs are the bench's own work, and the RTL's two cases take about 50 s of them (relock and start-up measured on their own at ss), each with its own Verilator build of the same RTL. The Python runs take about 30 s, a third of it in the channel set, and none of them runs longer than its figure needs, since the channel windows are whole residue periods and the jitter run keeps the 100,000 cycles it must have.
+
+The DTC transfer costs about 12.5 s of CPU time a code, because each code is a whole 4 ns reference cycle at the dtc bench's 2 ps step with a tight tolerance, while START leaves the chain within 0.6 ns of REF. Splitting the codes into two decks instead of three saves one start and one lead cycle, 6.5 of 167.5 ns of simulated time. A run at tt with two decks (the same command on commit 656b71a, which had ``DTC_PARTS`` 2) took 486.7 s for the transfer against 498.7 s, but the delays of the codes moved by up to 50 fs (13 fs rms), the spur from −72.49 to −71.72 dBc and the bandwidth from 3.495 to 3.508 MHz, so the bench keeps three decks. The same run took 1200.8 s in all, which shows how little a cut of that size means against the load's own spread: between two runs of identical decks the tuning points differed by 17% and the edge decks by 15%.
+
+A cut of a quarter is not in the bench's own hands. The blocks it measures are the dtc, tdc, mmd and noise modules' decks, and every deck's settings hold figures that the rows use. The largest saving would come from a DTC transfer with a 2 ns reference period for the model's codes, which would about halve its 500 s, with the code writes moved inside the shorter cycle. The dtc bench's own transfer must keep the 4 ns cycle and its 2.0 and 3.0 ns writes. Smaller ones are the kick decks, whose two parts per node each repeat the ring's start, the seed operating points, which each tuning group and the ring's start run again (16 decks where 4 would do, about 7 s), and the two Verilator builds of the RTL cases.
 
 Planted fault
 ~~~~~~~~~~~~~
