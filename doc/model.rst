@@ -134,7 +134,7 @@ Presets of 0.172 and 0.0024 (words 703 and 160) would put the closed form at 3.0
      - 3.33, 2.79, 3.95 ps
      - 2.27, 1.39, 3.11 ps
 
-The RTL still runs on the old presets, because the sequencer does not tolerate lower ones yet. With 703 and 160 the RTL around the model passed the logic bench, the relock sweeps at tt, ss and ff (worst 0.65, 1.40 and 0.67 µs) and the start-up at 18.03125 (25.9, 26.7 and 29.5 µs at tt, ss and ff, against 25.3, 26.2 and 29.4 µs with the present presets), but ``tests/rtl/rxpll_logic_tb.sv`` failed to acquire from one of its eight starting phases. Every other pair we tried between 660 and 800 for ALPHA failed at least one case of that testbench, and lower BETA at 3.0 MHz made cold starts around the model lose lock soon after tracking began. The failure note on the presets for 3 MHz has the list. The acquisition runs on the raw presets with the gear, and the loop-gain measurement that follows it came out at 0.186 and 0.291 against the true 0.385 in two of those runs, so both depend on the presets in ways that the tracking loop does not. They must hold for lower presets before the presets can move.
+The RTL still runs on the old presets, because the sequencer does not tolerate lower ones yet. With 703 and 160 the RTL around the model passed the logic bench, the relock sweeps at tt, ss and ff (worst 0.65, 1.40 and 0.67 µs) and the start-up at 18.03125 (25.9, 26.7 and 29.5 µs at tt, ss and ff, against 25.3, 26.2 and 29.4 µs with the present presets), but ``tests/rtl/rxpll_logic_tb.sv`` failed to acquire from one of its eight starting phases. Every other pair we tried between 660 and 800 for ALPHA failed at least one case of that testbench, and lower BETA at 3.0 MHz made cold starts around the model lose lock soon after tracking began. The failure note on the presets for 3 MHz has the list. The acquisition runs on the raw presets with the gear, and its settling window must close within the lock detector's 500-cycle limit. With the present presets it closed after up to 496 cycles in that testbench, and the window grows as the gains fall, so the limit and the presets must be set together before the presets can move. The loop-gain measurement that follows acquisition also came out at 0.186 and 0.291 against the true 0.385 in two of those runs.
 
 Centring also costs jitter, mostly in the bias path, so it goes together with a quieter bias path. Taking one stage out of the path from the TDC sample to FINE would help. In tracking, the count of ones could be taken from the first sample register rather than from the aligned copy, with the alignment kept for the coarse phase and the STOP count, and the LMS would then pair each error with the residue one edge later. The combinational path from a flop through the count and the filter to FINE would stay as it is. In the linear loop 703 and 160 then give 2.82 MHz at 1.51 dB, and 3.0 MHz at about the same peaking takes ALPHA 741 and BETA 180, which is 5% more proportional and 12% more integral gain than without the change.
 

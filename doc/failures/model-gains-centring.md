@@ -15,6 +15,6 @@ Higher BETA at the same bandwidth moved the failure elsewhere, and the RTL testb
 | 660 to 692, 200 to 170 | 3.00 MHz, 1.7 to 2.1 dB | not run | two or three cases each, acquisition and the G check among them |
 | 740 to 800, 160 to 180 | 3.13 to 3.43 MHz | not run | one to three cases each, acquisition in all but 800 and 160, and in two runs the loop gain measured at 0.186 and 0.291 for 0.385 |
 
-Two things in the sequencer depend on the presets in ways that the tracking loop does not. Acquisition runs on the raw presets with the gear, and whether it locks from a given starting phase changes from one pair to the next without any order. The loop-gain measurement after it can be far off, and the scaled gains then double. In the runs around the model, a lower BETA also slows the integrator's tail after the sequencer's switches (the neighbouring-band state took 1008 cycles at ff with BETA 125 against 399), and where the tail outlasts the lock detector's window after tracking begins, loss of lock restarts the search.
+The cause is the lock detector's 500-cycle limit on a settling window. Acquisition runs on the raw presets with the gear, and its settling window must close (the error within ±2 codes for 16 cycles) within 500 cycles or it counts as loss of lock. A monitor compiled beside `rxpll_logic_tb` (outside the project) timed that window over the testbench's eight starting phases: 262 to 496 cycles with the old presets, so the worst phase (3.5 ns) keeps only 4 cycles of margin, and 313 to 500 cycles with 703 and 160, where the 3.0 ns phase reached the limit and the sequencer went back to band search. The window grows as the gains fall, so every lower pair fails at some phase. In the runs around the model the loss came exactly 500 cycles after the final switch to the channel, which is the same limit on the settling window that opens there. In some runs the loop-gain measurement after acquisition was also far off (0.186 for 0.385), and the scaled gains then doubled.
 
-The model and its closed form are ready for the change. The presets can move once acquisition and the loop-gain measurement hold for lower presets, for example with acquisition gains of their own.
+The model and its closed form are ready for the change. The presets can move once the settling windows close well inside their limit for lower presets, for example with acquisition gains of their own or a limit set from the gains, and once the loop-gain measurement holds for them. Note that the old presets themselves keep only 4 cycles of that margin in the testbench's acquisition.
