@@ -343,4 +343,4 @@ The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of th
 Tests
 -----
 
-``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding of both operands, accumulator carries, filter gains and sign, dither mean, the LMS step against known answers at three fractions and two shifts, its gate, cal_fail and training, and its direction), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_channels.py`` holds the training and the rescale on the tt parameters. The gain trained at N + 33/64 from 10% high or low and rescaled lands within 0.5% of the best-fit gain at 16 + 1/65536, 17 + 1/1024, 18 − 1/65536 and 19.2, while training at N + 1/2 misses that at 17 + 1/65536. From a gain 2% high or low the runs at 18 + 1/65536, 16/65536, 64/65536 and 512/65536 (residue periods of 65,536 down to 128 cycles) leave the gain word exactly where it was for 16,384 cycles, and at 18 + 1/64 the LMS pulls it within 0.5%. The same file checks the channel windows, the worst channel in both orders and on garbled input, and that a gain 2% off at 18 − 1/1024 raises the channel's spur by more than 10 dB. ``tests/test_model_linear.py`` checks the linear loop's bandwidth and peaking on a first-order transfer with a known answer, and the model's tone sweep against the closed form as described under Loop gains. ``tests/test_model_bench.py`` checks the jitter lines by source and fails on a missing source. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases. The twin test in ``tests/test_logic.py`` runs the RTL in Icarus on errors recorded from the model at 18 + 1/1024 (LMS off) and 18.03125 (LMS on) and compares FINE, the DTC code and P in every cycle.
+``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding of both operands, accumulator carries, filter gains and sign, dither mean, the LMS step against known answers at three fractions and two shifts, its gate, cal_fail and training, and its direction), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_channels.py`` holds the training and the rescale on the tt parameters. The gain trained at N + 33/64 from 10% high or low and rescaled lands within 0.5% of the best-fit gain at 16 + 1/65536, 17 + 1/1024, 18 − 1/65536 and 19.2, while training at N + 1/2 misses that at 17 + 1/65536. From a gain 2% high or low the runs at 18 + 1/65536, 16/65536, 64/65536 and 512/65536 (residue periods of 65,536 down to 128 cycles) leave the gain word exactly where it was for 16,384 cycles, and at 18 + 1/64 the LMS pulls it within 0.5%. The same file checks the channel windows, the worst channel in both orders and on garbled input, and that a gain 2% off at 18 − 1/1024 raises the channel's spur by more than 10 dB. ``tests/test_model_linear.py`` checks the linear loop's bandwidth and peaking on first- and second-order transfers with known answers, and the model's tone sweep against the closed form as described under Loop gains. ``tests/test_model_bench.py`` checks the jitter lines by source and fails on a missing source. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases. The twin test in ``tests/test_logic.py`` runs the RTL in Icarus on errors recorded from the model at 18 + 1/1024 (LMS off) and 18.03125 (LMS on) and compares FINE, the DTC code and P in every cycle.

@@ -57,10 +57,25 @@ class FirstOrder:
         return 1 / (1 + 1j * np.asarray(frequency) / self.cutoff)
 
 
+class SecondOrder:
+    """wn^2 / (s^2 + 2 zeta wn s + wn^2), which peaks at 1 / (2 zeta sqrt(1 - zeta^2))."""
+
+    def __init__(self, natural, damping):
+        self.natural = natural
+        self.damping = damping
+
+    def reference_transfer(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency)
+        wn = 2 * np.pi * self.natural
+        return wn ** 2 / (s ** 2 + 2 * self.damping * wn * s + wn ** 2)
+
+
 def test_bandwidth_and_peaking_known_answer():
     assert linear.bandwidth(FirstOrder(2e6)) == pytest.approx(2e6, rel=0.005)
     assert linear.bandwidth(FirstOrder(3e6)) == pytest.approx(3e6, rel=0.005)
     assert linear.peaking(FirstOrder(3e6)) == pytest.approx(0.0, abs=0.01)
+    expected = -20 * math.log10(2 * 0.3 * math.sqrt(1 - 0.3 ** 2))
+    assert linear.peaking(SecondOrder(2e6, 0.3)) == pytest.approx(expected, abs=0.02)
     with pytest.raises(ValueError):
         linear.bandwidth(FirstOrder(1e9))
 
