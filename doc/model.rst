@@ -102,8 +102,46 @@ Runs and figures
 
 The bench scales ALPHA and BETA as the logic's gain normalisation does: each preset (0.200 and 0.0030) is multiplied by the nominal loop gain (0.288 TDC steps per FINE code) and divided by the real one, K·T\ :sub:`ref`·T/Δ, with K and Δ from the fit at the channel. The loop gain per cycle is then G = 0.2 × 0.288 = 0.058, and the integral zero sits near 0.6 MHz. The logic measures its loop gain to about 2%, and the model takes it exactly.
 
+Loop gains
+----------
+
+The loop is slower than its one-cycle picture. A sample taken at CKL edge *k* reaches FINE at edge *k*\ +2 (the decoder holds it one edge to line it up with the STOP count, and the filter takes one more), the write lands 2.5 ns into a division, and the ring's phase is only read at the next REF edge. ``rxpll.model.linear.LinearLoop`` counts all of it: three cycles from the sample to the first REF edge the write can move, plus the share ρ of the write's own cycle (0.37 at every corner). That is about 3.6 cycles in all, and such a delay lifts the −3 dB point of a type-II loop, because it adds peaking near crossover. The design review (case M1) puts a one-cycle loop with G = 0.058 at 2.96 MHz, while the linear loop with the real delay gives 3.55 MHz with 1.5 dB of peaking and the tone sweep 3.49 to 3.51 MHz, 2 to 3% under the bandwidth row's upper limit.
+
+Presets of 0.172 and 0.0024 (words 703 and 160) would put the closed form at 3.0 MHz on every corner's parameter set. They lower both gains by about 15% and keep their ratio close to the present one, so the integral zero moves only from 0.6 to 0.57 MHz. The linear loop gives, for the committed parameter sets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Presets
+     - Corner
+     - ALPHA, BETA words at 4.625 GHz
+     - −3 dB point
+     - Peaking
+     - Jitter, linear sum
+     - Bias path, linear
+   * - 0.200, 0.0030 (819, 197)
+     - tt, ss, ff
+     - 583, 140; 997, 239; 448, 107
+     - 3.55, 3.56, 3.55 MHz
+     - 1.49 dB
+     - 3.03, 2.60, 3.51 ps
+     - 1.97, 1.23, 2.66 ps
+   * - 0.172, 0.0024 (703, 160)
+     - tt, ss, ff
+     - 501, 114; 856, 194; 384, 87
+     - 3.00, 3.00, 3.00 MHz
+     - 1.58 dB
+     - 3.33, 2.79, 3.95 ps
+     - 2.27, 1.39, 3.11 ps
+
+The RTL still runs on the old presets, because the sequencer does not tolerate lower ones yet. With 703 and 160 the RTL around the model passed the logic bench, the relock sweeps at tt, ss and ff (worst 0.65, 1.40 and 0.67 µs) and the start-up at 18.03125 (25.9, 26.7 and 29.5 µs at tt, ss and ff, against 25.3, 26.2 and 29.4 µs with the present presets), but ``tests/rtl/rxpll_logic_tb.sv`` failed to acquire from one of its eight starting phases. Every other pair we tried between 660 and 800 for ALPHA failed at least one case of that testbench, and lower BETA at 3.0 MHz made cold starts around the model lose lock soon after tracking began. The failure note on the presets for 3 MHz has the list. The acquisition runs on the raw presets with the gear, and its settling window must close within the lock detector's 500-cycle limit. With the present presets it closed after up to 496 cycles in that testbench, and the window grows as the gains fall, so the limit and the presets must be set together before the presets can move. The loop-gain measurement that follows acquisition also came out at 0.186 and 0.291 against the true 0.385 in two of those runs.
+
+Centring also costs jitter, mostly in the bias path, so it goes together with a quieter bias path. Taking one stage out of the path from the TDC sample to FINE would help. In tracking, the count of ones could be taken from the first sample register rather than from the aligned copy, with the alignment kept for the coarse phase and the STOP count, and the LMS would then pair each error with the residue one edge later. The combinational path from a flop through the count and the filter to FINE would stay as it is. In the linear loop 703 and 160 then give 2.82 MHz at 1.51 dB, and 3.0 MHz at about the same peaking takes ALPHA 741 and BETA 180, which is 5% more proportional and 12% more integral gain than without the change.
+
+``tests/test_model_linear.py`` holds the model's own tone sweep (``runs.bandwidth_curve``, as the bench measures it) within 5% of the closed form with the same gains on each committed parameter set. A closed form one cycle short would miss that by about 7%, which the same file checks. The three sweeps take about 4 s of CPU time.
+
 Bandwidth
-   Fractional mode at FCW 18.5 (4.625 GHz), without noise. REF is phase modulated with a sine of four TDC steps at 16 frequencies from 0.4 to 20 MHz, each a whole number of reference cycles long. After 1000 cycles of settling, |*H*| is the output's component over the stimulus's over eight periods. ``bandwidth_mhz`` is where |*H*| first falls through 1/√2, interpolated in log frequency. ``bandwidth_linear_mhz`` is the same point of the linear loop, as a check on both.
+   Fractional mode at FCW 18.5 (4.625 GHz), without noise. REF is phase modulated with a sine of four TDC steps at 16 frequencies from 0.4 to 20 MHz, each a whole number of reference cycles long. After 1000 cycles of settling, |*H*| is the output's component over the stimulus's over eight periods. ``bandwidth_mhz`` is where |*H*| first falls through 1/√2, interpolated in log frequency. ``bandwidth_linear_mhz`` and ``peaking_linear_db`` are the same figures of the linear loop, as a check on both.
 
 Spur
    FCW 18.03125 (4.5078125 GHz), the DTC gain started 10% high with the LMS on at the RTL's reset step of one code (``LMS_SHIFT`` 0). The LMS settles within about a thousand cycles at that step, so after 8192 cycles the output's time error is read over whole 32-cycle periods, and every tone of the family (7.8125 MHz and its harmonics up to 125 MHz) is taken. A time error of amplitude *a* is a phase of 2π·*f*\ :sub:`out`·*a*, whose sidebands sit at (π·*f*\ :sub:`out`·*a*)². ``spur_dbc`` is the worst tone of a run with the ring's, the bias path's and the edges' noise (2048 periods, so the noise floor per tone stays low), and ``spur_quiet_dbc`` the same without noise (256 periods). We give the noisy figure because a quiet TDC reads zero for any error under half a step, so a DTC INL of a few tenths of a ps can hide in that dead zone, while the ring's own noise dithers it as it will on silicon. ``spur_first_dbc`` is the tone at 7.8125 MHz, and ``spur_floor_dbc`` what the noise alone puts in a tone's bin beside the worst one. A spur within a few dB of the floor is the floor. The tones are read from one FFT of the window.
@@ -115,6 +153,8 @@ Spur over channels
 
 Jitter
    FCW 18.5 with the seeded noise sequences of ``rxpll.noise`` (seed 1), 100000 cycles after 1000 of settling, integrated from 10 kHz to 100 MHz. The same run is repeated with each source alone and with no noise, for the plot of phase noise by source. As a check the open-loop spectrum of each source is taken through the linear loop (``rxpll.model.linear``, with the same gains, the two-edge decoder and filter latency and the write's landing inside the division), the TDC's and the dithered FINE DAC's quantization are added, and the sum in power is integrated over the same band. The bench fails when the noisy run and that sum differ by more than a factor of 2, and prints the ratio. The TDC's 3 ps step is coarse against the noise, so the two are not expected to agree closely.
+
+   The bench prints one line a source (bias path, ring white, ring flicker, TDC quantization, FINE DAC quantization, DTC and reference), each with its model run alone and its share through the linear loop. The model's run without noise holds the TDC's and the FINE DAC's quantization together, so that figure sits on the TDC's line. ``jitter_bias_ps`` is the model run with the bias path alone, the figure the bias path's 0.7 ps budget is judged by. Note that each run alone also carries the quantization, and that a noise source small against the TDC step reads high alone, because it breaks up the quantization's pattern. The reference's run alone gives 0.875 ps at ss against 0.035 ps through the linear loop (see the table under Results).
 
 Step response
    ``rxpll.model.step_response(params, presets, code_step, cycles)`` repeats the loop bench's transistor step. The loop starts open from the presets, its starting phase is placed so that the error about CKL edge 4 is zero, the loop closes at CKL edge 4 and the DTC code is offset by ``code_step`` from CKL edge 7 on. It returns STOP − START − centre for every REF edge.
@@ -185,12 +225,115 @@ The table comes from ``signoff sim signoff/rxpll.toml model --corner C``, one co
 
 At every corner the worst channel is one at 1/65536 from an integer, with its worst tone at 3.8 or 7.6 kHz, the family's first or second. The channels whose LMS runs (1/64, 63/64 and 1/32) stay below −70 dBc. At 18.03125 the LMS now steps by one code, the RTL's reset value, and its gain wanders by 10.2 codes peak to peak in the noisy run at tt (2.3%), against 1.1 codes at the earlier 1/16 code. The spur row still holds there with 37 dB to spare.
 
+The bias path's share is judged against its 0.7 ps budget. The lines by source below come from the model figures rerun on the committed parameter sets (``python3 -m rxpll.benches.model --parameters tests/cases/model_CORNER.json``, two workers, on commit 5cd40dc), which repeat the table's bandwidth, spur and jitter figures. Each entry is the model run with that source alone, then its share through the linear loop, in ps rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - Bias path (``jitter_bias_ps``)
+     - 1.996, 1.971
+     - 1.597, 1.233
+     - 2.645, 2.661
+   * - Ring white
+     - 2.136, 2.204
+     - 2.157, 2.158
+     - 2.106, 2.208
+   * - Ring flicker
+     - 1.019, 0.438
+     - 1.425, 0.478
+     - 0.775, 0.375
+   * - TDC quantization (the model run holds the DAC's too)
+     - 0.439, 0.178
+     - 0.377, 0.236
+     - 0.260, 0.142
+   * - FINE DAC quantization
+     - 0.383 (linear)
+     - 0.297 (linear)
+     - 0.397 (linear)
+   * - DTC
+     - 0.370, 0.231
+     - 0.502, 0.431
+     - 0.317, 0.134
+   * - Reference
+     - 0.470, 0.020
+     - 0.875, 0.035
+     - 0.280, 0.012
+   * - All sources (``jitter_ps``, ``jitter_linear_ps``)
+     - 2.921, 3.028
+     - 2.505, 2.596
+     - 3.395, 3.507
+
+The bias path is the largest source at ff and second to the ring's white noise at tt and ss, and it misses its budget by a factor of 2.3 to 3.8 at every corner.
+
 Run time
 ~~~~~~~~
 
-The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default, and CI sets no other value). The bench lowers its own priority and that of every simulation it starts to niceness 10 (``rxpll.spice.background``), so the loop bench keeps its cores. The configuration itself sets no priority. The DTC transfer is split into three decks of its own, each of which repeats the lead cycle, about 3% more CPU time a deck. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
+The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default, and CI sets no other value). The bench lowers its own priority and that of every simulation it starts to niceness 10 (``rxpll.spice.background``), so the loop bench keeps its cores. The configuration itself sets no priority. The DTC transfer is split into three decks of its own, each of which repeats the start before the first REF edge and the lead cycle. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
 
-The model runs after the block simulations take about a tenth of the bench's CPU time. The channel set adds four trainings of 1536 cycles (one for each training FCW, shared by the channels that use it) and nine channel runs of 8192 to 69,632 cycles. The bench pays for them inside its model runs. The spur runs settle for 8192 cycles instead of 30,000, since the LMS now steps by whole codes, the runs with one noise source alone, which feed only the plot by source and their own printed lines, take 62,500 cycles instead of 100,000 (the noisy run of the jitter figure keeps its 100,000), and the TDC's latch word is found by bisection of the sorted thresholds instead of a loop over all 32, which gives the same words. Run one after another in one process on the tt parameters, the model runs other than the RTL's (bandwidth, both spur runs and the eight jitter runs) took 30.2 s of CPU time with the code of commit 6c8162a, and 29.5 s with the present code, 10.6 s of it in the channel set.
+The model runs after the block simulations take about a tenth of the bench's CPU time. The channel set adds four trainings of 1536 cycles (one for each training FCW, shared by the channels that use it) and nine channel runs of 8192 to 69,632 cycles. The bench pays for them inside its model runs. The spur runs settle for 8192 cycles instead of 30,000, since the LMS now steps by whole codes, the runs with one noise source alone, which feed the plot by source, their own printed lines and ``jitter_bias_ps``, take 62,500 cycles instead of 100,000 (the noisy run of the jitter figure keeps its 100,000), and the TDC's latch word is found by bisection of the sorted thresholds instead of a loop over all 32, which gives the same words. Run one after another in one process on the tt parameters, the model runs other than the RTL's (bandwidth, both spur runs and the eight jitter runs) took 30.2 s of CPU time with the code of commit 6c8162a, and 29.5 s with the present code, 10.6 s of it in the channel set.
+
+Where the CPU time goes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+We timed every ngspice process of one bench run (``signoff sim signoff/rxpll.toml model --corner tt`` with two workers on commit 6afb6d6, schematic), reading each process's own CPU time when it ended through a wrapper kept outside the project. The bench printed 1201.7 s in all, 1112.5 s of it in the block measurements and 89.1 s in the model runs. The machine ran other benches at the same time, with a load average of 12 to 17 on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measurement
+     - Decks
+     - CPU time
+     - Share of the bench
+   * - DTC transfer, 37 codes
+     - 3
+     - 498.7 s
+     - 41.5%
+   * - Ring kicks, two nodes
+     - 4
+     - 206.3 s
+     - 17.2%
+   * - Tuning points, 96 codes and the seed operating points
+     - 108
+     - 157.4 s
+     - 13.1%
+   * - Edge noise of refbuf and the DTC stages
+     - 45
+     - 102.0 s
+     - 8.5%
+   * - TDC thresholds
+     - 12
+     - 58.3 s
+     - 4.9%
+   * - Divider and retimer
+     - 1
+     - 42.7 s
+     - 3.6%
+   * - Ring .noise at 20 held instants, with their operating points
+     - 40
+     - 27.1 s
+     - 2.3%
+   * - Ring start, snapshot and refbuf timing
+     - 7
+     - 8.5 s
+     - 0.7%
+   * - Python between the decks (fit, noise spectra)
+     -
+     - 11.5 s
+     - 1.0%
+   * - Model runs, the RTL's relock and start-up in Verilator included
+     -
+     - 89.1 s
+     - 7.4%
+
+The model runs are the bench's own work, and the RTL's two cases take about 50 s of them (relock and start-up measured on their own at ss), each with its own Verilator build of the same RTL. The Python runs take about 30 s, a third of it in the channel set, and none of them runs longer than its figure needs, since the channel windows are whole residue periods and the jitter run keeps the 100,000 cycles it must have.
+
+The DTC transfer costs about 12.5 s of CPU time a code, because each code is a whole 4 ns reference cycle at the dtc bench's 2 ps step with a tight tolerance, while START leaves the chain within 0.6 ns of REF. Splitting the codes into two decks instead of three saves one start and one lead cycle, 6.5 of 167.5 ns of simulated time. A run at tt with two decks (the same command on commit 656b71a, which had ``DTC_PARTS`` 2) took 486.7 s for the transfer against 498.7 s, but the delays of the codes moved by up to 50 fs (13 fs rms), the spur from −72.49 to −71.72 dBc and the bandwidth from 3.495 to 3.508 MHz, so the bench keeps three decks. The same run took 1200.8 s in all, which shows how little a cut of that size means against the load's own spread: between two runs of identical decks the tuning points differed by 17% and the edge decks by 15%.
+
+A cut of a quarter is not in the bench's own hands. The blocks it measures are the dtc, tdc, mmd and noise modules' decks, and every deck's settings hold figures that the rows use. The largest saving would come from a DTC transfer with a 2 ns reference period for the model's codes, which would about halve its 500 s, with the code writes moved inside the shorter cycle. The dtc bench's own transfer must keep the 4 ns cycle and its 2.0 and 3.0 ns writes. Smaller ones are the kick decks, whose two parts per node each repeat the ring's start, the seed operating points, which each tuning group and the ring's start run again (16 decks where 4 would do, about 7 s), and the two Verilator builds of the RTL cases.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -200,4 +343,4 @@ The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of th
 Tests
 -----
 
-``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding of both operands, accumulator carries, filter gains and sign, dither mean, the LMS step against known answers at three fractions and two shifts, its gate, cal_fail and training, and its direction), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_channels.py`` holds the training and the rescale on the tt parameters. The gain trained at N + 33/64 from 10% high or low and rescaled lands within 0.5% of the best-fit gain at 16 + 1/65536, 17 + 1/1024, 18 − 1/65536 and 19.2, while training at N + 1/2 misses that at 17 + 1/65536. From a gain 2% high or low the runs at 18 + 1/65536, 16/65536, 64/65536 and 512/65536 (residue periods of 65,536 down to 128 cycles) leave the gain word exactly where it was for 16,384 cycles, and at 18 + 1/64 the LMS pulls it within 0.5%. The same file checks the channel windows, the worst channel in both orders and on garbled input, and that a gain 2% off at 18 − 1/1024 raises the channel's spur by more than 10 dB. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases. The twin test in ``tests/test_logic.py`` runs the RTL in Icarus on errors recorded from the model at 18 + 1/1024 (LMS off) and 18.03125 (LMS on) and compares FINE, the DTC code and P in every cycle.
+``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding of both operands, accumulator carries, filter gains and sign, dither mean, the LMS step against known answers at three fractions and two shifts, its gate, cal_fail and training, and its direction), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_channels.py`` holds the training and the rescale on the tt parameters. The gain trained at N + 33/64 from 10% high or low and rescaled lands within 0.5% of the best-fit gain at 16 + 1/65536, 17 + 1/1024, 18 − 1/65536 and 19.2, while training at N + 1/2 misses that at 17 + 1/65536. From a gain 2% high or low the runs at 18 + 1/65536, 16/65536, 64/65536 and 512/65536 (residue periods of 65,536 down to 128 cycles) leave the gain word exactly where it was for 16,384 cycles, and at 18 + 1/64 the LMS pulls it within 0.5%. The same file checks the channel windows, the worst channel in both orders and on garbled input, and that a gain 2% off at 18 − 1/1024 raises the channel's spur by more than 10 dB. ``tests/test_model_linear.py`` checks the linear loop's bandwidth and peaking on first- and second-order transfers with known answers, and the model's tone sweep against the closed form as described under Loop gains. ``tests/test_model_bench.py`` checks the jitter lines by source and fails on a missing source. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases. The twin test in ``tests/test_logic.py`` runs the RTL in Icarus on errors recorded from the model at 18 + 1/1024 (LMS off) and 18.03125 (LMS on) and compares FINE, the DTC code and P in every cycle.
