@@ -9,32 +9,35 @@ xn Y A VSS VSS nfet nf=1 ; 1 fin: static code decode
 * one pseudo-differential stage on the starved rail VR
 * SLVT devices keep VR low enough that the starving device and the DAC stay in saturation at
 * the slow corner. The keepers are half the stage because at a third the ring has a stable
-* latched state (R0 and R4 both high) that it never leaves.
+* latched state (R0 and R4 both high) that it never leaves. Every device is one 20 nm gate,
+* because a two-high stack tops out near 4.2 GHz at ss.
 .subckt dco_stage VR VSS A B YA YB
-xpa YA A VR VR pfet_slvt nf=72 len=40n ; 72 fins at 2x length: about 1 mA of ring current, and low flicker
-xna YA A VSS VSS nfet_slvt nf=72 len=40n ; as xpa
-xpb YB B VR VR pfet_slvt nf=72 len=40n ; as xpa
-xnb YB B VSS VSS nfet_slvt nf=72 len=40n ; as xpa
-xpka YA YB VR VR pfet_slvt nf=36 len=40n ; 36 fins: keeper at half the stage, see above
-xnka YA YB VSS VSS nfet_slvt nf=36 len=40n ; as xpka
-xpkb YB YA VR VR pfet_slvt nf=36 len=40n ; as xpka
-xnkb YB YA VSS VSS nfet_slvt nf=36 len=40n ; as xpka
+xpa YA A VR VR pfet_slvt nf=336 ; 336 fins: about 4 mA of ring current with VR near 0.4 V
+xna YA A VSS VSS nfet_slvt nf=336 ; as xpa
+xpb YB B VR VR pfet_slvt nf=336 ; as xpa
+xnb YB B VSS VSS nfet_slvt nf=336 ; as xpa
+xpka YA YB VR VR pfet_slvt nf=168 ; keeper at half the stage, see above
+xnka YA YB VSS VSS nfet_slvt nf=168 ; as xpka
+xpkb YB YA VR VR pfet_slvt nf=168 ; as xpka
+xnkb YB YA VSS VSS nfet_slvt nf=168 ; as xpka
 .ends dco_stage
 
 * binary band capacitors on one ring node, each connected while its BAND bit is low
 * cfix sets the top band, and with it the largest relative band step that the DAC must bridge.
+* The switches are SLVT. An RVT switch conducts far less near the top of the swing, so its
+* capacitor's mean level crept for a nanosecond after the ring started.
 .subckt dco_bands N VSS BB4 BB3 BB2 BB1 BB0
-xs0 C0 BB0 N VSS nfet nf=3 ; 3 fins: on-resistance times the unit capacitor is near 3 ps
-xs1 C1 BB1 N VSS nfet nf=3 ; as xs0
-xs2 C2 BB2 N VSS nfet nf=6 ; half of binary, so the off switches load the ring less
-xs3 C3 BB3 N VSS nfet nf=12 ; as xs2
-xs4 C4 BB4 N VSS nfet nf=24 ; as xs2
-cfix N VSS {6.5e-15*c_scale}
-cb0 C0 VSS {1*1.22e-15*c_scale}
-cb1 C1 VSS {2*1.22e-15*c_scale}
-cb2 C2 VSS {4*1.22e-15*c_scale}
-cb3 C3 VSS {8*1.22e-15*c_scale}
-cb4 C4 VSS {16*1.22e-15*c_scale}
+xs0 C0 BB0 N VSS nfet_slvt nf=7 ; 7 fins: half of xs1, so bit 0 weighs half of bit 1
+xs1 C1 BB1 N VSS nfet_slvt nf=14 ; 14 fins: on-resistance times its capacitor is a few ps
+xs2 C2 BB2 N VSS nfet_slvt nf=28 ; half of binary, so the off switches load the ring less
+xs3 C3 BB3 N VSS nfet_slvt nf=56 ; as xs2
+xs4 C4 BB4 N VSS nfet_slvt nf=112 ; as xs2
+cfix N VSS {73e-15*c_scale}
+cb0 C0 VSS {1*6.0e-15*c_scale}
+cb1 C1 VSS {2*6.0e-15*c_scale}
+cb2 C2 VSS {4*6.0e-15*c_scale}
+cb3 C3 VSS {8*6.0e-15*c_scale}
+cb4 C4 VSS {16*6.0e-15*c_scale}
 * Bleeders give each capacitor a DC level while its switch is off, which the operating point needs.
 rl0 C0 VSS {100e6*r_scale}
 rl1 C1 VSS {100e6*r_scale}
@@ -52,27 +55,38 @@ cw4 C4 VSS {c_local*wire_scale*c_scale}
 + R0 R1 R2 R3 R4 R5 R6 R7
 
 * bias input and starving gate
-xdiode IB IB VDD VDD pfet nf=16 len=40n ; 16 fins: same current density as xstarve, and headroom for the bias output
-* 1 MOhm and 15 pF put the filter corner near 11 kHz at tt, 8 kHz at ss and 14 kHz at ff. The
-* resistor's own thermal noise reaches the ring through xstarve, and above the corner it falls
-* with R times C squared, so the capacitor is large.
+* The input diode, the starving device and the DAC's copy each sit on a source resistor with
+* the same drop (about 0.1 V at tt), so they mirror by their resistors and fins. The resistor
+* lowers the transconductance per current by about four, which cuts the threshold offsets, the
+* devices' own noise and the noise on VB that reaches the ring.
+rdegin VDD IS {3e3*r_scale} ; 3 kOhm: 0.15 V at 50 uA
+xdiode IT IB IS VDD pfet_slvt nf=24 ; 24 fins each, two high
+xdiode2 IB IB IT VDD pfet_slvt nf=24 ; as xdiode
+* 1 MOhm and 30 pF put the filter corner near 5 kHz at tt. The resistor's thermal noise
+* reaches the ring through xstarve, and above the corner it falls with R times C squared.
 rstarve IB VB {1e6*r_scale}
-cstarve VB VDD {15e-12*c_scale}
-xbpn IB BYPASS VB VSS nfet nf=16 ; 16 fins with its pfet: about 5 kOhm at mid-rail, 80 ns on 15 pF
-xbpp IB BYPASSB VB VDD pfet nf=16 ; as xbpn
-xstarve VR VB VDD VDD pfet nf=450 len=40n ; 450 fins: 28 times the bias current at low density, 2x length for flicker
+cstarve VB VDD {30e-12*c_scale}
+xbpn IB BYPASS VB VSS nfet nf=32 ; 32 fins with its pfet: settles 30 pF well within the bias wait
+xbpp IB BYPASSB VB VDD pfet nf=32 ; as xbpn
+rdeg VDD SS {43*r_scale} ; 43 Ohm: 0.15 V at 3.5 mA, 1/70 of rdegin
+xstarve2 ST VB SS VDD pfet_slvt nf=1680 ; 1680 fins each, two high: 70 times the input diode
+xstarve VR VB ST VDD pfet_slvt nf=1680 ; as xstarve2
 
 * DAC gate, mirrored down to a low current density
-xcopy NCOPY VB VDD VDD pfet nf=5 len=40n ; 5 fins: 5/16 of the bias current
-xncopy NCOPY NCOPY VSS VSS nfet nf=7 len=40n ; 7 fins: 2/7 of its current into xnfeed
-xnfeed VDAC NCOPY VSS VSS nfet nf=2 len=40n ; 2 fins: feeds the DAC diode
-xdacdiode VDAC VDAC VDD VDD pfet nf=6 len=40n ; 6 fins: sets the DAC unit current near 0.55 uA, about 1.5 MHz a code at ff
+rdegcopy VDD CS {12e3*r_scale} ; 12 kOhm: 1/4 of the diode's current
+xcopy2 CT VB CS VDD pfet_slvt nf=6 ; 1/4 of the diode's fins, two high
+xcopy NCOPY VB CT VDD pfet_slvt nf=6 ; as xcopy2
+xncopy2 NCT NCOPY VSS VSS nfet nf=8 ; 8 fins, two high
+xncopy NCOPY NCOPY NCT VSS nfet nf=8 ; as xncopy2
+xnfeed2 NFT NCOPY VSS VSS nfet nf=8 ; 8 fins, two high: feeds the DAC diode with the current of xncopy
+xnfeed VDAC NCOPY NFT VSS nfet nf=8 ; as xnfeed2
+xdacdiode VDAC VDAC VDD VDD pfet nf=5 ; 5 fins, single like the DAC cells: sets the DAC unit current
 * The DAC branch runs at a few microamps, so its capacitor stays small enough to settle within
-* the bias wait. Its resistor's noise reaches the ring through the small DAC devices only.
+* the bias wait. Its resistor's noise reaches the ring through the DAC cells only.
 rdac VDAC VD {2e6*r_scale}
-cdac VD VDD {1.5e-12*c_scale}
-xbdn VDAC BYPASS VD VSS nfet nf=4 ; 4 fins with its pfet: about 20 kOhm at mid-rail, 30 ns on 1.5 pF
-xbdp VDAC BYPASSB VD VDD pfet nf=4 ; as xbdn
+cdac VD VDD {6e-12*c_scale}
+xbdn VDAC BYPASS VD VSS nfet nf=8 ; 8 fins with its pfet: settles 6 pF within the bias wait
+xbdp VDAC BYPASSB VD VDD pfet nf=8 ; as xbdn
 
 * filter bypass
 * While BYPASS is high both filter resistors are shorted, so the gates follow the bias within
@@ -84,7 +98,9 @@ xbypass VDD VSS BYPASS BYPASSB dco_inv
 * current. On the source the switch has the full supply as overdrive and costs little headroom.
 * Every switch has as many fins as its cell, so each cell sees the same drop per fin and the
 * weights stay binary: with quarter-size switches the cells run near weak inversion and lost
-* up to half their current to the drop, and bit 1 gave 1.4 times bit 0 instead of 2.
+* up to half their current to the drop, and bit 1 gave 1.4 times bit 0 instead of 2. The cells
+* are single devices, because as two-high stacks their middle nodes float while the switches
+* are open, and Newton found no operating point at ff.
 xfi0 VDD VSS FINE0 FB0 dco_inv
 xfi1 VDD VSS FINE1 FB1 dco_inv
 xfi2 VDD VSS FINE2 FB2 dco_inv
@@ -93,22 +109,23 @@ xfi4 VDD VSS FINE4 FB4 dco_inv
 xfi5 VDD VSS FINE5 FB5 dco_inv
 xfi6 VDD VSS FINE6 FB6 dco_inv
 xfi7 VDD VSS FINE7 FB7 dco_inv
-xfc0 VR VD S0 VDD pfet nf=1 len=40n ; 1 fin: one code
+xfc0 VR VD S0 VDD pfet nf=1 ; 1 fin: one code
 xfs0 S0 FB0 VDD VDD pfet nf=1 ; 1 fin: one switch fin a cell fin
-xfc1 VR VD S1 VDD pfet nf=2 len=40n ; binary
+xfc1 VR VD S1 VDD pfet nf=2 ; binary
 xfs1 S1 FB1 VDD VDD pfet nf=2 ; as many fins as its cell, as xfs0
-xfc2 VR VD S2 VDD pfet nf=4 len=40n ; binary
-xfs2 S2 FB2 VDD VDD pfet nf=4 ; as xfs1
-xfc3 VR VD S3 VDD pfet nf=8 len=40n ; binary
-xfs3 S3 FB3 VDD VDD pfet nf=8 ; as xfs1
-xfc4 VR VD S4 VDD pfet nf=16 len=40n ; binary
-xfs4 S4 FB4 VDD VDD pfet nf=16 ; as xfs1
-xfc5 VR VD S5 VDD pfet nf=32 len=40n ; binary
-xfs5 S5 FB5 VDD VDD pfet nf=32 ; as xfs1
-xfc6 VR VD S6 VDD pfet nf=64 len=40n ; binary
-xfs6 S6 FB6 VDD VDD pfet nf=64 ; as xfs1
-xfc7 VR VD S7 VDD pfet nf=128 len=40n ; binary
-xfs7 S7 FB7 VDD VDD pfet nf=128 ; as xfs1
+xfc2 VR VD S2 VDD pfet nf=4 ; binary
+xfs2 S2 FB2 VDD VDD pfet nf=4 ; as many fins as its cell, as xfs0
+xfc3 VR VD S3 VDD pfet nf=8 ; binary
+xfs3 S3 FB3 VDD VDD pfet nf=8 ; as many fins as its cell, as xfs0
+xfc4 VR VD S4 VDD pfet nf=16 ; binary
+xfs4 S4 FB4 VDD VDD pfet nf=16 ; as many fins as its cell, as xfs0
+xfc5 VR VD S5 VDD pfet nf=32 ; binary
+xfs5 S5 FB5 VDD VDD pfet nf=32 ; as many fins as its cell, as xfs0
+xfc6 VR VD S6 VDD pfet nf=64 ; binary
+xfs6 S6 FB6 VDD VDD pfet nf=64 ; as many fins as its cell, as xfs0
+xfc7 VR VD S7 VDD pfet nf=128 ; binary
+xfs7 S7 FB7 VDD VDD pfet nf=128 ; as many fins as its cell, as xfs0
+
 * band decode
 xbi0 VDD VSS BAND0 BB0 dco_inv
 xbi1 VDD VSS BAND1 BB1 dco_inv
@@ -136,6 +153,9 @@ xbc7 R7 VSS BB4 BB3 BB2 BB1 BB0 dco_bands
 
 * wire loads
 cwvb VB VSS {c_local*wire_scale*c_scale}
+cwis IS VSS {c_local*wire_scale*c_scale}
+cwss SS VSS {c_local*wire_scale*c_scale}
+cwcs CS VSS {c_local*wire_scale*c_scale}
 cwvr VR VSS {c_local*wire_scale*c_scale}
 cwncopy NCOPY VSS {c_local*wire_scale*c_scale}
 cwvdac VDAC VSS {c_local*wire_scale*c_scale}

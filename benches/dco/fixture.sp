@@ -2,6 +2,7 @@
 
 * A deck sets lanes ahead of this file. With lanes=0 the phase buffers drive no samplers.
 .include "../sampler.sp"
+.include "../dco_input.sp"
 
 * supplies, split so each group's power can be read
 * The AC term serves the supply noise runs and is idle everywhere else.
@@ -9,11 +10,11 @@ vdco vdd_dco 0 {vdd} ac 1
 vbuf vdd_buf 0 {vdd}
 vfix vdd_fix 0 {vdd}
 
-* bias, enabled, with IB1 ending in a copy of the oscillator's diode
+* bias, enabled, with IB1 ending in the stand-in of a second oscillator's input
 venb enb_src 0 0
 renb enb_src enb {1e3*r_scale}
 xbias vdd_dco 0 enb ib0 ib1 bias
-xib1 ib1 ib1 vdd_fix vdd_fix pfet nf=16 len=40n
+xib1 vdd_fix ib1 dco_input
 cwib0 ib0 0 {c_block*wire_scale*c_scale}
 cwib1 ib1 0 {c_block*wire_scale*c_scale}
 cwenb enb 0 {c_block*wire_scale*c_scale}

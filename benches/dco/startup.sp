@@ -3,11 +3,12 @@
 * startup.inc holds the corner header, the cells' netlist, the code levels and the times of
 * the ENB and BYPASS edges (enable, release) and of the run's end (finish).
 .include "startup.inc"
+.include "../dco_input.sp"
 
 * The circuit is the oscillator fixture without the phase buffers. They load only the ring
 * nodes, and with the ring at rest their crossing latches sit on a metastable point where the
-* transient stalls. The ring gets no kick, so it stays on its balanced operating point and the
-* run can take large steps. The gates still see the starving device and the DAC as in the ring.
+* transient stalls. The ring gets no kick, and the gates see the starving device and the DAC as
+* in the ring.
 
 * supplies
 vdco vdd_dco 0 {vdd}
@@ -20,7 +21,7 @@ vfix vdd_fix 0 {vdd}
 venb enb_src 0 PWL(0 {vdd} {enable} {vdd} {enable+100p} 0)
 renb enb_src enb {1e3*r_scale}
 xbias vdd_dco 0 enb ib0 ib1 bias
-xib1 ib1 ib1 vdd_fix vdd_fix pfet nf=16 len=40n
+xib1 vdd_fix ib1 dco_input
 cwib0 ib0 0 {c_block*wire_scale*c_scale}
 cwib1 ib1 0 {c_block*wire_scale*c_scale}
 cwenb enb 0 {c_block*wire_scale*c_scale}
@@ -36,9 +37,11 @@ xdco vdd_dco 0 ib0 bypass band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 
 + r0 r1 r2 r3 r4 r5 r6 r7 dco
 
 * Trap rings on the 1 ps ENB input node once the steps grow to nanoseconds, so gear is used.
+* The ring leaves its balanced point once VR passes about 0.15 V and runs from there. With steps
+* of up to 1 ns gear stopped with a zero time step where it first flipped, so steps stay at 20 ps.
 .options method=gear reltol=2e-3 abstol=1e-10
 .options klu
-.tran 100p {finish} 0 1n
+.tran 100p {finish} 0 20p
 
 .control
 set wr_singlescale
