@@ -52,22 +52,22 @@ xnc3 NC2 NC NC1 VSS nfet nf=32 ; as xnc
 xnc4 NC1 NC VSS VSS nfet nf=32 ; as xnc
 
 * outputs, each the sum of both references
-xo0 IB0 VN O03 VSS nfet nf=78 ; about 2.4 times xna for IB0
-xo02 O03 VN O02 VSS nfet nf=78 ; as xo0
-xo03 O02 VN O01 VSS nfet nf=78 ; as xo0
-xo04 O01 VN VSS VSS nfet nf=78 ; as xo0
-xo1 IB1 VN O13 VSS nfet nf=78 ; about 2.4 times xna for IB1
-xo12 O13 VN O12 VSS nfet nf=78 ; as xo1
-xo13 O12 VN O11 VSS nfet nf=78 ; as xo1
-xo14 O11 VN VSS VSS nfet nf=78 ; as xo1
-xt0 IB0 NC T03 VSS nfet nf=132 ; about 4.1 times xnc for IB0
-xt02 T03 NC T02 VSS nfet nf=132 ; as xt0
-xt03 T02 NC T01 VSS nfet nf=132 ; as xt0
-xt04 T01 NC VSS VSS nfet nf=132 ; as xt0
-xt1 IB1 NC T13 VSS nfet nf=132 ; about 4.1 times xnc for IB1
-xt12 T13 NC T12 VSS nfet nf=132 ; as xt1
-xt13 T12 NC T11 VSS nfet nf=132 ; as xt1
-xt14 T11 NC VSS VSS nfet nf=132 ; as xt1
+xo0 IB0 VN O03 VSS nfet nf=77 ; about 2.4 times xna for IB0
+xo02 O03 VN O02 VSS nfet nf=77 ; as xo0
+xo03 O02 VN O01 VSS nfet nf=77 ; as xo0
+xo04 O01 VN VSS VSS nfet nf=77 ; as xo0
+xo1 IB1 VN O13 VSS nfet nf=77 ; about 2.4 times xna for IB1
+xo12 O13 VN O12 VSS nfet nf=77 ; as xo1
+xo13 O12 VN O11 VSS nfet nf=77 ; as xo1
+xo14 O11 VN VSS VSS nfet nf=77 ; as xo1
+xt0 IB0 NC T03 VSS nfet nf=134 ; about 4.1 times xnc for IB0
+xt02 T03 NC T02 VSS nfet nf=134 ; as xt0
+xt03 T02 NC T01 VSS nfet nf=134 ; as xt0
+xt04 T01 NC VSS VSS nfet nf=134 ; as xt0
+xt1 IB1 NC T13 VSS nfet nf=134 ; about 4.1 times xnc for IB1
+xt12 T13 NC T12 VSS nfet nf=134 ; as xt1
+xt13 T12 NC T11 VSS nfet nf=134 ; as xt1
+xt14 T11 NC VSS VSS nfet nf=134 ; as xt1
 
 * start-up of the constant-gm core
 * The sense inverter is skewed so X falls well before VN reaches its running level.
