@@ -10,7 +10,7 @@ Two things. The start-up sense inverter on XT was a plain 8-fin RVT device again
 
 ## Fix
 
-The sense device is SLVT with 16 fins and the pull-up a four-high stack of 1 fin, so XS sits near 2 mV once the core runs. xnt is LVT, two high with 32 fins, and the follower SLVT with 128 fins, which brings YT down to 0.41 to 0.44 V when cold. The threshold mirrors are four-high stacks so that their copies follow the diode over the drain voltages they see. The branch's output then falls from 17.1 to 12.5 µA between -40 and 125 C at tt.
+The sense device is SLVT with 16 fins and the pull-up a four-high stack of 1 fin, so XS sits within 10 mV of ground once the core runs. xnt is LVT, two high with 32 fins, and the follower SLVT with 128 fins, which brings YT down to 0.40 to 0.45 V when cold. The threshold mirrors are four-high stacks so that their copies follow the diode over the drain voltages they see. The branch's output then falls from 17.1 to 12.5 µA between -40 and 125 C at tt.
 
 ## Status
 

@@ -10,7 +10,7 @@ The old ring stayed on its balanced operating point through the whole run, so th
 
 ## Fix
 
-The run holds its steps to 20 ps at most. It then reaches the end at 1.134 µs and took 4.7 CPU-minutes on a loaded machine, against about 4 s before. VB ended the bias wait at its final level within the run's resolution.
+The run holds its steps to 20 ps at most. With the 1 mA first cut it reached the end at 1.134 µs in 4.7 CPU-minutes on a loaded machine, against about 4 s before. With the present 4 mA ring the dco bench at tt took 663 CPU-seconds in all on commit 54ede0c, most of it in this run, and gave bias_settle 0.245 % and bias_jump 0.247 %.
 
 ## Status
 
