@@ -113,7 +113,7 @@ The dco bench (``signoff sim signoff/rxpll.toml dco --corner tt``, and ss and ff
 
 Neighbouring bands are 1.8 % apart at the bottom of the range and about 3.5 % at the top, where the fixed capacitance dominates. The bench at tt took 663 CPU-seconds, most of it in the start-up run, because the ring now runs during the bias wait and the run needs steps of 20 ps (see the failure note on the start-up run).
 
-The crossings were run with the same command and ``--at temp=125 --at vdd=0.665`` at ff and ``--at temp=-40`` at ss, on commit 89fd29b, whose bias outputs had 78 and 132 fins in place of 77 and 134. At ff, 125 C and 0.665 V the lowest frequency is 3.609 GHz (4.325 GHz with the previous ring and bias). At ss and -40 C the highest frequency is 5.416 GHz.
+The crossings were run with the same command and ``--at temp=125 --at vdd=0.665`` at ff and ``--at temp=-40`` at ss, on commit fd75688, whose analog netlists are those of 54ede0c. At ff, 125 C and 0.665 V the lowest frequency is 3.609 GHz (4.325 GHz with the previous ring and bias), the highest 7.743 GHz and the least overlap 57.1 %. At ss and -40 C the lowest frequency is 2.293 GHz, the highest 5.434 GHz and the least overlap 50.5 %.
 
 Temperature
 ~~~~~~~~~~~
@@ -175,7 +175,7 @@ We ran the tuning deck with ``.param mismatch=1`` and ``.option seed=N`` for see
      - -8.78 %
      - +5.55 %
 
-At tt the bias cell alone (mismatch off in the DCO) gives 3.39 % rms, and the DCO alone, with its input diode, ring and DAC, 1.10 %. The input diode no longer leads, and the bias cell's threshold-referenced mirrors are now the largest part. With the fastest seed the lowest frequency at ff becomes about 3.79 GHz, and at ff, 125 C and 0.665 V about 3.81 GHz. With the slowest seed the highest frequency at ss becomes about 5.08 GHz, and at ss and -40 C about 5.18 GHz. Seeds were not run at the crossings themselves.
+At tt the bias cell alone (mismatch off in the DCO) gives 3.39 % rms, and the DCO alone, with its input diode, ring and DAC, 1.10 %. The input diode no longer leads, and the bias cell is now the largest part, most likely through its output mirrors, which run near weak inversion. Wider bias mirrors cut the spread at tt to 2.65 % rms, but the dco bench at ff then lost its top code (see the failure note on the wide bias mirrors), so they are not in. Applied to the bench figures, the fastest seed puts the lowest frequency at ff near 3.79 GHz, and at ff, 125 C and 0.665 V near 3.81 GHz. The slowest seed puts the highest frequency at ss near 5.08 GHz, and at ss and -40 C near 5.20 GHz.
 
 Bias-path noise
 ~~~~~~~~~~~~~~~
@@ -184,7 +184,25 @@ The bias path's noise reaches the ring as current noise in VR. We held the ring 
 
 We weighted both spectra with a second-order high-pass at 2 and 3 MHz over 1/f² and took the ratio of the integrals. Scaled from the model's bias-path jitter of the previous design (1.96, 1.56 and 2.58 ps at tt, ss and ff), that gives about 0.58 to 0.64 ps at tt, 0.59 to 0.63 ps at ss and 0.58 to 0.65 ps at ff. This assumes that a relative change of ring current moves the frequency as much as before, and it is an estimate, not a model run.
 
+The noise measurement of the model (``python3 -m rxpll.noise`` at tt, run outside signoff with the corner's header, on commit ac871c3, whose analog netlists are those of 54ede0c) gives these open-loop figures at 1 MHz from 4.6256 GHz (BAND 20, FINE 145):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Phase noise at 1 MHz
+   * - bias path
+     - −98.5 dBc/Hz (−85.8 dBc/Hz for the previous ring and bias)
+   * - ring, white
+     - −90.6 dBc/Hz
+   * - ring, flicker
+     - −100.9 dBc/Hz (flicker corner 94 kHz)
+   * - all sources
+     - −89.6 dBc/Hz
+
+The 12.7 dB drop of the bias line at 1 MHz matches the 12.6 dB of the held-VR comparison above at the same offset, which supports the estimate. Above the loop bandwidth the drop is smaller (about 9.7 dB at 3 MHz and 8.7 dB at 10 MHz), because the degeneration resistor's noise is white.
+
 What was not run
 ~~~~~~~~~~~~~~~~
 
-The model bench, the phases bench and the loop bench were not run on this DCO. The start-up transient was run at tt only, as the bench does. The crossings were run on commit 89fd29b only, and the temperature runs and seeds were not combined.
+The model bench, the phases bench and the loop bench were not run on this DCO. The start-up transient was run at tt only, as the bench does. Seeds were not run at the crossings, and the temperature runs and seeds were not combined.
