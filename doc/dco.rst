@@ -200,9 +200,35 @@ The noise measurement of the model (``python3 -m rxpll.noise`` at tt, run outsid
    * - all sources
      - −89.6 dBc/Hz
 
-The 12.7 dB drop of the bias line at 1 MHz matches the 12.6 dB of the held-VR comparison above at the same offset, which supports the estimate. Above the loop bandwidth the drop is smaller (about 9.7 dB at 3 MHz and 8.7 dB at 10 MHz), because the degeneration resistor's noise is white.
+The 12.7 dB drop of the bias line at 1 MHz matches the 12.6 dB of the held-VR comparison above at the same offset. Above the loop bandwidth the drop is smaller (about 9.7 dB at 3 MHz and 8.7 dB at 10 MHz), because the degeneration resistor's noise is white.
+
+The model bench at tt (``RXPLL_MODEL_WORKERS=2 signoff sim signoff/rxpll.toml model --corner tt`` on commit c96020f, model fed by the schematic blocks) then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - model run with that source alone (ps rms)
+     - through the linear loop (ps rms)
+   * - all sources
+     - 1.442
+     - 1.520
+   * - bias path
+     - 0.972
+     - 0.485
+   * - ring, white
+     - 1.364
+     - 1.321
+   * - ring, flicker
+     - 0.952
+     - 0.288
+   * - quantization alone
+     - 0.386
+     - 0.178 (TDC), 0.400 (DAC)
+
+Every model run also carries the TDC and DAC quantization. The previous design gave 1.96 ps for the bias path in the same kind of model run at tt, so the bias path is about half of what it was, and the whole jitter fell from 2.92 to 1.44 ps. The bias path still misses its 0.7 ps share in the model run, while the linear loop puts it at 0.49 ps. The two agree for the ring's white noise and part ways for the slower sources, and we have not found why. The estimate above, scaled from the linear picture, was too hopeful. The bench's other rows at tt were met (bandwidth 3.512 MHz, spur −73.92 dBc, start-up 26.1 µs, relock 0.648 µs). The model bench was not run at ss or ff.
 
 What was not run
 ~~~~~~~~~~~~~~~~
 
-The model bench, the phases bench and the loop bench were not run on this DCO. The start-up transient was run at tt only, as the bench does. Seeds were not run at the crossings, and the temperature runs and seeds were not combined.
+The phases bench and the loop bench were not run on this DCO, and the model bench ran at tt only. The start-up transient was run at tt only, as the bench does. Seeds were not run at the crossings, and the temperature runs and seeds were not combined.
