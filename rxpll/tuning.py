@@ -1,5 +1,6 @@
 """Tuning table of the oscillator with its lane loads, and what the loop reads from it."""
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -119,11 +120,11 @@ def operating_point(setup, folder, band, fine, name):
                 raise
 
 
-def nodeset(band, fine, low, high):
-    """A .nodeset line for one code, built from the operating points at code 0 (low) and at
-    every bit set (high). A node that follows a code bit is taken from the point where that
-    bit has the same value, so Newton starts next to the answer."""
-    values = []
+def nodeset_values(band, fine, low, high):
+    """{node: volts} for one code, built from the operating points at code 0 (low) and at every
+    bit set (high). A node that follows a code bit is taken from the point where that bit has
+    the same value, so Newton starts next to the answer."""
+    values = {}
     for node, value in low.items():
         for pattern, group in BIT_NODES:
             match = pattern.match(node)
@@ -132,8 +133,14 @@ def nodeset(band, fine, low, high):
                 if code >> int(match[1]) & 1 and node in high:
                     value = high[node]
                 break
-        values.append(f"v({node})={value:.6g}")
-    return ".nodeset " + " ".join(values)
+        values[node] = value
+    return values
+
+
+def nodeset(band, fine, low, high):
+    """The .nodeset line of nodeset_values."""
+    values = nodeset_values(band, fine, low, high)
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
 
 
 # Operating points that seed every transient, kept for the life of the process
@@ -479,3 +486,234 @@ def read_csv(path):
     if not table:
         raise ValueError(f"{path} holds no rows")
     return table, comments
+
+
+# Settings away from the corner
+
+# names that with_settings can set, besides the temperature and the supply
+SETTING_PARAMS = ("r_scale", "c_scale", "wire_scale", "c_local", "c_block", "c_lane", "vt_sigma")
+
+
+def with_settings(setup, folder, settings):
+    """A copy of setup whose header is the corner's own, followed by lines that set the values
+    in settings ({"temp": -40, "vdd": 0.665, "r_scale": 0.85, ...}).
+
+    ngspice takes the last .temp line of a deck and the last definition of a parameter, and a
+    later .param line is used by every expression of the deck, inside the subcircuits too. The
+    header goes into folder/header.spice.
+    """
+    if not settings:
+        raise ValueError("no setting to change")
+    if unknown := [name for name in settings if name not in ("temp", "vdd", *SETTING_PARAMS)]:
+        raise ValueError(f"no setting named {', '.join(unknown)}")
+    values = {}
+    for name, value in settings.items():
+        value = float(value)
+        if not np.isfinite(value):
+            raise ValueError(f"{name} set to {value}")
+        values[name] = value
+    lines = [f"* corner {setup.corner} with " + ", ".join(f"{name} {value:g}" for name, value in values.items()),
+             f'.include "{setup.header}"']
+    if "temp" in values:
+        lines.append(f".temp {values['temp']:g}")
+    params = {name: value for name, value in values.items() if name != "temp"}
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value!r}" for name, value in params.items()))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return dataclasses.replace(setup, header=header, vdd=values.get("vdd", setup.vdd),
+                               temp=values.get("temp", setup.temp),
+                               params={**setup.params, **{name: value for name, value in params.items()
+                                                          if name != "vdd"}})
+
+
+def worst_crossings(results):
+    """{"f_low": (crossing, Hz), "f_high": (crossing, Hz)} from (crossing, "f_low" or "f_high", Hz)
+    triples: the highest bottom of the range and the lowest top, each with its crossing."""
+    worst = {}
+    for name, kind, frequency in results:
+        if kind not in ("f_low", "f_high"):
+            raise ValueError(f"crossing {name}: no range end named {kind}")
+        if not (np.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"crossing {name}: frequency {frequency}")
+        if kind not in worst or (frequency > worst[kind][1] if kind == "f_low" else frequency < worst[kind][1]):
+            worst[kind] = (name, float(frequency))
+    if not worst:
+        raise ValueError("no crossing measured")
+    return worst
+
+
+# Drift over temperature
+
+COLD = -40.0
+HOT = 125.0
+ANALYSIS_TEMP = re.compile(r"(?m)^Doing analysis at TEMP = ([-+\d.eE]+)")
+
+
+def analysis_temperatures(log):
+    """Temperatures of the analyses in an ngspice log, in the order they ran."""
+    return [float(value) for value in ANALYSIS_TEMP.findall(log)]
+
+
+def band_at_fine(table, f_target, fine=FINES // 2):
+    """The band whose frequency at one FINE code is nearest f_target, each band taken as linear
+    in FINE between its lowest and highest measured codes."""
+    lines = band_lines(table)
+    if not lines:
+        raise ValueError("no band has two FINE codes")
+
+    def at_fine(line):
+        fine_low, f_low, fine_high, f_high = line
+        return f_low + (fine - fine_low) * (f_high - f_low) / (fine_high - fine_low)
+
+    return min(lines, key=lambda band: abs(at_fine(lines[band]) - f_target))
+
+
+def temperature_run(setup, folder, band, fine):
+    """{temperature: frequency in Hz} of one code at COLD and HOT, from benches/dco/drift.sp.
+
+    The log must show exactly one analysis at each, so a deck whose temperature lines were
+    ignored fails here.
+    """
+    folder = Path(folder)
+    low, high = starting_points(setup, setup.folder)
+    stop = SETTLE + WINDOW
+    log = run_deck(setup, folder, "drift", [code_params(band, fine, setup.vdd), f".param step={STEP:g} stop={stop:g}",
+                                            nodeset(band, fine, low, high)])
+    found = analysis_temperatures(log)
+    if found != [COLD, HOT]:
+        raise spice.SimulationError(f"{folder}/drift.log: analyses at {found} C, not at {COLD:g} and {HOT:g} C")
+    frequencies = {}
+    for temp, name in ((COLD, "drift_cold"), (HOT, "drift_hot")):
+        wave = spice.read_table(folder / f"{name}.txt")
+        if wave["time"][-1] < 0.99 * stop:
+            raise spice.SimulationError(f"{folder}/{name}.txt ends at {wave['time'][-1]:.3g} s")
+        try:
+            frequencies[temp] = wave_frequency(wave)
+        except (measure.MeasureError, KeyError) as error:
+            raise spice.SimulationError(f"{folder}/{name}.txt: {error}") from None
+    return frequencies
+
+
+def drift_margin(centre, bottom, top, below, above, temperatures):
+    """FINE span left on each side of a mid-FINE lock point, against the drift over temperature.
+
+    centre, bottom and top are the band's frequencies at FINE 128, 0 and 255 at the corner's own
+    temperature, below and above those of the next band down and up at FINE 128 (None beyond the
+    ends), and temperatures is {C: frequency} of the same code at two temperatures or more.
+    Band search leaves the lock point at most half a band step from FINE 128, so half the step
+    towards each side is taken off that side's span. At an end band the one step there is used
+    on both sides. The loop can lock anywhere in the temperature range and the temperature can
+    then move either way, so each side must cover the whole swing of the frequency. Every share
+    is of centre, in %.
+    """
+    values = [centre, bottom, top, *temperatures.values()] + [value for value in (below, above) if value is not None]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"a frequency is missing or not positive: {values}")
+    if not bottom < centre < top:
+        raise ValueError(f"FINE 0, 128 and 255 give {bottom:.6g}, {centre:.6g} and {top:.6g} Hz, not rising")
+    if below is None and above is None:
+        raise ValueError("no neighbouring band")
+    if (below is not None and below >= centre) or (above is not None and above <= centre):
+        raise ValueError("the neighbouring bands are not below and above the band")
+    if len(temperatures) < 2:
+        raise ValueError("drift needs two temperatures or more")
+    step_up = above - centre if above is not None else centre - below
+    step_down = centre - below if below is not None else above - centre
+    up = 100.0 * (top - centre - step_up / 2) / centre
+    down = 100.0 * (centre - bottom - step_down / 2) / centre
+    cold, hot = min(temperatures), max(temperatures)
+    drift = 100.0 * (temperatures[hot] - temperatures[cold]) / centre
+    swing = 100.0 * (max(temperatures.values()) - min(temperatures.values())) / centre
+    side = "up" if up < down else "down"
+    return {"drift_pct": drift, "swing_pct": swing, "up_pct": up, "down_pct": down, "side": side,
+            "margin_pct": min(up, down) - swing}
+
+
+# Second oscillator on IB1
+
+SECOND_BAND = 16
+SECOND_FINE = FINES // 2
+SECOND_SETTLE = 0.5e-9
+SECOND_WINDOW = 1.5e-9
+SECOND_GUARD = 0.5e-9
+SECOND_RISE = SECOND_SETTLE + SECOND_WINDOW
+SECOND_FALL = SECOND_RISE + SECOND_GUARD + SECOND_WINDOW
+SECOND_STOP = SECOND_FALL + SECOND_GUARD + SECOND_WINDOW
+
+# The run goes on a little past the last window, so the window ends on a sample.
+SECOND_SPARE = 50e-12
+
+# (name, start, stop) of the windows over which the first ring's frequency is compared
+SECOND_WINDOWS = (("before", SECOND_SETTLE, SECOND_RISE),
+                  ("high", SECOND_RISE + SECOND_GUARD, SECOND_FALL),
+                  ("after", SECOND_FALL + SECOND_GUARD, SECOND_STOP))
+
+# first oscillator's nodes as they are named in the second oscillator
+SECOND_NAMES = ((re.compile(r"^xdco\."), "xsecond."), (re.compile(r"^r(\d)$"), r"q\1"),
+                (re.compile(r"^c?(band|fine)(\d)(_src)?$"), r"s\1\2\3"), (re.compile(r"^bypass$"), "sbypass"))
+
+
+def second_nodeset(band, fine, low, high):
+    """A .nodeset line for the second-loop deck: the first oscillator at (band, fine) and the
+    second, renamed, at its own code, both from the fixture's seeds."""
+    values = nodeset_values(band, fine, low, high)
+    for node, value in nodeset_values(SECOND_BAND, SECOND_FINE, low, high).items():
+        for pattern, name in SECOND_NAMES:
+            if pattern.match(node):
+                values[pattern.sub(name, node)] = value
+                break
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
+
+
+def second_loop_run(setup, folder, band, fine):
+    """Waveforms of the second-loop deck with the first oscillator at (band, fine)."""
+    folder = Path(folder)
+    low, high = starting_points(setup, setup.folder)
+    run_deck(setup, folder, "second_loop", [
+        code_params(band, fine, setup.vdd),
+        f".param step={STEP:g} stop={SECOND_STOP + SECOND_SPARE:g} rise={SECOND_RISE:g} fall={SECOND_FALL:g}",
+        second_nodeset(band, fine, low, high)])
+    wave = spice.read_table(folder / "second_loop.txt")
+    if wave["time"][-1] < SECOND_STOP:
+        raise spice.SimulationError(f"{folder}/second_loop.txt ends at {wave['time'][-1]:.3g} s")
+    return wave
+
+
+def window_frequency(time, phases, start, stop):
+    """phase_frequency over the samples from start to stop."""
+    time = np.asarray(time, dtype=float)
+    if not start < stop:
+        raise measure.MeasureError(f"a window from {start:.4g} to {stop:.4g} s")
+    if time.size < 2 or time[-1] < stop:
+        raise measure.MeasureError(f"the waveform ends before {stop:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    for wave in phases:
+        if np.shape(wave) != time.shape:
+            raise measure.MeasureError("a phase and the time axis differ in length")
+    return phase_frequency(time[inside], [np.asarray(wave, dtype=float)[inside] for wave in phases], start)
+
+
+def window_steps(time, phases, windows):
+    """Frequency of each window and the step in ppm from each window to the next.
+
+    windows is a sequence of (name, start, stop). Returns ({name: Hz}, [(from, to, ppm)]).
+    """
+    if len(windows) < 2:
+        raise ValueError("a step needs two windows or more")
+    frequencies = {name: window_frequency(time, phases, start, stop) for name, start, stop in windows}
+    names = [name for name, _, _ in windows]
+    steps = [(first, second, 1e6 * (frequencies[second] - frequencies[first]) / frequencies[first])
+             for first, second in zip(names[:-1], names[1:])]
+    return frequencies, steps
+
+
+def largest_step(steps):
+    """The (from, to, ppm) of largest magnitude."""
+    if not steps:
+        raise ValueError("no step")
+    if not all(np.isfinite(ppm) for _, _, ppm in steps):
+        raise ValueError("a step is not finite")
+    return max(steps, key=lambda step: abs(step[2]))

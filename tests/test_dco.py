@@ -366,3 +366,199 @@ def test_start_up_figures_refuse_garbled_input():
     broken[5] = np.nan
     with pytest.raises(measure.MeasureError):
         tuning.jump_pct(time, broken, 0.30, 0.7, 0.0)
+
+
+# settings away from the corner
+
+def test_settings_follow_the_corner_header(tmp_path):
+    setup = fake_setup(tmp_path)
+    shifted = tuning.with_settings(setup, tmp_path / "hot", {"temp": 125, "vdd": 0.665, "c_scale": 0.9})
+    lines = shifted.header.read_text().split("\n")
+    assert lines[1] == f'.include "{setup.header}"'
+    assert lines[2:4] == [".temp 125", ".param vdd=0.665 c_scale=0.9"]
+    assert (shifted.vdd, shifted.temp) == (0.665, 125.0)
+    assert shifted.params == {"r_scale": 1.15, "c_scale": 0.9}
+    assert (setup.vdd, setup.temp, setup.params["c_scale"]) == (0.735, -40.0, 1.1)
+
+    shifted = tuning.with_settings(setup, tmp_path / "passives", {"r_scale": 0.85})
+    assert ".temp" not in shifted.header.read_text()
+    assert (shifted.vdd, shifted.temp, shifted.params["r_scale"]) == (0.735, -40.0, 0.85)
+
+
+@pytest.mark.parametrize("settings", [{}, {"temperature": 125}, {"vdd": float("nan")}, {"r_scale": "high"}])
+def test_a_garbled_setting_is_refused(tmp_path, settings):
+    with pytest.raises(ValueError):
+        tuning.with_settings(fake_setup(tmp_path), tmp_path, settings)
+
+
+def test_worst_crossing_in_either_order():
+    results = [("a", "f_low", 3.9e9), ("a", "f_high", 5.0e9), ("b", "f_low", 4.1e9), ("b", "f_high", 4.7e9)]
+    worst = tuning.worst_crossings(results)
+    assert worst == {"f_low": ("b", 4.1e9), "f_high": ("b", 4.7e9)}
+    worst = tuning.worst_crossings(results[::-1])
+    assert worst == {"f_low": ("b", 4.1e9), "f_high": ("b", 4.7e9)}
+    results = [("a", "f_low", 4.1e9), ("a", "f_high", 4.7e9), ("b", "f_low", 3.9e9), ("b", "f_high", 5.0e9)]
+    assert tuning.worst_crossings(results) == {"f_low": ("a", 4.1e9), "f_high": ("a", 4.7e9)}
+
+
+@pytest.mark.parametrize("results", [[], [("a", "f_mid", 4e9)], [("a", "f_low", float("nan"))], [("a", "f_high", 0.0)]])
+def test_worst_crossing_refuses_garbled_input(results):
+    with pytest.raises(ValueError):
+        tuning.worst_crossings(results)
+
+
+# drift over temperature
+
+def test_band_at_mid_fine():
+    table = {(3, 0): 4.40e9, (3, 255): 4.70e9, (4, 0): 4.55e9, (4, 255): 4.85e9, (5, 0): 4.70e9, (5, 255): 5.0e9}
+    # 4.5506, 4.7006 and 4.8506 GHz at FINE 128
+    assert tuning.band_at_fine(table, 4.625e9 + 1e6) == 4
+    assert tuning.band_at_fine(table, 4.625e9 - 1e6) == 3
+    assert tuning.band_at_fine(table, 4.9e9) == 5
+    with pytest.raises(ValueError):
+        tuning.band_at_fine({(3, 0): 4.4e9}, 4.625e9)
+
+
+def test_drift_margin_takes_the_narrower_side():
+    # steps of 100 and 120 MHz, spans of 200 above and 180 below a 4.6 GHz centre, 46 MHz swing
+    temperatures = {-40: 4.58e9, 25: 4.6e9, 125: 4.626e9}
+    figures = tuning.drift_margin(4.6e9, 4.42e9, 4.8e9, 4.5e9, 4.72e9, temperatures)
+    assert figures["up_pct"] == pytest.approx(100 * (200e6 - 60e6) / 4.6e9)
+    assert figures["down_pct"] == pytest.approx(100 * (180e6 - 50e6) / 4.6e9)
+    assert figures["side"] == "down"
+    assert figures["drift_pct"] == pytest.approx(100 * 46e6 / 4.6e9)
+    assert figures["margin_pct"] == pytest.approx(100 * (130e6 - 46e6) / 4.6e9)
+
+    # the same band mirrored, and a ring that slows when hot
+    temperatures = {-40: 4.626e9, 25: 4.6e9, 125: 4.58e9}
+    figures = tuning.drift_margin(4.6e9, 4.4e9, 4.78e9, 4.48e9, 4.7e9, temperatures)
+    assert figures["side"] == "up"
+    assert figures["drift_pct"] == pytest.approx(-100 * 46e6 / 4.6e9)
+    assert figures["margin_pct"] == pytest.approx(100 * (130e6 - 46e6) / 4.6e9)
+
+
+def test_drift_margin_swing_over_three_temperatures():
+    # the corner's own temperature runs fastest
+    temperatures = {-40: 4.59e9, 25: 4.6e9, 125: 4.57e9}
+    figures = tuning.drift_margin(4.6e9, 4.3e9, 4.9e9, 4.5e9, 4.7e9, temperatures)
+    assert figures["swing_pct"] == pytest.approx(100 * 30e6 / 4.6e9)
+    assert figures["drift_pct"] == pytest.approx(-100 * 20e6 / 4.6e9)
+
+
+def test_drift_margin_at_an_end_band_uses_its_one_step():
+    temperatures = {-40: 4.6e9, 125: 4.6e9 + 10e6}
+    top = tuning.drift_margin(4.6e9, 4.4e9, 4.8e9, 4.5e9, None, temperatures)
+    assert top["up_pct"] == pytest.approx(100 * 150e6 / 4.6e9)
+    bottom = tuning.drift_margin(4.6e9, 4.4e9, 4.8e9, None, 4.7e9, temperatures)
+    assert bottom["down_pct"] == pytest.approx(100 * 150e6 / 4.6e9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (4.6e9, 4.4e9, 4.8e9, 4.5e9, 4.7e9, {-40: 4.6e9}),
+    (4.6e9, 4.4e9, 4.8e9, None, None, {-40: 4.6e9, 125: 4.7e9}),
+    (4.6e9, 4.8e9, 4.4e9, 4.5e9, 4.7e9, {-40: 4.6e9, 125: 4.7e9}),
+    (4.6e9, 4.4e9, 4.8e9, 4.7e9, 4.5e9, {-40: 4.6e9, 125: 4.7e9}),
+    (4.6e9, 4.4e9, float("nan"), 4.5e9, 4.7e9, {-40: 4.6e9, 125: 4.7e9}),
+    (4.6e9, 4.4e9, 4.8e9, 4.5e9, 4.7e9, {-40: 4.6e9, 125: 0.0}),
+])
+def test_drift_margin_refuses_garbled_input(arguments):
+    with pytest.raises(ValueError):
+        tuning.drift_margin(*arguments)
+
+
+def drift_log(temperatures):
+    return "".join(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000\nNo. of Data Rows : 400\n"
+                   for temp in temperatures)
+
+
+def fake_drift_runs(tmp_path, monkeypatch, log, frequencies=(4.1e9, 5.0e9)):
+    setup = fake_setup(tmp_path)
+    monkeypatch.setitem(tuning.SEEDS, (str(tmp_path), setup.header, setup.netlist), ({"r0": 0.2}, {"r0": 0.2}))
+
+    def fake_run(setup, folder, deck, lines=()):
+        assert deck == "drift"
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, frequency in zip(("drift_cold", "drift_hot"), frequencies):
+            time, phases = ring_phases(frequency, duration=0.71e-9)
+            rows = ["time " + " ".join(f"v(r{k})" for k in range(8))]
+            rows += [" ".join(f"{value:.9g}" for value in row) for row in np.column_stack([time, *phases])]
+            (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return log
+
+    monkeypatch.setattr(tuning, "run_deck", fake_run)
+    return setup
+
+
+def test_temperature_run_reads_each_temperature(tmp_path, monkeypatch):
+    setup = fake_drift_runs(tmp_path, monkeypatch, drift_log([-40, 125]))
+    found = tuning.temperature_run(setup, tmp_path / "drift", 15, 128)
+    assert found[-40.0] == pytest.approx(4.1e9, rel=1e-4)
+    assert found[125.0] == pytest.approx(5.0e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("temperatures", [[25, 25], [125, -40], [-40], []])
+def test_temperature_run_refuses_a_deck_whose_temperature_did_not_take(tmp_path, monkeypatch, temperatures):
+    setup = fake_drift_runs(tmp_path, monkeypatch, drift_log(temperatures))
+    with pytest.raises(spice.SimulationError):
+        tuning.temperature_run(setup, tmp_path / "drift", 15, 128)
+
+
+def test_temperature_run_refuses_a_stopped_ring(tmp_path, monkeypatch):
+    setup = fake_drift_runs(tmp_path, monkeypatch, drift_log([-40, 125]), frequencies=(4.1e9, 0.5e9))
+    with pytest.raises(spice.SimulationError):
+        tuning.temperature_run(setup, tmp_path / "drift", 15, 128)
+
+
+# second oscillator on IB1
+
+def stepped_phases(before, after, at, duration=4e-9, step=1e-12):
+    """Eight ring phases whose frequency steps from before to after at time at, phase continuous."""
+    time = np.arange(0.0, duration, step)
+    cycles = np.where(time < at, before * time, before * at + after * (time - at))
+    return time, [0.45 * np.clip(0.5 + 0.8 * np.sin(2 * np.pi * (cycles - k / 8)), 0, 1) for k in range(8)]
+
+
+def test_window_steps_in_ppm():
+    windows = (("before", 0.5e-9, 2.0e-9), ("after", 2.2e-9, 3.7e-9))
+    for ppm in (500.0, -300.0):
+        time, phases = stepped_phases(4.8e9, 4.8e9 * (1 + ppm * 1e-6), 2.0e-9)
+        frequencies, steps = tuning.window_steps(time, phases, windows)
+        assert frequencies["before"] == pytest.approx(4.8e9, rel=5e-6)
+        assert steps == [("before", "after", pytest.approx(ppm, abs=20))]
+
+
+def test_a_window_past_the_end_or_garbled_is_refused():
+    time, phases = stepped_phases(4.8e9, 4.8e9, 2.0e-9)
+    with pytest.raises(measure.MeasureError):
+        tuning.window_frequency(time, phases, 3.0e-9, 4.5e-9)
+    with pytest.raises(measure.MeasureError):
+        tuning.window_frequency(time, phases, 2.0e-9, 1.0e-9)
+    with pytest.raises(measure.MeasureError):
+        tuning.window_frequency(time, [phase[:-2] for phase in phases], 0.5e-9, 2.0e-9)
+    with pytest.raises(ValueError):
+        tuning.window_steps(time, phases, (("before", 0.5e-9, 2.0e-9),))
+
+
+def test_largest_step_in_either_order():
+    steps = [("before", "high", -2.0), ("high", "after", 3.0)]
+    assert tuning.largest_step(steps) == ("high", "after", 3.0)
+    steps = [("before", "high", 3.0), ("high", "after", -5.0)]
+    assert tuning.largest_step(steps) == ("high", "after", -5.0)
+    assert tuning.largest_step(steps[::-1]) == ("high", "after", -5.0)
+    with pytest.raises(ValueError):
+        tuning.largest_step([])
+    with pytest.raises(ValueError):
+        tuning.largest_step([("before", "high", float("nan"))])
+
+
+def test_second_oscillator_starts_from_renamed_seeds():
+    low = {"r0": 0.22, "band4": 0.0, "fine7": 0.0, "cfine7_src": 0.0, "xdco.vb": 0.29, "xdco.s7": 0.47,
+           "bypass": 0.0, "ib1": 0.29, "out0": 0.7}
+    high = {**low, "band4": 0.7, "fine7": 0.7, "cfine7_src": 0.7, "xdco.s7": 0.7}
+    line = tuning.second_nodeset(0, 0, low, high)
+    assert "v(q0)=0.22" in line and "v(xsecond.vb)=0.29" in line and "v(sbypass)=0" in line
+    # the second oscillator sits at band 16 and FINE 128, the first at code 0
+    assert "v(sband4)=0.7" in line and "v(sfine7)=0.7" in line and "v(scfine7_src)" not in line
+    assert "v(sfine7_src)=0.7" in line and "v(xsecond.s7)=0.7" in line
+    assert "v(band4)=0 " in line and "v(fine7)=0 " in line and "v(xdco.s7)=0.47" in line
+    assert "v(sout0)" not in line and "v(ib1)=0.29" in line

@@ -15,6 +15,22 @@ FINE_STEP = 32
 STARTUP_CODE = (tuning.BANDS // 2, tuning.FINES // 2)
 STARTUP_CORNER = "tt"
 
+# drift over temperature at the code nearest the mid-range channel
+DRIFT_TARGET = 4.625e9
+
+# Crossings of the corner ranges that each corner runs. Both ends of the range are measured at
+# each, because on the ring the resistors act through the bias current as well as through the
+# wires and bands, and the worse end of a crossing is not known ahead.
+CROSSINGS = {
+    "tt": (("tt_r_high_c_low", {"r_scale": 1.15, "c_scale": 0.90}),
+           ("tt_r_low_c_high", {"r_scale": 0.85, "c_scale": 1.10})),
+    "ss": (("ss_cold", {"temp": -40}),
+           ("ss_passives_low", {"r_scale": 0.85, "c_scale": 0.90})),
+    "ff": (("ff_hot_low", {"temp": 125, "vdd": 0.665}),
+           ("ff_passives_high", {"r_scale": 1.15, "c_scale": 1.10})),
+}
+RANGE_CODES = {"f_low": (0, 0), "f_high": (tuning.BANDS - 1, tuning.FINES - 1)}
+
 
 def startup(setup):
     """Worst gate error at the end of the bias wait and after BYPASS falls, in % of the final drive.
@@ -33,6 +49,53 @@ def startup(setup):
         jump[gate] = tuning.jump_pct(wave["time"], wave[f"v({gate})"], final[gate], setup.vdd,
                                      tuning.RELEASE_TIME)
     return settle, jump
+
+
+def drift(setup, table):
+    """Figures of the drift over temperature at the band nearest DRIFT_TARGET at mid-FINE."""
+    mid = tuning.FINES // 2
+    band = tuning.band_at_fine(table, DRIFT_TARGET, mid)
+    centres = {}
+    for _ in range(tuning.BANDS):
+        wanted = [(near, mid) for near in (band - 1, band, band + 1)
+                  if 0 <= near < tuning.BANDS and near not in centres]
+        if wanted:
+            found = tuning.measure_tuning(setup, setup.folder, wanted)
+            centres.update({near: frequency for (near, _), frequency in found.items()})
+        nearest = min(centres, key=lambda near: abs(centres[near] - DRIFT_TARGET))
+        if nearest == band:
+            break
+        band = nearest
+    temperatures = tuning.temperature_run(setup, setup.folder / f"drift_b{band:02d}", band, mid)
+    temperatures.setdefault(setup.temp, centres[band])
+    figures = tuning.drift_margin(centres[band], table[(band, 0)], table[(band, tuning.FINES - 1)],
+                                  centres.get(band - 1), centres.get(band + 1), temperatures)
+    return band, temperatures, figures
+
+
+def crossings(setup):
+    """[(crossing, range end, Hz)] of the crossings that this corner runs."""
+    results = []
+    for name, settings in CROSSINGS.get(setup.corner, ()):
+        folder = setup.folder / f"crossing_{name}"
+        shifted = tuning.with_settings(setup, folder, settings)
+        found = tuning.measure_tuning(shifted, folder, list(RANGE_CODES.values()))
+        results += [(name, kind, found[code]) for kind, code in RANGE_CODES.items()]
+    return results
+
+
+def second_loop(setup, band, fine):
+    """The first ring's frequency in each window of the second-loop run, its steps in ppm, and
+    the second ring's frequency over the whole run."""
+    wave = tuning.second_loop_run(setup, setup.folder / "second_loop", band, fine)
+    phases = [wave[f"v(r{k})"] for k in range(tuning.PHASES)]
+    try:
+        frequencies, steps = tuning.window_steps(wave["time"], phases, tuning.SECOND_WINDOWS)
+        other = tuning.window_frequency(wave["time"], [wave["v(q0)"], wave["v(q4)"]], tuning.SECOND_SETTLE,
+                                        tuning.SECOND_STOP)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"second loop: {error}") from None
+    return frequencies, steps, other
 
 
 def main():
@@ -57,6 +120,12 @@ def main():
     # The start-up run is made at tt only. At ff the operating point with the bias off does
     # not converge, and the rows of the start-up figures are held at tt.
     settle, jump = startup(setup) if setup.corner == STARTUP_CORNER else (None, None)
+
+    drift_band, temperatures, margins = drift(setup, table)
+    crossed = crossings(setup)
+    worst = tuning.worst_crossings(crossed) if crossed else {}
+    second, steps, other = second_loop(setup, band, fine)
+    largest = tuning.largest_step(steps)
 
     csv = setup.folder / "tuning.csv"
     tuning.write_csv(table, csv, [
@@ -84,6 +153,35 @@ def main():
         print(f"bias_settle_pct = {max(settle.values()):.4f}")
         print(f"bias_jump_pct = {max(jump.values()):.4f}")
     print(f"phasebuf_power_mw = {buffer_power * 1e3:.4f}")
+
+    mid = tuning.FINES // 2
+    print(f"drift at band {drift_band}, FINE {mid}: " + ", ".join(
+        f"{frequency / 1e9:.4f} GHz at {temp:g} C" for temp, frequency in sorted(temperatures.items())))
+    print(f"FINE span left above and below a lock point half a band step off FINE {mid}: "
+          f"{margins['up_pct']:.2f} % and {margins['down_pct']:.2f} %, swing over temperature "
+          f"{margins['swing_pct']:.2f} %, narrower side {margins['side']}")
+    print(f"drift_pct = {margins['drift_pct']:.3f}")
+    print(f"drift_margin_pct = {margins['margin_pct']:.3f}")
+
+    for name, settings in CROSSINGS.get(setup.corner, ()):
+        ends = {kind: frequency for crossing, kind, frequency in crossed if crossing == name}
+        print(f"crossing {name} (" + ", ".join(f"{key} {value:g}" for key, value in settings.items()) + "): "
+              f"{ends['f_low'] / 1e9:.4f} to {ends['f_high'] / 1e9:.4f} GHz")
+    for kind in ("f_low", "f_high"):
+        if kind in worst:
+            print(f"{kind} is worst at crossing {worst[kind][0]}")
+            print(f"{kind}_crossing_ghz = {worst[kind][1] / 1e9:.4f}")
+
+    print(f"second loop: first ring at band {band}, FINE {fine}, second at band {tuning.SECOND_BAND}, "
+          f"FINE {tuning.SECOND_FINE}, its BYPASS high from {tuning.SECOND_RISE * 1e9:g} to "
+          f"{tuning.SECOND_FALL * 1e9:g} ns; " + ", ".join(
+              f"{frequency / 1e9:.6f} GHz {name}" for name, frequency in second.items()))
+    print(f"second ring at {other / 1e9:.4f} GHz")
+    for first, then, ppm in steps:
+        print(f"first ring from window {first} to {then}: {ppm:+.1f} ppm, "
+              f"{ppm * 1e-6 * second[first] / kdco:+.3f} FINE codes")
+    print(f"second_loop_step_ppm = {largest[2]:.1f}")
+    print(f"second_loop_step_codes = {largest[2] * 1e-6 * second[largest[0]] / kdco:.3f}")
     spice.cpu_report("dco")
 
 
