@@ -529,6 +529,25 @@ def with_settings(setup, folder, settings):
                                                           if name != "vdd"}})
 
 
+def measure_with_settings(setup, folder, settings, points):
+    """measure_tuning of points in folder under with_settings(setup, folder, settings).
+
+    Returns the shifted setup and the table. Where the supply and temperature stay the corner's,
+    the corner's own operating points seed the runs first, which saves two operating points that
+    take up to 45 s at ff. Should that fail, the runs start again from their own.
+    """
+    shifted = with_settings(setup, folder, settings)
+    if shifted.vdd == setup.vdd and shifted.temp == setup.temp:
+        key = (str(Path(folder)), shifted.header, shifted.netlist)
+        SEEDS[key] = starting_points(setup, setup.folder)
+        try:
+            return shifted, measure_tuning(shifted, folder, points)
+        except spice.SimulationError as error:
+            print(f"{folder}: {error}; the runs start over from their own operating points", flush=True)
+            del SEEDS[key]
+    return shifted, measure_tuning(shifted, folder, points)
+
+
 def worst_crossings(results):
     """{"f_low": (crossing, Hz), "f_high": (crossing, Hz)} from (crossing, "f_low" or "f_high", Hz)
     triples: the highest bottom of the range and the lowest top, each with its crossing."""
@@ -571,29 +590,27 @@ def band_at_fine(table, f_target, fine=FINES // 2):
     return min(lines, key=lambda band: abs(at_fine(lines[band]) - f_target))
 
 
-def temperature_run(setup, folder, band, fine):
-    """{temperature: frequency in Hz} of one code at COLD and HOT, from benches/dco/drift.sp.
+def check_temperature(log_path, temp):
+    """Raise unless the ngspice log at log_path shows its one analysis at temp, in C."""
+    log_path = Path(log_path)
+    if not log_path.exists():
+        raise spice.SimulationError(f"{log_path} does not exist")
+    found = analysis_temperatures(log_path.read_text(errors="replace"))
+    if found != [float(temp)]:
+        raise spice.SimulationError(f"{log_path}: analyses at {found} C, not one at {temp:g} C")
 
-    The log must show exactly one analysis at each, so a deck whose temperature lines were
-    ignored fails here.
-    """
-    folder = Path(folder)
-    low, high = starting_points(setup, setup.folder)
-    stop = SETTLE + WINDOW
-    log = run_deck(setup, folder, "drift", [code_params(band, fine, setup.vdd), f".param step={STEP:g} stop={stop:g}",
-                                            nodeset(band, fine, low, high)])
-    found = analysis_temperatures(log)
-    if found != [COLD, HOT]:
-        raise spice.SimulationError(f"{folder}/drift.log: analyses at {found} C, not at {COLD:g} and {HOT:g} C")
+
+def temperature_run(setup, folder, band, fine, temperatures=(COLD, HOT)):
+    """{temperature: frequency in Hz} of one code at each temperature, from the tuning deck under
+    a header that sets it (with_settings). Each temperature finds its own operating points,
+    since Newton from those of another temperature can fail. The tuning log must show the
+    analysis at the temperature asked for, so a setting that ngspice ignored fails here."""
     frequencies = {}
-    for temp, name in ((COLD, "drift_cold"), (HOT, "drift_hot")):
-        wave = spice.read_table(folder / f"{name}.txt")
-        if wave["time"][-1] < 0.99 * stop:
-            raise spice.SimulationError(f"{folder}/{name}.txt ends at {wave['time'][-1]:.3g} s")
-        try:
-            frequencies[temp] = wave_frequency(wave)
-        except (measure.MeasureError, KeyError) as error:
-            raise spice.SimulationError(f"{folder}/{name}.txt: {error}") from None
+    for temp in temperatures:
+        run = Path(folder) / f"temp_{temp:+.0f}"
+        _, found = measure_with_settings(setup, run, {"temp": temp}, [(band, fine)])
+        frequencies[float(temp)] = found[(band, fine)]
+        check_temperature(run / point_name(band, fine) / "tuning.log", temp)
     return frequencies
 
 
@@ -636,8 +653,10 @@ def drift_margin(centre, bottom, top, below, above, temperatures):
 
 SECOND_BAND = 16
 SECOND_FINE = FINES // 2
-SECOND_SETTLE = 0.5e-9
-SECOND_WINDOW = 1.5e-9
+
+# At ss the first ring was still 50 ppm off its final frequency 1 ns after its kick.
+SECOND_SETTLE = 1.5e-9
+SECOND_WINDOW = 1.0e-9
 SECOND_GUARD = 0.5e-9
 SECOND_RISE = SECOND_SETTLE + SECOND_WINDOW
 SECOND_FALL = SECOND_RISE + SECOND_GUARD + SECOND_WINDOW

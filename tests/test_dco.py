@@ -471,42 +471,47 @@ def drift_log(temperatures):
                    for temp in temperatures)
 
 
-def fake_drift_runs(tmp_path, monkeypatch, log, frequencies=(4.1e9, 5.0e9)):
-    setup = fake_setup(tmp_path)
-    monkeypatch.setitem(tuning.SEEDS, (str(tmp_path), setup.header, setup.netlist), ({"r0": 0.2}, {"r0": 0.2}))
+def fake_temperature_runs(tmp_path, monkeypatch, logs, frequencies={-40.0: 4.1e9, 125.0: 5.0e9}):
+    """A measure_tuning that reads the temperature from the header and writes the given log."""
+    headers = []
 
-    def fake_run(setup, folder, deck, lines=()):
-        assert deck == "drift"
-        folder.mkdir(parents=True, exist_ok=True)
-        for name, frequency in zip(("drift_cold", "drift_hot"), frequencies):
-            time, phases = ring_phases(frequency, duration=0.71e-9)
-            rows = ["time " + " ".join(f"v(r{k})" for k in range(8))]
-            rows += [" ".join(f"{value:.9g}" for value in row) for row in np.column_stack([time, *phases])]
-            (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
-        return log
+    def fake_measure(setup, folder, points):
+        text = setup.header.read_text()
+        headers.append(text)
+        temp = float(re.search(r"(?m)^\.temp (\S+)$", text)[1])
+        assert setup.temp == temp
+        (band, fine), = points
+        run = folder / tuning.point_name(band, fine)
+        run.mkdir(parents=True)
+        (run / "tuning.log").write_text(logs[temp])
+        return {(band, fine): frequencies[temp]}
 
-    monkeypatch.setattr(tuning, "run_deck", fake_run)
-    return setup
-
-
-def test_temperature_run_reads_each_temperature(tmp_path, monkeypatch):
-    setup = fake_drift_runs(tmp_path, monkeypatch, drift_log([-40, 125]))
-    found = tuning.temperature_run(setup, tmp_path / "drift", 15, 128)
-    assert found[-40.0] == pytest.approx(4.1e9, rel=1e-4)
-    assert found[125.0] == pytest.approx(5.0e9, rel=1e-4)
+    monkeypatch.setattr(tuning, "measure_tuning", fake_measure)
+    monkeypatch.setattr(tuning, "starting_points", lambda setup, folder: ({"r0": 0.2}, {"r0": 0.2}))
+    monkeypatch.setattr(tuning, "SEEDS", {})
+    return headers
 
 
-@pytest.mark.parametrize("temperatures", [[25, 25], [125, -40], [-40], []])
-def test_temperature_run_refuses_a_deck_whose_temperature_did_not_take(tmp_path, monkeypatch, temperatures):
-    setup = fake_drift_runs(tmp_path, monkeypatch, drift_log(temperatures))
+def test_temperature_run_sets_each_temperature(tmp_path, monkeypatch):
+    headers = fake_temperature_runs(tmp_path, monkeypatch, {-40.0: drift_log([-40]), 125.0: drift_log([125])})
+    found = tuning.temperature_run(fake_setup(tmp_path), tmp_path / "drift", 15, 128)
+    assert found == {-40.0: 4.1e9, 125.0: 5.0e9}
+    assert [text.split("\n")[2] for text in headers] == [".temp -40", ".temp 125"]
+
+
+@pytest.mark.parametrize("cold_log", [drift_log([25]), drift_log([125]), drift_log([-40, -40]), "", None])
+def test_temperature_run_refuses_a_temperature_that_did_not_take(tmp_path, monkeypatch, cold_log):
+    logs = {-40.0: cold_log, 125.0: drift_log([125])}
+    if cold_log is None:
+        def fake_measure(setup, folder, points):
+            return {points[0]: 4.1e9}
+        monkeypatch.setattr(tuning, "measure_tuning", fake_measure)
+        monkeypatch.setattr(tuning, "starting_points", lambda setup, folder: ({"r0": 0.2}, {"r0": 0.2}))
+        monkeypatch.setattr(tuning, "SEEDS", {})
+    else:
+        fake_temperature_runs(tmp_path, monkeypatch, logs)
     with pytest.raises(spice.SimulationError):
-        tuning.temperature_run(setup, tmp_path / "drift", 15, 128)
-
-
-def test_temperature_run_refuses_a_stopped_ring(tmp_path, monkeypatch):
-    setup = fake_drift_runs(tmp_path, monkeypatch, drift_log([-40, 125]), frequencies=(4.1e9, 0.5e9))
-    with pytest.raises(spice.SimulationError):
-        tuning.temperature_run(setup, tmp_path / "drift", 15, 128)
+        tuning.temperature_run(fake_setup(tmp_path), tmp_path / "drift", 15, 128)
 
 
 # second oscillator on IB1
@@ -562,3 +567,30 @@ def test_second_oscillator_starts_from_renamed_seeds():
     assert "v(sfine7_src)=0.7" in line and "v(xsecond.s7)=0.7" in line
     assert "v(band4)=0 " in line and "v(fine7)=0 " in line and "v(xdco.s7)=0.47" in line
     assert "v(sout0)" not in line and "v(ib1)=0.29" in line
+
+
+def test_passives_alone_start_from_the_corner_seeds(tmp_path, monkeypatch):
+    setup = fake_setup(tmp_path)
+    corner_seeds = ({"r0": 0.21}, {"r0": 0.23})
+    monkeypatch.setattr(tuning, "starting_points", lambda setup, folder: corner_seeds)
+    seen = []
+
+    def fake_measure(shifted, folder, points, fail=[True]):
+        seeds = tuning.SEEDS.get((str(folder), shifted.header, shifted.netlist))
+        seen.append(seeds)
+        if seeds is not None and fail[0]:
+            fail[0] = False
+            raise spice.SimulationError("Transient op failed")
+        return {point: 4.0e9 for point in points}
+
+    monkeypatch.setattr(tuning, "measure_tuning", fake_measure)
+    monkeypatch.setattr(tuning, "SEEDS", {})
+    shifted, table = tuning.measure_with_settings(setup, tmp_path / "passives", {"r_scale": 0.85}, [(0, 0)])
+    assert table == {(0, 0): 4.0e9} and shifted.params["r_scale"] == 0.85
+    assert seen == [corner_seeds, None]
+
+    # a new temperature or supply finds its own operating points
+    seen.clear()
+    tuning.measure_with_settings(setup, tmp_path / "hot", {"temp": 125}, [(0, 0)])
+    tuning.measure_with_settings(setup, tmp_path / "low", {"vdd": 0.665}, [(0, 0)])
+    assert seen == [None, None]

@@ -66,7 +66,12 @@ def drift(setup, table):
         if nearest == band:
             break
         band = nearest
+    # At ss and ff the corner's own temperature is one of the two, and the figure there is
+    # printed beside the corner's own as a check of the temperature setting.
     temperatures = tuning.temperature_run(setup, setup.folder / f"drift_b{band:02d}", band, mid)
+    if setup.temp in temperatures:
+        print(f"band {band}, FINE {mid} at {setup.temp:g} C: {temperatures[setup.temp] / 1e9:.6f} GHz with the "
+              f"temperature set again, {centres[band] / 1e9:.6f} GHz at the corner")
     temperatures.setdefault(setup.temp, centres[band])
     figures = tuning.drift_margin(centres[band], table[(band, 0)], table[(band, tuning.FINES - 1)],
                                   centres.get(band - 1), centres.get(band + 1), temperatures)
@@ -78,8 +83,10 @@ def crossings(setup):
     results = []
     for name, settings in CROSSINGS.get(setup.corner, ()):
         folder = setup.folder / f"crossing_{name}"
-        shifted = tuning.with_settings(setup, folder, settings)
-        found = tuning.measure_tuning(shifted, folder, list(RANGE_CODES.values()))
+        _, found = tuning.measure_with_settings(setup, folder, settings, list(RANGE_CODES.values()))
+        if "temp" in settings:
+            for code in RANGE_CODES.values():
+                tuning.check_temperature(folder / tuning.point_name(*code) / "tuning.log", settings["temp"])
         results += [(name, kind, found[code]) for kind, code in RANGE_CODES.items()]
     return results
 
@@ -93,9 +100,12 @@ def second_loop(setup, band, fine):
         frequencies, steps = tuning.window_steps(wave["time"], phases, tuning.SECOND_WINDOWS)
         other = tuning.window_frequency(wave["time"], [wave["v(q0)"], wave["v(q4)"]], tuning.SECOND_SETTLE,
                                         tuning.SECOND_STOP)
+        _, start, stop = tuning.SECOND_WINDOWS[0]
+        halves = (("first", start, (start + stop) / 2), ("second", (start + stop) / 2, stop))
+        _, [(_, _, floor)] = tuning.window_steps(wave["time"], phases, halves)
     except measure.MeasureError as error:
         raise spice.SimulationError(f"second loop: {error}") from None
-    return frequencies, steps, other
+    return frequencies, steps, other, floor
 
 
 def main():
@@ -124,7 +134,7 @@ def main():
     drift_band, temperatures, margins = drift(setup, table)
     crossed = crossings(setup)
     worst = tuning.worst_crossings(crossed) if crossed else {}
-    second, steps, other = second_loop(setup, band, fine)
+    second, steps, other, floor = second_loop(setup, band, fine)
     largest = tuning.largest_step(steps)
 
     csv = setup.folder / "tuning.csv"
@@ -176,7 +186,8 @@ def main():
           f"FINE {tuning.SECOND_FINE}, its BYPASS high from {tuning.SECOND_RISE * 1e9:g} to "
           f"{tuning.SECOND_FALL * 1e9:g} ns; " + ", ".join(
               f"{frequency / 1e9:.6f} GHz {name}" for name, frequency in second.items()))
-    print(f"second ring at {other / 1e9:.4f} GHz")
+    print(f"second ring at {other / 1e9:.4f} GHz, first ring {floor:+.1f} ppm from the first half of window "
+          f"{tuning.SECOND_WINDOWS[0][0]} to its second")
     for first, then, ppm in steps:
         print(f"first ring from window {first} to {then}: {ppm:+.1f} ppm, "
               f"{ppm * 1e-6 * second[first] / kdco:+.3f} FINE codes")
