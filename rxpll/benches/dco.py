@@ -131,11 +131,15 @@ def main():
     # not converge, and the rows of the start-up figures are held at tt.
     settle, jump = startup(setup) if setup.corner == STARTUP_CORNER else (None, None)
 
+    cases = [spice.cpu_seconds()]
     drift_band, temperatures, margins = drift(setup, table)
+    cases.append(spice.cpu_seconds())
     crossed = crossings(setup)
     worst = tuning.worst_crossings(crossed) if crossed else {}
+    cases.append(spice.cpu_seconds())
     second, steps, other, floor = second_loop(setup, band, fine)
     largest = tuning.largest_step(steps)
+    cases.append(spice.cpu_seconds())
 
     csv = setup.folder / "tuning.csv"
     tuning.write_csv(table, csv, [
@@ -193,6 +197,8 @@ def main():
               f"{ppm * 1e-6 * second[first] / kdco:+.3f} FINE codes")
     print(f"second_loop_step_ppm = {largest[2]:.1f}")
     print(f"second_loop_step_codes = {largest[2] * 1e-6 * second[largest[0]] / kdco:.3f}")
+    print("CPU time of the drift, crossing and second-loop cases: " +
+          ", ".join(f"{end - start:.1f} s" for start, end in zip(cases[:-1], cases[1:])))
     spice.cpu_report("dco")
 
 
