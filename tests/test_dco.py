@@ -594,3 +594,12 @@ def test_passives_alone_start_from_the_corner_seeds(tmp_path, monkeypatch):
     tuning.measure_with_settings(setup, tmp_path / "hot", {"temp": 125}, [(0, 0)])
     tuning.measure_with_settings(setup, tmp_path / "low", {"vdd": 0.665}, [(0, 0)])
     assert seen == [None, None]
+
+
+def test_second_loop_deck_holds_the_second_code():
+    text = (tuning.DECKS / "second_loop.sp").read_text()
+    levels = dict(re.findall(r"(?m)^vs((?:band|fine)\d) \S+ 0 (\S+)$", text))
+    expected = tuning.code_levels(tuning.SECOND_BAND, tuning.SECOND_FINE, 1.0)
+    assert len(levels) == tuning.BAND_BITS + tuning.FINE_BITS
+    assert {net: level == "{vdd}" for net, level in levels.items()} == {net: level > 0 for net, level in expected.items()}
+    assert "{rise}" in text and "{fall}" in text
