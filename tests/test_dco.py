@@ -603,3 +603,40 @@ def test_second_loop_deck_holds_the_second_code():
     assert len(levels) == tuning.BAND_BITS + tuning.FINE_BITS
     assert {net: level == "{vdd}" for net, level in levels.items()} == {net: level > 0 for net, level in expected.items()}
     assert "{rise}" in text and "{fall}" in text
+
+
+@pytest.mark.parametrize("rows", [None, "short", "garbled"])
+def test_second_loop_run_refuses_a_missing_or_short_waveform(tmp_path, monkeypatch, rows):
+    setup = fake_setup(tmp_path)
+    monkeypatch.setattr(tuning, "starting_points", lambda setup, folder: ({"r0": 0.2}, {"r0": 0.2}))
+    lines = []
+
+    def fake_run(setup, folder, deck, extra=()):
+        lines.extend(extra)
+        folder.mkdir(parents=True, exist_ok=True)
+        if rows is None:
+            return ""
+        stop = tuning.SECOND_STOP if rows == "garbled" else tuning.SECOND_STOP / 2
+        text = "time v(r0)\n" + "".join(f"{time:.6g} 0.2\n" for time in np.linspace(0, stop, 50))
+        if rows == "garbled":
+            text += "6e-09 nan\n"
+        (folder / "second_loop.txt").write_text(text)
+        return ""
+
+    monkeypatch.setattr(tuning, "run_deck", fake_run)
+    with pytest.raises(spice.SimulationError):
+        tuning.second_loop_run(setup, tmp_path / "second", 17, 136)
+    assert any(line.startswith(".param step=") and "rise=" in line and "fall=" in line for line in lines)
+
+
+def test_second_loop_windows_catch_a_step_up_and_back():
+    time = np.arange(0.0, tuning.SECOND_STOP + tuning.SECOND_SPARE, 1e-12)
+    high = (time >= tuning.SECOND_RISE) & (time < tuning.SECOND_FALL)
+    frequency = 4.8e9 * (1 + 400e-6 * high)
+    cycles = np.cumsum(frequency) * 1e-12
+    phases = [0.45 * np.clip(0.5 + 0.8 * np.sin(2 * np.pi * (cycles - k / 8)), 0, 1) for k in range(8)]
+    _, steps = tuning.window_steps(time, phases, tuning.SECOND_WINDOWS)
+    assert [name for name, _, _ in tuning.SECOND_WINDOWS] == ["before", "high", "after"]
+    assert steps[0][2] == pytest.approx(400, abs=30)
+    assert steps[1][2] == pytest.approx(-400, abs=30)
+    assert abs(tuning.largest_step(steps)[2]) == pytest.approx(400, abs=30)
