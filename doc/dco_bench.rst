@@ -123,7 +123,7 @@ So ``f_low_crossing_ghz`` is 3.6258, 3.9107 and 4.3250 GHz at tt, ss and ff, and
 Second oscillator on IB1
 ------------------------
 
-``benches/dco/second_loop.sp`` holds the bias cell with this loop's oscillator on IB0, at the code nearest 4.8 GHz with its phase buffers and lane loads as in the tuning deck, and a second oscillator on IB1 in place of the fixture's diode. The second one has its own supply, no phase buffers, and 1 fF on each ring node, and sits at band 16 and FINE 128. Both rings get a 1 fC kick, the second 50 ps after the first. The first oscillator's filter is in place, as in tracking. The second one's BYPASS rises at 2.5 ns and falls at 4.0 ns, each edge over 20 ps through 1 kΩ, and the run ends at 5.5 ns.
+``benches/dco/second_loop.sp`` holds the bias cell with this loop's oscillator on IB0, at the code nearest 4.8 GHz with its phase buffers and lane loads as in the tuning deck, and a second oscillator on IB1 in place of the stand-in that ends IB1 in the oscillator fixture. The second one has its own supply, no phase buffers, and 1 fF on each ring node, and sits at band 16 and FINE 128. Both rings get a 1 fC kick, the second 50 ps after the first. The first oscillator's filter is in place, as in tracking. The second one's BYPASS rises at 2.5 ns and falls at 4.0 ns, each edge over 20 ps through 1 kΩ, and the run ends at 5.5 ns.
 
 We measure the first ring over three windows of 1 ns, before the rise (1.5 to 2.5 ns), while BYPASS is high (3.0 to 4.0 ns) and after the fall (4.5 to 5.5 ns), and print the change between each window and the next, in ppm and in FINE codes at the corner's ``kdco_mhz_per_code``. ``second_loop_step_ppm`` is the larger of the two steps. The first window starts 1.5 ns after the kick because at ss the ring was still settling until then (failure note "Second oscillator case: a frequency step that was the first ring still settling"). The change between the two halves of the first window shows what the run resolves at all.
 
