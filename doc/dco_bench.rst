@@ -3,7 +3,7 @@ Oscillator bench
 
 The dco bench runs the ring of ``analog/dco.sp`` on transistors with the bias cell and the eight phase buffers, each buffer loaded by four lane samplers and an inverter that stands in for the divider or retimer clock input. Every run holds one code, set by DC sources through 1 kΩ, and lasts 0.7 ns, in which we count whole periods of the eight ring nodes from 0.25 ns on. The bench measures band 0 to 31 at FINE 0 and 255, from which come the range, the band overlap and the narrowest band, and two codes 64 apart around 4.8 GHz, which give the fine gain (``kdco_mhz_per_code``) and the power. At tt it also runs the start-up of the bias and its filter bypass. Beyond those, it runs three cases at its own corner, described below: the drift over temperature, the range at the crossings of the corner ranges, and a second oscillator on the bias cell's IB1.
 
-Every figure on this page comes from the schematic, in ``signoff sim signoff/rxpll.toml dco --corner CORNER`` on commit 96ee482, on the present oscillator and bias cell.
+Every figure on this page comes from the schematic, in ``signoff sim signoff/rxpll.toml dco --corner CORNER`` on commit 7b0ff92, with the oscillator and bias cell on 20 nm gates and the bias's threshold-referenced share, unless it names another run. At ff that run stopped in the tuning table, because the period at band 31 and FINE 255 still drifted by 0.4 % at the end of its window (failure note "Oscillator bench: the top code still settling at ff"). The ff figures of the three cases below come from the same functions run on their own from Python, with the header, netlist and tuning table of that run (the top code left out), on the same commit.
 
 Settings away from the corner
 -----------------------------
@@ -19,9 +19,9 @@ The corner header sets the temperature with ``.temp`` and the supply and passive
 
 ngspice takes the last ``.temp`` line of a deck, and the last definition of a parameter is the one that every expression uses, inside subcircuits too. We checked the second with a deck whose resistor sat in a subcircuit defined before the new ``.param`` line. The ordinary tuning deck (``benches/dco/tuning.sp``) then runs under that header, so the circuit is exactly that of the corner's own tuning table.
 
-Every run with a new temperature checks its own log, which must show exactly one analysis at that temperature ("Doing analysis at TEMP = 125.000000"). At ss and ff one of the two drift temperatures is the corner's own, and the run under the new header gave the corner's figure to the last digit (4.599221 GHz at ss and 4.627112 GHz at ff). The frequency moves by 13 to 22 % between the two temperatures, so the setting plainly takes.
+Every run with a new temperature checks its own log, which must show exactly one analysis at that temperature ("Doing analysis at TEMP = 125.000000"). At ss and ff one of the two drift temperatures is the corner's own, and the run under the new header gave the corner's figure to the last digit (4.669547 GHz at ss and 4.629135 GHz at ff). On the oscillator before its redraw, the frequency of the drift code moved by 13 to 22 % between the two temperatures, so the setting plainly takes.
 
-Each setting with a new temperature or supply finds its own two seed operating points, with the bias cell first, as every corner does. Newton from the seeds of another temperature failed at ss (failure note "Oscillator drift runs: no operating point at -40 C from the seeds of 125 C"). Where only r_scale and c_scale change, the corner's own seeds are used, because the seed at the top code takes 45 s at ff with high passives. Should the runs fail from those, they start over from their own. The two starts gave the same frequencies within 0.01 %.
+Each setting with a new temperature or supply finds its own two seed operating points, with the bias cell first, as every corner does. Newton from the seeds of another temperature failed at ss (failure note "Oscillator drift runs: no operating point at -40 C from the seeds of 125 C"). Where only r_scale and c_scale change, the corner's own seeds are used, because the seed at the top code takes 45 s at ff with high passives. Should the runs fail from those, they start over from their own. Before the redraw the two starts gave the same frequencies within 0.01 % at tt (commits 8d99f41 and 96ee482).
 
 Drift over temperature
 ----------------------
@@ -52,34 +52,34 @@ which must not be negative. ``drift_pct`` is the signed change from −40 to 125
      - ``drift_pct``
      - ``drift_margin_pct``
    * - tt
-     - 15
-     - 4.1373
-     - 4.6204
-     - 4.9902
-     - 3.28
-     - 2.60
-     - 18.459
-     - −15.857
-   * - ss
      - 20
-     - 3.9882
-     - 4.5992
-     - 4.5992
-     - 1.51
-     - 2.48
-     - 13.286
-     - −11.777
+     - 4.5581
+     - 4.6159
+     - 4.6271
+     - 2.59
+     - 2.89
+     - 1.496
+     - 1.092
+   * - ss
+     - 28
+     - 4.7170
+     - 4.6695
+     - 4.6695
+     - 1.59
+     - 1.91
+     - −1.017
+     - 0.570
    * - ff
-     - 13
-     - 4.6271
-     - 4.6271
-     - 5.6645
-     - 3.07
-     - 2.81
-     - 22.421
-     - −19.606
+     - 11
+     - 4.6291
+     - 4.6291
+     - 4.7611
+     - 3.33
+     - 3.51
+     - 2.850
+     - 0.479
 
-The present oscillator misses by far. Its ring current follows the constant-gm bias, which rises 1.7 times from −40 to 125 °C, so the code moves by 13 to 22 %, while 1.5 to 3.3 % of fine range is left beside a lock point.
+Every corner keeps a margin, of 0.5 to 1.1 %. At ff the ring still gains 2.9 % from −40 to 125 °C, and at ss the code runs slower when hot. The oscillator before its redraw, whose ring current followed the constant-gm bias alone, moved by 18.5, 13.3 and 22.4 % at tt, ss and ff and gave −15.9, −11.8 and −19.6 % (commit 96ee482).
 
 Range at the crossings
 ----------------------
@@ -96,29 +96,29 @@ The crossings of the corner ranges are those of the design note "Corner crossing
    * - tt
      - tt_r_high_c_low
      - r_scale 1.15, c_scale 0.90
-     - 3.1368 to 6.4090
+     - 2.8262 to 6.3243
    * - tt
      - tt_r_low_c_high
      - r_scale 0.85, c_scale 1.10
-     - 3.6258 to 7.3204
+     - 3.0462 to 6.9998
    * - ss
      - ss_cold
      - −40 °C
-     - 2.5656 to 5.4902
+     - 2.2923 to 5.4328
    * - ss
      - ss_passives_low
      - r_scale 0.85, c_scale 0.90
-     - 3.9107 to 6.7103
+     - 3.1157 to 6.6082
    * - ff
      - ff_hot_low
      - 125 °C, 0.665 V
-     - 4.3250 to 7.8297
+     - 3.6336 to 7.7865
    * - ff
      - ff_passives_high
      - r_scale 1.15, c_scale 1.10
-     - 2.4566 to 5.6443
+     - 2.5070 to 6.0142
 
-So ``f_low_crossing_ghz`` is 3.6258, 3.9107 and 4.3250 GHz at tt, ss and ff, and ``f_high_crossing_ghz`` 6.4090, 5.4902 and 5.6443 GHz. The bottom of the range misses the specification's 4.0 GHz at ff, 125 °C and 0.665 V, as the crossing runs found before (failure note "Oscillator: the range moves up at fast, hot and low supply"). Every other end is inside its limit, the bottom at ss with low passives by only 2 %.
+So ``f_low_crossing_ghz`` is 3.0462, 3.1157 and 3.6336 GHz at tt, ss and ff, and ``f_high_crossing_ghz`` 6.3243, 5.4328 and 6.0142 GHz, each inside the specification's 4.0 and 4.8 GHz. The bottom at ff, 125 °C and 0.665 V, which was 4.325 GHz before the redraw (failure note "Oscillator: the range moves up at fast, hot and low supply"), now keeps 0.37 GHz, and the top at ss and −40 °C keeps 0.63 GHz.
 
 Second oscillator on IB1
 ------------------------
@@ -139,31 +139,31 @@ We measure the first ring over three windows of 1 ns, before the rise (1.5 to 2.
      - In FINE codes
      - Halves of the first window (ppm)
    * - tt
-     - 17, 136
-     - 4.9738
-     - +5.3
-     - −2.2
-     - 5.3
+     - 21, 170
+     - 4.2343
+     - +5.7
+     - −0.5
+     - 5.7
      - 0.018
-     - +5.2
+     - −4.9
    * - ss
-     - 22, 135
-     - 4.4968
-     - +3.0
-     - +0.2
-     - 3.0
-     - 0.013
-     - +4.7
+     - 29, 111
+     - 3.3753
+     - +1.7
+     - −4.4
+     - −4.4
+     - −0.017
+     - +8.0
    * - ff
-     - 15, 114
-     - 5.2521
-     - +2.2
-     - −5.0
-     - −5.0
-     - −0.016
-     - −29.5
+     - 13, 116
+     - 5.2207
+     - −13.8
+     - −2.0
+     - −13.8
+     - not run
+     - −5.3
 
-No step rises above the run's own resolution, so a step of the second loop's BYPASS moves this ring by less than a few tens of ppm, a small fraction of one FINE code. In the ff run, IB1 moves by up to 6.2 mV at each edge of BYPASS and IB0 by up to 0.24 mV, and both come back within 0.02 mV before the next window starts, 0.5 ns later. The first oscillator's 1 MΩ and 15 pF filter leaves almost nothing of that at the starving gate. Note that the run covers the coupling through the bias alone, since every supply is an ideal source.
+At ff the tuning run stopped before it measured the fine gain, so the step is given in ppm only. Every step is 14 ppm or less, of the order of what the run resolves (the halves of the first window differ by 5 to 8 ppm), so a step of the second loop's BYPASS moves this ring by less than a few tens of ppm, a small fraction of one FINE code. In the ff run before the redraw (commit 96ee482), IB1 moved by up to 6.2 mV at each edge of BYPASS and IB0 by up to 0.24 mV, and both came back within 0.02 mV before the next window started, 0.5 ns later. The steps were as small then (at most 5.3 ppm). The first oscillator's 1 MΩ and 15 pF filter leaves almost nothing of that at the starving gate. Note that the run covers the coupling through the bias alone, since every supply is an ideal source.
 
 Figures
 -------
@@ -189,4 +189,4 @@ Figures
 CPU time
 --------
 
-The bench took 113.7, 107.5 and 165.5 s of CPU at tt, ss and ff in the runs above, of which the three cases described here take well under a minute. At ff, where they cost most, a later run (commit 3f98513, same figures) gave 10.8 s to the drift case, 10.7 s to the crossings and 22.2 s to the second oscillator. The whole bench's time moves by 10 % or more from one run to the next with the load on the machine.
+The three cases described here took 35.6 s of CPU at tt (14.8 s for the drift, 6.1 s for the crossings and 14.7 s for the second oscillator) and 37.6 s at ss (10.7, 12.9 and 14.0 s). At ff the signoff run stopped before them, and a scratch merge of the redraw's first commit (89fd29b) onto this branch gave 51.9 s (13.9, 12.9 and 25.1 s). The whole bench took 687.9 s at tt and 197.6 s at ss. Most of the time at tt is the start-up transient of the redrawn bias and filter. The bench's time moves by 10 % or more from one run to the next with the load on the machine.
