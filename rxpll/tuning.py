@@ -336,10 +336,16 @@ def supply_current(wave, probe):
     return -float(np.mean(np.interp(grid, time, current)))
 
 
-def wave_frequency(wave):
+def wave_frequency(wave, start=SETTLE):
     """Ring frequency from the eight ring nodes. The phase buffer outputs are not used because
     the sampler tails settle over several hundred picoseconds and move the buffer delay."""
-    return phase_frequency(wave["time"], [wave[f"v(r{k})"] for k in range(PHASES)])
+    return phase_frequency(wave["time"], [wave[f"v(r{k})"] for k in range(PHASES)], start=start)
+
+
+# A point whose period still drifts in the window is run once more for as long again, and
+# measured over a window of the same length at the end of that run.
+DRIFT_RERUN_STOP = SETTLE + 2 * WINDOW
+DRIFT_RERUN_START = DRIFT_RERUN_STOP - WINDOW
 
 
 def measure_tuning(setup, folder, points):
@@ -359,7 +365,15 @@ def measure_tuning(setup, folder, points):
                 print(f"band {point[0]} fine {point[1]}: {counted} whole periods after {SETTLE:.3g} s, "
                       f"run again to {stop:.3g} s", flush=True)
                 wave = run_points(setup, folder, [point], stop=stop)[point]
-            table[point] = wave_frequency(wave)
+            try:
+                table[point] = wave_frequency(wave)
+            except measure.MeasureError as error:
+                if "drifts" not in str(error) or wave["time"][-1] >= 0.99 * DRIFT_RERUN_STOP:
+                    raise
+                print(f"band {point[0]} fine {point[1]}: {error}, measured again from "
+                      f"{DRIFT_RERUN_START:.3g} s of a run to {DRIFT_RERUN_STOP:.3g} s", flush=True)
+                wave = run_points(setup, folder, [point], stop=DRIFT_RERUN_STOP)[point]
+                table[point] = wave_frequency(wave, start=DRIFT_RERUN_START)
         except measure.MeasureError as error:
             raise spice.SimulationError(f"band {point[0]} fine {point[1]}: {error}") from None
     return table

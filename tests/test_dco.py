@@ -178,6 +178,41 @@ def test_only_the_slow_points_are_run_again(monkeypatch):
     assert calls[1:] == [([(0, 0)], pytest.approx(1.90e-9))]
 
 
+
+def settling_ring(duration, settled_at, step=1e-12):
+    """Eight phases whose frequency rises 2 % up to settled_at and holds at 5.0 GHz after it,
+    or keeps rising over the whole run when settled_at is None."""
+    time = np.arange(0.0, duration, step)
+    end = duration if settled_at is None else settled_at
+    frequency = 5.0e9 * (1 - 0.02 * np.clip(1 - time / end, 0, 1))
+    angle = 2 * np.pi * np.cumsum(frequency) * step
+    phases = [0.45 * np.clip(0.5 + 0.8 * np.sin(angle - k * np.pi / 4), 0, 1) for k in range(8)]
+    return {"time": time, **{f"v(r{k})": phase for k, phase in enumerate(phases)}}
+
+
+def test_a_drifting_point_is_measured_again_later(monkeypatch):
+    calls = []
+
+    def fake_run_points(setup, folder, points, stop=tuning.SETTLE + tuning.WINDOW):
+        calls.append((list(points), stop))
+        return {point: settling_ring(stop + 1e-12, 0.6e-9 if point == (31, 255) else 0.1e-9) for point in points}
+
+    monkeypatch.setattr(tuning, "run_points", fake_run_points)
+    table = tuning.measure_tuning(None, "unused", [(31, 255), (20, 0)])
+    assert table[(31, 255)] == pytest.approx(5.0e9, rel=1e-4)
+    assert table[(20, 0)] == pytest.approx(5.0e9, rel=1e-4)
+    assert calls[1:] == [([(31, 255)], pytest.approx(1.15e-9))]
+
+
+def test_a_point_that_keeps_drifting_is_an_error(monkeypatch):
+    def fake_run_points(setup, folder, points, stop=tuning.SETTLE + tuning.WINDOW):
+        return {point: settling_ring(stop + 1e-12, None) for point in points}
+
+    monkeypatch.setattr(tuning, "run_points", fake_run_points)
+    with pytest.raises(spice.SimulationError, match="drifts"):
+        tuning.measure_tuning(None, "unused", [(31, 255)])
+
+
 # operating point
 
 def fake_setup(tmp_path):
