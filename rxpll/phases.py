@@ -105,6 +105,23 @@ def worst(results):
     return {"spacing": spacing, "duty_min": lowest, "duty_max": highest}
 
 
+def range_ends(ranges):
+    """Worst ends of the tuning range over {seed: (frequency at the lowest code, at the highest)}.
+
+    Returns {"low": (highest low end, seed), "high": (lowest high end, seed)}, in Hz.
+    """
+    if not ranges:
+        raise ValueError("no seed's range")
+    for seed, ends in ranges.items():
+        if ends is None or len(ends) != 2 or not all(np.isfinite(hz) and hz > 0 for hz in ends):
+            raise ValueError(f"seed {seed} has range ends {ends}")
+        if ends[1] <= ends[0]:
+            raise ValueError(f"seed {seed} runs at {ends[0]:.6g} Hz at the lowest code and {ends[1]:.6g} Hz at the highest")
+    low = max((ends[0], seed) for seed, ends in ranges.items())
+    high = min((ends[1], seed) for seed, ends in ranges.items())
+    return {"low": low, "high": high}
+
+
 # Code search
 
 class Tuning:

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -314,3 +316,81 @@ def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError, match="no such vector"):
         bench.one_run(fake_setup(tmp_path), 3, 17, 144, bench.PROBE, start_points, tmp_path / "probe")
     assert runs == ["phases"]
+
+
+# range on the seeds
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_range_ends_are_the_worst_seeds_in_either_order(reverse):
+    ranges = [(2, (3.61e9, 5.92e9)), (5, (3.97e9, 6.40e9)), (9, (3.75e9, 5.31e9))]
+    ends = phases.range_ends(dict(ranges[::-1] if reverse else ranges))
+    assert ends == {"low": (3.97e9, 5), "high": (5.31e9, 9)}
+
+    ranges = [(2, (4.02e9, 5.92e9)), (5, (3.97e9, 4.79e9))]
+    ends = phases.range_ends(dict(ranges[::-1] if reverse else ranges))
+    assert ends == {"low": (4.02e9, 2), "high": (4.79e9, 5)}
+
+
+@pytest.mark.parametrize("ends", [None, (3.9e9,), (float("nan"), 5.9e9), (3.9e9, -5.9e9), (0.0, 5.9e9),
+                                  (5.9e9, 3.9e9), (4.8e9, 4.8e9)])
+def test_a_garbled_range_fails(ends):
+    with pytest.raises(ValueError):
+        phases.range_ends({1: (3.9e9, 5.9e9), 2: ends})
+
+
+def test_no_range_fails():
+    with pytest.raises(ValueError):
+        phases.range_ends({})
+
+
+def ring_table(path, frequency, stop, flat=False):
+    """Eight full-swing phases at frequency, in the layout of the deck's phases.txt."""
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    period = 1 / frequency
+    waves = [np.full_like(time, VDD / 2) if flat else trapezoid(time, 20e-12 + k * period / 8, period, 0.5)
+             for k in range(8)]
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(time, *waves)]
+    path.write_text(" ".join(["time"] + [f"v(out{k})" for k in range(8)]) + "\n" + "\n".join(rows) + "\n")
+
+
+def fake_ring(runs, frequencies, flat=False):
+    def fake_run_deck(deck, folder, name):
+        text = (folder / "run.inc").read_text()
+        levels = [float(value) for value in re.findall(r"level_\w+=(\S+)", text)]
+        runs.append((folder.name, levels, text))
+        code = "high" if all(level > 0 for level in levels) else "low" if not any(levels) else "other"
+        ring_table(folder / "phases.txt", frequencies[code], bench.RANGE["tstop"], flat)
+        return LOG
+    return fake_run_deck
+
+
+def test_a_seed_range_runs_the_lowest_and_highest_codes(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(spice, "run_deck", fake_ring(runs, {"low": 3.9e9, "high": 5.3e9, "other": 1e9}))
+    setup = fake_setup(tmp_path)
+    ends, drawn = bench.seed_range(setup, 4, ({"r0": 0.3}, {"r0": 0.3}))
+    assert ends[0] == pytest.approx(3.9e9, rel=1e-4)
+    assert ends[1] == pytest.approx(5.3e9, rel=1e-4)
+    assert drawn == bench.offsets(LOG, "run")
+    assert [name for name, _, _ in runs] == ["range_low", "range_high"]
+    assert runs[0][1] == [0.0] * 13 and runs[1][1] == [setup.vdd] * 13
+    assert all(".option seed=4" in text and "tstep=4e-12" in text for _, _, text in runs)
+
+
+def test_a_seed_range_without_a_ring_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_deck", fake_ring([], {"low": 3.9e9, "high": 5.3e9}, flat=True))
+    with pytest.raises(spice.SimulationError, match="BAND 0 FINE 0"):
+        bench.seed_range(fake_setup(tmp_path), 4, ({"r0": 0.3}, {"r0": 0.3}))
+
+
+def test_a_seed_range_with_the_codes_swapped_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_deck", fake_ring([], {"low": 5.3e9, "high": 3.9e9}))
+    ends, _ = bench.seed_range(fake_setup(tmp_path), 4, ({"r0": 0.3}, {"r0": 0.3}))
+    with pytest.raises(ValueError):
+        phases.range_ends({4: ends})
+
+
+def test_the_seed_line_gives_the_range():
+    found = result([1.0, 0, 0, 0, 0, 0, 0, -1.0], [0.5] * 8)
+    line = bench.seed_line(bench.Seed(7, 17, 150, 4.8e9, (), found, ends=(3.912e9, 5.347e9)), (4.0, 47.0, 53.0))
+    assert "range 3.912 to 5.347 GHz" in line

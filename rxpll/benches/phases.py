@@ -1,4 +1,5 @@
-"""Phases bench: spacing and duty cycle of the eight phases at 4.8 GHz over 16 mismatch seeds."""
+"""Phases bench: spacing and duty cycle of the eight phases at 4.8 GHz, and the ends of the
+tuning range, over 16 mismatch seeds."""
 
 import dataclasses
 import os
@@ -42,6 +43,12 @@ START = 0.25e-9
 
 SEARCH_BANDS = (8, 16, 24)
 
+# Each seed also runs at both ends of its tuning range for the range rows, with the step and
+# window of the tuning decks, so its ends compare with the dco bench's.
+RANGE = {"tstep": tuning.STEP, "tstop": tuning.SETTLE + tuning.WINDOW}
+RANGE_START = tuning.SETTLE
+RANGE_CODES = {"low": (0, 0), "high": (phases.BANDS - 1, phases.FINE_TOP)}
+
 LOST_POINT = re.compile(r"operating point could not be simulated|Transient op failed")
 
 # The deck prints these devices' offsets. The IP's must be drawn and the fixture's must be zero.
@@ -60,6 +67,7 @@ class Seed:
     found: phases.Phases = None
     note: str = ""
     probe: float = float("nan")
+    ends: tuple = None
 
 
 def workers(environ=None):
@@ -190,6 +198,22 @@ def seed_run(setup, seed, fit, code, start_points):
     return Seed(seed, band, fine, frequency, drawn, probe=probe, note=f"MISS, still off after {ATTEMPTS} runs")
 
 
+def seed_range(setup, seed, start_points):
+    """(frequency at the lowest code, at the highest code) of one seed, and the offsets it drew."""
+    folder = setup.folder / f"seed{seed:02d}"
+    ends, drawn = [], []
+    for name, (band, fine) in RANGE_CODES.items():
+        offsets_drawn, time, waves = one_run(setup, seed, band, fine, RANGE, start_points, folder / f"range_{name}")
+        drawn.append(offsets_drawn)
+        try:
+            ends.append(tuning.phase_frequency(time, waves, start=RANGE_START))
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"seed {seed} at BAND {band} FINE {fine}: {error}") from None
+    if drawn[0] != drawn[1]:
+        raise spice.SimulationError(f"seed {seed} drew other offsets at the two ends of its range")
+    return tuple(ends), drawn[0]
+
+
 def misses(found, bounds):
     spacing_max, duty_low, duty_high = bounds
     names = []
@@ -205,6 +229,8 @@ def misses(found, bounds):
 def seed_line(result, bounds):
     head = (f"seed {result.seed:2d}: {result.probe / 1e9:.3f} GHz at first, BAND {result.band:2d} FINE {result.fine:3d} "
             f"at {result.frequency / 1e9:.4f} GHz")
+    if result.ends is not None:
+        head += f", range {result.ends[0] / 1e9:.3f} to {result.ends[1] / 1e9:.3f} GHz"
     if result.found is None:
         return f"{head}, {result.note}"
     found = result.found
@@ -232,13 +258,23 @@ def main():
         print(f"without mismatch: BAND {code[0]} FINE {code[1]} runs at {table[code] / 1e9:.4f} GHz "
               f"({len(table)} tuning decks)", flush=True)
         jobs = [pool.submit(seed_run, setup, seed, fit, code, start_points) for seed in SEEDS]
+        range_jobs = [pool.submit(seed_range, setup, seed, start_points) for seed in SEEDS]
         results = [job.result() for job in jobs]
+        for result, job in zip(results, range_jobs):
+            result.ends, drawn = job.result()
+            if drawn != result.offsets:
+                raise spice.SimulationError(f"seed {result.seed} drew other offsets in its range runs than in its probe")
 
     drawn = [result.offsets for result in results]
     if len(set(drawn)) != len(drawn):
         raise spice.SimulationError("two seeds drew the same offsets")
     for result in results:
         print(seed_line(result, bounds))
+
+    ends = phases.range_ends({result.seed: result.ends for result in results})
+    print(f"highest low end: seed {ends['low'][1]}; lowest high end: seed {ends['high'][1]}")
+    print(f"f_low_seeds_ghz = {ends['low'][0] / 1e9:.4f}")
+    print(f"f_high_seeds_ghz = {ends['high'][0] / 1e9:.4f}")
 
     off = [str(result.seed) for result in results if result.note]
     measured = {result.seed: result.found for result in results if not result.note}
