@@ -26,7 +26,9 @@ xn AUXQ AUX VSS VSS nfet nf=4
 
 .subckt phases_diode VDD D
 .param mismatch=0
-xp D D VDD VDD pfet nf=16 len=40n
+* The DCO's input diode is one 16-fin device at 40 nm, so the copy is two 20 nm devices in series.
+xpa D D M VDD pfet nf=16
+xpb M D VDD VDD pfet nf=16
 .ends phases_diode
 
 * supplies
