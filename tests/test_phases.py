@@ -353,13 +353,15 @@ def ring_table(path, frequency, stop, flat=False):
     path.write_text(" ".join(["time"] + [f"v(out{k})" for k in range(8)]) + "\n" + "\n".join(rows) + "\n")
 
 
-def fake_ring(runs, frequencies, flat=False):
+def fake_ring(runs, frequencies, flat=()):
+    """run_deck that writes a ring at the code's frequency, flat in the named runs."""
     def fake_run_deck(deck, folder, name):
         text = (folder / "run.inc").read_text()
         levels = [float(value) for value in re.findall(r"level_\w+=(\S+)", text)]
+        stop = float(re.search(r"tstop=(\S+)", text)[1])
         runs.append((folder.name, levels, text))
         code = "high" if all(level > 0 for level in levels) else "low" if not any(levels) else "other"
-        ring_table(folder / "phases.txt", frequencies[code], bench.RANGE["tstop"], flat)
+        ring_table(folder / "phases.txt", frequencies[code], stop, folder.name in flat)
         return LOG
     return fake_run_deck
 
@@ -377,9 +379,20 @@ def test_a_seed_range_runs_the_lowest_and_highest_codes(tmp_path, monkeypatch):
     assert all(".option seed=4" in text and "tstep=4e-12" in text for _, _, text in runs)
 
 
-def test_a_seed_range_without_a_ring_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run_deck", fake_ring([], {"low": 3.9e9, "high": 5.3e9}, flat=True))
-    with pytest.raises(spice.SimulationError, match="BAND 0 FINE 0"):
+def test_a_ring_that_starts_late_is_run_again_for_longer(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(spice, "run_deck", fake_ring(runs, {"low": 3.6e9, "high": 6.1e9}, flat=("range_low",)))
+    ends, _ = bench.seed_range(fake_setup(tmp_path), 6, ({"r0": 0.3}, {"r0": 0.3}))
+    assert ends == pytest.approx((3.6e9, 6.1e9), rel=1e-4)
+    assert [name for name, _, _ in runs] == ["range_low", "range_low_long", "range_high"]
+    assert "tstop=1.4e-09" in runs[1][2]
+
+
+@pytest.mark.parametrize("flat", [("range_low", "range_low_long"), ("range_high", "range_high_long")])
+def test_a_seed_range_without_a_ring_fails(tmp_path, monkeypatch, flat):
+    monkeypatch.setattr(spice, "run_deck", fake_ring([], {"low": 3.9e9, "high": 5.3e9}, flat=flat))
+    code = "BAND 0 FINE 0" if flat[0] == "range_low" else "BAND 31 FINE 255"
+    with pytest.raises(spice.SimulationError, match=code):
         bench.seed_range(fake_setup(tmp_path), 4, ({"r0": 0.3}, {"r0": 0.3}))
 
 

@@ -47,6 +47,12 @@ SEARCH_BANDS = (8, 16, 24)
 # window of the tuning decks, so its ends compare with the dco bench's.
 RANGE = {"tstep": tuning.STEP, "tstop": tuning.SETTLE + tuning.WINDOW}
 RANGE_START = tuning.SETTLE
+
+# At the lowest code the ring grows slowly from its balanced start, and at ss seed 6 had not
+# started by 0.7 ns. A run with no clean ring in its window is made once more, twice as long,
+# and measured over the same window length at its end.
+RANGE_LONG = {"tstep": tuning.STEP, "tstop": 2 * RANGE["tstop"]}
+RANGE_LONG_START = RANGE_LONG["tstop"] - tuning.WINDOW
 RANGE_CODES = {"low": (0, 0), "high": (phases.BANDS - 1, phases.FINE_TOP)}
 
 LOST_POINT = re.compile(r"operating point could not be simulated|Transient op failed")
@@ -203,13 +209,18 @@ def seed_range(setup, seed, start_points):
     folder = setup.folder / f"seed{seed:02d}"
     ends, drawn = [], []
     for name, (band, fine) in RANGE_CODES.items():
-        offsets_drawn, time, waves = one_run(setup, seed, band, fine, RANGE, start_points, folder / f"range_{name}")
-        drawn.append(offsets_drawn)
-        try:
-            ends.append(tuning.phase_frequency(time, waves, start=RANGE_START))
-        except measure.MeasureError as error:
-            raise spice.SimulationError(f"seed {seed} at BAND {band} FINE {fine}: {error}") from None
-    if drawn[0] != drawn[1]:
+        for times, start, run in ((RANGE, RANGE_START, f"range_{name}"), (RANGE_LONG, RANGE_LONG_START, f"range_{name}_long")):
+            offsets_drawn, time, waves = one_run(setup, seed, band, fine, times, start_points, folder / run)
+            drawn.append(offsets_drawn)
+            try:
+                ends.append(tuning.phase_frequency(time, waves, start=start))
+                break
+            except measure.MeasureError as error:
+                if times is RANGE_LONG:
+                    raise spice.SimulationError(f"seed {seed} at BAND {band} FINE {fine}: {error}") from None
+                print(f"seed {seed} at BAND {band} FINE {fine}: {error}, run again to {RANGE_LONG['tstop']:.3g} s",
+                      flush=True)
+    if len(set(drawn)) != 1:
         raise spice.SimulationError(f"seed {seed} drew other offsets at the two ends of its range")
     return tuple(ends), drawn[0]
 
