@@ -344,13 +344,17 @@ def test_no_range_fails():
 
 
 def ring_table(path, frequency, stop, flat=False):
-    """Eight full-swing phases at frequency, in the layout of the deck's phases.txt."""
+    """Eight phases at frequency on OUT and on the ring nodes, in the layout of the deck's
+    phases.txt. OUT runs at twice the frequency, so a figure read from OUT is caught."""
     time = np.arange(0.0, stop + 0.5e-12, 1e-12)
-    period = 1 / frequency
-    waves = [np.full_like(time, VDD / 2) if flat else trapezoid(time, 20e-12 + k * period / 8, period, 0.5)
-             for k in range(8)]
+    waves = []
+    for nodes, scale in (("out", 2), ("r", 1)):
+        period = 1 / (scale * frequency)
+        waves += [np.full_like(time, VDD / 2) if flat else trapezoid(time, 20e-12 + k * period / 8, period, 0.5)
+                  for k in range(8)]
+    columns = ["time"] + [f"v(out{k})" for k in range(8)] + [f"v(r{k})" for k in range(8)]
     rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(time, *waves)]
-    path.write_text(" ".join(["time"] + [f"v(out{k})" for k in range(8)]) + "\n" + "\n".join(rows) + "\n")
+    path.write_text(" ".join(columns) + "\n" + "\n".join(rows) + "\n")
 
 
 def fake_ring(runs, frequencies, flat=()):
@@ -407,3 +411,13 @@ def test_the_seed_line_gives_the_range():
     found = result([1.0, 0, 0, 0, 0, 0, 0, -1.0], [0.5] * 8)
     line = bench.seed_line(bench.Seed(7, 17, 150, 4.8e9, (), found, ends=(3.912e9, 5.347e9)), (4.0, 47.0, 53.0))
     assert "range 3.912 to 5.347 GHz" in line
+
+
+def test_a_range_run_without_the_ring_nodes_fails(tmp_path, monkeypatch):
+    def fake_run_deck(deck, folder, name):
+        phases_table(folder / "phases.txt")
+        return LOG
+
+    monkeypatch.setattr(spice, "run_deck", fake_run_deck)
+    with pytest.raises(spice.SimulationError, match="v\\(r0\\)"):
+        bench.seed_range(fake_setup(tmp_path), 4, ({"r0": 0.3}, {"r0": 0.3}))

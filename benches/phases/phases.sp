@@ -228,6 +228,7 @@ print @n.xbias.xna.n1[delvtrand] @n.xdco.xstarve.n1[delvtrand] @n.xdco.xst2.xnb.
 print @n.xbuf0.xpa.n1[delvtrand] @n.xbuf5.xno.n1[delvtrand]
 print @n.xlane3_1.xsampler.xtail.n1[delvtrand] @n.xaux6.xn.n1[delvtrand]
 wrdata phases.txt v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
++ v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 quit
 .endc
 .end

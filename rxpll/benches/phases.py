@@ -44,7 +44,9 @@ START = 0.25e-9
 SEARCH_BANDS = (8, 16, 24)
 
 # Each seed also runs at both ends of its tuning range for the range rows, with the step and
-# window of the tuning decks, so its ends compare with the dco bench's.
+# window of the tuning decks, so its ends compare with the dco bench's. The frequency is read
+# from the ring nodes, as there. The buffers' sharp edges leave too few points at a 4 ps step,
+# and at ff the same runs read from OUT drifted by 0.2 to 0.4 % between the window's halves.
 RANGE = {"tstep": tuning.STEP, "tstop": tuning.SETTLE + tuning.WINDOW}
 RANGE_START = tuning.SETTLE
 
@@ -147,7 +149,8 @@ def offsets(log, folder):
     return tuple(values[device] for device in IP_DEVICES)
 
 
-def one_run(setup, seed, band, fine, times, start_points, folder):
+def one_run(setup, seed, band, fine, times, start_points, folder, nodes="out"):
+    """(offsets, time, waves) of one run, the waves of OUT0 to OUT7, or of R0 to R7 with nodes "r"."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.inc").write_text(run_inc(setup, seed, band, fine, times, start_points))
     # A seed can sit so far from the nodeset that Newton ends in NaN, as seeds 3, 6, 7 and 13 did
@@ -160,9 +163,9 @@ def one_run(setup, seed, band, fine, times, start_points, folder):
         (folder / "run.inc").write_text(run_inc(setup, seed, band, fine, times, None))
         log = spice.run_deck(DECK, folder, "phases_retry")
     wave = spice.read_table(folder / "phases.txt")
-    columns = [f"v(out{k})" for k in range(phases.PHASES)]
+    columns = [f"v({nodes}{k})" for k in range(phases.PHASES)]
     if any(column not in wave for column in ["time"] + columns):
-        raise spice.SimulationError(f"{folder}/phases.txt lacks an OUT column")
+        raise spice.SimulationError(f"{folder}/phases.txt lacks a column of {columns[0]} to {columns[-1]}")
     if wave["time"][-1] < 0.99 * times["tstop"]:
         raise spice.SimulationError(f"{folder}/phases.txt ends at {wave['time'][-1]:.4g} s")
     return offsets(log, folder), wave["time"], [wave[column] for column in columns]
@@ -210,7 +213,7 @@ def seed_range(setup, seed, start_points):
     ends, drawn = [], []
     for name, (band, fine) in RANGE_CODES.items():
         for times, start, run in ((RANGE, RANGE_START, f"range_{name}"), (RANGE_LONG, RANGE_LONG_START, f"range_{name}_long")):
-            offsets_drawn, time, waves = one_run(setup, seed, band, fine, times, start_points, folder / run)
+            offsets_drawn, time, waves = one_run(setup, seed, band, fine, times, start_points, folder / run, "r")
             drawn.append(offsets_drawn)
             try:
                 ends.append(tuning.phase_frequency(time, waves, start=start))
