@@ -6,17 +6,17 @@
 * input pair
 * The ring swings from 0 to about 0.45 V, so the NMOS is SLVT and wider than the PMOS to put
 * the threshold near mid-swing at every corner.
-xpa A INP VDD VDD pfet nf=8 len=40n ; 8 fins at 2x length: offset low enough for 4 ps of phase spacing
-xna A INP VSS VSS nfet_slvt nf=12 len=40n ; 12 fins: threshold near mid ring swing, 2x length for offset
-xpb B INN VDD VDD pfet nf=8 len=40n ; mirror of xpa
-xnb B INN VSS VSS nfet_slvt nf=12 len=40n ; mirror of xna
+xpa A INP VDD VDD pfet nf=12 ; 12 fins: fewer lower the duty cycle, 12 centres it between ss and ff
+xna A INP VSS VSS nfet_slvt nf=40 ; 40 fins: threshold near mid ring swing, 4 mV of offset sigma
+xpb B INN VDD VDD pfet nf=12 ; mirror of xpa
+xnb B INN VSS VSS nfet_slvt nf=40 ; mirror of xna
 
 * crossing latch
 * A and B are held complementary, so both edges of OUT are timed by the crossing of INP and INN.
-xpka A B VDD VDD pfet nf=6 ; 6 fins: pulls A and B together without stalling the input pair
-xnka A B VSS VSS nfet nf=6 ; as xpka
-xpkb B A VDD VDD pfet nf=6 ; mirror of xpka
-xnkb B A VSS VSS nfet nf=6 ; mirror of xnka
+xpka A B VDD VDD pfet nf=8 ; 8 fins: holds A and B complementary, and the input pair still flips it
+xnka A B VSS VSS nfet nf=8 ; as xpka
+xpkb B A VDD VDD pfet nf=8 ; mirror of xpka
+xnkb B A VSS VSS nfet nf=8 ; mirror of xnka
 
 * drivers
 * OUT is taken from the B side through two inverters, so it is in phase with INP. AUX copies
