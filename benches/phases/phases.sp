@@ -211,8 +211,9 @@ clane7_1 out7 0 {c_lane*wire_scale*c_scale}
 clane7_2 out7 0 {c_lane*wire_scale*c_scale}
 clane7_3 out7 0 {c_lane*wire_scale*c_scale}
 
-* The starting point leaves the ring near its metastable point, so a 1 fC kick on R0 starts it.
-ikick 0 r0 pwl(0 0 2p 100u 10p 100u 12p 0)
+* The starting point leaves the ring near its metastable point, so a 10 fC kick on R0 starts it.
+* With 1 fC the ring under the buffers' 40-fin inputs took up to 0.5 ns to grow at the lowest code.
+ikick 0 r0 pwl(0 0 2p 1m 10p 1m 12p 0)
 
 * KLU lost the operating point of some seeds where the default solver found it, so it is
 * left out here.
