@@ -1,20 +1,43 @@
 Phases bench
 ============
 
-The eight phases PH0 to PH7 clock the samplers of four lanes, so their spacing and duty cycle matter as much as the frequency. The phases bench runs the bias cell, the DCO and the eight phase buffers at 4.8 GHz with threshold mismatch on every device of the IP, over 16 fixed seeds, and judges the rows phase_spacing, duty_low and duty_high. Nothing is trimmed, since the IP has no spacing or duty trim. Every figure on this page is a schematic figure, from the kit's transistors with the stated wire loads (no layout is extracted).
+The eight phases PH0 to PH7 clock the samplers of four lanes, so their spacing and duty cycle matter as much as the frequency. The phases bench runs the bias cell, the DCO and the eight phase buffers at 4.8 GHz with threshold mismatch on every device of the IP, over 16 fixed seeds, and judges the rows phase_spacing, duty_low and duty_high. It also runs every seed at both ends of the tuning range, so that range_low and range_high can be held on mismatch seeds as well. Nothing is trimmed, since the IP has no spacing or duty trim. Every figure on this page is a schematic figure, from the kit's transistors with the stated wire loads (no layout is extracted).
 
 The circuit
 -----------
 
 The deck is ``benches/phases/phases.sp``, a plain ngspice deck. It holds the same circuit as the oscillator fixture of the dco bench:
 
-- the bias cell, enabled, with IB1 into a copy of the DCO's input diode;
+- the bias cell, enabled, with IB1 into a copy of the DCO's input diode (two 16-fin 20 nm devices in series, which stand in for the DCO's single 16-fin diode at 40 nm);
 - the DCO with BYPASS low, as in tracking, and BAND and FINE from DC levels through 1 kΩ;
 - eight phase buffers, buffer k on Rk and Rk+4, so OUTk is in phase with Rk;
 - four lane samplers (``benches/sampler.sp``) on every OUT, each with its own c_lane;
 - on every AUX, an inverter the size of the divider and retimer clock inputs.
 
-Every net between blocks carries c_block, and every supply has its own source. The operating point leaves the ring near its metastable point, and a 1 fC kick on R0 starts it. The ring then settles within a quarter of a nanosecond: at ff, seed 16, a 1 ps run gave spacing errors within 0.003 ps of each other in windows from 0.25, 0.35 and 0.8 ns.
+Every net between blocks carries c_block, and every supply has its own source. The operating point leaves the ring near its metastable point, and a 10 fC kick on R0 starts it. A 1 fC kick was enough for the first buffers, but under the 40-fin input pairs the ring took up to 0.5 ns to grow at the lowest code. The ring then settles within a quarter of a nanosecond: at ff, seed 16, a 1 ps run gave spacing errors within 0.003 ps of each other in windows from 0.25, 0.35 and 0.8 ns.
+
+The phase buffer
+----------------
+
+Each buffer (``analog/phasebuf.sp``) compares Rk with Rk+4 in an input pair whose drains A and B are held complementary by a crossing latch, and drives OUT from B and AUX from A through two inverters each. Every device is a single 20 nm device, because ASAP7 draws one gate length and the buffer must stay fast. The input pair and the latch were sized on this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Fins
+     - Reason
+   * - xpa, xpb (input PMOS, RVT)
+     - 12
+     - The PMOS share sets the input threshold and so the duty cycle, about 0.2 % a fin. 12 fins centre the duty between ss and ff.
+   * - xna, xnb (input NMOS, SLVT)
+     - 40
+     - Puts the threshold near the middle of the ring's swing (0 to about 0.45 V), with an offset sigma of 4.0 mV.
+   * - xpka, xnka, xpkb, xnkb (latch)
+     - 8
+     - Holds A and B complementary, while the input pair still flips it.
+
+The drivers are unchanged (OUT pull-up 16 fins, pull-down 12). At 20 nm each device draws vt_sigma/sqrt(nfin), so the input PMOS has 7.2 mV. The trial sizes and their figures are in the failure note on the redraw at 20 nm. ``tests/test_gate_length.py`` fails on any transistor of a netlist, a deck or a deck written by Python that is not drawn at 20 nm.
 
 Mismatch and seeds
 ------------------
@@ -28,11 +51,11 @@ A seed gives the same unit draws at every corner and whatever the codes. For exa
 Bringing each seed to 4.8 GHz
 -----------------------------
 
-Mismatch moves the ring away from 4.8 GHz, mostly through the bias current. In a real part the loop retunes BAND and FINE, so the bench does the same for each seed. It first finds the 4.8 GHz code without mismatch from seven or eight short tuning decks of the dco bench's fixture, after the four operating-point decks that start them: bands 8, 16 and 24 at FINE 128, FINE 0, 128 and 255 in the band nearest 4.8 GHz, then the code that this fit gives and one correction from its own frequency. At tt that is BAND 17, FINE 144 (4.799 GHz).
+Mismatch moves the ring away from 4.8 GHz, mostly through the bias current. In a real part the loop retunes BAND and FINE, so the bench does the same for each seed. It first finds the 4.8 GHz code without mismatch from seven or eight short tuning decks of the dco bench's fixture, after the four operating-point decks that start them: bands 8, 16 and 24 at FINE 128, FINE 0, 128 and 255 in the band nearest 4.8 GHz, then the code that this fit gives and one correction from its own frequency. At tt that is BAND 20, FINE 145 (4.800 GHz).
 
 Each seed then runs a 0.6 ns probe at that code. The fit, scaled by the probe's frequency, gives the code for 4.8 GHz, and a full run of 1.1 ns is made there. A full run counts when its frequency is within 1% of 4.8 GHz, and otherwise the fit is scaled again, for at most three full runs. A seed whose band step differs from the fit's can jump between two bands on each correction, so a seed still outside the window then gets two more runs in the band of its run nearest 4.8 GHz, with FINE moved along the fit's slope. A seed that no code or five runs bring within 1% is listed as a miss, and the bench then prints no figure and fails. The probe only steers the code into the window, so its drift limit is the window's 1%, while the full runs are held to 0.2%. The probes take a 4 ps step, and the full runs 3 ps, because at 4 ps a spacing moved by up to 0.18 ps against a 1 ps run, and at 3 ps by 0.04 ps.
 
-At the code found without mismatch, the first probes ran at 4.22 to 5.30 GHz at tt, 4.50 to 5.01 GHz at ss and 4.00 to 5.55 GHz at ff. With the first bias cell some seeds ran at about half speed, so slow that even the top code would stay near 3.4 GHz (see the failure note on the bias mismatch).
+The spread of the first probes is given with the results. With the first bias cell some seeds ran at about half speed, so slow that even the top code would stay near 3.4 GHz (see the failure note on the bias mismatch).
 
 Measurement
 -----------
@@ -45,10 +68,17 @@ Each full run is measured from 0.25 ns to its end, which holds four periods at 4
 
 A late phase shows as a positive error before it and a negative error after it, and the eight errors of a run add up to zero. The figures are the largest spacing error of either sign and the lowest and highest duty cycle over all phases of all 16 seeds. The bench prints one line per seed, with its codes, its frequency, its worst spacing with the pair, its duty range with the phases, and MISS with the row for a seed that misses a limit. Such a seed stays in the figures.
 
+Range on the seeds
+------------------
+
+After its 4.8 GHz runs each seed runs once at BAND 0, FINE 0 and once at BAND 31, FINE 255, with the 4 ps step and the 0.7 ns of the dco bench's tuning decks. The frequency is read from the eight ring nodes over the last 0.45 ns, as in those decks, because the buffers' sharp edges leave too few points at a 4 ps step. At ff, a trial that read OUT instead saw its period drift by 0.2 to 0.4 % between the window's halves. A run whose window shows no clean, settled ring is made once more, 1.4 ns long, and measured over its last 0.45 ns. Each run must draw the offsets of the seed's probe.
+
+The bench prints the highest low end over the seeds as ``f_low_seeds_ghz`` and the lowest high end as ``f_high_seeds_ghz``, with the seed that gave each. Those are the worst seeds for range_low (at most 4.0 GHz) and range_high (at least 4.8 GHz). The two runs add 1.4 ns of simulated time at a 4 ps step to every seed, next to its 0.6 ns probe at 4 ps and its one or two 1.1 ns runs at 3 ps.
+
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/rxpll.toml phases --corner C`` on commit 25cb933, schematic, one corner at a time. The machine was shared with other benches at a load average of 8 to 11 on its 8 cores, which slows every process and adds to its CPU time. An earlier run of the same circuit and run plan at tt, at a load of 6 to 7, took 189 s of CPU and 62 s of wall time for the same figures.
+Every figure below comes from ``signoff sim signoff/rxpll.toml phases --corner C`` with ``RXPLL_PHASES_WORKERS=2``, schematic, one corner at a time, on the circuits of commit d471edf: the buffers redrawn at 20 nm on the ring that was drawn at 40 nm. The machine was shared with other benches at a load average of 10 to 17 on its 8 cores, which slows every process and adds to its CPU time, most of all at tt.
 
 .. list-table::
    :header-rows: 1
@@ -57,28 +87,32 @@ Every figure below comes from ``signoff sim signoff/rxpll.toml phases --corner C
      - Spacing error (phase_spacing, at most 4 ps)
      - Lowest duty (duty_low, at least 47 %)
      - Highest duty (duty_high, at most 53 %)
+     - Highest low end (range_low, at most 4.0 GHz)
+     - Lowest high end (range_high, at least 4.8 GHz)
      - CPU
-     - Wall
    * - tt
-     - 3.18 ps, seed 16, OUT3 to OUT4
-     - 49.07 %, seed 4, OUT0
-     - 51.99 %, seed 1, OUT5
-     - 223 s
-     - 145 s
+     - 2.18 ps, seed 5, OUT6 to OUT7
+     - 49.23 %, seed 8, OUT6
+     - 51.48 %, seed 5, OUT6
+     - 3.458 GHz, seed 6
+     - 5.803 GHz, seed 1
+     - 462 s
    * - ss
-     - 3.64 ps, seed 16, OUT3 to OUT4
-     - 47.51 %, seed 4, OUT0
-     - 50.77 %, seed 10, OUT2
-     - 246 s
-     - 145 s
+     - 2.38 ps, seed 5, OUT6 to OUT7
+     - 47.56 %, seed 11, OUT4
+     - 50.25 %, seed 5, OUT6
+     - 3.044 GHz, seed 13
+     - 5.320 GHz, seed 1
+     - 157 s
    * - ff
-     - 3.47 ps, seed 11, OUT7 to OUT0
-     - 49.84 %, seed 11, OUT7
-     - 52.85 %, seed 11, OUT5
-     - 275 s
-     - 166 s
+     - 2.18 ps, seed 5, OUT6 to OUT7
+     - 50.01 %, seed 8, OUT6
+     - 52.50 %, seed 1, OUT6
+     - 3.765 GHz, seed 6
+     - 5.841 GHz, seed 1
+     - 260 s
 
-Every row is met at every corner, with little to spare in two places: the lowest duty at ss is 0.5% above its limit and the highest at ff 0.15% below it. The middle of the duty range is about 50.5% at tt, 49.1% at ss and 51.3% at ff, and mismatch spreads it by about 1.5% either way. Note that the final code of a seed depends on the run plan, because the 1% window leaves room, and an earlier ss run of the same circuit with a longer window gave 47.46% for the lowest duty.
+Every row is met at every corner. The spacing error stays below 2.4 ps, and the duty cycle keeps 0.56 % to its lower limit at ss and 0.50 % to its upper limit at ff. Mismatch spreads the duty by 2.2 to 2.7 % at each corner, and the middle of the range moves from 48.9 % at ss to 51.3 % at ff, so 48 to 52 % is not reached. Without mismatch the ring needs BAND 20, FINE 145 for 4.8 GHz at tt, BAND 25 at ss and BAND 18 at ff, and the first probes ran at 4.37 to 5.14 GHz at tt, 4.59 to 4.95 GHz at ss and 4.19 to 5.30 GHz at ff. At tt seeds 1 and 3 needed the long run at the lowest code.
 
 Planted fault
 -------------
