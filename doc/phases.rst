@@ -117,4 +117,4 @@ Every row is met at every corner. The spacing error stays below 2.4 ps, and the 
 Planted fault
 -------------
 
-``faults/phasebuf-out-pulldown.patch`` gives the OUT pull-down of the phase buffer (xno) 6 fins instead of 12. OUT then falls more slowly than it rises, and its falling crossing comes late. ``signoff run`` applies it to a copy and reruns the phases bench for duty_high at every corner. On patched copies with the circuits of commit 25cb933, ``signoff sim signoff/rxpll.toml phases --corner C`` printed ``duty_max_pct = 59.6515`` at tt, ``64.7395`` at ss and ``57.8552`` at ff, so the row fails at every corner, while the spacing error stayed between 3.2 and 3.9 ps.
+``faults/phasebuf-out-pulldown.patch`` gives the OUT pull-down of the phase buffer (xno) 6 fins instead of 12. OUT then falls more slowly than it rises, and its falling crossing comes late. ``signoff run`` applies it to a copy and reruns the phases bench at tt for duty_high_typical. On a patched copy of the buffer redrawn at 20 nm (commit d471edf), ``signoff sim signoff/rxpll.toml phases --corner tt`` printed ``duty_max_pct = 58.982``, so the row fails, while the spacing error stayed at 2.17 ps. Before the redraw (commit 25cb933) the patched bench printed 59.6515 at tt, 64.7395 at ss and 57.8552 at ff.
