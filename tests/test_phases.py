@@ -392,6 +392,16 @@ def test_a_ring_that_starts_late_is_run_again_for_longer(tmp_path, monkeypatch):
     assert "tstop=1.4e-09" in runs[1][2]
 
 
+def test_a_ring_too_slow_for_the_window_runs_on_for_three_periods(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(spice, "run_deck", fake_ring(runs, {"low": 2.0e9, "high": 6.1e9}))
+    ends, _ = bench.seed_range(fake_setup(tmp_path), 6, ({"r0": 0.3}, {"r0": 0.3}))
+    assert ends == pytest.approx((2.0e9, 6.1e9), rel=1e-4)
+    assert [name for name, _, _ in runs] == ["range_low", "range_low_long", "range_high"]
+    # three periods of 0.5 ns with a fifth to spare after 0.95 ns, on the 50 ps grid
+    assert "tstop=2.75e-09" in runs[1][2]
+
+
 @pytest.mark.parametrize("flat", [("range_low", "range_low_long"), ("range_high", "range_high_long")])
 def test_a_seed_range_without_a_ring_fails(tmp_path, monkeypatch, flat):
     monkeypatch.setattr(spice, "run_deck", fake_ring([], {"low": 3.9e9, "high": 5.3e9}, flat=flat))

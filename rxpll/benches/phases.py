@@ -51,10 +51,11 @@ RANGE = {"tstep": tuning.STEP, "tstop": tuning.SETTLE + tuning.WINDOW}
 RANGE_START = tuning.SETTLE
 
 # At the lowest code the ring grows slowly from its balanced start, and at ss seed 6 had not
-# started by 0.7 ns. A run with no clean ring in its window is made once more, twice as long,
-# and measured over the same window length at its end.
-RANGE_LONG = {"tstep": tuning.STEP, "tstop": 2 * RANGE["tstop"]}
-RANGE_LONG_START = RANGE_LONG["tstop"] - tuning.WINDOW
+# started by 0.7 ns. A run with no clean ring in its window is made once more, measured from
+# 0.95 ns over the same window length, or over three periods of every phase with a fifth to
+# spare where the first run shows a ring too slow for the window (at ss on the ring drawn at
+# 20 nm the lowest code runs near 2 GHz).
+RANGE_LONG_START = 2 * RANGE["tstop"] - tuning.WINDOW
 RANGE_CODES = {"low": (0, 0), "high": (phases.BANDS - 1, phases.FINE_TOP)}
 
 LOST_POINT = re.compile(r"operating point could not be simulated|Transient op failed")
@@ -207,22 +208,36 @@ def seed_run(setup, seed, fit, code, start_points):
     return Seed(seed, band, fine, frequency, drawn, probe=probe, note=f"MISS, still off after {ATTEMPTS} runs")
 
 
+def rerun_times(time, waves):
+    """Time step and stop time of a range run made again, from the ring nodes of its first run."""
+    window = tuning.WINDOW
+    try:
+        window = max(window, tuning.longer_stop(time, waves, RANGE_START) - RANGE_START)
+    except measure.MeasureError:
+        pass
+    return {"tstep": tuning.STEP, "tstop": RANGE_LONG_START + window}
+
+
 def seed_range(setup, seed, start_points):
     """(frequency at the lowest code, at the highest code) of one seed, and the offsets it drew."""
     folder = setup.folder / f"seed{seed:02d}"
     ends, drawn = [], []
     for name, (band, fine) in RANGE_CODES.items():
-        for times, start, run in ((RANGE, RANGE_START, f"range_{name}"), (RANGE_LONG, RANGE_LONG_START, f"range_{name}_long")):
-            offsets_drawn, time, waves = one_run(setup, seed, band, fine, times, start_points, folder / run, "r")
-            drawn.append(offsets_drawn)
-            try:
-                ends.append(tuning.phase_frequency(time, waves, start=start))
-                break
-            except measure.MeasureError as error:
-                if times is RANGE_LONG:
-                    raise spice.SimulationError(f"seed {seed} at BAND {band} FINE {fine}: {error}") from None
-                print(f"seed {seed} at BAND {band} FINE {fine}: {error}, run again to {RANGE_LONG['tstop']:.3g} s",
-                      flush=True)
+        offsets_drawn, time, waves = one_run(setup, seed, band, fine, RANGE, start_points, folder / f"range_{name}", "r")
+        drawn.append(offsets_drawn)
+        try:
+            ends.append(tuning.phase_frequency(time, waves, start=RANGE_START))
+            continue
+        except measure.MeasureError as error:
+            times = rerun_times(time, waves)
+            print(f"seed {seed} at BAND {band} FINE {fine}: {error}, run again to {times['tstop']:.3g} s", flush=True)
+        offsets_drawn, time, waves = one_run(setup, seed, band, fine, times, start_points,
+                                             folder / f"range_{name}_long", "r")
+        drawn.append(offsets_drawn)
+        try:
+            ends.append(tuning.phase_frequency(time, waves, start=RANGE_LONG_START))
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"seed {seed} at BAND {band} FINE {fine}: {error}") from None
     if len(set(drawn)) != 1:
         raise spice.SimulationError(f"seed {seed} drew other offsets at the two ends of its range")
     return tuple(ends), drawn[0]
