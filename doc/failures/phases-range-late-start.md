@@ -10,4 +10,6 @@ Each run starts on the ring's balanced operating point and a 1 fC kick on R0 sta
 
 ## Fix
 
-A range run whose window shows no clean ring is made once more, twice as long (1.4 ns), and measured over the last 0.45 ns, the same window length as before. The bench prints a line for each such rerun. Seeds whose first run is clean keep their figures exactly.
+A range run whose window shows no clean ring is made once more and measured from 0.95 ns, over the same 0.45 ns. The bench prints a line for each such rerun. Seeds whose first run is clean keep their figures exactly.
+
+On the ring redrawn at 20 nm the lowest code at ss runs near 2 GHz, and every seed's first run held only up to two whole periods, pooled over the phases. The rerun's window is therefore stretched to three periods of every phase with a fifth to spare, estimated from the first run's edges as the tuning decks do.
