@@ -6,6 +6,7 @@
 * seed it reads and only warns about the rest.
 .include "run.inc"
 .include "../sampler.sp"
+.include "../dco_input.sp"
 
 * Mismatch on for the IP
 * The cells' netlist sets mismatch=0, and this later line wins for every device outside the
@@ -24,23 +25,21 @@ xp AUXQ AUX VDD VDD pfet nf=4
 xn AUXQ AUX VSS VSS nfet nf=4
 .ends phases_aux
 
-.subckt phases_diode VDD D
+.subckt phases_input VDD IB
 .param mismatch=0
-* The DCO's input diode is one 16-fin device at 40 nm, so the copy is two 20 nm devices in series.
-xpa D D M VDD pfet nf=16
-xpb M D VDD VDD pfet nf=16
-.ends phases_diode
+xinput VDD IB dco_input
+.ends phases_input
 
 * supplies
 vdco vdd_dco 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 vfix vdd_fix 0 {vdd}
 
-* bias, enabled, IB1 into a copy of the oscillator diode
+* bias, enabled, IB1 into the stand-in of a second oscillator's input
 venb enb_src 0 0
 renb enb_src enb {1e3*r_scale}
 xbias vdd_dco 0 enb ib0 ib1 bias
-xib1 vdd_fix ib1 phases_diode
+xib1 vdd_fix ib1 phases_input
 cwib0 ib0 0 {c_block*wire_scale*c_scale}
 cwib1 ib1 0 {c_block*wire_scale*c_scale}
 cwenb enb 0 {c_block*wire_scale*c_scale}
