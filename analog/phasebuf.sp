@@ -6,9 +6,9 @@
 * input pair
 * The ring swings from 0 to about 0.45 V, so the NMOS is SLVT and wider than the PMOS to put
 * the threshold near mid-swing at every corner.
-xpa A INP VDD VDD pfet nf=12 ; 12 fins: fewer lower the duty cycle, 12 centres it between ss and ff
+xpa A INP VDD VDD pfet nf=9 ; 9 fins: fewer lower the duty cycle, 9 centres it between ss and ff
 xna A INP VSS VSS nfet_slvt nf=40 ; 40 fins: threshold near mid ring swing, 4 mV of offset sigma
-xpb B INN VDD VDD pfet nf=12 ; mirror of xpa
+xpb B INN VDD VDD pfet nf=9 ; mirror of xpa
 xnb B INN VSS VSS nfet_slvt nf=40 ; mirror of xna
 
 * crossing latch
