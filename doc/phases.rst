@@ -8,7 +8,7 @@ The circuit
 
 The deck is ``benches/phases/phases.sp``, a plain ngspice deck. It holds the same circuit as the oscillator fixture of the dco bench:
 
-- the bias cell, enabled, with IB1 into a copy of the DCO's input diode (two 16-fin 20 nm devices in series, which stand in for the DCO's single 16-fin diode at 40 nm);
+- the bias cell, enabled, with IB1 into the stand-in of a second DCO's input (``benches/dco_input.sp``);
 - the DCO with BYPASS low, as in tracking, and BAND and FINE from DC levels through 1 kΩ;
 - eight phase buffers, buffer k on Rk and Rk+4, so OUTk is in phase with Rk;
 - four lane samplers (``benches/sampler.sp``) on every OUT, each with its own c_lane;
@@ -28,8 +28,8 @@ Each buffer (``analog/phasebuf.sp``) compares Rk with Rk+4 in an input pair whos
      - Fins
      - Reason
    * - xpa, xpb (input PMOS, RVT)
-     - 12
-     - The PMOS share sets the input threshold and so the duty cycle, about 0.2 % a fin. 12 fins centre the duty between ss and ff.
+     - 9
+     - The PMOS share sets the input threshold and so the duty cycle, 0.2 to 0.35 % a fin. 9 fins centre the duty between ss and ff.
    * - xna, xnb (input NMOS, SLVT)
      - 40
      - Puts the threshold near the middle of the ring's swing (0 to about 0.45 V), with an offset sigma of 4.0 mV.
@@ -37,12 +37,12 @@ Each buffer (``analog/phasebuf.sp``) compares Rk with Rk+4 in an input pair whos
      - 8
      - Holds A and B complementary, while the input pair still flips it.
 
-The drivers are unchanged (OUT pull-up 16 fins, pull-down 12). At 20 nm each device draws vt_sigma/sqrt(nfin), so the input PMOS has 7.2 mV. The trial sizes and their figures are in the failure note on the redraw at 20 nm. ``tests/test_gate_length.py`` fails on any transistor of a netlist, a deck or a deck written by Python that is not drawn at 20 nm.
+The drivers are unchanged (OUT pull-up 16 fins, pull-down 12). At 20 nm each device draws vt_sigma/sqrt(nfin), so the input PMOS has 8.3 mV. The trial sizes and their figures are in the failure note on the redraw at 20 nm. ``tests/test_gate_length.py`` fails on any transistor of a netlist, a deck or a deck written by Python that is not drawn at 20 nm.
 
 Mismatch and seeds
 ------------------
 
-Every device wrapper of ``analog/devices.inc`` takes its delvtrand from ``agauss`` with a sigma of vt_sigma/sqrt(nfin·l/20 nm), times the parameter ``mismatch``, which the cells' netlist sets to 0. The deck sets ``mismatch=1`` after the netlist, and the later line wins. The fixture devices (samplers, AUX loads and the IB1 diode) sit in subcircuits that set ``mismatch=0`` for themselves, so only the IP's devices draw an offset.
+Every device wrapper of ``analog/devices.inc`` takes its delvtrand from ``agauss`` with a sigma of vt_sigma/sqrt(nfin·l/20 nm), times the parameter ``mismatch``, which the cells' netlist sets to 0. The deck sets ``mismatch=1`` after the netlist, and the later line wins. The fixture devices (samplers, AUX loads and the IB1 stand-in) sit in subcircuits that set ``mismatch=0`` for themselves, so only the IP's devices draw an offset.
 
 For each run the bench writes ``run.inc`` into the run's folder: the seed, the corner header, the cells' netlist, the code levels, the time step and stop time, and a ``.nodeset`` from the operating point without mismatch. The deck's ``.include "run.inc"`` finds it there, because ngspice looks in its working folder first. The corner header from signoff carries ``.option seed=1``, and ngspice keeps the first seed it reads, so ``run.inc`` puts ``.option seed=N`` ahead of the header. Seeds 1 to 16 run, one ngspice process each, at most four at once or as many as ``RXPLL_PHASES_WORKERS`` sets.
 

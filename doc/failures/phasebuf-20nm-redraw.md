@@ -33,4 +33,6 @@ The spread from the lowest duty at ss to the highest at ff stayed near 4.9 % wha
 
 ## Fix
 
-The input pair is 12 PMOS and 40 SLVT NMOS fins at 20 nm, and the latch has 8 fins a side. This centres the window between ss and ff, with about 0.5 % to spare at each end. Reaching 48 to 52 % needs a smaller corner spread, which these sizes cannot give.
+On the ring drawn at 40 nm the input pair became 12 PMOS and 40 SLVT NMOS fins at 20 nm, with 8 fins a side in the latch. This centred the window between ss and ff with about 0.5 % to spare at each end.
+
+The ring redrawn at 20 nm (trials on copies of the tree with the dco branch up to its commit 54ede0c) moved the window. With the same buffer it gave 50.37 to 52.58 % at tt, 49.17 to 52.10 % at ss and 50.97 to 53.01 % at ff, so duty_high missed at ff, while the spread from ss to ff narrowed to 3.8 %. Nine PMOS fins gave 50.03 to 52.04 % at ff, and the input PMOS is now 9 fins. The figures of that sizing are on the phases bench's page.
