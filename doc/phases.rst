@@ -46,12 +46,12 @@ Every device wrapper of ``analog/devices.inc`` takes its delvtrand from ``agauss
 
 For each run the bench writes ``run.inc`` into the run's folder: the seed, the corner header, the cells' netlist, the code levels, the time step and stop time, and a ``.nodeset`` from the operating point without mismatch. The deck's ``.include "run.inc"`` finds it there, because ngspice looks in its working folder first. The corner header from signoff carries ``.option seed=1``, and ngspice keeps the first seed it reads, so ``run.inc`` puts ``.option seed=N`` ahead of the header. Seeds 1 to 16 run, one ngspice process each, at most four at once or as many as ``RXPLL_PHASES_WORKERS`` sets.
 
-A seed gives the same unit draws at every corner and whatever the codes. For example, seed 5 draws 1.336 mV on the DCO's starving device and −7.79 mV on the input PMOS of buffer 0 at tt and at ff alike. Each run prints the offsets of five IP devices and two fixture devices, and the bench stops with an error unless all five are drawn, both fixture offsets are zero, every run of a seed repeats its first run's offsets exactly, and no two seeds are alike. An early version of the deck, run twice with seed 1 at tt, gave byte-identical waveform files, and seed 2 gave other offsets and another waveform. A seed can sit so far from the ``.nodeset`` that its operating point is lost, as four seeds at ss and -40 C were. Such a run is made once more without the ``.nodeset`` and logs to ``phases_retry.log``.
+A seed gives the same unit draws at every corner and whatever the codes. For example, seed 5 draws 0.947 mV on the DCO's starving device and −4.09 mV on the input PMOS of buffer 0 at tt and at ss alike. Each run prints the offsets of five IP devices and two fixture devices, and the bench stops with an error unless all five are drawn, both fixture offsets are zero, every run of a seed repeats its first run's offsets exactly, and no two seeds are alike. An early version of the deck, run twice with seed 1 at tt, gave byte-identical waveform files, and seed 2 gave other offsets and another waveform. A seed can sit so far from the ``.nodeset`` that its operating point is lost, as four seeds at ss and -40 C were. Such a run is made once more without the ``.nodeset`` and logs to ``phases_retry.log``.
 
 Bringing each seed to 4.8 GHz
 -----------------------------
 
-Mismatch moves the ring away from 4.8 GHz, mostly through the bias current. In a real part the loop retunes BAND and FINE, so the bench does the same for each seed. It first finds the 4.8 GHz code without mismatch from seven or eight short tuning decks of the dco bench's fixture, after the four operating-point decks that start them: bands 8, 16 and 24 at FINE 128, FINE 0, 128 and 255 in the band nearest 4.8 GHz, then the code that this fit gives and one correction from its own frequency. At tt that is BAND 20, FINE 145 (4.800 GHz).
+Mismatch moves the ring away from 4.8 GHz, mostly through the bias current. In a real part the loop retunes BAND and FINE, so the bench does the same for each seed. It first finds the 4.8 GHz code without mismatch from seven or eight short tuning decks of the dco bench's fixture, after the four operating-point decks that start them: bands 8, 16 and 24 at FINE 128, FINE 0, 128 and 255 in the band nearest 4.8 GHz, then the code that this fit gives and one correction from its own frequency. At tt that is BAND 22, FINE 119 (4.799 GHz).
 
 Each seed then runs a 0.6 ns probe at that code. The fit, scaled by the probe's frequency, gives the code for 4.8 GHz, and a full run of 1.1 ns is made there. A full run counts when its frequency is within 1% of 4.8 GHz, and otherwise the fit is scaled again, for at most three full runs. A seed whose band step differs from the fit's can jump between two bands on each correction, so a seed still outside the window then gets two more runs in the band of its run nearest 4.8 GHz, with FINE moved along the fit's slope. A seed that no code or five runs bring within 1% is listed as a miss, and the bench then prints no figure and fails. The probe only steers the code into the window, so its drift limit is the window's 1%, while the full runs are held to 0.2%. The probes take a 4 ps step, and the full runs 3 ps, because at 4 ps a spacing moved by up to 0.18 ps against a 1 ps run, and at 3 ps by 0.04 ps.
 
@@ -78,7 +78,7 @@ The bench prints the highest low end over the seeds as ``f_low_seeds_ghz`` and t
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/rxpll.toml phases --corner C`` with ``RXPLL_PHASES_WORKERS=2``, schematic, one corner at a time, on the circuits of commit d471edf: the buffers redrawn at 20 nm on the ring that was drawn at 40 nm. The machine was shared with other benches at a load average of 10 to 17 on its 8 cores, which slows every process and adds to its CPU time, most of all at tt.
+Every figure below comes from ``signoff sim signoff/rxpll.toml phases --corner C`` with ``RXPLL_PHASES_WORKERS=2``, schematic, one corner at a time, on the circuits of commit 20e6472: the buffers and the ring both drawn at 20 nm. The machine was shared with other benches at a load average of 10 to 17 on its 8 cores, which slows every process and adds to its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -91,30 +91,32 @@ Every figure below comes from ``signoff sim signoff/rxpll.toml phases --corner C
      - Lowest high end (range_high, at least 4.8 GHz)
      - CPU
    * - tt
-     - 2.18 ps, seed 5, OUT6 to OUT7
-     - 49.23 %, seed 8, OUT6
-     - 51.48 %, seed 5, OUT6
-     - 3.458 GHz, seed 6
-     - 5.803 GHz, seed 1
-     - 462 s
+     - 2.07 ps, seed 10, OUT7 to OUT0
+     - 49.39 %, seed 14, OUT5
+     - 51.64 %, seed 8, OUT2
+     - 3.023 GHz, seed 1
+     - 6.227 GHz, seed 3
+     - 201 s
    * - ss
-     - 2.38 ps, seed 5, OUT6 to OUT7
-     - 47.56 %, seed 11, OUT4
-     - 50.25 %, seed 5, OUT6
-     - 3.044 GHz, seed 13
-     - 5.320 GHz, seed 1
-     - 157 s
+     - 2.79 ps, seed 10, OUT7 to OUT0
+     - 47.97 %, seed 4, OUT7
+     - 50.95 %, seed 8, OUT2
+     - 2.360 GHz, seed 1
+     - 5.098 GHz, seed 3
+     - 303 s
    * - ff
-     - 2.18 ps, seed 5, OUT6 to OUT7
-     - 50.01 %, seed 8, OUT6
-     - 52.50 %, seed 1, OUT6
-     - 3.765 GHz, seed 6
-     - 5.841 GHz, seed 1
-     - 260 s
+     - 1.84 ps, seed 14, OUT5 to OUT6
+     - 50.03 %, seed 16, OUT1
+     - 52.04 %, seed 8, OUT2
+     - 3.795 GHz, seed 1
+     - 7.439 GHz, seed 12
+     - 289 s
 
-Every row is met at every corner. The spacing error stays below 2.4 ps, and the duty cycle keeps 0.56 % to its lower limit at ss and 0.50 % to its upper limit at ff. Mismatch spreads the duty by 2.2 to 2.7 % at each corner, and the middle of the range moves from 48.9 % at ss to 51.3 % at ff, so 48 to 52 % is not reached. Without mismatch the ring needs BAND 20, FINE 145 for 4.8 GHz at tt, BAND 25 at ss and BAND 18 at ff, and the first probes ran at 4.37 to 5.14 GHz at tt, 4.59 to 4.95 GHz at ss and 4.19 to 5.30 GHz at ff. At tt seeds 1 and 3 needed the long run at the lowest code.
+Every row is met at every corner. The spacing error stays below 2.8 ps, and the duty cycle keeps 0.97 % to its lower limit at ss and 0.96 % to its upper limit at ff, so it just misses a range of 48 to 52 % at ss. Without mismatch the ring needs BAND 22, FINE 119 for 4.8 GHz at tt, BAND 29 at ss and BAND 13 at ff, and the first probes ran at 4.56 to 4.96 GHz at tt, 4.65 to 4.88 GHz at ss and 4.51 to 5.02 GHz at ff. At ss the lowest code runs near 2.4 GHz, so every seed's first range run was too short and was made again.
+
+On the ring drawn at 40 nm, with 12 PMOS fins in the buffers' input pair (commit d471edf), the same bench gave spacing errors of 2.18, 2.38 and 2.18 ps and duty cycles of 49.23 to 51.48 %, 47.56 to 50.25 % and 50.01 to 52.50 % at tt, ss and ff. Its highest low ends were 3.458, 3.044 and 3.765 GHz and its lowest high ends 5.803, 5.320 and 5.841 GHz.
 
 Planted fault
 -------------
 
-``faults/phasebuf-out-pulldown.patch`` gives the OUT pull-down of the phase buffer (xno) 6 fins instead of 12. OUT then falls more slowly than it rises, and its falling crossing comes late. ``signoff run`` applies it to a copy and reruns the phases bench at tt for duty_high_typical. On a patched copy of the buffer redrawn at 20 nm (commit d471edf), ``signoff sim signoff/rxpll.toml phases --corner tt`` printed ``duty_max_pct = 58.982``, so the row fails, while the spacing error stayed at 2.17 ps. Before the redraw (commit 25cb933) the patched bench printed 59.6515 at tt, 64.7395 at ss and 57.8552 at ff.
+``faults/phasebuf-out-pulldown.patch`` gives the OUT pull-down of the phase buffer (xno) 6 fins instead of 12. OUT then falls more slowly than it rises, and its falling crossing comes late. ``signoff run`` applies it to a copy and reruns the phases bench at tt for duty_high_typical. On a patched copy of the buffer redrawn at 20 nm, with 12 PMOS fins on the ring drawn at 40 nm (commit d471edf), ``signoff sim signoff/rxpll.toml phases --corner tt`` printed ``duty_max_pct = 58.982``, so the row fails, while the spacing error stayed at 2.17 ps. Before the redraw (commit 25cb933) the patched bench printed 59.6515 at tt, 64.7395 at ss and 57.8552 at ff.

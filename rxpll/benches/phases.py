@@ -54,7 +54,7 @@ RANGE_START = tuning.SETTLE
 # started by 0.7 ns. A run with no clean ring in its window is made once more, measured from
 # 0.95 ns over the same window length, or over three periods of every phase with a fifth to
 # spare where the first run shows a ring too slow for the window (at ss on the ring drawn at
-# 20 nm the lowest code runs near 2 GHz).
+# 20 nm the lowest code runs near 2.4 GHz).
 RANGE_LONG_START = 2 * RANGE["tstop"] - tuning.WINDOW
 RANGE_CODES = {"low": (0, 0), "high": (phases.BANDS - 1, phases.FINE_TOP)}
 

@@ -12,4 +12,4 @@ Each run starts on the ring's balanced operating point and a 1 fC kick on R0 sta
 
 A range run whose window shows no clean ring is made once more and measured from 0.95 ns, over the same 0.45 ns. The bench prints a line for each such rerun. Seeds whose first run is clean keep their figures exactly.
 
-On the ring redrawn at 20 nm the lowest code at ss runs near 2 GHz, and every seed's first run held only up to two whole periods, pooled over the phases. The rerun's window is therefore stretched to three periods of every phase with a fifth to spare, estimated from the first run's edges as the tuning decks do.
+On the ring redrawn at 20 nm the lowest code at ss runs near 2.4 GHz, and every seed's first run held only up to two whole periods, pooled over the phases. The rerun's window is therefore stretched to three periods of every phase with a fifth to spare, estimated from the first run's edges as the tuning decks do.
