@@ -73,7 +73,7 @@ Range on the seeds
 
 After its 4.8 GHz runs each seed runs once at BAND 0, FINE 0 and once at BAND 31, FINE 255, with the 4 ps step and the 0.7 ns of the dco bench's tuning decks. The frequency is read from the eight ring nodes over the last 0.45 ns, as in those decks, because the buffers' sharp edges leave too few points at a 4 ps step. At ff, a trial that read OUT instead saw its period drift by 0.2 to 0.4 % between the window's halves. A run whose window shows no clean, settled ring is made once more and measured from 0.95 ns, over 0.45 ns or, for a ring too slow for that window, over three periods of every phase with a fifth to spare, as in the tuning decks. Each run must draw the offsets of the seed's probe.
 
-The bench prints the highest low end over the seeds as ``f_low_seeds_ghz`` and the lowest high end as ``f_high_seeds_ghz``, with the seed that gave each. Those are the worst seeds for range_low (at most 4.0 GHz) and range_high (at least 4.8 GHz). The two runs add 1.4 ns of simulated time at a 4 ps step to every seed, next to its 0.6 ns probe at 4 ps and its one or two 1.1 ns runs at 3 ps.
+The bench prints the highest low end over the seeds as ``f_low_seeds_ghz`` and the lowest high end as ``f_high_seeds_ghz``, with the seed that gave each. Those are the worst seeds for range_low (at most 4.0 GHz) and range_high (at least 4.8 GHz). The two runs add 1.4 ns of simulated time at a 4 ps step to every seed, and a rerun where one is needed, next to its 0.6 ns probe at 4 ps and its one or two 1.1 ns runs at 3 ps.
 
 Results
 -------
