@@ -119,4 +119,4 @@ On the ring drawn at 40 nm, with 12 PMOS fins in the buffers' input pair (commit
 Planted fault
 -------------
 
-``faults/phasebuf-out-pulldown.patch`` gives the OUT pull-down of the phase buffer (xno) 6 fins instead of 12. OUT then falls more slowly than it rises, and its falling crossing comes late. ``signoff run`` applies it to a copy and reruns the phases bench at tt for duty_high_typical. On a patched copy of the buffer redrawn at 20 nm, with 12 PMOS fins on the ring drawn at 40 nm (commit d471edf), ``signoff sim signoff/rxpll.toml phases --corner tt`` printed ``duty_max_pct = 58.982``, so the row fails, while the spacing error stayed at 2.17 ps. Before the redraw (commit 25cb933) the patched bench printed 59.6515 at tt, 64.7395 at ss and 57.8552 at ff.
+``faults/phasebuf-out-pulldown.patch`` gives the OUT pull-down of the phase buffer (xno) 6 fins instead of 12. OUT then falls more slowly than it rises, and its falling crossing comes late. ``signoff run`` applies it to a copy and reruns the phases bench at tt for duty_high_typical. On a patched copy of commit 13b4056 (buffers and ring drawn at 20 nm), ``signoff sim signoff/rxpll.toml phases --corner tt`` printed ``duty_max_pct = 59.499``, so the row fails, while the spacing error stayed at 2.08 ps. Before the redraw (commit 25cb933) the patched bench printed 59.6515 at tt, 64.7395 at ss and 57.8552 at ff.
