@@ -6,6 +6,7 @@
 * seed it reads and only warns about the rest.
 .include "run.inc"
 .include "../sampler.sp"
+.include "../dco_input.sp"
 
 * Mismatch on for the IP
 * The cells' netlist sets mismatch=0, and this later line wins for every device outside the
@@ -24,21 +25,21 @@ xp AUXQ AUX VDD VDD pfet nf=4
 xn AUXQ AUX VSS VSS nfet nf=4
 .ends phases_aux
 
-.subckt phases_diode VDD D
+.subckt phases_input VDD IB
 .param mismatch=0
-xp D D VDD VDD pfet nf=16 len=40n
-.ends phases_diode
+xinput VDD IB dco_input
+.ends phases_input
 
 * supplies
 vdco vdd_dco 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 vfix vdd_fix 0 {vdd}
 
-* bias, enabled, IB1 into a copy of the oscillator diode
+* bias, enabled, IB1 into the stand-in of a second oscillator's input
 venb enb_src 0 0
 renb enb_src enb {1e3*r_scale}
 xbias vdd_dco 0 enb ib0 ib1 bias
-xib1 vdd_fix ib1 phases_diode
+xib1 vdd_fix ib1 phases_input
 cwib0 ib0 0 {c_block*wire_scale*c_scale}
 cwib1 ib1 0 {c_block*wire_scale*c_scale}
 cwenb enb 0 {c_block*wire_scale*c_scale}
@@ -209,8 +210,9 @@ clane7_1 out7 0 {c_lane*wire_scale*c_scale}
 clane7_2 out7 0 {c_lane*wire_scale*c_scale}
 clane7_3 out7 0 {c_lane*wire_scale*c_scale}
 
-* The starting point leaves the ring near its metastable point, so a 1 fC kick on R0 starts it.
-ikick 0 r0 pwl(0 0 2p 100u 10p 100u 12p 0)
+* The starting point leaves the ring near its metastable point, so a 10 fC kick on R0 starts it.
+* With 1 fC the ring under the buffers' 40-fin inputs took up to 0.5 ns to grow at the lowest code.
+ikick 0 r0 pwl(0 0 2p 1m 10p 1m 12p 0)
 
 * KLU lost the operating point of some seeds where the default solver found it, so it is
 * left out here.
@@ -226,6 +228,7 @@ print @n.xbias.xna.n1[delvtrand] @n.xdco.xstarve.n1[delvtrand] @n.xdco.xst2.xnb.
 print @n.xbuf0.xpa.n1[delvtrand] @n.xbuf5.xno.n1[delvtrand]
 print @n.xlane3_1.xsampler.xtail.n1[delvtrand] @n.xaux6.xn.n1[delvtrand]
 wrdata phases.txt v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
++ v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 quit
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Phases bench: spacing and duty cycle of the eight phases at 4.8 GHz over 16 mismatch seeds."""
+"""Phases bench: spacing and duty cycle of the eight phases at 4.8 GHz, and the ends of the
+tuning range, over 16 mismatch seeds."""
 
 import dataclasses
 import os
@@ -42,6 +43,21 @@ START = 0.25e-9
 
 SEARCH_BANDS = (8, 16, 24)
 
+# Each seed also runs at both ends of its tuning range for the range rows, with the step and
+# window of the tuning decks, so its ends compare with the dco bench's. The frequency is read
+# from the ring nodes, as there. The buffers' sharp edges leave too few points at a 4 ps step,
+# and at ff the same runs read from OUT drifted by 0.2 to 0.4 % between the window's halves.
+RANGE = {"tstep": tuning.STEP, "tstop": tuning.SETTLE + tuning.WINDOW}
+RANGE_START = tuning.SETTLE
+
+# At the lowest code the ring grows slowly from its balanced start, and at ss seed 6 had not
+# started by 0.7 ns. A run with no clean ring in its window is made once more, measured from
+# 0.95 ns over the same window length, or over three periods of every phase with a fifth to
+# spare where the first run shows a ring too slow for the window (at ss on the ring drawn at
+# 20 nm the lowest code runs near 2.4 GHz).
+RANGE_LONG_START = 2 * RANGE["tstop"] - tuning.WINDOW
+RANGE_CODES = {"low": (0, 0), "high": (phases.BANDS - 1, phases.FINE_TOP)}
+
 LOST_POINT = re.compile(r"operating point could not be simulated|Transient op failed")
 
 # The deck prints these devices' offsets. The IP's must be drawn and the fixture's must be zero.
@@ -60,6 +76,7 @@ class Seed:
     found: phases.Phases = None
     note: str = ""
     probe: float = float("nan")
+    ends: tuple = None
 
 
 def workers(environ=None):
@@ -133,7 +150,8 @@ def offsets(log, folder):
     return tuple(values[device] for device in IP_DEVICES)
 
 
-def one_run(setup, seed, band, fine, times, start_points, folder):
+def one_run(setup, seed, band, fine, times, start_points, folder, nodes="out"):
+    """(offsets, time, waves) of one run, the waves of OUT0 to OUT7, or of R0 to R7 with nodes "r"."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.inc").write_text(run_inc(setup, seed, band, fine, times, start_points))
     # A seed can sit so far from the nodeset that Newton ends in NaN, as seeds 3, 6, 7 and 13 did
@@ -146,9 +164,9 @@ def one_run(setup, seed, band, fine, times, start_points, folder):
         (folder / "run.inc").write_text(run_inc(setup, seed, band, fine, times, None))
         log = spice.run_deck(DECK, folder, "phases_retry")
     wave = spice.read_table(folder / "phases.txt")
-    columns = [f"v(out{k})" for k in range(phases.PHASES)]
+    columns = [f"v({nodes}{k})" for k in range(phases.PHASES)]
     if any(column not in wave for column in ["time"] + columns):
-        raise spice.SimulationError(f"{folder}/phases.txt lacks an OUT column")
+        raise spice.SimulationError(f"{folder}/phases.txt lacks a column of {columns[0]} to {columns[-1]}")
     if wave["time"][-1] < 0.99 * times["tstop"]:
         raise spice.SimulationError(f"{folder}/phases.txt ends at {wave['time'][-1]:.4g} s")
     return offsets(log, folder), wave["time"], [wave[column] for column in columns]
@@ -190,6 +208,41 @@ def seed_run(setup, seed, fit, code, start_points):
     return Seed(seed, band, fine, frequency, drawn, probe=probe, note=f"MISS, still off after {ATTEMPTS} runs")
 
 
+def rerun_times(time, waves):
+    """Time step and stop time of a range run made again, from the ring nodes of its first run."""
+    window = tuning.WINDOW
+    try:
+        window = max(window, tuning.longer_stop(time, waves, RANGE_START) - RANGE_START)
+    except measure.MeasureError:
+        pass
+    return {"tstep": tuning.STEP, "tstop": RANGE_LONG_START + window}
+
+
+def seed_range(setup, seed, start_points):
+    """(frequency at the lowest code, at the highest code) of one seed, and the offsets it drew."""
+    folder = setup.folder / f"seed{seed:02d}"
+    ends, drawn = [], []
+    for name, (band, fine) in RANGE_CODES.items():
+        offsets_drawn, time, waves = one_run(setup, seed, band, fine, RANGE, start_points, folder / f"range_{name}", "r")
+        drawn.append(offsets_drawn)
+        try:
+            ends.append(tuning.phase_frequency(time, waves, start=RANGE_START))
+            continue
+        except measure.MeasureError as error:
+            times = rerun_times(time, waves)
+            print(f"seed {seed} at BAND {band} FINE {fine}: {error}, run again to {times['tstop']:.3g} s", flush=True)
+        offsets_drawn, time, waves = one_run(setup, seed, band, fine, times, start_points,
+                                             folder / f"range_{name}_long", "r")
+        drawn.append(offsets_drawn)
+        try:
+            ends.append(tuning.phase_frequency(time, waves, start=RANGE_LONG_START))
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"seed {seed} at BAND {band} FINE {fine}: {error}") from None
+    if len(set(drawn)) != 1:
+        raise spice.SimulationError(f"seed {seed} drew other offsets at the two ends of its range")
+    return tuple(ends), drawn[0]
+
+
 def misses(found, bounds):
     spacing_max, duty_low, duty_high = bounds
     names = []
@@ -205,6 +258,8 @@ def misses(found, bounds):
 def seed_line(result, bounds):
     head = (f"seed {result.seed:2d}: {result.probe / 1e9:.3f} GHz at first, BAND {result.band:2d} FINE {result.fine:3d} "
             f"at {result.frequency / 1e9:.4f} GHz")
+    if result.ends is not None:
+        head += f", range {result.ends[0] / 1e9:.3f} to {result.ends[1] / 1e9:.3f} GHz"
     if result.found is None:
         return f"{head}, {result.note}"
     found = result.found
@@ -232,13 +287,23 @@ def main():
         print(f"without mismatch: BAND {code[0]} FINE {code[1]} runs at {table[code] / 1e9:.4f} GHz "
               f"({len(table)} tuning decks)", flush=True)
         jobs = [pool.submit(seed_run, setup, seed, fit, code, start_points) for seed in SEEDS]
+        range_jobs = [pool.submit(seed_range, setup, seed, start_points) for seed in SEEDS]
         results = [job.result() for job in jobs]
+        for result, job in zip(results, range_jobs):
+            result.ends, drawn = job.result()
+            if drawn != result.offsets:
+                raise spice.SimulationError(f"seed {result.seed} drew other offsets in its range runs than in its probe")
 
     drawn = [result.offsets for result in results]
     if len(set(drawn)) != len(drawn):
         raise spice.SimulationError("two seeds drew the same offsets")
     for result in results:
         print(seed_line(result, bounds))
+
+    ends = phases.range_ends({result.seed: result.ends for result in results})
+    print(f"highest low end: seed {ends['low'][1]}; lowest high end: seed {ends['high'][1]}")
+    print(f"f_low_seeds_ghz = {ends['low'][0] / 1e9:.4f}")
+    print(f"f_high_seeds_ghz = {ends['high'][0] / 1e9:.4f}")
 
     off = [str(result.seed) for result in results if result.note]
     measured = {result.seed: result.found for result in results if not result.note}
