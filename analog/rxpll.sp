@@ -11,14 +11,13 @@ cwckb CKB VSS {c_local*wire_scale*c_scale}
 cwout OUT VSS {c_local*wire_scale*c_scale}
 .ends rxpll_auxload
 
-.subckt rxpll VDD VSS REF ENB BYPASS BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
+.subckt rxpll VDD VSS REF ENB IB1 BYPASS BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 P2 P1 P0
 + Q31 Q30 Q29 Q28 Q27 Q26 Q25 Q24 Q23 Q22 Q21 Q20 Q19 Q18 Q17 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + CKL STOP SQ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 
-* bias and oscillator
+* bias and oscillator, IB1 out to a second loop's DCO input
 xbias VDD VSS ENB IB0 IB1 bias
-xib1 IB1 IB1 VDD VDD pfet nf=4 len=40n ; stands in for the second loop's DCO input
 xdco VDD VSS IB0 BYPASS BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 R0 R1 R2 R3 R4 R5 R6 R7 dco
 
 * phase buffers, Rk against R(k+4)

@@ -328,6 +328,11 @@ def lanes():
     return "\n".join(lines)
 
 
+# IB1 leaves the macro for a second loop's DCO. Its input sits on VDD, as it would on the chip,
+# so the supply power still carries the current of the bias cell's second output.
+SECOND_INPUT = "xsecond VDD IB1 loop_dco_input"
+
+
 def bias_point(setup, folder, band, fine):
     """Node voltages of bias and dco at the preset codes, to start the transistor run from.
 
@@ -340,12 +345,14 @@ def bias_point(setup, folder, band, fine):
                       for pins, value in ((BAND_PINS, band), (FINE_PINS, fine))
                       for index, pin in zip(range(len(pins) - 1, -1, -1), pins))
     body = f"""
+.include "{BENCH_FILES / 'fixtures.sp'}"
+
 vdd VDD 0 {{vdd}}
 venable ENB 0 0
 vbypass BYPASS 0 0
 {codes}
 xbias VDD 0 ENB IB0 IB1 bias
-xib1 IB1 IB1 VDD VDD pfet nf=4 len=40n
+{SECOND_INPUT}
 xdco VDD 0 IB0 BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} R0 R1 R2 R3 R4 R5 R6 R7 dco
 .options method=trap
 .control
@@ -363,7 +370,7 @@ print all
         name, text = parts[0].strip().lower(), parts[1].strip()
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
-        if not (name.startswith(("xbias.", "xdco.")) or name in ("ib0", "ib1")):
+        if not (name.startswith(("xbias.", "xdco.", "xsecond.")) or name in ("ib0", "ib1")):
             continue
         if name.startswith("xdco.r") and name[6:].isdigit():
             continue
@@ -398,8 +405,9 @@ vref REFS 0 PULSE(0 {{vdd}} {ref_delay:.6g} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 
 xdriver VDDF 0 REFS REF loop_driver
 
 vbypass BYPASS 0 0
-xpll VDD 0 REF ENB BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} {' '.join(CODE_PINS)}
+xpll VDD 0 REF ENB IB1 BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} {' '.join(CODE_PINS)}
 + {' '.join(P_PINS)} {' '.join(Q_PINS)} CKL STOP SQ {phases} rxpll
+{SECOND_INPUT}
 
 {lanes()}
 {logic_loads(['CKL', 'STOP', 'SQ'] + Q_PINS)}
@@ -427,7 +435,8 @@ FILTER_NODES = ("xdco.vb", "xdco.vd")
 
 
 def initial_conditions(setup, bias):
-    start = {f"xpll.{node}": value for node, value in bias.items()}
+    start = {(node if node == "ib1" or node.startswith("xsecond.") else f"xpll.{node}"): value
+             for node, value in bias.items()}
     start.update({f"xpll.R{index}": setup.vdd if index >= 4 else 0.0 for index in range(8)})
     start.update(VDD=setup.vdd, VDDF=setup.vdd)
     return "\n+ ".join(f"v({node})={value:.7g}" for node, value in sorted(start.items()))
