@@ -323,3 +323,47 @@ def test_transfer_codes_bad_gain_fails():
     for rough in (0.0, -409.0, float("nan"), float("inf")):
         with pytest.raises(loop.spice.SimulationError):
             loop.transfer_codes(rough)
+
+
+# IB1 at the top level
+
+def test_initial_conditions_put_the_second_input_outside_the_macro():
+    from types import SimpleNamespace
+
+    from rxpll.benches import loop
+
+    bias = {"xbias.vn": 0.382, "ib0": 0.288, "ib1": 0.270, "xsecond.mid": 0.642, "xdco.vb": 0.41}
+    text = loop.initial_conditions(SimpleNamespace(vdd=0.7), bias)
+    for wanted in ("v(xpll.xbias.vn)=0.382", "v(xpll.ib0)=0.288", "v(ib1)=0.27", "v(xsecond.mid)=0.642",
+                   "v(xpll.xdco.vb)=0.41", "v(VDD)=0.7"):
+        assert wanted in text
+    assert "xpll.ib1" not in text and "xpll.xsecond" not in text
+
+
+def subcircuit_pins(text, name):
+    lines = text.split("\n")
+    first = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
+    words = lines[first].split()[2:]
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_macro_instance_follows_the_macro_pins(tmp_path):
+    from types import SimpleNamespace
+
+    from rxpll.benches import loop
+
+    pins = subcircuit_pins((loop.ROOT / "analog" / "rxpll.sp").read_text(), "rxpll")
+    assert pins[4] == "IB1" and pins.count("IB1") == 1
+    setup = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", vdd=0.7)
+    deck = loop.transistor_deck(setup, tmp_path / "loop.vvp", 1e-9, 2e-9, tmp_path / "data.txt", "v(VDD)=0.7")
+    lines = deck.split("\n")
+    first = next(index for index, line in enumerate(lines) if line.startswith("xpll "))
+    nodes = lines[first].split()[1:] + lines[first + 1][1:].split()
+    assert nodes[-1] == "rxpll" and len(nodes) - 1 == len(pins)
+    assert [node for node, pin in zip(nodes, pins) if node != pin] == ["0"]
+    assert loop.SECOND_INPUT in lines and loop.SECOND_INPUT.split()[2] == "IB1"
+
