@@ -24,8 +24,8 @@ FCW = 19.2
 # The decoder's sample at CKL edge 4, its first after STOP is seen, does not follow the phase
 # (16 where edge 5 gave 8 at tt), so the loop is not closed before edge 5. Edge 6 leaves one to spare.
 ENABLE_CYCLE = 6
-# Settling runs of 70, 80 and 110 cycles stayed within 5 ps from cycle 19 to 21 after the enable
-# on at every corner, so 64 cycles hold the 40-cycle window with 3 cycles to spare
+# The CI runs held the error within 5 ps over cycles 24 to 63 after the enable at every corner,
+# and at tt it entered the window at cycle 24, so 64 cycles leave one to spare
 SETTLE_CYCLES = 64
 WINDOW = 5e-12
 LAST_CYCLES = 40

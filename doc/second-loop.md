@@ -16,7 +16,18 @@ The dco bench's fixture ends IB1 in a copy of the DCO's input diode on a separat
 
 So a second DCO draws about 40 µA through IB1, and its input node sits where this loop's does. Near weak inversion the core's current follows kT/q over its resistor. For example, 125 °C and a 15 % higher resistor at ss give 1.16 times the tt current, and the run gave 1.15.
 
-The top level does not yet bring IB1 out as a pin. Inside the macro it ends in a 4-fin diode that stands in for the second loop's input, and at four times the current density that diode pulls IB1 lower than a DCO input would. In the transistor run of the loop bench in the same CI run, IB1 sat at 0.154, 0.086 and 0.228 V at tt, ss and ff against 0.288, 0.250 and 0.325 V on IB0. At ss that leaves the output device 86 mV of drain voltage against the 250 mV that a DCO input gives it, so the stand-in does not draw what a real second loop would. The first loop does not depend on it, because VN is set by the core alone, but the loop's power figure carries the stand-in's current in place of a second DCO's input current.
+## IB1 at the top level
+
+IB1 is a pin of the rxpll macro, next to ENB, and the macro holds only the 1 fF load of its route. Whatever ends the pin belongs to the second loop. In the loop bench the pin goes to a stand-in of a second DCO's input on the same VDD, in the bias point deck and in every transistor deck, so the power figure includes the roughly 40 µA of IB1 as it would on a chip with two loops on one supply.
+
+The table gives the bias point deck of `signoff sim` of the loop bench at tt (schematic) before and after the change.
+
+| Commit | Load on IB1 | IB1 node (V) | IB0 node (V) |
+|---|---|---|---|
+| 6afb6d6 | 4-fin diode at 40 nm inside the macro | 0.154 | 0.288 |
+| 8aea21a | stand-in on the pin | 0.270 | 0.288 |
+
+Until the DCO's own stand-in of its input is in the benches, the loop bench uses a stack of two 16-fin 20 nm PMOS devices, the 20 nm form of the DCO's 40 nm input diode. The first loop does not depend on the load, because VN is set by the core alone, and IB0 stayed at 0.288 V in both decks.
 
 ## Noise of the shared cell
 
