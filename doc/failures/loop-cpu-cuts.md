@@ -35,7 +35,7 @@ In the settling and transistor runs the time step sits at its maximum for 95 and
 
 ## What each run reads
 
-The transistor run now ends 1 ns after REF edge 17. The step lands on edge 7 and the agreement reads the tenth edge after it, so edge 18 was simulated for no figure. The run has 18097 time points against 19114 (5.3 % fewer, about 45 s of CPU at tt). The bench was replayed on the waveforms of the 18-cycle run at tt (commit 6afb6d6) with its transistor table cut at the new stop time, and every figure came out as printed (agreement 14.2 %, retimer margins 109.71 and 98.35 ps). Power moves from 1.7050 to 1.7054 mW, since its window loses one cycle, and prints as 1.705 mW either way.
+The transistor run now ends 1 ns after REF edge 17. The step lands on edge 7 and the agreement reads the tenth edge after it, so edge 18 was simulated for no figure. The run has 18097 time points against 19114 (5.3 % fewer, about 45 s of CPU at tt). The bench was replayed on the waveforms of the 18-cycle run at tt (commit 6afb6d6) with its transistor table cut at the new stop time, and every figure came out as printed (agreement 14.2 %, retimer margins 109.71 and 98.35 ps). Power moves from 1.7050 to 1.7054 mW, since its window loses one cycle, and prints as 1.705 mW either way. At ss on commit 8aea21a the shorter run also holds the tenth edge after the step (agreement 4.8 %, every other figure printed), and its transistor run took 712 s of CPU.
 
 The settling run has no cycle to cut. At tt on commit 6afb6d6 the error entered the 5 ps window at cycle 24 after the enable, and lock is judged on the last 40 cycles. Cut to 63 cycles the run still locks with the same 3.89 ps residual, and cut to 62 it reads 5.005 ps and does not lock.
 
