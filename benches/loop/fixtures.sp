@@ -17,11 +17,3 @@ xp2 OUT MID VDD VDD pfet nf=4 ; 4 fins: a static code line, or STOP into the TDC
 xn2 OUT MID VSS VSS nfet nf=4 ; as xp2
 cwmid MID VSS {c_local*wire_scale*c_scale}
 .ends loop_buffer
-
-* second loop's DCO input on IB1, a copy of the DCO's input diode
-* The diode's 40 nm length is drawn as a stack of two 20 nm devices, because the kit has one
-* gate length.
-.subckt loop_dco_input VDD IB
-xupper MID IB VDD VDD pfet nf=16 ; 16 fins: as the DCO's input diode
-xlower IB IB MID VDD pfet nf=16 ; as xupper
-.ends loop_dco_input

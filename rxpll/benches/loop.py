@@ -331,7 +331,8 @@ def lanes():
 
 # IB1 leaves the macro for a second loop's DCO. Its input sits on VDD, as it would on the chip,
 # so the supply power still carries the current of the bias cell's second output.
-SECOND_INPUT = "xsecond VDD IB1 loop_dco_input"
+SECOND_INPUT_FILE = ROOT / "benches" / "dco_input.sp"
+SECOND_INPUT = "xsecond VDD IB1 dco_input"
 
 
 def bias_point(setup, folder, band, fine):
@@ -346,7 +347,7 @@ def bias_point(setup, folder, band, fine):
                       for pins, value in ((BAND_PINS, band), (FINE_PINS, fine))
                       for index, pin in zip(range(len(pins) - 1, -1, -1), pins))
     body = f"""
-.include "{BENCH_FILES / 'fixtures.sp'}"
+.include "{SECOND_INPUT_FILE}"
 
 vdd VDD 0 {{vdd}}
 venable ENB 0 0
@@ -396,6 +397,7 @@ def transistor_deck(setup, image, ref_delay, stop_time, data, start, probes=None
 .include "{ROOT / 'analog' / 'rxpll.sp'}"
 .include "{ROOT / 'benches' / 'sampler.sp'}"
 .include "{BENCH_FILES / 'fixtures.sp'}"
+.include "{SECOND_INPUT_FILE}"
 
 vdd VDD 0 {{vdd}}
 vfixture VDDF 0 {{vdd}}
