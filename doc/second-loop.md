@@ -26,8 +26,9 @@ The table gives the bias point deck of `signoff sim` of the loop bench at tt (sc
 |---|---|---|---|
 | 6afb6d6 | 4-fin diode at 40 nm inside the macro | 0.154 | 0.288 |
 | 8aea21a | stand-in on the pin | 0.270 | 0.288 |
+| 159a21d | the DCO's own input stand-in on the pin, after the DCO and bias cell moved to 20 nm | 0.237 | 0.237 |
 
-Until the DCO's own stand-in of its input is in the benches, the loop bench uses a stack of two 16-fin 20 nm PMOS devices, the 20 nm form of the DCO's 40 nm input diode. The first loop does not depend on the load, because VN is set by the core alone, and IB0 stayed at 0.288 V in both decks.
+On commit 8aea21a the stand-in was a stack of two 16-fin 20 nm PMOS devices, the 20 nm form of the DCO's 40 nm input diode of that time. Since the DCO moved to 20 nm gates, the loop bench uses the same stand-in as the dco benches, which copies the DCO's input (two stacked 24-fin SLVT devices on a 3 kΩ source resistor), and the two outputs then sit within 10 µV of each other. The first loop does not depend on the load, because VN is set by the core alone, and IB0 stayed at 0.288 V with either load on the earlier cell.
 
 ## Noise of the shared cell
 
