@@ -42,3 +42,5 @@ The settling run has no cycle to cut. At tt on commit 6afb6d6 the error entered 
 The alignment reads the phase error on REF edges 3 and 4, the ring's frequency from 3 ns to its end and the retimer margins over its divisions, so it cannot end earlier without moving those figures. Every block measurement feeds the runs or the model. The model takes all 32 TDC thresholds, the refbuf's arm, clear and CKL delays and the DTC delays at the loop's codes, and the settling run takes the divider's delay and clock-to-Q.
 
 So the loop bench is about 2 % cheaper, well short of a quarter. The remaining candidates all move figures. Dropping the alignment (9 %) would leave REF and the fractional FINE preset to the 2.5 ns ring run, which once left the tt run 3 MHz off its FINE. Merging the two DTC decks (about 1 %) would need the fitted codes before the rough gain is known.
+
+After the DCO and bias cell moved to 20 nm gates, `signoff sim` of the loop bench at tt on commit 159a21d (schematic) took 2407 s of CPU at a machine load of 5 to 7, with every row met (agreement 5.5 %, power 3.869 mW). Its transistor run took 840 s and its alignment 243 s against 833 and 206 s before, and the ring alignment needed three ring runs, so the redrawn ring costs more CPU per nanosecond than the old one.
