@@ -24,8 +24,8 @@ FCW = 19.2
 # The decoder's sample at CKL edge 4, its first after STOP is seen, does not follow the phase
 # (16 where edge 5 gave 8 at tt), so the loop is not closed before edge 5. Edge 6 leaves one to spare.
 ENABLE_CYCLE = 6
-# Settling runs of 70, 80 and 110 cycles stayed within 5 ps from cycle 19 to 21 after the enable
-# on at every corner, so 64 cycles hold the 40-cycle window with 3 cycles to spare
+# The CI runs held the error within 5 ps over cycles 24 to 63 after the enable at every corner,
+# and at tt it entered the window at cycle 24, so 64 cycles leave one to spare
 SETTLE_CYCLES = 64
 WINDOW = 5e-12
 LAST_CYCLES = 40
@@ -311,8 +311,9 @@ def settling_run(setup, plan):
 RETIMER_PHASE = 6
 LEAD_CYCLES = 4
 STEP_CYCLE = 6
-# 15 cycles after the lead keep the tenth edge after the step inside the run
-TRANSISTOR_CYCLES = 15
+# The step lands on REF edge 7, and the agreement reads the tenth edge after it, so the run
+# ends 1 ns after edge 17, the last one any figure reads
+TRANSISTOR_CYCLES = 14
 ALIGN_TRIES = 4
 ALIGN_TOLERANCE = 2e-3
 # The ring has left its starting pattern well before this
@@ -328,6 +329,12 @@ def lanes():
     return "\n".join(lines)
 
 
+# IB1 leaves the macro for a second loop's DCO. Its input sits on VDD, as it would on the chip,
+# so the supply power still carries the current of the bias cell's second output.
+SECOND_INPUT_FILE = ROOT / "benches" / "dco_input.sp"
+SECOND_INPUT = "xsecond VDD IB1 dco_input"
+
+
 def bias_point(setup, folder, band, fine):
     """Node voltages of bias and dco at the preset codes, to start the transistor run from.
 
@@ -340,12 +347,14 @@ def bias_point(setup, folder, band, fine):
                       for pins, value in ((BAND_PINS, band), (FINE_PINS, fine))
                       for index, pin in zip(range(len(pins) - 1, -1, -1), pins))
     body = f"""
+.include "{SECOND_INPUT_FILE}"
+
 vdd VDD 0 {{vdd}}
 venable ENB 0 0
 vbypass BYPASS 0 0
 {codes}
 xbias VDD 0 ENB IB0 IB1 bias
-xib1 IB1 IB1 VDD VDD pfet nf=4 len=40n
+{SECOND_INPUT}
 xdco VDD 0 IB0 BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} R0 R1 R2 R3 R4 R5 R6 R7 dco
 .options method=trap
 .control
@@ -363,7 +372,7 @@ print all
         name, text = parts[0].strip().lower(), parts[1].strip()
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
-        if not (name.startswith(("xbias.", "xdco.")) or name in ("ib0", "ib1")):
+        if not (name.startswith(("xbias.", "xdco.", "xsecond.")) or name in ("ib0", "ib1")):
             continue
         if name.startswith("xdco.r") and name[6:].isdigit():
             continue
@@ -388,6 +397,7 @@ def transistor_deck(setup, image, ref_delay, stop_time, data, start, probes=None
 .include "{ROOT / 'analog' / 'rxpll.sp'}"
 .include "{ROOT / 'benches' / 'sampler.sp'}"
 .include "{BENCH_FILES / 'fixtures.sp'}"
+.include "{SECOND_INPUT_FILE}"
 
 vdd VDD 0 {{vdd}}
 vfixture VDDF 0 {{vdd}}
@@ -398,8 +408,9 @@ vref REFS 0 PULSE(0 {{vdd}} {ref_delay:.6g} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 
 xdriver VDDF 0 REFS REF loop_driver
 
 vbypass BYPASS 0 0
-xpll VDD 0 REF ENB BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} {' '.join(CODE_PINS)}
+xpll VDD 0 REF ENB IB1 BYPASS {' '.join(BAND_PINS)} {' '.join(FINE_PINS)} {' '.join(CODE_PINS)}
 + {' '.join(P_PINS)} {' '.join(Q_PINS)} CKL STOP SQ {phases} rxpll
+{SECOND_INPUT}
 
 {lanes()}
 {logic_loads(['CKL', 'STOP', 'SQ'] + Q_PINS)}
@@ -427,7 +438,8 @@ FILTER_NODES = ("xdco.vb", "xdco.vd")
 
 
 def initial_conditions(setup, bias):
-    start = {f"xpll.{node}": value for node, value in bias.items()}
+    start = {(node if node == "ib1" or node.startswith("xsecond.") else f"xpll.{node}"): value
+             for node, value in bias.items()}
     start.update({f"xpll.R{index}": setup.vdd if index >= 4 else 0.0 for index in range(8)})
     start.update(VDD=setup.vdd, VDDF=setup.vdd)
     return "\n+ ".join(f"v({node})={value:.7g}" for node, value in sorted(start.items()))
