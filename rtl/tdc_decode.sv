@@ -31,17 +31,23 @@ module tdc_decode (
     end
 
     // Sample and align
-    // No reset, because the synchroniser holds reset for two CKL edges after it is released and
-    // both stages take the latches on those edges.
+    // Reset to the mid code so the filter sees no error before the first sample.
     logic [31:0] sampled;
     logic        sq_sampled;
     logic        captured;
 
-    always_ff @(posedge clk) begin
-        sampled     <= ordered;
-        thermometer <= sampled;
-        sq_sampled  <= sq;
-        captured    <= sq_sampled;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sampled     <= 32'h0000_ffff;
+            thermometer <= 32'h0000_ffff;
+            sq_sampled  <= 1'b1;
+            captured    <= 1'b1;
+        end else begin
+            sampled     <= ordered;
+            thermometer <= sampled;
+            sq_sampled  <= sq;
+            captured    <= sq_sampled;
+        end
     end
 
     // Count of ones
@@ -54,16 +60,19 @@ module tdc_decode (
             ones = ones + {5'd0, thermometer[t]};
     end
 
-    // No clamp is needed because the count runs from 0 to 32. The error reads zero in reset,
-    // before the sampling stages have filled.
-    assign fine_error = rst_n ? $signed(ones - 6'd16) : 6'sd0;
+    // No clamp is needed because the count runs from 0 to 32.
+    assign fine_error = $signed(ones - 6'd16);
 
     // STOPs in the cycle
     // After CKL k+1, stop_count holds the STOPs seen up to CKL k and last_count those up to CKL k-1.
     logic [3:0] last_count;
 
-    always_ff @(posedge clk)
-        last_count <= stop_count;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            last_count <= '0;
+        else
+            last_count <= stop_count;
+    end
 
     assign stops        = stop_count - last_count;
     assign stop_missing = (stops == 4'd0);
@@ -79,9 +88,10 @@ module tdc_decode (
                               : (difference_next < -9'sd127) ? -8'sd127
                               : difference_next[7:0];
 
-    // The coarse phase is off in reset, which clears the difference.
-    always_ff @(posedge clk) begin
-        if (coarse_clear || !coarse)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            difference <= '0;
+        else if (coarse_clear || !coarse)
             difference <= '0;
         else
             difference <= difference_clamped;

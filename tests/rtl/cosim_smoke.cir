@@ -108,7 +108,7 @@ if abs(c_14 - 350) + abs(c_18 - 700) + abs(c_22 - 350) > 0.01
   echo "FAIL dtc_code sequence" $&c_14 $&c_18 $&c_22
   let failures = failures + 1
 end
-if abs(e_14 - 4) + abs(e_18 - 4) + abs(e_34 + 4) > 0.01
+if abs(e_14) + abs(e_18 - 4) + abs(e_34 + 4) > 0.01
   echo "FAIL error" $&e_14 $&e_18 $&e_34
   let failures = failures + 1
 end

@@ -130,19 +130,14 @@ module tdc_decode_tb;
         #100;
         rst_n = 1'b0;
         #100;
-        q = to_matrix(ones_below(20));
 
-        // The sampling stages have no reset. The top holds reset for two CKL edges after its
-        // release, so they are filled from the latches by then.
-        start_case("tdc_decode reads no error in reset, and the latches of the two edges before its release");
-        expect_true(error == 6'sd0, $sformatf("error %0d before a clock edge", error));
-        repeat (2) @(negedge clk);
-        expect_true(error == 6'sd0 && thermometer == 32'h000f_ffff,
-                    $sformatf("error %0d thermometer %h in reset", error, thermometer));
-        rst_n = 1'b1;
-        #1;
-        expect_true(error == 6'sd4, $sformatf("error %0d after the release", error));
+        start_case("tdc_decode reset gives the mid code and no error");
+        expect_true(error == 6'sd0 && thermometer == 32'h0000_ffff,
+                    $sformatf("error %0d thermometer %h", error, thermometer));
         end_case();
+
+        @(negedge clk);
+        rst_n = 1'b1;
 
         start_case("tdc_decode all ones give +16");
         sample('1);
