@@ -107,8 +107,25 @@ Lock on a channel means that the sequencer reports tracking (STATUS ready) and `
      - Locked at 18.25 for 3000 cycles more, the learned DTC gain equals T over the mean DTC step within 2%.
      - R2
      - tt
+   * - ``temperature_ramp_tt``, ``_ss``, ``_ff``
+     - Locked at 18.5 at the corner's own temperature, the ring's temperature is ramped up to 125 °C, down to −40 °C and back. Loss of lock must never be raised, FINE must never reach 0 or 255, and BAND must not move.
+     - B3, V3
+     - each
 
 The reset test is the RTL's own Icarus test, ``rxpll.logic_reset``, which counts outputs that are unknown after reset. The bench prints its count as ``reset_unknowns``.
+
+Temperature after lock
+----------------------
+
+Tracking never moves BAND, so once the loop has locked, FINE alone has to follow the ring as its temperature changes. The ramp cases check that it can over the whole range of −40 to 125 °C.
+
+The drift comes from the parameter set. The model bench measures the ring at the code it locks on at 4.625 GHz (the band whose mid code is nearest, and the FINE code nearest the channel there) with the dco bench's tuning deck at −40, 25 and 125 °C, one of which is the corner's own temperature. Process, supply and passives stay the corner's. The corner header sets the temperature with a ``.temp`` line, so the measurement includes that header from a header of its own and puts another ``.temp`` after it. ngspice takes the last one it reads, and the measurement checks the temperature that every log reports. The set stores the frequency at each temperature over the one at the corner's own, together with the code, as ``drift``. A set without ``drift`` fails the ramp case at its first check and is never read as a drift of zero, and ``rxpll.model.cases`` refuses to copy such a set into ``tests/cases``.
+
+In the harness every code of the tuning table is scaled by the drift at the present temperature, interpolated linearly between the measured points. The new factor is applied from the last CKL edge the model has reached, once a cycle. The drift moves every code by the same factor, which is the measured ratio at the lock code.
+
+The ramp crosses the whole range in 50,000 reference cycles (200 µs), so a round trip takes 100,000 cycles and about 40 s of CPU a corner. That is far slower than the loop settles, but still thousands of times faster than a real part heats. The ramp leaves a steady phase error in the type-II loop, and at f = 1/2 the LMS turns it into a DTC gain error that shows on every other cycle. Both are in proportion to the rate. On the tt set with a drift of −1.0 and +0.8% (a tenth of the present ring's), the largest phase error was 14.3 ps with the range crossed in 20,000 cycles and 5.6 ps in 60,000, and the learned gain moved by up to 14% and 6%. The phase error that the bench prints is therefore an upper bound that belongs to the compressed ramp, and no check holds it.
+
+The bench prints one line per ramp case with the drift at both ends, the FINE codes that drift needs at the lock code's FINE gain, the FINE range used and the largest phase error. When a case fails, the line also gives the temperature at the first fault (FINE at a rail, BAND moved or loss of lock) and the largest phase error before it.
 
 Model figures
 -------------

@@ -105,6 +105,99 @@ def test_missing_parameter_file_fails(tmp_path):
         cosim.relock_us(tmp_path / "absent.json", tmp_path)
 
 
+# Temperature ramp
+
+def test_ramp_is_straight_between_points_and_held_beyond():
+    ramp = cosim.Ramp([(100, 25.0), (200, 125.0), (400, -40.0)])
+    assert ramp(0) == 25.0 and ramp(100) == 25.0
+    assert ramp(150) == pytest.approx(75.0)
+    assert ramp(300) == pytest.approx(42.5)
+    assert ramp(400) == -40.0 and ramp(10_000) == -40.0
+
+
+@pytest.mark.parametrize("points", [[], [(0, 25.0), (0, 30.0)], [(10, 25.0), (5, 30.0)], [(0, math.nan)],
+                                    [(0, "hot")]])
+def test_ramp_fails_on_garbled_points(points):
+    with pytest.raises(cosim.CosimError):
+        cosim.Ramp(points)
+
+
+@pytest.mark.parametrize("own, expected", [
+    (25.0, [[7, 25.0], [107, 125.0], [272, -40.0], [337, 25.0]]),
+    (125.0, [[7, 125.0], [172, -40.0], [337, 125.0]]),
+    (-40.0, [[7, -40.0], [172, 125.0], [337, -40.0]]),
+])
+def test_round_trip_goes_up_first_at_one_rate(own, expected):
+    assert cosim.Ramp.round_trip(7, own, -40.0, 125.0, 165).points == expected
+
+
+def test_round_trip_fails_outside_its_range():
+    with pytest.raises(cosim.CosimError):
+        cosim.Ramp.round_trip(0, 130.0, -40.0, 125.0, 1000)
+    with pytest.raises(cosim.CosimError):
+        cosim.Ramp.round_trip(0, 25.0, -40.0, 125.0, 0)
+
+
+def drifting_side(drift):
+    from rxpll.model.parameters import Parameters
+
+    data = json.loads(MODEL_TT.read_text())
+    data["drift"] = drift
+    params = Parameters.from_json(data)
+    pins = {"band": 15, "fine": 128, "code": 0, "p": 2, "bypass": 0, "enb": 0}
+    return cosim.ModelSide(params, pins), params.frequency(15, 128)
+
+
+HOT_FAST = {"temperature": 25.0, "band": 15, "fine": 128, "temperatures": [-40.0, 25.0, 125.0],
+            "relative": [0.9, 1.0, 1.05]}
+
+
+def test_model_side_follows_the_temperature_at_every_code():
+    side, start = drifting_side(HOT_FAST)
+    side.follow(cosim.Ramp([(0, 25.0), (10, 125.0), (30, -40.0)]))
+    seen = []
+    for _ in range(31):
+        side.cycle()
+        seen.append(side.analog.oscillator.frequency / start)
+        assert np.allclose(side.params.frequencies, side.tuned * seen[-1])
+    assert seen[0] == 1.0
+    assert seen[5] == pytest.approx(1.025)
+    assert seen[10] == pytest.approx(1.05)
+    assert seen[30] == pytest.approx(0.9)
+
+
+def test_model_side_moves_the_way_the_drift_says():
+    hot_slow = dict(HOT_FAST, relative=[1.1, 1.0, 0.95])
+    for drift, faster in ((HOT_FAST, True), (hot_slow, False)):
+        side, start = drifting_side(drift)
+        side.follow(cosim.Ramp([(0, 125.0)]))
+        side.cycle()
+        assert (side.analog.oscillator.frequency > start) == faster
+
+
+def test_model_side_refuses_a_set_without_drift():
+    from rxpll.model.parameters import ParameterError
+
+    side, _ = drifting_side(None)
+    with pytest.raises(ParameterError, match="no drift"):
+        side.follow(cosim.Ramp([(0, 25.0)]))
+    with pytest.raises(ParameterError, match="no drift"):
+        cosim.ModelSide(side.params, dict(side.analog.pins), temperature=cosim.Ramp([(0, 25.0)]))
+
+
+def test_ramp_line_names_its_figures():
+    result = {"case": "temperature_ramp_tt", "figures": {
+        "temperatures": [-40.0, 125.0], "drift_pct": [-10.45, 7.99], "fine_codes_needed": 617.4, "band": 15,
+        "fine_low": 0, "fine_high": 255, "fine_at_lock": 132, "largest_error_ps": math.inf,
+        "fault_cycle": 6162, "fault_degrees": 75.8, "largest_error_before_fault_ps": 163.36}}
+    line = logic.ramp_line(result)
+    assert "-10.45% at -40 C and +7.99% at 125 C" in line and "about 617 FINE codes" in line
+    assert "FINE 0 to 255 (132 at lock)" in line and "first fault 6162 cycles into the ramp at 75.8 C" in line
+    result["figures"].update(fault_cycle=None, largest_error_ps=3.2)
+    assert "fault" not in logic.ramp_line(result) and "3.20 ps" in logic.ramp_line(result)
+    assert logic.ramp_line({"case": "registers", "figures": {}}) is None
+
+
 # Cell count
 
 def logic_cells():

@@ -307,3 +307,106 @@ def test_bias_enable_starts_the_ring():
     coast = 4e9 * 30e-9 * oscillator.level
     assert oscillator.time_at(oscillator.phase + 0.5 * coast) == pytest.approx(400e-9 + 30e-9 * math.log(2))
     assert oscillator.time_at(oscillator.phase + 1.01 * coast) == math.inf
+
+
+# Drift with temperature
+
+DRIFT = {"temperature": 25.0, "band": 20, "fine": 125, "temperatures": [-40.0, 25.0, 125.0],
+         "relative": [0.9, 1.0, 1.05]}
+
+
+def test_drift_interpolates_between_measured_temperatures():
+    params = synthetic(drift=DRIFT)
+    assert params.relative_frequency(25.0) == 1.0
+    assert params.relative_frequency(75.0) == pytest.approx(1.025)
+    assert params.relative_frequency(-7.5) == pytest.approx(0.95)
+    assert params.relative_frequency(-40.0) == pytest.approx(0.9)
+    assert params.relative_frequency(125) == pytest.approx(1.05)
+
+
+def test_drift_follows_the_measured_sign():
+    hot_fast = synthetic(drift=DRIFT)
+    hot_slow = synthetic(drift=dict(DRIFT, relative=[1.1, 1.0, 0.95]))
+    assert hot_fast.relative_frequency(100.0) > 1 > hot_fast.relative_frequency(0.0)
+    assert hot_slow.relative_frequency(100.0) < 1 < hot_slow.relative_frequency(0.0)
+
+
+def test_drift_round_trips_through_the_file(tmp_path):
+    synthetic(drift=DRIFT).save(tmp_path / "p.json")
+    again = parameters.Parameters.load(tmp_path / "p.json")
+    assert again.drift == DRIFT
+    assert again.relative_frequency(75.0) == pytest.approx(1.025)
+
+
+def test_missing_drift_fails_and_never_reads_as_zero(tmp_path):
+    params = synthetic()
+    with pytest.raises(parameters.ParameterError, match="no drift"):
+        params.relative_frequency(25.0)
+    params.save(tmp_path / "p.json")
+    with pytest.raises(parameters.ParameterError, match="no drift"):
+        parameters.Parameters.load(tmp_path / "p.json").relative_frequency(25.0)
+
+
+def test_drift_outside_the_measured_range_fails():
+    params = synthetic(drift=DRIFT)
+    for temperature in (-41.0, 125.5, math.nan, "hot"):
+        with pytest.raises(parameters.ParameterError):
+            params.relative_frequency(temperature)
+
+
+@pytest.mark.parametrize("change", [
+    {"relative": [0.9, 1.0]},
+    {"temperatures": [25.0, -40.0, 125.0], "relative": [1.0, 0.9, 1.05]},
+    {"relative": [0.9, 1.01, 1.05]},
+    {"temperature": 30.0},
+    {"relative": [0.9, 1.0, math.nan]},
+    {"relative": [0.0, 1.0, 1.05]},
+    {"fine": 256},
+    {"temperatures": [25.0], "relative": [1.0]},
+])
+def test_garbled_drift_fails(change):
+    with pytest.raises(parameters.ParameterError):
+        synthetic(drift=dict(DRIFT, **change))
+
+
+def test_drift_lacking_a_key_fails():
+    for key in DRIFT:
+        garbled = dict(DRIFT)
+        del garbled[key]
+        with pytest.raises(parameters.ParameterError, match=key):
+            synthetic(drift=garbled)
+
+
+def test_drift_header_sets_the_temperature_after_the_corner(tmp_path):
+    from rxpll import spice
+    from rxpll.model import drift
+
+    corner = tmp_path / "corner.spice"
+    corner.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    setup = spice.Setup(corner, tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
+    moved = drift.at_temperature(setup, tmp_path / "cold", -40)
+    lines = moved.header.read_text().split("\n")
+    assert lines.index(f'.include "{corner}"') < lines.index(".temp -40")
+    assert moved.temp == -40.0 and moved.netlist == setup.netlist and setup.temp == 25.0
+
+
+def test_analysed_temperatures_read_from_the_log():
+    from rxpll import spice
+    from rxpll.model import drift
+
+    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nNo. of Data Rows : 200\n"
+    assert drift.analysed_temperatures(log) == {-40.0}
+    assert drift.analysed_temperatures(log + log.replace("-40", "125")) == {-40.0, 125.0}
+    with pytest.raises(spice.SimulationError):
+        drift.analysed_temperatures("No. of Data Rows : 200\n")
+
+
+def test_cases_refuse_a_set_without_drift(tmp_path):
+    from rxpll.model import cases
+
+    synthetic().save(tmp_path / "model_tt.json")
+    with pytest.raises(ValueError, match="drift"):
+        cases.copy_case(tmp_path / "model_tt.json", tmp_path / "copy.json", "tt")
+    synthetic(drift=DRIFT).save(tmp_path / "model_tt.json")
+    cases.copy_case(tmp_path / "model_tt.json", tmp_path / "copy.json", "tt")
+    assert parameters.Parameters.load(tmp_path / "copy.json").drift == DRIFT

@@ -42,6 +42,16 @@ BLANKING_CYCLES = 500
 SWITCH_LIMIT = 400
 SWEEP_PHASES = 8
 
+# Temperature ramp after lock, the whole range in 50,000 cycles (200 us). The ramp leaves a
+# steady phase error, and the LMS turns it into a DTC gain error, both in proportion to the
+# rate, so a ramp much faster than this shows phase errors that a real one never makes.
+RAMP_FCW = 18.5
+RAMP_RANGE = (-40.0, 125.0)
+RAMP_CYCLES = 50_000
+RAMP_HOLD = 200
+RAMP_TAIL = 500
+FINE_RAILS = (0, 255)
+
 
 def fcw_word(fcw):
     return round(fcw * 65536)
@@ -385,6 +395,77 @@ async def fcw_out_of_range(dut):
     worst = largest_error(harness.history["phase_error"][mark:])
     checks.check("phase error within 5 ps", worst <= 5e-12, f"{worst * 1e12:.2f} ps")
     checks.save(harness)
+
+
+# Temperature after lock
+
+async def ramp_case(dut, corner):
+    """Lock at 18.5 at the corner's temperature, then ramp the ring's temperature over the range
+    both ways. Tracking must hold the channel with FINE alone."""
+    from rxpll.model.parameters import Parameters, ParameterError
+
+    checks = Checks(f"temperature_ramp_{corner}")
+    params = Parameters.load(model_file(corner))
+    try:
+        ends = [params.relative_frequency(degrees) for degrees in RAMP_RANGE]
+    except ParameterError as error:
+        checks.check("parameter set holds the ring's drift over the range", False, error)
+        checks.save()
+        return
+    own = params.drift["temperature"]
+    checks.check("parameter set holds the ring's drift over the range", True,
+                 f"{100 * (ends[0] - 1):+.2f}% at {RAMP_RANGE[0]:g} C, {100 * (ends[1] - 1):+.2f}% at "
+                 f"{RAMP_RANGE[1]:g} C against {own:g} C")
+
+    harness = Harness(dut, analog_side(corner))
+    cycles = await cold_start(harness, RAMP_FCW, checks)
+    if not checks.check(f"locked at {RAMP_FCW} at {own:g} C", cycles is not None, f"{cycles} cycles"):
+        checks.save(harness)
+        return
+    await harness.run(RAMP_HOLD)
+    mark = await clear_loss(harness)
+    band, fine = harness.last["band"], harness.last["fine"]
+    ramp = cosim.Ramp.round_trip(harness.k + 1, own, *RAMP_RANGE, RAMP_CYCLES)
+    points = ramp.points
+    harness.analog.follow(ramp)
+    await harness.run(points[-1][0] - harness.k + RAMP_TAIL)
+
+    bands = harness.history["band"][mark:]
+    fines = harness.history["fine"][mark:]
+    losses = harness.history["loss_of_lock"][mark:]
+    errors = harness.history["phase_error"][mark:]
+    fault = next((index for index in range(len(fines))
+                  if fines[index] in FINE_RAILS or bands[index] != band or losses[index]), None)
+    swing = [params.relative_frequency(degrees) for degrees in range(int(RAMP_RANGE[0]), int(RAMP_RANGE[1]) + 1)]
+    needed = (max(swing) - min(swing)) * params.frequency(band, fine) / params.fine_gain(band, fine)
+    checks.figures.update(band=band, fine_at_lock=fine, fine_low=min(fines), fine_high=max(fines),
+                          largest_error_ps=largest_error(errors) * 1e12,
+                          largest_error_before_fault_ps=largest_error(errors[:fault] or errors[:1]) * 1e12,
+                          fault_degrees=None if fault is None else ramp(mark + fault),
+                          fault_cycle=None if fault is None else mark + fault - points[0][0],
+                          fine_codes_needed=needed, ramp=points, temperatures=list(RAMP_RANGE),
+                          drift_pct=[100 * (value - 1) for value in ends])
+    checks.check("loss of lock never raised over the ramp", not raised_after(harness, "loss_of_lock", mark))
+    checks.check("FINE never at a rail over the ramp", not any(code in FINE_RAILS for code in fines),
+                 f"FINE {min(fines)} to {max(fines)}, {fine} at lock")
+    checks.check(f"BAND held at {band} over the ramp", all(code == band for code in bands),
+                 f"BAND {min(bands)} to {max(bands)}")
+    checks.save(harness)
+
+
+@cocotb.test()
+async def temperature_ramp_tt(dut):
+    await ramp_case(dut, "tt")
+
+
+@cocotb.test()
+async def temperature_ramp_ss(dut):
+    await ramp_case(dut, "ss")
+
+
+@cocotb.test()
+async def temperature_ramp_ff(dut):
+    await ramp_case(dut, "ff")
 
 
 # Registers

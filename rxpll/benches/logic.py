@@ -18,8 +18,9 @@ CORNERS = ("tt", "ss", "ff")
 # Two groups of about equal length, one simulator each
 GROUPS = (
     ("cold_start_spur_ss", "cold_start_near_integer", "cold_start_4g0", "cold_start_4g8", "lms_quarter",
-     "dtc_short", "registers", "fcw_out_of_range", "switch_stale_preset"),
-    ("start_phase_sweep", "switch_ff_16_to_31_32", "switch_residue_zero"),
+     "dtc_short", "registers", "fcw_out_of_range", "switch_stale_preset", "temperature_ramp_tt",
+     "temperature_ramp_ff"),
+    ("start_phase_sweep", "switch_ff_16_to_31_32", "switch_residue_zero", "temperature_ramp_ss"),
 )
 CASES = tuple(case for group in GROUPS for case in group)
 RESET_UNKNOWNS = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
@@ -66,6 +67,22 @@ def run_cases(folder, simulator, models=MODELS, rtl=cosim.ROOT / "rtl", groups=G
     return results
 
 
+def ramp_line(result):
+    """The figures of a temperature ramp case, or None for any other case or one that stopped early."""
+    found = result.get("figures", {})
+    if "largest_error_ps" not in found:
+        return None
+    (cold, hot), (low, high) = found["temperatures"], found["drift_pct"]
+    line = (f"case {result['case']}: ring drift {low:+.2f}% at {cold:g} C and {high:+.2f}% at {hot:g} C "
+            f"(about {found['fine_codes_needed']:.0f} FINE codes), BAND {found['band']}, FINE {found['fine_low']} "
+            f"to {found['fine_high']} ({found['fine_at_lock']} at lock), largest phase error "
+            f"{found['largest_error_ps']:.2f} ps")
+    if found["fault_cycle"] is not None:
+        line += (f", first fault {found['fault_cycle']} cycles into the ramp at {found['fault_degrees']:.1f} C "
+                 f"with {found['largest_error_before_fault_ps']:.2f} ps before it")
+    return line
+
+
 def reset_unknowns(folder):
     """Output bits unknown during and after reset, from the RTL's own Icarus reset test."""
     folder = Path(folder)
@@ -96,6 +113,8 @@ def main(argv=None):
         failed = [item["name"] for item in result.get("checks", []) if not item["passed"]]
         print(f"case {case}: {result.get('failures')} failed of {len(result.get('checks', []))}"
               + (f" ({'; '.join(failed)})" if failed else ""), flush=True)
+        if line := ramp_line(result):
+            print(line, flush=True)
     print(f"failures = {count_failures(results, args.cases)}", flush=True)
     print(f"reset_unknowns = {reset_unknowns(folder)}")
     spice.cpu_report("logic")

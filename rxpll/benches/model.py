@@ -176,6 +176,7 @@ def main():
         f"written by rxpll.benches.model at corner {setup.corner} from its own block simulations",
         tuning, thresholds, refbuf, transfer, divider, setup.params,
         sources={"netlist": str(setup.netlist), "vdd": setup.vdd, "temp": setup.temp}, noise=measured)
+    params.drift = importlib.import_module("rxpll.model.drift").measure(setup, setup.folder / "drift", params, frequency)
     params.save(setup.folder / f"model_{setup.corner}.json")
     model_figures(params, setup.folder, noise if measured else None)
 

@@ -99,7 +99,7 @@ class ModelSide:
     logic delay after its CKL edge, which is the time the real outputs settle.
     """
 
-    def __init__(self, params, pins, start_offset=0.0, dtc_range=None):
+    def __init__(self, params, pins, start_offset=0.0, dtc_range=None, temperature=None):
         from rxpll.model.loop import Analog
 
         # Each side owns its parameters, since a case may retune its ring or shorten its DTC.
@@ -117,12 +117,33 @@ class ModelSide:
         self.k = -1
         self.sampled = None
 
+        # Tuning as measured, a stale-table factor, and the drift at the present temperature
+        self.tuned = params.frequencies.copy()
+        self.scale = 1.0
+        self.drift = 1.0
+        self.temperature = None
+        if temperature is not None:
+            self.follow(temperature)
+
     def scale_frequency(self, factor):
         """Move every tuning point by factor from the last CKL edge on, as a stale tuning table would."""
+        self.scale *= factor
+        self._retune()
+
+    def follow(self, temperature):
+        """Take the ring's temperature from temperature(k), in degrees C, from the next cycle on.
+
+        The ring at every code moves by the parameter set's measured drift. A set without one
+        raises here, before any cycle runs.
+        """
+        self.params.relative_frequency(temperature(self.k + 1))
+        self.temperature = temperature
+
+    def _retune(self):
         oscillator = self.analog.oscillator
         oscillator.advance(max(oscillator.time, self.ckl_time(self.k)))
-        self.params.frequencies = self.params.frequencies * factor
-        oscillator.frequency *= factor
+        self.params.frequencies = self.tuned * (self.scale * self.drift)
+        oscillator.frequency = self.params.frequency(self.analog.pins["band"], self.analog.pins["fine"])
 
     def _on_ckl(self, when, cycle):
         analog = self.analog
@@ -133,6 +154,13 @@ class ModelSide:
         return self.analog.reference_time(k) + params.ref_period / 2 + params.ckl_delay
 
     def cycle(self):
+        # The temperature of cycle k holds from CKL k-1, the last instant the model has reached.
+        if self.temperature is not None:
+            drift = self.params.relative_frequency(self.temperature(self.k + 1))
+            if drift != self.drift:
+                self.drift = drift
+                self._retune()
+
         self.k += 1
         analog = self.analog
         seen = len(analog.stopped)
@@ -148,6 +176,43 @@ class ModelSide:
     def write(self, **values):
         when = self.ckl_time(self.k) + self.params.logic_delay
         self.analog.write(when, {DRIVES[name]: value for name, value in values.items()})
+
+
+class Ramp:
+    """Temperature against reference cycle, straight between (cycle, degrees C) points and held
+    beyond the first and the last."""
+
+    def __init__(self, points):
+        cycles = [point[0] for point in points]
+        degrees = [point[1] for point in points]
+        if len(points) < 1 or any(not isinstance(value, (int, float)) or not math.isfinite(value)
+                                  for value in cycles + degrees):
+            raise CosimError(f"a ramp needs (cycle, degrees) points of finite numbers, not {points!r}")
+        if any(later <= earlier for earlier, later in zip(cycles, cycles[1:])):
+            raise CosimError("the ramp's cycles must rise")
+        self.cycles = cycles
+        self.degrees = degrees
+
+    @classmethod
+    def round_trip(cls, start, own, low, high, cycles):
+        """From own up to high, down to low and back to own, from cycle start, at one rate that
+        crosses low to high in cycles."""
+        if not (low <= own <= high and low < high and cycles > 0):
+            raise CosimError(f"no round trip from {own} C over {low} to {high} C in {cycles} cycles")
+        rate = (high - low) / cycles
+        points = [(start, own)]
+        for degrees in (high, low, own):
+            span = abs(degrees - points[-1][1])
+            if span:
+                points.append((points[-1][0] + round(span / rate), degrees))
+        return cls(points)
+
+    @property
+    def points(self):
+        return [list(point) for point in zip(self.cycles, self.degrees)]
+
+    def __call__(self, cycle):
+        return float(np.interp(cycle, self.cycles, self.degrees))
 
 
 class RecordedErrors:

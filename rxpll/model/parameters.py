@@ -38,6 +38,7 @@ class Parameters:
     bypass_tau: float
     sources: dict = dataclasses.field(default_factory=dict)
     noise: dict = dataclasses.field(default_factory=dict)
+    drift: dict = None
 
     def __post_init__(self):
         coefficients = np.asarray(self.band_coefficients, dtype=float)
@@ -68,6 +69,8 @@ class Parameters:
                 raise ParameterError(f"{name} must be a number of zero or more, not {value!r}")
         if self.ckl_delay + self.logic_delay >= self.ref_period / 2:
             raise ParameterError("the logic's writes land after the next REF edge")
+        if self.drift is not None:
+            check_drift(self.drift)
 
     # Derived figures
 
@@ -91,6 +94,18 @@ class Parameters:
         """Hz per FINE code about a code, from the tuning fit."""
         low, high = max(fine - span, 0), min(fine + span, FINES - 1)
         return (self.frequencies[band, high] - self.frequencies[band, low]) / (high - low)
+
+    def relative_frequency(self, temperature):
+        """Ring frequency at a temperature over that at the corner's own, straight between the
+        measured temperatures. A set without a measured drift raises, since no drift is not the
+        same as a drift of zero."""
+        if self.drift is None:
+            raise ParameterError(f"parameter set {self.corner} holds no drift of the ring with temperature")
+        temperatures, relative = self.drift["temperatures"], self.drift["relative"]
+        if not (isinstance(temperature, (int, float)) and temperatures[0] <= temperature <= temperatures[-1]):
+            raise ParameterError(f"{temperature!r} C is outside the measured {temperatures[0]:g} to "
+                                 f"{temperatures[-1]:g} C")
+        return float(np.interp(temperature, temperatures, relative))
 
     def channel(self, frequency):
         """BAND whose mid code is nearest the frequency, and the FINE nearest it there, as a real number."""
@@ -128,6 +143,28 @@ class Parameters:
         except json.JSONDecodeError as error:
             raise ParameterError(f"{path}: {error}") from None
         return cls.from_json(data)
+
+
+def check_drift(drift):
+    """Raise unless drift holds the corner's temperature, the code it was measured at, and the
+    relative frequency at two or more rising temperatures, 1 at the corner's own."""
+    if not isinstance(drift, dict):
+        raise ParameterError("drift must be an object")
+    if missing := sorted({"temperature", "band", "fine", "temperatures", "relative"} - set(drift)):
+        raise ParameterError(f"drift lacks {', '.join(missing)}")
+    temperatures = np.asarray(drift["temperatures"], dtype=float)
+    relative = np.asarray(drift["relative"], dtype=float)
+    if temperatures.ndim != 1 or temperatures.size < 2 or relative.shape != temperatures.shape:
+        raise ParameterError("drift needs two or more temperatures, each with its relative frequency")
+    if not (np.all(np.isfinite(temperatures)) and np.all(np.isfinite(relative)) and np.all(relative > 0)):
+        raise ParameterError("drift holds a value that is not a finite, positive number")
+    if np.any(np.diff(temperatures) <= 0):
+        raise ParameterError("drift temperatures must rise")
+    own = drift["temperature"]
+    if own not in drift["temperatures"] or abs(relative[list(temperatures).index(own)] - 1) > 1e-12:
+        raise ParameterError(f"drift is not 1 at the corner's own temperature ({own!r} C)")
+    if not (0 <= drift["band"] < BANDS and 0 <= drift["fine"] < FINES):
+        raise ParameterError(f"drift code ({drift['band']}, {drift['fine']}) is outside the code range")
 
 
 def fit_bands(points):
