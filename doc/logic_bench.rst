@@ -119,7 +119,7 @@ Temperature after lock
 
 Tracking never moves BAND, so once the loop has locked, FINE alone has to follow the ring as its temperature changes. The ramp cases check that it can over the whole range of −40 to 125 °C.
 
-The drift comes from the parameter set. The model bench measures the ring at the code it locks on at 4.625 GHz (the band whose mid code is nearest, and the FINE code nearest the channel there) with the dco bench's tuning deck at −40, 25 and 125 °C, one of which is the corner's own temperature. Process, supply and passives stay the corner's. The corner header sets the temperature with a ``.temp`` line, so the measurement includes that header from a header of its own and puts another ``.temp`` after it. ngspice takes the last one it reads, and the measurement checks the temperature that every log reports. The set stores the frequency at each temperature over the one at the corner's own, together with the code, as ``drift``. A set without ``drift`` fails the ramp case at its first check and is never read as a drift of zero, and ``rxpll.model.cases`` refuses to copy such a set into ``tests/cases``.
+The drift comes from the parameter set. The model bench measures the ring at the code it locks on at 4.625 GHz (the band whose mid code is nearest, and the FINE code nearest the channel there) with the dco bench's tuning deck at −40, 25 and 125 °C, one of which is the corner's own temperature. Process, supply and passives stay the corner's. The corner header sets the temperature with a ``.temp`` line, so the measurement includes that header from a header of its own and puts another ``.temp`` after it. ngspice takes the last one it reads, and the measurement checks the temperature that every log reports. The set stores the frequency at each temperature over the one at the corner's own, together with the code, as ``drift``. A set without ``drift`` fails the ramp case at its first check and is never read as a drift of zero.
 
 In the harness every code of the tuning table is scaled by the drift at the present temperature, interpolated linearly between the measured points. The new factor is applied from the last CKL edge the model has reached, once a cycle. The drift moves every code by the same factor, which is the measured ratio at the lock code.
 

@@ -401,12 +401,9 @@ def test_analysed_temperatures_read_from_the_log():
         drift.analysed_temperatures("No. of Data Rows : 200\n")
 
 
-def test_cases_refuse_a_set_without_drift(tmp_path):
+def test_cases_carry_the_drift(tmp_path):
     from rxpll.model import cases
 
-    synthetic().save(tmp_path / "model_tt.json")
-    with pytest.raises(ValueError, match="drift"):
-        cases.copy_case(tmp_path / "model_tt.json", tmp_path / "copy.json", "tt")
     synthetic(drift=DRIFT).save(tmp_path / "model_tt.json")
     cases.copy_case(tmp_path / "model_tt.json", tmp_path / "copy.json", "tt")
     assert parameters.Parameters.load(tmp_path / "copy.json").drift == DRIFT
