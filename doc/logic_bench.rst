@@ -123,7 +123,7 @@ The drift comes from the parameter set. The model bench measures the ring at the
 
 In the harness every code of the tuning table is scaled by the drift at the present temperature, interpolated linearly between the measured points. The new factor is applied from the last CKL edge the model has reached, once a cycle. The drift moves every code by the same factor, which is the measured ratio at the lock code.
 
-The ramp crosses the whole range in 50,000 reference cycles (200 µs), so a round trip takes 100,000 cycles and about 40 s of CPU a corner. That is far slower than the loop settles, but still thousands of times faster than a real part heats. The ramp leaves a steady phase error in the type-II loop, and at f = 1/2 the LMS turns it into a DTC gain error that shows on every other cycle. Both are in proportion to the rate. On the tt set with a drift of −1.0 and +0.8% (a tenth of the present ring's), the largest phase error was 14.3 ps with the range crossed in 20,000 cycles and 5.6 ps in 60,000, and the learned gain moved by up to 14% and 6%. The phase error that the bench prints is therefore an upper bound that belongs to the compressed ramp, and no check holds it.
+The ramp crosses the whole range in 50,000 reference cycles (200 µs), so a round trip takes 100,000 cycles and about 40 s of CPU a corner. That is far slower than the loop settles, but still thousands of times faster than a real part heats. The ramp leaves a steady phase error in the type-II loop, and at f = 1/2 the LMS turns it into a DTC gain error that shows on every other cycle. Both are in proportion to the rate. We ran the tt case on a copy of the tt set whose drift was cut to a tenth of the present ring's (−1.0% at −40 °C and +0.8% at 125 °C), once with the range crossed in 20,000 cycles and once in 60,000. The largest phase error was 14.3 and 5.6 ps, and the learned gain moved by up to 14% and 6% of its value at lock. FINE stayed within 103 to 168 and the case passed both times. The phase error that the bench prints is therefore an upper bound that belongs to the compressed ramp, and no check holds it.
 
 The bench prints one line per ramp case with the drift at both ends, the FINE codes that drift needs at the lock code's FINE gain, the FINE range used and the largest phase error. When a case fails, the line also gives the temperature at the first fault (FINE at a rail, BAND moved or loss of lock) and the largest phase error before it.
 
@@ -185,6 +185,41 @@ On commits c0bef7a and 6fd73f0, ``signoff sim signoff/rxpll.toml logic --corner 
      -
 
 The whole bench took 0.83 and 0.97 CPU-minutes (50 and 58 s, the second on a busier machine), against 0.64 on commit 6c8162a. Training is 512 cycles longer and every cold start pays for it, and the short-DTC case runs 200 cycles more.
+
+Temperature ramp on the present DCO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The parameter sets were made again by the model bench at tt, ss and ff on commit 36849ec (RXPLL_MODEL_WORKERS=2, present DCO, schematic), which left every figure as it was and added the drift. With them ``signoff sim signoff/rxpll.toml logic`` on commit 219b2b4 printed ``failures = 9`` and ``reset_unknowns = 0``. Every earlier case passed, and the three ramp cases failed three checks each (loss of lock, FINE at a rail, BAND moved). The whole bench took 2.9 CPU-minutes, of which the ramp cases took about 40 s each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock code
+     - Drift at −40 and 125 °C
+     - FINE codes needed
+     - First fault
+     - Largest phase error before it
+   * - tt (25 °C)
+     - BAND 15, FINE 132
+     - −10.45%, +7.99%
+     - about 617
+     - FINE at 0 at 76.0 °C, on the way up
+     - 25.7 ps
+   * - ss (125 °C)
+     - BAND 20, FINE 151
+     - −13.14%, 0
+     - about 565
+     - FINE at 255 at 76.2 °C, on the way down
+     - 18.8 ps
+   * - ff (−40 °C)
+     - BAND 13, FINE 127
+     - 0, +22.43%
+     - about 723
+     - FINE at 0 at −17.9 °C, on the way up
+     - 68.2 ps
+
+Heating speeds the ring up, so FINE falls towards 0, and cooling takes it towards 255. The drift needs two to three times the whole FINE range, so the cases cannot pass on this DCO whatever the loop does, and the note ``logicbench-temperature-ramp-fine-rail`` gives the cause. The phase errors before the fault grow with the ring's rate of change, which the compressed ramp makes large, so they are no figure of the loop in a real part.
 
 Earlier runs
 ~~~~~~~~~~~~
