@@ -186,6 +186,45 @@ On commits c0bef7a and 6fd73f0, ``signoff sim signoff/rxpll.toml logic --corner 
 
 The whole bench took 0.83 and 0.97 CPU-minutes (50 and 58 s, the second on a busier machine), against 0.64 on commit 6c8162a. Training is 512 cycles longer and every cold start pays for it, and the short-DTC case runs 200 cycles more.
 
+Temperature ramp on the redrawn DCO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The parameter sets were then made again by the model bench at tt, ss and ff on the redrawn DCO and bias of commit 54ede0c (merged as 2b23aa6, RXPLL_MODEL_WORKERS=2, schematic). With them ``signoff sim signoff/rxpll.toml logic`` on commit eeb9271 printed ``failures = 5`` and ``reset_unknowns = 0`` in 2.4 CPU-minutes. The ramp cases passed at tt and ss. At ff the cold start at 18.5 never locked, so the ramp never began. The sequencer went back and forth between band search and the next state for the whole 7,500 cycles, and ``switch_ff_16_to_31_32`` failed the same way at 16.0. The model bench's own start-up and relock runs at ff gave no value for the same reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drift at −40 and 125 °C
+     - FINE codes needed
+     - BAND, FINE at lock
+     - FINE over the ramp
+     - Largest phase error
+     - Result
+   * - tt (25 °C)
+     - −1.21%, +0.11%
+     - about 42
+     - 20, 145
+     - 140 to 185
+     - 8.15 ps
+     - passed
+   * - ss (125 °C)
+     - +1.06%, 0
+     - about 42
+     - 27, 214
+     - 172 to 216
+     - 6.29 ps
+     - passed
+   * - ff (−40 °C)
+     - 0, +2.72%
+     -
+     -
+     -
+     -
+     - never locked
+
+At ss the loop locked with FINE at 214, 41 codes from the top rail, because band search does not yet pick the band whose lock point sits nearest mid-FINE. The ring speeds up as it cools there, so the ramp moved FINE away from that rail. The model bench measured the drift at BAND 20 FINE 145 (tt), BAND 28 FINE 97 (ss) and BAND 11 FINE 142 (ff). At 25 °C it was +1.00% at ss and +1.90% at ff.
+
 Temperature ramp on the present DCO
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

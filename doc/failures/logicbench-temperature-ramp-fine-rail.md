@@ -18,4 +18,4 @@ At the lock code's FINE gain that drift needs about 570 to 720 FINE codes, again
 
 ## Fix
 
-Not mended here. The bias is being redrawn so that its temperature coefficient cancels the ring's, and band search is being changed to pick the band whose lock point sits nearest mid-FINE. The ramp cases stay in the bench and will pass only when the drift, measured again on the redrawn DCO, fits within FINE from the lock code on both sides.
+The bias was redrawn (commit 54ede0c) to mix the constant-gm current with a threshold-referenced one that falls with temperature. The model bench then measured −1.21% to +0.11% at tt, 0 to +1.06% at ss and 0 to +2.72% at ff, about 42 FINE codes at tt and ss. On those sets the ramp cases pass at tt and ss (`signoff sim signoff/rxpll.toml logic` on commit eeb9271). At ff the loop does not lock at 18.5 on the redrawn DCO, so the ramp there has not run. Band search still does not centre the lock point in FINE, and at ss the loop locked at FINE 214.
