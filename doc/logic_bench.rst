@@ -107,8 +107,25 @@ Lock on a channel means that the sequencer reports tracking (STATUS ready) and `
      - Locked at 18.25 for 3000 cycles more, the learned DTC gain equals T over the mean DTC step within 2%.
      - R2
      - tt
+   * - ``temperature_ramp_tt``, ``_ss``, ``_ff``
+     - Locked at 18.5 at the corner's own temperature, the ring's temperature is ramped up to 125 °C, down to −40 °C and back. Loss of lock must never be raised, FINE must never reach 0 or 255, and BAND must not move.
+     - B3, V3
+     - each
 
 The reset test is the RTL's own Icarus test, ``rxpll.logic_reset``, which counts outputs that are unknown after reset. The bench prints its count as ``reset_unknowns``.
+
+Temperature after lock
+----------------------
+
+Tracking never moves BAND, so once the loop has locked, FINE alone has to follow the ring as its temperature changes. The ramp cases check that it can over the whole range of −40 to 125 °C.
+
+The drift comes from the parameter set. The model bench measures the ring at the code it locks on at 4.625 GHz (the band whose mid code is nearest, and the FINE code nearest the channel there) with the dco bench's tuning deck at −40, 25 and 125 °C, one of which is the corner's own temperature. Process, supply and passives stay the corner's. The corner header sets the temperature with a ``.temp`` line, so the measurement includes that header from a header of its own and puts another ``.temp`` after it. ngspice takes the last one it reads, and the measurement checks the temperature that every log reports. The set stores the frequency at each temperature over the one at the corner's own, together with the code, as ``drift``. A set without ``drift`` fails the ramp case at its first check and is never read as a drift of zero.
+
+In the harness every code of the tuning table is scaled by the drift at the present temperature, interpolated linearly between the measured points. The new factor is applied from the last CKL edge the model has reached, once a cycle. The drift moves every code by the same factor, which is the measured ratio at the lock code.
+
+The ramp crosses the whole range in 50,000 reference cycles (200 µs), so a round trip takes 100,000 cycles and about 40 s of CPU a corner. That is far slower than the loop settles, but still thousands of times faster than a real part heats. The ramp leaves a steady phase error in the type-II loop, and at f = 1/2 the LMS turns it into a DTC gain error that shows on every other cycle. Both are in proportion to the rate. We ran the tt case on a copy of the tt set whose drift was cut to a tenth of the present ring's (−1.0% at −40 °C and +0.8% at 125 °C), once with the range crossed in 20,000 cycles and once in 60,000. The largest phase error was 14.3 and 5.6 ps, and the learned gain moved by up to 14% and 6% of its value at lock. FINE stayed within 103 to 168 and the case passed both times. The phase error that the bench prints is therefore an upper bound that belongs to the compressed ramp, and no check holds it.
+
+The bench prints one line per ramp case with the drift at both ends, the FINE codes that drift needs at the lock code's FINE gain, the FINE range used and the largest phase error. When a case fails, the line also gives the temperature at the first fault (FINE at a rail, BAND moved or loss of lock) and the largest phase error before it.
 
 Model figures
 -------------
@@ -168,6 +185,80 @@ On commits c0bef7a and 6fd73f0, ``signoff sim signoff/rxpll.toml logic --corner 
      -
 
 The whole bench took 0.83 and 0.97 CPU-minutes (50 and 58 s, the second on a busier machine), against 0.64 on commit 6c8162a. Training is 512 cycles longer and every cold start pays for it, and the short-DTC case runs 200 cycles more.
+
+Temperature ramp on the redrawn DCO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The parameter sets were then made again by the model bench at tt, ss and ff on the redrawn DCO and bias of commit 54ede0c (merged as 2b23aa6, RXPLL_MODEL_WORKERS=2, schematic). With them ``signoff sim signoff/rxpll.toml logic`` on commit eeb9271 printed ``failures = 5`` and ``reset_unknowns = 0`` in 2.4 CPU-minutes. The ramp cases passed at tt and ss. At ff the cold start at 18.5 never locked, so the ramp never began. The sequencer went back and forth between band search and the next state for the whole 7,500 cycles, and ``switch_ff_16_to_31_32`` failed the same way at 16.0. The model bench's own start-up and relock runs at ff gave no value for the same reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drift at −40 and 125 °C
+     - FINE codes needed
+     - BAND, FINE at lock
+     - FINE over the ramp
+     - Largest phase error
+     - Result
+   * - tt (25 °C)
+     - −1.21%, +0.11%
+     - about 42
+     - 20, 145
+     - 140 to 185
+     - 8.15 ps
+     - passed
+   * - ss (125 °C)
+     - +1.06%, 0
+     - about 42
+     - 27, 214
+     - 172 to 216
+     - 6.29 ps
+     - passed
+   * - ff (−40 °C)
+     - 0, +2.72%
+     -
+     -
+     -
+     -
+     - never locked
+
+At ss the loop locked with FINE at 214, 41 codes from the top rail, because band search does not yet pick the band whose lock point sits nearest mid-FINE. The ring speeds up as it cools there, so the ramp moved FINE away from that rail. The model bench measured the drift at BAND 20 FINE 145 (tt), BAND 28 FINE 97 (ss) and BAND 11 FINE 142 (ff). At 25 °C it was +1.00% at ss and +1.90% at ff.
+
+Temperature ramp on the present DCO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The parameter sets were made again by the model bench at tt, ss and ff on commit 36849ec (RXPLL_MODEL_WORKERS=2, present DCO, schematic), which left every figure as it was and added the drift. With them ``signoff sim signoff/rxpll.toml logic`` on commit 219b2b4 printed ``failures = 9`` and ``reset_unknowns = 0``. Every earlier case passed, and the three ramp cases failed three checks each (loss of lock, FINE at a rail, BAND moved). The whole bench took 2.9 CPU-minutes, of which the ramp cases took about 40 s each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock code
+     - Drift at −40 and 125 °C
+     - FINE codes needed
+     - First fault
+     - Largest phase error before it
+   * - tt (25 °C)
+     - BAND 15, FINE 132
+     - −10.45%, +7.99%
+     - about 617
+     - FINE at 0 at 76.0 °C, on the way up
+     - 25.7 ps
+   * - ss (125 °C)
+     - BAND 20, FINE 151
+     - −13.14%, 0
+     - about 565
+     - FINE at 255 at 76.2 °C, on the way down
+     - 18.8 ps
+   * - ff (−40 °C)
+     - BAND 13, FINE 127
+     - 0, +22.43%
+     - about 723
+     - FINE at 0 at −17.9 °C, on the way up
+     - 68.2 ps
+
+Heating speeds the ring up, so FINE falls towards 0, and cooling takes it towards 255. The drift needs two to three times the whole FINE range, so the cases cannot pass on this DCO whatever the loop does, and the note ``logicbench-temperature-ramp-fine-rail`` gives the cause. The phase errors before the fault grow with the ring's rate of change, which the compressed ramp makes large, so they are no figure of the loop in a real part.
 
 Earlier runs
 ~~~~~~~~~~~~
