@@ -1,6 +1,6 @@
 # A second loop on the shared bias cell
 
-The bias cell is a constant-gm reference with two equal outputs. Its core sets the gate VN, and each output is a 128-fin NMOS at 320 nm on VN, four times the core's 32-fin unit device. IB0 feeds this loop's DCO and IB1 is meant for a second loop's DCO. Each DCO closes its input with a diode (a 16-fin PMOS at 40 nm to VDD). It filters the starving gate (1 MΩ and 15 pF) and, behind a mirror, the fine DAC's gate (2 MΩ and 1.5 pF). ENB turns off the core and both outputs together.
+The bias cell has two equal outputs, each the sum of a constant-gm current and a threshold-referenced current, drawn as four-high stacks of 20 nm devices (``doc/dco.rst``). IB0 feeds this loop's DCO and IB1, a pin of the macro, a second loop's DCO. Each DCO closes its input with a diode (two stacked 24-fin SLVT devices on a 3 kΩ source resistor to VDD). It filters the starving gate (1 MΩ and 30 pF) and, behind a mirror, the fine DAC's gate (2 MΩ and 6 pF). ENB turns off both cores and both outputs together.
 
 No run has yet put a second DCO on IB1, so the figures below come from single-loop runs.
 
@@ -49,8 +49,8 @@ Here is an example at tt, taking the sources as adding in power and the whole bi
 
 **The filter.** The cell has no filter of its own, so each DCO's RC filter is the only one between the shared core and each ring. It sets how much of the common noise reaches the ring (its corner is near 11 kHz at tt, well inside the 3 MHz loop), and it keeps a step on one loop's input node from reaching the other ring quickly. Such a step couples into VN through the output device's gate-drain capacitance, for example when one loop's BYPASS falls after band search. Each DCO keeps its filter and bypass switches inside it, as the DCO is drawn now. The size of that coupling has not been simulated.
 
-**The load on IB1.** IB1 must end in a DCO input as IB0 does, a 16-fin PMOS diode at 40 nm to the same VDD, so that both outputs run at the same drain voltage and give the same current. The routes were simulated with 1 fF each (the wire load of a net between blocks). A longer route to a second loop elsewhere on the chip has not been simulated.
+**The load on IB1.** IB1 must end in a DCO input as IB0 does, the diode described above on the same VDD, so that both outputs run at the same drain voltage and give the same current. The routes were simulated with 1 fF each (the wire load of a net between blocks). A longer route to a second loop elsewhere on the chip has not been simulated.
 
-## Still to run
+## Second DCO on IB1
 
-Before a second loop is signed off, the dco bench's fixture should carry a second DCO on IB1 in place of the diode copy, with its own BYPASS stepped while the first ring runs, and the noise run should report the core's share of the bias source at VR with the present filter.
+The dco bench runs a second DCO on IB1 at band 16 and FINE 128, without phase buffers, and steps its BYPASS up and back while the first ring runs near 4.8 GHz with its lanes. The first ring moved by 5.7, −4.4 and −16.2 ppm at tt, ss and ff (signoff sim of the dco bench on the merged 20 nm design, schematic), at the run's resolution of about 5 to 25 ppm and well under one FINE code. The noise run does not yet report the core's share of the bias source at VR on its own.
