@@ -12,4 +12,4 @@ We ran the bias deck of the dco bench (`seed_low_bias.sp` of this crossing's run
 
 ## Status
 
-Not mended, because other runs depend on the DCO as it is. The lowest band has to come down by more than 7.5 % at this crossing. A plain shift of the whole range would not do, because the cold crossings have little room at the top. At ss and -40 C the highest frequency is 5.490 GHz, and under mismatch two of the 16 seeds of the phases bench cannot reach 4.8 GHz there (see the note on the cold crossings). The reference current should instead rise less with temperature, for example by adding to the starving mirror a share of current that falls with temperature, such as a threshold-referenced branch, so that the sum rises by a few tens of percent from -40 to 125 C instead of 70 %.
+Mended by the 20 nm redraw. Each bias output now adds a threshold-referenced current, which falls with temperature, to the constant-gm one (`doc/dco.rst`), and the ring's band 0 sits lower. At ff, 125 C and 0.665 V the lowest frequency is 3.609 GHz (dco bench, signoff sim on the merged design, schematic), held by the row range_low_crossing.
