@@ -102,35 +102,35 @@ module loop_filter #(
                       - $signed({2'b00, second_carry});
     assign fine_sum   = $signed({2'b00, control_next[23:16]}) + {{7{dither[2]}}, dither};
 
-    // FINE is an output and resets at once. The integrator takes its load throughout reset, so
-    // it and the output word need no reset, and the dither state resets on a clock edge. The
-    // dither spans -1 to +2, so the sum can step past either rail.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            fine <= FINE_RESET[23:16];
-        else if (fine_sum < 0)
-            fine <= 8'd0;
-        else if (fine_sum > 10'sd255)
-            fine <= 8'd255;
-        else
-            fine <= fine_sum[7:0];
-    end
-
-    always_ff @(posedge clk) begin
-        integral <= integral_next;
-        control  <= control_next;
-    end
-
-    // At a rail the dither state is cleared, so FINE sits on the rail instead of toggling off it.
-    always_ff @(posedge clk) begin
-        if (!rst_n || control_next == '0 || control_next == TOP[23:0]) begin
+        if (!rst_n) begin
+            integral       <= FINE_RESET;
+            control        <= FINE_RESET;
             first_residue  <= '0;
             second_residue <= '0;
             second_carry   <= 1'b0;
+            fine           <= FINE_RESET[23:16];
         end else begin
-            first_residue  <= first_sum[15:0];
-            second_residue <= second_sum[15:0];
-            second_carry   <= second_sum[16];
+            integral       <= integral_next;
+            control        <= control_next;
+            // At a rail the dither state is cleared, so FINE sits on the rail instead of toggling off it.
+            if (control_next == '0 || control_next == TOP[23:0]) begin
+                first_residue  <= '0;
+                second_residue <= '0;
+                second_carry   <= 1'b0;
+            end else begin
+                first_residue  <= first_sum[15:0];
+                second_residue <= second_sum[15:0];
+                second_carry   <= second_sum[16];
+            end
+
+            // The dither spans -1 to +2, so the sum can step past either rail.
+            if (fine_sum < 0)
+                fine <= 8'd0;
+            else if (fine_sum > 10'sd255)
+                fine <= 8'd255;
+            else
+                fine <= fine_sum[7:0];
         end
     end
 

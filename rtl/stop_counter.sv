@@ -35,10 +35,14 @@ module stop_counter (
     logic [3:0] first_sample;
     logic [3:0] second_sample;
 
-    // Both samples fill from the reset count within the two edges of the reset synchroniser.
-    always_ff @(posedge clk) begin
-        first_sample  <= gray;
-        second_sample <= first_sample;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first_sample  <= '0;
+            second_sample <= '0;
+        end else begin
+            first_sample  <= gray;
+            second_sample <= first_sample;
+        end
     end
 
     assign count = gray_to_binary(second_sample);
