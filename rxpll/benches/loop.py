@@ -311,9 +311,8 @@ def settling_run(setup, plan):
 RETIMER_PHASE = 6
 LEAD_CYCLES = 4
 STEP_CYCLE = 6
-# The step lands on REF edge 7, and the agreement reads the tenth edge after it, so the run
-# ends 1 ns after edge 17, the last one any figure reads
-TRANSISTOR_CYCLES = 14
+# 15 cycles after the lead keep the tenth edge after the step inside the run
+TRANSISTOR_CYCLES = 15
 ALIGN_TRIES = 4
 ALIGN_TOLERANCE = 2e-3
 # The ring has left its starting pattern well before this
