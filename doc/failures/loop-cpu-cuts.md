@@ -44,3 +44,7 @@ The alignment reads the phase error on REF edges 3 and 4, the ring's frequency f
 So the loop bench is about 2 % cheaper, well short of a quarter. The remaining candidates all move figures. Dropping the alignment (9 %) would leave REF and the fractional FINE preset to the 2.5 ns ring run, which once left the tt run 3 MHz off its FINE. Merging the two DTC decks (about 1 %) would need the fitted codes before the rough gain is known.
 
 After the DCO and bias cell moved to 20 nm gates, `signoff sim` of the loop bench at tt on commit 159a21d (schematic) took 2407 s of CPU at a machine load of 5 to 7, with every row met (agreement 5.5 %, power 3.869 mW). Its transistor run took 840 s and its alignment 243 s against 833 and 206 s before, and the ring alignment needed three ring runs, so the redrawn ring costs more CPU per nanosecond than the old one.
+
+## The shorter transistor run, withdrawn
+
+In the fresh-clone CI of commit 4d4da61, with the merged logic, the transistor run cut to end 1 ns after REF edge 17 printed no agreement figure at tt and ff, because the step landed later than edge 7 and the tenth edge after it fell outside the run. The run is back at 15 cycles after the lead, which is the length the earlier whole runs used. It has not been run again since.
