@@ -52,6 +52,7 @@ The analog macro (subcircuit `rxpll`) and the logic (`rxpll_logic`) are wired to
 |---|---|---|---|
 | VDD, VSS | supply | | 0.7 V ±5 % |
 | REF | in | 1 | 250 MHz reference, into the refbuf |
+| IB1 | out | 1 | Second bias output, which sinks the same current as IB0 from a second loop's DCO input (see the note on a second loop) |
 | PH0 to PH7 | out | 8 | Output phases, PHk lags PHk−1 by an eighth of a period, each loaded by four lane samplers |
 | CKL | out | 1 | Logic clock, REF inverted by the refbuf, which also clocks the APB port |
 | rst_n | in | 1 | Asynchronous reset of the logic, active low, released through two CKL flops |

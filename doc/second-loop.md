@@ -2,7 +2,7 @@
 
 The bias cell has two equal outputs, each the sum of a constant-gm current and a threshold-referenced current, drawn as four-high stacks of 20 nm devices (``doc/dco.rst``). IB0 feeds this loop's DCO and IB1, a pin of the macro, a second loop's DCO. Each DCO closes its input with a diode (two stacked 24-fin SLVT devices on a 3 kΩ source resistor to VDD). It filters the starving gate (1 MΩ and 30 pF) and, behind a mirror, the fine DAC's gate (2 MΩ and 6 pF). ENB turns off both cores and both outputs together.
 
-No run has yet put a second DCO on IB1, so the figures below come from single-loop runs.
+The dco bench's second-loop case puts a second DCO on IB1 (last section). The other figures below come from single-loop runs.
 
 ## What IB1 draws
 
