@@ -108,8 +108,12 @@ def operating_point(setup, folder, band, fine, name):
     # closed switch fails at ff, so each closed switch starts at the supply. At ff with r_scale
     # 1.15 and c_scale 1.10 that start ends in NaN at the top code and the mid-rail one works,
     # so a failed point is tried once more with the switch nodes left out.
+    # At ss and -40 C the ring and VR guesses send every stepping method to NaN at code 0 (the
+    # drift case's seed), where a start from the bias cell's nodes alone converges, so that start
+    # comes last.
     switches = {f"xdco.s{bit}": setup.vdd for bit in range(FINE_BITS) if fine >> bit & 1}
-    starts = [{**guess, **switches}] + ([guess] if switches else [])
+    bias_only = {node: value for node, value in guess.items() if node.startswith(("xbias.", "ib")) or node == "xdco.vb"}
+    starts = [{**guess, **switches}] + ([guess] if switches else []) + [bias_only]
     for attempt, values in enumerate(starts, start=1):
         start = ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
         try:

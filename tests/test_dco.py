@@ -238,7 +238,7 @@ def test_a_lost_operating_point_is_tried_without_the_switch_nodes(tmp_path, monk
     assert [name for name, _ in decks] == ["bias", "operating_point", "operating_point"]
     assert "v(xdco.s0)=0.735" in decks[1][1] and "xdco.s" not in decks[2][1]
 
-    # at FINE 0 no switch is closed, so there is one start only, and its failure stands
+    # at FINE 0 no switch is closed, so the full start and the bias nodes' start are all there is
     decks.clear()
 
     def garbled_run(deck, folder, name):
@@ -248,10 +248,31 @@ def test_a_lost_operating_point_is_tried_without_the_switch_nodes(tmp_path, monk
     monkeypatch.setattr(spice, "run_deck", garbled_run)
     with pytest.raises(spice.SimulationError):
         tuning.operating_point(fake_setup(tmp_path), tmp_path, 0, 0, "seed_low")
-    assert [name for name, _ in decks] == ["bias", "operating_point"]
+    assert [name for name, _ in decks] == ["bias", "operating_point", "operating_point"]
 
 
-def test_both_starts_lost_is_an_error(tmp_path, monkeypatch):
+def test_a_lost_operating_point_is_tried_from_the_bias_nodes_alone(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name):
+        text = (folder / f"{name}.inc").read_text()
+        decks.append((name, text))
+        if name == "bias":
+            return "ib0 = 1.8e-01\nxbias.vn = 3.6e-01\n"
+        if "v(r0)" in text:
+            raise spice.SimulationError(f"{name}.sp: Error: Transient op failed, timestep too small")
+        return "r0 = 2.2e-01\nvdd_dco = 6.65e-01\n"
+
+    monkeypatch.setattr(spice, "run_deck", fake_run)
+    values = tuning.operating_point(fake_setup(tmp_path), tmp_path, 0, 0, "seed_low")
+    assert values == {"r0": 0.22, "vdd_dco": 0.665}
+    assert [name for name, _ in decks] == ["bias", "operating_point", "operating_point"]
+    last = decks[2][1]
+    assert "v(xbias.vn)=0.36" in last and "v(xdco.vb)=0.18" in last
+    assert "v(xdco.vr)" not in last and "v(r0)" not in last
+
+
+def test_every_start_lost_is_an_error(tmp_path, monkeypatch):
     calls = []
 
     def fake_run(deck, folder, name):
@@ -263,7 +284,7 @@ def test_both_starts_lost_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run_deck", fake_run)
     with pytest.raises(spice.SimulationError, match="operating_point"):
         tuning.operating_point(fake_setup(tmp_path), tmp_path, 3, 255, "seed_high")
-    assert calls == ["bias", "operating_point", "operating_point"]
+    assert calls == ["bias", "operating_point", "operating_point", "operating_point"]
 
 
 def test_supply_current_over_whole_periods():
