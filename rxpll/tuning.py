@@ -99,10 +99,9 @@ def operating_point(setup, folder, band, fine, name):
     folder = Path(folder) / name
     log = run_deck(setup, folder, "bias")
     bias = node_values(log, folder, "bias", ["ib0", "xbias.vn"])
-    guess = {node: value for node, value in bias.items() if node.startswith(("xbias.", "ib"))}
-    guess["xdco.vb"] = bias["ib0"]
-    guess["xdco.vr"] = 0.78 * setup.vdd
-    guess.update({f"r{k}": 0.4 * setup.vdd for k in range(PHASES)})
+    bias_only = {node: value for node, value in bias.items() if node.startswith(("xbias.", "ib"))}
+    bias_only["xdco.vb"] = bias["ib0"]
+    guess = {**bias_only, "xdco.vr": 0.78 * setup.vdd, **{f"r{k}": 0.4 * setup.vdd for k in range(PHASES)}}
 
     # With the DAC's switches as large as their cells, Newton from a mid-rail source node of a
     # closed switch fails at ff, so each closed switch starts at the supply. At ff with r_scale
@@ -112,7 +111,6 @@ def operating_point(setup, folder, band, fine, name):
     # drift case's seed), where a start from the bias cell's nodes alone converges, so that start
     # comes last.
     switches = {f"xdco.s{bit}": setup.vdd for bit in range(FINE_BITS) if fine >> bit & 1}
-    bias_only = {node: value for node, value in guess.items() if node.startswith(("xbias.", "ib")) or node == "xdco.vb"}
     starts = [{**guess, **switches}] + ([guess] if switches else []) + [bias_only]
     for attempt, values in enumerate(starts, start=1):
         start = ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())

@@ -220,19 +220,26 @@ def fake_setup(tmp_path):
                        {"r_scale": 1.15, "c_scale": 1.1}, "")
 
 
-def test_a_lost_operating_point_is_tried_without_the_switch_nodes(tmp_path, monkeypatch):
-    decks = []
+def failing_run(decks, bias_log, lost_when, point_log):
+    """A stand-in for spice.run_deck that records each deck's include, and fails the operating
+    point whenever its include holds lost_when."""
 
     def fake_run(deck, folder, name):
         text = (folder / f"{name}.inc").read_text()
         decks.append((name, text))
         if name == "bias":
-            return "ib0 = 3.4e-01\nxbias.vn = 3.6e-01\n"
-        if "v(xdco.s7)" in text:
+            return bias_log
+        if lost_when in text:
             raise spice.SimulationError(f"{name}.sp: Error: Transient op failed, timestep too small")
-        return "r0 = 2.2e-01\nvdd_dco = 7.35e-01\n"
+        return point_log
 
-    monkeypatch.setattr(spice, "run_deck", fake_run)
+    return fake_run
+
+
+def test_a_lost_operating_point_is_tried_without_the_switch_nodes(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "run_deck", failing_run(decks, "ib0 = 3.4e-01\nxbias.vn = 3.6e-01\n", "v(xdco.s7)",
+                                                       "r0 = 2.2e-01\nvdd_dco = 7.35e-01\n"))
     values = tuning.operating_point(fake_setup(tmp_path), tmp_path, tuning.BANDS - 1, tuning.FINES - 1, "seed_high")
     assert values == {"r0": 0.22, "vdd_dco": 0.735}
     assert [name for name, _ in decks] == ["bias", "operating_point", "operating_point"]
@@ -253,17 +260,8 @@ def test_a_lost_operating_point_is_tried_without_the_switch_nodes(tmp_path, monk
 
 def test_a_lost_operating_point_is_tried_from_the_bias_nodes_alone(tmp_path, monkeypatch):
     decks = []
-
-    def fake_run(deck, folder, name):
-        text = (folder / f"{name}.inc").read_text()
-        decks.append((name, text))
-        if name == "bias":
-            return "ib0 = 1.8e-01\nxbias.vn = 3.6e-01\n"
-        if "v(r0)" in text:
-            raise spice.SimulationError(f"{name}.sp: Error: Transient op failed, timestep too small")
-        return "r0 = 2.2e-01\nvdd_dco = 6.65e-01\n"
-
-    monkeypatch.setattr(spice, "run_deck", fake_run)
+    monkeypatch.setattr(spice, "run_deck", failing_run(decks, "ib0 = 1.8e-01\nxbias.vn = 3.6e-01\n", "v(r0)",
+                                                       "r0 = 2.2e-01\nvdd_dco = 6.65e-01\n"))
     values = tuning.operating_point(fake_setup(tmp_path), tmp_path, 0, 0, "seed_low")
     assert values == {"r0": 0.22, "vdd_dco": 0.665}
     assert [name for name, _ in decks] == ["bias", "operating_point", "operating_point"]
