@@ -44,7 +44,7 @@ Plan review
      - Rounding FINE turned the TDC's ±1-step pattern into whole-code toggles locked to the fractional pattern (−30 to −33 dBc).
      - serious
      - FINE is dithered by a second-order ΣΔ of the integrator's fraction, and the DTC's INL after calibration is held within ±1 ps.
-     - Loop filter RTL test of the dither average. DTC bench INL. Spur row of the model bench at every corner.
+     - Loop filter RTL test of the dither average. Row ``dtc_inl``. Spur row of the model bench at every corner.
    * - R7
      - The planned benches cost 700 to 2700 CPU minutes, beyond CI's budget.
      - serious
@@ -59,7 +59,7 @@ Plan review
      - The DTC step moves 2.27 times from ff to ss, so 10 bits could not give 300 ps at ff with 0.6 ps at ss.
      - serious
      - Range at least 280 ps at ff and step at most 1.0 ps at ss.
-     - DTC bench rows ``dtc_range`` and ``dtc_step``.
+     - Rows ``dtc_range`` and ``dtc_step`` (the dtc bench's transfer deck, run by the model bench).
    * - R10
      - With τx = 8Δ and τy = 7Δ the fold step 7τy − 6τx vanished at a 2% drift of τy/τx.
      - serious
@@ -137,7 +137,7 @@ Second review
      - The logic wrote the DTC code at CKL while REF's falling edge was inside the chain, so START gave a second pulse of about 300 ps after every falling edge.
      - moderate
      - A 10-bit code register inside the DTC loads on START's rising edge, and the logic computes the code one more cycle ahead, as it does for P.
-     - DTC bench row ``dtc_extra_edges`` (zero at every corner). The loop bench prints the extra START edges of its settling run.
+     - Row ``dtc_extra_edges`` (zero at every corner, the dtc bench's transfer deck run by the model bench). The loop bench prints the extra START edges of its settling run.
 
 Third review
 ------------

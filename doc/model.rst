@@ -56,7 +56,7 @@ One corner's parameters are a ``Parameters`` dataclass, saved as JSON. ``tests/c
      - ``rxpll.blocks.refbuf_timing``
    * - ``dtc_delays``
      - REF to START for all 1024 codes
-     - ``rxpll.blocks.dtc_transfer`` at code 0, each coarse bit alone and every fine code, added up as the dtc bench does
+     - The dtc bench's transfer deck at code 0, each coarse bit alone and every fine code, added up as the dtc bench does (``rxpll.blocks.dtc_bench_part``)
    * - ``mmd_delay``, ``retimer_ckq``, ``retime_periods``
      - Divider output after its last clock edge, retimer clock to STOP, ring cycles from a division's end to the capturing edge
      - ``rxpll.blocks.divider_timing`` at 4.625 GHz
@@ -334,6 +334,10 @@ The model runs are the bench's own work, and the RTL's two cases take about 50 s
 The DTC transfer costs about 12.5 s of CPU time a code, because each code is a whole 4 ns reference cycle at the dtc bench's 2 ps step with a tight tolerance, while START leaves the chain within 0.6 ns of REF. Splitting the codes into two decks instead of three saves one start and one lead cycle, 6.5 of 167.5 ns of simulated time. A run at tt with two decks (the same command on commit 656b71a, which had ``DTC_PARTS`` 2) took 486.7 s for the transfer against 498.7 s, but the delays of the codes moved by up to 50 fs (13 fs rms), the spur from −72.49 to −71.72 dBc and the bandwidth from 3.495 to 3.508 MHz, so the bench keeps three decks. The same run took 1200.8 s in all, which shows how little a cut of that size means against the load's own spread: between two runs of identical decks the tuning points differed by 17% and the edge decks by 15%.
 
 A cut of a quarter is not in the bench's own hands. The blocks it measures are the dtc, tdc, mmd and noise modules' decks, and every deck's settings hold figures that the rows use. The largest saving would come from a DTC transfer with a 2 ns reference period for the model's codes, which would about halve its 500 s, with the code writes moved inside the shorter cycle. The dtc bench's own transfer must keep the 4 ns cycle and its 2.0 and 3.0 ns writes. Smaller ones are the kick decks, whose two parts per node each repeat the ring's start, the seed operating points, which each tuning group and the ring's start run again (16 decks where 4 would do, about 7 s), and the two Verilator builds of the RTL cases.
+
+The DTC's rows (``dtc_range``, ``dtc_step``, ``dtc_inl`` and ``dtc_extra_edges``) are read from this bench, because it already runs the dtc bench's transfer deck at every corner. Its three decks take the dtc bench's 40 codes, with the three full codes that check the sum at the end of the last deck, so the 37 codes the model uses run in the same cycles as before. Only the last of them moved, by 2.8 fs at tt, because its cycle now holds the write of the next code (``signoff sim`` of this bench at tt on commit a042c87 and on the change). The spur printed −75.89 dBc against −73.67 dBc, which is the spread that any change of a few fs gives this figure. CI therefore runs the DTC transfer once a corner instead of twice. In the fresh-clone CI of commit 6ceb1c9 the dtc bench took 405, 377 and 460 s of CPU at tt, ss and ff, against about 12.5 s a code for the three codes added here. The dtc bench itself stays for ``signoff sim`` and the crossing runs, and signoff runs no bench that no row reads.
+
+A longer maximum step in the DTC transfer does not pay. On the first of the three decks at tt (commit a042c87, the deck run by hand with only the step changed), 5 ps and 10 ps steps took 213 and 191 s of CPU against 314 s for the unchanged deck run the same way, on a machine loaded with other runs, but moved the delays by up to 266 and 319 fs, and by 173 and 163 fs once the common shift is taken out, against the 50 fs the bench allows between repeats. The same deck with ``.options klu`` took 329 s and moved no delay by more than 0.6 fs.
 
 Planted fault
 ~~~~~~~~~~~~~

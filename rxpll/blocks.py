@@ -154,24 +154,28 @@ def dtc_parts(codes, parts):
     return [codes[start:start + size] for start in range(0, len(codes), size)]
 
 
-def merge_transfers(parts):
-    """One {code: seconds} from the transfers of several decks. A code measured in more than one
-    must agree within the dtc bench's tolerance for repeats, and the mean is kept."""
-    found = {}
-    for part in parts:
-        if not part:
-            raise spice.SimulationError("a part of the DTC transfer has no code")
-        for code, delay in part.items():
-            found.setdefault(int(code), []).append(float(delay))
-    merged = {}
-    for code, values in found.items():
-        if not all(math.isfinite(value) for value in values):
-            raise spice.SimulationError(f"DTC code {code} has no finite delay")
-        if max(values) - min(values) > dtc.REPEAT_TOLERANCE:
-            raise spice.SimulationError(f"DTC code {code} gave delays {(max(values) - min(values)) * 1e12:.3f} ps "
-                                        "apart in different decks")
-        merged[code] = sum(values) / len(values)
-    return merged
+def dtc_bench_part(setup, folder, codes, name):
+    """The dtc bench's run over some of its codes: delays from REF and from IN, extra START rises
+    and register errors."""
+    return dtc.run_codes(setup, Path(folder), codes, name)
+
+
+def join_dtc_parts(parts, runs):
+    """The dtc bench's figures and the DTC's {code: seconds} from runs over parts of its codes.
+
+    parts are the code lists in the bench's order and runs their dtc_bench_part results. Extra
+    START rises and register errors add up over the runs.
+    """
+    codes = [code for part in parts for code in part]
+    if codes != dtc.bench_codes() or len(runs) != len(parts):
+        raise spice.SimulationError("the DTC runs do not cover the dtc bench's codes in order")
+    for part, run in zip(parts, runs):
+        if len(run[0]) != len(part) or len(run[1]) != len(part):
+            raise spice.SimulationError(f"a DTC run gave {len(run[0])} delays for {len(part)} codes")
+    from_ref = np.concatenate([np.asarray(run[0], float) for run in runs])
+    from_in = np.concatenate([np.asarray(run[1], float) for run in runs])
+    rows, _, _, _ = dtc.bench_figures(from_ref, from_in, sum(run[2] for run in runs), sum(run[3] for run in runs))
+    return rows, {code: float(delay) for code, delay in zip(codes, from_ref)}
 
 
 def dtc_step(transfer, codes):

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from rxpll import blocks, spice
+from rxpll import blocks, measure, spice
+from rxpll.benches import dtc
 
 PS = 1e-12
 
@@ -133,16 +134,64 @@ def test_dtc_parts_keep_every_code_in_order():
         blocks.dtc_parts(codes, 0)
 
 
-def test_merge_transfers_joins_parts_and_averages_repeats():
-    merged = blocks.merge_transfers([{0: 100 * PS, 32: 116 * PS}, {1: 100.5 * PS, 32: 116.04 * PS}])
-    assert merged == pytest.approx({0: 100 * PS, 1: 100.5 * PS, 32: 116.02 * PS})
+def bench_runs(parts, step=0.5 * PS, extra=(0, 0, 0), wrong=(0, 0, 0)):
+    """Runs over parts of the dtc bench's codes on an ideal DTC: 100 ps plus step a code from REF,
+    and 20 ps less from IN."""
+    runs = []
+    for index, part in enumerate(parts):
+        from_ref = [100 * PS + step * code for code in part]
+        runs.append((from_ref, [delay - 20 * PS for delay in from_ref], extra[index], wrong[index]))
+    return runs
 
 
-def test_merge_transfers_refuses_repeats_apart_in_either_order():
-    for parts in ([{3: 101 * PS}, {3: 101.2 * PS}], [{3: 101.2 * PS}, {3: 101 * PS}]):
-        with pytest.raises(spice.SimulationError, match="code 3"):
-            blocks.merge_transfers(parts)
+def bench_parts():
+    parts = blocks.dtc_parts(dtc.bench_codes()[:-len(dtc.CHECK_CODES)], 3)
+    parts[-1] += list(dtc.CHECK_CODES)
+    return parts
+
+
+def test_dtc_parts_join_into_the_dtc_bench_figures():
+    parts = bench_parts()
+    rows, delays = blocks.join_dtc_parts(parts, bench_runs(parts, extra=(0, 2, 1), wrong=(1, 0, 0)))
+    figures = {name: value for name, value, _ in rows}
+    assert figures["dtc_step_ps"] == pytest.approx(0.5)
+    assert figures["dtc_range_ps"] == pytest.approx(511.5)
+    assert figures["dtc_inl_ps"] == pytest.approx(0, abs=1e-6)
+    assert figures["dtc_min_delay_ps"] == pytest.approx(80)
+    assert figures["dtc_combine_err_ps"] == pytest.approx(0, abs=1e-6)
+    assert figures["dtc_extra_edges"] == 3
+    assert figures["dtc_register_errors"] == 1
+    assert delays[1023] == pytest.approx(100 * PS + 511.5 * PS)
+    assert set(delays) == set(dtc.bench_codes())
+
+
+def test_dtc_parts_join_reads_a_long_bit_at_its_place():
+    parts = bench_parts()
+    runs = bench_runs(parts)
+    for index, part in enumerate(parts):
+        for position, code in enumerate(part):
+            if code & 64:
+                runs[index][0][position] += 2 * PS
+    rows, delays = blocks.join_dtc_parts(parts, runs)
+    figures = {name: value for name, value, _ in rows}
+    # bit 6 long by 2 ps: the check codes that hold it (1023, 480) read as the sum of their parts
+    assert figures["dtc_combine_err_ps"] == pytest.approx(0, abs=1e-6)
+    assert figures["dtc_inl_ps"] > 0.9
+    assert delays[64] - delays[0] == pytest.approx(34 * PS)
+
+
+def test_dtc_parts_join_refuses_parts_out_of_order_or_short():
+    parts = bench_parts()
+    runs = bench_runs(parts)
     with pytest.raises(spice.SimulationError):
-        blocks.merge_transfers([{0: 100 * PS}, {}])
+        blocks.join_dtc_parts(parts[::-1], runs[::-1])
     with pytest.raises(spice.SimulationError):
-        blocks.merge_transfers([{0: float("nan")}])
+        blocks.join_dtc_parts(parts, runs[:-1])
+    short = list(runs)
+    short[1] = (runs[1][0][:-1], runs[1][1][:-1], 0, 0)
+    with pytest.raises(spice.SimulationError):
+        blocks.join_dtc_parts(parts, short)
+    garbled = list(runs)
+    garbled[0] = ([float("nan")] + runs[0][0][1:], runs[0][1], 0, 0)
+    with pytest.raises(measure.MeasureError):
+        blocks.join_dtc_parts(parts, garbled)

@@ -42,6 +42,18 @@ SOURCES = {
     "flow": "logic layout, flow bench",
 }
 
+# The DTC's rows are read from the model bench, which runs the dtc bench's transfer deck on transistors
+DTC_IN_MODEL = "schematic, the dtc bench's transfer deck run by the model bench"
+
+
+def row_source(row):
+    if row["bench"] == "model" and row["key"].startswith("dtc_"):
+        return DTC_IN_MODEL
+    if row["bench"] not in SOURCES:
+        raise TableError(f"row {row['name']} comes from bench {row['bench']}, whose source is not known")
+    return SOURCES[row["bench"]]
+
+
 JITTER_SOURCES = (
     ("all", "All sources", "jitter_linear_ps"),
     ("dco_white", "White FM of the ring", "dco_white"),
@@ -257,10 +269,9 @@ def rows_table(rows, corners, values, status, logs, benches):
         elif row.get("stretch"):
             limit += " (stretch)"
         cells = [corner_cell(row, corner, values, logs, benches) for corner in corners]
-        if row["bench"] not in SOURCES:
-            raise TableError(f"row {row['name']} comes from bench {row['bench']}, whose source is not known")
+        source = row_source(row)
         state = status.get(row["name"], "not in the run")
-        lines.append(f"| {row_label(row)} | {limit} | " + " | ".join(cells) + f" | {SOURCES[row['bench']]} | {state} |")
+        lines.append(f"| {row_label(row)} | {limit} | " + " | ".join(cells) + f" | {source} | {state} |")
     return "\n".join(lines)
 
 

@@ -203,26 +203,30 @@ def write_csv(path, delays, inner, residual, measured):
                              f"{residual[code] * 1e12:.4f}", int(code in measured)])
 
 
-def main():
-    setup = spice.Setup.from_environment()
+def bench_codes():
+    """Code 0, each coarse bit alone, every fine code, then the full codes that check the sum."""
+    return [0] + [1 << bit for bit in COARSE_BITS] + list(range(1, FINE)) + list(CHECK_CODES)
 
-    # Code 0, each coarse bit, every fine code, then full codes that check the sum
-    coarse_codes = [1 << bit for bit in COARSE_BITS]
-    fine_codes = list(range(1, FINE))
-    codes = [0] + coarse_codes + fine_codes + list(CHECK_CODES)
-    from_ref, from_in, extra, wrong = run_codes(setup, setup.folder, codes, "transfer")
 
-    parts = slice(1, 1 + len(coarse_codes)), slice(1 + len(coarse_codes), 1 + len(coarse_codes) + len(fine_codes))
-    delays = combine(from_ref[0], from_ref[parts[0]], np.append(from_ref[0], from_ref[parts[1]]))
-    inner = combine(from_in[0], from_in[parts[0]], np.append(from_in[0], from_in[parts[1]]))
+def bench_figures(from_ref, from_in, extra, wrong):
+    """The bench's figures from the delays of bench_codes() in their order, with the extra START
+    rises and register errors of the runs that measured them.
+
+    Returns [(name, value, digits)], the delay of every code from REF and from IN, and the
+    linearity of the former.
+    """
+    codes = bench_codes()
+    from_ref, from_in = np.asarray(from_ref, float), np.asarray(from_in, float)
+    if from_ref.shape != (len(codes),) or from_in.shape != (len(codes),):
+        raise measure.MeasureError(f"need {len(codes)} delays from REF and from IN, one a bench code")
+    coarse = slice(1, 1 + len(COARSE_BITS))
+    fine = slice(1 + len(COARSE_BITS), FINE + len(COARSE_BITS))
+    delays = combine(from_ref[0], from_ref[coarse], np.append(from_ref[0], from_ref[fine]))
+    inner = combine(from_in[0], from_in[coarse], np.append(from_in[0], from_in[fine]))
     checked = from_ref[-len(CHECK_CODES):]
     combine_error = float(np.max(np.abs(checked - delays[list(CHECK_CODES)])))
-
     found = linearity(delays)
-    write_csv(setup.folder / "dtc_transfer.csv", delays, inner, found["residual"], set(codes))
-    print(f"transfer: {len(codes)} codes measured (0, each coarse bit, every fine code and "
-          f"{len(CHECK_CODES)} full codes), the other codes are sums of their parts")
-    for name, value, digits in (
+    rows = [
         ("dtc_step_ps", found["step"] * 1e12, 4),
         ("dtc_range_ps", found["range"] * 1e12, 2),
         ("dtc_inl_ps", found["inl"] * 1e12, 3),
@@ -232,10 +236,28 @@ def main():
         ("dtc_combine_err_ps", combine_error * 1e12, 3),
         ("dtc_extra_edges", extra, 0),
         ("dtc_register_errors", wrong, 0),
-    ):
+    ]
+    for name, value, _ in rows:
         if not math.isfinite(value):
             raise measure.MeasureError(f"{name} has no value")
-        print(f"{name} = {value:.{digits}f}")
+    return rows, delays, inner, found
+
+
+def print_figures(rows, skip=()):
+    for name, value, digits in rows:
+        if name not in skip:
+            print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def main():
+    setup = spice.Setup.from_environment()
+    codes = bench_codes()
+    from_ref, from_in, extra, wrong = run_codes(setup, setup.folder, codes, "transfer")
+    rows, delays, inner, found = bench_figures(from_ref, from_in, extra, wrong)
+    write_csv(setup.folder / "dtc_transfer.csv", delays, inner, found["residual"], set(codes))
+    print(f"transfer: {len(codes)} codes measured (0, each coarse bit, every fine code and "
+          f"{len(CHECK_CODES)} full codes), the other codes are sums of their parts")
+    print_figures(rows)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ from rxpll.model import figures, fit, linear, parameters, runs
 # Parallel ngspice processes, and model runs after them
 WORKERS = int(os.environ.get("RXPLL_MODEL_WORKERS", "8"))
 
-# The DTC transfer's codes run as this many decks side by side. Each added deck repeats the
+# The DTC transfer's codes, which are the dtc bench's, run as this many decks side by side. Each added deck repeats the
 # start from zero and the lead cycle, 6.5 ns of simulated time or about 20 s of CPU at tt.
 # Another split moves each code's delay by up to 50 fs and the spur by about 1 dB, so the
 # split stays as it is.
@@ -88,9 +88,13 @@ def measure_blocks(setup, frequency, noise):
     try:
         tuning = [pool.submit(tuning_group, setup, group) for group in range(TUNING_GROUPS)]
         tuned = when_tuned(tuning, noise, setup, frequency, pool.ahead(2))
-        transfer = [pool.submit(blocks.dtc_transfer, setup, setup.folder / "dtc" / f"part{index}", codes,
+        # The dtc bench's check codes go at the end of the last run, so the cycles before them run
+        # as they did without them.
+        dtc_parts = blocks.dtc_parts(fit.dtc_codes(), DTC_PARTS)
+        dtc_parts[-1] += list(dtc.CHECK_CODES)
+        transfer = [pool.submit(blocks.dtc_bench_part, setup, setup.folder / "dtc" / f"part{index}", codes,
                                 f"transfer{index}")
-                    for index, codes in enumerate(blocks.dtc_parts(fit.dtc_codes(), DTC_PARTS))]
+                    for index, codes in enumerate(dtc_parts)]
         divider = pool.submit(blocks.divider_timing, setup, setup.folder / "divider", frequency)
         thresholds = pool.submit(blocks.tdc_thresholds, setup, setup.folder / "tdc")
         refbuf = pool.submit(blocks.refbuf_timing, setup, setup.folder / "refbuf")
@@ -99,8 +103,8 @@ def measure_blocks(setup, frequency, noise):
         if noise:
             measured = noise.measure(setup, setup.folder / "noise", band, fine, pool=pool.ahead(2), start=first,
                                      edge_pool=pool.ahead(1))
-        found = (points, thresholds.result(), refbuf.result(), blocks.merge_transfers([job.result() for job in transfer]),
-                 divider.result(), measured)
+        dtc_rows, dtc_delays = blocks.join_dtc_parts(dtc_parts, [job.result() for job in transfer])
+        found = (points, thresholds.result(), refbuf.result(), dtc_delays, divider.result(), measured, dtc_rows)
     except BaseException:
         pool.shutdown(cancel_futures=True)
         raise
@@ -198,8 +202,12 @@ def main():
 
     # Blocks at this corner
     noise = noise_module()
-    tuning, thresholds, refbuf, transfer, divider, measured = measure_blocks(setup, frequency, noise)
+    tuning, thresholds, refbuf, transfer, divider, measured, dtc_rows = measure_blocks(setup, frequency, noise)
     print(f"CPU time of the block measurements: {spice.cpu_seconds() - clock:.1f} s", flush=True)
+    # The dtc bench's figures from the same runs; model_figures prints the step and INL from the
+    # same delays, so they are printed there once.
+    print(f"DTC transfer: the dtc bench's {len(dtc.bench_codes())} codes in {DTC_PARTS} runs side by side", flush=True)
+    dtc.print_figures(dtc_rows, skip=("dtc_step_ps", "dtc_inl_ps"))
     params = fit.from_blocks(
         setup.corner,
         f"written by rxpll.benches.model at corner {setup.corner} from its own block simulations",
