@@ -372,6 +372,8 @@ Run time
 
 The bench counts every process it waited for, and in each run its figure was above the sum of the stage logs, which the bench checks. Detailed routing is 86% of it at commit c135522. Padding each cell by one site made pin access cheap: on the same RTL, global routing went from 3.8 to 1.1 minutes and the detailed router's pin access from 2.9 minutes to 13 s, while the passes stayed as they were. Routing on M2 to M5 alone (commit 7ffae76), since global routing had left M6 and M7 below 0.2% of their tracks, made the first pass worse on the present logic, with 2,480 violations and 10.4 CPU-minutes against 2,098 and 9.7. We stopped that run and went back to the platform's layers. Fill, GDS and the final report take under a minute together, so cutting them would not change the figure. On a quiet machine the first two routing passes use their three threads fully (2.9 CPU-minutes a minute at c0db17b), so fewer threads would lengthen the run without cutting its CPU. Under the load of the runs of 6afb6d6 and c135522 they reached 1.0 to 1.6.
 
+The platform lets global routing fill three quarters of each layer's tracks (a layer adjustment of 0.25). We ran the installed flow by hand on commit a042c87 with the adjustment at 0.5 and at 0.7, three flows side by side on the same machine, with the bench's own run as the third. The first routing pass ended on 994 and 772 violations against 1,407, but the second pass still rerouted nearly every region and took about 28 CPU-minutes in both, so detailed routing took 59.9 and 51.2 CPU-minutes against 62.5. At 0.7 the routed wire grew from 44.5 to 50.7 mm, which adds to the logic's power, already over its row. The platform's setting stays.
+
 CI runs the flow twice, once for the rows and once for the planted fault. On the logic of 10d1797 that cost about 68 CPU-minutes of CI's 300 on a quiet machine (37.9 for the rows and 30.5 for the fault's rerun, which inserts no hold buffers), and the fresh-clone CI of commit 447898d gave the flow bench 46. The change of the resets took a tenth off the run for the rows, and the fault's rerun on the present logic took 39.6 CPU-minutes under a lighter load (see Planted fault below). Scaled from the quiet runs of 10d1797, the two should cost about 62 CPU-minutes on a quiet machine, against about 30 aimed at, and in a loaded CI they may cost 80. The 15 CPU-minutes a run are not reached. Since the routing time follows the instance count, 15 CPU-minutes would take a block of about 4,000 instances at the load of these runs, well under the 8,000 cells of the budget, or a cheaper way to catch the hold fault than a second full flow.
 
 The bench's limit in ``signoff/rxpll.toml`` is 50 minutes of wall time, because in CI the flow shares the machine with every other bench.
