@@ -161,7 +161,7 @@ After ``start`` is written, the sequencer brings the loop up in this order. All 
      - Binary search from the top bit of BAND, BYPASS still high. Each step waits 16 cycles and then counts STOP cycles over 256 reference cycles. A count above 256 means the band is too fast and its bit is cleared. The search ends on the fastest band that is not too fast, and it has always measured the next band up on the way, so the one of the two whose count is nearer 256 is kept. BYPASS falls on the edge after the search ends.
    * - Acquisition
      - 4
-     - Loop on with the gear and the coarse phase inside a settling window, until lock.
+     - Loop on with the gear and the coarse phase inside a settling window, until lock. The gear drops from x4/x16 to x2/x8 if the loop rings (see Acquisition gear).
    * - Loop gain
      - 5
      - Integrator held. FINE is offset by +4 codes for 4 cycles, left for 3, offset by −4 for 4 and left for 3, in 64 trials. The error read before and after each half gives the loop gain in TDC steps per FINE code per cycle.
@@ -220,6 +220,13 @@ The logic testbench closes the loop around an event-driven DCO (1.3 MHz a FINE c
 
 Each is under the 7500 cycles (30 µs) of the start-up budget, and each ends locked. The walk toward mid-FINE at the last switch costs two cycles for the step it tests and declines, and one more for each step it takes. On the commit before it (25a3139) the first four cold starts took 6155, 6140, 6118 and 6213 cycles, and the one at 18.6875 took 6196 and ended in band 10 with FINE at 209. The last acquisition now starts in another band, which moved the cycles to tracking by −65 to +81, more than the walk itself. The figures also depend on what the testbench ran before each cold start. Training is 512 cycles longer than at N + 1/2 (see ``doc/failures/logic-training-forced-length.md``), which accounts for most of the 400 to 600 cycles that start-up gained. With the fine gain and the TDC step both 30% off, α is scaled from 0.200 to 0.277, so G = α·(loop gain) stays at 0.057, as at the nominal figures (0.200 times 0.288).
 
+Acquisition gear
+----------------
+
+Inside every settling window the loop filter multiplies α by 4 and β by 16, so the integrator pulls FINE in quickly and the coarse phase recovers the slipped cycles. Acquisition is the one window that runs on the raw ALPHA and BETA presets, because the loop gain is only measured after it. The raw loop gain G = α·K·T_ref·T/step is about 0.055 at ss, 0.085 at tt and 0.12 at ff, and 0.04 in the testbench with the fine gain 30 % low and the TDC step 30 % high. With about 3.6 cycles of delay, x4/x16 peaks by 27 dB at 0.12 and the error rings at ±12 steps for longer than the 500-cycle limit, while x2/x8 is too slow at 0.04 to pull in half a band step. The failure note on the acquisition gear at ff has the table for each candidate gear.
+
+So the sequencer watches the error during acquisition. Every time an error of 8 steps or more has the opposite sign to the last such error, it counts a reversal, and on the seventh it raises ``downshift``, which takes the gear to x2/x8 for the rest of the window. A pull-in flips at most three times on the linear loop up to G = 0.085, and the ringing at 0.12 flips about every 12 cycles, so at ff the downshift comes early in the window and at the lower gains never. For example, in the logic testbench at G = 0.120 every one of the eight starting phases downshifted and locked within 304 to 474 cycles of acquisition, where the same sweep without the downshift had missed three. The count is cleared whenever the state is not acquisition. Every other window (neighbours, upper bands, training and channel switches) runs on the scaled gains, where G is held at the nominal 0.057 and x4/x16 settles, so it never downshifts.
+
 Coarse phase
 ------------
 
@@ -232,7 +239,7 @@ While the coarse phase is on (inside a settling window), ``tdc_decode`` keeps th
 
 The flag and the difference come from the same synchronised count sample as the error. A cycle with no STOP that leaves the difference at zero pays back an extra STOP from earlier, which is why it reads early.
 
-In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acquisition begins, so STOP starts anywhere in the reference period, the clear window included. Every start locks within 376 to 610 cycles of acquisition and never falls back to band search (behavioural loop, Icarus).
+In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acquisition begins, so STOP starts anywhere in the reference period, the clear window included. Every start locks within 376 to 610 cycles of acquisition and never falls back to band search (behavioural loop, Icarus). The same sweep at raw loop gains of 0.041 and 0.120 locks from all eight phases at 0.120, but at 0.041 the starts 2.5 and 3.5 ns late miss the window, with x4/x16 throughout. There the error stays at full scale for 150 to 250 cycles each way while FINE swings between about 40 and 200 codes, so a large starting phase at low gain needs a faster pull-in, which the gear cannot give. The testbench lists both as misses (``tests/rtl/run.sh test`` on COMMIT).
 
 Mode switches
 -------------
@@ -499,7 +506,7 @@ Tests
    * - ``dtc_cal_tb``
      - LMS step and sign with unequal residues in both orders three edges back, cal_fail on update and on load, no wrap below zero
    * - ``loop_filter_tb``
-     - Proportional and integral steps, gear, hold with offset, clamps, dither mean, fractional preset
+     - Proportional and integral steps, gear and its downshift, hold with offset, clamps, dither mean, fractional preset
    * - ``lock_detect_tb``
      - Lock at exactly 128, loss at exactly 16 (full scale and rails), blanking, settling at 64 and after 16 good cycles, timeout at 500, lock dropped on the write's edge with the detector armed until the settle, and the limit counted from the write with the settle 112 cycles later
    * - ``serial_multiply_tb``
@@ -507,9 +514,9 @@ Tests
    * - ``regs_tb``
      - Reset values, reads and writes, FCW limits refused with pslverr and without a write strobe, one strobe and one ``fcw_written`` pulse for each accepted FCW, read-only and unmapped addresses, sticky status
    * - ``sequencer_tb``
-     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, BYPASS falling once on a clock edge and ENB still from search to acquisition, the loop-gain trial pattern and its result against a phase model, α and β scaling, both neighbours loaded from guesses inside the margins, the training switch to N + 33/64 with its FINE, gain and clamped preload, the LMS held while forced or in the gear, 2048 training cycles, the two upper bands loaded from guesses inside the margins, the channel switch, the references following every locked cycle with BAND still, integer mode, band search at once on loss of lock during a switch, and three more searches that keep b + 1 or b as it is nearer 256, with b + 1 measured before b or last
+     - Idle and preset mode outputs, a 256-cycle bias wait, five 273-cycle band-search steps against a divider-rate model, BYPASS falling once on a clock edge and ENB still from search to acquisition, the gear's downshift on the seventh reversal of an error of 8 steps or more and not before, the loop-gain trial pattern and its result against a phase model, α and β scaling, both neighbours loaded from guesses inside the margins, the training switch to N + 33/64 with its FINE, gain and clamped preload, the LMS held while forced or in the gear, 2048 training cycles, the two upper bands loaded from guesses inside the margins, the channel switch, the references following every locked cycle with BAND still, integer mode, band search at once on loss of lock during a switch, and three more searches that keep b + 1 or b as it is nearer 256, with b + 1 measured before b or last
    * - ``rxpll_logic_tb``
-     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that drops lock at the write and raises loss of lock 500 cycles after it, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, cold start at 18.6875 on uneven band steps that must end in the band nearest mid-FINE, unknown outputs
+     - Reset values, APB, open-loop pairing, preset-mode lock, LMS at 18.25, starting phases over a reference period, starting phases at raw loop gains of 0.041 and 0.120, cold start at 0.120, cold start at 18.03125, FCW refused in tracking, eight mode switches with their preloads, a switch into 19.2 whose preload clamps at 0, a switch with stale tuning that drops lock at the write and raises loss of lock 500 cycles after it, cold start with cal_fail, cold start at 17 + 1/65536, cold start with the fine gain and the TDC step 30% off, cold start at 18.6875 on uneven band steps that must end in the band nearest mid-FINE, unknown outputs
    * - ``rxpll_logic_reset_tb``
      - Every output bit known during and after reset
 

@@ -1,7 +1,7 @@
 // Proportional-integral filter from the TDC error to the DCO FINE code.
 // The integrator adds beta * error every cycle and the output adds alpha * error to it, both in
 // FINE codes with 16 fractional bits, clamped to 0..255. The gear multiplies alpha by 4 and beta
-// by 16 during acquisition. While run is low the integrator holds (or loads) and the output is
+// by 16 inside a settling window, or by 2 and 8 with downshift high. While run is low the integrator holds (or loads) and the output is
 // the integrator plus a whole-code offset, which the loop-gain measurement uses. FINE is the
 // integer part of the output plus the dither of a MASH 1-1 driven by its fraction.
 module loop_filter #(
@@ -11,6 +11,7 @@ module loop_filter #(
     input  logic              rst_n,
     input  logic              run,
     input  logic              gear,
+    input  logic              downshift,
     input  logic              load,
     input  logic [23:0]       load_value,
     input  logic signed [7:0] offset,
@@ -70,7 +71,7 @@ module loop_filter #(
     logic [23:0]        integral_next;
 
     assign integral_product = times_error(magnitude, error[5], beta);
-    assign integral_step = 27'(integral_product) <<< (gear ? 4 : 0);
+    assign integral_step = 27'(integral_product) <<< (!gear ? 0 : downshift ? 3 : 4);
 
     assign integral_next = load ? load_value
                          : run ? clamp(30'($signed({1'b0, integral})) + 30'(integral_step))
@@ -84,7 +85,7 @@ module loop_filter #(
     logic [23:0]        control_next;
 
     assign product      = times_error(magnitude, error[5], alpha);
-    assign proportional = run ? 29'(product) <<< (gear ? 6 : 4) : 29'(offset) <<< 16;
+    assign proportional = run ? 29'(product) <<< (!gear ? 4 : downshift ? 5 : 6) : 29'(offset) <<< 16;
     assign control_next = clamp(30'($signed({1'b0, integral_next})) + 30'(proportional));
 
     // MASH 1-1 on the fraction

@@ -163,6 +163,7 @@ module rxpll_logic #(
     logic              cal_clear;
     logic [15:0]       alpha;
     logic [15:0]       beta;
+    logic              downshift;
     logic [3:0]        stops;
     logic signed [5:0] error;
     logic [23:0]       integral;
@@ -216,6 +217,7 @@ module rxpll_logic #(
         .alpha(alpha),
         .beta(beta),
         .loop_gain(loop_gain),
+        .downshift(downshift),
         .state_code(state),
         .loss_expected(loss_expected),
         .ready(ready)
@@ -307,6 +309,7 @@ module rxpll_logic #(
         .rst_n(reset_n),
         .run(filter_run),
         .gear(settling),
+        .downshift(downshift),
         .load(filter_load),
         .load_value(filter_value),
         .offset(filter_offset),

@@ -66,6 +66,7 @@ module sequencer #(
     output logic [15:0]       alpha,
     output logic [15:0]       beta,
     output logic [15:0]       loop_gain,
+    output logic              downshift,
     output logic [3:0]        state_code,
     output logic              loss_expected,
     output logic              ready
@@ -191,6 +192,34 @@ module sequencer #(
     assign search_too_fast = search_total > 10'(SEARCH_COUNT);
     assign search_pair     = 11'(search_total) + 11'(search_too_fast ? count_slow : count_fast);
     assign take_faster     = (search_too_fast ? seen_slow : seen_fast) && search_pair < 11'(2 * SEARCH_COUNT);
+
+    // Acquisition gear
+    // Acquisition runs on the raw presets, whose loop gain spans about 0.04 to 0.12 over the
+    // corners, and x4/x16 rings for hundreds of cycles at the top of that range. An error of 8
+    // steps or more that flips sign seven times is that ringing, since a pull-in from half a band
+    // step flips at most three times, so the gear then drops to x2/x8 for the rest of the window.
+    localparam int REVERSALS = 7;
+
+    logic [2:0] reversals;
+    logic       swing;
+    logic       swing_seen;
+    logic       last_late;
+
+    assign swing     = (error >= 6'sd8) || (error <= -6'sd8);
+    assign downshift = (state == ACQUIRE) && reversals == 3'(REVERSALS);
+
+    always_ff @(posedge work_clk) begin
+        if (!rst_n || state != ACQUIRE) begin
+            reversals  <= '0;
+            swing_seen <= 1'b0;
+            last_late  <= 1'b0;
+        end else if (swing) begin
+            swing_seen <= 1'b1;
+            last_late  <= !error[5];
+            if (swing_seen && last_late == error[5] && reversals != 3'(REVERSALS))
+                reversals <= reversals + 3'd1;
+        end
+    end
 
     // Loop-gain measurement
     logic [3:0]         trial_step;

@@ -101,3 +101,66 @@ def test_closed_form_counts_the_delay(corner_set):
     shorter.open_loop = lambda frequency: loop.open_loop(frequency) * np.exp(
         2j * np.pi * np.asarray(frequency, dtype=float) * loop.ref_period)
     assert linear.bandwidth(shorter) < 0.95 * linear.bandwidth(loop)
+
+
+# Acquisition through the gear
+
+GEAR_TOOL = Path(__file__).resolve().parents[1] / "tools" / "acquisition_gear.py"
+
+
+def gear_tool():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("acquisition_gear", GEAR_TOOL)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_acquire_first_errors_known_answer():
+    # Three cycles of pipeline, then the first geared correction lands rho of the way into cycle 3.
+    params = parameters.Parameters.load(CASES / "model_tt.json")
+    loop = gear_tool().loop_at(params, 0.1)
+    errors, _ = linear.acquire(loop, 2.0, 3.0, gear=(4, 16), cycles=5)
+    assert list(errors[:3]) == [5, 7, 9]
+    scale = loop.c / loop.step
+    expected = 3.0 + 4 * 2.0 - scale * loop.rho * (4 * loop.alpha + 16 * loop.beta) * 5
+    assert errors[3] == round(expected)
+    assert errors[3] == 10
+
+
+def test_acquire_settles_and_misses():
+    params = parameters.Parameters.load(CASES / "model_tt.json")
+    tool = gear_tool()
+    errors, closed = linear.acquire(tool.loop_at(params, 0.085), 8.0, 6.0)
+    assert 64 <= closed < 500 and linear.lock_cycle(errors, closed) >= closed + 128
+    _, missed = linear.acquire(tool.loop_at(params, 0.12), 8.0, 6.0)
+    assert missed is None
+    _, downshifted = linear.acquire(tool.loop_at(params, 0.12), 8.0, 6.0, downshift=(2, 8), swing=8)
+    assert downshifted is not None
+    with pytest.raises(ValueError):
+        linear.acquire(tool.loop_at(params, 0.085), math.nan, 0.0)
+
+
+def test_lock_cycle_known_answer():
+    errors = [9] * 10 + [0] * 200
+    assert linear.lock_cycle(errors, 10) == 138
+    assert linear.lock_cycle(errors[:100], 10) is None
+    assert linear.lock_cycle(errors, None) is None
+    with pytest.raises(ValueError):
+        linear.lock_cycle(errors, 500)
+
+
+def test_slowest_picks_the_largest_and_a_miss():
+    tool = gear_tool()
+    assert tool.slowest([120, 300]) == 300
+    assert tool.slowest([300, 120]) == 300
+    assert tool.slowest([120, None]) is None
+    with pytest.raises(ValueError):
+        tool.slowest([])
+
+
+def test_gear_peaks_at_the_top_of_the_gain_range():
+    params = parameters.Parameters.load(CASES / "model_tt.json")
+    tool = gear_tool()
+    assert linear.peaking(tool.loop_at(params, 0.12, 4, 16)) > 20
+    assert linear.peaking(tool.loop_at(params, 0.12, 2, 8)) < 6

@@ -84,3 +84,81 @@ def peaking(loop, low=1e4, high=1e8, count=4000):
     if not np.all(np.isfinite(magnitude)):
         raise ValueError("the linear loop's transfer is not finite")
     return float(20 * np.log10(np.max(magnitude)))
+
+
+# Acquisition through the gear
+
+SETTLE_MINIMUM = 64
+SETTLE_RUN = 16
+SETTLE_WINDOW = 2
+SETTLE_LIMIT = 500
+LOCK_RUN = 128
+
+
+def acquire(loop, offset, phase, gear=(4, 16), downshift=None, reversals=7, swing=twin.ERROR_LIMIT, retry=None,
+            cycles=2000):
+    """Error words of an acquisition on the loop's own difference equation, with lock_detect's window.
+
+    The ring starts offset TDC steps a cycle slow and phase TDC steps late, so a positive error
+    is late and a higher FINE lowers it. The error is rounded
+    and held within ±16 as the decoder and the coarse phase give it. alpha and beta are multiplied
+    by gear until the window closes, by downshift once an error of at least swing steps has
+    flipped sign reversals times, and by retry in a second window after a missed one. Returns the errors and
+    the cycle at which the window closed, or None.
+    """
+    if not (math.isfinite(offset) and math.isfinite(phase)):
+        raise ValueError("the offset and the phase must be finite")
+    scale = loop.c / loop.step
+    theta = float(phase)
+    integral = 0.0
+    last_fine = 0.0
+    pending = [0, 0, 0]
+    errors = []
+    opened, closed, flips, last_sign, run = 0, None, 0, 0, 0
+    factors = gear
+    for cycle in range(cycles):
+        if closed is None:
+            alpha_factor, beta_factor = factors
+        else:
+            alpha_factor, beta_factor = 1, 1
+        used = pending.pop(0)
+        integral += loop.beta * beta_factor * used
+        fine = integral + loop.alpha * alpha_factor * used
+        theta += offset - scale * (loop.rho * fine + (1 - loop.rho) * last_fine)
+        last_fine = fine
+        error = int(max(-twin.ERROR_LIMIT, min(twin.ERROR_LIMIT, round(theta))))
+        pending.append(error)
+        errors.append(error)
+
+        if closed is not None:
+            continue
+        if abs(error) >= swing:
+            if last_sign and np.sign(error) != last_sign:
+                flips += 1
+                if downshift is not None and flips >= reversals:
+                    factors = downshift
+            last_sign = np.sign(error)
+        run = run + 1 if abs(error) <= SETTLE_WINDOW else 0
+        if cycle + 1 - opened >= SETTLE_MINIMUM and run >= SETTLE_RUN:
+            closed = cycle + 1
+        elif cycle + 1 - opened >= SETTLE_LIMIT:
+            if retry is None or opened:
+                return np.array(errors), None
+            opened, factors, flips, last_sign, run = cycle + 1, retry, 0, 0, 0
+    return np.array(errors), closed
+
+
+def lock_cycle(errors, closed, run=LOCK_RUN, window=SETTLE_WINDOW):
+    """First cycle after the window closed at which the error has held within ±window for run
+    cycles in a row, or None."""
+    if closed is None:
+        return None
+    errors = np.asarray(errors)
+    if errors.ndim != 1 or not 0 <= closed <= errors.size:
+        raise ValueError("closed must be a cycle of the errors")
+    held = 0
+    for index in range(closed, errors.size):
+        held = held + 1 if abs(errors[index]) <= window else 0
+        if held >= run:
+            return index + 1
+    return None

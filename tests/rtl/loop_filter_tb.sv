@@ -7,6 +7,7 @@ module loop_filter_tb;
     logic              rst_n = 1'b1;
     logic              run = 1'b0;
     logic              gear = 1'b0;
+    logic              downshift = 1'b0;
     logic              load = 1'b0;
     logic [23:0]       load_value = 24'h80_0000;
     logic signed [7:0] offset = '0;
@@ -22,6 +23,7 @@ module loop_filter_tb;
         .rst_n(rst_n),
         .run(run),
         .gear(gear),
+        .downshift(downshift),
         .load(load),
         .load_value(load_value),
         .offset(offset),
@@ -188,6 +190,30 @@ module loop_filter_tb;
                         $sformatf("cycle %0d control %h integral %h", n, control, integral));
         end
         gear = 1'b0;
+        end_case();
+
+        start_case("loop_filter downshift makes the gear x2 and x8, and does nothing without the gear");
+        start_from(8'd128);
+        gear      = 1'b1;
+        downshift = 1'b1;
+        start     = {8'd128, 16'd0};
+        for (int n = 1; n <= 10; n++) begin
+            step(6'sd5);
+            expect_true(integral == start + 24'(n * 5 * 197 * 8),
+                        $sformatf("cycle %0d integral %h", n, integral));
+            expect_true(control == integral + 24'(5 * 819 * 32),
+                        $sformatf("cycle %0d control %h integral %h", n, control, integral));
+        end
+        gear  = 1'b0;
+        start = integral;
+        for (int n = 1; n <= 10; n++) begin
+            step(-6'sd5);
+            expect_true(integral == start - 24'(n * 5 * 197),
+                        $sformatf("cycle %0d integral %h", n, integral));
+            expect_true(control == integral - 24'(5 * 819 * 16),
+                        $sformatf("cycle %0d control %h integral %h", n, control, integral));
+        end
+        downshift = 1'b0;
         end_case();
 
         start_case("loop_filter clamps integrator, output and FINE at 255");

@@ -333,6 +333,7 @@ module rxpll_logic_tb;
     int  count_loss;
     int  clamped;
     int  restarts;
+    bit  downshifted;
 
     // Switch bookkeeping, taken at the edge where a switch applies
     bit          switch_seen;
@@ -497,6 +498,61 @@ module rxpll_logic_tb;
                         $sformatf("shift %0d ps: lock after %0d, %0d in band search", 500 * offset, ready_at, restarts));
         end
         transfer(1'b1, CONTROL, 32'd0);
+        end_case();
+
+        // Raw loop gains of 0.042 and 0.120, the ends of the range over the corners. The high end
+        // rings at x4/x16 and must downshift, and the low end must keep x4/x16 to pull in.
+        start_case("rxpll_logic acquisition locks from every starting phase at both ends of the raw loop gain");
+        for (int end_index = 0; end_index < 2; end_index++) begin
+            fine_hz  = (end_index == 0) ? 0.91e6 : 1.625e6;
+            tdc_step = (end_index == 0) ? 3.9 : 2.4;
+            loop_expected = fine_hz * REF_PERIOD * 1.0e-12 * (REF_PERIOD / 18.0) / tdc_step;
+            for (int offset = 0; offset < 8; offset++) begin
+                transfer(1'b1, CONTROL, 32'd0);
+                transfer(1'b1, CONTROL, 32'd1);
+                while (dut.state != 4'd4)
+                    @(negedge ckl);
+                phase_shift = 500.0 * real'(offset);
+                started     = cycle;
+                ready_at    = -1;
+                restarts    = 0;
+                downshifted = 1'b0;
+                while (cycle - started < 1500 && ready_at < 0) begin
+                    @(negedge ckl);
+                    if (dut.state == 4'd3)
+                        restarts++;
+                    if (dut.downshift)
+                        downshifted = 1'b1;
+                    if (dut.state == 4'd5)
+                        ready_at = cycle - started;
+                end
+                $display("  G %.3f, shift %0d ps: lock %0d cycles into acquisition, %0d cycles back in band search, downshift %0d",
+                         0.2 * loop_expected, 500 * offset, ready_at, restarts, downshifted);
+                expect_true(ready_at > 0 && ready_at <= 500 + 128 && restarts == 0,
+                            $sformatf("G %.3f, shift %0d ps: lock after %0d, %0d in band search",
+                                      0.2 * loop_expected, 500 * offset, ready_at, restarts));
+                if (end_index == 0)
+                    expect_true(!downshifted, $sformatf("G %.3f, shift %0d ps: downshifted", 0.2 * loop_expected,
+                                                        500 * offset));
+            end
+        end
+        transfer(1'b1, CONTROL, 32'd0);
+        fine_hz  = 1.3e6;
+        tdc_step = 3.0;
+        end_case();
+
+        start_case("rxpll_logic cold start with the fine gain 25% high and the TDC step 20% low reaches tracking");
+        fine_hz  = 1.625e6;
+        tdc_step = 2.4;
+        transfer(1'b1, FCW, 32'h12_0800);
+        cold_start(9000);
+        wait_cycles(500);
+        $display("  ready after %0d cycles, loop gain %.4f, lock %0d, loss %0d, worst %0d", ready_at,
+                 real'(dut.loop_gain) / 4096.0, lock, loss_of_lock, worst_error(cycle - 200, cycle - 1));
+        expect_true(ready_at > 0 && ready_at <= 7500 && lock && !loss_of_lock,
+                    $sformatf("ready %0d lock %0d loss %0d", ready_at, lock, loss_of_lock));
+        fine_hz  = 1.3e6;
+        tdc_step = 3.0;
         end_case();
 
         start_case("rxpll_logic cold start at 18.03125 with the reset DTC gain 58% high");

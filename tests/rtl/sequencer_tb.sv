@@ -48,6 +48,7 @@ module sequencer_tb;
     logic [15:0]       alpha;
     logic [15:0]       beta;
     logic [15:0]       loop_gain;
+    logic              downshift;
     logic [3:0]        state_code;
     logic              loss_expected;
     logic              ready;
@@ -97,6 +98,7 @@ module sequencer_tb;
         .alpha(alpha),
         .beta(beta),
         .loop_gain(loop_gain),
+        .downshift(downshift),
         .state_code(state_code),
         .loss_expected(loss_expected),
         .ready(ready)
@@ -285,16 +287,35 @@ module sequencer_tb;
                               bypass_changes, enb_changes, off_edge_changes));
         end_case();
 
-        start_case("sequencer acquisition runs the loop and waits for lock");
+        start_case("sequencer acquisition runs the loop");
         settling = 1'b1;
         repeat (20) @(posedge clk);
         #1;
         expect_true(state_code == 4'd4 && filter_run && detect_active, $sformatf("state %0d", state_code));
+        end_case();
+
+        // Swings of +8 and beyond, then -8 and beyond, with smaller errors and repeats between, which never count
+        start_case("sequencer acquisition downshifts the gear on the seventh reversal of a swing, and not before");
+        for (int flip = 0; flip <= 7; flip++) begin
+            @(negedge clk);
+            error = (flip % 2 == 0) ? 6'sd8 : -6'sd16;
+            @(negedge clk);
+            error = (flip % 2 == 0) ? -6'sd7 : 6'sd7;
+            @(negedge clk);
+            error = (flip % 2 == 0) ? 6'sd16 : -6'sd8;
+            @(negedge clk);
+            error = '0;
+            #1;
+            expect_true(downshift == (flip >= 7), $sformatf("downshift %0d after %0d reversals", downshift, flip));
+        end
+        end_case();
+
+        start_case("sequencer acquisition waits for lock, and the downshift ends with it");
         settling = 1'b0;
         lock = 1'b1;
         @(posedge clk);
         #1;
-        expect_true(state_code == 4'd5, $sformatf("state %0d after lock", state_code));
+        expect_true(state_code == 4'd5 && !downshift, $sformatf("state %0d after lock, downshift %0d", state_code, downshift));
         end_case();
 
         start_case("sequencer loop-gain measurement: +-4 codes with the integrator held, 0.385 steps a code");
