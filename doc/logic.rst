@@ -225,7 +225,7 @@ Acquisition gear
 
 Inside every settling window the loop filter multiplies α by 4 and β by 16, so the integrator pulls FINE in quickly and the coarse phase recovers the slipped cycles. Acquisition is the one window that runs on the raw ALPHA and BETA presets, because the loop gain is only measured after it. The raw loop gain G = α·K·T_ref·T/step is about 0.055 at ss, 0.085 at tt and 0.12 at ff, and 0.04 in the testbench with the fine gain 30 % low and the TDC step 30 % high. With about 3.6 cycles of delay, x4/x16 peaks by 27 dB at 0.12 and the error rings at ±12 steps for longer than the 500-cycle limit, while x2/x8 is too slow at 0.04 to pull in half a band step. The failure note on the acquisition gear at ff has the table for each candidate gear.
 
-So the sequencer watches the error during acquisition. Every time an error of 8 steps or more has the opposite sign to the last such error, it counts a reversal, and on the seventh it raises ``downshift``, which takes the gear to x2/x8 for the rest of the window. A pull-in flips at most three times on the linear loop up to G = 0.085, and the ringing at 0.12 flips about every 12 cycles, so at ff the downshift comes early in the window and at the lower gains never. For example, in the logic testbench at G = 0.120 every one of the eight starting phases downshifted and locked within 304 to 474 cycles of acquisition, where the same sweep without the downshift had missed three. The count is cleared whenever the state is not acquisition. Every other window (neighbours, upper bands, training and channel switches) runs on the scaled gains, where G is held at the nominal 0.057 and x4/x16 settles, so it never downshifts.
+So the sequencer watches the error during acquisition. Every time an error of 8 steps or more has the opposite sign to the last such error, it counts a reversal, and on the seventh it raises ``downshift``, which takes the gear to x2/x8 for the rest of the window. A pull-in flips at most three times on the linear loop up to G = 0.085, and the ringing at 0.12 flips about every 12 cycles, so at ff the downshift comes early in the window and at the lower gains never. For example, in the logic testbench at G = 0.120 (``tests/rtl/run.sh test`` on commit 979b743) every one of the eight starting phases downshifted and locked within 304 to 474 cycles of acquisition, where the same sweep without the downshift had missed three. The count is cleared whenever the state is not acquisition. Every other window (neighbours, upper bands, training and channel switches) runs on the scaled gains, where G is held at the nominal 0.057 and x4/x16 settles, so it never downshifts.
 
 Coarse phase
 ------------
@@ -239,7 +239,7 @@ While the coarse phase is on (inside a settling window), ``tdc_decode`` keeps th
 
 The flag and the difference come from the same synchronised count sample as the error. A cycle with no STOP that leaves the difference at zero pays back an extra STOP from earlier, which is why it reads early.
 
-In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acquisition begins, so STOP starts anywhere in the reference period, the clear window included. Every start locks within 376 to 610 cycles of acquisition and never falls back to band search (behavioural loop, Icarus). The same sweep at raw loop gains of 0.041 and 0.120 locks from all eight phases at 0.120, but at 0.041 the starts 2.5 and 3.5 ns late miss the window, with x4/x16 throughout. There the error stays at full scale for 150 to 250 cycles each way while FINE swings between about 40 and 200 codes, so a large starting phase at low gain needs a faster pull-in, which the gear cannot give. The testbench lists both as misses (``tests/rtl/run.sh test`` on COMMIT).
+In the logic testbench the DCO is moved by 0 to 3.5 ns in steps of 0.5 ns as acquisition begins, so STOP starts anywhere in the reference period, the clear window included. Every start locks within 376 to 610 cycles of acquisition and never falls back to band search (behavioural loop, Icarus). The same sweep at raw loop gains of 0.041 and 0.120 locks from all eight phases at 0.120, but at 0.041 the starts 2.5 and 3.5 ns late miss the window, with x4/x16 throughout. There the error stays at full scale for 150 to 250 cycles each way while FINE swings between about 40 and 200 codes, so a large starting phase at low gain needs a faster pull-in, which the gear cannot give. The testbench lists both as misses (``tests/rtl/run.sh test`` on commit 979b743).
 
 Mode switches
 -------------

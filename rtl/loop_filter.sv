@@ -1,9 +1,10 @@
 // Proportional-integral filter from the TDC error to the DCO FINE code.
 // The integrator adds beta * error every cycle and the output adds alpha * error to it, both in
 // FINE codes with 16 fractional bits, clamped to 0..255. The gear multiplies alpha by 4 and beta
-// by 16 inside a settling window, or by 2 and 8 with downshift high. While run is low the integrator holds (or loads) and the output is
-// the integrator plus a whole-code offset, which the loop-gain measurement uses. FINE is the
-// integer part of the output plus the dither of a MASH 1-1 driven by its fraction.
+// by 16 inside a settling window, or by 2 and 8 with downshift high. While run is low the
+// integrator holds (or loads) and the output is the integrator plus a whole-code offset, which
+// the loop-gain measurement uses. FINE is the integer part of the output plus the dither of a
+// MASH 1-1 driven by its fraction.
 module loop_filter #(
     parameter logic [23:0] FINE_RESET = 24'h80_0000
 ) (

@@ -1,12 +1,14 @@
 """Peaking and acquisition time of the linear loop for candidate acquisition gears."""
 
 import argparse
+import sys
 from pathlib import Path
 
-from rxpll.model import linear, parameters, runs
-from rxpll.model import logic as twin
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rxpll.model import linear, parameters, runs  # noqa: E402
+from rxpll.model import logic as twin  # noqa: E402
 GAINS = (0.04, 0.055, 0.085, 0.12)
 OFFSETS = (4, 8, 12, 16)
 PHASES = (-12, -6, 0, 6, 12)

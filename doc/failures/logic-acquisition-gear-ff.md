@@ -10,7 +10,7 @@ Acquisition runs at the raw ALPHA and BETA presets with the gear, which multipli
 
 ## Analysis
 
-We ran the gear candidates on the project's linear loop (`LinearLoop` on the tt parameter set, whose delay of three cycles plus the landing share, about 3.6 cycles, is within 1 % of those of ss and ff, and with the ring's gain set for each raw loop gain) with `python3 tools/acquisition_gear.py`. The peaking is that of the reference transfer with α and β multiplied by the gear. The settling time comes from the same loop run cycle by cycle as a difference equation, with the error rounded and held within ±16 as the decoder and the coarse phase give it, and with lock_detect's window (at least 64 cycles, then 16 in a row within ±2, at most 500). Each cell gives the peaking, then the worst cycle at which the window closes and the worst cycle of lock (128 more in a row within ±2 at the tracking gains), over 40 starts: a ring slow or fast by 4, 8, 12 and 16 TDC steps a cycle, from starting phases of −12 to +12 steps. A start whose window runs out counts as missed. These figures come from the linear loop, not from the RTL or the schematic.
+We ran the gear candidates on the project's linear loop (`LinearLoop` on the tt parameter set, whose delay of three cycles plus the landing share, about 3.6 cycles, is within 1 % of those of ss and ff, and with the ring's gain set for each raw loop gain) with `python3 tools/acquisition_gear.py` on commit 979b743. The peaking is that of the reference transfer with α and β multiplied by the gear. The settling time comes from the same loop run cycle by cycle as a difference equation, with the error rounded and held within ±16 as the decoder and the coarse phase give it, and with lock_detect's window (at least 64 cycles, then 16 in a row within ±2, at most 500). Each cell gives the peaking, then the worst cycle at which the window closes and the worst cycle of lock (128 more in a row within ±2 at the tracking gains), over 40 starts: a ring slow or fast by 4, 8, 12 and 16 TDC steps a cycle, from starting phases of −12 to +12 steps. A start whose window runs out counts as missed. These figures come from the linear loop, not from the RTL or the schematic.
 
 | Gear | G 0.04 | G 0.055 | G 0.085 | G 0.12 |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The slowest pull-ins want β at x16, and the top of the range wants α at x2 or 
 
 The sequencer counts those reversals in acquisition only and raises `downshift` on the seventh, which takes the loop filter's gear from x4/x16 to x2/x8 until the window closes. Every other settling window (neighbours, upper bands, training and channel switches) runs on the scaled gains and keeps x4/x16, so tracking and relock are unchanged. A first version counted only full-scale reversals and never fired at ff, because the error rang there at about ±12 steps with a period of about 24 cycles after two full-scale flips of the pull-in (logic bench, case `switch_ff_16_to_31_32`, before this commit).
 
-The logic bench (`signoff sim signoff/rxpll.toml logic --corner tt`) gave failures = 0 with the fix (COMMIT) and 5 without it (commit a042c87, the two ff cases). The cold starts reached lock on the channel in these cycles from reset (RTL around the model's committed parameter sets, Icarus).
+The logic bench (`signoff sim signoff/rxpll.toml logic --corner tt`) gave failures = 0 with the fix (commit 979b743) and 5 without it (commit a042c87, the two ff cases). The cold starts reached lock on the channel in these cycles from reset (RTL around the model's committed parameter sets, Icarus).
 
 | Case | Corner | Cycles to lock, with the fix |
 |---|---|---|
@@ -41,4 +41,4 @@ The logic bench (`signoff sim signoff/rxpll.toml logic --corner tt`) gave failur
 
 ## Status
 
-Fixed for the model bench's parameter sets at all three corners. In the logic testbench (`tests/rtl/run.sh test`, behavioural loop) acquisition at a raw loop gain of 0.120 now locks from all eight starting phases in 304 to 474 cycles, every one of them with the downshift. At 0.041 two of the eight (the DCO moved by 2.5 and 3.5 ns after the runs before them) still miss the window, with the downshift never raised, so the gear there is x4/x16 exactly as before this fix. Their error sits at full scale for 150 to 250 cycles each way while FINE swings between about 40 and 200 codes, so the miss is the pull-in of a large starting phase at low gain and not ringing. The testbench case lists them as misses. They need a faster pull-in at low gain rather than another gear.
+Fixed for the model bench's parameter sets at all three corners. In the logic testbench (`tests/rtl/run.sh test` on commit 979b743, behavioural loop) acquisition at a raw loop gain of 0.120 now locks from all eight starting phases in 304 to 474 cycles, every one of them with the downshift. At 0.041 two of the eight (the DCO moved by 2.5 and 3.5 ns after the runs before them) still miss the window, with the downshift never raised, so the gear there is x4/x16 exactly as before this fix. Their error sits at full scale for 150 to 250 cycles each way while FINE swings between about 40 and 200 codes, so the miss is the pull-in of a large starting phase at low gain and not ringing. The testbench case lists them as misses. They need a faster pull-in at low gain rather than another gear.
