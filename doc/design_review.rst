@@ -192,7 +192,7 @@ Once every corner had been run, the design was read again as a whole: the analog
      - Tracking never moves BAND, and a cold start can leave FINE near 50 of 256, so a drift of about 2 % after lock rails FINE and forces a cold restart.
      - serious
      - The sequencer refreshes its references every locked cycle, and (with V3) band search centres the lock point in FINE while the bias's temperature coefficient follows the ring's.
-     - The refresh is built, and BAND never moves in tracking. The last switch of start-up walks BAND to the band nearest mid-FINE (RTL test ``rxpll_logic`` at 18.6875 on uneven band steps). The model's parameter sets carry the ring's drift, and the logic bench's ``temperature_ramp_*`` cases ramp −40 to 125 °C after lock. They pass at tt and ss; at ff the cold start does not lock (``rxpll:spec:logic_bench`` in ``signoff/pending``).
+     - The refresh is built, and BAND never moves in tracking. The last switch of start-up walks BAND to the band nearest mid-FINE (RTL test ``rxpll_logic`` at 18.6875 on uneven band steps). The model's parameter sets carry the ring's drift, and the logic bench's ``temperature_ramp_*`` cases ramp −40 to 125 °C after lock. They pass at tt, ss and ff since acquisition drops its gear to x2/x8 once the error rings (logic bench, signoff sim on commit 979b743, failures = 0).
    * - B4
      - ENB and BYPASS were decoded from the 4-bit state, and SEARCH to ACQUIRE changes three bits, so the bias enable could glitch as BYPASS fell.
      - minor

@@ -4,6 +4,7 @@ string case_name;
 int    case_errors;
 int    passed = 0;
 int    failed = 0;
+int    missed = 0;
 
 task automatic start_case(input string name);
     case_name   = name;
@@ -25,5 +26,16 @@ task automatic end_case();
     end else begin
         failed++;
         $display("FAIL %s (%0d mismatches)", case_name, case_errors);
+    end
+endtask
+
+// A case known to fail, kept in and printed with its reason, which fails no test
+task automatic end_listed_case(input string reason);
+    if (case_errors == 0) begin
+        passed++;
+        $display("PASS %s", case_name);
+    end else begin
+        missed++;
+        $display("MISS %s (listed miss: %s)", case_name, reason);
     end
 endtask

@@ -164,6 +164,7 @@ for simulator in $simulators; do
         [ "$mode" = build ] && continue
         if "${run[@]}" > "$log" 2>&1 && clean_log "$log"; then
             pass "$simulator $bench ($(grep -c '^PASS' "$log") cases)"
+            grep '^MISS' "$log" | sed 's/^/    /' || true
         else
             fail "$simulator $bench" "$log"
         fi

@@ -42,3 +42,5 @@ The logic bench (`signoff sim signoff/rxpll.toml logic --corner tt`) gave failur
 ## Status
 
 Fixed for the model bench's parameter sets at all three corners. In the logic testbench (`tests/rtl/run.sh test` on commit 979b743, behavioural loop) acquisition at a raw loop gain of 0.120 now locks from all eight starting phases in 304 to 474 cycles, every one of them with the downshift. At 0.041 two of the eight (the DCO moved by 2.5 and 3.5 ns after the runs before them) still miss the window, with the downshift never raised, so the gear there is x4/x16 exactly as before this fix. Their error sits at full scale for 150 to 250 cycles each way while FINE swings between about 40 and 200 codes, so the miss is the pull-in of a large starting phase at low gain and not ringing. The testbench case lists them as misses. They need a faster pull-in at low gain rather than another gear.
+
+The model bench at ff on the same RTL (`signoff sim signoff/rxpll.toml model --corner ff`, on the branch at commit 92b3466, schematic block fits) now prints a start-up of 25.432 µs, where it printed none before. Its relock sweep still gives no figure. Every switch settles except the one from 16 to 16.96875, after which the loop keeps dividing by 16.001, and the cold start at 16.96875 that the sweep runs next never locks. That case is open under the relock row in `signoff/pending`. The model bench at tt and ss gave the same figures as before the change (relock 0.652 and 1.428 µs, start-up 25.012 and 28.084 µs).
