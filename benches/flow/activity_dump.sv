@@ -1,15 +1,19 @@
-// Register and port activity of rxpll_logic_tb's first tracking window, for the flow's power
+// Register and port activity of rxpll_logic_tb's tracking window at 18.03125, for the flow's power
 `timescale 1ps/1fs
 
 module activity_dump;
 
     localparam int CYCLES = 1000;
 
-    // The first tracking state comes after the cold start at 18.03125, which holds tracking for
-    // 1000 cycles before its checks.
+    // The window is the first tracking state of the cold start at 18.03125, which holds tracking
+    // for 1000 cycles before its checks. Earlier cases track at other gains and channels, so the
+    // window waits for this case by its name.
+    localparam string SPUR_CASE = "rxpll_logic cold start at 18.03125 with the reset DTC gain 58% high";
+
     initial begin
-        wait (rxpll_logic_tb.dut.state == 4'd9);
         @(posedge rxpll_logic_tb.ckl);
+        while (!(rxpll_logic_tb.dut.state == 4'd9 && rxpll_logic_tb.case_name == SPUR_CASE))
+            @(posedge rxpll_logic_tb.ckl);
         $dumpfile("activity.vcd");
         $dumpvars(0, rxpll_logic_tb.dut);
 

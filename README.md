@@ -104,7 +104,10 @@ Every row of the specification is measured in CI. What misses a limit, and every
 * The corner crossings (`doc/crossings.rst`, `make crossings`, outside CI) cover the dco, tdc, dtc, mmd and phases benches. The DCO's lowest frequency misses at ff, 125 C and 0.665 V (4.325 GHz), the DTC's INL at ss and −40 C (1.945 ps), and the phases bench has no figure at two crossings where two seeds cannot reach 4.8 GHz and a duty cycle of 53.67 % at one.
 * With every wire load doubled (`doc/wireload.rst`, `make wireload`, outside CI) the loop misses lock at tt by its overshoot (5.27 ps against ±5), the phases' duty cycle reaches 53.54 % at ff, and three runs (loop at ss, model at ff, phases at ss) give no figure.
 * The routed logic has 11,485 cells and draws 1.84 mW against the project's rows of 8,000 cells and 1.5 mW (flow bench, signoff sim on commit 10d1797, `doc/flow.rst`). The sequencer is most of the cells, and the DTC code's product most of the power. The flow takes about 41 CPU-minutes a run, and CI runs it twice, once for its rows and once for the hold fault.
-* The parts of the third design review that concern the ring, the bias, the DTC, the TDC and the phase buffers are not built yet: every device at the kit's 20 nm gate, the range on mismatch seeds and at the crossings, the temperature drift after lock, the bias path's jitter with the bandwidth centred at 3.0 MHz, IB1 as a pin, and the DTC, bandwidth and phase rows on mismatch seeds (`doc/design_review.rst`).
+* The ring, its bias and the phase buffers are drawn on the kit's 20 nm gate, and the range holds on the mismatch seeds and at the crossings of its corners (rows range_low_seeds, range_high_seeds, range_low_crossing and range_high_crossing). Still open from the third design review: the bias path's jitter (bias_jitter misses 0.7 ps at every corner), the bandwidth centred at 3.0 MHz (loop_gains_centring), and the DTC, bandwidth and phase rows on mismatch seeds with the crossings and doubled wire loads run again on the final design (`doc/design_review.rst`).
+* The model's agreement with the transistor loop misses at ss (agreement), where in the ten edges after the step the transistors correct about twice what the model does. The cause is not found.
+* Acquisition drops its gear from x4/x16 to x2/x8 once the error rings, so the cold start locks at every corner (`doc/failures/logic-acquisition-gear-ff.md`). At ff the model's relock sweep still fails one switch, from 16 to 16.96875 (relock). In the RTL testbench two starting phases at the low end of the raw loop gain (0.041) miss the lock detector's window, a listed miss that `make test` prints.
+* The DTC's rows are read from the model bench, which runs the dtc bench's transfer deck over the same codes, so CI runs the DTC transfer once a corner (`doc/model.rst`). The dtc bench stays for `signoff sim` and the crossing runs.
 * The model bench's ring and DTC noise decks are still written by Python, while every other bench runs plain decks under `benches/`.
 
 `doc/datasheet.md` describes the IP for its users, with ports, registers, sequences, every row, the phase noise by source, the estimated area (about 10,500 µm² of analog, most of it the DCO's filter capacitors, and 2,143 µm² of logic from the flow) and the power. `doc/second-loop.md` covers a second loop on the shared bias. The design failures are in `doc/failures/`, one note each.
