@@ -157,7 +157,7 @@ Once every corner had been run, the design was read again as a whole: the analog
      - 39 devices (ring stages, starving device, DAC, bias cell, phase buffers' inputs) are drawn at 40, 200 and 320 nm, but ASAP7 has one gate length, exactly 20 nm (design rule GATE.W.1).
      - serious
      - Every device at 20 nm, and a longer device is a series stack of 20 nm instances, each with its own offset.
-     - ``tests/test_gate_length.py`` reads every netlist, deck and Python-written deck and fails on any transistor that is not a 20 nm kit device (it fails on the cases of ``tests/cases/gate_length_*``). The ring, its starving device, DAC and bias cell were redrawn as 20 nm devices and stacks (``doc/dco.rst``), the phase buffers as single 20 nm devices (``doc/phases.rst``). Every bench of CI runs on them.
+     - ``tests/test_gate_length.py`` reads every netlist, deck and Python-written deck and fails on any transistor that is not a 20 nm kit device (it fails on the cases of ``tests/cases/gate_length_*``). The ring, its starving device, DAC and bias cell were redrawn as 20 nm devices and stacks (``doc/dco.rst``), the phase buffers as single 20 nm devices (``doc/phases.rst``). Every bench of the fresh-clone CI of commit 6ee4032 (schematic) ran on them, and ``make test`` in that run passed the gate-length test.
    * - A1
      - With the project's threshold offsets (25 mV a fin) the DTC's INL is 3.1 to 10.4 ps at tt and 8.3 to 18.2 ps at ss over seeds 1 to 6, so seed 3 at ss gives about −34 dBc at 18.03125. CI runs the DTC without mismatch only.
      - serious
@@ -167,7 +167,7 @@ Once every corner had been run, the design was read again as a whole: the analog
      - Mismatch moves the ring by up to 17 %, so the fastest seed's lowest frequency is about 4.07 to 4.11 GHz at ff. Without mismatch the low end already misses at ff, 125 °C, 0.665 V (4.325 GHz), because the constant-gm bias rises 1.7 times over temperature.
      - serious
      - A larger input diode and bias output, more capacitance at band 0, and a bias whose temperature coefficient is chosen with the ring's.
-     - Rows ``range_low_seeds`` and ``range_high_seeds`` (phases bench, 16 seeds a corner) and ``range_low_crossing`` and ``range_high_crossing`` (dco bench at the crossings of its corner). On the redrawn DCO signoff sim gave 3.795 GHz lowest over the seeds at ff and 5.098 GHz highest at ss (phases bench, commit 20e6472), and 3.609 GHz at ff, 125 °C, 0.665 V (dco bench, commit 7b0ff92 with the final bias).
+     - Rows ``range_low_seeds`` and ``range_high_seeds`` (phases bench, 16 seeds a corner) and ``range_low_crossing`` and ``range_high_crossing`` (dco bench at the crossings of its corner). In the fresh-clone CI of commit 6ee4032 (schematic) the seeds' lowest frequency was 3.8019 GHz at ff and their highest 5.0329 GHz at ss (phases bench), and the crossings gave 3.5795 GHz at ff, 125 °C, 0.665 V and 5.363 GHz at ss, −40 °C (dco bench), every one met.
    * - A3
      - Under mismatch the TDC's steps near lock range from 0.62 to 1.44 times its mean, while the loop-gain measurement spans about ±4.6 steps, so the bandwidth can move to about 2.4 to 5.6 MHz.
      - moderate
@@ -177,7 +177,7 @@ Once every corner had been run, the design was read again as a whole: the analog
      - IB1 ends in a 4-fin diode inside the macro and is no pin, so a second DCO wired there would share the current 16:4 with the stand-in.
      - moderate
      - IB1 is a pin, both outputs see a DCO input, and the stand-in moves into the benches.
-     - IB1 is a pin of the macro, and the benches end it in ``dco_input`` (``benches/dco_input.sp``). The dco bench's second-loop case steps a second DCO's BYPASS on IB1 while the first ring runs and prints ``second_loop_step_ppm`` (5.7, −4.4 and −16.2 ppm at tt, ss and ff, at the run's resolution, signoff sim of the dco bench on the merged design).
+     - IB1 is a pin of the macro, and the benches end it in ``dco_input`` (``benches/dco_input.sp``). The dco bench's second-loop case steps a second DCO's BYPASS on IB1 while the first ring runs and prints ``second_loop_step_ppm`` (−2.2, −1.0 and −11.8 ppm at tt, ss and ff, at the run's resolution, in the fresh-clone CI of commit 6ee4032 (schematic)).
    * - B1
      - The logic bench's stale-preset case moved the ring before the FCW write, so the ordinary detector raised loss of lock while the switch was still being computed, and the case passed on that unrelated event. The 500-cycle timeout was never tested.
      - serious
@@ -207,7 +207,7 @@ Once every corner had been run, the design was read again as a whole: the analog
      - The loop has about 3.6 cycles of delay, so G = 0.058 gives 3.50 MHz with 1.4 dB of peaking, 2 to 3 % under the bandwidth row's limit at every corner.
      - moderate
      - Gains set for 3.0 MHz with the real delay counted, together with the quieter bias path.
-     - ``tests/test_model_linear.py`` holds the model's tone sweep to the closed form of its gains with the delay within 5 % on the tt, ss and ff sets. The presets are not centred yet (``loop_gains_centring``): 0.172 and 0.0024 give 3.0 MHz, but the RTL testbench's acquisition then misses the lock detector's 500 cycles. Row ``bias_jitter`` holds the bias path's share (``rxpll:spec:bias_jitter`` while it misses).
+     - ``tests/test_model_linear.py`` holds the model's tone sweep to the closed form of its gains with the delay within 5 % on the tt, ss and ff sets. It passed in ``make test`` of the fresh-clone CI of commit 6ee4032, whose model bench gave a bandwidth of 3.504, 3.490 and 3.527 MHz and a bias-path jitter of 0.964, 1.261 and 0.811 ps at tt, ss and ff (model). The presets are not centred yet (``loop_gains_centring``): 0.172 and 0.0024 give 3.0 MHz, but the RTL testbench's acquisition then misses the lock detector's 500 cycles. Row ``bias_jitter`` holds the bias path's share (``rxpll:spec:bias_jitter`` while it misses).
    * - M2
      - Outside fractions 1/64 to 63/64 the LMS was off and the gain rescaled from training at N + 1/2 was 1.5 to 2 % off, so near-integer channels gave −31 to −36 dBc inside the loop.
      - serious
@@ -222,7 +222,7 @@ Once every corner had been run, the design was read again as a whole: the analog
      - With the ring's stage devices as two 20 nm devices in series the ring tops out at 4.21 GHz at ss.
      - serious
      - Ring stage and keeper devices stay single 20 nm devices, with the bands resized.
-     - The stage and keeper devices are single 20 nm SLVT devices (``doc/dco.rst``). Row ``range_high_seeds`` at ss (5.098 GHz on the slowest seed, phases bench, signoff sim on commit 20e6472).
+     - The stage and keeper devices are single 20 nm SLVT devices (``doc/dco.rst``). Row ``range_high_seeds`` at ss (5.0329 GHz on the slowest seed, phases bench, the fresh-clone CI of commit 6ee4032 (schematic)).
    * - V2
      - A sign-sign LMS on a channel whose residue sweeps once in 993 cycles walks the gain away.
      - serious
@@ -232,7 +232,7 @@ Once every corner had been run, the design was read again as a whole: the analog
      - A band step in tracking whose FINE compensation is a code off moves every lane phase by about 15 ps.
      - serious
      - No band step in tracking. Band search centres the lock point, and one band covers the temperature range.
-     - BAND never moves in tracking (RTL). Row ``drift_margin`` (dco bench) holds the ring's drift over −40 to 125 °C inside the FINE room of a mid-FINE lock point, with the bias's mix of a constant-gm and a threshold-referenced current (``doc/dco.rst``). Logic bench ramp cases as for B3.
+     - BAND never moves in tracking (RTL). Row ``drift_margin`` (dco bench) holds the ring's drift over −40 to 125 °C inside the FINE room of a mid-FINE lock point (1.390, 0.389 and 0.645 % left at tt, ss and ff in the fresh-clone CI of commit 6ee4032 (schematic)), with the bias's mix of a constant-gm and a threshold-referenced current (``doc/dco.rst``). Logic bench ramp cases as for B3.
    * - V4
      - The plan's CPU table summed to about 390 CPU-minutes with the faults' reruns, twice the 200-minute aim.
      - serious
