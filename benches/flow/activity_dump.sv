@@ -5,15 +5,21 @@ module activity_dump;
 
     localparam int CYCLES = 1000;
 
-    // The window is the first tracking state of the cold start at 18.03125, which holds tracking
-    // for 1000 cycles before its checks. Earlier cases track at other gains and channels, so the
-    // window waits for this case by its name.
+    // The window is the tracking state that the cold start at 18.03125 reaches, which it holds
+    // for 1000 cycles before its checks. Earlier cases track at other gains and channels, and the
+    // one before it is still tracking when this case begins, so the window waits for the case by
+    // its name, then for its cold start to leave tracking and come back.
     localparam string SPUR_CASE = "rxpll_logic cold start at 18.03125 with the reset DTC gain 58% high";
 
     initial begin
         @(posedge rxpll_logic_tb.ckl);
-        while (!(rxpll_logic_tb.dut.state == 4'd9 && rxpll_logic_tb.case_name == SPUR_CASE))
+        while (rxpll_logic_tb.case_name != SPUR_CASE)
             @(posedge rxpll_logic_tb.ckl);
+        while (rxpll_logic_tb.dut.state == 4'd9)
+            @(posedge rxpll_logic_tb.ckl);
+        while (rxpll_logic_tb.dut.state != 4'd9)
+            @(posedge rxpll_logic_tb.ckl);
+        @(posedge rxpll_logic_tb.ckl);
         $dumpfile("activity.vcd");
         $dumpvars(0, rxpll_logic_tb.dut);
 
