@@ -10,4 +10,4 @@ The flow bench takes the switching of every register from the RTL testbench's fi
 
 ## Fix
 
-The window waits for the cold start at 18.03125 by its case name, then for that cold start to leave tracking and come back. Measured again on the CI's routed layout (`python3 -m rxpll.benches.flow --folder ... --measure-only` on a copy of that run's flow folder, commit 949b322 with this fix), the logic draws 1.760 mW, 1.027 mW of it in the DTC code's product and 0.341 mW in the loop filter. Row logic_power still misses its 1.5 mW.
+The window waits for the cold start at 18.03125 by its case name, then for that cold start to leave tracking and come back. Measured again on the CI's routed layout (`python3 -m rxpll.benches.flow --folder ... --measure-only` on a copy of that run's flow folder, with the RTL of that commit and the activity module as fixed here), the logic draws 1.760 mW, 1.027 mW of it in the DTC code's product and 0.341 mW in the loop filter. Row logic_power still misses its 1.5 mW.
