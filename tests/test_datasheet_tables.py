@@ -12,20 +12,15 @@ spec.loader.exec_module(tables)
 
 CORNERS, ROWS, BENCHES = tables.configuration()
 
-JITTER = """jitter of the model run with all: {all} ps rms
-jitter of the model run with quantization: 0.376 ps rms
-jitter of the model run with dco_white: 2.098 ps rms
-jitter of the model run with dco_flicker: 0.940 ps rms
-jitter of the model run with bias: 1.960 ps rms
-jitter of the model run with ref: 0.373 ps rms
-jitter of the model run with dtc: 0.361 ps rms
-jitter of dco_white through the linear loop: 2.205 ps rms
-jitter of dco_flicker through the linear loop: 0.438 ps rms
-jitter of bias through the linear loop: 1.905 ps rms
-jitter of ref through the linear loop: 0.020 ps rms
-jitter of dtc through the linear loop: 0.231 ps rms
-jitter of tdc_quantization through the linear loop: 0.178 ps rms
-jitter of dac_quantization through the linear loop: 0.356 ps rms
+JITTER = """jitter by source in ps rms, model run alone and linear loop:
+  bias path: 1.960, 1.905
+  ring white: 2.098, 2.205
+  ring flicker: 0.940, 0.438
+  TDC quantization: 0.376, 0.178
+  FINE DAC quantization: in the TDC's run, 0.356
+  DTC: 0.361, 0.231
+  reference: 0.373, 0.020
+  all sources: {all}, 2.982
 jitter_linear_ps = 2.982
 """
 
@@ -128,7 +123,7 @@ def test_garbled_values_fail(tmp_path, old, new):
 def test_missing_input_fails(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "model" / "ss" / "command.log").write_text(JITTER.format(all="2.485").replace(
-        "jitter of bias through the linear loop: 1.905 ps rms\n", ""))
+        "  bias path: 1.960, 1.905\n", "  bias path: 1.960\n"))
     with pytest.raises(tables.TableError):
         tables.tables(folder, "test run")
 
@@ -178,3 +173,26 @@ def test_a_subset_of_tables_fills_a_document_of_its_own(tmp_path):
     # the whole set needs every marker, and an unknown name fails
     assert tables.main([str(folder), "--run", "test run", "--document", str(document)]) == 1
     assert tables.main([str(folder), "--run", "test run", "--document", str(document), "--tables", "loops"]) == 1
+
+
+def without_relock(tmp_path, said):
+    """A run whose relock row is out of values.csv, with relock_us printed at tt and ss only."""
+    folder = run_folder(tmp_path)
+    path = folder / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("relock,")))
+    for corner, text in (("tt", "relock_us = 0.652\n"), ("ss", "relock_us = 1.428\n"), ("ff", said)):
+        log = folder / "model" / corner / "command.log"
+        log.write_text(log.read_text() + text)
+    return folder
+
+
+def test_a_row_with_no_value_at_one_corner_takes_the_logs(tmp_path):
+    made = tables.tables(without_relock(tmp_path, "relock_us has no value: the RTL never settled in that run\n"),
+                         "test run")
+    assert line_of(made["specification"], "| Time to 5 ps")[2:5] == ["0.652", "1.428", "no value"]
+
+
+def test_a_row_missing_without_a_reason_still_fails(tmp_path):
+    with pytest.raises(tables.TableError):
+        tables.tables(without_relock(tmp_path, ""), "test run")

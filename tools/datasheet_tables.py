@@ -22,8 +22,21 @@ MARKER = re.compile(r"<!-- (begin of table (?P<begin>\w+), made by tools/datashe
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-MODEL_JITTER = re.compile(r"^jitter of the model run with (?P<source>\w+): (?P<value>[\d.]+) ps rms$")
-LINEAR_JITTER = re.compile(r"^jitter of (?P<source>\w+) through the linear loop: (?P<value>[\d.]+) ps rms$")
+# The model bench's table of jitter by source: each line gives the source's own model run and
+# its share through the linear loop. The quantization of the TDC and the FINE DAC share one run.
+BY_SOURCE_TITLE = "jitter by source in ps rms, model run alone and linear loop:"
+BY_SOURCE_LINE = re.compile(r"^(?P<label>[\w ]+): (?P<alone>[^,]+), (?P<linear>\d+\.\d+)$")
+NUMBER = re.compile(r"^\d+\.\d+$")
+BY_SOURCE = {
+    "bias path": ("bias", "bias"),
+    "ring white": ("dco_white", "dco_white"),
+    "ring flicker": ("dco_flicker", "dco_flicker"),
+    "TDC quantization": ("quantization", "tdc_quantization"),
+    "FINE DAC quantization": (None, "dac_quantization"),
+    "DTC": ("dtc", "dtc"),
+    "reference": ("ref", "ref"),
+    "all sources": ("all", None),
+}
 WALL = re.compile(r"^wall time of bench (?P<bench>\w+): (?P<minutes>[\d.]+) min$")
 
 UNITS = {"us": "µs", "ohm": "Ω"}
@@ -204,6 +217,9 @@ class Logs:
         path = self.folder / bench
         return (path / corner).is_dir() if corner else path.is_dir()
 
+    def corners(self, bench):
+        return sorted(path.name for path in (self.folder / bench).iterdir() if path.is_dir())
+
     def lines(self, bench, corner):
         if (bench, corner) not in self.cache:
             path = self.folder / bench / corner / "command.log"
@@ -281,9 +297,20 @@ def corner_cell(row, corner, values, logs, benches):
     judged = [where for (name, where) in values if name == row["name"]]
     bench = row["bench"]
     if not judged:
-        if logs.ran(bench):
+        if not logs.ran(bench):
+            return "not yet run"
+        # signoff leaves a row out of values.csv when a corner gave no value, and the bench says so
+        if not any(line.startswith(f"{row['key']} has no value") for where in logs.corners(bench)
+                   for line in logs.lines(bench, where)):
             raise TableError(f"bench {bench} ran, but values.csv has no figure of row {row['name']}")
-        return "not yet run"
+        if not logs.ran(bench, corner):
+            return "not run"
+        found = logs.figures(bench, corner)
+        if row["key"] in found:
+            return number(found[row["key"]])
+        if any(line.startswith(f"{row['key']} has no value") for line in logs.lines(bench, corner)):
+            return "no value"
+        raise TableError(f"{bench} at {corner} prints no {row['key']} and does not say why")
     if "no_corners" in benches.get(bench, {}):
         return "no corner"
     if not logs.ran(bench, corner):
@@ -292,18 +319,36 @@ def corner_cell(row, corner, values, logs, benches):
     return f"({number(found[row['key']])})" if row["key"] in found else "not run"
 
 
+def by_source(lines, corner):
+    """{run: ps} and {share: ps} from the model bench's table of jitter by source."""
+    model, linear = {}, {}
+    try:
+        start = next(index for index, line in enumerate(lines) if line.startswith(BY_SOURCE_TITLE))
+    except StopIteration:
+        raise TableError(f"model at {corner} prints no jitter by source") from None
+    for line in lines[start + 1:]:
+        if not line.startswith("  "):
+            break
+        match = BY_SOURCE_LINE.match(line.strip())
+        if not match or match["label"] not in BY_SOURCE:
+            raise TableError(f"model at {corner}: can't read the jitter line {line.strip()!r}")
+        run, share = BY_SOURCE[match["label"]]
+        if run is not None:
+            if not NUMBER.match(match["alone"]):
+                raise TableError(f"model at {corner}: {match['label']} has no figure of its own run")
+            model[run] = match["alone"]
+        if share is not None:
+            linear[share] = match["linear"]
+    return model, linear
+
+
 def jitter_table(corners, logs):
     lines = ["| Source | " + " | ".join(f"{corner}, model run" for corner in corners) + " | "
              + " | ".join(f"{corner}, linear sum" for corner in corners) + " |",
              "|---|" + "---|" * (2 * len(corners))]
     model, linear = {}, {}
     for corner in corners:
-        model[corner], linear[corner] = {}, {}
-        for line in logs.lines("model", corner):
-            if match := MODEL_JITTER.match(line.strip()):
-                model[corner][match["source"]] = match["value"]
-            elif match := LINEAR_JITTER.match(line.strip()):
-                linear[corner][match["source"]] = match["value"]
+        model[corner], linear[corner] = by_source(logs.lines("model", corner), corner)
         linear[corner]["jitter_linear_ps"] = logs.figure("model", corner, "jitter_linear_ps")
     for source, label, linear_key in JITTER_SOURCES:
         cells = []

@@ -117,12 +117,12 @@ Schematic figures come from the kit's transistors with the stated wire loads and
 <!-- begin of table run, made by tools/datasheet_tables.py -->
 | Check | Status | Items passed | Items not passed | Minutes |
 |---|---|---|---|---|
-| spec | open | 33 of 35 | logic_cells (fail), logic_power (fail) | 40.3 |
-| faults | pass | 4 of 4 | none | 15.3 |
+| spec | open | 36 of 41 | relock (fail), agreement (fail), logic_cells (fail), logic_power (fail), bias_jitter (fail) | 66.6 |
+| faults | pass | 4 of 4 | none | 25.6 |
 
 Verdict of the run: OPEN.
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 6ee4032.
 <!-- end of table run -->
 
 ### Rows of the specification
@@ -130,31 +130,31 @@ Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- begin of table specification, made by tools/datasheet_tables.py -->
 | Row | Limit | tt | ss | ff | Source | Status in the run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, lowest band at its lowest fine code (range_low) | at most 4 GHz | 3.3302 | 3.048 | 3.5111 | schematic, dco bench | met on the schematic |
-| Highest frequency, highest band at its highest fine code (range_high) | at least 4.8 GHz | 6.8221 | 5.9506 | 7.2288 | schematic, dco bench | met on the schematic |
-| Least overlap of neighbouring bands, as a share of the wider band's width (band_overlap) | at least 10 % | 45.8 | 37.02 | 49.46 | schematic, dco bench | met on the schematic |
+| Lowest frequency, lowest band at its lowest fine code (range_low) | at most 4 GHz | 2.8781 | 2.2905 | 3.5584 | schematic, dco bench | met on the schematic |
+| Highest frequency, highest band at its highest fine code (range_high) | at least 4.8 GHz | 6.5072 | 5.2429 | 7.863 | schematic, dco bench | met on the schematic |
+| Least overlap of neighbouring bands, as a share of the wider band's width (band_overlap) | at least 10 % | 55.71 | 47.65 | 60.73 | schematic, dco bench | met on the schematic |
 | TDC step: span of the 31 thresholds divided by 31 (tdc_step) | 1.5 to 4.5 ps | 2.9606 | 3.9266 | 2.3559 | schematic, tdc bench | met on the schematic |
 | Threshold steps that are zero or negative, over all 32 codes (tdc_monotonic) | at most 0 | 0 | 0 | 0 | schematic, tdc bench | met on the schematic |
 | Threshold steps that are zero or negative, worst of 8 mismatch seeds (tdc_monotonic_mismatch) | at most 0 (stretch) | 3 | 3 | 2 | schematic, tdc_mismatch bench | missed on the schematic (stretch) |
-| Worst spacing error of the eight phases, over 16 mismatch seeds (phase_spacing) | at most 4 ps | 3.2061 | 3.6367 | 3.4461 | schematic, phases bench | met on the schematic |
-| Lowest duty cycle of any phase, over 16 mismatch seeds (duty_low) | at least 47 % | 49.1087 | 47.4517 | 49.8263 | schematic, phases bench | met on the schematic |
-| Highest duty cycle of any phase, over 16 mismatch seeds (duty_high) | at most 53 % | 51.9761 | 50.7676 | 52.8327 | schematic, phases bench | met on the schematic |
-| Closed-loop -3 dB bandwidth, fractional mode at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.495 | 3.508 | 3.491 | model on schematic block fits, model bench | met on the schematic |
-| Integrated rms jitter, 10 kHz to 100 MHz at 4.625 GHz (model estimate) (jitter) | at most 5 ps (stretch 3.5) | 2.921 | 2.505 | 3.395 | model on schematic block fits, model bench | met on the schematic |
-| Fractional spur at 4.5078125 GHz (N = 18.03125) after the DTC gain calibration settles (spur) | at most −35 dBc (stretch −45) | −72.49 | −68.28 | −71.09 | model on schematic block fits, model bench | met on the schematic |
-| Cold start from reset to lock, with band search, tuning and DTC training (startup) | at most 30 µs (stretch) | 25.276 | 26.176 | 29.428 | model on schematic block fits, model bench | met on the schematic (stretch) |
-| Time to 5 ps of phase error after an integer/fractional mode switch, worst over the range (relock) | at most 2 µs | 0.628 | 1.396 | 0.636 | model on schematic block fits, model bench | met on the schematic |
+| Worst spacing error of the eight phases, over 16 mismatch seeds (phase_spacing) | at most 4 ps | 2.0716 | 2.7902 | 1.835 | schematic, phases bench | met on the schematic |
+| Lowest duty cycle of any phase, over 16 mismatch seeds (duty_low) | at least 47 % | 49.4322 | 47.9563 | 50.0288 | schematic, phases bench | met on the schematic |
+| Highest duty cycle of any phase, over 16 mismatch seeds (duty_high) | at most 53 % | 51.6345 | 50.9553 | 52.0439 | schematic, phases bench | met on the schematic |
+| Closed-loop -3 dB bandwidth, fractional mode at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.504 | 3.49 | 3.527 | model on schematic block fits, model bench | met on the schematic |
+| Integrated rms jitter, 10 kHz to 100 MHz at 4.625 GHz (model estimate) (jitter) | at most 5 ps (stretch 3.5) | 1.468 | 1.627 | 1.485 | model on schematic block fits, model bench | met on the schematic |
+| Fractional spur at 4.5078125 GHz (N = 18.03125) after the DTC gain calibration settles (spur) | at most −35 dBc (stretch −45) | −75.89 | −71.88 | −75.04 | model on schematic block fits, model bench | met on the schematic |
+| Cold start from reset to lock, with band search, tuning and DTC training (startup) | at most 30 µs (stretch) | 25.012 | 28.084 | 25.432 | model on schematic block fits, model bench | met on the schematic (stretch) |
+| Time to 5 ps of phase error after an integer/fractional mode switch, worst over the range (relock) | at most 2 µs | 0.652 | 1.428 | no value | model on schematic block fits, model bench | not measured |
 | Closed loop reaches and holds lock on transistors (lock_typical) | at least 1 | 1 | (1) | (1) | schematic, loop bench | met on the schematic |
 | Closed loop reaches and holds lock on transistors (lock) | at least 1 | 1 | 1 | 1 | schematic, loop bench | met on the schematic |
-| Model against transistors on the loop's phase-step response (agreement) | at most 20 % | 14.2 | 14.6 | 0.5 | schematic, loop bench | met on the schematic |
-| Supply power at 4.8 GHz, loop run on transistors (power) | at most 30 mW | 1.705 | (1.555) | (1.914) | schematic, loop bench | met on the schematic |
+| Model against transistors on the loop's phase-step response (agreement) | at most 20 % | 1.9 | 86 | 3.9 | schematic, loop bench | missed on the schematic |
+| Supply power at 4.8 GHz, loop run on transistors (power) | at most 30 mW | 3.895 | (3.300) | (4.810) | schematic, loop bench | met on the schematic |
 | Failed checks of the self-checking bench around the model (logic_bench) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
 | Outputs unknown after reset, Icarus (logic_reset) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
-| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 162.32 | no corner | no corner | logic layout, flow bench | met |
-| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 21.08 | no corner | no corner | logic layout, flow bench | met |
+| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 151.55 | no corner | no corner | logic layout, flow bench | met |
+| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 22.57 | no corner | no corner | logic layout, flow bench | met |
 | Routing and DRC violations after the stock flow (route_violations) | at most 0 | 0 | no corner | no corner | logic layout, flow bench | met |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 6ee4032.
 <!-- end of table specification -->
 
 The TDC under mismatch (tdc_monotonic_mismatch) misses its stretch row at every corner, with reversals in the worst of seeds 1 to 8 (see the design note "TDC under mismatch"). A stretch row gates nothing. The slack and routing rows come from the flow bench, whose figures are from the routed layout of the logic (the only layout of the IP).
@@ -166,22 +166,28 @@ These are the block targets of the architecture, which the project holds as rows
 <!-- begin of table project, made by tools/datasheet_tables.py -->
 | Row | Limit | tt | ss | ff | Source | Status in the run |
 |---|---|---|---|---|---|---|
-| DTC delay at code 1023 less code 0 (dtc_range) | at least 280 ps | (521.43) | (756.82) | 354.65 | schematic, dtc bench | met on the schematic |
-| Mean DTC step over the code range (dtc_step) | at most 1 ps | (0.5097) | 0.7398 | (0.3467) | schematic, dtc bench | met on the schematic |
-| Worst DTC deviation from a straight-line fit, as after gain calibration (dtc_inl) | at most 1 ps | 0.264 | 0.264 | 0.056 | schematic, dtc bench | met on the schematic |
-| START rises beyond one a reference cycle, with the code written 2.0 or 3.0 ns after each REF edge (dtc_extra_edges) | at most 0 | 0 | 0 | 0 | schematic, dtc bench | met on the schematic |
-| Starving or DAC gate off its final level at the end of the 256-cycle bias wait, in % of the final gate drive (bias_settle) | at most 1 % | 0.0397 | not run | not run | schematic, dco bench | met on the schematic |
-| Starving or DAC gate off its final level at worst once BYPASS falls, in % of the final gate drive (bias_jump) | at most 1 % | 0.0445 | not run | not run | schematic, dco bench | met on the schematic |
-| Fractional spur at 4.5078125 GHz after the DTC gain calibration settles, typical corner (spur_typical) | at most −35 dBc | −72.49 | (−68.28) | (−71.09) | model on schematic block fits, model bench | met on the schematic |
-| Highest duty cycle of any phase over 16 mismatch seeds, typical corner (duty_high_typical) | at most 53 % | 51.9761 | (50.7676) | (52.8327) | schematic, phases bench | met on the schematic |
-| Worst fractional spur over the model bench's channel set (fractions from 1/65536 to 1/64 on both sides of an integer, both ends of the range and 18.03125), the DTC gain trained at N + 33/64 and rescaled by FCW (spur_channels) | at most −35 dBc | −43.61 | −39.18 | −48.71 | model on schematic block fits, model bench | met on the schematic |
+| DTC delay at code 1023 less code 0 (dtc_range) | at least 280 ps | (521.43) | (756.82) | 354.65 | schematic, the dtc bench's transfer deck run by the model bench | met on the schematic |
+| Mean DTC step over the code range (dtc_step) | at most 1 ps | (0.5097) | 0.7398 | (0.3467) | schematic, the dtc bench's transfer deck run by the model bench | met on the schematic |
+| Worst DTC deviation from a straight-line fit, as after gain calibration (dtc_inl) | at most 1 ps | 0.263 | 0.264 | 0.056 | schematic, the dtc bench's transfer deck run by the model bench | met on the schematic |
+| START rises beyond one a reference cycle, with the code written 2.0 or 3.0 ns after each REF edge (dtc_extra_edges) | at most 0 | 0 | 0 | 0 | schematic, the dtc bench's transfer deck run by the model bench | met on the schematic |
+| Starving or DAC gate off its final level at the end of the 256-cycle bias wait, in % of the final gate drive (bias_settle) | at most 1 % | 0.2449 | not run | not run | schematic, dco bench | met on the schematic |
+| Starving or DAC gate off its final level at worst once BYPASS falls, in % of the final gate drive (bias_jump) | at most 1 % | 0.2469 | not run | not run | schematic, dco bench | met on the schematic |
+| Fractional spur at 4.5078125 GHz after the DTC gain calibration settles, typical corner (spur_typical) | at most −35 dBc | −75.89 | (−71.88) | (−75.04) | model on schematic block fits, model bench | met on the schematic |
+| Highest duty cycle of any phase over 16 mismatch seeds, typical corner (duty_high_typical) | at most 53 % | 51.6345 | (50.9553) | (52.0439) | schematic, phases bench | met on the schematic |
+| Worst fractional spur over the model bench's channel set (fractions from 1/65536 to 1/64 on both sides of an integer, both ends of the range and 18.03125), the DTC gain trained at N + 33/64 and rescaled by FCW (spur_channels) | at most −35 dBc | −47.34 | −36.67 | −50.02 | model on schematic block fits, model bench | met on the schematic |
 | Divisions of the wrong count, P toggled between 011 and 100 at 4.8 GHz with the logic's write timing (mmd_counts) | at most 0 | 0 | 0 | 0 | schematic, mmd bench | met on the schematic |
 | MMD output to the retimer's capturing clock edge (retimer_setup) | at least 30 ps | 108.07 | 86.72 | 121.71 | schematic, mmd bench | met on the schematic |
 | Retimer's previous clock edge to the MMD output (retimer_hold) | at least 30 ps | 97.78 | 117.19 | 85.49 | schematic, mmd bench | met on the schematic |
-| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 11485 | no corner | no corner | logic layout, flow bench | missed |
-| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 1.84 | no corner | no corner | logic layout, flow bench | missed |
+| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 10849 | no corner | no corner | logic layout, flow bench | missed |
+| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 8.21 | no corner | no corner | logic layout, flow bench | missed |
+| FINE span left on the narrower side of a mid-FINE lock point, less half the band step on that side, minus the swing of that code's frequency over -40 C, the corner's own temperature and 125 C; band nearest 4.625 GHz at FINE 128, in % of its frequency (drift_margin) | at least 0 % | 1.39 | 0.389 | 0.645 | schematic, dco bench | met on the schematic |
+| Band 0 at FINE 0, highest over the corner's crossings: tt with r_scale and c_scale at 1.15 and 0.90 and at 0.85 and 1.10, ss at -40 C and with 0.85 and 0.90, ff at 125 C and 0.665 V and with 1.15 and 1.10 (range_low_crossing) | at most 4 GHz | 3.0248 | 3.0982 | 3.5795 | schematic, dco bench | met on the schematic |
+| Band 31 at FINE 255, lowest over the same crossings of the corner (range_high_crossing) | at least 4.8 GHz | 6.1979 | 5.363 | 5.8756 | schematic, dco bench | met on the schematic |
+| Rms jitter of the model run with the bias path's noise alone, 10 kHz to 100 MHz at 4.625 GHz (model estimate) (bias_jitter) | at most 0.7 ps | 0.964 | 1.261 | 0.811 | model on schematic block fits, model bench | missed on the schematic |
+| Band 0 at FINE 0, highest over the phases bench's 16 mismatch seeds (range_low_seeds) | at most 4 GHz | 3.029 | 2.3629 | 3.8019 | schematic, phases bench | met on the schematic |
+| Band 31 at FINE 255, lowest over the phases bench's 16 mismatch seeds (range_high_seeds) | at least 4.8 GHz | 6.0894 | 5.0329 | 7.2211 | schematic, phases bench | met on the schematic |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 6ee4032.
 <!-- end of table project -->
 
 ### Loop on transistors
@@ -191,18 +197,18 @@ The loop bench makes two runs at each corner, because a full lock on transistors
 <!-- begin of table loop, made by tools/datasheet_tables.py -->
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Phase error at the start of the settling run (ps) | 24.72 | 30.79 | 20.84 |
-| Settling run, time to ±5 ps (ns) | 96 | 84 | 80 |
-| Settling run, worst error of the last 40 cycles (ps) | 3.89 | 4.32 | 3.18 |
+| Phase error at the start of the settling run (ps) | 25.03 | 30.75 | 20.91 |
+| Settling run, time to ±5 ps (ns) | 84 | 84 | 84 |
+| Settling run, worst error of the last 40 cycles (ps) | 4.05 | 3.86 | 3.61 |
 | Transistor run, divisions of the wrong count | 0 | 0 | 0 |
 | Settling run, extra START edges | 0 | 0 | 0 |
-| Transistor run, phase step from the DTC (ps) | −29.58 | −30.05 | −30.16 |
-| Transistor run, first FINE correction after the step (codes) | −1.534 | −2.115 | −1.389 |
-| Agreement of model and transistors on the step (%) | 14.2 | 14.6 | 0.5 |
-| Supply power of every analog block at 4.8 GHz (mW) | 1.705 | 1.555 | 1.914 |
-| Wall time of the bench (min) | 30.8 | 27.9 | 35.8 |
+| Transistor run, phase step from the DTC (ps) | −30.33 | −29.58 | −29.98 |
+| Transistor run, first FINE correction after the step (codes) | −1.435 | −1.644 | −1.366 |
+| Agreement of model and transistors on the step (%) | 1.9 | 86 | 3.9 |
+| Supply power of every analog block at 4.8 GHz (mW) | 3.895 | 3.300 | 4.810 |
+| Wall time of the bench (min) | 45.9 | 43.2 | 53.6 |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 6ee4032.
 <!-- end of table loop -->
 
 ![Phase error of the settling run at tt](datasheet_lock.png)
@@ -222,17 +228,17 @@ The model runs 100,000 reference cycles at 4.625 GHz with seeded noise sequences
 <!-- begin of table jitter, made by tools/datasheet_tables.py -->
 | Source | tt, model run | ss, model run | ff, model run | tt, linear sum | ss, linear sum | ff, linear sum |
 |---|---|---|---|---|---|---|
-| All sources | 2.921 | 2.505 | 3.395 | 3.028 | 2.596 | 3.507 |
-| White FM of the ring | 2.136 | 2.157 | 2.106 | 2.204 | 2.158 | 2.208 |
-| Flicker FM of the ring | 1.019 | 1.425 | 0.775 | 0.438 | 0.478 | 0.375 |
-| Bias and starving current, through the filter | 1.996 | 1.597 | 2.645 | 1.971 | 1.233 | 2.661 |
-| Refbuf thermal jitter | 0.470 | 0.875 | 0.280 | 0.020 | 0.035 | 0.012 |
-| DTC thermal jitter | 0.370 | 0.502 | 0.317 | 0.231 | 0.431 | 0.134 |
-| TDC and DAC quantization | 0.439 | 0.377 | 0.260 | TDC 0.178, DAC 0.383 | TDC 0.236, DAC 0.297 | TDC 0.142, DAC 0.397 |
+| All sources | 1.468 | 1.627 | 1.485 | 1.547 | 1.698 | 1.597 |
+| White FM of the ring | 1.390 | 1.631 | 1.389 | 1.354 | 1.497 | 1.409 |
+| Flicker FM of the ring | 0.958 | 1.363 | 0.701 | 0.289 | 0.312 | 0.242 |
+| Bias and starving current, through the filter | 0.964 | 1.261 | 0.811 | 0.471 | 0.437 | 0.514 |
+| Refbuf thermal jitter | 0.486 | 0.445 | 0.404 | 0.020 | 0.035 | 0.012 |
+| DTC thermal jitter | 0.377 | 0.510 | 0.349 | 0.231 | 0.431 | 0.135 |
+| TDC and DAC quantization | 0.485 | 0.217 | 0.414 | TDC 0.178, DAC 0.411 | TDC 0.236, DAC 0.333 | TDC 0.142, DAC 0.450 |
 
 Every figure is in ps rms, integrated from 10 kHz to 100 MHz at 4.625 GHz.
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 6ee4032.
 <!-- end of table jitter -->
 
 ![Phase noise by source at tt](datasheet_phase_noise.png)
@@ -246,12 +252,12 @@ The specification's power row is the supply power of every analog block at 4.8 G
 <!-- begin of table power, made by tools/datasheet_tables.py -->
 | Part | tt (mW) | ss (mW) | ff (mW) | Source |
 |---|---|---|---|---|
-| Every analog block with the lane loads, transistor loop run | 1.705 | 1.555 | 1.914 | schematic, loop bench |
-| DCO with its DAC, near 4.8 GHz | 0.8361 | 0.8019 | 0.8391 | schematic, dco bench |
-| Eight phase buffers with the lane loads | 0.7523 | 0.6441 | 0.9393 | schematic, dco bench |
-| Logic, estimate of the flow | 1.840 | no corner | no corner | logic layout, flow bench |
+| Every analog block with the lane loads, transistor loop run | 3.895 | 3.300 | 4.810 | schematic, loop bench |
+| DCO with its DAC, near 4.8 GHz | 2.8389 | 2.3735 | 3.3895 | schematic, dco bench |
+| Eight phase buffers with the lane loads | 0.9310 | 0.8092 | 1.1894 | schematic, dco bench |
+| Logic, estimate of the flow | 8.210 | no corner | no corner | logic layout, flow bench |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 6ee4032.
 <!-- end of table power -->
 
 ### Wire-load margins
@@ -261,38 +267,43 @@ The study doubles every wire load (wire_scale = 2) and runs every bench at every
 <!-- begin of table wire_loads, made by tools/datasheet_tables.py -->
 | Row | Limit | Loads as stated | Every load doubled |
 |---|---|---|---|
-| range_low | at most 4 GHz | 3.3302 (tt), 3.048 (ss), 3.5111 (ff) | not yet run |
-| range_high | at least 4.8 GHz | 6.8221 (tt), 5.9506 (ss), 7.2288 (ff) | not yet run |
-| band_overlap | at least 10 % | 45.8 (tt), 37.02 (ss), 49.46 (ff) | not yet run |
+| range_low | at most 4 GHz | 2.8781 (tt), 2.2905 (ss), 3.5584 (ff) | not yet run |
+| range_high | at least 4.8 GHz | 6.5072 (tt), 5.2429 (ss), 7.863 (ff) | not yet run |
+| band_overlap | at least 10 % | 55.71 (tt), 47.65 (ss), 60.73 (ff) | not yet run |
 | tdc_step | 1.5 to 4.5 ps | 2.9606 (tt), 3.9266 (ss), 2.3559 (ff) | not yet run |
 | tdc_monotonic | at most 0 | 0 (tt), 0 (ss), 0 (ff) | not yet run |
 | tdc_monotonic_mismatch | at most 0 | 3 (tt), 3 (ss), 2 (ff) | not yet run |
-| phase_spacing | at most 4 ps | 3.2061 (tt), 3.6367 (ss), 3.4461 (ff) | not yet run |
-| duty_low | at least 47 % | 49.1087 (tt), 47.4517 (ss), 49.8263 (ff) | not yet run |
-| duty_high | at most 53 % | 51.9761 (tt), 50.7676 (ss), 52.8327 (ff) | not yet run |
-| bandwidth | 2.4 to 3.6 MHz | 3.495 (tt), 3.508 (ss), 3.491 (ff) | not yet run |
-| jitter | at most 5 ps | 2.921 (tt), 2.505 (ss), 3.395 (ff) | not yet run |
-| spur | at most −35 dBc | −72.49 (tt), −68.28 (ss), −71.09 (ff) | not yet run |
-| startup | at most 30 µs | 25.276 (tt), 26.176 (ss), 29.428 (ff) | not yet run |
-| relock | at most 2 µs | 0.628 (tt), 1.396 (ss), 0.636 (ff) | not yet run |
+| phase_spacing | at most 4 ps | 2.0716 (tt), 2.7902 (ss), 1.835 (ff) | not yet run |
+| duty_low | at least 47 % | 49.4322 (tt), 47.9563 (ss), 50.0288 (ff) | not yet run |
+| duty_high | at most 53 % | 51.6345 (tt), 50.9553 (ss), 52.0439 (ff) | not yet run |
+| bandwidth | 2.4 to 3.6 MHz | 3.504 (tt), 3.49 (ss), 3.527 (ff) | not yet run |
+| jitter | at most 5 ps | 1.468 (tt), 1.627 (ss), 1.485 (ff) | not yet run |
+| spur | at most −35 dBc | −75.89 (tt), −71.88 (ss), −75.04 (ff) | not yet run |
+| startup | at most 30 µs | 25.012 (tt), 28.084 (ss), 25.432 (ff) | not yet run |
 | lock_typical | at least 1 | 1 (tt) | not yet run |
 | lock | at least 1 | 1 (tt), 1 (ss), 1 (ff) | not yet run |
-| agreement | at most 20 % | 14.2 (tt), 14.6 (ss), 0.5 (ff) | not yet run |
-| power | at most 30 mW | 1.705 (tt) | not yet run |
+| agreement | at most 20 % | 1.9 (tt), 86 (ss), 3.9 (ff) | not yet run |
+| power | at most 30 mW | 3.895 (tt) | not yet run |
 | dtc_range | at least 280 ps | 354.65 (ff) | not yet run |
 | dtc_step | at most 1 ps | 0.7398 (ss) | not yet run |
-| dtc_inl | at most 1 ps | 0.264 (tt), 0.264 (ss), 0.056 (ff) | not yet run |
+| dtc_inl | at most 1 ps | 0.263 (tt), 0.264 (ss), 0.056 (ff) | not yet run |
 | dtc_extra_edges | at most 0 | 0 (tt), 0 (ss), 0 (ff) | not yet run |
-| bias_settle | at most 1 % | 0.0397 (tt) | not yet run |
-| bias_jump | at most 1 % | 0.0445 (tt) | not yet run |
-| spur_typical | at most −35 dBc | −72.49 (tt) | not yet run |
-| duty_high_typical | at most 53 % | 51.9761 (tt) | not yet run |
-| spur_channels | at most −35 dBc | −43.61 (tt), −39.18 (ss), −48.71 (ff) | not yet run |
+| bias_settle | at most 1 % | 0.2449 (tt) | not yet run |
+| bias_jump | at most 1 % | 0.2469 (tt) | not yet run |
+| spur_typical | at most −35 dBc | −75.89 (tt) | not yet run |
+| duty_high_typical | at most 53 % | 51.6345 (tt) | not yet run |
+| spur_channels | at most −35 dBc | −47.34 (tt), −36.67 (ss), −50.02 (ff) | not yet run |
 | mmd_counts | at most 0 | 0 (tt), 0 (ss), 0 (ff) | not yet run |
 | retimer_setup | at least 30 ps | 108.07 (tt), 86.72 (ss), 121.71 (ff) | not yet run |
 | retimer_hold | at least 30 ps | 97.78 (tt), 117.19 (ss), 85.49 (ff) | not yet run |
+| drift_margin | at least 0 % | 1.39 (tt), 0.389 (ss), 0.645 (ff) | not yet run |
+| range_low_crossing | at most 4 GHz | 3.0248 (tt), 3.0982 (ss), 3.5795 (ff) | not yet run |
+| range_high_crossing | at least 4.8 GHz | 6.1979 (tt), 5.363 (ss), 5.8756 (ff) | not yet run |
+| bias_jitter | at most 0.7 ps | 0.964 (tt), 1.261 (ss), 0.811 (ff) | not yet run |
+| range_low_seeds | at most 4 GHz | 3.029 (tt), 2.3629 (ss), 3.8019 (ff) | not yet run |
+| range_high_seeds | at least 4.8 GHz | 6.0894 (tt), 5.0329 (ss), 7.2211 (ff) | not yet run |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 6ee4032.
 <!-- end of table wire_loads -->
 
 ### Estimated area
@@ -302,25 +313,25 @@ Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
 <!-- begin of table area, made by tools/datasheet_tables.py -->
 | Block | Instances | Devices | Fins | Capacitance (pF) | Resistance (MΩ) | Transistors (µm²) | Capacitors (µm²) | Resistors (µm²) | Area (µm²) |
 |---|---|---|---|---|---|---|---|---|---|
-| bias | 1 | 14 | 626 | 0.000 | 0.008 | 37.8 | 0.0 | 0.2 | 38.0 |
-| dco | 1 | 126 | 3176 | 16.955 | 3.000 | 32.2 | 10172.7 | 72.0 | 10276.9 |
-| phasebuf | 8 | 128 | 1248 | 0.000 | 0.000 | 10.3 | 0.0 | 0.0 | 10.3 |
+| bias | 1 | 71 | 4106 | 0.000 | 0.038 | 29.9 | 0.0 | 0.9 | 30.8 |
+| dco | 1 | 131 | 13875 | 38.172 | 3.015 | 101.1 | 22903.2 | 72.4 | 23076.7 |
+| phasebuf | 8 | 128 | 1776 | 0.000 | 0.000 | 12.9 | 0.0 | 0.0 | 12.9 |
 | mmd | 1 | 217 | 315 | 0.000 | 0.000 | 2.3 | 0.0 | 0.0 | 2.3 |
 | retimer | 1 | 15 | 28 | 0.000 | 0.000 | 0.2 | 0.0 | 0.0 | 0.2 |
 | refbuf | 1 | 21 | 70 | 0.026 | 0.546 | 0.5 | 15.9 | 13.1 | 29.5 |
 | dtc | 1 | 371 | 993 | 0.218 | 0.000 | 7.2 | 130.9 | 0.0 | 138.1 |
 | tdc | 1 | 492 | 1096 | 0.000 | 0.000 | 8.0 | 0.0 | 0.0 | 8.0 |
-| rxpll (top level) | 1 | 25 | 76 | 0.000 | 0.000 | 0.6 | 0.0 | 0.0 | 0.6 |
-| Analog blocks | | | | | | | | | 10503.9 |
-| Logic (cell area from the flow, flow bench of the fresh-clone CI run of commit 447898d) | | | | | | | | | 1406.6 |
-| IP | | | | | | | | | 11910.5 |
+| rxpll (top level) | 1 | 24 | 72 | 0.000 | 0.000 | 0.5 | 0.0 | 0.0 | 0.5 |
+| Analog blocks | | | | | | | | | 23299.1 |
+| Logic (cell area from the flow, flow bench of the fresh-clone CI run of commit 6ee4032) | | | | | | | | | 1368.2 |
+| IP | | | | | | | | | 24667.3 |
 
 - Transistors: fins × 27 nm × (gates + 1) × 54 nm, with length / 20 nm gates in series, times a layout factor of 2.5. Fin pitch, gate pitch and gate length are the kit's (ASAP7 design rule manual, FIN.S.1, GATE.S.1 and GATE.W.1), and the factor is that of the kit's INVx1 and DFFHQNx1 cells.
 - Capacitors: 2 fF/µm², times 1.2. The density is assumed (a MOM stack), because the kit has no capacitor device.
 - Resistors: 1000 Ω/sq and 0.02 µm² a square, times 1.2. Both are assumed, because the kit has no resistor device.
-- Not counted: 718 wire-load capacitors, which stand for routing, and 40 resistors of 10 MΩ or more, which only give a floating node its DC level for the operating point.
+- Not counted: 726 wire-load capacitors, which stand for routing, and 40 resistors of 10 MΩ or more, which only give a floating node its DC level for the operating point.
 
-Made by tools/datasheet_tables.py from the netlists in analog/ of the checkout that ran it, and the flow bench of the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the netlists in analog/ of the checkout that ran it, and the flow bench of the fresh-clone CI run of commit 6ee4032.
 <!-- end of table area -->
 
 ## Refreshing the tables
