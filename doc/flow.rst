@@ -374,7 +374,9 @@ The bench counts every process it waited for, and in each run its figure was abo
 
 The platform lets global routing fill three quarters of each layer's tracks (a layer adjustment of 0.25). We ran the installed flow by hand on commit a042c87 with the adjustment at 0.5 and at 0.7, three flows side by side on the same machine, with the bench's own run as the third. The first routing pass ended on 994 and 772 violations against 1,407, but the second pass still rerouted nearly every region and took about 28 CPU-minutes in both, so detailed routing took 59.9 and 51.2 CPU-minutes against 62.5. At 0.7 the routed wire grew from 44.5 to 50.7 mm, which adds to the logic's power, already over its row. The platform's setting stays.
 
-CI runs the flow twice, once for the rows and once for the planted fault. On the logic of 10d1797 that cost about 68 CPU-minutes of CI's 300 on a quiet machine (37.9 for the rows and 30.5 for the fault's rerun, which inserts no hold buffers), and the fresh-clone CI of commit 447898d gave the flow bench 46. The change of the resets took a tenth off the run for the rows, and the fault's rerun on the present logic took 39.6 CPU-minutes under a lighter load (see Planted fault below). Scaled from the quiet runs of 10d1797, the two should cost about 62 CPU-minutes on a quiet machine, against about 30 aimed at, and in a loaded CI they may cost 80. The 15 CPU-minutes a run are not reached. Since the routing time follows the instance count, 15 CPU-minutes would take a block of about 4,000 instances at the load of these runs, well under the 8,000 cells of the budget, or a cheaper way to catch the hold fault than a second full flow.
+CI runs the flow twice, once for the rows and once for the planted fault. Up to commit fce6e63 both runs went through detailed routing, which cost about 68 CPU-minutes of CI's 300 on a quiet machine. The bench now times hold on the globally routed database before it routes in detail (``flow/global_route_hold.tcl``, estimated wires, each corner with its own libraries and the 5% derate). Repair has acted twice by then, and a hold miss that it left is tens to hundreds of ps, while detailed routing moves hold by a few ps. When either corner misses, the bench prints that slack as ``hold_slack_ps``, says that the layout was not routed, and leaves the other flow figures without a value, so their rows fail too. When both corners hold, the flow goes on to the end and every figure comes from the routed layout as before.
+
+``signoff sim signoff/rxpll.toml flow --corner tt`` on commit fce6e63 with this change, on a quiet machine, gave every figure of the run without it (setup 151.55 ps, hold 22.57 ps, 0 violations, 10,849 cells, 1.760 mW) and took 2335.3 s of CPU against 2361.8 s. Its global-route hold was 32.23 ps at the slow corner and 24.06 ps at the fast one, against 45.31 and 22.57 ps on the routed layout. The same bench on a copy with the planted fault stopped after global routing at −147.08 ps (slow) and −92.46 ps (fast) and took 255.7 s of CPU, where the routed fault run had taken about 39 CPU-minutes. The rows' run itself is still near 39 CPU-minutes, against the 15 aimed at, because detailed routing takes 34.4 of them.
 
 The bench's limit in ``signoff/rxpll.toml`` is 50 minutes of wall time, because in CI the flow shares the machine with every other bench.
 
@@ -388,7 +390,7 @@ Layout
 Planted fault
 -------------
 
-``faults/flow-hold-repair-off.patch`` sets ``HOLD_SLACK_MARGIN`` to −1000 ps in ``flow/config.mk``, a margin that a designer might use to keep hold repair out of the way while closing setup and then forget. Repair after the clock tree and after global routing then acts only on hold misses worse than −1 ns. It must fail the row ``hold_slack``.
+``faults/flow-hold-repair-off.patch`` sets ``HOLD_SLACK_MARGIN`` to −1000 ps in ``flow/config.mk``, a margin that a designer might use to keep hold repair out of the way while closing setup and then forget. Repair after the clock tree and after global routing then acts only on hold misses worse than −1 ns. It must fail the row ``hold_slack``. The bench now catches it after global routing, before detailed routing (see Run time), and the runs below, from before that change, routed the faulty layout to the end.
 
 We applied the patch to a copy of commit 9c87e65, the present logic, under ``/tmp`` and ran ``signoff sim signoff/rxpll.toml flow`` there. Both repairs reported that they found no hold violation. From the extracted layout of that run:
 

@@ -59,6 +59,12 @@ def worst(by_corner):
     return corner, by_corner[corner]
 
 
+def hold_misses_before_routing(holds):
+    """(corner, slack) of the worst hold after global routing, or None when every corner holds."""
+    corner, value = worst(holds)
+    return (corner, value) if value < 0 else None
+
+
 def route_violations(log, drc_report):
     """Violations left by detailed routing.
 

@@ -309,3 +309,28 @@ def test_breakdown_needs_every_instance():
 def test_breakdown_passes_over_cells_that_draw_nothing():
     powers = {"_101_": 1e-6, "FILLER_0_12": 0.0}
     assert flow.breakdown({"_101_": "filter"}, powers) == {"filter": (1, pytest.approx(1e-6))}
+
+
+@pytest.mark.parametrize("holds", [{"slow": -147.08, "fast": 24.06}, {"fast": 24.06, "slow": -147.08}])
+def test_a_hold_miss_at_either_corner_stops_routing(holds):
+    assert flow.hold_misses_before_routing(holds) == ("slow", -147.08)
+
+
+@pytest.mark.parametrize("holds", [{"slow": -3.5, "fast": -92.46}, {"fast": -92.46, "slow": -3.5}])
+def test_the_worse_of_two_hold_misses_is_given(holds):
+    assert flow.hold_misses_before_routing(holds) == ("fast", -92.46)
+
+
+def test_hold_met_at_both_corners_goes_on_to_routing():
+    assert flow.hold_misses_before_routing({"slow": 32.23, "fast": 0.0}) is None
+
+
+def test_a_global_route_report_gives_setup_and_hold():
+    report = "corner slow\nworst slack max 3.14\nworst slack min 32.23\n"
+    assert flow.slacks(report) == (3.14, 32.23)
+
+
+@pytest.mark.parametrize("holds", [{}, {"slow": None, "fast": 1.0}])
+def test_no_hold_figure_is_no_pass(holds):
+    with pytest.raises(flow.ReportError):
+        flow.hold_misses_before_routing(holds)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "rxpll_logic.sdc"
 MEASURE = ROOT / "flow" / "measure.tcl"
+GLOBAL_ROUTE_HOLD = ROOT / "flow" / "global_route_hold.tcl"
 DESIGN = "rxpll_logic"
 THREADS = 3
 TESTBENCH = ROOT / "tests" / "rtl" / "rxpll_logic_tb.sv"
@@ -44,10 +45,11 @@ def make_command(folder, *targets):
             f"NUM_CORES={THREADS}", *targets]
 
 
-def run_flow(folder):
+def run_flow(folder, *targets):
+    """The flow to its end, or to the targets given, appending to flow.log."""
     log = folder / "flow.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(make_command(folder), stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, "a") as handle:
+        done = subprocess.run(make_command(folder, *targets), stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-20:]
         raise FlowError(f"the flow stopped with exit {done.returncode}:\n" + "\n".join(tail))
@@ -64,6 +66,40 @@ def platform_list(folder, name):
     if missing:
         raise FlowError(f"{name} names missing files: {missing}")
     return files
+
+
+def platform_value(folder, name):
+    """One of the platform's single-valued settings, as the flow's make sees it."""
+    done = subprocess.run(make_command(folder, f"print-{name}"), capture_output=True, text=True)
+    found = re.findall(rf"^{name}: (\S+)\s*$", done.stdout, re.M)
+    if done.returncode != 0 or len(found) != 1:
+        raise FlowError(f"make print-{name} gave no value (exit {done.returncode})")
+    return found[0]
+
+
+def global_route_hold(folder):
+    """{corner: hold slack in ps} of the globally routed database, with estimated wires.
+
+    Detailed routing is the flow's costly step and moves hold by a few ps, while a hold miss
+    that repair left is tens to hundreds of ps. A miss here ends the bench before that step.
+    """
+    odb = folder / "results" / "asap7" / DESIGN / "base" / "5_1_grt.odb"
+    if not odb.is_file():
+        raise FlowError(f"global routing left no {odb}")
+    set_rc = platform_value(folder, "SET_RC_TCL")
+    holds = {}
+    for corner, name in CORNERS.items():
+        log = folder / f"global_route_hold_{corner}.log"
+        env = dict(os.environ, FLOW_ODB=str(odb), FLOW_SDC=str(SDC), FLOW_LIBS=" ".join(platform_list(folder, name)),
+                   FLOW_CORNER=corner, FLOW_SET_RC=set_rc)
+        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(GLOBAL_ROUTE_HOLD)],
+                              capture_output=True, text=True, env=env, cwd=folder)
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise FlowError(f"the hold check after global routing at {corner} stopped with exit "
+                            f"{done.returncode}; see {log}")
+        holds[corner] = flow.slacks(done.stdout)[1]
+    return holds
 
 
 def stage_paths(folder):
@@ -146,6 +182,20 @@ def main(argv=None):
         # Benches keep no results, and make would take an old layout for a finished one.
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
+        run_flow(folder, "grt")
+        early = global_route_hold(folder)
+        for corner, value in early.items():
+            print(f"hold_slack_global_route_{corner}_ps = {value:.2f}", flush=True)
+        miss = flow.hold_misses_before_routing(early)
+        if miss:
+            corner, value = miss
+            print(f"hold misses by {-value:.2f} ps at the {corner} corner after global routing, with repair done, "
+                  "so the layout is not routed in detail and its other figures are not measured")
+            print(f"hold_slack_ps = {value:.2f}")
+            for name in ("setup_slack_ps", "route_violations", "cell_count", "area_um2", "power_mw"):
+                print(f"{name} has no value: the bench stopped after global routing")
+            report_stages(folder, measured=True)
+            return
         run_flow(folder)
     paths = stage_paths(folder)
 
@@ -194,15 +244,20 @@ def main(argv=None):
     print(f"activity_flops = {annotated}")
     print(f"activity_unmatched_flops = {unmatched}")
     print(f"flow_minutes = {(time.monotonic() - started) / 60:.1f}")
+    report_stages(folder, measured=not args.measure_only)
 
+
+def report_stages(folder, measured):
+    """Each stage's wall and CPU time from its log, and the bench's CPU time."""
     # The stage logs' own CPU must be inside the bench's, which counts every child it waited for
+    logs = folder / "logs" / "asap7" / DESIGN / "base"
     stages = flow.stage_times({path.name[:-4]: path.read_text(errors="replace")
-                               for path in sorted(paths["logs"].glob("*.log")) if not path.name.endswith(".tmp.log")})
+                               for path in sorted(logs.glob("*.log")) if not path.name.endswith(".tmp.log")})
     for stage, (wall, cpu) in stages.items():
         print(f"stage {stage}: {wall / 60:.2f} min wall, {cpu / 60:.2f} min CPU")
     stage_cpu = sum(cpu for _, cpu in stages.values())
     print(f"flow_cpu_minutes = {stage_cpu / 60:.1f}")
-    if not args.measure_only and spice.cpu_seconds() < 0.99 * stage_cpu:
+    if measured and spice.cpu_seconds() < 0.99 * stage_cpu:
         raise FlowError(f"the bench counts {spice.cpu_seconds() / 60:.1f} CPU minutes, less than its flow's stages")
     spice.cpu_report("flow")
 

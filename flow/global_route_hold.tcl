@@ -1,0 +1,33 @@
+# Hold slack of rxpll_logic after global routing, one corner loaded
+#
+# The flow bench runs this on 5_1_grt.odb before detailed routing, with the wires that global
+# routing estimates. Hold repair has then acted twice, after the clock tree and after global
+# routing, so a hold miss here is one that repair left and that detailed routing does not mend.
+
+foreach name {FLOW_ODB FLOW_SDC FLOW_LIBS FLOW_CORNER FLOW_SET_RC} {
+  if { ![info exists ::env($name)] || $::env($name) == "" } {
+    error "$name is not set"
+  }
+}
+
+read_db $::env(FLOW_ODB)
+foreach lib $::env(FLOW_LIBS) {
+  read_liberty $lib
+}
+read_sdc $::env(FLOW_SDC)
+
+# The same 5% derate as the routed layout's measurement
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set_propagated_clock [all_clocks]
+source $::env(FLOW_SET_RC)
+if { ![grt::have_routes] } {
+  error "the database holds no global routes"
+}
+estimate_parasitics -global_routing
+
+puts "corner $::env(FLOW_CORNER)"
+report_worst_slack -max -digits 2
+report_worst_slack -min -digits 2
+report_checks -path_delay min -group_path_count 1 -digits 1
