@@ -4,23 +4,8 @@
 # routing estimates. Hold repair has then acted twice, after the clock tree and after global
 # routing, so a hold miss here is one that repair left and that detailed routing does not mend.
 
-foreach name {FLOW_ODB FLOW_SDC FLOW_LIBS FLOW_CORNER FLOW_SET_RC} {
-  if { ![info exists ::env($name)] || $::env($name) == "" } {
-    error "$name is not set"
-  }
-}
-
-read_db $::env(FLOW_ODB)
-foreach lib $::env(FLOW_LIBS) {
-  read_liberty $lib
-}
-read_sdc $::env(FLOW_SDC)
-
-# The same 5% derate as the routed layout's measurement
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load_timing.tcl]
+require_env FLOW_SET_RC
 source $::env(FLOW_SET_RC)
 if { ![grt::have_routes] } {
   error "the database holds no global routes"

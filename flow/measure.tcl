@@ -1,23 +1,7 @@
 # Routed rxpll_logic at one corner, one corner loaded
 
-foreach name {FLOW_ODB FLOW_SPEF FLOW_SDC FLOW_LIBS FLOW_CORNER} {
-  if { ![info exists ::env($name)] || $::env($name) == "" } {
-    error "$name is not set"
-  }
-}
-
-read_db $::env(FLOW_ODB)
-foreach lib $::env(FLOW_LIBS) {
-  read_liberty $lib
-}
-read_sdc $::env(FLOW_SDC)
-
-# The specification's 5% derate is set here as well as in the SDC, so the judged slack keeps
-# it whatever the flow's constraints say.
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load_timing.tcl]
+require_env FLOW_SPEF
 read_spef $::env(FLOW_SPEF)
 puts "annotation begin"
 report_parasitic_annotation -report_unannotated
