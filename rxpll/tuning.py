@@ -2,6 +2,7 @@
 
 import dataclasses
 import re
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -147,15 +148,29 @@ def nodeset(band, fine, low, high):
 
 # Operating points that seed every transient, kept for the life of the process
 SEEDS = {}
+SEED_LOCKS = {}
+SEED_LOCKS_GUARD = threading.Lock()
+
+
+def seed_key(setup):
+    """What the seeds depend on: the header, the netlist and the supply."""
+    return (str(setup.header), str(setup.netlist), float(setup.vdd))
 
 
 def starting_points(setup, folder):
-    """Operating points at code 0 and with every bit set, which nodeset() combines for any code."""
-    folder = Path(folder)
-    key = (str(folder), setup.header, setup.netlist)
-    if key not in SEEDS:
-        SEEDS[key] = (operating_point(setup, folder, 0, 0, "seed_low"),
-                      operating_point(setup, folder, BANDS - 1, FINES - 1, "seed_high"))
+    """Operating points at code 0 and with every bit set, which nodeset() combines for any code.
+
+    They are found once for each header, netlist and supply, in the folder of the first call,
+    and a call from another thread meanwhile waits for them.
+    """
+    key = seed_key(setup)
+    with SEED_LOCKS_GUARD:
+        lock = SEED_LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        if key not in SEEDS:
+            folder = Path(folder)
+            SEEDS[key] = (operating_point(setup, folder, 0, 0, "seed_low"),
+                          operating_point(setup, folder, BANDS - 1, FINES - 1, "seed_high"))
     return SEEDS[key]
 
 
@@ -554,7 +569,7 @@ def measure_with_settings(setup, folder, settings, points):
     """
     shifted = with_settings(setup, folder, settings)
     if shifted.vdd == setup.vdd and shifted.temp == setup.temp:
-        key = (str(Path(folder)), shifted.header, shifted.netlist)
+        key = seed_key(shifted)
         SEEDS[key] = starting_points(setup, setup.folder)
         try:
             return shifted, measure_tuning(shifted, folder, points)

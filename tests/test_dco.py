@@ -1,4 +1,7 @@
+import concurrent.futures
+import dataclasses
 import re
+import time
 
 import numpy as np
 import pytest
@@ -623,6 +626,30 @@ def test_second_oscillator_starts_from_renamed_seeds():
     assert "v(sout0)" not in line and "v(ib1)=0.29" in line
 
 
+def test_seeds_are_found_once_for_every_folder(tmp_path, monkeypatch):
+    found = []
+
+    def fake_point(setup, folder, band, fine, name):
+        time.sleep(0.05)
+        found.append((folder, name))
+        return {"r0": 0.2 if band else 0.1}
+
+    monkeypatch.setattr(tuning, "operating_point", fake_point)
+    monkeypatch.setattr(tuning, "SEEDS", {})
+    setup = fake_setup(tmp_path)
+    folders = [tmp_path / f"group{index}" for index in range(3)]
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        seeds = list(pool.map(lambda folder: tuning.starting_points(setup, folder), folders))
+    assert seeds == [({"r0": 0.1}, {"r0": 0.2})] * 3
+    assert [name for _, name in found] == ["seed_low", "seed_high"]
+    assert found[0][0] == found[1][0] and found[0][0] in folders
+
+    # another supply or header finds its own
+    tuning.starting_points(dataclasses.replace(setup, vdd=0.7), folders[0])
+    tuning.starting_points(dataclasses.replace(setup, header=tmp_path / "hot.spice"), folders[0])
+    assert len(found) == 6
+
+
 def test_passives_alone_start_from_the_corner_seeds(tmp_path, monkeypatch):
     setup = fake_setup(tmp_path)
     corner_seeds = ({"r0": 0.21}, {"r0": 0.23})
@@ -630,7 +657,7 @@ def test_passives_alone_start_from_the_corner_seeds(tmp_path, monkeypatch):
     seen = []
 
     def fake_measure(shifted, folder, points, fail=[True]):
-        seeds = tuning.SEEDS.get((str(folder), shifted.header, shifted.netlist))
+        seeds = tuning.SEEDS.get(tuning.seed_key(shifted))
         seen.append(seeds)
         if seeds is not None and fail[0]:
             fail[0] = False

@@ -105,6 +105,42 @@ def test_missing_parameter_file_fails(tmp_path):
         cosim.relock_us(tmp_path / "absent.json", tmp_path)
 
 
+class BuiltRunner:
+    """A build that records the runs on it and leaves each case's result, or none."""
+
+    def __init__(self, build_dir, leaves=True):
+        self.build_dir = build_dir
+        self.leaves = leaves
+        self.runs = []
+
+    def test(self, test_dir, build_dir, test_filter, **options):
+        self.runs.append((self, Path(build_dir)))
+        if self.leaves:
+            case = test_filter.split("(")[1].split(")")[0]
+            Path(test_dir, f"case_{case}.json").write_text(json.dumps({"case": case, "failures": 0, "figures": {}}))
+
+
+def test_cases_share_a_build_and_never_build_again(tmp_path, monkeypatch):
+    def no_build(*arguments, **options):
+        raise AssertionError("built again")
+
+    monkeypatch.setattr(cosim, "build", no_build)
+    built = BuiltRunner(tmp_path / "build")
+    for case in ("relock_sweep", "startup"):
+        results, _ = cosim.run([case], tmp_path / case, MODEL_TT, "verilator", runner=built)
+        assert results[case]["failures"] == 0
+    assert [folder for _, folder in built.runs] == [tmp_path / "build"] * 2
+    # each run has a copy of its own, since the runner keeps a run's settings
+    assert all(runner is not built for runner, _ in built.runs)
+
+
+def test_a_shared_build_that_leaves_no_result_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cosim, "build", lambda *arguments, **options: None)
+    results, _ = cosim.run(["startup"], tmp_path / "startup", MODEL_TT, "verilator",
+                           runner=BuiltRunner(tmp_path / "build", leaves=False))
+    assert results["startup"]["failures"] == 1
+
+
 # Temperature ramp
 
 def test_ramp_is_straight_between_points_and_held_beyond():

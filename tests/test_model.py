@@ -338,6 +338,56 @@ def test_drift_round_trips_through_the_file(tmp_path):
     assert again.relative_frequency(75.0) == pytest.approx(1.025)
 
 
+def ring_noise(band, fine, frequency=4.0e9, vdd=0.7, temp=25.0):
+    return {"band": band, "fine": fine, "vdd": vdd, "temp": temp, "ring": {"frequency_hz": frequency}}
+
+
+def drift_run(tmp_path, monkeypatch, noise):
+    """Temperatures that drift.measure ran the tuning deck at, and its drift, with the ring 1e-4 a
+    degree faster from 4 GHz at 25 C."""
+    from rxpll import spice, tuning
+    from rxpll.model import drift
+
+    params = synthetic(noise=noise)
+    band, fine = parameters.channel_code(params.band_coefficients, 4.625e9)
+    setup = spice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0, {}, "")
+    ran = []
+
+    def fake_tuning(moved, folder, points):
+        ran.append(moved.temp)
+        log = folder / tuning.point_name(band, fine) / "tuning.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text(f"Doing analysis at TEMP = {moved.temp:g}\n")
+        return {points[0]: 4.0e9 * (1 + 1e-4 * (moved.temp - 25.0))}
+
+    monkeypatch.setattr(tuning, "measure_tuning", fake_tuning)
+    return ran, drift.measure(setup, tmp_path / "drift", params, 4.625e9)
+
+
+def test_drift_takes_the_corner_from_the_ring_run(tmp_path, monkeypatch):
+    band, fine = parameters.channel_code(synthetic().band_coefficients, 4.625e9)
+    ran, found = drift_run(tmp_path, monkeypatch, ring_noise(band, fine))
+    assert ran == [-40.0, 125.0]
+    assert found["relative"] == pytest.approx([1 - 65e-4, 1.0, 1 + 100e-4], rel=1e-9)
+
+
+def test_drift_runs_the_corner_where_the_ring_ran_elsewhere(tmp_path, monkeypatch):
+    band, fine = parameters.channel_code(synthetic().band_coefficients, 4.625e9)
+    for noise in ({}, ring_noise(band, fine + 1), ring_noise(band, fine, vdd=0.735), ring_noise(band, fine, temp=0.0)):
+        ran, found = drift_run(tmp_path, monkeypatch, noise)
+        assert ran == [-40.0, 25.0, 125.0]
+        assert found["relative"] == pytest.approx([1 - 65e-4, 1.0, 1 + 100e-4], rel=1e-9)
+
+
+def test_drift_fails_on_a_garbled_ring_run(tmp_path, monkeypatch):
+    from rxpll import spice
+
+    band, fine = parameters.channel_code(synthetic().band_coefficients, 4.625e9)
+    for frequency in (math.nan, 0.0, None, "4e9"):
+        with pytest.raises(spice.SimulationError):
+            drift_run(tmp_path, monkeypatch, ring_noise(band, fine, frequency))
+
+
 def test_missing_drift_fails_and_never_reads_as_zero(tmp_path):
     params = synthetic()
     with pytest.raises(parameters.ParameterError, match="no drift"):

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from rxpll import blocks, jobs, lock, measure, spice
+from rxpll import tuning as dco
 from rxpll.benches import dtc
 from rxpll.model import figures, fit, linear, parameters, runs
 
@@ -40,7 +41,8 @@ JITTER_BAND = (10e3, 100e6)
 SUM_FACTOR = 2.0
 
 
-def tuning_group(setup, group):
+def tuning_group(setup, group, seeds):
+    seeds.result()
     bands = [band for band in range(parameters.BANDS) if band % TUNING_GROUPS == group]
     points = [(band, fine) for band in bands for fine in TUNING_FINES]
     return blocks.tuning_points(setup, setup.folder / f"tuning{group}", points)
@@ -86,7 +88,9 @@ def measure_blocks(setup, frequency, noise):
     """
     pool = jobs.Pool(WORKERS)
     try:
-        tuning = [pool.submit(tuning_group, setup, group) for group in range(TUNING_GROUPS)]
+        # The seed operating points go first, once, and every tuning group and ring deck starts from them.
+        seeds = pool.submit(dco.starting_points, setup, setup.folder / "seeds")
+        tuning = [pool.submit(tuning_group, setup, group, seeds) for group in range(TUNING_GROUPS)]
         tuned = when_tuned(tuning, noise, setup, frequency, pool.ahead(2))
         # The dtc bench's check codes go at the end of the last run, so the cycles before them run
         # as they did without them.
@@ -236,8 +240,10 @@ def model_figures(params, folder, noise):
     cosim = cosim_module()
     logic = concurrent.futures.ThreadPoolExecutor(max_workers=2)
     if cosim:
-        relock = logic.submit(cosim.relock_us, params, Path(folder) / "relock")
-        startup = logic.submit(cosim.startup_us, params, Path(folder) / "startup")
+        # One Verilator build of the RTL serves both cases.
+        built = logic.submit(cosim.build, Path(folder) / "rtl_build", "verilator")
+        relock = logic.submit(lambda: cosim.relock_us(params, Path(folder) / "relock", runner=built.result()))
+        startup = logic.submit(lambda: cosim.startup_us(params, Path(folder) / "startup", runner=built.result()))
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         trainings = sorted({runs.training_fcw(fcw) for fcw in runs.CHANNELS})
         trained = dict(zip(trainings, pool.map(runs.training, [params] * len(trainings), trainings)))

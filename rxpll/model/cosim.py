@@ -1,5 +1,6 @@
 """cocotb harness that closes the loop around rxpll_logic with the edge-by-edge model."""
 
+import copy
 import dataclasses
 import json
 import math
@@ -440,19 +441,25 @@ def build(build_dir, simulator="icarus", parameters=None, rtl=ROOT / "rtl"):
 
 
 def run(cases, folder, model_file, simulator="icarus", settings=None, parameters=None, rtl=ROOT / "rtl",
-        test_module=CASE_MODULE):
+        test_module=CASE_MODULE, runner=None):
     """Run cocotb cases in folder and return ({case: result}, seconds of wall time).
 
     Each case leaves case_NAME.json in folder. A case that left none comes back with one failed
-    check, so a crash is counted and never passes.
+    check, so a crash is counted and never passes. runner may be an earlier build() of the same
+    RTL, simulator and parameters, which the cases then run on without a build of their own.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("case_*.json"):
         stale.unlink()
-    build_dir = folder / f"sim_{simulator}"
     began = time.time()
-    runner = build(build_dir, simulator, parameters, rtl)
+    if runner is None:
+        build_dir = folder / f"sim_{simulator}"
+        runner = build(build_dir, simulator, parameters, rtl)
+    else:
+        # test() keeps its settings on the runner, so runs side by side each take a copy.
+        runner = copy.copy(runner)
+        build_dir = runner.build_dir
 
     # The runner hands its own sys.path to the simulator's Python.
     for path in (str(CASES), str(ROOT)):
@@ -496,12 +503,12 @@ def _parameter_file(params, folder):
     return path
 
 
-def _case(name, params, folder, simulator, settings):
+def _case(name, params, folder, simulator, settings, runner=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = _parameter_file(params, folder)
     settings = dict(settings, models={"run": str(path)}, corner="run")
-    results, _ = run([name], folder / name, path, simulator, settings)
+    results, _ = run([name], folder / name, path, simulator, settings, runner=runner)
     result = results[name]
     if not result["figures"]:
         raise CosimError(f"case {name} did not run to its end; see {folder / name}")
@@ -520,13 +527,13 @@ def relock_seconds(switches):
     return worst(switches, "relock_cycles")["relock_cycles"] * REF_PERIOD_PS * 1e-12
 
 
-def relock_us(params, folder, simulator="verilator"):
+def relock_us(params, folder, simulator="verilator", runner=None):
     """Worst relock over N = 16 to 19 and f = 1/32, 1/2, 31/32 (0.2 at N = 19), both ways, in us.
 
     A switch that never settled, or an N that never locked, gives inf. relock.json in folder
-    lists every switch.
+    lists every switch. runner is as for run().
     """
-    result = _case("relock_sweep", params, folder, simulator, {})
+    result = _case("relock_sweep", params, folder, simulator, {}, runner)
     Path(folder, "relock.json").write_text(json.dumps(result, indent=1))
     locked = [item for item in result["checks"] if item["name"].startswith("locked")]
     if len(locked) < 4 or not all(item["passed"] for item in locked):
@@ -534,9 +541,9 @@ def relock_us(params, folder, simulator="verilator"):
     return relock_seconds(result["figures"]["switches"]) * 1e6
 
 
-def startup_us(params, folder, fcw=18.03125, simulator="verilator"):
+def startup_us(params, folder, fcw=18.03125, simulator="verilator", runner=None):
     """Cold start from reset to lock on the channel, in us; inf when it never locked."""
-    result = _case("startup", params, folder, simulator, {"startup_fcw": fcw})
+    result = _case("startup", params, folder, simulator, {"startup_fcw": fcw}, runner)
     Path(folder, "startup.json").write_text(json.dumps(result, indent=1))
     cycles = result["figures"].get("startup_cycles")
     return math.inf if cycles is None else cycles * REF_PERIOD_PS * 1e-6

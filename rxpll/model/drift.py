@@ -1,6 +1,7 @@
 """Drift of the ring with temperature at the channel's code, from the dco bench's tuning deck."""
 
 import dataclasses
+import math
 import re
 from pathlib import Path
 
@@ -35,18 +36,39 @@ def analysed_temperatures(log):
     return found
 
 
+def ring_run(params, setup, band, fine):
+    """The ring's frequency at the code and the corner, where the noise measurement of params
+    ran the tuning deck there, otherwise None."""
+    measured = params.noise or {}
+    same = (measured.get("band"), measured.get("fine"), measured.get("vdd"), measured.get("temp"))
+    if same != (band, fine, setup.vdd, setup.temp):
+        return None
+    value = (measured.get("ring") or {}).get("frequency_hz")
+    found = float(value) if isinstance(value, (int, float)) else math.nan
+    if not (math.isfinite(found) and found > 0):
+        raise spice.SimulationError(f"the noise measurement gives the ring {value!r} Hz")
+    return found
+
+
 def measure(setup, folder, params, frequency):
     """Relative frequency of the ring over the temperature range, at the channel's code.
 
     The code is the one the model bench locks on at the corner (mid-FINE band nearest the
-    frequency). Every temperature, the corner's own included, runs through the same header, so
-    the ratio compares like with like.
+    frequency). Every other temperature runs through a header that includes the corner's own
+    and sets it, so the ratio compares like with like.
     """
     band, fine = parameters.channel_code(params.band_coefficients, frequency)
     own = float(setup.temp)
     temperatures = sorted({*TEMPERATURES, own})
     found = {}
+    # The noise measurement's period run is this tuning deck at the same code under the corner's
+    # header, so it stands for the corner's own temperature. At tt the included header gave the
+    # same waveform to the last digit.
+    known = ring_run(params, setup, band, fine)
     for temperature in temperatures:
+        if temperature == own and known is not None:
+            found[own] = known
+            continue
         folder_at = Path(folder) / f"temp{temperature:+g}"
         moved = at_temperature(setup, folder_at, temperature)
         found[temperature] = tuning.measure_tuning(moved, folder_at, [(band, fine)])[(band, fine)]

@@ -74,11 +74,7 @@ def kick_source(node, period, charge, part=0, parts=1):
 
 
 def seeds(setup, folder):
-    key = (str(folder), setup.header, setup.netlist)
-    if key not in tuning.SEEDS:
-        tuning.SEEDS[key] = (tuning.operating_point(setup, folder, 0, 0, "seed_low"),
-                             tuning.operating_point(setup, folder, tuning.BANDS - 1, tuning.FINES - 1, "seed_high"))
-    return tuning.SEEDS[key]
+    return tuning.starting_points(setup, folder)
 
 
 def ring_deck(setup, folder, band, fine, lines, stop, vectors, name, title):
