@@ -272,7 +272,7 @@ The bias path is the largest source at ff and second to the ring's white noise a
 Run time
 ~~~~~~~~
 
-The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default, and CI sets no other value). The bench lowers its own priority and that of every simulation it starts to niceness 10 (``rxpll.spice.background``), so the loop bench keeps its cores. The configuration itself sets no priority. The DTC transfer is split into three decks of its own, each of which repeats the start before the first REF edge and the lead cycle. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
+The bench runs every simulation of the corner as a job of one pool of ``RXPLL_MODEL_WORKERS`` ngspice processes (eight by default, and CI sets no other value). The bench lowers its own priority and that of every simulation it starts to niceness 10 (``rxpll.spice.background``), so the loop bench keeps its cores. The configuration itself sets no priority. The ring's seed operating points (code 0 and every bit set) run first and once a corner, and every tuning group and ring deck starts from them. The DTC transfer is split into three decks of its own, each of which repeats the start before the first REF edge and the lead cycle. The ring's noise measurement starts as soon as the last tuning group ends, and its jobs go ahead of the edge decks, which go ahead of the block decks still waiting. The kicks of each node run as two decks of 16 kicks side by side. The second deck starts its kicks half a cycle later, where the 17th kick of a single run would fall, so the two together visit the same 32 points of the cycle. The kick runs are the longest ring runs of the corner, and the .noise decks of the held instants follow them. Each held instant solves its operating point once and starts its nine .noise analyses from it (see the failure note on the held operating point).
 
 The model runs after the block simulations take about a tenth of the bench's CPU time. The channel set adds four trainings of 1536 cycles (one for each training FCW, shared by the channels that use it) and nine channel runs of 8192 to 69,632 cycles. The bench pays for them inside its model runs. The spur runs settle for 8192 cycles instead of 30,000, since the LMS now steps by whole codes, the runs with one noise source alone, which feed the plot by source, their own printed lines and ``jitter_bias_ps``, take 62,500 cycles instead of 100,000 (the noisy run of the jitter figure keeps its 100,000), and the TDC's latch word is found by bisection of the sorted thresholds instead of a loop over all 32, which gives the same words. Run one after another in one process on the tt parameters, the model runs other than the RTL's (bandwidth, both spur runs and the eight jitter runs) took 30.2 s of CPU time with the code of commit 6c8162a, and 29.5 s with the present code, 10.6 s of it in the channel set.
 
@@ -329,11 +329,33 @@ We timed every ngspice process of one bench run (``signoff sim signoff/rxpll.tom
      - 89.1 s
      - 7.4%
 
-The model runs are the bench's own work, and the RTL's two cases take about 50 s of them (relock and start-up measured on their own at ss), each with its own Verilator build of the same RTL. The Python runs take about 30 s, a third of it in the channel set, and none of them runs longer than its figure needs, since the channel windows are whole residue periods and the jitter run keeps the 100,000 cycles it must have.
+The model runs are the bench's own work, and the RTL's two cases took about 50 s of them (relock and start-up measured on their own at ss) while each had its own Verilator build of the same RTL, about 21 s of CPU time a build. They now run side by side on one build, and at tt the build and both cases took 37.2 s together (both cases called by hand on one build with the code of commit 8b7a1f9 and the parameters of the first run on commit fce6e63 below). The Python runs take about 30 s, a third of it in the channel set, and none of them runs longer than its figure needs, since the channel windows are whole residue periods and the jitter run keeps the 100,000 cycles it must have.
 
 The DTC transfer costs about 12.5 s of CPU time a code, because each code is a whole 4 ns reference cycle at the dtc bench's 2 ps step with a tight tolerance, while START leaves the chain within 0.6 ns of REF. Splitting the codes into two decks instead of three saves one start and one lead cycle, 6.5 of 167.5 ns of simulated time. A run at tt with two decks (the same command on commit 656b71a, which had ``DTC_PARTS`` 2) took 486.7 s for the transfer against 498.7 s, but the delays of the codes moved by up to 50 fs (13 fs rms), the spur from −72.49 to −71.72 dBc and the bandwidth from 3.495 to 3.508 MHz, so the bench keeps three decks. The same run took 1200.8 s in all, which shows how little a cut of that size means against the load's own spread: between two runs of identical decks the tuning points differed by 17% and the edge decks by 15%.
 
-A cut of a quarter is not in the bench's own hands. The blocks it measures are the dtc, tdc, mmd and noise modules' decks, and every deck's settings hold figures that the rows use. The largest saving would come from a DTC transfer with a 2 ns reference period for the model's codes, which would about halve its 500 s, with the code writes moved inside the shorter cycle. The dtc bench's own transfer must keep the 4 ns cycle and its 2.0 and 3.0 ns writes. Smaller ones are the kick decks, whose two parts per node each repeat the ring's start, the seed operating points, which each tuning group and the ring's start run again (16 decks where 4 would do, about 7 s), and the two Verilator builds of the RTL cases.
+A cut of a quarter is not in the bench's own hands. The blocks it measures are the dtc, tdc, mmd and noise modules' decks, and every deck's settings hold figures that the rows use. The largest saving would come from a DTC transfer with a 2 ns reference period for the model's codes, which would about halve its 500 s, with the code writes moved inside the shorter cycle. The dtc bench's own transfer must keep the 4 ns cycle and its 2.0 and 3.0 ns writes.
+
+We took out the runs that only repeated others with the same inputs. The seed operating points are found once for each header, netlist and supply, so 4 decks run where the three tuning groups and the ring's start ran 16, which saves about 9 s at tt (3.1 s for the four decks, each run by hand). Both RTL cases run on one Verilator build, which saves one build of about 21 s. The drift with temperature takes its point at the corner's own temperature from the ring's period run of the noise measurement, because that is the same tuning deck at the same code. Run under the drift's header, which includes the corner's header and sets its temperature again, the deck wrote the same waveform to the last digit at tt, so the drift now runs only at the other two temperatures and saves five decks (about 4.5 s). The dco bench found the same at ss and ff (Oscillator bench, section Settings away from the corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Block measurements
+     - Model runs
+     - Bench in all
+   * - fce6e63 (before)
+     - 1199.9 s, 1187.0 s
+     - 77.6 s, 89.2 s
+     - 1293.6 s, 1294.9 s
+   * - 8b7a1f9 (after)
+     - 1123.7 s, 1201.4 s
+     - 66.3 s, 63.7 s
+     - 1200.5 s, 1277.3 s
+
+Each commit ran twice with ``RXPLL_MODEL_WORKERS=3 signoff sim signoff/rxpll.toml model --corner tt`` (schematic, the model figures from it) on a machine shared with other benches, with a load average of 1 to 6. Every figure line and the parameter set came out the same to the last digit in all four runs. The cut we expect is about 35 s a corner, or 2.7%. The model runs show it (about 18 s less), but the block measurements of two runs of the same decks on commit 8b7a1f9 differed by 78 s, so one run at each commit cannot show the 9 s of the seeds.
+
+Three other repeats stay. The kicks keep two decks a node. One deck a node, run by hand at tt from the same seeds, took 125.6 and 123.0 s of CPU time for R0 and VR against 114.4 and 112.8 s for the two decks, so the second half of a long run costs more than a deck of its own. It also puts the kicks of the second half up to 0.077 of a cycle away from the two decks' points, since the earlier kicks have moved the ring's phase, and that changed R0's rms sensitivity by 0.6% and its interpolated curve by up to 13% of the curve's peak. The snapshot deck repeats the R0 kick deck up to its first kick, sample for sample, for about 4 s. We tried to take it from the kick deck by stopping the transient at the first kick and resuming it, but the resumed run took other time steps from the stop on, so the snapshot stays a deck of its own. A ``.save`` of only the written vectors gave the kick deck the same waveform and no saving (59.1 against 57.9 s).
 
 The DTC's rows (``dtc_range``, ``dtc_step``, ``dtc_inl`` and ``dtc_extra_edges``) are read from this bench, because it already runs the dtc bench's transfer deck at every corner. Its three decks take the dtc bench's 40 codes, with the three full codes that check the sum at the end of the last deck, so the 37 codes the model uses run in the same cycles as before. Only the last of them moved, by 2.8 fs at tt, because its cycle now holds the write of the next code (``signoff sim`` of this bench at tt on commit a042c87 and on the change). The spur printed −75.89 dBc against −73.67 dBc, which is the spread that any change of a few fs gives this figure. CI therefore runs the DTC transfer once a corner instead of twice. In the fresh-clone CI of commit 6ceb1c9 the dtc bench took 405, 377 and 460 s of CPU at tt, ss and ff, against about 12.5 s a code for the three codes added here. The dtc bench itself stays for ``signoff sim`` and the crossing runs, and signoff runs no bench that no row reads.
 
@@ -347,4 +369,4 @@ The planted fault ``faults/model_dtc_bit7_cap.patch`` halves the capacitor of th
 Tests
 -----
 
-``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding of both operands, accumulator carries, filter gains and sign, dither mean, the LMS step against known answers at three fractions and two shifts, its gate, cal_fail and training, and its direction), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_channels.py`` holds the training and the rescale on the tt parameters. The gain trained at N + 33/64 from 10% high or low and rescaled lands within 0.5% of the best-fit gain at 16 + 1/65536, 17 + 1/1024, 18 − 1/65536 and 19.2, while training at N + 1/2 misses that at 17 + 1/65536. From a gain 2% high or low the runs at 18 + 1/65536, 16/65536, 64/65536 and 512/65536 (residue periods of 65,536 down to 128 cycles) leave the gain word exactly where it was for 16,384 cycles, and at 18 + 1/64 the LMS pulls it within 0.5%. The same file checks the channel windows, the worst channel in both orders and on garbled input, and that a gain 2% off at 18 − 1/1024 raises the channel's spur by more than 10 dB. ``tests/test_model_linear.py`` checks the linear loop's bandwidth and peaking on first- and second-order transfers with known answers, and the model's tone sweep against the closed form as described under Loop gains. ``tests/test_model_bench.py`` checks the jitter lines by source and fails on a missing source. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases. The twin test in ``tests/test_logic.py`` runs the RTL in Icarus on errors recorded from the model at 18 + 1/1024 (LMS off) and 18.03125 (LMS on) and compares FINE, the DTC code and P in every cycle.
+``tests/test_model.py`` checks the twin's words against hand-worked cases (code rounding of both operands, accumulator carries, filter gains and sign, dither mean, the LMS step against known answers at three fractions and two shifts, its gate, cal_fail and training, and its direction), the TDC word's bit order, a STOP in the clear window, a write in the middle of a division, the bias filter's settling, the DTC register's timing, lock from 20 ps off and the step response's sign and its halving with half the gain. ``tests/test_model_channels.py`` holds the training and the rescale on the tt parameters. The gain trained at N + 33/64 from 10% high or low and rescaled lands within 0.5% of the best-fit gain at 16 + 1/65536, 17 + 1/1024, 18 − 1/65536 and 19.2, while training at N + 1/2 misses that at 17 + 1/65536. From a gain 2% high or low the runs at 18 + 1/65536, 16/65536, 64/65536 and 512/65536 (residue periods of 65,536 down to 128 cycles) leave the gain word exactly where it was for 16,384 cycles, and at 18 + 1/64 the LMS pulls it within 0.5%. The same file checks the channel windows, the worst channel in both orders and on garbled input, and that a gain 2% off at 18 − 1/1024 raises the channel's spur by more than 10 dB. ``tests/test_model_linear.py`` checks the linear loop's bandwidth and peaking on first- and second-order transfers with known answers, and the model's tone sweep against the closed form as described under Loop gains. ``tests/test_model_bench.py`` checks the jitter lines by source and fails on a missing source. ``tests/test_model_figures.py`` checks the tone, transfer, bandwidth, spur and sum readings on signals with known answers, the worst spur in both orders, and garbled input. ``tests/test_model_fit.py`` checks the fitting from block results and the copying of the cases. The twin test in ``tests/test_logic.py`` runs the RTL in Icarus on errors recorded from the model at 18 + 1/1024 (LMS off) and 18.03125 (LMS on) and compares FINE, the DTC code and P in every cycle. The same file checks that the RTL cases run on a shared build without a build of their own, and that a run which leaves no result fails. The drift test in ``tests/test_model.py`` takes a ring 1e-4 faster a degree and checks that the corner's own point comes from the ring's period run only where its code, supply and temperature match, and that a garbled ring frequency fails. ``tests/test_dco.py`` checks that three tuning folders started at once find the seeds only once.

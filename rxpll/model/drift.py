@@ -54,8 +54,8 @@ def measure(setup, folder, params, frequency):
     """Relative frequency of the ring over the temperature range, at the channel's code.
 
     The code is the one the model bench locks on at the corner (mid-FINE band nearest the
-    frequency). Every other temperature runs through a header that includes the corner's own
-    and sets it, so the ratio compares like with like.
+    frequency). Each run goes through a header that includes the corner's own and sets the
+    temperature after it, so the ratio compares like with like.
     """
     band, fine = parameters.channel_code(params.band_coefficients, frequency)
     own = float(setup.temp)
