@@ -376,7 +376,7 @@ The platform lets global routing fill three quarters of each layer's tracks (a l
 
 CI runs the flow twice, once for the rows and once for the planted fault. Up to commit fce6e63 both runs went through detailed routing, which cost about 68 CPU-minutes of CI's 300 on a quiet machine. The bench now times hold on the globally routed database before it routes in detail (``flow/global_route_hold.tcl``, estimated wires, each corner with its own libraries and the 5% derate). Repair has acted twice by then, and a hold miss that it left is tens to hundreds of ps, while detailed routing moves hold by a few ps. When either corner misses, the bench prints that slack as ``hold_slack_ps``, says that the layout was not routed, and leaves the other flow figures without a value, so their rows fail too. When both corners hold, the flow goes on to the end and every figure comes from the routed layout as before.
 
-``signoff sim signoff/rxpll.toml flow --corner tt`` on commit fce6e63 with this change, on a quiet machine, gave every figure of the run without it (setup 151.55 ps, hold 22.57 ps, 0 violations, 10,849 cells, 1.760 mW) and took 2335.3 s of CPU against 2361.8 s. Its global-route hold was 32.23 ps at the slow corner and 24.06 ps at the fast one, against 45.31 and 22.57 ps on the routed layout. The same bench on a copy with the planted fault stopped after global routing at −147.08 ps (slow) and −92.46 ps (fast) and took 255.7 s of CPU, where the routed fault run had taken about 39 CPU-minutes. The rows' run itself is still near 39 CPU-minutes, against the 15 aimed at, because detailed routing takes 34.4 of them.
+``signoff sim signoff/rxpll.toml flow --corner tt`` on commit fce6e63 with this change, on a quiet machine, gave every figure of the run without it (setup 151.55 ps, hold 22.57 ps, 0 violations, 10,849 cells, 1.760 mW) and took 2335.3 s of CPU against 2361.8 s. Its global-route hold was 32.23 ps at the slow corner and 24.06 ps at the fast one, against 45.31 and 22.57 ps on the routed layout. The same bench on a copy with the planted fault stopped after global routing at −147.08 ps (slow) and −92.46 ps (fast) and took 255.7 s of CPU, where the routed fault run had taken about 39 CPU-minutes. The rows' run itself is still near 39 CPU-minutes, against the 15 aimed at, because detailed routing takes 34.4 of them. In the fresh-clone CI of commit 7e251a9 the fault's run stopped the same way at −147.08 ps after 247.6 s of CPU, and the rows' run took 2440.6 s beside the other benches.
 
 The bench's limit in ``signoff/rxpll.toml`` is 50 minutes of wall time, because in CI the flow shares the machine with every other bench.
 

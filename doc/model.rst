@@ -162,7 +162,7 @@ Step response
 Results
 -------
 
-The table comes from ``signoff sim signoff/rxpll.toml model --corner C``, one corner at a time with three workers (``RXPLL_MODEL_WORKERS=3``) on a machine shared with other benches, at commit a94bac1. Every figure is a model figure from parameters fitted to schematic simulations of the blocks at the same corner (no layout). ``relock_us`` and ``startup_us`` come from the RTL in Verilator around the model, with the sequencer of that commit, which still trains at N + 1/2. The parameter sets of these runs are the committed ``tests/cases/model_CORNER.json``. A rerun at tt on commit e1dbc71, which shortens the windows of the channels that sweep fast and finds the latch word by bisection, printed the same figures except for those three channels (−70.66 to −72.34 dBc) and took 1077 s of CPU time (999 s in block simulations, 78 s in model runs).
+The table comes from the fresh-clone CI run of commit 7e251a9, whose model bench ran each corner with its default eight workers beside the other benches. Every figure is a model figure from parameters fitted to schematic simulations of the blocks at the same corner (no layout). ``relock_us`` and ``startup_us`` come from the RTL in Verilator around the model.
 
 .. list-table::
    :header-rows: 1
@@ -174,58 +174,58 @@ The table comes from ``signoff sim signoff/rxpll.toml model --corner C``, one co
      - ff
    * - ``bandwidth_mhz``
      - 2.4 to 3.6 MHz
-     - 3.495
-     - 3.508
-     - 3.491
+     - 3.504
+     - 3.490
+     - 3.527
    * - ``spur_dbc`` (18.03125, with noise)
      - at most −35 dBc
-     - −72.49
-     - −68.28
-     - −71.09
+     - −75.89
+     - −71.88
+     - −75.04
    * - ``spur_floor_dbc``
      -
-     - −66.06
-     - −66.64
-     - −65.95
+     - −71.09
+     - −69.98
+     - −71.01
    * - ``spur_channels_dbc`` (channel set, noiseless)
      - at most −35 dBc (project)
-     - −43.61 (18 − 1/65536)
-     - −39.18 (17 + 1/65536)
-     - −48.71 (18 − 1/65536)
-   * - Rescaled gain against the best fit, over the set
+     - −47.34 (16 + 1/65536)
+     - −36.67 (19.2)
+     - −50.02 (19.2)
+   * - Trained DTC gain against the best fit, over the set
      -
-     - +0.06 to +0.20%
-     - −0.13 to −0.04%
-     - −0.03 to +0.19%
+     - −0.01 to +0.11%
+     - −0.08 to +0.14%
+     - +0.13 to +0.19%
    * - ``jitter_ps``
      - at most 5 ps
-     - 2.921
-     - 2.505
-     - 3.395
+     - 1.468
+     - 1.627
+     - 1.485
    * - ``jitter_linear_ps`` (check)
      -
-     - 3.028
-     - 2.596
-     - 3.507
+     - 1.547
+     - 1.698
+     - 1.597
    * - ``relock_us``
      - at most 2 µs
-     - 0.596
-     - 1.364
-     - 0.600
+     - 0.652
+     - 1.428
+     - no value
    * - ``startup_us``
      - at most 30 µs (stretch)
-     - 23.536
-     - 23.872
-     - 26.596
+     - 25.012
+     - 28.084
+     - 25.432
    * - CPU time of the bench (block simulations, model runs)
      -
-     - 1110 s (1005, 105)
-     - 1057 s (973, 84)
-     - 1278 s (1187, 91)
+     - 1526.4 s (1429.2, 79.8)
+     - 1565.5 s (1421.8, 62.0)
+     - 1712.6 s (1640.1, 65.1)
 
-At every corner the worst channel is one at 1/65536 from an integer, with its worst tone at 3.8 or 7.6 kHz, the family's first or second. The channels whose LMS runs (1/64, 63/64 and 1/32) stay below −70 dBc. At 18.03125 the LMS now steps by one code, the RTL's reset value, and its gain wanders by 10.2 codes peak to peak in the noisy run at tt (2.3%), against 1.1 codes at the earlier 1/16 code. The spur row still holds there with 37 dB to spare.
+The worst channel sits at 1/65536 above 16 at tt, with its worst tone at 7.6 kHz, and at the top of the range (19.2) at ss and ff. At ss it leaves 1.67 dB to the project's row, which is too little for mismatch and layout, and we have not analysed it yet. The channels whose LMS runs (1/64, 63/64 and 1/32) stay below −67 dBc. At ff ``relock_us`` has no value, because the sweep's switch from 16 to 16.96875 never settles (``rxpll:spec:relock`` in ``signoff/pending``). The CPU times are those of CI, where about 30 processes share 8 cores. The same bench alone at tt took 1200 to 1295 s (see Run time).
 
-The bias path's share is judged against its 0.7 ps budget. The lines by source below come from the model figures rerun on the committed parameter sets (``python3 -m rxpll.benches.model --parameters tests/cases/model_CORNER.json``, two workers, on commit 5cd40dc), which repeat the table's bandwidth, spur and jitter figures. Each entry is the model run with that source alone, then its share through the linear loop, in ps rms.
+The bias path's share is judged against its 0.7 ps budget. The lines by source below come from the same run. Each entry is the model run with that source alone, then its share through the linear loop, in ps rms. The runs alone do not add in quadrature, because each of them also carries the TDC's and the DAC's quantization.
 
 .. list-table::
    :header-rows: 1
@@ -235,39 +235,39 @@ The bias path's share is judged against its 0.7 ps budget. The lines by source b
      - ss
      - ff
    * - Bias path (``jitter_bias_ps``)
-     - 1.996, 1.971
-     - 1.597, 1.233
-     - 2.645, 2.661
+     - 0.964, 0.471
+     - 1.261, 0.437
+     - 0.811, 0.514
    * - Ring white
-     - 2.136, 2.204
-     - 2.157, 2.158
-     - 2.106, 2.208
+     - 1.390, 1.354
+     - 1.631, 1.497
+     - 1.389, 1.409
    * - Ring flicker
-     - 1.019, 0.438
-     - 1.425, 0.478
-     - 0.775, 0.375
+     - 0.958, 0.289
+     - 1.363, 0.312
+     - 0.701, 0.242
    * - TDC quantization (the model run holds the DAC's too)
-     - 0.439, 0.178
-     - 0.377, 0.236
-     - 0.260, 0.142
+     - 0.485, 0.178
+     - 0.217, 0.236
+     - 0.414, 0.142
    * - FINE DAC quantization
-     - 0.383 (linear)
-     - 0.297 (linear)
-     - 0.397 (linear)
+     - 0.411 (linear)
+     - 0.333 (linear)
+     - 0.450 (linear)
    * - DTC
-     - 0.370, 0.231
-     - 0.502, 0.431
-     - 0.317, 0.134
+     - 0.377, 0.231
+     - 0.510, 0.431
+     - 0.349, 0.135
    * - Reference
-     - 0.470, 0.020
-     - 0.875, 0.035
-     - 0.280, 0.012
+     - 0.486, 0.020
+     - 0.445, 0.035
+     - 0.404, 0.012
    * - All sources (``jitter_ps``, ``jitter_linear_ps``)
-     - 2.921, 3.028
-     - 2.505, 2.596
-     - 3.395, 3.507
+     - 1.468, 1.547
+     - 1.627, 1.698
+     - 1.485, 1.597
 
-The bias path is the largest source at ff and second to the ring's white noise at tt and ss, and it misses its budget by a factor of 2.3 to 3.8 at every corner.
+The ring's white noise is the largest source at every corner. The bias path misses its budget in its model run alone (0.811 to 1.261 ps), while its share through the linear loop is 0.44 to 0.51 ps.
 
 Run time
 ~~~~~~~~

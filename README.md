@@ -16,38 +16,38 @@ rxpll is a fractional-N digital PLL for the deserializer cluster of a switch chi
 
 The tables below are those of the datasheet (`doc/datasheet.md`), made by `tools/datasheet_tables.py` from the spec folder of one whole sign-off run, which each table names. Schematic figures come from the kit's transistors with the stated wire loads, and no layout is extracted. Model figures come from the edge-by-edge loop model, whose parameters the model bench fits to schematic block runs at the same corner. The jitter is an estimate from simulated sensitivities and device noise. A figure in parentheses is printed by its bench at a corner where the row is not judged.
 
-The run named in the tables is the fresh-clone CI run of commit 447898d (`.ci/run` with an empty HOME on 8 cores), the design as it stands. The spec check passed 33 of its 35 items in 40 minutes, the four planted faults were caught (15 minutes, the flow's hold fault included), and the verdict was SIGNOFF OPEN, because the routed logic misses the project's rows for its size and power (logic_cells and logic_power, both in `signoff/pending`). The whole run took 57 minutes 4 seconds and 368.5 CPU-minutes (user and system time of every process `.ci/run` waited for), over the 300 CPU-minutes that CI is budgeted. Since the run of commit 587583d the logic drops lock at an FCW write, trains the DTC gain at N + 33/64 with a shift-step LMS centred on the mean residue, and fits in 11,485 routed cells (from 17,543), the model bench judges the worst spur over a set of near-integer and end-of-range channels (spur_channels), and the flow's hold fault is the fourth fault of the configuration. The flow bench's figures (setup slack 162.32 ps, hold slack 21.08 ps, no route violation, 11,485 cells, 1.84 mW) come from the routed layout of the logic, the only layout of the IP.
+The run named in the tables is the fresh-clone CI run of commit 7e251a9 (`.ci/run` with an empty HOME on 8 cores), the design as it stands. The spec check passed 36 of its 41 items in 41 minutes, the four planted faults were caught (6 minutes), and the verdict was SIGNOFF OPEN, because five rows miss and stand in `signoff/pending`: the relock sweep at ff (relock), the model's agreement with the transistor loop at ss (agreement), the bias path's jitter (bias_jitter), and the routed logic's size and power (logic_cells and logic_power). The whole run took 48 minutes 58 seconds and 343.8 CPU-minutes (user and system time of every process `.ci/run` waited for), over the 300 CPU-minutes that CI is budgeted (ci_cpu in `signoff/pending`). The flow bench's figures (setup slack 151.55 ps, hold slack 22.57 ps, no route violation, 10,849 cells, 1.760 mW) come from the routed layout of the logic, the only layout of the IP.
 
 ### Rows of the specification
 
 <!-- begin of table specification, made by tools/datasheet_tables.py -->
 | Row | Limit | tt | ss | ff | Source | Status in the run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, lowest band at its lowest fine code (range_low) | at most 4 GHz | 3.3302 | 3.048 | 3.5111 | schematic, dco bench | met on the schematic |
-| Highest frequency, highest band at its highest fine code (range_high) | at least 4.8 GHz | 6.8221 | 5.9506 | 7.2288 | schematic, dco bench | met on the schematic |
-| Least overlap of neighbouring bands, as a share of the wider band's width (band_overlap) | at least 10 % | 45.8 | 37.02 | 49.46 | schematic, dco bench | met on the schematic |
+| Lowest frequency, lowest band at its lowest fine code (range_low) | at most 4 GHz | 2.8781 | 2.2905 | 3.5584 | schematic, dco bench | met on the schematic |
+| Highest frequency, highest band at its highest fine code (range_high) | at least 4.8 GHz | 6.5072 | 5.2429 | 7.863 | schematic, dco bench | met on the schematic |
+| Least overlap of neighbouring bands, as a share of the wider band's width (band_overlap) | at least 10 % | 55.71 | 47.65 | 60.73 | schematic, dco bench | met on the schematic |
 | TDC step: span of the 31 thresholds divided by 31 (tdc_step) | 1.5 to 4.5 ps | 2.9606 | 3.9266 | 2.3559 | schematic, tdc bench | met on the schematic |
 | Threshold steps that are zero or negative, over all 32 codes (tdc_monotonic) | at most 0 | 0 | 0 | 0 | schematic, tdc bench | met on the schematic |
 | Threshold steps that are zero or negative, worst of 8 mismatch seeds (tdc_monotonic_mismatch) | at most 0 (stretch) | 3 | 3 | 2 | schematic, tdc_mismatch bench | missed on the schematic (stretch) |
-| Worst spacing error of the eight phases, over 16 mismatch seeds (phase_spacing) | at most 4 ps | 3.2061 | 3.6367 | 3.4461 | schematic, phases bench | met on the schematic |
-| Lowest duty cycle of any phase, over 16 mismatch seeds (duty_low) | at least 47 % | 49.1087 | 47.4517 | 49.8263 | schematic, phases bench | met on the schematic |
-| Highest duty cycle of any phase, over 16 mismatch seeds (duty_high) | at most 53 % | 51.9761 | 50.7676 | 52.8327 | schematic, phases bench | met on the schematic |
-| Closed-loop -3 dB bandwidth, fractional mode at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.495 | 3.508 | 3.491 | model on schematic block fits, model bench | met on the schematic |
-| Integrated rms jitter, 10 kHz to 100 MHz at 4.625 GHz (model estimate) (jitter) | at most 5 ps (stretch 3.5) | 2.921 | 2.505 | 3.395 | model on schematic block fits, model bench | met on the schematic |
-| Fractional spur at 4.5078125 GHz (N = 18.03125) after the DTC gain calibration settles (spur) | at most −35 dBc (stretch −45) | −72.49 | −68.28 | −71.09 | model on schematic block fits, model bench | met on the schematic |
-| Cold start from reset to lock, with band search, tuning and DTC training (startup) | at most 30 µs (stretch) | 25.276 | 26.176 | 29.428 | model on schematic block fits, model bench | met on the schematic (stretch) |
-| Time to 5 ps of phase error after an integer/fractional mode switch, worst over the range (relock) | at most 2 µs | 0.628 | 1.396 | 0.636 | model on schematic block fits, model bench | met on the schematic |
+| Worst spacing error of the eight phases, over 16 mismatch seeds (phase_spacing) | at most 4 ps | 2.0716 | 2.7902 | 1.835 | schematic, phases bench | met on the schematic |
+| Lowest duty cycle of any phase, over 16 mismatch seeds (duty_low) | at least 47 % | 49.4322 | 47.9563 | 50.0288 | schematic, phases bench | met on the schematic |
+| Highest duty cycle of any phase, over 16 mismatch seeds (duty_high) | at most 53 % | 51.6345 | 50.9553 | 52.0439 | schematic, phases bench | met on the schematic |
+| Closed-loop -3 dB bandwidth, fractional mode at 4.625 GHz (bandwidth) | 2.4 to 3.6 MHz | 3.504 | 3.49 | 3.527 | model on schematic block fits, model bench | met on the schematic |
+| Integrated rms jitter, 10 kHz to 100 MHz at 4.625 GHz (model estimate) (jitter) | at most 5 ps (stretch 3.5) | 1.468 | 1.627 | 1.485 | model on schematic block fits, model bench | met on the schematic |
+| Fractional spur at 4.5078125 GHz (N = 18.03125) after the DTC gain calibration settles (spur) | at most −35 dBc (stretch −45) | −75.89 | −71.88 | −75.04 | model on schematic block fits, model bench | met on the schematic |
+| Cold start from reset to lock, with band search, tuning and DTC training (startup) | at most 30 µs (stretch) | 25.012 | 28.084 | 25.432 | model on schematic block fits, model bench | met on the schematic (stretch) |
+| Time to 5 ps of phase error after an integer/fractional mode switch, worst over the range (relock) | at most 2 µs | 0.652 | 1.428 | no value | model on schematic block fits, model bench | not measured |
 | Closed loop reaches and holds lock on transistors (lock_typical) | at least 1 | 1 | (1) | (1) | schematic, loop bench | met on the schematic |
 | Closed loop reaches and holds lock on transistors (lock) | at least 1 | 1 | 1 | 1 | schematic, loop bench | met on the schematic |
-| Model against transistors on the loop's phase-step response (agreement) | at most 20 % | 14.2 | 14.6 | 0.5 | schematic, loop bench | met on the schematic |
-| Supply power at 4.8 GHz, loop run on transistors (power) | at most 30 mW | 1.705 | (1.555) | (1.914) | schematic, loop bench | met on the schematic |
+| Model against transistors on the loop's phase-step response (agreement) | at most 20 % | 1.9 | 86 | 3.9 | schematic, loop bench | missed on the schematic |
+| Supply power at 4.8 GHz, loop run on transistors (power) | at most 30 mW | 3.895 | (3.300) | (4.810) | schematic, loop bench | met on the schematic |
 | Failed checks of the self-checking bench around the model (logic_bench) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
 | Outputs unknown after reset, Icarus (logic_reset) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
-| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 162.32 | no corner | no corner | logic layout, flow bench | met |
-| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 21.08 | no corner | no corner | logic layout, flow bench | met |
+| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 151.55 | no corner | no corner | logic layout, flow bench | met |
+| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 22.57 | no corner | no corner | logic layout, flow bench | met |
 | Routing and DRC violations after the stock flow (route_violations) | at most 0 | 0 | no corner | no corner | logic layout, flow bench | met |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
 <!-- end of table specification -->
 
 ### Rows of the project's blocks
@@ -57,22 +57,28 @@ These are block targets of the architecture, and rows that judge a planted fault
 <!-- begin of table project, made by tools/datasheet_tables.py -->
 | Row | Limit | tt | ss | ff | Source | Status in the run |
 |---|---|---|---|---|---|---|
-| DTC delay at code 1023 less code 0 (dtc_range) | at least 280 ps | (521.43) | (756.82) | 354.65 | schematic, dtc bench | met on the schematic |
-| Mean DTC step over the code range (dtc_step) | at most 1 ps | (0.5097) | 0.7398 | (0.3467) | schematic, dtc bench | met on the schematic |
-| Worst DTC deviation from a straight-line fit, as after gain calibration (dtc_inl) | at most 1 ps | 0.264 | 0.264 | 0.056 | schematic, dtc bench | met on the schematic |
-| START rises beyond one a reference cycle, with the code written 2.0 or 3.0 ns after each REF edge (dtc_extra_edges) | at most 0 | 0 | 0 | 0 | schematic, dtc bench | met on the schematic |
-| Starving or DAC gate off its final level at the end of the 256-cycle bias wait, in % of the final gate drive (bias_settle) | at most 1 % | 0.0397 | not run | not run | schematic, dco bench | met on the schematic |
-| Starving or DAC gate off its final level at worst once BYPASS falls, in % of the final gate drive (bias_jump) | at most 1 % | 0.0445 | not run | not run | schematic, dco bench | met on the schematic |
-| Fractional spur at 4.5078125 GHz after the DTC gain calibration settles, typical corner (spur_typical) | at most −35 dBc | −72.49 | (−68.28) | (−71.09) | model on schematic block fits, model bench | met on the schematic |
-| Highest duty cycle of any phase over 16 mismatch seeds, typical corner (duty_high_typical) | at most 53 % | 51.9761 | (50.7676) | (52.8327) | schematic, phases bench | met on the schematic |
-| Worst fractional spur over the model bench's channel set (fractions from 1/65536 to 1/64 on both sides of an integer, both ends of the range and 18.03125), the DTC gain trained at N + 33/64 and rescaled by FCW (spur_channels) | at most −35 dBc | −43.61 | −39.18 | −48.71 | model on schematic block fits, model bench | met on the schematic |
+| DTC delay at code 1023 less code 0 (dtc_range) | at least 280 ps | (521.43) | (756.82) | 354.65 | schematic, the dtc bench's transfer deck run by the model bench | met on the schematic |
+| Mean DTC step over the code range (dtc_step) | at most 1 ps | (0.5097) | 0.7398 | (0.3467) | schematic, the dtc bench's transfer deck run by the model bench | met on the schematic |
+| Worst DTC deviation from a straight-line fit, as after gain calibration (dtc_inl) | at most 1 ps | 0.263 | 0.264 | 0.056 | schematic, the dtc bench's transfer deck run by the model bench | met on the schematic |
+| START rises beyond one a reference cycle, with the code written 2.0 or 3.0 ns after each REF edge (dtc_extra_edges) | at most 0 | 0 | 0 | 0 | schematic, the dtc bench's transfer deck run by the model bench | met on the schematic |
+| Starving or DAC gate off its final level at the end of the 256-cycle bias wait, in % of the final gate drive (bias_settle) | at most 1 % | 0.2449 | not run | not run | schematic, dco bench | met on the schematic |
+| Starving or DAC gate off its final level at worst once BYPASS falls, in % of the final gate drive (bias_jump) | at most 1 % | 0.2469 | not run | not run | schematic, dco bench | met on the schematic |
+| Fractional spur at 4.5078125 GHz after the DTC gain calibration settles, typical corner (spur_typical) | at most −35 dBc | −75.89 | (−71.88) | (−75.04) | model on schematic block fits, model bench | met on the schematic |
+| Highest duty cycle of any phase over 16 mismatch seeds, typical corner (duty_high_typical) | at most 53 % | 51.6345 | (50.9553) | (52.0439) | schematic, phases bench | met on the schematic |
+| Worst fractional spur over the model bench's channel set (fractions from 1/65536 to 1/64 on both sides of an integer, both ends of the range and 18.03125), the DTC gain trained at N + 33/64 and rescaled by FCW (spur_channels) | at most −35 dBc | −47.34 | −36.67 | −50.02 | model on schematic block fits, model bench | met on the schematic |
 | Divisions of the wrong count, P toggled between 011 and 100 at 4.8 GHz with the logic's write timing (mmd_counts) | at most 0 | 0 | 0 | 0 | schematic, mmd bench | met on the schematic |
 | MMD output to the retimer's capturing clock edge (retimer_setup) | at least 30 ps | 108.07 | 86.72 | 121.71 | schematic, mmd bench | met on the schematic |
 | Retimer's previous clock edge to the MMD output (retimer_hold) | at least 30 ps | 97.78 | 117.19 | 85.49 | schematic, mmd bench | met on the schematic |
-| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 11485 | no corner | no corner | logic layout, flow bench | missed |
-| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 1.84 | no corner | no corner | logic layout, flow bench | missed |
+| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 10849 | no corner | no corner | logic layout, flow bench | missed |
+| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 1.76 | no corner | no corner | logic layout, flow bench | missed |
+| FINE span left on the narrower side of a mid-FINE lock point, less half the band step on that side, minus the swing of that code's frequency over -40 C, the corner's own temperature and 125 C; band nearest 4.625 GHz at FINE 128, in % of its frequency (drift_margin) | at least 0 % | 1.39 | 0.389 | 0.645 | schematic, dco bench | met on the schematic |
+| Band 0 at FINE 0, highest over the corner's crossings: tt with r_scale and c_scale at 1.15 and 0.90 and at 0.85 and 1.10, ss at -40 C and with 0.85 and 0.90, ff at 125 C and 0.665 V and with 1.15 and 1.10 (range_low_crossing) | at most 4 GHz | 3.0248 | 3.0982 | 3.5795 | schematic, dco bench | met on the schematic |
+| Band 31 at FINE 255, lowest over the same crossings of the corner (range_high_crossing) | at least 4.8 GHz | 6.1979 | 5.363 | 5.8756 | schematic, dco bench | met on the schematic |
+| Rms jitter of the model run with the bias path's noise alone, 10 kHz to 100 MHz at 4.625 GHz (model estimate) (bias_jitter) | at most 0.7 ps | 0.964 | 1.261 | 0.811 | model on schematic block fits, model bench | missed on the schematic |
+| Band 0 at FINE 0, highest over the phases bench's 16 mismatch seeds (range_low_seeds) | at most 4 GHz | 3.029 | 2.3629 | 3.8019 | schematic, phases bench | met on the schematic |
+| Band 31 at FINE 255, lowest over the phases bench's 16 mismatch seeds (range_high_seeds) | at least 4.8 GHz | 6.0894 | 5.0329 | 7.2211 | schematic, phases bench | met on the schematic |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
 <!-- end of table project -->
 
 ### Loop on transistors
@@ -82,18 +88,18 @@ The settling run starts from preset codes with a phase error and runs for 64 ref
 <!-- begin of table loop, made by tools/datasheet_tables.py -->
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Phase error at the start of the settling run (ps) | 24.72 | 30.79 | 20.84 |
-| Settling run, time to ±5 ps (ns) | 96 | 84 | 80 |
-| Settling run, worst error of the last 40 cycles (ps) | 3.89 | 4.32 | 3.18 |
+| Phase error at the start of the settling run (ps) | 25.03 | 30.75 | 20.91 |
+| Settling run, time to ±5 ps (ns) | 84 | 84 | 84 |
+| Settling run, worst error of the last 40 cycles (ps) | 4.05 | 3.86 | 3.61 |
 | Transistor run, divisions of the wrong count | 0 | 0 | 0 |
 | Settling run, extra START edges | 0 | 0 | 0 |
-| Transistor run, phase step from the DTC (ps) | −29.58 | −30.05 | −30.16 |
-| Transistor run, first FINE correction after the step (codes) | −1.534 | −2.115 | −1.389 |
-| Agreement of model and transistors on the step (%) | 14.2 | 14.6 | 0.5 |
-| Supply power of every analog block at 4.8 GHz (mW) | 1.705 | 1.555 | 1.914 |
-| Wall time of the bench (min) | 30.8 | 27.9 | 35.8 |
+| Transistor run, phase step from the DTC (ps) | −30.33 | −29.58 | −29.98 |
+| Transistor run, first FINE correction after the step (codes) | −1.435 | −1.644 | −1.366 |
+| Agreement of model and transistors on the step (%) | 1.9 | 86 | 3.9 |
+| Supply power of every analog block at 4.8 GHz (mW) | 3.895 | 3.300 | 4.810 |
+| Wall time of the bench (min) | 27.9 | 26.9 | 34.5 |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 447898d.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
 <!-- end of table loop -->
 
 ### Open items and studies
@@ -103,7 +109,7 @@ Every row of the specification is measured in CI. What misses a limit, and every
 * The TDC under mismatch misses its stretch row (tdc_monotonic_mismatch, worst of seeds 1 to 8), which gates nothing (`doc/tdc_mismatch.rst`).
 * The corner crossings (`doc/crossings.rst`, `make crossings`, outside CI) cover the dco, tdc, dtc, mmd and phases benches. The DCO's lowest frequency misses at ff, 125 C and 0.665 V (4.325 GHz), the DTC's INL at ss and −40 C (1.945 ps), and the phases bench has no figure at two crossings where two seeds cannot reach 4.8 GHz and a duty cycle of 53.67 % at one.
 * With every wire load doubled (`doc/wireload.rst`, `make wireload`, outside CI) the loop misses lock at tt by its overshoot (5.27 ps against ±5), the phases' duty cycle reaches 53.54 % at ff, and three runs (loop at ss, model at ff, phases at ss) give no figure.
-* The routed logic has 11,485 cells and draws 1.84 mW against the project's rows of 8,000 cells and 1.5 mW (flow bench, signoff sim on commit 10d1797, `doc/flow.rst`). The sequencer is most of the cells, and the DTC code's product most of the power. The flow takes about 41 CPU-minutes a run, and CI runs it twice, once for its rows and once for the hold fault.
+* The routed logic has 10,849 cells and draws 1.760 mW against the project's rows of 8,000 cells and 1.5 mW (the fresh-clone CI of commit 7e251a9, `doc/flow.rst`). The sequencer is most of the cells, and the DTC code's product most of the power. The flow takes about 40 CPU-minutes for its rows, and the hold fault's run stops after global routing in about 4.
 * The ring, its bias and the phase buffers are drawn on the kit's 20 nm gate, and the range holds on the mismatch seeds and at the crossings of its corners (rows range_low_seeds, range_high_seeds, range_low_crossing and range_high_crossing). Still open from the third design review: the bias path's jitter (bias_jitter misses 0.7 ps at every corner), the bandwidth centred at 3.0 MHz (loop_gains_centring), and the DTC, bandwidth and phase rows on mismatch seeds with the crossings and doubled wire loads run again on the final design (`doc/design_review.rst`).
 * The model's agreement with the transistor loop misses at ss (agreement), where in the ten edges after the step the transistors correct about twice what the model does. The cause is not found.
 * Acquisition drops its gear from x4/x16 to x2/x8 once the error rings, so the cold start locks at every corner (`doc/failures/logic-acquisition-gear-ff.md`). At ff the model's relock sweep still fails one switch, from 16 to 16.96875 (relock). In the RTL testbench two starting phases at the low end of the raw loop gain (0.041) miss the lock detector's window, a listed miss that `make test` prints.
