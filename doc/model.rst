@@ -223,9 +223,9 @@ The table comes from the fresh-clone CI run of commit 7e251a9, whose model bench
      - 1565.5 s (1421.8, 62.0)
      - 1712.6 s (1640.1, 65.1)
 
-The worst channel sits at 1/65536 above 16 at tt, with its worst tone at 7.6 kHz, and at the top of the range (19.2) at ss and ff. At ss it leaves 1.67 dB to the project's row, which is too little for mismatch and layout, and we have not analysed it yet. The channels whose LMS runs (1/64, 63/64 and 1/32) stay below −67 dBc. At ff ``relock_us`` has no value, because the sweep's switch from 16 to 16.96875 never settles (``rxpll:spec:relock`` in ``signoff/pending``). The CPU times are those of CI, where about 30 processes share 8 cores. The same bench alone at tt took 1200 to 1295 s (see Run time).
+The worst channel sits at 1/65536 above 16 at tt, with its worst tone at 7.6 kHz, and at the top of the range (19.2) at ss and ff. At ss it leaves 1.67 dB to the project's row, which is too little for mismatch and layout (see below). The channels whose LMS runs (1/64, 63/64 and 1/32) stay below −67 dBc. At ff ``relock_us`` has no value, because the sweep's switch from 16 to 16.96875 never settles (``rxpll:spec:relock`` in ``signoff/pending``). The CPU times are those of CI, where about 30 processes share 8 cores. The same bench alone at tt took 1200 to 1295 s (see Run time).
 
-The channel set does not hold the worst channel. We ran ``runs.channel_spur`` on the fitted parameter sets of that CI run (``model_CORNER.json`` in its model folders) at ten more channels from 16.2 to 19.2 (16.2, 16.6, 17.2, 17.6, 18.2, 18.6, 18.9, 19.05, 19.15 and 19.2), without noise as in the row. Every one of them has its worst tone between 42 and 214 kHz, at −35.9 to −40.7 dBc at ss (19.15 at −35.94 dBc), −41.2 to −48.8 dBc at tt and −48.5 to −55.6 dBc at ff. A fraction such as 0.2 is not a whole number of 2^-16 steps, so its word repeats only after up to 65,536 cycles, and these tones sit on that long family (3.8 kHz apart at 19.2). With the DTC's transfer made straight the tone at 19.2 and ss falls from −36.67 to −41.96 dBc, and with evenly spaced TDC thresholds to −43.21 dBc, so the steps of both feed it. We have not separated the two further, nor run these channels with the noise sources (``spur_channels_margin`` in ``signoff/pending``).
+The channel set does not hold the worst channel. We ran ``runs.channel_spur`` on the fitted parameter sets of that CI run (``model_CORNER.json`` in its model folders) at ten channels from 16.2 to 19.2 (16.2, 16.6, 17.2, 17.6, 18.2, 18.6, 18.9, 19.05, 19.15 and the set's own 19.2), without noise as in the row. Every one of them has its worst tone between 42 and 214 kHz, at −35.9 to −40.7 dBc at ss (19.15 at −35.94 dBc), −41.2 to −48.8 dBc at tt and −48.5 to −55.6 dBc at ff. A fraction such as 0.2 is not a whole number of 2^-16 steps, so its word repeats only after up to 65,536 cycles, and these tones sit on that long family (3.8 kHz apart at 19.2). With the DTC's transfer made straight the tone at 19.2 and ss falls from −36.67 to −41.96 dBc, and with evenly spaced TDC thresholds to −43.21 dBc, so the steps of both feed it. We have not separated the two further, nor run these channels with the noise sources (``spur_channels_margin`` in ``signoff/pending``).
 
 The bias path's share is judged against its 0.7 ps budget. The lines by source below come from the same run. Each entry is the model run with that source alone, then its share through the linear loop, in ps rms. The runs alone do not add in quadrature, because each of them also carries the TDC's and the DAC's quantization.
 
