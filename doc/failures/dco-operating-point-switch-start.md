@@ -10,7 +10,7 @@ Newton has no single good start for this point. We ran the failed deck again wit
 
 ## Fix
 
-A point whose operating point fails is tried once more without the switch nodes (deck `seed_high_retry.sp`), and its failure stands if that start fails too. A point that converges from the first start keeps it, so the figures at tt stay as they were. In `make crossings` on commit 9b0fa51 the dco and phases benches at ff with high passives found the top code from the second start and ran to their end.
+A point whose operating point fails is tried once more without the switch nodes (the same operating-point deck, run again in the point's folder with a `.nodeset` that leaves those nodes out), and its failure stands if that start fails too. A point that converges from the first start keeps it, so the figures at tt stay as they were. In `make crossings` on commit 9b0fa51 the dco and phases benches at ff with high passives found the top code from the second start and ran to their end.
 
 ## Status
 
