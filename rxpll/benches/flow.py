@@ -68,30 +68,23 @@ def platform_list(folder, name):
     return files
 
 
-def platform_value(folder, name):
-    """One of the platform's single-valued settings, as the flow's make sees it."""
-    done = subprocess.run(make_command(folder, f"print-{name}"), capture_output=True, text=True)
-    found = re.findall(rf"^{name}: (\S+)\s*$", done.stdout, re.M)
-    if done.returncode != 0 or len(found) != 1:
-        raise FlowError(f"make print-{name} gave no value (exit {done.returncode})")
-    return found[0]
-
-
 def global_route_hold(folder):
     """{corner: hold slack in ps} of the globally routed database, with estimated wires.
 
     Detailed routing is the flow's costly step and moves hold by a few ps, while a hold miss
     that repair left is tens to hundreds of ps. A miss here ends the bench before that step.
     """
-    odb = folder / "results" / "asap7" / DESIGN / "base" / "5_1_grt.odb"
+    odb = stage_folder(folder, "results") / "5_1_grt.odb"
     if not odb.is_file():
         raise FlowError(f"global routing left no {odb}")
-    set_rc = platform_value(folder, "SET_RC_TCL")
+    set_rc = platform_list(folder, "SET_RC_TCL")
+    if len(set_rc) != 1:
+        raise FlowError(f"SET_RC_TCL names {len(set_rc)} files, not one")
     holds = {}
     for corner, name in CORNERS.items():
         log = folder / f"global_route_hold_{corner}.log"
         env = dict(os.environ, FLOW_ODB=str(odb), FLOW_SDC=str(SDC), FLOW_LIBS=" ".join(platform_list(folder, name)),
-                   FLOW_CORNER=corner, FLOW_SET_RC=set_rc)
+                   FLOW_CORNER=corner, FLOW_SET_RC=set_rc[0])
         done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(GLOBAL_ROUTE_HOLD)],
                               capture_output=True, text=True, env=env, cwd=folder)
         log.write_text(done.stdout + done.stderr)
@@ -102,16 +95,21 @@ def global_route_hold(folder):
     return holds
 
 
+def stage_folder(folder, kind):
+    """The flow's results, logs or reports folder of the design."""
+    return folder / kind / "asap7" / DESIGN / "base"
+
+
 def stage_paths(folder):
-    tail = Path("asap7") / DESIGN / "base"
+    results, logs = stage_folder(folder, "results"), stage_folder(folder, "logs")
     paths = {
-        "odb": folder / "results" / tail / "6_final.odb",
-        "spef": folder / "results" / tail / "6_final.spef",
-        "gds": folder / "results" / tail / "6_final.gds",
-        "netlist": folder / "results" / tail / "6_final.v",
-        "logs": folder / "logs" / tail,
-        "route_log": folder / "logs" / tail / "5_2_route.log",
-        "drc": folder / "reports" / tail / "5_route_drc.rpt",
+        "odb": results / "6_final.odb",
+        "spef": results / "6_final.spef",
+        "gds": results / "6_final.gds",
+        "netlist": results / "6_final.v",
+        "logs": logs,
+        "route_log": logs / "5_2_route.log",
+        "drc": stage_folder(folder, "reports") / "5_route_drc.rpt",
     }
     missing = [str(path) for path in paths.values() if not path.exists()]
     if missing:
@@ -250,9 +248,9 @@ def main(argv=None):
 def report_stages(folder, measured):
     """Each stage's wall and CPU time from its log, and the bench's CPU time."""
     # The stage logs' own CPU must be inside the bench's, which counts every child it waited for
-    logs = folder / "logs" / "asap7" / DESIGN / "base"
+    logs = sorted(stage_folder(folder, "logs").glob("*.log"))
     stages = flow.stage_times({path.name[:-4]: path.read_text(errors="replace")
-                               for path in sorted(logs.glob("*.log")) if not path.name.endswith(".tmp.log")})
+                               for path in logs if not path.name.endswith(".tmp.log")})
     for stage, (wall, cpu) in stages.items():
         print(f"stage {stage}: {wall / 60:.2f} min wall, {cpu / 60:.2f} min CPU")
     stage_cpu = sum(cpu for _, cpu in stages.values())
