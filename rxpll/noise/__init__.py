@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxpll import spice
+from rxpll import spice, tuning
 from rxpll.noise import edges, ring, spectra
 from rxpll.noise.plot import plot_by_source
 from rxpll.noise.generate import NoiseError, jitter_rms, open_loop_psd, sequences
@@ -98,7 +98,7 @@ def instant_noise(setup, folder, band, fine, volts, index):
 
 def ring_start(setup, folder, band, fine):
     """Operating points that seed the ring's decks, and the ring's period at the code."""
-    ring.seeds(setup, folder)
+    tuning.starting_points(setup, folder)
     return ring.ring_period(setup, folder, band, fine)
 
 

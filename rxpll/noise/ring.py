@@ -73,13 +73,9 @@ def kick_source(node, period, charge, part=0, parts=1):
     return f"iisf 0 {node} pwl({' '.join(points)})", centres
 
 
-def seeds(setup, folder):
-    return tuning.starting_points(setup, folder)
-
-
 def ring_deck(setup, folder, band, fine, lines, stop, vectors, name, title):
     """The oscillator fixture at one code, a transient to stop, and wrdata of vectors."""
-    low, high = seeds(setup, folder)
+    low, high = tuning.starting_points(setup, folder)
     control = "\n".join([".control", spice.WRDATA, f"tran {ISF_STEP:g} {stop:g} 0 {ISF_STEP:g}",
                           f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc"])
     body = "\n".join([tuning.fixture(setup, band, fine), START_KICK, FIXTURE_OPTIONS, ".options klu", ISF_OPTIONS,
@@ -115,7 +111,7 @@ def snapshot_run(setup, folder, band, fine, period, name="snapshot"):
     levels and their starting guess for every other node from it. The kick source stays in,
     because leaving it out moves the ring's edges by a fraction of a picosecond at ff.
     """
-    low, _ = seeds(setup, folder)
+    low, _ = tuning.starting_points(setup, folder)
     vectors = [f"v({node})" for node in low]
     for node in HELD:
         if node not in low:
