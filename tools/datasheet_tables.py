@@ -291,6 +291,11 @@ def rows_table(rows, corners, values, status, logs, benches):
     return "\n".join(lines)
 
 
+def says_no_value(lines, key):
+    """Whether a bench's log says that it has no value of key."""
+    return any(line.startswith(f"{key} has no value") for line in lines)
+
+
 def corner_cell(row, corner, values, logs, benches):
     if (row["name"], corner) in values:
         return number(values[row["name"], corner])
@@ -300,15 +305,14 @@ def corner_cell(row, corner, values, logs, benches):
         if not logs.ran(bench):
             return "not yet run"
         # signoff leaves a row out of values.csv when a corner gave no value, and the bench says so
-        if not any(line.startswith(f"{row['key']} has no value") for where in logs.corners(bench)
-                   for line in logs.lines(bench, where)):
+        if not any(says_no_value(logs.lines(bench, where), row["key"]) for where in logs.corners(bench)):
             raise TableError(f"bench {bench} ran, but values.csv has no figure of row {row['name']}")
         if not logs.ran(bench, corner):
             return "not run"
         found = logs.figures(bench, corner)
         if row["key"] in found:
             return number(found[row["key"]])
-        if any(line.startswith(f"{row['key']} has no value") for line in logs.lines(bench, corner)):
+        if says_no_value(logs.lines(bench, corner), row["key"]):
             return "no value"
         raise TableError(f"{bench} at {corner} prints no {row['key']} and does not say why")
     if "no_corners" in benches.get(bench, {}):
