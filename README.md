@@ -16,7 +16,7 @@ rxpll is a fractional-N digital PLL for the deserializer cluster of a switch chi
 
 The tables below are those of the datasheet (`doc/datasheet.md`), made by `tools/datasheet_tables.py` from the spec folder of one whole sign-off run, which each table names. Schematic figures come from the kit's transistors with the stated wire loads, and no layout is extracted. Model figures come from the edge-by-edge loop model, whose parameters the model bench fits to schematic block runs at the same corner. The jitter is an estimate from simulated sensitivities and device noise. A figure in parentheses is printed by its bench at a corner where the row is not judged.
 
-The run named in the tables is the fresh-clone CI run of commit 7e251a9 (`.ci/run` with an empty HOME on 8 cores), the design as it stands. The spec check passed 36 of its 41 items in 41 minutes, the four planted faults were caught (6 minutes), and the verdict was SIGNOFF OPEN, because five rows miss and stand in `signoff/pending`: the relock sweep at ff (relock), the model's agreement with the transistor loop at ss (agreement), the bias path's jitter (bias_jitter), and the routed logic's size and power (logic_cells and logic_power). The whole run took 48 minutes 58 seconds and 343.8 CPU-minutes (user and system time of every process `.ci/run` waited for), over the 300 CPU-minutes that CI is budgeted (ci_cpu in `signoff/pending`). The flow bench's figures (setup slack 151.55 ps, hold slack 22.57 ps, no route violation, 10,849 cells, 1.760 mW) come from the routed layout of the logic, the only layout of the IP.
+The run named in the tables is the fresh-clone CI run of commit 2e9b290 (`.ci/run` with an empty HOME on 8 cores, the locked limits beside the clone), the design as it stands. The lock comparison passed, the spec check passed 36 of its 41 items in 36 minutes, the four planted faults were caught (5 minutes), and the verdict was SIGNOFF OPEN, because five rows miss and stand in `signoff/pending`: the relock sweep at ff (relock), the model's agreement with the transistor loop at ss (agreement), the bias path's jitter (bias_jitter), and the routed logic's size and power (logic_cells and logic_power). The whole run took 42 minutes 55 seconds and 306.7 CPU-minutes (user and system time of every process `.ci/run` waited for), over the 300 CPU-minutes that CI is budgeted (ci_cpu in `signoff/pending`). The flow bench's figures (setup slack 151.55 ps, hold slack 22.57 ps, no route violation, 10,849 cells, 1.760 mW) come from the routed layout of the logic, the only layout of the IP.
 
 ### Rows of the specification
 
@@ -47,7 +47,7 @@ The run named in the tables is the fresh-clone CI run of commit 7e251a9 (`.ci/ru
 | Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 22.57 | no corner | no corner | logic layout, flow bench | met |
 | Routing and DRC violations after the stock flow (route_violations) | at most 0 | 0 | no corner | no corner | logic layout, flow bench | met |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table specification -->
 
 ### Rows of the project's blocks
@@ -78,7 +78,7 @@ These are block targets of the architecture, and rows that judge a planted fault
 | Band 0 at FINE 0, highest over the phases bench's 16 mismatch seeds (range_low_seeds) | at most 4 GHz | 3.029 | 2.3629 | 3.8019 | schematic, phases bench | met on the schematic |
 | Band 31 at FINE 255, lowest over the phases bench's 16 mismatch seeds (range_high_seeds) | at least 4.8 GHz | 6.0894 | 5.0329 | 7.2211 | schematic, phases bench | met on the schematic |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table project -->
 
 ### Loop on transistors
@@ -97,9 +97,9 @@ The settling run starts from preset codes with a phase error and runs for 64 ref
 | Transistor run, first FINE correction after the step (codes) | −1.435 | −1.644 | −1.366 |
 | Agreement of model and transistors on the step (%) | 1.9 | 86 | 3.9 |
 | Supply power of every analog block at 4.8 GHz (mW) | 3.895 | 3.300 | 4.810 |
-| Wall time of the bench (min) | 27.9 | 26.9 | 34.5 |
+| Wall time of the bench (min) | 25.2 | 23.9 | 29.9 |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table loop -->
 
 ### Open items and studies

@@ -110,19 +110,20 @@ The corners are tt (0.7 V, 25 °C), ss (0.665 V, 125 °C, resistors 15 % high an
 
 ## Results
 
-The tables below come from the whole CI run of the design as it stands, the fresh-clone `.ci/run` of commit 7e251a9 with an empty HOME, which took 49 minutes on 8 cores and ended SIGNOFF OPEN, with the rows that miss in `signoff/pending`. `tools/datasheet_tables.py` makes them from that run's spec folder.
+The tables below come from the whole CI run of the design as it stands, the fresh-clone `.ci/run` of commit 2e9b290 with an empty HOME, which took 43 minutes on 8 cores and ended SIGNOFF OPEN, with the rows that miss in `signoff/pending`. `tools/datasheet_tables.py` makes them from that run's spec folder.
 
 Schematic figures come from the kit's transistors with the stated wire loads and no extracted layout. Model figures come from the edge-by-edge loop model, whose parameters the model bench fits to schematic block runs at the same corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. A figure in parentheses was measured by the same run at a corner where its row is not judged. The last column quotes signoff's own status of the row in that run.
 
 <!-- begin of table run, made by tools/datasheet_tables.py -->
 | Check | Status | Items passed | Items not passed | Minutes |
 |---|---|---|---|---|
-| spec | open | 36 of 41 | relock (fail), agreement (fail), logic_cells (fail), logic_power (fail), bias_jitter (fail) | 41.4 |
-| faults | pass | 4 of 4 | none | 5.6 |
+| lock | pass | 2 of 2 | none | 0.0 |
+| spec | open | 36 of 41 | relock (fail), agreement (fail), logic_cells (fail), logic_power (fail), bias_jitter (fail) | 36.1 |
+| faults | pass | 4 of 4 | none | 5.0 |
 
 Verdict of the run: OPEN.
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table run -->
 
 ### Rows of the specification
@@ -154,7 +155,7 @@ Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
 | Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 22.57 | no corner | no corner | logic layout, flow bench | met |
 | Routing and DRC violations after the stock flow (route_violations) | at most 0 | 0 | no corner | no corner | logic layout, flow bench | met |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table specification -->
 
 The TDC under mismatch (tdc_monotonic_mismatch) misses its stretch row at every corner, with reversals in the worst of seeds 1 to 8 (see the design note "TDC under mismatch"). A stretch row gates nothing. The slack and routing rows come from the flow bench, whose figures are from the routed layout of the logic (the only layout of the IP).
@@ -187,7 +188,7 @@ These are the block targets of the architecture, which the project holds as rows
 | Band 0 at FINE 0, highest over the phases bench's 16 mismatch seeds (range_low_seeds) | at most 4 GHz | 3.029 | 2.3629 | 3.8019 | schematic, phases bench | met on the schematic |
 | Band 31 at FINE 255, lowest over the phases bench's 16 mismatch seeds (range_high_seeds) | at least 4.8 GHz | 6.0894 | 5.0329 | 7.2211 | schematic, phases bench | met on the schematic |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table project -->
 
 ### Loop on transistors
@@ -206,9 +207,9 @@ The loop bench makes two runs at each corner, because a full lock on transistors
 | Transistor run, first FINE correction after the step (codes) | −1.435 | −1.644 | −1.366 |
 | Agreement of model and transistors on the step (%) | 1.9 | 86 | 3.9 |
 | Supply power of every analog block at 4.8 GHz (mW) | 3.895 | 3.300 | 4.810 |
-| Wall time of the bench (min) | 27.9 | 26.9 | 34.5 |
+| Wall time of the bench (min) | 25.2 | 23.9 | 29.9 |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table loop -->
 
 ![Phase error of the settling run at tt](datasheet_lock.png)
@@ -238,7 +239,7 @@ The model runs 100,000 reference cycles at 4.625 GHz with seeded noise sequences
 
 Every figure is in ps rms, integrated from 10 kHz to 100 MHz at 4.625 GHz.
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table jitter -->
 
 ![Phase noise by source at tt](datasheet_phase_noise.png)
@@ -257,7 +258,7 @@ The specification's power row is the supply power of every analog block at 4.8 G
 | Eight phase buffers with the lane loads | 0.9310 | 0.8092 | 1.1894 | schematic, dco bench |
 | Logic, estimate of the flow | 1.760 | no corner | no corner | logic layout, flow bench |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table power -->
 
 ### Wire-load margins
@@ -303,7 +304,7 @@ The study doubles every wire load (wire_scale = 2) and runs every bench at every
 | range_low_seeds | at most 4 GHz | 3.029 (tt), 2.3629 (ss), 3.8019 (ff) | not yet run |
 | range_high_seeds | at least 4.8 GHz | 6.0894 (tt), 5.0329 (ss), 7.2211 (ff) | not yet run |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 <!-- end of table wire_loads -->
 
 ### Estimated area
@@ -323,7 +324,7 @@ Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
 | tdc | 1 | 492 | 1096 | 0.000 | 0.000 | 8.0 | 0.0 | 0.0 | 8.0 |
 | rxpll (top level) | 1 | 24 | 72 | 0.000 | 0.000 | 0.5 | 0.0 | 0.0 | 0.5 |
 | Analog blocks | | | | | | | | | 23299.1 |
-| Logic (cell area from the flow, flow bench of the fresh-clone CI run of commit 7e251a9) | | | | | | | | | 1368.2 |
+| Logic (cell area from the flow, flow bench of the fresh-clone CI run of commit 2e9b290) | | | | | | | | | 1368.2 |
 | IP | | | | | | | | | 24667.3 |
 
 - Transistors: fins × 27 nm × (gates + 1) × 54 nm, with length / 20 nm gates in series, times a layout factor of 2.5. Fin pitch, gate pitch and gate length are the kit's (ASAP7 design rule manual, FIN.S.1, GATE.S.1 and GATE.W.1), and the factor is that of the kit's INVx1 and DFFHQNx1 cells.
@@ -331,7 +332,7 @@ Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 7e251a9.
 - Resistors: 1000 Ω/sq and 0.02 µm² a square, times 1.2. Both are assumed, because the kit has no resistor device.
 - Not counted: 726 wire-load capacitors, which stand for routing, and 40 resistors of 10 MΩ or more, which only give a floating node its DC level for the operating point.
 
-Made by tools/datasheet_tables.py from the netlists in analog/ of the checkout that ran it, and the flow bench of the fresh-clone CI run of commit 7e251a9.
+Made by tools/datasheet_tables.py from the netlists in analog/ of the checkout that ran it, and the flow bench of the fresh-clone CI run of commit 2e9b290.
 <!-- end of table area -->
 
 ## Refreshing the tables

@@ -16,6 +16,8 @@ The fresh-clone CI run of commit 7e251a9 on 8 cores took 343.8 CPU-minutes (user
 | Faults' reruns (model at tt 23.7, phases at tt 3.0, logic 1.2, flow 4.1) | 32.0 |
 | Build, `make test` and signoff's own work | 4.5 |
 
+The same CI of commit 2e9b290 an hour later, whose changes after 7e251a9 only restructure code and documents, gave every figure again and took 306.7 CPU-minutes and 42 minutes 55 seconds (loop 107.9, model 70.2, flow 38.7, faults 28.8). The two runs differ by 11% with nothing else on the machine.
+
 ## Cause
 
 The benches and faults cost close to 300 CPU-minutes even on a machine with little else to do, and CI's own load adds 4 to 27% to each run. `.ci/run` keeps about 30 processes runnable on the 8 cores, because signoff starts eight bench runs at once and the model and loop benches run several ngspice processes each. Alone on the machine (load 2 to 6) the loop bench at tt took 1955.9 s against 2321.7 s in CI, the model bench at tt 1200.5 to 1294.9 s against 1526.4 s, and the flow bench 2335.3 s against 2440.6 s. The failure note "CI ran just over its hour" measured the same effect on one deck (13% with eight copies, 19% with sixteen). We profiled the first 24 ns of the loop's settling deck at tt with perf: 88% of its time goes into the BSIM-CMG model's evaluation and its exp, log and pow calls, and the logic in Icarus takes no visible share, so a deck's cost is its devices times its time points.
