@@ -109,7 +109,8 @@ async def cold_start(harness, fcw, checks=None, limit=START_UP_CYCLES):
     """Reset, write the channel and start; returns the cycles from reset to lock.
 
     Lock means the sequencer tracks the channel (STATUS ready) with lock asserted. None when
-    that has not happened within limit cycles.
+    that has not happened within limit cycles. harness.loss_read keeps the first cycle whose
+    STATUS read showed the sticky loss-of-lock bit, or None.
     """
     await harness.start()
     await harness.run(cosim.RESET_CYCLES + 2)
@@ -118,10 +119,13 @@ async def cold_start(harness, fcw, checks=None, limit=START_UP_CYCLES):
         checks.check(f"FCW {fcw:.6f} accepted", not refused)
     await harness.write(CONTROL, START)
     harness.states = []
+    harness.loss_read = None
     while harness.k < limit:
         value = await status(harness)
         if not harness.states or harness.states[-1][1] != state_of(value):
             harness.states.append((harness.k, state_of(value)))
+        if value & STATUS_LOSS_SEEN and harness.loss_read is None:
+            harness.loss_read = harness.k
         if value & STATUS_READY and value & STATUS_LOCK and harness.last["lock"]:
             return harness.k - cosim.RESET_CYCLES
     return None
@@ -156,6 +160,11 @@ def raised_after(harness, name, since):
     return any(harness.history[name][since:])
 
 
+def first_raised(harness, name, since=0):
+    """First cycle at or after since whose value of name is set, or None."""
+    return next((index for index, value in enumerate(harness.history[name]) if index >= since and value), None)
+
+
 def mean_ratio(harness, cycles=1000):
     """Mean division ratio over the last cycles, which a loop on its channel holds at FCW."""
     moduli = harness.history["p"][-cycles:]
@@ -180,6 +189,13 @@ async def start_case(dut, name, fcw, corner):
     checks.figures["startup_us"] = None if cycles is None else cycles * REF_PERIOD * 1e6
     checks.figures["states"] = harness.states
     if checks.check("locked on the channel within 30 us", cycles is not None, f"{cycles} cycles"):
+        # Nothing has cleared the sticky flag yet, so the pin and every STATUS read of the start-up
+        # must show no loss of lock from reset to lock in tracking.
+        pin = first_raised(harness, "loss_of_lock")
+        checks.figures["loss_of_lock_cycle"] = pin
+        checks.check("loss of lock never raised from reset to lock in tracking",
+                     pin is None and harness.loss_read is None,
+                     f"pin first high in cycle {pin}, STATUS bit 8 first read set in cycle {harness.loss_read}")
         mark = await clear_loss(harness)
         await harness.run(300)
         worst = largest_error(harness.history["phase_error"][-200:])
@@ -196,6 +212,11 @@ async def start_case(dut, name, fcw, corner):
 @cocotb.test()
 async def cold_start_spur_ss(dut):
     await start_case(dut, "cold_start_spur_ss", 18.03125, "ss")
+
+
+@cocotb.test()
+async def cold_start_spur_tt(dut):
+    await start_case(dut, "cold_start_spur_tt", 18.03125, "tt")
 
 
 @cocotb.test()

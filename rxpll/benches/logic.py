@@ -20,7 +20,7 @@ GROUPS = (
     ("cold_start_spur_ss", "cold_start_near_integer", "cold_start_4g0", "cold_start_4g8", "lms_quarter",
      "dtc_short", "registers", "fcw_out_of_range", "switch_stale_preset", "temperature_ramp_tt",
      "temperature_ramp_ff"),
-    ("start_phase_sweep", "switch_ff_16_to_31_32", "switch_residue_zero", "temperature_ramp_ss"),
+    ("cold_start_spur_tt", "start_phase_sweep", "switch_ff_16_to_31_32", "switch_residue_zero", "temperature_ramp_ss"),
 )
 CASES = tuple(case for group in GROUPS for case in group)
 RESET_UNKNOWNS = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
