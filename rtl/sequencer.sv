@@ -585,7 +585,10 @@ module sequencer #(
     assign tracking      = (state == TRACK) || ((state == SWITCH) && channel_switch);
     assign state_code    = state;
     assign ready         = (state == TRACK);
-    assign loss_expected = (state == NEIGHBOUR) || (state == TRAIN) || (state == UPPER);
+    // Start-up expects the loop to leave lock while it learns a band, trains, and in its own two
+    // switches, which start from wherever the last band left FINE; a channel switch does not.
+    assign loss_expected = (state == NEIGHBOUR) || (state == TRAIN) || (state == UPPER)
+                         || ((state == SWITCH) && !channel_switch);
 
     // Measurement offsets: +d for 4 cycles, 3 idle, -d for 4 cycles, 3 idle
     always_comb begin

@@ -182,6 +182,7 @@ module sequencer_tb;
     bit  gain_loaded;
     int  switch_edges;
     int  neighbour_loads;
+    int  unexpected_switch;
     int  upper_loads;
     int  search_bands [5];
     // DCO offsets that leave b + 1 or b nearer 256, with b + 1 measured before b (the first two)
@@ -347,12 +348,15 @@ module sequencer_tb;
         switch_edges = 0;
         gain_loaded = 1'b0;
         neighbour_loads = 0;
+        unexpected_switch = 0;
         while (!(state_code == 4'd10 && dut.step == 3'd4) && switch_edges < 200) begin
             @(posedge clk);
             #1;
             switch_edges++;
             if (gain_load)
                 gain_loaded = 1'b1;
+            if (state_code == 4'd10 && !loss_expected)
+                unexpected_switch++;
             if (state_code == 4'd7 && filter_load) begin
                 if ((band == 5'd8 && filter_value == 24'he0_0000) || (band == 5'd10 && filter_value == 24'h20_0000))
                     neighbour_loads++;
@@ -362,6 +366,8 @@ module sequencer_tb;
         end
         expect_true(neighbour_loads == 2 && dut.tuned_valid == 3'b111, $sformatf("%0d neighbour loads, learned %b",
                                                                               neighbour_loads, dut.tuned_valid));
+        expect_true(unexpected_switch == 0, $sformatf("loss of lock reported in %0d cycles of the training switch",
+                                                      unexpected_switch));
         expect_true(dut.band_target == 5'd8 && dut.fine_target == 22'sh00_f380 && fcw == 21'h12_8400
                     && preload && preload_residue == 16'd0 && !code_hold && gain_loaded && gain_value == 20'd174209,
                     $sformatf("band %0d fine %h fcw %h preload %0d residue %0d hold %0d gain %0d", dut.band_target,
@@ -394,9 +400,12 @@ module sequencer_tb;
         // The stand-in integrator stays at 128.0, so each upper guess is a default band step
         // below it (28) and is pulled up to 32.
         upper_loads = 0;
+        unexpected_switch = 0;
         while (!(state_code == 4'd10 && dut.step == 3'd4)) begin
             @(posedge clk);
             #1;
+            if (state_code == 4'd10 && !loss_expected)
+                unexpected_switch++;
             if (state_code == 4'd11 && filter_load) begin
                 if ((band == 5'd9 || band == 5'd10) && filter_value == 24'h20_0000 && settle)
                     upper_loads++;
@@ -408,6 +417,8 @@ module sequencer_tb;
                     $sformatf("%0d upper loads, learned %b above band %0d", upper_loads, dut.upper_valid,
                               dut.upper_band));
         expect_true(fcw == 21'h12_0800 && !preload, $sformatf("fcw %h preload %0d", fcw, preload));
+        expect_true(unexpected_switch == 0, $sformatf("loss of lock reported in %0d cycles of the switch to the channel",
+                                                      unexpected_switch));
         wait_state(4'd9, 10);
         expect_true(ready && lms_enable && !loss_expected && tracking,
                     $sformatf("ready %0d lms %0d tracking %0d", ready, lms_enable, tracking));
@@ -449,7 +460,8 @@ module sequencer_tb;
         fcw_written = 1'b0;
         @(posedge clk);
         #1;
-        expect_true(state_code == 4'd10 && tracking, $sformatf("state %0d tracking %0d", state_code, tracking));
+        expect_true(state_code == 4'd10 && tracking && !loss_expected,
+                    $sformatf("state %0d tracking %0d loss_expected %0d", state_code, tracking, loss_expected));
         repeat (10) @(posedge clk);
         #1;
         loss_of_lock = 1'b1;
