@@ -243,3 +243,8 @@ Once every corner had been run, the design was read again as a whole: the analog
      - serious
      - About 8,000 cells and 1.5 mW, budgeted module by module, with the sequencer's wide FINE arithmetic serial and its datapath clock-gated in tracking.
      - Flow bench rows ``logic_cells`` and ``logic_power``. The per-module count in ``doc/logic.rst``.
+   * - L6
+     - Cold starts at tt and ss set the sticky loss-of-lock flag: start-up's last switch begins at a railed FINE.
+     - minor
+     - Start-up's own switches expect loss of lock.
+     - Logic bench cold starts read the flag from reset to lock.

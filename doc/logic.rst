@@ -333,7 +333,7 @@ A switch from N to N + 31/32 needs FINE 190 to 260 codes higher, which lands two
 Lock detection
 --------------
 
-Lock is declared after 128 cycles in a row within ±2 codes. Loss of lock is declared after 16 cycles in a row at full scale or with FINE at 0 or 255. It drops lock, sets the sticky bit, and in acquisition, tracking or a switch from tracking restarts band search. Inside a settling window loss of lock is blanked. While the sequencer learns a neighbour band or trains the DTC, a settling timeout is expected and is not reported.
+Lock is declared after 128 cycles in a row within ±2 codes. Loss of lock is declared after 16 cycles in a row at full scale or with FINE at 0 or 255. It drops lock, and in acquisition, tracking or a switch from tracking restarts band search. Inside a settling window the 16-cycle test is blanked, and the window's 500-cycle limit raises loss of lock instead. Every loss of lock sets the sticky bit (STATUS bit 8 and the ``loss_of_lock`` pin) except those that start-up expects: while the sequencer learns a neighbouring band or one of the two bands above the training band, while it trains the DTC, and in start-up's own two switches, to the training channel and to the channel, which start from wherever the last learned band left FINE, possibly at a rail. A cold start therefore leaves the sticky bit low, and a loss in tracking or in a switch from tracking still sets it.
 
 An FCW write in tracking (``drop``) clears lock on its own edge and starts the 500-cycle limit. Until the switch lands and opens the settling window, lock cannot return, and the ordinary detector keeps running. The settle pulse of the switch then keeps the limit counted from the write instead of starting it again.
 

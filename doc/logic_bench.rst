@@ -63,10 +63,10 @@ Lock on a channel means that the sequencer reports tracking (STATUS ready) and `
      - Checks
      - Finding
      - Corner
-   * - ``cold_start_spur_ss``
-     - Cold start from reset at 18.03125 locks within 30 µs, then holds the phase error within 5 ps over 200 cycles with no loss of lock and no cal_fail.
-     - L1
-     - ss
+   * - ``cold_start_spur_ss``, ``cold_start_spur_tt``
+     - Cold start from reset at 18.03125 locks within 30 µs, with the ``loss_of_lock`` pin low in every cycle and STATUS bit 8 clear in every STATUS read from reset to lock in tracking, before anything clears it. The sticky bit is then cleared, and over 300 cycles lock must hold, loss of lock must stay low and the phase error must stay within 5 ps over the last 200, with no cal_fail.
+     - L1, L6
+     - ss, tt
    * - ``cold_start_near_integer``
      - The same at 17 + 1/65536, where the channel's residue moves too slowly to train the DTC gain.
      - S4
@@ -259,6 +259,11 @@ The parameter sets were made again by the model bench at tt, ss and ff on commit
      - 68.2 ps
 
 Heating speeds the ring up, so FINE falls towards 0, and cooling takes it towards 255. The drift needs two to three times the whole FINE range, so the cases cannot pass on this DCO whatever the loop does, and the note ``logicbench-temperature-ramp-fine-rail`` gives the cause. The phase errors before the fault grow with the ring's rate of change, which the compressed ramp makes large, so they are no figure of the loop in a real part.
+
+Present run
+~~~~~~~~~~~
+
+On commit fbffa2e ``signoff sim signoff/rxpll.toml logic --corner tt`` printed ``failures = 0`` and ``reset_unknowns = 0`` in 161.3 CPU-seconds, on the committed parameter sets (model around the RTL, no schematic). The five cold starts kept the ``loss_of_lock`` pin and STATUS bit 8 low from reset to lock in tracking and locked after 26.236 and 26.992 µs at 18.03125 (tt and ss), 26.356 µs at 17 + 1/65536, and 24.484 and 25.984 µs at 16.0 and 19.2, with the phase error in lock within 1.5 to 2.3 ps. The starting-phase sweep locked after 6388 to 6544 cycles. The relock of ``switch_ff_16_to_31_32`` took 248 cycles and those of ``switch_residue_zero`` 98 and 94, with no loss of lock, and the LMS case settled at 429.5 codes against 430.0. The ramps and the other cases passed every check.
 
 Earlier runs
 ~~~~~~~~~~~~

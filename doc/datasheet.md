@@ -38,7 +38,7 @@ Start-up begins when `start` is written in CONTROL. Every count below is in refe
 | Upper bands | up to 500 each | up to 2 µs each | Locks in the two bands above the training band at N + 33/64 |
 | Channel | one switch | as a mode switch | Switch to the channel's FCW with the DTC gain rescaled, then tracking |
 
-The architecture gives the whole start-up 30 µs (7500 cycles), which the stretch row startup holds for the model's cold start at 18.03125. Lock is declared after 128 cycles in a row within ±2 TDC codes, and loss of lock after 16 cycles in a row at full scale or with FINE at a rail.
+The architecture gives the whole start-up 30 µs (7500 cycles), which the stretch row startup holds for the model's cold start at 18.03125. Lock is declared after 128 cycles in a row within ±2 TDC codes, and loss of lock after 16 cycles in a row at full scale or with FINE at a rail. The sticky loss-of-lock flag (pin and STATUS bit 8) is not set by the losses that start-up itself expects while it learns bands, trains the DTC and makes its own switches, so after a cold start it reads low unless the loop lost lock in tracking or in a switch from tracking.
 
 ### Mode switch
 
