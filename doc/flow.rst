@@ -205,10 +205,19 @@ Every figure below is from the extracted layout of a run of ``signoff sim signof
      - 40.77 / 19.20 ps
      - 30.2 min
      - 41.1 min
+   * - fbffa2e
+     - the present logic, in which start-up's own switches expect loss of lock
+     - 10,603
+     - 1348 µm²
+     - 1.87 mW
+     - 123.40 / 565.32 ps
+     - 46.45 / 22.39 ps
+     - 14.4 min
+     - 36.1 min
 
 Every run ended detailed routing with no violation. CPU is the bench's own figure, which counts the flow's processes and the measurement.
 
-The run of commit c135522 is of the present logic, whose registers reset synchronously or not at all except for 27 flops (``doc/logic.rst``, Reset). It gave 10,479 cells, 1.77 mW and the slacks in the table. The runs of commits 10d1797 and 6afb6d6 are of the same RTL before that change, and the second gave every figure of the first again but the time, since the machine carried a load of 12 to 15 on its 8 cores against less in the first. We compare c135522 with 6afb6d6, because both ran under about the same load. The runs of commits c0db17b and 9c87e65 are of the logic before the sequencer's last size steps, and the second gave every figure of the first again, with the same violation count after each routing pass.
+The run of commit fbffa2e is of the present logic. Its RTL differs from that of the fresh-clone CI runs of commits 7e251a9 and 2e9b290 (10,849 cells, 1.760 mW, setup 151.55 ps, hold 22.57 ps, extracted layout) only by one more term in the sequencer's ``loss_expected``, and synthesis and placement moved with it: 246 cells fewer, 0.110 mW more, with the loop filter's group at 0.503 mW against 0.341 and the DTC code's at 0.988 mW against 1.027 (the latter two measured again on the layout of the fresh-clone CI of commit 6ee4032, which also gave 1.760 mW; failure note "The flow's power came from the wrong tracking window"), and 28 ps less setup slack at the slow corner. The switching that the power takes from the RTL testbench's tracking window is the same on both RTLs in all 4,876 signals of the dump (Icarus, compared signal by signal), so the power moved with the netlist, and we have not traced which gates moved. The run of commit c135522 was the first of the logic whose registers reset synchronously or not at all except for 27 flops (``doc/logic.rst``, Reset). It gave 10,479 cells, 1.77 mW and the slacks in the table. The runs of commits 10d1797 and 6afb6d6 are of the same RTL before that change, and the second gave every figure of the first again but the time, since the machine carried a load of 12 to 15 on its 8 cores against less in the first. We compare c135522 with 6afb6d6, because both ran under about the same load. The runs of commits c0db17b and 9c87e65 are of the logic before the sequencer's last size steps, and the second gave every figure of the first again, with the same violation count after each routing pass.
 
 The worst setup path runs from the TDC decoder's thermometer register through the error into the loop filter's sum and ends on ``filter.fine``, at every commit from c0db17b on. At c135522 it has 34 ps less slack at the slow corner than at 6afb6d6. The gate that holds the error at zero in reset now lies in that cone, and we have not separated its delay from the change in placement. The worst hold path at the fast corner runs from the integrator into the learned tuning entries (``control.learned_entries``), whose gated clock arrives late, and repair left it at 19.2 ps against its 20 ps target on estimated parasitics. At 6afb6d6 it was the residue pipeline of the LMS (``calibration.paired``), a flop feeding a flop, at 21.08 ps. Repair inserted 658 hold buffers after the clock tree at c135522, against 732 at 6afb6d6, 741 at 10d1797 and 480 on the old RTL at commit 8b07444. We have not separated how many of them the gated trees and the shorter TDC window each need.
 
@@ -285,7 +294,7 @@ At commit c135522 the nine clock gates clock 646 of the 914 flops, and STA clock
 
 Up to commit 6afb6d6 every register had an asynchronous reset. The kit's only such flop is ``DFFASRHQNx1``, and its unused set or reset pin is tied high, so 914 of the 11,485 cells were ``TIEHIx1``. At commit c135522 synthesis maps 887 flops to ``DFFHQx4``, the kit's only rising-edge flop with a true output, and 27 to ``DFFASRHQNx1``, and the layout holds 29 ``TIEHIx1`` and 17 ``TIELOx1``. The DTC code's product, which changes every cycle, draws the largest share of the power, and the gated sequencer and register file draw almost none in tracking. Between the two runs the DTC code's share fell by 0.18 mW and the filter's rose by 0.09 mW, while the total fell by 0.07 mW. The grouping follows fan-out, so a gate that moves from one module's cone to another moves its power with it, and we have not traced which gates moved.
 
-Against the size and power budget of the logic (about 8,000 cells and 1.5 mW), the present logic is at 10,479 cells and 1.77 mW (commit c135522).
+Against the size and power budget of the logic (about 8,000 cells and 1.5 mW), the present logic is at 10,603 cells and 1.87 mW (commit fbffa2e).
 
 Routing
 ~~~~~~~

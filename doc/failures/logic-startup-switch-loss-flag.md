@@ -23,3 +23,5 @@ The cold-start cases had cleared the sticky bit on lock before judging it (failu
 `loss_expected` also holds in the sequencer's SWITCH state when the switch is not a channel switch from tracking, that is in start-up's switch to the training channel and its switch to the channel. A loss in tracking, at the end of a settling window that times out, or in a channel switch from tracking still sets the flag and restarts band search. The sequencer testbench checks `loss_expected` in every cycle of both start-up switches and its absence in a channel switch, and the logic bench's cold starts keep the check from reset to lock, now with a tt case at 18.03125.
 
 After the fix (commit fbffa2e) `signoff sim signoff/rxpll.toml logic --corner tt` printed `failures = 0` and `reset_unknowns = 0`, with every cold start locking at the same cycle as before (26.236 µs at tt and 26.992 µs at ss for 18.03125, logic bench, RTL on the model parameter sets).
+
+The flow routed the logic again (`signoff sim signoff/rxpll.toml flow --corner tt` on commit fbffa2e, extracted layout of the logic): setup slack 123.40 ps, hold slack 22.39 ps, no route violation, 10,603 cells and 1.870 mW, against 151.55 ps, 22.57 ps, 10,849 cells and 1.760 mW in the fresh-clone CI of commit 2e9b290. The activity that the power reads is the same on both RTLs, so the 0.110 mW (6 %) more on row logic_power, already a listed miss, came with the new netlist's synthesis and placement and not with the fix's behaviour.
