@@ -160,9 +160,9 @@ def raised_after(harness, name, since):
     return any(harness.history[name][since:])
 
 
-def first_raised(harness, name, since=0):
-    """First cycle at or after since whose value of name is set, or None."""
-    return next((index for index, value in enumerate(harness.history[name]) if index >= since and value), None)
+def first_raised(harness, name):
+    """First cycle whose value of name is set, or None."""
+    return next((index for index, value in enumerate(harness.history[name]) if value), None)
 
 
 def mean_ratio(harness, cycles=1000):
