@@ -16,7 +16,7 @@ rxpll is a fractional-N digital PLL for the deserializer cluster of a switch chi
 
 The tables below are those of the datasheet (`doc/datasheet.md`), made by `tools/datasheet_tables.py` from the spec folder of one whole sign-off run, which each table names. Schematic figures come from the kit's transistors with the stated wire loads, and no layout is extracted. Model figures come from the edge-by-edge loop model, whose parameters the model bench fits to schematic block runs at the same corner. The jitter is an estimate from simulated sensitivities and device noise. A figure in parentheses is printed by its bench at a corner where the row is not judged.
 
-The run named in the tables is the fresh-clone CI run of commit 2e9b290 (`.ci/run` with an empty HOME on 8 cores, the locked limits beside the clone), the design as it stands. The lock comparison passed, the spec check passed 36 of its 41 items in 36 minutes, the four planted faults were caught (5 minutes), and the verdict was SIGNOFF OPEN, because five rows miss and stand in `signoff/pending`: the relock sweep at ff (relock), the model's agreement with the transistor loop at ss (agreement), the bias path's jitter (bias_jitter), and the routed logic's size and power (logic_cells and logic_power). The whole run took 42 minutes 55 seconds and 306.7 CPU-minutes (user and system time of every process `.ci/run` waited for), over the 300 CPU-minutes that CI is budgeted (ci_cpu in `signoff/pending`). The flow bench's figures (setup slack 151.55 ps, hold slack 22.57 ps, no route violation, 10,849 cells, 1.760 mW) come from the routed layout of the logic, the only layout of the IP.
+The run named in the tables is the fresh-clone CI run of commit 62bc441 (`.ci/run` with an empty HOME on 8 cores, the locked limits beside the clone), the design as it stands. The lock comparison passed, the spec check passed 36 of its 41 items in 35 minutes, the four planted faults were caught (4 minutes), and the verdict was SIGNOFF OPEN, because five rows miss and stand in `signoff/pending`: the relock sweep at ff (relock), the model's agreement with the transistor loop at ss (agreement), the bias path's jitter (bias_jitter), and the routed logic's size and power (logic_cells and logic_power). The whole run took 40 minutes 37 seconds and 290.9 CPU-minutes (user and system time of every process `.ci/run` waited for), 3 % under the 300 CPU-minutes that CI is budgeted, where the two whole runs before it took 306.7 and 343.8 with the same benches, so the budget is not yet held with margin (ci_cpu in `signoff/pending`). The flow bench's figures (setup slack 123.4 ps, hold slack 22.39 ps, no route violation, 10,603 cells, 1.870 mW) come from the routed layout of the logic, the only layout of the IP.
 
 ### Rows of the specification
 
@@ -43,11 +43,11 @@ The run named in the tables is the fresh-clone CI run of commit 2e9b290 (`.ci/ru
 | Supply power at 4.8 GHz, loop run on transistors (power) | at most 30 mW | 3.895 | (3.300) | (4.810) | schematic, loop bench | met on the schematic |
 | Failed checks of the self-checking bench around the model (logic_bench) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
 | Outputs unknown after reset, Icarus (logic_reset) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
-| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 151.55 | no corner | no corner | logic layout, flow bench | met |
-| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 22.57 | no corner | no corner | logic layout, flow bench | met |
+| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 123.4 | no corner | no corner | logic layout, flow bench | met |
+| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 22.39 | no corner | no corner | logic layout, flow bench | met |
 | Routing and DRC violations after the stock flow (route_violations) | at most 0 | 0 | no corner | no corner | logic layout, flow bench | met |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table specification -->
 
 ### Rows of the project's blocks
@@ -69,8 +69,8 @@ These are block targets of the architecture, and rows that judge a planted fault
 | Divisions of the wrong count, P toggled between 011 and 100 at 4.8 GHz with the logic's write timing (mmd_counts) | at most 0 | 0 | 0 | 0 | schematic, mmd bench | met on the schematic |
 | MMD output to the retimer's capturing clock edge (retimer_setup) | at least 30 ps | 108.07 | 86.72 | 121.71 | schematic, mmd bench | met on the schematic |
 | Retimer's previous clock edge to the MMD output (retimer_hold) | at least 30 ps | 97.78 | 117.19 | 85.49 | schematic, mmd bench | met on the schematic |
-| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 10849 | no corner | no corner | logic layout, flow bench | missed |
-| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 1.76 | no corner | no corner | logic layout, flow bench | missed |
+| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 10603 | no corner | no corner | logic layout, flow bench | missed |
+| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 1.87 | no corner | no corner | logic layout, flow bench | missed |
 | FINE span left on the narrower side of a mid-FINE lock point, less half the band step on that side, minus the swing of that code's frequency over -40 C, the corner's own temperature and 125 C; band nearest 4.625 GHz at FINE 128, in % of its frequency (drift_margin) | at least 0 % | 1.39 | 0.389 | 0.645 | schematic, dco bench | met on the schematic |
 | Band 0 at FINE 0, highest over the corner's crossings: tt with r_scale and c_scale at 1.15 and 0.90 and at 0.85 and 1.10, ss at -40 C and with 0.85 and 0.90, ff at 125 C and 0.665 V and with 1.15 and 1.10 (range_low_crossing) | at most 4 GHz | 3.0248 | 3.0982 | 3.5795 | schematic, dco bench | met on the schematic |
 | Band 31 at FINE 255, lowest over the same crossings of the corner (range_high_crossing) | at least 4.8 GHz | 6.1979 | 5.363 | 5.8756 | schematic, dco bench | met on the schematic |
@@ -78,7 +78,7 @@ These are block targets of the architecture, and rows that judge a planted fault
 | Band 0 at FINE 0, highest over the phases bench's 16 mismatch seeds (range_low_seeds) | at most 4 GHz | 3.029 | 2.3629 | 3.8019 | schematic, phases bench | met on the schematic |
 | Band 31 at FINE 255, lowest over the phases bench's 16 mismatch seeds (range_high_seeds) | at least 4.8 GHz | 6.0894 | 5.0329 | 7.2211 | schematic, phases bench | met on the schematic |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table project -->
 
 ### Loop on transistors
@@ -97,9 +97,9 @@ The settling run starts from preset codes with a phase error and runs for 64 ref
 | Transistor run, first FINE correction after the step (codes) | −1.435 | −1.644 | −1.366 |
 | Agreement of model and transistors on the step (%) | 1.9 | 86 | 3.9 |
 | Supply power of every analog block at 4.8 GHz (mW) | 3.895 | 3.300 | 4.810 |
-| Wall time of the bench (min) | 25.2 | 23.9 | 29.9 |
+| Wall time of the bench (min) | 24.3 | 23.4 | 29.0 |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table loop -->
 
 ### Open items and studies
@@ -109,7 +109,7 @@ Every row of the specification is measured in CI. What misses a limit, and every
 * The TDC under mismatch misses its stretch row (tdc_monotonic_mismatch, worst of seeds 1 to 8), which gates nothing (`doc/tdc_mismatch.rst`).
 * The corner crossings (`doc/crossings.rst`, `make crossings`, outside CI) cover the dco, tdc, dtc, mmd and phases benches. The DCO's lowest frequency misses at ff, 125 C and 0.665 V (4.325 GHz), the DTC's INL at ss and −40 C (1.945 ps), and the phases bench has no figure at two crossings where two seeds cannot reach 4.8 GHz and a duty cycle of 53.67 % at one.
 * With every wire load doubled (`doc/wireload.rst`, `make wireload`, outside CI) the loop misses lock at tt by its overshoot (5.27 ps against ±5), the phases' duty cycle reaches 53.54 % at ff, and three runs (loop at ss, model at ff, phases at ss) give no figure.
-* The routed logic has 10,849 cells and draws 1.760 mW against the project's rows of 8,000 cells and 1.5 mW (the fresh-clone CI of commit 7e251a9, `doc/flow.rst`). The sequencer is most of the cells, and the DTC code's product most of the power. The flow takes about 40 CPU-minutes for its rows, and the hold fault's run stops after global routing in about 4.
+* The routed logic has 10,603 cells and draws 1.870 mW against the project's rows of 8,000 cells and 1.5 mW (the fresh-clone CI of commit 62bc441, extracted layout of the logic, `doc/flow.rst`). The sequencer is most of the cells, and the DTC code's product most of the power. The flow takes about 40 CPU-minutes for its rows, and the hold fault's run stops after global routing in about 4.
 * The ring, its bias and the phase buffers are drawn on the kit's 20 nm gate, and the range holds on the mismatch seeds and at the crossings of its corners (rows range_low_seeds, range_high_seeds, range_low_crossing and range_high_crossing). Still open from the third design review: the bias path's jitter (bias_jitter misses 0.7 ps at every corner), the bandwidth centred at 3.0 MHz (loop_gains_centring), and the DTC, bandwidth and phase rows on mismatch seeds with the crossings and doubled wire loads run again on the final design (`doc/design_review.rst`).
 * The model's agreement with the transistor loop misses at ss (agreement), where in the ten edges after the step the transistors correct about twice what the model does. The cause is not found.
 * Acquisition drops its gear from x4/x16 to x2/x8 once the error rings, so the cold start locks at every corner (`doc/failures/logic-acquisition-gear-ff.md`). At ff the model's relock sweep still fails one switch, from 16 to 16.96875 (relock). In the RTL testbench two starting phases at the low end of the raw loop gain (0.041) miss the lock detector's window, a listed miss that `make test` prints.

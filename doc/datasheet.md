@@ -110,7 +110,7 @@ The corners are tt (0.7 V, 25 °C), ss (0.665 V, 125 °C, resistors 15 % high an
 
 ## Results
 
-The tables below come from the whole CI run of the design as it stands, the fresh-clone `.ci/run` of commit 2e9b290 with an empty HOME, which took 43 minutes on 8 cores and ended SIGNOFF OPEN, with the rows that miss in `signoff/pending`. `tools/datasheet_tables.py` makes them from that run's spec folder.
+The tables below come from the whole CI run of the design as it stands, the fresh-clone `.ci/run` of commit 62bc441 with an empty HOME, which took 41 minutes on 8 cores and ended SIGNOFF OPEN, with the rows that miss in `signoff/pending`. `tools/datasheet_tables.py` makes them from that run's spec folder.
 
 Schematic figures come from the kit's transistors with the stated wire loads and no extracted layout. Model figures come from the edge-by-edge loop model, whose parameters the model bench fits to schematic block runs at the same corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. A figure in parentheses was measured by the same run at a corner where its row is not judged. The last column quotes signoff's own status of the row in that run.
 
@@ -118,12 +118,12 @@ Schematic figures come from the kit's transistors with the stated wire loads and
 | Check | Status | Items passed | Items not passed | Minutes |
 |---|---|---|---|---|
 | lock | pass | 2 of 2 | none | 0.0 |
-| spec | open | 36 of 41 | relock (fail), agreement (fail), logic_cells (fail), logic_power (fail), bias_jitter (fail) | 36.1 |
-| faults | pass | 4 of 4 | none | 5.0 |
+| spec | open | 36 of 41 | relock (fail), agreement (fail), logic_cells (fail), logic_power (fail), bias_jitter (fail) | 34.8 |
+| faults | pass | 4 of 4 | none | 4.1 |
 
 Verdict of the run: OPEN.
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table run -->
 
 ### Rows of the specification
@@ -151,11 +151,11 @@ Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 | Supply power at 4.8 GHz, loop run on transistors (power) | at most 30 mW | 3.895 | (3.300) | (4.810) | schematic, loop bench | met on the schematic |
 | Failed checks of the self-checking bench around the model (logic_bench) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
 | Outputs unknown after reset, Icarus (logic_reset) | at most 0 | 0 | no corner | no corner | RTL, logic bench | met |
-| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 151.55 | no corner | no corner | logic layout, flow bench | met |
-| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 22.57 | no corner | no corner | logic layout, flow bench | met |
+| Worst setup slack, slow and fast corners (setup_slack) | at least 0 ps | 123.4 | no corner | no corner | logic layout, flow bench | met |
+| Worst hold slack, slow and fast corners (hold_slack) | at least 0 ps | 22.39 | no corner | no corner | logic layout, flow bench | met |
 | Routing and DRC violations after the stock flow (route_violations) | at most 0 | 0 | no corner | no corner | logic layout, flow bench | met |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table specification -->
 
 The TDC under mismatch (tdc_monotonic_mismatch) misses its stretch row at every corner, with reversals in the worst of seeds 1 to 8 (see the design note "TDC under mismatch"). A stretch row gates nothing. The slack and routing rows come from the flow bench, whose figures are from the routed layout of the logic (the only layout of the IP).
@@ -179,8 +179,8 @@ These are the block targets of the architecture, which the project holds as rows
 | Divisions of the wrong count, P toggled between 011 and 100 at 4.8 GHz with the logic's write timing (mmd_counts) | at most 0 | 0 | 0 | 0 | schematic, mmd bench | met on the schematic |
 | MMD output to the retimer's capturing clock edge (retimer_setup) | at least 30 ps | 108.07 | 86.72 | 121.71 | schematic, mmd bench | met on the schematic |
 | Retimer's previous clock edge to the MMD output (retimer_hold) | at least 30 ps | 97.78 | 117.19 | 85.49 | schematic, mmd bench | met on the schematic |
-| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 10849 | no corner | no corner | logic layout, flow bench | missed |
-| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 1.76 | no corner | no corner | logic layout, flow bench | missed |
+| Cells of the routed logic, without fill, decap and tap cells (logic_cells) | at most 8000 | 10603 | no corner | no corner | logic layout, flow bench | missed |
+| Power of the routed logic at the typical library and 250 MHz, with the RTL testbench's switching in tracking at 18.03125 (logic_power) | at most 1.5 mW | 1.87 | no corner | no corner | logic layout, flow bench | missed |
 | FINE span left on the narrower side of a mid-FINE lock point, less half the band step on that side, minus the swing of that code's frequency over -40 C, the corner's own temperature and 125 C; band nearest 4.625 GHz at FINE 128, in % of its frequency (drift_margin) | at least 0 % | 1.39 | 0.389 | 0.645 | schematic, dco bench | met on the schematic |
 | Band 0 at FINE 0, highest over the corner's crossings: tt with r_scale and c_scale at 1.15 and 0.90 and at 0.85 and 1.10, ss at -40 C and with 0.85 and 0.90, ff at 125 C and 0.665 V and with 1.15 and 1.10 (range_low_crossing) | at most 4 GHz | 3.0248 | 3.0982 | 3.5795 | schematic, dco bench | met on the schematic |
 | Band 31 at FINE 255, lowest over the same crossings of the corner (range_high_crossing) | at least 4.8 GHz | 6.1979 | 5.363 | 5.8756 | schematic, dco bench | met on the schematic |
@@ -188,7 +188,7 @@ These are the block targets of the architecture, which the project holds as rows
 | Band 0 at FINE 0, highest over the phases bench's 16 mismatch seeds (range_low_seeds) | at most 4 GHz | 3.029 | 2.3629 | 3.8019 | schematic, phases bench | met on the schematic |
 | Band 31 at FINE 255, lowest over the phases bench's 16 mismatch seeds (range_high_seeds) | at least 4.8 GHz | 6.0894 | 5.0329 | 7.2211 | schematic, phases bench | met on the schematic |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table project -->
 
 ### Loop on transistors
@@ -207,9 +207,9 @@ The loop bench makes two runs at each corner, because a full lock on transistors
 | Transistor run, first FINE correction after the step (codes) | −1.435 | −1.644 | −1.366 |
 | Agreement of model and transistors on the step (%) | 1.9 | 86 | 3.9 |
 | Supply power of every analog block at 4.8 GHz (mW) | 3.895 | 3.300 | 4.810 |
-| Wall time of the bench (min) | 25.2 | 23.9 | 29.9 |
+| Wall time of the bench (min) | 24.3 | 23.4 | 29.0 |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table loop -->
 
 ![Phase error of the settling run at tt](datasheet_lock.png)
@@ -239,7 +239,7 @@ The model runs 100,000 reference cycles at 4.625 GHz with seeded noise sequences
 
 Every figure is in ps rms, integrated from 10 kHz to 100 MHz at 4.625 GHz.
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table jitter -->
 
 ![Phase noise by source at tt](datasheet_phase_noise.png)
@@ -256,9 +256,9 @@ The specification's power row is the supply power of every analog block at 4.8 G
 | Every analog block with the lane loads, transistor loop run | 3.895 | 3.300 | 4.810 | schematic, loop bench |
 | DCO with its DAC, near 4.8 GHz | 2.8389 | 2.3735 | 3.3895 | schematic, dco bench |
 | Eight phase buffers with the lane loads | 0.9310 | 0.8092 | 1.1894 | schematic, dco bench |
-| Logic, estimate of the flow | 1.760 | no corner | no corner | logic layout, flow bench |
+| Logic, estimate of the flow | 1.870 | no corner | no corner | logic layout, flow bench |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table power -->
 
 ### Wire-load margins
@@ -304,7 +304,7 @@ The study doubles every wire load (wire_scale = 2) and runs every bench at every
 | range_low_seeds | at most 4 GHz | 3.029 (tt), 2.3629 (ss), 3.8019 (ff) | not yet run |
 | range_high_seeds | at least 4.8 GHz | 6.0894 (tt), 5.0329 (ss), 7.2211 (ff) | not yet run |
 
-Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 62bc441.
 <!-- end of table wire_loads -->
 
 ### Estimated area
@@ -324,15 +324,15 @@ Made by tools/datasheet_tables.py from the fresh-clone CI run of commit 2e9b290.
 | tdc | 1 | 492 | 1096 | 0.000 | 0.000 | 8.0 | 0.0 | 0.0 | 8.0 |
 | rxpll (top level) | 1 | 24 | 72 | 0.000 | 0.000 | 0.5 | 0.0 | 0.0 | 0.5 |
 | Analog blocks | | | | | | | | | 23299.1 |
-| Logic (cell area from the flow, flow bench of the fresh-clone CI run of commit 2e9b290) | | | | | | | | | 1368.2 |
-| IP | | | | | | | | | 24667.3 |
+| Logic (cell area from the flow, flow bench of the fresh-clone CI run of commit 62bc441) | | | | | | | | | 1348.3 |
+| IP | | | | | | | | | 24647.4 |
 
 - Transistors: fins × 27 nm × (gates + 1) × 54 nm, with length / 20 nm gates in series, times a layout factor of 2.5. Fin pitch, gate pitch and gate length are the kit's (ASAP7 design rule manual, FIN.S.1, GATE.S.1 and GATE.W.1), and the factor is that of the kit's INVx1 and DFFHQNx1 cells.
 - Capacitors: 2 fF/µm², times 1.2. The density is assumed (a MOM stack), because the kit has no capacitor device.
 - Resistors: 1000 Ω/sq and 0.02 µm² a square, times 1.2. Both are assumed, because the kit has no resistor device.
 - Not counted: 726 wire-load capacitors, which stand for routing, and 40 resistors of 10 MΩ or more, which only give a floating node its DC level for the operating point.
 
-Made by tools/datasheet_tables.py from the netlists in analog/ of the checkout that ran it, and the flow bench of the fresh-clone CI run of commit 2e9b290.
+Made by tools/datasheet_tables.py from the netlists in analog/ of the checkout that ran it, and the flow bench of the fresh-clone CI run of commit 62bc441.
 <!-- end of table area -->
 
 ## Refreshing the tables
